@@ -1,0 +1,38 @@
+BUILD := build/release
+JOBS ?= $(shell nproc)
+ERACM := $(BUILD)/eracm
+CELLS := NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R
+
+export TMPDIR ?= /tmp
+export TERM ?= xterm
+
+.PHONY: all build test unit sample signoff pending clean
+
+# MAIN JOB
+# Fits the cards, compiles the model and writes every Liberty file of the configuration.
+all: build
+	$(ERACM) all -j $(JOBS) --models models --reports reports --liberty liberty/tt --cells "$(CELLS)"
+
+build:
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD) -j $(JOBS)
+
+# TESTS
+# The pending list is printed even when the sign-off fails, and either failure fails the target.
+test: unit sample
+	status=0; signoff run signoff/eracm.toml || status=$$?; $(ERACM) pending signoff/pending || status=1; exit $$status
+
+unit: build
+	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+
+sample: build
+	$(ERACM) all -j $(JOBS) --sample ci --models build/models --reports build/reports --liberty build/liberty/tt
+
+signoff: sample
+	signoff run signoff/eracm.toml
+
+pending: build
+	$(ERACM) pending signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,140 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace eracm::kit {
+
+// Every reader throws KitError with the file, cell or entry that it could not find or read.
+struct KitError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// FLAVOURS
+enum class Flavour { R, L, SL };
+
+std::string suffix(Flavour flavour);              // "R", "L", "SL"
+std::string threshold_tag(Flavour flavour);       // "RVT", "LVT", "SLVT" as in the NLDM file names
+Flavour flavour_of_cell(const std::string& cell); // from the _ASAP7_75t_<suffix> ending
+Flavour parse_flavour(const std::string& text);   // "R", "L" or "SL"
+
+struct CardPair {
+  std::string nmos;  // BSIM-CMG card name in 7nm_TT.pm, e.g. nmos_rvt
+  std::string pmos;
+};
+CardPair kit_cards(Flavour flavour);
+
+// The eracm card that stands in for a BSIM-CMG card: eracm_nmos_rvt for nmos_rvt.
+std::string eracm_card(const std::string& kit_card);
+
+// PATHS
+struct Paths {
+  std::filesystem::path pdk_root;   // $PDK_ROOT
+  std::filesystem::path flow_home;  // $FLOW_HOME
+
+  static Paths from_environment();  // throws when either variable is unset or its asap7 folder is missing
+
+  std::filesystem::path model_file(const std::string& corner) const;  // models/ngspice/7nm_TT.pm for "tt"
+  std::filesystem::path bsimcmg_osdi() const;                          // models/osdi/bsimcmg.osdi
+  std::filesystem::path netlist(Flavour flavour) const;                // netlist/asap7sc7p5t_28_R.sp
+  std::filesystem::path lef(Flavour flavour) const;                    // lef/asap7sc7p5t_28_R_1x_220121a.lef
+  // The one NLDM file of this corner and flavour that holds `cell (NAME)`; none or two is an error.
+  std::filesystem::path nldm_for_cell(const std::string& cell, const std::string& corner) const;
+};
+
+// LIBERTY HEADER
+// Units stay as the kit writes them ("1ps", "1,ff"); numbers are plain doubles in those units.
+struct Header {
+  std::string library_name;
+  std::string time_unit;
+  std::string capacitive_load_unit;  // "1,ff"
+  std::string voltage_unit;
+  std::string current_unit;
+  std::string leakage_power_unit;
+  std::string pulling_resistance_unit;
+  double nom_voltage = 0;
+  double nom_temperature = 0;
+  double nom_process = 0;
+  double slew_lower_rise = 0;
+  double slew_lower_fall = 0;
+  double slew_upper_rise = 0;
+  double slew_upper_fall = 0;
+  double input_threshold_rise = 0;
+  double input_threshold_fall = 0;
+  double output_threshold_rise = 0;
+  double output_threshold_fall = 0;
+  double slew_derate = 0;
+  std::map<std::string, double> voltage_map;  // VDD 0.7, VSS 0, ...
+  std::string operating_conditions;           // PVT_0P7V_25C
+  double seconds_per_time_unit = 0;           // 1e-12 for "1ps"
+  double farads_per_load_unit = 0;            // 1e-15 for "1,ff"
+};
+
+// Reads plain or gzip text with zlib.
+std::string read_text(const std::filesystem::path& path);
+Header read_header(const std::filesystem::path& nldm);
+
+// The index_1 (input slew) and index_2 (load) of the cell's own cell_rise table, in library units.
+// Only index values are read from the cell group, never a table of values.
+struct Index {
+  std::vector<double> slew;
+  std::vector<double> load;
+};
+Index read_cell_index(const std::filesystem::path& nldm, const std::string& cell);
+
+// LEF
+double cell_area(const std::filesystem::path& lef, const std::string& cell);  // SIZE x times y, um2
+
+// SPICE
+struct Element {
+  std::string name;                           // as written (M0, R12, C3, x_PM_...)
+  std::vector<std::string> nodes;             // for M: drain gate source bulk
+  std::string model;                          // device card or subcircuit name; empty for R and C
+  std::string value;                          // R and C value text
+  std::map<std::string, std::string> parameters;  // lower-case keys: l, w, nfin, ...
+};
+
+struct Subcircuit {
+  std::string name;
+  std::vector<std::string> ports;
+  std::vector<Element> elements;
+  std::vector<std::string> lines;  // the text between .subckt and .ends, continuation lines joined
+};
+
+class Netlist {
+ public:
+  static Netlist read(const std::filesystem::path& path);
+  bool has(const std::string& name) const;                 // case-insensitive, as SPICE
+  const Subcircuit& subcircuit(const std::string& name) const;  // throws naming the file and cell
+  // The cell and every subcircuit under it, as .subckt text in the order of the file.
+  std::string closure_text(const std::string& name) const;
+  std::vector<std::string> names() const;
+  const std::filesystem::path& path() const { return path_; }
+
+ private:
+  std::filesystem::path path_;
+  std::vector<Subcircuit> subcircuits_;
+  std::map<std::string, std::size_t> by_name_;  // lower-case name to place
+};
+
+// Device lines rewritten for ngspice's OSDI loader: N before the instance name, W dropped, l and nfin kept,
+// and the card given by card_for(kit card). Every other line is left as it is.
+std::string rewrite_devices(const std::string& subcircuit_text,
+                            const std::map<std::string, std::string>& card_for);
+
+// A flat view of a cell: every transistor with its nodes after each resistor is shorted and every
+// subcircuit is expanded. Node names are the cell's ports where a port is reached.
+struct Transistor {
+  std::string name;
+  std::string drain, gate, source, bulk;
+  std::string card;   // kit card, e.g. nmos_rvt
+  int polarity = 0;   // +1 n-type, -1 p-type, from the card's name
+  double nfin = 0;
+  double length = 0;  // m
+};
+std::vector<Transistor> flatten_shorted(const Netlist& netlist, const std::string& cell);
+
+}  // namespace eracm::kit

@@ -1,0 +1,294 @@
+#include "model/model.h"
+
+#include <cmath>
+#include <iterator>
+#include <stdexcept>
+
+namespace eracm::model {
+
+namespace {
+
+// PHYSICAL CONSTANTS
+// The values that OpenVAF uses for $vt, so that both copies of the model see the same phi_t.
+constexpr double boltzmann = 1.3806488e-23;  // J/K
+constexpr double charge_unit = 1.602176565e-19;  // C
+constexpr double kelvin_offset = 273.15;
+
+constexpr int halley_steps = 6;
+constexpr double bracket_ratio = 10;
+constexpr double start_floor = -600;  // keeps exp(z) of the start above the underflow limit
+
+// FORWARD DERIVATIVES
+// A value with its derivative along one voltage, for exact capacitances.
+struct Dual {
+  double value = 0;
+  double slope = 0;
+  Dual() = default;
+  Dual(double v, double s = 0) : value(v), slope(s) {}
+};
+
+Dual operator+(Dual a, Dual b) { return {a.value + b.value, a.slope + b.slope}; }
+Dual operator-(Dual a, Dual b) { return {a.value - b.value, a.slope - b.slope}; }
+Dual operator-(Dual a) { return {-a.value, -a.slope}; }
+Dual operator*(Dual a, Dual b) { return {a.value * b.value, a.slope * b.value + a.value * b.slope}; }
+Dual operator/(Dual a, Dual b) {
+  return {a.value / b.value, (a.slope * b.value - a.value * b.slope) / (b.value * b.value)};
+}
+Dual sqrt(Dual a) {
+  double root = std::sqrt(a.value);
+  return {root, a.slope / (2 * root)};
+}
+Dual log(Dual a) { return {std::log(a.value), a.slope / a.value}; }
+Dual pow(Dual a, double exponent) {
+  double power = std::pow(a.value, exponent);
+  return {power, exponent * std::pow(a.value, exponent - 1) * a.slope};
+}
+
+double value_of(double a) { return a; }
+double value_of(Dual a) { return a.value; }
+
+double inversion(double x) { return charge_of_voltage(x); }
+Dual inversion(Dual x) {
+  double q = charge_of_voltage(x.value);
+  return {q, x.slope * q / (1 + q)};  // dq/dx of q + ln q = x + 1
+}
+
+// CHARGE PARTITION
+// Q_S of Table I over -C_ox n phi_t, as a polynomial in the near and far charges; Q_D is the same with the sides exchanged.
+template <typename T>
+T partition(T near, T far, T sum) {
+  return (40 * near + 20 * far + 45 * near * near + 50 * near * far + 25 * far * far + 12 * near * near * near +
+          24 * near * near * far + 16 * near * far * far + 8 * far * far * far) /
+         (30 * sum * sum);
+}
+
+// CORE
+template <typename T>
+struct Core {
+  T id, qg, qd, qs, qb, qi;
+  double forward = 0, reverse = 0, q_source = 0, q_drain = 0, vdsat = 0;
+};
+
+template <typename T>
+Core<T> solve(const Parameters& p, const Instance& instance, T vd_terminal, T vg_terminal, T vs_terminal,
+              T vb_terminal, double celsius) {
+  using std::log;
+  using std::pow;
+  using std::sqrt;
+
+  double phit = thermal_voltage(celsius);
+  double type = p.type;
+  T vg = type * (vg_terminal - vb_terminal);
+  T vd = type * (vd_terminal - vb_terminal);
+  T vs = type * (vs_terminal - vb_terminal);
+
+  double current_scale = p.is * instance.nfin * p.lref / instance.length;
+  double cox = p.cox * instance.nfin * instance.length / p.lref;
+
+  // LEVELS
+  T vp = (vg - p.vt0 + p.sigma * (vd + vs)) / p.n;
+  T xs = (vp - vs) / phit;
+  T xd = (vp - vd) / phit;
+  T qs = inversion(xs);
+  T qd = inversion(xd);
+
+  // ORIENTATION
+  // The side is chosen from the voltages, which orders q_s and q_d the same way and keeps ties exact under exchange.
+  bool forward = value_of(vs) <= value_of(vd);
+  double sign = forward ? 1 : -1;
+  T q_high = forward ? qs : qd;
+  T x_high = forward ? xs : xd;
+  T vds = forward ? vd - vs : vs - vd;
+
+  // VELOCITY SATURATION
+  T vdseff = vds;
+  double vdsat = 0;
+  if (p.zeta > 0) {
+    T radical = sqrt((1 + p.zeta) * (1 + p.zeta) + 2 * p.zeta * q_high);
+    T total = (1 + p.zeta) + radical;
+    T vdsat_t = phit * (2 * q_high / total + log((radical + 1 - p.zeta) * total / (2 * p.zeta * (2 + q_high))));
+    vdsat = value_of(vdsat_t);
+    T ratio = vds / vdsat_t;
+    if (value_of(ratio) > 1) {
+      vdseff = vdsat_t / pow(1 + pow(1 / ratio, p.msat), 1 / p.msat);
+    } else if (value_of(ratio) > 0) {
+      vdseff = vds / pow(1 + pow(ratio, p.msat), 1 / p.msat);
+    }
+  }
+  T q_low = inversion(x_high - vdseff / phit);
+
+  // CURRENT
+  T u = q_high - q_low;
+  T level = u * (u + 2 * q_low + 2);
+  T id = sign * current_scale * level * (1 + p.lambda * (vds - vdseff)) /
+         ((1 + p.zeta * u) * (1 + p.theta * (q_high + q_low) / 2));
+
+  // CHARGES
+  // Table I rewritten in a = q_s' and b = q_d', which removes the cancellation of its -1 and -1/2 in weak inversion.
+  T a = forward ? q_high : q_low;
+  T b = forward ? q_low : q_high;
+  T sum = 2 + a + b;
+  T scale = -cox * p.n * phit;
+  T qi = scale * (3 * (a + b) + 2 * (a * a + a * b + b * b)) / (3 * sum);
+  T qs_channel = scale * partition(a, b, sum);
+  T qd_channel = scale * partition(b, a, sum);
+  T qb = -((p.n - 1) / p.n) * qi;
+  T qg = -(qi + qb);
+
+  // OVERLAP
+  T overlap_source = p.cgso * instance.nfin * (vg - vs);
+  T overlap_drain = p.cgdo * instance.nfin * (vg - vd);
+  qg = qg + overlap_source + overlap_drain;
+  qs_channel = qs_channel - overlap_source;
+  qd_channel = qd_channel - overlap_drain;
+
+  Core<T> core;
+  core.id = type * id;
+  core.qg = type * qg;
+  core.qd = type * qd_channel;
+  core.qs = type * qs_channel;
+  core.qb = type * qb;
+  core.qi = qi;
+  core.forward = value_of(qs) * (value_of(qs) + 2);
+  core.reverse = value_of(qd) * (value_of(qd) + 2);
+  core.q_source = value_of(a);
+  core.q_drain = value_of(b);
+  core.vdsat = vdsat;
+  return core;
+}
+
+void check(bool condition, const std::string& message) {
+  if (!condition) throw std::runtime_error("eracm model: " + message);
+}
+
+void check_inputs(const Parameters& p, const Instance& instance, double celsius) {
+  check(p.type == 1 || p.type == -1, "type must be 1 or -1, got " + std::to_string(p.type));
+  const double values[] = {p.is, p.n, p.vt0, p.cox, p.sigma, p.zeta, p.theta, p.lambda, p.msat, p.cgso, p.cgdo, p.lref};
+  for (std::size_t index = 0; index < std::size(values); ++index) {
+    check(std::isfinite(values[index]), "parameter " + parameter_names()[index + 1] + " is not finite");
+  }
+  check(p.is >= 0, "parameter is must not be negative");
+  check(p.n > 0, "parameter n must be positive");
+  check(p.cox >= 0, "parameter cox must not be negative");
+  check(p.zeta >= 0, "parameter zeta must not be negative");
+  check(p.theta >= 0, "parameter theta must not be negative");
+  check(p.lambda >= 0, "parameter lambda must not be negative");
+  check(p.msat >= 1, "parameter msat must be at least 1");
+  check(p.lref > 0, "parameter lref must be positive");
+  check(std::isfinite(instance.length) && instance.length > 0, "instance length must be positive");
+  check(std::isfinite(instance.nfin) && instance.nfin > 0, "instance nfin must be positive");
+  check(std::isfinite(celsius) && celsius > -kelvin_offset, "temperature is below absolute zero");
+}
+
+template <typename Card>
+auto field(Card& p, const std::string& name) -> decltype(&p.is) {
+  if (name == "is") return &p.is;
+  if (name == "n") return &p.n;
+  if (name == "vt0") return &p.vt0;
+  if (name == "cox") return &p.cox;
+  if (name == "sigma") return &p.sigma;
+  if (name == "zeta") return &p.zeta;
+  if (name == "theta") return &p.theta;
+  if (name == "lambda") return &p.lambda;
+  if (name == "msat") return &p.msat;
+  if (name == "cgso") return &p.cgso;
+  if (name == "cgdo") return &p.cgdo;
+  if (name == "lref") return &p.lref;
+  throw std::runtime_error("eracm model: unknown parameter '" + name + "'");
+}
+
+}  // namespace
+
+// PARAMETERS
+const std::vector<std::string>& parameter_names() {
+  static const std::vector<std::string> names = {"type",  "is",   "n",      "vt0",  "cox",  "sigma", "zeta",
+                                                 "theta", "lambda", "msat", "cgso", "cgdo", "lref"};
+  return names;
+}
+
+double get(const Parameters& parameters, const std::string& name) {
+  if (name == "type") return parameters.type;
+  return *field(parameters, name);
+}
+
+void set(Parameters& parameters, const std::string& name, double value) {
+  if (name == "type") {
+    if (value != 1 && value != -1) {
+      throw std::runtime_error("eracm model: parameter type must be 1 or -1, got " + std::to_string(value));
+    }
+    parameters.type = static_cast<int>(value);
+    return;
+  }
+  *field(parameters, name) = value;
+}
+
+double thermal_voltage(double celsius) { return (celsius + kelvin_offset) * (boltzmann / charge_unit); }
+
+// INVERSION
+double charge_of_voltage(double x) {
+  double z = x + 1;
+  double q = z > 1 ? z - std::log(z) : std::exp(std::fmax(z, start_floor));
+
+  // Each step stays inside (q/10, 10q), and a step that is not a number falls to the lower edge.
+  for (int step = 0; step < halley_steps; ++step) {
+    double f = q + std::log(q) - z;
+    double next = q - 2 * f * q * (q + 1) / (2 * (q + 1) * (q + 1) + f);  // f' = 1 + 1/q and f'' = -1/q^2 scaled by q^2
+    double lower = q / bracket_ratio;
+    double upper = q * bracket_ratio;
+    if (!(next > lower)) next = lower;
+    if (!(next < upper)) next = upper;
+    q = next;
+  }
+  return q;
+}
+
+double level_of_voltage(double x) {
+  double q = charge_of_voltage(x);
+  return q * (q + 2);
+}
+
+double voltage_of_level(double level) {
+  if (!(level > 0) || !std::isfinite(level)) {
+    throw std::runtime_error("eracm model: level must be positive and finite, got " + std::to_string(level));
+  }
+  double q = level / (1 + std::sqrt(1 + level));
+  return q - 1 + std::log(q);
+}
+
+// EVALUATION
+State evaluate(const Parameters& parameters, const Instance& instance, const Terminals& terminals, double celsius) {
+  check_inputs(parameters, instance, celsius);
+  Core<double> core =
+      solve<double>(parameters, instance, terminals.vd, terminals.vg, terminals.vs, terminals.vb, celsius);
+
+  State state;
+  state.id = core.id;
+  state.qg = core.qg;
+  state.qd = core.qd;
+  state.qs = core.qs;
+  state.qb = core.qb;
+  state.qi = core.qi;
+  state.forward = core.forward;
+  state.reverse = core.reverse;
+  state.q_source = core.q_source;
+  state.q_drain = core.q_drain;
+  state.vdsat = core.vdsat;
+  return state;
+}
+
+Capacitances capacitances(const Parameters& parameters, const Instance& instance, const Terminals& terminals,
+                          double celsius) {
+  check_inputs(parameters, instance, celsius);
+  auto gate_charge_slope = [&](int node) {
+    Dual vd(terminals.vd, node == 0), vg(terminals.vg, node == 1), vs(terminals.vs, node == 2), vb(terminals.vb);
+    return solve<Dual>(parameters, instance, vd, vg, vs, vb, celsius).qg.slope;
+  };
+
+  Capacitances result;
+  result.cgd = -gate_charge_slope(0);
+  result.cgg = gate_charge_slope(1);
+  result.cgs = -gate_charge_slope(2);
+  return result;
+}
+
+}  // namespace eracm::model

@@ -1,0 +1,68 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace eracm::model {
+
+// CARD PARAMETERS
+// Names are those of the Verilog-A model and of the .model cards. Per-fin values are taken at length lref.
+struct Parameters {
+  int type = 1;         // +1 n-type, -1 p-type
+  double is = 0;        // normalization current I_S, A per fin
+  double n = 1;         // slope factor
+  double vt0 = 0;       // V
+  double cox = 0;       // gate oxide capacitance C_ox, F per fin
+  double sigma = 0;     // drain-induced barrier lowering, V/V
+  double zeta = 0;      // velocity saturation
+  double theta = 0;     // mobility reduction
+  double lambda = 0;    // channel-length modulation, 1/V
+  double msat = 4;      // order of the smooth saturation limit
+  double cgso = 0;      // gate-source overlap and fringe, F per fin
+  double cgdo = 0;      // gate-drain overlap and fringe, F per fin
+  double lref = 20e-9;  // length at which is and cox hold, m
+};
+
+// The parameter names in card order, and access by name for the fitter and the card writer.
+const std::vector<std::string>& parameter_names();
+double get(const Parameters& parameters, const std::string& name);
+void set(Parameters& parameters, const std::string& name, double value);
+
+struct Instance {
+  double length = 20e-9;  // m
+  double nfin = 1;
+};
+
+// Terminal voltages as the simulator sees them.
+struct Terminals {
+  double vd = 0, vg = 0, vs = 0, vb = 0;
+};
+
+struct State {
+  double id = 0;                            // A into the drain
+  double qg = 0, qd = 0, qs = 0, qb = 0;    // terminal charges with overlap, C; they sum to zero
+  double qi = 0;                            // inversion charge Q_I, C (type-normalised sign)
+  double forward = 0, reverse = 0;          // i_f and i_r from the source and drain voltages
+  double q_source = 0, q_drain = 0;         // normalised charges used for current and charge, after the limit
+  double vdsat = 0;                         // |V_DS| at which the velocity limit holds the drain charge, V; 0 for zeta = 0
+};
+
+double thermal_voltage(double celsius);
+
+// INVERSION
+// q with q + ln q = x + 1, by a fixed count of bracketed Halley steps; finite and positive for every finite x.
+double charge_of_voltage(double x);
+// i_f for x = (V_P - V_S)/phi_t, and back. i_P = 3, so x = 0 gives i_f = 3.
+double level_of_voltage(double x);
+double voltage_of_level(double level);
+
+State evaluate(const Parameters& parameters, const Instance& instance, const Terminals& terminals, double celsius = 25);
+
+// cgg, cgs and cgd as BSIM-CMG gives them: cgg = dQg/dVg, cgs = -dQg/dVs, cgd = -dQg/dVd.
+struct Capacitances {
+  double cgg = 0, cgs = 0, cgd = 0;
+};
+Capacitances capacitances(const Parameters& parameters, const Instance& instance, const Terminals& terminals,
+                          double celsius = 25);
+
+}  // namespace eracm::model

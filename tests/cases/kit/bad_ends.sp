@@ -1,0 +1,3 @@
+* A subcircuit that is never closed
+.subckt OPEN VSS A
+r1 A VSS 1

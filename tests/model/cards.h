@@ -1,0 +1,51 @@
+#pragma once
+
+#include "model/model.h"
+
+namespace eracm::model::testing {
+
+// TEST CARDS
+// Values of the size that the kit's devices give, with every short-channel term switched on.
+inline Parameters n_card() {
+  Parameters p;
+  p.type = 1;
+  p.is = 4e-7;
+  p.n = 1.02;
+  p.vt0 = 0.25;
+  p.cox = 5e-17;
+  p.sigma = 0.03;
+  p.zeta = 0.3;
+  p.theta = 0.05;
+  p.lambda = 0.1;
+  p.msat = 4;
+  p.cgso = 1e-17;
+  p.cgdo = 1e-17;
+  return p;
+}
+
+inline Parameters p_card() {
+  Parameters p;
+  p.type = -1;
+  p.is = 3.2e-7;
+  p.n = 1.03;
+  p.vt0 = 0.23;
+  p.cox = 4.6e-17;
+  p.sigma = 0.025;
+  p.zeta = 0.25;
+  p.theta = 0.04;
+  p.lambda = 0.12;
+  p.msat = 3;
+  p.cgso = 0.9e-17;
+  p.cgdo = 0.9e-17;
+  return p;
+}
+
+constexpr double rail = 0.7;  // V, body of the p-type card
+
+// Terminals from type-normalised voltages: the n-type body is at 0 V, the p-type body at the rail.
+inline Terminals terminals_of(const Parameters& p, double vd, double vg, double vs) {
+  if (p.type == 1) return {vd, vg, vs, 0};
+  return {rail - vd, rail - vg, rail - vs, rail};
+}
+
+}  // namespace eracm::model::testing

@@ -1,0 +1,339 @@
+#include <gtest/gtest.h>
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <map>
+#include <utility>
+#include <random>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "cards.h"
+#include "model/model.h"
+
+namespace eracm::model {
+namespace {
+
+namespace fs = std::filesystem;
+using testing::n_card;
+using testing::p_card;
+using testing::terminals_of;
+
+const fs::path source_dir = ERACM_SOURCE_DIR;
+const fs::path binary_dir = ERACM_BINARY_DIR;
+
+// RUN FOLDERS AND TOOLS
+fs::path fresh_folder(const std::string& name) {
+  fs::path folder = binary_dir / "model_tests" / name;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+std::string read_text(const fs::path& path) {
+  std::ifstream stream(path);
+  if (!stream) throw std::runtime_error("cannot read " + path.string());
+  std::ostringstream text;
+  text << stream.rdbuf();
+  return text.str();
+}
+
+void write_text(const fs::path& path, const std::string& text) {
+  std::ofstream stream(path);
+  stream << text;
+  if (!stream) throw std::runtime_error("cannot write " + path.string());
+}
+
+// Runs a command in the folder with its output in log_name; returns the exit status, or -1 when it did not exit.
+int run_in(const fs::path& folder, const std::string& command, const std::string& log_name) {
+  std::string line = "cd '" + folder.string() + "' && TMPDIR=/tmp " + command + " > " + log_name + " 2>&1";
+  int status = std::system(line.c_str());
+  if (status == -1 || !WIFEXITED(status)) return -1;
+  return WEXITSTATUS(status);
+}
+
+int compile_model(const fs::path& source, const fs::path& folder) {
+  return run_in(folder, "openvaf '" + source.string() + "' -o '" + (folder / "eracm.osdi").string() + "'",
+                "openvaf.log");
+}
+
+std::string lowercase(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+// PRINT OUTPUT
+// Every non-empty line is "name = value"; anything else is an error naming the line.
+std::map<std::string, double> parse_print(const std::string& text, const std::string& file) {
+  std::map<std::string, double> values;
+  std::istringstream lines(text);
+  std::string line;
+  int number = 0;
+  while (std::getline(lines, line)) {
+    ++number;
+    if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+    std::istringstream fields(line);
+    std::string name, equals, value, extra;
+    fields >> name >> equals >> value;
+    char* end = nullptr;
+    double parsed = value.empty() ? 0 : std::strtod(value.c_str(), &end);
+    if (name.empty() || equals != "=" || value.empty() || *end != '\0' || (fields >> extra) ||
+        !std::isfinite(parsed)) {
+      throw std::runtime_error(file + " line " + std::to_string(number) + " not read: " + line);
+    }
+    if (!values.emplace(name, parsed).second) {
+      throw std::runtime_error(file + " line " + std::to_string(number) + " repeats " + name);
+    }
+  }
+  return values;
+}
+
+TEST(PrintParser, ReadsValuesAndRejectsGarbledLines) {
+  auto values = parse_print("@n1[ids] = 2.5e-05\n\n@n1[qg] = -1.0e-17\n", "op.txt");
+  EXPECT_EQ(values.at("@n1[ids]"), 2.5e-05);
+  EXPECT_EQ(values.at("@n1[qg]"), -1.0e-17);
+  EXPECT_THROW(parse_print("@n1[ids] = 2.5e-05x\n", "op.txt"), std::runtime_error);
+  EXPECT_THROW(parse_print("@n1[ids] 2.5e-05\n", "op.txt"), std::runtime_error);
+  EXPECT_THROW(parse_print("@n1[ids] =\n", "op.txt"), std::runtime_error);
+  EXPECT_THROW(parse_print("@n1[ids] = nan\n", "op.txt"), std::runtime_error);
+  EXPECT_THROW(parse_print("@n1[ids] = 1 2\n", "op.txt"), std::runtime_error);
+  EXPECT_THROW(parse_print("@n1[ids] = 1\n@n1[ids] = 2\n", "op.txt"), std::runtime_error);
+}
+
+// DECK
+struct Point {
+  int card = 0;
+  Instance instance;
+  Terminals terminals;
+};
+
+std::string number(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.17g", value);
+  return text;
+}
+
+std::string card_line(const std::string& name, const Parameters& card) {
+  std::string line = ".model " + name + " eracm";
+  for (const auto& parameter : parameter_names()) {
+    line += " " + parameter + "=" + (parameter == "type" ? std::to_string(card.type) : number(get(card, parameter)));
+  }
+  return line + "\n";
+}
+
+const std::vector<std::string> quantities = {"ids", "qg", "qd", "qs", "qb"};
+
+std::string comparison_deck(const std::vector<Parameters>& cards, const std::vector<Point>& points, int digits = 15) {
+  std::ostringstream deck;
+  deck << "eracm Verilog-A model against its C++ copy\n";
+  for (std::size_t index = 0; index < cards.size(); ++index) deck << card_line("card" + std::to_string(index), cards[index]);
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    const Point& point = points[index];
+    std::string k = std::to_string(index + 1);
+    deck << "N" << k << " d" << k << " g" << k << " s" << k << " b" << k << " card" << point.card
+         << " l=" << number(point.instance.length) << " nfin=" << number(point.instance.nfin) << "\n";
+    deck << "vd" << k << " d" << k << " 0 " << number(point.terminals.vd) << "\n";
+    deck << "vg" << k << " g" << k << " 0 " << number(point.terminals.vg) << "\n";
+    deck << "vs" << k << " s" << k << " 0 " << number(point.terminals.vs) << "\n";
+    deck << "vb" << k << " b" << k << " 0 " << number(point.terminals.vb) << "\n";
+  }
+  deck << ".options temp=25\n.control\n";
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    deck << "save";
+    for (const auto& quantity : quantities) deck << " @n" << index + 1 << "[" << quantity << "]";
+    deck << "\n";
+  }
+  deck << "op\nset numdgt=" << digits << "\n";
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    deck << "print";
+    for (const auto& quantity : quantities) deck << " @n" << index + 1 << "[" << quantity << "]";
+    deck << (index == 0 ? " > op.txt\n" : " >> op.txt\n");
+  }
+  deck << ".endc\n.end\n";
+  return deck.str();
+}
+
+void write_spiceinit(const fs::path& folder, const fs::path& osdi) {
+  write_text(folder / ".spiceinit", "osdi " + osdi.string() + "\nset num_threads=1\n");
+}
+
+// BIAS POINTS
+// Fixed seed; normalised voltages drawn over the whole range and mirrored for the p-type cards, one point in ten
+// at V_DS = 0 and one in twenty-five deep in weak inversion.
+std::vector<Point> bias_points(const std::vector<Parameters>& cards, int count) {
+  std::mt19937 generator(7);
+  auto uniform = [&](double low, double high) { return low + (high - low) * (generator() / 4294967296.0); };
+  const double lengths[] = {18e-9, 20e-9, 22e-9, 26e-9};
+  std::vector<Point> points;
+  for (int index = 0; index < count; ++index) {
+    Point point;
+    point.card = index % static_cast<int>(cards.size());
+    point.instance = {lengths[(index / 16) % 4], static_cast<double>(1 + (index / 4) % 4)};
+    double vg = uniform(-0.15, 0.85);
+    double vs = uniform(0, 0.7);
+    double vd = uniform(0, 0.7);
+    if (index % 10 == 3) vd = vs;
+    if (index % 25 == 7) {
+      vg = -0.15;
+      vs = 0.5;
+    }
+    point.terminals = terminals_of(cards[point.card], vd, vg, vs);
+    points.push_back(point);
+  }
+  return points;
+}
+
+// VERILOG-A COMPILE
+TEST(VerilogA, OpenVafCompilesWithoutWarnings) {
+  fs::path folder = fresh_folder("openvaf");
+  ASSERT_EQ(compile_model(source_dir / "va" / "eracm.va", folder), 0) << read_text(folder / "openvaf.log");
+  ASSERT_TRUE(fs::exists(folder / "eracm.osdi"));
+  EXPECT_GT(fs::file_size(folder / "eracm.osdi"), 0u);
+  std::string log = lowercase(read_text(folder / "openvaf.log"));
+  EXPECT_EQ(log.find("warn"), std::string::npos) << log;
+  EXPECT_EQ(log.find("error"), std::string::npos) << log;
+  EXPECT_NE(log.find("finished"), std::string::npos) << log;
+}
+
+// C++ AGAINST THE COMPILED MODEL
+// I_D and the four charges agree to 1e-9 relative. The floors are 1e-21 A and 1e-30 C, nine decades below the
+// off current of one fin (about 1e-12 A) and the weak-inversion channel charge (about 1e-21 C).
+TEST(VerilogA, CompiledModelMatchesCppAt200BiasPoints) {
+  fs::path osdi = binary_dir / "eracm.osdi";
+  ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
+
+  Parameters n_long = n_card(), p_long = p_card();
+  n_long.zeta = 0;
+  p_long.zeta = 0;
+  std::vector<Parameters> cards = {n_card(), p_card(), n_long, p_long};
+  std::vector<Point> points = bias_points(cards, 200);
+
+  fs::path folder = fresh_folder("compare");
+  write_spiceinit(folder, osdi);
+  write_text(folder / "compare.cir", comparison_deck(cards, points));
+  int status = run_in(folder, "ngspice -b compare.cir", "ngspice.log");
+  ASSERT_EQ(status, 0) << read_text(folder / "ngspice.log");
+  ASSERT_TRUE(fs::exists(folder / "op.txt")) << read_text(folder / "ngspice.log");
+  auto printed = parse_print(read_text(folder / "op.txt"), "op.txt");
+  ASSERT_EQ(printed.size(), points.size() * quantities.size());
+
+  int forward = 0, reverse = 0, zero = 0, weak = 0, strong = 0, p_type = 0;
+  double worst = 0;
+  std::string worst_name;
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    const Point& point = points[index];
+    const Parameters& card = cards[point.card];
+    State state = evaluate(card, point.instance, point.terminals);
+    double expected[] = {state.id, state.qg, state.qd, state.qs, state.qb};
+    for (std::size_t column = 0; column < quantities.size(); ++column) {
+      std::string name = "@n" + std::to_string(index + 1) + "[" + quantities[column] + "]";
+      auto found = printed.find(name);
+      ASSERT_NE(found, printed.end()) << name << " not printed";
+      double floor = column == 0 ? 1e-21 : 1e-30;
+      double difference = std::fabs(found->second - expected[column]);
+      double scale = std::fmax(std::fabs(found->second), std::fabs(expected[column]));
+      EXPECT_LE(difference, 1e-9 * scale + floor) << name << " ngspice " << found->second << " C++ "
+                                                  << expected[column];
+      if (scale > 0 && difference / scale > worst) {
+        worst = difference / scale;
+        worst_name = name;
+      }
+    }
+
+    double vs = card.type * (point.terminals.vs - point.terminals.vb);
+    double vd = card.type * (point.terminals.vd - point.terminals.vb);
+    if (vs < vd) ++forward;
+    if (vs > vd) ++reverse;
+    if (vs == vd) ++zero;
+    double level = std::max(state.forward, state.reverse);
+    if (level < 1e-2) ++weak;
+    if (level > 100) ++strong;
+    if (card.type == -1) ++p_type;
+  }
+  std::printf("worst relative difference %.3g at %s\n", worst, worst_name.c_str());
+  std::printf("points: %d forward, %d reverse, %d at V_DS = 0, %d below i = 0.01, %d above i = 100, %d p-type\n",
+              forward, reverse, zero, weak, strong, p_type);
+  EXPECT_GE(forward, 50);
+  EXPECT_GE(reverse, 50);
+  EXPECT_GE(zero, 15);
+  EXPECT_GE(weak, 15);
+  EXPECT_GE(strong, 15);
+  EXPECT_EQ(p_type, 100);
+}
+
+TEST(VerilogA, ExchangingSourceAndDrainFlipsCurrentExactly) {
+  fs::path osdi = binary_dir / "eracm.osdi";
+  ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
+  std::vector<Parameters> cards = {n_card(), p_card()};
+  std::vector<Point> points;
+  for (const Point& point : bias_points(cards, 20)) {
+    points.push_back(point);
+    Point swapped = point;
+    std::swap(swapped.terminals.vd, swapped.terminals.vs);
+    points.push_back(swapped);
+  }
+
+  // ngspice prints a negative number with one digit fewer, so exact equality needs numdgt=17 to keep 17 digits
+  fs::path folder = fresh_folder("exchange");
+  write_spiceinit(folder, osdi);
+  write_text(folder / "exchange.cir", comparison_deck(cards, points, 17));
+  ASSERT_EQ(run_in(folder, "ngspice -b exchange.cir", "ngspice.log"), 0) << read_text(folder / "ngspice.log");
+  auto printed = parse_print(read_text(folder / "op.txt"), "op.txt");
+  ASSERT_EQ(printed.size(), points.size() * quantities.size());
+  int nonzero = 0;
+  for (std::size_t index = 0; index < points.size(); index += 2) {
+    double current = printed.at("@n" + std::to_string(index + 1) + "[ids]");
+    double swapped = printed.at("@n" + std::to_string(index + 2) + "[ids]");
+    EXPECT_EQ(swapped, -current) << "pair " << index / 2;
+    if (current != 0) ++nonzero;
+  }
+  EXPECT_GE(nonzero, 15);
+}
+
+// FLIPPED LOG TERM
+// The sign of the log term flipped in a copy of the Verilog-A inversion: q - ln q = x + 1 has no root for x < 0,
+// and the bracket must still give finite currents so that a fault run ends in ngspice with numbers.
+TEST(VerilogA, FlippedLogTermStaysFiniteThroughTheBracket) {
+  fs::path osdi = binary_dir / "eracm.osdi";
+  ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
+  fs::path folder = fresh_folder("flipped_log");
+
+  // deliberate test bug, applied to a copy of the model only
+  std::string text = read_text(source_dir / "va" / "eracm.va");
+  const std::string original = "f = q + ln(q) - z;";
+  auto at = text.find(original);
+  ASSERT_NE(at, std::string::npos);
+  ASSERT_EQ(text.find(original, at + 1), std::string::npos);
+  text.replace(at, original.size(), "f = q - ln(q) - z;");
+  write_text(folder / "flipped.va", text);
+  ASSERT_EQ(compile_model(folder / "flipped.va", folder), 0) << read_text(folder / "openvaf.log");
+
+  std::vector<Parameters> cards = {n_card()};
+  std::vector<Point> points(3);
+  points[0].terminals = {0.7, 0.0, 0, 0};  // off
+  points[1].terminals = {0.7, 0.7, 0, 0};  // on
+  points[2].terminals = {0.05, 0.7, 0, 0};  // linear
+  write_spiceinit(folder, folder / "eracm.osdi");
+  write_text(folder / "flipped.cir", comparison_deck(cards, points));
+  ASSERT_EQ(run_in(folder, "ngspice -b flipped.cir", "ngspice.log"), 0) << read_text(folder / "ngspice.log");
+  auto printed = parse_print(read_text(folder / "op.txt"), "op.txt");
+  ASSERT_EQ(printed.size(), points.size() * quantities.size());
+  for (const auto& [name, value] : printed) EXPECT_TRUE(std::isfinite(value)) << name;
+
+  double on = evaluate(n_card(), {}, points[1].terminals).id;
+  std::printf("flipped log term: on-current %.6g A against %.6g A, ratio %.4g\n", printed.at("@n2[ids]"), on,
+              printed.at("@n2[ids]") / on);
+  std::printf("flipped log term: off-current %.6g A against %.6g A\n", printed.at("@n1[ids]"),
+              evaluate(n_card(), {}, points[0].terminals).id);
+  EXPECT_NE(printed.at("@n2[ids]"), on);
+}
+
+}  // namespace
+}  // namespace eracm::model

@@ -1,0 +1,167 @@
+// Current-based MOS model with the short-channel terms of the eracm fit.
+`include "disciplines.vams"
+
+module eracm(d, g, s, b);
+  inout d, g, s, b;
+  electrical d, g, s, b;
+
+  // CARD PARAMETERS
+  parameter integer type = 1 from [-1:1] exclude 0;
+  parameter real is = 0 from [0:inf);               // A per fin at lref
+  parameter real n = 1 from (0:inf);
+  parameter real vt0 = 0;                           // V
+  parameter real cox = 0 from [0:inf);              // F per fin at lref
+  parameter real sigma = 0;                         // V/V
+  parameter real zeta = 0 from [0:inf);
+  parameter real theta = 0 from [0:inf);
+  parameter real lambda = 0 from [0:inf);           // 1/V
+  parameter real msat = 4 from [1:inf);
+  parameter real cgso = 0;                          // F per fin
+  parameter real cgdo = 0;                          // F per fin
+  parameter real lref = 20e-9 from (0:inf);         // m
+
+  // INSTANCE PARAMETERS
+  (* type="instance" *) parameter real l = 20e-9 from (0:inf);
+  (* type="instance" *) parameter real nfin = 1 from (0:inf);
+
+  // OPERATING POINT
+  (* desc="drain current", units="A" *) real ids;
+  (* desc="gate charge", units="C" *) real qg;
+  (* desc="drain charge", units="C" *) real qd;
+  (* desc="source charge", units="C" *) real qs;
+  (* desc="bulk charge", units="C" *) real qb;
+  (* desc="inversion charge, type-normalised sign", units="C" *) real qi;
+  (* desc="forward level", units="" *) real ifwd;
+  (* desc="reverse level", units="" *) real irev;
+  (* desc="saturation voltage, 0 without velocity limit", units="V" *) real vdsat;
+  (* desc="thermal voltage", units="V" *) real phit;
+
+  // INVERSION
+  // q with q + ln q = x + 1. Each step stays inside (q/10, 10q), and a step that is not a number falls to the lower edge.
+  analog function real charge_of_voltage;
+    input x;
+    real x;
+    real z, q, f, next, lower, upper;
+    integer step;
+    begin
+      z = x + 1;
+      if (z > 1)
+        q = z - ln(z);
+      else
+        q = exp(max(z, -600));
+      for (step = 0; step < 6; step = step + 1) begin
+        f = q + ln(q) - z;
+        next = q - 2 * f * q * (q + 1) / (2 * (q + 1) * (q + 1) + f);
+        lower = q / 10;
+        upper = q * 10;
+        if (!(next > lower))
+          next = lower;
+        if (!(next < upper))
+          next = upper;
+        q = next;
+      end
+      charge_of_voltage = q;
+    end
+  endfunction
+
+  // CHARGE PARTITION
+  // Q_S of Table I over -C_ox n phi_t, as a polynomial in the near and far charges.
+  analog function real partition;
+    input near, far, total;
+    real near, far, total;
+    begin
+      partition = (40 * near + 20 * far + 45 * near * near + 50 * near * far + 25 * far * far + 12 * near * near * near
+                   + 24 * near * near * far + 16 * near * far * far + 8 * far * far * far)
+                  / (30 * total * total);
+    end
+  endfunction
+
+  real vgn, vdn, vsn, current_scale, coxt;
+  real vp, xs, xd, qsrc, qdrn, sign, q_high, x_high, vds;
+  real radical, total, ratio, vdseff, q_low, u, level, id;
+  real a, bb, sum, scale, qs_channel, qd_channel, qb_channel, qg_channel, overlap_source, overlap_drain;
+
+  analog begin
+    phit = $vt;
+    vgn = type * V(g, b);
+    vdn = type * V(d, b);
+    vsn = type * V(s, b);
+
+    current_scale = is * nfin * lref / l;
+    coxt = cox * nfin * l / lref;
+
+    // LEVELS
+    vp = (vgn - vt0 + sigma * (vdn + vsn)) / n;
+    xs = (vp - vsn) / phit;
+    xd = (vp - vdn) / phit;
+    qsrc = charge_of_voltage(xs);
+    qdrn = charge_of_voltage(xd);
+    ifwd = qsrc * (qsrc + 2);
+    irev = qdrn * (qdrn + 2);
+
+    // ORIENTATION
+    if (vsn <= vdn) begin
+      sign = 1;
+      q_high = qsrc;
+      x_high = xs;
+      vds = vdn - vsn;
+    end else begin
+      sign = -1;
+      q_high = qdrn;
+      x_high = xd;
+      vds = vsn - vdn;
+    end
+
+    // VELOCITY SATURATION
+    vdseff = vds;
+    vdsat = 0;
+    if (zeta > 0) begin
+      radical = sqrt((1 + zeta) * (1 + zeta) + 2 * zeta * q_high);
+      total = (1 + zeta) + radical;
+      vdsat = phit * (2 * q_high / total + ln((radical + 1 - zeta) * total / (2 * zeta * (2 + q_high))));
+      ratio = vds / vdsat;
+      if (ratio > 1)
+        vdseff = vdsat / pow(1 + pow(1 / ratio, msat), 1 / msat);
+      else if (ratio > 0)
+        vdseff = vds / pow(1 + pow(ratio, msat), 1 / msat);
+    end
+    q_low = charge_of_voltage(x_high - vdseff / phit);
+
+    // CURRENT
+    u = q_high - q_low;
+    level = u * (u + 2 * q_low + 2);
+    id = sign * current_scale * level * (1 + lambda * (vds - vdseff))
+         / ((1 + zeta * u) * (1 + theta * (q_high + q_low) / 2));
+
+    // CHARGES
+    if (vsn <= vdn) begin
+      a = q_high;
+      bb = q_low;
+    end else begin
+      a = q_low;
+      bb = q_high;
+    end
+    sum = 2 + a + bb;
+    scale = -coxt * n * phit;
+    qi = scale * (3 * (a + bb) + 2 * (a * a + a * bb + bb * bb)) / (3 * sum);
+    qs_channel = scale * partition(a, bb, sum);
+    qd_channel = scale * partition(bb, a, sum);
+    qb_channel = -((n - 1) / n) * qi;
+    qg_channel = -(qi + qb_channel);
+
+    // OVERLAP
+    overlap_source = cgso * nfin * (vgn - vsn);
+    overlap_drain = cgdo * nfin * (vgn - vdn);
+
+    ids = type * id;
+    qg = type * (qg_channel + overlap_source + overlap_drain);
+    qs = type * (qs_channel - overlap_source);
+    qd = type * (qd_channel - overlap_drain);
+    qb = type * qb_channel;
+
+    I(d, s) <+ ids;
+    I(g, b) <+ ddt(qg);
+    I(d, b) <+ ddt(qd);
+    I(s, b) <+ ddt(qs);
+  end
+endmodule

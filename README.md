@@ -1,0 +1,31 @@
+# eracm
+
+eracm fits the current-based MOS model of "A Current-Based Model for the MOS Transistor" to the ASAP7 BSIM-CMG devices and carries the fitted model to cell delay. One C++17 program, `eracm`, runs the kit's BSIM-CMG cards in ngspice, extracts the paper's I_S, n and V_P(V_G), fits the short-channel terms that we add, writes a Verilog-A model that OpenVAF compiles, reruns the kit's cell netlists with that model in place of BSIM-CMG, and writes one small NLDM Liberty file per cell and flavour.
+
+| Output | Where |
+| --- | --- |
+| Parameter files, one a flavour and polarity | `models/<flavour>_<polarity>.param` |
+| ngspice model cards of the fitted model | `models/eracm_tt.lib` |
+| Verilog-A model, compiled by OpenVAF | `va/eracm.va`, `build/release/eracm.osdi` |
+| Extraction and fit report | `reports/extraction.md` |
+| Liberty, one file a cell and flavour | `liberty/tt/<cell>.lib` |
+| Liberty, one library a flavour, for mapping | `build/liberty/eracm_<flavour>_tt.lib` |
+
+The model is described in `doc/model.md`, and the review of the plan in `doc/design_review.rst`. Items of the plan that are not built, and figures that are not met, are listed in `signoff/pending`.
+
+## Commands
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds the program and the model, then runs the main job: sweeps, extraction, fit, cards and every Liberty file of the configuration |
+| `make test` | the test command: GoogleTest through ctest, the CI sample rebuilt into `build/liberty/`, `signoff run signoff/eracm.toml`, and the pending list, which must name no accuracy check |
+
+`make JOBS=N` sets the number of workers (default: every core). Each worker runs one ngspice at a time in its own folder under `build/run/`, and results are cached in `build/cache/` under a key that hashes the deck text, every file the deck loads and the whole `ngspice --version` output, so a rerun with nothing changed runs no simulation. `build/release/eracm jobs` prints the simulations that are not cached yet as shell lines, for a batch system.
+
+## Sign-off
+
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It simulates every Liberty table again against the kit's own transistors and holds it to the specification. We configure it in `signoff/eracm.toml`, which includes the locked limits in `signoff/eracm.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
+
+## Requirements
+
+The Debian packages in `packages.txt` are installed by `.ci/run`. Every package that the statement of work names is served (libgtest-dev, libeigen3-dev, zlib1g-dev, libssl-dev), so none stands in for another. ngspice 45 with OSDI, OpenVAF, OpenSTA (`sta`), Yosys and `signoff` come with the machine, as do the ASAP7 kit under `$PDK_ROOT` and the flow's ASAP7 platform under `$FLOW_HOME`. `.ci/run` stops when one of them is missing.

@@ -1,0 +1,107 @@
+# Device model
+
+The eracm device model is the current-based MOS model of "A Current-Based Model for the MOS Transistor" with a few short-channel terms of our own. It is written twice with the same equations and the same fixed step count: once in Verilog-A (`va/eracm.va`, module `eracm`, compiled by OpenVAF and loaded into ngspice through OSDI) and once in C++ (`src/model/`) for the fitter and the unit tests. A unit test runs both on the same 200 bias points and holds them to 1e-9 relative.
+
+## Model as implemented
+
+All voltages are taken against the body and normalised by the type: v = type·(V − V_B). For the p-type card with its body at the rail this is the mirror V → V_DD − V, and the terminal current and charges are multiplied by the type again on the way out. The per-fin card values hold at length `lref` and are scaled by the instance as I_S = is·nfin·lref/l and C_ox = cox·nfin·l/lref. The thermal voltage φ_t is kT/q at the simulator temperature (`$vt` in Verilog-A). The C++ copy uses the constants that OpenVAF uses for `$vt` (k = 1.3806488e-23 J/K, q = 1.602176565e-19 C), so that both copies see the same φ_t.
+
+The pinch-off voltage carries a DIBL term, V_P = (v_g − vt0 + sigma·(v_d + v_s))/n. Each channel end has x = (V_P − v)/φ_t and a normalised charge q = √(1 + i) − 1, where i is the forward or reverse level. With i_P = 3 in eq. (6) of the paper, x = q − 1 + ln q, so q solves q + ln q = z with z = x + 1. The solver never forms e^z for z > 1. It starts from q = z − ln z for z > 1 and from q = e^z otherwise (z floored at −600 to stay clear of underflow), then takes exactly six Halley steps. Each step is kept inside (q/10, 10q), and a step that is not a number falls to the lower edge, so q stays finite and positive for every finite x, also when the equation has no root. The level is i = q·(q + 2), and the reverse direction forms q = i/(1 + √(1 + i)).
+
+The side with the higher charge drives the current. We choose it from the voltages (forward when v_s ≤ v_d), which orders q_s and q_d the same way and keeps exact ties exact under exchange. Velocity saturation limits the drain-side charge smoothly. The saturation charge of the ACM model, q_dsat = q_hi·[1 − 2/((1 + zeta) + √((1 + zeta)² + 2·zeta·q_hi))], gives vdsat = φ_t·[(q_hi − q_dsat) + ln(q_hi/q_dsat)], and the drain-source voltage is limited as BSIM-CMG does it:
+
+    vdseff = vds / (1 + (vds/vdsat)^msat)^(1/msat)
+    q_lo_eff = q(x_hi − vdseff/φ_t)
+
+Both copies evaluate q_dsat and vdsat in a rearranged form without the cancellation of 1 − 2/(…) at small zeta, and write vdseff as vdsat/(1 + (vdsat/vds)^msat)^(1/msat) above vdsat so that the power cannot overflow. With zeta = 0 there is no limit (vdseff = vds), q_lo_eff equals q_lo up to rounding, and the reported vdsat is 0.
+
+The current is
+
+    u = q_hi − q_lo_eff
+    I_D = sign · I_S · u·(u + 2·q_lo_eff + 2) · (1 + lambda·(vds − vdseff)) / [(1 + zeta·u)·(1 + theta·(q_hi + q_lo_eff)/2)]
+
+where sign is +1 forward and −1 reverse. Exchanging source and drain flips the sign of I_D exactly.
+
+The charges are those of Table I with A = 1 + q_s' and B = 1 + q_d', where q_hi and q_lo_eff are put back on their own sides. Q_I, Q_S and Q_D = Q_I − Q_S are evaluated as polynomials in q_s' and q_d', which is the same function with the −1 and −1/2 of the table cancelled by hand, so weak-inversion charges keep full precision. Q_D is the Q_S polynomial with the sides exchanged, so Q_S + Q_D = Q_I is checked rather than built in. The body charge is Q_B = −((n − 1)/n)·Q_I and the gate charge Q_G = −(Q_I + Q_B) = −Q_I/n. Overlap and fringe add cgso·nfin·(v_g − v_s) and cgdo·nfin·(v_g − v_d) to Q_G and take them from Q_S and Q_D. The Verilog-A module contributes I(d,s) = type·I_D and the terminal charges through ddt() on the branches (g,b), (d,b) and (s,b), so the four charges sum to zero.
+
+### Parameters
+
+| Name | Unit | Meaning | Range |
+| --- | --- | --- | --- |
+| `type` | | +1 n-type, −1 p-type | ±1 |
+| `is` | A | normalisation current I_S per fin at `lref` | ≥ 0 |
+| `n` | | slope factor | > 0 |
+| `vt0` | V | threshold voltage of V_P(V_G) | |
+| `cox` | F | gate oxide capacitance C_ox per fin at `lref` | ≥ 0 |
+| `sigma` | V/V | drain-induced barrier lowering | |
+| `zeta` | | velocity saturation | ≥ 0 |
+| `theta` | | mobility reduction | ≥ 0 |
+| `lambda` | 1/V | channel-length modulation beyond vdsat | ≥ 0 |
+| `msat` | | order of the smooth saturation limit | ≥ 1 |
+| `cgso`, `cgdo` | F | gate-source and gate-drain overlap and fringe capacitance per fin | |
+| `lref` | m | length at which `is` and `cox` hold | > 0 |
+
+The instance parameters are `l` (m, default 20 nm) and `nfin` (default 1). The C++ `evaluate` and `capacitances` throw on a value outside these ranges, on a value that is not finite, and `get` and `set` throw on a name that is not in the table. A card in ngspice reads `.model eracm_nmos_rvt eracm type=1 is=…`, and an instance `N1 d g s b eracm_nmos_rvt l=20n nfin=3`.
+
+### Operating-point values
+
+| Name | Unit | Value |
+| --- | --- | --- |
+| `ids` | A | current into the drain |
+| `qg`, `qd`, `qs`, `qb` | C | terminal charges with overlap |
+| `qi` | C | inversion charge, type-normalised sign |
+| `ifwd`, `irev` | | forward and reverse levels from the source and drain voltages |
+| `vdsat` | V | saturation voltage, 0 for zeta = 0 |
+| `phit` | V | thermal voltage |
+
+They are read in ngspice as `@n1[ids]` and so on, after a `save` of the same names. The C++ `capacitances` gives cgg = ∂Q_G/∂V_G, cgs = −∂Q_G/∂V_S and cgd = −∂Q_G/∂V_D as BSIM-CMG does, by forward differentiation through the same code, with the derivative of q taken from the implicit relation dq/dx = q/(1 + q).
+
+## The paper's model and our additions
+
+From "A Current-Based Model for the MOS Transistor" (sections 2 to 4 and Table I) we take the drain current I_D = I_S·(i_f − i_r), the relation (3.a) between charge and level, the source and drain voltage relation (6) with i_P = 3, V_P as a linear function of V_G with slope 1/n, and the Table I charges Q_I, Q_S, Q_D and Q_B. The Table I capacitances C_gs and C_gd follow from our Q_G as −∂Q_G/∂V_S and −∂Q_G/∂V_D.
+
+The following are ours and are not in the paper:
+
+- `sigma`, the DIBL term in V_P.
+- `zeta`, velocity saturation, with the ACM saturation charge q_dsat, the smooth limit of order `msat` and the current divided by 1 + zeta·u. A hard hold of the drain charge at q_dsat puts a step into C_gs where the drain charge meets q_dsat, and the smooth limit is used for that reason.
+- `theta`, mobility reduction through 1 + theta·(q_hi + q_lo_eff)/2.
+- `lambda`, channel-length modulation through 1 + lambda·(vds − vdseff).
+- `cgso` and `cgdo`, overlap and fringe charge.
+- The constant term of Table I's Q_B is left out. It is singular at n = 1, and with n held constant it depends on no terminal voltage, so it moves no current.
+- The length and fin scaling of I_S and C_ox, the solution of (6) by bracketed Halley steps, and the choice of the driving side from the voltages.
+
+Table I prints the last term of the Q_S numerator as 2(√(1 + i_f))³. The partition only sums to Q_I with 2(√(1 + i_r))³, that is 2B³, and the model uses 2B³. The check Q_S + Q_D = Q_I below holds to 1e-12 with it.
+
+## Limits
+
+- With n constant and the Q_B constant left out, the intrinsic C_gg = ∂Q_G/∂V_G equals (C_gs + C_gd)/n at sigma = 0. Table I gives C_gg = C_gs + C_gd + ((n − 1)/n)·(C_ox − C_gs − C_gd), which is larger by the depletion term ((n − 1)/n)·C_ox, about 2 percent of C_ox at n = 1.02. A Q_B with constant n and without its constant term does not give that part of Table I's C_gb. This stands as a listed miss (see the tests), and the gate capacitance is short by that term in every operating region until Q_G carries it.
+- Gate leakage, GIDL and junction currents are not modelled, so no leakage power is claimed from this model.
+- Only φ_t follows the temperature. The card values hold at the temperature at which they were fitted.
+
+## Tests
+
+The unit tests are in `tests/model/` and run as `test_model`. Every invariant test uses cards with all short-channel terms switched on (is near 4e-7 A, n near 1.02, vt0 near 0.25 V, cox near 5e-17 F, cgso = cgdo near 1e-17 F, sigma near 0.03, zeta near 0.3, theta near 0.05, lambda near 0.1, msat 3 and 4), one n-type and one p-type. The figures below are from the last run of the test binary.
+
+| Test | What runs | Result |
+| --- | --- | --- |
+| Source-drain exchange, C++ | 3,078 bias points, both types, including V_DS = 0 and V_DS = 1 nV | I_D flips sign exactly at every point |
+| Charge partition | 2,432 bias points, both types, overlap zero | Q_S + Q_D = Q_I to 1e-12 relative |
+| Charge sum | the same grid with overlap | four terminal charges sum to zero to 1e-12 of their magnitudes |
+| Pinch-off current | x_s = 0, deep saturation, zeta = sigma = theta = lambda = 0, l = 24 nm, nfin = 3 | I_D = 3·I_S to 1e-9, both types |
+| Pinch-off charges | x_s = x_d = 0 with every term on | Q_I = −C_ox·n·φ_t, Q_S = Q_D = Q_I/2 plus overlap, to 1e-12 |
+| Saturation voltage | q_hi = 1, zeta = 0.3 | vdsat equals the ACM formula to 1e-12, q_lo_eff within 1e-4 of q_dsat in deep saturation |
+| Table I C_gs, C_gd | V_DS = 0.3 V, zeta = sigma = 0, three gate voltages, both types | central differences of Q_G within 1e-6 and exact derivatives within 1e-10 of Table I |
+| Table I C_gg | V_DS = 0.3 V, V_G = 0.5 V | listed miss: C_gg short by 9.80e-19 F, which is ((n − 1)/n)·C_ox of the card |
+| Exact capacitances | 32 bias points, both types | within 1e-6·C_ox of central differences |
+| Inversion round trip | i_f from 1e-6 to 1e6, ten points a decade | worst relative error 2e-15 |
+| Inversion range | x from −40 to 1000 in steps of 0.01, and x out to ±1e300 | q finite, positive and rising, residual within 1e-13 |
+| C_gs smoothness | V_S = 0, V_G from 0 to 0.7 V in 1 mV steps, V_D = 0.7, 0.2, 0.1 and 0.05 V, both types | no second difference past the bound, worst 0.48 of it |
+| Hard hold, negative control | the same sweep with q_lo held at q_dsat by a max, in the test only | step found at V_D = 0.1 and 0.05 V, 37 to 94 times the bound, within 2 mV of the release |
+| OpenVAF | compile `va/eracm.va` | no warning |
+| C++ against Verilog-A | one ngspice op of 200 devices (fixed seed, four cards, 90 forward, 90 reverse, 20 at V_DS = 0, 100 p-type) | I_D and four charges agree to 1e-9 relative, worst 3.8e-14 |
+| Exchange in ngspice | 20 fixed-seed bias points and their exchanged copies, both types, printed with 17 digits | I_D flips sign exactly in every pair |
+| Flipped log term | a copy of the Verilog-A with q − ln q in the inversion, compiled and run at three biases | ngspice finishes and every value is finite |
+
+The smoothness bound is twice the second difference of an exponential rising as e^(V_G/(n·φ_t)), the fastest rise of the intrinsic C_gs, plus 1e-26 F for rounding. At V_D = 0.7 V the device is past vdsat over the whole gate sweep, so the onset of saturation is crossed only in the sweeps at 0.1 and 0.05 V, which a separate test confirms from the reported vdsat. In the flipped copy the on-current of the test card was 1.28 times the correct one and the off-current fell from 2.9e-10 A to 2.9e-16 A.
+
+The C++ comparison uses floors of 1e-21 A and 1e-30 C, nine decades below the off current of one fin and the weak-inversion channel charge. ngspice runs in a fresh folder under the build tree, with one thread and the temperature set to 25 °C, and a failed or missing run fails the test.
