@@ -1,7 +1,8 @@
 BUILD := build/release
 JOBS ?= $(shell nproc)
 ERACM := $(BUILD)/eracm
-CELLS := NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R
+# The cells of the configuration, read from its one-line list.
+CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/eracm.toml | tr -d '",')
 
 export TMPDIR ?= /tmp
 export TERM ?= xterm
@@ -18,9 +19,14 @@ build:
 	cmake --build $(BUILD) -j $(JOBS)
 
 # TESTS
-# The pending list is printed even when the sign-off fails, and either failure fails the target.
+# The kit median of each cell and the pending list are read even when the sign-off fails, and any failure
+# fails the target.
 test: unit sample
-	status=0; signoff run signoff/eracm.toml || status=$$?; $(ERACM) pending signoff/pending || status=1; exit $$status
+	status=0; \
+	signoff run signoff/eracm.toml || status=1; \
+	$(ERACM) kit-median build/signoff/eracm/models/reference.tt.csv --cells "$(CELLS)" || status=1; \
+	$(ERACM) pending signoff/pending || status=1; \
+	exit $$status
 
 unit: build
 	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)

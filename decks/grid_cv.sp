@@ -1,0 +1,32 @@
+eracm C-V grid of {{card}} from the BSIM-CMG operating point
+.include {{model_file}}
+.temp 25
+
+* TYPE-NORMALISED BIAS
+* Every node sits at rail + gain * (its normalised source), so a p-type card (rail at the supply, gain -1)
+* sees each node mirrored about the rail. The capacitances keep their sign under the mirror.
+vrail rail 0 {{rail}}
+vdn dn 0 0
+vgn gn 0 0
+vsn sn 0 0
+ed d rail dn 0 {{gain}}
+eg g rail gn 0 {{gain}}
+es s rail sn 0 {{gain}}
+vb b rail 0
+n1 d g s b {{card}} l=20n nfin=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save v(gn) v(dn) @n1[cgg] @n1[cgs] @n1[cgd]
+dc vdn 0 {{top}} {{step}} vgn 0 {{top}} {{step}}
+let vg = v(gn)
+let vd = v(dn)
+let cgg = @n1[cgg]
+let cgs = @n1[cgs]
+let cgd = @n1[cgd]
+wrdata cv.txt vg vd cgg cgs cgd
+.endc
+.end

@@ -1,0 +1,39 @@
+eracm I-V grid of {{card}}, normal and with source and drain exchanged
+.include {{model_file}}
+.temp 25
+
+* TYPE-NORMALISED BIAS
+* Every node sits at rail + gain * (its normalised source), so a p-type card (rail at the supply, gain -1)
+* sees each node mirrored about the rail.
+vrail rail 0 {{rail}}
+vdn dn 0 0
+vgn gn 0 0
+vsn sn 0 0
+ed d rail dn 0 {{gain}}
+eg g rail gn 0 {{gain}}
+es s rail sn 0 {{gain}}
+vb b rail 0
+n1 d g s b {{card}} l=20n nfin=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+save i(ed) v(gn) v(dn) v(sn)
+
+* NORMAL
+dc vdn 0 {{top}} {{step}} vgn 0 {{top}} {{step}}
+let vg = v(gn)
+let vd = v(dn)
+let id = {{current_sign}}*i(ed)
+wrdata iv_normal.txt vg vd id
+
+* EXCHANGED
+dc vsn 0 {{top}} {{step}} vgn 0 {{top}} {{step}}
+let vg = v(gn)
+let vs = v(sn)
+let id = {{current_sign}}*i(ed)
+wrdata iv_exchanged.txt vg vs id
+.endc
+.end

@@ -1,0 +1,209 @@
+#include <algorithm>
+#include <cmath>
+#include <numeric>
+
+#include "deck/deck.h"
+#include "fit/detail.h"
+#include "fit/fit.h"
+
+namespace eracm::fit {
+
+namespace {
+
+std::string where(const Sweep& sweep) { return "sweep at V_G = " + deck::number(sweep.vg) + " V"; }
+
+// Point order of rising V_S. A sweep may come in either direction, but never with a repeated or unordered V_S.
+std::vector<std::size_t> rising_order(const Sweep& sweep) {
+  const std::size_t size = sweep.vs.size();
+  if (size < 2) throw FitError(where(sweep) + ": fewer than two points");
+  for (const auto* values : {&sweep.id, &sweep.gms, &sweep.gmg, &sweep.gmd}) {
+    if (values->size() != size) throw FitError(where(sweep) + ": columns of unequal length");
+  }
+  for (std::size_t index = 0; index < size; ++index) {
+    for (const auto* values : {&sweep.vs, &sweep.id, &sweep.gms, &sweep.gmg, &sweep.gmd}) {
+      if (!std::isfinite((*values)[index])) {
+        throw FitError(where(sweep) + ": point " + std::to_string(index + 1) + " is not finite");
+      }
+    }
+  }
+
+  std::vector<std::size_t> order(size);
+  std::iota(order.begin(), order.end(), 0);
+  const bool descending = sweep.vs.back() < sweep.vs.front();
+  if (descending) std::reverse(order.begin(), order.end());
+  for (std::size_t index = 1; index < size; ++index) {
+    if (!(sweep.vs[order[index]] > sweep.vs[order[index - 1]])) {
+      throw FitError(where(sweep) + ": V_S is not monotonic at point " + std::to_string(order[index] + 1));
+    }
+  }
+  return order;
+}
+
+double lerp(double a, double b, double t) { return a + t * (b - a); }
+
+// |I_D| at V_S = V_G - guard_offset, by linear interpolation.
+double guard_reference(const Sweep& sweep, const std::vector<std::size_t>& order) {
+  const double target = sweep.vg - guard_offset;
+  for (std::size_t index = 0; index + 1 < order.size(); ++index) {
+    const std::size_t a = order[index], b = order[index + 1];
+    if (sweep.vs[a] <= target && target <= sweep.vs[b]) {
+      const double t = (target - sweep.vs[a]) / (sweep.vs[b] - sweep.vs[a]);
+      return std::fabs(lerp(sweep.id[a], sweep.id[b], t));
+    }
+  }
+  throw FitError(where(sweep) + ": V_S = V_G - " + deck::number(guard_offset) + " V is outside the sweep");
+}
+
+double universal(double level) { return (1 + std::sqrt(1 + level)) / 2; }
+
+}  // namespace
+
+// SUMMARY
+double median(std::vector<double> values) {
+  if (values.empty()) throw FitError("median of no values");
+  std::sort(values.begin(), values.end());
+  const std::size_t middle = values.size() / 2;
+  return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
+}
+
+void summarise(Extraction& result, const std::string& card) {
+  if (static_cast<int>(result.crossings.size()) < minimum_crossings) {
+    throw FitError("card " + card + ": " + std::to_string(result.crossings.size()) + " V_G values cross " +
+                   deck::number(crossing_ratio) + ", at least " + std::to_string(minimum_crossings) + " are needed");
+  }
+
+  // Normalisation current and slope factor
+  std::vector<double> currents, slopes;
+  for (const auto& crossing : result.crossings) {
+    currents.push_back(crossing.is);
+    slopes.push_back(crossing.n);
+  }
+  result.is = median(currents);
+  const auto [least, greatest] = std::minmax_element(currents.begin(), currents.end());
+  if (!(*least > 0)) throw FitError("card " + card + ": an I_S(V_G) is not positive");
+  result.spread = *greatest / *least;
+  result.n_ratio = median(slopes);
+
+  // V_P = (V_G - V_T0)/n by least squares
+  const double count = static_cast<double>(result.crossings.size());
+  double mean_gate = 0, mean_pinch = 0;
+  for (const auto& crossing : result.crossings) {
+    mean_gate += crossing.vg / count;
+    mean_pinch += crossing.vs / count;
+  }
+  double covariance = 0, variance = 0;
+  for (const auto& crossing : result.crossings) {
+    covariance += (crossing.vg - mean_gate) * (crossing.vs - mean_pinch);
+    variance += (crossing.vg - mean_gate) * (crossing.vg - mean_gate);
+  }
+  const double slope = covariance / variance;
+  if (!(slope > 0)) throw FitError("card " + card + ": V_P does not rise with V_G");
+  const double intercept = mean_pinch - slope * mean_gate;
+  result.n_slope = 1 / slope;
+  result.vt0 = -intercept / slope;
+}
+
+const std::vector<double>& departure_levels() {
+  static const std::vector<double> levels = {0.1, 1, 10, 100};
+  return levels;
+}
+
+// CROSSING
+std::optional<Crossing> find_crossing(const Sweep& sweep, double phit) {
+  const auto order = rising_order(sweep);
+  const double reference = guard_reference(sweep, order);
+
+  std::optional<Crossing> best;
+  for (std::size_t index = 0; index + 1 < order.size(); ++index) {
+    const std::size_t a = order[index], b = order[index + 1];
+    if (!(sweep.gms[a] > 0 && sweep.gms[b] > 0)) continue;
+    const double above = sweep.id[a] / (phit * sweep.gms[a]);
+    const double below = sweep.id[b] / (phit * sweep.gms[b]);
+    if (!(above > crossing_ratio && below <= crossing_ratio)) continue;
+
+    const double t = (above - crossing_ratio) / (above - below);
+    Crossing crossing;
+    crossing.vg = sweep.vg;
+    crossing.vs = lerp(sweep.vs[a], sweep.vs[b], t);
+    crossing.id = lerp(sweep.id[a], sweep.id[b], t);
+    crossing.is = crossing.id / 3;
+    crossing.reference = reference;
+    const double gms = lerp(sweep.gms[a], sweep.gms[b], t);
+    const double gmg = lerp(sweep.gmg[a], sweep.gmg[b], t);
+    if (!(gmg > 0)) {
+      throw FitError(where(sweep) + ": g_mg at the crossing near V_S = " + deck::number(crossing.vs) +
+                     " V is not positive");
+    }
+    crossing.n = gms / gmg;
+
+    // Leakage guard: gate leakage and GIDL lift the ratio again at low currents, which gives a second crossing.
+    if (!(crossing.id >= guard_factor * reference)) continue;
+    if (!best || crossing.id > best->id) best = crossing;
+  }
+  return best;
+}
+
+// DEPARTURE
+Departure departure_at(const Sweep& sweep, double is, double level, double phit) {
+  if (!(is > 0) || !(level > 0)) throw FitError(where(sweep) + ": I_S and the level must be positive");
+  const auto order = rising_order(sweep);
+  const double first = sweep.id[order.front()] / is;
+  if (!(first >= level)) {
+    throw FitError(where(sweep) + ": i_f = " + deck::number(level) + " is above the swept range (largest i_f " +
+                   deck::number(first) + ")");
+  }
+
+  for (std::size_t index = 0; index + 1 < order.size(); ++index) {
+    const std::size_t a = order[index], b = order[index + 1];
+    const double high = sweep.id[a] / is;
+    const double low = sweep.id[b] / is;
+    if (!(high >= level && low < level)) continue;
+    if (!(sweep.gms[a] > 0 && sweep.gms[b] > 0)) {
+      throw FitError(where(sweep) + ": g_ms is not positive at i_f = " + deck::number(level));
+    }
+    const double t = (high - level) / (high - low);
+    Departure departure;
+    departure.level = level;
+    departure.measured = lerp(sweep.id[a] / (phit * sweep.gms[a]), sweep.id[b] / (phit * sweep.gms[b]), t);
+    departure.universal = universal(level);
+    departure.ratio = departure.measured / departure.universal;
+    return departure;
+  }
+  throw FitError(where(sweep) + ": i_f = " + deck::number(level) + " is below the swept range");
+}
+
+// EXTRACTION
+Extraction extract(const std::vector<Sweep>& sweeps, double phit, const std::string& card,
+                   std::optional<double> departure_gate) {
+  Extraction result;
+  for (const auto& sweep : sweeps) {
+    try {
+      const auto crossing = find_crossing(sweep, phit);
+      if (crossing) result.crossings.push_back(*crossing);
+      else result.left_out.push_back(sweep.vg);
+    } catch (const FitError& error) {
+      throw FitError("card " + card + ": " + error.what());
+    }
+  }
+  summarise(result, card);
+
+  // Departure from the universal curve
+  if (!departure_gate) return result;
+  const auto chosen = std::find_if(sweeps.begin(), sweeps.end(), [&](const Sweep& sweep) {
+    return std::fabs(sweep.vg - *departure_gate) < 1e-9;
+  });
+  if (chosen == sweeps.end()) {
+    throw FitError("card " + card + ": no sweep at V_G = " + deck::number(*departure_gate) + " V for the departure");
+  }
+  result.departure_gate = chosen->vg;
+  for (const double level : departure_levels()) {
+    try {
+      result.departures.push_back(departure_at(*chosen, result.is, level, phit));
+    } catch (const FitError& error) {
+      throw FitError("card " + card + ": " + error.what());
+    }
+  }
+  return result;
+}
+
+}  // namespace eracm::fit

@@ -1,0 +1,209 @@
+#pragma once
+
+#include <filesystem>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "kit/kit.h"
+#include "model/model.h"
+#include "run/run.h"
+
+namespace eracm::fit {
+
+// Every failure names the card, the V_G, the file or the line.
+struct FitError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// EXTRACTION RULES
+constexpr double crossing_ratio = 1.5;             // I_F/(phi_t g_ms) at i_f = 3
+constexpr double guard_factor = 100;               // crossing current over |I_D| at V_S = V_G - guard_offset
+constexpr double guard_offset = 0.1;               // V
+constexpr int minimum_crossings = 10;
+constexpr double relative_floor = 1e-9;            // A; residuals and errors are absolute below this current
+const std::vector<double>& departure_levels();     // 0.1, 1, 10, 100
+
+// BIAS PLAN
+// Every bias is type-normalised. An n-type card sees it as written with the body at 0 V, a p-type card sees
+// every node mirrored as V -> nom_voltage - V with the body at the rail.
+int card_type(const std::string& card);  // +1 for nmos_*, -1 for pmos_*, otherwise an error
+model::Terminals terminals_of(int type, double nom_voltage, double vd, double vg, double vs);
+
+std::vector<double> gate_voltages(double nom_voltage);    // 0.15 V to nom_voltage in 25 mV steps
+std::vector<double> source_voltages(double vg);           // V_G - 0.9 V to V_G in 1 mV steps
+constexpr double iv_step = 0.025;                         // V; the 50 mV points are fitted, the rest held back
+constexpr double cv_step = 0.1;                           // V
+
+// MEASUREMENTS
+// One V_S sweep at fixed V_G and V_D, normalised so that I_D > 0 in forward operation.
+struct Sweep {
+  double vg = 0;
+  std::vector<double> vs;
+  std::vector<double> id;   // terminal drain current, A
+  std::vector<double> gms;  // -dI_D/dV_S, S
+  std::vector<double> gmg;  // dI_D/dV_G, S
+  std::vector<double> gmd;  // dI_D/dV_D, S
+};
+
+struct IvPoint {
+  double vg = 0, vd = 0, vs = 0;  // an exchanged point has vd = 0 and the swept value on vs
+  double id = 0;                  // A
+  bool held_back = false;         // at a 25 mV offset of the 50 mV fit grid
+};
+
+struct CvPoint {
+  double vg = 0, vd = 0;  // vs = 0
+  double cgg = 0, cgs = 0, cgd = 0;
+};
+
+struct Measurement {
+  std::string card;
+  int type = 1;
+  double nom_voltage = 0;
+  std::vector<Sweep> sweeps;
+  std::vector<IvPoint> iv;
+  std::vector<CvPoint> cv;
+  std::vector<std::string> runs;  // "deck key" of every BSIM-CMG run used
+  std::string simulator;          // ngspice release, e.g. ngspice-45
+};
+
+// DECKS
+// The V_S sweep deck of a card. drain is V_D in normalised volts, normally nom_voltage.
+run::Job sweep_job(const kit::Paths& paths, const std::string& card, double nom_voltage, double drain,
+                   const std::vector<double>& gates);
+run::Job iv_job(const kit::Paths& paths, const std::string& card, double nom_voltage);
+run::Job cv_job(const kit::Paths& paths, const std::string& card, double nom_voltage);
+
+// Readers of the run folders. A table that is short, garbled or off the planned biases is an error.
+std::vector<Sweep> read_sweeps(const std::filesystem::path& folder, const std::string& deck,
+                               const std::vector<double>& gates);
+Sweep parse_sweep(const std::string& text, const std::string& deck, double vg);
+std::vector<IvPoint> read_iv(const std::filesystem::path& folder, const std::string& deck, double nom_voltage);
+std::vector<CvPoint> read_cv(const std::filesystem::path& folder, const std::string& deck, double nom_voltage);
+
+// Runs the three decks of every card through the pool, in one batch.
+std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
+                                       double nom_voltage);
+
+// EXTRACTION
+struct Crossing {
+  double vg = 0;
+  double vs = 0;         // V_P(V_G)
+  double id = 0;         // I_F at the crossing, A
+  double is = 0;         // I_F/3
+  double n = 0;          // g_ms/g_mg at the crossing
+  double reference = 0;  // |I_D| at V_S = V_G - guard_offset
+};
+
+struct Departure {
+  double level = 0;      // i_f
+  double measured = 0;   // I_F/(phi_t g_ms)
+  double universal = 0;  // (1 + sqrt(1 + i_f))/2
+  double ratio = 0;      // measured/universal
+};
+
+struct Extraction {
+  std::vector<Crossing> crossings;
+  std::vector<double> left_out;  // V_G without an accepted crossing
+  double is = 0;                 // median of I_S(V_G)
+  double spread = 0;             // max/min of I_S(V_G)
+  double n_ratio = 0;            // median of g_ms/g_mg
+  double n_slope = 0;            // from V_P = (V_G - V_T0)/n
+  double vt0 = 0;
+  double departure_gate = 0;     // V_G of the sweep that the departure is taken on, when taken
+  std::vector<Departure> departures;
+};
+
+// The accepted crossing of one sweep, or none. With several, the one at the largest current.
+std::optional<Crossing> find_crossing(const Sweep& sweep, double phit);
+// measured/universal at i_f = level along the sweep, with i_f = I_D/is. A level off the sweep is an error.
+Departure departure_at(const Sweep& sweep, double is, double level, double phit);
+// The departure is taken only when departure_gate is given, on the sweep at that V_G.
+Extraction extract(const std::vector<Sweep>& sweeps, double phit, const std::string& card,
+                   std::optional<double> departure_gate = std::nullopt);
+
+// The same sweeps evaluated on the C++ model, with central differences for the derivatives.
+std::vector<Sweep> model_sweeps(const model::Parameters& parameters, double nom_voltage, const std::vector<double>& gates);
+double normalised_current(const model::Parameters& parameters, double nom_voltage, double vd, double vg, double vs);
+// The same figures on the model by a root search of the ratio in V_S at each V_G; the fit solves the core with it.
+Extraction extract_model(const model::Parameters& parameters, double nom_voltage, const std::vector<double>& gates);
+
+// FIT
+struct Errors {
+  double worst = 0;   // relative, over points with |I_D| above relative_floor
+  double median = 0;
+  int points = 0;
+  IvPoint at;         // bias of the worst point
+  bool exchanged = false;
+};
+
+struct CvErrors {
+  double worst = 0;   // relative, over cgg, cgs and cgd
+  double median = 0;
+  std::string name;   // cgg, cgs or cgd at the worst point
+  CvPoint at;
+};
+
+struct Tolerance {
+  double is = 1e-3;   // relative
+  double n = 5e-4;    // absolute
+  double vt0 = 2e-4;  // V
+};
+
+struct Options {
+  int outer_iterations = 6;      // target corrections after a check on the swept extraction
+  int fit_iterations = 200;      // Levenberg-Marquardt steps in each outer iteration
+  bool fit_msat = true;          // otherwise msat stays at 4
+  Tolerance tolerance;
+};
+
+struct Result {
+  std::string card;
+  double nom_voltage = 0;        // V_D of the sweeps and top of the grids, V
+  model::Parameters parameters;
+  Extraction measured;           // BSIM-CMG
+  Extraction model_extraction;   // the same extraction on the fitted model
+  Errors fit_points;
+  Errors held_back;
+  CvErrors cv;
+  int outer_iterations = 0;      // used until the extraction matched
+  int fit_steps = 0;             // Levenberg-Marquardt steps over all outer iterations
+  bool msat_fitted = false;
+  std::vector<std::string> at_limit;  // fitted parameters that ended within 1 percent of an end of their range
+  std::vector<std::string> runs;
+  std::string simulator;
+};
+
+Result fit_measurement(const Measurement& measurement, const Options& options = {});
+Errors iv_errors(const model::Parameters& parameters, const Measurement& measurement, bool held_back);
+CvErrors cv_errors(const model::Parameters& parameters, const Measurement& measurement);
+
+Result fit_card(run::Pool& pool, const kit::Paths& paths, const std::string& card, double nom_voltage,
+                const Options& options = {});
+std::vector<Result> fit_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
+                              double nom_voltage, const Options& options = {});
+
+// FILES
+// models/<flavour>_<polarity>.param, e.g. R_n.param for nmos_rvt, and back.
+std::string parameter_file_name(const std::string& card);
+std::string card_of_parameter_file(const std::filesystem::path& file);
+
+std::string parameter_text(const Result& result, const std::string& command);
+void write_parameter_file(const std::filesystem::path& file, const Result& result, const std::string& command);
+// Every parameter of model::parameter_names() exactly once, with its unit; `#` lines are comments.
+model::Parameters parse_parameters(const std::string& text, const std::string& source);
+model::Parameters read_parameter_file(const std::filesystem::path& file);
+
+// models/eracm_tt.lib from parameter files, one .model card each.
+std::string model_cards_text(const std::vector<std::filesystem::path>& parameter_files, const std::string& command);
+void write_model_cards(const std::filesystem::path& library, const std::vector<std::filesystem::path>& parameter_files,
+                       const std::string& command);
+
+// reports/extraction.md
+std::string extraction_report_text(const std::vector<Result>& results, const std::string& command);
+void write_extraction_report(const std::filesystem::path& report, const std::vector<Result>& results,
+                             const std::string& command);
+
+}  // namespace eracm::fit

@@ -1,0 +1,425 @@
+#include <algorithm>
+#include <cmath>
+#include <unsupported/Eigen/LevenbergMarquardt>
+
+#include "deck/deck.h"
+#include "fit/detail.h"
+#include "fit/fit.h"
+
+namespace eracm::fit {
+
+namespace {
+
+// PHYSICAL RANGES
+// Each fitted parameter moves on a logistic, in its logarithm where it must stay positive, so it stays strictly
+// inside its range.
+struct Range {
+  std::string name;
+  double low, high;
+  bool logarithmic;
+};
+
+std::vector<Range> free_parameters(bool with_msat) {
+  std::vector<Range> ranges = {
+      {"sigma", 1e-5, 0.5, true},
+      {"zeta", 1e-4, 50, true},
+      {"theta", 1e-4, 50, true},
+      {"lambda", 1e-4, 10, true},
+      {"cox", 1e-18, 1e-15, true},
+      {"cgso", 1e-20, 1e-16, true},
+      {"cgdo", 1e-20, 1e-16, true},
+  };
+  if (with_msat) ranges.push_back({"msat", 1, 20, true});
+  return ranges;
+}
+
+double logistic(double u) { return 1 / (1 + std::exp(-u)); }
+
+double value_of(const Range& range, double u) {
+  if (!range.logarithmic) return range.low + (range.high - range.low) * logistic(u);
+  const double low = std::log(range.low), high = std::log(range.high);
+  return std::exp(low + (high - low) * logistic(u));
+}
+
+double share_of(const Range& range, double value) {
+  return range.logarithmic ? (std::log(value) - std::log(range.low)) / (std::log(range.high) - std::log(range.low))
+                           : (value - range.low) / (range.high - range.low);
+}
+
+double coordinate_of(const Range& range, double value) {
+  const double margin = 1e-4;
+  double share = share_of(range, value);
+  if (!std::isfinite(share)) share = 0.5;
+  share = std::clamp(share, margin, 1 - margin);
+  return std::log(share / (1 - share));
+}
+
+// RESIDUALS
+// Weights favour what sets cell delay: the on-current across V_D and the gate capacitances.
+constexpr double strong_weight = 3;      // I-V points with V_G within strong_span of the rail
+constexpr double strong_span = 0.2;      // V
+constexpr double capacitance_weight = 2;
+constexpr double failed_core = 1e3;      // residual of a trial point whose core cannot be solved
+
+struct Targets {
+  double is = 0, n = 0, vt0 = 0;
+};
+
+double current_residual(double model_value, double measured) {
+  return (model_value - measured) / std::max(std::fabs(measured), relative_floor);
+}
+
+// CORE
+// The core follows from the terms: is, n and vt0 are moved until the extraction on the model returns the targets.
+// The current scales exactly with is, and n and vt0 act almost alone on their own figures, so plain corrections
+// converge in a few steps. A DIBL change is carried into the start, because sigma shifts n and V_T0 by itself.
+constexpr int core_steps = 8;
+constexpr double core_settled = 1e-3;  // of the tolerance
+
+model::Parameters solve_core(model::Parameters parameters, const model::Parameters& start, const Targets& targets,
+                             double nom_voltage, const std::vector<double>& gates, const Tolerance& tolerance) {
+  parameters.is = start.is;
+  parameters.n = start.n + (parameters.sigma - start.sigma);
+  parameters.vt0 = start.vt0 + (parameters.sigma - start.sigma) * nom_voltage;
+  for (int step = 0; step < core_steps; ++step) {
+    if (!(parameters.n > 0)) throw FitError("core n left its range");
+    const auto extraction = extract_model(parameters, nom_voltage, gates);
+    const double is_gap = targets.is / extraction.is - 1;
+    const double n_gap = targets.n - extraction.n_ratio;
+    const double vt0_gap = targets.vt0 - extraction.vt0;
+    parameters.is *= 1 + is_gap;
+    parameters.n += n_gap;
+    parameters.vt0 += vt0_gap;
+    if (std::fabs(is_gap) < core_settled * tolerance.is && std::fabs(n_gap) < core_settled * tolerance.n &&
+        std::fabs(vt0_gap) < core_settled * tolerance.vt0) {
+      break;
+    }
+  }
+  return parameters;
+}
+
+struct Residuals : Eigen::DenseFunctor<double> {
+  const Measurement* measurement;
+  model::Parameters base;
+  std::vector<Range> ranges;
+  std::vector<const IvPoint*> points;
+  std::vector<double> gates;
+  Targets targets;
+  Tolerance tolerance;
+
+  Residuals(const Measurement& data, const model::Parameters& start, std::vector<Range> free,
+            std::vector<const IvPoint*> fit_points, const Targets& goal, const Tolerance& bounds)
+      : Eigen::DenseFunctor<double>(static_cast<int>(free.size()),
+                                    static_cast<int>(fit_points.size() + 3 * data.cv.size())),
+        measurement(&data),
+        base(start),
+        ranges(std::move(free)),
+        points(std::move(fit_points)),
+        gates(gate_voltages(data.nom_voltage)),
+        targets(goal),
+        tolerance(bounds) {}
+
+  model::Parameters parameters_of(const Eigen::VectorXd& u) const {
+    model::Parameters parameters = base;
+    for (std::size_t index = 0; index < ranges.size(); ++index) {
+      model::set(parameters, ranges[index].name, value_of(ranges[index], u[static_cast<Eigen::Index>(index)]));
+    }
+    return solve_core(parameters, base, targets, measurement->nom_voltage, gates, tolerance);
+  }
+
+  int operator()(const Eigen::VectorXd& u, Eigen::VectorXd& residual) const {
+    model::Parameters parameters;
+    try {
+      parameters = parameters_of(u);
+    } catch (const FitError&) {
+      residual.setConstant(failed_core);
+      return 0;
+    }
+    const double nom = measurement->nom_voltage;
+    Eigen::Index row = 0;
+
+    // I-V grid and its exchange
+    for (const auto* point : points) {
+      const double current = normalised_current(parameters, nom, point->vd, point->vg, point->vs);
+      const double weight = point->vg >= nom - strong_span - 1e-9 ? strong_weight : 1.0;
+      residual[row++] = weight * current_residual(current, point->id);
+    }
+
+    // C-V grid
+    for (const auto& point : measurement->cv) {
+      const auto terminals = terminals_of(parameters.type, nom, point.vd, point.vg, 0);
+      const auto model_value = model::capacitances(parameters, model::Instance{}, terminals);
+      residual[row++] = capacitance_weight * (model_value.cgg - point.cgg) / point.cgg;
+      residual[row++] = capacitance_weight * (model_value.cgs - point.cgs) / point.cgs;
+      residual[row++] = capacitance_weight * (model_value.cgd - point.cgd) / point.cgd;
+    }
+
+    return 0;
+  }
+
+  int df(const Eigen::VectorXd& u, Eigen::MatrixXd& jacobian) const {
+    constexpr double step = 1e-5;
+    Eigen::VectorXd plus(values()), minus(values());
+    for (Eigen::Index column = 0; column < u.size(); ++column) {
+      Eigen::VectorXd shifted = u;
+      shifted[column] = u[column] + step;
+      (*this)(shifted, plus);
+      shifted[column] = u[column] - step;
+      (*this)(shifted, minus);
+      jacobian.col(column) = (plus - minus) / (2 * step);
+    }
+    return 0;
+  }
+};
+
+// Sets the terms and the capacitances against the I-V fit points and the C-V grid, with the core solved for the
+// targets at every trial. Returns the steps taken.
+int fit_parameters(model::Parameters& parameters, const Measurement& measurement, const Targets& targets,
+                   const Options& options) {
+  std::vector<const IvPoint*> points;
+  for (const auto& point : measurement.iv) {
+    if (!point.held_back) points.push_back(&point);
+  }
+  const auto ranges = free_parameters(options.fit_msat);
+  Residuals residuals(measurement, parameters, ranges, points, targets, options.tolerance);
+
+  Eigen::VectorXd u(static_cast<Eigen::Index>(ranges.size()));
+  for (std::size_t index = 0; index < ranges.size(); ++index) {
+    u[static_cast<Eigen::Index>(index)] = coordinate_of(ranges[index], model::get(parameters, ranges[index].name));
+  }
+
+  Eigen::LevenbergMarquardt<Residuals> solver(residuals);
+  solver.setMaxfev(1000000);  // the step count below is the limit
+  auto status = solver.minimizeInit(u);
+  int steps = 0;
+  while (steps < options.fit_iterations) {
+    status = solver.minimizeOneStep(u);
+    ++steps;
+    if (status != Eigen::LevenbergMarquardtSpace::Running) break;
+  }
+  if (status == Eigen::LevenbergMarquardtSpace::ImproperInputParameters ||
+      status == Eigen::LevenbergMarquardtSpace::UserAsked) {
+    throw FitError("card " + measurement.card + ": Levenberg-Marquardt stopped with status " +
+                   std::to_string(static_cast<int>(status)));
+  }
+  try {
+    parameters = residuals.parameters_of(u);
+  } catch (const FitError& error) {
+    throw FitError("card " + measurement.card + ": " + error.what());
+  }
+  return steps;
+}
+
+// First guess: the core as extracted, the overlap from the off state of the C-V grid and C_ox from its
+// strong-inversion linear point.
+model::Parameters first_guess(const Measurement& measurement, const Extraction& extraction) {
+  model::Parameters parameters;
+  parameters.type = measurement.type;
+  parameters.is = extraction.is;
+  parameters.n = extraction.n_ratio;
+  parameters.vt0 = extraction.vt0;
+  parameters.sigma = 0.02;
+  parameters.zeta = 0.5;
+  parameters.theta = 0.1;
+  parameters.lambda = 0.1;
+  parameters.msat = 4;
+
+  const CvPoint* off = nullptr;
+  const CvPoint* on = nullptr;
+  for (const auto& point : measurement.cv) {
+    if (point.vd != 0) continue;
+    if (!off || point.vg < off->vg) off = &point;
+    if (!on || point.vg > on->vg) on = &point;
+  }
+  if (!off || !on || off == on) throw FitError("card " + measurement.card + ": C-V grid has no V_D = 0 row");
+  parameters.cgso = off->cgg / 2;
+  parameters.cgdo = off->cgg / 2;
+  parameters.cox = std::max(on->cgg - off->cgg, off->cgg / 10);
+  return parameters;
+}
+
+bool matches(const Extraction& model_extraction, const Extraction& measured, const Tolerance& tolerance) {
+  return std::fabs(model_extraction.is / measured.is - 1) <= tolerance.is &&
+         std::fabs(model_extraction.n_ratio - measured.n_ratio) <= tolerance.n &&
+         std::fabs(model_extraction.vt0 - measured.vt0) <= tolerance.vt0;
+}
+
+}  // namespace
+
+// MODEL EXTRACTION
+// The crossing is found by a bracketed root search on the model's own ratio instead of a 1 mV sweep, which keeps
+// the core smooth in the terms. The outer loop of the fit checks it against the sweep itself.
+Extraction extract_model(const model::Parameters& parameters, double nom_voltage, const std::vector<double>& gates) {
+  constexpr double step = 1e-6;        // V; central differences
+  constexpr int root_steps = 100;
+  constexpr double root_width = 1e-12;  // V
+  const double phit = model::thermal_voltage(25);
+
+  Extraction result;
+  for (const double vg : gates) {
+    auto current = [&](double gate, double source) {
+      return normalised_current(parameters, nom_voltage, nom_voltage, gate, source);
+    };
+    auto gms = [&](double source) { return -(current(vg, source + step) - current(vg, source - step)) / (2 * step); };
+    auto excess = [&](double source) { return current(vg, source) / (phit * gms(source)) - crossing_ratio; };
+
+    const auto sources = source_voltages(vg);
+    double low = sources.front(), high = sources.back();
+    double above = excess(low), below = excess(high);
+    if (!(above > 0 && below <= 0)) {
+      result.left_out.push_back(vg);
+      continue;
+    }
+
+    // Illinois steps inside the bracket
+    int side = 0;
+    for (int index = 0; index < root_steps && high - low > root_width; ++index) {
+      const double middle = (low * below - high * above) / (below - above);
+      const double value = excess(middle);
+      if (!std::isfinite(value)) throw FitError("model extraction: ratio is not finite at V_G = " + deck::number(vg));
+      if (value > 0) {
+        low = middle;
+        above = value;
+        if (side == -1) below /= 2;
+        side = -1;
+      } else {
+        high = middle;
+        below = value;
+        if (side == 1) above /= 2;
+        side = 1;
+      }
+      if (value == 0) break;
+    }
+
+    Crossing crossing;
+    crossing.vg = vg;
+    crossing.vs = (low * below - high * above) / (below - above);
+    crossing.id = current(vg, crossing.vs);
+    crossing.is = crossing.id / 3;
+    const double gmg = (current(vg + step, crossing.vs) - current(vg - step, crossing.vs)) / (2 * step);
+    crossing.n = gms(crossing.vs) / gmg;
+    crossing.reference = std::fabs(current(vg, vg - guard_offset));
+    if (!(crossing.id >= guard_factor * crossing.reference) || !(gmg > 0)) {
+      result.left_out.push_back(vg);
+      continue;
+    }
+    result.crossings.push_back(crossing);
+  }
+  summarise(result, "eracm model");
+  return result;
+}
+
+// ERRORS
+Errors iv_errors(const model::Parameters& parameters, const Measurement& measurement, bool held_back) {
+  Errors errors;
+  std::vector<double> values;
+  for (const auto& point : measurement.iv) {
+    if (point.held_back != held_back || !(std::fabs(point.id) > relative_floor)) continue;
+    const double current =
+        normalised_current(parameters, measurement.nom_voltage, point.vd, point.vg, point.vs);
+    const double error = std::fabs(current / point.id - 1);
+    if (values.empty() || error > errors.worst) {
+      errors.worst = error;
+      errors.at = point;
+      errors.exchanged = point.vs != 0;
+    }
+    values.push_back(error);
+  }
+  if (values.empty()) throw FitError("card " + measurement.card + ": no I-V point above the relative floor");
+  errors.median = median(values);
+  errors.points = static_cast<int>(values.size());
+  return errors;
+}
+
+CvErrors cv_errors(const model::Parameters& parameters, const Measurement& measurement) {
+  CvErrors errors;
+  std::vector<double> values;
+  for (const auto& point : measurement.cv) {
+    const auto terminals = terminals_of(parameters.type, measurement.nom_voltage, point.vd, point.vg, 0);
+    const auto model_value = model::capacitances(parameters, model::Instance{}, terminals);
+    const std::pair<const char*, std::pair<double, double>> pairs[] = {
+        {"cgg", {model_value.cgg, point.cgg}}, {"cgs", {model_value.cgs, point.cgs}}, {"cgd", {model_value.cgd, point.cgd}}};
+    for (const auto& [name, value] : pairs) {
+      const double error = std::fabs(value.first / value.second - 1);
+      if (values.empty() || error > errors.worst) {
+        errors.worst = error;
+        errors.name = name;
+        errors.at = point;
+      }
+      values.push_back(error);
+    }
+  }
+  if (values.empty()) throw FitError("card " + measurement.card + ": C-V grid is empty");
+  errors.median = median(values);
+  return errors;
+}
+
+// FIT
+// The extraction sees every short-channel effect of BSIM-CMG at V_D = nom_voltage, and our terms apply them once
+// more, so the core cannot be the extracted values. The core is solved with the terms at every trial of the fit,
+// so that the root-search extraction on the model returns the targets. Each outer iteration then runs the swept
+// extraction on the model and moves the targets by its gap to BSIM-CMG's, until the gap is inside tolerance.
+Result fit_measurement(const Measurement& measurement, const Options& options) {
+  const double phit = model::thermal_voltage(25);
+  const auto gates = gate_voltages(measurement.nom_voltage);
+
+  Result result;
+  result.card = measurement.card;
+  result.nom_voltage = measurement.nom_voltage;
+  result.runs = measurement.runs;
+  result.simulator = measurement.simulator;
+  result.msat_fitted = options.fit_msat;
+  result.measured = extract(measurement.sweeps, phit, measurement.card, measurement.nom_voltage);
+
+  model::Parameters parameters = first_guess(measurement, result.measured);
+  Targets targets{result.measured.is, result.measured.n_ratio, result.measured.vt0};
+  bool converged = false;
+  for (int outer = 1; outer <= options.outer_iterations; ++outer) {
+    result.fit_steps += fit_parameters(parameters, measurement, targets, options);
+    result.model_extraction =
+        extract(model_sweeps(parameters, measurement.nom_voltage, gates), phit, "eracm model of " + measurement.card);
+    result.outer_iterations = outer;
+    if (matches(result.model_extraction, result.measured, options.tolerance)) {
+      converged = true;
+      break;
+    }
+    targets.is *= result.measured.is / result.model_extraction.is;
+    targets.n += result.measured.n_ratio - result.model_extraction.n_ratio;
+    targets.vt0 += result.measured.vt0 - result.model_extraction.vt0;
+  }
+  if (!converged) {
+    const auto& model_extraction = result.model_extraction;
+    throw FitError("card " + measurement.card + ": extraction on the model did not reach BSIM-CMG's in " +
+                   std::to_string(options.outer_iterations) + " outer iterations (I_S " +
+                   deck::number(model_extraction.is) + " against " + deck::number(result.measured.is) + " A, n " +
+                   deck::number(model_extraction.n_ratio) + " against " + deck::number(result.measured.n_ratio) +
+                   ", V_T0 " + deck::number(model_extraction.vt0) + " against " + deck::number(result.measured.vt0) +
+                   " V)");
+  }
+
+  result.parameters = parameters;
+  for (const auto& range : free_parameters(options.fit_msat)) {
+    const double share = share_of(range, model::get(parameters, range.name));
+    if (share < 0.01 || share > 0.99) result.at_limit.push_back(range.name);
+  }
+  result.fit_points = iv_errors(parameters, measurement, false);
+  result.held_back = iv_errors(parameters, measurement, true);
+  result.cv = cv_errors(parameters, measurement);
+  return result;
+}
+
+std::vector<Result> fit_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
+                              double nom_voltage, const Options& options) {
+  std::vector<Result> results;
+  for (const auto& measurement : measure_cards(pool, paths, cards, nom_voltage)) {
+    results.push_back(fit_measurement(measurement, options));
+  }
+  return results;
+}
+
+Result fit_card(run::Pool& pool, const kit::Paths& paths, const std::string& card, double nom_voltage,
+                const Options& options) {
+  return fit_cards(pool, paths, {card}, nom_voltage, options).front();
+}
+
+}  // namespace eracm::fit

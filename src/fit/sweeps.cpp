@@ -1,0 +1,345 @@
+#include <cmath>
+#include <sstream>
+#include <utility>
+
+#include "deck/deck.h"
+#include "fit/fit.h"
+#include "measure/measure.h"
+
+namespace eracm::fit {
+
+namespace {
+
+constexpr double gate_start = 0.15;    // V
+constexpr double gate_step = 0.025;    // V
+constexpr double source_span = 0.9;    // V
+constexpr double source_step = 1e-3;  // V
+constexpr double bias_tolerance = 1e-9;  // V; ngspice accumulates its sweep steps
+
+// Points 0, step, ... up to top, which must be a whole count of steps. They are rounded to 1 nV so that the
+// reports print 0.6 V and not 0.6000000000000001 V.
+std::vector<double> grid(double top, double step, const std::string& what) {
+  const double count = top / step;
+  const long steps = std::lround(count);
+  if (steps < 1 || std::fabs(count - steps) > 1e-6) {
+    throw FitError(what + ": nom_voltage " + deck::number(top) + " V is not a whole count of " + deck::number(step) +
+                   " V steps");
+  }
+  std::vector<double> points;
+  for (long index = 0; index <= steps; ++index) points.push_back(std::round(index * step * 1e9) / 1e9);
+  return points;
+}
+
+deck::Values common_values(const kit::Paths& paths, const std::string& card, double nom_voltage) {
+  const int type = card_type(card);
+  return {
+      {"card", card},
+      {"model_file", paths.model_file("tt").string()},
+      {"rail", deck::number(type > 0 ? 0.0 : nom_voltage)},
+      {"gain", deck::number(type)},
+  };
+}
+
+run::Job job_skeleton(const kit::Paths& paths) {
+  run::Job job;
+  job.spiceinit = "osdi " + paths.bsimcmg_osdi().string() + "\n";
+  job.inputs = {paths.model_file("tt"), paths.bsimcmg_osdi()};
+  return job;
+}
+
+std::string sweep_output(std::size_t index) { return "sweep_" + std::to_string(index + 1) + ".txt"; }
+
+const std::vector<double>& column(const measure::Table& table, const std::string& name) { return table.at(name); }
+
+}  // namespace
+
+// BIAS PLAN
+int card_type(const std::string& card) {
+  if (card.rfind("nmos_", 0) == 0 && card.size() > 5) return 1;
+  if (card.rfind("pmos_", 0) == 0 && card.size() > 5) return -1;
+  throw FitError("card " + card + ": not an nmos_ or pmos_ card");
+}
+
+model::Terminals terminals_of(int type, double nom_voltage, double vd, double vg, double vs) {
+  if (type == 1) return {vd, vg, vs, 0.0};
+  if (type == -1) return {nom_voltage - vd, nom_voltage - vg, nom_voltage - vs, nom_voltage};
+  throw FitError("device type must be 1 or -1, got " + std::to_string(type));
+}
+
+std::vector<double> gate_voltages(double nom_voltage) {
+  std::vector<double> gates;
+  for (int index = 0;; ++index) {
+    const double vg = std::round((gate_start + index * gate_step) * 1e9) / 1e9;
+    if (vg > nom_voltage + bias_tolerance) break;
+    gates.push_back(vg);
+  }
+  if (gates.empty()) throw FitError("nom_voltage " + deck::number(nom_voltage) + " V is below the first V_G");
+  return gates;
+}
+
+std::vector<double> source_voltages(double vg) {
+  const long points = std::lround(source_span / source_step);
+  std::vector<double> sources;
+  for (long index = 0; index <= points; ++index) sources.push_back(vg - source_span + index * source_step);
+  return sources;
+}
+
+// DECKS
+// BSIM-CMG reports ids as the drain current in the terminal's own sign (negative for a p-type card in forward
+// operation) and didsdvs, didsdvg, didsdvd as derivatives of ids against the terminal voltages. The mirror flips
+// the current and every voltage, so the derivatives are already those of the normalised current, and only ids
+// takes the type's sign. The sign test in tests/fit compares this with central differences on pmos_rvt.
+run::Job sweep_job(const kit::Paths& paths, const std::string& card, double nom_voltage, double drain,
+                   const std::vector<double>& gates) {
+  const int type = card_type(card);
+  std::ostringstream sweeps;
+  for (std::size_t index = 0; index < gates.size(); ++index) {
+    const double vg = gates[index];
+    sweeps << "\n* V_G = " << deck::number(vg) << " V\n"
+           << "alter vgn " << deck::number(vg) << "\n"
+           << "dc vsn " << deck::number(vg - source_span) << " " << deck::number(vg) << " "
+           << deck::number(source_step) << "\n"
+           << "let vs = v(sn)\n"
+           << "let id = " << deck::number(-type) << "*i(ed)\n"
+           << "let ids = @n1[ids]\n"
+           << "let gms = -@n1[didsdvs]\n"
+           << "let gmg = @n1[didsdvg]\n"
+           << "let gmd = @n1[didsdvd]\n"
+           << "wrdata " << sweep_output(index) << " vs id ids gms gmg gmd\n";
+  }
+
+  deck::Values values = common_values(paths, card, nom_voltage);
+  values["drain"] = deck::number(drain);
+  values["sweeps"] = sweeps.str();
+
+  run::Job job = job_skeleton(paths);
+  job.name = "sweep_vs_" + card;
+  const auto standard = gate_voltages(nom_voltage);
+  if (drain != nom_voltage || gates != standard) {
+    job.name += "_vd" + deck::number(drain) + "_vg" + deck::number(gates.front()) + "_" + deck::number(gates.back()) +
+                "_" + std::to_string(gates.size());
+  }
+  job.deck = deck::expand_file("sweep_vs.sp", values);
+  for (std::size_t index = 0; index < gates.size(); ++index) job.outputs.push_back(sweep_output(index));
+  return job;
+}
+
+run::Job iv_job(const kit::Paths& paths, const std::string& card, double nom_voltage) {
+  const auto points = grid(nom_voltage, iv_step, "I-V grid of " + card);
+  deck::Values values = common_values(paths, card, nom_voltage);
+  values["top"] = deck::number(points.back());
+  values["step"] = deck::number(iv_step);
+  values["current_sign"] = deck::number(-card_type(card));
+
+  run::Job job = job_skeleton(paths);
+  job.name = "grid_iv_" + card;
+  job.deck = deck::expand_file("grid_iv.sp", values);
+  job.outputs = {"iv_normal.txt", "iv_exchanged.txt"};
+  return job;
+}
+
+run::Job cv_job(const kit::Paths& paths, const std::string& card, double nom_voltage) {
+  const auto points = grid(nom_voltage, cv_step, "C-V grid of " + card);
+  deck::Values values = common_values(paths, card, nom_voltage);
+  values["top"] = deck::number(points.back());
+  values["step"] = deck::number(cv_step);
+
+  run::Job job = job_skeleton(paths);
+  job.name = "grid_cv_" + card;
+  job.deck = deck::expand_file("grid_cv.sp", values);
+  job.outputs = {"cv.txt"};
+  return job;
+}
+
+// READERS
+namespace {
+
+Sweep sweep_of_table(const measure::Table& table, const std::string& deck, double vg) {
+  const std::string where = "deck " + deck + ", V_G = " + deck::number(vg) + " V";
+  const auto expected = source_voltages(vg);
+  const auto& vs = column(table, "vs");
+  if (vs.size() != expected.size()) {
+    throw FitError(where + ": " + std::to_string(vs.size()) + " sweep points, expected " +
+                   std::to_string(expected.size()));
+  }
+  for (std::size_t row = 0; row < vs.size(); ++row) {
+    if (std::fabs(vs[row] - expected[row]) > bias_tolerance) {
+      throw FitError(where + ": row " + std::to_string(row + 1) + " has V_S = " + deck::number(vs[row]) +
+                     " V, expected " + deck::number(expected[row]) + " V");
+    }
+  }
+
+  Sweep sweep;
+  sweep.vg = vg;
+  sweep.vs = expected;
+  sweep.id = column(table, "id");
+  sweep.gms = column(table, "gms");
+  sweep.gmg = column(table, "gmg");
+  sweep.gmd = column(table, "gmd");
+  return sweep;
+}
+
+const std::vector<std::string> sweep_columns = {"vs", "id", "ids", "gms", "gmg", "gmd"};
+
+// Matches every row of a nested sweep to one point of the square grid.
+std::vector<std::pair<long, long>> grid_indices(const std::vector<double>& outer, const std::vector<double>& inner,
+                                                const std::vector<double>& points, const std::string& where) {
+  const std::size_t size = points.size();
+  if (outer.size() != size * size || inner.size() != size * size) {
+    throw FitError(where + ": " + std::to_string(outer.size()) + " rows, expected " + std::to_string(size * size));
+  }
+  const double step = points[1] - points[0];
+  std::vector<std::pair<long, long>> indices;
+  std::vector<bool> seen(size * size, false);
+  for (std::size_t row = 0; row < outer.size(); ++row) {
+    const long first = std::lround(outer[row] / step);
+    const long second = std::lround(inner[row] / step);
+    const bool on_grid = first >= 0 && second >= 0 && first < static_cast<long>(size) &&
+                         second < static_cast<long>(size) &&
+                         std::fabs(outer[row] - points[first]) <= bias_tolerance &&
+                         std::fabs(inner[row] - points[second]) <= bias_tolerance;
+    if (!on_grid) throw FitError(where + ": row " + std::to_string(row + 1) + " is off the planned grid");
+    const std::size_t slot = first * size + second;
+    if (seen[slot]) throw FitError(where + ": row " + std::to_string(row + 1) + " repeats a grid point");
+    seen[slot] = true;
+    indices.emplace_back(first, second);
+  }
+  return indices;
+}
+
+}  // namespace
+
+Sweep parse_sweep(const std::string& text, const std::string& deck, double vg) {
+  return sweep_of_table(measure::parse_table(text, deck, sweep_columns), deck, vg);
+}
+
+std::vector<Sweep> read_sweeps(const std::filesystem::path& folder, const std::string& deck,
+                               const std::vector<double>& gates) {
+  std::vector<Sweep> sweeps;
+  for (std::size_t index = 0; index < gates.size(); ++index) {
+    const auto name = sweep_output(index);
+    const auto table = measure::read_table(folder / name, deck + " " + name, sweep_columns);
+    sweeps.push_back(sweep_of_table(table, deck + " " + name, gates[index]));
+  }
+  return sweeps;
+}
+
+std::vector<IvPoint> read_iv(const std::filesystem::path& folder, const std::string& deck, double nom_voltage) {
+  const auto points = grid(nom_voltage, iv_step, "deck " + deck);
+  std::vector<IvPoint> result;
+  for (const bool exchanged : {false, true}) {
+    const std::string name = exchanged ? "iv_exchanged.txt" : "iv_normal.txt";
+    const std::string swept = exchanged ? "vs" : "vd";
+    const auto table = measure::read_table(folder / name, deck + " " + name, {"vg", swept, "id"});
+    const auto indices = grid_indices(column(table, "vg"), column(table, swept), points, "deck " + deck + " " + name);
+    const auto& current = column(table, "id");
+    for (std::size_t row = 0; row < indices.size(); ++row) {
+      IvPoint point;
+      point.vg = points[indices[row].first];
+      (exchanged ? point.vs : point.vd) = points[indices[row].second];
+      point.id = current[row];
+      point.held_back = indices[row].first % 2 != 0 || indices[row].second % 2 != 0;
+      result.push_back(point);
+    }
+  }
+  return result;
+}
+
+std::vector<CvPoint> read_cv(const std::filesystem::path& folder, const std::string& deck, double nom_voltage) {
+  const auto points = grid(nom_voltage, cv_step, "deck " + deck);
+  const auto table = measure::read_table(folder / "cv.txt", deck + " cv.txt", {"vg", "vd", "cgg", "cgs", "cgd"});
+  const auto indices = grid_indices(column(table, "vg"), column(table, "vd"), points, "deck " + deck + " cv.txt");
+  std::vector<CvPoint> result;
+  for (std::size_t row = 0; row < indices.size(); ++row) {
+    CvPoint point;
+    point.vg = points[indices[row].first];
+    point.vd = points[indices[row].second];
+    point.cgg = column(table, "cgg")[row];
+    point.cgs = column(table, "cgs")[row];
+    point.cgd = column(table, "cgd")[row];
+    for (const double value : {point.cgg, point.cgs, point.cgd}) {
+      if (!(value > 0)) {
+        throw FitError("deck " + deck + ": capacitance " + deck::number(value) + " F at V_G = " +
+                       deck::number(point.vg) + " V, V_D = " + deck::number(point.vd) + " V is not positive");
+      }
+    }
+    result.push_back(point);
+  }
+  return result;
+}
+
+std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
+                                       double nom_voltage) {
+  const auto gates = gate_voltages(nom_voltage);
+  std::vector<run::Job> jobs;
+  for (const auto& card : cards) {
+    jobs.push_back(sweep_job(paths, card, nom_voltage, nom_voltage, gates));
+    jobs.push_back(iv_job(paths, card, nom_voltage));
+    jobs.push_back(cv_job(paths, card, nom_voltage));
+  }
+  const auto results = pool.run(jobs);
+  if (results.size() != jobs.size()) throw FitError("job pool returned " + std::to_string(results.size()) +
+                                                    " results for " + std::to_string(jobs.size()) + " jobs");
+
+  std::string simulator;
+  std::istringstream version(run::ngspice_version());
+  for (std::string line; std::getline(version, line);) {
+    const auto release = line.find("ngspice-");
+    if (release != std::string::npos) {
+      simulator = line.substr(release, line.find(' ', release) - release);
+      break;
+    }
+  }
+  if (simulator.empty()) throw FitError("ngspice --version names no release");
+
+  std::vector<Measurement> measurements;
+  for (std::size_t index = 0; index < cards.size(); ++index) {
+    Measurement measurement;
+    measurement.card = cards[index];
+    measurement.type = card_type(cards[index]);
+    measurement.nom_voltage = nom_voltage;
+    measurement.simulator = simulator;
+    const auto& sweep = results[3 * index];
+    const auto& iv = results[3 * index + 1];
+    const auto& cv = results[3 * index + 2];
+    measurement.sweeps = read_sweeps(sweep.folder, jobs[3 * index].name, gates);
+    measurement.iv = read_iv(iv.folder, jobs[3 * index + 1].name, nom_voltage);
+    measurement.cv = read_cv(cv.folder, jobs[3 * index + 2].name, nom_voltage);
+    for (std::size_t job = 3 * index; job < 3 * index + 3; ++job) {
+      measurement.runs.push_back(jobs[job].name + " " + results[job].folder.filename().string());
+    }
+    measurements.push_back(std::move(measurement));
+  }
+  return measurements;
+}
+
+// MODEL SWEEPS
+double normalised_current(const model::Parameters& parameters, double nom_voltage, double vd, double vg, double vs) {
+  const auto terminals = terminals_of(parameters.type, nom_voltage, vd, vg, vs);
+  return parameters.type * model::evaluate(parameters, model::Instance{}, terminals).id;
+}
+
+std::vector<Sweep> model_sweeps(const model::Parameters& parameters, double nom_voltage,
+                                const std::vector<double>& gates) {
+  constexpr double step = 1e-6;  // V; central differences
+  const double vd = nom_voltage;
+  std::vector<Sweep> sweeps;
+  for (const double vg : gates) {
+    Sweep sweep;
+    sweep.vg = vg;
+    sweep.vs = source_voltages(vg);
+    for (const double vs : sweep.vs) {
+      auto current = [&](double drain, double gate, double source) {
+        return normalised_current(parameters, nom_voltage, drain, gate, source);
+      };
+      sweep.id.push_back(current(vd, vg, vs));
+      sweep.gms.push_back(-(current(vd, vg, vs + step) - current(vd, vg, vs - step)) / (2 * step));
+      sweep.gmg.push_back((current(vd, vg + step, vs) - current(vd, vg - step, vs)) / (2 * step));
+      sweep.gmd.push_back((current(vd + step, vg, vs) - current(vd - step, vg, vs)) / (2 * step));
+    }
+    sweeps.push_back(std::move(sweep));
+  }
+  return sweeps;
+}
+
+}  // namespace eracm::fit

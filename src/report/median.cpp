@@ -1,0 +1,353 @@
+#include "report/median.h"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iomanip>
+#include <map>
+#include <ostream>
+#include <set>
+#include <sstream>
+
+namespace eracm::report {
+
+namespace {
+
+const std::vector<std::string> columns = {"cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"};
+const std::set<std::string> judged_tables = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+const std::set<std::string> constraint_tables = {"rise_constraint", "fall_constraint"};
+const std::string bound_key = "reference_plain_pct";
+constexpr double error_floor_ps = 1e-3;  // 1e-15 s
+
+[[noreturn]] void fail(const std::string& source, std::size_t line, const std::string& complaint) {
+  throw MedianError(source + (line ? ":" + std::to_string(line) : "") + ": " + complaint);
+}
+
+std::string trim(const std::string& text) {
+  const auto first = text.find_first_not_of(" \t\r");
+  if (first == std::string::npos) return "";
+  const auto last = text.find_last_not_of(" \t\r");
+  return text.substr(first, last - first + 1);
+}
+
+std::string slurp(const std::filesystem::path& path, const std::string& what) {
+  std::ifstream file(path, std::ios::binary);
+  if (!file) fail(path.string(), 0, "cannot read the " + what);
+  std::ostringstream text;
+  text << file.rdbuf();
+  return text.str();
+}
+
+// CSV FIELDS
+// The sign-off writes with Python's csv module, which quotes a field holding a comma or a quote and ends
+// lines with CR LF. A field never spans lines here, so an unclosed quote is garbled.
+std::vector<std::string> split_csv(const std::string& line, const std::string& source, std::size_t number) {
+  std::vector<std::string> fields;
+  std::string field;
+  std::size_t at = 0;
+  while (true) {
+    field.clear();
+    if (at < line.size() && line[at] == '"') {
+      ++at;
+      while (true) {
+        if (at >= line.size()) fail(source, number, "unclosed quote");
+        if (line[at] == '"') {
+          if (at + 1 < line.size() && line[at + 1] == '"') {
+            field += '"';
+            at += 2;
+            continue;
+          }
+          ++at;
+          break;
+        }
+        field += line[at++];
+      }
+      if (at < line.size() && line[at] != ',') fail(source, number, "text after a closing quote");
+    } else {
+      while (at < line.size() && line[at] != ',') {
+        if (line[at] == '"') fail(source, number, "quote inside an unquoted field");
+        field += line[at++];
+      }
+    }
+    fields.push_back(field);
+    if (at >= line.size()) break;
+    ++at;
+  }
+  return fields;
+}
+
+double parse_time(const std::string& word, const std::string& column, const std::string& source, std::size_t line) {
+  if (word.empty()) fail(source, line, column + " is empty");
+  errno = 0;
+  char* end = nullptr;
+  const double value = std::strtod(word.c_str(), &end);
+  if (end != word.c_str() + word.size() || errno == ERANGE || !std::isfinite(value)) {
+    fail(source, line, column + " '" + word + "' is not a finite number");
+  }
+  return value;
+}
+
+}  // namespace
+
+// ERRORS AND MEDIANS
+double entry_error(double own_ps, double kit_ps) {
+  return std::abs(own_ps - kit_ps) / std::max(std::abs(kit_ps), error_floor_ps);
+}
+
+double median_of(std::vector<double> values, const std::string& source) {
+  if (values.empty()) fail(source, 0, "median of no entries");
+  std::sort(values.begin(), values.end());
+  const std::size_t middle = values.size() / 2;
+  if (values.size() % 2) return values[middle];
+  return 0.5 * (values[middle - 1] + values[middle]);
+}
+
+// CSV
+KitMedians parse_kit_medians(const std::string& text, const std::string& source) {
+  std::istringstream lines(text);
+  std::string line;
+  std::size_t number = 0;
+
+  // HEADER
+  std::map<std::string, std::size_t> position;
+  std::size_t width = 0;
+  if (!std::getline(lines, line)) fail(source, 1, "no header line");
+  ++number;
+  if (!line.empty() && line.back() == '\r') line.pop_back();
+  const auto header = split_csv(line, source, number);
+  width = header.size();
+  for (std::size_t at = 0; at < header.size(); ++at) {
+    if (!position.emplace(header[at], at).second) fail(source, number, "column " + header[at] + " is repeated");
+  }
+  for (const auto& column : columns) {
+    if (!position.count(column)) fail(source, number, "no column " + column);
+  }
+
+  // ROWS
+  KitMedians medians;
+  medians.source = source;
+  std::map<std::string, std::vector<KitEntry>> by_cell;
+  std::size_t rows = 0;
+  while (std::getline(lines, line)) {
+    ++number;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    const auto fields = split_csv(line, source, number);
+    if (fields.size() != width) {
+      fail(source, number, std::to_string(fields.size()) + " fields where the header has " + std::to_string(width));
+    }
+    auto field = [&](const std::string& column) { return fields[position.at(column)]; };
+    ++rows;
+
+    KitEntry entry;
+    entry.line = number;
+    entry.cell = field("cell");
+    entry.arc = field("arc");
+    entry.timing_type = field("timing_type");
+    entry.table = field("table");
+    entry.index = field("index");
+    for (const auto& column : {"cell", "arc", "table", "index"}) {
+      if (field(column).empty()) fail(source, number, std::string(column) + " is empty");
+    }
+    entry.own_ps = parse_time(field("own_ps"), "own_ps", source, number);
+    entry.kit_ps = parse_time(field("kit_ps"), "kit_ps", source, number);
+    entry.error = entry_error(entry.own_ps, entry.kit_ps);
+
+    if (constraint_tables.count(entry.table)) {
+      ++medians.constraints;
+      continue;
+    }
+    if (!judged_tables.count(entry.table)) fail(source, number, "unknown table " + entry.table);
+    by_cell[entry.cell].push_back(entry);
+  }
+  if (rows == 0) fail(source, number, "the table has no entry");
+  if (by_cell.empty()) fail(source, number, "the table has no delay or slew entry");
+
+  // PER CELL
+  std::vector<double> every;
+  for (const auto& [cell, entries] : by_cell) {
+    CellMedian result;
+    result.cell = cell;
+    result.entries = entries.size();
+    std::vector<double> errors;
+    result.worst = entries.front();
+    for (const auto& entry : entries) {
+      errors.push_back(entry.error);
+      if (entry.error > result.worst.error) result.worst = entry;
+    }
+    result.median = median_of(errors, source);
+    every.insert(every.end(), errors.begin(), errors.end());
+    medians.cells.push_back(result);
+  }
+  medians.entries = every.size();
+  medians.overall = median_of(every, source);
+  return medians;
+}
+
+KitMedians read_kit_medians(const std::filesystem::path& csv) {
+  return parse_kit_medians(slurp(csv, "kit comparison"), csv.string());
+}
+
+// LIMITS
+double parse_reference_bound(const std::string& text, const std::string& source) {
+  std::istringstream lines(text);
+  std::string line;
+  std::size_t number = 0;
+  std::string section;
+  bool has_section = false;
+  std::size_t found_line = 0;
+  double bound = 0;
+
+  while (std::getline(lines, line)) {
+    ++number;
+    const auto hash = line.find('#');
+    const std::string content = trim(line.substr(0, line.find('"') < hash ? std::string::npos : hash));
+    if (content.empty()) continue;
+
+    if (content.front() == '[') {
+      if (content.back() != ']') fail(source, number, "unclosed table header");
+      section = content.rfind("[[", 0) == 0 ? content : trim(content.substr(1, content.size() - 2));
+      has_section = has_section || section == "limits";
+      continue;
+    }
+    if (section != "limits") continue;
+
+    const auto equals = content.find('=');
+    if (equals == std::string::npos) fail(source, number, "no '=' in a line of [limits]");
+    std::string key = trim(content.substr(0, equals));
+    if (key.size() >= 2 && key.front() == '"' && key.back() == '"') key = key.substr(1, key.size() - 2);
+    if (key != bound_key) continue;
+    if (found_line) fail(source, number, bound_key + " is repeated (first on line " + std::to_string(found_line) + ")");
+
+    const std::string value = trim(content.substr(equals + 1));
+    errno = 0;
+    char* end = nullptr;
+    bound = std::strtod(value.c_str(), &end);
+    if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE || !std::isfinite(bound) || bound <= 0) {
+      fail(source, number, bound_key + " '" + value + "' is not a positive number");
+    }
+    found_line = number;
+  }
+  if (!has_section) fail(source, 0, "no [limits] section");
+  if (!found_line) fail(source, 0, "no " + bound_key + " under [limits]");
+  return bound;
+}
+
+double read_reference_bound(const std::filesystem::path& limits) {
+  return parse_reference_bound(slurp(limits, "limits file"), limits.string());
+}
+
+// GATE
+const CellMedian& worst_cell(const std::vector<CellMedian>& cells) {
+  if (cells.empty()) throw MedianError("worst cell of no cells");
+  const CellMedian* worst = &cells.front();
+  for (const auto& cell : cells) {
+    if (cell.median > worst->median) worst = &cell;
+  }
+  return *worst;
+}
+
+MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const std::vector<std::string>& configured) {
+  MedianGate gate;
+  gate.source = medians.source;
+  gate.bound_pct = bound_pct;
+  gate.entries = medians.entries;
+  gate.constraints = medians.constraints;
+  gate.overall = medians.overall;
+
+  std::map<std::string, CellVerdict> verdicts;
+  for (const auto& cell : configured) {
+    if (cell.empty()) throw MedianError(medians.source + ": an empty cell name in the configuration");
+    verdicts[cell].cell = cell;
+  }
+  for (const auto& median : medians.cells) {
+    auto& verdict = verdicts[median.cell];
+    verdict.cell = median.cell;
+    verdict.compared = true;
+    verdict.median = median;
+    verdict.passed = 100 * median.median <= bound_pct;
+  }
+  for (auto& [cell, verdict] : verdicts) gate.cells.push_back(verdict);
+  return gate;
+}
+
+bool MedianGate::passed() const {
+  return !cells.empty() && std::all_of(cells.begin(), cells.end(), [](const CellVerdict& cell) { return cell.passed; });
+}
+
+namespace {
+
+std::string percent(double fraction) {
+  std::ostringstream text;
+  text << std::fixed << std::setprecision(2) << 100 * fraction;
+  return text.str();
+}
+
+std::string describe(const KitEntry& entry) {
+  std::ostringstream text;
+  text << entry.arc << " " << entry.table << " " << entry.index << " (line " << entry.line << "): own "
+       << entry.own_ps << " ps, kit " << entry.kit_ps << " ps, " << percent(entry.error) << " %";
+  return text.str();
+}
+
+}  // namespace
+
+std::vector<std::string> MedianGate::failures() const {
+  std::vector<std::string> lines;
+  std::ostringstream bound;
+  bound << bound_pct;
+  for (const auto& cell : cells) {
+    if (cell.passed) continue;
+    if (!cell.compared) {
+      lines.push_back(cell.cell + ": no delay or slew entry in " + source + ", so it was not compared");
+      continue;
+    }
+    lines.push_back(cell.cell + ": median " + percent(cell.median.median) + " % of " +
+                    std::to_string(cell.median.entries) + " entries, above " + bound.str() + " %, worst " +
+                    describe(cell.median.worst));
+  }
+  return lines;
+}
+
+// LOG TABLE
+void write_kit_medians(const MedianGate& gate, std::ostream& out) {
+  std::size_t width = std::string("all cells").size();
+  for (const auto& cell : gate.cells) width = std::max(width, cell.cell.size());
+
+  out << "Kit median per cell of " << gate.source << ", bound " << gate.bound_pct << " % (" << bound_key << ")\n\n";
+  out << std::left << std::setw(width) << "cell" << "  " << std::right << std::setw(7) << "entries" << "  "
+      << std::setw(8) << "median %" << "  " << std::left << std::setw(7) << "verdict" << "  worst entry\n";
+  for (const auto& cell : gate.cells) {
+    out << std::left << std::setw(width) << cell.cell << "  " << std::right << std::setw(7) << cell.median.entries
+        << "  " << std::setw(8) << (cell.compared ? percent(cell.median.median) : "-") << "  " << std::left
+        << std::setw(7) << (cell.passed ? "pass" : "FAIL") << "  "
+        << (cell.compared ? describe(cell.median.worst) : "not compared") << "\n";
+  }
+  out << std::left << std::setw(width) << "all cells" << "  " << std::right << std::setw(7) << gate.entries << "  "
+      << std::setw(8) << percent(gate.overall) << "  " << std::left << std::setw(7) << "-"
+      << "  every entry, as the sign-off takes its median, not gated here\n";
+  if (gate.constraints) {
+    out << "\n" << gate.constraints << (gate.constraints == 1 ? " constraint entry is" : " constraint entries are")
+        << " not judged, as the sign-off's median leaves them out.\n";
+  }
+
+  const auto failures = gate.failures();
+  if (!failures.empty()) {
+    out << "\nFailing cells:\n";
+    for (const auto& line : failures) out << "  " << line << "\n";
+  }
+  out << "\nkit-median: " << (gate.passed() ? "PASS" : "FAIL") << ", " << failures.size() << " of "
+      << gate.cells.size() << " cells above " << gate.bound_pct << " % or not compared\n";
+}
+
+int run_kit_median(const std::filesystem::path& csv, const std::filesystem::path& limits,
+                   const std::vector<std::string>& configured, std::ostream& out) {
+  if (configured.empty()) throw MedianError(csv.string() + ": no configured cell to judge");
+  const double bound = read_reference_bound(limits);
+  const auto gate = judge_kit_medians(read_kit_medians(csv), bound, configured);
+  write_kit_medians(gate, out);
+  return gate.passed() ? 0 : 1;
+}
+
+}  // namespace eracm::report

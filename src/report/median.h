@@ -1,0 +1,94 @@
+#pragma once
+
+#include <filesystem>
+#include <iosfwd>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace eracm::report {
+
+// Every failure names the file and, where there is one, the line.
+struct MedianError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+// One row of the sign-off's models/reference.<corner>.csv. Both times are in ps.
+struct KitEntry {
+  std::size_t line = 0;
+  std::string cell;
+  std::string arc;
+  std::string timing_type;
+  std::string table;  // cell_rise, cell_fall, rise_transition, fall_transition or *_constraint
+  std::string index;
+  double own_ps = 0;
+  double kit_ps = 0;
+  double error = 0;  // |own - kit| / max(|kit|, 1e-15 s), a fraction
+};
+
+struct CellMedian {
+  std::string cell;
+  std::size_t entries = 0;  // delay and slew entries
+  double median = 0;        // fraction
+  KitEntry worst;           // largest error, the first in file order on a tie
+};
+
+// Delay and slew entries are judged per cell. Constraint entries are counted and left out, as the
+// sign-off's own median leaves them out.
+struct KitMedians {
+  std::string source;
+  std::vector<CellMedian> cells;  // by cell name
+  std::size_t entries = 0;
+  std::size_t constraints = 0;
+  double overall = 0;  // median over the delay and slew entries of every cell
+};
+
+double entry_error(double own_ps, double kit_ps);
+
+// As numpy's median: the mean of the middle two for an even count. An empty list is an error.
+double median_of(std::vector<double> values, const std::string& source);
+
+// The CSV, with the header cell,arc,timing_type,table,index,own_ps,kit_ps in any order. A missing column,
+// a row of another width, an empty field, an unparsable or infinite time, an unknown table name or a file
+// with no delay or slew entry is an error.
+KitMedians parse_kit_medians(const std::string& text, const std::string& source);
+KitMedians read_kit_medians(const std::filesystem::path& csv);
+
+// reference_plain_pct under [limits] of the locked limits file, in percent. A missing section or entry,
+// a repeated entry, or a value that is not a positive finite number is an error.
+double parse_reference_bound(const std::string& text, const std::string& source);
+double read_reference_bound(const std::filesystem::path& limits);
+
+// The cell with the greatest median, the first on a tie. An empty list is an error.
+const CellMedian& worst_cell(const std::vector<CellMedian>& cells);
+
+struct CellVerdict {
+  std::string cell;
+  bool compared = false;  // the CSV holds delay or slew entries of the cell
+  bool passed = false;
+  CellMedian median;
+};
+
+// Every cell of the CSV and every configured cell, by name. A configured cell with no entry fails.
+struct MedianGate {
+  std::string source;
+  double bound_pct = 0;
+  std::vector<CellVerdict> cells;
+  std::size_t entries = 0;
+  std::size_t constraints = 0;
+  double overall = 0;
+
+  bool passed() const;
+  std::vector<std::string> failures() const;  // one line a failing cell, with median, count and worst entry
+};
+
+MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const std::vector<std::string>& configured);
+
+void write_kit_medians(const MedianGate& gate, std::ostream& out);
+
+// eracm kit-median CSV --limits FILE --cells "...": prints the table and the failures, returns 0 when
+// every cell passes and 1 otherwise. A garbled input throws MedianError.
+int run_kit_median(const std::filesystem::path& csv, const std::filesystem::path& limits,
+                   const std::vector<std::string>& configured, std::ostream& out);
+
+}  // namespace eracm::report

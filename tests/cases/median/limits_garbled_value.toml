@@ -1,0 +1,5 @@
+kind = "models"
+
+[limits]
+arc_error_pct = 5
+reference_plain_pct = 25 percent

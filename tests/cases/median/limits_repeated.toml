@@ -1,0 +1,4 @@
+[limits]
+arc_error_pct = 5
+reference_plain_pct = 25
+reference_plain_pct = 30

@@ -1,0 +1,6 @@
+kind = "models"
+kit = "asap7"
+
+[limits]
+arc_error_pct = 5
+arc_error_ps = 2

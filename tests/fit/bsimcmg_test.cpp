@@ -1,0 +1,168 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+#include "deck/deck.h"
+#include "fit/fit.h"
+#include "kit/kit.h"
+#include "measure/measure.h"
+#include "run/run.h"
+
+namespace {
+
+namespace fit = eracm::fit;
+namespace kit = eracm::kit;
+namespace run = eracm::run;
+
+// These tests run BSIM-CMG in ngspice through the job pool, so a missing kit or simulator fails them. Each test
+// has its own pool folder because ctest may run them in parallel processes.
+struct Bench {
+  kit::Paths paths = kit::Paths::from_environment();
+  double nom_voltage = kit::read_header(paths.nldm_for_cell("INVx1_ASAP7_75t_R", "tt")).nom_voltage;
+  run::Pool pool{std::filesystem::path(ERACM_BINARY_DIR) / "fit_test_runs" /
+                     ::testing::UnitTest::GetInstance()->current_test_info()->name(),
+                 2};
+};
+
+std::string case_text(const std::string& name) {
+  std::ifstream stream(std::filesystem::path(ERACM_SOURCE_DIR) / "tests/cases/fit" / name);
+  std::ostringstream text;
+  text << stream.rdbuf();
+  if (text.str().empty()) throw std::runtime_error("missing test case " + name);
+  return text.str();
+}
+
+struct Point {
+  double id, gms, gmg;
+};
+
+// A second simulation: one operating point of BSIM-CMG at a type-normalised bias.
+Point operating_point(Bench& setup, const std::string& card, double vd, double vg, double vs) {
+  const int type = fit::card_type(card);
+  run::Job job;
+  job.name = "operating_point_" + card + "_" + eracm::deck::number(vg) + "_" + eracm::deck::number(vs) + "_" +
+             eracm::deck::number(vd);
+  job.deck = eracm::deck::expand(case_text("operating_point.sp"),
+                                 {{"card", card},
+                                  {"model_file", setup.paths.model_file("tt").string()},
+                                  {"rail", eracm::deck::number(type > 0 ? 0.0 : setup.nom_voltage)},
+                                  {"gain", eracm::deck::number(type)},
+                                  {"current_sign", eracm::deck::number(-type)},
+                                  {"vd", eracm::deck::number(vd)},
+                                  {"vg", eracm::deck::number(vg)},
+                                  {"vs", eracm::deck::number(vs)}},
+                                 "operating_point.sp");
+  job.spiceinit = "osdi " + setup.paths.bsimcmg_osdi().string() + "\n";
+  job.inputs = {setup.paths.model_file("tt"), setup.paths.bsimcmg_osdi()};
+  job.outputs = {"measures.txt"};
+  const auto result = setup.pool.run({job}).front();
+  const auto values = eracm::measure::read_measures(result.folder / "measures.txt", job.name, {"id", "gms", "gmg"});
+  return {values.at("id"), values.at("gms"), values.at("gmg")};
+}
+
+std::vector<fit::Measurement> r_measurements(Bench& setup) {
+  return fit::measure_cards(setup.pool, setup.paths, {"nmos_rvt", "pmos_rvt"}, setup.nom_voltage);
+}
+
+// SIGN CONVENTION
+// BSIM-CMG's ids has the terminal's own sign, negative on a p-type card in forward operation, and didsdvs,
+// didsdvg and didsdvd are derivatives of ids against the terminal voltages. Under the mirror both the current and
+// the voltages flip, so the deck takes the derivatives as they are. Central differences of the normalised terminal
+// current over 1 mV steps hold that, where the current is above 1 uA, to 1 percent; a flipped sign is off by 200.
+TEST(Bsimcmg, DerivativeSignsAgainstCentralDifferences) {
+  Bench setup;
+  const double nom = setup.nom_voltage;
+  const double step = 1e-3;
+  const std::vector<double> gates = {0.45 - step, 0.45, 0.45 + step};
+  for (const std::string card : {"pmos_rvt", "nmos_rvt"}) {
+    std::vector<run::Job> jobs;
+    for (const double drain : {nom - step, nom, nom + step}) {
+      jobs.push_back(fit::sweep_job(setup.paths, card, nom, drain, gates));
+    }
+    const auto results = setup.pool.run(jobs);
+    std::vector<std::vector<fit::Sweep>> sweeps;
+    for (std::size_t index = 0; index < jobs.size(); ++index) {
+      sweeps.push_back(fit::read_sweeps(results[index].folder, jobs[index].name, gates));
+    }
+    const auto& centre = sweeps[1][1];
+    const auto raw = eracm::measure::read_table(results[1].folder / "sweep_2.txt", jobs[1].name, {"ids", "id"});
+
+    int checked = 0;
+    // Each sweep starts at V_G - 0.9 V, so point k of the centre sweep is point k + 1 of the sweep 1 mV lower in V_G.
+    for (std::size_t k = 1; k + 1 < centre.vs.size(); ++k) {
+      if (centre.id[k] < 1e-6) continue;
+      ASSERT_NEAR(sweeps[1][0].vs[k + 1], centre.vs[k], 1e-12);
+      const double gms = -(centre.id[k + 1] - centre.id[k - 1]) / (2 * step);
+      const double gmg = (sweeps[1][2].id[k - 1] - sweeps[1][0].id[k + 1]) / (2 * step);
+      const double gmd = (sweeps[2][1].id[k] - sweeps[0][1].id[k]) / (2 * step);
+      EXPECT_NEAR(centre.gms[k] / gms, 1, 1e-2) << card << " V_S " << centre.vs[k];
+      EXPECT_NEAR(centre.gmg[k] / gmg, 1, 1e-2) << card << " V_S " << centre.vs[k];
+      EXPECT_NEAR(centre.gmd[k] / gmd, 1, 1e-2) << card << " V_S " << centre.vs[k];
+      EXPECT_NEAR(fit::card_type(card) * raw.at("ids")[k] / centre.id[k], 1, 1e-3) << card;
+      ++checked;
+    }
+    EXPECT_GT(checked, 100) << card;
+  }
+}
+
+// EXTRACTION ON THE R CARDS
+TEST(Bsimcmg, ExtractionOnTheRCards) {
+  Bench setup;
+  const double phit = eracm::model::thermal_voltage(25);
+  for (const auto& measurement : r_measurements(setup)) {
+    const auto result = fit::extract(measurement.sweeps, phit, measurement.card, measurement.nom_voltage);
+    EXPECT_GE(static_cast<int>(result.crossings.size()), fit::minimum_crossings) << measurement.card;
+    EXPECT_GT(result.n_ratio, 1.0) << measurement.card;
+    EXPECT_LT(result.n_ratio, 1.1) << measurement.card;
+    EXPECT_NEAR(result.n_slope, result.n_ratio, 0.01) << measurement.card;
+    EXPECT_GT(result.vt0, 0.1) << measurement.card;
+    EXPECT_LT(result.vt0, 0.5) << measurement.card;
+    EXPECT_LT(result.spread, 1.2) << measurement.card;
+    RecordProperty(measurement.card + "_is", eracm::deck::number(result.is));
+    RecordProperty(measurement.card + "_n", eracm::deck::number(result.n_ratio));
+    RecordProperty(measurement.card + "_vt0", eracm::deck::number(result.vt0));
+  }
+}
+
+// A second simulation at the crossing of V_G = 0.45 V: I_D is 3 I_S(V_G), the ratio is 1.5 and g_ms/g_mg is n(V_G).
+// The 1 mV bracket is interpolated linearly, so the bound is 0.2 percent.
+TEST(Bsimcmg, CrossingAgainstAnOperatingPoint) {
+  Bench setup;
+  const double phit = eracm::model::thermal_voltage(25);
+  for (const auto& measurement : r_measurements(setup)) {
+    const auto result = fit::extract(measurement.sweeps, phit, measurement.card);
+    const auto crossing = std::find_if(result.crossings.begin(), result.crossings.end(),
+                                       [](const fit::Crossing& c) { return std::fabs(c.vg - 0.45) < 1e-9; });
+    ASSERT_NE(crossing, result.crossings.end()) << measurement.card;
+    const auto point = operating_point(setup, measurement.card, measurement.nom_voltage, crossing->vg, crossing->vs);
+    EXPECT_NEAR(point.id / (3 * crossing->is), 1, 2e-3) << measurement.card;
+    EXPECT_NEAR(point.id / (phit * point.gms), 1.5, 3e-3) << measurement.card;
+    EXPECT_NEAR(point.gms / point.gmg / crossing->n, 1, 2e-3) << measurement.card;
+  }
+}
+
+// FIT OF THE R CARDS
+// The worst held-back error is taken again from a fresh operating point at its bias.
+TEST(Bsimcmg, FitOfTheRCards) {
+  Bench setup;
+  for (const auto& measurement : r_measurements(setup)) {
+    const auto result = fit::fit_measurement(measurement);
+    const fit::Tolerance tolerance;
+    EXPECT_NEAR(result.model_extraction.is / result.measured.is, 1, tolerance.is) << measurement.card;
+    EXPECT_NEAR(result.model_extraction.n_ratio, result.measured.n_ratio, tolerance.n) << measurement.card;
+    EXPECT_NEAR(result.model_extraction.vt0, result.measured.vt0, tolerance.vt0) << measurement.card;
+
+    const auto& worst = result.held_back.at;
+    const auto point = operating_point(setup, measurement.card, worst.vd, worst.vg, worst.vs);
+    const double model_current =
+        fit::normalised_current(result.parameters, measurement.nom_voltage, worst.vd, worst.vg, worst.vs);
+    EXPECT_NEAR(std::fabs(model_current / point.id - 1), result.held_back.worst, 1e-6) << measurement.card;
+
+    RecordProperty(measurement.card + "_held_back_worst", eracm::deck::number(result.held_back.worst));
+    RecordProperty(measurement.card + "_held_back_median", eracm::deck::number(result.held_back.median));
+  }
+}
+
+}  // namespace

@@ -1,0 +1,203 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "fit/fit.h"
+
+namespace {
+
+namespace fit = eracm::fit;
+namespace model = eracm::model;
+
+constexpr double nom = 0.7;
+
+// A device with every added term active, standing in for BSIM-CMG.
+model::Parameters short_channel_card(int type) {
+  model::Parameters parameters;
+  parameters.type = type;
+  parameters.is = 5e-7;
+  parameters.n = 1.03;
+  parameters.vt0 = 0.34;
+  parameters.cox = 4.5e-17;
+  parameters.sigma = 0.02;
+  parameters.zeta = 0.05;
+  parameters.theta = 0.15;
+  parameters.lambda = 0.2;
+  parameters.msat = 2;
+  parameters.cgso = 1.1e-17;
+  parameters.cgdo = 1.2e-17;
+  return parameters;
+}
+
+fit::Measurement measurement_of(const model::Parameters& device, const std::string& card) {
+  fit::Measurement measurement;
+  measurement.card = card;
+  measurement.type = device.type;
+  measurement.nom_voltage = nom;
+  measurement.sweeps = fit::model_sweeps(device, nom, fit::gate_voltages(nom));
+
+  for (int gate = 0; gate <= 28; ++gate) {
+    for (int drain = 0; drain <= 28; ++drain) {
+      for (const bool exchanged : {false, true}) {
+        fit::IvPoint point;
+        point.vg = gate * fit::iv_step;
+        (exchanged ? point.vs : point.vd) = drain * fit::iv_step;
+        point.id = fit::normalised_current(device, nom, point.vd, point.vg, point.vs);
+        point.held_back = gate % 2 != 0 || drain % 2 != 0;
+        measurement.iv.push_back(point);
+      }
+    }
+  }
+  for (int gate = 0; gate <= 7; ++gate) {
+    for (int drain = 0; drain <= 7; ++drain) {
+      fit::CvPoint point;
+      point.vg = gate * fit::cv_step;
+      point.vd = drain * fit::cv_step;
+      const auto value = model::capacitances(device, model::Instance{}, fit::terminals_of(device.type, nom, point.vd,
+                                                                                          point.vg, 0));
+      point.cgg = value.cgg;
+      point.cgs = value.cgs;
+      point.cgd = value.cgd;
+      measurement.cv.push_back(point);
+    }
+  }
+  return measurement;
+}
+
+// OUTER LOOP
+// The extraction on a device with short-channel terms is not its core, and the fit must still give back the
+// device: the extraction on the fitted model returns the measured figures within tolerance.
+TEST(Fit, RecoversADeviceOfItsOwnModel) {
+  const auto device = short_channel_card(1);
+  const auto measurement = measurement_of(device, "nmos_synthetic");
+  const auto result = fit::fit_measurement(measurement);
+
+  EXPECT_GT(std::fabs(result.measured.vt0 - device.vt0), 0.01);  // the double count that the loop removes
+  EXPECT_GT(std::fabs(result.measured.is / device.is - 1), 0.05);
+
+  const fit::Tolerance tolerance;
+  EXPECT_NEAR(result.model_extraction.is / result.measured.is, 1, tolerance.is);
+  EXPECT_NEAR(result.model_extraction.n_ratio, result.measured.n_ratio, tolerance.n);
+  EXPECT_NEAR(result.model_extraction.vt0, result.measured.vt0, tolerance.vt0);
+  EXPECT_LE(result.fit_steps, result.outer_iterations * 200);
+
+  EXPECT_NEAR(result.parameters.is / device.is, 1, 1e-2);
+  EXPECT_NEAR(result.parameters.n, device.n, 1e-2);
+  EXPECT_NEAR(result.parameters.vt0, device.vt0, 2e-3);
+  EXPECT_NEAR(result.parameters.cox / device.cox, 1, 1e-2);
+  EXPECT_LT(result.held_back.worst, 1e-2);
+  EXPECT_LT(result.cv.worst, 1e-2);
+  EXPECT_TRUE(result.at_limit.empty());
+  RecordProperty("held_back_worst", std::to_string(result.held_back.worst));
+  RecordProperty("outer_iterations", result.outer_iterations);
+}
+
+TEST(Fit, UnreachableToleranceIsAnError) {
+  const auto measurement = measurement_of(short_channel_card(1), "nokit_card");
+  fit::Options options;
+  options.outer_iterations = 2;
+  options.tolerance = {0, 0, 0};
+  try {
+    fit::fit_measurement(measurement, options);
+    FAIL() << "a fit that cannot meet its tolerance passed";
+  } catch (const fit::FitError& error) {
+    EXPECT_NE(std::string(error.what()).find("nokit_card"), std::string::npos);
+  }
+}
+
+TEST(Fit, TooFewCrossingsInTheMeasurementIsAnError) {
+  auto measurement = measurement_of(short_channel_card(1), "nokit_card");
+  measurement.sweeps.resize(9);
+  EXPECT_THROW(fit::fit_measurement(measurement), fit::FitError);
+}
+
+// ERROR FIGURES
+// Hand calculation: measured currents 5 percent and 10 percent above the model give relative errors 0.05/1.05
+// and 0.10/1.10, and the worst is the second in either order.
+fit::Measurement two_points(double first_scale, double second_scale) {
+  const auto device = short_channel_card(1);
+  fit::Measurement measurement;
+  measurement.card = "pair";
+  measurement.nom_voltage = nom;
+  for (const auto& [vg, scale] : {std::pair{0.6, first_scale}, std::pair{0.5, second_scale}}) {
+    fit::IvPoint point;
+    point.vg = vg;
+    point.vd = 0.3;
+    point.id = scale * fit::normalised_current(device, nom, point.vd, point.vg, 0);
+    measurement.iv.push_back(point);
+  }
+  return measurement;
+}
+
+TEST(Errors, WorstInBothOrders) {
+  const auto device = short_channel_card(1);
+  const auto forward = fit::iv_errors(device, two_points(1.05, 1.10), false);
+  EXPECT_NEAR(forward.worst, 0.10 / 1.10, 1e-12);
+  EXPECT_DOUBLE_EQ(forward.at.vg, 0.5);
+  const auto backward = fit::iv_errors(device, two_points(1.10, 1.05), false);
+  EXPECT_NEAR(backward.worst, 0.10 / 1.10, 1e-12);
+  EXPECT_DOUBLE_EQ(backward.at.vg, 0.6);
+  EXPECT_NEAR(backward.median, (0.05 / 1.05 + 0.10 / 1.10) / 2, 1e-12);
+  EXPECT_EQ(backward.points, 2);
+}
+
+// Currents just below 1 nA are left out of the relative figures, just above they count.
+TEST(Errors, RelativeFloor) {
+  const auto device = short_channel_card(1);
+  auto measurement = two_points(1.01, 1.01);
+  fit::IvPoint low;
+  low.vg = 0.2;
+  low.vd = 0.05;
+  const double model_current = fit::normalised_current(device, nom, low.vd, low.vg, 0);
+  low.id = 0.99e-9;
+  measurement.iv.push_back(low);
+  EXPECT_NEAR(fit::iv_errors(device, measurement, false).worst, 0.01 / 1.01, 1e-12);
+
+  measurement.iv.back().id = 1.01e-9;
+  EXPECT_NEAR(fit::iv_errors(device, measurement, false).worst, std::fabs(model_current / 1.01e-9 - 1), 1e-12);
+}
+
+TEST(Errors, NoPointAboveTheFloorFails) {
+  auto measurement = two_points(1, 1);
+  for (auto& point : measurement.iv) point.id = 1e-12;
+  EXPECT_THROW(fit::iv_errors(short_channel_card(1), measurement, false), fit::FitError);
+  EXPECT_THROW(fit::iv_errors(short_channel_card(1), two_points(1, 1), true), fit::FitError);
+}
+
+TEST(Errors, CapacitanceWorstNamesTheTermInBothOrders) {
+  const auto device = short_channel_card(1);
+  const auto clean = measurement_of(device, "caps");
+  for (const bool swapped : {false, true}) {
+    auto measurement = clean;
+    const std::size_t larger = swapped ? 20 : 10;
+    const std::size_t smaller = swapped ? 10 : 20;
+    (swapped ? measurement.cv[larger].cgs : measurement.cv[larger].cgd) *= 1.25;
+    (swapped ? measurement.cv[smaller].cgd : measurement.cv[smaller].cgs) *= 1.10;
+    const auto errors = fit::cv_errors(device, measurement);
+    EXPECT_NEAR(errors.worst, 0.25 / 1.25, 1e-12);
+    EXPECT_EQ(errors.name, swapped ? "cgs" : "cgd");
+    EXPECT_DOUBLE_EQ(errors.at.vg, measurement.cv[larger].vg);
+    EXPECT_DOUBLE_EQ(errors.at.vd, measurement.cv[larger].vd);
+  }
+  auto empty = clean;
+  empty.cv.clear();
+  EXPECT_THROW(fit::cv_errors(device, empty), fit::FitError);
+}
+
+// MODEL EXTRACTION
+// The root search and the 1 mV sweep are two calculations of the same figures.
+TEST(ModelExtraction, AgreesWithTheSweep) {
+  const double phit = model::thermal_voltage(25);
+  for (const int type : {1, -1}) {
+    const auto device = short_channel_card(type);
+    const auto gates = fit::gate_voltages(nom);
+    const auto swept = fit::extract(fit::model_sweeps(device, nom, gates), phit, "swept");
+    const auto searched = fit::extract_model(device, nom, gates);
+    EXPECT_NEAR(searched.is / swept.is, 1, 1e-4);
+    EXPECT_NEAR(searched.n_ratio, swept.n_ratio, 1e-5);
+    EXPECT_NEAR(searched.vt0, swept.vt0, 2e-5);
+    EXPECT_EQ(searched.crossings.size(), swept.crossings.size());
+  }
+}
+
+}  // namespace

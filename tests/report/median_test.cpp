@@ -1,0 +1,301 @@
+#include "report/median.h"
+
+#include <gtest/gtest.h>
+
+#include <functional>
+#include <sstream>
+
+using namespace eracm::report;
+
+namespace {
+
+const std::string cases = ERACM_SOURCE_DIR "/tests/cases/median/";
+const std::string locked_limits = ERACM_SOURCE_DIR "/signoff/eracm.limits.toml";
+const std::string header = "cell,arc,timing_type,table,index,own_ps,kit_ps\n";
+
+std::string row(const std::string& cell, const std::string& table, const std::string& index, double own, double kit) {
+  std::ostringstream text;
+  text << cell << ",A-Y,combinational," << table << "," << index << "," << own << "," << kit << "\n";
+  return text.str();
+}
+
+const CellVerdict& verdict_of(const MedianGate& gate, const std::string& cell) {
+  for (const auto& verdict : gate.cells) {
+    if (verdict.cell == cell) return verdict;
+  }
+  throw std::runtime_error("no verdict for " + cell);
+}
+
+std::string message_of(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const MedianError& error) {
+    return error.what();
+  }
+  return "no MedianError";
+}
+
+}  // namespace
+
+// HAND CALCULATIONS
+TEST(KitMedian, ErrorIsRelativeToTheKit) {
+  EXPECT_NEAR(entry_error(80, 100), 0.20, 1e-12);
+  EXPECT_NEAR(entry_error(120, 100), 0.20, 1e-12);
+  EXPECT_NEAR(entry_error(-0.5, -0.4), 0.25, 1e-12);
+  EXPECT_NEAR(entry_error(0.002, 0), 2.0, 1e-9);        // 1e-15 s floor
+  EXPECT_NEAR(entry_error(0.0015, 0.0005), 1.0, 1e-9);  // floor above |kit|
+}
+
+TEST(KitMedian, MedianOfAnEvenCountIsTheMeanOfTheMiddleTwo) {
+  EXPECT_DOUBLE_EQ(median_of({5}, "case"), 5);
+  EXPECT_DOUBLE_EQ(median_of({3, 1, 2}, "case"), 2);
+  EXPECT_DOUBLE_EQ(median_of({4, 1, 3, 2}, "case"), 2.5);
+  EXPECT_DOUBLE_EQ(median_of({10, 0}, "case"), 5);
+  EXPECT_THROW(median_of({}, "case"), MedianError);
+}
+
+// AOI22xp5: 0.10, 0.20, 0.30 (the setup row of 4.0 is a constraint and left out), so 20 percent.
+// OAI21xp5: 0.05, 0.10, 0.15, 0.50, so (0.10 + 0.15) / 2 = 12.5 percent.
+// All seven: 0.05 0.10 0.10 0.15 0.20 0.30 0.50, so 15 percent.
+TEST(KitMedian, HandCalculationOfTheCaseFile) {
+  const auto medians = read_kit_medians(cases + "hand.csv");
+  ASSERT_EQ(medians.cells.size(), 2u);
+  EXPECT_EQ(medians.entries, 7u);
+  EXPECT_EQ(medians.constraints, 1u);
+  EXPECT_NEAR(medians.overall, 0.15, 1e-12);
+
+  const auto& aoi = medians.cells[0];
+  EXPECT_EQ(aoi.cell, "AOI22xp5_ASAP7_75t_R");
+  EXPECT_EQ(aoi.entries, 3u);
+  EXPECT_NEAR(aoi.median, 0.20, 1e-12);
+  EXPECT_EQ(aoi.worst.table, "fall_transition");
+  EXPECT_EQ(aoi.worst.index, "1 1");
+  EXPECT_EQ(aoi.worst.line, 5u);
+  EXPECT_NEAR(aoi.worst.error, 0.30, 1e-12);
+
+  const auto& oai = medians.cells[1];
+  EXPECT_EQ(oai.cell, "OAI21xp5_ASAP7_75t_R");
+  EXPECT_EQ(oai.entries, 4u);
+  EXPECT_NEAR(oai.median, 0.125, 1e-12);
+  EXPECT_EQ(oai.worst.table, "cell_fall");
+  EXPECT_EQ(oai.worst.index, "2 1");
+  EXPECT_DOUBLE_EQ(oai.worst.own_ps, 60);
+  EXPECT_DOUBLE_EQ(oai.worst.kit_ps, 40);
+}
+
+TEST(KitMedian, QuotedFieldsAreRead) {
+  const auto medians = parse_kit_medians(
+      header + "INVx1_ASAP7_75t_R,\"A-Y@\"\"x\"\",y\",combinational,cell_rise,0 0,110,100\n", "case");
+  ASSERT_EQ(medians.cells.size(), 1u);
+  EXPECT_EQ(medians.cells[0].worst.arc, "A-Y@\"x\",y");
+}
+
+// BOUND
+TEST(KitMedian, LockedBoundIsRead) {
+  EXPECT_DOUBLE_EQ(read_reference_bound(locked_limits), 25);
+}
+
+TEST(KitMedian, CellJustPastTheBoundFailsAndJustUnderPasses) {
+  const double bound = read_reference_bound(locked_limits);
+  const auto medians = parse_kit_medians(header + row("NAND2xp5_ASAP7_75t_R", "cell_rise", "0 0", 125.01, 100) +
+                                             row("NAND2xp5_ASAP7_75t_L", "cell_rise", "0 0", 124.99, 100) +
+                                             row("NAND2xp5_ASAP7_75t_SL", "cell_rise", "0 0", 125, 100) +
+                                             row("INVx1_ASAP7_75t_R", "cell_fall", "0 0", 74.99, 100) +
+                                             row("INVx1_ASAP7_75t_L", "cell_fall", "0 0", 75.01, 100),
+                                         "case");
+  const auto gate = judge_kit_medians(medians, bound, {});
+  EXPECT_FALSE(verdict_of(gate, "NAND2xp5_ASAP7_75t_R").passed);
+  EXPECT_TRUE(verdict_of(gate, "NAND2xp5_ASAP7_75t_L").passed);
+  EXPECT_TRUE(verdict_of(gate, "NAND2xp5_ASAP7_75t_SL").passed);  // at the bound
+  EXPECT_FALSE(verdict_of(gate, "INVx1_ASAP7_75t_R").passed);
+  EXPECT_TRUE(verdict_of(gate, "INVx1_ASAP7_75t_L").passed);
+  EXPECT_FALSE(gate.passed());
+
+  const auto failures = gate.failures();
+  ASSERT_EQ(failures.size(), 2u);
+  EXPECT_NE(failures[0].find("INVx1_ASAP7_75t_R: median 25.01 % of 1 entries"), std::string::npos) << failures[0];
+  EXPECT_NE(failures[1].find("NAND2xp5_ASAP7_75t_R: median 25.01 % of 1 entries"), std::string::npos) << failures[1];
+  EXPECT_NE(failures[1].find("cell_rise 0 0"), std::string::npos) << failures[1];
+
+  const auto under = parse_kit_medians(header + row("NAND2xp5_ASAP7_75t_L", "cell_rise", "0 0", 124.99, 100), "case");
+  EXPECT_TRUE(judge_kit_medians(under, bound, {"NAND2xp5_ASAP7_75t_L"}).passed());
+}
+
+// WORST
+TEST(KitMedian, WorstEntryInBothOrders) {
+  const auto first = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "1 2", 150, 100) +
+                                           row("INVx1_ASAP7_75t_R", "cell_fall", "3 4", 110, 100),
+                                       "case");
+  EXPECT_EQ(first.cells[0].worst.table, "cell_rise");
+  EXPECT_EQ(first.cells[0].worst.index, "1 2");
+
+  const auto second = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "1 2", 110, 100) +
+                                            row("INVx1_ASAP7_75t_R", "cell_fall", "3 4", 150, 100),
+                                        "case");
+  EXPECT_EQ(second.cells[0].worst.table, "cell_fall");
+  EXPECT_EQ(second.cells[0].worst.index, "3 4");
+  EXPECT_NEAR(second.cells[0].worst.error, 0.5, 1e-12);
+
+  const auto tie = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "1 2", 150, 100) +
+                                         row("INVx1_ASAP7_75t_R", "cell_fall", "3 4", 150, 100),
+                                     "case");
+  EXPECT_EQ(tie.cells[0].worst.line, 2u);
+}
+
+TEST(KitMedian, WorstCellInBothOrders) {
+  CellMedian larger{"AOI22xp5_ASAP7_75t_R", 4, 0.30, {}};
+  CellMedian smaller{"OAI21xp5_ASAP7_75t_R", 4, 0.10, {}};
+  EXPECT_EQ(worst_cell({larger, smaller}).cell, "AOI22xp5_ASAP7_75t_R");
+  EXPECT_EQ(worst_cell({smaller, larger}).cell, "AOI22xp5_ASAP7_75t_R");
+
+  larger.cell = "OAI21xp5_ASAP7_75t_R";
+  smaller.cell = "AOI22xp5_ASAP7_75t_R";
+  EXPECT_EQ(worst_cell({smaller, larger}).cell, "OAI21xp5_ASAP7_75t_R");
+  EXPECT_EQ(worst_cell({larger, smaller}).cell, "OAI21xp5_ASAP7_75t_R");
+  EXPECT_THROW(worst_cell({}), MedianError);
+
+  const CellMedian tie{"NAND2xp5_ASAP7_75t_R", 4, 0.30, {}};
+  EXPECT_EQ(worst_cell({larger, tie}).cell, "OAI21xp5_ASAP7_75t_R");
+  EXPECT_EQ(worst_cell({tie, larger}).cell, "NAND2xp5_ASAP7_75t_R");
+
+  const auto first = parse_kit_medians(header + row("AOI22xp5_ASAP7_75t_R", "cell_rise", "0 0", 130, 100) +
+                                           row("OAI21xp5_ASAP7_75t_R", "cell_rise", "0 0", 110, 100),
+                                       "case");
+  EXPECT_EQ(worst_cell(first.cells).cell, "AOI22xp5_ASAP7_75t_R");
+  const auto second = parse_kit_medians(header + row("AOI22xp5_ASAP7_75t_R", "cell_rise", "0 0", 110, 100) +
+                                            row("OAI21xp5_ASAP7_75t_R", "cell_rise", "0 0", 130, 100),
+                                        "case");
+  EXPECT_EQ(worst_cell(second.cells).cell, "OAI21xp5_ASAP7_75t_R");
+}
+
+// REVIEW CASE
+// XNOR2xp5 40 percent off in every flavour, the 21 other cells 8 percent: one median over every entry is
+// 8 percent and passes, while the three XNOR2xp5 cells must fail.
+TEST(KitMedian, OneCellOffInEveryFlavourFailsUnderAPassingOverallMedian) {
+  const std::vector<std::string> names = {"AOI22xp5", "OAI21xp5", "MAJIxp5",  "XNOR2xp5",
+                                          "NAND3xp33", "BUFx4",   "INVx1",    "NAND2xp5"};
+  std::string text = header;
+  std::vector<std::string> configured;
+  for (const auto& flavour : {"R", "L", "SL"}) {
+    for (const auto& name : names) {
+      const std::string cell = name + "_ASAP7_75t_" + flavour;
+      configured.push_back(cell);
+      const double own = name == "XNOR2xp5" ? 140 : 108;
+      for (const auto& table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}) {
+        text += row(cell, table, "0 0", own, 100);
+      }
+    }
+  }
+
+  const auto medians = parse_kit_medians(text, "case");
+  EXPECT_EQ(medians.entries, 96u);
+  EXPECT_NEAR(medians.overall, 0.08, 1e-12);
+  EXPECT_LE(100 * medians.overall, read_reference_bound(locked_limits));
+
+  const auto gate = judge_kit_medians(medians, read_reference_bound(locked_limits), configured);
+  EXPECT_FALSE(gate.passed());
+  std::vector<std::string> failing;
+  for (const auto& cell : gate.cells) {
+    if (!cell.passed) failing.push_back(cell.cell);
+  }
+  EXPECT_EQ(failing, (std::vector<std::string>{"XNOR2xp5_ASAP7_75t_L", "XNOR2xp5_ASAP7_75t_R", "XNOR2xp5_ASAP7_75t_SL"}));
+  EXPECT_EQ(gate.cells.size(), 24u);
+  for (const auto& line : gate.failures()) EXPECT_NE(line.find("median 40.00 % of 4 entries"), std::string::npos) << line;
+}
+
+// CONFIGURATION
+TEST(KitMedian, ConfiguredCellWithoutEntryFails) {
+  const double bound = read_reference_bound(locked_limits);
+  const auto medians = read_kit_medians(cases + "hand.csv");
+  const auto gate = judge_kit_medians(medians, bound, {"AOI22xp5_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R"});
+  EXPECT_FALSE(gate.passed());
+  const auto& missing = verdict_of(gate, "MAJIxp5_ASAP7_75t_R");
+  EXPECT_FALSE(missing.compared);
+  EXPECT_FALSE(missing.passed);
+  EXPECT_TRUE(verdict_of(gate, "AOI22xp5_ASAP7_75t_R").passed);
+  ASSERT_EQ(gate.failures().size(), 1u);
+  EXPECT_NE(gate.failures()[0].find("MAJIxp5_ASAP7_75t_R: no delay or slew entry"), std::string::npos);
+
+  // a cell with constraint entries only was not compared either
+  const auto constraints = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 101, 100) +
+                                                 row("DFFHQNx1_ASAP7_75t_R", "rise_constraint", "0 0", 101, 100),
+                                             "case");
+  EXPECT_FALSE(judge_kit_medians(constraints, bound, {"INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"}).passed());
+  EXPECT_TRUE(judge_kit_medians(constraints, bound, {"INVx1_ASAP7_75t_R"}).passed());
+}
+
+TEST(KitMedian, CommandLinePrintsTheTableAndSetsTheStatus) {
+  std::ostringstream passing;
+  EXPECT_EQ(run_kit_median(cases + "hand.csv", locked_limits, {"AOI22xp5_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R"}, passing), 0);
+  EXPECT_NE(passing.str().find("20.00"), std::string::npos) << passing.str();
+  EXPECT_NE(passing.str().find("12.50"), std::string::npos) << passing.str();
+  EXPECT_NE(passing.str().find("15.00"), std::string::npos) << passing.str();
+  EXPECT_NE(passing.str().find("1 constraint entry is not judged"), std::string::npos) << passing.str();
+  EXPECT_NE(passing.str().find("kit-median: PASS"), std::string::npos) << passing.str();
+
+  std::ostringstream failing;
+  EXPECT_EQ(run_kit_median(cases + "hand.csv", locked_limits, {"AOI22xp5_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"}, failing), 1);
+  EXPECT_NE(failing.str().find("BUFx4_ASAP7_75t_R: no delay or slew entry"), std::string::npos) << failing.str();
+  EXPECT_NE(failing.str().find("kit-median: FAIL, 1 of 3 cells"), std::string::npos) << failing.str();
+
+  std::ostringstream unused;
+  EXPECT_THROW(run_kit_median(cases + "hand.csv", locked_limits, {}, unused), MedianError);
+  EXPECT_THROW(run_kit_median(cases + "hand.csv", cases + "limits_without_entry.toml", {"AOI22xp5_ASAP7_75t_R"}, unused),
+               MedianError);
+}
+
+// GARBLED INPUTS
+TEST(KitMedian, GarbledCsvFails) {
+  EXPECT_NE(message_of([] { read_kit_medians(cases + "missing.csv"); }).find("missing.csv: cannot read"), std::string::npos);
+  EXPECT_NE(message_of([] { read_kit_medians(cases + "missing_column.csv"); }).find("missing_column.csv:1: no column kit_ps"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { read_kit_medians(cases + "not_a_number.csv"); }).find("not_a_number.csv:3: own_ps '12.x'"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { read_kit_medians(cases + "header_only.csv"); }).find("header_only.csv:1: the table has no entry"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { read_kit_medians(cases + "empty.csv"); }).find("empty.csv:1: no header line"), std::string::npos);
+
+  const std::string good = row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 110, 100);
+  EXPECT_THROW(parse_kit_medians(header + good + "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,nan,100\n", "case"),
+               MedianError);
+  EXPECT_THROW(parse_kit_medians(header + good + "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,110,inf\n", "case"),
+               MedianError);
+  EXPECT_THROW(parse_kit_medians(header + good + "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,110,\n", "case"),
+               MedianError);
+  EXPECT_THROW(parse_kit_medians(header + good + "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,110\n", "case"),
+               MedianError);
+  EXPECT_THROW(parse_kit_medians(header + good + "INVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,110,100,7\n", "case"),
+               MedianError);
+  EXPECT_THROW(parse_kit_medians(header + good + "INVx1_ASAP7_75t_R,\"A-Y,combinational,cell_rise,0 0,110,100\n", "case"),
+               MedianError);
+  EXPECT_THROW(parse_kit_medians(header + good + "INVx1_ASAP7_75t_R,A-Y,combinational,cell_power,0 0,110,100\n", "case"),
+               MedianError);
+  EXPECT_THROW(parse_kit_medians(header + good + ",A-Y,combinational,cell_rise,0 0,110,100\n", "case"), MedianError);
+  EXPECT_THROW(parse_kit_medians(header + good + "\n", "case"), MedianError);
+  EXPECT_THROW(parse_kit_medians(header + row("DFFHQNx1_ASAP7_75t_R", "rise_constraint", "0 0", 110, 100), "case"),
+               MedianError);
+  EXPECT_THROW(parse_kit_medians("cell,arc,timing_type,table,index,own_ps,kit_ps,kit_ps\n" + good, "case"), MedianError);
+}
+
+TEST(KitMedian, GarbledLimitsFail) {
+  EXPECT_NE(message_of([] { read_reference_bound(cases + "limits_without_entry.toml"); })
+                .find("limits_without_entry.toml: no reference_plain_pct under [limits]"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { read_reference_bound(cases + "limits_garbled_value.toml"); })
+                .find("limits_garbled_value.toml:5: reference_plain_pct '25 percent'"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { read_reference_bound(cases + "limits_repeated.toml"); }).find("limits_repeated.toml:4"),
+            std::string::npos);
+  EXPECT_THROW(read_reference_bound(cases + "limits_other_section.toml"), MedianError);
+  EXPECT_THROW(read_reference_bound(cases + "missing.toml"), MedianError);
+
+  EXPECT_DOUBLE_EQ(parse_reference_bound("[limits]  # bars\nreference_plain_pct = 12.5  # tighter\n", "case"), 12.5);
+  EXPECT_THROW(parse_reference_bound("reference_plain_pct = 25\n", "case"), MedianError);
+  EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct = 0\n", "case"), MedianError);
+  EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct = -25\n", "case"), MedianError);
+  EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct = inf\n", "case"), MedianError);
+  EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct =\n", "case"), MedianError);
+  EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct = \"25\"\n", "case"), MedianError);
+  EXPECT_THROW(parse_reference_bound("[limits\nreference_plain_pct = 25\n", "case"), MedianError);
+  EXPECT_THROW(parse_reference_bound("", "case"), MedianError);
+}
