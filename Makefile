@@ -7,7 +7,7 @@ CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/eracm.toml | tr -d 
 export TMPDIR ?= /tmp
 export TERM ?= xterm
 
-.PHONY: all build test unit sample signoff pending clean
+.PHONY: all build test unit sample signoff pending clean fault-cell
 
 # MAIN JOB
 # Fits the cards, compiles the model and writes every Liberty file of the configuration.
@@ -42,3 +42,13 @@ pending: build
 
 clean:
 	rm -rf build
+
+# FAULT BUILD
+# A planted fault configures a new tree, then reruns the fit, the cards, the OpenVAF compile and one passing
+# R cell into liberty/tt, where the sign-off judges it.
+FAULT_CELL := NAND3xp33_ASAP7_75t_R
+
+fault-cell:
+	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build build/fault -j $(JOBS) --target eracm
+	build/fault/eracm all -j $(JOBS) --cells $(FAULT_CELL) --models build/fault/models --reports build/fault/reports --liberty liberty/tt

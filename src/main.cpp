@@ -63,8 +63,15 @@ Arguments parse(int count, char** values) {
   Arguments arguments;
   if (count < 2) usage("no command given");
   arguments.command = values[1];
+  // The job count is left out of the recorded command, since it changes no result.
   arguments.line = "eracm";
-  for (int at = 1; at < count; ++at) arguments.line += std::string(" ") + values[at];
+  for (int at = 1; at < count; ++at) {
+    if (std::string(values[at]) == "-j" && at + 1 < count) {
+      ++at;
+      continue;
+    }
+    arguments.line += std::string(" ") + values[at];
+  }
 
   for (int at = 2; at < count; ++at) {
     const std::string word = values[at];
@@ -99,6 +106,10 @@ Arguments parse(int count, char** values) {
       arguments.positional.push_back(word);
     }
   }
+
+  // ngspice runs in the workers' folders, so every file that a deck loads is named by its absolute path.
+  arguments.models = fs::absolute(arguments.models);
+  arguments.osdi = fs::absolute(arguments.osdi);
   return arguments;
 }
 

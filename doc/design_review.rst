@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding
+below came with a failing case, and the plan carries its fix. A second set of cases, found by reading the plan
+and the specification, was worked through with the shortest run that would show each one. The tables give the
+case, its severity, the fix or the reason for none, and the test or run that covers it. Test names are those of
+the GoogleTest suite (``ctest`` in the build folder).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``pmos_rvt`` swept without the mirror: at V_G = 0.45 V the ratio I_F/(φ_t·g_ms) stays between 38.6 and
+       47.5, so no crossing exists.
+     - blocks acceptance
+     - Every bias is type-normalised, and a p-type card sees V → nom_voltage − V with its body at the rail.
+     - ``BiasPlan.GatesAndSources``, ``Extraction.PTypeMirrorGivesTheSameFigures``, and the ``pmos_rvt``
+       extraction of ``make``, which crossed at 23 of 23 gate voltages.
+   * - 2
+     - Yosys ``abc -liberty`` refuses the one-cell files ("Library with only 1 cell classes cannot be used").
+     - blocks acceptance
+     - The writer also builds ``build/liberty/eracm_<flavour>_tt.lib`` from the same tables.
+     - The flavour library is written by ``make`` and read by ``Library.CellsWithDifferentLoadAxesShareOneFile``.
+       The adder mapping that uses it is later work (``eracm-plan:mapping`` in ``signoff/pending``).
+   * - 3
+     - The xp5 and xp33 cells given the x1 load axis (0.72 to 46.08 fF), two columns outside the kit's range.
+     - wrong result
+     - Each cell's slew and load index is read from its own ``cell_rise`` in the kit file, and
+       ``max_capacitance`` is the last load.
+     - ``CellIndex.KitNand3`` (0.36 to 23.04 fF), ``CellIndex.KitBufx4`` (2.88 to 184.32 fF),
+       ``Grid.KitLoadAxis``.
+   * - 4
+     - ``n_forced_to_one`` absorbed by the refit of our terms, and the Q_B constant singular at n = 1.
+     - blocks the faults check
+     - The patch writes n = 1 into the cards after the fit, and the Q_B constant is left out. The shift was
+       measured before the entry was written: NAND3xp33 delays move by −3.4 percent at the median and at most
+       6.7 percent.
+     - ``[[fault]]`` ``n_forced_to_one``, caught by ``arcs`` (A-Y rise 8.0 percent below ngspice).
+   * - 5
+     - ``log_term_sign`` has no root for x < 0, so Halley steps give NaN and the build crashes.
+     - blocks the faults check
+     - Each Halley step is clipped to a bracket of positive q, and the flip is planted in the Verilog-A only.
+       The patched model moved NAND3xp33 delays by −33 percent at the median and at most 65 percent.
+     - ``[[fault]]`` ``log_term_sign``, ``Inversion.ChargeStaysFiniteAndPositiveFarOutside``,
+       ``VerilogA.FlippedLogTermStaysFiniteThroughTheBracket``.
+   * - 6
+     - Cell decks named the netlist's own cards, so a patched copy reused clean cache entries, and the copied CMake
+       tree rebuilt nothing.
+     - blocks the faults check
+     - Device lines name the card that the flavour map chooses, and each fault's build configures
+       ``build/fault`` and reruns the fit, the cards, OpenVAF and one R cell into ``liberty/tt``.
+     - ``Deck.CardMapsOfBothModes`` and the three ``[[fault]]`` entries of ``signoff/eracm.toml``.
+   * - 7
+     - The cache key read only the first line of ``ngspice --version``, which is ``******`` in every release.
+     - wrong result
+     - The whole output is hashed.
+     - ``CacheKey.WholeVersionTextCounts``.
+   * - 8
+     - W0(e^(x+1)) overflows above i_f ≈ 5e5, and √(1+i_f) − 1 loses precision at i_f = 1e-6.
+     - blocks the round-trip test
+     - q + ln q = z is solved without forming e^z, and q is formed as i_f/(1 + √(1+i_f)).
+     - ``Inversion.RoundTripHoldsLevelFromMicroToMega``, ``Inversion.StrongInversionAtLevelMillion``.
+   * - 9
+     - BSIM-CMG transients stop with "Timestep too small" in about 1 percent of runs under the default options.
+     - blocks acceptance
+     - ``klu method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16 abstol=1e-9``, a maximum step of 1/100 of the span,
+       and one counted retry with a fixed fallback set.
+     - ``Deck.FallbackHalvesTheStepAndTightensTolerance``, and the runs of ``make``: 1,352 transients of
+       NAND3xp33 and BUFx4 with no failed deck and no retry.
+   * - 10
+     - The departure at i_f = 1000 lies beyond the sweep, which reaches i_f of about 140 to 310.
+     - degrades
+     - The report stops at i_f = 100, and a level beyond the data is an error.
+     - ``Departure.LevelAboveTheSweepFails``, ``Departure.ExtractionFailsWhenALevelIsOutOfReach``.
+   * - 11
+     - The leakage guard compared with the current at V_S = V_G, where V_DS = 0 and the current is negative.
+     - degrades
+     - The crossing current must be at least 100 times \|I_D\| at V_S = V_G − 0.1 V.
+     - ``LeakageGuard.GenuineCrossingBeforeLeakageCrossing``, ``LeakageGuard.LeakageCrossingBeforeGenuineCrossing``,
+       ``LeakageGuard.JustAboveTheLimitPasses``, ``LeakageGuard.JustBelowTheLimitFails``.
+
+The shifts of rows 4 and 5 come from one run of each patch on a copy of the project (``make fault-cell``), with
+every NAND3xp33 table compared entry by entry with the committed file. ``is_other_normalization``, the third
+planted fault of this release, moved the same delays by −62 percent at the median and at most 75 percent.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - I_S, n and V_T0 are extracted at V_D = 0.7 V with every short-channel effect inside, then frozen while
+       the added terms apply those effects again, so the fit cannot recover a device of its own model.
+     - wrong result
+     - The extracted figures are reported as measured, and the model's core is solved with the added terms
+       until the same extraction on the full model returns them.
+     - ``Extraction.DiblShiftsTheExtractedCore`` shows the shift (over 10 mV in V_T0), and
+       ``Fit.RecoversADeviceOfItsOwnModel`` recovers such a device (worst held-back error 6.4e-5).
+   * - 2
+     - Holding q_d at its saturation value puts a step into C_gs at the onset of saturation.
+     - wrong result
+     - The drain side is limited smoothly in V_DS with the order msat, symmetric in source and drain.
+     - ``Smoothness.GateSourceCapacitanceHasNoStepFromWeakToStrongInversion``; the hard hold, kept in the test
+       as a negative control, shows the step (``Smoothness.CheckFindsTheStepOfTheHardHold``).
+   * - 3
+     - One median over all tables lets a cell that misses the kit bound ship.
+     - wrong result
+     - ``eracm kit-median`` gates the median of each cell from the sign-off's ``reference.tt.csv`` at the locked
+       bound, beside the overall median.
+     - ``KitMedian.OneCellOffInEveryFlavourFailsUnderAPassingOverallMedian`` and ``make test``.
+   * - 4
+     - The CI sample has no L or SL cell, inverter or two-input gate.
+     - wrong result
+     - Not built yet: only the R cards are fitted in this release. INVx1 and NAND2xp5 in every flavour join the
+       sample with the L and SL cards.
+     - ``eracm-plan:ci-sample:flavours`` in ``signoff/pending``.

@@ -74,7 +74,7 @@ Table I prints the last term of the Q_S numerator as 2(√(1 + i_f))³. The part
 
 ## Limits
 
-- With n constant and the Q_B constant left out, the intrinsic C_gg = ∂Q_G/∂V_G equals (C_gs + C_gd)/n at sigma = 0. Table I gives C_gg = C_gs + C_gd + ((n − 1)/n)·(C_ox − C_gs − C_gd), which is larger by the depletion term ((n − 1)/n)·C_ox, about 2 percent of C_ox at n = 1.02. A Q_B with constant n and without its constant term does not give that part of Table I's C_gb. This stands as a listed miss (see the tests), and the gate capacitance is short by that term in every operating region until Q_G carries it.
+- With n constant and the Q_B constant left out, the intrinsic C_gg = ∂Q_G/∂V_G equals (C_gs + C_gd)/n at sigma = 0. Table I gives C_gg = C_gs + C_gd + ((n − 1)/n)·(C_ox − C_gs − C_gd), which is larger by the depletion term ((n − 1)/n)·C_ox, about 2 percent of C_ox at n = 1.02. A Q_B with constant n and without its constant term does not give that part of Table I's C_gb. This stands as a listed miss (see the tests), and the gate capacitance is short by that term in every operating region until Q_G carries it. BSIM-CMG itself shows almost no gate-bulk part: for `nmos_rvt` at V_G = V_D = V_S = 0 it gives cgg = 2.256e-17 F and cgs = cgd = 1.128e-17 F, so the fit of cgg, cgs and cgd loses little by the missing term.
 - Gate leakage, GIDL and junction currents are not modelled, so no leakage power is claimed from this model.
 - Only φ_t follows the temperature. The card values hold at the temperature at which they were fitted.
 
