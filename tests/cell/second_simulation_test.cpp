@@ -20,8 +20,8 @@ std::string read(const std::filesystem::path& file) {
   return buffer.str();
 }
 
-// One characterisation deck of NAND3xp33 (pin A rising, smallest slew) on the pool, against a deck written by
-// hand with tighter options, crossing times taken one by one and the charge read on a series source. Delay,
+// One characterisation deck of NAND3xp33 (pin A rising, smallest slew) on the pool, against a deck written apart
+// from the templates with tighter options, crossing times taken one by one and the charge read on a series source. Delay,
 // slew and pin capacitance must agree to 1 percent at the smallest and largest load.
 TEST(SecondSimulation, Nand3PinARisingAtTheSmallestSlew) {
   const auto paths = eracm::kit::Paths::from_environment();

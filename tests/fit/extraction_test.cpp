@@ -113,7 +113,7 @@ TEST(Extraction, PTypeMirrorGivesTheSameFigures) {
   EXPECT_LT(model::evaluate(core_card(-1), model::Instance{}, fit::terminals_of(-1, nom, 0.7, 0.6, 0)).id, 0);
 }
 
-// DIBL alone, by hand. V_P = (V_G - V_T0 + sigma (V_D + V_S))/n makes g_ms = (1 - sigma/n) g_ms of the core and
+// DIBL alone, in closed form. V_P = (V_G - V_T0 + sigma (V_D + V_S))/n makes g_ms = (1 - sigma/n) g_ms of the core and
 // g_ms/g_mg = n - sigma. The ratio then reaches 1.5 where the core's own ratio is 1.5 (1 - sigma/n), at a level i
 // and x = q - 1 + ln q with q = sqrt(1 + i) - 1. So the extraction returns I_S i/3, n - sigma both ways, and
 // V_T0 - sigma V_D + n phi_t x. This is the double count that the outer loop of the fit removes.

@@ -6,7 +6,7 @@ using eracm::kit::Flavour;
 using kit_test::error_of;
 using kit_test::expect_names;
 
-// The kit's SIZE lines, multiplied by hand
+// The kit's SIZE lines, multiplied out in the test
 TEST(CellArea, KitCells) {
   const auto paths = kit_test::kit();
   EXPECT_NEAR(eracm::kit::cell_area(paths.lef(Flavour::R), "NAND3xp33_ASAP7_75t_R"), 0.27 * 0.27, 1e-12);

@@ -1,4 +1,4 @@
-NAND3xp33 A rising with B and C high, written by hand as a second simulation of one characterisation deck
+NAND3xp33 A rising with B and C high, a second simulation of one characterisation deck written apart from its templates
 .include {{model_file}}
 .option klu method=gear reltol=1e-5 abstol=1e-12 chgtol=1e-18
 .temp 25

@@ -22,7 +22,7 @@ The current is
 
 where sign is +1 forward and −1 reverse. Exchanging source and drain flips the sign of I_D exactly.
 
-The charges are those of Table I with A = 1 + q_s' and B = 1 + q_d', where q_hi and q_lo_eff are put back on their own sides. Q_I, Q_S and Q_D = Q_I − Q_S are evaluated as polynomials in q_s' and q_d', which is the same function with the −1 and −1/2 of the table cancelled by hand, so weak-inversion charges keep full precision. Q_D is the Q_S polynomial with the sides exchanged, so Q_S + Q_D = Q_I is checked rather than built in. The body charge is Q_B = −((n − 1)/n)·Q_I and the gate charge Q_G = −(Q_I + Q_B) = −Q_I/n. Overlap and fringe add cgso·nfin·(v_g − v_s) and cgdo·nfin·(v_g − v_d) to Q_G and take them from Q_S and Q_D. The Verilog-A module contributes I(d,s) = type·I_D and the terminal charges through ddt() on the branches (g,b), (d,b) and (s,b), so the four charges sum to zero.
+The charges are those of Table I with A = 1 + q_s' and B = 1 + q_d', where q_hi and q_lo_eff are put back on their own sides. Q_I, Q_S and Q_D = Q_I − Q_S are evaluated as polynomials in q_s' and q_d', which is the same function with the −1 and −1/2 of the table cancelled algebraically, so weak-inversion charges keep full precision. Q_D is the Q_S polynomial with the sides exchanged, so Q_S + Q_D = Q_I is checked rather than built in. The body charge is Q_B = −((n − 1)/n)·Q_I and the gate charge Q_G = −(Q_I + Q_B) = −Q_I/n. Overlap and fringe add cgso·nfin·(v_g − v_s) and cgdo·nfin·(v_g − v_d) to Q_G and take them from Q_S and Q_D. The Verilog-A module contributes I(d,s) = type·I_D and the terminal charges through ddt() on the branches (g,b), (d,b) and (s,b), so the four charges sum to zero.
 
 ### Parameters
 
