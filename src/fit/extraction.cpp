@@ -41,9 +41,8 @@ std::vector<std::size_t> rising_order(const Sweep& sweep) {
 
 double lerp(double a, double b, double t) { return a + t * (b - a); }
 
-// |I_D| at V_S = V_G - guard_offset, by linear interpolation.
-double guard_reference(const Sweep& sweep, const std::vector<std::size_t>& order) {
-  const double target = sweep.vg - guard_offset;
+// |I_D| at V_S = target by linear interpolation, or nothing when the target lies outside the sweep.
+std::optional<double> current_at(const Sweep& sweep, const std::vector<std::size_t>& order, double target) {
   for (std::size_t index = 0; index + 1 < order.size(); ++index) {
     const std::size_t a = order[index], b = order[index + 1];
     if (sweep.vs[a] <= target && target <= sweep.vs[b]) {
@@ -51,7 +50,7 @@ double guard_reference(const Sweep& sweep, const std::vector<std::size_t>& order
       return std::fabs(lerp(sweep.id[a], sweep.id[b], t));
     }
   }
-  throw FitError(where(sweep) + ": V_S = V_G - " + deck::number(guard_offset) + " V is outside the sweep");
+  return std::nullopt;
 }
 
 double universal(double level) { return (1 + std::sqrt(1 + level)) / 2; }
@@ -111,7 +110,6 @@ const std::vector<double>& departure_levels() {
 // CROSSING
 std::optional<Crossing> find_crossing(const Sweep& sweep, double phit) {
   const auto order = rising_order(sweep);
-  const double reference = guard_reference(sweep, order);
 
   std::optional<Crossing> best;
   for (std::size_t index = 0; index + 1 < order.size(); ++index) {
@@ -127,7 +125,6 @@ std::optional<Crossing> find_crossing(const Sweep& sweep, double phit) {
     crossing.vs = lerp(sweep.vs[a], sweep.vs[b], t);
     crossing.id = lerp(sweep.id[a], sweep.id[b], t);
     crossing.is = crossing.id / 3;
-    crossing.reference = reference;
     const double gms = lerp(sweep.gms[a], sweep.gms[b], t);
     const double gmg = lerp(sweep.gmg[a], sweep.gmg[b], t);
     if (!(gmg > 0)) {
@@ -137,7 +134,12 @@ std::optional<Crossing> find_crossing(const Sweep& sweep, double phit) {
     crossing.n = gms / gmg;
 
     // Leakage guard: gate leakage and GIDL lift the ratio again at low currents, which gives a second crossing.
-    if (!(crossing.id >= guard_factor * reference)) continue;
+    // Its current barely falls further into weak inversion, where a channel current falls about e^6. A crossing
+    // whose guard point lies past the end of the sweep cannot be told apart, so it is not taken.
+    const auto reference = current_at(sweep, order, crossing.vs + guard_offset);
+    if (!reference) continue;
+    crossing.reference = *reference;
+    if (!(crossing.id >= guard_factor * crossing.reference)) continue;
     if (!best || crossing.id > best->id) best = crossing;
   }
   return best;

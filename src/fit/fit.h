@@ -19,8 +19,8 @@ struct FitError : std::runtime_error {
 
 // EXTRACTION RULES
 constexpr double crossing_ratio = 1.5;             // I_F/(phi_t g_ms) at i_f = 3
-constexpr double guard_factor = 100;               // crossing current over |I_D| at V_S = V_G - guard_offset
-constexpr double guard_offset = 0.1;               // V
+constexpr double guard_factor = 100;               // crossing current over |I_D| guard_offset deeper in V_S
+constexpr double guard_offset = 0.15;              // V, past the crossing's V_S
 constexpr int minimum_crossings = 10;
 constexpr double relative_floor = 1e-9;            // A; residuals and errors are absolute below this current
 const std::vector<double>& departure_levels();     // 0.1, 1, 10, 100
@@ -35,6 +35,16 @@ std::vector<double> gate_voltages(double nom_voltage);    // 0.15 V to nom_volta
 std::vector<double> source_voltages(double vg);           // V_G - 0.9 V to V_G in 1 mV steps
 constexpr double iv_step = 0.025;                         // V; the 50 mV points are fitted, the rest held back
 constexpr double cv_step = 0.1;                           // V
+
+// FIT WEIGHTS
+// Weights favour what sets cell delay: the on-current across V_D, the switching region that a slow input ramp
+// passes through, and the gate capacitances.
+constexpr double strong_weight = 3;      // I-V points with V_G within strong_span of the rail
+constexpr double strong_span = 0.2;      // V
+constexpr double switching_weight = 6;   // saturated I-V points with V_G within switching_span of half the rail
+constexpr double switching_span = 0.1;   // V
+constexpr double switching_drain = 0.2;  // V, the least V_D of a switching point
+constexpr double capacitance_weight = 2;
 
 // MEASUREMENTS
 // One V_S sweep at fixed V_G and V_D, normalised so that I_D > 0 in forward operation.
@@ -52,6 +62,9 @@ struct IvPoint {
   double id = 0;                  // A
   bool held_back = false;         // at a 25 mV offset of the 50 mV fit grid
 };
+
+// Weight of an I-V fit point's residual: switching_weight, else strong_weight, else 1.
+double iv_weight(const IvPoint& point, double nom_voltage);
 
 struct CvPoint {
   double vg = 0, vd = 0;  // vs = 0
@@ -94,7 +107,7 @@ struct Crossing {
   double id = 0;         // I_F at the crossing, A
   double is = 0;         // I_F/3
   double n = 0;          // g_ms/g_mg at the crossing
-  double reference = 0;  // |I_D| at V_S = V_G - guard_offset
+  double reference = 0;  // |I_D| at V_S = vs + guard_offset
 };
 
 struct Departure {

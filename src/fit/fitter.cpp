@@ -55,10 +55,6 @@ double coordinate_of(const Range& range, double value) {
 }
 
 // RESIDUALS
-// Weights favour what sets cell delay: the on-current across V_D and the gate capacitances.
-constexpr double strong_weight = 3;      // I-V points with V_G within strong_span of the rail
-constexpr double strong_span = 0.2;      // V
-constexpr double capacitance_weight = 2;
 constexpr double failed_core = 1e3;      // residual of a trial point whose core cannot be solved
 
 struct Targets {
@@ -141,8 +137,7 @@ struct Residuals : Eigen::DenseFunctor<double> {
     // I-V grid and its exchange
     for (const auto* point : points) {
       const double current = normalised_current(parameters, nom, point->vd, point->vg, point->vs);
-      const double weight = point->vg >= nom - strong_span - 1e-9 ? strong_weight : 1.0;
-      residual[row++] = weight * current_residual(current, point->id);
+      residual[row++] = iv_weight(*point, nom) * current_residual(current, point->id);
     }
 
     // C-V grid
@@ -246,6 +241,14 @@ bool matches(const Extraction& model_extraction, const Extraction& measured, con
 
 }  // namespace
 
+// WEIGHTS
+double iv_weight(const IvPoint& point, double nom_voltage) {
+  constexpr double margin = 1e-9;  // V; grid voltages carry rounding
+  if (std::fabs(point.vg - nom_voltage / 2) <= switching_span + margin && point.vd >= switching_drain - margin)
+    return switching_weight;
+  return point.vg >= nom_voltage - strong_span - margin ? strong_weight : 1.0;
+}
+
 // MODEL EXTRACTION
 // The crossing is found by a bracketed root search on the model's own ratio instead of a 1 mV sweep, which keeps
 // the core smooth in the terms. The outer loop of the fit checks it against the sweep itself.
@@ -298,7 +301,9 @@ Extraction extract_model(const model::Parameters& parameters, double nom_voltage
     crossing.is = crossing.id / 3;
     const double gmg = (current(vg + step, crossing.vs) - current(vg - step, crossing.vs)) / (2 * step);
     crossing.n = gms(crossing.vs) / gmg;
-    crossing.reference = std::fabs(current(vg, vg - guard_offset));
+    // The model has no leakage, so its guard point is taken even where it lies past the end of the sweep. A trial
+    // card of the fit may cross closer to V_S = V_G than BSIM-CMG does.
+    crossing.reference = std::fabs(current(vg, crossing.vs + guard_offset));
     if (!(crossing.id >= guard_factor * crossing.reference) || !(gmg > 0)) {
       result.left_out.push_back(vg);
       continue;

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <optional>
 #include <sstream>
 
 #include "fit/detail.h"
@@ -139,7 +140,7 @@ TEST(Extraction, DiblShiftsTheExtractedCore) {
 TEST(Crossing, LinearInterpolationOffTheGrid) {
   const double vg = 0.4;
   const double target = -0.2003;  // 0.3 mV past a grid point
-  auto current = [](double vs) { return vs < 0 ? 1e-5 * (1 - vs) : 1e-9; };
+  auto current = [](double vs) { return vs < -0.1 ? 1e-5 * (1 - vs) : 1e-9; };
   auto ratio = [&](double vs) { return 1.5 - 4 * (vs - target); };
   const auto sweep = shaped_sweep(vg, current, ratio);
   const auto crossing = fit::find_crossing(sweep, phit);
@@ -150,15 +151,18 @@ TEST(Crossing, LinearInterpolationOffTheGrid) {
   EXPECT_NEAR(crossing->n, 1.02, 1e-12);
 }
 
-TEST(Crossing, InTheLastInterval) {
+// The deepest crossing that can be taken lies guard_offset before the end of the sweep, and its guard current is
+// then read in the last interval. Both are interpolated there.
+TEST(Crossing, GuardCurrentInTheLastInterval) {
   const double vg = 0.4;
-  const double target = vg - 0.0004;
-  auto current = [](double vs) { return vs > 0.35 ? 1e-6 * (2 - vs) : 1e-9; };
+  const double target = vg - fit::guard_offset - 0.0004;
+  auto current = [](double vs) { return vs > 0.35 ? 1e-9 * (2 - vs) : 1e-6 * (2 - vs); };
   auto ratio = [&](double vs) { return 1.5 - 2 * (vs - target); };
   const auto crossing = fit::find_crossing(shaped_sweep(vg, current, ratio), phit);
   ASSERT_TRUE(crossing);
   EXPECT_NEAR(crossing->vs, target, 1e-12);
   EXPECT_NEAR(crossing->id, current(target), 1e-18);
+  EXPECT_NEAR(crossing->reference, current(vg - 0.0004), 1e-21);
 }
 
 TEST(Crossing, RisingCrossingIsNotTaken) {
@@ -168,14 +172,16 @@ TEST(Crossing, RisingCrossingIsNotTaken) {
 }
 
 // LEAKAGE GUARD
-// The genuine crossing sits at V_S = -0.2 V + 10 mV ln 5, and a leakage bump makes the ratio fall through 1.5
-// a second time near V_S = 0.33 V, where the current is far below 100 times the reference at V_S = 0.3 V.
+// The channel current falls e-fold in 25 mV of V_S above a leakage floor of 1 pA. The genuine crossing sits at
+// V_S = -0.2 V + 10 mV ln 5, where 0.15 V deeper the current is about e^6 smaller. A leakage bump makes the ratio
+// fall through 1.5 a second time near V_S = 0.21 V, on the floor, where the current 0.15 V deeper is nearly the
+// same.
 const double vg_guard = 0.4;
 const double genuine_vs = -0.2 + 0.01 * std::log(5.0);
 
-double guard_current(double vs) { return 1e-4 * std::exp(-(vs + 0.5) / 0.05); }
+double guard_current(double vs) { return 1e-6 * std::exp(-(vs + 0.2) / 0.025) + 1e-12; }
 double guard_ratio(double vs) {
-  return 1.2 + 1.8 * logistic((-0.2 - vs) / 0.01) + 0.8 * std::exp(-std::pow((vs - 0.32) / 0.01, 2));
+  return 1.2 + 1.8 * logistic((-0.2 - vs) / 0.01) + 0.8 * std::exp(-std::pow((vs - 0.2) / 0.01, 2));
 }
 
 TEST(LeakageGuard, GenuineCrossingBeforeLeakageCrossing) {
@@ -198,7 +204,7 @@ TEST(LeakageGuard, LeakageCrossingBeforeGenuineCrossing) {
 }
 
 TEST(LeakageGuard, LeakageCrossingAloneIsRejected) {
-  auto ratio = [](double vs) { return 1.2 + 0.8 * std::exp(-std::pow((vs - 0.32) / 0.01, 2)); };
+  auto ratio = [](double vs) { return 1.2 + 0.8 * std::exp(-std::pow((vs - 0.2) / 0.01, 2)); };
   EXPECT_FALSE(fit::find_crossing(shaped_sweep(vg_guard, guard_current, ratio), phit));
   EXPECT_FALSE(fit::find_crossing(reversed(shaped_sweep(vg_guard, guard_current, ratio)), phit));
 }
@@ -221,7 +227,7 @@ TEST(LeakageGuard, JustBelowTheLimitFails) { EXPECT_FALSE(fit::find_crossing(gua
 
 // With two crossings that both pass, the one at the larger current is taken, in either point order.
 TEST(LeakageGuard, LargerOfTwoPassingCrossings) {
-  auto current = [](double vs) { return vs < 0 ? 1e-6 : (vs < 0.25 ? 4e-6 : 1e-12); };
+  auto current = [](double vs) { return vs < -0.1 ? 1e-6 : (vs > 0.05 && vs < 0.2 ? 4e-6 : 1e-12); };
   auto ratio = [](double vs) {
     return 1.2 + 1.8 * logistic((-0.2 - vs) / 0.01) + 0.8 * std::exp(-std::pow((vs - 0.1) / 0.01, 2));
   };
@@ -234,10 +240,19 @@ TEST(LeakageGuard, LargerOfTwoPassingCrossings) {
   }
 }
 
-TEST(LeakageGuard, ReferenceOutsideTheSweepFails) {
-  auto sweep = shaped_sweep(vg_guard, guard_current, guard_ratio);
-  sweep.vg = 1.2;  // V_G - 0.1 V lies past the last V_S
-  EXPECT_THROW(fit::find_crossing(sweep, phit), fit::FitError);
+// A crossing nearer to the end of the sweep than guard_offset cannot be told from a leakage crossing, so it is
+// left out rather than taken or thrown.
+TEST(LeakageGuard, GuardPointPastTheSweepIsNotTaken) {
+  const double inside = vg_guard - fit::guard_offset - 0.002;
+  const double outside = vg_guard - fit::guard_offset + 0.002;
+  auto current = [](double vs) { return 1e-6 * std::exp(-vs / 0.025); };
+  for (const double target : {inside, outside}) {
+    auto ratio = [&](double vs) { return 1.5 - (vs - target); };
+    const auto sweep = shaped_sweep(vg_guard, current, ratio);
+    std::optional<fit::Crossing> crossing;
+    ASSERT_NO_THROW(crossing = fit::find_crossing(sweep, phit));
+    EXPECT_EQ(static_cast<bool>(crossing), target == inside) << target;
+  }
 }
 
 // CROSSING COUNT
@@ -317,8 +332,8 @@ TEST(Departure, LinearInterpolationOffTheGrid) {
   EXPECT_NEAR(departure.ratio, 1.59963 / departure.universal, 1e-9);
 }
 
-// The guard reference is interpolated when V_G - 0.1 V falls between points: the grid is moved by 0.4 mV and the
-// current is linear there, so the reference at V_S = 0.3 V is exactly 0.7 uA.
+// The guard reference is interpolated when the guard point falls between points: the grid is moved by 0.4 mV and
+// the current is linear there, so the reference at V_S = -0.0005 V + 0.15 V is exactly 0.8505 uA.
 TEST(LeakageGuard, ReferenceBetweenPoints) {
   auto current = [](double vs) { return vs < 0.1 ? 1e-3 : 1e-6 * (1 - vs); };
   auto sweep = shaped_sweep(vg_guard, current, [](double vs) { return 1.5 - (vs + 0.0005); });
@@ -330,7 +345,7 @@ TEST(LeakageGuard, ReferenceBetweenPoints) {
   }
   const auto crossing = fit::find_crossing(sweep, phit);
   ASSERT_TRUE(crossing);
-  EXPECT_NEAR(crossing->reference, 0.7e-6, 1e-18);
+  EXPECT_NEAR(crossing->reference, 0.8505e-6, 1e-18);
   EXPECT_NEAR(crossing->vs, -0.0005, 1e-12);
 }
 
