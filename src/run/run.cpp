@@ -5,6 +5,7 @@
 #include <fcntl.h>
 #include <openssl/evp.h>
 #include <spawn.h>
+#include <sys/file.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -241,6 +242,47 @@ struct Attempt {
   std::string reason;
 };
 
+// RUN FOLDER LOCK
+// Processes that share a build folder never share a run folder: each worker holds a lock beside the folder it
+// uses and passes over the folders that another process holds.
+constexpr int folder_candidates = 256;
+
+class FolderLock {
+ public:
+  FolderLock() = default;
+  FolderLock(const FolderLock&) = delete;
+  FolderLock& operator=(const FolderLock&) = delete;
+  ~FolderLock() {
+    if (descriptor_ >= 0) close(descriptor_);
+  }
+
+  bool take(const fs::path& file) {
+    const int descriptor = open(file.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+    if (descriptor < 0) throw RunError(file.string() + ": cannot open the run folder lock");
+    if (flock(descriptor, LOCK_EX | LOCK_NB) != 0) {
+      close(descriptor);
+      if (errno == EWOULDBLOCK) return false;
+      throw RunError(file.string() + ": cannot lock the run folder");
+    }
+    descriptor_ = descriptor;
+    return true;
+  }
+
+ private:
+  int descriptor_ = -1;
+};
+
+// The first free run folder of worker, trying worker, worker + stride, and so on.
+fs::path claim_folder(const fs::path& root, int worker, int stride, FolderLock& lock) {
+  fs::create_directories(root / "run");
+  for (int attempt = 0; attempt < folder_candidates; ++attempt) {
+    const std::string name = std::to_string(worker + attempt * stride);
+    if (lock.take(root / "run" / (name + ".lock"))) return root / "run" / name;
+  }
+  throw RunError((root / "run").string() + ": every one of " + std::to_string(folder_candidates) +
+                 " run folders of worker " + std::to_string(worker) + " is held by another process");
+}
+
 Attempt simulate(const fs::path& folder, const Job& job, const std::string& deck_text) {
   fs::remove_all(folder);
   fs::create_directories(folder);
@@ -423,8 +465,17 @@ std::vector<Result> Pool::run(const std::vector<Job>& jobs) {
   // Workers
   std::size_t next = 0;
   std::optional<std::string> failure;
+  const int count = static_cast<int>(std::min<std::size_t>(static_cast<std::size_t>(workers_), queue.size()));
   const auto work = [&](int worker) {
-    const fs::path folder = root_ / "run" / std::to_string(worker);
+    FolderLock folder_lock;
+    fs::path folder;
+    try {
+      folder = claim_folder(root_, worker, count, folder_lock);
+    } catch (const std::exception& error) {
+      std::lock_guard<std::mutex> guard(mutex);
+      if (!failure) failure = error.what();
+      return;
+    }
     while (true) {
       std::size_t slot = 0;
       {
@@ -460,7 +511,7 @@ std::vector<Result> Pool::run(const std::vector<Job>& jobs) {
           return;
         }
 
-        const fs::path cached = install(root_, key, std::to_string(worker), folder, job);
+        const fs::path cached = install(root_, key, folder.filename().string(), folder, job);
         fs::remove_all(root_ / "jobs" / key);
         std::lock_guard<std::mutex> lock(mutex);
         results[slot] = Result{cached, false, retried};
@@ -473,7 +524,6 @@ std::vector<Result> Pool::run(const std::vector<Job>& jobs) {
     }
   };
 
-  const int count = static_cast<int>(std::min<std::size_t>(static_cast<std::size_t>(workers_), queue.size()));
   std::vector<std::thread> threads;
   for (int worker = 0; worker < count; ++worker) threads.emplace_back(work, worker);
   for (auto& thread : threads) thread.join();

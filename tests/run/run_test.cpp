@@ -4,6 +4,10 @@
 
 #include <gtest/gtest.h>
 
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
+
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
@@ -284,6 +288,49 @@ TEST(Pool, ResultsInJobOrderWithTwoWorkers) {
   for (std::size_t index = 0; index < ohms.size(); ++index) {
     const double expected = ohms[index] * 10e-15 * std::log(2.0);
     EXPECT_NEAR(delay_of(results[index], jobs[index].name), expected, 0.005 * expected) << jobs[index].name;
+  }
+}
+
+// RUN FOLDER LOCK
+// A run folder held by another process is passed over: with run/0 locked, the one worker runs in run/1.
+TEST(Pool, HeldRunFolderIsPassedOver) {
+  const auto root = scratch("held");
+  fs::create_directories(root / "run");
+  const int holder = open((root / "run" / "0.lock").c_str(), O_RDWR | O_CREAT, 0644);
+  ASSERT_GE(holder, 0);
+  ASSERT_EQ(flock(holder, LOCK_EX | LOCK_NB), 0);
+
+  Pool pool(root, 1);
+  const auto result = pool.run({rc_job("rc_held")});
+  EXPECT_NEAR(delay_of(result[0], "rc_held"), 1e3 * 10e-15 * std::log(2.0), 0.005 * 6.93e-12);
+  EXPECT_FALSE(fs::exists(root / "run" / "0" / "deck.sp"));
+  EXPECT_EQ(text_of(root / "run" / "1" / "deck.sp"), rc_job("rc_held").deck);
+  close(holder);
+
+  // Released, the folder is taken again
+  Pool later(root, 1);
+  later.run({rc_job("rc_released", 2000)});
+  EXPECT_EQ(text_of(root / "run" / "0" / "deck.sp"), rc_job("rc_released", 2000).deck);
+}
+
+// Two pools on one build folder at once, as two eracm processes would be, each keep their own results.
+TEST(Pool, TwoPoolsOnOneFolderKeepTheirResults) {
+  const auto root = scratch("shared");
+  std::vector<Job> first, second;
+  for (int index = 1; index <= 4; ++index) {
+    first.push_back(rc_job("rc_first_" + std::to_string(index), 1000.0 * index));
+    second.push_back(rc_job("rc_second_" + std::to_string(index), 1000.0 * index + 500));
+  }
+  std::vector<eracm::run::Result> first_results, second_results;
+  std::thread other([&] { second_results = Pool(root, 2).run(second); });
+  first_results = Pool(root, 2).run(first);
+  other.join();
+
+  for (int index = 0; index < 4; ++index) {
+    const double ohms = 1000.0 * (index + 1);
+    EXPECT_NEAR(delay_of(first_results[index], first[index].name), ohms * 10e-15 * std::log(2.0), 0.005 * ohms * 6.93e-15);
+    EXPECT_NEAR(delay_of(second_results[index], second[index].name), (ohms + 500) * 10e-15 * std::log(2.0),
+                0.005 * (ohms + 500) * 6.93e-15);
   }
 }
 
