@@ -24,7 +24,7 @@ namespace {
 
 // CELL SETS
 // The CI sample stays fixed so that CI stays within its time.
-const std::vector<std::string> ci_sample = {"NAND3xp33_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"};
+const std::vector<std::string> ci_sample = {"NAND3xp33_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"};
 
 struct Arguments {
   std::string command;
@@ -113,16 +113,13 @@ Arguments parse(int count, char** values) {
   return arguments;
 }
 
-// The kit cards that the flavours of the cells need, n-type first.
+// The kit cards that the flavour map chooses for the cells, n-type first.
 std::vector<std::string> cards_of(const std::vector<std::string>& cells) {
-  std::set<std::string> flavours;
   std::vector<std::string> cards;
   for (const auto& cell : cells) {
-    const auto flavour = kit::flavour_of_cell(cell);
-    if (!flavours.insert(kit::suffix(flavour)).second) continue;
-    const auto pair = kit::kit_cards(flavour);
-    cards.push_back(pair.nmos);
-    cards.push_back(pair.pmos);
+    const auto pair = kit::fitted_cards(kit::flavour_of_cell(cell));
+    for (const auto& card : {pair.nmos, pair.pmos})
+      if (std::find(cards.begin(), cards.end(), card) == cards.end()) cards.push_back(card);
   }
   return cards;
 }

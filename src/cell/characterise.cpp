@@ -41,7 +41,8 @@ CardMap reference_cards(kit::Flavour flavour) {
 
 CardMap eracm_cards(kit::Flavour flavour) {
   const kit::CardPair pair = kit::kit_cards(flavour);
-  return {{pair.nmos, kit::eracm_card(pair.nmos)}, {pair.pmos, kit::eracm_card(pair.pmos)}};
+  const kit::CardPair fitted = kit::fitted_cards(flavour);
+  return {{pair.nmos, kit::eracm_card(fitted.nmos)}, {pair.pmos, kit::eracm_card(fitted.pmos)}};
 }
 
 ModelFiles reference_files(const kit::Paths& paths, const std::string& corner) {

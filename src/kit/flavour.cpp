@@ -49,6 +49,10 @@ CardPair kit_cards(Flavour flavour) {
   throw KitError("unknown flavour");
 }
 
+CardPair fitted_cards(Flavour flavour) {
+  return kit_cards(flavour);
+}
+
 std::string eracm_card(const std::string& kit_card) {
   for (Flavour flavour : {Flavour::R, Flavour::L, Flavour::SL}) {
     const auto cards = kit_cards(flavour);

@@ -25,7 +25,11 @@ struct CardPair {
   std::string nmos;  // BSIM-CMG card name in 7nm_TT.pm, e.g. nmos_rvt
   std::string pmos;
 };
-CardPair kit_cards(Flavour flavour);
+CardPair kit_cards(Flavour flavour);  // the cards that the flavour's netlists name
+
+// FLAVOUR MAP
+// The kit cards whose fitted eracm cards stand in for a flavour's devices. Each flavour has its own.
+CardPair fitted_cards(Flavour flavour);
 
 // The eracm card that stands in for a BSIM-CMG card: eracm_nmos_rvt for nmos_rvt.
 std::string eracm_card(const std::string& kit_card);

@@ -215,6 +215,12 @@ TEST(Deck, CardMapsOfBothModes) {
   EXPECT_EQ(ours.at("nmos_slvt"), "eracm_nmos_slvt");
   EXPECT_EQ(ours.at("pmos_slvt"), "eracm_pmos_slvt");
   EXPECT_EQ(ours.size(), 2u);
+  const auto regular = eracm::cell::eracm_cards(eracm::kit::Flavour::R);
+  EXPECT_EQ(regular.at("nmos_rvt"), "eracm_nmos_rvt");
+  EXPECT_EQ(regular.at("pmos_rvt"), "eracm_pmos_rvt");
+  const auto low = eracm::cell::eracm_cards(eracm::kit::Flavour::L);
+  EXPECT_EQ(low.at("nmos_lvt"), "eracm_nmos_lvt");
+  EXPECT_EQ(low.at("pmos_lvt"), "eracm_pmos_lvt");
 }
 
 // ASSEMBLY

@@ -43,6 +43,14 @@ TEST(Cards, FlavourMap) {
   EXPECT_EQ(eracm::kit::kit_cards(Flavour::SL).pmos, "pmos_slvt");
 }
 
+// Each flavour's devices take the fitted cards of their own flavour, the map that sl_cards_for_r breaks.
+TEST(Cards, FittedCardsOfEachFlavourAreItsOwn) {
+  for (Flavour flavour : {Flavour::R, Flavour::L, Flavour::SL}) {
+    EXPECT_EQ(eracm::kit::fitted_cards(flavour).nmos, eracm::kit::kit_cards(flavour).nmos);
+    EXPECT_EQ(eracm::kit::fitted_cards(flavour).pmos, eracm::kit::kit_cards(flavour).pmos);
+  }
+}
+
 TEST(Cards, EracmCard) {
   EXPECT_EQ(eracm::kit::eracm_card("nmos_rvt"), "eracm_nmos_rvt");
   EXPECT_EQ(eracm::kit::eracm_card("pmos_slvt"), "eracm_pmos_slvt");
