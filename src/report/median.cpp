@@ -89,6 +89,14 @@ double parse_time(const std::string& word, const std::string& column, const std:
   return value;
 }
 
+kit::Flavour flavour_of(const std::string& cell, const std::string& source, std::size_t line) {
+  try {
+    return kit::flavour_of_cell(cell);
+  } catch (const kit::KitError&) {
+    fail(source, line, "cell " + cell + " has no _ASAP7_75t_R, _L or _SL ending");
+  }
+}
+
 }  // namespace
 
 // ERRORS AND MEDIANS
@@ -129,6 +137,7 @@ KitMedians parse_kit_medians(const std::string& text, const std::string& source)
   KitMedians medians;
   medians.source = source;
   std::map<std::string, std::vector<KitEntry>> by_cell;
+  std::map<kit::Flavour, std::vector<KitEntry>> by_flavour;
   std::size_t rows = 0;
   while (std::getline(lines, line)) {
     ++number;
@@ -150,6 +159,7 @@ KitMedians parse_kit_medians(const std::string& text, const std::string& source)
     for (const auto& column : {"cell", "arc", "table", "index"}) {
       if (field(column).empty()) fail(source, number, std::string(column) + " is empty");
     }
+    const kit::Flavour flavour = flavour_of(entry.cell, source, number);
     entry.own_ps = parse_time(field("own_ps"), "own_ps", source, number);
     entry.kit_ps = parse_time(field("kit_ps"), "kit_ps", source, number);
     entry.error = entry_error(entry.own_ps, entry.kit_ps);
@@ -160,6 +170,7 @@ KitMedians parse_kit_medians(const std::string& text, const std::string& source)
     }
     if (!judged_tables.count(entry.table)) fail(source, number, "unknown table " + entry.table);
     by_cell[entry.cell].push_back(entry);
+    by_flavour[flavour].push_back(entry);
   }
   if (rows == 0) fail(source, number, "the table has no entry");
   if (by_cell.empty()) fail(source, number, "the table has no delay or slew entry");
@@ -180,6 +191,25 @@ KitMedians parse_kit_medians(const std::string& text, const std::string& source)
     every.insert(every.end(), errors.begin(), errors.end());
     medians.cells.push_back(result);
   }
+
+  // PER FLAVOUR
+  for (const auto& [flavour, entries] : by_flavour) {
+    FlavourMedian result;
+    result.flavour = flavour;
+    result.entries = entries.size();
+    std::set<std::string> names;
+    std::vector<double> errors;
+    result.worst = entries.front();
+    for (const auto& entry : entries) {
+      names.insert(entry.cell);
+      errors.push_back(entry.error);
+      if (entry.error > result.worst.error) result.worst = entry;
+    }
+    result.cells = names.size();
+    result.median = median_of(errors, source);
+    medians.flavours.push_back(result);
+  }
+
   medians.entries = every.size();
   medians.overall = median_of(every, source);
   return medians;
@@ -248,6 +278,15 @@ const CellMedian& worst_cell(const std::vector<CellMedian>& cells) {
   return *worst;
 }
 
+const FlavourMedian& worst_flavour(const std::vector<FlavourMedian>& flavours) {
+  if (flavours.empty()) throw MedianError("worst flavour of no flavours");
+  const FlavourMedian* worst = &flavours.front();
+  for (const auto& flavour : flavours) {
+    if (flavour.median > worst->median) worst = &flavour;
+  }
+  return *worst;
+}
+
 MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const std::vector<std::string>& configured) {
   MedianGate gate;
   gate.source = medians.source;
@@ -269,11 +308,14 @@ MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const 
     verdict.passed = 100 * median.median <= bound_pct;
   }
   for (auto& [cell, verdict] : verdicts) gate.cells.push_back(verdict);
+
+  for (const auto& median : medians.flavours) gate.flavours.push_back({100 * median.median <= bound_pct, median});
   return gate;
 }
 
 bool MedianGate::passed() const {
-  return !cells.empty() && std::all_of(cells.begin(), cells.end(), [](const CellVerdict& cell) { return cell.passed; });
+  return !cells.empty() && std::all_of(cells.begin(), cells.end(), [](const CellVerdict& cell) { return cell.passed; }) &&
+         std::all_of(flavours.begin(), flavours.end(), [](const FlavourVerdict& flavour) { return flavour.passed; });
 }
 
 namespace {
@@ -289,6 +331,13 @@ std::string describe(const KitEntry& entry) {
   text << entry.arc << " " << entry.table << " " << entry.index << " (line " << entry.line << "): own "
        << entry.own_ps << " ps, kit " << entry.kit_ps << " ps, " << percent(entry.error) << " %";
   return text.str();
+}
+
+std::string flavour_label(kit::Flavour flavour) { return "flavour " + kit::suffix(flavour); }
+
+std::string describe(const FlavourMedian& flavour) {
+  return "over " + std::to_string(flavour.cells) + (flavour.cells == 1 ? " cell" : " cells") + ", worst " +
+         flavour.worst.cell + " " + describe(flavour.worst);
 }
 
 }  // namespace
@@ -310,12 +359,26 @@ std::vector<std::string> MedianGate::failures() const {
   return lines;
 }
 
+std::vector<std::string> MedianGate::flavour_failures() const {
+  std::vector<std::string> lines;
+  std::ostringstream bound;
+  bound << bound_pct;
+  for (const auto& flavour : flavours) {
+    if (flavour.passed) continue;
+    lines.push_back(flavour_label(flavour.median.flavour) + ": median " + percent(flavour.median.median) + " % of " +
+                    std::to_string(flavour.median.entries) + " entries, above " + bound.str() + " %, " +
+                    describe(flavour.median));
+  }
+  return lines;
+}
+
 // LOG TABLE
 void write_kit_medians(const MedianGate& gate, std::ostream& out) {
   std::size_t width = std::string("all cells").size();
   for (const auto& cell : gate.cells) width = std::max(width, cell.cell.size());
+  for (const auto& flavour : gate.flavours) width = std::max(width, flavour_label(flavour.median.flavour).size());
 
-  out << "Kit median per cell of " << gate.source << ", bound " << gate.bound_pct << " % (" << bound_key << ")\n\n";
+  out << "Kit median per cell and flavour of " << gate.source << ", bound " << gate.bound_pct << " % (" << bound_key << ")\n\n";
   out << std::left << std::setw(width) << "cell" << "  " << std::right << std::setw(7) << "entries" << "  "
       << std::setw(8) << "median %" << "  " << std::left << std::setw(7) << "verdict" << "  worst entry\n";
   for (const auto& cell : gate.cells) {
@@ -323,6 +386,11 @@ void write_kit_medians(const MedianGate& gate, std::ostream& out) {
         << "  " << std::setw(8) << (cell.compared ? percent(cell.median.median) : "-") << "  " << std::left
         << std::setw(7) << (cell.passed ? "pass" : "FAIL") << "  "
         << (cell.compared ? describe(cell.median.worst) : "not compared") << "\n";
+  }
+  for (const auto& flavour : gate.flavours) {
+    out << std::left << std::setw(width) << flavour_label(flavour.median.flavour) << "  " << std::right << std::setw(7)
+        << flavour.median.entries << "  " << std::setw(8) << percent(flavour.median.median) << "  " << std::left
+        << std::setw(7) << (flavour.passed ? "pass" : "FAIL") << "  " << describe(flavour.median) << "\n";
   }
   out << std::left << std::setw(width) << "all cells" << "  " << std::right << std::setw(7) << gate.entries << "  "
       << std::setw(8) << percent(gate.overall) << "  " << std::left << std::setw(7) << "-"
@@ -337,8 +405,23 @@ void write_kit_medians(const MedianGate& gate, std::ostream& out) {
     out << "\nFailing cells:\n";
     for (const auto& line : failures) out << "  " << line << "\n";
   }
+  const auto flavour_failures = gate.flavour_failures();
+  if (!flavour_failures.empty()) {
+    out << "\nFailing flavours:\n";
+    for (const auto& line : flavour_failures) out << "  " << line << "\n";
+  }
+
   out << "\nkit-median: " << (gate.passed() ? "PASS" : "FAIL") << ", " << failures.size() << " of "
-      << gate.cells.size() << " cells above " << gate.bound_pct << " % or not compared\n";
+      << gate.cells.size() << " cells above " << gate.bound_pct << " % or not compared, " << flavour_failures.size()
+      << " of " << gate.flavours.size() << (gate.flavours.size() == 1 ? " flavour" : " flavours") << " above "
+      << gate.bound_pct << " %";
+  if (!gate.flavours.empty()) {
+    std::vector<FlavourMedian> medians;
+    for (const auto& flavour : gate.flavours) medians.push_back(flavour.median);
+    const auto& worst = worst_flavour(medians);
+    out << ", worst " << flavour_label(worst.flavour) << " at " << percent(worst.median) << " %";
+  }
+  out << "\n";
 }
 
 int run_kit_median(const std::filesystem::path& csv, const std::filesystem::path& limits,

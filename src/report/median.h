@@ -6,6 +6,8 @@
 #include <string>
 #include <vector>
 
+#include "kit/kit.h"
+
 namespace eracm::report {
 
 // Every failure names the file and, where there is one, the line.
@@ -33,11 +35,22 @@ struct CellMedian {
   KitEntry worst;           // largest error, the first in file order on a tie
 };
 
-// Delay and slew entries are judged per cell. Constraint entries are counted and left out, as the
-// sign-off's own median leaves them out.
+// The median over the pooled delay and slew entries of every cell of one flavour, which is not the
+// median of those cells' medians.
+struct FlavourMedian {
+  kit::Flavour flavour = kit::Flavour::R;
+  std::size_t cells = 0;
+  std::size_t entries = 0;
+  double median = 0;  // fraction
+  KitEntry worst;     // largest error, the first in file order on a tie
+};
+
+// Delay and slew entries are judged per cell and per flavour. Constraint entries are counted and left
+// out, as the sign-off's own median leaves them out.
 struct KitMedians {
   std::string source;
-  std::vector<CellMedian> cells;  // by cell name
+  std::vector<CellMedian> cells;        // by cell name
+  std::vector<FlavourMedian> flavours;  // R, L, SL, only those with a delay or slew entry
   std::size_t entries = 0;
   std::size_t constraints = 0;
   double overall = 0;  // median over the delay and slew entries of every cell
@@ -49,8 +62,8 @@ double entry_error(double own_ps, double kit_ps);
 double median_of(std::vector<double> values, const std::string& source);
 
 // The CSV, with the header cell,arc,timing_type,table,index,own_ps,kit_ps in any order. A missing column,
-// a row of another width, an empty field, an unparsable or infinite time, an unknown table name or a file
-// with no delay or slew entry is an error.
+// a row of another width, an empty field, a cell name without an _ASAP7_75t_R, _L or _SL ending, an
+// unparsable or infinite time, an unknown table name or a file with no delay or slew entry is an error.
 KitMedians parse_kit_medians(const std::string& text, const std::string& source);
 KitMedians read_kit_medians(const std::filesystem::path& csv);
 
@@ -62,6 +75,9 @@ double read_reference_bound(const std::filesystem::path& limits);
 // The cell with the greatest median, the first on a tie. An empty list is an error.
 const CellMedian& worst_cell(const std::vector<CellMedian>& cells);
 
+// The flavour with the greatest median, the first on a tie. An empty list is an error.
+const FlavourMedian& worst_flavour(const std::vector<FlavourMedian>& flavours);
+
 struct CellVerdict {
   std::string cell;
   bool compared = false;  // the CSV holds delay or slew entries of the cell
@@ -69,17 +85,26 @@ struct CellVerdict {
   CellMedian median;
 };
 
+struct FlavourVerdict {
+  bool passed = false;
+  FlavourMedian median;
+};
+
 // Every cell of the CSV and every configured cell, by name. A configured cell with no entry fails.
+// Each flavour of the CSV is gated at the same bound as a cell. A flavour with no delay or slew entry
+// forms no row, and its configured cells fail on their own rows.
 struct MedianGate {
   std::string source;
   double bound_pct = 0;
   std::vector<CellVerdict> cells;
+  std::vector<FlavourVerdict> flavours;  // R, L, SL
   std::size_t entries = 0;
   std::size_t constraints = 0;
   double overall = 0;
 
   bool passed() const;
-  std::vector<std::string> failures() const;  // one line a failing cell, with median, count and worst entry
+  std::vector<std::string> failures() const;          // one line a failing cell, with median, count and worst entry
+  std::vector<std::string> flavour_failures() const;  // one line a failing flavour, likewise
 };
 
 MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const std::vector<std::string>& configured);
@@ -87,7 +112,7 @@ MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const 
 void write_kit_medians(const MedianGate& gate, std::ostream& out);
 
 // eracm kit-median CSV --limits FILE --cells "...": prints the table and the failures, returns 0 when
-// every cell passes and 1 otherwise. A garbled input throws MedianError.
+// every cell and every flavour passes and 1 otherwise. A garbled input throws MedianError.
 int run_kit_median(const std::filesystem::path& csv, const std::filesystem::path& limits,
                    const std::vector<std::string>& configured, std::ostream& out);
 

@@ -6,6 +6,7 @@
 #include <sstream>
 
 using namespace eracm::report;
+using eracm::kit::Flavour;
 
 namespace {
 
@@ -24,6 +25,22 @@ const CellVerdict& verdict_of(const MedianGate& gate, const std::string& cell) {
     if (verdict.cell == cell) return verdict;
   }
   throw std::runtime_error("no verdict for " + cell);
+}
+
+const FlavourVerdict& verdict_of(const MedianGate& gate, eracm::kit::Flavour flavour) {
+  for (const auto& verdict : gate.flavours) {
+    if (verdict.median.flavour == flavour) return verdict;
+  }
+  throw std::runtime_error("no verdict for flavour " + eracm::kit::suffix(flavour));
+}
+
+FlavourMedian flavour_median(eracm::kit::Flavour flavour, double median) {
+  FlavourMedian result;
+  result.flavour = flavour;
+  result.cells = 1;
+  result.entries = 4;
+  result.median = median;
+  return result;
 }
 
 std::string message_of(const std::function<void()>& action) {
@@ -244,7 +261,228 @@ TEST(KitMedian, CommandLinePrintsTheTableAndSetsTheStatus) {
                MedianError);
 }
 
+// FLAVOURS
+// R: INVx1 0.10 0.30 and NAND2xp5 0.40 0.05, so (0.10 + 0.30) / 2 = 20 percent over 2 cells.
+// L: INVx1 0.15 0.02 0.60, so 15 percent. SL has a constraint row only and forms no row.
+TEST(KitMedian, HandCalculationOfTwoFlavourMedians) {
+  const double r = median_of({entry_error(110, 100), entry_error(13, 10), entry_error(56, 40), entry_error(21, 20)}, "case");
+  const double l = median_of({entry_error(115, 100), entry_error(49, 50), entry_error(16, 10)}, "case");
+  EXPECT_NEAR(r, 0.20, 1e-12);
+  EXPECT_NEAR(l, 0.15, 1e-12);
+
+  const auto medians = read_kit_medians(cases + "flavours.csv");
+  EXPECT_EQ(medians.entries, 7u);
+  EXPECT_EQ(medians.constraints, 1u);
+  EXPECT_NEAR(medians.overall, 0.15, 1e-12);
+  ASSERT_EQ(medians.flavours.size(), 2u);
+
+  const auto& regular = medians.flavours[0];
+  EXPECT_EQ(regular.flavour, Flavour::R);
+  EXPECT_EQ(regular.cells, 2u);
+  EXPECT_EQ(regular.entries, 4u);
+  EXPECT_NEAR(regular.median, r, 1e-12);
+  EXPECT_EQ(regular.worst.cell, "NAND2xp5_ASAP7_75t_R");
+  EXPECT_EQ(regular.worst.line, 4u);
+  EXPECT_NEAR(regular.worst.error, 0.40, 1e-12);
+
+  const auto& low = medians.flavours[1];
+  EXPECT_EQ(low.flavour, Flavour::L);
+  EXPECT_EQ(low.cells, 1u);
+  EXPECT_EQ(low.entries, 3u);
+  EXPECT_NEAR(low.median, l, 1e-12);
+  EXPECT_EQ(low.worst.cell, "INVx1_ASAP7_75t_L");
+  EXPECT_EQ(low.worst.line, 8u);
+
+  // the R flavour median is neither cell's median
+  ASSERT_EQ(medians.cells.size(), 3u);
+  EXPECT_NEAR(medians.cells[2].median, 0.225, 1e-12);
+  EXPECT_NEAR(medians.cells[1].median, 0.20, 1e-12);
+  EXPECT_EQ(medians.cells[1].cell, "INVx1_ASAP7_75t_R");
+}
+
+TEST(KitMedian, FlavourJustPastTheBoundFailsAndJustUnderPasses) {
+  const double bound = read_reference_bound(locked_limits);
+  const auto medians = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 110, 100) +
+                                             row("NAND2xp5_ASAP7_75t_R", "cell_rise", "0 0", 125.01, 100) +
+                                             row("NAND2xp5_ASAP7_75t_R", "cell_fall", "0 0", 74.99, 100) +
+                                             row("INVx1_ASAP7_75t_L", "cell_rise", "0 0", 110, 100) +
+                                             row("NAND2xp5_ASAP7_75t_L", "cell_rise", "0 0", 124.99, 100) +
+                                             row("NAND2xp5_ASAP7_75t_L", "cell_fall", "0 0", 75.01, 100) +
+                                             row("INVx1_ASAP7_75t_SL", "cell_rise", "0 0", 110, 100) +
+                                             row("NAND2xp5_ASAP7_75t_SL", "cell_rise", "0 0", 125, 100) +
+                                             row("NAND2xp5_ASAP7_75t_SL", "cell_fall", "0 0", 130, 100),
+                                         "case");
+  const auto gate = judge_kit_medians(medians, bound, {});
+  ASSERT_EQ(gate.flavours.size(), 3u);
+  EXPECT_FALSE(verdict_of(gate, Flavour::R).passed);
+  EXPECT_TRUE(verdict_of(gate, Flavour::L).passed);
+  EXPECT_TRUE(verdict_of(gate, Flavour::SL).passed);  // at the bound
+  EXPECT_NEAR(verdict_of(gate, Flavour::SL).median.median, 0.25, 1e-12);
+  EXPECT_FALSE(gate.passed());
+
+  const auto failures = gate.flavour_failures();
+  ASSERT_EQ(failures.size(), 1u);
+  EXPECT_NE(failures[0].find("flavour R: median 25.01 % of 3 entries, above 25 %, over 2 cells, worst NAND2xp5_ASAP7_75t_R"),
+            std::string::npos)
+      << failures[0];
+
+  const auto under = parse_kit_medians(header + row("INVx1_ASAP7_75t_L", "cell_rise", "0 0", 110, 100) +
+                                           row("NAND2xp5_ASAP7_75t_L", "cell_rise", "0 0", 124.99, 100) +
+                                           row("NAND2xp5_ASAP7_75t_L", "cell_fall", "0 0", 75.01, 100),
+                                       "case");
+  const auto passing = judge_kit_medians(under, bound, {"INVx1_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"});
+  EXPECT_TRUE(passing.passed());
+  EXPECT_TRUE(passing.flavour_failures().empty());
+}
+
+TEST(KitMedian, WorstFlavourInBothOrders) {
+  const auto regular = flavour_median(Flavour::R, 0.12);
+  const auto low = flavour_median(Flavour::L, 0.21);
+  const auto super_low = flavour_median(Flavour::SL, 0.17);
+  EXPECT_EQ(worst_flavour({regular, low, super_low}).flavour, Flavour::L);
+  EXPECT_EQ(worst_flavour({super_low, low, regular}).flavour, Flavour::L);
+  EXPECT_EQ(worst_flavour({regular, super_low}).flavour, Flavour::SL);
+  EXPECT_EQ(worst_flavour({super_low, regular}).flavour, Flavour::SL);
+  EXPECT_THROW(worst_flavour({}), MedianError);
+
+  const auto tie = flavour_median(Flavour::R, 0.21);
+  EXPECT_EQ(worst_flavour({tie, low}).flavour, Flavour::R);
+  EXPECT_EQ(worst_flavour({low, tie}).flavour, Flavour::L);
+
+  const auto first = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 130, 100) +
+                                           row("INVx1_ASAP7_75t_L", "cell_rise", "0 0", 110, 100),
+                                       "case");
+  EXPECT_EQ(worst_flavour(first.flavours).flavour, Flavour::R);
+  const auto second = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 110, 100) +
+                                            row("INVx1_ASAP7_75t_L", "cell_rise", "0 0", 130, 100),
+                                        "case");
+  EXPECT_EQ(worst_flavour(second.flavours).flavour, Flavour::L);
+
+  // worst entry of a flavour across its cells, the first in file order on a tie
+  const auto later = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 110, 100) +
+                                           row("BUFx4_ASAP7_75t_R", "cell_fall", "1 1", 150, 100),
+                                       "case");
+  EXPECT_EQ(later.flavours[0].worst.cell, "BUFx4_ASAP7_75t_R");
+  const auto earlier = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 150, 100) +
+                                             row("BUFx4_ASAP7_75t_R", "cell_fall", "1 1", 110, 100),
+                                         "case");
+  EXPECT_EQ(earlier.flavours[0].worst.cell, "INVx1_ASAP7_75t_R");
+  const auto tied = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 150, 100) +
+                                          row("BUFx4_ASAP7_75t_R", "cell_fall", "1 1", 150, 100),
+                                      "case");
+  EXPECT_EQ(tied.flavours[0].worst.line, 2u);
+  EXPECT_EQ(tied.flavours[0].worst.cell, "INVx1_ASAP7_75t_R");
+}
+
+// A flavour cannot fail while every one of its cells passes, as a pooled median lies between the least
+// and greatest median of its cells. The nearest case is a flavour that fails while most of its cells,
+// and the median of their medians, pass.
+TEST(KitMedian, FlavourFailsWhileMostOfItsCellsPass) {
+  const double bound = read_reference_bound(locked_limits);
+  std::string text = header + row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 105, 100) +
+                     row("INVx1_ASAP7_75t_SL", "cell_rise", "0 0", 110, 100) +
+                     row("BUFx4_ASAP7_75t_SL", "cell_rise", "0 0", 110, 100);
+  const std::vector<double> xnor = {140, 135, 145, 130, 150};
+  for (std::size_t i = 0; i < xnor.size(); ++i) {
+    text += row("XNOR2xp5_ASAP7_75t_SL", "cell_rise", "0 " + std::to_string(i), xnor[i], 100);
+  }
+
+  const auto medians = parse_kit_medians(text, "case");
+  const auto gate = judge_kit_medians(medians, bound, {});
+  EXPECT_TRUE(verdict_of(gate, "INVx1_ASAP7_75t_SL").passed);
+  EXPECT_TRUE(verdict_of(gate, "BUFx4_ASAP7_75t_SL").passed);
+  EXPECT_FALSE(verdict_of(gate, "XNOR2xp5_ASAP7_75t_SL").passed);
+  EXPECT_NEAR(verdict_of(gate, "XNOR2xp5_ASAP7_75t_SL").median.median, 0.40, 1e-12);
+
+  // SL entries 0.10 0.10 0.40 0.35 0.45 0.30 0.50, cell medians 0.10 0.10 0.40
+  const double pooled = median_of({0.10, 0.10, 0.40, 0.35, 0.45, 0.30, 0.50}, "case");
+  const double of_cells = median_of({0.10, 0.10, 0.40}, "case");
+  EXPECT_NEAR(pooled, 0.35, 1e-12);
+  EXPECT_LE(100 * of_cells, bound);
+
+  const auto& super_low = verdict_of(gate, Flavour::SL);
+  EXPECT_FALSE(super_low.passed);
+  EXPECT_NEAR(super_low.median.median, pooled, 1e-12);
+  EXPECT_EQ(super_low.median.cells, 3u);
+  EXPECT_EQ(super_low.median.worst.line, 9u);
+  EXPECT_TRUE(verdict_of(gate, Flavour::R).passed);
+  EXPECT_FALSE(gate.passed());
+
+  std::ostringstream log;
+  write_kit_medians(gate, log);
+  EXPECT_NE(log.str().find("Failing flavours:\n  flavour SL: median 35.00 % of 7 entries, above 25 %, over 3 cells, "
+                           "worst XNOR2xp5_ASAP7_75t_SL A-Y cell_rise 0 4 (line 9)"),
+            std::string::npos)
+      << log.str();
+  EXPECT_NE(log.str().find("1 of 2 flavours above 25 %, worst flavour SL at 35.00 %"), std::string::npos) << log.str();
+
+  // every cell at the bound with unequal entries leaves the flavour at the bound
+  const auto at_bound = parse_kit_medians(header + row("INVx1_ASAP7_75t_L", "cell_rise", "0 0", 110, 100) +
+                                              row("INVx1_ASAP7_75t_L", "cell_fall", "0 0", 140, 100) +
+                                              row("BUFx4_ASAP7_75t_L", "cell_rise", "0 0", 124, 100) +
+                                              row("BUFx4_ASAP7_75t_L", "cell_fall", "0 0", 126, 100),
+                                          "case");
+  const auto at_bound_gate = judge_kit_medians(at_bound, bound, {});
+  EXPECT_TRUE(at_bound_gate.passed());
+  EXPECT_NEAR(at_bound.flavours[0].median, 0.25, 1e-12);
+}
+
+TEST(KitMedian, CommandLinePrintsTheFlavourRows) {
+  std::ostringstream out;
+  EXPECT_EQ(run_kit_median(cases + "flavours.csv", locked_limits,
+                           {"INVx1_ASAP7_75t_L", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}, out),
+            0);
+  const std::string text = out.str();
+  const auto last_cell = text.find("NAND2xp5_ASAP7_75t_R        2");
+  const auto regular = text.find("flavour R                   4     20.00  pass     over 2 cells, worst NAND2xp5_ASAP7_75t_R");
+  const auto low = text.find("flavour L                   3     15.00  pass     over 1 cell, worst INVx1_ASAP7_75t_L");
+  const auto overall = text.find("all cells                   7     15.00");
+  ASSERT_NE(last_cell, std::string::npos) << text;
+  ASSERT_NE(regular, std::string::npos) << text;
+  ASSERT_NE(low, std::string::npos) << text;
+  ASSERT_NE(overall, std::string::npos) << text;
+  EXPECT_LT(last_cell, regular);
+  EXPECT_LT(regular, low);
+  EXPECT_LT(low, overall);
+  EXPECT_EQ(text.find("flavour SL"), std::string::npos) << text;
+  EXPECT_NE(text.find("kit-median: PASS, 0 of 3 cells above 25 % or not compared, 0 of 2 flavours above 25 %, worst flavour R "
+                      "at 20.00 %"),
+            std::string::npos)
+      << text;
+}
+
 // GARBLED INPUTS
+TEST(KitMedian, CellWithoutFlavourEndingFails) {
+  EXPECT_NE(message_of([] { read_kit_medians(cases + "no_flavour.csv"); })
+                .find("no_flavour.csv:3: cell TESTMAJIxp5 has no _ASAP7_75t_R, _L or _SL ending"),
+            std::string::npos);
+
+  const std::string good = row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 110, 100);
+  for (const auto& cell : {"INVx1", "INVx1_ASAP7_75t_XL", "INVx1_ASAP7_75t_", "INVx1_ASAP7_75t_r", "_ASAP7_75t_R",
+                           "INVx1_ASAP7_75t_R2"}) {
+    EXPECT_NE(message_of([&] { parse_kit_medians(header + good + row(cell, "cell_rise", "0 0", 110, 100), "case"); })
+                  .find("case:3: cell " + std::string(cell) + " has no"),
+              std::string::npos)
+        << cell;
+  }
+  EXPECT_THROW(parse_kit_medians(header + good + row("DFFHQNx1", "rise_constraint", "0 0", 110, 100), "case"), MedianError);
+}
+
+TEST(KitMedian, GarbledRowAmongFlavoursFails) {
+  const std::string good = row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 110, 100) +
+                           row("INVx1_ASAP7_75t_L", "cell_rise", "0 0", 110, 100) +
+                           row("INVx1_ASAP7_75t_SL", "cell_rise", "0 0", 110, 100);
+  EXPECT_EQ(parse_kit_medians(header + good, "case").flavours.size(), 3u);
+  EXPECT_NE(message_of([&] { parse_kit_medians(header + good + "INVx1_ASAP7_75t_SL,A-Y,combinational,cell_fall,0 0,11x,100\n", "case"); })
+                .find("case:5: own_ps '11x'"),
+            std::string::npos);
+  EXPECT_NE(message_of([&] { parse_kit_medians(header + good + "INVx1_ASAP7_75t_L,A-Y,combinational,cell_fall,0 0,110\n", "case"); })
+                .find("case:5: 6 fields"),
+            std::string::npos);
+  EXPECT_THROW(parse_kit_medians(header + good + "INVx1_ASAP7_75t_R,A-Y,combinational,cell_power,0 0,110,100\n", "case"),
+               MedianError);
+}
+
 TEST(KitMedian, GarbledCsvFails) {
   EXPECT_NE(message_of([] { read_kit_medians(cases + "missing.csv"); }).find("missing.csv: cannot read"), std::string::npos);
   EXPECT_NE(message_of([] { read_kit_medians(cases + "missing_column.csv"); }).find("missing_column.csv:1: no column kit_ps"),
