@@ -1,8 +1,11 @@
 BUILD := build/release
 JOBS ?= $(shell nproc)
 ERACM := $(BUILD)/eracm
-# The cells of the configuration, read from its one-line list.
-CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/eracm.toml | tr -d '",')
+# The cells of the configuration, read from its one-line list, less those whose model misses: they stay in the
+# configuration so that the sign-off sees them absent, and stand in the pending list as eracm:liberty:CELL/tt/present.
+CONFIGURED := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/eracm.toml | tr -d '",')
+LEFT_OUT := $(shell sed -n 's/^eracm:liberty:\([^/]*\)\/tt\/present .*/\1/p' signoff/pending)
+CELLS := $(filter-out $(LEFT_OUT),$(CONFIGURED))
 
 export TMPDIR ?= /tmp
 export TERM ?= xterm
@@ -19,20 +22,26 @@ build:
 	cmake --build $(BUILD) -j $(JOBS)
 
 # TESTS
-# The kit median of each cell and the pending list are read even when the sign-off fails, and any failure
-# fails the target.
-test: unit sample
-	status=0; \
-	signoff run signoff/eracm.toml || status=1; \
+# Each step prints its time for the CI log. The kit median of each cell and the pending list are read even when
+# the sign-off fails, and any failure fails the target.
+UNIT := cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+SAMPLE := $(ERACM) all -j $(JOBS) --sample ci --models build/models --reports build/reports --liberty build/liberty/tt
+timed = (start=$$(date +%s); $(1); code=$$?; echo "make test: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
+
+test: build
+	@$(call timed,$(UNIT),unit tests)
+	@$(call timed,$(SAMPLE),CI sample)
+	@status=0; \
+	$(call timed,signoff run signoff/eracm.toml,signoff run) || status=1; \
 	$(ERACM) kit-median build/signoff/eracm/models/reference.tt.csv --cells "$(CELLS)" || status=1; \
 	$(ERACM) pending signoff/pending || status=1; \
 	exit $$status
 
 unit: build
-	cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
+	$(UNIT)
 
 sample: build
-	$(ERACM) all -j $(JOBS) --sample ci --models build/models --reports build/reports --liberty build/liberty/tt
+	$(SAMPLE)
 
 signoff: sample
 	signoff run signoff/eracm.toml

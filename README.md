@@ -11,6 +11,8 @@ eracm fits the current-based MOS model of "A Current-Based Model for the MOS Tra
 | Liberty, one file a cell and flavour | `liberty/tt/<cell>.lib` |
 | Liberty, one library a flavour, for mapping | `build/liberty/eracm_<flavour>_tt.lib` |
 
+The cells are AOI22xp5, OAI21xp5, MAJIxp5, XNOR2xp5, NAND3xp33, BUFx4, INVx1 and NAND2xp5 of the kit, each in R, L and SL (`signoff/eracm.toml`). A cell whose model misses the specification stays in that list, is absent from `liberty/tt/`, and stands in `signoff/pending` as `eracm:liberty:<cell>/tt/present` with its measured error. The main job writes every other cell.
+
 The model is described in `doc/model.md`, and the review of the plan in `doc/design_review.rst`. Items of the plan that are not built, and figures that are not met, are listed in `signoff/pending`.
 
 ## Commands
@@ -18,7 +20,7 @@ The model is described in `doc/model.md`, and the review of the plan in `doc/des
 | Command | What it does |
 | --- | --- |
 | `make` | builds the program and the model, then runs the main job: sweeps, extraction, fit, cards and every Liberty file of the configuration |
-| `make test` | the test command: GoogleTest through ctest, the CI sample rebuilt into `build/liberty/`, `signoff run signoff/eracm.toml`, and the pending list, which must name no accuracy check |
+| `make test` | the test command: GoogleTest through ctest, the CI sample (NAND3xp33, AOI22xp5 and BUFx4 in R) rebuilt into `build/liberty/`, `signoff run signoff/eracm.toml`, the kit median of each written cell and flavour, and the pending list, which must name no accuracy check |
 
 `make JOBS=N` sets the number of workers (default: every core). Each worker runs one ngspice at a time in its own folder under `build/run/`, and results are cached in `build/cache/` under a key that hashes the deck text, every file the deck loads and the whole `ngspice --version` output, so a rerun with nothing changed runs no simulation. `build/release/eracm jobs` prints the simulations that are not cached yet as shell lines, for a batch system.
 
