@@ -269,22 +269,25 @@ double read_reference_bound(const std::filesystem::path& limits) {
 }
 
 // GATE
-const CellMedian& worst_cell(const std::vector<CellMedian>& cells) {
-  if (cells.empty()) throw MedianError("worst cell of no cells");
-  const CellMedian* worst = &cells.front();
-  for (const auto& cell : cells) {
-    if (cell.median > worst->median) worst = &cell;
+namespace {
+
+// The first of the greatest medians.
+template <typename Group>
+const Group& greatest_median(const std::vector<Group>& groups, const std::string& what) {
+  if (groups.empty()) throw MedianError("worst " + what + " of no " + what + "s");
+  const Group* worst = &groups.front();
+  for (const auto& group : groups) {
+    if (group.median > worst->median) worst = &group;
   }
   return *worst;
 }
 
+}  // namespace
+
+const CellMedian& worst_cell(const std::vector<CellMedian>& cells) { return greatest_median(cells, "cell"); }
+
 const FlavourMedian& worst_flavour(const std::vector<FlavourMedian>& flavours) {
-  if (flavours.empty()) throw MedianError("worst flavour of no flavours");
-  const FlavourMedian* worst = &flavours.front();
-  for (const auto& flavour : flavours) {
-    if (flavour.median > worst->median) worst = &flavour;
-  }
-  return *worst;
+  return greatest_median(flavours, "flavour");
 }
 
 MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const std::vector<std::string>& configured) {

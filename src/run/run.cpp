@@ -245,7 +245,6 @@ struct Attempt {
 // RUN FOLDER LOCK
 // Processes that share a build folder never share a run folder: each worker holds a lock beside the folder it
 // uses and passes over the folders that another process holds.
-constexpr int folder_candidates = 256;
 
 class FolderLock {
  public:
@@ -260,8 +259,9 @@ class FolderLock {
     const int descriptor = open(file.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
     if (descriptor < 0) throw RunError(file.string() + ": cannot open the run folder lock");
     if (flock(descriptor, LOCK_EX | LOCK_NB) != 0) {
+      const int reason = errno;
       close(descriptor);
-      if (errno == EWOULDBLOCK) return false;
+      if (reason == EWOULDBLOCK) return false;
       throw RunError(file.string() + ": cannot lock the run folder");
     }
     descriptor_ = descriptor;
@@ -275,11 +275,11 @@ class FolderLock {
 // The first free run folder of worker, trying worker, worker + stride, and so on.
 fs::path claim_folder(const fs::path& root, int worker, int stride, FolderLock& lock) {
   fs::create_directories(root / "run");
-  for (int attempt = 0; attempt < folder_candidates; ++attempt) {
+  for (int attempt = 0; attempt < run_folder_candidates; ++attempt) {
     const std::string name = std::to_string(worker + attempt * stride);
     if (lock.take(root / "run" / (name + ".lock"))) return root / "run" / name;
   }
-  throw RunError((root / "run").string() + ": every one of " + std::to_string(folder_candidates) +
+  throw RunError((root / "run").string() + ": every one of " + std::to_string(run_folder_candidates) +
                  " run folders of worker " + std::to_string(worker) + " is held by another process");
 }
 

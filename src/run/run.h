@@ -33,6 +33,9 @@ std::string ngspice_version();
 // SHA-256 over the deck text, the .spiceinit text, the fallback text, the bytes of every input and the version text.
 std::string cache_key(const Job& job, const std::string& version_text);
 
+// Run folders a worker tries, worker + k x workers for k below this count, before the run fails.
+constexpr int run_folder_candidates = 256;
+
 class Pool {
  public:
   // build_root holds run/<worker>/ and cache/<key>/. workers 0 means the core count.

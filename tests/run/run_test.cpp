@@ -313,6 +313,27 @@ TEST(Pool, HeldRunFolderIsPassedOver) {
   EXPECT_EQ(text_of(root / "run" / "0" / "deck.sp"), rc_job("rc_released", 2000).deck);
 }
 
+// One worker tries run_folder_candidates folders: with all but the last held it runs in the last, with every one
+// held the run fails and names the folder.
+TEST(Pool, EveryRunFolderHeldFails) {
+  const auto root = scratch("all_held");
+  fs::create_directories(root / "run");
+  std::vector<int> holders;
+  for (int index = 0; index + 1 < eracm::run::run_folder_candidates; ++index) {
+    holders.push_back(open((root / "run" / (std::to_string(index) + ".lock")).c_str(), O_RDWR | O_CREAT, 0644));
+    ASSERT_EQ(flock(holders.back(), LOCK_EX | LOCK_NB), 0);
+  }
+  const std::string last = std::to_string(eracm::run::run_folder_candidates - 1);
+  Pool pool(root, 1);
+  pool.run({rc_job("rc_last_folder")});
+  EXPECT_EQ(text_of(root / "run" / last / "deck.sp"), rc_job("rc_last_folder").deck);
+
+  holders.push_back(open((root / "run" / (last + ".lock")).c_str(), O_RDWR | O_CREAT, 0644));
+  ASSERT_EQ(flock(holders.back(), LOCK_EX | LOCK_NB), 0);
+  expect_names(error_of([&] { Pool(root, 1).run({rc_job("rc_no_folder", 2000)}); }), {"run", "held by another process"});
+  for (int holder : holders) close(holder);
+}
+
 // Two pools on one build folder at once, as two eracm processes would be, each keep their own results.
 TEST(Pool, TwoPoolsOnOneFolderKeepTheirResults) {
   const auto root = scratch("shared");
