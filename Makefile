@@ -25,7 +25,9 @@ build:
 # Each step prints its time for the CI log. The kit median of each cell and the pending list are read even when
 # the sign-off fails, and any failure fails the target.
 UNIT := cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
-SAMPLE := $(ERACM) all -j $(JOBS) --sample ci --models build/models --reports build/reports --liberty build/liberty/tt
+# The sample keeps its own build folder, so its flavour libraries never replace those of the main job.
+SAMPLE := $(ERACM) all -j $(JOBS) --sample ci --build build/sample --models build/models --reports build/reports \
+	--liberty build/liberty/tt
 timed = (start=$$(date +%s); $(1); code=$$?; echo "make test: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
 
 test: build
