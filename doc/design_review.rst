@@ -171,8 +171,8 @@ entry by entry. Each row below came from one of those runs or from the test suit
        −20.9 against −17.1, from current errors near V_G = V_D = 0.35 V.
      - wrong result
      - Saturated I-V points with V_G within 0.1 V of half the supply carry weight 6 in the fit. This choice
-       followed the cell runs, although the fit itself reads no cell data. Three SL cells still miss by 0.1 to
-       0.2 percent in output slew and are left out. Uniform weights, weights 3 and 10, a DIBL term screened by
+       followed the cell runs, although the fit itself reads no cell data. Three SL cells still miss, their output
+       slew 5.1 to 5.2 percent fast against the bound of 5 percent, and are left out. Uniform weights, weights 3 and 10, a DIBL term screened by
        the inversion charge and residuals on the V_D slope of the current were tried and did worse.
      - ``Weights.RegionsJustInsideAndJustPastTheirEdges`` and the ``eracm:liberty:*/tt/present`` rows of
        ``signoff/pending``.
