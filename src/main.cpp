@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include <CLI/CLI.hpp>
+
 #include "cell/characterise.h"
 #include "fit/fit.h"
 #include "kit/kit.h"
@@ -48,68 +50,34 @@ std::vector<std::string> words(const std::string& text) {
   return found;
 }
 
-[[noreturn]] void usage(const std::string& complaint) {
-  std::cerr << "eracm: " << complaint << "\n"
-            << "usage: eracm all|fit|characterise [-j N] [--cells \"CELL ...\" | --sample ci] [--models DIR]\n"
-            << "                 [--reports DIR] [--liberty DIR] [--build DIR] [--osdi FILE] [--reference]\n"
-            << "       eracm jobs [same options]\n"
-            << "       eracm pending FILE\n"
-            << "       eracm kit-median CSV --cells \"CELL ...\" [--limits FILE]\n";
-  std::exit(2);
-}
-
-Arguments parse(int count, char** values) {
-  Arguments arguments;
-  if (count < 2) usage("no command given");
-  arguments.command = values[1];
-  // The job count is left out of the recorded command, since it changes no result.
-  arguments.line = "eracm";
+// The job count is left out of the recorded command, since it changes no result.
+std::string recorded_command(int count, char** values) {
+  std::string line = "eracm";
   for (int at = 1; at < count; ++at) {
-    if (std::string(values[at]) == "-j" && at + 1 < count) {
+    const std::string word = values[at];
+    if ((word == "-j" || word == "--jobs") && at + 1 < count) {
       ++at;
       continue;
     }
-    arguments.line += std::string(" ") + values[at];
+    if (word.rfind("--jobs=", 0) == 0 || (word.size() > 2 && word.rfind("-j", 0) == 0)) continue;
+    line += " " + word;
   }
+  return line;
+}
 
-  for (int at = 2; at < count; ++at) {
-    const std::string word = values[at];
-    auto next = [&]() -> std::string {
-      if (at + 1 >= count) usage(word + " needs a value");
-      return values[++at];
-    };
-    if (word == "-j") {
-      arguments.jobs = std::stoi(next());
-    } else if (word == "--cells") {
-      for (const auto& cell : words(next())) arguments.cells.push_back(cell);
-    } else if (word == "--sample") {
-      if (next() != "ci") usage("the only sample is ci");
-      arguments.cells = ci_sample;
-    } else if (word == "--models") {
-      arguments.models = next();
-    } else if (word == "--reports") {
-      arguments.reports = next();
-    } else if (word == "--liberty") {
-      arguments.liberty = next();
-    } else if (word == "--build") {
-      arguments.build = next();
-    } else if (word == "--osdi") {
-      arguments.osdi = next();
-    } else if (word == "--limits") {
-      arguments.limits = next();
-    } else if (word == "--reference") {
-      arguments.reference = true;
-    } else if (!word.empty() && word[0] == '-') {
-      usage("unknown option " + word);
-    } else {
-      arguments.positional.push_back(word);
-    }
-  }
-
-  // ngspice runs in the workers' folders, so every file that a deck loads is named by its absolute path.
-  arguments.models = fs::absolute(arguments.models);
-  arguments.osdi = fs::absolute(arguments.osdi);
-  return arguments;
+// COMMAND LINE
+// Options shared by the commands that run ngspice. --cells takes one quoted list, as the Makefile passes it.
+void add_run_options(CLI::App& command, Arguments& arguments, std::string& cells, std::string& sample) {
+  command.add_option("-j,--jobs", arguments.jobs, "workers, each running one ngspice at a time (default: every core)")
+      ->check(CLI::NonNegativeNumber);
+  auto* cells_option = command.add_option("--cells", cells, "cells by full name, in one quoted list");
+  command.add_option("--sample", sample, "the fixed CI sample")->check(CLI::IsMember({"ci"}))->excludes(cells_option);
+  command.add_option("--models", arguments.models, "folder of the parameter files and eracm_tt.lib")->capture_default_str();
+  command.add_option("--reports", arguments.reports, "folder of the reports")->capture_default_str();
+  command.add_option("--liberty", arguments.liberty, "folder of the Liberty files")->capture_default_str();
+  command.add_option("--build", arguments.build, "folder of the run folders, the cache and the flavour libraries")->capture_default_str();
+  command.add_option("--osdi", arguments.osdi, "compiled Verilog-A model")->capture_default_str();
+  command.add_flag("--reference", arguments.reference, "characterise with the kit's BSIM-CMG cards");
 }
 
 // The kit cards that the flavour map chooses for the cells, n-type first.
@@ -217,7 +185,6 @@ int list_jobs(run::Pool& pool, const kit::Paths& paths, const Arguments& argumen
 
 // CHECKS
 int check_pending(const Arguments& arguments) {
-  if (arguments.positional.size() != 1) usage("pending needs the list's file");
   const auto rows = report::read_pending(arguments.positional.front());
   std::cout << "Open items in " << arguments.positional.front() << ": " << rows.size() << "\n";
   int accuracy = 0;
@@ -236,15 +203,62 @@ int check_pending(const Arguments& arguments) {
 }  // namespace
 
 int main(int count, char** values) {
-  const Arguments arguments = parse(count, values);
+  Arguments arguments;
+  arguments.line = recorded_command(count, values);
+  std::string cells, sample;
+
+  CLI::App app{"eracm fits the current-based MOS model to the kit's BSIM-CMG cards and writes Liberty from it"};
+  app.require_subcommand(1);
+  std::map<std::string, CLI::App*> commands;
+  for (const auto& [name, about] : std::vector<std::pair<std::string, std::string>>{
+           {"all", "sweeps, extraction, fit, cards and the Liberty files of the cells"},
+           {"fit", "sweeps, extraction, fit, parameter files, cards and the extraction report"},
+           {"characterise", "the Liberty files of the cells with the fitted cards, or the kit's with --reference"},
+           {"jobs", "the simulations that are not cached yet, one shell line each"}}) {
+    commands[name] = app.add_subcommand(name, about);
+    add_run_options(*commands[name], arguments, cells, sample);
+  }
+
+  auto* pending = app.add_subcommand("pending", "prints the pending list and fails when a row names an accuracy check");
+  pending->add_option("file", arguments.positional, "the pending list")->required()->expected(1);
+  commands["pending"] = pending;
+
+  auto* median = app.add_subcommand("kit-median", "median error of each cell and flavour against the kit's tables");
+  median->add_option("csv", arguments.positional, "the sign-off's models/reference.tt.csv")->required()->expected(1);
+  median->add_option("--cells", cells, "cells by full name, in one quoted list")->required();
+  median->add_option("--limits", arguments.limits, "the sign-off's limits file")->capture_default_str();
+  commands["kit-median"] = median;
+
+  try {
+    app.parse(count, values);
+  } catch (const CLI::CallForHelp& help) {
+    return app.exit(help);
+  } catch (const CLI::CallForAllHelp& help) {
+    return app.exit(help);
+  } catch (const CLI::ParseError& error) {
+    app.exit(error);
+    return 2;
+  }
+  for (const auto& [name, command] : commands) {
+    if (command->parsed()) arguments.command = name;
+  }
+  arguments.cells = words(cells);
+  if (sample == "ci") arguments.cells = ci_sample;
+  // ngspice runs in the workers' folders, so every file that a deck loads is named by its absolute path.
+  arguments.models = fs::absolute(arguments.models);
+  arguments.osdi = fs::absolute(arguments.osdi);
+
   try {
     if (arguments.command == "pending") return check_pending(arguments);
     if (arguments.command == "kit-median") {
-      if (arguments.positional.size() != 1 || arguments.cells.empty()) usage("kit-median needs the CSV and --cells");
+      if (arguments.cells.empty()) throw std::runtime_error("kit-median: --cells names no cell");
       return report::run_kit_median(arguments.positional.front(), arguments.limits, arguments.cells, std::cout);
     }
 
-    if (arguments.cells.empty()) usage(arguments.command + " needs --cells or --sample ci");
+    if (arguments.cells.empty()) {
+      std::cerr << "eracm: " << arguments.command << " needs --cells or --sample ci\n";
+      return 2;
+    }
     const auto paths = kit::Paths::from_environment();
     run::Pool pool(arguments.build, arguments.jobs);
 
@@ -256,8 +270,6 @@ int main(int count, char** values) {
     } else if (arguments.command == "all") {
       if (!arguments.reference) fit_models(pool, paths, arguments);
       write_liberty(characterise_cells(pool, paths, arguments), arguments);
-    } else {
-      usage("unknown command " + arguments.command);
     }
     std::cout << "eracm: " << pool.simulations() << " ngspice runs, " << pool.retries() << " retried\n";
     return 0;
