@@ -9,6 +9,14 @@ namespace eracm::fit {
 
 double median(std::vector<double> values);
 
+// V_P = (V_G - V_T0)/n by least squares over the points, and the largest distance of a point from it.
+struct PinchLine {
+  double n_slope = 0;
+  double vt0 = 0;             // V
+  double worst_residual = 0;  // V
+};
+PinchLine fit_pinch_line(const std::vector<PinchPoint>& points, const std::string& where);
+
 // I_S, spread, both n and V_T0 from the crossings; fewer than minimum_crossings is an error.
 void summarise(Extraction& extraction, const std::string& card);
 

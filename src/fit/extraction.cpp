@@ -58,6 +58,32 @@ double universal(double level) { return (1 + std::sqrt(1 + level)) / 2; }
 }  // namespace
 
 // SUMMARY
+PinchLine fit_pinch_line(const std::vector<PinchPoint>& points, const std::string& where) {
+  if (points.size() < 2) throw FitError(where + ": fewer than two V_P points for the V_P line");
+  const double count = static_cast<double>(points.size());
+  double mean_gate = 0, mean_pinch = 0;
+  for (const auto& point : points) {
+    mean_gate += point.vg / count;
+    mean_pinch += point.vp / count;
+  }
+  double covariance = 0, variance = 0;
+  for (const auto& point : points) {
+    covariance += (point.vg - mean_gate) * (point.vp - mean_pinch);
+    variance += (point.vg - mean_gate) * (point.vg - mean_gate);
+  }
+  const double slope = covariance / variance;
+  if (!(slope > 0)) throw FitError(where + ": V_P does not rise with V_G");
+  const double intercept = mean_pinch - slope * mean_gate;
+
+  PinchLine line;
+  line.n_slope = 1 / slope;
+  line.vt0 = -intercept / slope;
+  for (const auto& point : points) {
+    line.worst_residual = std::max(line.worst_residual, std::fabs(point.vp - (point.vg - line.vt0) / line.n_slope));
+  }
+  return line;
+}
+
 double median(std::vector<double> values) {
   if (values.empty()) throw FitError("median of no values");
   std::sort(values.begin(), values.end());
@@ -84,22 +110,12 @@ void summarise(Extraction& result, const std::string& card) {
   result.n_ratio = median(slopes);
 
   // V_P = (V_G - V_T0)/n by least squares
-  const double count = static_cast<double>(result.crossings.size());
-  double mean_gate = 0, mean_pinch = 0;
-  for (const auto& crossing : result.crossings) {
-    mean_gate += crossing.vg / count;
-    mean_pinch += crossing.vs / count;
-  }
-  double covariance = 0, variance = 0;
-  for (const auto& crossing : result.crossings) {
-    covariance += (crossing.vg - mean_gate) * (crossing.vs - mean_pinch);
-    variance += (crossing.vg - mean_gate) * (crossing.vg - mean_gate);
-  }
-  const double slope = covariance / variance;
-  if (!(slope > 0)) throw FitError("card " + card + ": V_P does not rise with V_G");
-  const double intercept = mean_pinch - slope * mean_gate;
-  result.n_slope = 1 / slope;
-  result.vt0 = -intercept / slope;
+  std::vector<PinchPoint> points;
+  for (const auto& crossing : result.crossings) points.push_back({crossing.vg, crossing.vs});
+  const auto line = fit_pinch_line(points, "card " + card);
+  result.n_slope = line.n_slope;
+  result.vt0 = line.vt0;
+  result.vp_worst_residual = line.worst_residual;
 }
 
 const std::vector<double>& departure_levels() {

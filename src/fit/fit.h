@@ -125,6 +125,7 @@ struct Extraction {
   double n_ratio = 0;            // median of g_ms/g_mg
   double n_slope = 0;            // from V_P = (V_G - V_T0)/n
   double vt0 = 0;
+  double vp_worst_residual = 0;  // V, largest |V_P - (V_G - V_T0)/n_slope| over the crossings
   double departure_gate = 0;     // V_G of the sweep that the departure is taken on, when taken
   std::vector<Departure> departures;
 };
@@ -198,6 +199,36 @@ Result fit_card(run::Pool& pool, const kit::Paths& paths, const std::string& car
 std::vector<Result> fit_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
                               double nom_voltage, const Options& options = {});
 
+// EXTRACTION DATA
+// The extraction as a parameter file carries it, in rows named extracted_*, beside the model's core (is, n, vt0
+// and the other card parameters). The reader recomputes the V_P line from the V_P rows, so a changed or lost row
+// that the line rows no longer match is an error.
+struct PinchPoint {
+  double vg = 0;  // V
+  double vp = 0;  // V_P(V_G), V
+};
+
+struct ExtractionData {
+  double is = 0;                   // A
+  double spread = 0;               // max/min of I_S(V_G)
+  double n_ratio = 0;              // g_ms/g_mg
+  double n_slope = 0;              // from the V_P line
+  double vt0 = 0;                  // V, from the V_P line
+  double vp_worst_residual = 0;    // V
+  std::vector<PinchPoint> pinch;   // one a crossing, in rising V_G
+  std::vector<double> left_out;    // V_G without a crossing
+  double departure_gate = 0;       // V
+  std::vector<Departure> departures;  // level and ratio only
+};
+
+// The V_P line of the extraction at V_G.
+double pinch_line(const ExtractionData& data, double vg);
+
+struct ParameterFile {
+  model::Parameters core;
+  ExtractionData extracted;
+};
+
 // FILES
 // models/<flavour>_<polarity>.param, e.g. R_n.param for nmos_rvt, and back.
 std::string parameter_file_name(const std::string& card);
@@ -205,9 +236,12 @@ std::string card_of_parameter_file(const std::filesystem::path& file);
 
 std::string parameter_text(const Result& result, const std::string& command);
 void write_parameter_file(const std::filesystem::path& file, const Result& result, const std::string& command);
-// Every parameter of model::parameter_names() exactly once, with its unit; `#` lines are comments.
+// Every parameter of model::parameter_names() exactly once, with its unit, and every extracted_* row; `#` lines
+// are comments. A garbled, unknown, repeated or missing row is an error that names the source and the line.
+ParameterFile parse_parameter_file(const std::string& text, const std::string& source);
 model::Parameters parse_parameters(const std::string& text, const std::string& source);
 model::Parameters read_parameter_file(const std::filesystem::path& file);
+ExtractionData read_extraction_data(const std::filesystem::path& file);
 
 // models/eracm_tt.lib from parameter files, one .model card each.
 std::string model_cards_text(const std::vector<std::filesystem::path>& parameter_files, const std::string& command);

@@ -1,9 +1,12 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 
 #include "deck/deck.h"
+#include "fit/detail.h"
 #include "fit/fit.h"
 
 namespace {
@@ -34,9 +37,19 @@ fit::Result sample_result(const std::string& card, int type) {
   result.measured.is = 3.83e-7;
   result.measured.spread = 1.037;
   result.measured.n_ratio = 1.0157;
-  result.measured.n_slope = 1.0133;
-  result.measured.vt0 = 0.3244;
-  result.measured.crossings.resize(22);
+  // Crossings near V_P = (V_G - 0.3244)/1.0133, off the line by a few millivolts
+  for (int index = 0; index < 22; ++index) {
+    fit::Crossing crossing;
+    crossing.vg = 0.175 + 0.025 * index;
+    crossing.vs = (crossing.vg - 0.3244) / 1.0133 + 0.002 * ((index % 3) - 1);
+    result.measured.crossings.push_back(crossing);
+  }
+  std::vector<fit::PinchPoint> points;
+  for (const auto& crossing : result.measured.crossings) points.push_back({crossing.vg, crossing.vs});
+  const auto line = fit::fit_pinch_line(points, card);
+  result.measured.n_slope = line.n_slope;
+  result.measured.vt0 = line.vt0;
+  result.measured.vp_worst_residual = line.worst_residual;
   result.measured.left_out.push_back(0.15);
   result.measured.departure_gate = 0.7;
   for (const double level : fit::departure_levels()) result.measured.departures.push_back({level, 0, 0, 1 + level / 1000});
@@ -97,8 +110,12 @@ TEST(ParameterFile, OrderAndComments) {
     EXPECT_GT(at, previous) << name;
     previous = at;
   }
-  EXPECT_NE(text.find("# extracted I_S = 3.83e-07 A"), std::string::npos);
-  EXPECT_NE(text.find("crossings used 22, left out 1 (0.15 V)"), std::string::npos);
+  EXPECT_NE(text.find("\nextracted_is = 3.83e-07 A\n"), std::string::npos);
+  EXPECT_NE(text.find("\nextracted_vp = 0.175 "), std::string::npos);
+  EXPECT_NE(text.find("\nextracted_left_out = 0.15 V\n"), std::string::npos);
+  EXPECT_NE(text.find("\nextracted_departure = 100 1.1 -\n"), std::string::npos);
+  EXPECT_LT(text.find("# MODEL CORE"), text.find("\nis = "));
+  EXPECT_LT(text.find("\nlref = "), text.find("# EXTRACTED FROM BSIM-CMG"));
   EXPECT_NE(text.find("held-back points: worst 8.1 %"), std::string::npos);
   EXPECT_NE(text.find("msat fitted"), std::string::npos);
   EXPECT_NE(text.find("# parameters at a range limit: zeta, lambda\n"), std::string::npos);
@@ -116,7 +133,7 @@ TEST(ParameterFile, GarbledLineFails) {
   try {
     fit::parse_parameters(replaced(text, line, "n = 1.02x -"), "R_n.param");
   } catch (const fit::FitError& error) {
-    EXPECT_NE(std::string(error.what()).find("R_n.param line 4"), std::string::npos) << error.what();
+    EXPECT_NE(std::string(error.what()).find("R_n.param line 8"), std::string::npos) << error.what();
   }
 }
 
@@ -132,6 +149,100 @@ TEST(ParameterFile, MissingOrRepeatedParameterFails) {
   EXPECT_THROW(fit::parse_parameters(replaced(text, line, line + line), "R_n.param"), fit::FitError);
   EXPECT_THROW(fit::parse_parameters("", "R_n.param"), fit::FitError);
   EXPECT_THROW(fit::read_parameter_file(scratch / "nokit_n.param"), fit::FitError);
+}
+
+// EXTRACTION DATA
+TEST(ExtractionData, RoundTrip) {
+  const auto result = sample_result("nmos_rvt", 1);
+  const auto data = fit::parse_parameter_file(fit::parameter_text(result, "eracm fit"), "R_n.param").extracted;
+  const auto& measured = result.measured;
+  EXPECT_EQ(data.is, measured.is);
+  EXPECT_EQ(data.spread, measured.spread);
+  EXPECT_EQ(data.n_ratio, measured.n_ratio);
+  EXPECT_EQ(data.n_slope, measured.n_slope);
+  EXPECT_EQ(data.vt0, measured.vt0);
+  EXPECT_EQ(data.vp_worst_residual, measured.vp_worst_residual);
+  ASSERT_EQ(data.pinch.size(), measured.crossings.size());
+  EXPECT_EQ(data.pinch[5].vg, measured.crossings[5].vg);
+  EXPECT_EQ(data.pinch[5].vp, measured.crossings[5].vs);
+  EXPECT_EQ(data.left_out, measured.left_out);
+  EXPECT_EQ(data.departure_gate, 0.7);
+  ASSERT_EQ(data.departures.size(), 4u);
+  EXPECT_EQ(data.departures[3].level, 100);
+  EXPECT_EQ(data.departures[3].ratio, 1.1);
+}
+
+TEST(ExtractionData, LineOfThreePoints) {
+  // Points (0, 0), (1, 1 + d) and (2, 2): slope 1, intercept d/3, residuals -d/3, 2d/3 and -d/3
+  const double d = 0.003;
+  const auto line = fit::fit_pinch_line({{0, 0}, {1, 1 + d}, {2, 2}}, "three points");
+  EXPECT_NEAR(line.n_slope, 1, 1e-12);
+  EXPECT_NEAR(line.vt0, -d / 3, 1e-12);
+  EXPECT_NEAR(line.worst_residual, 2 * d / 3, 1e-12);
+  EXPECT_THROW(fit::fit_pinch_line({{0, 0}}, "one point"), fit::FitError);
+  EXPECT_THROW(fit::fit_pinch_line({{0, 0.1}, {1, 0}}, "falling"), fit::FitError);
+}
+
+TEST(ExtractionData, GarbledOrMissingRowFails) {
+  const auto result = sample_result("nmos_rvt", 1);
+  const auto text = fit::parameter_text(result, "eracm fit");
+  const auto& crossing = result.measured.crossings[4];
+  const std::string row =
+      "extracted_vp = " + eracm::deck::number(crossing.vg) + " " + eracm::deck::number(crossing.vs) + " V\n";
+  const std::string vt0 = "extracted_vt0 = " + eracm::deck::number(result.measured.vt0) + " V\n";
+  auto fails = [](const std::string& changed, const std::string& says) {
+    try {
+      fit::parse_parameter_file(changed, "R_n.param");
+      ADD_FAILURE() << "read a file that should fail with: " << says;
+    } catch (const fit::FitError& error) {
+      EXPECT_NE(std::string(error.what()).find(says), std::string::npos) << error.what();
+    }
+  };
+
+  fails(replaced(text, row, "extracted_vp = 0.275 V\n"), "R_n.param line ");
+  fails(replaced(text, row, "extracted_vp = 0.275 0.0x V\n"), "is not a finite number");
+  fails(replaced(text, row, "extracted_vp = 0.275 -0.05 -\n"), "unit of extracted_vp");
+  fails(replaced(text, row, ""), "which the line rows do not match");
+  fails(replaced(text, row, "extracted_vp = " + eracm::deck::number(crossing.vg) + " " +
+                                eracm::deck::number(crossing.vs + 0.001) + " V\n"),
+        "which the line rows do not match");
+  fails(replaced(text, row, row + row), "does not rise");
+  fails(replaced(text, vt0, ""), "row extracted_vt0 is missing");
+  fails(replaced(text, vt0, vt0 + vt0), "extracted_vt0 repeats");
+  fails(replaced(text, "extracted_departure = 100 1.1 -\n", ""), "3 extracted_departure rows");
+  fails(replaced(text, "extracted_departure = 100 1.1 -\n", "extracted_departure = 1000 1.1 -\n"), "i_f = 1000");
+  fails(replaced(text, "extracted_is = ", "extracted_isx = "), "unknown row extracted_isx");
+  EXPECT_THROW(fit::read_extraction_data(scratch / "nokit_n.param"), fit::FitError);
+
+  // A file with fewer than ten crossings is refused, since the extraction refuses such a card.
+  auto few = sample_result("nmos_rvt", 1);
+  few.measured.crossings.resize(9);
+  std::vector<fit::PinchPoint> points;
+  for (const auto& point : few.measured.crossings) points.push_back({point.vg, point.vs});
+  const auto line = fit::fit_pinch_line(points, "nine");
+  few.measured.n_slope = line.n_slope;
+  few.measured.vt0 = line.vt0;
+  few.measured.vp_worst_residual = line.worst_residual;
+  fails(fit::parameter_text(few, "eracm fit"), "9 extracted_vp rows");
+}
+
+// CALCULATION ON THE COMMITTED FILE
+// models/R_n.param gives extracted_vt0 = 0.32441266 V and extracted_n_vp_slope = 1.01333589, so the V_P line at
+// V_G = 0.5 V is (0.5 - 0.32441266)/1.01333589 = 0.1732765 V. The file's V_P row there must lie on it within the
+// file's own worst residual, and no row may lie farther.
+TEST(ExtractionData, CommittedVpRowAgainstItsLine) {
+  const auto data = fit::read_extraction_data(std::filesystem::path(ERACM_SOURCE_DIR) / "models" / "R_n.param");
+  EXPECT_NEAR(fit::pinch_line(data, 0.5), 0.1732765, 1e-6);
+
+  const auto row = std::find_if(data.pinch.begin(), data.pinch.end(),
+                                [](const fit::PinchPoint& point) { return point.vg == 0.5; });
+  ASSERT_NE(row, data.pinch.end());
+  EXPECT_NEAR(row->vp, 0.1732765, data.vp_worst_residual);
+  EXPECT_GT(data.vp_worst_residual, 0);
+  EXPECT_LT(data.vp_worst_residual, 1e-3);
+  for (const auto& point : data.pinch) {
+    EXPECT_LE(std::fabs(point.vp - fit::pinch_line(data, point.vg)), data.vp_worst_residual * (1 + 1e-9));
+  }
 }
 
 // MODEL CARDS
