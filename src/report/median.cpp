@@ -1,6 +1,7 @@
 #include "report/median.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -10,6 +11,8 @@
 #include <ostream>
 #include <set>
 #include <sstream>
+
+#include <toml++/toml.hpp>
 
 namespace eracm::report {
 
@@ -30,6 +33,24 @@ std::string trim(const std::string& text) {
   if (first == std::string::npos) return "";
   const auto last = text.find_last_not_of(" \t\r");
   return text.substr(first, last - first + 1);
+}
+
+// The trimmed text of a line counted from 1, empty past the end.
+std::string line_text(const std::string& text, std::size_t line) {
+  std::istringstream lines(text);
+  std::string content;
+  for (std::size_t number = 1; std::getline(lines, content); ++number) {
+    if (number == line) return trim(content);
+  }
+  return "";
+}
+
+// "a string", "an integer"
+std::string type_name(const toml::node& node) {
+  std::ostringstream name;
+  name << node.type();
+  const std::string text = name.str();
+  return (text.find_first_of("aeiou") == 0 ? "an " : "a ") + text;
 }
 
 std::string slurp(const std::filesystem::path& path, const std::string& what) {
@@ -221,46 +242,33 @@ KitMedians read_kit_medians(const std::filesystem::path& csv) {
 
 // LIMITS
 double parse_reference_bound(const std::string& text, const std::string& source) {
-  std::istringstream lines(text);
-  std::string line;
-  std::size_t number = 0;
-  std::string section;
-  bool has_section = false;
-  std::size_t found_line = 0;
-  double bound = 0;
-
-  while (std::getline(lines, line)) {
-    ++number;
-    const auto hash = line.find('#');
-    const std::string content = trim(line.substr(0, line.find('"') < hash ? std::string::npos : hash));
-    if (content.empty()) continue;
-
-    if (content.front() == '[') {
-      if (content.back() != ']') fail(source, number, "unclosed table header");
-      section = content.rfind("[[", 0) == 0 ? content : trim(content.substr(1, content.size() - 2));
-      has_section = has_section || section == "limits";
-      continue;
-    }
-    if (section != "limits") continue;
-
-    const auto equals = content.find('=');
-    if (equals == std::string::npos) fail(source, number, "no '=' in a line of [limits]");
-    std::string key = trim(content.substr(0, equals));
-    if (key.size() >= 2 && key.front() == '"' && key.back() == '"') key = key.substr(1, key.size() - 2);
-    if (key != bound_key) continue;
-    if (found_line) fail(source, number, bound_key + " is repeated (first on line " + std::to_string(found_line) + ")");
-
-    const std::string value = trim(content.substr(equals + 1));
-    errno = 0;
-    char* end = nullptr;
-    bound = std::strtod(value.c_str(), &end);
-    if (value.empty() || end != value.c_str() + value.size() || errno == ERANGE || !std::isfinite(bound) || bound <= 0) {
-      fail(source, number, bound_key + " '" + value + "' is not a positive number");
-    }
-    found_line = number;
+  toml::table root;
+  try {
+    root = toml::parse(text, source);
+  } catch (const toml::parse_error& error) {
+    std::string description(error.description());
+    if (!description.empty()) description[0] = static_cast<char>(std::tolower(static_cast<unsigned char>(description[0])));
+    const std::size_t line = error.source().begin.line;
+    const std::string content = line_text(text, line);
+    fail(source, line, "not TOML, " + description + (content.empty() ? "" : ", in '" + content + "'"));
   }
-  if (!has_section) fail(source, 0, "no [limits] section");
-  if (!found_line) fail(source, 0, "no " + bound_key + " under [limits]");
+
+  const toml::node* section = root.get("limits");
+  if (!section) {
+    fail(source, 0, std::string("no [limits] section") + (root.contains("include") ? ", and its include key is not followed" : ""));
+  }
+  if (!section->is_table()) fail(source, section->source().begin.line, "limits is " + type_name(*section) + ", not a table");
+  const toml::node* entry = section->as_table()->get(bound_key);
+  if (!entry) fail(source, 0, "no " + bound_key + " under [limits]");
+
+  const std::size_t line = entry->source().begin.line;
+  if (!entry->is_number()) fail(source, line, bound_key + " is " + type_name(*entry) + ", not a number");
+  const double bound = entry->value<double>().value();
+  if (!std::isfinite(bound) || bound <= 0) {
+    std::ostringstream value;
+    value << bound;
+    fail(source, line, bound_key + " '" + value.str() + "' is not a positive number");
+  }
   return bound;
 }
 

@@ -67,8 +67,9 @@ double median_of(std::vector<double> values, const std::string& source);
 KitMedians parse_kit_medians(const std::string& text, const std::string& source);
 KitMedians read_kit_medians(const std::filesystem::path& csv);
 
-// reference_plain_pct under [limits] of the locked limits file, in percent. A missing section or entry,
-// a repeated entry, or a value that is not a positive finite number is an error.
+// reference_plain_pct under [limits] of the locked limits file, in percent, read with toml++. Text that is not
+// TOML (a repeated entry among it), a missing section or entry, or a value that is not a positive finite number
+// is an error, with the line where toml++ gives one. The include key is not followed, as the locked file has none.
 double parse_reference_bound(const std::string& text, const std::string& source);
 double read_reference_bound(const std::filesystem::path& limits);
 

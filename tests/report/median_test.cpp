@@ -519,21 +519,71 @@ TEST(KitMedian, GarbledLimitsFail) {
   EXPECT_NE(message_of([] { read_reference_bound(cases + "limits_without_entry.toml"); })
                 .find("limits_without_entry.toml: no reference_plain_pct under [limits]"),
             std::string::npos);
-  EXPECT_NE(message_of([] { read_reference_bound(cases + "limits_garbled_value.toml"); })
-                .find("limits_garbled_value.toml:5: reference_plain_pct '25 percent'"),
+  const std::string garbled = message_of([] { read_reference_bound(cases + "limits_garbled_value.toml"); });
+  EXPECT_NE(garbled.find("limits_garbled_value.toml:5: not TOML"), std::string::npos) << garbled;
+  EXPECT_NE(garbled.find("in 'reference_plain_pct = 25 percent'"), std::string::npos) << garbled;
+  const std::string repeated = message_of([] { read_reference_bound(cases + "limits_repeated.toml"); });
+  EXPECT_NE(repeated.find("limits_repeated.toml:4: not TOML"), std::string::npos) << repeated;
+  EXPECT_NE(repeated.find("in 'reference_plain_pct = 30'"), std::string::npos) << repeated;
+  EXPECT_NE(message_of([] { read_reference_bound(cases + "limits_other_section.toml"); })
+                .find("limits_other_section.toml: no reference_plain_pct under [limits]"),
             std::string::npos);
-  EXPECT_NE(message_of([] { read_reference_bound(cases + "limits_repeated.toml"); }).find("limits_repeated.toml:4"),
+  EXPECT_NE(message_of([] { read_reference_bound(cases + "missing.toml"); }).find("missing.toml: cannot read"),
             std::string::npos);
-  EXPECT_THROW(read_reference_bound(cases + "limits_other_section.toml"), MedianError);
-  EXPECT_THROW(read_reference_bound(cases + "missing.toml"), MedianError);
 
   EXPECT_DOUBLE_EQ(parse_reference_bound("[limits]  # bars\nreference_plain_pct = 12.5  # tighter\n", "case"), 12.5);
+  EXPECT_DOUBLE_EQ(parse_reference_bound("[limits]\n\"reference_plain_pct\" = 25\n", "case"), 25);
   EXPECT_THROW(parse_reference_bound("reference_plain_pct = 25\n", "case"), MedianError);
   EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct = 0\n", "case"), MedianError);
   EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct = -25\n", "case"), MedianError);
   EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct = inf\n", "case"), MedianError);
+  EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct = nan\n", "case"), MedianError);
   EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct =\n", "case"), MedianError);
-  EXPECT_THROW(parse_reference_bound("[limits]\nreference_plain_pct = \"25\"\n", "case"), MedianError);
   EXPECT_THROW(parse_reference_bound("[limits\nreference_plain_pct = 25\n", "case"), MedianError);
   EXPECT_THROW(parse_reference_bound("", "case"), MedianError);
+
+  // just past the least positive bound
+  EXPECT_DOUBLE_EQ(parse_reference_bound("[limits]\nreference_plain_pct = 1e-300\n", "case"), 1e-300);
+  EXPECT_NE(message_of([] { parse_reference_bound("[limits]\nreference_plain_pct = -1e-300\n", "case"); })
+                .find("case:2: reference_plain_pct '-1e-300' is not a positive number"),
+            std::string::npos);
+}
+
+TEST(KitMedian, LimitsOfTheWrongTypeFailWithTheirLine) {
+  EXPECT_NE(message_of([] { parse_reference_bound("[limits]\narc_error_pct = 5\nreference_plain_pct = \"25\"\n", "case"); })
+                .find("case:3: reference_plain_pct is a string, not a number"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { parse_reference_bound("[limits]\nreference_plain_pct = true\n", "case"); })
+                .find("case:2: reference_plain_pct is a boolean, not a number"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { parse_reference_bound("[limits]\nreference_plain_pct = [25]\n", "case"); })
+                .find("case:2: reference_plain_pct is an array, not a number"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { parse_reference_bound("kind = \"models\"\n[[limits]]\nreference_plain_pct = 25\n", "case"); })
+                .find("case:2: limits is an array, not a table"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { parse_reference_bound("limits = 25\n", "case"); }).find("case:1: limits is an integer, not a table"),
+            std::string::npos);
+}
+
+TEST(KitMedian, GarbledTomlNamesItsLine) {
+  EXPECT_NE(message_of([] { parse_reference_bound("[limits]\narc_error_pct = 5\n\nreference_plain_pct = 25 %\n", "case"); })
+                .find("case:4: not TOML"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { parse_reference_bound("[limits]\nreference_plain_pct = 25\n[limits]\narc_error_pct = 5\n", "case"); })
+                .find("case:3: not TOML"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { parse_reference_bound("[limits]\nreference_plain_pct = 1e400\n", "case"); }).find("case:2: not TOML"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { parse_reference_bound("[limits]\nreference_plain_pct = \"25\n", "case"); }).find("case:2: not TOML"),
+            std::string::npos);
+}
+
+// The main configuration reaches the limits through its include key, which this reader leaves to the sign-off.
+TEST(KitMedian, IncludeKeyIsNotFollowed) {
+  EXPECT_NE(message_of([] { parse_reference_bound("include = \"signoff/eracm.limits.toml\"\n", "case"); })
+                .find("case: no [limits] section, and its include key is not followed"),
+            std::string::npos);
+  EXPECT_THROW(read_reference_bound(ERACM_SOURCE_DIR "/signoff/eracm.toml"), MedianError);
+  EXPECT_DOUBLE_EQ(read_reference_bound(locked_limits), 25);
 }
