@@ -146,7 +146,9 @@ void write_liberty(const std::vector<cell::Tables>& tables, const Arguments& arg
     by_flavour[kit::suffix(kit::flavour_of_cell(table.cell))].push_back(&table);
   }
 
-  // The flavour libraries are for Yosys and OpenSTA only, and are never committed.
+  // The flavour libraries are for Yosys and OpenSTA only, and are never committed. A reference run writes none,
+  // so that it never replaces those of the fitted model.
+  if (arguments.reference) return;
   const fs::path folder = arguments.build / "liberty";
   fs::create_directories(folder);
   for (const auto& [suffix, cells] : by_flavour) {
