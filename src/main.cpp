@@ -14,6 +14,7 @@
 #include "fit/fit.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
+#include "report/histograms.h"
 #include "report/median.h"
 #include "report/pending.h"
 #include "run/run.h"
@@ -231,6 +232,24 @@ int main(int count, char** values) {
   median->add_option("--limits", arguments.limits, "the sign-off's limits file")->capture_default_str();
   commands["kit-median"] = median;
 
+  report::ReportInputs report_inputs;
+  auto* report = app.add_subcommand("report", "error histograms of the Liberty tables and the fits, with PNG plots");
+  report->add_option("-j,--jobs", report_inputs.jobs, "workers for the device runs (default: every core)")
+      ->check(CLI::NonNegativeNumber);
+  report->add_option("--liberty", report_inputs.liberty, "folder of our Liberty files")->capture_default_str();
+  report->add_option("--reference-liberty", report_inputs.reference_liberty,
+                     "folder of the Liberty files of eracm characterise --reference")->capture_default_str();
+  report->add_option("--kit-csv", report_inputs.kit_comparison, "the sign-off's models/reference.tt.csv")
+      ->capture_default_str();
+  report->add_option("--signoff-report", report_inputs.signoff_report, "the sign-off's report.json")
+      ->capture_default_str();
+  report->add_option("--models", report_inputs.models, "folder of the parameter files")->capture_default_str();
+  report->add_option("--extraction", report_inputs.extraction_report, "the extraction report")->capture_default_str();
+  report->add_option("--output", report_inputs.report, "the Markdown report to write")->capture_default_str();
+  report->add_option("--plots", report_inputs.plots, "folder of the PNG plots")->capture_default_str();
+  report->add_option("--build", report_inputs.build, "folder of the run folders and the cache")->capture_default_str();
+  commands["report"] = report;
+
   try {
     app.parse(count, values);
   } catch (const CLI::CallForHelp& help) {
@@ -255,6 +274,11 @@ int main(int count, char** values) {
     if (arguments.command == "kit-median") {
       if (arguments.cells.empty()) throw std::runtime_error("kit-median: --cells names no cell");
       return report::run_kit_median(arguments.positional.front(), arguments.limits, arguments.cells, std::cout);
+    }
+    if (arguments.command == "report") {
+      report_inputs.command = arguments.line;
+      report::write_report(report_inputs, std::cout);
+      return 0;
     }
 
     if (arguments.cells.empty()) {

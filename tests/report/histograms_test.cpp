@@ -1,0 +1,653 @@
+#include "report/histograms.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <sstream>
+
+#include "liberty/liberty.h"
+
+using namespace eracm::report;
+using eracm::kit::Flavour;
+
+namespace {
+
+const std::filesystem::path source = ERACM_SOURCE_DIR;
+const std::filesystem::path cases = source / "tests" / "cases";
+const std::filesystem::path scratch = std::filesystem::path(ERACM_BINARY_DIR) / "scratch" / "histograms";
+
+std::string message_of(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::exception& error) {
+    return error.what();
+  }
+  return "no error";
+}
+
+std::string read(const std::filesystem::path& file) {
+  std::ifstream stream(file, std::ios::binary);
+  std::ostringstream buffer;
+  buffer << stream.rdbuf();
+  return buffer.str();
+}
+
+GridEntry entry(const std::string& cell, const std::string& table, double ours, double reference) {
+  GridEntry result;
+  result.file = cell + ".lib";
+  result.cell = cell;
+  result.pin = "Y";
+  result.related_pin = "A";
+  result.table = table;
+  result.row = 3;
+  result.column = 4;
+  result.slew = 20;
+  result.load = 1.44;
+  result.ours = ours;
+  result.reference = reference;
+  result.error = (ours - reference) / reference;
+  return result;
+}
+
+// READ LIBRARIES
+eracm::liberty::ReadTable table(const std::string& name, double base) {
+  eracm::liberty::ReadTable result;
+  result.name = name;
+  result.index_1 = {5, 10};
+  result.index_2 = {0.36, 0.72, 1.44};
+  result.values = {{base, base + 1, base + 2}, {base + 10, base + 11, base + 12.5}};
+  return result;
+}
+
+eracm::liberty::ReadLibrary library(const std::string& name, double base) {
+  eracm::liberty::ReadArc arc;
+  arc.related_pin = "A";
+  arc.timing_sense = "negative_unate";
+  arc.timing_type = "combinational";
+  for (const auto& table_name : eracm::liberty::table_names()) {
+    arc.tables.push_back(table(table_name, base));
+    base += 100;
+  }
+  eracm::liberty::ReadLibrary result;
+  result.source = name;
+  result.cells.push_back({"INVx1_ASAP7_75t_R", 1, {{"A", "input", {}}, {"Y", "output", {arc}}}});
+  return result;
+}
+
+// WRITTEN LIBRARIES
+// The majority cell of tests/cases/cell on a 2 x 2 grid, under the name of a kit cell so that its flavour is known.
+eracm::cell::Tables majority_tables(const std::string& cell, double scale, const std::vector<std::string>& cards,
+                                    const std::string& card_source) {
+  eracm::cell::Tables tables;
+  tables.cell = cell;
+  tables.header.time_unit = "1ps";
+  tables.header.capacitive_load_unit = "1,ff";
+  tables.header.voltage_map = {{"VDD", 0.7}, {"VSS", 0}};
+  tables.header.operating_conditions = "PVT_0P7V_25C";
+  tables.function = eracm::cell::cell_function(eracm::kit::Netlist::read(cases / "cell" / "cells.sp"), "TESTMAJI");
+  tables.function.cell = cell;
+  tables.grid = {{5, 10}, {0.36, 0.72}};
+  double base = 10;
+  for (const eracm::cell::Arc& arc : eracm::cell::find_arcs(tables.function)) {
+    auto matrix = [&](double offset) {
+      return eracm::cell::Matrix{{scale * (base + offset), scale * (base + offset + 1)},
+                                 {scale * (base + offset + 3), scale * (base + offset + 7)}};
+    };
+    tables.arcs.push_back({arc, matrix(0), matrix(20), matrix(40), matrix(60)});
+    base += 2;
+  }
+  for (const auto& input : tables.function.inputs) tables.capacitance[input] = {0.5, 0.6};
+  tables.cards = cards;
+  tables.card_source = card_source;
+  return tables;
+}
+
+void write_pair(const std::filesystem::path& folder, const std::string& cell, double scale) {
+  std::filesystem::remove_all(folder);
+  eracm::liberty::write_cell(folder / "ours" / (cell + ".lib"),
+                             majority_tables(cell, scale, {"eracm_nmos_rvt", "eracm_pmos_rvt"}, "eracm_tt.lib"),
+                             "eracm liberty --cells " + cell);
+  eracm::liberty::write_cell(folder / "reference" / (cell + ".lib"),
+                             majority_tables(cell, 1, {"nmos_rvt", "pmos_rvt"}, "7nm_TT.pm"),
+                             "eracm characterise --reference --cells " + cell);
+}
+
+ArcsItem arcs_item(const std::string& cell, const std::string& kind, double table_ps, double greatest_ps) {
+  ArcsItem item;
+  item.cell = cell;
+  item.kind = kind;
+  item.name = cell + "/tt/" + kind + "/A-Y/rise";
+  item.corner = "tt";
+  item.arc = "A-Y";
+  item.edge = "rise";
+  item.point = "grid";
+  item.passed = true;
+  item.table_ps = table_ps;
+  item.ngspice_min_ps = greatest_ps - 1;
+  item.ngspice_max_ps = greatest_ps;
+  return item;
+}
+
+// MODEL
+eracm::model::Parameters test_parameters() {
+  eracm::model::Parameters parameters;
+  parameters.type = 1;
+  parameters.is = 5e-7;
+  parameters.n = 1.02;
+  parameters.vt0 = 0.34;
+  parameters.cox = 4.4e-17;
+  parameters.sigma = 0.01;
+  parameters.zeta = 0.03;
+  parameters.theta = 0.14;
+  parameters.lambda = 0.25;
+  parameters.cgso = 1.1e-17;
+  parameters.cgdo = 1.1e-17;
+  return parameters;
+}
+
+ReportData small_report() {
+  ReportData data;
+  data.command = "eracm report";
+  data.liberty = "liberty/tt";
+  data.reference_liberty = "build/reference/liberty/tt";
+  data.grid = summarise_grid({entry("INVx1_ASAP7_75t_R", "cell_rise", 103, 100),
+                              entry("INVx1_ASAP7_75t_R", "rise_transition", 80, 100),
+                              entry("INVx1_ASAP7_75t_L", "cell_fall", 21.5, 20)});
+  data.grid.files = {"INVx1_ASAP7_75t_L.lib", "INVx1_ASAP7_75t_R.lib"};
+  data.grid.commands = {"eracm all --cells INVx1_ASAP7_75t_R INVx1_ASAP7_75t_L"};
+  data.grid.reference_commands = {"eracm characterise --reference --cells INVx1_ASAP7_75t_R INVx1_ASAP7_75t_L"};
+  data.kit = read_kit_comparison(cases / "report" / "kit_entries.csv");
+  data.kit.source = "tests/cases/report/kit_entries.csv";
+  data.arcs = compare_arcs({arcs_item("INVx1_ASAP7_75t_R", "delay", 50.5, 50)}, "report.json");
+
+  CardErrors errors;
+  errors.card = "nmos_rvt";
+  errors.iv_fit = {{0.02, "V_G = 0.5 V, V_D = 0.7 V"}, {-0.09, "V_G = 0.15 V, V_D = 0.7 V"}};
+  errors.iv_held_back = {{0.01, "V_G = 0.475 V, V_D = 0.7 V"}};
+  errors.cv = {{0.2344, "cgd at V_G = 0.7 V, V_D = 0.2 V"}, {0.01, "cgg at V_G = 0.7 V, V_D = 0.2 V"}};
+  data.cards.push_back(card_section(errors, "models/R_n.param"));
+
+  DepartureCurve curve;
+  curve.card = "nmos_rvt";
+  curve.is = 3.83e-7;
+  curve.gate = 0.7;
+  for (const double level : table_levels()) curve.table.push_back({level, 1, 1, 1 + level / 10});
+  curve.curve = curve.table;
+  data.departures.push_back(curve);
+  data.simulator = "ngspice-45";
+  data.nom_voltage = 0.7;
+  data.device_runs = 3;
+  data.plots = "build/reports";
+  return data;
+}
+
+}  // namespace
+
+// HISTOGRAM
+TEST(Histogram, ValueOnAnEdgeGoesToTheUpperBin) {
+  EXPECT_EQ(bin_of(0.5, 0.5), 1);
+  EXPECT_EQ(bin_of(0.4999, 0.5), 0);
+  EXPECT_EQ(bin_of(0.5001, 0.5), 1);
+  EXPECT_EQ(bin_of(0, 0.5), 0);
+  EXPECT_EQ(bin_of(-0.5, 0.5), -1);
+  EXPECT_EQ(bin_of(-0.5001, 0.5), -2);
+  EXPECT_EQ(bin_of(-0.4999, 0.5), -1);
+  EXPECT_EQ(bin_of(1.5, 0.5), 3);
+
+  const Histogram histogram = histogram_of({1.0, 0.9999, 1.0001, -1.0}, 0.5, "case");
+  EXPECT_EQ(histogram.first(), -2);
+  EXPECT_EQ(histogram.last(), 2);
+  EXPECT_EQ(histogram.count(-2), 1u);
+  EXPECT_EQ(histogram.count(-1), 0u);
+  EXPECT_EQ(histogram.count(1), 1u);
+  EXPECT_EQ(histogram.count(2), 2u);
+  EXPECT_EQ(histogram.count(7), 0u);
+  EXPECT_EQ(histogram.entries, 4u);
+
+  // One far value keeps one bin.
+  const Histogram far = histogram_of({0.1, 3e7}, 0.5, "case");
+  EXPECT_EQ(far.counts.size(), 2u);
+  EXPECT_EQ(far.last(), 60000000);
+}
+
+TEST(Histogram, WorstAndMedianInBothOrders) {
+  const Histogram first = histogram_of({-3, 1, 2}, 0.5, "case");
+  EXPECT_DOUBLE_EQ(first.worst, -3);
+  EXPECT_EQ(first.worst_at, 0u);
+  EXPECT_DOUBLE_EQ(first.median, 2);
+
+  const Histogram second = histogram_of({2, 1, -3}, 0.5, "case");
+  EXPECT_DOUBLE_EQ(second.worst, -3);
+  EXPECT_EQ(second.worst_at, 2u);
+  EXPECT_DOUBLE_EQ(second.median, 2);
+
+  EXPECT_DOUBLE_EQ(histogram_of({4, -3.5}, 0.5, "case").worst, 4);
+  EXPECT_DOUBLE_EQ(histogram_of({-3.5, 4}, 0.5, "case").worst, 4);
+  EXPECT_DOUBLE_EQ(histogram_of({1, -4, 2, -3}, 0.5, "case").median, 2.5);
+
+  // A tie keeps the first.
+  EXPECT_DOUBLE_EQ(histogram_of({3, -3}, 0.5, "case").worst, 3);
+  EXPECT_DOUBLE_EQ(histogram_of({-3, 3}, 0.5, "case").worst, -3);
+}
+
+TEST(Histogram, BadInputFails) {
+  EXPECT_NE(message_of([] { histogram_of({}, 0.5, "case"); }).find("case: a histogram of no values"),
+            std::string::npos);
+  EXPECT_THROW(histogram_of({1}, 0, "case"), ReportError);
+  EXPECT_THROW(histogram_of({1}, -0.5, "case"), ReportError);
+  EXPECT_THROW(histogram_of({1, std::nan("")}, 0.5, "case"), ReportError);
+  EXPECT_THROW(histogram_of({1, INFINITY}, 0.5, "case"), ReportError);
+}
+
+// BOUND
+TEST(EntryBound, BothLimitsMustBeMissed) {
+  // 5 percent is the larger limit at 100 ps.
+  EXPECT_FALSE(misses_bound(104.99, 100));
+  EXPECT_TRUE(misses_bound(105.01, 100));
+  EXPECT_FALSE(misses_bound(95.01, 100));
+  EXPECT_TRUE(misses_bound(94.99, 100));
+  // 2 ps is the larger limit at 20 ps.
+  EXPECT_FALSE(misses_bound(21.99, 20));
+  EXPECT_TRUE(misses_bound(22.01, 20));
+  EXPECT_FALSE(misses_bound(18.01, 20));
+  EXPECT_TRUE(misses_bound(17.99, 20));
+  // Past one limit only.
+  EXPECT_FALSE(misses_bound(103, 100));
+  EXPECT_FALSE(misses_bound(21.5, 20));
+}
+
+TEST(EntryBound, KindOfTable) {
+  EXPECT_EQ(kind_of_table("cell_rise"), Kind::delay);
+  EXPECT_EQ(kind_of_table("cell_fall"), Kind::delay);
+  EXPECT_EQ(kind_of_table("rise_transition"), Kind::slew);
+  EXPECT_EQ(kind_of_table("fall_transition"), Kind::slew);
+  EXPECT_THROW(kind_of_table("rise_constraint"), ReportError);
+}
+
+// FULL GRID
+TEST(FullGrid, GroupsCellsAndMissesInBothOrders) {
+  const std::vector<GridEntry> entries = {
+      entry("INVx1_ASAP7_75t_R", "cell_rise", 104.99, 100),   // inside
+      entry("INVx1_ASAP7_75t_R", "cell_fall", 94.99, 100),    // outside
+      entry("NAND2xp5_ASAP7_75t_R", "cell_fall", 21.5, 20),   // 7.5 percent but 1.5 ps, inside
+      entry("NAND2xp5_ASAP7_75t_R", "rise_transition", 22.01, 20),  // outside
+      entry("INVx1_ASAP7_75t_L", "fall_transition", 30, 31)};
+  const GridComparison first = summarise_grid(entries);
+  ASSERT_EQ(first.groups.size(), 3u);
+  EXPECT_EQ(first.groups[0].flavour, Flavour::R);
+  EXPECT_EQ(first.groups[0].kind, Kind::delay);
+  EXPECT_EQ(first.groups[0].cells, 2u);
+  EXPECT_EQ(first.groups[0].histogram.entries, 3u);
+  EXPECT_NEAR(first.groups[0].histogram.worst, 7.5, 1e-9);
+  EXPECT_EQ(first.groups[0].worst.cell, "NAND2xp5_ASAP7_75t_R");
+  EXPECT_NEAR(first.groups[0].histogram.median, 5.01, 1e-9);
+  EXPECT_EQ(first.groups[1].kind, Kind::slew);
+  EXPECT_EQ(first.groups[2].flavour, Flavour::L);
+
+  ASSERT_EQ(first.misses.size(), 2u);
+  EXPECT_EQ(first.misses[0].table, "cell_fall");
+  EXPECT_EQ(first.misses[0].cell, "INVx1_ASAP7_75t_R");
+  EXPECT_EQ(first.misses[1].table, "rise_transition");
+
+  ASSERT_EQ(first.cells.size(), 3u);
+  EXPECT_EQ(first.cells[1].cell, "INVx1_ASAP7_75t_R");
+  EXPECT_EQ(first.cells[1].worst_delay.table, "cell_fall");
+
+  const GridComparison second = summarise_grid({entries[4], entries[3], entries[2], entries[1], entries[0]});
+  EXPECT_NEAR(second.groups[0].histogram.worst, 7.5, 1e-9);
+  EXPECT_EQ(second.groups[0].worst.cell, "NAND2xp5_ASAP7_75t_R");
+  EXPECT_EQ(second.cells[1].worst_delay.table, "cell_fall");
+  ASSERT_EQ(second.misses.size(), 2u);
+  EXPECT_EQ(second.misses[0].table, "rise_transition");
+}
+
+TEST(FullGrid, UnknownFlavourFails) {
+  EXPECT_NE(message_of([] { summarise_grid({entry("TESTINV", "cell_rise", 1, 1)}); }).find("TESTINV"),
+            std::string::npos);
+  EXPECT_THROW(summarise_grid({}), ReportError);
+}
+
+TEST(FullGrid, LibrariesCompareEntryByEntry) {
+  const auto ours = library("ours.lib", 10);
+  auto reference = library("reference.lib", 10);
+  reference.cells[0].pins[1].arcs[0].tables[2].values[1][2] = 230.5;  // cell_fall, ours 222.5
+  const auto entries = compare_libraries(ours, reference);
+  ASSERT_EQ(entries.size(), 24u);
+  const GridEntry& changed = entries[2 * 6 + 5];
+  EXPECT_EQ(changed.table, "cell_fall");
+  EXPECT_EQ(changed.row, 1u);
+  EXPECT_EQ(changed.column, 2u);
+  EXPECT_DOUBLE_EQ(changed.slew, 10);
+  EXPECT_DOUBLE_EQ(changed.load, 1.44);
+  EXPECT_DOUBLE_EQ(changed.ours, 222.5);
+  EXPECT_NEAR(changed.error, -8.0 / 230.5, 1e-12);
+  EXPECT_EQ(changed.arc(), "A to Y");
+  EXPECT_DOUBLE_EQ(entries[0].error, 0);
+}
+
+TEST(FullGrid, MismatchedArcsFail) {
+  const auto ours = library("ours.lib", 10);
+  auto expect_mismatch = [&](const std::function<void(eracm::liberty::ReadLibrary&)>& change) {
+    auto reference = library("reference.lib", 10);
+    change(reference);
+    const std::string message = message_of([&] { compare_libraries(ours, reference); });
+    EXPECT_NE(message.find("ours.lib against reference.lib"), std::string::npos) << message;
+  };
+  expect_mismatch([](auto& reference) { reference.cells[0].pins[1].arcs[0].when = "B"; });
+  expect_mismatch([](auto& reference) { reference.cells[0].pins[1].arcs[0].related_pin = "B"; });
+  expect_mismatch([](auto& reference) { reference.cells[0].pins[1].arcs.push_back(reference.cells[0].pins[1].arcs[0]); });
+  expect_mismatch([](auto& reference) { reference.cells[0].pins[1].arcs[0].tables[1].index_2[2] = 1.5; });
+  expect_mismatch([](auto& reference) { reference.cells[0].pins[1].arcs[0].tables[3].index_1 = {5, 10, 20}; });
+  expect_mismatch([](auto& reference) { reference.cells[0].name = "INVx2_ASAP7_75t_R"; });
+  expect_mismatch([](auto& reference) { reference.cells[0].pins[1].name = "Z"; });
+}
+
+TEST(FullGrid, FoldersOfWrittenFiles) {
+  const auto folder = scratch / "folders";
+  write_pair(folder, "MAJIxp5_ASAP7_75t_R", 1.01);
+  eracm::liberty::write_cell(folder / "reference" / "MAJIxp5_ASAP7_75t_L.lib",
+                             majority_tables("MAJIxp5_ASAP7_75t_L", 1, {"nmos_lvt", "pmos_lvt"}, "7nm_TT.pm"),
+                             "eracm characterise --reference --cells MAJIxp5_ASAP7_75t_L");
+  const GridComparison comparison = compare_folders(folder / "ours", folder / "reference");
+  EXPECT_EQ(comparison.files, std::vector<std::string>{"MAJIxp5_ASAP7_75t_R.lib"});
+  EXPECT_EQ(comparison.reference_only, std::vector<std::string>{"MAJIxp5_ASAP7_75t_L.lib"});
+  EXPECT_EQ(comparison.commands, std::vector<std::string>{"eracm liberty --cells MAJIxp5_ASAP7_75t_R"});
+  ASSERT_EQ(comparison.groups.size(), 2u);
+  // Every entry of ours is 1 percent above the reference.
+  for (const auto& entry : comparison.entries) EXPECT_NEAR(entry.error, 0.01, 1e-5);
+  EXPECT_NEAR(comparison.groups[0].histogram.median, 1, 1e-3);
+  EXPECT_TRUE(comparison.misses.empty());
+  const auto timing = eracm::cell::timing_groups(majority_tables("MAJIxp5_ASAP7_75t_R", 1, {"c"}, "f"));
+  EXPECT_EQ(comparison.entries.size(), timing.size() * 4 * 4);
+}
+
+TEST(FullGrid, FolderFailures) {
+  const auto folder = scratch / "failures";
+  write_pair(folder, "MAJIxp5_ASAP7_75t_R", 1.01);
+
+  // Swapped folders.
+  EXPECT_NE(message_of([&] { compare_folders(folder / "reference", folder / "ours"); }).find("not eracm cards"),
+            std::string::npos);
+
+  // A file of ours without its reference.
+  write_pair(folder, "MAJIxp5_ASAP7_75t_R", 1.01);
+  eracm::liberty::write_cell(folder / "ours" / "MAJIxp5_ASAP7_75t_L.lib",
+                             majority_tables("MAJIxp5_ASAP7_75t_L", 1, {"eracm_nmos_lvt"}, "eracm_tt.lib"));
+  const std::string missing = message_of([&] { compare_folders(folder / "ours", folder / "reference"); });
+  EXPECT_NE(missing.find("MAJIxp5_ASAP7_75t_L.lib: no reference file"), std::string::npos) << missing;
+
+  // A reference with other arcs: the XNOR2 function gives other related pins.
+  write_pair(folder, "MAJIxp5_ASAP7_75t_R", 1.01);
+  auto other = majority_tables("MAJIxp5_ASAP7_75t_R", 1, {"nmos_rvt"}, "7nm_TT.pm");
+  other.function = eracm::cell::cell_function(eracm::kit::Netlist::read(cases / "cell" / "cells.sp"), "TESTXNOR2");
+  other.function.cell = other.cell;
+  other.arcs.resize(eracm::cell::find_arcs(other.function).size(), other.arcs.front());
+  const auto arcs = eracm::cell::find_arcs(other.function);
+  for (std::size_t a = 0; a < arcs.size(); ++a) other.arcs[a].arc = arcs[a];
+  other.capacitance.erase("C");
+  eracm::liberty::write_cell(folder / "reference" / "MAJIxp5_ASAP7_75t_R.lib", other, "eracm characterise --reference");
+  const std::string mismatch = message_of([&] { compare_folders(folder / "ours", folder / "reference"); });
+  EXPECT_NE(mismatch.find("ours/MAJIxp5_ASAP7_75t_R.lib against"), std::string::npos) << mismatch;
+
+  // A garbled file names its line.
+  write_pair(folder, "MAJIxp5_ASAP7_75t_R", 1.01);
+  std::string text = read(folder / "ours" / "MAJIxp5_ASAP7_75t_R.lib");
+  text.replace(text.find("values ("), 8, "values [");
+  std::ofstream(folder / "ours" / "MAJIxp5_ASAP7_75t_R.lib", std::ios::binary) << text;
+  const std::string garbled = message_of([&] { compare_folders(folder / "ours", folder / "reference"); });
+  EXPECT_NE(garbled.find("MAJIxp5_ASAP7_75t_R.lib:"), std::string::npos) << garbled;
+
+  // Empty and missing folders.
+  std::filesystem::create_directories(folder / "empty");
+  EXPECT_NE(message_of([&] { compare_folders(folder / "empty", folder / "reference"); }).find("no .lib file"),
+            std::string::npos);
+  EXPECT_NE(message_of([&] { compare_folders(folder / "nokit", folder / "reference"); }).find("does not exist"),
+            std::string::npos);
+}
+
+// KIT
+// R delay +10, -5 and -4 percent: worst +10 on line 2, median 5. R slew +2 and -30: worst -30 on line 8, median
+// 16. L delay +20. The constraint row on line 5 stays out.
+TEST(KitEntries, HandCalculationOfTheCaseFile) {
+  const KitComparison comparison = read_kit_comparison(cases / "report" / "kit_entries.csv");
+  EXPECT_EQ(comparison.entries.size(), 6u);
+  EXPECT_EQ(comparison.medians.constraints, 1u);
+  ASSERT_EQ(comparison.groups.size(), 3u);
+
+  const auto& delay = comparison.groups[0];
+  EXPECT_EQ(delay.flavour, Flavour::R);
+  EXPECT_EQ(delay.kind, Kind::delay);
+  EXPECT_EQ(delay.cells, 2u);
+  EXPECT_NEAR(delay.histogram.worst, 10, 1e-9);
+  EXPECT_EQ(delay.worst.line, 2u);
+  EXPECT_NEAR(delay.histogram.median, 5, 1e-9);
+  EXPECT_EQ(delay.histogram.count(bin_of(-5, 0.5)), 1u);  // -5 exactly, in the bin from -5 to -4.5
+
+  const auto& slew = comparison.groups[1];
+  EXPECT_EQ(slew.kind, Kind::slew);
+  EXPECT_NEAR(slew.histogram.worst, -30, 1e-9);
+  EXPECT_EQ(slew.worst.line, 8u);
+  EXPECT_EQ(slew.worst.table, "fall_transition");
+  EXPECT_NEAR(slew.histogram.median, 16, 1e-9);
+
+  EXPECT_EQ(comparison.groups[2].flavour, Flavour::L);
+  EXPECT_NEAR(comparison.groups[2].histogram.median, 20, 1e-9);
+}
+
+TEST(KitEntries, GarbledOrMissingCsvFails) {
+  const auto garbled = cases / "report" / "kit_garbled.csv";
+  const std::string message = message_of([&] { read_kit_comparison(garbled); });
+  EXPECT_NE(message.find(garbled.string() + ":3:"), std::string::npos) << message;
+
+  const auto missing = cases / "report" / "nokit.csv";
+  EXPECT_NE(message_of([&] { read_kit_comparison(missing); }).find(missing.string() + ": cannot read"),
+            std::string::npos);
+}
+
+// ARCS ITEMS
+TEST(ArcsItems, WorstAndMedianAgainstTheGreatestTimeInBothOrders) {
+  ArcsItem capacitance;
+  capacitance.cell = "INVx1_ASAP7_75t_R";
+  capacitance.kind = "capacitance";
+  std::vector<ArcsItem> items = {arcs_item("INVx1_ASAP7_75t_R", "delay", 52, 50),   // +4 percent
+                                 arcs_item("NAND2xp5_ASAP7_75t_R", "delay", 47, 50),  // -6 percent
+                                 arcs_item("INVx1_ASAP7_75t_R", "delay", 50.5, 50),   // +1 percent
+                                 arcs_item("INVx1_ASAP7_75t_SL", "slew", 30, 30), capacitance};
+  items[1].passed = false;
+  const ArcsComparison first = compare_arcs(items, "report.json");
+  EXPECT_EQ(first.items, 5u);
+  EXPECT_EQ(first.timed, 4u);
+  ASSERT_EQ(first.groups.size(), 2u);
+  EXPECT_EQ(first.groups[0].histogram.entries, 3u);
+  EXPECT_EQ(first.groups[0].passed, 2u);
+  EXPECT_NEAR(first.groups[0].histogram.worst, -6, 1e-9);
+  EXPECT_EQ(first.groups[0].worst.cell, "NAND2xp5_ASAP7_75t_R");
+  EXPECT_NEAR(first.groups[0].histogram.median, 4, 1e-9);
+  EXPECT_EQ(first.groups[1].flavour, Flavour::SL);
+  EXPECT_EQ(first.groups[1].kind, Kind::slew);
+
+  const ArcsComparison second = compare_arcs({items[2], items[1], items[0]}, "report.json");
+  EXPECT_NEAR(second.groups[0].histogram.worst, -6, 1e-9);
+  EXPECT_EQ(second.groups[0].worst.cell, "NAND2xp5_ASAP7_75t_R");
+}
+
+TEST(ArcsItems, NoTimedItemOrNoFlavourFails) {
+  ArcsItem capacitance;
+  capacitance.cell = "INVx1_ASAP7_75t_R";
+  capacitance.kind = "capacitance";
+  EXPECT_NE(message_of([&] { compare_arcs({capacitance}, "report.json"); }).find("report.json: the arcs check holds no"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { compare_arcs({arcs_item("TESTINV", "delay", 1, 1)}, "report.json"); }).find("TESTINV"),
+            std::string::npos);
+}
+
+// FIT ERRORS
+TEST(FitErrors, PointErrorsAgainstTheModel) {
+  const auto parameters = test_parameters();
+  auto current = [&](double vd, double vg, double vs) {
+    return eracm::fit::normalised_current(parameters, 0.7, vd, vg, vs);
+  };
+  eracm::fit::Measurement measurement;
+  measurement.card = "nmos_rvt";
+  measurement.nom_voltage = 0.7;
+  measurement.iv = {{0.5, 0.7, 0, current(0.7, 0.5, 0) / 1.25, false},
+                    {0.45, 0.3, 0, current(0.3, 0.45, 0) / 0.9, false},
+                    {0.0, 0.05, 0, 1e-12, false},  // below the relative floor
+                    {0.475, 0.7, 0, current(0.7, 0.475, 0), true},
+                    {0.5, 0, 0.3, current(0, 0.5, 0.3) / 1.05, true}};
+  const auto terminals = eracm::fit::terminals_of(1, 0.7, 0.2, 0.7, 0);
+  const auto model = eracm::model::capacitances(parameters, eracm::model::Instance{}, terminals);
+  measurement.cv = {{0.7, 0.2, model.cgg / 0.8, model.cgs, model.cgd / 1.1}};
+
+  const CardErrors errors = card_errors(parameters, measurement);
+  ASSERT_EQ(errors.iv_fit.size(), 2u);
+  EXPECT_NEAR(errors.iv_fit[0].error, 0.25, 1e-12);
+  EXPECT_EQ(errors.iv_fit[0].where, "V_G = 0.5 V, V_D = 0.7 V");
+  EXPECT_NEAR(errors.iv_fit[1].error, -0.1, 1e-12);
+  ASSERT_EQ(errors.iv_held_back.size(), 2u);
+  EXPECT_NEAR(errors.iv_held_back[0].error, 0, 1e-12);
+  EXPECT_NEAR(errors.iv_held_back[1].error, 0.05, 1e-12);
+  EXPECT_EQ(errors.iv_held_back[1].where, "V_G = 0.5 V, V_S = 0.3 V (exchanged)");
+  ASSERT_EQ(errors.cv.size(), 3u);
+  EXPECT_NEAR(errors.cv[0].error, -0.2, 1e-12);
+  EXPECT_NEAR(errors.cv[1].error, 0, 1e-12);
+  EXPECT_NEAR(errors.cv[2].error, 0.1, 1e-12);
+  EXPECT_EQ(errors.cv[2].where, "cgd at V_G = 0.7 V, V_D = 0.2 V");
+
+  const CardSection section = card_section(errors, "models/R_n.param");
+  EXPECT_EQ(errors.iv_fit[section.iv_fit.worst_at].where, "V_G = 0.5 V, V_D = 0.7 V");
+  EXPECT_NEAR(section.cv.worst, -20, 1e-9);
+  EXPECT_NEAR(section.cv.median, 10, 1e-9);
+
+  std::swap(measurement.iv[0], measurement.iv[1]);
+  const CardSection swapped = card_section(card_errors(parameters, measurement), "models/R_n.param");
+  EXPECT_EQ(swapped.errors.iv_fit[swapped.iv_fit.worst_at].where, "V_G = 0.5 V, V_D = 0.7 V");
+  EXPECT_NEAR(swapped.iv_fit.worst, 25, 1e-9);
+
+  measurement.iv.resize(3);
+  EXPECT_NE(message_of([&] { card_errors(parameters, measurement); }).find("card nmos_rvt"), std::string::npos);
+}
+
+// DEPARTURE
+// i_f = 4, 2, 1 at ratios I_F/(phi_t g_ms) of 2.0, 1.6 and 1.2. At i_f = 3, halfway between the first two points,
+// the ratio is 1.8 and the universal value (1 + sqrt(4))/2 = 1.5, so the departure is 1.2.
+TEST(DepartureCurve, ComputedOnAShortSweep) {
+  const double phit = eracm::model::thermal_voltage(25);
+  eracm::fit::Sweep sweep;
+  sweep.vg = 0.7;
+  sweep.vs = {0, 0.01, 0.02};
+  sweep.id = {4e-6, 2e-6, 1e-6};
+  const std::vector<double> ratios = {2.0, 1.6, 1.2};
+  for (std::size_t i = 0; i < 3; ++i) sweep.gms.push_back(sweep.id[i] / (phit * ratios[i]));
+  sweep.gmg = {1e-5, 1e-5, 1e-5};
+  sweep.gmd = {1e-7, 1e-7, 1e-7};
+
+  const auto departures = departures_along(sweep, 1e-6, {3, 1.5}, phit);
+  ASSERT_EQ(departures.size(), 2u);
+  EXPECT_NEAR(departures[0].measured, 1.8, 1e-12);
+  EXPECT_NEAR(departures[0].universal, 1.5, 1e-12);
+  EXPECT_NEAR(departures[0].ratio, 1.2, 1e-12);
+  // i_f = 1.5, halfway between 2 and 1: ratio 1.4 over (1 + sqrt(2.5))/2.
+  EXPECT_NEAR(departures[1].ratio, 1.4 / ((1 + std::sqrt(2.5)) / 2), 1e-12);
+
+  EXPECT_THROW(departures_along(sweep, 1e-6, {4.01}, phit), eracm::fit::FitError);
+  EXPECT_THROW(departures_along(sweep, 1e-6, {0.99}, phit), eracm::fit::FitError);
+}
+
+TEST(DepartureCurve, LevelsOfTheCurve) {
+  const auto& levels = curve_levels();
+  ASSERT_EQ(levels.size(), 51u);
+  EXPECT_NEAR(levels.front(), 1e-3, 1e-15);
+  EXPECT_NEAR(levels[10], 1e-2, 1e-14);
+  EXPECT_NEAR(levels.back(), 100, 1e-12);
+}
+
+TEST(DepartureCurve, ExtractionReportMustAgree) {
+  const auto file = cases / "report" / "extraction_departure.md";
+  const std::string text = read(file);
+  auto curve = [](const std::string& card, const std::vector<double>& ratios) {
+    DepartureCurve result;
+    result.card = card;
+    for (std::size_t i = 0; i < ratios.size(); ++i) result.table.push_back({table_levels()[i], 1, 1, ratios[i]});
+    return result;
+  };
+  const auto nmos = curve("nmos_rvt", {0.9992, 1.00304, 0.99438, 1.0971, 2.4918});
+  const auto pmos = curve("pmos_rvt", {0.98, 0.99841, 1.0049, 1.0051, 1.2611});
+  EXPECT_NO_THROW(check_extraction_report({nmos, pmos}, text, "case.md"));
+
+  auto off = nmos;
+  off.table[2].ratio = 0.9946;
+  EXPECT_NE(message_of([&] { check_extraction_report({off, pmos}, text, "case.md"); })
+                .find("case.md:7: the departure of nmos_rvt at i_f = 1 is 0.9944 there and 0.9946 here"),
+            std::string::npos);
+  EXPECT_NE(message_of([&] { check_extraction_report({curve("nmos_lvt", {1, 1, 1, 1, 1})}, text, "case.md"); })
+                .find("case.md:3: no column for card nmos_lvt"),
+            std::string::npos);
+  const std::string short_text = text.substr(0, text.find("| Departure at i_f = 100"));
+  EXPECT_NE(message_of([&] { check_extraction_report({nmos}, short_text, "case.md"); })
+                .find("case.md: no row Departure at i_f = 100"),
+            std::string::npos);
+}
+
+// MARKDOWN
+TEST(HistogramReport, TextNamesItsRunsAndMisses) {
+  const ReportData data = small_report();
+  const std::string text = report_text(data, plan_plots(data));
+  EXPECT_EQ(text.rfind("Generated by `eracm report` from our Liberty files in liberty/tt", 0), 0u);
+  EXPECT_NE(text.find("Do not edit.\n"), std::string::npos);
+  EXPECT_NE(text.find("- Our files: `eracm all --cells INVx1_ASAP7_75t_R INVx1_ASAP7_75t_L`"), std::string::npos);
+  EXPECT_NE(text.find("- Reference files: `eracm characterise --reference"), std::string::npos);
+  EXPECT_NE(text.find("tests/cases/report/kit_entries.csv"), std::string::npos);
+  EXPECT_NE(text.find("| nmos_rvt | models/R_n.param | 2 points, 5.50 % / -9.00 % | V_G = 0.15 V, V_D = 0.7 V |"),
+            std::string::npos);
+
+  // Only the slew entry of 20 ps below 100 ps misses both limits.
+  EXPECT_NE(text.find("1 of the 3 entries do."), std::string::npos);
+  EXPECT_NE(text.find("| INVx1_ASAP7_75t_R | rise_transition | A to Y | 20.0000 | 1.44000 | 80.0000 | 100.0000 | -20.00 % |"),
+            std::string::npos);
+  EXPECT_EQ(text.find("| INVx1_ASAP7_75t_L | cell_fall | A to Y |"), std::string::npos);
+  EXPECT_NE(text.find("| R | delay | 1 | 1 | 3.00 % | +3.00 % |"), std::string::npos);
+  EXPECT_NE(text.find("| 0.01 | 1.001 |"), std::string::npos);
+  EXPECT_NE(text.find("| 2.5 to 3 | 0 | 0 | 0 |"), std::string::npos);  // +3 is on the edge of the next bin
+  EXPECT_NE(text.find("| 3 to 3.5 | 1 | 0 | 0 |"), std::string::npos);
+  EXPECT_NE(text.find("| below -10 | 0 | 1 | 0 |"), std::string::npos);
+  EXPECT_NE(text.find("| INVx1_ASAP7_75t_L | 1 | 7.50 % | +7.50 % | - | - |"), std::string::npos);
+  EXPECT_NE(text.find("| R | delay | 1 | 1 | 1.00 % | +1.00 % | INVx1_ASAP7_75t_R/tt/delay/A-Y/rise, table 50.5 ps, "
+                      "ngspice 50 ps |"),
+            std::string::npos);
+}
+
+TEST(HistogramReport, NoMissIsSaid) {
+  ReportData data = small_report();
+  data.grid = summarise_grid({entry("INVx1_ASAP7_75t_R", "cell_rise", 101, 100)});
+  const std::string text = report_text(data, plan_plots(data));
+  EXPECT_NE(text.find("None of the 1 entries does."), std::string::npos);
+}
+
+// PLOTS
+TEST(HistogramPlots, DrawnWithGnuplot) {
+  const ReportData data = small_report();
+  const auto plots = plan_plots(data);
+  ASSERT_EQ(plots.size(), 3u + 3u + 1u + 1u);
+  const auto folder = scratch / "plots";
+  std::filesystem::remove_all(folder);
+  draw_plots(plots, folder, "gnuplot");
+  for (const auto& plot : plots) {
+    EXPECT_GT(std::filesystem::file_size(folder / (plot.name + ".png")), 0u) << plot.name;
+  }
+}
+
+TEST(HistogramPlots, MissingGnuplotOrFailedPlotFails) {
+  const ReportData data = small_report();
+  auto plots = plan_plots(data);
+  const auto folder = scratch / "failed_plots";
+  EXPECT_NE(message_of([&] { draw_plots(plots, folder, "nokit-gnuplot"); }).find("is not installed or did not start"),
+            std::string::npos);
+
+  plots.resize(1);
+  plots[0].script += "plot 'nokit.dat' using 1:2\n";
+  const std::string message = message_of([&] { draw_plots(plots, folder, "gnuplot"); });
+  EXPECT_NE(message.find(plots[0].name + ": gnuplot"), std::string::npos) << message;
+}
