@@ -10,12 +10,25 @@ CELLS := $(filter-out $(LEFT_OUT),$(CONFIGURED))
 export TMPDIR ?= /tmp
 export TERM ?= xterm
 
-.PHONY: all build test unit sample signoff pending clean fault-cell
+# Each timed step prints its time for the log.
+timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
+
+.PHONY: all build test unit sample signoff pending report clean fault-cell
 
 # MAIN JOB
-# Fits the cards, compiles the model and writes every Liberty file of the configuration.
+# Fits the cards, compiles the model and writes every Liberty file of the configuration, then runs the same cells
+# with the kit's BSIM-CMG cards into build/reference for the histograms of the report.
+REFERENCE := build/reference/liberty/tt
+
 all: build
 	$(ERACM) all -j $(JOBS) --models models --reports reports --liberty liberty/tt --cells "$(CELLS)"
+	@$(call timed,$(ERACM) characterise --reference -j $(JOBS) --liberty $(REFERENCE) --cells "$(CELLS)",reference run)
+	@$(MAKE) --no-print-directory report
+
+# The report reads the sign-off's arcs items and its comparison with the kit's tables, so those two checks run first.
+report: build
+	signoff run signoff/eracm.toml --only arcs,reference
+	$(ERACM) report -j $(JOBS) --reference-liberty $(REFERENCE)
 
 build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
@@ -28,7 +41,6 @@ UNIT := cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 # The sample keeps its own build folder, so its flavour libraries never replace those of the main job.
 SAMPLE := $(ERACM) all -j $(JOBS) --sample ci --build build/sample --models build/models --reports build/reports \
 	--liberty build/liberty/tt
-timed = (start=$$(date +%s); $(1); code=$$?; echo "make test: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
 
 test: build
 	@$(call timed,$(UNIT),unit tests)

@@ -8,8 +8,13 @@ eracm fits the current-based MOS model of "A Current-Based Model for the MOS Tra
 | ngspice model cards of the fitted model | `models/eracm_tt.lib` |
 | Verilog-A model, compiled by OpenVAF | `va/eracm.va`, `build/release/eracm.osdi` |
 | Extraction and fit report | `reports/extraction.md` |
+| gm/I_D tables against i_f and V_DS, one a card | `reports/gmid/<flavour>_<polarity>.csv` |
 | Liberty, one file a cell and flavour | `liberty/tt/<cell>.lib` |
+| Error histograms | `reports/histograms.md`, with PNG plots in `build/reports/` |
 | Liberty, one library a flavour, for mapping | `build/liberty/eracm_<flavour>_tt.lib` |
+| Liberty of the same cells run with the kit's BSIM-CMG cards | `build/reference/liberty/tt/<cell>.lib` |
+
+Each parameter file holds the model's core values as the card's parameters (`is`, `n`, `vt0` and our short-channel terms) and, in rows named `extracted_*`, the figures of the extraction on BSIM-CMG: I_S, n from g_ms/g_mg and from the V_P slope, V_T0, one `extracted_vp` row (V_G, V_P) for each crossing, the worst residual of the V_P line and the departure from the universal curve. The reader refits the V_P line to the rows and refuses a file whose line rows do not match them.
 
 The cells are AOI22xp5, OAI21xp5, MAJIxp5, XNOR2xp5, NAND3xp33, BUFx4, INVx1 and NAND2xp5 of the kit, each in R, L and SL (`signoff/eracm.toml`). A cell whose model misses the specification stays in that list, is absent from `liberty/tt/`, and stands in `signoff/pending` as `eracm:liberty:<cell>/tt/present` with its measured error. The main job writes every other cell.
 
@@ -19,10 +24,13 @@ The model is described in `doc/model.md`, and the review of the plan in `doc/des
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds the program and the model, then runs the main job: sweeps, extraction, fit, cards and every Liberty file of the configuration |
+| `make` | builds the program and the model, then runs the main job: sweeps, extraction, fit, cards, gm/I_D tables and every Liberty file of the configuration, the same cells with the kit's BSIM-CMG cards into `build/reference/`, and `make report` |
+| `make report` | `signoff run signoff/eracm.toml --only arcs,reference`, then `eracm report`, which writes `reports/histograms.md` and the plots |
 | `make test` | the test command: GoogleTest through ctest, the CI sample (NAND3xp33, AOI22xp5 and BUFx4 in R) rebuilt into `build/liberty/`, `signoff run signoff/eracm.toml`, the kit median of each written cell and flavour, and the pending list, which must name no accuracy check |
 
 `make JOBS=N` sets the number of workers (default: every core). Each worker runs one ngspice at a time in its own folder under `build/run/`, and results are cached in `build/cache/` under a key that hashes the deck text, every file the deck loads and the whole `ngspice --version` output, so a rerun with nothing changed runs no simulation. `build/release/eracm jobs` prints the simulations that are not cached yet as shell lines, for a batch system.
+
+Every command prints its usage with `--help` (`build/release/eracm --help`, `build/release/eracm all --help`).
 
 ## Sign-off
 
@@ -30,4 +38,4 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 ## Requirements
 
-The Debian packages in `packages.txt` are installed by `.ci/run`. Every package that the statement of work names is served (libgtest-dev, libeigen3-dev, zlib1g-dev, libssl-dev), so none stands in for another. ngspice 45 with OSDI, OpenVAF, OpenSTA (`sta`), Yosys and `signoff` come with the machine, as do the ASAP7 kit under `$PDK_ROOT` and the flow's ASAP7 platform under `$FLOW_HOME`. `.ci/run` stops when one of them is missing.
+The Debian packages in `packages.txt` are installed by `.ci/run`. Every package that the statement of work names is served (libgtest-dev, libeigen3-dev, zlib1g-dev, libssl-dev), so none stands in for another. The readers use kept libraries: nlohmann-json (`nlohmann-json3-dev`) for the sign-off's `report.json`, toml++ (`libtomlplusplus-dev`) for its TOML files and CLI11 (`libcli11-dev`) for the command line. The plots are drawn by gnuplot (`gnuplot-nox`). ngspice 45 with OSDI, OpenVAF, OpenSTA (`sta`), Yosys and `signoff` come with the machine, as do the ASAP7 kit under `$PDK_ROOT` and the flow's ASAP7 platform under `$FLOW_HOME`. `.ci/run` stops when one of them is missing.
