@@ -281,33 +281,7 @@ KitComparison compare_kit(const std::string& text, const std::string& source) {
   KitComparison comparison;
   comparison.source = source;
   comparison.medians = parse_kit_medians(text, source);
-
-  std::istringstream lines(text);
-  std::string header;
-  std::getline(lines, header);
-  std::size_t number = 1;
-  std::size_t constraints = 0;
-  for (std::string line; std::getline(lines, line);) {
-    ++number;
-    // A constraint row alone holds no delay or slew entry, which parse_kit_medians refuses. The whole file has
-    // passed it already, so that is the only refusal left, and the count is held against the reader's below.
-    KitMedians one;
-    try {
-      one = parse_kit_medians(header + "\n" + line + "\n", source);
-    } catch (const MedianError&) {
-      ++constraints;
-      continue;
-    }
-    KitEntry entry = one.cells.front().worst;
-    entry.line = number;
-    comparison.entries.push_back(entry);
-  }
-  if (constraints != comparison.medians.constraints || comparison.entries.size() != comparison.medians.entries) {
-    throw ReportError(source + ": rows read one at a time give " + std::to_string(comparison.entries.size()) +
-                      " entries and " + std::to_string(constraints) + " constraints, the whole file " +
-                      std::to_string(comparison.medians.entries) + " and " +
-                      std::to_string(comparison.medians.constraints));
-  }
+  comparison.entries = comparison.medians.rows;
 
   std::map<std::pair<kit::Flavour, Kind>, std::vector<const KitEntry*>> by_group;
   for (const auto& entry : comparison.entries) {

@@ -122,8 +122,7 @@ struct KitComparison {
   std::vector<KitGroup> groups;
 };
 
-// The file is read whole with read_kit_medians first, so any garbled row fails there with its line. Each row
-// is then read on its own through parse_kit_medians to keep its times.
+// The file is read with the kit median's reader, so any garbled row fails there with its line.
 KitComparison compare_kit(const std::string& text, const std::string& source);
 KitComparison read_kit_comparison(const std::filesystem::path& csv);
 

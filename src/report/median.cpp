@@ -190,6 +190,7 @@ KitMedians parse_kit_medians(const std::string& text, const std::string& source)
       continue;
     }
     if (!judged_tables.count(entry.table)) fail(source, number, "unknown table " + entry.table);
+    medians.rows.push_back(entry);
     by_cell[entry.cell].push_back(entry);
     by_flavour[flavour].push_back(entry);
   }

@@ -51,6 +51,7 @@ struct KitMedians {
   std::string source;
   std::vector<CellMedian> cells;        // by cell name
   std::vector<FlavourMedian> flavours;  // R, L, SL, only those with a delay or slew entry
+  std::vector<KitEntry> rows;          // every delay and slew entry, in file order
   std::size_t entries = 0;
   std::size_t constraints = 0;
   double overall = 0;  // median over the delay and slew entries of every cell
