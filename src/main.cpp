@@ -12,6 +12,7 @@
 
 #include "cell/characterise.h"
 #include "fit/fit.h"
+#include "gmid/gmid.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
 #include "report/histograms.h"
@@ -96,6 +97,62 @@ double nominal_voltage(const kit::Paths& paths, const std::vector<std::string>& 
   return kit::read_header(paths.nldm_for_cell(cells.front(), "tt")).nom_voltage;
 }
 
+// GM/ID TABLES
+struct GmidInputs {
+  std::string card;
+  double level = 0;
+  double gm_over_id = 0;
+  double vds = 0;
+  fs::path tables = "reports/gmid";
+};
+
+// The tables of the parameter files, with the extracted values that each file holds.
+void write_gmid_tables(run::Pool& pool, const kit::Paths& paths, const std::vector<fs::path>& files,
+                       double nom_voltage, const fs::path& folder, const std::string& line) {
+  std::vector<gmid::Card> cards;
+  for (const auto& file : files) {
+    cards.push_back({file, fit::read_extraction_data(file)});
+  }
+  gmid::write_tables(pool, paths, cards, folder, nom_voltage, line);
+  for (const auto& file : files) {
+    std::cout << "gm/I_D table " << (folder / gmid::table_file_name(fit::card_of_parameter_file(file))).string()
+              << "\n";
+  }
+}
+
+int gmid_tables(const Arguments& arguments) {
+  const auto paths = kit::Paths::from_environment();
+  run::Pool pool(arguments.build, arguments.jobs);
+  std::vector<fs::path> files;
+  for (const auto flavour : {kit::Flavour::R, kit::Flavour::L, kit::Flavour::SL}) {
+    const auto pair = kit::kit_cards(flavour);
+    for (const auto& card : {pair.nmos, pair.pmos}) files.push_back(arguments.models / fit::parameter_file_name(card));
+  }
+  write_gmid_tables(pool, paths, files, gmid::nominal_voltage(paths, "nmos_rvt"), arguments.reports / "gmid",
+                    arguments.line);
+  std::cout << "eracm: " << pool.simulations() << " ngspice runs, " << pool.retries() << " retried\n";
+  return 0;
+}
+
+int gmid_look_up(const GmidInputs& inputs, bool inverse) {
+  const std::string card = fit::card_of_parameter_file(inputs.card + ".param");
+  const fs::path file = inputs.tables / gmid::table_file_name(card);
+  const auto table = gmid::read_table(file);
+  const auto row =
+      inverse ? gmid::inverse(table, inputs.gm_over_id, inputs.vds) : gmid::look_up(table, inputs.level, inputs.vds);
+  std::cout << inputs.card << " (" << card << ") from " << file.string() << "\n"
+            << "if = " << row.level << "\n"
+            << "vds = " << row.vds << " V\n"
+            << "vg = " << row.vg << " V\n"
+            << "gmid_bsimcmg = " << row.gmid_bsimcmg << " 1/V\n"
+            << "gmid_eracm = " << row.gmid_eracm << " 1/V\n"
+            << "gmid_universal = " << row.gmid_universal << " 1/V\n"
+            << "id_bsimcmg = " << row.id_bsimcmg << " A\n"
+            << "id_eracm = " << row.id_eracm << " A\n"
+            << "id_universal = " << row.id_universal << " A\n";
+  return 0;
+}
+
 // FIT
 std::vector<fs::path> fit_models(run::Pool& pool, const kit::Paths& paths, const Arguments& arguments) {
   const auto cards = cards_of(arguments.cells);
@@ -111,6 +168,7 @@ std::vector<fs::path> fit_models(run::Pool& pool, const kit::Paths& paths, const
   }
   fit::write_model_cards(arguments.models / "eracm_tt.lib", files, arguments.line);
   fit::write_extraction_report(arguments.reports / "extraction.md", results, arguments.line);
+  write_gmid_tables(pool, paths, files, nom_voltage, arguments.reports / "gmid", arguments.line);
 
   for (const auto& result : results) {
     std::cout << result.card << ": I_S " << result.measured.is << " A, n " << result.measured.n_ratio << " and "
@@ -250,6 +308,32 @@ int main(int count, char** values) {
   report->add_option("--build", report_inputs.build, "folder of the run folders and the cache")->capture_default_str();
   commands["report"] = report;
 
+  GmidInputs gmid_inputs;
+  auto* tables = app.add_subcommand("gmid-tables", "the gm/I_D tables of the six parameter files");
+  tables->add_option("-j,--jobs", arguments.jobs, "workers, each running one ngspice at a time (default: every core)")
+      ->check(CLI::NonNegativeNumber);
+  tables->add_option("--models", arguments.models, "folder of the parameter files")->capture_default_str();
+  tables->add_option("--reports", arguments.reports, "the tables go to its gmid folder")->capture_default_str();
+  tables->add_option("--build", arguments.build, "folder of the run folders and the cache")->capture_default_str();
+  commands["gmid-tables"] = tables;
+
+  auto* look_up = app.add_subcommand("gmid", "interpolated gm/I_D, I_D per fin and V_G at i_f and V_DS, or the "
+                                             "i_f of a BSIM-CMG gm/I_D");
+  look_up->add_option("card", gmid_inputs.card, "R_n, R_p, L_n, L_p, SL_n or SL_p")
+      ->required()
+      ->check(CLI::IsMember({"R_n", "R_p", "L_n", "L_p", "SL_n", "SL_p"}));
+  auto* level_option = look_up->add_option("--if", gmid_inputs.level, "forward inversion level i_f");
+  auto* target_option = look_up->add_option("--gm-id", gmid_inputs.gm_over_id, "target BSIM-CMG gm/I_D, 1/V");
+  level_option->excludes(target_option);
+  look_up->add_option("--vds", gmid_inputs.vds, "V_DS in type-normalised volts")->required();
+  look_up->add_option("--tables", gmid_inputs.tables, "folder of the tables")->capture_default_str();
+  commands["gmid"] = look_up;
+
+  auto* playback = app.add_subcommand("gmid-playback", "the sign-off bench: interpolated gm/I_D against fresh "
+                                                       "BSIM-CMG operating points");
+  playback->add_option("--tables", gmid_inputs.tables, "folder of the tables")->capture_default_str();
+  commands["gmid-playback"] = playback;
+
   try {
     app.parse(count, values);
   } catch (const CLI::CallForHelp& help) {
@@ -274,6 +358,15 @@ int main(int count, char** values) {
     if (arguments.command == "kit-median") {
       if (arguments.cells.empty()) throw std::runtime_error("kit-median: --cells names no cell");
       return report::run_kit_median(arguments.positional.front(), arguments.limits, arguments.cells, std::cout);
+    }
+    if (arguments.command == "gmid-tables") return gmid_tables(arguments);
+    if (arguments.command == "gmid-playback") return gmid::run_playback(gmid_inputs.tables, std::cout, std::cerr);
+    if (arguments.command == "gmid") {
+      if (level_option->count() + target_option->count() != 1) {
+        std::cerr << "eracm: gmid needs --if or --gm-id\n";
+        return 2;
+      }
+      return gmid_look_up(gmid_inputs, target_option->count() == 1);
     }
     if (arguments.command == "report") {
       report_inputs.command = arguments.line;

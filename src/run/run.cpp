@@ -567,4 +567,9 @@ std::vector<std::string> Pool::pending(const std::vector<Job>& jobs) {
   return lines;
 }
 
+void run_once(const Job& job, const fs::path& folder) {
+  const Attempt attempt = simulate(folder, job, job.deck);
+  if (!attempt.passed) throw RunError("deck " + job.name + " in " + folder.string() + ": " + attempt.reason);
+}
+
 }  // namespace eracm::run

@@ -33,6 +33,10 @@ std::string ngspice_version();
 // SHA-256 over the deck text, the .spiceinit text, the fallback text, the bytes of every input and the version text.
 std::string cache_key(const Job& job, const std::string& version_text);
 
+// One run of job.deck in folder, outside any pool and its cache: the folder is emptied, then keeps the deck, its
+// .spiceinit, the log and the outputs. A run that fails throws RunError naming the deck; the fallback is not tried.
+void run_once(const Job& job, const std::filesystem::path& folder);
+
 // Run folders a worker tries, worker + k x workers for k below this count, before the run fails.
 constexpr int run_folder_candidates = 256;
 

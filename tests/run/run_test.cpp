@@ -176,6 +176,33 @@ TEST(Pool, RunsAndSecondRunIsCached) {
   EXPECT_EQ(later.simulations(), 0);
 }
 
+// ONE RUN OUTSIDE THE POOL
+TEST(RunOnce, RunsInTheFolderAndCachesNothing) {
+  const auto root = scratch("once");
+  const fs::path folder = root / "bench";
+  fs::create_directories(folder);
+  write(folder / "stale.txt", "left from an earlier run\n");
+
+  eracm::run::run_once(rc_job("rc_once"), folder);
+  EXPECT_FALSE(fs::exists(folder / "stale.txt"));
+  EXPECT_EQ(text_of(folder / "deck.sp"), rc_job("rc_once").deck);
+  const double delay = eracm::measure::read_measures(folder / "measures.txt", "rc_once", {"delay_1"}).at("delay_1");
+  EXPECT_NEAR(delay, 1e3 * 10e-15 * std::log(2.0), 0.005 * 6.93e-12);
+  EXPECT_EQ(cache_entries(root), 0u);
+}
+
+TEST(RunOnce, FailingDeckOrMissingOutputFails) {
+  const auto root = scratch("once_failing");
+  auto fallback = case_job("rc_once_bad", "measure_fails.sp");
+  fallback.fallback = rc_job("rc_once_good").deck;
+  expect_names(error_of([&] { eracm::run::run_once(fallback, root / "bad"); }), {"rc_once_bad", "Error: measure"});
+
+  auto missing = rc_job("rc_once_missing");
+  missing.outputs = {"other.txt"};
+  expect_names(error_of([&] { eracm::run::run_once(missing, root / "missing"); }),
+               {"rc_once_missing", "output other.txt was not written"});
+}
+
 TEST(Pool, RunFolderHoldsTheDeckAndOwnHome) {
   const auto root = scratch("home");
   const fs::path folder = fs::absolute(root / "run" / "0");

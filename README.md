@@ -32,6 +32,19 @@ The model is described in `doc/model.md`, and the review of the plan in `doc/des
 
 Every command prints its usage with `--help` (`build/release/eracm --help`, `build/release/eracm all --help`).
 
+## gm/I_D tables
+
+`reports/gmid/<flavour>_<polarity>.csv` holds, for each card, gm/I_D and I_D per fin against the inversion level i_f (ten points a decade from 1e-3 to 100) and V_DS (0.05 V to 0.7 V in 0.05 V steps, with 0.075 V and 0.125 V added), at V_S = 0 in type-normalised voltages. i_f sets V_G through the card's extracted V_P line and eq. (6) of the paper, V_G = V_T0 + n φ_t x(i_f), so the axis means the same for every card. Each quantity has three columns: BSIM-CMG operating points in ngspice, the fitted model, and the paper's universal value 2/(n φ_t (1 + √(1 + i_f))) and I_S i_f.
+
+| Command | What it prints |
+| --- | --- |
+| `build/release/eracm gmid R_n --if 3 --vds 0.4` | every column at that point, interpolated in (ln i_f, V_DS), and V_G |
+| `build/release/eracm gmid R_n --gm-id 20 --vds 0.4` | i_f, I_D per fin and V_G where the BSIM-CMG gm/I_D is 20 1/V |
+| `build/release/eracm gmid-tables` | rewrites the six tables from the parameter files (the main job writes them after the fit) |
+| `build/release/eracm gmid-playback` | the sign-off bench: each table against fresh BSIM-CMG operating points at fixed points off its grid |
+
+A point outside a table is an error, never an extrapolation. `signoff/eracm.toml` holds the playback to 2 percent on each card.
+
 ## Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It simulates every Liberty table again against the kit's own transistors and holds it to the specification. We configure it in `signoff/eracm.toml`, which includes the locked limits in `signoff/eracm.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
