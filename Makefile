@@ -13,7 +13,7 @@ export TERM ?= xterm
 # Each timed step prints its time for the log.
 timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
 
-.PHONY: all build test unit sample signoff pending report clean fault-cell
+.PHONY: all build test unit sample signoff pending report left-out clean fault-cell
 
 # MAIN JOB
 # Fits the cards, compiles the model and writes every Liberty file of the configuration, then runs the same cells
@@ -24,11 +24,22 @@ all: build
 	$(ERACM) all -j $(JOBS) --models models --reports reports --liberty liberty/tt --cells "$(CELLS)"
 	@$(call timed,$(ERACM) characterise --reference -j $(JOBS) --liberty $(REFERENCE) --cells "$(CELLS)",reference run)
 	@$(MAKE) --no-print-directory report
+	@$(MAKE) --no-print-directory left-out
 
 # The report reads the sign-off's arcs items and its comparison with the kit's tables, so those two checks run first.
 report: build
 	signoff run signoff/eracm.toml --only arcs,reference
 	$(ERACM) report -j $(JOBS) --reference-liberty $(REFERENCE)
+
+# CELLS LEFT OUT
+# The cells that stand in the pending list are characterised apart, with their own build folder so that their
+# flavour library never replaces the main job's, and compared with the kit's cards in build/left_out/histograms.md,
+# whose list of entries outside 5 percent and 2 ps gives the figures of their pending rows.
+left-out: build
+	$(ERACM) characterise -j $(JOBS) --build build/left_out --liberty build/left_out/liberty/tt --cells "$(LEFT_OUT)"
+	$(ERACM) characterise --reference -j $(JOBS) --liberty build/left_out/reference/tt --cells "$(LEFT_OUT)"
+	$(ERACM) report -j $(JOBS) --liberty build/left_out/liberty/tt --reference-liberty build/left_out/reference/tt \
+		--output build/left_out/histograms.md --plots build/left_out/plots
 
 build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
