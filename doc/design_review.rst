@@ -197,3 +197,53 @@ The fit weights of row 3 change every card, so ``n_forced_to_one`` was run once 
 sign-off's arcs items on the patched file missed by up to −7.9 percent (B-Y rise delay). ``is_other_normalization``
 and ``log_term_sign`` were not run again apart from the sign-off; their catches are those of the ``[[fault]]`` entries
 in ``make test``.
+
+Fourth review
+-------------
+
+The gm/I_D tables, their playback and the histograms were worked through with the main job, the playback bench of
+the sign-off and a dense run of BSIM-CMG operating points on all six cards (40 points a decade of i_f, V_DS in
+12.5 mV steps), against which the grid was measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - gm as a central difference of the terminal current (±1 mV) differs from BSIM-CMG's own ``didsdvg`` by up
+       to 2.3 percent on ``pmos_rvt``, where the solved current of a 0.1 nA point moves in steps of about 1e-13 A.
+     - wrong result
+     - gm is ``didsdvg``, which a 1 Hz AC run of the drain current matched within 0.07 percent on
+       ``nmos_rvt`` and ``pmos_rvt`` (GIDL making the difference on ``nmos_rvt``). I_D is the terminal current.
+     - ``GmidBsimcmgTable.PointAgainstAnOperatingPoint``, a plain ``.op`` deck at i_f = 1 and V_DS = 0.4 V on both
+       R cards.
+   * - 2
+     - In one DC sweep over the table's biases, the terminal current of each point carried up to 0.3 percent of
+       Newton error from the jump from the previous bias. A tighter ``reltol`` sent ngspice into gmin stepping.
+     - wrong result
+     - The deck visits each bias twice in a row and the reader keeps the second visit.
+     - ``GmidPoints.SecondVisitIsKept``.
+   * - 3
+     - With V_DS in 0.05 V steps, gm/I_D between grid points erred by up to 1.66 percent in the first V_DS
+       interval near i_f = 8, close to the 2 percent of the playback.
+     - degrades
+     - V_DS of 0.075 V and 0.125 V were added, which brought the worst error against the dense run to 0.65
+       percent. Ten points a decade of i_f were enough.
+     - The six ``gmid_*`` rows of ``[[spec]]``, worst 0.61 percent (``nmos_slvt`` at i_f = 89.1, V_DS = 0.0625 V).
+   * - 4
+     - BSIM-CMG's gm/I_D is not monotonic in i_f below i_f of about 0.01 at high V_DS (GIDL on the n-type cards,
+       solver steps on the p-type), so a target above about 37 1/V there is reached twice.
+     - degrades
+     - The inverse fails only when the target is reached more than once or lies on a flat piece, and names
+       both levels.
+     - ``GmidInverse.TargetReachedTwiceFails``, ``GmidInverse.TargetOutsideTheColumnFails``.
+
+The full-grid histograms of the main job find no entry outside 5 percent and 2 ps among the 75,036 entries of the 21
+written files. Ninety-seven SL delays lie beyond 5 percent, all within 2 ps. One of them is negative:
+``XNOR2xp5_ASAP7_75t_SL`` ``cell_fall`` of B when !A, at 320 ps and 0.72 fF, is −0.158 ps against 0.164 ps with
+BSIM-CMG, so in our run the output crosses half the supply just before its input does.
