@@ -227,6 +227,17 @@ int list_jobs(run::Pool& pool, const kit::Paths& paths, const Arguments& argumen
     jobs.push_back(fit::cv_job(paths, card, nom_voltage));
   }
 
+  // The gm/I_D decks follow the extraction of each parameter file, so they too wait for the fit.
+  for (const auto& card : cards) {
+    const fs::path file = arguments.models / fit::parameter_file_name(card);
+    if (!fs::is_regular_file(file)) {
+      std::cerr << "eracm: " << file.string() << " does not exist yet, so the gm/I_D deck of " << card
+                << " is not listed\n";
+      continue;
+    }
+    jobs.push_back(gmid::points_job(paths, card, nom_voltage, gmid::table_plan(fit::read_extraction_data(file))));
+  }
+
   // Cell decks name the fitted cards, so they can be listed only once the cards exist.
   const fs::path cards_file = arguments.models / "eracm_tt.lib";
   if (arguments.reference || fs::is_regular_file(cards_file)) {
