@@ -5,6 +5,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
+#include <map>
 #include <ostream>
 #include <sstream>
 
@@ -19,7 +20,8 @@ namespace {
 
 namespace fs = std::filesystem;
 
-// Histogram tables in the Markdown fold every error beyond this into one row a side; the plots keep every bin.
+// Histogram tables and plots fold every error beyond this into one row or bar a side, so that one entry of a
+// delay near zero does not squeeze the rest of a plot into a single bar.
 constexpr double table_span_percent = 10;
 
 std::string percent(double value, bool with_sign = false) {
@@ -96,10 +98,20 @@ void histogram_table(std::ostringstream& out, const std::vector<std::pair<std::s
 }
 
 // PLOTS
+// The bin that a plot draws a bin in: the bins past the span go to one bar just outside it on each side.
+long plotted_bin(long bin, double width) {
+  const long low = bin_of(-table_span_percent, width);
+  const long high = bin_of(table_span_percent, width) - 1;
+  return std::clamp(bin, low - 1, high + 1);
+}
+
 std::string histogram_data(const Histogram& histogram) {
+  std::map<long, std::size_t> folded;
+  for (const auto& [bin, count] : histogram.counts) folded[plotted_bin(bin, histogram.width)] += count;
   std::ostringstream data;
-  data << "# bin centre (percent), entries, of the bins that hold a value\n";
-  for (const auto& [bin, count] : histogram.counts) data << (bin + 0.5) * histogram.width << " " << count << "\n";
+  data << "# bin centre (percent), entries, of the bins that hold a value; the first and last bar past "
+       << plain(table_span_percent) << " percent hold every entry beyond it\n";
+  for (const auto& [bin, count] : folded) data << (bin + 0.5) * histogram.width << " " << count << "\n";
   return data.str();
 }
 
@@ -120,8 +132,8 @@ std::string script_head(const std::string& name, const std::string& title, const
 // Both axes are set, so a single bin draws without gnuplot's warning of an empty range.
 std::string range(const Histogram& first, const Histogram& second) {
   const double width = first.width;
-  const long least = std::min(first.first(), second.first()) - 1;
-  const long greatest = std::max(first.last(), second.last()) + 2;
+  const long least = plotted_bin(std::min(first.first(), second.first()), width) - 1;
+  const long greatest = plotted_bin(std::max(first.last(), second.last()), width) + 2;
   return "set xrange [" + plain(least * width, 8) + ":" + plain(greatest * width, 8) + "]\nset yrange [0:*]\n";
 }
 
@@ -132,7 +144,7 @@ Plot histogram_plot(const std::string& name, const std::string& title, const His
   plot.data = histogram_data(histogram);
   std::ostringstream script;
   script << script_head(name, title) << "set xlabel 'relative error (percent), bins " << plain(histogram.width)
-         << " wide'\n"
+         << " wide, the outer bars beyond " << plain(table_span_percent) << " percent'\n"
          << "set ylabel 'entries'\n"
          << range(histogram, histogram) << "set grid ytics\n"
          << "set style fill solid 0.6 border -1\n"
@@ -289,7 +301,7 @@ std::string report_text(const ReportData& data, const std::vector<Plot>& plots) 
          "the first in file order on a tie. Histogram bins are " << plain(bin_percent)
       << " percent wide, and the bin \"a to b\" holds a <= error < b, so an error exactly on an edge counts in the "
          "upper bin. The tables fold errors beyond " << plain(table_span_percent)
-      << " percent into one row a side, and the plots keep every bin. The plots are PNG files in " << data.plots
+      << " percent into one row a side, and the plots into one bar a side. The plots are PNG files in " << data.plots
       << ", drawn with gnuplot and not committed.\n\n";
 
   // FULL GRID

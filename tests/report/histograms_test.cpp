@@ -2,6 +2,8 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
+
 #include <cmath>
 #include <fstream>
 #include <functional>
@@ -637,6 +639,22 @@ TEST(HistogramPlots, DrawnWithGnuplot) {
   for (const auto& plot : plots) {
     EXPECT_GT(std::filesystem::file_size(folder / (plot.name + ".png")), 0u) << plot.name;
   }
+}
+
+// The R slew entry of the small report is 80 ps against 100 ps, -20 percent, so the plot draws it in the bar
+// just below -10 percent (centre -10.25) and its range starts one bin further out.
+TEST(HistogramPlots, BinsBeyondTheSpanFoldIntoOneBar) {
+  const auto plots = plan_plots(small_report());
+  const auto slew = std::find_if(plots.begin(), plots.end(), [](const Plot& plot) { return plot.name == "grid_R_slew"; });
+  ASSERT_NE(slew, plots.end());
+  EXPECT_NE(slew->data.find("\n-10.25 1\n"), std::string::npos) << slew->data;
+  EXPECT_EQ(slew->data.find("-19.75"), std::string::npos) << slew->data;
+  EXPECT_NE(slew->script.find("set xrange [-11:"), std::string::npos) << slew->script;
+
+  // The R delay entry, +3 percent, stays in its own bin.
+  const auto delay = std::find_if(plots.begin(), plots.end(), [](const Plot& plot) { return plot.name == "grid_R_delay"; });
+  ASSERT_NE(delay, plots.end());
+  EXPECT_NE(delay->data.find("\n3.25 1\n"), std::string::npos) << delay->data;
 }
 
 TEST(HistogramPlots, MissingGnuplotOrFailedPlotFails) {
