@@ -10,6 +10,7 @@
 #include "kit/kit.h"
 #include "measure/measure.h"
 #include "run/run.h"
+#include "support.h"
 
 namespace {
 
@@ -34,20 +35,10 @@ std::string read(const std::filesystem::path& file) {
   return buffer.str();
 }
 
-// The four extracted figures that the tables use; the rest of the extraction plays no part here.
-eracm::fit::ExtractionData extracted_of(double is, double n_ratio, double n_slope, double vt0) {
-  eracm::fit::ExtractionData data;
-  data.is = is;
-  data.n_ratio = n_ratio;
-  data.n_slope = n_slope;
-  data.vt0 = vt0;
-  return data;
-}
-
 // EXTRACTED VALUES OF THE R CARDS
 // The extracted rows of models/R_n.param and models/R_p.param, rounded to six digits.
-const auto r_n = extracted_of(3.83009e-07, 1.01565, 1.01334, 0.324413);
-const auto r_p = extracted_of(1.90719e-07, 1.02834, 1.02886, 0.29039);
+const auto r_n = gmid_test::extracted_of(3.83009e-07, 1.01565, 1.01334, 0.324413);
+const auto r_p = gmid_test::extracted_of(1.90719e-07, 1.02834, 1.02886, 0.29039);
 
 // These tests run BSIM-CMG in ngspice, so a missing kit or simulator fails them. Each has its own pool folder,
 // since ctest may run them in parallel processes.
