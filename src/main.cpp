@@ -313,7 +313,6 @@ int main(int count, char** values) {
   report->add_option("--signoff-report", report_inputs.signoff_report, "the sign-off's report.json")
       ->capture_default_str();
   report->add_option("--models", report_inputs.models, "folder of the parameter files")->capture_default_str();
-  report->add_option("--extraction", report_inputs.extraction_report, "the extraction report")->capture_default_str();
   report->add_option("--output", report_inputs.report, "the Markdown report to write")->capture_default_str();
   report->add_option("--plots", report_inputs.plots, "folder of the PNG plots")->capture_default_str();
   report->add_option("--build", report_inputs.build, "folder of the run folders and the cache")->capture_default_str();

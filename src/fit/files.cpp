@@ -298,8 +298,10 @@ model::Parameters read_parameter_file(const std::filesystem::path& file) {
   return parse_parameters(read_whole(file), file.string());
 }
 
-ExtractionData read_extraction_data(const std::filesystem::path& file) {
-  return parse_parameter_file(read_whole(file), file.string()).extracted;
+ExtractionData read_extraction_data(const std::filesystem::path& file) { return read_whole_parameter_file(file).extracted; }
+
+ParameterFile read_whole_parameter_file(const std::filesystem::path& file) {
+  return parse_parameter_file(read_whole(file), file.string());
 }
 
 double pinch_line(const ExtractionData& data, double vg) { return (vg - data.vt0) / data.n_slope; }

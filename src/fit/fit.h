@@ -242,6 +242,7 @@ ParameterFile parse_parameter_file(const std::string& text, const std::string& s
 model::Parameters parse_parameters(const std::string& text, const std::string& source);
 model::Parameters read_parameter_file(const std::filesystem::path& file);
 ExtractionData read_extraction_data(const std::filesystem::path& file);
+ParameterFile read_whole_parameter_file(const std::filesystem::path& file);
 
 // models/eracm_tt.lib from parameter files, one .model card each.
 std::string model_cards_text(const std::vector<std::filesystem::path>& parameter_files, const std::string& command);

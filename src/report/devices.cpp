@@ -1,8 +1,6 @@
 #include "report/devices.h"
 
-#include <cerrno>
 #include <cmath>
-#include <cstdlib>
 #include <sstream>
 
 #include "report/histograms.h"
@@ -28,23 +26,6 @@ std::string figure(double value) {
   text.precision(4);
   text << value;
   return text.str();
-}
-
-std::string trim(const std::string& text) {
-  const auto first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos) return "";
-  const auto last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
-}
-
-// The cells of a Markdown table row, without the outer bars.
-std::vector<std::string> cells_of(const std::string& line) {
-  std::vector<std::string> cells;
-  std::stringstream row(trim(line));
-  std::string cell;
-  std::getline(row, cell, '|');
-  while (std::getline(row, cell, '|')) cells.push_back(trim(cell));
-  return cells;
 }
 
 }  // namespace
@@ -102,9 +83,8 @@ std::vector<fit::Departure> departures_along(const fit::Sweep& sweep, double is,
   return departures;
 }
 
-DepartureCurve departure_curve(const fit::Measurement& measurement) {
+DepartureCurve departure_curve(const fit::Measurement& measurement, const fit::ExtractionData& extracted) {
   const double phit = model::thermal_voltage(25);
-  const auto extraction = fit::extract(measurement.sweeps, phit, measurement.card);
   const fit::Sweep* chosen = nullptr;
   for (const auto& sweep : measurement.sweeps) {
     if (std::fabs(sweep.vg - measurement.nom_voltage) < 1e-9) chosen = &sweep;
@@ -115,7 +95,7 @@ DepartureCurve departure_curve(const fit::Measurement& measurement) {
 
   DepartureCurve curve;
   curve.card = measurement.card;
-  curve.is = extraction.is;
+  curve.is = extracted.is;
   curve.gate = chosen->vg;
   try {
     curve.curve = departures_along(*chosen, curve.is, curve_levels(), phit);
@@ -126,65 +106,27 @@ DepartureCurve departure_curve(const fit::Measurement& measurement) {
   return curve;
 }
 
-void check_extraction_report(const std::vector<DepartureCurve>& curves, const std::string& text,
-                             const std::string& source) {
-  std::istringstream lines(text);
-  std::string line;
-  std::size_t number = 0;
-  std::vector<std::string> header;
-  std::size_t header_line = 0;
-  std::vector<double> checked;
-  const std::string row_start = "Departure at i_f = ";
-
-  while (std::getline(lines, line)) {
-    ++number;
-    const auto cells = cells_of(line);
-    if (cells.empty()) continue;
-    if (cells.front() == "Figure") {
-      header = cells;
-      header_line = number;
-      continue;
-    }
-    if (cells.front().rfind(row_start, 0) != 0) continue;
-    if (header.empty()) throw ReportError(source + ":" + std::to_string(number) + ": a departure row before the table header");
-    if (cells.size() != header.size()) {
-      throw ReportError(source + ":" + std::to_string(number) + ": the row has " + std::to_string(cells.size()) +
-                        " cells where the header has " + std::to_string(header.size()));
-    }
-
-    const std::string level_text = cells.front().substr(row_start.size());
-    errno = 0;
-    char* end = nullptr;
-    const double level = std::strtod(level_text.c_str(), &end);
-    if (level_text.empty() || end != level_text.c_str() + level_text.size() || errno == ERANGE || !(level > 0)) {
-      throw ReportError(source + ":" + std::to_string(number) + ": level '" + level_text + "' is not a number");
-    }
-
-    for (const auto& curve : curves) {
-      std::size_t column = 1;
-      while (column < header.size() && header[column] != curve.card) ++column;
-      if (column == header.size()) {
-        throw ReportError(source + ":" + std::to_string(header_line) + ": no column for card " + curve.card);
-      }
-      const fit::Departure* ours = nullptr;
-      for (const auto& departure : curve.table) {
-        if (std::fabs(departure.level - level) <= 1e-12 * level) ours = &departure;
-      }
-      if (!ours) {
-        throw ReportError(source + ":" + std::to_string(number) + ": i_f = " + level_text + " is not a level of our table");
-      }
-      if (figure(ours->ratio) != cells[column]) {
-        throw ReportError(source + ":" + std::to_string(number) + ": the departure of " + curve.card + " at i_f = " +
-                          level_text + " is " + cells[column] + " there and " + figure(ours->ratio) + " here");
-      }
-    }
-    checked.push_back(level);
+void check_departures(const DepartureCurve& curve, const fit::ExtractionData& extracted, const std::string& source) {
+  if (std::fabs(curve.gate - extracted.departure_gate) > 1e-9) {
+    throw ReportError(source + ": the departure is taken at V_G = " + volts(extracted.departure_gate) + " there and " +
+                      volts(curve.gate) + " here");
   }
-
-  for (const double level : fit::departure_levels()) {
-    bool found = false;
-    for (const double seen : checked) found = found || std::fabs(seen - level) <= 1e-12 * level;
-    if (!found) throw ReportError(source + ": no row Departure at i_f = " + figure(level));
+  for (const auto& row : extracted.departures) {
+    const fit::Departure* ours = nullptr;
+    for (const auto& departure : curve.table) {
+      if (std::fabs(departure.level - row.level) <= 1e-12 * row.level) ours = &departure;
+    }
+    if (!ours) {
+      throw ReportError(source + ": i_f = " + figure(row.level) + " of its departure rows is not a level of " +
+                        curve.card + "'s table");
+    }
+    if (!(std::fabs(ours->ratio - row.ratio) <= 1e-9 * std::fabs(row.ratio))) {
+      std::ostringstream text;
+      text.precision(10);
+      text << source << ": the departure of " << curve.card << " at i_f = " << row.level << " is " << row.ratio
+           << " there and " << ours->ratio << " here";
+      throw ReportError(text.str());
+    }
   }
 }
 

@@ -42,12 +42,11 @@ struct DepartureCurve {
   std::vector<fit::Departure> table;  // at table_levels()
 };
 
-// On the BSIM-CMG sweep at V_G = nom_voltage, with the I_S that the extraction takes from the same sweeps.
-DepartureCurve departure_curve(const fit::Measurement& measurement);
+// On the BSIM-CMG sweep at V_G = nom_voltage, with the extracted I_S of the card's parameter file.
+DepartureCurve departure_curve(const fit::Measurement& measurement, const fit::ExtractionData& extracted);
 
-// The rows "Departure at i_f = L" of the extraction report against our curves, at every level both hold, to the
-// report's 4 significant digits. A card or level missing there, or a figure that differs, is an error with the line.
-void check_extraction_report(const std::vector<DepartureCurve>& curves, const std::string& text,
-                             const std::string& source);
+// The curve against the extracted_departure rows of the parameter file (source): the same V_G, and the same ratio
+// at each of its levels to 1e-9 relative. A level or figure that differs is an error naming the source.
+void check_departures(const DepartureCurve& curve, const fit::ExtractionData& extracted, const std::string& source);
 
 }  // namespace eracm::report

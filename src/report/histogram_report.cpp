@@ -448,10 +448,10 @@ std::string report_text(const ReportData& data, const std::vector<Plot>& plots) 
   if (!data.departures.empty()) {
     out << "I_F/(phi_t g_ms) over (1 + sqrt(1 + i_f))/2 along the BSIM-CMG V_S sweep at V_D = V_G = "
         << plain(data.departures.front().gate)
-        << " V, with i_f = I_D/I_S and the I_S that the extraction takes from the same sweeps, interpolated between "
+        << " V, with i_f = I_D/I_S and the extracted I_S of each parameter file, interpolated between "
            "the 1 mV points of the sweep from i_f = 0.001 to 100, ten levels a decade. No level lies beyond the swept "
-           "data. At i_f = 0.1, 1, 10 and 100 the program holds these figures to those of the extraction report, "
-           "to its four digits, and they agree.\n\n";
+           "data. At i_f = 0.1, 1, 10 and 100 the program holds these figures to the extracted_departure rows of the "
+           "parameter files, to 1e-9 relative, and they agree.\n\n";
     out << "| i_f |";
     for (const auto& curve : data.departures) out << " " << curve.card << " |";
     out << "\n| --- |";
@@ -483,7 +483,6 @@ void write_report(const ReportInputs& inputs, std::ostream& log) {
   data.command = inputs.command;
   data.liberty = inputs.liberty.generic_string();
   data.reference_liberty = inputs.reference_liberty.generic_string();
-  data.extraction_report = inputs.extraction_report.generic_string();
   data.plots = inputs.plots.generic_string();
 
   // TABLES
@@ -504,11 +503,11 @@ void write_report(const ReportInputs& inputs, std::ostream& log) {
     cards.push_back(pair.nmos);
     cards.push_back(pair.pmos);
   }
-  std::vector<model::Parameters> parameters;
+  std::vector<fit::ParameterFile> parameters;
   std::vector<std::string> files;
   for (const auto& card : cards) {
     const fs::path file = inputs.models / fit::parameter_file_name(card);
-    parameters.push_back(fit::read_parameter_file(file));
+    parameters.push_back(fit::read_whole_parameter_file(file));
     files.push_back(file.generic_string());
   }
 
@@ -518,11 +517,10 @@ void write_report(const ReportInputs& inputs, std::ostream& log) {
   data.simulations = pool.simulations();
   data.simulator = measurements.front().simulator;
   for (std::size_t c = 0; c < cards.size(); ++c) {
-    data.cards.push_back(card_section(card_errors(parameters[c], measurements[c]), files[c]));
-    data.departures.push_back(departure_curve(measurements[c]));
+    data.cards.push_back(card_section(card_errors(parameters[c].core, measurements[c]), files[c]));
+    data.departures.push_back(departure_curve(measurements[c], parameters[c].extracted));
+    check_departures(data.departures.back(), parameters[c].extracted, files[c]);
   }
-  check_extraction_report(data.departures, read_whole(inputs.extraction_report, "extraction report"),
-                          data.extraction_report);
   log << "report: " << cards.size() << " cards, " << data.simulations << " of " << data.device_runs
       << " device decks run in ngspice, the rest from the cache\n";
 

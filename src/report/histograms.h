@@ -153,7 +153,6 @@ struct ReportInputs {
   std::filesystem::path kit_comparison = "build/signoff/eracm/models/reference.tt.csv";
   std::filesystem::path signoff_report = "build/signoff/eracm/report.json";
   std::filesystem::path models = "models";
-  std::filesystem::path extraction_report = "reports/extraction.md";
   std::filesystem::path report = "reports/histograms.md";
   std::filesystem::path plots = "build/reports";
   std::filesystem::path build = "build";  // job pool and cache of the BSIM-CMG device runs
@@ -180,7 +179,6 @@ struct ReportData {
   ArcsComparison arcs;
   std::vector<CardSection> cards;
   std::vector<DepartureCurve> departures;
-  std::string extraction_report;
   std::string simulator;     // ngspice release of the device runs
   double nom_voltage = 0;    // V
   int device_runs = 0;       // decks of the device measurements

@@ -566,31 +566,36 @@ TEST(DepartureCurve, LevelsOfTheCurve) {
   EXPECT_NEAR(levels.back(), 100, 1e-12);
 }
 
-TEST(DepartureCurve, ExtractionReportMustAgree) {
-  const auto file = cases / "report" / "extraction_departure.md";
-  const std::string text = read(file);
-  auto curve = [](const std::string& card, const std::vector<double>& ratios) {
-    DepartureCurve result;
-    result.card = card;
-    for (std::size_t i = 0; i < ratios.size(); ++i) result.table.push_back({table_levels()[i], 1, 1, ratios[i]});
-    return result;
-  };
-  const auto nmos = curve("nmos_rvt", {0.9992, 1.00304, 0.99438, 1.0971, 2.4918});
-  const auto pmos = curve("pmos_rvt", {0.98, 0.99841, 1.0049, 1.0051, 1.2611});
-  EXPECT_NO_THROW(check_extraction_report({nmos, pmos}, text, "case.md"));
+TEST(DepartureCurve, ParameterFileMustAgree) {
+  DepartureCurve curve;
+  curve.card = "nmos_rvt";
+  curve.gate = 0.7;
+  const std::vector<double> ratios = {0.9992, 1.0027468, 0.99443999, 1.0971306, 2.4918443};
+  for (std::size_t i = 0; i < ratios.size(); ++i) curve.table.push_back({table_levels()[i], 1, 1, ratios[i]});
 
-  auto off = nmos;
-  off.table[2].ratio = 0.9946;
-  EXPECT_NE(message_of([&] { check_extraction_report({off, pmos}, text, "case.md"); })
-                .find("case.md:7: the departure of nmos_rvt at i_f = 1 is 0.9944 there and 0.9946 here"),
+  eracm::fit::ExtractionData extracted;
+  extracted.departure_gate = 0.7;
+  for (std::size_t i = 1; i < ratios.size(); ++i) extracted.departures.push_back({table_levels()[i], 0, 0, ratios[i]});
+  EXPECT_NO_THROW(check_departures(curve, extracted, "R_n.param"));
+
+  // A ratio 2e-9 relative off passes no more than a different one does, at either end of the table.
+  for (const std::size_t row : {0u, 3u}) {
+    auto off = extracted;
+    off.departures[row].ratio *= 1 + 2e-9;
+    EXPECT_NE(message_of([&] { check_departures(curve, off, "R_n.param"); }).find("R_n.param: the departure of nmos_rvt"),
+              std::string::npos);
+  }
+  auto close = extracted;
+  close.departures[3].ratio *= 1 + 5e-10;
+  EXPECT_NO_THROW(check_departures(curve, close, "R_n.param"));
+
+  auto gate = extracted;
+  gate.departure_gate = 0.675;
+  EXPECT_NE(message_of([&] { check_departures(curve, gate, "R_n.param"); }).find("V_G = 0.675 V there"),
             std::string::npos);
-  EXPECT_NE(message_of([&] { check_extraction_report({curve("nmos_lvt", {1, 1, 1, 1, 1})}, text, "case.md"); })
-                .find("case.md:3: no column for card nmos_lvt"),
-            std::string::npos);
-  const std::string short_text = text.substr(0, text.find("| Departure at i_f = 100"));
-  EXPECT_NE(message_of([&] { check_extraction_report({nmos}, short_text, "case.md"); })
-                .find("case.md: no row Departure at i_f = 100"),
-            std::string::npos);
+  auto level = extracted;
+  level.departures[0].level = 0.2;
+  EXPECT_NE(message_of([&] { check_departures(curve, level, "R_n.param"); }).find("i_f = 0.2"), std::string::npos);
 }
 
 // MARKDOWN

@@ -181,7 +181,7 @@ Plots: fit_nmos_rvt.png fit_pmos_rvt.png fit_nmos_lvt.png fit_pmos_lvt.png fit_n
 
 ## Departure from the universal curve
 
-I_F/(phi_t g_ms) over (1 + sqrt(1 + i_f))/2 along the BSIM-CMG V_S sweep at V_D = V_G = 0.7 V, with i_f = I_D/I_S and the I_S that the extraction takes from the same sweeps, interpolated between the 1 mV points of the sweep from i_f = 0.001 to 100, ten levels a decade. No level lies beyond the swept data. At i_f = 0.1, 1, 10 and 100 the program holds these figures to those of the extraction report, to its four digits, and they agree.
+I_F/(phi_t g_ms) over (1 + sqrt(1 + i_f))/2 along the BSIM-CMG V_S sweep at V_D = V_G = 0.7 V, with i_f = I_D/I_S and the extracted I_S of each parameter file, interpolated between the 1 mV points of the sweep from i_f = 0.001 to 100, ten levels a decade. No level lies beyond the swept data. At i_f = 0.1, 1, 10 and 100 the program holds these figures to the extracted_departure rows of the parameter files, to 1e-9 relative, and they agree.
 
 | i_f | nmos_rvt | pmos_rvt | nmos_lvt | pmos_lvt | nmos_slvt | pmos_slvt |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
