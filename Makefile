@@ -36,10 +36,14 @@ report: build
 # flavour library never replaces the main job's, and compared with the kit's cards in build/left_out/histograms.md,
 # whose list of entries outside 5 percent and 2 ps gives the figures of their pending rows.
 left-out: build
+ifeq ($(strip $(LEFT_OUT)),)
+	@echo "make left-out: the pending list leaves no cell out"
+else
 	$(ERACM) characterise -j $(JOBS) --build build/left_out --liberty build/left_out/liberty/tt --cells "$(LEFT_OUT)"
 	$(ERACM) characterise --reference -j $(JOBS) --liberty build/left_out/reference/tt --cells "$(LEFT_OUT)"
 	$(ERACM) report -j $(JOBS) --liberty build/left_out/liberty/tt --reference-liberty build/left_out/reference/tt \
 		--output build/left_out/histograms.md --plots build/left_out/plots
+endif
 
 build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
