@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <cstdlib>
 #include <exception>
+#include <fstream>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -15,6 +16,9 @@
 #include "gmid/gmid.h"
 #include "kit/kit.h"
 #include "liberty/liberty.h"
+#include "liberty/merge.h"
+#include "paths/mapping.h"
+#include "paths/paths.h"
 #include "report/histograms.h"
 #include "report/median.h"
 #include "report/pending.h"
@@ -199,21 +203,121 @@ std::vector<cell::Tables> characterise_cells(run::Pool& pool, const kit::Paths& 
 
 void write_liberty(const std::vector<cell::Tables>& tables, const Arguments& arguments) {
   fs::create_directories(arguments.liberty);
-  std::map<std::string, std::vector<const cell::Tables*>> by_flavour;
-  for (const auto& table : tables) {
-    liberty::write_cell(arguments.liberty / (table.cell + ".lib"), table, arguments.line);
-    by_flavour[kit::suffix(kit::flavour_of_cell(table.cell))].push_back(&table);
-  }
+  for (const auto& table : tables) liberty::write_cell(arguments.liberty / (table.cell + ".lib"), table, arguments.line);
+}
 
-  // The flavour libraries are for Yosys and OpenSTA only, and are never committed. A reference run writes none,
-  // so that it never replaces those of the fitted model.
-  if (arguments.reference) return;
-  const fs::path folder = arguments.build / "liberty";
-  fs::create_directories(folder);
-  for (const auto& [suffix, cells] : by_flavour) {
-    const auto name = liberty::flavour_library_name(kit::parse_flavour(suffix));
-    liberty::write_library(folder / (name + ".lib"), name, cells, arguments.line);
+// FLAVOUR LIBRARIES
+// Every committed file of a flavour goes into one library, which OpenSTA must read with no warning.
+struct LibraryInputs {
+  fs::path committed = "liberty/tt";
+  fs::path output = "build/liberty";
+  fs::path script = "sta/read_library.tcl";
+};
+
+int flavour_libraries(const LibraryInputs& inputs, const std::string& line) {
+  const auto written = liberty::write_flavour_libraries(inputs.committed, inputs.output, line);
+  for (const auto& file : written) {
+    const auto library = liberty::read_library(file);
+    const int read = liberty::opensta_read_cells(file, inputs.script, inputs.output / ("opensta_" + library.name));
+    if (read != static_cast<int>(library.cells.size())) {
+      throw std::runtime_error(file.string() + ": OpenSTA reads " + std::to_string(read) + " cells of " +
+                               std::to_string(library.cells.size()));
+    }
+    std::cout << file.string() << ": " << read << " cells, read by OpenSTA with no warning\n";
   }
+  return 0;
+}
+
+// MAPPING
+struct MapInputs {
+  fs::path design = "tests/cases/designs/adder4.v";
+  std::string top = "adder4";
+  fs::path libraries = "build/liberty";
+  fs::path output = "build/paths";
+  fs::path script = "sta/map.tcl";
+  std::string flavours = "R L SL";
+};
+
+constexpr int adder_width = 4;
+
+int map_design(const MapInputs& inputs) {
+  int failures = 0;
+  for (const auto& word : words(inputs.flavours)) {
+    const auto flavour = kit::parse_flavour(word);
+    const fs::path library = inputs.libraries / (liberty::flavour_library_name(flavour) + ".lib");
+    try {
+      const auto cells = paths::library_cells(liberty::read_library(library));
+      const auto essentials = paths::check_library(cells, library.string());
+      const auto mapped = paths::run_yosys(inputs.script, inputs.design, inputs.top, library, inputs.output / word);
+      const auto design = paths::read_design(mapped.json, inputs.top);
+      paths::check_mapping(design, cells, library.string());
+      const int vectors = paths::check_adder(design, cells, adder_width);
+
+      std::map<std::string, int> counts;
+      for (const auto& instance : design.instances) ++counts[instance.cell];
+      std::cout << word << ": " << design.instances.size() << " instances (";
+      bool first = true;
+      for (const auto& [name, count] : counts) {
+        std::cout << (first ? "" : ", ") << count << " " << name;
+        first = false;
+      }
+      std::cout << "), area " << paths::figure(mapped.area) << " um2, every one of " << vectors
+                << " vectors adds; the library has " << essentials.inverter << " and " << essentials.two_input
+                << "; netlist " << mapped.netlist.string() << "\n";
+    } catch (const std::exception& error) {
+      std::cerr << "eracm map: " << word << ": " << error.what() << "\n";
+      ++failures;
+    }
+  }
+  return failures ? 1 : 0;
+}
+
+// TIMED PATHS
+// In the sign-off's bench the runs go to its folder, BSIM-CMG comes from its model header, and the report is
+// written beside them.
+int time_paths(paths::PathsInputs inputs, const std::string& flavours, bool bench, fs::path report,
+               const std::string& line) {
+  if (bench) {
+    const char* corner = std::getenv("SIGNOFF_CORNER");
+    const char* folder = std::getenv("SIGNOFF_DIR");
+    const char* header = std::getenv("SIGNOFF_HEADER");
+    if (!corner || std::string(corner) != "tt") {
+      std::cerr << "eracm paths: SIGNOFF_CORNER is not tt, and the libraries hold TT only\n";
+      return 1;
+    }
+    if (!folder || !header || !*folder || !*header) {
+      std::cerr << "eracm paths: SIGNOFF_DIR and SIGNOFF_HEADER must be set for --bench\n";
+      return 1;
+    }
+    inputs.runs = folder;
+    inputs.header = header;
+    report = fs::path(folder) / "paths.md";
+  }
+  inputs.runs = fs::absolute(inputs.runs);
+  inputs.models = fs::absolute(inputs.models);
+  inputs.osdi = fs::absolute(inputs.osdi);
+
+  const auto paths = kit::Paths::from_environment();
+  std::vector<paths::FlavourPaths> results;
+  int failures = 0;
+  for (const auto& word : words(flavours)) {
+    try {
+      results.push_back(paths::time_flavour(inputs, paths, kit::parse_flavour(word)));
+      paths::print_figures(results.back(), std::cout);
+      const auto& worst = paths::worst_sta(results.back().timed);
+      std::cerr << "eracm paths: " << word << " worst " << worst.path << " (" << worst.vector << ") "
+                << cell::edge_name(worst.input_edge) << " input: STA " << paths::figure(worst.sta) << " ps, BSIM-CMG "
+                << paths::figure(worst.bsimcmg) << " ps\n";
+    } catch (const std::exception& error) {
+      std::cerr << "eracm paths: " << word << ": " << error.what() << "\n";
+      ++failures;
+    }
+  }
+  if (!report.empty() && !results.empty()) {
+    liberty::write_text(report, paths::report_text(results, line));
+    std::cerr << "eracm paths: report " << report.string() << "\n";
+  }
+  return failures ? 1 : 0;
 }
 
 // JOBS
@@ -344,6 +448,46 @@ int main(int count, char** values) {
   playback->add_option("--tables", gmid_inputs.tables, "folder of the tables")->capture_default_str();
   commands["gmid-playback"] = playback;
 
+  LibraryInputs library_inputs;
+  auto* libraries = app.add_subcommand("flavour-libraries", "one library a flavour from the committed Liberty files, "
+                                                            "read by OpenSTA");
+  libraries->add_option("--liberty", library_inputs.committed, "folder of the committed files")->capture_default_str();
+  libraries->add_option("--output", library_inputs.output, "folder of the flavour libraries")->capture_default_str();
+  libraries->add_option("--script", library_inputs.script, "OpenSTA script that reads one library")
+      ->capture_default_str();
+  commands["flavour-libraries"] = libraries;
+
+  MapInputs map_inputs;
+  auto* map = app.add_subcommand("map", "Yosys maps the adder onto each flavour library, and the netlist is checked");
+  map->add_option("--design", map_inputs.design, "Verilog of the design")->capture_default_str();
+  map->add_option("--top", map_inputs.top, "top module")->capture_default_str();
+  map->add_option("--libraries", map_inputs.libraries, "folder of the flavour libraries")->capture_default_str();
+  map->add_option("--output", map_inputs.output, "the netlists go to its <flavour> folders")->capture_default_str();
+  map->add_option("--script", map_inputs.script, "Yosys Tcl script")->capture_default_str();
+  map->add_option("--flavours", map_inputs.flavours, "flavours, in one quoted list")->capture_default_str();
+  commands["map"] = map;
+
+  paths::PathsInputs path_inputs;
+  path_inputs.osdi = fs::path(ERACM_BINARY_DIR) / "eracm.osdi";
+  path_inputs.runs = "build/paths/runs";
+  std::string path_flavours = "R L SL";
+  bool bench = false;
+  fs::path path_report;
+  auto* timed = app.add_subcommand("paths", "OpenSTA against ngspice on the sensitised paths of the mapped adder");
+  timed->add_option("-j,--jobs", path_inputs.jobs, "workers, each running one ngspice at a time (default: every core)")
+      ->check(CLI::NonNegativeNumber);
+  timed->add_option("--mapped", path_inputs.mapped, "folder of eracm map")->capture_default_str();
+  timed->add_option("--libraries", path_inputs.libraries, "folder of the flavour libraries")->capture_default_str();
+  timed->add_option("--list", path_inputs.path_list, "the path list")->capture_default_str();
+  timed->add_option("--script", path_inputs.sta_script, "OpenSTA Tcl script")->capture_default_str();
+  timed->add_option("--models", path_inputs.models, "folder of eracm_tt.lib")->capture_default_str();
+  timed->add_option("--osdi", path_inputs.osdi, "compiled Verilog-A model")->capture_default_str();
+  timed->add_option("--runs", path_inputs.runs, "folder of the run folders and the cache")->capture_default_str();
+  timed->add_option("--flavours", path_flavours, "flavours, in one quoted list")->capture_default_str();
+  timed->add_option("--report", path_report, "Markdown report to write");
+  timed->add_flag("--bench", bench, "run as the sign-off's bench, in SIGNOFF_DIR with SIGNOFF_HEADER");
+  commands["paths"] = timed;
+
   try {
     app.parse(count, values);
   } catch (const CLI::CallForHelp& help) {
@@ -369,6 +513,9 @@ int main(int count, char** values) {
       if (arguments.cells.empty()) throw std::runtime_error("kit-median: --cells names no cell");
       return report::run_kit_median(arguments.positional.front(), arguments.limits, arguments.cells, std::cout);
     }
+    if (arguments.command == "flavour-libraries") return flavour_libraries(library_inputs, arguments.line);
+    if (arguments.command == "map") return map_design(map_inputs);
+    if (arguments.command == "paths") return time_paths(path_inputs, path_flavours, bench, path_report, arguments.line);
     if (arguments.command == "gmid-tables") return gmid_tables(arguments);
     if (arguments.command == "gmid-playback") return gmid::run_playback(gmid_inputs.tables, std::cout, std::cerr);
     if (arguments.command == "gmid") {

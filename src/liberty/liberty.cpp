@@ -260,11 +260,6 @@ void write_cell(const std::filesystem::path& file, const cell::Tables& tables, c
   write_text(file, library_text(tables.cell, {&tables}, command));
 }
 
-void write_library(const std::filesystem::path& file, const std::string& library,
-                   const std::vector<const cell::Tables*>& cells, const std::string& command) {
-  write_text(file, library_text(library, cells, command));
-}
-
 std::string flavour_library_name(kit::Flavour flavour, const std::string& corner) {
   return "eracm_" + kit::suffix(flavour) + "_" + corner;
 }

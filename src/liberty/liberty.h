@@ -37,10 +37,7 @@ void write_text(const std::filesystem::path& file, const std::string& text);
 void write_cell(const std::filesystem::path& file, const cell::Tables& tables,
                 const std::string& command = "eracm liberty");
 
-// Every cell of one flavour in one library, for Yosys mapping and timed paths (build/liberty/eracm_R_tt.lib).
-// The cells must come from kit headers with equal units, thresholds and conditions.
-void write_library(const std::filesystem::path& file, const std::string& library,
-                   const std::vector<const cell::Tables*>& cells, const std::string& command = "eracm liberty");
+// The library of one flavour that merge.h builds from the committed files (build/liberty/eracm_R_tt.lib).
 std::string flavour_library_name(kit::Flavour flavour, const std::string& corner = "tt");  // eracm_R_tt
 
 }  // namespace eracm::liberty

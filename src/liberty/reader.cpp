@@ -316,12 +316,32 @@ ReadArc read_arc(const Statement& group, const std::string& source) {
   return arc;
 }
 
+double single_number(const Statement& statement, const std::string& what, const std::string& source) {
+  const auto values = numbers(statement.arguments.front(), what, source);
+  if (values.size() != 1) {
+    fail(source, statement.line, what + " holds " + std::to_string(values.size()) + " numbers, not one");
+  }
+  return values.front();
+}
+
 ReadPin read_pin(const Statement& group, const std::string& source) {
   ReadPin pin;
   pin.name = only_argument(group, source).value;
+  std::set<std::string> attributes;
   for (const auto& child : group.children) {
-    if (child.simple && child.name == "direction") pin.direction = child.arguments.front().value;
     if (child.group && child.name == "timing") pin.arcs.push_back(read_arc(child, source));
+    if (!child.simple) continue;
+    const std::string what = "pin " + pin.name + " " + child.name;
+    const std::string& value = child.arguments.front().value;
+    if (child.name == "direction" || child.name == "function" || child.name == "capacitance" ||
+        child.name == "rise_capacitance" || child.name == "fall_capacitance") {
+      if (!attributes.insert(child.name).second) fail(source, child.line, what + " is repeated");
+    }
+    if (child.name == "direction") pin.direction = value;
+    if (child.name == "function") pin.function = value;
+    if (child.name == "capacitance") pin.capacitance = single_number(child, what, source);
+    if (child.name == "rise_capacitance") pin.rise_capacitance = single_number(child, what, source);
+    if (child.name == "fall_capacitance") pin.fall_capacitance = single_number(child, what, source);
   }
   return pin;
 }

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <limits>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -35,9 +36,14 @@ struct ReadArc {
   std::vector<ReadTable> tables;  // cell_rise, rise_transition, cell_fall, fall_transition, always all four in this order
 };
 
+// Capacitances in library units (fF for our writer), NaN when the pin does not give them.
 struct ReadPin {
   std::string name;
   std::string direction;
+  std::string function;  // empty when the pin has none
+  double capacitance = std::numeric_limits<double>::quiet_NaN();
+  double rise_capacitance = std::numeric_limits<double>::quiet_NaN();
+  double fall_capacitance = std::numeric_limits<double>::quiet_NaN();
   std::vector<ReadArc> arcs;  // in file order
 };
 
@@ -59,8 +65,9 @@ struct ReadLibrary {
 const std::vector<std::string>& table_names();  // the four tables in the order of ReadArc::tables
 
 // A garbled statement, a short or long row, a missing index_1, index_2 or values, a number that does not parse,
-// a missing or repeated table, an unknown group inside a timing group, a timing group without related_pin or an
-// unbalanced brace is an error naming the source and the line.
+// a repeated direction, function or capacitance of a pin, a capacitance that is not one number, a missing or
+// repeated table, an unknown group inside a timing group, a timing group without related_pin or an unbalanced
+// brace is an error naming the source and the line.
 ReadLibrary parse_library(const std::string& text, const std::string& source);
 ReadLibrary read_library(const std::filesystem::path& file);
 

@@ -198,43 +198,49 @@ std::vector<std::string> environment_with_home(const fs::path& home) {
   return variables;
 }
 
-// Runs `ngspice -b deck.sp > ngspice.log 2>&1` in folder with HOME set to it; returns the exit status
-int spawn_ngspice(const fs::path& folder, std::string& failure) {
-  auto variables = environment_with_home(folder);
+// Runs program with its arguments in folder, standard input from /dev/null and both outputs into log (relative
+// to folder). Returns the exit status, or -1 with failure set when it could not start or was stopped by a signal.
+int spawn(const std::vector<std::string>& command, const fs::path& folder, const fs::path& log,
+          const std::vector<std::string>& variables, std::string& failure) {
+  std::vector<std::string> texts = variables;
   std::vector<char*> environment;
-  for (auto& variable : variables) environment.push_back(variable.data());
+  for (auto& variable : texts) environment.push_back(variable.data());
   environment.push_back(nullptr);
+  std::vector<std::string> words = command;
+  std::vector<char*> arguments;
+  for (auto& word : words) arguments.push_back(word.data());
+  arguments.push_back(nullptr);
 
   posix_spawn_file_actions_t actions;
   posix_spawn_file_actions_init(&actions);
   posix_spawn_file_actions_addchdir_np(&actions, folder.c_str());
   posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
-  posix_spawn_file_actions_addopen(&actions, 1, "ngspice.log", O_WRONLY | O_CREAT | O_TRUNC, 0644);
+  posix_spawn_file_actions_addopen(&actions, 1, log.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
   posix_spawn_file_actions_adddup2(&actions, 1, 2);
 
-  char program[] = "ngspice";
-  char batch[] = "-b";
-  char deck[] = "deck.sp";
-  char* arguments[] = {program, batch, deck, nullptr};
-
   pid_t child = 0;
-  const int started = posix_spawnp(&child, program, &actions, nullptr, arguments, environment.data());
+  const int started = posix_spawnp(&child, arguments.front(), &actions, nullptr, arguments.data(), environment.data());
   posix_spawn_file_actions_destroy(&actions);
   if (started != 0) {
-    failure = std::string("cannot start ngspice: ") + std::strerror(started);
+    failure = "cannot start " + command.front() + ": " + std::strerror(started);
     return -1;
   }
 
   int status = 0;
   while (waitpid(child, &status, 0) < 0) {
     if (errno != EINTR) {
-      failure = std::string("cannot wait for ngspice: ") + std::strerror(errno);
+      failure = "cannot wait for " + command.front() + ": " + std::strerror(errno);
       return -1;
     }
   }
   if (WIFEXITED(status)) return WEXITSTATUS(status);
-  failure = "ngspice stopped by signal " + std::to_string(WTERMSIG(status));
+  failure = command.front() + " stopped by signal " + std::to_string(WTERMSIG(status));
   return -1;
+}
+
+// Runs `ngspice -b deck.sp > ngspice.log 2>&1` in folder with HOME set to it; returns the exit status
+int spawn_ngspice(const fs::path& folder, std::string& failure) {
+  return spawn({"ngspice", "-b", "deck.sp"}, folder, "ngspice.log", environment_with_home(folder), failure);
 }
 
 struct Attempt {
@@ -570,6 +576,32 @@ std::vector<std::string> Pool::pending(const std::vector<Job>& jobs) {
 void run_once(const Job& job, const fs::path& folder) {
   const Attempt attempt = simulate(folder, job, job.deck);
   if (!attempt.passed) throw RunError("deck " + job.name + " in " + folder.string() + ": " + attempt.reason);
+}
+
+}  // namespace eracm::run
+
+namespace eracm::run {
+
+int run_tool(const std::vector<std::string>& command, const fs::path& folder, const fs::path& log,
+             const std::map<std::string, std::string>& settings) {
+  if (command.empty()) throw RunError("run_tool: no program named");
+  std::error_code error;
+  fs::create_directories(folder, error);
+  if (error) throw RunError(folder.string() + ": cannot create the folder for " + command.front());
+
+  std::vector<std::string> variables;
+  for (char** entry = environ; entry != nullptr && *entry != nullptr; ++entry) {
+    const std::string variable = *entry;
+    const auto equals = variable.find('=');
+    if (equals != std::string::npos && settings.count(variable.substr(0, equals))) continue;
+    variables.push_back(variable);
+  }
+  for (const auto& [name, value] : settings) variables.push_back(name + "=" + value);
+
+  std::string failure;
+  const int status = spawn(command, folder, fs::absolute(log), variables, failure);
+  if (status < 0) throw RunError(failure + " (log " + log.string() + ")");
+  return status;
 }
 
 }  // namespace eracm::run

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -36,6 +37,11 @@ std::string cache_key(const Job& job, const std::string& version_text);
 // One run of job.deck in folder, outside any pool and its cache: the folder is emptied, then keeps the deck, its
 // .spiceinit, the log and the outputs. A run that fails throws RunError naming the deck; the fallback is not tried.
 void run_once(const Job& job, const std::filesystem::path& folder);
+
+// Runs another tool of the machine (sta, yosys) in folder, both outputs into log, with the variables of settings
+// added to the environment. Returns the exit status; a tool that cannot start or that a signal stops throws.
+int run_tool(const std::vector<std::string>& command, const std::filesystem::path& folder,
+             const std::filesystem::path& log, const std::map<std::string, std::string>& settings = {});
 
 // Run folders a worker tries, worker + k x workers for k below this count, before the run fails.
 constexpr int run_folder_candidates = 256;

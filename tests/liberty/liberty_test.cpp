@@ -181,7 +181,7 @@ TEST(Library, CellsWithDifferentLoadAxesShareOneFile) {
   EXPECT_NE(text.find("lu_table_template (eracm_5x5_s5_20_c2p88_11p52)"), std::string::npos);
 
   const std::filesystem::path file = scratch / "eracm_R_tt.lib";
-  eracm::liberty::write_library(file, "eracm_R_tt", {&small, &large});
+  eracm::liberty::write_text(file, text);
   const ToolRun result = sta_read(file, "TESTMAJI*");
   ASSERT_EQ(result.status, 0) << result.output;
   EXPECT_EQ(result.output.find("Warning"), std::string::npos) << result.output;

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <functional>
@@ -230,4 +231,77 @@ TEST(LibertyReader, UnknownGroupInATimingGroupFails) {
   text.replace(at, std::string("        rise_transition").size(), "        rise_power");
   const std::string message = message_of([&] { eracm::liberty::parse_library(text, "case.lib"); });
   EXPECT_NE(message.find("case.lib:39: unknown group rise_power in a timing group"), std::string::npos) << message;
+}
+
+// PIN ATTRIBUTES
+TEST(LibertyReader, CaseFilePinAttributes) {
+  const ReadLibrary library = eracm::liberty::read_library(cases / "liberty" / "reader_cell.lib");
+  const auto& pins = library.cells.front().pins;
+  ASSERT_EQ(pins.size(), 3u);
+  EXPECT_DOUBLE_EQ(pins[0].capacitance, 0.5);
+  EXPECT_DOUBLE_EQ(pins[1].capacitance, 0.6);
+  EXPECT_TRUE(std::isnan(pins[0].rise_capacitance));
+  EXPECT_TRUE(std::isnan(pins[0].fall_capacitance));
+  EXPECT_EQ(pins[0].function, "");
+  EXPECT_EQ(pins[2].function, "!(A & B)");
+  EXPECT_TRUE(std::isnan(pins[2].capacitance));
+}
+
+TEST(LibertyReader, WrittenPinAttributesReadBack) {
+  Tables tables = majority_tables();
+  double rise = 0.41;
+  for (const auto& input : tables.function.inputs) {
+    tables.capacitance[input] = {rise, rise + 0.1234};
+    rise += 0.01;
+  }
+  const std::filesystem::path file = scratch / "TESTMAJI_pins.lib";
+  eracm::liberty::write_cell(file, tables, "eracm liberty --cells TESTMAJI");
+
+  const ReadLibrary library = eracm::liberty::read_library(file);
+  const auto& pins = library.cells.front().pins;
+  ASSERT_EQ(pins.size(), tables.function.inputs.size() + 1);
+  for (std::size_t p = 0; p + 1 < pins.size(); ++p) {
+    const auto& written = tables.capacitance.at(pins[p].name);
+    EXPECT_NEAR(pins[p].rise_capacitance, written.rise, 5e-6) << pins[p].name;
+    EXPECT_NEAR(pins[p].fall_capacitance, written.fall, 5e-6) << pins[p].name;
+    EXPECT_NEAR(pins[p].capacitance, written.value(), 5e-6) << pins[p].name;
+    EXPECT_EQ(pins[p].function, "");
+  }
+  EXPECT_EQ(pins.back().function, eracm::cell::sum_of_products(tables.function));
+  EXPECT_TRUE(std::isnan(pins.back().capacitance));
+}
+
+TEST(LibertyReader, CommittedCapacitanceEqualsItsText) {
+  const std::filesystem::path file = source / "liberty" / "tt" / "INVx1_ASAP7_75t_R.lib";
+  const std::string text = read(file);
+  auto value_of = [&](const std::string& name) {
+    const std::size_t at = text.find("      " + name + " : ");
+    if (at == std::string::npos) throw std::runtime_error("no " + name);
+    return std::strtod(text.c_str() + at + 6 + name.size() + 3, nullptr);
+  };
+  const ReadLibrary library = eracm::liberty::read_library(file);
+  const auto& pins = library.cells.front().pins;
+  ASSERT_EQ(pins.front().name, "A");
+  EXPECT_GT(value_of("capacitance"), 0);
+  EXPECT_DOUBLE_EQ(pins.front().capacitance, value_of("capacitance"));
+  EXPECT_DOUBLE_EQ(pins.front().rise_capacitance, value_of("rise_capacitance"));
+  EXPECT_DOUBLE_EQ(pins.front().fall_capacitance, value_of("fall_capacitance"));
+  EXPECT_EQ(pins.back().function, "!A");
+}
+
+TEST(LibertyReader, GarbledPinAttributesFail) {
+  const std::string text = read(cases / "liberty" / "reader_cell.lib");
+  auto message = [&](const std::string& from, const std::string& to) {
+    std::string changed = text;
+    changed.replace(changed.find(from), from.size(), to);
+    return message_of([&] { eracm::liberty::parse_library(changed, "case.lib"); });
+  };
+  const std::string letter = message("capacitance : 0.5;", "capacitance : 0.5x;");
+  EXPECT_NE(letter.find("case.lib:18: pin A capacitance: '0.5x' is not a finite number"), std::string::npos) << letter;
+  const std::string two = message("capacitance : 0.6;", "capacitance : \"0.6, 0.7\";");
+  EXPECT_NE(two.find("case.lib:22: pin B capacitance holds 2 numbers, not one"), std::string::npos) << two;
+  const std::string repeated = message("capacitance : 0.6;", "capacitance : 0.6;\n      capacitance : 0.6;");
+  EXPECT_NE(repeated.find("case.lib:23: pin B capacitance is repeated"), std::string::npos) << repeated;
+  const std::string function = message("function : \"!(A & B)\";", "function : \"!(A & B)\";\n      function : \"A\";");
+  EXPECT_NE(function.find("case.lib:27: pin Y function is repeated"), std::string::npos) << function;
 }

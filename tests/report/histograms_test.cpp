@@ -74,7 +74,13 @@ eracm::liberty::ReadLibrary library(const std::string& name, double base) {
   }
   eracm::liberty::ReadLibrary result;
   result.source = name;
-  result.cells.push_back({"INVx1_ASAP7_75t_R", 1, {{"A", "input", {}}, {"Y", "output", {arc}}}});
+  eracm::liberty::ReadPin input, output;
+  input.name = "A";
+  input.direction = "input";
+  output.name = "Y";
+  output.direction = "output";
+  output.arcs = {arc};
+  result.cells.push_back({"INVx1_ASAP7_75t_R", 1, {input, output}});
   return result;
 }
 

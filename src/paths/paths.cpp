@@ -1,0 +1,655 @@
+#include "paths/paths.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "deck/deck.h"
+#include "liberty/liberty.h"
+#include "liberty/reader.h"
+#include "measure/measure.h"
+#include "paths/mapping.h"
+
+namespace eracm::paths {
+
+namespace fs = std::filesystem;
+using cell::Edge;
+
+namespace {
+
+std::string read_whole(const fs::path& file, const std::string& what) {
+  std::ifstream stream(file, std::ios::binary);
+  if (!stream) throw PathsError(file.string() + ": " + what + " is missing");
+  std::ostringstream text;
+  text << stream.rdbuf();
+  return text.str();
+}
+
+std::vector<std::string> split(const std::string& line) {
+  std::istringstream stream(line);
+  std::vector<std::string> words;
+  std::string word;
+  while (stream >> word) words.push_back(word);
+  return words;
+}
+
+// Deck numbers rounded to 12 digits, as the cell decks write them.
+std::string number(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.12g", value);
+  return deck::number(std::strtod(buffer, nullptr));
+}
+
+std::string quoted(const fs::path& path) { return "\"" + path.string() + "\""; }
+
+Edge parse_edge(const std::string& word, const std::string& where) {
+  if (word == "rise") return Edge::rise;
+  if (word == "fall") return Edge::fall;
+  throw PathsError(where + ": \"" + word + "\" is neither rise nor fall");
+}
+
+const Port* find_port(const Design& design, const std::string& name) {
+  for (const auto& port : design.ports) {
+    if (port.name == name) return &port;
+  }
+  return nullptr;
+}
+
+std::string bit_of(const Port& port, std::size_t bit) {
+  return port.nets.size() == 1 ? port.name : port.name + "[" + std::to_string(bit) + "]";
+}
+
+bool on_axis(double value, const std::vector<double>& axis) {
+  return std::any_of(axis.begin(), axis.end(), [&](double point) { return std::fabs(point - value) <= 1e-9 * value; });
+}
+
+}  // namespace
+
+// PATH LIST
+std::vector<PathSpec> parse_path_list(const std::string& text, const std::string& source, const Design& design) {
+  const auto inputs = design.bits("input");
+  const auto outputs = design.bits("output");
+  std::vector<PathSpec> paths;
+  std::set<std::string> names;
+  std::istringstream lines(text);
+  std::string line;
+  std::size_t number_of_line = 0;
+  while (std::getline(lines, line)) {
+    ++number_of_line;
+    const std::string where = source + ":" + std::to_string(number_of_line);
+    const auto hash = line.find('#');
+    if (hash != std::string::npos) line.erase(hash);
+    const auto words = split(line);
+    if (words.empty()) continue;
+    if (words.size() < 4) throw PathsError(where + ": a path needs NAME FROM TO and the held inputs");
+
+    PathSpec path;
+    path.name = words[0];
+    path.from = words[1];
+    path.to = words[2];
+    if (!names.insert(path.name).second) throw PathsError(where + ": path " + path.name + " is repeated");
+    if (std::find(inputs.begin(), inputs.end(), path.from) == inputs.end()) {
+      throw PathsError(where + ": " + path.from + " is not an input of " + design.top);
+    }
+    if (std::find(outputs.begin(), outputs.end(), path.to) == outputs.end()) {
+      throw PathsError(where + ": " + path.to + " is not an output of " + design.top);
+    }
+
+    bool switching_seen = false;
+    std::set<std::string> ports_seen;
+    for (std::size_t k = 3; k < words.size(); ++k) {
+      const auto equals = words[k].find('=');
+      if (equals == std::string::npos) throw PathsError(where + ": \"" + words[k] + "\" is not PORT=BITS");
+      const std::string name = words[k].substr(0, equals);
+      const std::string bits = words[k].substr(equals + 1);
+      const Port* port = find_port(design, name);
+      if (!port || port->direction != "input") throw PathsError(where + ": " + name + " is not an input port");
+      if (!ports_seen.insert(name).second) throw PathsError(where + ": port " + name + " is given twice");
+      if (bits.size() != port->nets.size()) {
+        throw PathsError(where + ": " + name + " has " + std::to_string(port->nets.size()) + " bits, \"" + bits +
+                         "\" gives " + std::to_string(bits.size()));
+      }
+      for (std::size_t at = 0; at < bits.size(); ++at) {
+        const std::string bit = bit_of(*port, bits.size() - 1 - at);
+        const char level = bits[at];
+        if (level == 'x') {
+          if (bit != path.from) throw PathsError(where + ": x at " + bit + ", which is not the switching input");
+          switching_seen = true;
+        } else if (level == '0' || level == '1') {
+          if (bit == path.from) throw PathsError(where + ": the switching input " + bit + " must be x");
+          path.held[bit] = level - '0';
+        } else {
+          throw PathsError(where + ": \"" + bits + "\" holds a level other than 0, 1 or x");
+        }
+      }
+      path.vector += (path.vector.empty() ? "" : " ") + words[k];
+    }
+    if (!switching_seen) throw PathsError(where + ": the switching input " + path.from + " is not marked x");
+    for (const auto& bit : inputs) {
+      if (bit != path.from && !path.held.count(bit)) throw PathsError(where + ": input " + bit + " has no level");
+    }
+    paths.push_back(path);
+  }
+  if (paths.empty()) throw PathsError(source + ": no path");
+  return paths;
+}
+
+std::vector<PathSpec> read_path_list(const fs::path& file, const Design& design) {
+  return parse_path_list(read_whole(file, "the path list"), file.string(), design);
+}
+
+// SENSITISATION
+Levels sensitise(const Design& design, const std::map<std::string, LibraryCell>& cells, const PathSpec& path) {
+  auto inputs = path.held;
+  inputs[path.from] = 0;
+  Levels levels;
+  levels.low = simulate(design, cells, inputs).at(design.net_of(path.to));
+  inputs[path.from] = 1;
+  levels.high = simulate(design, cells, inputs).at(design.net_of(path.to));
+  if (levels.low == levels.high) {
+    throw PathsError("path " + path.name + " is not sensitised by " + path.vector + ": " + path.to + " stays " +
+                     std::to_string(levels.low) + " when " + path.from + " switches");
+  }
+  return levels;
+}
+
+Edge output_edge(const Levels& levels, Edge input_edge) {
+  const int after = input_edge == Edge::rise ? levels.high : levels.low;
+  return after ? Edge::rise : Edge::fall;
+}
+
+// SETTINGS
+Conditions conditions(const kit::Paths& paths, const Design& design, kit::Flavour flavour) {
+  if (design.instances.empty()) throw PathsError("design " + design.top + " has no instance");
+  Conditions found;
+  found.header = kit::read_header(paths.nldm_for_cell(design.instances.front().cell, "tt"));
+
+  std::set<std::string> output_nets;
+  for (const auto& bit : design.bits("output")) output_nets.insert(design.net_of(bit));
+  std::set<std::string> checked;
+  for (const auto& instance : design.instances) {
+    if (kit::flavour_of_cell(instance.cell) != flavour) {
+      throw PathsError("design " + design.top + ": instance " + instance.name + " is a " + instance.cell +
+                       ", not of flavour " + kit::suffix(flavour));
+    }
+    bool drives_output = false;
+    for (const auto& [pin, net] : instance.pins) drives_output = drives_output || output_nets.count(net);
+    const std::string key = instance.cell + (drives_output ? " output" : "");
+    if (!checked.insert(key).second) continue;
+    const auto index = kit::read_cell_index(paths.nldm_for_cell(instance.cell, "tt"), instance.cell);
+    if (!on_axis(found.slew, index.slew)) {
+      throw PathsError("the path slew " + number(found.slew) + " is not on the kit's slew axis of " + instance.cell);
+    }
+    if (drives_output && !on_axis(found.load, index.load)) {
+      throw PathsError("the path load " + number(found.load) + " is not on the kit's load axis of " + instance.cell);
+    }
+  }
+  return found;
+}
+
+// OPENSTA
+std::string sta_path_list(const Design& design, const std::map<std::string, LibraryCell>& cells,
+                          const std::vector<PathSpec>& paths) {
+  std::string text;
+  for (const auto& path : paths) {
+    const Levels levels = sensitise(design, cells, path);
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+      text += path.name + " " + path.from + " " + path.to + " " + cell::edge_name(edge) + " " +
+              cell::edge_name(output_edge(levels, edge));
+      for (const auto& [bit, level] : path.held) text += " " + bit + "=" + std::to_string(level);
+      text += "\n";
+    }
+  }
+  return text;
+}
+
+std::vector<StaDelay> parse_sta(const std::string& log, const std::string& source, const std::vector<PathSpec>& paths,
+                                const Design& design, const std::map<std::string, LibraryCell>& cells) {
+  std::map<std::pair<std::string, Edge>, StaDelay> found;
+  std::istringstream lines(log);
+  std::string line;
+  std::size_t number_of_line = 0;
+  while (std::getline(lines, line)) {
+    ++number_of_line;
+    const std::string where = source + ":" + std::to_string(number_of_line);
+    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos) {
+      throw PathsError(where + ": OpenSTA says \"" + line + "\"");
+    }
+    const auto words = split(line);
+    if (words.empty() || words.front() != "path") continue;
+    if (words.size() != 5) throw PathsError(where + ": \"" + line + "\" is not a path delay");
+    StaDelay delay;
+    delay.path = words[1];
+    delay.input_edge = parse_edge(words[2], where);
+    delay.output_edge = parse_edge(words[3], where);
+    try {
+      delay.delay = measure::parse_number(words[4], source, number_of_line);
+    } catch (const measure::MeasureError& error) {
+      throw PathsError(where + ": \"" + words[4] + "\" is not a delay");
+    }
+    if (!std::isfinite(delay.delay)) throw PathsError(where + ": the delay is not finite");
+    if (!found.emplace(std::make_pair(delay.path, delay.input_edge), delay).second) {
+      throw PathsError(where + ": path " + delay.path + " " + words[2] + " is repeated");
+    }
+  }
+
+  std::vector<StaDelay> delays;
+  for (const auto& path : paths) {
+    const Levels levels = sensitise(design, cells, path);
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+      const auto entry = found.find({path.name, edge});
+      if (entry == found.end()) {
+        throw PathsError(source + ": no delay of path " + path.name + " for a " + cell::edge_name(edge) + " input");
+      }
+      if (entry->second.output_edge != output_edge(levels, edge)) {
+        throw PathsError(source + ": path " + path.name + " gives a " + cell::edge_name(entry->second.output_edge) +
+                         " output where the logic gives " + cell::edge_name(output_edge(levels, edge)));
+      }
+      delays.push_back(entry->second);
+      found.erase(entry);
+    }
+  }
+  if (!found.empty()) throw PathsError(source + ": path " + found.begin()->first.first + " is not in the path list");
+  return delays;
+}
+
+std::vector<StaDelay> run_sta(const fs::path& script, const fs::path& library, const fs::path& netlist,
+                              const Design& design, const std::map<std::string, LibraryCell>& cells,
+                              const std::vector<PathSpec>& paths, const Conditions& conditions, const fs::path& folder) {
+  for (const auto& file : {script, library, netlist}) {
+    if (!fs::is_regular_file(file)) throw PathsError(file.string() + ": missing, so OpenSTA cannot time the paths");
+  }
+  fs::create_directories(folder);
+  const fs::path list = folder / "sta_paths.txt";
+  {
+    std::ofstream stream(list, std::ios::binary | std::ios::trunc);
+    stream << sta_path_list(design, cells, paths);
+    if (!stream) throw PathsError(list.string() + ": cannot write the path list for OpenSTA");
+  }
+  const fs::path log = folder / "sta.log";
+  const int status = run::run_tool({"sta", "-no_init", "-exit", fs::absolute(script).string()}, folder, log,
+                                   {{"LIBERTY", fs::absolute(library).string()},
+                                    {"NETLIST", fs::absolute(netlist).string()},
+                                    {"TOP", design.top},
+                                    {"PATHS", fs::absolute(list).string()},
+                                    {"SLEW", number(conditions.slew)},
+                                    {"LOAD", number(conditions.load)}});
+  if (status != 0) throw PathsError("sta stopped with status " + std::to_string(status) + "; read " + log.string());
+  return parse_sta(read_whole(log, "the OpenSTA log"), log.string(), paths, design, cells);
+}
+
+// NGSPICE
+SpiceDesign spice_design(const Design& design, const kit::Netlist& netlist, const cell::CardMap& cards) {
+  SpiceDesign spice;
+  std::set<std::string> written;
+  std::size_t count = 0;
+  for (const auto& instance : design.instances) {
+    if (written.insert(instance.cell).second) {
+      spice.cells += kit::rewrite_devices(netlist.closure_text(instance.cell), cards);
+      if (!spice.cells.empty() && spice.cells.back() != '\n') spice.cells += "\n";
+    }
+    std::string line = "x" + std::to_string(++count);
+    for (const auto& port : netlist.subcircuit(instance.cell).ports) {
+      if (cell::is_power(port)) {
+        line += " vdd";
+      } else if (cell::is_ground(port)) {
+        line += " vss";
+      } else {
+        const auto pin = instance.pins.find(port);
+        if (pin == instance.pins.end()) {
+          throw PathsError("instance " + instance.name + ": port " + port + " of " + instance.cell +
+                           " is not connected");
+        }
+        const std::string& net = pin->second;
+        line += " " + (net == "0" ? std::string("vss") : net == "1" ? std::string("vdd") : design.node(net));
+      }
+    }
+    spice.instances += line + " " + instance.cell + "\n";
+  }
+  if (!spice.cells.empty()) spice.cells.pop_back();
+  if (!spice.instances.empty()) spice.instances.pop_back();
+  return spice;
+}
+
+namespace {
+
+deck::Values common_values(const Design& design, const SpiceDesign& spice, const PathSpec& path,
+                           const Simulation& simulation, const Conditions& conditions) {
+  const double vdd = conditions.header.nom_voltage;
+  std::string includes;
+  for (const auto& file : simulation.files.includes) includes += ".include " + quoted(file) + "\n";
+  if (includes.empty()) throw PathsError("path " + path.name + ": no model file to include");
+  includes.pop_back();
+
+  std::string held;
+  for (const auto& [bit, level] : path.held) {
+    const std::string node = design.node(design.net_of(bit));
+    held += "vhold_" + node + " " + node + " 0 " + number(level ? vdd : 0.0) + "\n";
+  }
+  if (!held.empty()) held.pop_back();
+
+  std::string loads;
+  for (const auto& bit : design.bits("output")) {
+    const std::string node = design.node(design.net_of(bit));
+    loads += "cload_" + node + " " + node + " 0 " + number(conditions.load * conditions.header.farads_per_load_unit) +
+             "\n";
+  }
+  if (!loads.empty()) loads.pop_back();
+
+  return {
+      {"path", path.name},
+      {"model", simulation.model},
+      {"includes", includes},
+      {"temperature", number(conditions.header.nom_temperature)},
+      {"cells", spice.cells},
+      {"instances", spice.instances},
+      {"vdd", number(vdd)},
+      {"input", design.node(design.net_of(path.from))},
+      {"held", held},
+      {"loads", loads},
+      {"output", design.node(design.net_of(path.to))},
+  };
+}
+
+run::Job job_of(const std::string& name, const std::string& deck, const Simulation& simulation) {
+  run::Job job;
+  job.name = name;
+  job.deck = deck;
+  for (const auto& file : simulation.files.osdi) job.spiceinit += "osdi " + file.string() + "\n";
+  job.inputs = simulation.files.includes;
+  job.inputs.insert(job.inputs.end(), simulation.files.osdi.begin(), simulation.files.osdi.end());
+  job.outputs = {"measures.txt"};
+  return job;
+}
+
+int level_of(double volts, double vdd) {
+  if (volts < 0.1 * vdd) return 0;
+  if (volts > 0.9 * vdd) return 1;
+  return -1;
+}
+
+std::string volts(double value) { return figure(value) + " V"; }
+
+}  // namespace
+
+run::Job levels_job(const Design& design, const SpiceDesign& spice, const PathSpec& path, const Simulation& simulation,
+                    const Conditions& conditions, const std::string& flavour) {
+  const auto values = common_values(design, spice, path, simulation, conditions);
+  return job_of("path/" + flavour + "/" + path.name + "/" + simulation.model + "/levels",
+                deck::expand_file("path_levels.sp", values), simulation);
+}
+
+run::Job delay_job(const Design& design, const SpiceDesign& spice, const PathSpec& path, const Levels& levels,
+                   Edge input_edge, const Simulation& simulation, const Conditions& conditions,
+                   const std::string& flavour) {
+  const kit::Header& header = conditions.header;
+  const double vdd = header.nom_voltage;
+  const bool input_rising = input_edge == Edge::rise;
+  const Edge edge_out = output_edge(levels, input_edge);
+  const bool output_rising = edge_out == Edge::rise;
+  const double lower = input_rising ? header.slew_lower_rise : header.slew_lower_fall;
+  const double upper = input_rising ? header.slew_upper_rise : header.slew_upper_fall;
+  const double ramp = conditions.slew * header.seconds_per_time_unit * header.slew_derate / ((upper - lower) / 100);
+  const double start = cell::ramp_start;
+  const double stop = start + ramp + path_window;
+  const double max_step = path_window / path_steps;
+
+  auto values = common_values(design, spice, path, simulation, conditions);
+  values["input_edge"] = cell::edge_name(input_edge);
+  values["output_edge"] = cell::edge_name(edge_out);
+  values["from"] = number(input_rising ? 0.0 : vdd);
+  values["to"] = number(input_rising ? vdd : 0.0);
+  values["start"] = number(start);
+  values["end"] = number(start + ramp);
+  values["stop"] = number(stop);
+  values["final_at"] = number(stop - max_step);
+  values["step"] = number(max_step / 10);
+  values["max_step"] = number(max_step);
+  values["input_threshold"] =
+      number(vdd * (input_rising ? header.input_threshold_rise : header.input_threshold_fall) / 100);
+  values["output_threshold"] =
+      number(vdd * (output_rising ? header.output_threshold_rise : header.output_threshold_fall) / 100);
+  return job_of("path/" + flavour + "/" + path.name + "/" + simulation.model + "/" + cell::edge_name(input_edge),
+                deck::expand_file("path_delay.sp", values), simulation);
+}
+
+void check_levels(const PathSpec& path, const Levels& expected, double low, double high, double vdd,
+                  const std::string& model) {
+  const std::string where = "path " + path.name + " (" + path.vector + ") with " + model;
+  const int measured_low = level_of(low, vdd);
+  const int measured_high = level_of(high, vdd);
+  if (measured_low < 0 || measured_high < 0) {
+    throw PathsError(where + ": " + path.to + " sits between the rails (" + volts(low) + " with " + path.from +
+                     " at 0, " + volts(high) + " at 1)");
+  }
+  if (measured_low == measured_high) {
+    throw PathsError(where + " is not sensitised in ngspice: " + path.to + " stays at " + volts(low) + " when " +
+                     path.from + " switches");
+  }
+  if (measured_low != expected.low || measured_high != expected.high) {
+    throw PathsError(where + ": ngspice gives " + path.to + " = " + std::to_string(measured_low) + " then " +
+                     std::to_string(measured_high) + ", the logic " + std::to_string(expected.low) + " then " +
+                     std::to_string(expected.high));
+  }
+}
+
+double check_delay(const PathSpec& path, Edge input_edge, const Levels& expected, double delay, double initial,
+                   double final, const Conditions& conditions, const std::string& model) {
+  const double vdd = conditions.header.nom_voltage;
+  const std::string where = "path " + path.name + " (" + path.vector + ") " + cell::edge_name(input_edge) +
+                            " input with " + model;
+  const int before = input_edge == Edge::rise ? expected.low : expected.high;
+  const int after = input_edge == Edge::rise ? expected.high : expected.low;
+  if (level_of(initial, vdd) != before) {
+    throw PathsError(where + ": " + path.to + " starts at " + volts(initial) + ", not at level " + std::to_string(before));
+  }
+  if (level_of(final, vdd) != after) {
+    throw PathsError(where + ": " + path.to + " ends at " + volts(final) + ", not at level " + std::to_string(after));
+  }
+  if (!std::isfinite(delay)) throw PathsError(where + ": the delay is not finite");
+  return delay / conditions.header.seconds_per_time_unit;
+}
+
+// COMPARISON
+namespace {
+
+template <typename Error>
+const TimedPath& worst_by(const std::vector<TimedPath>& timed, Error error) {
+  if (timed.empty()) throw PathsError("no timed path to take the worst of");
+  const TimedPath* found = &timed.front();
+  for (const auto& entry : timed) {
+    if (!std::isfinite(error(entry))) throw PathsError("path " + entry.path + " has an error that is not finite");
+    if (std::fabs(error(entry)) > std::fabs(error(*found))) found = &entry;
+  }
+  return *found;
+}
+
+}  // namespace
+
+const TimedPath& worst_sta(const std::vector<TimedPath>& timed) {
+  return worst_by(timed, [](const TimedPath& entry) { return entry.sta_error(); });
+}
+
+const TimedPath& worst_model(const std::vector<TimedPath>& timed) {
+  return worst_by(timed, [](const TimedPath& entry) { return entry.model_error(); });
+}
+
+double median_magnitude(const std::vector<double>& errors) {
+  if (errors.empty()) throw PathsError("no error to take the median of");
+  std::vector<double> magnitudes;
+  for (double error : errors) {
+    if (!std::isfinite(error)) throw PathsError("an error that is not finite");
+    magnitudes.push_back(std::fabs(error));
+  }
+  std::sort(magnitudes.begin(), magnitudes.end());
+  const std::size_t middle = magnitudes.size() / 2;
+  return magnitudes.size() % 2 ? magnitudes[middle] : (magnitudes[middle - 1] + magnitudes[middle]) / 2;
+}
+
+bool within_bound(double error) { return std::isfinite(error) && std::fabs(error) <= path_bound; }
+
+// FLOW
+FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, kit::Flavour flavour) {
+  const std::string suffix = kit::suffix(flavour);
+  const fs::path library = inputs.libraries / (liberty::flavour_library_name(flavour) + ".lib");
+  const auto cells = library_cells(liberty::read_library(library));
+  const fs::path folder = inputs.mapped / suffix;
+  const Design design = read_design(folder / (inputs.top + ".json"), inputs.top);
+  check_mapping(design, cells, library.string());
+  const auto path_list = read_path_list(inputs.path_list, design);
+  const Conditions settings = conditions(paths, design, flavour);
+
+  std::vector<Levels> levels;
+  for (const auto& path : path_list) levels.push_back(sensitise(design, cells, path));
+
+  // OPENSTA
+  const auto sta = run_sta(inputs.sta_script, library, folder / (inputs.top + ".v"), design, cells, path_list,
+                           settings, inputs.runs / suffix / "sta");
+
+  // NGSPICE
+  const kit::Netlist netlist = kit::Netlist::read(paths.netlist(flavour));
+  Simulation bsimcmg{"bsimcmg", cell::reference_files(paths), cell::reference_cards(flavour)};
+  if (!inputs.header.empty()) {
+    if (!fs::is_regular_file(inputs.header)) throw PathsError(inputs.header.string() + ": the model header is missing");
+    bsimcmg.files.includes = {inputs.header};
+  }
+  if (!fs::is_regular_file(inputs.osdi)) throw PathsError(inputs.osdi.string() + ": the compiled model is missing");
+  const Simulation eracm{"eracm", cell::eracm_files(inputs.models / "eracm_tt.lib", inputs.osdi),
+                         cell::eracm_cards(flavour)};
+  const std::vector<const Simulation*> simulations = {&bsimcmg, &eracm};
+  std::vector<SpiceDesign> spice;
+  for (const Simulation* simulation : simulations) spice.push_back(spice_design(design, netlist, simulation->cards));
+
+  run::Pool pool(inputs.runs, inputs.jobs);
+  std::vector<run::Job> jobs;
+  for (std::size_t m = 0; m < simulations.size(); ++m) {
+    for (const auto& path : path_list) {
+      jobs.push_back(levels_job(design, spice[m], path, *simulations[m], settings, suffix));
+    }
+  }
+  const auto level_results = pool.run(jobs);
+  std::size_t at = 0;
+  for (std::size_t m = 0; m < simulations.size(); ++m) {
+    for (std::size_t p = 0; p < path_list.size(); ++p, ++at) {
+      const auto measured =
+          measure::read_measures(level_results[at].folder / "measures.txt", jobs[at].name, {"low", "high"});
+      check_levels(path_list[p], levels[p], measured.at("low"), measured.at("high"), settings.header.nom_voltage,
+                   simulations[m]->model);
+    }
+  }
+
+  jobs.clear();
+  for (std::size_t m = 0; m < simulations.size(); ++m) {
+    for (std::size_t p = 0; p < path_list.size(); ++p) {
+      for (Edge edge : {Edge::rise, Edge::fall}) {
+        jobs.push_back(delay_job(design, spice[m], path_list[p], levels[p], edge, *simulations[m], settings, suffix));
+      }
+    }
+  }
+  const auto delay_results = pool.run(jobs);
+
+  FlavourPaths result;
+  result.flavour = flavour;
+  result.instances = design.instances.size();
+  result.area = chip_area(read_whole(folder / "stat.txt", "the Yosys statistics"), (folder / "stat.txt").string());
+  result.timed.resize(path_list.size() * 2);
+  at = 0;
+  for (std::size_t m = 0; m < simulations.size(); ++m) {
+    for (std::size_t p = 0; p < path_list.size(); ++p) {
+      for (Edge edge : {Edge::rise, Edge::fall}) {
+        const auto measured = measure::read_measures(delay_results[at].folder / "measures.txt", jobs[at].name,
+                                                     {"delay", "initial", "final"});
+        const double delay = check_delay(path_list[p], edge, levels[p], measured.at("delay"), measured.at("initial"),
+                                         measured.at("final"), settings, simulations[m]->model);
+        TimedPath& entry = result.timed[2 * p + (edge == Edge::rise ? 0 : 1)];
+        entry.path = path_list[p].name;
+        entry.vector = path_list[p].vector;
+        entry.input_edge = edge;
+        entry.output_edge = output_edge(levels[p], edge);
+        entry.sta = sta[2 * p + (edge == Edge::rise ? 0 : 1)].delay;
+        (m == 0 ? entry.bsimcmg : entry.eracm) = delay;
+        ++at;
+      }
+    }
+  }
+  return result;
+}
+
+// REPORT
+std::string figure(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.4g", value);
+  return buffer;
+}
+
+void print_figures(const FlavourPaths& result, std::ostream& out) {
+  const std::string suffix = kit::suffix(result.flavour);
+  std::vector<double> errors, model_errors;
+  for (const auto& entry : result.timed) {
+    errors.push_back(entry.sta_error());
+    model_errors.push_back(entry.model_error());
+  }
+  out << "worst_" << suffix << "_pct = " << figure(100 * std::fabs(worst_sta(result.timed).sta_error())) << "\n";
+  out << "median_" << suffix << "_pct = " << figure(100 * median_magnitude(errors)) << "\n";
+  out << "model_worst_" << suffix << "_pct = " << figure(100 * std::fabs(worst_model(result.timed).model_error()))
+      << "\n";
+  out << "model_median_" << suffix << "_pct = " << figure(100 * median_magnitude(model_errors)) << "\n";
+}
+
+namespace {
+
+std::string signed_percent(double error) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%+.2f %%", 100 * error);
+  return buffer;
+}
+
+std::string picoseconds(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.2f", value);
+  return buffer;
+}
+
+}  // namespace
+
+std::string report_text(const std::vector<FlavourPaths>& results, const std::string& command) {
+  std::ostringstream out;
+  out << "Generated by `" << command << "` from OpenSTA and ngspice runs of the mapped adder. Do not edit.\n\n";
+  out << "# Timed paths\n\n";
+  out << "Each path of the mapped four-bit adder is timed by OpenSTA with the flavour library and simulated in "
+         "ngspice on the kit's subcircuits, once with BSIM-CMG and once with the eracm cards. The input is a "
+         "straight ramp of "
+      << figure(path_slew) << " ps (10 to 90 percent) and every output carries " << figure(path_load)
+      << " fF. Delays run from 50 percent of the input to 50 percent of the output. Errors are against "
+         "BSIM-CMG; the bound on the STA error is 10 percent.\n\n";
+  out << "| Flavour | Instances | Area (um2) | Delays | STA worst | STA median | Model worst | Model median |\n";
+  out << "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";
+  for (const auto& result : results) {
+    std::vector<double> errors, model_errors;
+    for (const auto& entry : result.timed) {
+      errors.push_back(entry.sta_error());
+      model_errors.push_back(entry.model_error());
+    }
+    out << "| " << kit::suffix(result.flavour) << " | " << result.instances << " | " << figure(result.area) << " | "
+        << result.timed.size() << " | " << signed_percent(worst_sta(result.timed).sta_error()) << " | "
+        << figure(100 * median_magnitude(errors)) << " % | " << signed_percent(worst_model(result.timed).model_error())
+        << " | " << figure(100 * median_magnitude(model_errors)) << " % |\n";
+  }
+  for (const auto& result : results) {
+    out << "\n## " << kit::suffix(result.flavour) << "\n\n";
+    out << "| Path | Held inputs | Edges | STA (ps) | BSIM-CMG (ps) | eracm (ps) | STA error | Model error |\n";
+    out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: |\n";
+    for (const auto& entry : result.timed) {
+      out << "| " << entry.path << " | " << entry.vector << " | " << cell::edge_name(entry.input_edge) << " to "
+          << cell::edge_name(entry.output_edge) << " | " << picoseconds(entry.sta) << " | "
+          << picoseconds(entry.bsimcmg) << " | " << picoseconds(entry.eracm) << " | "
+          << signed_percent(entry.sta_error()) << " | " << signed_percent(entry.model_error()) << " |\n";
+    }
+  }
+  return out.str();
+}
+
+}  // namespace eracm::paths

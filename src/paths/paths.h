@@ -1,0 +1,156 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "cell/characterise.h"
+#include "kit/kit.h"
+#include "paths/design.h"
+#include "run/run.h"
+
+namespace eracm::paths {
+
+// PATH LIST
+// One sensitised path a line: NAME FROM TO and the levels of every other input as PORT=BITS, most significant bit
+// first, with x at the input that switches, for example
+//   cin_cout  cin  cout  a=1111 b=0000
+//   a0_cout   a[0] cout  a=111x b=0000 cin=1
+struct PathSpec {
+  std::string name;
+  std::string from;                // input port bit
+  std::string to;                  // output port bit
+  std::map<std::string, int> held; // every other input bit
+  std::string vector;              // the levels as written, for messages
+};
+std::vector<PathSpec> parse_path_list(const std::string& text, const std::string& source, const Design& design);
+std::vector<PathSpec> read_path_list(const std::filesystem::path& file, const Design& design);
+
+// SENSITISATION
+// The output levels with the switching input at 0 and at 1. A path whose output keeps its level throws, naming
+// the vector.
+struct Levels {
+  int low = 0;   // output with the input at 0
+  int high = 0;  // output with the input at 1
+};
+Levels sensitise(const Design& design, const std::map<std::string, LibraryCell>& cells, const PathSpec& path);
+cell::Edge output_edge(const Levels& levels, cell::Edge input_edge);
+
+// SETTINGS
+// The input transition and output load of every path, in library units: a slew and a load of the kit's grid.
+constexpr double path_slew = 20;    // ps
+constexpr double path_load = 2.88;  // fF
+constexpr double path_window = 500e-12;  // s of simulation after the input ramp
+constexpr double path_steps = 500;       // the largest time step is the window over this
+
+struct Conditions {
+  kit::Header header;
+  double slew = path_slew;
+  double load = path_load;
+};
+// The kit's header of the design's flavour; throws when the slew or the load is not a point of the kit's grid of
+// every cell in the design (the load of the cells that drive an output).
+Conditions conditions(const kit::Paths& paths, const Design& design, kit::Flavour flavour);
+
+// OPENSTA
+struct StaDelay {
+  std::string path;
+  cell::Edge input_edge = cell::Edge::rise;
+  cell::Edge output_edge = cell::Edge::rise;
+  double delay = 0;  // library time unit
+};
+// The PATHS file of sta/paths.tcl: both input edges of every path.
+std::string sta_path_list(const Design& design, const std::map<std::string, LibraryCell>& cells,
+                          const std::vector<PathSpec>& paths);
+// Exactly one "path NAME EDGE EDGE NUMBER" line for each path and input edge; any other line that starts with
+// "path", a missing or repeated line, a warning, an error or a number that is not finite throws.
+std::vector<StaDelay> parse_sta(const std::string& log, const std::string& source, const std::vector<PathSpec>& paths,
+                                const Design& design, const std::map<std::string, LibraryCell>& cells);
+std::vector<StaDelay> run_sta(const std::filesystem::path& script, const std::filesystem::path& library,
+                              const std::filesystem::path& netlist, const Design& design,
+                              const std::map<std::string, LibraryCell>& cells, const std::vector<PathSpec>& paths,
+                              const Conditions& conditions, const std::filesystem::path& folder);
+
+// NGSPICE
+// The mapped design as a SPICE netlist of the kit's subcircuits with the card map applied.
+struct SpiceDesign {
+  std::string cells;      // .subckt text of every cell used, once each
+  std::string instances;  // one x line an instance
+};
+SpiceDesign spice_design(const Design& design, const kit::Netlist& netlist, const cell::CardMap& cards);
+
+struct Simulation {
+  std::string model;  // bsimcmg or eracm, for deck and job names
+  cell::ModelFiles files;
+  cell::CardMap cards;
+};
+
+run::Job levels_job(const Design& design, const SpiceDesign& spice, const PathSpec& path, const Simulation& simulation,
+                    const Conditions& conditions, const std::string& flavour);
+run::Job delay_job(const Design& design, const SpiceDesign& spice, const PathSpec& path, const Levels& levels,
+                   cell::Edge input_edge, const Simulation& simulation, const Conditions& conditions,
+                   const std::string& flavour);
+
+// The output of the levels deck, within 10 percent of a rail, must change as the logic says. Throws naming the
+// vector when the output does not switch or sits between the rails.
+void check_levels(const PathSpec& path, const Levels& expected, double low, double high, double vdd,
+                  const std::string& model);
+// The delay deck's output must start and end within 10 percent of the rails that the levels give. Returns the delay
+// in library time units.
+double check_delay(const PathSpec& path, cell::Edge input_edge, const Levels& expected, double delay, double initial,
+                   double final, const Conditions& conditions, const std::string& model);
+
+// COMPARISON
+struct TimedPath {
+  std::string path;
+  std::string vector;
+  cell::Edge input_edge = cell::Edge::rise;
+  cell::Edge output_edge = cell::Edge::rise;
+  double sta = 0;       // ps
+  double bsimcmg = 0;   // ps
+  double eracm = 0;     // ps
+  double sta_error() const { return sta / bsimcmg - 1; }
+  double model_error() const { return eracm / bsimcmg - 1; }
+};
+
+// The path of greatest error magnitude, the first in list order on a tie. An empty list or an error that is not
+// finite throws.
+const TimedPath& worst_sta(const std::vector<TimedPath>& timed);
+const TimedPath& worst_model(const std::vector<TimedPath>& timed);
+double median_magnitude(const std::vector<double>& errors);
+
+// The specification's bound on whole timed paths: 10 percent, the worst path and not the median.
+constexpr double path_bound = 0.10;
+bool within_bound(double error);
+
+// FLOW
+struct FlavourPaths {
+  kit::Flavour flavour = kit::Flavour::R;
+  std::vector<TimedPath> timed;
+  double area = 0;
+  std::size_t instances = 0;
+};
+
+struct PathsInputs {
+  std::filesystem::path mapped = "build/paths";       // <flavour>/adder4.json and .v from eracm map
+  std::filesystem::path libraries = "build/liberty";  // eracm_<flavour>_tt.lib
+  std::filesystem::path path_list = "sta/adder4_paths.txt";
+  std::filesystem::path sta_script = "sta/paths.tcl";
+  std::filesystem::path models = "models";            // eracm_tt.lib
+  std::filesystem::path osdi;                         // eracm.osdi
+  std::filesystem::path runs;                         // run folders and cache
+  std::filesystem::path header;                       // the sign-off's model header; empty: the kit's model file
+  std::string top = "adder4";
+  int jobs = 0;
+};
+
+FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, kit::Flavour flavour);
+
+// REPORT
+std::string figure(double value);
+void print_figures(const FlavourPaths& result, std::ostream& out);
+std::string report_text(const std::vector<FlavourPaths>& results, const std::string& command);
+
+}  // namespace eracm::paths

@@ -1,0 +1,21 @@
+// Four-bit ripple-carry adder, mapped onto each flavour library for the timed paths.
+module adder4 (
+  input  [3:0] a,
+  input  [3:0] b,
+  input        cin,
+  output [3:0] s,
+  output       cout
+);
+  wire [4:0] carry;
+  assign carry[0] = cin;
+
+  genvar i;
+  generate
+    for (i = 0; i < 4; i = i + 1) begin : stage
+      assign s[i] = a[i] ^ b[i] ^ carry[i];
+      assign carry[i + 1] = (a[i] & b[i]) | (carry[i] & (a[i] ^ b[i]));
+    end
+  endgenerate
+
+  assign cout = carry[4];
+endmodule
