@@ -308,6 +308,11 @@ int time_paths(paths::PathsInputs inputs, const std::string& flavours, bool benc
       std::cerr << "eracm paths: " << word << " worst " << worst.path << " (" << worst.vector << ") "
                 << cell::edge_name(worst.input_edge) << " input: STA " << paths::figure(worst.sta) << " ps, BSIM-CMG "
                 << paths::figure(worst.bsimcmg) << " ps\n";
+      if (!paths::within_bound(worst.sta_error())) {
+        std::cerr << "eracm paths: " << word << " misses the bound of " << paths::figure(100 * paths::path_bound)
+                  << " percent on whole paths\n";
+        ++failures;
+      }
     } catch (const std::exception& error) {
       std::cerr << "eracm paths: " << word << ": " << error.what() << "\n";
       ++failures;
