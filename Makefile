@@ -13,7 +13,7 @@ export TERM ?= xterm
 # Each timed step prints its time for the log.
 timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
 
-.PHONY: all build test unit sample signoff pending report left-out clean fault-cell
+.PHONY: all build test unit sample signoff pending report left-out libraries map paths clean fault-cell fault-sample
 
 # MAIN JOB
 # Fits the cards, compiles the model and writes every Liberty file of the configuration, then runs the same cells
@@ -24,6 +24,7 @@ all: build
 	$(ERACM) all -j $(JOBS) --models models --reports reports --liberty liberty/tt --cells "$(CELLS)"
 	@$(call timed,$(ERACM) characterise --reference -j $(JOBS) --liberty $(REFERENCE) --cells "$(CELLS)",reference run)
 	@$(MAKE) --no-print-directory report
+	@$(MAKE) --no-print-directory paths
 	@$(MAKE) --no-print-directory left-out
 
 # The report reads the sign-off's arcs items and its comparison with the kit's tables, so those two checks run first.
@@ -45,6 +46,21 @@ else
 		--output build/left_out/histograms.md --plots build/left_out/plots
 endif
 
+# MAPPING AND TIMED PATHS
+# The flavour libraries are built from the committed files, so a clean checkout maps and times the adder. The
+# sign-off runs the same paths as its bench and holds each flavour's worst path to 10 percent.
+LIBRARIES := $(ERACM) flavour-libraries
+MAP := $(ERACM) map
+
+libraries: build
+	$(LIBRARIES)
+
+map: libraries
+	$(MAP)
+
+paths: map
+	@$(call timed,$(ERACM) paths -j $(JOBS) --report reports/paths.md,timed paths)
+
 build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD) -j $(JOBS)
@@ -61,6 +77,7 @@ test: build
 	@$(call timed,$(UNIT),unit tests)
 	@$(call timed,$(SAMPLE),CI sample)
 	@status=0; \
+	$(call timed,$(LIBRARIES) && $(MAP),flavour libraries and mapping) || status=1; \
 	$(call timed,signoff run signoff/eracm.toml,signoff run) || status=1; \
 	$(ERACM) kit-median build/signoff/eracm/models/reference.tt.csv --cells "$(CELLS)" || status=1; \
 	$(ERACM) pending signoff/pending || status=1; \
@@ -90,3 +107,11 @@ fault-cell:
 	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/fault -j $(JOBS) --target eracm
 	build/fault/eracm all -j $(JOBS) --cells $(FAULT_CELL) --models build/fault/models --reports build/fault/reports --liberty liberty/tt
+
+# An L cell of the CI sample, rebuilt in the same way into build/liberty/tt, where the rebuilt check compares it.
+FAULT_SAMPLE_CELL := INVx1_ASAP7_75t_L
+
+fault-sample:
+	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build build/fault -j $(JOBS) --target eracm
+	build/fault/eracm all -j $(JOBS) --cells $(FAULT_SAMPLE_CELL) --models build/fault/models --reports build/fault/reports --liberty build/liberty/tt

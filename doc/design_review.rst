@@ -29,9 +29,11 @@ First review
    * - 2
      - Yosys ``abc -liberty`` refuses the one-cell files ("Library with only 1 cell classes cannot be used").
      - blocks acceptance
-     - The writer also builds ``build/liberty/eracm_<flavour>_tt.lib`` from the same tables.
-     - The flavour library is written by ``make`` and read by ``Library.CellsWithDifferentLoadAxesShareOneFile``.
-       The adder mapping that uses it is later work (``eracm-plan:mapping`` in ``signoff/pending``).
+     - ``eracm flavour-libraries`` builds ``build/liberty/eracm_<flavour>_tt.lib`` from every committed file of
+       the flavour, and OpenSTA reads each one with no warning.
+     - Covered by the mapping run of ``make test`` in CI: ``eracm map`` has Yosys map the four-bit adder onto each
+       of the three flavour libraries with ``abc -liberty`` and checks the netlist (``FlavourLibraries.*``,
+       ``OpenStaRead.*``, and the tests of ``test_paths``).
    * - 3
      - The xp5 and xp33 cells given the x1 load axis (0.72 to 46.08 fF), two columns outside the kit's range.
      - wrong result

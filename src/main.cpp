@@ -30,8 +30,11 @@ using namespace eracm;
 namespace {
 
 // CELL SETS
-// The CI sample stays fixed so that CI stays within its time.
-const std::vector<std::string> ci_sample = {"NAND3xp33_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"};
+// The CI sample stays fixed so that CI stays within its time. INVx1 and NAND2xp5 in every flavour fit all six cards,
+// so a flavour map that gives one flavour another's cards fails the rebuilt check.
+const std::vector<std::string> ci_sample = {
+    "INVx1_ASAP7_75t_R",    "INVx1_ASAP7_75t_L",     "INVx1_ASAP7_75t_SL", "NAND2xp5_ASAP7_75t_R",
+    "NAND2xp5_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_SL", "NAND3xp33_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"};
 
 struct Arguments {
   std::string command;

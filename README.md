@@ -11,7 +11,9 @@ eracm fits the current-based MOS model of "A Current-Based Model for the MOS Tra
 | gm/I_D tables against i_f and V_DS, one a card | `reports/gmid/<flavour>_<polarity>.csv` |
 | Liberty, one file a cell and flavour | `liberty/tt/<cell>.lib` |
 | Error histograms | `reports/histograms.md`, with PNG plots in `build/reports/` |
-| Liberty, one library a flavour, for mapping | `build/liberty/eracm_<flavour>_tt.lib` |
+| Liberty, one library a flavour, from the committed files | `build/liberty/eracm_<flavour>_tt.lib` |
+| Four-bit adder mapped by Yosys onto each flavour library | `build/paths/<flavour>/adder4.v` |
+| Timed paths of the adder, OpenSTA against ngspice | `reports/paths.md` |
 | Liberty of the same cells run with the kit's BSIM-CMG cards | `build/reference/liberty/tt/<cell>.lib` |
 
 Each parameter file holds the model's core values as the card's parameters (`is`, `n`, `vt0` and our short-channel terms) and, in rows named `extracted_*`, the figures of the extraction on BSIM-CMG: I_S, n from g_ms/g_mg and from the V_P slope, V_T0, one `extracted_vp` row (V_G, V_P) for each crossing, the worst residual of the V_P line and the departure from the universal curve. The reader refits the V_P line to the rows and refuses a file whose line rows do not match them.
@@ -26,7 +28,8 @@ The model is described in `doc/model.md`, and the review of the plan in `doc/des
 | --- | --- |
 | `make` | builds the program and the model, then runs the main job: sweeps, extraction, fit, cards, gm/I_D tables and every Liberty file of the configuration, the same cells with the kit's BSIM-CMG cards into `build/reference/`, and `make report` |
 | `make report` | `signoff run signoff/eracm.toml --only arcs,reference`, then `eracm report`, which writes `reports/histograms.md` and the plots |
-| `make test` | the test command: GoogleTest through ctest, the CI sample (NAND3xp33, AOI22xp5 and BUFx4 in R) rebuilt into `build/liberty/`, `signoff run signoff/eracm.toml`, the kit median of each written cell and flavour, and the pending list, which must name no accuracy check |
+| `make paths` | the flavour libraries, the adder mapping and the timed paths, which write `reports/paths.md` (`make` runs it too) |
+| `make test` | the test command: GoogleTest through ctest, the CI sample (INVx1 and NAND2xp5 in R, L and SL, NAND3xp33 and BUFx4 in R) rebuilt into `build/liberty/`, the flavour libraries and the adder mapping, `signoff run signoff/eracm.toml`, the kit median of each written cell and flavour, and the pending list, which must name no accuracy check |
 
 `make JOBS=N` sets the number of workers (default: every core). Each worker runs one ngspice at a time in its own folder under `build/run/`, and results are cached in `build/cache/` under a key that hashes the deck text, every file the deck loads and the whole `ngspice --version` output, so a rerun with nothing changed runs no simulation. `build/release/eracm jobs` prints the simulations that are not cached yet as shell lines, for a batch system.
 
@@ -44,6 +47,14 @@ Every command prints its usage with `--help` (`build/release/eracm --help`, `bui
 | `build/release/eracm gmid-playback` | the sign-off bench: each table against fresh BSIM-CMG operating points at fixed points off its grid |
 
 A point outside a table is an error, never an extrapolation. `signoff/eracm.toml` holds the playback to 2 percent on each card.
+
+## Mapping and timed paths
+
+`build/release/eracm flavour-libraries` merges every committed `liberty/tt/*_<flavour>.lib` into one library a flavour, `build/liberty/eracm_<flavour>_tt.lib`, because ABC refuses a library with fewer than three cells. OpenSTA must read each one with no warning (`sta/read_library.tcl`).
+
+`build/release/eracm map` has Yosys map the four-bit ripple-carry adder of `tests/cases/designs/adder4.v` onto each flavour library (`sta/map.tcl`: `synth`, `abc -liberty`, `stat -liberty`) and writes the netlist to `build/paths/<flavour>/adder4.v`. The check fails when the library lacks an inverter or a two-input gate of the AND class, when an instance is an internal Yosys gate or a cell outside the library, when Yosys warns, or when the mapped netlist does not add on all 512 input vectors.
+
+`build/release/eracm paths` times the paths of `sta/adder4_paths.txt`. Each path switches one input and holds the others at levels for which the output switches with it, as `set_case_analysis` in OpenSTA (`sta/paths.tcl`) and as DC sources in ngspice. Both edges of each path are timed with a 20 ps input transition and 2.88 fF on every output, points of the kit's grid. ngspice runs the same mapped netlist on the kit's `.sp` subcircuits, once with BSIM-CMG and once with the eracm cards, with a straight input ramp, and the delay runs from 50 percent of the input to the last 50 percent crossing of the output. A path whose output does not switch in ngspice fails with its vector named. The sign-off runs the same command as its `paths` bench and holds the worst STA error of each flavour against BSIM-CMG to 10 percent.
 
 ## Sign-off
 
