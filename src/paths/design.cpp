@@ -11,7 +11,8 @@ namespace eracm::paths {
 
 namespace {
 
-using Json = nlohmann::json;
+// Ports and cells keep the order of the file.
+using Json = nlohmann::ordered_json;
 
 std::string bit_name(const Port& port, std::size_t bit) {
   return port.nets.size() == 1 ? port.name : port.name + "[" + std::to_string(bit) + "]";
@@ -161,10 +162,12 @@ std::map<std::string, LibraryCell> library_cells(const liberty::ReadLibrary& lib
 std::map<std::string, int> simulate(const Design& design, const std::map<std::string, LibraryCell>& cells,
                                     const std::map<std::string, int>& inputs) {
   std::map<std::string, int> levels = {{"0", 0}, {"1", 1}};
+  std::map<std::string, std::string> drivers = {{"0", "the constant 0"}, {"1", "the constant 1"}};
   for (const auto& bit : design.bits("input")) {
     const auto found = inputs.find(bit);
     if (found == inputs.end()) throw PathsError("design " + design.top + ": input " + bit + " has no level");
     levels[design.net_of(bit)] = found->second;
+    drivers[design.net_of(bit)] = "input " + bit;
   }
   for (const auto& [bit, level] : inputs) {
     design.net_of(bit);
@@ -207,9 +210,12 @@ std::map<std::string, int> simulate(const Design& design, const std::map<std::st
       if (output == instance->pins.end()) {
         throw PathsError("design " + design.top + ": output of instance " + instance->name + " is not connected");
       }
-      if (levels.count(output->second)) {
-        throw PathsError("design " + design.top + ": net " + output->second + " has two drivers");
+      const auto driver = drivers.find(output->second);
+      if (driver != drivers.end()) {
+        throw PathsError("design " + design.top + ": net " + output->second + " has two drivers, " + driver->second +
+                         " and instance " + instance->name);
       }
+      drivers[output->second] = "instance " + instance->name;
       levels[output->second] = cell.function.evaluate(pins);
     }
     if (later.size() == waiting.size()) {

@@ -30,7 +30,7 @@ struct Design {
   std::vector<Port> ports;
   std::vector<Instance> instances;
 
-  std::vector<std::string> bits(const std::string& direction) const;  // port bits in port order, bit 0 first
+  std::vector<std::string> bits(const std::string& direction) const;  // port bits in file order, bit 0 first
   std::string net_of(const std::string& bit) const;                  // throws for an unknown port bit
   // The SPICE node of a net: a port bit with its brackets replaced ("a_0", "cin"), otherwise the net itself.
   std::string node(const std::string& net) const;

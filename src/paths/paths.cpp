@@ -225,9 +225,10 @@ std::vector<StaDelay> parse_sta(const std::string& log, const std::string& sourc
     delay.path = words[1];
     delay.input_edge = parse_edge(words[2], where);
     delay.output_edge = parse_edge(words[3], where);
-    try {
-      delay.delay = measure::parse_number(words[4], source, number_of_line);
-    } catch (const measure::MeasureError& error) {
+    // OpenSTA prints plain numbers in the library's time unit, so a scale suffix is garbling, not a unit.
+    char* end = nullptr;
+    delay.delay = std::strtod(words[4].c_str(), &end);
+    if (words[4].empty() || end != words[4].c_str() + words[4].size()) {
       throw PathsError(where + ": \"" + words[4] + "\" is not a delay");
     }
     if (!std::isfinite(delay.delay)) throw PathsError(where + ": the delay is not finite");
@@ -365,9 +366,10 @@ run::Job job_of(const std::string& name, const std::string& deck, const Simulati
   return job;
 }
 
+// Within 10 percent of a rail, on either side of it.
 int level_of(double volts, double vdd) {
-  if (volts < 0.1 * vdd) return 0;
-  if (volts > 0.9 * vdd) return 1;
+  if (std::fabs(volts) <= 0.1 * vdd) return 0;
+  if (std::fabs(volts - vdd) <= 0.1 * vdd) return 1;
   return -1;
 }
 
@@ -422,7 +424,7 @@ void check_levels(const PathSpec& path, const Levels& expected, double low, doub
   const int measured_low = level_of(low, vdd);
   const int measured_high = level_of(high, vdd);
   if (measured_low < 0 || measured_high < 0) {
-    throw PathsError(where + ": " + path.to + " sits between the rails (" + volts(low) + " with " + path.from +
+    throw PathsError(where + ": " + path.to + " is not within 10 percent of a rail (" + volts(low) + " with " + path.from +
                      " at 0, " + volts(high) + " at 1)");
   }
   if (measured_low == measured_high) {

@@ -94,7 +94,7 @@ run::Job delay_job(const Design& design, const SpiceDesign& spice, const PathSpe
                    const std::string& flavour);
 
 // The output of the levels deck, within 10 percent of a rail, must change as the logic says. Throws naming the
-// vector when the output does not switch or sits between the rails.
+// vector when the output does not switch or is not within 10 percent of a rail.
 void check_levels(const PathSpec& path, const Levels& expected, double low, double high, double vdd,
                   const std::string& model);
 // The delay deck's output must start and end within 10 percent of the rails that the levels give. Returns the delay
