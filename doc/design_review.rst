@@ -173,11 +173,11 @@ entry by entry. Each row below came from one of those runs or from the test suit
        −20.9 against −17.1, from current errors near V_G = V_D = 0.35 V.
      - wrong result
      - Saturated I-V points with V_G within 0.1 V of half the supply carry weight 6 in the fit. This choice
-       followed the cell runs, although the fit itself reads no cell data. Three SL cells still miss, their output
-       slew 5.1 to 5.2 percent fast against the bound of 5 percent, and are left out. Uniform weights, weights 3 and 10, a DIBL term screened by
-       the inversion charge and residuals on the V_D slope of the current were tried and did worse.
-     - ``Weights.RegionsJustInsideAndJustPastTheirEdges`` and the ``eracm:liberty:*/tt/present`` rows of
-       ``signoff/pending``.
+       followed the cell runs, although the fit itself reads no cell data. Three SL cells still missed, their
+       output slew 5.1 to 5.2 percent fast against the bound of 5 percent, and were left out until row 1 of the
+       fifth review. Uniform weights, weights 3 and 10, a DIBL term screened by the inversion charge and residuals
+       on the V_D slope of the current were tried and did worse.
+     - ``Weights.RegionsJustInsideAndJustPastTheirEdges`` and row 1 of the fifth review.
    * - 4
      - Two processes on one build folder shared ``run/0``, so one ngspice read the other's deck and a garbled
        ``measures.txt`` entered the cache. It showed when ctest ran the three side-state tests at once.
@@ -249,3 +249,74 @@ The full-grid histograms of the main job find no entry outside 5 percent and 2 p
 written files. Ninety-seven SL delays lie beyond 5 percent, all within 2 ps. One of them is negative:
 ``XNOR2xp5_ASAP7_75t_SL`` ``cell_fall`` of B when !A, at 320 ps and 0.72 fF, is −0.158 ps against 0.164 ps with
 BSIM-CMG, so in our run the output crosses half the supply just before its input does.
+
+Fifth review
+------------
+
+The mapping of the adder and its timed paths were worked through with ``eracm map`` and ``eracm paths`` on all three
+flavours, ``report_dcalc`` in OpenSTA, DC transfer curves of INVx1_SL and NAND2xp5_SL with both models, and the main
+job over all 24 cells against the same decks run with the kit's cards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The three left-out SL cells switch their output too fast at a slow input: on NAND2xp5_SL the input range
+       that takes the output from 90 to 10 percent was 109.5 mV against BSIM-CMG's 117.4 mV, almost all of it at
+       the low end. Mixing the cards put most of it on ``nmos_slvt``, whose current at V_G of 0.3 to 0.45 V and
+       V_D of 0.02 to 0.05 V was 7 to 11 percent high. Those linear-region points carried weight 1, because the
+       switching weight held only from V_D = 0.2 V.
+     - blocks acceptance
+     - The switching weight of 6 holds at every V_D, and I-V points with V_G at the rail carry weight 6 too, since
+       a fast edge applies the rail and the output of either edge crosses every V_D. The weighting alone at every
+       V_D left 116 fast-input SL delays beyond 5 percent (``pmos_slvt`` at the rail went to +8.6 percent), which
+       the rail weight brought back. The choice followed the cell runs. The series resistance of the kit's cards
+       (``rdsw``) remains the cause, and our theta follows it only to first order.
+     - ``Weights.RegionsJustInsideAndJustPastTheirEdges``; the sign-off's arcs, 1113 of 1113 items on all 24
+       files; the full grid of ``reports/histograms.md``, none of 89,232 entries outside 5 percent and 2 ps, worst
+       SL slew −4.39 percent.
+   * - 2
+     - ABC's ``&nf`` stops on an assertion (``Nf_ManCutMatch``) with the SL library of INVx1, BUFx4, XNOR2xp5,
+       OAI21xp5 and MAJIxp5: no two-input gate of the AND class, so some cuts have no match in either polarity.
+       A library of INVx1 and NAND2xp5 alone is refused as having two cell classes.
+     - blocks acceptance
+     - ``eracm map`` refuses a library without an inverter and a two-input AND, NAND, OR or NOR gate before it
+       runs Yosys, and the SL library now holds NAND2xp5 (row 1).
+     - ``PathsMapping.XnorAndInverterOnlyFails``, ``PathsMapping.LibraryWithoutAnInverterFails`` and the mapping
+       run of ``make test``.
+   * - 3
+     - OpenSTA takes the transition at a cell's output as the greatest over every arc into that pin and edge,
+       including arcs from pins held by ``set_case_analysis`` and arcs whose ``when`` is false; the delay uses the
+       sensitised arc. On b3_s3 (rise) the first XNOR2 passes on 24.67 ps from its !A arc where the A arc gives
+       13.4 ps, which adds 3.05 ps (5.7 percent) to the path.
+     - degrades
+     - None in the library: the rule is OpenSTA's, and the paths gate holds OpenSTA's delay as it is. The
+       calculation from the tables follows the same rule and matches OpenSTA to 1e-6 ps.
+     - ``HandCalculation.B3S3MatchesOpenSta``, ``HandCalculation.SlewIsTheGreaterOfTheArcsInEitherOrder``;
+       ``reports/paths.md``, where every flavour's worst path lies on the sum of XNOR2 stages.
+   * - 4
+     - A second simulation of the XNOR2 stage of cin_s0 with B on an ideal source differs from the path deck by
+       1.49 percent (30.57 against 31.02 ps), because the A edge couples onto B through the XNOR2 that drives it.
+     - degrades
+     - The same cell with B driven by that XNOR2 agrees within 0.007 percent. The single-cell case stays as a
+       listed miss.
+     - ``PathsNgspice.Xnor2StageAgainstADeckWithItsDriver`` and the listed miss
+       ``PathsNgspice.Xnor2StageAgainstASingleCellDeck``.
+   * - 5
+     - The CI sample held R cells only, so CI fitted no L or SL card, and a flavour map that gave the L netlists
+       the SL cards would have passed it.
+     - blocks the faults check
+     - INVx1 and NAND2xp5 of every flavour join the sample, and the fault ``sl_cards_for_l`` rebuilds INVx1_L with
+       the SL cards (``make fault-sample``). One run of the patch moved its cell_rise by −14.1 percent and its
+       cell_fall by −14.2 percent at the median.
+     - ``[[fault]]`` ``sl_cards_for_l``, caught by ``rebuilt``.
+
+The weights of row 1 change every card, so every committed Liberty file was written again by the main job. The
+four faults of the plan were not run apart from the ``[[fault]]`` entries of ``make test``, and the delay shifts
+quoted in the first and third reviews are those of the earlier cards.

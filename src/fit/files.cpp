@@ -344,10 +344,10 @@ std::string extraction_report_text(const std::vector<Result>& results, const std
        << ". I_S, n and V_T0 are those of the V_S sweeps at V_D = " << figure(results.front().nom_voltage)
        << " V. The departure from the universal curve is measured over (1 + sqrt(1 + i_f))/2 on the sweep at V_G = "
        << figure(results.front().measured.departure_gate) << " V. I-V errors are relative and count only currents above 1 nA. "
-       << "The fit weighs I-V points with V_G within " << figure(strong_span) << " V of the rail " << figure(strong_weight)
-       << " times, points with V_G within " << figure(switching_span) << " V of half the rail and V_D of "
-       << figure(switching_drain) << " V or more " << figure(switching_weight) << " times, and C-V points "
-       << figure(capacitance_weight) << " times.\n\n";
+       << "The fit weighs I-V points with V_G at the rail " << figure(rail_weight) << " times, the others with V_G within "
+       << figure(strong_span) << " V of the rail " << figure(strong_weight) << " times, points with V_G within "
+       << figure(switching_span) << " V of half the rail " << figure(switching_weight)
+       << " times at every V_D, and C-V points " << figure(capacitance_weight) << " times.\n\n";
 
   auto row = [&](const std::string& label, auto value_of) {
     text << "| " << label << " |";

@@ -37,13 +37,15 @@ constexpr double iv_step = 0.025;                         // V; the 50 mV points
 constexpr double cv_step = 0.1;                           // V
 
 // FIT WEIGHTS
-// Weights favour what sets cell delay: the on-current across V_D, the switching region that a slow input ramp
-// passes through, and the gate capacitances.
-constexpr double strong_weight = 3;      // I-V points with V_G within strong_span of the rail
+// Weights favour what sets cell delay: the on-current with the gate at the rail, which a fast input edge applies,
+// the switching region that a slow input ramp passes through, and the gate capacitances. In both the output
+// crosses every V_D, and at the 10 and 90 percent points of a slow edge the conducting device is in its linear
+// region, so the rail and switching weights hold at every V_D.
+constexpr double rail_weight = 6;        // I-V points with V_G at the rail
+constexpr double strong_weight = 3;      // other I-V points with V_G within strong_span of the rail
 constexpr double strong_span = 0.2;      // V
-constexpr double switching_weight = 6;   // saturated I-V points with V_G within switching_span of half the rail
+constexpr double switching_weight = 6;   // I-V points with V_G within switching_span of half the rail
 constexpr double switching_span = 0.1;   // V
-constexpr double switching_drain = 0.2;  // V, the least V_D of a switching point
 constexpr double capacitance_weight = 2;
 
 // MEASUREMENTS
@@ -63,7 +65,7 @@ struct IvPoint {
   bool held_back = false;         // at a 25 mV offset of the 50 mV fit grid
 };
 
-// Weight of an I-V fit point's residual: switching_weight, else strong_weight, else 1.
+// Weight of an I-V fit point's residual: switching_weight, else rail_weight, else strong_weight, else 1.
 double iv_weight(const IvPoint& point, double nom_voltage);
 
 struct CvPoint {

@@ -244,8 +244,8 @@ bool matches(const Extraction& model_extraction, const Extraction& measured, con
 // WEIGHTS
 double iv_weight(const IvPoint& point, double nom_voltage) {
   constexpr double margin = 1e-9;  // V; grid voltages carry rounding
-  if (std::fabs(point.vg - nom_voltage / 2) <= switching_span + margin && point.vd >= switching_drain - margin)
-    return switching_weight;
+  if (std::fabs(point.vg - nom_voltage / 2) <= switching_span + margin) return switching_weight;
+  if (point.vg >= nom_voltage - margin) return rail_weight;
   return point.vg >= nom_voltage - strong_span - margin ? strong_weight : 1.0;
 }
 

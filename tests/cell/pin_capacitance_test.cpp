@@ -236,7 +236,7 @@ std::string femto(double farads) {
 // netlist C from the pin's net to a rail, C_couple the netlist C from the pin's net to Y, and C_gs, C_gd the
 // Table I capacitances with overlap of the fitted cards at the switching point (A = Y = nom_voltage/2). C_gd and
 // C_couple count twice because Y swings one supply against A. With the committed R_n.param and R_p.param the
-// parts are 0.1299 + 2 x 0.0797 + 0.1669 + 2 x 0.0660 = 0.588 fF, against 0.615 fF drawn in the last run. The
+// parts are 0.1299 + 2 x 0.0797 + 0.1659 + 2 x 0.0657 = 0.587 fF, against 0.614 fF drawn in the last run. The
 // larger of rise and fall, and each of them, must lie within the bound. The drawn charge must have the sign of its
 // edge, which a swapped edge flips.
 TEST(PinCapacitance, InverterPinAAgainstTheCalculation) {

@@ -131,7 +131,7 @@ fit::Measurement two_points(double first_scale, double second_scale) {
 
 // WEIGHTS
 // Each region is tested just inside and just past its edges at V_DD = 0.7 V: switching for V_G within 0.1 V of
-// 0.35 V and V_D of 0.2 V or more, strong for V_G of 0.5 V or more.
+// 0.35 V at every V_D, rail for V_G = 0.7 V, strong for V_G of 0.5 V or more.
 TEST(Weights, RegionsJustInsideAndJustPastTheirEdges) {
   auto weight = [](double vg, double vd) {
     eracm::fit::IvPoint point;
@@ -142,12 +142,17 @@ TEST(Weights, RegionsJustInsideAndJustPastTheirEdges) {
   EXPECT_EQ(weight(0.35, 0.2), eracm::fit::switching_weight);
   EXPECT_EQ(weight(0.25, 0.7), eracm::fit::switching_weight);
   EXPECT_EQ(weight(0.45, 0.2), eracm::fit::switching_weight);
+  EXPECT_EQ(weight(0.35, 0.1999), eracm::fit::switching_weight);
+  EXPECT_EQ(weight(0.25, 0.025), eracm::fit::switching_weight);
+  EXPECT_EQ(weight(0.35, 0.0), eracm::fit::switching_weight);  // an exchanged point carries its swept voltage on V_S
   EXPECT_EQ(weight(0.2499, 0.7), 1.0);
   EXPECT_EQ(weight(0.4501, 0.7), 1.0);
-  EXPECT_EQ(weight(0.35, 0.1999), 1.0);
-  EXPECT_EQ(weight(0.35, 0.0), 1.0);  // an exchanged point carries its swept voltage on V_S
+  EXPECT_EQ(weight(0.2499, 0.05), 1.0);
+  EXPECT_EQ(weight(0.4501, 0.05), 1.0);
+  EXPECT_EQ(weight(0.7, 0.7), eracm::fit::rail_weight);
+  EXPECT_EQ(weight(0.7, 0.0), eracm::fit::rail_weight);
+  EXPECT_EQ(weight(0.6999, 0.7), eracm::fit::strong_weight);
   EXPECT_EQ(weight(0.5, 0.1), eracm::fit::strong_weight);
-  EXPECT_EQ(weight(0.7, 0.7), eracm::fit::strong_weight);
   EXPECT_EQ(weight(0.4999, 0.1), 1.0);
   EXPECT_EQ(weight(0.1, 0.7), 1.0);
 }

@@ -6,56 +6,56 @@ Every error is (ours - reference)/reference in percent, with the reference floor
 
 ## Full grid against BSIM-CMG
 
-Every entry of cell_rise, cell_fall, rise_transition and fall_transition of every timing group (the default arc and each `when` arc) of the 21 files in liberty/tt, against the file of the same name in build/reference/liberty/tt, where the same cell was run with the kit's BSIM-CMG cards at the same grid points. Both sets hold the same arcs and indices, which the program checks file by file.
+Every entry of cell_rise, cell_fall, rise_transition and fall_transition of every timing group (the default arc and each `when` arc) of the 24 files in liberty/tt, against the file of the same name in build/reference/liberty/tt, where the same cell was run with the kit's BSIM-CMG cards at the same grid points. Both sets hold the same arcs and indices, which the program checks file by file.
 
-- Our files: `eracm all --models models --reports reports --liberty liberty/tt --cells AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL`
-- Reference files: `eracm characterise --reference --liberty build/reference/liberty/tt --cells AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL`
+- Our files: `eracm all --models models --reports reports --liberty liberty/tt --cells AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL`
+- Reference files: `eracm characterise --reference --liberty build/reference/liberty/tt --cells AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL`
 - Pin capacitances are not compared here.
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 8 | 14872 | 0.65 % | -2.40 % | NAND3xp33_ASAP7_75t_R cell_rise A to Y, slew 7.07 ps, load 23.040 fF, ours 142.9160 ps, BSIM-CMG 146.4234 ps |
-| R | slew | 8 | 14872 | 0.69 % | -2.80 % | NAND3xp33_ASAP7_75t_R fall_transition C to Y, slew 113.14 ps, load 0.360 fF, ours 24.0246 ps, BSIM-CMG 24.7168 ps |
-| L | delay | 8 | 14872 | 0.91 % | +3.68 % | OAI21xp5_ASAP7_75t_L cell_rise B to Y when !A1 & A2, slew 320.00 ps, load 0.360 fF, ours 30.5632 ps, BSIM-CMG 29.4773 ps |
-| L | slew | 8 | 14872 | 0.34 % | -3.57 % | NAND2xp5_ASAP7_75t_L rise_transition B to Y, slew 320.00 ps, load 0.360 fF, ours 47.5895 ps, BSIM-CMG 49.3535 ps |
-| SL | delay | 5 | 7774 | 1.36 % | -196.39 % | XNOR2xp5_ASAP7_75t_SL cell_fall B to Y when !A, slew 320.00 ps, load 0.720 fF, ours -0.1577 ps, BSIM-CMG 0.1636 ps |
-| SL | slew | 5 | 7774 | 0.74 % | -4.85 % | XNOR2xp5_ASAP7_75t_SL fall_transition B to Y, slew 320.00 ps, load 0.360 fF, ours 68.6552 ps, BSIM-CMG 72.1535 ps |
+| R | delay | 8 | 14872 | 0.84 % | +2.43 % | OAI21xp5_ASAP7_75t_R cell_fall B to Y when A1 & A2, slew 5.00 ps, load 8.146 fF, ours 44.0336 ps, BSIM-CMG 42.9909 ps |
+| R | slew | 8 | 14872 | 0.28 % | +2.43 % | BUFx4_ASAP7_75t_R rise_transition A to Y, slew 40.00 ps, load 2.880 fF, ours 14.5088 ps, BSIM-CMG 14.1644 ps |
+| L | delay | 8 | 14872 | 1.16 % | +3.22 % | NAND3xp33_ASAP7_75t_L cell_rise A to Y, slew 320.00 ps, load 0.360 fF, ours 33.3634 ps, BSIM-CMG 32.3231 ps |
+| L | slew | 8 | 14872 | 0.51 % | -3.00 % | MAJIxp5_ASAP7_75t_L rise_transition B to Y, slew 320.00 ps, load 0.360 fF, ours 56.1916 ps, BSIM-CMG 57.9316 ps |
+| SL | delay | 8 | 14872 | 1.60 % | -517.49 % | NAND2xp5_ASAP7_75t_SL cell_fall A to Y, slew 226.27 ps, load 0.509 fF, ours -0.5014 ps, BSIM-CMG -0.0812 ps |
+| SL | slew | 8 | 14872 | 0.92 % | -4.39 % | AOI22xp5_ASAP7_75t_SL fall_transition B1 to Y when A1 & !A2 & B2, slew 320.00 ps, load 0.360 fF, ours 67.9522 ps, BSIM-CMG 71.0723 ps |
 
 | Error (%) | R delay | R slew | L delay | L slew | SL delay | SL slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| below -10 | 0 | 0 | 0 | 0 | 22 | 0 |
+| below -10 | 0 | 0 | 0 | 0 | 47 | 0 |
 | -10 to -9.5 | 0 | 0 | 0 | 0 | 3 | 0 |
-| -9.5 to -9 | 0 | 0 | 0 | 0 | 3 | 0 |
-| -9 to -8.5 | 0 | 0 | 0 | 0 | 2 | 0 |
-| -8.5 to -8 | 0 | 0 | 0 | 0 | 7 | 0 |
-| -8 to -7.5 | 0 | 0 | 0 | 0 | 5 | 0 |
-| -7.5 to -7 | 0 | 0 | 0 | 0 | 3 | 0 |
-| -7 to -6.5 | 0 | 0 | 0 | 0 | 7 | 0 |
-| -6.5 to -6 | 0 | 0 | 0 | 0 | 8 | 0 |
-| -6 to -5.5 | 0 | 0 | 0 | 0 | 8 | 0 |
-| -5.5 to -5 | 0 | 0 | 0 | 0 | 14 | 0 |
-| -5 to -4.5 | 0 | 0 | 0 | 0 | 38 | 12 |
-| -4.5 to -4 | 0 | 0 | 0 | 0 | 60 | 31 |
-| -4 to -3.5 | 0 | 0 | 0 | 3 | 126 | 81 |
-| -3.5 to -3 | 0 | 0 | 150 | 37 | 140 | 140 |
-| -3 to -2.5 | 0 | 5 | 171 | 167 | 153 | 238 |
-| -2.5 to -2 | 160 | 31 | 204 | 448 | 157 | 321 |
-| -2 to -1.5 | 265 | 199 | 174 | 936 | 223 | 470 |
-| -1.5 to -1 | 254 | 1618 | 201 | 2036 | 378 | 1036 |
-| -1 to -0.5 | 853 | 4440 | 786 | 1710 | 460 | 997 |
-| -0.5 to 0 | 1010 | 2522 | 2269 | 2613 | 505 | 2150 |
-| 0 to 0.5 | 3316 | 1278 | 1566 | 6438 | 517 | 664 |
-| 0.5 to 1 | 6021 | 1805 | 4450 | 279 | 782 | 1430 |
-| 1 to 1.5 | 2854 | 2965 | 3940 | 55 | 2139 | 57 |
-| 1.5 to 2 | 135 | 9 | 657 | 113 | 1204 | 95 |
-| 2 to 2.5 | 4 | 0 | 184 | 37 | 437 | 52 |
-| 2.5 to 3 | 0 | 0 | 78 | 0 | 180 | 0 |
-| 3 to 3.5 | 0 | 0 | 36 | 0 | 89 | 0 |
-| 3.5 to 4 | 0 | 0 | 6 | 0 | 41 | 0 |
-| 4 to 4.5 | 0 | 0 | 0 | 0 | 32 | 0 |
-| 4.5 to 5 | 0 | 0 | 0 | 0 | 16 | 0 |
-| 5 to 5.5 | 0 | 0 | 0 | 0 | 10 | 0 |
-| 5.5 to 6 | 0 | 0 | 0 | 0 | 5 | 0 |
+| -9.5 to -9 | 0 | 0 | 0 | 0 | 7 | 0 |
+| -9 to -8.5 | 0 | 0 | 0 | 0 | 6 | 0 |
+| -8.5 to -8 | 0 | 0 | 0 | 0 | 9 | 0 |
+| -8 to -7.5 | 0 | 0 | 0 | 0 | 8 | 0 |
+| -7.5 to -7 | 0 | 0 | 0 | 0 | 7 | 0 |
+| -7 to -6.5 | 0 | 0 | 0 | 0 | 8 | 0 |
+| -6.5 to -6 | 0 | 0 | 0 | 0 | 12 | 0 |
+| -6 to -5.5 | 0 | 0 | 0 | 0 | 18 | 0 |
+| -5.5 to -5 | 0 | 0 | 0 | 0 | 12 | 0 |
+| -5 to -4.5 | 0 | 0 | 0 | 0 | 23 | 0 |
+| -4.5 to -4 | 0 | 0 | 0 | 0 | 34 | 8 |
+| -4 to -3.5 | 0 | 0 | 0 | 0 | 155 | 36 |
+| -3.5 to -3 | 0 | 0 | 0 | 2 | 171 | 136 |
+| -3 to -2.5 | 0 | 0 | 24 | 29 | 239 | 269 |
+| -2.5 to -2 | 0 | 1 | 190 | 155 | 251 | 432 |
+| -2 to -1.5 | 62 | 63 | 223 | 392 | 308 | 640 |
+| -1.5 to -1 | 338 | 584 | 237 | 928 | 446 | 928 |
+| -1 to -0.5 | 522 | 1342 | 420 | 1533 | 842 | 1822 |
+| -0.5 to 0 | 1514 | 4217 | 1313 | 2560 | 944 | 1881 |
+| 0 to 0.5 | 2776 | 8038 | 1750 | 4630 | 874 | 1632 |
+| 0.5 to 1 | 4751 | 405 | 2987 | 4232 | 1168 | 3496 |
+| 1 to 1.5 | 4667 | 206 | 4913 | 238 | 2475 | 3319 |
+| 1.5 to 2 | 194 | 9 | 2500 | 137 | 4474 | 122 |
+| 2 to 2.5 | 48 | 7 | 272 | 36 | 1720 | 100 |
+| 2.5 to 3 | 0 | 0 | 40 | 0 | 425 | 51 |
+| 3 to 3.5 | 0 | 0 | 3 | 0 | 101 | 0 |
+| 3.5 to 4 | 0 | 0 | 0 | 0 | 52 | 0 |
+| 4 to 4.5 | 0 | 0 | 0 | 0 | 25 | 0 |
+| 4.5 to 5 | 0 | 0 | 0 | 0 | 5 | 0 |
+| 5 to 5.5 | 0 | 0 | 0 | 0 | 2 | 0 |
+| 5.5 to 6 | 0 | 0 | 0 | 0 | 1 | 0 |
 
 Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL_delay.png grid_SL_slew.png
 
@@ -63,106 +63,109 @@ Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL
 
 | Cell | Entries | Delay median | Delay worst | Slew median | Slew worst |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| AOI22xp5_ASAP7_75t_L | 10816 | 0.90 % | +3.40 % | 0.31 % | -3.54 % |
-| AOI22xp5_ASAP7_75t_R | 10816 | 0.62 % | +1.96 % | 0.64 % | -2.15 % |
-| BUFx4_ASAP7_75t_L | 676 | 0.97 % | -2.52 % | 0.91 % | +1.90 % |
-| BUFx4_ASAP7_75t_R | 676 | 0.43 % | -1.75 % | 0.48 % | -1.42 % |
-| BUFx4_ASAP7_75t_SL | 676 | 1.37 % | -3.42 % | 1.01 % | -3.25 % |
-| INVx1_ASAP7_75t_L | 676 | 1.15 % | -3.46 % | 1.19 % | -3.03 % |
-| INVx1_ASAP7_75t_R | 676 | 0.55 % | -2.31 % | 0.44 % | -1.52 % |
-| INVx1_ASAP7_75t_SL | 676 | 1.84 % | -12.15 % | 1.32 % | -4.54 % |
-| MAJIxp5_ASAP7_75t_L | 6084 | 0.91 % | +2.49 % | 0.24 % | -3.44 % |
-| MAJIxp5_ASAP7_75t_R | 6084 | 0.63 % | +1.45 % | 0.59 % | -2.52 % |
-| MAJIxp5_ASAP7_75t_SL | 6084 | 1.36 % | -86.59 % | 0.70 % | -4.64 % |
-| NAND2xp5_ASAP7_75t_L | 1352 | 0.98 % | -3.46 % | 0.69 % | -3.57 % |
-| NAND2xp5_ASAP7_75t_R | 1352 | 0.89 % | -2.31 % | 1.03 % | -2.25 % |
-| NAND3xp33_ASAP7_75t_L | 2028 | 0.77 % | +3.68 % | 1.10 % | -2.91 % |
-| NAND3xp33_ASAP7_75t_R | 2028 | 0.89 % | -2.40 % | 0.79 % | -2.80 % |
-| OAI21xp5_ASAP7_75t_L | 4056 | 0.93 % | +3.68 % | 0.43 % | -3.48 % |
-| OAI21xp5_ASAP7_75t_R | 4056 | 0.72 % | -2.26 % | 0.83 % | -2.14 % |
-| OAI21xp5_ASAP7_75t_SL | 4056 | 1.34 % | -13.44 % | 0.69 % | -4.74 % |
-| XNOR2xp5_ASAP7_75t_L | 4056 | 0.94 % | -2.79 % | 0.29 % | -3.39 % |
-| XNOR2xp5_ASAP7_75t_R | 4056 | 0.72 % | -1.76 % | 0.68 % | -2.06 % |
-| XNOR2xp5_ASAP7_75t_SL | 4056 | 1.37 % | -196.39 % | 0.76 % | -4.85 % |
+| AOI22xp5_ASAP7_75t_L | 10816 | 1.20 % | +3.19 % | 0.54 % | -2.91 % |
+| AOI22xp5_ASAP7_75t_R | 10816 | 0.87 % | +1.91 % | 0.24 % | -1.51 % |
+| AOI22xp5_ASAP7_75t_SL | 10816 | 1.61 % | -56.49 % | 0.98 % | -4.39 % |
+| BUFx4_ASAP7_75t_L | 676 | 0.72 % | -1.77 % | 0.75 % | +2.48 % |
+| BUFx4_ASAP7_75t_R | 676 | 0.40 % | -1.15 % | 0.58 % | +2.43 % |
+| BUFx4_ASAP7_75t_SL | 676 | 1.17 % | -2.77 % | 0.88 % | +2.82 % |
+| INVx1_ASAP7_75t_L | 676 | 0.72 % | -2.58 % | 0.58 % | -2.37 % |
+| INVx1_ASAP7_75t_R | 676 | 0.32 % | -1.61 % | 0.42 % | +1.45 % |
+| INVx1_ASAP7_75t_SL | 676 | 1.58 % | -14.02 % | 0.91 % | -3.32 % |
+| MAJIxp5_ASAP7_75t_L | 6084 | 1.18 % | +2.38 % | 0.50 % | -3.00 % |
+| MAJIxp5_ASAP7_75t_R | 6084 | 0.88 % | +1.61 % | 0.18 % | -1.78 % |
+| MAJIxp5_ASAP7_75t_SL | 6084 | 1.64 % | -64.11 % | 0.96 % | -3.86 % |
+| NAND2xp5_ASAP7_75t_L | 1352 | 1.13 % | +2.84 % | 0.52 % | -2.92 % |
+| NAND2xp5_ASAP7_75t_R | 1352 | 0.89 % | -1.61 % | 0.34 % | -1.49 % |
+| NAND2xp5_ASAP7_75t_SL | 1352 | 1.58 % | -517.49 % | 0.82 % | -4.31 % |
+| NAND3xp33_ASAP7_75t_L | 2028 | 0.75 % | +3.22 % | 0.48 % | -2.47 % |
+| NAND3xp33_ASAP7_75t_R | 2028 | 0.53 % | -1.63 % | 0.85 % | -2.08 % |
+| NAND3xp33_ASAP7_75t_SL | 2028 | 1.09 % | -50.99 % | 0.56 % | -4.29 % |
+| OAI21xp5_ASAP7_75t_L | 4056 | 1.19 % | +2.82 % | 0.50 % | -2.76 % |
+| OAI21xp5_ASAP7_75t_R | 4056 | 0.92 % | +2.43 % | 0.33 % | -1.46 % |
+| OAI21xp5_ASAP7_75t_SL | 4056 | 1.64 % | -12.50 % | 0.83 % | -4.15 % |
+| XNOR2xp5_ASAP7_75t_L | 4056 | 1.24 % | +2.71 % | 0.48 % | -2.76 % |
+| XNOR2xp5_ASAP7_75t_R | 4056 | 0.86 % | +1.71 % | 0.22 % | -1.34 % |
+| XNOR2xp5_ASAP7_75t_SL | 4056 | 1.63 % | -141.14 % | 0.88 % | -3.97 % |
 
 ### Entries outside 5 percent and 2 ps
 
-An entry is named when it misses both limits of the bound "5 percent or 2 ps". None of the 75036 entries does.
+An entry is named when it misses both limits of the bound "5 percent or 2 ps". None of the 89232 entries does.
 
 ## Every entry against the kit's tables
 
-The sign-off's build/signoff/eracm/models/reference.tt.csv, read with the kit median's reader: own_ps against kit_ps of every delay and slew entry the sign-off compared, 75036 entries of 21 cells. It holds no constraint row.
+The sign-off's build/signoff/eracm/models/reference.tt.csv, read with the kit median's reader: own_ps against kit_ps of every delay and slew entry the sign-off compared, 89232 entries of 24 cells. It holds no constraint row.
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 8 | 14872 | 3.29 % | +31.50 % | NAND2xp5_ASAP7_75t_R A-Y cell_fall at index 12 0 (line 57618), own 27.7563 ps, kit 21.1074 ps |
-| R | slew | 8 | 14872 | 2.52 % | -11.57 % | NAND2xp5_ASAP7_75t_R B-Y rise_transition at index 4 0 (line 58697), own 10.7057 ps, kit 12.1066 ps |
-| L | delay | 8 | 14872 | 3.03 % | +216.78 % | NAND2xp5_ASAP7_75t_L A-Y cell_fall at index 12 0 (line 44098), own 6.1854 ps, kit 1.95259 ps |
-| L | slew | 8 | 14872 | 1.83 % | -8.80 % | NAND3xp33_ASAP7_75t_L A-Y rise_transition at index 4 0 (line 45853), own 10.8997 ps, kit 11.9514 ps |
-| SL | delay | 5 | 7774 | 2.91 % | +5062.18 % | XNOR2xp5_ASAP7_75t_SL A-Y@!B cell_fall at index 12 0 (line 71814), own 3.2277 ps, kit 0.0625259 ps |
-| SL | slew | 5 | 7774 | 1.87 % | -14.64 % | XNOR2xp5_ASAP7_75t_SL B-Y rise_transition at index 12 0 (line 73673), own 75.6624 ps, kit 88.6354 ps |
+| R | delay | 8 | 14872 | 3.58 % | +30.75 % | NAND2xp5_ASAP7_75t_R A-Y cell_fall at index 12 0 (line 68434), own 27.5978 ps, kit 21.1074 ps |
+| R | slew | 8 | 14872 | 2.35 % | -11.05 % | NAND2xp5_ASAP7_75t_R B-Y rise_transition at index 4 0 (line 69513), own 10.7687 ps, kit 12.1066 ps |
+| L | delay | 8 | 14872 | 3.24 % | +223.57 % | NAND2xp5_ASAP7_75t_L A-Y cell_fall at index 12 0 (line 54914), own 6.318 ps, kit 1.95259 ps |
+| L | slew | 8 | 14872 | 2.08 % | -8.61 % | NAND3xp33_ASAP7_75t_L A-Y rise_transition at index 4 0 (line 56669), own 10.9222 ps, kit 11.9514 ps |
+| SL | delay | 8 | 14872 | 3.10 % | +13354.81 % | AOI22xp5_ASAP7_75t_SL B1-Y cell_fall at index 12 2 (line 29904), own 3.41 ps, kit 0.0253441 ps |
+| SL | slew | 8 | 14872 | 1.98 % | -14.73 % | NAND2xp5_ASAP7_75t_SL A-Y rise_transition at index 12 0 (line 82461), own 69.5374 ps, kit 81.551 ps |
 
-The median over both kinds, as the kit median gates it: R 3.01 %, L 2.43 %, SL 2.13 %, every entry 2.57 %.
+The median over both kinds, as the kit median gates it: R 2.94 %, L 2.49 %, SL 2.39 %, every entry 2.57 %.
 
 | Error (%) | R delay | R slew | L delay | L slew | SL delay | SL slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| below -10 | 0 | 13 | 0 | 0 | 0 | 124 |
-| -10 to -9.5 | 0 | 16 | 0 | 0 | 0 | 36 |
-| -9.5 to -9 | 0 | 28 | 0 | 0 | 0 | 36 |
-| -9 to -8.5 | 0 | 63 | 0 | 1 | 0 | 38 |
-| -8.5 to -8 | 0 | 116 | 0 | 3 | 0 | 48 |
-| -8 to -7.5 | 0 | 101 | 0 | 16 | 0 | 54 |
-| -7.5 to -7 | 0 | 99 | 0 | 44 | 0 | 56 |
-| -7 to -6.5 | 0 | 177 | 0 | 71 | 0 | 62 |
-| -6.5 to -6 | 1 | 205 | 0 | 150 | 0 | 102 |
-| -6 to -5.5 | 9 | 209 | 0 | 189 | 0 | 144 |
-| -5.5 to -5 | 42 | 212 | 4 | 257 | 2 | 231 |
-| -5 to -4.5 | 103 | 340 | 39 | 337 | 10 | 215 |
-| -4.5 to -4 | 167 | 473 | 96 | 458 | 77 | 284 |
-| -4 to -3.5 | 168 | 512 | 150 | 567 | 134 | 208 |
-| -3.5 to -3 | 290 | 548 | 199 | 773 | 193 | 198 |
-| -3 to -2.5 | 182 | 578 | 207 | 827 | 74 | 341 |
-| -2.5 to -2 | 249 | 546 | 275 | 644 | 106 | 354 |
-| -2 to -1.5 | 301 | 539 | 577 | 576 | 199 | 484 |
-| -1.5 to -1 | 371 | 609 | 245 | 925 | 290 | 603 |
-| -1 to -0.5 | 488 | 511 | 306 | 1198 | 262 | 589 |
-| -0.5 to 0 | 558 | 462 | 526 | 1012 | 266 | 675 |
-| 0 to 0.5 | 725 | 578 | 709 | 1177 | 449 | 463 |
-| 0.5 to 1 | 604 | 892 | 801 | 741 | 504 | 377 |
-| 1 to 1.5 | 644 | 1263 | 799 | 786 | 364 | 378 |
-| 1.5 to 2 | 723 | 1686 | 881 | 1569 | 454 | 619 |
-| 2 to 2.5 | 807 | 312 | 978 | 471 | 470 | 904 |
-| 2.5 to 3 | 871 | 315 | 1049 | 392 | 550 | 44 |
-| 3 to 3.5 | 1354 | 268 | 932 | 1405 | 577 | 21 |
-| 3.5 to 4 | 637 | 275 | 561 | 174 | 413 | 48 |
-| 4 to 4.5 | 671 | 363 | 831 | 43 | 495 | 38 |
-| 4.5 to 5 | 653 | 449 | 775 | 40 | 490 | 0 |
-| 5 to 5.5 | 650 | 1039 | 843 | 26 | 232 | 0 |
-| 5.5 to 6 | 587 | 1075 | 802 | 0 | 115 | 0 |
-| 6 to 6.5 | 629 | 0 | 240 | 0 | 96 | 0 |
-| 6.5 to 7 | 586 | 0 | 148 | 0 | 66 | 0 |
-| 7 to 7.5 | 438 | 0 | 106 | 0 | 43 | 0 |
-| 7.5 to 8 | 81 | 0 | 95 | 0 | 44 | 0 |
-| 8 to 8.5 | 69 | 0 | 116 | 0 | 40 | 0 |
-| 8.5 to 9 | 91 | 0 | 95 | 0 | 44 | 0 |
-| 9 to 9.5 | 90 | 0 | 109 | 0 | 49 | 0 |
-| 9.5 to 10 | 52 | 0 | 108 | 0 | 42 | 0 |
-| 10 and above | 981 | 0 | 1270 | 0 | 624 | 0 |
+| below -10 | 0 | 5 | 0 | 0 | 0 | 185 |
+| -10 to -9.5 | 0 | 8 | 0 | 0 | 0 | 54 |
+| -9.5 to -9 | 0 | 15 | 0 | 0 | 0 | 71 |
+| -9 to -8.5 | 0 | 45 | 0 | 1 | 0 | 67 |
+| -8.5 to -8 | 0 | 64 | 0 | 0 | 0 | 74 |
+| -8 to -7.5 | 0 | 122 | 0 | 6 | 0 | 99 |
+| -7.5 to -7 | 0 | 103 | 0 | 17 | 0 | 114 |
+| -7 to -6.5 | 0 | 109 | 0 | 54 | 0 | 107 |
+| -6.5 to -6 | 0 | 239 | 0 | 75 | 1 | 192 |
+| -6 to -5.5 | 1 | 276 | 0 | 172 | 4 | 263 |
+| -5.5 to -5 | 32 | 275 | 0 | 202 | 9 | 351 |
+| -5 to -4.5 | 50 | 318 | 5 | 295 | 13 | 452 |
+| -4.5 to -4 | 136 | 378 | 49 | 413 | 45 | 433 |
+| -4 to -3.5 | 184 | 449 | 108 | 443 | 199 | 428 |
+| -3.5 to -3 | 223 | 383 | 152 | 614 | 265 | 427 |
+| -3 to -2.5 | 240 | 447 | 218 | 807 | 382 | 359 |
+| -2.5 to -2 | 209 | 656 | 199 | 731 | 341 | 481 |
+| -2 to -1.5 | 289 | 707 | 395 | 588 | 322 | 643 |
+| -1.5 to -1 | 348 | 500 | 428 | 565 | 526 | 912 |
+| -1 to -0.5 | 426 | 612 | 458 | 819 | 529 | 1023 |
+| -0.5 to 0 | 646 | 485 | 466 | 1057 | 499 | 1201 |
+| 0 to 0.5 | 619 | 568 | 625 | 1105 | 609 | 1248 |
+| 0.5 to 1 | 653 | 622 | 650 | 937 | 807 | 896 |
+| 1 to 1.5 | 630 | 722 | 801 | 1170 | 933 | 773 |
+| 1.5 to 2 | 658 | 1318 | 797 | 841 | 728 | 810 |
+| 2 to 2.5 | 713 | 2013 | 911 | 1383 | 753 | 1374 |
+| 2.5 to 3 | 748 | 314 | 957 | 495 | 801 | 451 |
+| 3 to 3.5 | 841 | 458 | 928 | 414 | 878 | 1144 |
+| 3.5 to 4 | 966 | 379 | 969 | 1391 | 866 | 154 |
+| 4 to 4.5 | 1032 | 500 | 540 | 198 | 625 | 47 |
+| 4.5 to 5 | 793 | 1654 | 765 | 62 | 808 | 39 |
+| 5 to 5.5 | 625 | 111 | 724 | 17 | 826 | 0 |
+| 5.5 to 6 | 643 | 17 | 910 | 0 | 764 | 0 |
+| 6 to 6.5 | 716 | 0 | 551 | 0 | 218 | 0 |
+| 6.5 to 7 | 756 | 0 | 209 | 0 | 173 | 0 |
+| 7 to 7.5 | 307 | 0 | 153 | 0 | 148 | 0 |
+| 7.5 to 8 | 117 | 0 | 128 | 0 | 100 | 0 |
+| 8 to 8.5 | 94 | 0 | 101 | 0 | 95 | 0 |
+| 8.5 to 9 | 65 | 0 | 103 | 0 | 73 | 0 |
+| 9 to 9.5 | 63 | 0 | 101 | 0 | 87 | 0 |
+| 9.5 to 10 | 77 | 0 | 109 | 0 | 99 | 0 |
+| 10 and above | 972 | 0 | 1362 | 0 | 1346 | 0 |
 
 Plots: kit_R_delay.png kit_R_slew.png kit_L_delay.png kit_L_slew.png kit_SL_delay.png kit_SL_slew.png
 
 ## The sign-off's own arcs items
 
-The delay and slew items of the arcs check in the sign-off's build/signoff/eracm/report.json, 888 of its 936 items: the table's value (table_ps) against the greatest time of the sign-off's own ngspice runs at the same point (ngspice_ps), which a default arc answers to.
+The delay and slew items of the arcs check in the sign-off's build/signoff/eracm/report.json, 1056 of its 1113 items: the table's value (table_ps) against the greatest time of the sign-off's own ngspice runs at the same point (ngspice_ps), which a default arc answers to.
 
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 176 | 176 | 0.61 % | -2.13 % | NAND3xp33_ASAP7_75t_R/tt/delay/A-Y/rise, table 79.1543 ps, ngspice 80.8742 ps |
-| R | slew | 176 | 176 | 0.84 % | -2.17 % | XNOR2xp5_ASAP7_75t_R/tt/slew/B-Y@!A/fall/between, table 22.7452 ps, ngspice 23.2502 ps |
-| L | delay | 176 | 176 | 0.72 % | -3.37 % | OAI21xp5_ASAP7_75t_L/tt/delay/B-Y/rise/between, table 70.1515 ps, ngspice 72.6007 ps |
-| L | slew | 176 | 176 | 0.42 % | -2.58 % | MAJIxp5_ASAP7_75t_L/tt/slew/B-Y/rise/between, table 61.6545 ps, ngspice 63.2895 ps |
-| SL | delay | 92 | 92 | 1.14 % | -6.88 % | OAI21xp5_ASAP7_75t_SL/tt/delay/B-Y@!A1&A2/fall/between, table 7.60192 ps, ngspice 8.16384 ps |
-| SL | slew | 92 | 92 | 0.66 % | -3.99 % | XNOR2xp5_ASAP7_75t_SL/tt/slew/B-Y@!A/fall, table 55.5379 ps, ngspice 57.8463 ps |
+| R | delay | 176 | 176 | 0.74 % | +2.00 % | OAI21xp5_ASAP7_75t_R/tt/delay/B-Y@A1&A2/fall, table 48.1029 ps, ngspice 47.1606 ps |
+| R | slew | 176 | 176 | 0.35 % | -1.62 % | AOI22xp5_ASAP7_75t_R/tt/slew/A1-Y@A2&!B2&B1/fall/between, table 43.847 ps, ngspice 44.5711 ps |
+| L | delay | 176 | 176 | 1.02 % | -2.54 % | OAI21xp5_ASAP7_75t_L/tt/delay/B-Y/rise/between, table 70.7592 ps, ngspice 72.6012 ps |
+| L | slew | 176 | 176 | 0.62 % | -2.23 % | MAJIxp5_ASAP7_75t_L/tt/slew/B-Y/rise/between, table 61.8786 ps, ngspice 63.2895 ps |
+| SL | delay | 176 | 176 | 1.48 % | -6.35 % | OAI21xp5_ASAP7_75t_SL/tt/delay/B-Y@!A1&A2/fall/between, table 7.64523 ps, ngspice 8.16384 ps |
+| SL | slew | 176 | 176 | 0.98 % | -3.31 % | XNOR2xp5_ASAP7_75t_SL/tt/slew/B-Y@!A/fall, table 55.9331 ps, ngspice 57.8463 ps |
 
 ## I-V and C-V errors of each card's fit
 
@@ -170,12 +173,12 @@ The model with the parameters of each card's file against the BSIM-CMG device ru
 
 | Card | Parameter file | I-V fit points, median / worst | Worst fit point | I-V held-back points, median / worst | Worst held-back point | C-V, median / worst | Worst C-V point |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| nmos_rvt | models/R_n.param | 336 points, 1.37 % / -9.03 % | V_G = 0.15 V, V_D = 0.7 V | 964 points, 1.39 % / -11.21 % | V_G = 0.125 V, V_D = 0.7 V | 192 points, 1.70 % / +23.44 % | cgd at V_G = 0.7 V, V_D = 0.2 V |
-| pmos_rvt | models/R_p.param | 336 points, 0.83 % / +7.27 % | V_G = 0.15 V, V_S = 0.15 V (exchanged) | 1002 points, 0.87 % / +10.58 % | V_G = 0.125 V, V_D = 0.125 V | 192 points, 1.25 % / +9.52 % | cgd at V_G = 0.7 V, V_D = 0.5 V |
-| nmos_lvt | models/L_n.param | 364 points, 1.26 % / +7.33 % | V_G = 0.35 V, V_D = 0.05 V | 1090 points, 1.31 % / +10.42 % | V_G = 0.35 V, V_D = 0.025 V | 192 points, 2.65 % / +20.58 % | cgd at V_G = 0.7 V, V_D = 0.3 V |
-| pmos_lvt | models/L_p.param | 372 points, 0.96 % / +6.09 % | V_G = 0.05 V, V_S = 0.55 V (exchanged) | 1096 points, 1.02 % / +8.72 % | V_G = 0.075 V, V_D = 0.125 V | 192 points, 1.74 % / +12.08 % | cgd at V_G = 0.7 V, V_D = 0.5 V |
-| nmos_slvt | models/SL_n.param | 410 points, 1.89 % / +7.28 % | V_G = 0.35 V, V_D = 0.05 V | 1192 points, 1.92 % / +10.36 % | V_G = 0.3 V, V_D = 0.025 V | 192 points, 3.02 % / +39.64 % | cgd at V_G = 0.7 V, V_D = 0.4 V |
-| pmos_slvt | models/SL_p.param | 414 points, 1.20 % / +9.23 % | V_G = 0 V, V_D = 0.2 V | 1196 points, 1.19 % / +8.89 % | V_G = 0 V, V_D = 0.225 V | 192 points, 2.30 % / +14.72 % | cgd at V_G = 0.7 V, V_D = 0.6 V |
+| nmos_rvt | models/R_n.param | 336 points, 1.08 % / -5.67 % | V_G = 0.15 V, V_D = 0.7 V | 964 points, 1.10 % / +8.70 % | V_G = 0.4 V, V_D = 0.025 V | 192 points, 2.03 % / -12.65 % | cgs at V_G = 0.7 V, V_D = 0.7 V |
+| pmos_rvt | models/R_p.param | 336 points, 1.06 % / +8.08 % | V_G = 0.15 V, V_S = 0.15 V (exchanged) | 1002 points, 1.06 % / +11.40 % | V_G = 0.125 V, V_D = 0.125 V | 192 points, 1.28 % / -9.91 % | cgd at V_G = 0.7 V, V_D = 0.1 V |
+| nmos_lvt | models/L_n.param | 364 points, 1.40 % / +5.19 % | V_G = 0.35 V, V_D = 0.05 V | 1090 points, 1.42 % / +8.41 % | V_G = 0.35 V, V_D = 0.025 V | 192 points, 2.72 % / +20.57 % | cgd at V_G = 0.7 V, V_D = 0.3 V |
+| pmos_lvt | models/L_p.param | 372 points, 1.29 % / +6.67 % | V_G = 0.1 V, V_D = 0.15 V | 1096 points, 1.25 % / +9.77 % | V_G = 0.075 V, V_D = 0.125 V | 192 points, 1.80 % / +12.28 % | cgd at V_G = 0.7 V, V_D = 0.5 V |
+| nmos_slvt | models/SL_n.param | 410 points, 1.97 % / -6.63 % | V_G = 0.15 V, V_S = 0.1 V (exchanged) | 1192 points, 2.13 % / +8.52 % | V_G = 0.3 V, V_D = 0.025 V | 192 points, 3.15 % / +40.32 % | cgd at V_G = 0.7 V, V_D = 0.4 V |
+| pmos_slvt | models/SL_p.param | 414 points, 1.39 % / +10.31 % | V_G = 0 V, V_D = 0.2 V | 1196 points, 1.37 % / +9.92 % | V_G = 0 V, V_D = 0.225 V | 192 points, 2.35 % / +14.98 % | cgd at V_G = 0.7 V, V_D = 0.6 V |
 
 Plots: fit_nmos_rvt.png fit_pmos_rvt.png fit_nmos_lvt.png fit_pmos_lvt.png fit_nmos_slvt.png fit_pmos_slvt.png
 
