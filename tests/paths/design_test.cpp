@@ -10,10 +10,14 @@
 
 #include "liberty/reader.h"
 #include "paths/design.h"
+#include "support.h"
 
 namespace {
 
 namespace fs = std::filesystem;
+using paths_test::message_of;
+using paths_test::read;
+using paths_test::replaced;
 using eracm::paths::Design;
 using eracm::paths::LibraryCell;
 using eracm::paths::PathsError;
@@ -21,29 +25,6 @@ using eracm::paths::PathsError;
 const fs::path source = ERACM_SOURCE_DIR;
 const fs::path cases = source / "tests" / "cases" / "paths";
 const fs::path small_file = cases / "small_design.json";
-
-std::string message_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const PathsError& error) {
-    return error.what();
-  }
-  return "no PathsError";
-}
-
-std::string read(const fs::path& file) {
-  std::ifstream stream(file, std::ios::binary);
-  std::ostringstream buffer;
-  buffer << stream.rdbuf();
-  return buffer.str();
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  const std::size_t at = text.find(from);
-  if (at == std::string::npos) throw std::runtime_error("no '" + from + "' in the case text");
-  if (text.find(from, at + 1) != std::string::npos) throw std::runtime_error("'" + from + "' is in the case twice");
-  return text.replace(at, from.size(), to);
-}
 
 Design small_design(const std::string& text) { return eracm::paths::parse_design(text, "small", "small_design.json"); }
 

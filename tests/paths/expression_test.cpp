@@ -10,23 +10,16 @@
 #include "liberty/reader.h"
 #include "paths/design.h"
 #include "paths/expression.h"
+#include "support.h"
 
 namespace {
 
 namespace fs = std::filesystem;
+using paths_test::message_of;
 using eracm::paths::Expression;
 using eracm::paths::PathsError;
 
 const fs::path committed = fs::path(ERACM_SOURCE_DIR) / "liberty" / "tt";
-
-std::string message_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const PathsError& error) {
-    return error.what();
-  }
-  return "no PathsError";
-}
 
 // Every vector of A, B and C against the expected level.
 void expect_function(const std::string& text, const std::function<int(int, int, int)>& expected) {

@@ -13,10 +13,14 @@
 #include "liberty/reader.h"
 #include "paths/design.h"
 #include "paths/mapping.h"
+#include "support.h"
 
 namespace {
 
 namespace fs = std::filesystem;
+using paths_test::message_of;
+using paths_test::read;
+using paths_test::replaced;
 using eracm::paths::Design;
 using eracm::paths::LibraryCell;
 using eracm::paths::PathsError;
@@ -26,28 +30,6 @@ const fs::path cases = source / "tests" / "cases" / "paths";
 const fs::path scratch = fs::path(ERACM_BINARY_DIR) / "scratch" / "paths_mapping";
 const fs::path script = source / "sta" / "map.tcl";
 const fs::path adder = source / "tests" / "cases" / "designs" / "adder4.v";
-
-std::string message_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const PathsError& error) {
-    return error.what();
-  }
-  return "no PathsError";
-}
-
-std::string read(const fs::path& file) {
-  std::ifstream stream(file, std::ios::binary);
-  std::ostringstream buffer;
-  buffer << stream.rdbuf();
-  return buffer.str();
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  const std::size_t at = text.find(from);
-  if (at == std::string::npos) throw std::runtime_error("no '" + from + "' in the case text");
-  return text.replace(at, from.size(), to);
-}
 
 // Each test has a folder of its own, since ctest runs the tests of one binary at once.
 fs::path fresh(const std::string& name) {
@@ -180,8 +162,8 @@ TEST(PathsMapping, RealMappingAdds) {
 // The first XNOR2 of the JSON becomes a NAND2, which agrees with it at a = b = 0 only.
 TEST(PathsMapping, ChangedCellFailsNamingAVector) {
   const auto& mapping = r_mapping();
-  const std::string text = replaced(read(mapping.mapped.json), "\"type\": \"XNOR2xp5_ASAP7_75t_R\"",
-                                    "\"type\": \"NAND2xp5_ASAP7_75t_R\"");
+  const std::string text = paths_test::replaced_first(read(mapping.mapped.json), "\"type\": \"XNOR2xp5_ASAP7_75t_R\"",
+                                                      "\"type\": \"NAND2xp5_ASAP7_75t_R\"");
   const Design design = eracm::paths::parse_design(text, "adder4", "changed adder4.json");
   EXPECT_NO_THROW(eracm::paths::check_mapping(design, mapping.cells, mapping.library.string()));
   const std::string message = message_of([&] { eracm::paths::check_adder(design, mapping.cells, 4); });

@@ -23,10 +23,14 @@
 #include "paths/mapping.h"
 #include "paths/paths.h"
 #include "run/run.h"
+#include "support.h"
 
 namespace {
 
 namespace fs = std::filesystem;
+using paths_test::message_of;
+using paths_test::read;
+using paths_test::replaced;
 namespace kit = eracm::kit;
 namespace paths = eracm::paths;
 using eracm::cell::Edge;
@@ -44,28 +48,6 @@ const fs::path path_list = source / "sta" / "adder4_paths.txt";
 const fs::path sta_script = source / "sta" / "paths.tcl";
 const double not_a_number = std::numeric_limits<double>::quiet_NaN();
 const double infinity = std::numeric_limits<double>::infinity();
-
-std::string message_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const PathsError& error) {
-    return error.what();
-  }
-  return "no PathsError";
-}
-
-std::string read(const fs::path& file) {
-  std::ifstream stream(file, std::ios::binary);
-  std::ostringstream buffer;
-  buffer << stream.rdbuf();
-  return buffer.str();
-}
-
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  const std::size_t at = text.find(from);
-  if (at == std::string::npos) throw std::runtime_error("no '" + from + "' in the case text");
-  return text.replace(at, from.size(), to);
-}
 
 std::vector<std::string> lines_of(const std::string& text) {
   std::vector<std::string> lines;
