@@ -37,119 +37,31 @@ std::string trim(const std::string& text) {
 }
 
 // STATEMENTS OF THE LIBRARY GROUP
-// text runs from the first character of the statement to its closing ';' or '}', as written.
-struct Statement {
-  std::string keyword;
-  std::string argument;  // between the first parentheses, empty for "name : value ;"
-  std::string text;
-};
-
 struct Parts {
-  std::vector<Statement> attributes;
-  std::vector<Statement> templates;
-  std::vector<Statement> cells;
+  std::vector<LibraryStatement> attributes;
+  std::vector<LibraryStatement> templates;
+  std::vector<LibraryStatement> cells;
 };
-
-bool is_blank(char c) { return c == ' ' || c == '\t' || c == '\r' || c == '\n' || c == '\f' || c == '\v'; }
-
-std::size_t skip_blank(const std::string& text, std::size_t at, const fs::path& file) {
-  while (at < text.size()) {
-    if (is_blank(text[at]) || text[at] == '\\') {
-      ++at;
-    } else if (text.compare(at, 2, "/*") == 0) {
-      const auto close = text.find("*/", at + 2);
-      if (close == std::string::npos) fail(file.string() + ": a comment is never closed");
-      at = close + 2;
-    } else {
-      break;
-    }
-  }
-  return at;
-}
-
-// One past the ';' or the '}' that ends the statement starting at `at`.
-std::size_t statement_end(const std::string& text, std::size_t at, const fs::path& file) {
-  int depth = 0;
-  while (at < text.size()) {
-    const char c = text[at];
-    if (c == '"') {
-      const auto close = text.find('"', at + 1);
-      if (close == std::string::npos) fail(file.string() + ": a quote is never closed");
-      at = close + 1;
-      continue;
-    }
-    if (text.compare(at, 2, "/*") == 0) {
-      const auto close = text.find("*/", at + 2);
-      if (close == std::string::npos) fail(file.string() + ": a comment is never closed");
-      at = close + 2;
-      continue;
-    }
-    if (c == '{') ++depth;
-    if (c == '}') {
-      if (depth == 0) fail(file.string() + ": closing brace without an open group");
-      if (--depth == 0) return at + 1;
-    }
-    if (c == ';' && depth == 0) return at + 1;
-    ++at;
-  }
-  fail(file.string() + ": a statement of the library group is never closed");
-}
-
-Statement statement(const std::string& text, const fs::path& file) {
-  Statement result;
-  result.text = text;
-  std::size_t at = 0;
-  while (at < text.size() && !is_blank(text[at]) && text[at] != '(' && text[at] != ':' && text[at] != ';' &&
-         text[at] != '{') {
-    ++at;
-  }
-  result.keyword = text.substr(0, at);
-  if (result.keyword.empty()) fail(file.string() + ": garbled statement '" + text.substr(0, 40) + "'");
-  while (at < text.size() && is_blank(text[at])) ++at;
-  if (at < text.size() && text[at] == '(') {
-    const auto close = text.find(')', at);
-    if (close == std::string::npos) fail(file.string() + ": " + result.keyword + " has no closing parenthesis");
-    result.argument = trim(text.substr(at + 1, close - at - 1));
-    if (result.argument.size() >= 2 && result.argument.front() == '"' && result.argument.back() == '"') {
-      result.argument = result.argument.substr(1, result.argument.size() - 2);
-    }
-  }
-  return result;
-}
 
 // Library attributes run up to the first template or cell. Anything else after them is an error, so that no
 // attribute escapes the comparison between files.
-Parts split(const std::string& text, const fs::path& file) {
-  std::size_t at = skip_blank(text, 0, file);
-  if (text.compare(at, 7, "library") != 0) fail(file.string() + ": does not start with a library group");
-  const auto open = text.find('{', at);
-  if (open == std::string::npos) fail(file.string() + ": the library group never opens");
-  at = open + 1;
-
+Parts split(const LibraryOutline& outline, const fs::path& file) {
   Parts parts;
-  while (true) {
-    at = skip_blank(text, at, file);
-    if (at >= text.size()) fail(file.string() + ": the library group is never closed");
-    if (text[at] == '}') break;
-    const std::size_t end = statement_end(text, at, file);
-    Statement found = statement(text.substr(at, end - at), file);
-    if (found.keyword == "lu_table_template") {
-      parts.templates.push_back(std::move(found));
-    } else if (found.keyword == "cell") {
-      parts.cells.push_back(std::move(found));
+  for (const auto& found : outline.statements) {
+    if (found.name == "lu_table_template") {
+      parts.templates.push_back(found);
+    } else if (found.name == "cell") {
+      parts.cells.push_back(found);
     } else if (!parts.templates.empty() || !parts.cells.empty()) {
-      fail(file.string() + ": " + found.keyword +
-           " comes after the templates or cells, not among the library attributes");
+      fail(file.string() + ": " + found.name + " comes after the templates or cells, not among the library attributes");
     } else {
-      parts.attributes.push_back(std::move(found));
+      parts.attributes.push_back(found);
     }
-    at = end;
   }
-  if (skip_blank(text, at + 1, file) != text.size()) fail(file.string() + ": text after the library group");
   return parts;
 }
 
-std::string first_difference(const std::vector<Statement>& first, const std::vector<Statement>& other) {
+std::string first_difference(const std::vector<LibraryStatement>& first, const std::vector<LibraryStatement>& other) {
   for (std::size_t i = 0; i < first.size() && i < other.size(); ++i) {
     if (first[i].text != other[i].text) return "'" + first[i].text + "' against '" + other[i].text + "'";
   }
@@ -185,8 +97,8 @@ Merged merge(const std::vector<fs::path>& files, const std::string& library, con
     fail("library " + library + ": the command `" + command + "` cannot stand in the leading comment");
   }
 
-  std::vector<Statement> attributes;
-  std::map<std::string, std::pair<Statement, fs::path>> templates;
+  std::vector<LibraryStatement> attributes;
+  std::map<std::string, std::pair<LibraryStatement, fs::path>> templates;
   std::map<std::string, fs::path> owners;
   std::set<std::string> cards, card_sources;
   std::string names;
@@ -194,12 +106,13 @@ Merged merge(const std::vector<fs::path>& files, const std::string& library, con
   std::string cell_text;
   for (std::size_t f = 0; f < files.size(); ++f) {
     const fs::path& file = files[f];
-    const ReadLibrary read = read_library(file);
+    const std::string text = read_text(file);
+    const ReadLibrary read = parse_library(text, file.string());
     if (read.cells.size() != 1) {
       fail(file.string() + ": holds " + std::to_string(read.cells.size()) + " cells, not one");
     }
     const std::string& cell = read.cells.front().name;
-    const Parts parts = split(read_text(file), file);
+    const Parts parts = split(outline_library(text, file.string()), file);
     if (parts.cells.size() != 1 || parts.cells.front().argument != cell) {
       fail(file.string() + ": the reader finds cell " + cell + " but the text holds " +
            std::to_string(parts.cells.size()) + " cell groups");
@@ -223,7 +136,7 @@ Merged merge(const std::vector<fs::path>& files, const std::string& library, con
     }
 
     // TEMPLATES
-    for (const Statement& found : parts.templates) {
+    for (const LibraryStatement& found : parts.templates) {
       const auto known = templates.find(found.argument);
       if (known == templates.end()) {
         templates.emplace(found.argument, std::make_pair(found, file));
@@ -245,7 +158,7 @@ Merged merge(const std::vector<fs::path>& files, const std::string& library, con
   out << "/* Generated by `" << command << "` from the files " << names << "; do not edit.\n";
   out << "   Model cards " << joined(cards) << " from " << joined(card_sources) << ". */\n";
   out << "library (" << library << ") {\n";
-  for (const Statement& attribute : attributes) out << "  " << attribute.text << "\n";
+  for (const LibraryStatement& attribute : attributes) out << "  " << attribute.text << "\n";
   for (const auto& [name, found] : templates) out << "  " << found.first.text << "\n";
   out << cell_text;
   out << "}\n";

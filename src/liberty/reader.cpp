@@ -23,6 +23,8 @@ struct Token {
   Kind kind = Kind::end;
   std::string value;
   std::size_t line = 0;
+  std::size_t begin = 0;  // the token's first character in the text
+  std::size_t end = 0;    // one past its last
 };
 
 bool is_symbol(char c) { return c == '(' || c == ')' || c == '{' || c == '}' || c == ':' || c == ';' || c == ','; }
@@ -76,12 +78,12 @@ Lexed lex(const std::string& text, const std::string& source) {
     if (c == '"') {
       const std::size_t close = text.find_first_of("\"\n", at + 1);
       if (close == std::string::npos || text[close] != '"') fail(source, line, "quote is never closed on its line");
-      lexed.tokens.push_back({Kind::text, text.substr(at + 1, close - at - 1), line});
+      lexed.tokens.push_back({Kind::text, text.substr(at + 1, close - at - 1), line, at, close + 1});
       at = close + 1;
       continue;
     }
     if (is_symbol(c)) {
-      lexed.tokens.push_back({Kind::symbol, std::string(1, c), line});
+      lexed.tokens.push_back({Kind::symbol, std::string(1, c), line, at, at + 1});
       ++at;
       continue;
     }
@@ -90,10 +92,10 @@ Lexed lex(const std::string& text, const std::string& source) {
            text[end] != '\\' && !(text[end] == '/' && end + 1 < text.size() && text[end + 1] == '*')) {
       ++end;
     }
-    lexed.tokens.push_back({Kind::word, text.substr(at, end - at), line});
+    lexed.tokens.push_back({Kind::word, text.substr(at, end - at), line, at, end});
     at = end;
   }
-  lexed.tokens.push_back({Kind::end, "", line});
+  lexed.tokens.push_back({Kind::end, "", line, text.size(), text.size()});
   return lexed;
 }
 
@@ -106,6 +108,8 @@ struct Argument {
 struct Statement {
   std::string name;
   std::size_t line = 0;
+  std::size_t begin = 0;  // the span of the statement in the text, from its name to its closing ';' or '}'
+  std::size_t end = 0;
   bool group = false;
   bool simple = false;             // name : value ;
   std::vector<Argument> arguments;  // the value of a simple attribute, or the list in parentheses
@@ -166,6 +170,7 @@ class Parser {
     Statement result;
     result.name = name.value;
     result.line = name.line;
+    result.begin = name.begin;
 
     if (take_symbol(":")) {
       const Token& value = take();
@@ -175,6 +180,7 @@ class Parser {
       result.simple = true;
       result.arguments.push_back({value.value, value.line});
       expect_symbol(";", "the value of " + result.name);
+      result.end = tokens_[at_ - 1].end;
       return result;
     }
 
@@ -193,9 +199,11 @@ class Parser {
     if (take_symbol("{")) {
       result.group = true;
       result.children = statements(&result);
+      result.end = tokens_[at_ - 1].end;
       return result;
     }
     expect_symbol(";", "the arguments of " + result.name);
+    result.end = tokens_[at_ - 1].end;
     return result;
   }
 
@@ -385,16 +393,35 @@ const std::vector<std::string>& table_names() {
   return names;
 }
 
-ReadLibrary parse_library(const std::string& text, const std::string& source) {
-  const Lexed lexed = lex(text, source);
-  Parser parser(lexed.tokens, source);
-  const auto top = parser.statements(nullptr);
+namespace {
 
+Statement library_group(const std::vector<Statement>& top, const std::string& source) {
   if (top.empty()) fail(source, 0, "no library group");
   if (top.size() != 1 || !top.front().group || top.front().name != "library") {
     fail(source, top.size() == 1 ? top.front().line : top[1].line, "expected one library group and nothing else");
   }
-  const Statement& group = top.front();
+  return top.front();
+}
+
+}  // namespace
+
+LibraryOutline outline_library(const std::string& text, const std::string& source) {
+  const Lexed lexed = lex(text, source);
+  Parser parser(lexed.tokens, source);
+  const Statement group = library_group(parser.statements(nullptr), source);
+  LibraryOutline outline;
+  outline.name = only_argument(group, source).value;
+  for (const auto& child : group.children) {
+    outline.statements.push_back({child.name, child.arguments.empty() ? "" : child.arguments.front().value,
+                                  child.line, child.group, text.substr(child.begin, child.end - child.begin)});
+  }
+  return outline;
+}
+
+ReadLibrary parse_library(const std::string& text, const std::string& source) {
+  const Lexed lexed = lex(text, source);
+  Parser parser(lexed.tokens, source);
+  const Statement group = library_group(parser.statements(nullptr), source);
 
   ReadLibrary library;
   library.source = source;

@@ -69,6 +69,21 @@ const std::vector<std::string>& table_names();  // the four tables in the order 
 // repeated table, an unknown group inside a timing group, a timing group without related_pin or an unbalanced
 // brace is an error naming the source and the line.
 ReadLibrary parse_library(const std::string& text, const std::string& source);
+
+// The statements directly inside the library group, each with its text as written from its name to its closing
+// ';' or '}', for tools that copy groups between files. The same text errors as parse_library's.
+struct LibraryStatement {
+  std::string name;      // cell, lu_table_template, time_unit, ...
+  std::string argument;  // the first argument or value, unquoted
+  std::size_t line = 0;
+  bool group = false;
+  std::string text;
+};
+struct LibraryOutline {
+  std::string name;
+  std::vector<LibraryStatement> statements;  // in file order
+};
+LibraryOutline outline_library(const std::string& text, const std::string& source);
 ReadLibrary read_library(const std::filesystem::path& file);
 
 }  // namespace eracm::liberty
