@@ -304,12 +304,12 @@ TEST(PathsSensitise, StaPathListHasBothEdgesOfEveryPath) {
 }
 
 // OPENSTA LOG
-// sta_r.log is the log of one OpenSTA run of sta/paths.tcl on the R mapping.
+// sta_r_log.txt is the log of one OpenSTA run of sta/paths.tcl on the R mapping.
 namespace {
 
 class PathsOpenSta : public ::testing::Test {
  protected:
-  std::string log = read(cases / "sta_r.log");
+  std::string log = read(cases / "sta_r_log.txt");
   std::vector<PathSpec> list = committed_paths();
 
   std::vector<paths::StaDelay> parse(const std::string& text) {

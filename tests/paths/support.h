@@ -21,8 +21,10 @@ inline std::string message_of(const std::function<void()>& action) {
   return "no PathsError";
 }
 
+// A case file that is missing stops the test.
 inline std::string read(const std::filesystem::path& file) {
   std::ifstream stream(file, std::ios::binary);
+  if (!stream) throw std::runtime_error(file.string() + ": the case file is missing");
   std::ostringstream buffer;
   buffer << stream.rdbuf();
   return buffer.str();
