@@ -33,9 +33,9 @@ report: build
 	$(ERACM) report -j $(JOBS) --reference-liberty $(REFERENCE)
 
 # CELLS LEFT OUT
-# The cells that stand in the pending list are characterised apart, with their own build folder so that their
-# flavour library never replaces the main job's, and compared with the kit's cards in build/left_out/histograms.md,
-# whose list of entries outside 5 percent and 2 ps gives the figures of their pending rows.
+# The cells that stand in the pending list are characterised apart, in their own run folders and cache, and
+# compared with the kit's cards in build/left_out/histograms.md, whose list of entries outside 5 percent and 2 ps
+# gives the figures of their pending rows.
 left-out: build
 ifeq ($(strip $(LEFT_OUT)),)
 	@echo "make left-out: the pending list leaves no cell out"
@@ -69,7 +69,7 @@ build:
 # Each step prints its time for the CI log. The kit median of each cell and the pending list are read even when
 # the sign-off fails, and any failure fails the target.
 UNIT := cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
-# The sample keeps its own build folder, so its flavour libraries never replace those of the main job.
+# The sample keeps its own run folders and cache, apart from the main job's.
 SAMPLE := $(ERACM) all -j $(JOBS) --sample ci --build build/sample --models build/models --reports build/reports \
 	--liberty build/liberty/tt
 

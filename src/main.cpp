@@ -84,7 +84,7 @@ void add_run_options(CLI::App& command, Arguments& arguments, std::string& cells
   command.add_option("--models", arguments.models, "folder of the parameter files and eracm_tt.lib")->capture_default_str();
   command.add_option("--reports", arguments.reports, "folder of the reports")->capture_default_str();
   command.add_option("--liberty", arguments.liberty, "folder of the Liberty files")->capture_default_str();
-  command.add_option("--build", arguments.build, "folder of the run folders, the cache and the flavour libraries")->capture_default_str();
+  command.add_option("--build", arguments.build, "folder of the run folders and the cache")->capture_default_str();
   command.add_option("--osdi", arguments.osdi, "compiled Verilog-A model")->capture_default_str();
   command.add_flag("--reference", arguments.reference, "characterise with the kit's BSIM-CMG cards");
 }
