@@ -293,11 +293,11 @@ job over all 24 cells against the same decks run with the kit's cards.
    * - 3
      - OpenSTA takes the transition at a cell's output as the greatest over every arc into that pin and edge,
        including arcs from pins held by ``set_case_analysis`` and arcs whose ``when`` is false; the delay uses the
-       sensitised arc. On b3_s3 (rise) the first XNOR2 passes on 24.67 ps from its !A arc where the A arc gives
-       13.4 ps, which adds 3.05 ps (5.7 percent) to the path.
+       sensitised arc. On b3_s3 (rise) the first XNOR2 passes on 24.79 ps from its !A arc where the A arc gives
+       13.33 ps, which adds 3.03 ps (5.6 percent) to the path.
      - degrades
      - None in the library: the rule is OpenSTA's, and the paths gate holds OpenSTA's delay as it is. The
-       calculation from the tables follows the same rule and matches OpenSTA to 1e-6 ps.
+       calculation from the tables follows the same rule and matches OpenSTA within 0.00001 ps.
      - ``HandCalculation.B3S3MatchesOpenSta``, ``HandCalculation.SlewIsTheGreaterOfTheArcsInEitherOrder``;
        ``reports/paths.md``, where every flavour's worst path lies on the sum of XNOR2 stages.
    * - 4
