@@ -13,7 +13,8 @@ export TERM ?= xterm
 # Each timed step prints its time for the log.
 timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
 
-.PHONY: all build test unit sample signoff pending report left-out libraries map paths clean fault-cell fault-sample
+.PHONY: all build test unit sample signoff pending report left-out libraries map paths pin-check clean fault-cell \
+	fault-sample fault-eracm
 
 # MAIN JOB
 # Fits the cards, compiles the model and writes every Liberty file of the configuration, then runs the same cells
@@ -65,6 +66,15 @@ build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD) -j $(JOBS)
 
+# PIN CAPACITANCE CHECK
+# The Table I pin capacitance of every pin, side state and edge of one cell against the charge drawn from the pin's
+# source in a second transient with the committed cards, held to 2 percent.
+PIN_CHECK_CELL := OAI21xp5_ASAP7_75t_R
+PIN_CHECK = $(ERACM) pin-check -j $(JOBS) --cells $(PIN_CHECK_CELL) --build $(dir $(ERACM))pin_check
+
+pin-check: build
+	$(PIN_CHECK)
+
 # TESTS
 # Each step prints its time for the CI log. The kit median of each cell and the pending list are read even when
 # the sign-off fails, and any failure fails the target.
@@ -78,6 +88,7 @@ test: build
 	@$(call timed,$(SAMPLE),CI sample)
 	@status=0; \
 	$(call timed,$(LIBRARIES) && $(MAP),flavour libraries and mapping) || status=1; \
+	$(call timed,$(PIN_CHECK),pin capacitance check) || status=1; \
 	$(call timed,signoff run signoff/eracm.toml,signoff run) || status=1; \
 	$(ERACM) kit-median build/signoff/eracm/models/reference.tt.csv --cells "$(CELLS)" || status=1; \
 	$(ERACM) pending signoff/pending || status=1; \
@@ -107,6 +118,11 @@ fault-cell:
 	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/fault -j $(JOBS) --target eracm
 	build/fault/eracm all -j $(JOBS) --cells $(FAULT_CELL) --models build/fault/models --reports build/fault/reports --liberty liberty/tt
+
+# The program alone, for a fault that the pin capacitance check must catch (make pin-check ERACM=build/fault/eracm).
+fault-eracm:
+	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build build/fault -j $(JOBS) --target eracm
 
 # An L cell of the CI sample, rebuilt in the same way into build/liberty/tt, where the rebuilt check compares it.
 FAULT_SAMPLE_CELL := INVx1_ASAP7_75t_L

@@ -1,4 +1,6 @@
 #include <algorithm>
+#include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <exception>
 #include <fstream>
@@ -11,6 +13,7 @@
 
 #include <CLI/CLI.hpp>
 
+#include "cell/capacitance.h"
 #include "cell/characterise.h"
 #include "fit/fit.h"
 #include "gmid/gmid.h"
@@ -328,6 +331,68 @@ int time_paths(paths::PathsInputs inputs, const std::string& flavours, bool benc
   return failures ? 1 : 0;
 }
 
+// PIN CAPACITANCE CHECK
+// The Table I figures of every pin, side state and edge of each cell against the charge drawn from the pin's source
+// in a second transient with the same cards, held to second_simulation_bound.
+std::string percent(double error) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%+.3f %%", 100 * error);
+  return buffer;
+}
+
+int check_pin_capacitance(run::Pool& pool, const kit::Paths& paths, const Arguments& arguments) {
+  if (!fs::is_regular_file(arguments.osdi)) {
+    throw std::runtime_error(arguments.osdi.string() + ": the compiled model is missing (build the target osdi)");
+  }
+  int failures = 0;
+  for (const auto& name : arguments.cells) {
+    const auto flavour = kit::flavour_of_cell(name);
+    const auto files = cell::eracm_files(arguments.models / "eracm_tt.lib", arguments.osdi);
+    const auto setup = cell::prepare(paths, name, cell::eracm_cards(flavour));
+
+    const auto computed_decks = cell::plan_pin_decks(setup, files, cell::Measurement::charges);
+    const auto drawn_decks = cell::plan_pin_decks(setup, files, cell::Measurement::source);
+    std::vector<run::Job> jobs;
+    for (const auto& deck : computed_decks) jobs.push_back(deck.job);
+    const auto computed_results = pool.run(jobs);
+    jobs.clear();
+    for (const auto& deck : drawn_decks) jobs.push_back(deck.job);
+    const auto drawn_results = pool.run(jobs);
+
+    const auto computed =
+        cell::assemble_states(setup, cell::cell_cards(setup, files), computed_decks, computed_results);
+    const auto drawn = cell::assemble_states(setup, {}, drawn_decks, drawn_results);
+    const auto differences = cell::compare_states(computed, drawn, setup.function);
+
+    std::cout << name << ": Table I against the charge drawn from the pin's source, fF\n";
+    int misses = 0;
+    for (const auto& entry : differences) {
+      const bool miss = !cell::within_bound(entry);
+      misses += miss;
+      std::cout << "  " << entry.state << " " << cell::edge_name(entry.input_edge) << " " << entry.charge << ": "
+                << entry.computed << " against " << entry.drawn << ", " << percent(entry.error())
+                << (miss ? "  MISS" : "") << "\n";
+    }
+    for (const auto definition : cell::definitions()) {
+      std::cout << "  definition " << cell::definition_name(definition) << " (" << cell::definition_about(definition)
+                << "), rise and fall:";
+      for (const auto& [pin, value] : cell::pin_capacitances(setup.function, computed, definition)) {
+        std::cout << " " << pin << " " << value.rise << " " << value.fall;
+      }
+      std::cout << "\n";
+    }
+    const auto& worst = cell::worst_difference(differences);
+    std::cout << name << ": worst " << worst.state << " " << cell::edge_name(worst.input_edge) << " " << worst.charge
+              << " " << percent(worst.error()) << " over " << differences.size() << " figures\n";
+    if (misses) {
+      std::cerr << "eracm pin-check: " << name << ": " << misses << " figures miss the second simulation by more than "
+                << 100 * cell::second_simulation_bound << " percent\n";
+      ++failures;
+    }
+  }
+  return failures ? 1 : 0;
+}
+
 // JOBS
 int list_jobs(run::Pool& pool, const kit::Paths& paths, const Arguments& arguments) {
   const auto cards = cards_of(arguments.cells);
@@ -358,7 +423,10 @@ int list_jobs(run::Pool& pool, const kit::Paths& paths, const Arguments& argumen
       const auto map = arguments.reference ? cell::reference_cards(flavour) : cell::eracm_cards(flavour);
       const auto files =
           arguments.reference ? cell::reference_files(paths) : cell::eracm_files(cards_file, arguments.osdi);
-      for (const auto& deck : cell::plan_decks(cell::prepare(paths, name, map), files)) jobs.push_back(deck.job);
+      const auto setup = cell::prepare(paths, name, map);
+      for (const auto& deck : cell::plan_decks(setup, files)) jobs.push_back(deck.job);
+      const auto measurement = arguments.reference ? cell::Measurement::source : cell::Measurement::charges;
+      for (const auto& deck : cell::plan_pin_decks(setup, files, measurement)) jobs.push_back(deck.job);
     }
   } else {
     std::cerr << "eracm: " << cards_file.string() << " does not exist yet, so no cell deck is listed\n";
@@ -398,7 +466,8 @@ int main(int count, char** values) {
            {"all", "sweeps, extraction, fit, cards and the Liberty files of the cells"},
            {"fit", "sweeps, extraction, fit, parameter files, cards and the extraction report"},
            {"characterise", "the Liberty files of the cells with the fitted cards, or the kit's with --reference"},
-           {"jobs", "the simulations that are not cached yet, one shell line each"}}) {
+           {"jobs", "the simulations that are not cached yet, one shell line each"},
+           {"pin-check", "the Table I pin capacitance of the cells against the charge drawn in a second simulation"}}) {
     commands[name] = app.add_subcommand(name, about);
     add_run_options(*commands[name], arguments, cells, sample);
   }
@@ -547,6 +616,7 @@ int main(int count, char** values) {
     run::Pool pool(arguments.build, arguments.jobs);
 
     if (arguments.command == "jobs") return list_jobs(pool, paths, arguments);
+    if (arguments.command == "pin-check") return check_pin_capacitance(pool, paths, arguments);
     if (arguments.command == "fit") {
       fit_models(pool, paths, arguments);
     } else if (arguments.command == "characterise") {

@@ -8,6 +8,7 @@
 #include <limits>
 #include <set>
 
+#include "cell/capacitance.h"
 #include "deck/deck.h"
 #include "measure/measure.h"
 
@@ -29,7 +30,7 @@ std::string number(double value) {
   return deck::number(std::strtod(buffer, nullptr));
 }
 
-const std::vector<std::string> measure_kinds = {"delay", "slew", "charge", "initial", "final"};
+const std::vector<std::string> measure_kinds = {"delay", "slew", "initial", "final"};
 
 }  // namespace
 
@@ -58,6 +59,7 @@ ModelFiles eracm_files(const std::filesystem::path& card_library, const std::fil
   files.includes = {card_library};
   files.osdi = {osdi};
   files.card_source = card_library.filename().string();
+  files.card_library = card_library;
   return files;
 }
 
@@ -73,7 +75,9 @@ Setup prepare(const kit::Paths& paths, const std::string& cell, const CardMap& c
 
   const kit::Netlist netlist = kit::Netlist::read(paths.netlist(flavour));
   setup.ports = netlist.subcircuit(cell).ports;
-  setup.transistors = kit::flatten_shorted(netlist, cell);
+  const kit::FlatView flat = kit::flatten_view(netlist, cell);
+  setup.transistors = flat.transistors;
+  setup.capacitors = flat.capacitors;
   setup.function = evaluate_function(cell, setup.ports, setup.transistors);
   setup.arcs = find_arcs(setup.function);
   for (int pin = 0; pin < setup.function.inputs_count(); ++pin) pin_sense(setup.arcs, pin);
@@ -85,6 +89,7 @@ Setup prepare(const kit::Paths& paths, const std::string& cell, const CardMap& c
     used.insert(found->second);
   }
   setup.cards.assign(used.begin(), used.end());
+  setup.card_map = cards;
   setup.netlist = kit::rewrite_devices(netlist.closure_text(cell), cards);
 
   const kit::Header& header = setup.header;
@@ -239,7 +244,6 @@ std::string deck_text(const Setup& setup, const Arc& arc, Edge input_edge, std::
         {"output_edge", edge_name(output_edge)},
         {"slew_from", number(vdd * (output_rising ? slew_lower : slew_upper) / 100)},
         {"slew_to", number(vdd * (output_rising ? slew_upper : slew_lower) / 100)},
-        {"start", number(transient.start)},
         {"redirect", k == 0 ? ">" : ">>"},
     };
     loads += deck::expand_file("cell_load.sp", values);
@@ -350,20 +354,7 @@ Tables assemble(const Setup& setup, const ModelFiles& files, const std::vector<D
       delay[deck.slew][k] = measures.at("delay" + index) / header.seconds_per_time_unit;
       transition[deck.slew][k] = slew / header.slew_derate / header.seconds_per_time_unit;
     }
-
-    // PIN CAPACITANCE
-    if (deck.slew == 0) {
-      const double charge = measures.at("charge_0");
-      const double drawn = deck.input_edge == Edge::rise ? -charge : charge;
-      const double capacitance = drawn / vdd / header.farads_per_load_unit;
-      if (!(capacitance > 0))
-        throw CellError("deck " + deck.job.name + ": input " + arc.pin_name + " drew no charge from its source");
-      PinCapacitance& pin = tables.capacitance[arc.pin_name];
-      double& edge_value = deck.input_edge == Edge::rise ? pin.rise : pin.fall;
-      edge_value = std::max(edge_value, capacitance);
-    }
   }
-  check_tables(tables);
   return tables;
 }
 
@@ -374,16 +365,32 @@ Tables characterise(run::Pool& pool, const kit::Paths& paths, const std::string&
   std::vector<run::Job> jobs;
   for (const Deck& deck : decks) jobs.push_back(deck.job);
 
+  // PIN CAPACITANCE
+  // The Table I charges need the eracm cards; the kit's cards give the charge drawn from the pin's source.
+  const bool table_i = !files.card_library.empty();
+  const std::vector<PinDeck> pin_decks =
+      plan_pin_decks(setup, files, table_i ? Measurement::charges : Measurement::source);
+  std::vector<run::Job> pin_jobs;
+  for (const PinDeck& deck : pin_decks) pin_jobs.push_back(deck.job);
+
   const int simulations = pool.simulations();
   const int retries = pool.retries();
   const std::vector<run::Result> results = pool.run(jobs);
+  const int arc_simulations = pool.simulations() - simulations;
+  const std::vector<run::Result> pin_results = pool.run(pin_jobs);
 
   Tables tables = assemble(setup, files, decks, results);
-  tables.counts.decks = static_cast<int>(decks.size());
-  tables.counts.cached = static_cast<int>(
-      std::count_if(results.begin(), results.end(), [](const run::Result& result) { return result.cached; }));
+  tables.states = assemble_states(setup, table_i ? cell_cards(setup, files) : Cards{}, pin_decks, pin_results);
+  tables.capacitance = pin_capacitances(setup.function, tables.states, liberty_definition);
+  check_tables(tables);
+
+  const auto cached = [](const run::Result& result) { return result.cached; };
+  tables.counts.decks = static_cast<int>(decks.size() + pin_decks.size());
+  tables.counts.cached = static_cast<int>(std::count_if(results.begin(), results.end(), cached) +
+                                          std::count_if(pin_results.begin(), pin_results.end(), cached));
   tables.counts.retries = pool.retries() - retries;
-  tables.counts.transients = (pool.simulations() - simulations) * static_cast<int>(setup.grid.load.size());
+  tables.counts.transients = arc_simulations * static_cast<int>(setup.grid.load.size()) +
+                             (pool.simulations() - simulations - arc_simulations);
   return tables;
 }
 

@@ -20,6 +20,7 @@ struct ModelFiles {
   std::vector<std::filesystem::path> includes;  // loaded with .include
   std::vector<std::filesystem::path> osdi;      // loaded by the .spiceinit
   std::string card_source;                      // file name of the cards, for the Liberty comment
+  std::filesystem::path card_library;           // the eracm cards, for the Table I charges; empty for the kit's
 };
 
 // Reference mode keeps the kit's BSIM-CMG cards; eracm mode names eracm_nmos_rvt for nmos_rvt.
@@ -37,8 +38,10 @@ struct Setup {
   Function function;
   std::vector<Arc> arcs;
   std::vector<std::string> ports;             // .subckt order
-  std::vector<kit::Transistor> transistors;   // shorted view, for the drive estimate
+  std::vector<kit::Transistor> transistors;   // shorted view, for the drive estimate and the pin charge
+  std::vector<kit::Capacitor> capacitors;     // on the same nets, for the pin charge
   std::string netlist;                        // closure text with the card map applied
+  CardMap card_map;                           // kit card to the card the netlist text names
   std::vector<std::string> cards;             // cards named by the netlist text, sorted
 };
 
@@ -79,12 +82,13 @@ std::string deck_text(const Setup& setup, const Arc& arc, Edge input_edge, std::
                       bool fallback);
 std::vector<Deck> plan_decks(const Setup& setup, const ModelFiles& files);
 
-// Turns the measures of every deck into tables. Delay and slew come from every point; pin capacitance from the
-// smallest slew and load of each deck, the larger over a pin's arcs.
+// Turns the measures of every deck into delay and slew tables. The pin capacitance is left to capacitance.h.
 Tables assemble(const Setup& setup, const ModelFiles& files, const std::vector<Deck>& decks,
                 const std::vector<run::Result>& results);
 
-// The whole cell: prepare, plan, run on the pool, assemble. Counts cover this call only.
+// The whole cell: prepare, plan, run on the pool, assemble, and the pin capacitance of every side state by
+// capacitance.h, from the Table I charges with the eracm cards and from the charge drawn from the pin's source
+// with the kit's. Counts cover this call only.
 Tables characterise(run::Pool& pool, const kit::Paths& paths, const std::string& cell, const CardMap& cards,
                     const ModelFiles& files, const std::string& corner = "tt");
 

@@ -30,9 +30,17 @@ struct ArcTables {
 };
 
 struct PinCapacitance {
-  double rise = 0;  // fF, charge over the swing with the pin rising
+  double rise = 0;  // fF, with the pin rising, by the definition of capacitance.h
   double fall = 0;
   double value() const { return rise > fall ? rise : fall; }
+};
+
+// Charge over voltage of one side state of a pin, fF, by the edge of the input: over the whole swing and up to the
+// input threshold.
+struct StateCapacitance {
+  Arc state;
+  double rise_whole = 0, rise_threshold = 0;
+  double fall_whole = 0, fall_threshold = 0;
 };
 
 struct Counts {
@@ -50,6 +58,7 @@ struct Tables {
   Grid grid;
   std::vector<ArcTables> arcs;  // one per side state, in the order of find_arcs
   std::map<std::string, PinCapacitance> capacitance;  // by input pin
+  std::vector<StateCapacitance> states;               // every side state of every pin
   std::vector<std::string> cards;  // model cards the decks named, sorted
   std::string card_source;         // file the cards come from, by file name only
   Counts counts;

@@ -1,5 +1,7 @@
+#include <algorithm>
 #include <charconv>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <set>
@@ -331,6 +333,72 @@ std::string model_cards_text(const std::vector<std::filesystem::path>& parameter
 void write_model_cards(const std::filesystem::path& library, const std::vector<std::filesystem::path>& parameter_files,
                        const std::string& command) {
   write_whole(library, model_cards_text(parameter_files, command));
+}
+
+std::map<std::string, model::Parameters> parse_model_cards(const std::string& text, const std::string& source) {
+  std::map<std::string, model::Parameters> cards;
+  std::map<std::string, std::set<std::string>> seen;
+  std::string open;
+  std::istringstream lines(text);
+  std::string line;
+  std::size_t number_of_line = 0;
+
+  const auto close = [&]() {
+    if (open.empty()) return;
+    for (const auto& name : model::parameter_names()) {
+      if (!seen[open].count(name)) throw FitError(source + ": card " + open + " has no " + name);
+    }
+    open.clear();
+  };
+
+  while (std::getline(lines, line)) {
+    ++number_of_line;
+    const std::string where = source + ":" + std::to_string(number_of_line);
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    for (std::string word; stream >> word;) words.push_back(word);
+    if (words.empty() || words.front().front() == '*') continue;
+
+    if (words.front() == ".model") {
+      close();
+      if (words.size() != 3 || words[2] != "eracm") throw FitError(where + ": \"" + line + "\" is not an eracm card");
+      if (cards.count(words[1])) throw FitError(where + ": card " + words[1] + " is repeated");
+      open = words[1];
+      cards[open] = model::Parameters{};
+      continue;
+    }
+    if (words.front() != "+" || open.empty()) throw FitError(where + ": \"" + line + "\" is neither a card nor its continuation");
+
+    for (std::size_t at = 1; at < words.size(); ++at) {
+      const auto equals = words[at].find('=');
+      if (equals == std::string::npos) throw FitError(where + ": \"" + words[at] + "\" is not NAME=VALUE");
+      const std::string name = words[at].substr(0, equals);
+      const std::string value = words[at].substr(equals + 1);
+      const auto& names = model::parameter_names();
+      if (std::find(names.begin(), names.end(), name) == names.end()) {
+        throw FitError(where + ": card " + open + " has an unknown parameter " + name);
+      }
+      if (!seen[open].insert(name).second) throw FitError(where + ": card " + open + " repeats " + name);
+      char* end = nullptr;
+      const double number = std::strtod(value.c_str(), &end);
+      if (value.empty() || end != value.c_str() + value.size() || !std::isfinite(number)) {
+        throw FitError(where + ": \"" + value + "\" is not a number for " + name);
+      }
+      if (name == "type") {
+        if (number != 1 && number != -1) throw FitError(where + ": type must be 1 or -1");
+        cards[open].type = static_cast<int>(number);
+      } else {
+        model::set(cards[open], name, number);
+      }
+    }
+  }
+  close();
+  if (cards.empty()) throw FitError(source + ": no model card");
+  return cards;
+}
+
+std::map<std::string, model::Parameters> read_model_cards(const std::filesystem::path& library) {
+  return parse_model_cards(read_whole(library), library.string());
 }
 
 // EXTRACTION REPORT

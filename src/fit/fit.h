@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <optional>
 #include <stdexcept>
 #include <string>
@@ -250,6 +251,12 @@ ParameterFile read_whole_parameter_file(const std::filesystem::path& file);
 std::string model_cards_text(const std::vector<std::filesystem::path>& parameter_files, const std::string& command);
 void write_model_cards(const std::filesystem::path& library, const std::vector<std::filesystem::path>& parameter_files,
                        const std::string& command);
+
+// The cards of such a library by card name (eracm_nmos_rvt), read back as ngspice reads them: every parameter of
+// model::parameter_names() exactly once a card. A card of another model, an unknown, repeated or missing
+// parameter, a value that is not a plain finite number and a library without a card are errors that name the line.
+std::map<std::string, model::Parameters> parse_model_cards(const std::string& text, const std::string& source);
+std::map<std::string, model::Parameters> read_model_cards(const std::filesystem::path& library);
 
 // reports/extraction.md
 std::string extraction_report_text(const std::vector<Result>& results, const std::string& command);

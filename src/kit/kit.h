@@ -141,4 +141,17 @@ struct Transistor {
 };
 std::vector<Transistor> flatten_shorted(const Netlist& netlist, const std::string& cell);
 
+// The capacitors of the same view, on the same node names. A capacitor whose two ends fall on one node is kept.
+struct Capacitor {
+  std::string name;  // with the path of its instance, x_pm_.../c1
+  std::string first, second;
+  double farads = 0;
+};
+
+struct FlatView {
+  std::vector<Transistor> transistors;
+  std::vector<Capacitor> capacitors;
+};
+FlatView flatten_view(const Netlist& netlist, const std::string& cell);
+
 }  // namespace eracm::kit

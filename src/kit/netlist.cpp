@@ -277,6 +277,10 @@ class Flattener {
   explicit Flattener(const Netlist& netlist) : netlist_(netlist) {}
 
   std::vector<Transistor> run(const std::string& cell) {
+    return view(cell).transistors;
+  }
+
+  FlatView view(const std::string& cell) {
     const Subcircuit& top = netlist_.subcircuit(cell);
     const std::string file = netlist_.path().string();
 
@@ -309,7 +313,8 @@ class Flattener {
       return best;
     };
 
-    std::vector<Transistor> result;
+    FlatView flat;
+    std::vector<Transistor>& result = flat.transistors;
     for (const auto& device : devices_) {
       const std::string where = file + ": cell " + cell + " device " + device.name;
       Transistor transistor;
@@ -330,7 +335,18 @@ class Flattener {
       if (!(transistor.nfin > 0) || !(transistor.length > 0)) throw KitError(where + ": nfin and l must be positive");
       result.push_back(transistor);
     }
-    return result;
+
+    for (const auto& capacitor : capacitors_) {
+      const std::string where = file + ": cell " + cell + " capacitor " + capacitor.name;
+      Capacitor flat_capacitor;
+      flat_capacitor.name = capacitor.name;
+      flat_capacitor.first = name_of(capacitor.nodes[0]);
+      flat_capacitor.second = name_of(capacitor.nodes[1]);
+      flat_capacitor.farads = detail::spice_number(capacitor.value, where);
+      if (!(flat_capacitor.farads >= 0)) throw KitError(where + ": the value must not be negative");
+      flat.capacitors.push_back(flat_capacitor);
+    }
+    return flat;
   }
 
  private:
@@ -340,6 +356,12 @@ class Flattener {
     std::string card;
     std::string nfin;
     std::string length;
+  };
+
+  struct Lumped {
+    std::string name;
+    int nodes[2] = {0, 0};
+    std::string value;
   };
 
   int node(const std::string& key, const std::string& shown) {
@@ -390,6 +412,12 @@ class Flattener {
       const char type = static_cast<char>(std::tolower(static_cast<unsigned char>(element.name[0])));
       if (type == 'r') {
         join(resolve(element.nodes[0], prefix, ports), resolve(element.nodes[1], prefix, ports));
+      } else if (type == 'c') {
+        Lumped capacitor;
+        capacitor.name = prefix + element.name;
+        for (int i = 0; i < 2; ++i) capacitor.nodes[i] = resolve(element.nodes[i], prefix, ports);
+        capacitor.value = element.value;
+        capacitors_.push_back(capacitor);
       } else if (type == 'm') {
         Device device;
         device.name = prefix + element.name;
@@ -425,6 +453,7 @@ class Flattener {
   std::vector<std::string> keys_;
   std::vector<std::string> shown_;  // cell-level name as written, empty inside instances
   std::vector<Device> devices_;
+  std::vector<Lumped> capacitors_;
 };
 
 }  // namespace
@@ -432,5 +461,7 @@ class Flattener {
 std::vector<Transistor> flatten_shorted(const Netlist& netlist, const std::string& cell) {
   return Flattener(netlist).run(cell);
 }
+
+FlatView flatten_view(const Netlist& netlist, const std::string& cell) { return Flattener(netlist).view(cell); }
 
 }  // namespace eracm::kit

@@ -134,9 +134,9 @@ TEST(Deck, RisingInputOfANegativeArc) {
   EXPECT_TRUE(contains(deck, "alter cload 2e-15"));
   EXPECT_TRUE(contains(deck, "meas tran delay_0 trig v(A) val=0.35 rise=1 targ v(Y) val=0.35 fall=1"));
   EXPECT_TRUE(contains(deck, "meas tran slew_1 trig v(Y) val=0.63 fall=1 targ v(Y) val=0.07 fall=1"));
-  EXPECT_TRUE(contains(deck, "meas tran charge_1 integ i(vpin) from=2e-11 to="));
-  EXPECT_TRUE(contains(deck, "print delay_0 slew_0 charge_0 initial_0 final_0 > measures.txt"));
-  EXPECT_TRUE(contains(deck, "print delay_1 slew_1 charge_1 initial_1 final_1 >> measures.txt"));
+  EXPECT_FALSE(contains(deck, "integ i(vpin)"));
+  EXPECT_TRUE(contains(deck, "print delay_0 slew_0 initial_0 final_0 > measures.txt"));
+  EXPECT_TRUE(contains(deck, "print delay_1 slew_1 initial_1 final_1 >> measures.txt"));
   EXPECT_FALSE(contains(deck, "{{"));
 }
 
@@ -201,7 +201,7 @@ TEST(Deck, PlanCoversEveryArcEdgeAndSlew) {
     names.insert(deck.job.name);
     EXPECT_EQ(deck.job.spiceinit, "osdi build/eracm.osdi\n");
     EXPECT_EQ(deck.job.inputs.size(), 2u);
-    EXPECT_EQ(deck.expected.size(), 5 * setup.grid.load.size());
+    EXPECT_EQ(deck.expected.size(), 4 * setup.grid.load.size());
     EXPECT_FALSE(deck.job.fallback.empty());
   }
   EXPECT_EQ(names.size(), decks.size());
@@ -225,12 +225,11 @@ TEST(Deck, CardMapsOfBothModes) {
 
 // ASSEMBLY
 struct Point {
-  double delay, slew, charge, initial, final_level;
+  double delay, slew, initial, final_level;
 };
 
 // Writes measures.txt for every deck: delay (1 + slew index + load index / 10) ps for a rising output and
-// 3 ps more for a falling one, output slew twice the delay, and a charge of 0.5 fF x 0.7 V with the sign of
-// the input edge.
+// 3 ps more for a falling one, and output slew twice the delay.
 std::vector<eracm::run::Result> write_results(const CellSetup& setup, const std::vector<eracm::cell::Deck>& decks,
                                               const std::string& folder,
                                               const std::function<void(std::size_t, std::size_t, Point&)>& edit) {
@@ -246,13 +245,11 @@ std::vector<eracm::run::Result> write_results(const CellSetup& setup, const std:
       Point point;
       point.delay = (1 + deck.slew + 0.1 * k + (output_rises ? 0 : 3) + 0.01 * deck.arc) * 1e-12;
       point.slew = 2 * point.delay;
-      point.charge = (deck.input_edge == Edge::rise ? -1 : 1) * (0.5 + 0.01 * deck.arc) * 0.7e-15;
       point.initial = output_rises ? 0.001 : 0.699;
       point.final_level = output_rises ? 0.7 : 0.0;
       if (edit) edit(d, k, point);
       out << "delay_" << k << " = " << point.delay << "\n"
           << "slew_" << k << " = " << point.slew << "\n"
-          << "charge_" << k << " = " << point.charge << "\n"
           << "initial_" << k << " = " << point.initial << "\n"
           << "final_" << k << " = " << point.final_level << "\n";
     }
@@ -275,39 +272,8 @@ TEST(Assemble, TablesInLibraryUnits) {
   EXPECT_NEAR(tables.arcs[1].cell_rise[1][1], 2.11, 1e-9);
   EXPECT_NEAR(tables.arcs[1].fall_transition[1][1], 2 * 5.11 / 0.5, 1e-9);
   EXPECT_NEAR(tables.arcs[1].rise_transition[0][1], 2 * 1.11 / 0.5, 1e-9);
-
-  // Pin A: the larger charge of its two arcs, 0.51 fF.
-  EXPECT_NEAR(tables.capacitance.at("A").rise, 0.51, 1e-9);
-  EXPECT_NEAR(tables.capacitance.at("A").fall, 0.51, 1e-9);
-  EXPECT_NEAR(tables.capacitance.at("C").rise, 0.55, 1e-9);
+  EXPECT_TRUE(tables.capacitance.empty());
   EXPECT_EQ(tables.card_source, "eracm_tt.lib");
-}
-
-TEST(Assemble, LargerChargeOfEitherArcOrder) {
-  const CellSetup setup = majority_setup();
-  const auto decks = eracm::cell::plan_decks(setup, test_files());
-  for (std::size_t larger : {0u, 1u}) {
-    const auto results = write_results(setup, decks, "assemble_charge_" + std::to_string(larger),
-                                       [&](std::size_t d, std::size_t, Point& point) {
-                                         if (decks[d].arc == larger && decks[d].input_edge == Edge::fall)
-                                           point.charge = 0.9 * 0.7e-15;
-                                       });
-    const auto tables = eracm::cell::assemble(setup, test_files(), decks, results);
-    EXPECT_NEAR(tables.capacitance.at("A").fall, 0.9, 1e-9) << larger;
-    EXPECT_NEAR(tables.capacitance.at("A").rise, 0.51, 1e-9) << larger;
-    EXPECT_NEAR(tables.capacitance.at("A").value(), 0.9, 1e-9) << larger;
-  }
-}
-
-TEST(Assemble, CapacitanceComesFromTheSmallestSlewAndLoad) {
-  const CellSetup setup = majority_setup();
-  const auto decks = eracm::cell::plan_decks(setup, test_files());
-  const auto results =
-      write_results(setup, decks, "assemble_point", [&](std::size_t d, std::size_t k, Point& point) {
-        if (decks[d].slew != 0 || k != 0) point.charge *= 3;
-      });
-  const auto tables = eracm::cell::assemble(setup, test_files(), decks, results);
-  EXPECT_NEAR(tables.capacitance.at("B").rise, 0.53, 1e-9);
 }
 
 void expect_assembly_failure(const std::string& folder, const std::function<void(std::size_t, std::size_t, Point&)>& edit) {
@@ -337,12 +303,6 @@ TEST(Assemble, OutputThatEndsAwayFromItsRailFails) {
   // 0.071 V is just past a tenth of the swing from ground or the supply.
   expect_assembly_failure("end_off_rail", [](std::size_t d, std::size_t, Point& point) {
     if (d == 2) point.final_level = point.final_level > 0.35 ? 0.7 - 0.071 : 0.071;
-  });
-}
-
-TEST(Assemble, ChargeOfTheWrongSignFails) {
-  expect_assembly_failure("wrong_charge", [](std::size_t d, std::size_t k, Point& point) {
-    if (d == 0 && k == 0) point.charge = -point.charge;
   });
 }
 

@@ -10,6 +10,7 @@
 #include <string>
 #include <vector>
 
+#include "cell/capacitance.h"
 #include "cell/characterise.h"
 #include "fit/fit.h"
 #include "measure/measure.h"
@@ -183,13 +184,12 @@ Calculation calculate(const eracm::kit::Paths& paths, const eracm::cell::Setup& 
 }
 
 // MEASUREMENT
-// The pin's rise and fall decks at the smallest slew, run as the flow runs them with the fitted cards. The charge of
-// the smallest load over one supply, in F.
+// The pin's charges decks with the fitted cards, run as the flow runs them, and their Table I figures in F.
 struct Measured {
-  double rise = 0;
+  double rise = 0;  // whole swing
   double fall = 0;
-  double rise_charge = 0;  // C, as ngspice integrates i(vpin)
-  double fall_charge = 0;
+  double rise_threshold = 0;
+  double fall_threshold = 0;
 };
 
 Measured measure(const eracm::cell::Setup& setup) {
@@ -197,33 +197,16 @@ Measured measure(const eracm::cell::Setup& setup) {
   if (!std::filesystem::exists(osdi))
     throw std::runtime_error(osdi.string() + " is missing, build the osdi target into this build folder first");
   const auto files = eracm::cell::eracm_files(source / "models" / "eracm_tt.lib", osdi);
-  const auto decks = eracm::cell::plan_decks(setup, files);
-
-  std::vector<const eracm::cell::Deck*> chosen;
-  for (auto edge : {eracm::cell::Edge::rise, eracm::cell::Edge::fall}) {
-    const eracm::cell::Deck* found = nullptr;
-    for (const auto& deck : decks) {
-      if (setup.arcs[deck.arc].pin_name != pin || deck.input_edge != edge || deck.slew != 0) continue;
-      if (found != nullptr) throw std::runtime_error(cell + ": pin " + pin + " has more than one arc");
-      found = &deck;
-    }
-    if (found == nullptr) throw std::runtime_error(cell + ": no deck for pin " + pin);
-    chosen.push_back(found);
-  }
-
+  const auto decks = eracm::cell::plan_pin_decks(setup, files, eracm::cell::Measurement::charges);
+  std::vector<eracm::run::Job> jobs;
+  for (const auto& deck : decks) jobs.push_back(deck.job);
   eracm::run::Pool pool(scratch / "pool", 2);
-  const auto results = pool.run({chosen[0]->job, chosen[1]->job});
-  const auto charge = [&](std::size_t i) {
-    return eracm::measure::read_measures(results[i].folder / "measures.txt", chosen[i]->job.name, chosen[i]->expected)
-        .at("charge_0");
-  };
+  const auto states = eracm::cell::assemble_states(setup, eracm::cell::cell_cards(setup, files), decks, pool.run(jobs));
+  if (states.size() != 1) throw std::runtime_error(cell + ": pin " + pin + " has more than one side state");
 
-  Measured measured;
-  measured.rise_charge = charge(0);
-  measured.fall_charge = charge(1);
-  measured.rise = std::abs(measured.rise_charge) / setup.header.nom_voltage;
-  measured.fall = std::abs(measured.fall_charge) / setup.header.nom_voltage;
-  return measured;
+  const double unit = setup.header.farads_per_load_unit;
+  return {states[0].rise_whole * unit, states[0].fall_whole * unit, states[0].rise_threshold * unit,
+          states[0].fall_threshold * unit};
 }
 
 std::string femto(double farads) {
@@ -236,9 +219,8 @@ std::string femto(double farads) {
 // netlist C from the pin's net to a rail, C_couple the netlist C from the pin's net to Y, and C_gs, C_gd the
 // Table I capacitances with overlap of the fitted cards at the switching point (A = Y = nom_voltage/2). C_gd and
 // C_couple count twice because Y swings one supply against A. With the committed R_n.param and R_p.param the
-// parts are 0.1299 + 2 x 0.0797 + 0.1659 + 2 x 0.0657 = 0.587 fF, against 0.614 fF drawn in the last run. The
-// larger of rise and fall, and each of them, must lie within the bound. The drawn charge must have the sign of its
-// edge, which a swapped edge flips.
+// parts are 0.1299 + 2 x 0.0797 + 0.1659 + 2 x 0.0657 = 0.587 fF, against 0.613 fF over the whole swing in the last
+// run. The whole-swing figure of either edge must lie within the bound.
 TEST(PinCapacitance, InverterPinAAgainstTheCalculation) {
   const auto paths = eracm::kit::Paths::from_environment();
   const auto setup = eracm::cell::prepare(paths, cell, eracm::cell::eracm_cards(eracm::kit::Flavour::R));
@@ -260,16 +242,53 @@ TEST(PinCapacitance, InverterPinAAgainstTheCalculation) {
   RecordProperty("fall_fF", femto(measured.fall));
 
   // COMPARISON
-  // The source delivers the charge on a rising input and takes it back on a falling one.
-  EXPECT_LT(measured.rise_charge, 0);
-  EXPECT_GT(measured.fall_charge, 0);
   const std::string parts = "calculation " + femto(expected) + " fF = " + femto(calculation.grounded) + " + 2 x " +
                             femto(calculation.coupled) + " + " + femto(calculation.gate_source) + " + 2 x " +
                             femto(calculation.gate_drain) + ", rise " + femto(measured.rise) + " fF, fall " +
                             femto(measured.fall) + " fF";
-  EXPECT_NEAR(std::max(measured.rise, measured.fall), expected, tolerance * expected) << parts;
   EXPECT_NEAR(measured.rise, expected, tolerance * expected) << parts;
   EXPECT_NEAR(measured.fall, expected, tolerance * expected) << parts;
+}
+
+// INVx1 pin A over the whole swing against the model's charges at the two rails: both devices' gate charge with A at
+// the supply and Y at ground less that with A at ground and Y at the supply, and the netlist capacitors, the
+// coupling to Y twice. The transient settles to the rails within millivolts, so 0.5 percent is ample, and the same sum
+// with Y held at its starting level (the Miller charge left out) must miss by more.
+TEST(PinCapacitance, InverterWholeSwingAgainstTheModelAtTheRails) {
+  const auto paths = eracm::kit::Paths::from_environment();
+  const auto setup = eracm::cell::prepare(paths, cell, eracm::cell::eracm_cards(eracm::kit::Flavour::R));
+  const auto netlist = eracm::kit::Netlist::read(paths.netlist(eracm::kit::Flavour::R));
+  const NetCapacitance net = net_capacitance(netlist, setup.function.output);
+  const auto n_type = eracm::fit::read_parameter_file(source / "models" / "R_n.param");
+  const auto p_type = eracm::fit::read_parameter_file(source / "models" / "R_p.param");
+  const double vdd = setup.header.nom_voltage;
+  const double celsius = setup.header.nom_temperature;
+
+  const auto gate_charge = [&](double a, double y) {
+    double charge = 0;
+    for (const auto& transistor : setup.transistors) {
+      if (lower(transistor.gate) != lower(pin)) continue;
+      const bool n_device = transistor.polarity > 0;
+      const double rail_voltage = n_device ? 0.0 : vdd;
+      const eracm::model::Instance instance{transistor.length, transistor.nfin};
+      charge += eracm::model::evaluate(n_device ? n_type : p_type, instance, {y, a, rail_voltage, rail_voltage}, celsius).qg;
+    }
+    return charge;
+  };
+  const double hand =
+      (gate_charge(vdd, 0) - gate_charge(0, vdd) + net.grounded * vdd + net.coupled * 2 * vdd) / vdd;
+  const double without_miller = (gate_charge(vdd, vdd) - gate_charge(0, vdd) + net.grounded * vdd + net.coupled * vdd) / vdd;
+
+  const Measured measured = measure(setup);
+  const std::string parts = "hand " + femto(hand) + " fF, rise " + femto(measured.rise) + " fF, fall " +
+                            femto(measured.fall) + " fF";
+  EXPECT_NEAR(measured.rise, hand, 0.005 * hand) << parts;
+  EXPECT_NEAR(measured.fall, hand, 0.005 * hand) << parts;
+  EXPECT_GT(std::abs(measured.rise - without_miller), 0.005 * hand) << "without the Miller charge " << femto(without_miller);
+
+  // Up to the threshold the output has barely moved, so the figure lies well below the whole swing.
+  EXPECT_LT(measured.rise_threshold, 0.9 * measured.rise);
+  EXPECT_LT(measured.fall_threshold, 0.9 * measured.fall);
 }
 
 // The same calculation with the Miller term left out (C_gd and C_couple once) and doubled (C_gd and C_couple three

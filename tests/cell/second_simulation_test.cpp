@@ -4,6 +4,7 @@
 #include <fstream>
 #include <sstream>
 
+#include "cell/capacitance.h"
 #include "cell/characterise.h"
 #include "deck/deck.h"
 #include "measure/measure.h"
@@ -21,8 +22,10 @@ std::string read(const std::filesystem::path& file) {
 }
 
 // One characterisation deck of NAND3xp33 (pin A rising, smallest slew) on the pool, against a deck written apart
-// from the templates with tighter options, crossing times taken one by one and the charge read on a series source. Delay,
-// slew and pin capacitance must agree to 1 percent at the smallest and largest load.
+// from the templates with tighter options, crossing times taken one by one and the charge read on a series source.
+// Delay and slew must agree to 1 percent at the smallest and largest load. The charge over the whole swing does not
+// depend on the ramp, so the pin deck of the same state (20 ps, source kind) must give the hand deck's capacitance
+// to 1 percent too.
 TEST(SecondSimulation, Nand3PinARisingAtTheSmallestSlew) {
   const auto paths = eracm::kit::Paths::from_environment();
   const std::string cell = "NAND3xp33_ASAP7_75t_R";
@@ -39,8 +42,16 @@ TEST(SecondSimulation, Nand3PinARisingAtTheSmallestSlew) {
     if (setup.arcs[deck.arc].pin_name == "A" && deck.input_edge == eracm::cell::Edge::rise && deck.slew == 0)
       chosen = &deck;
   ASSERT_NE(chosen, nullptr);
+  const auto pin_decks = eracm::cell::plan_pin_decks(setup, files, eracm::cell::Measurement::source);
+  const eracm::cell::PinDeck* pin_deck = nullptr;
+  const auto states = eracm::cell::side_states(setup.function);
+  for (const auto& deck : pin_decks)
+    if (states[deck.state].label(setup.function) == "A_B1_C1" && deck.input_edge == eracm::cell::Edge::rise)
+      pin_deck = &deck;
+  ASSERT_NE(pin_deck, nullptr);
+
   eracm::run::Pool pool(scratch / "pool", 1);
-  const auto results = pool.run({chosen->job});
+  const auto results = pool.run({chosen->job, pin_deck->job});
   const auto ours = eracm::measure::read_measures(results[0].folder / "measures.txt", chosen->job.name,
                                                   chosen->expected);
 
@@ -69,7 +80,10 @@ TEST(SecondSimulation, Nand3PinARisingAtTheSmallestSlew) {
   EXPECT_NEAR(ours.at("slew_0"), hand.at("slew_small"), tolerance(hand.at("slew_small")));
   EXPECT_NEAR(ours.at("delay_12"), hand.at("delay_large"), tolerance(hand.at("delay_large")));
   EXPECT_NEAR(ours.at("slew_12"), hand.at("slew_large"), tolerance(hand.at("slew_large")));
-  EXPECT_NEAR(-ours.at("charge_0") / 0.7, hand.at("capacitance"), tolerance(hand.at("capacitance")));
+  const auto drawn = eracm::measure::read_measures(results[1].folder / "measures.txt", pin_deck->job.name,
+                                                   pin_deck->expected);
+  const double whole = -drawn.at("drawn_final") / (drawn.at("pin_final") - drawn.at("pin_start"));
+  EXPECT_NEAR(whole, hand.at("capacitance"), tolerance(hand.at("capacitance")));
 }
 
 }  // namespace

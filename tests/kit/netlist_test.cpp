@@ -339,6 +339,29 @@ TEST(Flatten, KitCellSetInEveryFlavour) {
   }
 }
 
+// The capacitors of the flat view, on the names of the transistors' nets: c1 of PM_INV%A sits on A (its node 2
+// reaches A through r1 and r2), c1 of PM_INV%Y on Y, and cc_1 couples A and Y.
+TEST(Flatten, CapacitorsOnTheShortedNets) {
+  const auto view = eracm::kit::flatten_view(cases_netlist(), "INVx1_ASAP7_75t_R");
+  EXPECT_EQ(view.transistors.size(), 2u);
+  ASSERT_EQ(view.capacitors.size(), 3u);
+  EXPECT_EQ(view.capacitors[0].name, "x_pm_inv%a/c1");
+  EXPECT_EQ(view.capacitors[0].first, "A");
+  EXPECT_EQ(view.capacitors[0].second, "VSS");
+  EXPECT_DOUBLE_EQ(view.capacitors[0].farads, 0.01e-15);
+  EXPECT_EQ(view.capacitors[1].first, "Y");
+  EXPECT_DOUBLE_EQ(view.capacitors[1].farads, 0.02e-15);
+  EXPECT_EQ(view.capacitors[2].name, "cc_1");
+  EXPECT_EQ(view.capacitors[2].first, "A");
+  EXPECT_EQ(view.capacitors[2].second, "Y");
+  EXPECT_EQ(view.transistors[0].gate, "A");
+}
+
+TEST(Flatten, CapacitorWithAGarbledValueFails) {
+  expect_names(error_of([] { eracm::kit::flatten_view(cases_netlist(), "BAD_CAPACITOR"); }),
+               {"BAD_CAPACITOR", "c7"});
+}
+
 TEST(Flatten, FailuresNameTheProblem) {
   expect_names(error_of([] { eracm::kit::flatten_shorted(cases_netlist(), "SHORTED"); }), {"SHORTED", "A", "Y"});
   expect_names(error_of([] { eracm::kit::flatten_shorted(cases_netlist(), "WRONG_COUNT"); }), {"x1", "PM_INV%Y"});

@@ -68,3 +68,9 @@ r1 n_a n_b 1
 M0 Y A n_a VSS nmos_rvt l=20n nfin=1
 r1 n_b n_a 1
 .ends
+
+* A capacitor whose value is not a number
+.subckt BAD_CAPACITOR VSS A Y
+M0 Y A VSS VSS nmos_rvt L=2e-08 W=8.1e-08 nfin=3
+c7 A Y 0.01q
+.ends

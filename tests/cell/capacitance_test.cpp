@@ -1,0 +1,475 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "../model/cards.h"
+#include "cell/capacitance.h"
+#include "measure/measure.h"
+
+namespace {
+
+using eracm::cell::CellError;
+using eracm::cell::Definition;
+using eracm::cell::Edge;
+using eracm::cell::Measurement;
+using eracm::cell::StateCapacitance;
+using eracm::model::testing::n_card;
+using eracm::model::testing::p_card;
+
+const std::filesystem::path cases = std::filesystem::path(ERACM_SOURCE_DIR) / "tests" / "cases" / "cell";
+const std::filesystem::path scratch = std::filesystem::path(ERACM_BINARY_DIR) / "scratch" / "capacitance";
+
+bool contains(const std::string& text, const std::string& fragment) { return text.find(fragment) != std::string::npos; }
+
+eracm::kit::Header test_header() {
+  eracm::kit::Header header;
+  header.time_unit = "1ps";
+  header.capacitive_load_unit = "1,ff";
+  header.nom_voltage = 0.7;
+  header.nom_temperature = 25;
+  header.slew_lower_rise = header.slew_lower_fall = 10;
+  header.slew_upper_rise = header.slew_upper_fall = 90;
+  header.input_threshold_rise = header.input_threshold_fall = 50;
+  header.output_threshold_rise = header.output_threshold_fall = 50;
+  header.slew_derate = 1;
+  header.voltage_map = {{"VDD", 0.7}, {"VSS", 0}};
+  header.seconds_per_time_unit = 1e-12;
+  header.farads_per_load_unit = 1e-15;
+  return header;
+}
+
+// TESTNAND3C of tests/cases/cell/capacitance.sp on a grid that holds the 20 ps of the pin decks.
+eracm::cell::Setup nand3_setup() {
+  const auto netlist = eracm::kit::Netlist::read(cases / "capacitance.sp");
+  eracm::cell::Setup setup;
+  setup.cell = "TESTNAND3C";
+  setup.header = test_header();
+  setup.grid = {{10, 20, 40}, {0.5, 1}};
+  setup.ports = netlist.subcircuit("TESTNAND3C").ports;
+  const auto flat = eracm::kit::flatten_view(netlist, "TESTNAND3C");
+  setup.transistors = flat.transistors;
+  setup.capacitors = flat.capacitors;
+  setup.function = eracm::cell::evaluate_function("TESTNAND3C", setup.ports, setup.transistors);
+  setup.arcs = eracm::cell::find_arcs(setup.function);
+  setup.card_map = {{"nmos_rvt", "eracm_nmos_rvt"}, {"pmos_rvt", "eracm_pmos_rvt"}};
+  setup.netlist = eracm::kit::rewrite_devices(netlist.closure_text("TESTNAND3C"), setup.card_map);
+  setup.cards = {"eracm_nmos_rvt", "eracm_pmos_rvt"};
+  return setup;
+}
+
+eracm::cell::ModelFiles test_files() { return eracm::cell::eracm_files("models/eracm_tt.lib", "build/eracm.osdi"); }
+
+eracm::cell::Cards test_cards() { return {{"nmos_rvt", n_card()}, {"pmos_rvt", p_card()}}; }
+
+// SIDE STATES
+TEST(SideStates, EveryLevelOfTheOtherInputsInVectorOrder) {
+  const auto setup = nand3_setup();
+  const auto states = eracm::cell::side_states(setup.function);
+  ASSERT_EQ(states.size(), 12u);
+  EXPECT_EQ(states[0].label(setup.function), "A_B0_C0");
+  EXPECT_EQ(states[1].label(setup.function), "A_B1_C0");
+  EXPECT_EQ(states[2].label(setup.function), "A_B0_C1");
+  EXPECT_EQ(states[3].label(setup.function), "A_B1_C1");
+  EXPECT_EQ(states[4].label(setup.function), "B_A0_C0");
+  EXPECT_EQ(states[11].label(setup.function), "C_A1_B1");
+  EXPECT_EQ(states[5].vector(1), 0b011);
+}
+
+// PIN NET
+TEST(PinNet, DevicesCapacitorsAndNetsOfPinA) {
+  const auto setup = nand3_setup();
+  const auto net = eracm::cell::pin_net(setup, "A");
+  ASSERT_EQ(net.devices.size(), 2u);
+  EXPECT_EQ(net.devices[0].name, "MN1");
+  EXPECT_EQ(net.devices[1].name, "MP1");
+  EXPECT_EQ(net.nets, (std::vector<std::string>{"A", "Y", "n1", "VSS", "VDD"}));
+
+  // c1 and c2 of the parasitic network, cc_1, cc_2 and cc_4 at the cell's level, whose far end falls on A too.
+  std::vector<std::string> names;
+  for (const auto& capacitor : net.capacitors) names.push_back(capacitor.name);
+  EXPECT_EQ(names, (std::vector<std::string>{"x_pm_testnand3c%a/c1", "x_pm_testnand3c%a/c2", "cc_1", "cc_2"}));
+  EXPECT_NEAR(net.capacitors[2].farads, 0.03e-15, 1e-30);
+}
+
+TEST(PinNet, PinWithoutAGateFails) {
+  auto setup = nand3_setup();
+  setup.transistors.erase(setup.transistors.begin());
+  setup.transistors.erase(setup.transistors.begin() + 2);
+  EXPECT_THROW(eracm::cell::pin_net(setup, "A"), CellError);
+}
+
+// GATE CHARGE
+// The channel part is Table I's -(Q_I + Q_B) = -Q_I/n, with the sign of the type, and the overlaps are the card's
+// per-fin values times the fins and the terminal differences.
+TEST(GateCharge, PartsAgainstTableI) {
+  eracm::kit::Transistor device;
+  device.nfin = 3;
+  device.length = 20e-9;
+  for (const auto& card : {n_card(), p_card()}) {
+    const eracm::model::Terminals terminals =
+        card.type == 1 ? eracm::model::Terminals{0.45, 0.6, 0.05, 0} : eracm::model::Terminals{0.25, 0.1, 0.65, 0.7};
+    const auto part = eracm::cell::gate_charge(card, device, terminals, 25);
+    const auto state = eracm::model::evaluate(card, {20e-9, 3}, terminals, 25);
+    EXPECT_NEAR(part.channel, -card.type * state.qi / card.n, 1e-12 * std::fabs(state.qi)) << card.type;
+    EXPECT_NEAR(part.source_overlap, card.cgso * 3 * (terminals.vg - terminals.vs), 1e-30);
+    EXPECT_NEAR(part.drain_overlap, card.cgdo * 3 * (terminals.vg - terminals.vd), 1e-30);
+    EXPECT_NEAR(part.channel + part.source_overlap + part.drain_overlap, state.qg, 1e-12 * std::fabs(state.qg));
+  }
+}
+
+// PIN CHARGE AT ONE BIAS
+// Pin A of TESTNAND3C with A = 0.3 V, Y = 0.6 V and n1 = 0.1 V, by hand: the gate charge of MN1 and MP1 from the
+// model, 0.07 fF to ground, 0.03 fF to Y and 0.01 fF to n1 (cc_4 lies inside the net).
+TEST(PinCharge, OneBiasByHand) {
+  const auto setup = nand3_setup();
+  const auto net = eracm::cell::pin_net(setup, "A");
+  const eracm::cell::Volts volts = {{"A", 0.3}, {"Y", 0.6}, {"n1", 0.1}, {"VSS", 0}, {"VDD", 0.7}};
+  const double computed = eracm::cell::pin_charge(net, test_cards(), volts, 25);
+
+  const double n_gate = eracm::model::evaluate(n_card(), {20e-9, 2}, {0.6, 0.3, 0.1, 0}, 25).qg;
+  const double p_gate = eracm::model::evaluate(p_card(), {20e-9, 2}, {0.6, 0.3, 0.7, 0.7}, 25).qg;
+  const double hand = n_gate + p_gate + 0.07e-15 * 0.3 + 0.03e-15 * (0.3 - 0.6) + 0.01e-15 * (0.3 - 0.1);
+  EXPECT_NEAR(computed, hand, 1e-12 * std::fabs(hand));
+
+  // The drain overlap alone, 2 fins of each card times V_G - V_D = -0.3 V, is well past the tolerance above.
+  const double drain_overlap = (n_card().cgdo + p_card().cgdo) * 2 * (0.3 - 0.6);
+  EXPECT_GT(std::fabs(drain_overlap), 1e-3 * std::fabs(hand));
+}
+
+TEST(PinCharge, MissingVoltageOrCardFails) {
+  const auto setup = nand3_setup();
+  const auto net = eracm::cell::pin_net(setup, "A");
+  const eracm::cell::Volts volts = {{"A", 0.3}, {"Y", 0.6}, {"n1", 0.1}, {"VSS", 0}};
+  EXPECT_THROW(eracm::cell::pin_charge(net, test_cards(), volts, 25), CellError);
+  const eracm::cell::Volts all = {{"A", 0.3}, {"Y", 0.6}, {"n1", 0.1}, {"VSS", 0}, {"VDD", 0.7}};
+  EXPECT_THROW(eracm::cell::pin_charge(net, {{"nmos_rvt", n_card()}}, all, 25), CellError);
+}
+
+// FLOATING NODES
+TEST(Floating, StackNodeTakesTheRailOfTheOtherLevel) {
+  const auto setup = nand3_setup();
+  const auto states = eracm::cell::side_states(setup.function);
+
+  // A with B = 0, C = 1: n1 floats with A at 0 and joins Y, at 1, with A at 1.
+  const auto a_b0_c1 = states[2];
+  ASSERT_EQ(a_b0_c1.label(setup.function), "A_B0_C1");
+  EXPECT_EQ(eracm::cell::floating_levels(setup, a_b0_c1, Edge::rise), (std::map<std::string, int>{{"n1", 1}}));
+  // Falling, A starts at 1, where n1 is joined to Y.
+  EXPECT_TRUE(eracm::cell::floating_levels(setup, a_b0_c1, Edge::fall).empty());
+
+  // A with B = 1, C = 1: n1 and n2 reach ground at both levels.
+  EXPECT_TRUE(eracm::cell::floating_levels(setup, states[3], Edge::rise).empty());
+
+  // B with A = 0, C = 0: n1 and n2 float at both levels, so no rail is given and the operating point holds them.
+  ASSERT_EQ(states[4].label(setup.function), "B_A0_C0");
+  EXPECT_TRUE(eracm::cell::floating_levels(setup, states[4], Edge::rise).empty());
+}
+
+// DECKS
+TEST(PinDeck, ChargesDeckProbesTheNetsAndHoldsTheFloatingNode) {
+  const auto setup = nand3_setup();
+  const auto states = eracm::cell::side_states(setup.function);
+  const std::string deck =
+      eracm::cell::pin_deck_text(setup, states[2], Edge::rise, test_files(), Measurement::charges, false);
+  EXPECT_EQ(deck.rfind("eracm TESTNAND3C pin A state A_B0_C1 input rise slew 20 x 1ps charges\n", 0), 0u);
+  EXPECT_TRUE(contains(deck, "vpin A 0 pwl(0 0 2e-11 0 4.5e-11 0.7)"));
+  EXPECT_TRUE(contains(deck, "vside_B B 0 0\nvside_C C 0 0.7"));
+  EXPECT_TRUE(contains(deck, "cload Y 0 5e-16"));
+  EXPECT_TRUE(contains(deck, ".ic v(xcell.n1)=0.7"));
+
+  // The input crosses 0.35 V halfway along the 25 ps ramp.
+  EXPECT_TRUE(contains(deck, "meas tran start_0 find v(a) at=0"));
+  EXPECT_TRUE(contains(deck, "meas tran threshold_0 find v(a) at=3.25e-11"));
+  EXPECT_TRUE(contains(deck, "meas tran threshold_2 find v(xcell.n1) at=3.25e-11"));
+  EXPECT_TRUE(contains(deck, "let final_4 = v(vdd)[length(v(vdd)) - 1]"));
+  EXPECT_FALSE(contains(deck, "start_5"));
+  EXPECT_TRUE(contains(deck, "print start_0 threshold_0 final_0 > measures.txt"));
+  EXPECT_TRUE(contains(deck, "print start_1 threshold_1 final_1 >> measures.txt"));
+}
+
+TEST(PinDeck, SourceDeckIntegratesToTheThresholdAndTheEnd) {
+  const auto setup = nand3_setup();
+  const auto states = eracm::cell::side_states(setup.function);
+  const std::string deck =
+      eracm::cell::pin_deck_text(setup, states[3], Edge::fall, test_files(), Measurement::source, false);
+  EXPECT_TRUE(contains(deck, "vpin A 0 pwl(0 0.7 2e-11 0.7 4.5e-11 0)"));
+  EXPECT_TRUE(contains(deck, "meas tran drawn_threshold integ i(vpin) from=0 to=3.25e-11"));
+  EXPECT_TRUE(contains(deck, "meas tran drawn_final integ i(vpin) from=0 to="));
+  EXPECT_FALSE(contains(deck, ".ic"));
+}
+
+TEST(PinDeck, ThresholdInstantFollowsTheKitThreshold) {
+  auto setup = nand3_setup();
+  setup.header.input_threshold_rise = 40;
+  setup.header.input_threshold_fall = 40;
+  const auto states = eracm::cell::side_states(setup.function);
+  const std::string rise =
+      eracm::cell::pin_deck_text(setup, states[3], Edge::rise, test_files(), Measurement::source, false);
+  const std::string fall =
+      eracm::cell::pin_deck_text(setup, states[3], Edge::fall, test_files(), Measurement::source, false);
+  EXPECT_TRUE(contains(rise, "to=3e-11")) << rise;   // 20 ps + 0.4 x 25 ps
+  EXPECT_TRUE(contains(fall, "to=3.5e-11")) << fall;  // 20 ps + 0.6 x 25 ps, where the falling input reaches 0.28 V
+}
+
+TEST(PinDeck, SlewOffTheGridFails) {
+  auto setup = nand3_setup();
+  setup.grid.slew = {10, 40};
+  const auto states = eracm::cell::side_states(setup.function);
+  EXPECT_THROW(eracm::cell::pin_deck_text(setup, states[0], Edge::rise, test_files(), Measurement::source, false),
+               CellError);
+}
+
+TEST(PinDeck, PlanCoversEveryStateAndEdge) {
+  const auto setup = nand3_setup();
+  const auto decks = eracm::cell::plan_pin_decks(setup, test_files(), Measurement::charges);
+  ASSERT_EQ(decks.size(), 24u);
+  EXPECT_EQ(decks[0].job.name, "pin/TESTNAND3C/A_B0_C0/rise/charges");
+  EXPECT_EQ(decks[1].job.name, "pin/TESTNAND3C/A_B0_C0/fall/charges");
+  EXPECT_EQ(decks[0].expected.size(), 15u);
+  EXPECT_TRUE(contains(decks[0].job.fallback, "reltol=1e-4"));
+  const auto sources = eracm::cell::plan_pin_decks(setup, test_files(), Measurement::source);
+  EXPECT_EQ(sources[23].job.name, "pin/TESTNAND3C/C_A1_B1/fall/source");
+  EXPECT_EQ(sources[23].expected.size(), 7u);
+}
+
+TEST(PinDeck, NodesOfPortsAndInternalNets) {
+  const auto setup = nand3_setup();
+  EXPECT_EQ(eracm::cell::deck_node(setup, "Y"), "y");
+  EXPECT_EQ(eracm::cell::deck_node(setup, "VDD"), "vdd");
+  EXPECT_EQ(eracm::cell::deck_node(setup, "n1"), "xcell.n1");
+  EXPECT_THROW(eracm::cell::deck_node(setup, "x_pm_testnand3c%a/2"), CellError);
+}
+
+// ASSEMBLY
+// Source decks written by hand: the pin swings rail to rail, the output follows the function, and the charges are
+// chosen so that the threshold figure is 0.4 fF and the whole swing 0.5 fF, plus 0.01 fF a state, on both edges.
+struct SourcePoint {
+  double drawn_threshold = 0, drawn_final = 0;
+  double pin_start = 0, pin_threshold = 0.35, pin_final = 0;
+  double output_start = 0, output_final = 0;
+};
+
+std::vector<eracm::run::Result> write_sources(const eracm::cell::Setup& setup,
+                                              const std::vector<eracm::cell::PinDeck>& decks, const std::string& folder,
+                                              const std::function<void(std::size_t, SourcePoint&)>& edit) {
+  const auto states = eracm::cell::side_states(setup.function);
+  std::vector<eracm::run::Result> results;
+  for (std::size_t d = 0; d < decks.size(); ++d) {
+    const auto& deck = decks[d];
+    const bool rising = deck.input_edge == Edge::rise;
+    const auto& state = states[deck.state];
+    SourcePoint point;
+    const double extra = 0.01 * static_cast<double>(deck.state);
+    point.pin_start = rising ? 0 : 0.7;
+    point.pin_final = rising ? 0.7 : 0;
+    point.drawn_threshold = -(0.4 + extra) * 1e-15 * (point.pin_threshold - point.pin_start);
+    point.drawn_final = -(0.5 + extra) * 1e-15 * (point.pin_final - point.pin_start);
+    point.output_start = setup.function.level(state.vector(rising ? 0 : 1)) ? 0.7 : 0.0;
+    point.output_final = setup.function.level(state.vector(rising ? 1 : 0)) ? 0.7 : 0.0;
+    if (edit) edit(d, point);
+    const std::filesystem::path path = scratch / folder / std::to_string(d);
+    std::filesystem::create_directories(path);
+    std::ofstream(path / "measures.txt") << "drawn_threshold = " << point.drawn_threshold << "\n"
+                                         << "drawn_final = " << point.drawn_final << "\n"
+                                         << "pin_start = " << point.pin_start << "\n"
+                                         << "pin_threshold = " << point.pin_threshold << "\n"
+                                         << "pin_final = " << point.pin_final << "\n"
+                                         << "output_start = " << point.output_start << "\n"
+                                         << "output_final = " << point.output_final << "\n";
+    eracm::run::Result result;
+    result.folder = path;
+    results.push_back(result);
+  }
+  return results;
+}
+
+TEST(AssembleStates, ChargeOverVoltageOfBothEdges) {
+  const auto setup = nand3_setup();
+  const auto decks = eracm::cell::plan_pin_decks(setup, test_files(), Measurement::source);
+  const auto results = write_sources(setup, decks, "both_edges", nullptr);
+  const auto states = eracm::cell::assemble_states(setup, {}, decks, results);
+  ASSERT_EQ(states.size(), 12u);
+  EXPECT_NEAR(states[5].rise_threshold, 0.45, 1e-9);
+  EXPECT_NEAR(states[5].fall_threshold, 0.45, 1e-9);
+  EXPECT_NEAR(states[5].rise_whole, 0.55, 1e-9);
+  EXPECT_NEAR(states[5].fall_whole, 0.55, 1e-9);
+}
+
+void expect_states_failure(const std::string& folder, const std::function<void(std::size_t, SourcePoint&)>& edit,
+                           const std::string& message) {
+  const auto setup = nand3_setup();
+  const auto decks = eracm::cell::plan_pin_decks(setup, test_files(), Measurement::source);
+  const auto results = write_sources(setup, decks, folder, edit);
+  try {
+    eracm::cell::assemble_states(setup, {}, decks, results);
+    ADD_FAILURE() << folder << " passed";
+  } catch (const CellError& error) {
+    EXPECT_TRUE(contains(error.what(), message)) << error.what();
+  }
+}
+
+TEST(AssembleStates, OutputAwayFromItsRailFailsNamingCellPinAndState) {
+  // Deck 7 is state A_B1_C1 falling: Y starts at 0 and ends at 0.7; 0.071 V is just past a tenth of the supply.
+  expect_states_failure("output_start", [](std::size_t d, SourcePoint& point) {
+    if (d == 7) point.output_start = 0.071;
+  }, "TESTNAND3C pin A state A_B1_C1 fall input: output Y at the start");
+  expect_states_failure("output_end", [](std::size_t d, SourcePoint& point) {
+    if (d == 7) point.output_final = 0.7 - 0.071;
+  }, "TESTNAND3C pin A state A_B1_C1 fall input: output Y at the end");
+}
+
+TEST(AssembleStates, OutputJustInsideATenthPasses) {
+  const auto setup = nand3_setup();
+  const auto decks = eracm::cell::plan_pin_decks(setup, test_files(), Measurement::source);
+  const auto results = write_sources(setup, decks, "inside", [](std::size_t, SourcePoint& point) {
+    point.output_start = point.output_start > 0.35 ? 0.7 - 0.069 : 0.069;
+  });
+  EXPECT_NO_THROW(eracm::cell::assemble_states(setup, {}, decks, results));
+}
+
+TEST(AssembleStates, ChargeOfTheWrongSignFails) {
+  expect_states_failure("wrong_sign", [](std::size_t d, SourcePoint& point) {
+    if (d == 4) point.drawn_threshold = -point.drawn_threshold;
+  }, "TESTNAND3C pin A state A_B0_C1 rise input");
+}
+
+TEST(AssembleStates, MissingGarbledOrRepeatedDeckFails) {
+  const auto setup = nand3_setup();
+  auto decks = eracm::cell::plan_pin_decks(setup, test_files(), Measurement::source);
+  auto results = write_sources(setup, decks, "garbled", nullptr);
+  std::ofstream(results[3].folder / "measures.txt", std::ios::app) << "drawn_final = failed\n";
+  EXPECT_THROW(eracm::cell::assemble_states(setup, {}, decks, results), eracm::measure::MeasureError);
+
+  results = write_sources(setup, decks, "missing_measure", nullptr);
+  std::ofstream(results[6].folder / "measures.txt", std::ios::trunc) << "drawn_threshold = -1e-16\n";
+  EXPECT_THROW(eracm::cell::assemble_states(setup, {}, decks, results), eracm::measure::MeasureError);
+
+  results = write_sources(setup, decks, "short", nullptr);
+  results.pop_back();
+  EXPECT_THROW(eracm::cell::assemble_states(setup, {}, decks, results), CellError);
+
+  // The last deck stands in for the first state's rise a second time, so C_A1_B1 has no fall.
+  decks.back().state = 0;
+  decks.back().input_edge = Edge::rise;
+  results = write_sources(setup, decks, "repeated", nullptr);
+  EXPECT_THROW(eracm::cell::assemble_states(setup, {}, decks, results), CellError);
+}
+
+// DEFINITIONS
+StateCapacitance figure(int pin, double rise_whole, double rise_threshold, double fall_whole, double fall_threshold) {
+  StateCapacitance result;
+  result.state.pin = pin;
+  result.rise_whole = rise_whole;
+  result.rise_threshold = rise_threshold;
+  result.fall_whole = fall_whole;
+  result.fall_threshold = fall_threshold;
+  return result;
+}
+
+eracm::cell::Function two_inputs() {
+  eracm::cell::Function function;
+  function.cell = "TWO";
+  function.inputs = {"A", "B"};
+  function.output = "Y";
+  function.truth = {1, 1, 1, 0};
+  return function;
+}
+
+TEST(Definitions, WorstStateOfEitherOrderAndEdge) {
+  const auto function = two_inputs();
+  for (bool larger_first : {true, false}) {
+    std::vector<StateCapacitance> states = {figure(0, 0.6, 0.4, 0.5, 0.3), figure(0, 0.5, 0.35, 0.7, 0.45),
+                                            figure(1, 0.9, 0.8, 0.9, 0.8)};
+    if (!larger_first) std::swap(states[0], states[1]);
+    const auto whole = eracm::cell::pin_capacitances(function, states, Definition::whole_worst);
+    EXPECT_DOUBLE_EQ(whole.at("A").rise, 0.6);
+    EXPECT_DOUBLE_EQ(whole.at("A").fall, 0.7);
+    const auto threshold = eracm::cell::pin_capacitances(function, states, Definition::threshold_worst);
+    EXPECT_DOUBLE_EQ(threshold.at("A").rise, 0.4);
+    EXPECT_DOUBLE_EQ(threshold.at("A").fall, 0.45);
+    EXPECT_DOUBLE_EQ(threshold.at("B").rise, 0.8);
+  }
+}
+
+TEST(Definitions, MedianOfOddAndEvenCountsInAnyOrder) {
+  const auto function = two_inputs();
+  std::vector<StateCapacitance> states = {figure(0, 1, 0.30, 1, 0.9), figure(0, 1, 0.50, 1, 0.1),
+                                          figure(0, 1, 0.40, 1, 0.5), figure(1, 1, 0.2, 1, 0.2),
+                                          figure(1, 1, 0.6, 1, 0.6)};
+  for (int turn = 0; turn < 2; ++turn) {
+    const auto median = eracm::cell::pin_capacitances(function, states, Definition::threshold_median);
+    EXPECT_DOUBLE_EQ(median.at("A").rise, 0.40);
+    EXPECT_DOUBLE_EQ(median.at("A").fall, 0.5);
+    EXPECT_DOUBLE_EQ(median.at("B").rise, 0.4);
+    std::reverse(states.begin(), states.end());
+  }
+}
+
+TEST(Definitions, PinWithoutAStateOrWithANumberThatIsNotFiniteFails) {
+  const auto function = two_inputs();
+  EXPECT_THROW(eracm::cell::pin_capacitances(function, {figure(0, 1, 1, 1, 1)}, Definition::whole_worst), CellError);
+  EXPECT_THROW(eracm::cell::pin_capacitances(function, {figure(0, 1, 1, 1, 1), figure(1, 1, NAN, 1, 1)},
+                                             Definition::threshold_worst),
+               CellError);
+}
+
+TEST(Definitions, NamesAndTheLibertyDefinitionIsOneOfThem) {
+  EXPECT_EQ(eracm::cell::definitions().size(), 3u);
+  EXPECT_EQ(eracm::cell::definition_name(Definition::whole_worst), "A");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::threshold_worst), "B");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::threshold_median), "C");
+}
+
+// SECOND SIMULATION
+TEST(SecondSimulation, DifferencesOfEveryFigure) {
+  const auto setup = nand3_setup();
+  auto computed = std::vector<StateCapacitance>{figure(0, 0.5, 0.4, 0.5, 0.4)};
+  computed[0].state = eracm::cell::side_states(setup.function)[3];
+  auto drawn = computed;
+  drawn[0].rise_threshold = 0.5;
+  const auto differences = eracm::cell::compare_states(computed, drawn, setup.function);
+  ASSERT_EQ(differences.size(), 4u);
+  EXPECT_EQ(differences[1].state, "A_B1_C1");
+  EXPECT_EQ(differences[1].charge, "threshold");
+  EXPECT_NEAR(differences[1].error(), -0.2, 1e-12);
+  EXPECT_EQ(&eracm::cell::worst_difference(differences), &differences[1]);
+}
+
+TEST(SecondSimulation, JustPastTheBoundMissesAndJustInsidePasses) {
+  eracm::cell::Difference inside{"A", "A_B1", Edge::rise, "threshold", 1.0199, 1.0};
+  eracm::cell::Difference past{"A", "A_B1", Edge::rise, "threshold", 1.0201, 1.0};
+  eracm::cell::Difference below{"A", "A_B1", Edge::rise, "threshold", 0.9799, 1.0};
+  EXPECT_TRUE(eracm::cell::within_bound(inside));
+  EXPECT_FALSE(eracm::cell::within_bound(past));
+  EXPECT_FALSE(eracm::cell::within_bound(below));
+}
+
+TEST(SecondSimulation, WorstOfUnequalErrorsInBothOrders) {
+  std::vector<eracm::cell::Difference> differences = {{"A", "A_B0", Edge::rise, "whole", 1.01, 1.0},
+                                                      {"B", "B_A1", Edge::fall, "threshold", 0.97, 1.0}};
+  EXPECT_EQ(eracm::cell::worst_difference(differences).pin, "B");
+  std::swap(differences[0], differences[1]);
+  EXPECT_EQ(eracm::cell::worst_difference(differences).pin, "B");
+  differences[1].drawn = 0;
+  EXPECT_THROW(eracm::cell::worst_difference(differences), CellError);
+  EXPECT_THROW(eracm::cell::worst_difference({}), CellError);
+}
+
+TEST(SecondSimulation, StateMissingFromEitherListFails) {
+  const auto setup = nand3_setup();
+  const auto states = eracm::cell::side_states(setup.function);
+  std::vector<StateCapacitance> computed = {figure(0, 1, 1, 1, 1), figure(0, 1, 1, 1, 1)};
+  computed[0].state = states[0];
+  computed[1].state = states[1];
+  std::vector<StateCapacitance> drawn = computed;
+  drawn[1].state = states[2];
+  EXPECT_THROW(eracm::cell::compare_states(computed, drawn, setup.function), CellError);
+  drawn.pop_back();
+  EXPECT_THROW(eracm::cell::compare_states(computed, drawn, setup.function), CellError);
+}
+
+}  // namespace

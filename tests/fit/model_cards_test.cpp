@@ -1,0 +1,69 @@
+#include <gtest/gtest.h>
+
+#include <string>
+
+#include "fit/fit.h"
+
+namespace {
+
+namespace fit = eracm::fit;
+namespace model = eracm::model;
+
+const std::filesystem::path models = std::filesystem::path(ERACM_SOURCE_DIR) / "models";
+
+const std::string one_card =
+    ".model eracm_nmos_rvt eracm\n"
+    "+ type=1 is=5.5e-07 n=1.02 vt0=0.34 cox=4.4e-17\n"
+    "+ sigma=0.014 zeta=0.02 theta=0.15 lambda=0.076 msat=1.85\n"
+    "+ cgso=1.1e-17 cgdo=1.13e-17 lref=2e-08\n";
+
+// The committed library carries every parameter of every parameter file exactly.
+TEST(ModelCards, CommittedLibraryEqualsItsParameterFiles) {
+  const auto cards = fit::read_model_cards(models / "eracm_tt.lib");
+  ASSERT_EQ(cards.size(), 6u);
+  for (const std::string card : {"nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt"}) {
+    const auto file = fit::read_parameter_file(models / fit::parameter_file_name(card));
+    const auto& read = cards.at("eracm_" + card);
+    for (const auto& name : model::parameter_names()) {
+      EXPECT_EQ(model::get(read, name), model::get(file, name)) << card << " " << name;
+    }
+  }
+}
+
+TEST(ModelCards, OneCardReadsBack) {
+  const auto cards = fit::parse_model_cards("* comment\n\n" + one_card, "one");
+  const auto& card = cards.at("eracm_nmos_rvt");
+  EXPECT_EQ(card.type, 1);
+  EXPECT_DOUBLE_EQ(card.cgdo, 1.13e-17);
+  EXPECT_DOUBLE_EQ(card.msat, 1.85);
+}
+
+void expect_failure(const std::string& text, const std::string& fragment) {
+  try {
+    fit::parse_model_cards(text, "case");
+    ADD_FAILURE() << "no error for " << fragment;
+  } catch (const fit::FitError& error) {
+    EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos) << error.what();
+  }
+}
+
+TEST(ModelCards, GarbledOrIncompleteCardsFail) {
+  auto replaced = [&](const std::string& from, const std::string& to) {
+    std::string text = one_card;
+    text.replace(text.find(from), from.size(), to);
+    return text;
+  };
+  expect_failure("", "no model card");
+  expect_failure(replaced("cgdo=1.13e-17 ", ""), "has no cgdo");
+  expect_failure(replaced("n=1.02", "n=1.02x"), "is not a number for n");
+  expect_failure(replaced("n=1.02", "n=nan"), "is not a number for n");
+  expect_failure(replaced("vt0=0.34", "vt0 0.34"), "is not NAME=VALUE");
+  expect_failure(replaced("msat=1.85", "msat=1.85 msat=2"), "repeats msat");
+  expect_failure(replaced("lref=2e-08", "lref=2e-08 vth=0.3"), "unknown parameter vth");
+  expect_failure(replaced("type=1", "type=2"), "type must be 1 or -1");
+  expect_failure(replaced("eracm\n", "bsimcmg\n"), "is not an eracm card");
+  expect_failure("+ type=1\n", "neither a card nor its continuation");
+  expect_failure(one_card + one_card, "card eracm_nmos_rvt is repeated");
+}
+
+}  // namespace
