@@ -241,8 +241,6 @@ struct MapInputs {
   std::string flavours = "R L SL";
 };
 
-constexpr int adder_width = 4;
-
 int map_design(const MapInputs& inputs) {
   int failures = 0;
   for (const auto& word : words(inputs.flavours)) {
@@ -254,7 +252,7 @@ int map_design(const MapInputs& inputs) {
       const auto mapped = paths::run_yosys(inputs.script, inputs.design, inputs.top, library, inputs.output / word);
       const auto design = paths::read_design(mapped.json, inputs.top);
       paths::check_mapping(design, cells, library.string());
-      const int vectors = paths::check_adder(design, cells, adder_width);
+      const int vectors = paths::check_function(design, cells);
 
       std::map<std::string, int> counts;
       for (const auto& instance : design.instances) ++counts[instance.cell];
@@ -265,7 +263,7 @@ int map_design(const MapInputs& inputs) {
         first = false;
       }
       std::cout << "), area " << paths::figure(mapped.area) << " um2, every one of " << vectors
-                << " vectors adds; the library has " << essentials.inverter << " and " << essentials.two_input
+                << " vectors agrees with the reference function; the library has " << essentials.inverter << " and " << essentials.two_input
                 << "; netlist " << mapped.netlist.string() << "\n";
     } catch (const std::exception& error) {
       std::cerr << "eracm map: " << word << ": " << error.what() << "\n";

@@ -1,5 +1,6 @@
 #include "paths/mapping.h"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <regex>
@@ -77,26 +78,120 @@ void check_mapping(const Design& design, const std::map<std::string, LibraryCell
   }
 }
 
-int check_adder(const Design& design, const std::map<std::string, LibraryCell>& cells, int width) {
-  const int vectors = 1 << (2 * width + 1);
-  for (int vector = 0; vector < vectors; ++vector) {
-    const int a = vector & ((1 << width) - 1);
-    const int b = (vector >> width) & ((1 << width) - 1);
-    const int carry_in = (vector >> (2 * width)) & 1;
-    std::map<std::string, int> inputs = {{"cin", carry_in}};
-    for (int bit = 0; bit < width; ++bit) {
-      inputs["a[" + std::to_string(bit) + "]"] = (a >> bit) & 1;
-      inputs["b[" + std::to_string(bit) + "]"] = (b >> bit) & 1;
-    }
-    const auto levels = simulate(design, cells, inputs);
-    int sum = levels.at(design.net_of("cout")) << width;
-    for (int bit = 0; bit < width; ++bit) sum |= levels.at(design.net_of("s[" + std::to_string(bit) + "]")) << bit;
-    if (sum != a + b + carry_in) {
-      throw PathsError("design " + design.top + " gives " + std::to_string(sum) + " for a = " + std::to_string(a) +
-                       ", b = " + std::to_string(b) + ", cin = " + std::to_string(carry_in));
+// REFERENCE FUNCTIONS
+namespace {
+
+std::string bus_bit(const std::string& port, int bit) { return port + "[" + std::to_string(bit) + "]"; }
+
+int word_of(const std::map<std::string, int>& inputs, const std::string& port, int width) {
+  int value = 0;
+  for (int bit = 0; bit < width; ++bit) value |= inputs.at(bus_bit(port, bit)) << bit;
+  return value;
+}
+
+int nand(int a, int b) { return 1 - (a & b); }
+
+std::map<std::string, int> adder4(const std::map<std::string, int>& inputs) {
+  const int sum = word_of(inputs, "a", 4) + word_of(inputs, "b", 4) + inputs.at("cin");
+  std::map<std::string, int> outputs = {{"cout", (sum >> 4) & 1}};
+  for (int bit = 0; bit < 4; ++bit) outputs[bus_bit("s", bit)] = (sum >> bit) & 1;
+  return outputs;
+}
+
+std::map<std::string, int> c17(const std::map<std::string, int>& inputs) {
+  const int n10 = nand(inputs.at("N1"), inputs.at("N3"));
+  const int n11 = nand(inputs.at("N3"), inputs.at("N6"));
+  const int n16 = nand(inputs.at("N2"), n11);
+  const int n19 = nand(n11, inputs.at("N7"));
+  return {{"N22", nand(n10, n16)}, {"N23", nand(n16, n19)}};
+}
+
+std::map<std::string, int> mux4(const std::map<std::string, int>& inputs) {
+  return {{"y", inputs.at(bus_bit("d", word_of(inputs, "sel", 2)))}};
+}
+
+// The levels as a path list writes them: each input port, most significant bit first.
+std::string vector_text(const Design& design, const std::map<std::string, int>& levels) {
+  std::string text;
+  for (const auto& port : design.ports) {
+    if (port.direction != "input") continue;
+    text += (text.empty() ? "" : " ") + port.name + "=";
+    for (std::size_t bit = port.nets.size(); bit-- > 0;) {
+      text += std::to_string(levels.at(port.nets.size() == 1 ? port.name : bus_bit(port.name, static_cast<int>(bit))));
     }
   }
-  return vectors;
+  return text;
+}
+
+std::string joined(std::vector<std::string> words) {
+  std::sort(words.begin(), words.end());
+  std::string text;
+  for (const auto& word : words) text += (text.empty() ? "" : " ") + word;
+  return text;
+}
+
+}  // namespace
+
+const Reference& reference(const std::string& top) {
+  static const std::map<std::string, Reference> references = {
+      {"adder4",
+       {{"a[0]", "a[1]", "a[2]", "a[3]", "b[0]", "b[1]", "b[2]", "b[3]", "cin"},
+        {"s[0]", "s[1]", "s[2]", "s[3]", "cout"},
+        adder4}},
+      {"c17", {{"N1", "N2", "N3", "N6", "N7"}, {"N22", "N23"}, c17}},
+      {"mux4", {{"d[0]", "d[1]", "d[2]", "d[3]", "sel[0]", "sel[1]"}, {"y"}, mux4}},
+  };
+  const auto found = references.find(top);
+  if (found == references.end()) throw PathsError("design " + top + " has no reference function");
+  return found->second;
+}
+
+std::map<std::string, int> reference_outputs(const std::string& top, const std::map<std::string, int>& inputs) {
+  const Reference& function = reference(top);
+  for (const auto& bit : function.inputs) {
+    const auto found = inputs.find(bit);
+    if (found == inputs.end()) throw PathsError("reference function of " + top + ": input " + bit + " has no level");
+    if (found->second != 0 && found->second != 1) {
+      throw PathsError("reference function of " + top + ": input " + bit + " is not 0 or 1");
+    }
+  }
+  for (const auto& [bit, level] : inputs) {
+    if (std::find(function.inputs.begin(), function.inputs.end(), bit) == function.inputs.end()) {
+      throw PathsError("reference function of " + top + ": " + bit + " is not one of its inputs");
+    }
+  }
+  return function.evaluate(inputs);
+}
+
+int check_function(const Design& design, const std::map<std::string, LibraryCell>& cells) {
+  const Reference& function = reference(design.top);
+  const auto inputs = design.bits("input");
+  const auto outputs = design.bits("output");
+  if (joined(inputs) != joined(function.inputs)) {
+    throw PathsError("design " + design.top + " has the inputs " + joined(inputs) + ", its reference function " +
+                     joined(function.inputs));
+  }
+  if (joined(outputs) != joined(function.outputs)) {
+    throw PathsError("design " + design.top + " has the outputs " + joined(outputs) + ", its reference function " +
+                     joined(function.outputs));
+  }
+
+  const std::size_t vectors = std::size_t{1} << inputs.size();
+  for (std::size_t vector = 0; vector < vectors; ++vector) {
+    std::map<std::string, int> levels;
+    for (std::size_t bit = 0; bit < inputs.size(); ++bit) levels[inputs[bit]] = static_cast<int>((vector >> bit) & 1);
+    const auto simulated = simulate(design, cells, levels);
+    const auto expected = function.evaluate(levels);
+    for (const auto& output : outputs) {
+      const int got = simulated.at(design.net_of(output));
+      if (got != expected.at(output)) {
+        throw PathsError("design " + design.top + " gives " + output + " = " + std::to_string(got) +
+                         " where its reference function gives " + std::to_string(expected.at(output)) + " at " +
+                         vector_text(design, levels));
+      }
+    }
+  }
+  return static_cast<int>(vectors);
 }
 
 // YOSYS

@@ -23,9 +23,22 @@ Essentials check_library(const std::map<std::string, LibraryCell>& cells, const 
 // ($_AND_, $_NOT_, ...) is left. Throws naming the first instance that is not.
 void check_mapping(const Design& design, const std::map<std::string, LibraryCell>& cells, const std::string& library);
 
-// The design adds: for every vector of a and b of width bits and of cin, {cout, s} = a + b + cin. Throws naming the
-// first vector that differs. Returns the count of vectors.
-int check_adder(const Design& design, const std::map<std::string, LibraryCell>& cells, int width);
+// REFERENCE FUNCTIONS
+// The outputs of a design by its own definition, keyed by the top: adder4 ({cout, s} = a + b + cin), c17 (the six
+// NAND2 of ISCAS-85) and mux4 (y = d[sel]). Bits are named as Design::bits names them.
+struct Reference {
+  std::vector<std::string> inputs;
+  std::vector<std::string> outputs;
+  std::map<std::string, int> (*evaluate)(const std::map<std::string, int>& inputs);
+};
+const Reference& reference(const std::string& top);  // a top without one throws
+
+// The outputs for levels of exactly the reference's input bits; a missing, unknown or garbled level throws.
+std::map<std::string, int> reference_outputs(const std::string& top, const std::map<std::string, int>& inputs);
+
+// The mapped design against the reference function of its top on every vector of its input bits. Ports that differ
+// from the reference's throw, as does the first output that differs, naming the vector. Returns the count of vectors.
+int check_function(const Design& design, const std::map<std::string, LibraryCell>& cells);
 
 // YOSYS
 // Runs `yosys -c script` in folder with DESIGN, TOP, LIBERTY and OUTPUT set, which must write TOP.v, TOP.json and

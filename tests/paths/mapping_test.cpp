@@ -5,6 +5,7 @@
 #include <functional>
 #include <map>
 #include <memory>
+#include <regex>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -149,11 +150,11 @@ TEST(PathsMapping, DesignWithoutInstancesFails) {
             std::string::npos);
 }
 
-// ADDER
+// REFERENCE FUNCTION OF THE ADDER
 TEST(PathsMapping, RealMappingAdds) {
   const auto& mapping = r_mapping();
   EXPECT_NO_THROW(eracm::paths::check_mapping(mapping.design, mapping.cells, mapping.library.string()));
-  EXPECT_EQ(eracm::paths::check_adder(mapping.design, mapping.cells, 4), 512);
+  EXPECT_EQ(eracm::paths::check_function(mapping.design, mapping.cells), 512);
   EXPECT_GT(mapping.mapped.area, 0);
   EXPECT_TRUE(fs::is_regular_file(mapping.mapped.netlist));
   RecordProperty("instances", static_cast<int>(mapping.design.instances.size()));
@@ -166,11 +167,10 @@ TEST(PathsMapping, ChangedCellFailsNamingAVector) {
                                                       "\"type\": \"NAND2xp5_ASAP7_75t_R\"");
   const Design design = eracm::paths::parse_design(text, "adder4", "changed adder4.json");
   EXPECT_NO_THROW(eracm::paths::check_mapping(design, mapping.cells, mapping.library.string()));
-  const std::string message = message_of([&] { eracm::paths::check_adder(design, mapping.cells, 4); });
+  const std::string message = message_of([&] { eracm::paths::check_function(design, mapping.cells); });
   EXPECT_NE(message.find("design adder4 gives "), std::string::npos) << message;
-  EXPECT_NE(message.find(" for a = "), std::string::npos) << message;
-  EXPECT_NE(message.find(", b = "), std::string::npos) << message;
-  EXPECT_NE(message.find(", cin = "), std::string::npos) << message;
+  EXPECT_NE(message.find(" where its reference function gives "), std::string::npos) << message;
+  EXPECT_TRUE(std::regex_search(message, std::regex(" at a=[01]{4} b=[01]{4} cin=[01]$"))) << message;
 }
 
 // YOSYS LOG
