@@ -232,42 +232,57 @@ int flavour_libraries(const LibraryInputs& inputs, const std::string& line) {
 }
 
 // MAPPING
+// The designs that the paths time, each with a reference function and a path list.
+const std::string mapped_designs = "adder4 c17 mux4";
+
 struct MapInputs {
-  fs::path design = "tests/cases/designs/adder4.v";
-  std::string top = "adder4";
+  fs::path sources = "tests/cases/designs";  // <top>.v
+  std::string designs = mapped_designs;
   fs::path libraries = "build/liberty";
   fs::path output = "build/paths";
   fs::path script = "sta/map.tcl";
   std::string flavours = "R L SL";
 };
 
-int map_design(const MapInputs& inputs) {
+int map_designs(const MapInputs& inputs) {
   int failures = 0;
   for (const auto& word : words(inputs.flavours)) {
     const auto flavour = kit::parse_flavour(word);
     const fs::path library = inputs.libraries / (liberty::flavour_library_name(flavour) + ".lib");
+    std::map<std::string, paths::LibraryCell> cells;
     try {
-      const auto cells = paths::library_cells(liberty::read_library(library));
+      cells = paths::library_cells(liberty::read_library(library));
       const auto essentials = paths::check_library(cells, library.string());
-      const auto mapped = paths::run_yosys(inputs.script, inputs.design, inputs.top, library, inputs.output / word);
-      const auto design = paths::read_design(mapped.json, inputs.top);
-      paths::check_mapping(design, cells, library.string());
-      const int vectors = paths::check_function(design, cells);
-
-      std::map<std::string, int> counts;
-      for (const auto& instance : design.instances) ++counts[instance.cell];
-      std::cout << word << ": " << design.instances.size() << " instances (";
-      bool first = true;
-      for (const auto& [name, count] : counts) {
-        std::cout << (first ? "" : ", ") << count << " " << name;
-        first = false;
-      }
-      std::cout << "), area " << paths::figure(mapped.area) << " um2, every one of " << vectors
-                << " vectors agrees with the reference function; the library has " << essentials.inverter << " and " << essentials.two_input
-                << "; netlist " << mapped.netlist.string() << "\n";
+      std::cout << word << ": the library has " << essentials.inverter << " and " << essentials.two_input << "\n";
     } catch (const std::exception& error) {
       std::cerr << "eracm map: " << word << ": " << error.what() << "\n";
       ++failures;
+      continue;
+    }
+
+    for (const auto& top : words(inputs.designs)) {
+      try {
+        paths::reference(top);  // a top without a reference function stops before Yosys runs
+        const auto mapped =
+            paths::run_yosys(inputs.script, inputs.sources / (top + ".v"), top, library, inputs.output / word);
+        const auto design = paths::read_design(mapped.json, top);
+        paths::check_mapping(design, cells, library.string());
+        const int vectors = paths::check_function(design, cells);
+
+        std::map<std::string, int> counts;
+        for (const auto& instance : design.instances) ++counts[instance.cell];
+        std::cout << word << " " << top << ": " << design.instances.size() << " instances (";
+        bool first = true;
+        for (const auto& [name, count] : counts) {
+          std::cout << (first ? "" : ", ") << count << " " << name;
+          first = false;
+        }
+        std::cout << "), area " << paths::figure(mapped.area) << " um2, every one of " << vectors
+                  << " vectors agrees with the reference function; netlist " << mapped.netlist.string() << "\n";
+      } catch (const std::exception& error) {
+        std::cerr << "eracm map: " << word << " " << top << ": " << error.what() << "\n";
+        ++failures;
+      }
     }
   }
   return failures ? 1 : 0;
@@ -464,9 +479,10 @@ int main(int count, char** values) {
   commands["flavour-libraries"] = libraries;
 
   MapInputs map_inputs;
-  auto* map = app.add_subcommand("map", "Yosys maps the adder onto each flavour library, and the netlist is checked");
-  map->add_option("--design", map_inputs.design, "Verilog of the design")->capture_default_str();
-  map->add_option("--top", map_inputs.top, "top module")->capture_default_str();
+  auto* map = app.add_subcommand("map", "Yosys maps the designs onto each flavour library, and each netlist is "
+                                        "checked against its reference function");
+  map->add_option("--designs", map_inputs.designs, "top modules, in one quoted list")->capture_default_str();
+  map->add_option("--sources", map_inputs.sources, "folder of the Verilog, <top>.v")->capture_default_str();
   map->add_option("--libraries", map_inputs.libraries, "folder of the flavour libraries")->capture_default_str();
   map->add_option("--output", map_inputs.output, "the netlists go to its <flavour> folders")->capture_default_str();
   map->add_option("--script", map_inputs.script, "Yosys Tcl script")->capture_default_str();
@@ -520,7 +536,7 @@ int main(int count, char** values) {
       return report::run_kit_median(arguments.positional.front(), arguments.limits, arguments.cells, std::cout);
     }
     if (arguments.command == "flavour-libraries") return flavour_libraries(library_inputs, arguments.line);
-    if (arguments.command == "map") return map_design(map_inputs);
+    if (arguments.command == "map") return map_designs(map_inputs);
     if (arguments.command == "paths") return time_paths(path_inputs, path_flavours, bench, path_report, arguments.line);
     if (arguments.command == "gmid-tables") return gmid_tables(arguments);
     if (arguments.command == "gmid-playback") return gmid::run_playback(gmid_inputs.tables, std::cout, std::cerr);

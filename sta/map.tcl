@@ -10,6 +10,6 @@ yosys abc -liberty $::env(LIBERTY)
 yosys opt_clean -purge
 
 # NETLIST AND STATISTICS
-yosys tee -o $::env(OUTPUT)/stat.txt stat -liberty $::env(LIBERTY)
+yosys tee -o $::env(OUTPUT)/$::env(TOP)_stat.txt stat -liberty $::env(LIBERTY)
 yosys write_verilog -noattr $::env(OUTPUT)/$::env(TOP).v
 yosys write_json $::env(OUTPUT)/$::env(TOP).json

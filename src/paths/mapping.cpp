@@ -232,8 +232,9 @@ Mapped run_yosys(const std::filesystem::path& script, const std::filesystem::pat
   Mapped mapped;
   mapped.netlist = folder / (top + ".v");
   mapped.json = folder / (top + ".json");
-  mapped.log = folder / "yosys.log";
-  for (const auto& file : {mapped.netlist, mapped.json, folder / "stat.txt"}) fs::remove(file);
+  mapped.statistics = folder / (top + "_stat.txt");
+  mapped.log = folder / (top + "_yosys.log");
+  for (const auto& file : {mapped.netlist, mapped.json, mapped.statistics}) fs::remove(file);
 
   const int status = run::run_tool({"yosys", "-c", fs::absolute(script).string()}, folder, mapped.log,
                                    {{"DESIGN", fs::absolute(design).string()},
@@ -250,8 +251,7 @@ Mapped run_yosys(const std::filesystem::path& script, const std::filesystem::pat
     throw PathsError(mapped.log.string() + ": " + std::to_string(warnings.size()) + " warnings, the first \"" +
                      warnings.front() + "\"");
   }
-  const std::string statistics = read_whole(folder / "stat.txt", "the Yosys statistics");
-  mapped.area = chip_area(statistics, (folder / "stat.txt").string());
+  mapped.area = chip_area(read_whole(mapped.statistics, "the Yosys statistics"), mapped.statistics.string());
   for (const auto& file : {mapped.netlist, mapped.json}) {
     if (!fs::is_regular_file(file)) throw PathsError(file.string() + ": Yosys wrote no such file");
   }

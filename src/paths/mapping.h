@@ -42,13 +42,15 @@ int check_function(const Design& design, const std::map<std::string, LibraryCell
 
 // YOSYS
 // Runs `yosys -c script` in folder with DESIGN, TOP, LIBERTY and OUTPUT set, which must write TOP.v, TOP.json and
-// stat.txt there. A non-zero exit, a missing file or a warning in the log throws. ABC's note that a network is
-// combinational is the one warning taken as normal: the design has no flip-flop.
+// TOP_stat.txt there, so that the designs of one flavour share its folder. A non-zero exit, a missing file or a
+// warning in the log throws. ABC's note that a network is combinational is the one warning taken as normal: the
+// design has no flip-flop.
 struct Mapped {
-  std::filesystem::path netlist;  // TOP.v
-  std::filesystem::path json;     // TOP.json
-  std::filesystem::path log;      // yosys.log
-  double area = 0;                // um2, from stat -liberty
+  std::filesystem::path netlist;     // TOP.v
+  std::filesystem::path json;        // TOP.json
+  std::filesystem::path statistics;  // TOP_stat.txt
+  std::filesystem::path log;         // TOP_yosys.log
+  double area = 0;                   // um2, from stat -liberty
 };
 Mapped run_yosys(const std::filesystem::path& script, const std::filesystem::path& design, const std::string& top,
                  const std::filesystem::path& library, const std::filesystem::path& folder);

@@ -556,7 +556,8 @@ FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, ki
   FlavourPaths result;
   result.flavour = flavour;
   result.instances = design.instances.size();
-  result.area = chip_area(read_whole(folder / "stat.txt", "the Yosys statistics"), (folder / "stat.txt").string());
+  const fs::path statistics = folder / (inputs.top + "_stat.txt");
+  result.area = chip_area(read_whole(statistics, "the Yosys statistics"), statistics.string());
   result.timed.resize(path_list.size() * 2);
   at = 0;
   for (std::size_t m = 0; m < simulations.size(); ++m) {

@@ -134,7 +134,7 @@ struct FlavourPaths {
 };
 
 struct PathsInputs {
-  std::filesystem::path mapped = "build/paths";       // <flavour>/adder4.json and .v from eracm map
+  std::filesystem::path mapped = "build/paths";       // <flavour>/<top>.json, .v and _stat.txt from eracm map
   std::filesystem::path libraries = "build/liberty";  // eracm_<flavour>_tt.lib
   std::filesystem::path path_list = "sta/adder4_paths.txt";
   std::filesystem::path sta_script = "sta/paths.tcl";

@@ -2,9 +2,11 @@
 
 #include <filesystem>
 #include <map>
+#include <memory>
 #include <string>
 #include <vector>
 
+#include "liberty/merge.h"
 #include "liberty/reader.h"
 #include "paths/design.h"
 #include "paths/mapping.h"
@@ -22,6 +24,18 @@ using paths::LibraryCell;
 
 const fs::path source = ERACM_SOURCE_DIR;
 const fs::path cases = source / "tests" / "cases" / "paths";
+const fs::path verilog = source / "tests" / "cases" / "designs";
+const fs::path scratch = fs::path(ERACM_BINARY_DIR) / "scratch" / "paths_designs";
+
+// Each test has a folder of its own, since ctest runs the tests of one binary at once.
+fs::path fresh(const std::string& name) {
+  const fs::path folder = scratch / name;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  return folder;
+}
+
+std::string test_name() { return ::testing::UnitTest::GetInstance()->current_test_info()->name(); }
 
 // The R cells of the hand-built netlists, read from their committed files.
 std::map<std::string, LibraryCell> r_cells() {
@@ -46,6 +60,36 @@ std::map<std::string, int> mux4_inputs(int d, int sel) {
   for (int bit = 0; bit < 4; ++bit) inputs["d[" + std::to_string(bit) + "]"] = (d >> bit) & 1;
   for (int bit = 0; bit < 2; ++bit) inputs["sel[" + std::to_string(bit) + "]"] = (sel >> bit) & 1;
   return inputs;
+}
+
+// R LIBRARY AND MAPPINGS
+// The committed files make the R library and Yosys maps c17 and the multiplexer onto it, once a process, in a folder
+// named after the first test that asks.
+struct Mappings {
+  fs::path library;
+  std::map<std::string, LibraryCell> cells;
+  std::map<std::string, Design> designs;
+  fs::path folder;  // R/<top>.json, .v and _stat.txt, as eracm map writes them
+};
+
+const Mappings& r_mappings() {
+  static std::unique_ptr<Mappings> built;
+  if (!built) {
+    const fs::path folder = fresh("mapping_" + test_name());
+    auto mappings = std::make_unique<Mappings>();
+    const auto written =
+        eracm::liberty::write_flavour_libraries(source / "liberty" / "tt", folder / "liberty", "eracm flavour-libraries");
+    mappings->library = written.at(0);
+    mappings->cells = paths::library_cells(eracm::liberty::read_library(mappings->library));
+    mappings->folder = folder / "mapped";
+    for (const std::string top : {"adder4", "c17", "mux4"}) {
+      const auto mapped = paths::run_yosys(source / "sta" / "map.tcl", verilog / (top + ".v"), top, mappings->library,
+                                           mappings->folder / "R");
+      mappings->designs[top] = paths::read_design(mapped.json, top);
+    }
+    built = std::move(mappings);
+  }
+  return *built;
 }
 
 }  // namespace
@@ -147,4 +191,17 @@ TEST(PathsDesigns, PortsThatDifferFromTheReferenceFail) {
   EXPECT_NE(message_of([&] { paths::check_function(output, r_cells()); })
                 .find("design c17 has the outputs N22 N24, its reference function N22 N23"),
             std::string::npos);
+}
+
+// YOSYS MAPPINGS
+TEST(PathsDesigns, MappedDesignsAgreeOnEveryVector) {
+  const auto& mappings = r_mappings();
+  for (const auto& [top, design] : mappings.designs) {
+    EXPECT_NO_THROW(paths::check_mapping(design, mappings.cells, mappings.library.string())) << top;
+  }
+  EXPECT_EQ(paths::check_function(mappings.designs.at("c17"), mappings.cells), 32);
+  EXPECT_EQ(paths::check_function(mappings.designs.at("mux4"), mappings.cells), 64);
+  EXPECT_TRUE(fs::is_regular_file(mappings.folder / "R" / "c17_stat.txt"));
+  EXPECT_TRUE(fs::is_regular_file(mappings.folder / "R" / "mux4_stat.txt"));
+  EXPECT_TRUE(fs::is_regular_file(mappings.folder / "R" / "adder4_stat.txt"));
 }

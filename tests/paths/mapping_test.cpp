@@ -209,7 +209,9 @@ TEST(PathsMapping, ChipAreaNeedsExactlyOneLine) {
 // The area of the real mapping is the line of its own stat.txt.
 TEST(PathsMapping, RunYosysReadsItsStatistics) {
   const auto& mapping = r_mapping();
-  const fs::path statistics = mapping.mapped.json.parent_path() / "stat.txt";
+  const fs::path statistics = mapping.mapped.json.parent_path() / "adder4_stat.txt";
+  EXPECT_EQ(mapping.mapped.statistics, statistics);
+  EXPECT_EQ(mapping.mapped.log.filename(), "adder4_yosys.log");
   EXPECT_DOUBLE_EQ(mapping.mapped.area, eracm::paths::chip_area(read(statistics), statistics.string()));
   EXPECT_TRUE(eracm::paths::log_warnings(read(mapping.mapped.log)).empty());
 }
