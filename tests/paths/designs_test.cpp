@@ -3,13 +3,16 @@
 #include <filesystem>
 #include <map>
 #include <memory>
+#include <set>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "liberty/merge.h"
 #include "liberty/reader.h"
 #include "paths/design.h"
 #include "paths/mapping.h"
+#include "paths/paths.h"
 #include "support.h"
 
 namespace {
@@ -21,6 +24,7 @@ using paths_test::replaced;
 namespace paths = eracm::paths;
 using paths::Design;
 using paths::LibraryCell;
+using paths::PathSpec;
 
 const fs::path source = ERACM_SOURCE_DIR;
 const fs::path cases = source / "tests" / "cases" / "paths";
@@ -60,6 +64,71 @@ std::map<std::string, int> mux4_inputs(int d, int sel) {
   for (int bit = 0; bit < 4; ++bit) inputs["d[" + std::to_string(bit) + "]"] = (d >> bit) & 1;
   for (int bit = 0; bit < 2; ++bit) inputs["sel[" + std::to_string(bit) + "]"] = (sel >> bit) & 1;
   return inputs;
+}
+
+// The instances whose output changes when the path's input switches.
+std::set<std::string> switching(const Design& design, const std::map<std::string, LibraryCell>& cells,
+                                const PathSpec& path) {
+  auto inputs = path.held;
+  inputs[path.from] = 0;
+  const auto low = paths::simulate(design, cells, inputs);
+  inputs[path.from] = 1;
+  const auto high = paths::simulate(design, cells, inputs);
+  std::set<std::string> found;
+  for (const auto& instance : design.instances) {
+    const std::string& net = instance.pins.at(cells.at(instance.cell).output);
+    if (low.at(net) != high.at(net)) found.insert(instance.name);
+  }
+  return found;
+}
+
+// The input and output pairs that some vector sensitises, from the reference function alone.
+std::set<std::pair<std::string, std::string>> sensitisable_pairs(const std::string& top) {
+  const auto& function = paths::reference(top);
+  std::set<std::pair<std::string, std::string>> pairs;
+  for (std::size_t vector = 0; vector < (std::size_t{1} << function.inputs.size()); ++vector) {
+    std::map<std::string, int> inputs;
+    for (std::size_t bit = 0; bit < function.inputs.size(); ++bit) {
+      inputs[function.inputs[bit]] = static_cast<int>((vector >> bit) & 1);
+    }
+    const auto before = paths::reference_outputs(top, inputs);
+    for (const auto& from : function.inputs) {
+      auto flipped = inputs;
+      flipped[from] = 1 - flipped[from];
+      const auto after = paths::reference_outputs(top, flipped);
+      for (const auto& to : function.outputs) {
+        if (before.at(to) != after.at(to)) pairs.insert({from, to});
+      }
+    }
+  }
+  return pairs;
+}
+
+const PathSpec& path_named(const std::vector<PathSpec>& list, const std::string& name) {
+  for (const auto& path : list) {
+    if (path.name == name) return path;
+  }
+  throw std::runtime_error("no path " + name);
+}
+
+// Every committed path of the design against its hand-built netlist: the logic switches the output, as the
+// reference function does, and the pairs of the list are every pair that can be sensitised.
+void expect_list_covers_and_sensitises(const std::string& top, std::size_t count) {
+  const Design design = hand_built(top);
+  const auto cells = r_cells();
+  const auto list = paths::read_path_list(source / "sta" / (top + "_paths.txt"), design);
+  EXPECT_EQ(list.size(), count);
+  std::set<std::pair<std::string, std::string>> pairs;
+  for (const auto& path : list) {
+    const auto levels = paths::sensitise(design, cells, path);
+    auto inputs = path.held;
+    inputs[path.from] = 0;
+    EXPECT_EQ(levels.low, paths::reference_outputs(top, inputs).at(path.to)) << path.name;
+    inputs[path.from] = 1;
+    EXPECT_EQ(levels.high, paths::reference_outputs(top, inputs).at(path.to)) << path.name;
+    pairs.insert({path.from, path.to});
+  }
+  EXPECT_EQ(pairs, sensitisable_pairs(top));
 }
 
 // R LIBRARY AND MAPPINGS
@@ -204,4 +273,58 @@ TEST(PathsDesigns, MappedDesignsAgreeOnEveryVector) {
   EXPECT_TRUE(fs::is_regular_file(mappings.folder / "R" / "c17_stat.txt"));
   EXPECT_TRUE(fs::is_regular_file(mappings.folder / "R" / "mux4_stat.txt"));
   EXPECT_TRUE(fs::is_regular_file(mappings.folder / "R" / "adder4_stat.txt"));
+}
+
+// PATH LISTS
+TEST(PathsDesigns, C17ListCoversEveryPairAndEveryPathIsSensitised) { expect_list_covers_and_sensitises("c17", 11); }
+
+TEST(PathsDesigns, Mux4ListCoversEveryPairAndEveryPathIsSensitised) { expect_list_covers_and_sensitises("mux4", 10); }
+
+// Two paths of one pair must differ in the gates that switch on the hand-built netlist.
+TEST(PathsDesigns, SecondVectorsOfAPairTakeOtherGates) {
+  const auto cells = r_cells();
+  for (const std::string top : {"c17", "mux4"}) {
+    const Design design = hand_built(top);
+    const auto list = paths::read_path_list(source / "sta" / (top + "_paths.txt"), design);
+    for (std::size_t first = 0; first < list.size(); ++first) {
+      for (std::size_t second = first + 1; second < list.size(); ++second) {
+        if (list[first].from != list[second].from || list[first].to != list[second].to) continue;
+        EXPECT_NE(switching(design, cells, list[first]), switching(design, cells, list[second]))
+            << list[first].name << " and " << list[second].name;
+      }
+    }
+  }
+  const Design c17 = hand_built("c17");
+  const auto list = paths::read_path_list(source / "sta" / "c17_paths.txt", c17);
+  EXPECT_EQ(switching(c17, cells, path_named(list, "n3_n22")), (std::set<std::string>{"N10", "N11", "N22"}));
+  EXPECT_EQ(switching(c17, cells, path_named(list, "n3_n16_n22")), (std::set<std::string>{"N11", "N16", "N22", "N23"}));
+  EXPECT_EQ(switching(c17, cells, path_named(list, "n6_n23")), (std::set<std::string>{"N11", "N16", "N19", "N23"}));
+}
+
+// The two worst paths of the review stand in the lists with their vectors.
+TEST(PathsDesigns, ListsHoldTheWorstPathsOfTheReview) {
+  const auto c17 = paths::read_path_list(source / "sta" / "c17_paths.txt", hand_built("c17"));
+  const auto& n6 = path_named(c17, "n6_n23");
+  EXPECT_EQ(n6.from, "N6");
+  EXPECT_EQ(n6.to, "N23");
+  EXPECT_EQ(n6.held, (std::map<std::string, int>{{"N1", 1}, {"N2", 1}, {"N3", 1}, {"N7", 1}}));
+
+  const auto mux4 = paths::read_path_list(source / "sta" / "mux4_paths.txt", hand_built("mux4"));
+  const auto& select = path_named(mux4, "sel0_y");
+  EXPECT_EQ(select.from, "sel[0]");
+  EXPECT_EQ(select.to, "y");
+  EXPECT_EQ(select.vector, "d=1011 sel=1x");
+  EXPECT_EQ(select.held,
+            (std::map<std::string, int>{{"d[0]", 1}, {"d[1]", 1}, {"d[2]", 0}, {"d[3]", 1}, {"sel[1]", 1}}));
+}
+
+// The lists read on the Yosys netlists too, which name their ports as the hand-built ones do.
+TEST(PathsDesigns, ListsAreSensitisedOnTheMappedDesigns) {
+  const auto& mappings = r_mappings();
+  for (const std::string top : {"c17", "mux4"}) {
+    const Design& design = mappings.designs.at(top);
+    for (const auto& path : paths::read_path_list(source / "sta" / (top + "_paths.txt"), design)) {
+      EXPECT_NO_THROW(paths::sensitise(design, mappings.cells, path)) << top << " " << path.name;
+    }
+  }
 }
