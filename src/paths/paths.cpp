@@ -1,6 +1,7 @@
 #include "paths/paths.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -283,7 +284,34 @@ std::vector<StaDelay> run_sta(const fs::path& script, const fs::path& library, c
 }
 
 // NGSPICE
+namespace {
+
+// ngspice folds node names to lower case, so a port N7 and the Yosys net n7 would be one node.
+void check_nodes(const Design& design) {
+  std::map<std::string, std::string> folded = {{"vdd", "the supply vdd"}, {"vss", "the ground vss"}};
+  const auto add = [&](const std::string& net) {
+    if (net == "0" || net == "1") return;
+    const std::string node = "node " + design.node(net);
+    std::string key = design.node(net);
+    std::transform(key.begin(), key.end(), key.begin(), [](unsigned char c) { return std::tolower(c); });
+    const auto [at, added] = folded.emplace(key, node);
+    if (!added && at->second != node) {
+      throw PathsError("design " + design.top + ": " + node + " and " + at->second +
+                       " are one node in ngspice, which ignores case");
+    }
+  };
+  for (const auto& port : design.ports) {
+    for (const auto& net : port.nets) add(net);
+  }
+  for (const auto& instance : design.instances) {
+    for (const auto& [pin, net] : instance.pins) add(net);
+  }
+}
+
+}  // namespace
+
 SpiceDesign spice_design(const Design& design, const kit::Netlist& netlist, const cell::CardMap& cards) {
+  check_nodes(design);
   SpiceDesign spice;
   std::set<std::string> written;
   std::size_t count = 0;

@@ -74,7 +74,8 @@ std::vector<StaDelay> run_sta(const std::filesystem::path& script, const std::fi
                               const Conditions& conditions, const std::filesystem::path& folder);
 
 // NGSPICE
-// The mapped design as a SPICE netlist of the kit's subcircuits with the card map applied.
+// The mapped design as a SPICE netlist of the kit's subcircuits with the card map applied. Two nodes that differ only
+// in case, or a node named vdd or vss, throw.
 struct SpiceDesign {
   std::string cells;      // .subckt text of every cell used, once each
   std::string instances;  // one x line an instance

@@ -539,6 +539,26 @@ TEST(PathsNgspice, SpiceDesignWithAnUnconnectedPortFails) {
       << message;
 }
 
+// A port N6 and the net n6 of the small design would be one node, as would a port named VDD and the supply.
+TEST(PathsNgspice, NodesThatDifferOnlyInCaseFail) {
+  const auto kit_paths = kit::Paths::from_environment();
+  const auto netlist = kit::Netlist::read(kit_paths.netlist(kit::Flavour::R));
+  const auto cards = eracm::cell::reference_cards(kit::Flavour::R);
+  const std::string text = read(cases / "small_design.json");
+  const auto renamed = [&](const std::string& port) {
+    return paths::parse_design(replaced(text, "\"c\": {", "\"" + port + "\": {"), "small", "small_design.json");
+  };
+  EXPECT_NO_THROW(paths::spice_design(renamed("N5x"), netlist, cards));
+  std::string message = message_of([&] { paths::spice_design(renamed("N6"), netlist, cards); });
+  EXPECT_NE(message.find("design small: node n6 and node N6 are one node in ngspice, which ignores case"),
+            std::string::npos)
+      << message;
+  message = message_of([&] { paths::spice_design(renamed("VDD"), netlist, cards); });
+  EXPECT_NE(message.find("design small: node VDD and the supply vdd are one node"), std::string::npos) << message;
+  message = message_of([&] { paths::spice_design(renamed("vss"), netlist, cards); });
+  EXPECT_NE(message.find("node vss and the ground vss are one node"), std::string::npos) << message;
+}
+
 TEST(PathsNgspice, ConditionsOfAnotherFlavourFail) {
   const auto& mapping = r_mapping();
   const std::string message =
