@@ -59,7 +59,8 @@ std::vector<std::string> words(const std::string& text) {
   return found;
 }
 
-// The job count is left out of the recorded command, since it changes no result.
+// The job count is left out of the recorded command, since it changes no result. A word with spaces, such as a
+// list of designs, is quoted so that the line runs again as written.
 std::string recorded_command(int count, char** values) {
   std::string line = "eracm";
   for (int at = 1; at < count; ++at) {
@@ -69,7 +70,7 @@ std::string recorded_command(int count, char** values) {
       continue;
     }
     if (word.rfind("--jobs=", 0) == 0 || (word.size() > 2 && word.rfind("-j", 0) == 0)) continue;
-    line += " " + word;
+    line += " " + (word.find_first_of(" \t") == std::string::npos ? word : "\"" + word + "\"");
   }
   return line;
 }
@@ -290,10 +291,20 @@ int map_designs(const MapInputs& inputs) {
 
 // TIMED PATHS
 // In the sign-off's bench the runs go to its folder, BSIM-CMG comes from its model header, and the report is
-// written beside them.
-int time_paths(paths::PathsInputs inputs, const std::string& flavours, bool bench, fs::path report,
-               const std::string& line) {
-  if (bench) {
+// written beside them; the designs it times are the gated ones. Elsewhere the report reads them from the bench's
+// command in the configuration.
+struct PathsOptions {
+  std::string designs = mapped_designs;
+  std::string flavours = "R L SL";
+  bool bench = false;
+  fs::path report;
+  fs::path configuration = "signoff/eracm.toml";
+};
+
+int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std::string& line) {
+  fs::path report = options.report;
+  inputs.designs = words(options.designs);
+  if (options.bench) {
     const char* corner = std::getenv("SIGNOFF_CORNER");
     const char* folder = std::getenv("SIGNOFF_DIR");
     const char* header = std::getenv("SIGNOFF_HEADER");
@@ -316,17 +327,21 @@ int time_paths(paths::PathsInputs inputs, const std::string& flavours, bool benc
   const auto paths = kit::Paths::from_environment();
   std::vector<paths::FlavourPaths> results;
   int failures = 0;
-  for (const auto& word : words(flavours)) {
+  for (const auto& word : words(options.flavours)) {
     try {
       results.push_back(paths::time_flavour(inputs, paths, kit::parse_flavour(word)));
       paths::print_figures(results.back(), std::cout);
-      const auto& worst = paths::worst_sta(results.back().timed);
-      std::cerr << "eracm paths: " << word << " worst " << worst.path << " (" << worst.vector << ") "
-                << cell::edge_name(worst.input_edge) << " input: STA " << paths::figure(worst.sta) << " ps, BSIM-CMG "
-                << paths::figure(worst.bsimcmg) << " ps\n";
+      for (const auto& design : results.back().designs) {
+        const auto& worst = paths::worst_sta(design.timed);
+        std::cerr << "eracm paths: " << word << " " << design.top << " worst " << worst.path << " (" << worst.vector
+                  << ") " << cell::edge_name(worst.input_edge) << " input: STA " << paths::figure(worst.sta)
+                  << " ps, BSIM-CMG " << paths::figure(worst.bsimcmg) << " ps\n";
+      }
+      const auto listed = paths::listed_paths(results.back());
+      const auto& worst = paths::worst_sta(listed);
       if (!paths::within_bound(worst.sta_error())) {
         std::cerr << "eracm paths: " << word << " misses the bound of " << paths::figure(100 * paths::path_bound)
-                  << " percent on whole paths\n";
+                  << " percent on whole paths, worst " << worst.design << " " << worst.path << "\n";
         ++failures;
       }
     } catch (const std::exception& error) {
@@ -335,8 +350,14 @@ int time_paths(paths::PathsInputs inputs, const std::string& flavours, bool benc
     }
   }
   if (!report.empty() && !results.empty()) {
-    liberty::write_text(report, paths::report_text(results, line));
-    std::cerr << "eracm paths: report " << report.string() << "\n";
+    try {
+      const auto gated = options.bench ? inputs.designs : paths::read_bench_designs(options.configuration);
+      liberty::write_text(report, paths::report_text(results, gated, line));
+      std::cerr << "eracm paths: report " << report.string() << "\n";
+    } catch (const std::exception& error) {
+      std::cerr << "eracm paths: " << error.what() << "\n";
+      ++failures;
+    }
   }
   return failures ? 1 : 0;
 }
@@ -492,22 +513,24 @@ int main(int count, char** values) {
   paths::PathsInputs path_inputs;
   path_inputs.osdi = fs::path(ERACM_BINARY_DIR) / "eracm.osdi";
   path_inputs.runs = "build/paths/runs";
-  std::string path_flavours = "R L SL";
-  bool bench = false;
-  fs::path path_report;
-  auto* timed = app.add_subcommand("paths", "OpenSTA against ngspice on the sensitised paths of the mapped adder");
+  PathsOptions path_options;
+  auto* timed = app.add_subcommand("paths", "OpenSTA against ngspice on the sensitised paths of the mapped designs");
   timed->add_option("-j,--jobs", path_inputs.jobs, "workers, each running one ngspice at a time (default: every core)")
       ->check(CLI::NonNegativeNumber);
+  timed->add_option("--designs", path_options.designs, "top modules, in one quoted list")->capture_default_str();
   timed->add_option("--mapped", path_inputs.mapped, "folder of eracm map")->capture_default_str();
   timed->add_option("--libraries", path_inputs.libraries, "folder of the flavour libraries")->capture_default_str();
-  timed->add_option("--list", path_inputs.path_list, "the path list")->capture_default_str();
+  timed->add_option("--lists", path_inputs.lists, "folder of the path lists, <top>_paths.txt")->capture_default_str();
   timed->add_option("--script", path_inputs.sta_script, "OpenSTA Tcl script")->capture_default_str();
   timed->add_option("--models", path_inputs.models, "folder of eracm_tt.lib")->capture_default_str();
   timed->add_option("--osdi", path_inputs.osdi, "compiled Verilog-A model")->capture_default_str();
   timed->add_option("--runs", path_inputs.runs, "folder of the run folders and the cache")->capture_default_str();
-  timed->add_option("--flavours", path_flavours, "flavours, in one quoted list")->capture_default_str();
-  timed->add_option("--report", path_report, "Markdown report to write");
-  timed->add_flag("--bench", bench, "run as the sign-off's bench, in SIGNOFF_DIR with SIGNOFF_HEADER");
+  timed->add_option("--flavours", path_options.flavours, "flavours, in one quoted list")->capture_default_str();
+  timed->add_option("--report", path_options.report, "Markdown report to write");
+  timed->add_option("--configuration", path_options.configuration,
+                    "sign-off configuration whose bench paths names the gated designs, for the report")
+      ->capture_default_str();
+  timed->add_flag("--bench", path_options.bench, "run as the sign-off's bench, in SIGNOFF_DIR with SIGNOFF_HEADER");
   commands["paths"] = timed;
 
   try {
@@ -537,7 +560,7 @@ int main(int count, char** values) {
     }
     if (arguments.command == "flavour-libraries") return flavour_libraries(library_inputs, arguments.line);
     if (arguments.command == "map") return map_designs(map_inputs);
-    if (arguments.command == "paths") return time_paths(path_inputs, path_flavours, bench, path_report, arguments.line);
+    if (arguments.command == "paths") return time_paths(path_inputs, path_options, arguments.line);
     if (arguments.command == "gmid-tables") return gmid_tables(arguments);
     if (arguments.command == "gmid-playback") return gmid::run_playback(gmid_inputs.tables, std::cout, std::cerr);
     if (arguments.command == "gmid") {

@@ -8,6 +8,8 @@
 #include <set>
 #include <sstream>
 
+#include <toml++/toml.hpp>
+
 #include "deck/deck.h"
 #include "liberty/liberty.h"
 #include "liberty/reader.h"
@@ -408,7 +410,7 @@ std::string volts(double value) { return figure(value) + " V"; }
 run::Job levels_job(const Design& design, const SpiceDesign& spice, const PathSpec& path, const Simulation& simulation,
                     const Conditions& conditions, const std::string& flavour) {
   const auto values = common_values(design, spice, path, simulation, conditions);
-  return job_of("path/" + flavour + "/" + path.name + "/" + simulation.model + "/levels",
+  return job_of("path/" + flavour + "/" + design.top + "/" + path.name + "/" + simulation.model + "/levels",
                 deck::expand_file("path_levels.sp", values), simulation);
 }
 
@@ -442,8 +444,9 @@ run::Job delay_job(const Design& design, const SpiceDesign& spice, const PathSpe
       number(vdd * (input_rising ? header.input_threshold_rise : header.input_threshold_fall) / 100);
   values["output_threshold"] =
       number(vdd * (output_rising ? header.output_threshold_rise : header.output_threshold_fall) / 100);
-  return job_of("path/" + flavour + "/" + path.name + "/" + simulation.model + "/" + cell::edge_name(input_edge),
-                deck::expand_file("path_delay.sp", values), simulation);
+  const std::string name = "path/" + flavour + "/" + design.top + "/" + path.name + "/" + simulation.model + "/" +
+                           cell::edge_name(input_edge);
+  return job_of(name, deck::expand_file("path_delay.sp", values), simulation);
 }
 
 void check_levels(const PathSpec& path, const Levels& expected, double low, double high, double vdd,
@@ -522,24 +525,55 @@ double median_magnitude(const std::vector<double>& errors) {
 bool within_bound(double error) { return std::isfinite(error) && std::fabs(error) <= path_bound; }
 
 // FLOW
+std::vector<TimedPath> listed_paths(const FlavourPaths& result) {
+  std::vector<TimedPath> timed;
+  for (const auto& design : result.designs) timed.insert(timed.end(), design.timed.begin(), design.timed.end());
+  return timed;
+}
+
+PreparedFlavour prepare_flavour(const PathsInputs& inputs, const kit::Paths& paths, kit::Flavour flavour) {
+  if (inputs.designs.empty()) throw PathsError("no design to time");
+  std::set<std::string> seen;
+  for (const auto& top : inputs.designs) {
+    if (!seen.insert(top).second) throw PathsError("design " + top + " is listed twice");
+  }
+
+  PreparedFlavour prepared;
+  prepared.library = inputs.libraries / (liberty::flavour_library_name(flavour) + ".lib");
+  prepared.cells = library_cells(liberty::read_library(prepared.library));
+  const fs::path folder = inputs.mapped / kit::suffix(flavour);
+  for (const auto& top : inputs.designs) {
+    PreparedDesign entry;
+    entry.design = read_design(folder / (top + ".json"), top);
+    check_mapping(entry.design, prepared.cells, prepared.library.string());
+    entry.netlist = folder / (top + ".v");
+    if (!fs::is_regular_file(entry.netlist)) {
+      throw PathsError(entry.netlist.string() + ": the mapped netlist is missing");
+    }
+    entry.paths = read_path_list(inputs.lists / (top + "_paths.txt"), entry.design);
+    for (const auto& path : entry.paths) entry.levels.push_back(sensitise(entry.design, prepared.cells, path));
+    entry.conditions = conditions(paths, entry.design, flavour);
+    const fs::path statistics = folder / (top + "_stat.txt");
+    entry.area = chip_area(read_whole(statistics, "the Yosys statistics"), statistics.string());
+    prepared.designs.push_back(std::move(entry));
+  }
+  return prepared;
+}
+
+// Every design is read, checked and timed by OpenSTA before ngspice runs, and the ngspice runs of all designs go to
+// the pool together.
 FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, kit::Flavour flavour) {
   const std::string suffix = kit::suffix(flavour);
-  const fs::path library = inputs.libraries / (liberty::flavour_library_name(flavour) + ".lib");
-  const auto cells = library_cells(liberty::read_library(library));
-  const fs::path folder = inputs.mapped / suffix;
-  const Design design = read_design(folder / (inputs.top + ".json"), inputs.top);
-  check_mapping(design, cells, library.string());
-  const auto path_list = read_path_list(inputs.path_list, design);
-  const Conditions settings = conditions(paths, design, flavour);
-
-  std::vector<Levels> levels;
-  for (const auto& path : path_list) levels.push_back(sensitise(design, cells, path));
+  const PreparedFlavour prepared = prepare_flavour(inputs, paths, flavour);
 
   // OPENSTA
-  const auto sta = run_sta(inputs.sta_script, library, folder / (inputs.top + ".v"), design, cells, path_list,
-                           settings, inputs.runs / suffix / "sta");
+  std::vector<std::vector<StaDelay>> sta;
+  for (const auto& entry : prepared.designs) {
+    sta.push_back(run_sta(inputs.sta_script, prepared.library, entry.netlist, entry.design, prepared.cells,
+                          entry.paths, entry.conditions, inputs.runs / suffix / "sta" / entry.design.top));
+  }
 
-  // NGSPICE
+  // MODELS
   const kit::Netlist netlist = kit::Netlist::read(paths.netlist(flavour));
   Simulation bsimcmg{"bsimcmg", cell::reference_files(paths), cell::reference_cards(flavour)};
   if (!inputs.header.empty()) {
@@ -550,32 +584,47 @@ FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, ki
   const Simulation eracm{"eracm", cell::eracm_files(inputs.models / "eracm_tt.lib", inputs.osdi),
                          cell::eracm_cards(flavour)};
   const std::vector<const Simulation*> simulations = {&bsimcmg, &eracm};
-  std::vector<SpiceDesign> spice;
-  for (const Simulation* simulation : simulations) spice.push_back(spice_design(design, netlist, simulation->cards));
+  std::vector<std::vector<SpiceDesign>> spice(prepared.designs.size());
+  for (std::size_t d = 0; d < prepared.designs.size(); ++d) {
+    for (const Simulation* simulation : simulations) {
+      spice[d].push_back(spice_design(prepared.designs[d].design, netlist, simulation->cards));
+    }
+  }
 
+  // LEVELS
   run::Pool pool(inputs.runs, inputs.jobs);
   std::vector<run::Job> jobs;
-  for (std::size_t m = 0; m < simulations.size(); ++m) {
-    for (const auto& path : path_list) {
-      jobs.push_back(levels_job(design, spice[m], path, *simulations[m], settings, suffix));
+  for (std::size_t d = 0; d < prepared.designs.size(); ++d) {
+    const PreparedDesign& entry = prepared.designs[d];
+    for (std::size_t m = 0; m < simulations.size(); ++m) {
+      for (const auto& path : entry.paths) {
+        jobs.push_back(levels_job(entry.design, spice[d][m], path, *simulations[m], entry.conditions, suffix));
+      }
     }
   }
   const auto level_results = pool.run(jobs);
   std::size_t at = 0;
-  for (std::size_t m = 0; m < simulations.size(); ++m) {
-    for (std::size_t p = 0; p < path_list.size(); ++p, ++at) {
-      const auto measured =
-          measure::read_measures(level_results[at].folder / "measures.txt", jobs[at].name, {"low", "high"});
-      check_levels(path_list[p], levels[p], measured.at("low"), measured.at("high"), settings.header.nom_voltage,
-                   simulations[m]->model);
+  for (const auto& entry : prepared.designs) {
+    for (std::size_t m = 0; m < simulations.size(); ++m) {
+      for (std::size_t p = 0; p < entry.paths.size(); ++p, ++at) {
+        const auto measured =
+            measure::read_measures(level_results[at].folder / "measures.txt", jobs[at].name, {"low", "high"});
+        check_levels(entry.paths[p], entry.levels[p], measured.at("low"), measured.at("high"),
+                     entry.conditions.header.nom_voltage, simulations[m]->model);
+      }
     }
   }
 
+  // DELAYS
   jobs.clear();
-  for (std::size_t m = 0; m < simulations.size(); ++m) {
-    for (std::size_t p = 0; p < path_list.size(); ++p) {
-      for (Edge edge : {Edge::rise, Edge::fall}) {
-        jobs.push_back(delay_job(design, spice[m], path_list[p], levels[p], edge, *simulations[m], settings, suffix));
+  for (std::size_t d = 0; d < prepared.designs.size(); ++d) {
+    const PreparedDesign& entry = prepared.designs[d];
+    for (std::size_t m = 0; m < simulations.size(); ++m) {
+      for (std::size_t p = 0; p < entry.paths.size(); ++p) {
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+          jobs.push_back(delay_job(entry.design, spice[d][m], entry.paths[p], entry.levels[p], edge, *simulations[m],
+                                   entry.conditions, suffix));
+        }
       }
     }
   }
@@ -583,28 +632,36 @@ FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, ki
 
   FlavourPaths result;
   result.flavour = flavour;
-  result.instances = design.instances.size();
-  const fs::path statistics = folder / (inputs.top + "_stat.txt");
-  result.area = chip_area(read_whole(statistics, "the Yosys statistics"), statistics.string());
-  result.timed.resize(path_list.size() * 2);
   at = 0;
-  for (std::size_t m = 0; m < simulations.size(); ++m) {
-    for (std::size_t p = 0; p < path_list.size(); ++p) {
-      for (Edge edge : {Edge::rise, Edge::fall}) {
-        const auto measured = measure::read_measures(delay_results[at].folder / "measures.txt", jobs[at].name,
-                                                     {"delay", "initial", "final"});
-        const double delay = check_delay(path_list[p], edge, levels[p], measured.at("delay"), measured.at("initial"),
-                                         measured.at("final"), settings, simulations[m]->model);
-        TimedPath& entry = result.timed[2 * p + (edge == Edge::rise ? 0 : 1)];
-        entry.path = path_list[p].name;
-        entry.vector = path_list[p].vector;
-        entry.input_edge = edge;
-        entry.output_edge = output_edge(levels[p], edge);
-        entry.sta = sta[2 * p + (edge == Edge::rise ? 0 : 1)].delay;
-        (m == 0 ? entry.bsimcmg : entry.eracm) = delay;
-        ++at;
+  for (std::size_t d = 0; d < prepared.designs.size(); ++d) {
+    const PreparedDesign& entry = prepared.designs[d];
+    DesignPaths timed;
+    timed.top = entry.design.top;
+    timed.area = entry.area;
+    timed.instances = entry.design.instances.size();
+    timed.timed.resize(entry.paths.size() * 2);
+    for (std::size_t m = 0; m < simulations.size(); ++m) {
+      for (std::size_t p = 0; p < entry.paths.size(); ++p) {
+        for (Edge edge : {Edge::rise, Edge::fall}) {
+          const auto measured = measure::read_measures(delay_results[at].folder / "measures.txt", jobs[at].name,
+                                                       {"delay", "initial", "final"});
+          const double delay =
+              check_delay(entry.paths[p], edge, entry.levels[p], measured.at("delay"), measured.at("initial"),
+                          measured.at("final"), entry.conditions, simulations[m]->model);
+          const std::size_t index = 2 * p + (edge == Edge::rise ? 0 : 1);
+          TimedPath& path = timed.timed[index];
+          path.design = entry.design.top;
+          path.path = entry.paths[p].name;
+          path.vector = entry.paths[p].vector;
+          path.input_edge = edge;
+          path.output_edge = output_edge(entry.levels[p], edge);
+          path.sta = sta[d][index].delay;
+          (m == 0 ? path.bsimcmg : path.eracm) = delay;
+          ++at;
+        }
       }
     }
+    result.designs.push_back(timed);
   }
   return result;
 }
@@ -614,20 +671,6 @@ std::string figure(double value) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.4g", value);
   return buffer;
-}
-
-void print_figures(const FlavourPaths& result, std::ostream& out) {
-  const std::string suffix = kit::suffix(result.flavour);
-  std::vector<double> errors, model_errors;
-  for (const auto& entry : result.timed) {
-    errors.push_back(entry.sta_error());
-    model_errors.push_back(entry.model_error());
-  }
-  out << "worst_" << suffix << "_pct = " << figure(100 * std::fabs(worst_sta(result.timed).sta_error())) << "\n";
-  out << "median_" << suffix << "_pct = " << figure(100 * median_magnitude(errors)) << "\n";
-  out << "model_worst_" << suffix << "_pct = " << figure(100 * std::fabs(worst_model(result.timed).model_error()))
-      << "\n";
-  out << "model_median_" << suffix << "_pct = " << figure(100 * median_magnitude(model_errors)) << "\n";
 }
 
 namespace {
@@ -644,43 +687,201 @@ std::string picoseconds(double value) {
   return buffer;
 }
 
+// "a", "a and b", "a, b and c"
+std::string listed(const std::vector<std::string>& words) {
+  std::string text;
+  for (std::size_t k = 0; k < words.size(); ++k) {
+    if (k) text += k + 1 == words.size() ? " and " : ", ";
+    text += words[k];
+  }
+  return text;
+}
+
+std::vector<double> sta_errors(const std::vector<TimedPath>& timed) {
+  std::vector<double> errors;
+  for (const auto& entry : timed) errors.push_back(entry.sta_error());
+  return errors;
+}
+
+std::vector<double> model_errors(const std::vector<TimedPath>& timed) {
+  std::vector<double> errors;
+  for (const auto& entry : timed) errors.push_back(entry.model_error());
+  return errors;
+}
+
+// The tops of every flavour, in the order first seen.
+std::vector<std::string> tops_of(const std::vector<FlavourPaths>& results) {
+  std::vector<std::string> tops;
+  for (const auto& result : results) {
+    for (const auto& design : result.designs) {
+      if (std::find(tops.begin(), tops.end(), design.top) == tops.end()) tops.push_back(design.top);
+    }
+  }
+  return tops;
+}
+
+const DesignPaths* find_design(const FlavourPaths& result, const std::string& top) {
+  for (const auto& design : result.designs) {
+    if (design.top == top) return &design;
+  }
+  return nullptr;
+}
+
 }  // namespace
 
-std::string report_text(const std::vector<FlavourPaths>& results, const std::string& command) {
+void print_figures(const FlavourPaths& result, std::ostream& out) {
+  const std::string suffix = kit::suffix(result.flavour);
+  const auto timed = listed_paths(result);
+  out << "worst_" << suffix << "_pct = " << figure(100 * std::fabs(worst_sta(timed).sta_error())) << "\n";
+  out << "median_" << suffix << "_pct = " << figure(100 * median_magnitude(sta_errors(timed))) << "\n";
+  out << "model_worst_" << suffix << "_pct = " << figure(100 * std::fabs(worst_model(timed).model_error())) << "\n";
+  out << "model_median_" << suffix << "_pct = " << figure(100 * median_magnitude(model_errors(timed))) << "\n";
+  for (const auto& design : result.designs) {
+    out << design.top << "_worst_" << suffix << "_pct = "
+        << figure(100 * std::fabs(worst_sta(design.timed).sta_error())) << "\n";
+  }
+}
+
+std::string report_text(const std::vector<FlavourPaths>& results, const std::vector<std::string>& gated,
+                        const std::string& command) {
+  const auto tops = tops_of(results);
   std::ostringstream out;
-  out << "Generated by `" << command << "` from OpenSTA and ngspice runs of the mapped adder. Do not edit.\n\n";
+  out << "Generated by `" << command << "` from OpenSTA and ngspice runs of the mapped design"
+      << (tops.size() == 1 ? " " : "s ") << listed(tops) << ". Do not edit.\n\n";
   out << "# Timed paths\n\n";
-  out << "Each path of the mapped four-bit adder is timed by OpenSTA with the flavour library and simulated in "
-         "ngspice on the kit's subcircuits, once with BSIM-CMG and once with the eracm cards. The input is a "
-         "straight ramp of "
+  out << "Each path of the mapped designs is timed by OpenSTA with the flavour library and simulated in ngspice on "
+         "the kit's subcircuits, once with BSIM-CMG and once with the eracm cards. The input is a straight ramp of "
       << figure(path_slew) << " ps (10 to 90 percent) and every output carries " << figure(path_load)
       << " fF. Delays run from 50 percent of the input to 50 percent of the output. Errors are against "
-         "BSIM-CMG; the bound on the STA error is 10 percent.\n\n";
-  out << "| Flavour | Instances | Area (um2) | Delays | STA worst | STA median | Model worst | Model median |\n";
-  out << "| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";
-  for (const auto& result : results) {
-    std::vector<double> errors, model_errors;
-    for (const auto& entry : result.timed) {
-      errors.push_back(entry.sta_error());
-      model_errors.push_back(entry.model_error());
+         "BSIM-CMG; the bound on the STA error is "
+      << figure(100 * path_bound) << " percent.\n\n";
+
+  // GATE
+  std::vector<std::string> meeting, missing;
+  for (const auto& top : tops) {
+    std::vector<std::string> flavours;
+    for (const auto& result : results) {
+      const DesignPaths* design = find_design(result, top);
+      if (design && !within_bound(worst_sta(design->timed).sta_error())) flavours.push_back(kit::suffix(result.flavour));
     }
-    out << "| " << kit::suffix(result.flavour) << " | " << result.instances << " | " << figure(result.area) << " | "
-        << result.timed.size() << " | " << signed_percent(worst_sta(result.timed).sta_error()) << " | "
-        << figure(100 * median_magnitude(errors)) << " % | " << signed_percent(worst_model(result.timed).model_error())
-        << " | " << figure(100 * median_magnitude(model_errors)) << " % |\n";
+    if (flavours.empty()) {
+      meeting.push_back(top);
+    } else {
+      missing.push_back(top + " (" + listed(flavours) + ")");
+    }
   }
-  for (const auto& result : results) {
-    out << "\n## " << kit::suffix(result.flavour) << "\n\n";
-    out << "| Path | Held inputs | Edges | STA (ps) | BSIM-CMG (ps) | eracm (ps) | STA error | Model error |\n";
-    out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: |\n";
-    for (const auto& entry : result.timed) {
-      out << "| " << entry.path << " | " << entry.vector << " | " << cell::edge_name(entry.input_edge) << " to "
-          << cell::edge_name(entry.output_edge) << " | " << picoseconds(entry.sta) << " | "
-          << picoseconds(entry.bsimcmg) << " | " << picoseconds(entry.eracm) << " | "
-          << signed_percent(entry.sta_error()) << " | " << signed_percent(entry.model_error()) << " |\n";
+  out << "The sign-off bench gates " << (gated.empty() ? std::string("no design") : listed(gated))
+      << ", and a design joins it once every path meets the bound in every flavour.";
+  if (!meeting.empty()) out << " Designs that meet the bound in every flavour timed here: " << listed(meeting) << ".";
+  if (!missing.empty()) out << " Designs that miss it, with the flavours: " << listed(missing) << ".";
+  out << "\n\n";
+
+  // SUMMARY
+  out << "| Design | Flavour | Instances | Area (um2) | Delays | STA worst | STA median | Model worst | Model median |\n";
+  out << "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";
+  for (const auto& top : tops) {
+    for (const auto& result : results) {
+      const DesignPaths* design = find_design(result, top);
+      if (!design) continue;
+      out << "| " << top << " | " << kit::suffix(result.flavour) << " | " << design->instances << " | "
+          << figure(design->area) << " | " << design->timed.size() << " | "
+          << signed_percent(worst_sta(design->timed).sta_error()) << " | "
+          << figure(100 * median_magnitude(sta_errors(design->timed))) << " % | "
+          << signed_percent(worst_model(design->timed).model_error()) << " | "
+          << figure(100 * median_magnitude(model_errors(design->timed))) << " % |\n";
+    }
+  }
+
+  // PATHS
+  for (const auto& top : tops) {
+    out << "\n## " << top << "\n";
+    for (const auto& result : results) {
+      const DesignPaths* design = find_design(result, top);
+      if (!design) continue;
+      out << "\n### " << kit::suffix(result.flavour) << "\n\n";
+      out << "| Path | Held inputs | Edges | STA (ps) | BSIM-CMG (ps) | eracm (ps) | STA error | Model error |\n";
+      out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: |\n";
+      for (const auto& entry : design->timed) {
+        out << "| " << entry.path << " | " << entry.vector << " | " << cell::edge_name(entry.input_edge) << " to "
+            << cell::edge_name(entry.output_edge) << " | " << picoseconds(entry.sta) << " | "
+            << picoseconds(entry.bsimcmg) << " | " << picoseconds(entry.eracm) << " | "
+            << signed_percent(entry.sta_error()) << " | " << signed_percent(entry.model_error()) << " |\n";
+      }
     }
   }
   return out.str();
+}
+
+// SIGN-OFF BENCH
+namespace {
+
+// Words of a command as a shell splits them, with single or double quotes around a word that holds spaces.
+std::vector<std::string> command_words(const std::string& command, const std::string& where) {
+  std::vector<std::string> found;
+  std::string word;
+  bool in_word = false;
+  char quote = 0;
+  for (const char c : command) {
+    if (quote) {
+      if (c == quote) {
+        quote = 0;
+      } else {
+        word += c;
+      }
+    } else if (c == '"' || c == '\'') {
+      quote = c;
+      in_word = true;
+    } else if (std::isspace(static_cast<unsigned char>(c))) {
+      if (in_word) found.push_back(word);
+      word.clear();
+      in_word = false;
+    } else {
+      word += c;
+      in_word = true;
+    }
+  }
+  if (quote) throw PathsError(where + ": a quote is not closed in \"" + command + "\"");
+  if (in_word) found.push_back(word);
+  return found;
+}
+
+}  // namespace
+
+std::vector<std::string> bench_designs(const std::string& configuration, const std::string& source) {
+  toml::table root;
+  try {
+    root = toml::parse(configuration, source);
+  } catch (const toml::parse_error& error) {
+    throw PathsError(source + ": " + std::string(error.description()));
+  }
+  const toml::array* benches = root["bench"].as_array();
+  if (!benches) throw PathsError(source + ": no [[bench]]");
+  const std::string* command = nullptr;
+  for (const auto& node : *benches) {
+    const toml::table* bench = node.as_table();
+    if (!bench || bench->get_as<std::string>("name") == nullptr) throw PathsError(source + ": a bench has no name");
+    if (bench->get_as<std::string>("name")->get() != "paths") continue;
+    if (command) throw PathsError(source + ": two benches are named paths");
+    const auto* text = bench->get_as<std::string>("command");
+    if (!text) throw PathsError(source + ": the bench paths has no command");
+    command = &text->get();
+  }
+  if (!command) throw PathsError(source + ": no bench is named paths");
+
+  const std::string where = source + ": the command of the bench paths";
+  const auto words = command_words(*command, where);
+  const auto option = std::find(words.begin(), words.end(), "--designs");
+  if (option == words.end() || option + 1 == words.end()) throw PathsError(where + " gives no --designs");
+  if (std::find(option + 1, words.end(), "--designs") != words.end()) {
+    throw PathsError(where + " gives --designs twice");
+  }
+  const auto designs = split(*(option + 1));
+  if (designs.empty()) throw PathsError(where + " gives an empty --designs");
+  return designs;
+}
+
+std::vector<std::string> read_bench_designs(const fs::path& configuration) {
+  return bench_designs(read_whole(configuration, "the sign-off configuration"), configuration.string());
 }
 
 }  // namespace eracm::paths

@@ -105,6 +105,7 @@ double check_delay(const PathSpec& path, cell::Edge input_edge, const Levels& ex
 
 // COMPARISON
 struct TimedPath {
+  std::string design;  // top
   std::string path;
   std::string vector;
   cell::Edge input_edge = cell::Edge::rise;
@@ -127,31 +128,65 @@ constexpr double path_bound = 0.10;
 bool within_bound(double error);
 
 // FLOW
-struct FlavourPaths {
-  kit::Flavour flavour = kit::Flavour::R;
-  std::vector<TimedPath> timed;
+struct DesignPaths {
+  std::string top;
+  std::vector<TimedPath> timed;  // both input edges of each path, in list order
   double area = 0;
   std::size_t instances = 0;
 };
 
+struct FlavourPaths {
+  kit::Flavour flavour = kit::Flavour::R;
+  std::vector<DesignPaths> designs;  // in the order listed
+};
+// Every timed path of the listed designs, design by design: the set that the bound holds.
+std::vector<TimedPath> listed_paths(const FlavourPaths& result);
+
 struct PathsInputs {
   std::filesystem::path mapped = "build/paths";       // <flavour>/<top>.json, .v and _stat.txt from eracm map
   std::filesystem::path libraries = "build/liberty";  // eracm_<flavour>_tt.lib
-  std::filesystem::path path_list = "sta/adder4_paths.txt";
+  std::filesystem::path lists = "sta";                // <top>_paths.txt
   std::filesystem::path sta_script = "sta/paths.tcl";
   std::filesystem::path models = "models";            // eracm_tt.lib
   std::filesystem::path osdi;                         // eracm.osdi
   std::filesystem::path runs;                         // run folders and cache
   std::filesystem::path header;                       // the sign-off's model header; empty: the kit's model file
-  std::string top = "adder4";
+  std::vector<std::string> designs;                   // tops
   int jobs = 0;
 };
+
+// Every listed design of the flavour is read and checked before any tool runs: its mapped netlist against the
+// library, its path list with every path sensitised, and the kit's conditions. An empty list, a design listed twice
+// or a missing or garbled file throws, naming the design.
+struct PreparedDesign {
+  Design design;
+  std::filesystem::path netlist;  // <top>.v
+  std::vector<PathSpec> paths;
+  std::vector<Levels> levels;     // of each path
+  Conditions conditions;
+  double area = 0;
+};
+struct PreparedFlavour {
+  std::filesystem::path library;
+  std::map<std::string, LibraryCell> cells;
+  std::vector<PreparedDesign> designs;
+};
+PreparedFlavour prepare_flavour(const PathsInputs& inputs, const kit::Paths& paths, kit::Flavour flavour);
 
 FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, kit::Flavour flavour);
 
 // REPORT
 std::string figure(double value);
+// The figures of the listed set, then the worst of each design as <top>_worst_<flavour>_pct, all as magnitudes.
 void print_figures(const FlavourPaths& result, std::ostream& out);
-std::string report_text(const std::vector<FlavourPaths>& results, const std::string& command);
+// gated: the designs that the sign-off bench holds to the bound.
+std::string report_text(const std::vector<FlavourPaths>& results, const std::vector<std::string>& gated,
+                        const std::string& command);
+
+// SIGN-OFF BENCH
+// The designs that the bench named paths gives with --designs in its command, in a sign-off configuration. A bench
+// that is missing or a command without the option throws.
+std::vector<std::string> bench_designs(const std::string& configuration, const std::string& source);
+std::vector<std::string> read_bench_designs(const std::filesystem::path& configuration);
 
 }  // namespace eracm::paths

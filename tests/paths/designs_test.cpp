@@ -8,6 +8,7 @@
 #include <utility>
 #include <vector>
 
+#include "kit/kit.h"
 #include "liberty/merge.h"
 #include "liberty/reader.h"
 #include "paths/design.h"
@@ -21,6 +22,7 @@ namespace fs = std::filesystem;
 using paths_test::message_of;
 using paths_test::read;
 using paths_test::replaced;
+namespace kit = eracm::kit;
 namespace paths = eracm::paths;
 using paths::Design;
 using paths::LibraryCell;
@@ -159,6 +161,15 @@ const Mappings& r_mappings() {
     built = std::move(mappings);
   }
   return *built;
+}
+
+paths::PathsInputs inputs_of(const Mappings& mappings, const std::vector<std::string>& designs) {
+  paths::PathsInputs inputs;
+  inputs.mapped = mappings.folder;
+  inputs.libraries = mappings.library.parent_path();
+  inputs.lists = source / "sta";
+  inputs.designs = designs;
+  return inputs;
 }
 
 }  // namespace
@@ -327,4 +338,55 @@ TEST(PathsDesigns, ListsAreSensitisedOnTheMappedDesigns) {
       EXPECT_NO_THROW(paths::sensitise(design, mappings.cells, path)) << top << " " << path.name;
     }
   }
+}
+
+// PREPARATION
+TEST(PathsDesigns, MissingNetlistOrPathListOfAListedDesignFails) {
+  const auto& mappings = r_mappings();
+  const auto kit_paths = kit::Paths::from_environment();
+  const fs::path folder = fresh(test_name());
+
+  const auto prepared = paths::prepare_flavour(inputs_of(mappings, {"adder4", "c17", "mux4"}), kit_paths,
+                                               kit::Flavour::R);
+  ASSERT_EQ(prepared.designs.size(), 3u);
+  EXPECT_EQ(prepared.designs[1].design.top, "c17");
+  EXPECT_EQ(prepared.designs[1].paths.size(), 11u);
+  EXPECT_EQ(prepared.designs[1].levels.size(), 11u);
+  EXPECT_EQ(prepared.designs[2].paths.size(), 10u);
+  EXPECT_GT(prepared.designs[2].area, 0);
+
+  // A copy of the mapped folder without c17's JSON, then without its Verilog.
+  fs::copy(mappings.folder, folder / "mapped", fs::copy_options::recursive);
+  auto inputs = inputs_of(mappings, {"adder4", "c17"});
+  inputs.mapped = folder / "mapped";
+  fs::remove(folder / "mapped" / "R" / "c17.json");
+  std::string message = message_of([&] { paths::prepare_flavour(inputs, kit_paths, kit::Flavour::R); });
+  EXPECT_NE(message.find("c17.json: cannot open the mapped netlist"), std::string::npos) << message;
+
+  fs::copy_file(mappings.folder / "R" / "c17.json", folder / "mapped" / "R" / "c17.json");
+  fs::remove(folder / "mapped" / "R" / "c17.v");
+  message = message_of([&] { paths::prepare_flavour(inputs, kit_paths, kit::Flavour::R); });
+  EXPECT_NE(message.find("c17.v: the mapped netlist is missing"), std::string::npos) << message;
+
+  // A folder of lists that holds the adder's alone.
+  inputs = inputs_of(mappings, {"adder4", "c17"});
+  fs::create_directories(folder / "lists");
+  fs::copy_file(source / "sta" / "adder4_paths.txt", folder / "lists" / "adder4_paths.txt");
+  inputs.lists = folder / "lists";
+  message = message_of([&] { paths::prepare_flavour(inputs, kit_paths, kit::Flavour::R); });
+  EXPECT_NE(message.find("c17_paths.txt: the path list is missing"), std::string::npos) << message;
+  inputs.designs = {"adder4"};
+  EXPECT_NO_THROW(paths::prepare_flavour(inputs, kit_paths, kit::Flavour::R));
+}
+
+TEST(PathsDesigns, EmptyOrRepeatedDesignListFails) {
+  const auto& mappings = r_mappings();
+  const auto kit_paths = kit::Paths::from_environment();
+  EXPECT_NE(message_of([&] { paths::prepare_flavour(inputs_of(mappings, {}), kit_paths, kit::Flavour::R); })
+                .find("no design to time"),
+            std::string::npos);
+  EXPECT_NE(message_of([&] {
+              paths::prepare_flavour(inputs_of(mappings, {"c17", "adder4", "c17"}), kit_paths, kit::Flavour::R);
+            }).find("design c17 is listed twice"),
+            std::string::npos);
 }
