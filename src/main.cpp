@@ -297,6 +297,7 @@ struct PathsOptions {
   std::string designs = mapped_designs;
   std::string flavours = "R L SL";
   bool bench = false;
+  bool misses = false;
   fs::path report;
   fs::path configuration = "signoff/eracm.toml";
 };
@@ -349,6 +350,7 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
       ++failures;
     }
   }
+  if (options.misses) std::cout << paths::miss_rows(results, line);
   if (!report.empty() && !results.empty()) {
     try {
       const auto gated = options.bench ? inputs.designs : paths::read_bench_designs(options.configuration);
@@ -531,6 +533,8 @@ int main(int count, char** values) {
                     "sign-off configuration whose bench paths names the gated designs, for the report")
       ->capture_default_str();
   timed->add_flag("--bench", path_options.bench, "run as the sign-off's bench, in SIGNOFF_DIR with SIGNOFF_HEADER");
+  timed->add_flag("--misses", path_options.misses,
+                  "print each path and input edge beyond the bound as a row of the pending list");
   commands["paths"] = timed;
 
   try {

@@ -812,6 +812,36 @@ std::string report_text(const std::vector<FlavourPaths>& results, const std::vec
   return out.str();
 }
 
+// PENDING ROWS
+std::string miss_rows(const std::vector<FlavourPaths>& results, const std::string& command) {
+  std::ostringstream out;
+  for (const auto& top : tops_of(results)) {
+    std::vector<std::pair<std::string, Edge>> order;
+    for (const auto& result : results) {
+      const DesignPaths* design = find_design(result, top);
+      if (!design) continue;
+      for (const auto& entry : design->timed) {
+        const std::pair<std::string, Edge> key = {entry.path, entry.input_edge};
+        if (std::find(order.begin(), order.end(), key) == order.end()) order.push_back(key);
+      }
+    }
+    for (const auto& [path, edge] : order) {
+      for (const auto& result : results) {
+        const DesignPaths* design = find_design(result, top);
+        if (!design) continue;
+        for (const auto& entry : design->timed) {
+          if (entry.path != path || entry.input_edge != edge || within_bound(entry.sta_error())) continue;
+          out << "eracm-tests:paths:" << top << "/" << path << "/" << cell::edge_name(edge) << "/"
+              << kit::suffix(result.flavour) << "  OpenSTA " << signed_percent(entry.sta_error())
+              << " against BSIM-CMG (" << picoseconds(entry.sta) << " against " << picoseconds(entry.bsimcmg)
+              << " ps) in run " << command << "\n";
+        }
+      }
+    }
+  }
+  return out.str();
+}
+
 // SIGN-OFF BENCH
 namespace {
 

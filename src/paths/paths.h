@@ -183,6 +183,11 @@ void print_figures(const FlavourPaths& result, std::ostream& out);
 std::string report_text(const std::vector<FlavourPaths>& results, const std::vector<std::string>& gated,
                         const std::string& command);
 
+// PENDING ROWS
+// One row a timed path and input edge beyond the bound, design by design and path by path with the flavours
+// together, keyed eracm-tests:paths:<top>/<path>/<input edge>/<flavour>: the project's own listed cases.
+std::string miss_rows(const std::vector<FlavourPaths>& results, const std::string& command);
+
 // SIGN-OFF BENCH
 // The designs that the bench named paths gives with --designs in its command, in a sign-off configuration. A bench
 // that is missing or a command without the option throws.
