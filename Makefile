@@ -17,15 +17,16 @@ timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date 
 
 # MAIN JOB
 # Fits the cards, compiles the model and writes every Liberty file of the configuration, then runs the same cells
-# with the kit's BSIM-CMG cards into build/reference for the histograms of the report.
+# with the kit's BSIM-CMG cards into build/reference for the histograms of the report. The timed paths come last,
+# because they fail while a design misses 10 percent and the steps before them must still run.
 REFERENCE := build/reference/liberty/tt
 
 all: build
 	$(ERACM) all -j $(JOBS) --models models --reports reports --liberty liberty/tt --cells "$(CELLS)"
 	@$(call timed,$(ERACM) characterise --reference -j $(JOBS) --liberty $(REFERENCE) --cells "$(CELLS)",reference run)
 	@$(MAKE) --no-print-directory report
-	@$(MAKE) --no-print-directory paths
 	@$(MAKE) --no-print-directory left-out
+	@$(MAKE) --no-print-directory paths
 
 # The report reads the sign-off's arcs items and its comparison with the kit's tables, so those two checks run first.
 report: build
@@ -47,10 +48,12 @@ else
 endif
 
 # MAPPING AND TIMED PATHS
-# The flavour libraries are built from the committed files, so a clean checkout maps and times the adder. The
-# sign-off runs the same paths as its bench and holds each flavour's worst path to 10 percent.
+# The flavour libraries are built from the committed files, so a clean checkout maps and times the designs. eracm
+# paths fails when a flavour's worst path over the designs misses 10 percent. The sign-off's bench times the gated
+# designs that its command names and holds each flavour's worst path to 10 percent.
+DESIGNS := adder4 c17 mux4
 LIBRARIES := $(ERACM) flavour-libraries
-MAP := $(ERACM) map
+MAP := $(ERACM) map --designs "$(DESIGNS)"
 
 libraries: build
 	$(LIBRARIES)
@@ -59,7 +62,7 @@ map: libraries
 	$(MAP)
 
 paths: map
-	@$(call timed,$(ERACM) paths -j $(JOBS) --report reports/paths.md,timed paths)
+	@$(call timed,$(ERACM) paths -j $(JOBS) --designs "$(DESIGNS)" --report reports/paths.md,timed paths)
 
 build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null

@@ -12,8 +12,8 @@ eracm fits the current-based MOS model of "A Current-Based Model for the MOS Tra
 | Liberty, one file a cell and flavour | `liberty/tt/<cell>.lib` |
 | Error histograms | `reports/histograms.md`, with PNG plots in `build/reports/` |
 | Liberty, one library a flavour, from the committed files | `build/liberty/eracm_<flavour>_tt.lib` |
-| Four-bit adder mapped by Yosys onto each flavour library | `build/paths/<flavour>/adder4.v` |
-| Timed paths of the adder, OpenSTA against ngspice | `reports/paths.md` |
+| Four-bit adder, c17 and four-to-one multiplexer mapped by Yosys onto each flavour library | `build/paths/<flavour>/<top>.v` |
+| Timed paths of the three designs, OpenSTA against ngspice | `reports/paths.md` |
 | Liberty of the same cells run with the kit's BSIM-CMG cards | `build/reference/liberty/tt/<cell>.lib` |
 
 Each parameter file holds the model's core values as the card's parameters (`is`, `n`, `vt0` and our short-channel terms) and, in rows named `extracted_*`, the figures of the extraction on BSIM-CMG: I_S, n from g_ms/g_mg and from the V_P slope, V_T0, one `extracted_vp` row (V_G, V_P) for each crossing, the worst residual of the V_P line and the departure from the universal curve. The reader refits the V_P line to the rows and refuses a file whose line rows do not match them.
@@ -28,8 +28,8 @@ The model is described in `doc/model.md`, and the review of the plan in `doc/des
 | --- | --- |
 | `make` | builds the program and the model, then runs the main job: sweeps, extraction, fit, cards, gm/I_D tables and every Liberty file of the configuration, the same cells with the kit's BSIM-CMG cards into `build/reference/`, and `make report` |
 | `make report` | `signoff run signoff/eracm.toml --only arcs,reference`, then `eracm report`, which writes `reports/histograms.md` and the plots |
-| `make paths` | the flavour libraries, the adder mapping and the timed paths, which write `reports/paths.md` (`make` runs it too) |
-| `make test` | the test command: GoogleTest through ctest, the CI sample (INVx1 and NAND2xp5 in R, L and SL, NAND3xp33 and BUFx4 in R) rebuilt into `build/liberty/`, the flavour libraries and the adder mapping, `signoff run signoff/eracm.toml`, the kit median of each written cell and flavour, and the pending list, which must name no accuracy check |
+| `make paths` | the flavour libraries, the mapping and the timed paths of the three designs, which write `reports/paths.md` (`make` runs it last) |
+| `make test` | the test command: GoogleTest through ctest, the CI sample (INVx1 and NAND2xp5 in R, L and SL, NAND3xp33 and BUFx4 in R) rebuilt into `build/liberty/`, the flavour libraries and the mapping of the three designs, `signoff run signoff/eracm.toml`, the kit median of each written cell and flavour, and the pending list, which must name no accuracy check |
 
 `make JOBS=N` sets the number of workers (default: every core). Each worker runs one ngspice at a time in its own folder under `build/run/`, and results are cached in `build/cache/` under a key that hashes the deck text, every file the deck loads and the whole `ngspice --version` output, so a rerun with nothing changed runs no simulation. `build/release/eracm jobs` prints the simulations that are not cached yet as shell lines, for a batch system.
 
@@ -52,9 +52,13 @@ A point outside a table is an error, never an extrapolation. `signoff/eracm.toml
 
 `build/release/eracm flavour-libraries` merges every committed `liberty/tt/*_<flavour>.lib` into one library a flavour, `build/liberty/eracm_<flavour>_tt.lib`, because ABC refuses a library with fewer than three cells. OpenSTA must read each one with no warning (`sta/read_library.tcl`).
 
-`build/release/eracm map` has Yosys map the four-bit ripple-carry adder of `tests/cases/designs/adder4.v` onto each flavour library (`sta/map.tcl`: `synth`, `abc -liberty`, `stat -liberty`) and writes the netlist to `build/paths/<flavour>/adder4.v`. The check fails when the library lacks an inverter or a two-input gate of the AND class, when an instance is an internal Yosys gate or a cell outside the library, when Yosys warns, or when the mapped netlist does not add on all 512 input vectors.
+`build/release/eracm map` has Yosys map each design of `--designs` (default `"adder4 c17 mux4"`) from `tests/cases/designs/<top>.v` onto each flavour library (`sta/map.tcl`: `synth`, `abc -liberty`, `stat -liberty`) and writes `build/paths/<flavour>/<top>.v`, `<top>.json` and `<top>_stat.txt`. The designs are the four-bit ripple-carry adder, ISCAS-85 c17 and a four-to-one multiplexer. The check fails when the library lacks an inverter or a two-input gate of the AND class, when an instance is an internal Yosys gate or a cell outside the library, when Yosys warns, or when the mapped netlist differs from the design's reference function on one of its input vectors (512 for the adder, 32 for c17, 64 for the multiplexer). A top without a reference function fails.
 
-`build/release/eracm paths` times the paths of `sta/adder4_paths.txt`. Each path switches one input and holds the others at levels for which the output switches with it, as `set_case_analysis` in OpenSTA (`sta/paths.tcl`) and as DC sources in ngspice. Both edges of each path are timed with a 20 ps input transition and 2.88 fF on every output, points of the kit's grid. ngspice runs the same mapped netlist on the kit's `.sp` subcircuits, once with BSIM-CMG and once with the eracm cards, with a straight input ramp, and the delay runs from 50 percent of the input to the last 50 percent crossing of the output. A path whose output does not switch in ngspice fails with its vector named. The sign-off runs the same command as its `paths` bench and holds the worst STA error of each flavour against BSIM-CMG to 10 percent.
+`build/release/eracm paths --designs "adder4 c17 mux4"` times the paths of `sta/<top>_paths.txt` on each mapped design. Each path switches one input and holds the others at levels for which the output switches with it, as `set_case_analysis` in OpenSTA (`sta/paths.tcl`) and as DC sources in ngspice. The lists cover every input and output pair that a vector can sensitise, and a pair whose side states can take different gates has a vector for each. Both edges of each path are timed with a 20 ps input transition and 2.88 fF on every output, points of the kit's grid. ngspice runs the same mapped netlist on the kit's `.sp` subcircuits, once with BSIM-CMG and once with the eracm cards, with a straight input ramp, and the delay runs from 50 percent of the input to the last 50 percent crossing of the output. A path whose output does not switch in ngspice fails with its vector named.
+
+For each flavour the command prints the worst and median errors over every path of the listed designs (`worst_<flavour>_pct`, `median_<flavour>_pct` and the same for the eracm cards) and the worst of each design (`<top>_worst_<flavour>_pct`), as magnitudes, and it fails when a flavour's worst path misses 10 percent. `--report` writes the tables by design and flavour and names the designs that the sign-off bench gates, read from its command in `signoff/eracm.toml` (`--configuration`), and `--misses` prints each path and input edge beyond 10 percent as a row of `signoff/pending`, keyed `eracm-tests:paths:<top>/<path>/<input edge>/<flavour>`.
+
+The sign-off runs the same command as its `paths` bench with the gated designs named by `--designs` in `signoff/eracm.toml`, and holds the worst STA error of each flavour against BSIM-CMG to 10 percent. The gate holds the adder. c17 and the multiplexer join it once every path meets 10 percent in every flavour.
 
 ## Sign-off
 
