@@ -62,7 +62,8 @@ std::vector<std::string> words(const std::string& text) {
   return found;
 }
 
-// The job count is left out of the recorded command, since it changes no result.
+// The job count is left out of the recorded command, since it changes no result. A word with spaces, such as a
+// list of designs, is quoted so that the line runs again as written.
 std::string recorded_command(int count, char** values) {
   std::string line = "eracm";
   for (int at = 1; at < count; ++at) {
@@ -72,7 +73,7 @@ std::string recorded_command(int count, char** values) {
       continue;
     }
     if (word.rfind("--jobs=", 0) == 0 || (word.size() > 2 && word.rfind("-j", 0) == 0)) continue;
-    line += " " + word;
+    line += " " + (word.find_first_of(" \t") == std::string::npos ? word : "\"" + word + "\"");
   }
   return line;
 }
@@ -235,44 +236,57 @@ int flavour_libraries(const LibraryInputs& inputs, const std::string& line) {
 }
 
 // MAPPING
+// The designs that the paths time, each with a reference function and a path list.
+const std::string mapped_designs = "adder4 c17 mux4";
+
 struct MapInputs {
-  fs::path design = "tests/cases/designs/adder4.v";
-  std::string top = "adder4";
+  fs::path sources = "tests/cases/designs";  // <top>.v
+  std::string designs = mapped_designs;
   fs::path libraries = "build/liberty";
   fs::path output = "build/paths";
   fs::path script = "sta/map.tcl";
   std::string flavours = "R L SL";
 };
 
-constexpr int adder_width = 4;
-
-int map_design(const MapInputs& inputs) {
+int map_designs(const MapInputs& inputs) {
   int failures = 0;
   for (const auto& word : words(inputs.flavours)) {
     const auto flavour = kit::parse_flavour(word);
     const fs::path library = inputs.libraries / (liberty::flavour_library_name(flavour) + ".lib");
+    std::map<std::string, paths::LibraryCell> cells;
     try {
-      const auto cells = paths::library_cells(liberty::read_library(library));
+      cells = paths::library_cells(liberty::read_library(library));
       const auto essentials = paths::check_library(cells, library.string());
-      const auto mapped = paths::run_yosys(inputs.script, inputs.design, inputs.top, library, inputs.output / word);
-      const auto design = paths::read_design(mapped.json, inputs.top);
-      paths::check_mapping(design, cells, library.string());
-      const int vectors = paths::check_adder(design, cells, adder_width);
-
-      std::map<std::string, int> counts;
-      for (const auto& instance : design.instances) ++counts[instance.cell];
-      std::cout << word << ": " << design.instances.size() << " instances (";
-      bool first = true;
-      for (const auto& [name, count] : counts) {
-        std::cout << (first ? "" : ", ") << count << " " << name;
-        first = false;
-      }
-      std::cout << "), area " << paths::figure(mapped.area) << " um2, every one of " << vectors
-                << " vectors adds; the library has " << essentials.inverter << " and " << essentials.two_input
-                << "; netlist " << mapped.netlist.string() << "\n";
+      std::cout << word << ": the library has " << essentials.inverter << " and " << essentials.two_input << "\n";
     } catch (const std::exception& error) {
       std::cerr << "eracm map: " << word << ": " << error.what() << "\n";
       ++failures;
+      continue;
+    }
+
+    for (const auto& top : words(inputs.designs)) {
+      try {
+        paths::reference(top);  // a top without a reference function stops before Yosys runs
+        const auto mapped =
+            paths::run_yosys(inputs.script, inputs.sources / (top + ".v"), top, library, inputs.output / word);
+        const auto design = paths::read_design(mapped.json, top);
+        paths::check_mapping(design, cells, library.string());
+        const int vectors = paths::check_function(design, cells);
+
+        std::map<std::string, int> counts;
+        for (const auto& instance : design.instances) ++counts[instance.cell];
+        std::cout << word << " " << top << ": " << design.instances.size() << " instances (";
+        bool first = true;
+        for (const auto& [name, count] : counts) {
+          std::cout << (first ? "" : ", ") << count << " " << name;
+          first = false;
+        }
+        std::cout << "), area " << paths::figure(mapped.area) << " um2, every one of " << vectors
+                  << " vectors agrees with the reference function; netlist " << mapped.netlist.string() << "\n";
+      } catch (const std::exception& error) {
+        std::cerr << "eracm map: " << word << " " << top << ": " << error.what() << "\n";
+        ++failures;
+      }
     }
   }
   return failures ? 1 : 0;
@@ -280,10 +294,21 @@ int map_design(const MapInputs& inputs) {
 
 // TIMED PATHS
 // In the sign-off's bench the runs go to its folder, BSIM-CMG comes from its model header, and the report is
-// written beside them.
-int time_paths(paths::PathsInputs inputs, const std::string& flavours, bool bench, fs::path report,
-               const std::string& line) {
-  if (bench) {
+// written beside them; the designs it times are the gated ones. Elsewhere the report reads them from the bench's
+// command in the configuration.
+struct PathsOptions {
+  std::string designs = mapped_designs;
+  std::string flavours = "R L SL";
+  bool bench = false;
+  bool misses = false;
+  fs::path report;
+  fs::path configuration = "signoff/eracm.toml";
+};
+
+int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std::string& line) {
+  fs::path report = options.report;
+  inputs.designs = words(options.designs);
+  if (options.bench) {
     const char* corner = std::getenv("SIGNOFF_CORNER");
     const char* folder = std::getenv("SIGNOFF_DIR");
     const char* header = std::getenv("SIGNOFF_HEADER");
@@ -306,17 +331,21 @@ int time_paths(paths::PathsInputs inputs, const std::string& flavours, bool benc
   const auto paths = kit::Paths::from_environment();
   std::vector<paths::FlavourPaths> results;
   int failures = 0;
-  for (const auto& word : words(flavours)) {
+  for (const auto& word : words(options.flavours)) {
     try {
       results.push_back(paths::time_flavour(inputs, paths, kit::parse_flavour(word)));
       paths::print_figures(results.back(), std::cout);
-      const auto& worst = paths::worst_sta(results.back().timed);
-      std::cerr << "eracm paths: " << word << " worst " << worst.path << " (" << worst.vector << ") "
-                << cell::edge_name(worst.input_edge) << " input: STA " << paths::figure(worst.sta) << " ps, BSIM-CMG "
-                << paths::figure(worst.bsimcmg) << " ps\n";
+      for (const auto& design : results.back().designs) {
+        const auto& worst = paths::worst_sta(design.timed);
+        std::cerr << "eracm paths: " << word << " " << design.top << " worst " << worst.path << " (" << worst.vector
+                  << ") " << cell::edge_name(worst.input_edge) << " input: STA " << paths::figure(worst.sta)
+                  << " ps, BSIM-CMG " << paths::figure(worst.bsimcmg) << " ps\n";
+      }
+      const auto listed = paths::listed_paths(results.back());
+      const auto& worst = paths::worst_sta(listed);
       if (!paths::within_bound(worst.sta_error())) {
         std::cerr << "eracm paths: " << word << " misses the bound of " << paths::figure(100 * paths::path_bound)
-                  << " percent on whole paths\n";
+                  << " percent on whole paths, worst " << worst.design << " " << worst.path << "\n";
         ++failures;
       }
     } catch (const std::exception& error) {
@@ -324,9 +353,16 @@ int time_paths(paths::PathsInputs inputs, const std::string& flavours, bool benc
       ++failures;
     }
   }
+  if (options.misses) std::cout << paths::miss_rows(results, line);
   if (!report.empty() && !results.empty()) {
-    liberty::write_text(report, paths::report_text(results, line));
-    std::cerr << "eracm paths: report " << report.string() << "\n";
+    try {
+      const auto gated = options.bench ? inputs.designs : paths::read_bench_designs(options.configuration);
+      liberty::write_text(report, paths::report_text(results, gated, line));
+      std::cerr << "eracm paths: report " << report.string() << "\n";
+    } catch (const std::exception& error) {
+      std::cerr << "eracm paths: " << error.what() << "\n";
+      ++failures;
+    }
   }
   return failures ? 1 : 0;
 }
@@ -535,9 +571,10 @@ int main(int count, char** values) {
   commands["flavour-libraries"] = libraries;
 
   MapInputs map_inputs;
-  auto* map = app.add_subcommand("map", "Yosys maps the adder onto each flavour library, and the netlist is checked");
-  map->add_option("--design", map_inputs.design, "Verilog of the design")->capture_default_str();
-  map->add_option("--top", map_inputs.top, "top module")->capture_default_str();
+  auto* map = app.add_subcommand("map", "Yosys maps the designs onto each flavour library, and each netlist is "
+                                        "checked against its reference function");
+  map->add_option("--designs", map_inputs.designs, "top modules, in one quoted list")->capture_default_str();
+  map->add_option("--sources", map_inputs.sources, "folder of the Verilog, <top>.v")->capture_default_str();
   map->add_option("--libraries", map_inputs.libraries, "folder of the flavour libraries")->capture_default_str();
   map->add_option("--output", map_inputs.output, "the netlists go to its <flavour> folders")->capture_default_str();
   map->add_option("--script", map_inputs.script, "Yosys Tcl script")->capture_default_str();
@@ -547,22 +584,26 @@ int main(int count, char** values) {
   paths::PathsInputs path_inputs;
   path_inputs.osdi = fs::path(ERACM_BINARY_DIR) / "eracm.osdi";
   path_inputs.runs = "build/paths/runs";
-  std::string path_flavours = "R L SL";
-  bool bench = false;
-  fs::path path_report;
-  auto* timed = app.add_subcommand("paths", "OpenSTA against ngspice on the sensitised paths of the mapped adder");
+  PathsOptions path_options;
+  auto* timed = app.add_subcommand("paths", "OpenSTA against ngspice on the sensitised paths of the mapped designs");
   timed->add_option("-j,--jobs", path_inputs.jobs, "workers, each running one ngspice at a time (default: every core)")
       ->check(CLI::NonNegativeNumber);
+  timed->add_option("--designs", path_options.designs, "top modules, in one quoted list")->capture_default_str();
   timed->add_option("--mapped", path_inputs.mapped, "folder of eracm map")->capture_default_str();
   timed->add_option("--libraries", path_inputs.libraries, "folder of the flavour libraries")->capture_default_str();
-  timed->add_option("--list", path_inputs.path_list, "the path list")->capture_default_str();
+  timed->add_option("--lists", path_inputs.lists, "folder of the path lists, <top>_paths.txt")->capture_default_str();
   timed->add_option("--script", path_inputs.sta_script, "OpenSTA Tcl script")->capture_default_str();
   timed->add_option("--models", path_inputs.models, "folder of eracm_tt.lib")->capture_default_str();
   timed->add_option("--osdi", path_inputs.osdi, "compiled Verilog-A model")->capture_default_str();
   timed->add_option("--runs", path_inputs.runs, "folder of the run folders and the cache")->capture_default_str();
-  timed->add_option("--flavours", path_flavours, "flavours, in one quoted list")->capture_default_str();
-  timed->add_option("--report", path_report, "Markdown report to write");
-  timed->add_flag("--bench", bench, "run as the sign-off's bench, in SIGNOFF_DIR with SIGNOFF_HEADER");
+  timed->add_option("--flavours", path_options.flavours, "flavours, in one quoted list")->capture_default_str();
+  timed->add_option("--report", path_options.report, "Markdown report to write");
+  timed->add_option("--configuration", path_options.configuration,
+                    "sign-off configuration whose bench paths names the gated designs, for the report")
+      ->capture_default_str();
+  timed->add_flag("--bench", path_options.bench, "run as the sign-off's bench, in SIGNOFF_DIR with SIGNOFF_HEADER");
+  timed->add_flag("--misses", path_options.misses,
+                  "print each path and input edge beyond the bound as a row of the pending list");
   commands["paths"] = timed;
 
   try {
@@ -591,8 +632,8 @@ int main(int count, char** values) {
       return report::run_kit_median(arguments.positional.front(), arguments.limits, arguments.cells, std::cout);
     }
     if (arguments.command == "flavour-libraries") return flavour_libraries(library_inputs, arguments.line);
-    if (arguments.command == "map") return map_design(map_inputs);
-    if (arguments.command == "paths") return time_paths(path_inputs, path_flavours, bench, path_report, arguments.line);
+    if (arguments.command == "map") return map_designs(map_inputs);
+    if (arguments.command == "paths") return time_paths(path_inputs, path_options, arguments.line);
     if (arguments.command == "gmid-tables") return gmid_tables(arguments);
     if (arguments.command == "gmid-playback") return gmid::run_playback(gmid_inputs.tables, std::cout, std::cerr);
     if (arguments.command == "gmid") {

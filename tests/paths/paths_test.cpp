@@ -22,6 +22,7 @@
 #include "paths/design.h"
 #include "paths/mapping.h"
 #include "paths/paths.h"
+#include "report/pending.h"
 #include "run/run.h"
 #include "support.h"
 
@@ -539,6 +540,26 @@ TEST(PathsNgspice, SpiceDesignWithAnUnconnectedPortFails) {
       << message;
 }
 
+// A port N6 and the net n6 of the small design would be one node, as would a port named VDD and the supply.
+TEST(PathsNgspice, NodesThatDifferOnlyInCaseFail) {
+  const auto kit_paths = kit::Paths::from_environment();
+  const auto netlist = kit::Netlist::read(kit_paths.netlist(kit::Flavour::R));
+  const auto cards = eracm::cell::reference_cards(kit::Flavour::R);
+  const std::string text = read(cases / "small_design.json");
+  const auto renamed = [&](const std::string& port) {
+    return paths::parse_design(replaced(text, "\"c\": {", "\"" + port + "\": {"), "small", "small_design.json");
+  };
+  EXPECT_NO_THROW(paths::spice_design(renamed("N5x"), netlist, cards));
+  std::string message = message_of([&] { paths::spice_design(renamed("N6"), netlist, cards); });
+  EXPECT_NE(message.find("design small: node n6 and node N6 are one node in ngspice, which ignores case"),
+            std::string::npos)
+      << message;
+  message = message_of([&] { paths::spice_design(renamed("VDD"), netlist, cards); });
+  EXPECT_NE(message.find("design small: node VDD and the supply vdd are one node"), std::string::npos) << message;
+  message = message_of([&] { paths::spice_design(renamed("vss"), netlist, cards); });
+  EXPECT_NE(message.find("node vss and the ground vss are one node"), std::string::npos) << message;
+}
+
 TEST(PathsNgspice, ConditionsOfAnotherFlavourFail) {
   const auto& mapping = r_mapping();
   const std::string message =
@@ -832,48 +853,214 @@ TEST(PathsComparison, WithinBound) {
   EXPECT_FALSE(paths::within_bound(-infinity));
 }
 
-// REPORT
-// STA errors +12.5 and -25 percent, model errors +6.25 and -12.5 percent.
-TEST(PathsReport, PrintFiguresWithTheFlavourSuffix) {
+// WORST OVER DESIGNS
+namespace {
+
+paths::DesignPaths design_of(const std::string& top, std::vector<TimedPath> timed) {
+  paths::DesignPaths design;
+  design.top = top;
+  for (auto& entry : timed) entry.design = top;
+  design.timed = timed;
+  design.instances = 5;
+  design.area = 0.3062;
+  return design;
+}
+
+paths::FlavourPaths flavour_of(kit::Flavour flavour, std::vector<paths::DesignPaths> designs) {
   paths::FlavourPaths result;
-  result.flavour = kit::Flavour::L;
-  result.timed = {timed("p", 112.5, 100, 106.25), timed("q", 75, 100, 87.5)};
+  result.flavour = flavour;
+  result.designs = designs;
+  return result;
+}
+
+}  // namespace
+
+// The adder's worst is +8 percent, c17's +12.5 and the mux's -9 percent.
+TEST(PathsComparison, WorstOverDesignsInBothOrders) {
+  const auto adder = design_of("adder4", {timed("cin_s0", 108, 100, 100), timed("cin_cout", 97, 100, 100)});
+  const auto c17 = design_of("c17", {timed("n1_n22", 101, 100, 100), timed("n6_n23", 112.5, 100, 100)});
+  const auto mux = design_of("mux4", {timed("sel0_y", 91, 100, 100)});
+  const auto forward = paths::listed_paths(flavour_of(kit::Flavour::R, {adder, c17, mux}));
+  const auto backward = paths::listed_paths(flavour_of(kit::Flavour::R, {mux, c17, adder}));
+  ASSERT_EQ(forward.size(), 5u);
+  EXPECT_EQ(forward[2].design, "c17");
+  EXPECT_EQ(forward[2].path, "n1_n22");
+  EXPECT_EQ(paths::worst_sta(forward).design, "c17");
+  EXPECT_EQ(paths::worst_sta(forward).path, "n6_n23");
+  EXPECT_EQ(paths::worst_sta(backward).design, "c17");
+  EXPECT_EQ(paths::worst_sta(backward).path, "n6_n23");
+
+  const auto without = paths::listed_paths(flavour_of(kit::Flavour::R, {adder, mux}));
+  EXPECT_EQ(paths::worst_sta(without).design, "mux4");
+  EXPECT_EQ(paths::worst_sta(paths::listed_paths(flavour_of(kit::Flavour::R, {mux, adder}))).design, "mux4");
+  EXPECT_TRUE(paths::within_bound(paths::worst_sta(without).sta_error()));
+  EXPECT_FALSE(paths::within_bound(paths::worst_sta(forward).sta_error()));
+  EXPECT_TRUE(paths::listed_paths(flavour_of(kit::Flavour::R, {})).empty());
+}
+
+// REPORT
+// STA errors +12.5 and -25 percent, model errors +6.25 and -12.5 percent, in two designs.
+TEST(PathsReport, PrintFiguresWithTheFlavourSuffix) {
+  auto result = flavour_of(kit::Flavour::L, {design_of("adder4", {timed("p", 112.5, 100, 106.25)}),
+                                             design_of("c17", {timed("q", 75, 100, 87.5)})});
   std::ostringstream out;
   paths::print_figures(result, out);
   EXPECT_EQ(out.str(),
-            "worst_L_pct = 25\nmedian_L_pct = 18.75\nmodel_worst_L_pct = 12.5\nmodel_median_L_pct = 9.375\n");
+            "worst_L_pct = 25\nmedian_L_pct = 18.75\nmodel_worst_L_pct = 12.5\nmodel_median_L_pct = 9.375\n"
+            "adder4_worst_L_pct = 12.5\nc17_worst_L_pct = 25\n");
 
   result.flavour = kit::Flavour::SL;
+  std::reverse(result.designs.begin(), result.designs.end());
   std::ostringstream other;
   paths::print_figures(result, other);
-  EXPECT_EQ(lines_of(other.str()).size(), 4u);
+  EXPECT_EQ(lines_of(other.str()).size(), 6u);
   EXPECT_EQ(other.str().find("worst_SL_pct = 25\n"), 0u);
-  EXPECT_NE(other.str().find("\nmodel_median_SL_pct = 9.375\n"), std::string::npos);
+  EXPECT_NE(other.str().find("\nmodel_median_SL_pct = 9.375\nc17_worst_SL_pct = 25\nadder4_worst_SL_pct = 12.5\n"),
+            std::string::npos);
 }
 
 TEST(PathsReport, ReportNamesTheCommandAndEveryPath) {
-  paths::FlavourPaths r;
-  r.flavour = kit::Flavour::R;
-  r.instances = 16;
-  r.area = 1.63296;
-  r.timed = {timed("cin_s0", 30.5, 31, 31.1), timed("a0_cout", 109, 107, 108)};
-  r.timed[1].input_edge = Edge::fall;
-  r.timed[1].output_edge = Edge::fall;
-  paths::FlavourPaths l = r;
-  l.flavour = kit::Flavour::L;
-  l.timed = {timed("b3_s3", 50, 52, 51)};
+  auto adder = design_of("adder4", {timed("cin_s0", 30.5, 31, 31.1), timed("a0_cout", 109, 107, 108)});
+  adder.instances = 16;
+  adder.area = 1.63296;
+  adder.timed[1].input_edge = Edge::fall;
+  adder.timed[1].output_edge = Edge::fall;
+  const auto r = flavour_of(kit::Flavour::R, {adder, design_of("c17", {timed("n6_n23", 50, 52, 51)})});
+  const auto l = flavour_of(kit::Flavour::L, {adder});
   const std::string command = "eracm paths --flavours \"R L\"";
-  const std::string text = paths::report_text({r, l}, command);
+  const std::string text = paths::report_text({r, l}, {"adder4"}, command);
 
-  EXPECT_EQ(text.find("Generated by `" + command + "`"), 0u);
-  for (const std::string name : {"cin_s0", "a0_cout", "b3_s3"}) {
+  EXPECT_EQ(text.find("Generated by `" + command + "` from OpenSTA and ngspice runs of the mapped designs adder4 and "
+                      "c17. Do not edit.\n"),
+            0u)
+      << text;
+  for (const std::string name : {"cin_s0", "a0_cout", "n6_n23"}) {
     EXPECT_NE(text.find("| " + name + " | a=0000 b=0000 cin=x | "), std::string::npos) << name;
   }
-  EXPECT_NE(text.find("| R | 16 | 1.633 | 2 | "), std::string::npos) << text;
-  EXPECT_NE(text.find("| L | 16 | 1.633 | 1 | "), std::string::npos) << text;
-  EXPECT_NE(text.find("\n## R\n"), std::string::npos);
-  EXPECT_NE(text.find("\n## L\n"), std::string::npos);
+  EXPECT_NE(text.find("| adder4 | R | 16 | 1.633 | 2 | "), std::string::npos) << text;
+  EXPECT_NE(text.find("| adder4 | L | 16 | 1.633 | 2 | "), std::string::npos) << text;
+  EXPECT_NE(text.find("| c17 | R | 5 | 0.3062 | 1 | -3.85 % | 3.846 % | -1.92 % | 1.923 % |"), std::string::npos)
+      << text;
+  EXPECT_EQ(text.find("| c17 | L |"), std::string::npos) << text;
+  EXPECT_NE(text.find("\n## adder4\n\n### R\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("\n### L\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("\n## c17\n\n### R\n"), std::string::npos) << text;
+  EXPECT_LT(text.find("\n## adder4\n"), text.find("\n## c17\n"));
   const std::string row =
       "| a0_cout | a=0000 b=0000 cin=x | fall to fall | 109.00 | 107.00 | 108.00 | +1.87 % | +0.93 % |";
   EXPECT_NE(text.find(row), std::string::npos) << text;
+}
+
+// c17 misses in R alone, by 12.5 percent; the mux misses in both flavours.
+TEST(PathsReport, ReportSaysWhichDesignsTheGateHolds) {
+  const auto adder = design_of("adder4", {timed("cin_s0", 108, 100, 100)});
+  const auto r = flavour_of(kit::Flavour::R, {adder, design_of("c17", {timed("n6_n23", 112.5, 100, 100)}),
+                                              design_of("mux4", {timed("sel0_y", 111, 100, 100)})});
+  const auto sl = flavour_of(kit::Flavour::SL, {adder, design_of("c17", {timed("n6_n23", 109, 100, 100)}),
+                                                design_of("mux4", {timed("sel0_y", 89, 100, 100)})});
+  const std::string text = paths::report_text({r, sl}, {"adder4"}, "eracm paths");
+  EXPECT_NE(text.find("The sign-off bench gates adder4, and a design joins it once every path meets the bound in "
+                      "every flavour. Designs that meet the bound in every flavour timed here: adder4. Designs that "
+                      "miss it, with the flavours: c17 (R) and mux4 (R and SL).\n"),
+            std::string::npos)
+      << text;
+  const std::string both = paths::report_text({r}, {"adder4", "c17"}, "eracm paths");
+  EXPECT_NE(both.find("The sign-off bench gates adder4 and c17, "), std::string::npos) << both;
+  const std::string none = paths::report_text({flavour_of(kit::Flavour::R, {adder})}, {}, "eracm paths");
+  EXPECT_EQ(none.find("Generated by `eracm paths` from OpenSTA and ngspice runs of the mapped design adder4. "), 0u);
+  EXPECT_NE(none.find("The sign-off bench gates no design, "), std::string::npos) << none;
+  EXPECT_EQ(none.find("Designs that miss it"), std::string::npos) << none;
+}
+
+// PENDING ROWS
+// Errors of +10.01 and -10.01 percent are rows; +9.99 percent is not.
+TEST(PathsPending, MissRowsBeyondTheBoundOnly) {
+  auto c17 = design_of("c17", {timed("n3_n22", 109.99, 100, 100), timed("n6_n23", 110.01, 100, 100)});
+  c17.timed[1].input_edge = Edge::fall;
+  const auto mux = design_of("mux4", {timed("sel0_y", 89.99, 100, 100)});
+  const auto r = flavour_of(kit::Flavour::R, {c17, mux});
+  auto l = flavour_of(kit::Flavour::L, {c17, design_of("mux4", {timed("sel0_y", 100, 100, 100)})});
+  l.designs[0].timed[0].sta = 111;
+  const std::string command = "eracm paths --designs \"c17 mux4\" --misses";
+  const std::string rows = paths::miss_rows({r, l}, command);
+  EXPECT_EQ(lines_of(rows),
+            (std::vector<std::string>{
+                "eracm-tests:paths:c17/n3_n22/rise/L  OpenSTA +11.00 % against BSIM-CMG (111.00 against 100.00 ps) "
+                "in run " + command,
+                "eracm-tests:paths:c17/n6_n23/fall/R  OpenSTA +10.01 % against BSIM-CMG (110.01 against 100.00 ps) "
+                "in run " + command,
+                "eracm-tests:paths:c17/n6_n23/fall/L  OpenSTA +10.01 % against BSIM-CMG (110.01 against 100.00 ps) "
+                "in run " + command,
+                "eracm-tests:paths:mux4/sel0_y/rise/R  OpenSTA -10.01 % against BSIM-CMG (89.99 against 100.00 ps) "
+                "in run " + command}));
+  EXPECT_EQ(paths::miss_rows({flavour_of(kit::Flavour::R, {design_of("adder4", {timed("p", 109.99, 100, 100)})})},
+                             command),
+            "");
+}
+
+// The rows are the project's own listed cases, which eracm pending reads and never takes for an accuracy check.
+TEST(PathsPending, MissRowsAreReadAsListedCases) {
+  const auto c17 = design_of("c17", {timed("n6_n23", 112.5, 100, 100), timed("n1_n22", 80, 100, 100)});
+  const std::string rows = paths::miss_rows({flavour_of(kit::Flavour::SL, {c17})}, "eracm paths --misses");
+  const auto read_rows = eracm::report::parse_pending(rows, "misses");
+  ASSERT_EQ(read_rows.size(), 2u);
+  for (const auto& row : read_rows) {
+    EXPECT_EQ(row.name, "eracm-tests");
+    EXPECT_EQ(row.check, "paths");
+    EXPECT_FALSE(eracm::report::names_accuracy_check(row, "eracm")) << row.key;
+  }
+  EXPECT_EQ(read_rows[0].item, "c17/n6_n23/rise/SL");
+  EXPECT_EQ(read_rows[1].item, "c17/n1_n22/rise/SL");
+  EXPECT_EQ(read_rows[1].reason, "OpenSTA -20.00 % against BSIM-CMG (80.00 against 100.00 ps) in run eracm paths "
+                                  "--misses");
+}
+
+// SIGN-OFF BENCH
+TEST(PathsBench, CommittedBenchGatesTheAdder) {
+  EXPECT_EQ(paths::read_bench_designs(source / "signoff" / "eracm.toml"), (std::vector<std::string>{"adder4"}));
+}
+
+TEST(PathsBench, DesignsOfTheCommand) {
+  const auto bench = [](const std::string& command) {
+    return "[[bench]]\nname = \"gmid\"\ncommand = \"build/release/eracm gmid-playback\"\n\n[[bench]]\nname = "
+           "\"paths\"\ncommand = '" +
+           command + "'\n";
+  };
+  EXPECT_EQ(paths::bench_designs(bench("eracm paths --bench --designs \"adder4 c17 mux4\""), "a.toml"),
+            (std::vector<std::string>{"adder4", "c17", "mux4"}));
+  EXPECT_EQ(paths::bench_designs(bench("eracm paths --designs adder4 --bench"), "a.toml"),
+            (std::vector<std::string>{"adder4"}));
+  EXPECT_EQ(paths::bench_designs(bench("eracm paths --bench --designs \"mux4\""), "a.toml"),
+            (std::vector<std::string>{"mux4"}));
+}
+
+TEST(PathsBench, MissingBenchOptionOrQuoteFails) {
+  const auto message = [](const std::string& text) {
+    return message_of([&] { paths::bench_designs(text, "a.toml"); });
+  };
+  const std::string gmid = "[[bench]]\nname = \"gmid\"\ncommand = \"eracm gmid-playback\"\n";
+  EXPECT_NE(message(gmid).find("a.toml: no bench is named paths"), std::string::npos);
+  EXPECT_NE(message("[library]\ncells = []\n").find("a.toml: no [[bench]]"), std::string::npos);
+  EXPECT_NE(message(gmid + "[[bench]]\nname = \"paths\"\n").find("the bench paths has no command"),
+            std::string::npos);
+  EXPECT_NE(message("[[bench]]\nname = \"paths\"\ncommand = \"eracm paths --bench\"\n").find("gives no --designs"),
+            std::string::npos);
+  EXPECT_NE(message("[[bench]]\nname = \"paths\"\ncommand = \"eracm paths --bench --designs\"\n")
+                .find("gives no --designs"),
+            std::string::npos);
+  EXPECT_NE(message("[[bench]]\nname = \"paths\"\ncommand = 'eracm paths --designs \"adder4'\n")
+                .find("a quote is not closed"),
+            std::string::npos);
+  EXPECT_NE(message("[[bench]]\nname = \"paths\"\ncommand = 'eracm paths --designs \" \"'\n")
+                .find("gives an empty --designs"),
+            std::string::npos);
+  EXPECT_NE(message("[[bench]]\nname = \"paths\"\ncommand = 'eracm paths --designs a --designs b'\n")
+                .find("gives --designs twice"),
+            std::string::npos);
+  const std::string twice = "[[bench]]\nname = \"paths\"\ncommand = \"eracm paths --designs a\"\n";
+  EXPECT_NE(message(twice + twice).find("two benches are named paths"), std::string::npos);
+  EXPECT_NE(message("[[bench]\nname = \"paths\"\n").find("a.toml: "), std::string::npos);
+  EXPECT_NE(message_of([] { paths::read_bench_designs(cases / "absent.toml"); })
+                .find("absent.toml: the sign-off configuration is missing"),
+            std::string::npos);
 }
