@@ -14,7 +14,7 @@ export TERM ?= xterm
 timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
 
 .PHONY: all build test unit sample signoff pending report left-out libraries map paths pin-check clean fault-cell \
-	fault-sample fault-eracm
+	fault-sample fault-program
 
 # MAIN JOB
 # Fits the cards, compiles the model and writes every Liberty file of the configuration, then runs the same cells
@@ -122,10 +122,13 @@ fault-cell:
 	cmake --build build/fault -j $(JOBS) --target eracm
 	build/fault/eracm all -j $(JOBS) --cells $(FAULT_CELL) --models build/fault/models --reports build/fault/reports --liberty liberty/tt
 
-# The program alone, for a fault that the pin capacitance check must catch (make pin-check ERACM=build/fault/eracm).
-fault-eracm:
-	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build build/fault -j $(JOBS) --target eracm
+# The program alone, compiled from this tree's sources in place of the build folder that a copy of the project
+# carries, for a fault that the pin capacitance check must catch. The copied folder points at the original sources,
+# so it is removed first.
+fault-program:
+	rm -rf $(BUILD)
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD) -j $(JOBS) --target eracm
 
 # An L cell of the CI sample, rebuilt in the same way into build/liberty/tt, where the rebuilt check compares it.
 FAULT_SAMPLE_CELL := INVx1_ASAP7_75t_L
