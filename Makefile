@@ -13,7 +13,7 @@ export TERM ?= xterm
 # Each timed step prints its time for the log.
 timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
 
-.PHONY: all build test unit sample signoff pending report left-out libraries map paths pin-check clean fault-cell \
+.PHONY: all build test unit sample signoff pending report left-out study libraries map paths pin-check clean fault-cell \
 	fault-sample fault-program
 
 # MAIN JOB
@@ -27,6 +27,7 @@ all: build
 	@$(call timed,$(ERACM) characterise --reference -j $(JOBS) --liberty $(REFERENCE) --cells "$(CELLS)",reference run)
 	@$(MAKE) --no-print-directory report
 	@$(MAKE) --no-print-directory left-out
+	@$(MAKE) --no-print-directory study
 	@$(MAKE) --no-print-directory paths
 
 # The report reads the sign-off's arcs items and its comparison with the kit's tables, so those two checks run first.
@@ -47,6 +48,12 @@ else
 	$(ERACM) report -j $(JOBS) --liberty build/left_out/liberty/tt --reference-liberty build/left_out/reference/tt \
 		--output build/left_out/histograms.md --plots build/left_out/plots
 endif
+
+# PIN CAPACITANCE STUDY
+# Every definition of pin capacitance on the timed paths of the designs, from the main job's cell decks. It fails
+# when the study chooses another definition than the one the Liberty files carry.
+study: build
+	@$(call timed,$(ERACM) capacitance-study -j $(JOBS) --cells "$(CELLS)" --report reports/pin_capacitance.md,pin capacitance study)
 
 # MAPPING AND TIMED PATHS
 # The flavour libraries are built from the committed files, so a clean checkout maps and times the designs. eracm

@@ -22,6 +22,7 @@
 #include "liberty/merge.h"
 #include "paths/mapping.h"
 #include "paths/paths.h"
+#include "paths/study.h"
 #include "report/histograms.h"
 #include "report/median.h"
 #include "report/pending.h"
@@ -367,6 +368,47 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
   return failures ? 1 : 0;
 }
 
+// PIN CAPACITANCE STUDY
+// Every definition of pin capacitance on the timed paths of the designs. The command fails when the definition that
+// the study chooses is not the one that the Liberty files carry.
+struct StudyOptions {
+  std::string cells;
+  std::string designs = mapped_designs;
+  std::string flavours = "R L SL";
+  fs::path report = "reports/pin_capacitance.md";
+};
+
+int study_capacitance(paths::StudyInputs inputs, const StudyOptions& options, const std::string& line) {
+  inputs.cells = words(options.cells);
+  inputs.paths.designs = words(options.designs);
+  inputs.flavours.clear();
+  for (const auto& word : words(options.flavours)) inputs.flavours.push_back(kit::parse_flavour(word));
+  inputs.paths.runs = fs::absolute(inputs.paths.runs);
+  inputs.paths.models = fs::absolute(inputs.paths.models);
+  inputs.paths.osdi = fs::absolute(inputs.paths.osdi);
+
+  const auto paths = kit::Paths::from_environment();
+  const auto results = paths::run_study(inputs, paths, line);
+  std::vector<paths::DefinitionFigures> figures;
+  for (const auto& result : results) {
+    figures.push_back(paths::definition_figures(result));
+    std::cout << "definition " << cell::definition_name(result.definition) << ": worst "
+              << paths::figure(100 * figures.back().worst) << " %, most optimistic "
+              << paths::figure(100 * figures.back().optimistic) << " %\n";
+  }
+  const auto chosen = paths::choose_definition(figures);
+  liberty::write_text(options.report, paths::study_report(results, cell::liberty_definition, line));
+  std::cout << "eracm capacitance-study: definition " << cell::definition_name(chosen) << " is chosen; report "
+            << options.report.string() << "\n";
+  if (chosen != cell::liberty_definition) {
+    std::cerr << "eracm capacitance-study: the Liberty files carry definition "
+              << cell::definition_name(cell::liberty_definition) << ", and the study chooses "
+              << cell::definition_name(chosen) << "\n";
+    return 1;
+  }
+  return 0;
+}
+
 // PIN CAPACITANCE CHECK
 // The Table I figures of every pin, side state and edge of each cell against the charge drawn from the pin's source
 // in a second transient with the same cards, held to second_simulation_bound.
@@ -606,6 +648,26 @@ int main(int count, char** values) {
                   "print each path and input edge beyond the bound as a row of the pending list");
   commands["paths"] = timed;
 
+  paths::StudyInputs study_inputs;
+  study_inputs.paths.osdi = path_inputs.osdi;
+  study_inputs.paths.runs = path_inputs.runs;
+  StudyOptions study_options;
+  auto* study = app.add_subcommand("capacitance-study", "each definition of pin capacitance on the timed paths of "
+                                                        "the designs, and the one that the Liberty files must carry");
+  study->add_option("-j,--jobs", study_inputs.paths.jobs, "workers, each running one ngspice at a time (default: every core)")
+      ->check(CLI::NonNegativeNumber);
+  study->add_option("--cells", study_options.cells, "cells by full name, in one quoted list")->required();
+  study->add_option("--designs", study_options.designs, "top modules, in one quoted list")->capture_default_str();
+  study->add_option("--flavours", study_options.flavours, "flavours, in one quoted list")->capture_default_str();
+  study->add_option("--build", study_inputs.cell_runs, "run folders and cache of the cell decks")->capture_default_str();
+  study->add_option("--study", study_inputs.folder, "folder of each definition's libraries and netlists")
+      ->capture_default_str();
+  study->add_option("--runs", study_inputs.paths.runs, "run folders and cache of the path decks")->capture_default_str();
+  study->add_option("--models", study_inputs.paths.models, "folder of eracm_tt.lib")->capture_default_str();
+  study->add_option("--osdi", study_inputs.paths.osdi, "compiled Verilog-A model")->capture_default_str();
+  study->add_option("--report", study_options.report, "Markdown report to write")->capture_default_str();
+  commands["capacitance-study"] = study;
+
   try {
     app.parse(count, values);
   } catch (const CLI::CallForHelp& help) {
@@ -634,6 +696,7 @@ int main(int count, char** values) {
     if (arguments.command == "flavour-libraries") return flavour_libraries(library_inputs, arguments.line);
     if (arguments.command == "map") return map_designs(map_inputs);
     if (arguments.command == "paths") return time_paths(path_inputs, path_options, arguments.line);
+    if (arguments.command == "capacitance-study") return study_capacitance(study_inputs, study_options, arguments.line);
     if (arguments.command == "gmid-tables") return gmid_tables(arguments);
     if (arguments.command == "gmid-playback") return gmid::run_playback(gmid_inputs.tables, std::cout, std::cerr);
     if (arguments.command == "gmid") {

@@ -89,7 +89,7 @@ std::map<std::string, PinCapacitance> pin_capacitances(const Function& function,
                                                        Definition definition);
 
 // The definition that the Liberty files carry.
-constexpr Definition liberty_definition = Definition::whole_worst;
+constexpr Definition liberty_definition = Definition::threshold_worst;
 
 // SECOND SIMULATION
 // The Table I figures of every state against the charge drawn from the pin's source.

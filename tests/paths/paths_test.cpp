@@ -1016,8 +1016,11 @@ TEST(PathsPending, MissRowsAreReadAsListedCases) {
 }
 
 // SIGN-OFF BENCH
-TEST(PathsBench, CommittedBenchGatesTheAdder) {
-  EXPECT_EQ(paths::read_bench_designs(source / "signoff" / "eracm.toml"), (std::vector<std::string>{"adder4"}));
+// A design never leaves the gate once it holds it.
+TEST(PathsBench, CommittedBenchGatesTheAdderAndTheMux) {
+  const auto designs = paths::read_bench_designs(source / "signoff" / "eracm.toml");
+  for (const std::string top : {"adder4", "mux4"})
+    EXPECT_NE(std::find(designs.begin(), designs.end(), top), designs.end()) << top;
 }
 
 TEST(PathsBench, DesignsOfTheCommand) {

@@ -1,0 +1,245 @@
+#include "paths/study.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+#include "liberty/liberty.h"
+#include "liberty/merge.h"
+#include "liberty/reader.h"
+#include "paths/mapping.h"
+
+namespace eracm::paths {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string signed_percent(double error) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%+.2f %%", 100 * error);
+  return buffer;
+}
+
+double median_of(std::vector<double> values) {
+  if (values.empty()) throw PathsError("no pin capacitance to take the median of");
+  std::sort(values.begin(), values.end());
+  const std::size_t middle = values.size() / 2;
+  return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
+}
+
+std::vector<double> errors_of(const std::vector<TimedPath>& timed) {
+  std::vector<double> errors;
+  for (const auto& entry : timed) errors.push_back(entry.sta_error());
+  return errors;
+}
+
+std::vector<TimedPath> every_path(const DefinitionPaths& result) {
+  std::vector<TimedPath> timed;
+  for (const auto& flavour : result.flavours) {
+    for (const auto& design : flavour.designs) timed.insert(timed.end(), design.timed.begin(), design.timed.end());
+  }
+  return timed;
+}
+
+// LIBRARIES AND MAPPING
+// The flavour libraries of one definition, read by OpenSTA, and every design mapped onto them and checked against
+// its reference function.
+void build_definition(const StudyInputs& inputs, const std::vector<cell::Tables>& tables, DefinitionPaths& result,
+                      const fs::path& folder, const std::string& command) {
+  const fs::path cells_folder = folder / "liberty" / "tt";
+  fs::remove_all(folder);
+  fs::create_directories(cells_folder);
+  for (cell::Tables entry : tables) {
+    entry.capacitance = cell::pin_capacitances(entry.function, entry.states, result.definition);
+    result.capacitance[entry.cell] = entry.capacitance;
+    liberty::write_cell(cells_folder / (entry.cell + ".lib"), entry, command);
+  }
+  const auto libraries = liberty::write_flavour_libraries(cells_folder, folder / "liberty", command);
+  for (const auto& library : libraries) {
+    const auto read = liberty::read_library(library);
+    const int count = liberty::opensta_read_cells(library, inputs.read_script, folder / "liberty" / ("opensta_" + read.name));
+    if (count != static_cast<int>(read.cells.size())) {
+      throw PathsError(library.string() + ": OpenSTA reads " + std::to_string(count) + " cells of " +
+                       std::to_string(read.cells.size()));
+    }
+  }
+
+  for (const auto flavour : inputs.flavours) {
+    const fs::path library = folder / "liberty" / (liberty::flavour_library_name(flavour) + ".lib");
+    const auto cells = library_cells(liberty::read_library(library));
+    check_library(cells, library.string());
+    for (const auto& top : inputs.paths.designs) {
+      reference(top);
+      const auto mapped = run_yosys(inputs.map_script, inputs.sources / (top + ".v"), top, library,
+                                    folder / "paths" / kit::suffix(flavour));
+      const auto design = read_design(mapped.json, top);
+      check_mapping(design, cells, library.string());
+      check_function(design, cells);
+    }
+  }
+}
+
+}  // namespace
+
+std::vector<DefinitionPaths> run_study(const StudyInputs& inputs, const kit::Paths& paths, const std::string& command) {
+  if (inputs.cells.empty()) throw PathsError("the study names no cell");
+
+  // CELLS
+  // Every deck is the main job's, so the cache answers them once the main job has run.
+  std::vector<cell::Tables> tables;
+  run::Pool pool(inputs.cell_runs, inputs.paths.jobs);
+  for (const auto& name : inputs.cells) {
+    const auto flavour = kit::flavour_of_cell(name);
+    tables.push_back(cell::characterise(pool, paths, name, cell::eracm_cards(flavour),
+                                        cell::eracm_files(inputs.paths.models / "eracm_tt.lib", inputs.paths.osdi)));
+  }
+  std::cerr << "eracm capacitance-study: " << tables.size() << " cells, " << pool.simulations() << " ngspice runs\n";
+
+  // DEFINITIONS
+  std::vector<DefinitionPaths> results;
+  for (const auto definition : cell::definitions()) {
+    const fs::path folder = inputs.folder / cell::definition_name(definition);
+    DefinitionPaths result;
+    result.definition = definition;
+    build_definition(inputs, tables, result, folder, command);
+
+    PathsInputs timing = inputs.paths;
+    timing.mapped = folder / "paths";
+    timing.libraries = folder / "liberty";
+    for (const auto flavour : inputs.flavours) result.flavours.push_back(time_flavour(timing, paths, flavour));
+    results.push_back(result);
+  }
+  return results;
+}
+
+// CHOICE
+bool DefinitionFigures::eligible() const { return std::isfinite(optimistic) && optimistic >= -path_bound; }
+
+DefinitionFigures definition_figures(const DefinitionPaths& result) {
+  const auto timed = every_path(result);
+  DefinitionFigures figures;
+  figures.definition = result.definition;
+  figures.worst = worst_sta(timed).sta_error();
+  figures.optimistic = figures.worst;
+  for (const auto& entry : timed) figures.optimistic = std::min(figures.optimistic, entry.sta_error());
+  return figures;
+}
+
+cell::Definition choose_definition(const std::vector<DefinitionFigures>& figures) {
+  if (figures.empty()) throw PathsError("no definition of pin capacitance to choose from");
+  const DefinitionFigures* chosen = nullptr;
+  for (const auto& entry : figures) {
+    if (!std::isfinite(entry.worst) || !std::isfinite(entry.optimistic)) {
+      throw PathsError("definition " + cell::definition_name(entry.definition) + " has an error that is not finite");
+    }
+    if (!entry.eligible()) continue;
+    if (!chosen || std::fabs(entry.worst) < std::fabs(chosen->worst)) chosen = &entry;
+  }
+  if (!chosen) {
+    throw PathsError("every definition of pin capacitance makes a path optimistic by more than " +
+                     figure(100 * path_bound) + " percent");
+  }
+  return chosen->definition;
+}
+
+// REPORT
+std::string study_report(const std::vector<DefinitionPaths>& results, cell::Definition written,
+                         const std::string& command) {
+  std::vector<DefinitionFigures> figures;
+  for (const auto& result : results) figures.push_back(definition_figures(result));
+  const cell::Definition chosen = choose_definition(figures);
+
+  std::ostringstream out;
+  out << "Generated by `" << command << "` from OpenSTA and ngspice runs of the mapped designs. Do not edit.\n\n";
+  out << "# Pin capacitance study\n\n";
+  out << "Every cell of the configuration is written once with each definition of pin capacitance, the flavour "
+         "libraries are built from those files, and each design is mapped onto them by Yosys and timed by OpenSTA "
+         "against ngspice with BSIM-CMG, as in the timed paths. The delay and slew tables are the same in every "
+         "definition. The charges come from the Table I charges of the eracm cards along a transient of "
+      << figure(cell::capacitance_slew)
+      << " ps (10 to 90 percent) into the cell's smallest index load, with the other inputs held at every level.\n\n";
+  out << "| Definition | Charge |\n| --- | --- |\n";
+  for (const auto& result : results) {
+    out << "| " << cell::definition_name(result.definition) << " | " << cell::definition_about(result.definition)
+        << " |\n";
+  }
+
+  out << "\nThe definition with the smallest worst path error, in either sign, is taken, unless it makes a path "
+         "optimistic by more than "
+      << figure(100 * path_bound) << " percent.\n\n";
+  out << "| Definition | Worst error | Most optimistic error | Taken |\n| --- | ---: | ---: | --- |\n";
+  for (const auto& entry : figures) {
+    out << "| " << cell::definition_name(entry.definition) << " | " << signed_percent(entry.worst) << " | "
+        << signed_percent(entry.optimistic) << " | "
+        << (entry.definition == chosen ? "chosen" : entry.eligible() ? "no" : "no, optimistic past the bound")
+        << " |\n";
+  }
+  out << "\nThe Liberty files carry definition " << cell::definition_name(written) << ".\n";
+
+  // CAPACITANCE
+  // Each pin's rise and fall figures over those of definition A, the median over every input of the flavour.
+  const DefinitionPaths* whole = nullptr;
+  for (const auto& result : results)
+    if (result.definition == cell::Definition::whole_worst) whole = &result;
+  if (whole) {
+    out << "\n## Pin capacitance against definition A\n\n";
+    out << "Median over every input of the flavour's cells of the rise and fall capacitance over that of "
+           "definition A.\n\n";
+    out << "| Flavour |";
+    for (const auto& result : results) out << " " << cell::definition_name(result.definition) << " |";
+    out << "\n| --- |";
+    for (std::size_t k = 0; k < results.size(); ++k) out << " ---: |";
+    out << "\n";
+    for (const auto flavour : {kit::Flavour::R, kit::Flavour::L, kit::Flavour::SL}) {
+      std::string row = "| " + kit::suffix(flavour) + " |";
+      bool any = false;
+      for (const auto& result : results) {
+        std::vector<double> ratios;
+        for (const auto& [cell_name, pins] : result.capacitance) {
+          if (kit::flavour_of_cell(cell_name) != flavour) continue;
+          for (const auto& [pin, value] : pins) {
+            const auto& reference_value = whole->capacitance.at(cell_name).at(pin);
+            ratios.push_back(value.rise / reference_value.rise);
+            ratios.push_back(value.fall / reference_value.fall);
+          }
+        }
+        if (ratios.empty()) continue;
+        any = true;
+        char buffer[32];
+        std::snprintf(buffer, sizeof buffer, "%.3f", median_of(ratios));
+        row += std::string(" ") + buffer + " |";
+      }
+      if (any) out << row << "\n";
+    }
+  }
+
+  // DESIGNS
+  out << "\n## Worst and median path error\n\n";
+  out << "Worst signed error and median magnitude of the STA error over both input edges of every path.\n\n";
+  out << "| Design | Flavour |";
+  for (const auto& result : results) out << " " << cell::definition_name(result.definition) << " worst | median |";
+  out << "\n| --- | --- |";
+  for (std::size_t k = 0; k < results.size(); ++k) out << " ---: | ---: |";
+  out << "\n";
+  if (!results.empty() && !results.front().flavours.empty()) {
+    for (std::size_t d = 0; d < results.front().flavours.front().designs.size(); ++d) {
+      for (std::size_t f = 0; f < results.front().flavours.size(); ++f) {
+        const auto& first = results.front().flavours[f];
+        out << "| " << first.designs[d].top << " | " << kit::suffix(first.flavour) << " |";
+        for (const auto& result : results) {
+          const auto& design = result.flavours.at(f).designs.at(d);
+          out << " " << signed_percent(worst_sta(design.timed).sta_error()) << " | "
+              << figure(100 * median_magnitude(errors_of(design.timed))) << " % |";
+        }
+        out << "\n";
+      }
+    }
+  }
+  return out.str();
+}
+
+}  // namespace eracm::paths
