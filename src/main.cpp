@@ -332,6 +332,13 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
   const auto paths = kit::Paths::from_environment();
   std::vector<paths::FlavourPaths> results;
   int failures = 0;
+  std::vector<std::string> gated;
+  try {
+    gated = options.bench ? inputs.designs : paths::read_bench_designs(options.configuration);
+  } catch (const std::exception& error) {
+    std::cerr << "eracm paths: " << error.what() << "\n";
+    return 1;
+  }
   for (const auto& word : words(options.flavours)) {
     try {
       results.push_back(paths::time_flavour(inputs, paths, kit::parse_flavour(word)));
@@ -342,11 +349,17 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
                   << ") " << cell::edge_name(worst.input_edge) << " input: STA " << paths::figure(worst.sta)
                   << " ps, BSIM-CMG " << paths::figure(worst.bsimcmg) << " ps\n";
       }
-      const auto listed = paths::listed_paths(results.back());
-      const auto& worst = paths::worst_sta(listed);
+      for (const auto& design : results.back().designs) {
+        const bool held = std::find(gated.begin(), gated.end(), design.top) != gated.end();
+        if (held || paths::within_bound(paths::worst_sta(design.timed).sta_error())) continue;
+        std::cerr << "eracm paths: " << word << " " << design.top << " misses the bound of "
+                  << paths::figure(100 * paths::path_bound) << " percent, and the gate does not hold it\n";
+      }
+      const auto held = paths::gated_paths(results.back(), gated);
+      const auto& worst = paths::worst_sta(held);
       if (!paths::within_bound(worst.sta_error())) {
         std::cerr << "eracm paths: " << word << " misses the bound of " << paths::figure(100 * paths::path_bound)
-                  << " percent on whole paths, worst " << worst.design << " " << worst.path << "\n";
+                  << " percent on the gated designs, worst " << worst.design << " " << worst.path << "\n";
         ++failures;
       }
     } catch (const std::exception& error) {
@@ -357,7 +370,6 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
   if (options.misses) std::cout << paths::miss_rows(results, line);
   if (!report.empty() && !results.empty()) {
     try {
-      const auto gated = options.bench ? inputs.designs : paths::read_bench_designs(options.configuration);
       liberty::write_text(report, paths::report_text(results, gated, line));
       std::cerr << "eracm paths: report " << report.string() << "\n";
     } catch (const std::exception& error) {

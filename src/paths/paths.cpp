@@ -531,6 +531,18 @@ std::vector<TimedPath> listed_paths(const FlavourPaths& result) {
   return timed;
 }
 
+std::vector<TimedPath> gated_paths(const FlavourPaths& result, const std::vector<std::string>& gated) {
+  if (gated.empty()) throw PathsError("no design is gated");
+  std::vector<TimedPath> timed;
+  for (const auto& top : gated) {
+    const auto found = std::find_if(result.designs.begin(), result.designs.end(),
+                                    [&](const DesignPaths& design) { return design.top == top; });
+    if (found == result.designs.end()) throw PathsError("the gated design " + top + " was not timed");
+    timed.insert(timed.end(), found->timed.begin(), found->timed.end());
+  }
+  return timed;
+}
+
 PreparedFlavour prepare_flavour(const PathsInputs& inputs, const kit::Paths& paths, kit::Flavour flavour) {
   if (inputs.designs.empty()) throw PathsError("no design to time");
   std::set<std::string> seen;

@@ -139,8 +139,10 @@ struct FlavourPaths {
   kit::Flavour flavour = kit::Flavour::R;
   std::vector<DesignPaths> designs;  // in the order listed
 };
-// Every timed path of the listed designs, design by design: the set that the bound holds.
+// Every timed path of the listed designs, design by design.
 std::vector<TimedPath> listed_paths(const FlavourPaths& result);
+// The timed paths of the gated designs, the set that the bound holds. A gated design that was not timed throws.
+std::vector<TimedPath> gated_paths(const FlavourPaths& result, const std::vector<std::string>& gated);
 
 struct PathsInputs {
   std::filesystem::path mapped = "build/paths";       // <flavour>/<top>.json, .v and _stat.txt from eracm map

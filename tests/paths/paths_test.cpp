@@ -898,6 +898,24 @@ TEST(PathsComparison, WorstOverDesignsInBothOrders) {
   EXPECT_TRUE(paths::listed_paths(flavour_of(kit::Flavour::R, {})).empty());
 }
 
+// The gate holds the adder and the mux; c17 misses but is not gated, and a gated design that was not timed fails.
+TEST(PathsComparison, GatedPathsLeaveOutTheDesignsThatTheGateDoesNotHold) {
+  const auto adder = design_of("adder4", {timed("cin_s0", 108, 100, 100)});
+  const auto c17 = design_of("c17", {timed("n3_n22", 114, 100, 100)});
+  const auto mux = design_of("mux4", {timed("sel0_y", 93, 100, 100)});
+  const auto result = flavour_of(kit::Flavour::R, {adder, c17, mux});
+  const auto held = paths::gated_paths(result, {"mux4", "adder4"});
+  ASSERT_EQ(held.size(), 2u);
+  EXPECT_EQ(held[0].design, "mux4");
+  EXPECT_EQ(paths::worst_sta(held).design, "adder4");
+  EXPECT_TRUE(paths::within_bound(paths::worst_sta(held).sta_error()));
+  EXPECT_FALSE(paths::within_bound(paths::worst_sta(paths::gated_paths(result, {"c17", "adder4"})).sta_error()));
+  EXPECT_NE(message_of([&] { paths::gated_paths(flavour_of(kit::Flavour::R, {adder}), {"adder4", "mux4"}); })
+                .find("mux4 was not timed"),
+            std::string::npos);
+  EXPECT_NE(message_of([&] { paths::gated_paths(result, {}); }), "no PathsError");
+}
+
 // REPORT
 // STA errors +12.5 and -25 percent, model errors +6.25 and -12.5 percent, in two designs.
 TEST(PathsReport, PrintFiguresWithTheFlavourSuffix) {

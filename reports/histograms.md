@@ -8,15 +8,15 @@ Every error is (ours - reference)/reference in percent, with the reference floor
 
 Every entry of cell_rise, cell_fall, rise_transition and fall_transition of every timing group (the default arc and each `when` arc) of the 24 files in liberty/tt, against the file of the same name in build/reference/liberty/tt, where the same cell was run with the kit's BSIM-CMG cards at the same grid points. Both sets hold the same arcs and indices, which the program checks file by file.
 
-- Our files: `eracm all --models models --reports reports --liberty liberty/tt --cells AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL`
-- Reference files: `eracm characterise --reference --liberty build/reference/liberty/tt --cells AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL`
+- Our files: `eracm all --models models --reports reports --liberty liberty/tt --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
+- Reference files: `eracm characterise --reference --liberty build/reference/liberty/tt --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
 - Pin capacitances are not compared here.
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
 | R | delay | 8 | 14872 | 0.84 % | +2.43 % | OAI21xp5_ASAP7_75t_R cell_fall B to Y when A1 & A2, slew 5.00 ps, load 8.146 fF, ours 44.0336 ps, BSIM-CMG 42.9909 ps |
 | R | slew | 8 | 14872 | 0.28 % | +2.43 % | BUFx4_ASAP7_75t_R rise_transition A to Y, slew 40.00 ps, load 2.880 fF, ours 14.5088 ps, BSIM-CMG 14.1644 ps |
-| L | delay | 8 | 14872 | 1.16 % | +3.22 % | NAND3xp33_ASAP7_75t_L cell_rise A to Y, slew 320.00 ps, load 0.360 fF, ours 33.3634 ps, BSIM-CMG 32.3231 ps |
+| L | delay | 8 | 14872 | 1.16 % | +3.28 % | NAND3xp33_ASAP7_75t_L cell_rise A to Y, slew 320.00 ps, load 0.360 fF, ours 33.3832 ps, BSIM-CMG 32.3231 ps |
 | L | slew | 8 | 14872 | 0.51 % | -3.00 % | MAJIxp5_ASAP7_75t_L rise_transition B to Y, slew 320.00 ps, load 0.360 fF, ours 56.1916 ps, BSIM-CMG 57.9316 ps |
 | SL | delay | 8 | 14872 | 1.60 % | -517.49 % | NAND2xp5_ASAP7_75t_SL cell_fall A to Y, slew 226.27 ps, load 0.509 fF, ours -0.5014 ps, BSIM-CMG -0.0812 ps |
 | SL | slew | 8 | 14872 | 0.92 % | -4.39 % | AOI22xp5_ASAP7_75t_SL fall_transition B1 to Y when A1 & !A2 & B2, slew 320.00 ps, load 0.360 fF, ours 67.9522 ps, BSIM-CMG 71.0723 ps |
@@ -29,29 +29,29 @@ Every entry of cell_rise, cell_fall, rise_transition and fall_transition of ever
 | -9 to -8.5 | 0 | 0 | 0 | 0 | 6 | 0 |
 | -8.5 to -8 | 0 | 0 | 0 | 0 | 9 | 0 |
 | -8 to -7.5 | 0 | 0 | 0 | 0 | 8 | 0 |
-| -7.5 to -7 | 0 | 0 | 0 | 0 | 7 | 0 |
+| -7.5 to -7 | 0 | 0 | 0 | 0 | 8 | 0 |
 | -7 to -6.5 | 0 | 0 | 0 | 0 | 8 | 0 |
-| -6.5 to -6 | 0 | 0 | 0 | 0 | 12 | 0 |
+| -6.5 to -6 | 0 | 0 | 0 | 0 | 11 | 0 |
 | -6 to -5.5 | 0 | 0 | 0 | 0 | 18 | 0 |
 | -5.5 to -5 | 0 | 0 | 0 | 0 | 12 | 0 |
 | -5 to -4.5 | 0 | 0 | 0 | 0 | 23 | 0 |
 | -4.5 to -4 | 0 | 0 | 0 | 0 | 34 | 8 |
-| -4 to -3.5 | 0 | 0 | 0 | 0 | 155 | 36 |
-| -3.5 to -3 | 0 | 0 | 0 | 2 | 171 | 136 |
-| -3 to -2.5 | 0 | 0 | 24 | 29 | 239 | 269 |
-| -2.5 to -2 | 0 | 1 | 190 | 155 | 251 | 432 |
-| -2 to -1.5 | 62 | 63 | 223 | 392 | 308 | 640 |
-| -1.5 to -1 | 338 | 584 | 237 | 928 | 446 | 928 |
-| -1 to -0.5 | 522 | 1342 | 420 | 1533 | 842 | 1822 |
-| -0.5 to 0 | 1514 | 4217 | 1313 | 2560 | 944 | 1881 |
-| 0 to 0.5 | 2776 | 8038 | 1750 | 4630 | 874 | 1632 |
-| 0.5 to 1 | 4751 | 405 | 2987 | 4232 | 1168 | 3496 |
-| 1 to 1.5 | 4667 | 206 | 4913 | 238 | 2475 | 3319 |
-| 1.5 to 2 | 194 | 9 | 2500 | 137 | 4474 | 122 |
-| 2 to 2.5 | 48 | 7 | 272 | 36 | 1720 | 100 |
-| 2.5 to 3 | 0 | 0 | 40 | 0 | 425 | 51 |
-| 3 to 3.5 | 0 | 0 | 3 | 0 | 101 | 0 |
-| 3.5 to 4 | 0 | 0 | 0 | 0 | 52 | 0 |
+| -4 to -3.5 | 0 | 0 | 0 | 0 | 154 | 36 |
+| -3.5 to -3 | 0 | 0 | 0 | 2 | 172 | 135 |
+| -3 to -2.5 | 0 | 0 | 25 | 29 | 239 | 268 |
+| -2.5 to -2 | 0 | 1 | 186 | 157 | 253 | 434 |
+| -2 to -1.5 | 65 | 63 | 226 | 390 | 304 | 641 |
+| -1.5 to -1 | 337 | 585 | 239 | 926 | 446 | 927 |
+| -1 to -0.5 | 520 | 1340 | 418 | 1531 | 844 | 1821 |
+| -0.5 to 0 | 1514 | 4218 | 1312 | 2564 | 946 | 1884 |
+| 0 to 0.5 | 2777 | 8034 | 1754 | 4630 | 873 | 1630 |
+| 0.5 to 1 | 4750 | 409 | 2985 | 4232 | 1166 | 3496 |
+| 1 to 1.5 | 4668 | 206 | 4912 | 238 | 2476 | 3319 |
+| 1.5 to 2 | 193 | 9 | 2499 | 137 | 4474 | 122 |
+| 2 to 2.5 | 48 | 7 | 273 | 36 | 1720 | 100 |
+| 2.5 to 3 | 0 | 0 | 40 | 0 | 423 | 51 |
+| 3 to 3.5 | 0 | 0 | 3 | 0 | 104 | 0 |
+| 3.5 to 4 | 0 | 0 | 0 | 0 | 51 | 0 |
 | 4 to 4.5 | 0 | 0 | 0 | 0 | 25 | 0 |
 | 4.5 to 5 | 0 | 0 | 0 | 0 | 5 | 0 |
 | 5 to 5.5 | 0 | 0 | 0 | 0 | 2 | 0 |
@@ -78,9 +78,9 @@ Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL
 | NAND2xp5_ASAP7_75t_L | 1352 | 1.13 % | +2.84 % | 0.52 % | -2.92 % |
 | NAND2xp5_ASAP7_75t_R | 1352 | 0.89 % | -1.61 % | 0.34 % | -1.49 % |
 | NAND2xp5_ASAP7_75t_SL | 1352 | 1.58 % | -517.49 % | 0.82 % | -4.31 % |
-| NAND3xp33_ASAP7_75t_L | 2028 | 0.75 % | +3.22 % | 0.48 % | -2.47 % |
-| NAND3xp33_ASAP7_75t_R | 2028 | 0.53 % | -1.63 % | 0.85 % | -2.08 % |
-| NAND3xp33_ASAP7_75t_SL | 2028 | 1.09 % | -50.99 % | 0.56 % | -4.29 % |
+| NAND3xp33_ASAP7_75t_L | 2028 | 0.75 % | +3.28 % | 0.48 % | -2.48 % |
+| NAND3xp33_ASAP7_75t_R | 2028 | 0.53 % | -1.62 % | 0.84 % | -2.08 % |
+| NAND3xp33_ASAP7_75t_SL | 2028 | 1.10 % | -51.57 % | 0.55 % | -4.29 % |
 | OAI21xp5_ASAP7_75t_L | 4056 | 1.19 % | +2.82 % | 0.50 % | -2.76 % |
 | OAI21xp5_ASAP7_75t_R | 4056 | 0.92 % | +2.43 % | 0.33 % | -1.46 % |
 | OAI21xp5_ASAP7_75t_SL | 4056 | 1.64 % | -12.50 % | 0.83 % | -4.15 % |
@@ -113,39 +113,39 @@ The median over both kinds, as the kit median gates it: R 2.94 %, L 2.49 %, SL 2
 | -10 to -9.5 | 0 | 8 | 0 | 0 | 0 | 54 |
 | -9.5 to -9 | 0 | 15 | 0 | 0 | 0 | 71 |
 | -9 to -8.5 | 0 | 45 | 0 | 1 | 0 | 67 |
-| -8.5 to -8 | 0 | 64 | 0 | 0 | 0 | 74 |
-| -8 to -7.5 | 0 | 122 | 0 | 6 | 0 | 99 |
+| -8.5 to -8 | 0 | 63 | 0 | 0 | 0 | 72 |
+| -8 to -7.5 | 0 | 123 | 0 | 6 | 0 | 101 |
 | -7.5 to -7 | 0 | 103 | 0 | 17 | 0 | 114 |
-| -7 to -6.5 | 0 | 109 | 0 | 54 | 0 | 107 |
-| -6.5 to -6 | 0 | 239 | 0 | 75 | 1 | 192 |
-| -6 to -5.5 | 1 | 276 | 0 | 172 | 4 | 263 |
-| -5.5 to -5 | 32 | 275 | 0 | 202 | 9 | 351 |
-| -5 to -4.5 | 50 | 318 | 5 | 295 | 13 | 452 |
-| -4.5 to -4 | 136 | 378 | 49 | 413 | 45 | 433 |
-| -4 to -3.5 | 184 | 449 | 108 | 443 | 199 | 428 |
-| -3.5 to -3 | 223 | 383 | 152 | 614 | 265 | 427 |
-| -3 to -2.5 | 240 | 447 | 218 | 807 | 382 | 359 |
-| -2.5 to -2 | 209 | 656 | 199 | 731 | 341 | 481 |
-| -2 to -1.5 | 289 | 707 | 395 | 588 | 322 | 643 |
-| -1.5 to -1 | 348 | 500 | 428 | 565 | 526 | 912 |
-| -1 to -0.5 | 426 | 612 | 458 | 819 | 529 | 1023 |
-| -0.5 to 0 | 646 | 485 | 466 | 1057 | 499 | 1201 |
-| 0 to 0.5 | 619 | 568 | 625 | 1105 | 609 | 1248 |
-| 0.5 to 1 | 653 | 622 | 650 | 937 | 807 | 896 |
-| 1 to 1.5 | 630 | 722 | 801 | 1170 | 933 | 773 |
-| 1.5 to 2 | 658 | 1318 | 797 | 841 | 728 | 810 |
-| 2 to 2.5 | 713 | 2013 | 911 | 1383 | 753 | 1374 |
-| 2.5 to 3 | 748 | 314 | 957 | 495 | 801 | 451 |
-| 3 to 3.5 | 841 | 458 | 928 | 414 | 878 | 1144 |
-| 3.5 to 4 | 966 | 379 | 969 | 1391 | 866 | 154 |
+| -7 to -6.5 | 0 | 109 | 0 | 54 | 0 | 106 |
+| -6.5 to -6 | 0 | 239 | 0 | 76 | 1 | 192 |
+| -6 to -5.5 | 1 | 276 | 0 | 171 | 4 | 262 |
+| -5.5 to -5 | 32 | 274 | 0 | 201 | 9 | 355 |
+| -5 to -4.5 | 50 | 318 | 5 | 295 | 13 | 451 |
+| -4.5 to -4 | 136 | 379 | 48 | 415 | 45 | 432 |
+| -4 to -3.5 | 184 | 450 | 109 | 443 | 198 | 428 |
+| -3.5 to -3 | 223 | 382 | 153 | 611 | 266 | 427 |
+| -3 to -2.5 | 240 | 447 | 217 | 807 | 383 | 359 |
+| -2.5 to -2 | 209 | 656 | 199 | 733 | 340 | 482 |
+| -2 to -1.5 | 290 | 707 | 395 | 588 | 322 | 642 |
+| -1.5 to -1 | 347 | 501 | 428 | 564 | 525 | 912 |
+| -1 to -0.5 | 426 | 611 | 458 | 818 | 530 | 1022 |
+| -0.5 to 0 | 646 | 485 | 466 | 1060 | 499 | 1202 |
+| 0 to 0.5 | 619 | 567 | 625 | 1106 | 609 | 1248 |
+| 0.5 to 1 | 652 | 623 | 650 | 934 | 807 | 896 |
+| 1 to 1.5 | 631 | 723 | 801 | 1171 | 933 | 774 |
+| 1.5 to 2 | 658 | 1316 | 797 | 841 | 728 | 809 |
+| 2 to 2.5 | 713 | 2014 | 911 | 1383 | 753 | 1374 |
+| 2.5 to 3 | 748 | 313 | 956 | 495 | 801 | 451 |
+| 3 to 3.5 | 841 | 459 | 929 | 414 | 877 | 1144 |
+| 3.5 to 4 | 966 | 379 | 968 | 1391 | 867 | 154 |
 | 4 to 4.5 | 1032 | 500 | 540 | 198 | 625 | 47 |
-| 4.5 to 5 | 793 | 1654 | 765 | 62 | 808 | 39 |
-| 5 to 5.5 | 625 | 111 | 724 | 17 | 826 | 0 |
-| 5.5 to 6 | 643 | 17 | 910 | 0 | 764 | 0 |
-| 6 to 6.5 | 716 | 0 | 551 | 0 | 218 | 0 |
+| 4.5 to 5 | 793 | 1654 | 766 | 62 | 808 | 39 |
+| 5 to 5.5 | 627 | 111 | 724 | 17 | 826 | 0 |
+| 5.5 to 6 | 641 | 17 | 910 | 0 | 765 | 0 |
+| 6 to 6.5 | 716 | 0 | 551 | 0 | 217 | 0 |
 | 6.5 to 7 | 756 | 0 | 209 | 0 | 173 | 0 |
-| 7 to 7.5 | 307 | 0 | 153 | 0 | 148 | 0 |
-| 7.5 to 8 | 117 | 0 | 128 | 0 | 100 | 0 |
+| 7 to 7.5 | 306 | 0 | 153 | 0 | 148 | 0 |
+| 7.5 to 8 | 118 | 0 | 128 | 0 | 100 | 0 |
 | 8 to 8.5 | 94 | 0 | 101 | 0 | 95 | 0 |
 | 8.5 to 9 | 65 | 0 | 103 | 0 | 73 | 0 |
 | 9 to 9.5 | 63 | 0 | 101 | 0 | 87 | 0 |
@@ -156,7 +156,7 @@ Plots: kit_R_delay.png kit_R_slew.png kit_L_delay.png kit_L_slew.png kit_SL_dela
 
 ## The sign-off's own arcs items
 
-The delay and slew items of the arcs check in the sign-off's build/signoff/eracm/report.json, 1056 of its 1113 items: the table's value (table_ps) against the greatest time of the sign-off's own ngspice runs at the same point (ngspice_ps), which a default arc answers to.
+The delay and slew items of the arcs check in the sign-off's build/signoff/eracm/report.json, 1056 of its 1056 items: the table's value (table_ps) against the greatest time of the sign-off's own ngspice runs at the same point (ngspice_ps), which a default arc answers to.
 
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
