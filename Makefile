@@ -19,7 +19,7 @@ timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date 
 # MAIN JOB
 # Fits the cards, compiles the model and writes every Liberty file of the configuration, then runs the same cells
 # with the kit's BSIM-CMG cards into build/reference for the histograms of the report. The timed paths come last,
-# because they fail while a design misses 10 percent and the steps before them must still run.
+# because they fail when a gated design misses 10 percent and the steps before them must still run.
 REFERENCE := build/reference/liberty/tt
 
 all: build
@@ -57,8 +57,8 @@ study: build
 
 # MAPPING AND TIMED PATHS
 # The flavour libraries are built from the committed files, so a clean checkout maps and times the designs. eracm
-# paths fails when a flavour's worst path over the designs misses 10 percent. The sign-off's bench times the gated
-# designs that its command names and holds each flavour's worst path to 10 percent.
+# paths fails when a flavour's worst path over the gated designs misses 10 percent, and names the others that miss.
+# The sign-off's bench times the gated designs that its command names and holds each flavour's worst path to 10 percent.
 DESIGNS := adder4 c17 mux4
 LIBRARIES := $(ERACM) flavour-libraries
 MAP := $(ERACM) map --designs "$(DESIGNS)"

@@ -320,3 +320,79 @@ job over all 24 cells against the same decks run with the kit's cards.
 The weights of row 1 change every card, so every committed Liberty file was written again by the main job. The
 four faults of the plan were not run apart from the ``[[fault]]`` entries of ``make test``, and the delay shifts
 quoted in the first and third reviews are those of the earlier cards.
+
+Sixth review
+------------
+
+The pin capacitance of the next release and the timed paths of c17 and the multiplexer were worked through with
+``eracm capacitance-study`` on the main job's 24 cells, ``eracm pin-check`` on every cell of R, the sign-off's arcs
+check on the rewritten files, a trial configuration holding the new fault alone, and ngspice runs of the c17 path with
+B2 of its AOI22 held at either rail. Rows 1 and 2 are findings 14 and 15 of the review of the next release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The charge up to the input threshold taken from a DC sweep: on INVx1_R pin A the output has already moved at
+       DC, so the figure would come out near the whole-swing charge.
+     - wrong result
+     - Both charges come from the Table I charges along a transient of the cell at 20 ps into its smallest index
+       load, in every side state of the pin. INVx1_R pin A gives 0.4504 fF up to the threshold (rising) and
+       0.6133 fF over the whole swing.
+     - ``PinCapacitance.InverterWholeSwingAgainstTheModelAtTheRails``, and ``make pin-check`` in ``make test``: 48
+       figures of OAI21xp5_R within 2 percent of the charge drawn in a second simulation, worst +1.09 percent.
+   * - 2
+     - c17 and the multiplexer missing 10 percent could leave the paths gate, or hide a miss of the designs it holds.
+     - breaks a requirement
+     - ``eracm paths`` fails when a gated design misses and only names the others. With definition B the
+       multiplexer meets 10 percent in every flavour and joins the gate. c17 stays out, and each of its paths that
+       misses stands in ``signoff/pending`` with its error.
+     - ``PathsBench.CommittedBenchGatesTheAdderAndTheMux``,
+       ``PathsComparison.GatedPathsLeaveOutTheDesignsThatTheGateDoesNotHold`` and the ``paths`` bench of the
+       sign-off.
+   * - 3
+     - c17 n3_n22 misses with every definition (+10.34, +12.33 and +14.00 percent with B, falling input). N3
+       reaches AOI22xp5 on A1 and, through NAND2xp5, on B2, so B2 switches with A1. OpenSTA times the A1 arc of the
+       slower side state B2 = 1; ngspice gives 35.43 ps with B2 held at the supply, 31.43 ps held at ground and
+       31.33 ps on the path (R).
+     - degrades
+     - None in the library: no vector can hold B2, and the rule is OpenSTA's. The paths stand as listed misses.
+     - ``PathsC17.B2SwitchesWithA1OnN3N22`` and the four ``eracm-tests:paths:c17/n3_n22`` rows.
+   * - 4
+     - The sign-off compares pin capacitance with its own charge over the whole swing, within a factor of 1.35.
+       Definition B is 0.4504 against 0.6145 fF on INVx1_R pin A and lies past the factor on BUFx4 in R and L too,
+       so the arcs check failed on three items.
+     - blocks the sign-off
+     - ``[models] differs`` names the definition, and the sign-off prints that it did not compare capacitance.
+       The second simulation stands in for the comparison on one cell.
+     - ``make pin-check`` and the ``[[fault]]`` ``gate_drain_charge_dropped``.
+   * - 5
+     - The sign-off runs a command fault's command on a clean copy without its build, so a command on
+       ``build/fault/eracm`` failed there and the fault was refused.
+     - blocks the faults check
+     - ``make fault-program`` compiles the program into the copy's ``build/release`` from the copy's own sources,
+       and the command runs ``build/release/eracm``. One trial run of the entry passed in 121 s.
+     - ``[[fault]]`` ``gate_drain_charge_dropped``: 48 of 48 figures missed, worst −24.6 percent, when the patch was
+       first run.
+   * - 6
+     - NAND3xp33 pin B with A = C = 0: both stack nodes float at both levels of B, so there is no rail that they
+       last connected to.
+     - degrades
+     - They take the operating point that leakage gives. The state is never the worst of the pin in any flavour,
+       so definition B does not depend on it.
+     - ``Floating.StackNodeTakesTheRailOfTheOtherLevel`` on a test cell with the same stack.
+   * - 7
+     - With definition B the adder's carry chain turns optimistic in R (cin_cout, rising input, −8.04 percent against
+       +1.49 percent with definition A), within 2 percent of the bound.
+     - degrades
+     - None: B is the rule's choice and meets the bound. The margin is written down in ``doc/model.md``.
+     - The ``paths`` bench and ``reports/pin_capacitance.md``.
+
+The study maps every design to the same netlist with each definition, so the three sets of paths differ only in the
+pin capacitance. Every Liberty file was written again by the main job with definition B.

@@ -72,6 +72,57 @@ The following are ours and are not in the paper:
 
 Table I prints the last term of the Q_S numerator as 2(√(1 + i_f))³. The partition only sums to Q_I with 2(√(1 + i_r))³, that is 2B³, and the model uses 2B³. The check Q_S + Q_D = Q_I below holds to 1e-12 with it.
 
+## Pin capacitance
+
+The `rise_capacitance` and `fall_capacitance` of every input come from the Table I charges of the fitted cards. For each side state of the pin, that is each level of the other inputs, a transient of the cell ramps the pin in 20 ps (10 to 90 percent, an index point of every cell and the input transition of the timed paths) into the cell's smallest index load, with the eracm cards. At the start of the run, at the input threshold and at its end we read the voltage of every net that the pin's charge needs, with the netlist's resistors shorted, and form the charge on the pin's net (`src/cell/capacitance.cpp`):
+
+- the gate charge Q_G of every device whose gate is on the net, from the C++ copy of the model, in three parts: the channel part −(Q_I + Q_B), cgso·nfin·(V_G − V_S) and cgdo·nfin·(V_G − V_D);
+- C·(V_pin − V_other) of every netlist capacitor with one end on the net and the other off it.
+
+The charge over the voltage is taken up to the input threshold of the kit's header (50 percent) and over the whole swing, for a rising and a falling input. The netlist's resistors on the pin's net are a few tens of ohms against well under a femtofarad, so shorting them moves the threshold figure by far less than the check below resolves.
+
+A stack node that floats with the pin at its starting level is given, by `.ic`, the rail that it reaches with the pin at the other level, where it last connected. A node that floats at both levels of the pin has no such rail and takes the operating point that the leakage of the off devices gives. Among the eight cells this happens once, on NAND3xp33 pin B with A = C = 0, where both stack nodes sit between off devices. That state is never the worst of its pin in any flavour, since both states with C = 1 take more charge, so the Liberty value of definition B below does not depend on it, while the median of definition C does. A DC point that does not converge fails its deck, and the deck's name gives the cell, the pin with its side state, and the edge.
+
+### Definition
+
+Three definitions were studied on every timed path of the adder, c17 and the multiplexer in every flavour (`reports/pin_capacitance.md`, written by `eracm capacitance-study` in the main job). The delay tables are the same in all three; Yosys maps every design to the same netlist with each of them.
+
+| Definition | Charge | Worst path error | Most optimistic path error |
+| --- | --- | ---: | ---: |
+| A | over the whole swing, worst side state | +19.22 % | −1.10 % |
+| B | up to the input threshold over the threshold voltage, worst side state | +14.00 % | −8.04 % |
+| C | up to the input threshold over the threshold voltage, median side state | +14.00 % | −8.36 % |
+
+The Liberty files carry definition B. The rule takes the definition with the smallest worst error in either sign, unless it makes a path optimistic by more than 10 percent. B and C tie at +14.00 percent on c17 n3_n22 in SL, the first of them listed is taken, and B is also the less optimistic of the two. The study command fails when its choice differs from the definition that the Liberty files carry (`liberty_definition` in `src/cell/capacitance.h`). Against A, the median pin capacitance of B is 0.755 in R, 0.801 in L and 0.808 in SL.
+
+| Design | Flavour | A worst | B worst | B median | C worst |
+| --- | --- | ---: | ---: | ---: | ---: |
+| adder4 | R | +8.82 % | −8.04 % | 1.94 % | −8.36 % |
+| adder4 | L | +8.94 % | +5.11 % | 2.05 % | −4.84 % |
+| adder4 | SL | +8.69 % | +4.62 % | 1.59 % | +3.97 % |
+| c17 | R | +17.18 % | +10.34 % | 2.54 % | +10.34 % |
+| c17 | L | +18.32 % | +12.33 % | 1.59 % | +12.33 % |
+| c17 | SL | +19.22 % | +14.00 % | 2.90 % | +14.00 % |
+| mux4 | R | +9.10 % | +4.64 % | 0.89 % | +4.63 % |
+| mux4 | L | +10.83 % | +6.03 % | 1.86 % | +6.02 % |
+| mux4 | SL | +11.57 % | +6.72 % | 3.03 % | +6.66 % |
+
+Two limits of the definition showed in the study:
+
+- An NLDM table has one load for the delay and for the output transition. The charge that a receiver takes after the input threshold still slows the driver's output beyond 50 percent, and definition B leaves it out of the transition as well as the delay. The adder's carry chain in R (cin_cout, rising input) went from +1.49 percent with A to −8.04 percent with B in the study. We attribute the shift to this, but no run has separated it from other causes.
+- c17's n3_n22 misses 10 percent with every definition. N3 reaches AOI22xp5 on A1 and, through NAND2xp5, on B2, so B2 switches with A1 and no vector holds it. OpenSTA times the A1 arc of the slower side state B2 = 1, which ngspice reproduces with B2 held at the supply (`PathsC17.B2SwitchesWithA1OnN3N22`). These paths stand in `signoff/pending` as listed misses, and c17 stays out of the paths gate.
+
+### Checks
+
+| Check | What runs | Bound | Last result |
+| --- | --- | --- | --- |
+| Second simulation | `eracm pin-check` on OAI21xp5_ASAP7_75t_R: 3 pins, 4 side states, both edges, up to the threshold and over the whole swing, against the charge drawn from the pin's source in a second transient of the same cell (`make test`) | 2 percent | 48 figures, worst +1.09 % (A1, A2 = 0, B = 1, falling, up to the threshold) |
+| Charge at one bias | `PinCharge.OneBiasByHand`: pin A of a NAND3 with a parasitic network, the model's gate charges and four capacitors summed by hand | 1e-12 relative | passes |
+| Whole swing at the rails | `PinCapacitance.InverterWholeSwingAgainstTheModelAtTheRails`: INVx1_ASAP7_75t_R pin A against the model's gate charges at the two rails and the netlist capacitors | 0.5 percent | passes; the same sum without the output's swing misses |
+| Planted fault | `gate_drain_charge_dropped`: the computation leaves out cgdo·nfin·(V_G − V_D) | must miss the second simulation | 48 of 48 figures miss, worst −24.6 % (one run of the patch before its entry was written) |
+
+The sign-off compares pin capacitance with its own charge over the whole swing, within a factor of 1.35. Definition B lies further from that on INVx1_ASAP7_75t_R pin A (0.4504 against 0.6145 fF) and on BUFx4 in R and L, so `signoff/eracm.toml` names the definition under `[models] differs`, and the sign-off prints that it did not compare capacitance. The second simulation above stands in for that comparison on one cell.
+
 ## Limits
 
 - With n constant and the Q_B constant left out, the intrinsic C_gg = ∂Q_G/∂V_G equals (C_gs + C_gd)/n at sigma = 0. Table I gives C_gg = C_gs + C_gd + ((n − 1)/n)·(C_ox − C_gs − C_gd), which is larger by the depletion term ((n − 1)/n)·C_ox, about 2 percent of C_ox at n = 1.02. A Q_B with constant n and without its constant term does not give that part of Table I's C_gb. This stands as a listed miss (see the tests), and the gate capacitance is short by that term in every operating region until Q_G carries it. BSIM-CMG itself shows almost no gate-bulk part: for `nmos_rvt` at V_G = V_D = V_S = 0 it gives cgg = 2.256e-17 F and cgs = cgd = 1.128e-17 F, so the fit of cgg, cgs and cgd loses little by the missing term.
