@@ -23,14 +23,7 @@ std::string lower(std::string text) {
 
 bool same(const std::string& a, const std::string& b) { return lower(a) == lower(b); }
 
-std::string quoted(const std::filesystem::path& path) { return "\"" + path.string() + "\""; }
-
-// Deck numbers rounded to 12 digits, as the arc decks write them.
-std::string number(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.12g", value);
-  return deck::number(std::strtod(buffer, nullptr));
-}
+std::string number(double value) { return deck_value(value); }
 
 std::string femto(double value) {
   char buffer[32];
@@ -225,20 +218,7 @@ std::string pin_deck_text(const Setup& setup, const Arc& state, Edge input_edge,
   const double stop = transient.stop.at(settings.load);
   const double max_step = transient.max_step.at(settings.load) * (fallback ? 0.5 : 1.0);
 
-  std::string includes;
-  for (const auto& path : files.includes) includes += ".include " + quoted(path) + "\n";
-  if (includes.empty()) throw CellError(setup.cell + ": no model file to include");
-  includes.pop_back();
-
-  std::string connections;
-  for (const std::string& port : setup.ports) connections += (connections.empty() ? "" : " ") + port;
-
-  std::string sides;
-  for (std::size_t i = 0; i < state.side.size(); ++i) {
-    if (static_cast<int>(i) == state.pin) continue;
-    sides += "vside_" + function.inputs[i] + " " + function.inputs[i] + " 0 " + number(state.side[i] ? vdd : 0.0) + "\n";
-  }
-  if (!sides.empty()) sides.pop_back();
+  const BenchLines lines = bench_lines(setup, state, files);
 
   // FLOATING NODES
   std::string initial;
@@ -253,17 +233,17 @@ std::string pin_deck_text(const Setup& setup, const Arc& state, Edge input_edge,
       {"state", state.label(function)},
       {"edge", edge_name(input_edge)},
       {"slew", number(capacitance_slew) + " x " + header.time_unit},
-      {"includes", includes},
+      {"includes", lines.includes},
       {"reltol", fallback ? "1e-4" : "1e-3"},
       {"temperature", number(header.nom_temperature)},
       {"netlist", setup.netlist},
-      {"connections", connections},
+      {"connections", lines.connections},
       {"vdd", number(vdd)},
       {"from", number(rising ? 0.0 : vdd)},
       {"to", number(rising ? vdd : 0.0)},
       {"start", number(transient.start)},
       {"end", number(transient.start + transient.ramp)},
-      {"sides", sides},
+      {"sides", lines.sides},
       {"output", function.output},
       {"load", number(setup.grid.load.at(settings.load) * header.farads_per_load_unit)},
       {"initial", initial},

@@ -23,12 +23,7 @@ std::string lower(std::string text) {
 
 std::string quoted(const std::filesystem::path& path) { return "\"" + path.string() + "\""; }
 
-// Deck numbers rounded to 12 digits, so 0.7 x 90 % reads 0.63 and not 0.6299999999999999.
-std::string number(double value) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%.12g", value);
-  return deck::number(std::strtod(buffer, nullptr));
-}
+std::string number(double value) { return deck_value(value); }
 
 const std::vector<std::string> measure_kinds = {"delay", "slew", "initial", "final"};
 
@@ -196,6 +191,30 @@ Transient transient_settings(const Setup& setup, const Arc& arc, Edge input_edge
 }
 
 // DECKS
+std::string deck_value(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.12g", value);
+  return deck::number(std::strtod(buffer, nullptr));
+}
+
+BenchLines bench_lines(const Setup& setup, const Arc& arc, const ModelFiles& files) {
+  BenchLines lines;
+  for (const auto& path : files.includes) lines.includes += ".include " + quoted(path) + "\n";
+  if (lines.includes.empty()) throw CellError(setup.cell + ": no model file to include");
+  lines.includes.pop_back();
+
+  for (const std::string& port : setup.ports) lines.connections += (lines.connections.empty() ? "" : " ") + port;
+
+  const Function& function = setup.function;
+  for (std::size_t i = 0; i < arc.side.size(); ++i) {
+    if (static_cast<int>(i) == arc.pin) continue;
+    lines.sides += "vside_" + function.inputs[i] + " " + function.inputs[i] + " 0 " +
+                   number(arc.side[i] ? setup.header.nom_voltage : 0.0) + "\n";
+  }
+  if (!lines.sides.empty()) lines.sides.pop_back();
+  return lines;
+}
+
 std::string deck_text(const Setup& setup, const Arc& arc, Edge input_edge, std::size_t slew, const ModelFiles& files,
                       bool fallback) {
   const kit::Header& header = setup.header;
@@ -205,21 +224,7 @@ std::string deck_text(const Setup& setup, const Arc& arc, Edge input_edge, std::
   const bool input_rising = input_edge == Edge::rise;
   const bool output_rising = output_edge == Edge::rise;
   const Transient transient = transient_settings(setup, arc, input_edge, setup.grid.slew.at(slew));
-
-  std::string includes;
-  for (const auto& path : files.includes) includes += ".include " + quoted(path) + "\n";
-  if (includes.empty()) throw CellError(setup.cell + ": no model file to include");
-  includes.pop_back();
-
-  std::string connections;
-  for (const std::string& port : setup.ports) connections += (connections.empty() ? "" : " ") + port;
-
-  std::string sides;
-  for (std::size_t i = 0; i < arc.side.size(); ++i) {
-    if (static_cast<int>(i) == arc.pin) continue;
-    sides += "vside_" + function.inputs[i] + " " + function.inputs[i] + " 0 " + number(arc.side[i] ? vdd : 0.0) + "\n";
-  }
-  if (!sides.empty()) sides.pop_back();
+  const BenchLines lines = bench_lines(setup, arc, files);
 
   // LOAD SWEEP
   const double input_pct = input_rising ? header.input_threshold_rise : header.input_threshold_fall;
@@ -255,18 +260,18 @@ std::string deck_text(const Setup& setup, const Arc& arc, Edge input_edge, std::
       {"arc", arc.label(function)},
       {"edge", edge_name(input_edge)},
       {"slew", number(setup.grid.slew.at(slew)) + " x " + header.time_unit},
-      {"includes", includes},
+      {"includes", lines.includes},
       {"reltol", fallback ? "1e-4" : "1e-3"},
       {"temperature", number(header.nom_temperature)},
       {"netlist", setup.netlist},
-      {"connections", connections},
+      {"connections", lines.connections},
       {"vdd", number(vdd)},
       {"pin", arc.pin_name},
       {"from", number(input_rising ? 0.0 : vdd)},
       {"to", number(input_rising ? vdd : 0.0)},
       {"start", number(transient.start)},
       {"end", number(transient.start + transient.ramp)},
-      {"sides", sides},
+      {"sides", lines.sides},
       {"output", function.output},
       {"first_load", number(setup.grid.load.front() * header.farads_per_load_unit)},
       {"loads", loads},

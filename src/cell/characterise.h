@@ -78,6 +78,18 @@ struct Deck {
   std::vector<std::string> expected;  // measure names
 };
 
+// A number as every cell deck writes it, rounded to 12 digits, so 0.7 x 90 % reads 0.63.
+std::string deck_value(double value);
+
+// The lines that the arc and pin decks share: .include of every model file, the ports of the cell instance and
+// one source for each input held by the side state.
+struct BenchLines {
+  std::string includes;
+  std::string connections;
+  std::string sides;
+};
+BenchLines bench_lines(const Setup& setup, const Arc& arc, const ModelFiles& files);
+
 std::string deck_text(const Setup& setup, const Arc& arc, Edge input_edge, std::size_t slew, const ModelFiles& files,
                       bool fallback);
 std::vector<Deck> plan_decks(const Setup& setup, const ModelFiles& files);

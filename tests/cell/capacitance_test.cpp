@@ -9,6 +9,7 @@
 #include "../model/cards.h"
 #include "cell/capacitance.h"
 #include "measure/measure.h"
+#include "support.h"
 
 namespace {
 
@@ -25,22 +26,7 @@ const std::filesystem::path scratch = std::filesystem::path(ERACM_BINARY_DIR) / 
 
 bool contains(const std::string& text, const std::string& fragment) { return text.find(fragment) != std::string::npos; }
 
-eracm::kit::Header test_header() {
-  eracm::kit::Header header;
-  header.time_unit = "1ps";
-  header.capacitive_load_unit = "1,ff";
-  header.nom_voltage = 0.7;
-  header.nom_temperature = 25;
-  header.slew_lower_rise = header.slew_lower_fall = 10;
-  header.slew_upper_rise = header.slew_upper_fall = 90;
-  header.input_threshold_rise = header.input_threshold_fall = 50;
-  header.output_threshold_rise = header.output_threshold_fall = 50;
-  header.slew_derate = 1;
-  header.voltage_map = {{"VDD", 0.7}, {"VSS", 0}};
-  header.seconds_per_time_unit = 1e-12;
-  header.farads_per_load_unit = 1e-15;
-  return header;
-}
+using cell_test::test_header;
 
 // TESTNAND3C of tests/cases/cell/capacitance.sp on a grid that holds the 20 ps of the pin decks.
 eracm::cell::Setup nand3_setup() {

@@ -10,6 +10,7 @@
 #include "cell/characterise.h"
 #include "deck/deck.h"
 #include "measure/measure.h"
+#include "support.h"
 
 namespace {
 
@@ -20,22 +21,7 @@ using CellSetup = eracm::cell::Setup;
 const std::filesystem::path cases = std::filesystem::path(ERACM_SOURCE_DIR) / "tests" / "cases" / "cell";
 const std::filesystem::path scratch = std::filesystem::path(ERACM_BINARY_DIR) / "scratch" / "cell";
 
-eracm::kit::Header test_header() {
-  eracm::kit::Header header;
-  header.time_unit = "1ps";
-  header.capacitive_load_unit = "1,ff";
-  header.nom_voltage = 0.7;
-  header.nom_temperature = 25;
-  header.slew_lower_rise = header.slew_lower_fall = 10;
-  header.slew_upper_rise = header.slew_upper_fall = 90;
-  header.input_threshold_rise = header.input_threshold_fall = 50;
-  header.output_threshold_rise = header.output_threshold_fall = 50;
-  header.slew_derate = 1;
-  header.voltage_map = {{"VDD", 0.7}, {"VSS", 0}};
-  header.seconds_per_time_unit = 1e-12;
-  header.farads_per_load_unit = 1e-15;
-  return header;
-}
+using cell_test::test_header;
 
 // The majority cell of tests/cases/cell on a 2 x 2 grid, without the kit.
 CellSetup majority_setup() {
