@@ -222,6 +222,24 @@ TEST(PinDeck, PlanCoversEveryStateAndEdge) {
   EXPECT_EQ(sources[23].expected.size(), 7u);
 }
 
+// A card library without the cards makes ngspice stop before its operating point, as a point that does not converge
+// does; the error names the cell, the pin with its side state and the edge.
+TEST(PinDeck, FailedRunNamesCellPinAndState) {
+  const auto setup = nand3_setup();
+  std::filesystem::create_directories(scratch);
+  const auto library = scratch / "no_cards.lib";
+  std::ofstream(library) << "* no card\n";
+  const auto files = eracm::cell::eracm_files(library, std::filesystem::path(ERACM_BINARY_DIR) / "eracm.osdi");
+  const auto decks = eracm::cell::plan_pin_decks(setup, files, Measurement::charges);
+  eracm::run::Pool pool(scratch / "failed_pool", 1);
+  try {
+    pool.run({decks[5].job});
+    ADD_FAILURE() << "the run passed";
+  } catch (const std::exception& error) {
+    EXPECT_TRUE(contains(error.what(), "pin/TESTNAND3C/A_B0_C1/fall/charges")) << error.what();
+  }
+}
+
 TEST(PinDeck, NodesOfPortsAndInternalNets) {
   const auto setup = nand3_setup();
   EXPECT_EQ(eracm::cell::deck_node(setup, "Y"), "y");
