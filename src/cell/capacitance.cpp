@@ -63,12 +63,15 @@ struct Timing {
 
 Timing timing(const Setup& setup, const Arc& state, Edge input_edge) {
   if (!on_axis(capacitance_slew, setup.grid.slew)) {
-    throw CellError(setup.cell + ": the slew " + number(capacitance_slew) + " of the pin capacitance is not on its slew axis");
+    throw CellError(setup.cell + ": the slew " + number(capacitance_slew) +
+                    " of the pin capacitance is not on its slew axis");
   }
   const kit::Header& header = setup.header;
   const bool rising = input_edge == Edge::rise;
   const double percent = rising ? header.input_threshold_rise : header.input_threshold_fall;
-  if (!(percent > 0 && percent < 100)) throw CellError(setup.cell + ": the kit's input threshold is not inside the swing");
+  if (!(percent > 0 && percent < 100)) {
+    throw CellError(setup.cell + ": the kit's input threshold is not inside the swing");
+  }
 
   Timing result;
   result.transient = transient_settings(setup, state, input_edge, capacitance_slew);
@@ -378,8 +381,9 @@ std::vector<StateCapacitance> assemble_states(const Setup& setup, const Cards& c
     };
     check_level(pin_start, rising ? 0.0 : vdd, "the pin at the start");
     check_level(pin_final, rising ? vdd : 0.0, "the pin at the end");
-    check_level(output_start, setup.function.level(start_vector) ? vdd : 0.0, "output " + setup.function.output + " at the start");
-    check_level(output_final, setup.function.level(end_vector) ? vdd : 0.0, "output " + setup.function.output + " at the end");
+    const std::string output = "output " + setup.function.output;
+    check_level(output_start, setup.function.level(start_vector) ? vdd : 0.0, output + " at the start");
+    check_level(output_final, setup.function.level(end_vector) ? vdd : 0.0, output + " at the end");
 
     // CHARGE OVER VOLTAGE
     const double unit = header.farads_per_load_unit;
@@ -426,8 +430,10 @@ std::string definition_name(Definition definition) {
 std::string definition_about(Definition definition) {
   switch (definition) {
     case Definition::whole_worst: return "charge over the whole swing, worst side state";
-    case Definition::threshold_worst: return "charge up to the input threshold over the threshold voltage, worst side state";
-    case Definition::threshold_median: return "charge up to the input threshold over the threshold voltage, median side state";
+    case Definition::threshold_worst:
+      return "charge up to the input threshold over the threshold voltage, worst side state";
+    case Definition::threshold_median:
+      return "charge up to the input threshold over the threshold voltage, median side state";
   }
   throw CellError("unknown definition of pin capacitance");
 }

@@ -61,7 +61,8 @@ void build_definition(const StudyInputs& inputs, const std::vector<cell::Tables>
   const auto libraries = liberty::write_flavour_libraries(cells_folder, folder / "liberty", command);
   for (const auto& library : libraries) {
     const auto read = liberty::read_library(library);
-    const int count = liberty::opensta_read_cells(library, inputs.read_script, folder / "liberty" / ("opensta_" + read.name));
+    const fs::path log_folder = folder / "liberty" / ("opensta_" + read.name);
+    const int count = liberty::opensta_read_cells(library, inputs.read_script, log_folder);
     if (count != static_cast<int>(read.cells.size())) {
       throw PathsError(library.string() + ": OpenSTA reads " + std::to_string(count) + " cells of " +
                        std::to_string(read.cells.size()));

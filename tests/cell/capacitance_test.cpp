@@ -108,9 +108,9 @@ TEST(GateCharge, PartsAgainstTableI) {
 }
 
 // PIN CHARGE AT ONE BIAS
-// Pin A of TESTNAND3C with A = 0.3 V, Y = 0.6 V and n1 = 0.1 V, by hand: the gate charge of MN1 and MP1 from the
-// model, 0.07 fF to ground, 0.03 fF to Y and 0.01 fF to n1 (cc_4 lies inside the net).
-TEST(PinCharge, OneBiasByHand) {
+// Pin A of TESTNAND3C with A = 0.3 V, Y = 0.6 V and n1 = 0.1 V, as a hand calculation: the gate charge of MN1 and
+// MP1 from the model, 0.07 fF to ground, 0.03 fF to Y and 0.01 fF to n1 (cc_4 lies inside the net).
+TEST(PinCharge, OneBiasAgainstAHandCalculation) {
   const auto setup = nand3_setup();
   const auto net = eracm::cell::pin_net(setup, "A");
   const eracm::cell::Volts volts = {{"A", 0.3}, {"Y", 0.6}, {"n1", 0.1}, {"VSS", 0}, {"VDD", 0.7}};
@@ -249,7 +249,7 @@ TEST(PinDeck, NodesOfPortsAndInternalNets) {
 }
 
 // ASSEMBLY
-// Source decks written by hand: the pin swings rail to rail, the output follows the function, and the charges are
+// Source decks that the test writes: the pin swings rail to rail, the output follows the function, and the charges are
 // chosen so that the threshold figure is 0.4 fF and the whole swing 0.5 fF, plus 0.01 fF a state, on both edges.
 struct SourcePoint {
   double drawn_threshold = 0, drawn_final = 0;

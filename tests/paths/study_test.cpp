@@ -43,7 +43,9 @@ DefinitionPaths study_result(Definition definition) {
       design.top = top;
       const bool adder_r = flavour == eracm::kit::Flavour::R && top == "adder4";
       const bool c17_l = flavour == eracm::kit::Flavour::L && top == "c17";
-      design.timed = {timed(top, adder_r ? 112 : c17_l ? 91 : 101, 100), timed(top, adder_r ? 97 : c17_l ? 102 : 100, 100)};
+      const double first = adder_r ? 112 : c17_l ? 91 : 101;
+      const double second = adder_r ? 97 : c17_l ? 102 : 100;
+      design.timed = {timed(top, first, 100), timed(top, second, 100)};
       paths.designs.push_back(design);
     }
     result.flavours.push_back(paths);

@@ -117,7 +117,7 @@ Two limits of the definition showed in the study:
 | Check | What runs | Bound | Last result |
 | --- | --- | --- | --- |
 | Second simulation | `eracm pin-check` on OAI21xp5_ASAP7_75t_R: 3 pins, 4 side states, both edges, up to the threshold and over the whole swing, against the charge drawn from the pin's source in a second transient of the same cell (`make test`) | 2 percent | 48 figures, worst +1.09 % (A1, A2 = 0, B = 1, falling, up to the threshold) |
-| Charge at one bias | `PinCharge.OneBiasByHand`: pin A of a NAND3 with a parasitic network, the model's gate charges and four capacitors summed by hand | 1e-12 relative | passes |
+| Charge at one bias | `PinCharge.OneBiasAgainstAHandCalculation`: pin A of a NAND3 with a parasitic network, the model's gate charges and four capacitors summed in the test | 1e-12 relative | passes |
 | Whole swing at the rails | `PinCapacitance.InverterWholeSwingAgainstTheModelAtTheRails`: INVx1_ASAP7_75t_R pin A against the model's gate charges at the two rails and the netlist capacitors | 0.5 percent | passes; the same sum without the output's swing misses |
 | Planted fault | `gate_drain_charge_dropped`: the computation leaves out cgdo·nfin·(V_G − V_D) | must miss the second simulation | 48 of 48 figures miss, worst −24.6 % (one run of the patch before its entry was written) |
 
