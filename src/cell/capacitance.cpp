@@ -5,7 +5,6 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
-#include <limits>
 #include <set>
 
 #include "deck/deck.h"
@@ -56,8 +55,7 @@ std::vector<std::string> probed_nets(const Setup& setup, const PinNet& net) {
 // TIMING
 struct Timing {
   Transient transient;
-  std::size_t load = 0;      // into the grid's loads
-  double threshold_volts = 0;
+  std::size_t load = 0;       // into the grid's loads
   double threshold_time = 0;  // s
 };
 
@@ -75,7 +73,6 @@ Timing timing(const Setup& setup, const Arc& state, Edge input_edge) {
 
   Timing result;
   result.transient = transient_settings(setup, state, input_edge, capacitance_slew);
-  result.threshold_volts = header.nom_voltage * percent / 100;
   const double share = rising ? percent / 100 : 1 - percent / 100;
   result.threshold_time = result.transient.start + result.transient.ramp * share;
   return result;
