@@ -332,13 +332,18 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
   const auto paths = kit::Paths::from_environment();
   std::vector<paths::FlavourPaths> results;
   int failures = 0;
-  std::vector<std::string> gated;
+  // Outside the bench the exit status follows the gated designs among those timed.
+  std::vector<std::string> gated, held_here;
   try {
     gated = options.bench ? inputs.designs : paths::read_bench_designs(options.configuration);
   } catch (const std::exception& error) {
     std::cerr << "eracm paths: " << error.what() << "\n";
     return 1;
   }
+  for (const auto& top : gated) {
+    if (std::find(inputs.designs.begin(), inputs.designs.end(), top) != inputs.designs.end()) held_here.push_back(top);
+  }
+  if (held_here.empty()) std::cerr << "eracm paths: no gated design is timed here, so no miss fails the command\n";
   for (const auto& word : words(options.flavours)) {
     try {
       results.push_back(paths::time_flavour(inputs, paths, kit::parse_flavour(word)));
@@ -355,7 +360,8 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
         std::cerr << "eracm paths: " << word << " " << design.top << " misses the bound of "
                   << paths::figure(100 * paths::path_bound) << " percent, and the gate does not hold it\n";
       }
-      const auto held = paths::gated_paths(results.back(), gated);
+      if (held_here.empty()) continue;
+      const auto held = paths::gated_paths(results.back(), held_here);
       const auto& worst = paths::worst_sta(held);
       if (!paths::within_bound(worst.sta_error())) {
         std::cerr << "eracm paths: " << word << " misses the bound of " << paths::figure(100 * paths::path_bound)

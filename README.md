@@ -65,7 +65,7 @@ The `rise_capacitance` and `fall_capacitance` of every input are the charge on t
 
 For each flavour the command prints the worst and median errors over every path of the listed designs (`worst_<flavour>_pct`, `median_<flavour>_pct` and the same for the eracm cards) and the worst of each design (`<top>_worst_<flavour>_pct`), as magnitudes. `--report` writes the tables by design and flavour and names the designs that the sign-off bench gates, read from its command in `signoff/eracm.toml` (`--configuration`), and `--misses` prints each path and input edge beyond 10 percent as a row of `signoff/pending`, keyed `eracm-tests:paths:<top>/<path>/<input edge>/<flavour>`.
 
-The sign-off runs the same command as its `paths` bench with the gated designs named by `--designs` in `signoff/eracm.toml`, and holds the worst STA error of each flavour against BSIM-CMG to 10 percent. The gate holds the adder and the multiplexer. c17 joins it once every path meets 10 percent in every flavour; until then its missing paths stand in `signoff/pending` as listed cases. Outside the bench, `eracm paths` fails when a gated design misses, and names any other design that misses.
+The sign-off runs the same command as its `paths` bench with the gated designs named by `--designs` in `signoff/eracm.toml`, and holds the worst STA error of each flavour against BSIM-CMG to 10 percent. The gate holds the adder and the multiplexer. c17 joins it once every path meets 10 percent in every flavour; until then its missing paths stand in `signoff/pending` as listed cases. Outside the bench, `eracm paths` fails when a gated design among those it times misses, and names any other design that misses.
 
 ## Sign-off
 
