@@ -522,6 +522,12 @@ double median_magnitude(const std::vector<double>& errors) {
   return magnitudes.size() % 2 ? magnitudes[middle] : (magnitudes[middle - 1] + magnitudes[middle]) / 2;
 }
 
+std::vector<double> sta_errors(const std::vector<TimedPath>& timed) {
+  std::vector<double> errors;
+  for (const auto& entry : timed) errors.push_back(entry.sta_error());
+  return errors;
+}
+
 bool within_bound(double error) { return std::isfinite(error) && std::fabs(error) <= path_bound; }
 
 // FLOW
@@ -707,12 +713,6 @@ std::string listed(const std::vector<std::string>& words) {
     text += words[k];
   }
   return text;
-}
-
-std::vector<double> sta_errors(const std::vector<TimedPath>& timed) {
-  std::vector<double> errors;
-  for (const auto& entry : timed) errors.push_back(entry.sta_error());
-  return errors;
 }
 
 std::vector<double> model_errors(const std::vector<TimedPath>& timed) {

@@ -122,6 +122,7 @@ struct TimedPath {
 const TimedPath& worst_sta(const std::vector<TimedPath>& timed);
 const TimedPath& worst_model(const std::vector<TimedPath>& timed);
 double median_magnitude(const std::vector<double>& errors);
+std::vector<double> sta_errors(const std::vector<TimedPath>& timed);  // in list order
 
 // The specification's bound on whole timed paths: 10 percent, the worst path and not the median.
 constexpr double path_bound = 0.10;

@@ -31,16 +31,11 @@ double median_of(std::vector<double> values) {
   return values.size() % 2 ? values[middle] : (values[middle - 1] + values[middle]) / 2;
 }
 
-std::vector<double> errors_of(const std::vector<TimedPath>& timed) {
-  std::vector<double> errors;
-  for (const auto& entry : timed) errors.push_back(entry.sta_error());
-  return errors;
-}
-
 std::vector<TimedPath> every_path(const DefinitionPaths& result) {
   std::vector<TimedPath> timed;
   for (const auto& flavour : result.flavours) {
-    for (const auto& design : flavour.designs) timed.insert(timed.end(), design.timed.begin(), design.timed.end());
+    const auto listed = listed_paths(flavour);
+    timed.insert(timed.end(), listed.begin(), listed.end());
   }
   return timed;
 }
@@ -234,7 +229,7 @@ std::string study_report(const std::vector<DefinitionPaths>& results, cell::Defi
         for (const auto& result : results) {
           const auto& design = result.flavours.at(f).designs.at(d);
           out << " " << signed_percent(worst_sta(design.timed).sta_error()) << " | "
-              << figure(100 * median_magnitude(errors_of(design.timed))) << " % |";
+              << figure(100 * median_magnitude(sta_errors(design.timed))) << " % |";
         }
         out << "\n";
       }
