@@ -45,9 +45,27 @@ struct Paths {
   std::filesystem::path bsimcmg_osdi() const;                          // models/osdi/bsimcmg.osdi
   std::filesystem::path netlist(Flavour flavour) const;                // netlist/asap7sc7p5t_28_R.sp
   std::filesystem::path lef(Flavour flavour) const;                    // lef/asap7sc7p5t_28_R_1x_220121a.lef
-  // The one NLDM file of this corner and flavour that holds `cell (NAME)`; none or two is an error.
+  // The NLDM file of this corner and flavour that holds `cell (NAME)`. Where several hold it, they must be equal
+  // byte for byte, and the first by name is taken; none, or two that differ, is an error.
   std::filesystem::path nldm_for_cell(const std::string& cell, const std::string& corner) const;
 };
+
+// CORNERS
+// A corner's supply and temperature come from the kit's Liberty headers, never from a typed-in figure.
+struct Corner {
+  std::string name;              // tt, ff or ss
+  double nom_voltage = 0;        // V
+  double nom_temperature = 0;    // C
+  std::filesystem::path header;  // the first NLDM file read
+};
+
+const std::vector<std::string>& corner_names();     // tt, ff, ss
+std::string corner_name(const std::string& text);   // lower case; an unknown name is an error
+// The nominal voltage and temperature of the headers of every NLDM file of the corner that holds one of the cells.
+// Files that disagree, a header without nom_voltage or nom_temperature, or a corner that no file holds are errors.
+Corner read_corner(const Paths& paths, const std::string& name, const std::vector<std::string>& cells);
+// The same over the INVx1 cells of the three flavours, for the decks of a card rather than a cell.
+Corner read_corner(const Paths& paths, const std::string& name);
 
 // LIBERTY HEADER
 // Units stay as the kit writes them ("1ps", "1,ff"); numbers are plain doubles in those units.

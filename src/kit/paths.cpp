@@ -2,8 +2,12 @@
 #include "kit/kit.h"
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
+#include <fstream>
+#include <iterator>
 #include <regex>
+#include <sstream>
 
 namespace eracm::kit {
 
@@ -21,10 +25,13 @@ std::filesystem::path existing(const std::filesystem::path& path, const std::str
   return path;
 }
 
-std::string corner_tag(const std::string& corner) {
-  const std::string tag = detail::upper(corner);
-  if (tag != "TT" && tag != "FF" && tag != "SS") throw KitError("unknown corner \"" + corner + "\" (expected tt, ff or ss)");
-  return tag;
+std::string corner_tag(const std::string& corner) { return detail::upper(corner_name(corner)); }
+
+// The bytes of a file as they lie on disk, compressed or not.
+std::string file_bytes(const std::filesystem::path& path) {
+  std::ifstream stream(path, std::ios::binary);
+  if (!stream) throw KitError("cannot read " + path.string());
+  return std::string(std::istreambuf_iterator<char>(stream), std::istreambuf_iterator<char>());
 }
 
 }  // namespace
@@ -65,10 +72,10 @@ std::filesystem::path Paths::lef(Flavour flavour) const {
 // NLDM FILE OF A CELL
 std::filesystem::path Paths::nldm_for_cell(const std::string& cell, const std::string& corner) const {
   const std::string tag = threshold_tag(flavour_of_cell(cell));
-  const std::string corner_name = corner_tag(corner);
+  const std::string corner_upper = corner_tag(corner);
   const auto folder = existing(flow_home / "platforms" / "asap7" / "lib" / "NLDM", "NLDM folder");
 
-  const std::regex pattern("asap7sc7p5t_[A-Za-z0-9]+_" + tag + "_" + corner_name + "_nldm_[A-Za-z0-9]+\\.lib(\\.gz)?");
+  const std::regex pattern("asap7sc7p5t_[A-Za-z0-9]+_" + tag + "_" + corner_upper + "_nldm_[A-Za-z0-9]+\\.lib(\\.gz)?");
   std::vector<std::filesystem::path> candidates;
   for (const auto& entry : std::filesystem::directory_iterator(folder)) {
     if (entry.is_regular_file() && std::regex_match(entry.path().filename().string(), pattern)) {
@@ -81,19 +88,74 @@ std::filesystem::path Paths::nldm_for_cell(const std::string& cell, const std::s
   for (const auto& candidate : candidates) {
     if (detail::library_holds(candidate, cell)) holders.push_back(candidate);
   }
-  if (holders.size() == 1) return holders[0];
-
   const auto names = [](const std::vector<std::filesystem::path>& files) {
     std::string text;
     for (const auto& file : files) text += (text.empty() ? "" : ", ") + file.filename().string();
     return text.empty() ? std::string("none") : text;
   };
   if (holders.empty()) {
-    throw KitError("cell " + cell + ": no " + tag + " " + corner_name + " NLDM file in " + folder.string() +
+    throw KitError("cell " + cell + ": no " + tag + " " + corner_upper + " NLDM file in " + folder.string() +
                    " holds it (candidates: " + names(candidates) + ")");
   }
-  throw KitError("cell " + cell + ": " + std::to_string(holders.size()) + " " + tag + " " + corner_name +
-                 " NLDM files hold it: " + names(holders));
+
+  // EQUAL FILES
+  // The kit ships some files twice under two dates. Where every holder equals the first byte for byte, the first
+  // by name stands for all of them.
+  const std::string first = file_bytes(holders[0]);
+  for (std::size_t index = 1; index < holders.size(); ++index) {
+    if (file_bytes(holders[index]) != first) {
+      throw KitError("cell " + cell + ": " + std::to_string(holders.size()) + " " + tag + " " + corner_upper +
+                     " NLDM files hold it and they differ: " + names(holders));
+    }
+  }
+  return holders[0];
+}
+
+// CORNERS
+const std::vector<std::string>& corner_names() {
+  static const std::vector<std::string> names = {"tt", "ff", "ss"};
+  return names;
+}
+
+std::string corner_name(const std::string& text) {
+  std::string lower = text;
+  std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char c) { return std::tolower(c); });
+  const auto& names = corner_names();
+  if (std::find(names.begin(), names.end(), lower) == names.end()) {
+    throw KitError("unknown corner \"" + text + "\" (expected tt, ff or ss)");
+  }
+  return lower;
+}
+
+Corner read_corner(const Paths& paths, const std::string& name, const std::vector<std::string>& cells) {
+  Corner corner;
+  corner.name = corner_name(name);
+  if (cells.empty()) throw KitError("corner " + corner.name + ": no cell to read its kit header from");
+  for (const auto& cell : cells) {
+    const auto file = paths.nldm_for_cell(cell, corner.name);
+    const Header header = read_header(file);
+    if (corner.header.empty()) {
+      corner.header = file;
+      corner.nom_voltage = header.nom_voltage;
+      corner.nom_temperature = header.nom_temperature;
+      continue;
+    }
+    if (header.nom_voltage != corner.nom_voltage || header.nom_temperature != corner.nom_temperature) {
+      std::ostringstream message;
+      message << "corner " << corner.name << ": " << file.string() << " gives nom_voltage " << header.nom_voltage
+              << " and nom_temperature " << header.nom_temperature << ", and " << corner.header.string() << " gives "
+              << corner.nom_voltage << " and " << corner.nom_temperature;
+      throw KitError(message.str());
+    }
+  }
+  if (!(corner.nom_voltage > 0) || !std::isfinite(corner.nom_temperature)) {
+    throw KitError("corner " + corner.name + ": " + corner.header.string() + " gives no positive nom_voltage");
+  }
+  return corner;
+}
+
+Corner read_corner(const Paths& paths, const std::string& name) {
+  return read_corner(paths, name, {"INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_L", "INVx1_ASAP7_75t_SL"});
 }
 
 }  // namespace eracm::kit

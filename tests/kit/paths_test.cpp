@@ -81,14 +81,6 @@ TEST(NldmForCell, CellThatDoesNotExistFails) {
   expect_names(error_of([&] { paths.nldm_for_cell("NAND3xp33_ASAP7_75t_nokit", "tt"); }), {"NAND3xp33_ASAP7_75t_nokit"});
 }
 
-// The kit ships two RVT FF files of the SIMPLE cells (211120 and 250407), so an FF lookup stops there
-TEST(NldmForCell, KitFfCornerHoldsNand3Twice) {
-  const Paths paths = kit_test::kit();
-  expect_names(error_of([&] { paths.nldm_for_cell("NAND3xp33_ASAP7_75t_R", "ff"); }),
-               {"NAND3xp33_ASAP7_75t_R", "asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz",
-                "asap7sc7p5t_SIMPLE_RVT_FF_nldm_250407.lib.gz"});
-}
-
 TEST(NldmForCell, OneHolderAmongFlavoursAndTwoHoldersFail) {
   const auto flow = kit_test::scratch("two_holders");
   const auto folder = flow / "platforms/asap7/lib/NLDM";
@@ -101,9 +93,134 @@ TEST(NldmForCell, OneHolderAmongFlavoursAndTwoHoldersFail) {
   const Paths paths{flow, flow};
   EXPECT_EQ(paths.nldm_for_cell("OWNAXES_ASAP7_75t_R", "tt").filename(), "asap7sc7p5t_ONE_RVT_TT_nldm_000000.lib");
 
-  kit_test::write_text(folder / "asap7sc7p5t_TWO_RVT_TT_nldm_000000.lib", text);
+  kit_test::write_text(folder / "asap7sc7p5t_TWO_RVT_TT_nldm_000000.lib", text + "\n");
   expect_names(error_of([&] { paths.nldm_for_cell("OWNAXES_ASAP7_75t_R", "tt"); }),
                {"OWNAXES_ASAP7_75t_R", "asap7sc7p5t_ONE_RVT_TT_nldm_000000.lib", "asap7sc7p5t_TWO_RVT_TT_nldm_000000.lib"});
+}
+
+}  // namespace
+
+namespace {
+
+using eracm::kit::Paths;
+using kit_test::error_of;
+using kit_test::expect_names;
+
+// EQUAL FILES
+// Two files of one corner that both hold the cell: equal ones give the first by name, whichever was written first,
+// and two that differ in one byte are refused naming both.
+std::filesystem::path equal_files_flow(const std::string& name, const std::string& first, const std::string& second) {
+  const auto flow = kit_test::scratch(name);
+  const auto folder = flow / "platforms/asap7/lib/NLDM";
+  std::filesystem::create_directories(folder);
+  kit_test::write_text(folder / "asap7sc7p5t_ONE_RVT_FF_nldm_111111.lib", first);
+  kit_test::write_text(folder / "asap7sc7p5t_ONE_RVT_FF_nldm_222222.lib", second);
+  return flow;
+}
+
+TEST(NldmForCell, EqualFilesGiveTheFirstByName) {
+  const std::string text = kit_test::file_text(kit_test::cases / "small.lib");
+  const auto flow = equal_files_flow("equal_files", text, text);
+  const Paths paths{flow, flow};
+  EXPECT_EQ(paths.nldm_for_cell("OWNAXES_ASAP7_75t_R", "ff").filename(), "asap7sc7p5t_ONE_RVT_FF_nldm_111111.lib");
+}
+
+TEST(NldmForCell, EqualFilesWrittenInTheOtherOrder) {
+  const std::string text = kit_test::file_text(kit_test::cases / "small.lib");
+  const auto flow = kit_test::scratch("equal_files_other_order");
+  const auto folder = flow / "platforms/asap7/lib/NLDM";
+  std::filesystem::create_directories(folder);
+  kit_test::write_text(folder / "asap7sc7p5t_ONE_RVT_FF_nldm_222222.lib", text);
+  kit_test::write_text(folder / "asap7sc7p5t_ONE_RVT_FF_nldm_111111.lib", text);
+  const Paths paths{flow, flow};
+  EXPECT_EQ(paths.nldm_for_cell("OWNAXES_ASAP7_75t_R", "ff").filename(), "asap7sc7p5t_ONE_RVT_FF_nldm_111111.lib");
+}
+
+TEST(NldmForCell, FilesOneByteApartFail) {
+  const std::string text = kit_test::file_text(kit_test::cases / "small.lib");
+  std::string changed = text;
+  changed[changed.find("nom_process : 1") + 14] = '2';
+  const auto flow = equal_files_flow("files_one_byte_apart", text, changed);
+  const Paths paths{flow, flow};
+  expect_names(error_of([&] { paths.nldm_for_cell("OWNAXES_ASAP7_75t_R", "ff"); }),
+               {"OWNAXES_ASAP7_75t_R", "differ", "asap7sc7p5t_ONE_RVT_FF_nldm_111111.lib",
+                "asap7sc7p5t_ONE_RVT_FF_nldm_222222.lib"});
+  // The same with the changed file first by name
+  const auto other = equal_files_flow("files_one_byte_apart_other_order", changed, text);
+  const Paths other_paths{other, other};
+  expect_names(error_of([&] { other_paths.nldm_for_cell("OWNAXES_ASAP7_75t_R", "ff"); }), {"differ"});
+}
+
+// The kit's two RVT FF SIMPLE files are equal, so the older date stands for both
+TEST(NldmForCell, KitFfCornerTakesTheEqualFiles) {
+  const Paths paths = kit_test::kit();
+  EXPECT_EQ(paths.nldm_for_cell("NAND3xp33_ASAP7_75t_R", "ff").filename(),
+            "asap7sc7p5t_SIMPLE_RVT_FF_nldm_211120.lib.gz");
+}
+
+// CORNERS
+TEST(Corner, KitCornersFromTheirHeaders) {
+  const Paths paths = kit_test::kit();
+  const auto tt = eracm::kit::read_corner(paths, "tt");
+  EXPECT_EQ(tt.name, "tt");
+  EXPECT_DOUBLE_EQ(tt.nom_voltage, 0.7);
+  EXPECT_DOUBLE_EQ(tt.nom_temperature, 25);
+  const auto ff = eracm::kit::read_corner(paths, "FF", {"NAND2xp5_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_SL"});
+  EXPECT_EQ(ff.name, "ff");
+  EXPECT_DOUBLE_EQ(ff.nom_voltage, 0.77);
+  EXPECT_DOUBLE_EQ(ff.nom_temperature, 0);
+  const auto ss = eracm::kit::read_corner(paths, "ss");
+  EXPECT_DOUBLE_EQ(ss.nom_voltage, 0.63);
+  EXPECT_DOUBLE_EQ(ss.nom_temperature, 100);
+  EXPECT_NE(ss.header.filename().string().find("_SS_"), std::string::npos);
+}
+
+TEST(Corner, UnknownCornerFails) {
+  const Paths paths = kit_test::kit();
+  expect_names(error_of([&] { eracm::kit::read_corner(paths, "nokit"); }), {"nokit", "unknown corner"});
+  expect_names(error_of([&] { eracm::kit::corner_name("nokit"); }), {"nokit"});
+  EXPECT_EQ(eracm::kit::corner_name("SS"), "ss");
+}
+
+// A known corner that no file of the folder holds
+TEST(Corner, CornerThatNoKitFileHoldsFails) {
+  const std::string text = kit_test::file_text(kit_test::cases / "small.lib");
+  const auto flow = equal_files_flow("corner_no_file", text, text);
+  const Paths paths{flow, flow};
+  expect_names(error_of([&] { eracm::kit::read_corner(paths, "ss", {"OWNAXES_ASAP7_75t_R"}); }),
+               {"OWNAXES_ASAP7_75t_R", "SS"});
+}
+
+TEST(Corner, HeaderWithoutNomVoltageFailsNamingTheFile) {
+  std::string text = kit_test::file_text(kit_test::cases / "small.lib");
+  text.erase(text.find("  nom_voltage : 0.7;\n"), std::string("  nom_voltage : 0.7;\n").size());
+  const auto flow = kit_test::scratch("header_without_voltage");
+  const auto folder = flow / "platforms/asap7/lib/NLDM";
+  std::filesystem::create_directories(folder);
+  kit_test::write_text(folder / "asap7sc7p5t_ONE_RVT_SS_nldm_111111.lib", text);
+  const Paths paths{flow, flow};
+  expect_names(error_of([&] { eracm::kit::read_corner(paths, "ss", {"OWNAXES_ASAP7_75t_R"}); }),
+               {"asap7sc7p5t_ONE_RVT_SS_nldm_111111.lib", "nom_voltage"});
+}
+
+// Two files of one corner with different supplies, in both orders of the cells
+TEST(Corner, HeadersThatDisagreeFail) {
+  const std::string text = kit_test::file_text(kit_test::cases / "small.lib");
+  std::string other = text;
+  other.replace(other.find("nom_voltage : 0.7;"), std::string("nom_voltage : 0.7;").size(), "nom_voltage : 0.63;");
+  other.replace(other.find("cell (OWNAXES_ASAP7_75t_R)"), std::string("cell (OWNAXES_ASAP7_75t_R)").size(),
+                "cell (OWNAXES_ASAP7_75t_L)");
+  const auto flow = kit_test::scratch("headers_disagree");
+  const auto folder = flow / "platforms/asap7/lib/NLDM";
+  std::filesystem::create_directories(folder);
+  kit_test::write_text(folder / "asap7sc7p5t_ONE_RVT_SS_nldm_111111.lib", text);
+  kit_test::write_text(folder / "asap7sc7p5t_ONE_LVT_SS_nldm_111111.lib", other);
+  const Paths paths{flow, flow};
+  expect_names(error_of([&] { eracm::kit::read_corner(paths, "ss", {"OWNAXES_ASAP7_75t_R", "OWNAXES_ASAP7_75t_L"}); }),
+               {"asap7sc7p5t_ONE_RVT_SS_nldm_111111.lib", "asap7sc7p5t_ONE_LVT_SS_nldm_111111.lib", "0.63"});
+  expect_names(error_of([&] { eracm::kit::read_corner(paths, "ss", {"OWNAXES_ASAP7_75t_L", "OWNAXES_ASAP7_75t_R"}); }),
+               {"asap7sc7p5t_ONE_RVT_SS_nldm_111111.lib", "asap7sc7p5t_ONE_LVT_SS_nldm_111111.lib", "0.63"});
+  EXPECT_DOUBLE_EQ(eracm::kit::read_corner(paths, "ss", {"OWNAXES_ASAP7_75t_L"}).nom_voltage, 0.63);
 }
 
 }  // namespace
