@@ -44,15 +44,22 @@ struct Arguments {
   std::string command;
   int jobs = 0;
   fs::path build = "build";
-  fs::path models = "models";
-  fs::path reports = "reports";
-  fs::path liberty = "liberty/tt";
+  fs::path models = "models";    // <corner>/ holds the parameter files and eracm_<corner>.lib
+  fs::path reports = "reports";  // <corner>/ holds the extraction report and the gm/I_D tables
+  fs::path liberty = "liberty";  // <corner>/ holds one Liberty file a cell
+  std::string corner_name = "tt";
+  kit::Corner corner;            // read from the kit's headers once the command runs ngspice
   fs::path osdi = fs::path(ERACM_BINARY_DIR) / "eracm.osdi";
   fs::path limits = "signoff/eracm.limits.toml";
   std::vector<std::string> cells;
   std::vector<std::string> positional;
   bool reference = false;
   std::string line;  // the command as given, for generated files
+
+  fs::path model_folder() const { return models / corner_name; }
+  fs::path card_library() const { return model_folder() / fit::card_library_name(corner_name); }
+  fs::path report_folder() const { return reports / corner_name; }
+  fs::path liberty_folder() const { return liberty / corner_name; }
 };
 
 std::vector<std::string> words(const std::string& text) {
@@ -86,9 +93,13 @@ void add_run_options(CLI::App& command, Arguments& arguments, std::string& cells
       ->check(CLI::NonNegativeNumber);
   auto* cells_option = command.add_option("--cells", cells, "cells by full name, in one quoted list");
   command.add_option("--sample", sample, "the fixed CI sample")->check(CLI::IsMember({"ci"}))->excludes(cells_option);
-  command.add_option("--models", arguments.models, "folder of the parameter files and eracm_tt.lib")->capture_default_str();
-  command.add_option("--reports", arguments.reports, "folder of the reports")->capture_default_str();
-  command.add_option("--liberty", arguments.liberty, "folder of the Liberty files")->capture_default_str();
+  command.add_option("--corner", arguments.corner_name, "kit corner: tt, ff or ss")
+      ->check(CLI::IsMember({"tt", "ff", "ss"}))
+      ->capture_default_str();
+  command.add_option("--models", arguments.models, "its <corner> folder holds the parameter files and the cards")
+      ->capture_default_str();
+  command.add_option("--reports", arguments.reports, "its <corner> folder holds the reports")->capture_default_str();
+  command.add_option("--liberty", arguments.liberty, "its <corner> folder holds the Liberty files")->capture_default_str();
   command.add_option("--build", arguments.build, "folder of the run folders and the cache")->capture_default_str();
   command.add_option("--osdi", arguments.osdi, "compiled Verilog-A model")->capture_default_str();
   command.add_flag("--reference", arguments.reference, "characterise with the kit's BSIM-CMG cards");
@@ -103,10 +114,6 @@ std::vector<std::string> cards_of(const std::vector<std::string>& cells) {
       if (std::find(cards.begin(), cards.end(), card) == cards.end()) cards.push_back(card);
   }
   return cards;
-}
-
-double nominal_voltage(const kit::Paths& paths, const std::vector<std::string>& cells) {
-  return kit::read_header(paths.nldm_for_cell(cells.front(), "tt")).nom_voltage;
 }
 
 // GM/ID TABLES
@@ -138,9 +145,12 @@ int gmid_tables(const Arguments& arguments) {
   std::vector<fs::path> files;
   for (const auto flavour : {kit::Flavour::R, kit::Flavour::L, kit::Flavour::SL}) {
     const auto pair = kit::kit_cards(flavour);
-    for (const auto& card : {pair.nmos, pair.pmos}) files.push_back(arguments.models / fit::parameter_file_name(card));
+    for (const auto& card : {pair.nmos, pair.pmos}) {
+      files.push_back(arguments.model_folder() / fit::parameter_file_name(card));
+    }
   }
-  write_gmid_tables(pool, paths, files, gmid::nominal_voltage(paths, "nmos_rvt"), arguments.reports / "gmid",
+  write_gmid_tables(pool, paths, files, kit::read_corner(paths, arguments.corner_name).nom_voltage,
+                    arguments.report_folder() / "gmid",
                     arguments.line);
   std::cout << "eracm: " << pool.simulations() << " ngspice runs, " << pool.retries() << " retried\n";
   return 0;
@@ -168,19 +178,19 @@ int gmid_look_up(const GmidInputs& inputs, bool inverse) {
 // FIT
 std::vector<fs::path> fit_models(run::Pool& pool, const kit::Paths& paths, const Arguments& arguments) {
   const auto cards = cards_of(arguments.cells);
-  const double nom_voltage = nominal_voltage(paths, arguments.cells);
+  const double nom_voltage = arguments.corner.nom_voltage;
   const auto results = fit::fit_cards(pool, paths, cards, nom_voltage);
 
-  fs::create_directories(arguments.models);
-  fs::create_directories(arguments.reports);
+  fs::create_directories(arguments.model_folder());
+  fs::create_directories(arguments.report_folder());
   std::vector<fs::path> files;
   for (const auto& result : results) {
-    files.push_back(arguments.models / fit::parameter_file_name(result.card));
+    files.push_back(arguments.model_folder() / fit::parameter_file_name(result.card));
     fit::write_parameter_file(files.back(), result, arguments.line);
   }
-  fit::write_model_cards(arguments.models / "eracm_tt.lib", files, arguments.line);
-  fit::write_extraction_report(arguments.reports / "extraction.md", results, arguments.line);
-  write_gmid_tables(pool, paths, files, nom_voltage, arguments.reports / "gmid", arguments.line);
+  fit::write_model_cards(arguments.card_library(), files, arguments.line);
+  fit::write_extraction_report(arguments.report_folder() / "extraction.md", results, arguments.line);
+  write_gmid_tables(pool, paths, files, nom_voltage, arguments.report_folder() / "gmid", arguments.line);
 
   for (const auto& result : results) {
     std::cout << result.card << ": I_S " << result.measured.is << " A, n " << result.measured.n_ratio << " and "
@@ -199,9 +209,9 @@ std::vector<cell::Tables> characterise_cells(run::Pool& pool, const kit::Paths& 
   for (const auto& name : arguments.cells) {
     const auto flavour = kit::flavour_of_cell(name);
     const auto cards = arguments.reference ? cell::reference_cards(flavour) : cell::eracm_cards(flavour);
-    const auto files = arguments.reference ? cell::reference_files(paths)
-                                           : cell::eracm_files(arguments.models / "eracm_tt.lib", arguments.osdi);
-    tables.push_back(cell::characterise(pool, paths, name, cards, files));
+    const auto files = arguments.reference ? cell::reference_files(paths, arguments.corner_name)
+                                           : cell::eracm_files(arguments.card_library(), arguments.osdi);
+    tables.push_back(cell::characterise(pool, paths, name, cards, files, arguments.corner_name));
     const auto& counts = tables.back().counts;
     std::cout << name << ": " << counts.decks << " decks, " << counts.cached << " cached, " << counts.transients
               << " transients, " << counts.retries << " retried\n";
@@ -210,8 +220,10 @@ std::vector<cell::Tables> characterise_cells(run::Pool& pool, const kit::Paths& 
 }
 
 void write_liberty(const std::vector<cell::Tables>& tables, const Arguments& arguments) {
-  fs::create_directories(arguments.liberty);
-  for (const auto& table : tables) liberty::write_cell(arguments.liberty / (table.cell + ".lib"), table, arguments.line);
+  fs::create_directories(arguments.liberty_folder());
+  for (const auto& table : tables) {
+    liberty::write_cell(arguments.liberty_folder() / (table.cell + ".lib"), table, arguments.line);
+  }
 }
 
 // FLAVOUR LIBRARIES
@@ -443,8 +455,8 @@ int check_pin_capacitance(run::Pool& pool, const kit::Paths& paths, const Argume
   int failures = 0;
   for (const auto& name : arguments.cells) {
     const auto flavour = kit::flavour_of_cell(name);
-    const auto files = cell::eracm_files(arguments.models / "eracm_tt.lib", arguments.osdi);
-    const auto setup = cell::prepare(paths, name, cell::eracm_cards(flavour));
+    const auto files = cell::eracm_files(arguments.card_library(), arguments.osdi);
+    const auto setup = cell::prepare(paths, name, cell::eracm_cards(flavour), arguments.corner_name);
 
     const auto computed_decks = cell::plan_pin_decks(setup, files, cell::Measurement::charges);
     const auto drawn_decks = cell::plan_pin_decks(setup, files, cell::Measurement::source);
@@ -492,7 +504,7 @@ int check_pin_capacitance(run::Pool& pool, const kit::Paths& paths, const Argume
 // JOBS
 int list_jobs(run::Pool& pool, const kit::Paths& paths, const Arguments& arguments) {
   const auto cards = cards_of(arguments.cells);
-  const double nom_voltage = nominal_voltage(paths, arguments.cells);
+  const double nom_voltage = arguments.corner.nom_voltage;
   std::vector<run::Job> jobs;
   for (const auto& card : cards) {
     jobs.push_back(fit::sweep_job(paths, card, nom_voltage, nom_voltage, fit::gate_voltages(nom_voltage)));
@@ -502,7 +514,7 @@ int list_jobs(run::Pool& pool, const kit::Paths& paths, const Arguments& argumen
 
   // The gm/I_D decks follow the extraction of each parameter file, so they too wait for the fit.
   for (const auto& card : cards) {
-    const fs::path file = arguments.models / fit::parameter_file_name(card);
+    const fs::path file = arguments.model_folder() / fit::parameter_file_name(card);
     if (!fs::is_regular_file(file)) {
       std::cerr << "eracm: " << file.string() << " does not exist yet, so the gm/I_D deck of " << card
                 << " is not listed\n";
@@ -512,14 +524,14 @@ int list_jobs(run::Pool& pool, const kit::Paths& paths, const Arguments& argumen
   }
 
   // Cell decks name the fitted cards, so they can be listed only once the cards exist.
-  const fs::path cards_file = arguments.models / "eracm_tt.lib";
+  const fs::path cards_file = arguments.card_library();
   if (arguments.reference || fs::is_regular_file(cards_file)) {
     for (const auto& name : arguments.cells) {
       const auto flavour = kit::flavour_of_cell(name);
       const auto map = arguments.reference ? cell::reference_cards(flavour) : cell::eracm_cards(flavour);
-      const auto files =
-          arguments.reference ? cell::reference_files(paths) : cell::eracm_files(cards_file, arguments.osdi);
-      const auto setup = cell::prepare(paths, name, map);
+      const auto files = arguments.reference ? cell::reference_files(paths, arguments.corner_name)
+                                             : cell::eracm_files(cards_file, arguments.osdi);
+      const auto setup = cell::prepare(paths, name, map, arguments.corner_name);
       for (const auto& deck : cell::plan_decks(setup, files)) jobs.push_back(deck.job);
       const auto measurement = arguments.reference ? cell::Measurement::source : cell::Measurement::charges;
       for (const auto& deck : cell::plan_pin_decks(setup, files, measurement)) jobs.push_back(deck.job);
@@ -599,8 +611,11 @@ int main(int count, char** values) {
   auto* tables = app.add_subcommand("gmid-tables", "the gm/I_D tables of the six parameter files");
   tables->add_option("-j,--jobs", arguments.jobs, "workers, each running one ngspice at a time (default: every core)")
       ->check(CLI::NonNegativeNumber);
-  tables->add_option("--models", arguments.models, "folder of the parameter files")->capture_default_str();
-  tables->add_option("--reports", arguments.reports, "the tables go to its gmid folder")->capture_default_str();
+  tables->add_option("--corner", arguments.corner_name, "kit corner: tt, ff or ss")
+      ->check(CLI::IsMember({"tt", "ff", "ss"}))
+      ->capture_default_str();
+  tables->add_option("--models", arguments.models, "its <corner> folder holds the parameter files")->capture_default_str();
+  tables->add_option("--reports", arguments.reports, "the tables go to its <corner>/gmid folder")->capture_default_str();
   tables->add_option("--build", arguments.build, "folder of the run folders and the cache")->capture_default_str();
   commands["gmid-tables"] = tables;
 
@@ -735,6 +750,7 @@ int main(int count, char** values) {
       return 2;
     }
     const auto paths = kit::Paths::from_environment();
+    arguments.corner = kit::read_corner(paths, arguments.corner_name, arguments.cells);
     run::Pool pool(arguments.build, arguments.jobs);
 
     if (arguments.command == "jobs") return list_jobs(pool, paths, arguments);

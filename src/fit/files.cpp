@@ -330,6 +330,8 @@ std::string model_cards_text(const std::vector<std::filesystem::path>& parameter
   return text.str();
 }
 
+std::string card_library_name(const std::string& corner) { return "eracm_" + corner + ".lib"; }
+
 void write_model_cards(const std::filesystem::path& library, const std::vector<std::filesystem::path>& parameter_files,
                        const std::string& command) {
   write_whole(library, model_cards_text(parameter_files, command));

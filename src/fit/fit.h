@@ -247,7 +247,9 @@ model::Parameters read_parameter_file(const std::filesystem::path& file);
 ExtractionData read_extraction_data(const std::filesystem::path& file);
 ParameterFile read_whole_parameter_file(const std::filesystem::path& file);
 
-// models/eracm_tt.lib from parameter files, one .model card each.
+// eracm_<corner>.lib, the card library of a corner's parameter files
+std::string card_library_name(const std::string& corner);
+// The card library from parameter files, one .model card each.
 std::string model_cards_text(const std::vector<std::filesystem::path>& parameter_files, const std::string& command);
 void write_model_cards(const std::filesystem::path& library, const std::vector<std::filesystem::path>& parameter_files,
                        const std::string& command);
