@@ -66,6 +66,9 @@ std::string corner_name(const std::string& text);   // lower case; an unknown na
 Corner read_corner(const Paths& paths, const std::string& name, const std::vector<std::string>& cells);
 // The same over the INVx1 cells of the three flavours, for the decks of a card rather than a cell.
 Corner read_corner(const Paths& paths, const std::string& name);
+// The corner that the sign-off gives a bench in SIGNOFF_CORNER, whose SIGNOFF_VDD and SIGNOFF_TEMP must agree with the
+// kit's header within 1 uV and 1 mC. A variable that is unset or garbled, or an unknown corner, is an error.
+Corner signoff_corner(const Paths& paths);
 
 // LIBERTY HEADER
 // Units stay as the kit writes them ("1ps", "1,ff"); numbers are plain doubles in those units.

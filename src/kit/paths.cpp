@@ -158,4 +158,28 @@ Corner read_corner(const Paths& paths, const std::string& name) {
   return read_corner(paths, name, {"INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_L", "INVx1_ASAP7_75t_SL"});
 }
 
+Corner signoff_corner(const Paths& paths) {
+  const auto number = [](const char* name) {
+    const std::string text = variable(name).string();
+    try {
+      std::size_t used = 0;
+      const double value = std::stod(text, &used);
+      if (used == text.size() && std::isfinite(value)) return value;
+    } catch (const std::exception&) {
+    }
+    throw KitError(std::string(name) + " is \"" + text + "\", not a number");
+  };
+  const Corner corner = read_corner(paths, variable("SIGNOFF_CORNER").string());
+  const double vdd = number("SIGNOFF_VDD");
+  const double temperature = number("SIGNOFF_TEMP");
+  if (std::fabs(vdd - corner.nom_voltage) > 1e-6 || std::fabs(temperature - corner.nom_temperature) > 1e-3) {
+    std::ostringstream message;
+    message << "corner " << corner.name << ": the sign-off gives " << vdd << " V and " << temperature << " C, and "
+            << corner.header.string() << " gives " << corner.nom_voltage << " V and " << corner.nom_temperature
+            << " C";
+    throw KitError(message.str());
+  }
+  return corner;
+}
+
 }  // namespace eracm::kit
