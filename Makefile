@@ -1,11 +1,16 @@
 BUILD := build/release
 JOBS ?= $(shell nproc)
 ERACM := $(BUILD)/eracm
-# The cells of the configuration, read from its one-line list, less those whose model misses: they stay in the
-# configuration so that the sign-off sees them absent, and stand in the pending list as eracm:liberty:CELL/tt/present.
+CORNERS := tt ff ss
+# The cells of the configuration, read from its one-line list, less those whose model misses at a corner: they stay
+# in the configuration so that the sign-off sees them absent, and stand in the pending list as
+# eracm:liberty:CELL/CORNER/present.
 CONFIGURED := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/eracm.toml | tr -d '",')
-LEFT_OUT := $(shell sed -n 's/^eracm:liberty:\([^/]*\)\/tt\/present .*/\1/p' signoff/pending)
-CELLS := $(filter-out $(LEFT_OUT),$(CONFIGURED))
+left_out = $(shell sed -n 's/^eracm:liberty:\([^/]*\)\/$(1)\/present .*/\1/p' signoff/pending)
+cells_at = $(filter-out $(call left_out,$(1)),$(CONFIGURED))
+$(foreach corner,$(CORNERS),$(eval CELLS_$(corner) := $(call cells_at,$(corner))))
+$(foreach corner,$(CORNERS),$(eval LEFT_OUT_$(corner) := $(call left_out,$(corner))))
+LEFT_OUT := $(strip $(foreach corner,$(CORNERS),$(LEFT_OUT_$(corner))))
 
 export TMPDIR ?= /tmp
 export TERM ?= xterm
@@ -17,14 +22,13 @@ timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date 
 	fault-sample fault-program
 
 # MAIN JOB
-# Fits the cards, compiles the model and writes every Liberty file of the configuration, then runs the same cells
-# with the kit's BSIM-CMG cards into build/reference for the histograms of the report. The timed paths come last,
-# because they fail when a gated design misses 10 percent and the steps before them must still run.
-REFERENCE := build/reference/liberty/tt
+# Fits the cards, compiles the model and writes every Liberty file of the configuration at each corner, then runs
+# the same cells with the kit's BSIM-CMG cards into build/reference for the histograms of the report. The timed paths
+# come last, because they fail when a gated design misses 10 percent and the steps before them must still run.
+REFERENCE := build/reference/liberty
 
 all: build
-	$(ERACM) all -j $(JOBS) --models models --reports reports --liberty liberty/tt --cells "$(CELLS)"
-	@$(call timed,$(ERACM) characterise --reference -j $(JOBS) --liberty $(REFERENCE) --cells "$(CELLS)",reference run)
+	@$(MAKE) --no-print-directory $(addprefix corner-,$(CORNERS))
 	@$(MAKE) --no-print-directory report
 	@$(MAKE) --no-print-directory left-out
 	@$(MAKE) --no-print-directory study
@@ -37,23 +41,25 @@ report: build
 
 # CELLS LEFT OUT
 # The cells that stand in the pending list are characterised apart, in their own run folders and cache, and
-# compared with the kit's cards in build/left_out/histograms.md, whose list of entries outside 5 percent and 2 ps
+# compared with the kit's cards in build/left_out/histograms_<corner>.md, whose list of entries outside 5 percent and 2 ps
 # gives the figures of their pending rows.
-left-out: build
-ifeq ($(strip $(LEFT_OUT)),)
-	@echo "make left-out: the pending list leaves no cell out"
-else
-	$(ERACM) characterise -j $(JOBS) --build build/left_out --liberty build/left_out/liberty/tt --cells "$(LEFT_OUT)"
-	$(ERACM) characterise --reference -j $(JOBS) --liberty build/left_out/reference/tt --cells "$(LEFT_OUT)"
-	$(ERACM) report -j $(JOBS) --liberty build/left_out/liberty/tt --reference-liberty build/left_out/reference/tt \
-		--output build/left_out/histograms.md --plots build/left_out/plots
-endif
+left-out: $(addprefix left-out-,$(CORNERS))
+
+left-out-%: build
+	@if [ -z "$(strip $(LEFT_OUT_$*))" ]; then echo "make left-out: the pending list leaves no cell out at $*"; else \
+	  $(ERACM) characterise -j $(JOBS) --corner $* --build build/left_out --liberty build/left_out/liberty \
+	    --cells "$(LEFT_OUT_$*)" && \
+	  $(ERACM) characterise --reference -j $(JOBS) --corner $* --liberty build/left_out/reference \
+	    --cells "$(LEFT_OUT_$*)" && \
+	  $(ERACM) report -j $(JOBS) --corners $* --liberty build/left_out/liberty \
+	    --reference-liberty build/left_out/reference --output build/left_out/histograms_$*.md \
+	    --plots build/left_out/plots; fi
 
 # PIN CAPACITANCE STUDY
-# Every definition of pin capacitance on the timed paths of the designs, from the main job's cell decks. It fails
-# when the study chooses another definition than the one the Liberty files carry.
+# Every definition of pin capacitance on the timed paths of the designs at TT, from the main job's cell decks. It
+# fails when the study chooses another definition than the one the Liberty files carry.
 study: build
-	@$(call timed,$(ERACM) capacitance-study -j $(JOBS) --cells "$(CELLS)" --report reports/pin_capacitance.md,pin capacitance study)
+	@$(call timed,$(ERACM) capacitance-study -j $(JOBS) --cells "$(CELLS_tt)" --report reports/pin_capacitance.md,pin capacitance study)
 
 # MAPPING AND TIMED PATHS
 # The flavour libraries are built from the committed files, so a clean checkout maps and times the designs. eracm
@@ -72,6 +78,11 @@ map: libraries
 paths: map
 	@$(call timed,$(ERACM) paths -j $(JOBS) --designs "$(DESIGNS)" --report reports/paths.md,timed paths)
 
+# One corner of the main job: its fit and cells, then the reference run of the same cells.
+corner-%: build
+	@$(call timed,$(ERACM) all -j $(JOBS) --corner $* --models models --reports reports --liberty liberty --cells "$(CELLS_$*)",$* fit and cells)
+	@$(call timed,$(ERACM) characterise --reference -j $(JOBS) --corner $* --liberty $(REFERENCE) --cells "$(CELLS_$*)",$* reference run)
+
 build:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD) -j $(JOBS)
@@ -89,9 +100,12 @@ pin-check: build
 # Each step prints its time for the CI log. The kit median of each cell and the pending list are read even when
 # the sign-off fails, and any failure fails the target.
 UNIT := cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
-# The sample keeps its own run folders and cache, apart from the main job's.
-SAMPLE := $(ERACM) all -j $(JOBS) --sample ci --build build/sample --models build/models --reports build/reports \
-	--liberty build/liberty/tt
+# The sample keeps its own run folders and cache, apart from the main job's, and takes each corner's own cells.
+SAMPLE := for corner in $(CORNERS); do $(ERACM) all -j $(JOBS) --corner $$corner --sample ci --build build/sample \
+	--models build/models --reports build/reports --liberty build/liberty || exit 1; done
+# The kit median of every corner, each read even when another fails.
+KIT_MEDIAN := $(foreach corner,$(CORNERS),$(ERACM) kit-median build/signoff/eracm/models/reference.$(corner).csv \
+	--cells "$(CELLS_$(corner))" || status=1;)
 
 test: build
 	@$(call timed,$(UNIT),unit tests)
@@ -100,7 +114,7 @@ test: build
 	$(call timed,$(LIBRARIES) && $(MAP),flavour libraries and mapping) || status=1; \
 	$(call timed,$(PIN_CHECK),pin capacitance check) || status=1; \
 	$(call timed,signoff run signoff/eracm.toml,signoff run) || status=1; \
-	$(ERACM) kit-median build/signoff/eracm/models/reference.tt.csv --cells "$(CELLS)" || status=1; \
+	$(KIT_MEDIAN) \
 	$(ERACM) pending signoff/pending || status=1; \
 	exit $$status
 
@@ -127,7 +141,8 @@ FAULT_CELL := NAND3xp33_ASAP7_75t_R
 fault-cell:
 	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/fault -j $(JOBS) --target eracm
-	build/fault/eracm all -j $(JOBS) --cells $(FAULT_CELL) --models build/fault/models --reports build/fault/reports --liberty liberty/tt
+	build/fault/eracm all -j $(JOBS) --cells $(FAULT_CELL) --models build/fault/models --reports build/fault/reports \
+		--liberty liberty
 
 # The program alone, compiled from this tree's sources in place of the build folder that a copy of the project
 # carries, for a fault that the pin capacitance check must catch. The copied folder points at the original sources,
@@ -137,10 +152,13 @@ fault-program:
 	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD) -j $(JOBS) --target eracm
 
-# An L cell of the CI sample, rebuilt in the same way into build/liberty/tt, where the rebuilt check compares it.
+# A cell of the CI sample at one corner, rebuilt in the same way into build/liberty/<corner>, where the rebuilt check
+# compares it.
 FAULT_SAMPLE_CELL := INVx1_ASAP7_75t_L
+FAULT_CORNER := tt
 
 fault-sample:
 	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build build/fault -j $(JOBS) --target eracm
-	build/fault/eracm all -j $(JOBS) --cells $(FAULT_SAMPLE_CELL) --models build/fault/models --reports build/fault/reports --liberty build/liberty/tt
+	build/fault/eracm all -j $(JOBS) --corner $(FAULT_CORNER) --cells $(FAULT_SAMPLE_CELL) --models build/fault/models \
+		--reports build/fault/reports --liberty build/liberty

@@ -34,11 +34,14 @@ using namespace eracm;
 namespace {
 
 // CELL SETS
-// The CI sample stays fixed so that CI stays within its time. INVx1 and NAND2xp5 in every flavour fit all six cards,
-// so a flavour map that gives one flavour another's cards fails the rebuilt check.
-const std::vector<std::string> ci_sample = {
-    "INVx1_ASAP7_75t_R",    "INVx1_ASAP7_75t_L",     "INVx1_ASAP7_75t_SL", "NAND2xp5_ASAP7_75t_R",
-    "NAND2xp5_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_SL", "NAND3xp33_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"};
+// The CI sample stays fixed so that CI stays within its time. At TT, INVx1 and NAND2xp5 in every flavour fit all six
+// cards, so a flavour map that gives one flavour another's cards fails the rebuilt check. At FF and SS the two R
+// cells fit the R cards of the corner, so cards of another corner fail it.
+std::vector<std::string> ci_sample(const std::string& corner) {
+  if (corner != "tt") return {"INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"};
+  return {"INVx1_ASAP7_75t_R",    "INVx1_ASAP7_75t_L",     "INVx1_ASAP7_75t_SL",    "NAND2xp5_ASAP7_75t_R",
+          "NAND2xp5_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_SL", "NAND3xp33_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"};
+}
 
 struct Arguments {
   std::string command;
@@ -229,13 +232,19 @@ void write_liberty(const std::vector<cell::Tables>& tables, const Arguments& arg
 // FLAVOUR LIBRARIES
 // Every committed file of a flavour goes into one library, which OpenSTA must read with no warning.
 struct LibraryInputs {
-  fs::path committed = "liberty/tt";
+  fs::path committed = "liberty";  // <corner>/<cell>.lib
   fs::path output = "build/liberty";
   fs::path script = "sta/read_library.tcl";
+  std::string corners = "tt ff ss";
 };
 
 int flavour_libraries(const LibraryInputs& inputs, const std::string& line) {
-  const auto written = liberty::write_flavour_libraries(inputs.committed, inputs.output, line);
+  std::vector<fs::path> written;
+  for (const auto& word : words(inputs.corners)) {
+    const std::string corner = kit::corner_name(word);
+    const auto files = liberty::write_flavour_libraries(inputs.committed / corner, inputs.output, line, corner);
+    written.insert(written.end(), files.begin(), files.end());
+  }
   for (const auto& file : written) {
     const auto library = liberty::read_library(file);
     const int read = liberty::opensta_read_cells(file, inputs.script, inputs.output / ("opensta_" + library.name));
@@ -312,6 +321,7 @@ int map_designs(const MapInputs& inputs) {
 struct PathsOptions {
   std::string designs = mapped_designs;
   std::string flavours = "R L SL";
+  std::string corners = "tt ff ss";
   bool bench = false;
   bool misses = false;
   fs::path report;
@@ -321,12 +331,14 @@ struct PathsOptions {
 int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std::string& line) {
   fs::path report = options.report;
   inputs.designs = words(options.designs);
+  std::vector<std::string> corners;
   if (options.bench) {
-    const char* corner = std::getenv("SIGNOFF_CORNER");
     const char* folder = std::getenv("SIGNOFF_DIR");
     const char* header = std::getenv("SIGNOFF_HEADER");
-    if (!corner || std::string(corner) != "tt") {
-      std::cerr << "eracm paths: SIGNOFF_CORNER is not tt, and the libraries hold TT only\n";
+    try {
+      corners = {kit::signoff_corner(kit::Paths::from_environment()).name};
+    } catch (const std::exception& error) {
+      std::cerr << "eracm paths: " << error.what() << "\n";
       return 1;
     }
     if (!folder || !header || !*folder || !*header) {
@@ -336,6 +348,13 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
     inputs.runs = folder;
     inputs.header = header;
     report = fs::path(folder) / "paths.md";
+  } else {
+    try {
+      for (const auto& word : words(options.corners)) corners.push_back(kit::corner_name(word));
+    } catch (const std::exception& error) {
+      std::cerr << "eracm paths: " << error.what() << "\n";
+      return 1;
+    }
   }
   inputs.runs = fs::absolute(inputs.runs);
   inputs.models = fs::absolute(inputs.models);
@@ -356,33 +375,36 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
     if (std::find(inputs.designs.begin(), inputs.designs.end(), top) != inputs.designs.end()) held_here.push_back(top);
   }
   if (held_here.empty()) std::cerr << "eracm paths: no gated design is timed here, so no miss fails the command\n";
-  for (const auto& word : words(options.flavours)) {
-    try {
-      results.push_back(paths::time_flavour(inputs, paths, kit::parse_flavour(word)));
-      paths::print_figures(results.back(), std::cout);
-      for (const auto& design : results.back().designs) {
-        const auto& worst = paths::worst_sta(design.timed);
-        std::cerr << "eracm paths: " << word << " " << design.top << " worst " << worst.path << " (" << worst.vector
-                  << ") " << cell::edge_name(worst.input_edge) << " input: STA " << paths::figure(worst.sta)
-                  << " ps, BSIM-CMG " << paths::figure(worst.bsimcmg) << " ps\n";
-      }
-      for (const auto& design : results.back().designs) {
-        const bool held = std::find(gated.begin(), gated.end(), design.top) != gated.end();
-        if (held || paths::within_bound(paths::worst_sta(design.timed).sta_error())) continue;
-        std::cerr << "eracm paths: " << word << " " << design.top << " misses the bound of "
-                  << paths::figure(100 * paths::path_bound) << " percent, and the gate does not hold it\n";
-      }
-      if (held_here.empty()) continue;
-      const auto held = paths::gated_paths(results.back(), held_here);
-      const auto& worst = paths::worst_sta(held);
-      if (!paths::within_bound(worst.sta_error())) {
-        std::cerr << "eracm paths: " << word << " misses the bound of " << paths::figure(100 * paths::path_bound)
-                  << " percent on the gated designs, worst " << worst.design << " " << worst.path << "\n";
+  for (const auto& corner : corners) {
+    inputs.corner = corner;
+    for (const auto& word : words(options.flavours)) {
+      try {
+        results.push_back(paths::time_flavour(inputs, paths, kit::parse_flavour(word)));
+        paths::print_figures(results.back(), std::cout);
+        for (const auto& design : results.back().designs) {
+          const auto& worst = paths::worst_sta(design.timed);
+          std::cerr << "eracm paths: " << corner << " " << word << " " << design.top << " worst " << worst.path
+                    << " (" << worst.vector << ") " << cell::edge_name(worst.input_edge) << " input: STA " << paths::figure(worst.sta)
+                    << " ps, BSIM-CMG " << paths::figure(worst.bsimcmg) << " ps\n";
+        }
+        for (const auto& design : results.back().designs) {
+          const bool held = std::find(gated.begin(), gated.end(), design.top) != gated.end();
+          if (held || paths::within_bound(paths::worst_sta(design.timed).sta_error())) continue;
+          std::cerr << "eracm paths: " << corner << " " << word << " " << design.top << " misses the bound of "
+                    << paths::figure(100 * paths::path_bound) << " percent, and the gate does not hold it\n";
+        }
+        if (held_here.empty()) continue;
+        const auto held = paths::gated_paths(results.back(), held_here);
+        const auto& worst = paths::worst_sta(held);
+        if (!paths::within_bound(worst.sta_error())) {
+          std::cerr << "eracm paths: " << corner << " " << word << " misses the bound of "
+                    << paths::figure(100 * paths::path_bound) << " percent on the gated designs, worst " << worst.design << " " << worst.path << "\n";
+          ++failures;
+        }
+      } catch (const std::exception& error) {
+        std::cerr << "eracm paths: " << corner << " " << word << ": " << error.what() << "\n";
         ++failures;
       }
-    } catch (const std::exception& error) {
-      std::cerr << "eracm paths: " << word << ": " << error.what() << "\n";
-      ++failures;
     }
   }
   if (options.misses) std::cout << paths::miss_rows(results, line);
@@ -639,7 +661,9 @@ int main(int count, char** values) {
   LibraryInputs library_inputs;
   auto* libraries = app.add_subcommand("flavour-libraries", "one library a flavour from the committed Liberty files, "
                                                             "read by OpenSTA");
-  libraries->add_option("--liberty", library_inputs.committed, "folder of the committed files")->capture_default_str();
+  libraries->add_option("--liberty", library_inputs.committed, "its <corner> folders hold the committed files")
+      ->capture_default_str();
+  libraries->add_option("--corners", library_inputs.corners, "corners, in one quoted list")->capture_default_str();
   libraries->add_option("--output", library_inputs.output, "folder of the flavour libraries")->capture_default_str();
   libraries->add_option("--script", library_inputs.script, "OpenSTA script that reads one library")
       ->capture_default_str();
@@ -668,7 +692,9 @@ int main(int count, char** values) {
   timed->add_option("--libraries", path_inputs.libraries, "folder of the flavour libraries")->capture_default_str();
   timed->add_option("--lists", path_inputs.lists, "folder of the path lists, <top>_paths.txt")->capture_default_str();
   timed->add_option("--script", path_inputs.sta_script, "OpenSTA Tcl script")->capture_default_str();
-  timed->add_option("--models", path_inputs.models, "folder of eracm_tt.lib")->capture_default_str();
+  timed->add_option("--models", path_inputs.models, "its <corner> folders hold the cards")->capture_default_str();
+  timed->add_option("--corners", path_options.corners, "corners, in one quoted list (the bench takes SIGNOFF_CORNER)")
+      ->capture_default_str();
   timed->add_option("--osdi", path_inputs.osdi, "compiled Verilog-A model")->capture_default_str();
   timed->add_option("--runs", path_inputs.runs, "folder of the run folders and the cache")->capture_default_str();
   timed->add_option("--flavours", path_options.flavours, "flavours, in one quoted list")->capture_default_str();
@@ -696,7 +722,7 @@ int main(int count, char** values) {
   study->add_option("--study", study_inputs.folder, "folder of each definition's libraries and netlists")
       ->capture_default_str();
   study->add_option("--runs", study_inputs.paths.runs, "run folders and cache of the path decks")->capture_default_str();
-  study->add_option("--models", study_inputs.paths.models, "folder of eracm_tt.lib")->capture_default_str();
+  study->add_option("--models", study_inputs.paths.models, "its tt folder holds eracm_tt.lib")->capture_default_str();
   study->add_option("--osdi", study_inputs.paths.osdi, "compiled Verilog-A model")->capture_default_str();
   study->add_option("--report", study_options.report, "Markdown report to write")->capture_default_str();
   commands["capacitance-study"] = study;
@@ -715,7 +741,7 @@ int main(int count, char** values) {
     if (command->parsed()) arguments.command = name;
   }
   arguments.cells = words(cells);
-  if (sample == "ci") arguments.cells = ci_sample;
+  if (sample == "ci") arguments.cells = ci_sample(arguments.corner_name);
   // ngspice runs in the workers' folders, so every file that a deck loads is named by its absolute path.
   arguments.models = fs::absolute(arguments.models);
   arguments.osdi = fs::absolute(arguments.osdi);

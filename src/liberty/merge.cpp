@@ -202,7 +202,7 @@ std::string merged_library_text(const std::vector<fs::path>& files, const std::s
 }
 
 std::vector<fs::path> write_flavour_libraries(const fs::path& committed, const fs::path& output,
-                                              const std::string& command) {
+                                              const std::string& command, const std::string& corner) {
   const std::vector<kit::Flavour> flavours = {kit::Flavour::R, kit::Flavour::L, kit::Flavour::SL};
   std::error_code error;
   if (!fs::is_directory(committed, error)) fail(committed.string() + ": no such folder");
@@ -230,7 +230,7 @@ std::vector<fs::path> write_flavour_libraries(const fs::path& committed, const f
     if (list.empty()) fail(committed.string() + ": no file of flavour " + kit::suffix(flavour));
     std::sort(list.begin(), list.end(),
               [](const fs::path& a, const fs::path& b) { return a.filename().string() < b.filename().string(); });
-    const std::string library = flavour_library_name(flavour);
+    const std::string library = flavour_library_name(flavour, corner);
     const Merged merged = merge(list, library, command);
     for (std::size_t i = 0; i < list.size(); ++i) {
       std::optional<kit::Flavour> cell_flavour;

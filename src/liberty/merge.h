@@ -18,12 +18,13 @@ std::string merged_library_text(const std::vector<std::filesystem::path>& files,
                                 const std::string& command);
 
 // For R, L and SL the files committed/*_ASAP7_75t_<suffix>.lib, sorted by name, make
-// output/eracm_<suffix>_tt.lib. A flavour without a file, a file of committed without one of the three endings
+// output/eracm_<suffix>_<corner>.lib. A flavour without a file, a file of committed without one of the three endings
 // and a cell whose name ends in another flavour than its file fail before anything is written.
 // Returns the written files in the order R, L, SL.
 std::vector<std::filesystem::path> write_flavour_libraries(const std::filesystem::path& committed,
                                                            const std::filesystem::path& output,
-                                                           const std::string& command);
+                                                           const std::string& command,
+                                                           const std::string& corner = "tt");
 
 // OPENSTA
 // Runs `sta -no_init -exit script` in folder with LIBERTY set to the absolute path of library, its outputs in

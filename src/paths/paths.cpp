@@ -165,10 +165,11 @@ Edge output_edge(const Levels& levels, Edge input_edge) {
 }
 
 // SETTINGS
-Conditions conditions(const kit::Paths& paths, const Design& design, kit::Flavour flavour) {
+Conditions conditions(const kit::Paths& paths, const Design& design, kit::Flavour flavour,
+                      const std::string& corner) {
   if (design.instances.empty()) throw PathsError("design " + design.top + " has no instance");
   Conditions found;
-  found.header = kit::read_header(paths.nldm_for_cell(design.instances.front().cell, "tt"));
+  found.header = kit::read_header(paths.nldm_for_cell(design.instances.front().cell, corner));
 
   std::set<std::string> output_nets;
   for (const auto& bit : design.bits("output")) output_nets.insert(design.net_of(bit));
@@ -182,7 +183,7 @@ Conditions conditions(const kit::Paths& paths, const Design& design, kit::Flavou
     for (const auto& [pin, net] : instance.pins) drives_output = drives_output || output_nets.count(net);
     const std::string key = instance.cell + (drives_output ? " output" : "");
     if (!checked.insert(key).second) continue;
-    const auto index = kit::read_cell_index(paths.nldm_for_cell(instance.cell, "tt"), instance.cell);
+    const auto index = kit::read_cell_index(paths.nldm_for_cell(instance.cell, corner), instance.cell);
     if (!on_axis(found.slew, index.slew)) {
       throw PathsError("the path slew " + number(found.slew) + " is not on the kit's slew axis of " + instance.cell);
     }
@@ -557,7 +558,7 @@ PreparedFlavour prepare_flavour(const PathsInputs& inputs, const kit::Paths& pat
   }
 
   PreparedFlavour prepared;
-  prepared.library = inputs.libraries / (liberty::flavour_library_name(flavour) + ".lib");
+  prepared.library = inputs.libraries / (liberty::flavour_library_name(flavour, inputs.corner) + ".lib");
   prepared.cells = library_cells(liberty::read_library(prepared.library));
   const fs::path folder = inputs.mapped / kit::suffix(flavour);
   for (const auto& top : inputs.designs) {
@@ -570,7 +571,7 @@ PreparedFlavour prepare_flavour(const PathsInputs& inputs, const kit::Paths& pat
     }
     entry.paths = read_path_list(inputs.lists / (top + "_paths.txt"), entry.design);
     for (const auto& path : entry.paths) entry.levels.push_back(sensitise(entry.design, prepared.cells, path));
-    entry.conditions = conditions(paths, entry.design, flavour);
+    entry.conditions = conditions(paths, entry.design, flavour, inputs.corner);
     const fs::path statistics = folder / (top + "_stat.txt");
     entry.area = chip_area(read_whole(statistics, "the Yosys statistics"), statistics.string());
     prepared.designs.push_back(std::move(entry));
@@ -583,23 +584,25 @@ PreparedFlavour prepare_flavour(const PathsInputs& inputs, const kit::Paths& pat
 FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, kit::Flavour flavour) {
   const std::string suffix = kit::suffix(flavour);
   const PreparedFlavour prepared = prepare_flavour(inputs, paths, flavour);
+  const fs::path runs = inputs.runs / inputs.corner;
 
   // OPENSTA
   std::vector<std::vector<StaDelay>> sta;
   for (const auto& entry : prepared.designs) {
     sta.push_back(run_sta(inputs.sta_script, prepared.library, entry.netlist, entry.design, prepared.cells,
-                          entry.paths, entry.conditions, inputs.runs / suffix / "sta" / entry.design.top));
+                          entry.paths, entry.conditions, runs / suffix / "sta" / entry.design.top));
   }
 
   // MODELS
   const kit::Netlist netlist = kit::Netlist::read(paths.netlist(flavour));
-  Simulation bsimcmg{"bsimcmg", cell::reference_files(paths), cell::reference_cards(flavour)};
+  Simulation bsimcmg{"bsimcmg", cell::reference_files(paths, inputs.corner), cell::reference_cards(flavour)};
   if (!inputs.header.empty()) {
     if (!fs::is_regular_file(inputs.header)) throw PathsError(inputs.header.string() + ": the model header is missing");
     bsimcmg.files.includes = {inputs.header};
   }
   if (!fs::is_regular_file(inputs.osdi)) throw PathsError(inputs.osdi.string() + ": the compiled model is missing");
-  const Simulation eracm{"eracm", cell::eracm_files(inputs.models / "eracm_tt.lib", inputs.osdi),
+  const fs::path cards = inputs.models / inputs.corner / ("eracm_" + inputs.corner + ".lib");
+  const Simulation eracm{"eracm", cell::eracm_files(cards, inputs.osdi),
                          cell::eracm_cards(flavour)};
   const std::vector<const Simulation*> simulations = {&bsimcmg, &eracm};
   std::vector<std::vector<SpiceDesign>> spice(prepared.designs.size());
@@ -610,7 +613,7 @@ FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, ki
   }
 
   // LEVELS
-  run::Pool pool(inputs.runs, inputs.jobs);
+  run::Pool pool(runs, inputs.jobs);
   std::vector<run::Job> jobs;
   for (std::size_t d = 0; d < prepared.designs.size(); ++d) {
     const PreparedDesign& entry = prepared.designs[d];
@@ -649,6 +652,7 @@ FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, ki
   const auto delay_results = pool.run(jobs);
 
   FlavourPaths result;
+  result.corner = inputs.corner;
   result.flavour = flavour;
   at = 0;
   for (std::size_t d = 0; d < prepared.designs.size(); ++d) {
@@ -754,49 +758,103 @@ void print_figures(const FlavourPaths& result, std::ostream& out) {
   }
 }
 
+const CornerFigure& worst_corner(const std::vector<CornerFigure>& figures) {
+  if (figures.empty()) throw PathsError("no corner to choose the worst from");
+  const CornerFigure* worst = nullptr;
+  for (const auto& entry : figures) {
+    if (!std::isfinite(entry.error)) throw PathsError("corner " + entry.corner + ": the figure is not finite");
+    if (!worst || std::fabs(entry.error) > std::fabs(worst->error)) worst = &entry;
+  }
+  return *worst;
+}
+
 std::string report_text(const std::vector<FlavourPaths>& results, const std::vector<std::string>& gated,
                         const std::string& command) {
   const auto tops = tops_of(results);
+  std::vector<std::string> corners;
+  for (const auto& result : results) {
+    if (std::find(corners.begin(), corners.end(), result.corner) == corners.end()) corners.push_back(result.corner);
+  }
   std::ostringstream out;
   out << "Generated by `" << command << "` from OpenSTA and ngspice runs of the mapped design"
       << (tops.size() == 1 ? " " : "s ") << listed(tops) << ". Do not edit.\n\n";
   out << "# Timed paths\n\n";
-  out << "Each path of the mapped designs is timed by OpenSTA with the flavour library and simulated in ngspice on "
-         "the kit's subcircuits, once with BSIM-CMG and once with the eracm cards. The input is a straight ramp of "
+  out << "Each path of the mapped designs is timed by OpenSTA with the flavour library of the corner and simulated in "
+         "ngspice on the kit's subcircuits, once with the kit's BSIM-CMG cards of the corner and once with the eracm "
+         "cards fitted at it. The netlists are those that Yosys maps onto the TT libraries, timed at "
+      << listed(corners) << ", each at the supply and temperature of its kit header. The input is a straight ramp of "
       << figure(path_slew) << " ps (10 to 90 percent) and every output carries " << figure(path_load)
       << " fF. Delays run from 50 percent of the input to 50 percent of the output. Errors are against "
          "BSIM-CMG; the bound on the STA error is "
-      << figure(100 * path_bound) << " percent.\n\n";
+      << figure(100 * path_bound) << " percent at every corner.\n\n";
 
   // GATE
   std::vector<std::string> meeting, missing;
   for (const auto& top : tops) {
-    std::vector<std::string> flavours;
+    std::vector<std::string> places;
     for (const auto& result : results) {
       const DesignPaths* design = find_design(result, top);
-      if (design && !within_bound(worst_sta(design->timed).sta_error())) flavours.push_back(kit::suffix(result.flavour));
+      if (design && !within_bound(worst_sta(design->timed).sta_error())) {
+        places.push_back(kit::suffix(result.flavour) + " " + result.corner);
+      }
     }
-    if (flavours.empty()) {
+    if (places.empty()) {
       meeting.push_back(top);
     } else {
-      missing.push_back(top + " (" + listed(flavours) + ")");
+      missing.push_back(top + " (" + listed(places) + ")");
     }
   }
   out << "The sign-off bench gates " << (gated.empty() ? std::string("no design") : listed(gated))
-      << ", and a design joins it once every path meets the bound in every flavour.";
-  if (!meeting.empty()) out << " Designs that meet the bound in every flavour timed here: " << listed(meeting) << ".";
-  if (!missing.empty()) out << " Designs that miss it, with the flavours: " << listed(missing) << ".";
+      << " at every corner, and a design joins it once every path meets the bound in every flavour and corner.";
+  if (!meeting.empty()) out << " Designs that meet the bound everywhere they are timed here: " << listed(meeting) << ".";
+  if (!missing.empty()) out << " Designs that miss it, with the flavours and corners: " << listed(missing) << ".";
   out << "\n\n";
 
+  // WORST PATH OF EACH FLAVOUR
+  std::vector<std::string> held;
+  for (const auto& top : gated) {
+    if (std::find(tops.begin(), tops.end(), top) != tops.end()) held.push_back(top);
+  }
+  if (held.empty()) {
+    out << "No gated design is timed here, so no flavour's worst path is given.\n\n";
+  } else {
+    out << "Worst STA error over the paths of " << listed(held) << ", the gated designs, at each corner:\n\n";
+    out << "| Flavour |";
+    for (const auto& corner : corners) out << " " << corner << " |";
+    out << " Worst corner |\n| --- |";
+    for (std::size_t k = 0; k < corners.size(); ++k) out << " ---: |";
+    out << " --- |\n";
+    for (const auto flavour : {kit::Flavour::R, kit::Flavour::L, kit::Flavour::SL}) {
+      std::vector<CornerFigure> figures;
+      std::ostringstream row;
+      for (const auto& corner : corners) {
+        const auto found = std::find_if(results.begin(), results.end(), [&](const FlavourPaths& result) {
+          return result.flavour == flavour && result.corner == corner;
+        });
+        if (found == results.end()) {
+          row << " |";
+          continue;
+        }
+        const auto timed = gated_paths(*found, held);
+        figures.push_back({corner, worst_sta(timed).sta_error()});
+        row << " " << signed_percent(figures.back().error) << " |";
+      }
+      if (figures.empty()) continue;
+      out << "| " << kit::suffix(flavour) << " |" << row.str() << " " << worst_corner(figures).corner << " |\n";
+    }
+    out << "\n";
+  }
+
   // SUMMARY
-  out << "| Design | Flavour | Instances | Area (um2) | Delays | STA worst | STA median | Model worst | Model median |\n";
-  out << "| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";
+  out << "| Design | Corner | Flavour | Instances | Area (um2) | Delays | STA worst | STA median | Model worst | "
+         "Model median |\n";
+  out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n";
   for (const auto& top : tops) {
     for (const auto& result : results) {
       const DesignPaths* design = find_design(result, top);
       if (!design) continue;
-      out << "| " << top << " | " << kit::suffix(result.flavour) << " | " << design->instances << " | "
-          << figure(design->area) << " | " << design->timed.size() << " | "
+      out << "| " << top << " | " << result.corner << " | " << kit::suffix(result.flavour) << " | "
+          << design->instances << " | " << figure(design->area) << " | " << design->timed.size() << " | "
           << signed_percent(worst_sta(design->timed).sta_error()) << " | "
           << figure(100 * median_magnitude(sta_errors(design->timed))) << " % | "
           << signed_percent(worst_model(design->timed).model_error()) << " | "
@@ -810,7 +868,7 @@ std::string report_text(const std::vector<FlavourPaths>& results, const std::vec
     for (const auto& result : results) {
       const DesignPaths* design = find_design(result, top);
       if (!design) continue;
-      out << "\n### " << kit::suffix(result.flavour) << "\n\n";
+      out << "\n### " << kit::suffix(result.flavour) << " at " << result.corner << "\n\n";
       out << "| Path | Held inputs | Edges | STA (ps) | BSIM-CMG (ps) | eracm (ps) | STA error | Model error |\n";
       out << "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: |\n";
       for (const auto& entry : design->timed) {
@@ -844,7 +902,7 @@ std::string miss_rows(const std::vector<FlavourPaths>& results, const std::strin
         for (const auto& entry : design->timed) {
           if (entry.path != path || entry.input_edge != edge || within_bound(entry.sta_error())) continue;
           out << "eracm-tests:paths:" << top << "/" << path << "/" << cell::edge_name(edge) << "/"
-              << kit::suffix(result.flavour) << "  OpenSTA " << signed_percent(entry.sta_error())
+              << kit::suffix(result.flavour) << "/" << result.corner << "  OpenSTA " << signed_percent(entry.sta_error())
               << " against BSIM-CMG (" << picoseconds(entry.sta) << " against " << picoseconds(entry.bsimcmg)
               << " ps) in run " << command << "\n";
         }

@@ -50,9 +50,10 @@ struct Conditions {
   double slew = path_slew;
   double load = path_load;
 };
-// The kit's header of the design's flavour; throws when the slew or the load is not a point of the kit's grid of
-// every cell in the design (the load of the cells that drive an output).
-Conditions conditions(const kit::Paths& paths, const Design& design, kit::Flavour flavour);
+// The kit's header of the design's flavour at the corner; throws when the slew or the load is not a point of the
+// kit's grid of every cell in the design (the load of the cells that drive an output).
+Conditions conditions(const kit::Paths& paths, const Design& design, kit::Flavour flavour,
+                      const std::string& corner = "tt");
 
 // OPENSTA
 struct StaDelay {
@@ -137,6 +138,7 @@ struct DesignPaths {
 };
 
 struct FlavourPaths {
+  std::string corner = "tt";
   kit::Flavour flavour = kit::Flavour::R;
   std::vector<DesignPaths> designs;  // in the order listed
 };
@@ -147,10 +149,11 @@ std::vector<TimedPath> gated_paths(const FlavourPaths& result, const std::vector
 
 struct PathsInputs {
   std::filesystem::path mapped = "build/paths";       // <flavour>/<top>.json, .v and _stat.txt from eracm map
-  std::filesystem::path libraries = "build/liberty";  // eracm_<flavour>_tt.lib
+  std::filesystem::path libraries = "build/liberty";  // eracm_<flavour>_<corner>.lib
   std::filesystem::path lists = "sta";                // <top>_paths.txt
   std::filesystem::path sta_script = "sta/paths.tcl";
-  std::filesystem::path models = "models";            // eracm_tt.lib
+  std::filesystem::path models = "models";            // <corner>/eracm_<corner>.lib
+  std::string corner = "tt";                          // the netlists are those mapped at TT
   std::filesystem::path osdi;                         // eracm.osdi
   std::filesystem::path runs;                         // run folders and cache
   std::filesystem::path header;                       // the sign-off's model header; empty: the kit's model file
@@ -178,6 +181,14 @@ PreparedFlavour prepare_flavour(const PathsInputs& inputs, const kit::Paths& pat
 
 FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, kit::Flavour flavour);
 
+// WORST CORNER
+// The corner of greatest magnitude, the first listed on a tie. An empty list or a figure that is not finite throws.
+struct CornerFigure {
+  std::string corner;
+  double error = 0;
+};
+const CornerFigure& worst_corner(const std::vector<CornerFigure>& figures);
+
 // REPORT
 std::string figure(double value);
 // The figures of the listed set, then the worst of each design as <top>_worst_<flavour>_pct, all as magnitudes.
@@ -187,8 +198,9 @@ std::string report_text(const std::vector<FlavourPaths>& results, const std::vec
                         const std::string& command);
 
 // PENDING ROWS
-// One row a timed path and input edge beyond the bound, design by design and path by path with the flavours
-// together, keyed eracm-tests:paths:<top>/<path>/<input edge>/<flavour>: the project's own listed cases.
+// One row a timed path and input edge beyond the bound, design by design and path by path with the flavours and
+// corners together, keyed eracm-tests:paths:<top>/<path>/<input edge>/<flavour>/<corner>: the project's own listed
+// cases.
 std::string miss_rows(const std::vector<FlavourPaths>& results, const std::string& command);
 
 // SIGN-OFF BENCH

@@ -157,8 +157,8 @@ Calculation calculate(const eracm::kit::Paths& paths, const eracm::cell::Setup& 
 
   // SWITCHING POINT
   // Input and output at half the supply, source and body of each device at its own rail.
-  const auto n_type = eracm::fit::read_parameter_file(source / "models" / "R_n.param");
-  const auto p_type = eracm::fit::read_parameter_file(source / "models" / "R_p.param");
+  const auto n_type = eracm::fit::read_parameter_file(source / "models" / "tt" / "R_n.param");
+  const auto p_type = eracm::fit::read_parameter_file(source / "models" / "tt" / "R_p.param");
   const double vdd = setup.header.nom_voltage;
   for (const auto& transistor : setup.transistors) {
     if (lower(transistor.gate) != lower(pin)) continue;
@@ -196,7 +196,7 @@ Measured measure(const eracm::cell::Setup& setup) {
   const std::filesystem::path osdi = binary / "eracm.osdi";
   if (!std::filesystem::exists(osdi))
     throw std::runtime_error(osdi.string() + " is missing, build the osdi target into this build folder first");
-  const auto files = eracm::cell::eracm_files(source / "models" / "eracm_tt.lib", osdi);
+  const auto files = eracm::cell::eracm_files(source / "models" / "tt" / "eracm_tt.lib", osdi);
   const auto decks = eracm::cell::plan_pin_decks(setup, files, eracm::cell::Measurement::charges);
   std::vector<eracm::run::Job> jobs;
   for (const auto& deck : decks) jobs.push_back(deck.job);
@@ -259,8 +259,8 @@ TEST(PinCapacitance, InverterWholeSwingAgainstTheModelAtTheRails) {
   const auto setup = eracm::cell::prepare(paths, cell, eracm::cell::eracm_cards(eracm::kit::Flavour::R));
   const auto netlist = eracm::kit::Netlist::read(paths.netlist(eracm::kit::Flavour::R));
   const NetCapacitance net = net_capacitance(netlist, setup.function.output);
-  const auto n_type = eracm::fit::read_parameter_file(source / "models" / "R_n.param");
-  const auto p_type = eracm::fit::read_parameter_file(source / "models" / "R_p.param");
+  const auto n_type = eracm::fit::read_parameter_file(source / "models" / "tt" / "R_n.param");
+  const auto p_type = eracm::fit::read_parameter_file(source / "models" / "tt" / "R_p.param");
   const double vdd = setup.header.nom_voltage;
   const double celsius = setup.header.nom_temperature;
 

@@ -224,3 +224,61 @@ TEST(Corner, HeadersThatDisagreeFail) {
 }
 
 }  // namespace
+
+namespace {
+
+using kit_test::error_of;
+using kit_test::expect_names;
+
+// SIGN-OFF CORNER
+// A bench runs at the corner that the sign-off gives it, and refuses a corner, supply or temperature that the kit's
+// headers do not bear out.
+struct SignoffCorner : ::testing::Test {
+  kit_test::Environment environment;
+  void given(const std::string& corner, const std::string& vdd, const std::string& temperature) {
+    environment.set("SIGNOFF_CORNER", corner);
+    environment.set("SIGNOFF_VDD", vdd);
+    environment.set("SIGNOFF_TEMP", temperature);
+  }
+};
+
+TEST_F(SignoffCorner, KitCorners) {
+  const auto paths = kit_test::kit();
+  given("ss", "0.63", "100");
+  EXPECT_EQ(eracm::kit::signoff_corner(paths).name, "ss");
+  given("ff", "0.77", "0");
+  EXPECT_DOUBLE_EQ(eracm::kit::signoff_corner(paths).nom_voltage, 0.77);
+  given("tt", "0.7", "25");
+  EXPECT_DOUBLE_EQ(eracm::kit::signoff_corner(paths).nom_temperature, 25);
+}
+
+TEST_F(SignoffCorner, UnknownCornerFails) {
+  const auto paths = kit_test::kit();
+  given("nokit", "0.7", "25");
+  expect_names(error_of([&] { eracm::kit::signoff_corner(paths); }), {"nokit", "unknown corner"});
+  environment.set("SIGNOFF_CORNER", std::nullopt);
+  expect_names(error_of([&] { eracm::kit::signoff_corner(paths); }), {"SIGNOFF_CORNER"});
+}
+
+// 0.6301 V is just past the 1 uV tolerance; the FF supply at SS fails too, as does a temperature 0.01 C off.
+TEST_F(SignoffCorner, SupplyOrTemperatureThatDisagreesFails) {
+  const auto paths = kit_test::kit();
+  given("ss", "0.6301", "100");
+  expect_names(error_of([&] { eracm::kit::signoff_corner(paths); }), {"ss", "0.6301", "0.63"});
+  given("ss", "0.77", "100");
+  expect_names(error_of([&] { eracm::kit::signoff_corner(paths); }), {"0.77"});
+  given("ss", "0.63", "100.01");
+  expect_names(error_of([&] { eracm::kit::signoff_corner(paths); }), {"100.01"});
+  given("ss", "0.6300000001", "100");
+  EXPECT_EQ(eracm::kit::signoff_corner(paths).name, "ss");
+}
+
+TEST_F(SignoffCorner, GarbledOrMissingFigureFails) {
+  const auto paths = kit_test::kit();
+  given("ss", "0.63V", "100");
+  expect_names(error_of([&] { eracm::kit::signoff_corner(paths); }), {"SIGNOFF_VDD", "0.63V"});
+  given("ss", "0.63", "");
+  expect_names(error_of([&] { eracm::kit::signoff_corner(paths); }), {"SIGNOFF_TEMP"});
+}
+
+}  // namespace
