@@ -584,26 +584,35 @@ int main(int count, char** values) {
   pending->add_option("file", arguments.positional, "the pending list")->required()->expected(1);
   commands["pending"] = pending;
 
+  std::string median_corner;
   auto* median = app.add_subcommand("kit-median", "median error of each cell and flavour against the kit's tables");
-  median->add_option("csv", arguments.positional, "the sign-off's models/reference.tt.csv")->required()->expected(1);
+  median->add_option("csv", arguments.positional, "the sign-off's models/reference.<corner>.csv")
+      ->required()
+      ->expected(1);
   median->add_option("--cells", cells, "cells by full name, in one quoted list")->required();
   median->add_option("--limits", arguments.limits, "the sign-off's limits file")->capture_default_str();
+  median->add_option("--corner", median_corner, "the corner, where the file's name does not give it");
   commands["kit-median"] = median;
 
   report::ReportInputs report_inputs;
-  auto* report = app.add_subcommand("report", "error histograms of the Liberty tables and the fits, with PNG plots");
+  auto* report = app.add_subcommand("report", "error histograms of the Liberty tables and the fits at each corner, "
+                                              "with PNG plots");
   report->add_option("-j,--jobs", report_inputs.jobs, "workers for the device runs (default: every core)")
       ->check(CLI::NonNegativeNumber);
-  report->add_option("--liberty", report_inputs.liberty, "folder of our Liberty files")->capture_default_str();
+  report->add_option("--corners", report_inputs.corners, "corners, in one quoted list")->capture_default_str();
+  report->add_option("--liberty", report_inputs.liberty, "its <corner> folders hold our Liberty files")
+      ->capture_default_str();
   report->add_option("--reference-liberty", report_inputs.reference_liberty,
-                     "folder of the Liberty files of eracm characterise --reference")->capture_default_str();
-  report->add_option("--kit-csv", report_inputs.kit_comparison, "the sign-off's models/reference.tt.csv")
+                     "its <corner> folders hold the Liberty files of eracm characterise --reference")
+      ->capture_default_str();
+  report->add_option("--kit-csv", report_inputs.kit_comparisons, "folder of the sign-off's reference.<corner>.csv")
       ->capture_default_str();
   report->add_option("--signoff-report", report_inputs.signoff_report, "the sign-off's report.json")
       ->capture_default_str();
-  report->add_option("--models", report_inputs.models, "folder of the parameter files")->capture_default_str();
+  report->add_option("--models", report_inputs.models, "its <corner> folders hold the parameter files")
+      ->capture_default_str();
   report->add_option("--output", report_inputs.report, "the Markdown report to write")->capture_default_str();
-  report->add_option("--plots", report_inputs.plots, "folder of the PNG plots")->capture_default_str();
+  report->add_option("--plots", report_inputs.plots, "its <corner> folders take the PNG plots")->capture_default_str();
   report->add_option("--build", report_inputs.build, "folder of the run folders and the cache")->capture_default_str();
   commands["report"] = report;
 
@@ -724,7 +733,8 @@ int main(int count, char** values) {
     if (arguments.command == "pending") return check_pending(arguments);
     if (arguments.command == "kit-median") {
       if (arguments.cells.empty()) throw std::runtime_error("kit-median: --cells names no cell");
-      return report::run_kit_median(arguments.positional.front(), arguments.limits, arguments.cells, std::cout);
+      return report::run_kit_median(arguments.positional.front(), arguments.limits, arguments.cells, median_corner,
+                                    std::cout);
     }
     if (arguments.command == "flavour-libraries") return flavour_libraries(library_inputs, arguments.line);
     if (arguments.command == "map") return map_designs(map_inputs);

@@ -1,11 +1,15 @@
 #include "report/histograms.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <set>
 #include <sstream>
+
+#include "fit/fit.h"
 
 namespace eracm::report {
 
@@ -196,6 +200,25 @@ GridComparison summarise_grid(std::vector<GridEntry> entries) {
     }
   }
 
+  // FLAVOURS
+  for (const auto flavour : flavours()) {
+    std::vector<const GridEntry*> members;
+    for (const auto kind : {Kind::delay, Kind::slew}) {
+      const auto found = by_group.find({flavour, kind});
+      if (found != by_group.end()) members.insert(members.end(), found->second.begin(), found->second.end());
+    }
+    if (members.empty()) continue;
+    std::sort(members.begin(), members.end());  // file order, as the entries lie in one vector
+    GridFlavour pooled;
+    pooled.flavour = flavour;
+    std::set<std::string> cells;
+    for (const auto* entry : members) cells.insert(entry->cell);
+    pooled.cells = cells.size();
+    pooled.histogram = histogram(members, kit::suffix(flavour));
+    pooled.worst = *members[pooled.histogram.worst_at];
+    comparison.flavours.push_back(pooled);
+  }
+
   // CELLS
   for (const auto& [name, members] : by_cell) {
     std::vector<const GridEntry*> delay, slew;
@@ -220,7 +243,29 @@ GridComparison summarise_grid(std::vector<GridEntry> entries) {
   return comparison;
 }
 
-GridComparison compare_folders(const std::filesystem::path& ours, const std::filesystem::path& reference) {
+NominalFigures nominal_figures(const std::string& text, const std::string& source) {
+  const auto outline = liberty::outline_library(text, source);
+  auto figure = [&](const std::string& name) {
+    const liberty::LibraryStatement* found = nullptr;
+    for (const auto& statement : outline.statements) {
+      if (statement.name != name || statement.group) continue;
+      if (found) throw ReportError(source + ":" + std::to_string(statement.line) + ": " + name + " is repeated");
+      found = &statement;
+    }
+    if (!found) throw ReportError(source + ": the library group has no " + name);
+    const std::string& word = found->argument;
+    char* end = nullptr;
+    const double value = std::strtod(word.c_str(), &end);
+    if (word.empty() || end != word.c_str() + word.size() || !std::isfinite(value)) {
+      throw ReportError(source + ":" + std::to_string(found->line) + ": " + name + " '" + word + "' is not a number");
+    }
+    return value;
+  };
+  return {figure("nom_voltage"), figure("nom_temperature")};
+}
+
+GridComparison compare_folders(const std::filesystem::path& ours, const std::filesystem::path& reference,
+                               const LibraryCorner& corner) {
   namespace fs = std::filesystem;
   auto libraries = [](const fs::path& folder, const std::string& what) {
     if (!fs::is_directory(folder)) throw ReportError(folder.string() + ": the " + what + " folder does not exist");
@@ -242,14 +287,44 @@ GridComparison compare_folders(const std::filesystem::path& ours, const std::fil
     }
   };
 
+  struct Read {
+    liberty::ReadLibrary library;
+    NominalFigures figures;
+  };
+  auto read = [](const fs::path& file) {
+    std::ifstream stream(file, std::ios::binary);
+    if (!stream) throw ReportError(file.string() + ": cannot read the Liberty file");
+    std::ostringstream text;
+    text << stream.rdbuf();
+    return Read{liberty::parse_library(text.str(), file.string()), nominal_figures(text.str(), file.string())};
+  };
+
+  // A file of another corner would compare figures of two supplies or temperatures.
+  auto check_corner = [&](const Read& file, const std::string& source_wanted) {
+    if (file.library.card_source != source_wanted) {
+      throw ReportError(file.library.source + ": names the card source '" + file.library.card_source + "', not " +
+                        source_wanted + " of corner " + corner.name);
+    }
+    if (std::fabs(file.figures.nom_voltage - corner.nom_voltage) > 1e-9 ||
+        std::fabs(file.figures.nom_temperature - corner.nom_temperature) > 1e-9) {
+      std::ostringstream message;
+      message << file.library.source << ": nom_voltage " << file.figures.nom_voltage << " V and nom_temperature "
+              << file.figures.nom_temperature << " C, where corner " << corner.name << " has " << corner.nom_voltage
+              << " V and " << corner.nom_temperature << " C";
+      throw ReportError(message.str());
+    }
+  };
+
   std::vector<GridEntry> entries;
   std::vector<std::string> commands, reference_commands;
   for (const auto& name : our_names) {
     if (!std::binary_search(reference_names.begin(), reference_names.end(), name)) {
       throw ReportError((ours / name).string() + ": no reference file " + (reference / name).string());
     }
-    const auto our_library = liberty::read_library(ours / name);
-    const auto reference_library = liberty::read_library(reference / name);
+    const Read our_file = read(ours / name);
+    const Read reference_file = read(reference / name);
+    const auto& our_library = our_file.library;
+    const auto& reference_library = reference_file.library;
 
     // A swapped pair of folders would compare the model with itself.
     if (our_library.cards.rfind("eracm_", 0) != 0) {
@@ -259,6 +334,8 @@ GridComparison compare_folders(const std::filesystem::path& ours, const std::fil
       throw ReportError(reference_library.source + ": names the cards '" + reference_library.cards +
                         "', not the kit's BSIM-CMG cards");
     }
+    check_corner(our_file, corner.card_source);
+    check_corner(reference_file, corner.reference_source);
     add_command(commands, our_library);
     add_command(reference_commands, reference_library);
 
@@ -318,12 +395,19 @@ KitComparison read_kit_comparison(const std::filesystem::path& csv) {
 }
 
 // ARCS ITEMS
-ArcsComparison compare_arcs(const std::vector<ArcsItem>& items, const std::string& source) {
+ArcsComparison compare_arcs(const std::vector<ArcsItem>& items, const std::string& source, const std::string& corner) {
   ArcsComparison comparison;
   comparison.source = source;
-  comparison.items = items.size();
+  comparison.corner = corner;
+  const auto& known = kit::corner_names();
   std::map<std::pair<kit::Flavour, Kind>, std::vector<const ArcsItem*>> by_group;
   for (const auto& item : items) {
+    if (std::find(known.begin(), known.end(), item.corner) == known.end()) {
+      throw ReportError(source + ": item " + item.name + " names the corner '" + item.corner +
+                        "', which is not tt, ff or ss");
+    }
+    if (item.corner != corner) continue;
+    ++comparison.items;
     if (!item.timed()) continue;
     kit::Flavour flavour;
     try {
@@ -334,7 +418,9 @@ ArcsComparison compare_arcs(const std::vector<ArcsItem>& items, const std::strin
     by_group[{flavour, item.kind == "delay" ? Kind::delay : Kind::slew}].push_back(&item);
     ++comparison.timed;
   }
-  if (!comparison.timed) throw ReportError(source + ": the arcs check holds no delay or slew item");
+  if (!comparison.timed) {
+    throw ReportError(source + ": the arcs check holds no delay or slew item of corner " + corner);
+  }
 
   for (const auto flavour : flavours()) {
     for (const auto kind : {Kind::delay, Kind::slew}) {
@@ -348,12 +434,169 @@ ArcsComparison compare_arcs(const std::vector<ArcsItem>& items, const std::strin
         group.passed += item->passed;
         percents.push_back(100 * signed_error(item->table_ps, item->ngspice_max_ps));
       }
-      group.histogram = histogram_of(percents, bin_percent, source + " " + kit::suffix(flavour) + " " + kind_name(kind));
+      group.histogram = histogram_of(percents, bin_percent,
+                                     source + " " + corner + " " + kit::suffix(flavour) + " " + kind_name(kind));
       group.worst = *found->second[group.histogram.worst_at];
       comparison.groups.push_back(group);
     }
   }
   return comparison;
+}
+
+// CORNERS
+std::vector<std::string> parse_corners(const std::string& list) {
+  std::istringstream words(list);
+  std::vector<std::string> corners;
+  for (std::string word; words >> word;) {
+    std::string corner;
+    try {
+      corner = kit::corner_name(word);
+    } catch (const kit::KitError& error) {
+      throw ReportError(std::string("--corners: ") + error.what());
+    }
+    if (std::find(corners.begin(), corners.end(), corner) != corners.end()) {
+      throw ReportError("--corners: corner " + corner + " is named twice");
+    }
+    corners.push_back(corner);
+  }
+  if (corners.empty()) throw ReportError("--corners names no corner");
+  return corners;
+}
+
+void check_device_deck(const std::string& text, const std::string& deck, const kit::Corner& corner,
+                       const std::filesystem::path& card_file) {
+  const std::string where = "deck " + deck + " of corner " + corner.name;
+  std::vector<std::string> cards;
+  std::vector<std::string> temperatures;
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);) {
+    std::istringstream words(line);
+    std::string command, argument;
+    words >> command >> argument;
+    std::transform(command.begin(), command.end(), command.begin(), [](unsigned char c) { return std::tolower(c); });
+    if (command == ".temp") temperatures.push_back(argument);
+    if ((command == ".include" || command == ".inc") && std::filesystem::path(argument).extension() == ".pm") {
+      cards.push_back(argument);
+    }
+  }
+
+  if (cards.empty()) throw ReportError(where + ": includes no card file");
+  for (const auto& card : cards) {
+    if (card != card_file.string()) {
+      throw ReportError(where + ": includes " + card + ", not the corner's card file " + card_file.string());
+    }
+  }
+
+  std::ostringstream wanted;
+  wanted << corner.nom_temperature << " C";
+  if (temperatures.empty()) throw ReportError(where + ": has no .temp line, where the corner is at " + wanted.str());
+  if (temperatures.size() > 1) {
+    throw ReportError(where + ": has " + std::to_string(temperatures.size()) + " .temp lines");
+  }
+  char* end = nullptr;
+  const double value = std::strtod(temperatures.front().c_str(), &end);
+  if (temperatures.front().empty() || end != temperatures.front().c_str() + temperatures.front().size() ||
+      !std::isfinite(value)) {
+    throw ReportError(where + ": .temp '" + temperatures.front() + "' is not a number");
+  }
+  if (std::fabs(value - corner.nom_temperature) > 1e-9) {
+    throw ReportError(where + ": runs at .temp " + temperatures.front() + ", where the corner is at " + wanted.str());
+  }
+}
+
+// SUMMARY OVER CORNERS
+std::vector<std::string> worst_corners(const std::vector<CornerFigure>& figures, const std::string& what) {
+  if (figures.empty()) throw ReportError(what + ": no corner to compare");
+  double greatest = 0;
+  for (const auto& figure : figures) {
+    if (!std::isfinite(figure.value)) {
+      throw ReportError(what + ": the figure of corner " + figure.corner + " is not finite");
+    }
+    greatest = std::max(greatest, std::fabs(figure.value));
+  }
+  std::vector<std::string> worst;
+  for (const auto& figure : figures) {
+    if (std::fabs(figure.value) == greatest) worst.push_back(figure.corner);
+  }
+  return worst;
+}
+
+std::vector<SummaryRow> summarise_corners(const std::vector<CornerReport>& corners) {
+  if (corners.empty()) throw ReportError("a summary over no corner");
+  std::vector<SummaryRow> rows;
+  for (const auto flavour : flavours()) {
+    SummaryRow median{flavour, "full grid median", {}, {}};
+    SummaryRow worst{flavour, "full grid worst", {}, {}};
+    SummaryRow kit_median{flavour, "kit median", {}, {}};
+    for (const auto& corner : corners) {
+      const auto grid = std::find_if(corner.grid.flavours.begin(), corner.grid.flavours.end(),
+                                     [&](const GridFlavour& pooled) { return pooled.flavour == flavour; });
+      const auto kit = std::find_if(corner.kit.medians.flavours.begin(), corner.kit.medians.flavours.end(),
+                                    [&](const FlavourMedian& pooled) { return pooled.flavour == flavour; });
+      const bool in_grid = grid != corner.grid.flavours.end();
+      const bool in_kit = kit != corner.kit.medians.flavours.end();
+      if (in_grid) {
+        median.figures.push_back({corner.corner.name, grid->histogram.median});
+        worst.figures.push_back({corner.corner.name, grid->histogram.worst});
+      }
+      if (in_kit) kit_median.figures.push_back({corner.corner.name, 100 * kit->median});
+      if (in_grid != in_kit) {
+        throw ReportError("corner " + corner.corner.name + ": flavour " + kit::suffix(flavour) + " is in " +
+                          (in_grid ? corner.liberty : corner.kit.source) + " and not in " +
+                          (in_grid ? corner.kit.source : corner.liberty));
+      }
+    }
+    if (median.figures.empty()) continue;
+    if (median.figures.size() != corners.size()) {
+      for (const auto& corner : corners) {
+        const auto named = [&](const CornerFigure& figure) { return figure.corner == corner.corner.name; };
+        const bool present = std::any_of(median.figures.begin(), median.figures.end(), named);
+        if (!present) {
+          throw ReportError("corner " + corner.corner.name + ": " + corner.liberty + " holds no cell of flavour " +
+                            kit::suffix(flavour) + ", which another corner holds");
+        }
+      }
+    }
+    for (auto* row : {&median, &worst, &kit_median}) {
+      row->worst = worst_corners(row->figures, kit::suffix(flavour) + " " + row->figure);
+      rows.push_back(*row);
+    }
+  }
+  return rows;
+}
+
+// CORNER INPUTS
+CornerInputs corner_inputs(const ReportInputs& inputs, const std::string& corner) {
+  CornerInputs result;
+  result.corner = corner;
+  result.liberty = inputs.liberty / corner;
+  result.reference_liberty = inputs.reference_liberty / corner;
+  result.kit_comparison = inputs.kit_comparisons / ("reference." + corner + ".csv");
+  result.models = inputs.models / corner;
+  for (const auto flavour : flavours()) {
+    const auto pair = kit::fitted_cards(flavour);
+    for (const auto& card : {pair.nmos, pair.pmos}) {
+      result.parameter_files.push_back(result.models / fit::parameter_file_name(card));
+    }
+  }
+  result.plots = inputs.plots / corner;
+  return result;
+}
+
+void check_corner_inputs(const CornerInputs& inputs) {
+  namespace fs = std::filesystem;
+  auto need = [&](const fs::path& path, bool folder, const std::string& what) {
+    std::error_code status;
+    const bool there = folder ? fs::is_directory(path, status) : fs::is_regular_file(path, status);
+    if (!there) {
+      throw ReportError("corner " + inputs.corner + ": " + path.string() + " does not exist (" + what + ")");
+    }
+  };
+  need(inputs.liberty, true, "our Liberty files");
+  need(inputs.reference_liberty, true, "the BSIM-CMG reference Liberty files");
+  need(inputs.kit_comparison, false, "the sign-off's comparison with the kit's tables");
+  need(inputs.models, true, "the parameter files");
+  for (const auto& file : inputs.parameter_files) need(file, false, "a parameter file");
 }
 
 }  // namespace eracm::report

@@ -83,6 +83,14 @@ struct GridGroup {
   GridEntry worst;
 };
 
+// A flavour's delay and slew entries pooled, as the kit median pools them.
+struct GridFlavour {
+  kit::Flavour flavour = kit::Flavour::R;
+  std::size_t cells = 0;
+  Histogram histogram;  // percent
+  GridEntry worst;
+};
+
 struct GridCell {
   std::string cell;
   Histogram delay, slew;  // percent, with no entries where the cell has none of the kind
@@ -96,15 +104,35 @@ struct GridComparison {
   std::vector<std::string> reference_commands;
   std::vector<GridEntry> entries;
   std::vector<GridGroup> groups;  // R, L, SL, each delay then slew, those with entries
+  std::vector<GridFlavour> flavours;  // R, L, SL, those with entries
   std::vector<GridCell> cells;    // by name
   std::vector<GridEntry> misses;  // outside 5 percent and 2 ps, in file order
 };
 
 GridComparison summarise_grid(std::vector<GridEntry> entries);
 
+// What the files of one corner must name: its cards and the nominal figures of the kit's headers.
+struct LibraryCorner {
+  std::string name;                // tt, ff or ss
+  double nom_voltage = 0;          // V
+  double nom_temperature = 0;      // C
+  std::string card_source;         // eracm_<corner>.lib, as our files name it
+  std::string reference_source;    // 7nm_<CORNER>.pm, as the reference files name it
+};
+
+// The nom_voltage and nom_temperature of the library group, read from its statements. A missing, repeated or
+// unparsable one is an error naming the source.
+struct NominalFigures {
+  double nom_voltage = 0;
+  double nom_temperature = 0;
+};
+NominalFigures nominal_figures(const std::string& text, const std::string& source);
+
 // Every *.lib of `ours` against the file of the same name in `reference`. Ours must name eracm cards and the
-// reference none. A missing reference file, a file without its generating command or any reader failure is an error.
-GridComparison compare_folders(const std::filesystem::path& ours, const std::filesystem::path& reference);
+// reference none. A missing reference file, a file without its generating command or any reader failure is an error,
+// and so is a file whose card source, nom_voltage or nom_temperature is not the corner's.
+GridComparison compare_folders(const std::filesystem::path& ours, const std::filesystem::path& reference,
+                               const LibraryCorner& corner);
 
 // EVERY ENTRY AGAINST THE KIT
 struct KitGroup {
@@ -138,19 +166,43 @@ struct ArcsGroup {
 
 struct ArcsComparison {
   std::string source;
-  std::size_t items = 0;  // every item of the arcs check, timed or not
+  std::string corner;
+  std::size_t items = 0;  // every item of the arcs check at the corner, timed or not
   std::size_t timed = 0;
   std::vector<ArcsGroup> groups;  // R, L, SL, each delay then slew, those with items
 };
 
-// No delay or slew item, or a cell without a flavour ending, is an error naming the source.
-ArcsComparison compare_arcs(const std::vector<ArcsItem>& items, const std::string& source);
+// The items of one corner. No delay or slew item of the corner, an item of a corner that the kit does not have, or
+// a cell without a flavour ending is an error naming the source.
+ArcsComparison compare_arcs(const std::vector<ArcsItem>& items, const std::string& source, const std::string& corner);
+
+// CORNERS
+// The corners of one quoted list, in its order. An empty list, a repeated corner or a name the kit does not have is
+// an error.
+std::vector<std::string> parse_corners(const std::string& list);
+
+// The figures of a device deck that the corner sets: the card file it includes must be the corner's, and its one
+// .temp line the corner's temperature. Any other is an error naming the deck and the corner.
+void check_device_deck(const std::string& text, const std::string& deck, const kit::Corner& corner,
+                       const std::filesystem::path& card_file);
+
+// SUMMARY OVER CORNERS
+struct CornerFigure {
+  std::string corner;
+  double value = 0;  // percent, signed for a worst entry
+};
+
+// The corners whose figure has the greatest magnitude, in the order given. Figures of exactly equal magnitude tie,
+// and every tied corner is named. No figure, or one that is not finite, is an error naming `what`.
+std::vector<std::string> worst_corners(const std::vector<CornerFigure>& figures, const std::string& what);
 
 // REPORT
+// Each folder option is a root that holds a folder a corner.
 struct ReportInputs {
-  std::filesystem::path liberty = "liberty/tt";
-  std::filesystem::path reference_liberty = "build/reference/liberty/tt";  // eracm characterise --reference
-  std::filesystem::path kit_comparison = "build/signoff/eracm/models/reference.tt.csv";
+  std::string corners = "tt ff ss";  // one list, as parse_corners takes it
+  std::filesystem::path liberty = "liberty";
+  std::filesystem::path reference_liberty = "build/reference/liberty";  // eracm characterise --reference
+  std::filesystem::path kit_comparisons = "build/signoff/eracm/models";  // reference.<corner>.csv
   std::filesystem::path signoff_report = "build/signoff/eracm/report.json";
   std::filesystem::path models = "models";
   std::filesystem::path report = "reports/histograms.md";
@@ -161,6 +213,22 @@ struct ReportInputs {
   std::string gnuplot = "gnuplot";
 };
 
+// The folders and files that one corner's section reads.
+struct CornerInputs {
+  std::string corner;
+  std::filesystem::path liberty;
+  std::filesystem::path reference_liberty;
+  std::filesystem::path kit_comparison;
+  std::filesystem::path models;
+  std::vector<std::filesystem::path> parameter_files;  // the six fitted cards, R_n.param first
+  std::filesystem::path plots;
+};
+
+CornerInputs corner_inputs(const ReportInputs& inputs, const std::string& corner);
+
+// The first folder or file of the corner that does not exist is an error naming it and the corner.
+void check_corner_inputs(const CornerInputs& inputs);
+
 struct CardSection {
   std::string card;
   std::string parameter_file;  // as given
@@ -170,20 +238,41 @@ struct CardSection {
 
 CardSection card_section(const CardErrors& errors, const std::string& parameter_file);
 
-struct ReportData {
-  std::string command;
-  std::string liberty;            // folders and files as given
+struct CornerReport {
+  kit::Corner corner;           // name, supply and temperature of the kit's headers
+  std::string liberty;          // folders and files as given
   std::string reference_liberty;
+  std::string models;
+  std::string card_file;        // the kit's card file of the corner, by name
   GridComparison grid;
   KitComparison kit;
   ArcsComparison arcs;
   std::vector<CardSection> cards;
   std::vector<DepartureCurve> departures;
   std::string simulator;     // ngspice release of the device runs
-  double nom_voltage = 0;    // V
   int device_runs = 0;       // decks of the device measurements
   int simulations = 0;       // of them, runs started rather than read from the cache
   std::string plots;         // folder of the PNG files
+};
+
+// One row of the summary: a figure of one flavour at every corner, and the worst corners.
+struct SummaryRow {
+  kit::Flavour flavour = kit::Flavour::R;
+  std::string figure;  // full grid median, full grid worst, kit median
+  std::vector<CornerFigure> figures;
+  std::vector<std::string> worst;
+};
+
+// For each flavour, in order R, L, SL, the full grid median and worst and the kit median. A flavour that one corner
+// holds and another does not is an error naming the corner.
+std::vector<SummaryRow> summarise_corners(const std::vector<CornerReport>& corners);
+
+struct ReportData {
+  std::string command;
+  std::string signoff_report;    // as given
+  std::vector<CornerReport> corners;
+  std::vector<SummaryRow> summary;
+  std::size_t other_items = 0;   // arcs items of corners outside the report
 };
 
 // One PNG: NAME.png from the script NAME.gp and its data NAME.dat.
@@ -194,16 +283,18 @@ struct Plot {
   std::string script;
 };
 
-std::vector<Plot> plan_plots(const ReportData& data);
+std::vector<Plot> plan_plots(const CornerReport& corner);
 
 // Runs `gnuplot NAME.gp` in the folder for every plot. A program that does not start, a script that fails, any
 // output on its error stream, or a PNG that is missing or empty is an error naming the plot.
 void draw_plots(const std::vector<Plot>& plots, const std::filesystem::path& folder, const std::string& gnuplot);
 
-std::string report_text(const ReportData& data, const std::vector<Plot>& plots);
+// The plots of each corner, in the order of data.corners, give the count of PNG files.
+std::string report_text(const ReportData& data, const std::vector<std::vector<Plot>>& plots);
 
-// Reads every input, runs the device measurements through the pool (cache hits when nothing changed), draws the
-// plots and writes the Markdown. Any failure throws and leaves the previous report in place.
+// Checks that every corner's inputs exist, reads them, runs the device measurements through the pool (cache hits
+// when nothing changed), draws the plots and writes the Markdown. Any failure throws and leaves the previous report
+// in place.
 void write_report(const ReportInputs& inputs, std::ostream& log);
 
 }  // namespace eracm::report

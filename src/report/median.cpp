@@ -299,9 +299,15 @@ const FlavourMedian& worst_flavour(const std::vector<FlavourMedian>& flavours) {
   return greatest_median(flavours, "flavour");
 }
 
-MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const std::vector<std::string>& configured) {
+MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const std::vector<std::string>& configured,
+                             const std::string& corner) {
   MedianGate gate;
   gate.source = medians.source;
+  try {
+    gate.corner = kit::corner_name(corner);
+  } catch (const kit::KitError& error) {
+    fail(medians.source, 0, error.what());
+  }
   gate.bound_pct = bound_pct;
   gate.entries = medians.entries;
   gate.constraints = medians.constraints;
@@ -361,10 +367,11 @@ std::vector<std::string> MedianGate::failures() const {
   for (const auto& cell : cells) {
     if (cell.passed) continue;
     if (!cell.compared) {
-      lines.push_back(cell.cell + ": no delay or slew entry in " + source + ", so it was not compared");
+      lines.push_back(cell.cell + " at " + corner + ": no delay or slew entry in " + source +
+                      ", so it was not compared");
       continue;
     }
-    lines.push_back(cell.cell + ": median " + percent(cell.median.median) + " % of " +
+    lines.push_back(cell.cell + " at " + corner + ": median " + percent(cell.median.median) + " % of " +
                     std::to_string(cell.median.entries) + " entries, above " + bound.str() + " %, worst " +
                     describe(cell.median.worst));
   }
@@ -377,9 +384,9 @@ std::vector<std::string> MedianGate::flavour_failures() const {
   bound << bound_pct;
   for (const auto& flavour : flavours) {
     if (flavour.passed) continue;
-    lines.push_back(flavour_label(flavour.median.flavour) + ": median " + percent(flavour.median.median) + " % of " +
-                    std::to_string(flavour.median.entries) + " entries, above " + bound.str() + " %, " +
-                    describe(flavour.median));
+    lines.push_back(flavour_label(flavour.median.flavour) + " at " + corner + ": median " +
+                    percent(flavour.median.median) + " % of " + std::to_string(flavour.median.entries) +
+                    " entries, above " + bound.str() + " %, " + describe(flavour.median));
   }
   return lines;
 }
@@ -390,7 +397,8 @@ void write_kit_medians(const MedianGate& gate, std::ostream& out) {
   for (const auto& cell : gate.cells) width = std::max(width, cell.cell.size());
   for (const auto& flavour : gate.flavours) width = std::max(width, flavour_label(flavour.median.flavour).size());
 
-  out << "Kit median per cell and flavour of " << gate.source << ", bound " << gate.bound_pct << " % (" << bound_key << ")\n\n";
+  out << "Kit median per cell and flavour at corner " << gate.corner << " of " << gate.source << ", bound "
+      << gate.bound_pct << " % (" << bound_key << ")\n\n";
   out << std::left << std::setw(width) << "cell" << "  " << std::right << std::setw(7) << "entries" << "  "
       << std::setw(8) << "median %" << "  " << std::left << std::setw(7) << "verdict" << "  worst entry\n";
   for (const auto& cell : gate.cells) {
@@ -423,8 +431,8 @@ void write_kit_medians(const MedianGate& gate, std::ostream& out) {
     for (const auto& line : flavour_failures) out << "  " << line << "\n";
   }
 
-  out << "\nkit-median: " << (gate.passed() ? "PASS" : "FAIL") << ", " << failures.size() << " of "
-      << gate.cells.size() << " cells above " << gate.bound_pct << " % or not compared, " << flavour_failures.size()
+  out << "\nkit-median: corner " << gate.corner << ": " << (gate.passed() ? "PASS" : "FAIL") << ", " << failures.size()
+      << " of " << gate.cells.size() << " cells above " << gate.bound_pct << " % or not compared, " << flavour_failures.size()
       << " of " << gate.flavours.size() << (gate.flavours.size() == 1 ? " flavour" : " flavours") << " above "
       << gate.bound_pct << " %";
   if (!gate.flavours.empty()) {
@@ -436,11 +444,35 @@ void write_kit_medians(const MedianGate& gate, std::ostream& out) {
   out << "\n";
 }
 
+std::string corner_of_kit_csv(const std::filesystem::path& csv, const std::string& option) {
+  const std::string name = csv.filename().string();
+  const std::string prefix = "reference.", suffix = ".csv";
+  std::string named;
+  if (name.size() > prefix.size() + suffix.size() && name.rfind(prefix, 0) == 0 &&
+      name.compare(name.size() - suffix.size(), suffix.size(), suffix) == 0) {
+    named = name.substr(prefix.size(), name.size() - prefix.size() - suffix.size());
+  }
+  if (named.empty() && option.empty()) {
+    fail(csv.string(), 0, "the name is not reference.<corner>.csv, so --corner must name the corner");
+  }
+  try {
+    const std::string from_name = named.empty() ? "" : kit::corner_name(named);
+    const std::string from_option = option.empty() ? "" : kit::corner_name(option);
+    if (!from_name.empty() && !from_option.empty() && from_name != from_option) {
+      fail(csv.string(), 0, "the file is of corner " + from_name + ", and --corner names " + from_option);
+    }
+    return from_option.empty() ? from_name : from_option;
+  } catch (const kit::KitError& error) {
+    fail(csv.string(), 0, error.what());
+  }
+}
+
 int run_kit_median(const std::filesystem::path& csv, const std::filesystem::path& limits,
-                   const std::vector<std::string>& configured, std::ostream& out) {
-  if (configured.empty()) throw MedianError(csv.string() + ": no configured cell to judge");
+                   const std::vector<std::string>& configured, const std::string& corner_option, std::ostream& out) {
+  const std::string corner = corner_of_kit_csv(csv, corner_option);
+  if (configured.empty()) throw MedianError(csv.string() + ": no configured cell to judge at corner " + corner);
   const double bound = read_reference_bound(limits);
-  const auto gate = judge_kit_medians(read_kit_medians(csv), bound, configured);
+  const auto gate = judge_kit_medians(read_kit_medians(csv), bound, configured, corner);
   write_kit_medians(gate, out);
   return gate.passed() ? 0 : 1;
 }

@@ -97,6 +97,7 @@ struct FlavourVerdict {
 // forms no row, and its configured cells fail on their own rows.
 struct MedianGate {
   std::string source;
+  std::string corner;  // tt, ff or ss
   double bound_pct = 0;
   std::vector<CellVerdict> cells;
   std::vector<FlavourVerdict> flavours;  // R, L, SL
@@ -105,17 +106,25 @@ struct MedianGate {
   double overall = 0;
 
   bool passed() const;
-  std::vector<std::string> failures() const;          // one line a failing cell, with median, count and worst entry
+  std::vector<std::string> failures() const;          // one line a failing cell, with corner, median and worst entry
   std::vector<std::string> flavour_failures() const;  // one line a failing flavour, likewise
 };
 
-MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const std::vector<std::string>& configured);
+// A corner the kit does not have is an error naming the source.
+MedianGate judge_kit_medians(const KitMedians& medians, double bound_pct, const std::vector<std::string>& configured,
+                             const std::string& corner);
+
+// CORNER
+// The sign-off names its comparison of a corner reference.<corner>.csv, and the rows hold no corner. The corner is
+// that of the file's name or `option`, where given. Both given and differing, neither given, or a name that is not a
+// kit corner is an error naming the file.
+std::string corner_of_kit_csv(const std::filesystem::path& csv, const std::string& option);
 
 void write_kit_medians(const MedianGate& gate, std::ostream& out);
 
-// eracm kit-median CSV --limits FILE --cells "...": prints the table and the failures, returns 0 when
-// every cell and every flavour passes and 1 otherwise. A garbled input throws MedianError.
+// eracm kit-median CSV --limits FILE --cells "..." [--corner C]: prints the table and the failures of the corner,
+// returns 0 when every cell and every flavour passes and 1 otherwise. A garbled input throws MedianError.
 int run_kit_median(const std::filesystem::path& csv, const std::filesystem::path& limits,
-                   const std::vector<std::string>& configured, std::ostream& out);
+                   const std::vector<std::string>& configured, const std::string& corner_option, std::ostream& out);
 
 }  // namespace eracm::report

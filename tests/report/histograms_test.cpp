@@ -7,6 +7,7 @@
 #include <cmath>
 #include <fstream>
 #include <functional>
+#include <iostream>
 #include <sstream>
 
 #include "liberty/liberty.h"
@@ -94,6 +95,8 @@ eracm::cell::Tables majority_tables(const std::string& cell, double scale, const
   tables.header.capacitive_load_unit = "1,ff";
   tables.header.voltage_map = {{"VDD", 0.7}, {"VSS", 0}};
   tables.header.operating_conditions = "PVT_0P7V_25C";
+  tables.header.nom_voltage = 0.7;
+  tables.header.nom_temperature = 25;
   tables.function = eracm::cell::cell_function(eracm::kit::Netlist::read(cases / "cell" / "cells.sp"), "TESTMAJI");
   tables.function.cell = cell;
   tables.grid = {{5, 10}, {0.36, 0.72}};
@@ -122,12 +125,24 @@ void write_pair(const std::filesystem::path& folder, const std::string& cell, do
                              "eracm characterise --reference --cells " + cell);
 }
 
-ArcsItem arcs_item(const std::string& cell, const std::string& kind, double table_ps, double greatest_ps) {
+// The corner of the files that write_pair writes.
+LibraryCorner typical() {
+  LibraryCorner corner;
+  corner.name = "tt";
+  corner.nom_voltage = 0.7;
+  corner.nom_temperature = 25;
+  corner.card_source = "eracm_tt.lib";
+  corner.reference_source = "7nm_TT.pm";
+  return corner;
+}
+
+ArcsItem arcs_item(const std::string& cell, const std::string& kind, double table_ps, double greatest_ps,
+                   const std::string& corner = "tt") {
   ArcsItem item;
   item.cell = cell;
   item.kind = kind;
-  item.name = cell + "/tt/" + kind + "/A-Y/rise";
-  item.corner = "tt";
+  item.name = cell + "/" + corner + "/" + kind + "/A-Y/rise";
+  item.corner = corner;
   item.arc = "A-Y";
   item.edge = "rise";
   item.point = "grid";
@@ -155,11 +170,22 @@ eracm::model::Parameters test_parameters() {
   return parameters;
 }
 
-ReportData small_report() {
-  ReportData data;
-  data.command = "eracm report";
+eracm::kit::Corner kit_corner(const std::string& name, double voltage, double temperature) {
+  eracm::kit::Corner corner;
+  corner.name = name;
+  corner.nom_voltage = voltage;
+  corner.nom_temperature = temperature;
+  corner.header = "asap7sc7p5t_INVBUF_RVT_" + name + "_nldm_220122.lib";
+  return corner;
+}
+
+CornerReport small_corner() {
+  CornerReport data;
+  data.corner = kit_corner("tt", 0.7, 25);
   data.liberty = "liberty/tt";
   data.reference_liberty = "build/reference/liberty/tt";
+  data.models = "models/tt";
+  data.card_file = "7nm_TT.pm";
   data.grid = summarise_grid({entry("INVx1_ASAP7_75t_R", "cell_rise", 103, 100),
                               entry("INVx1_ASAP7_75t_R", "rise_transition", 80, 100),
                               entry("INVx1_ASAP7_75t_L", "cell_fall", 21.5, 20)});
@@ -168,14 +194,14 @@ ReportData small_report() {
   data.grid.reference_commands = {"eracm characterise --reference --cells INVx1_ASAP7_75t_R INVx1_ASAP7_75t_L"};
   data.kit = read_kit_comparison(cases / "report" / "kit_entries.csv");
   data.kit.source = "tests/cases/report/kit_entries.csv";
-  data.arcs = compare_arcs({arcs_item("INVx1_ASAP7_75t_R", "delay", 50.5, 50)}, "report.json");
+  data.arcs = compare_arcs({arcs_item("INVx1_ASAP7_75t_R", "delay", 50.5, 50)}, "report.json", "tt");
 
   CardErrors errors;
   errors.card = "nmos_rvt";
   errors.iv_fit = {{0.02, "V_G = 0.5 V, V_D = 0.7 V"}, {-0.09, "V_G = 0.15 V, V_D = 0.7 V"}};
   errors.iv_held_back = {{0.01, "V_G = 0.475 V, V_D = 0.7 V"}};
   errors.cv = {{0.2344, "cgd at V_G = 0.7 V, V_D = 0.2 V"}, {0.01, "cgg at V_G = 0.7 V, V_D = 0.2 V"}};
-  data.cards.push_back(card_section(errors, "models/R_n.param"));
+  data.cards.push_back(card_section(errors, "models/tt/R_n.param"));
 
   DepartureCurve curve;
   curve.card = "nmos_rvt";
@@ -185,10 +211,24 @@ ReportData small_report() {
   curve.curve = curve.table;
   data.departures.push_back(curve);
   data.simulator = "ngspice-45";
-  data.nom_voltage = 0.7;
   data.device_runs = 3;
-  data.plots = "build/reports";
+  data.plots = "build/reports/tt";
   return data;
+}
+
+ReportData small_report() {
+  ReportData data;
+  data.command = "eracm report --corners tt";
+  data.signoff_report = "build/signoff/eracm/report.json";
+  data.corners.push_back(small_corner());
+  data.summary = summarise_corners(data.corners);
+  return data;
+}
+
+std::vector<std::vector<Plot>> plots_of(const ReportData& data) {
+  std::vector<std::vector<Plot>> plots;
+  for (const auto& corner : data.corners) plots.push_back(plan_plots(corner));
+  return plots;
 }
 
 }  // namespace
@@ -358,7 +398,7 @@ TEST(FullGrid, FoldersOfWrittenFiles) {
   eracm::liberty::write_cell(folder / "reference" / "MAJIxp5_ASAP7_75t_L.lib",
                              majority_tables("MAJIxp5_ASAP7_75t_L", 1, {"nmos_lvt", "pmos_lvt"}, "7nm_TT.pm"),
                              "eracm characterise --reference --cells MAJIxp5_ASAP7_75t_L");
-  const GridComparison comparison = compare_folders(folder / "ours", folder / "reference");
+  const GridComparison comparison = compare_folders(folder / "ours", folder / "reference", typical());
   EXPECT_EQ(comparison.files, std::vector<std::string>{"MAJIxp5_ASAP7_75t_R.lib"});
   EXPECT_EQ(comparison.reference_only, std::vector<std::string>{"MAJIxp5_ASAP7_75t_L.lib"});
   EXPECT_EQ(comparison.commands, std::vector<std::string>{"eracm liberty --cells MAJIxp5_ASAP7_75t_R"});
@@ -376,14 +416,14 @@ TEST(FullGrid, FolderFailures) {
   write_pair(folder, "MAJIxp5_ASAP7_75t_R", 1.01);
 
   // Swapped folders.
-  EXPECT_NE(message_of([&] { compare_folders(folder / "reference", folder / "ours"); }).find("not eracm cards"),
+  EXPECT_NE(message_of([&] { compare_folders(folder / "reference", folder / "ours", typical()); }).find("not eracm cards"),
             std::string::npos);
 
   // A file of ours without its reference.
   write_pair(folder, "MAJIxp5_ASAP7_75t_R", 1.01);
   eracm::liberty::write_cell(folder / "ours" / "MAJIxp5_ASAP7_75t_L.lib",
                              majority_tables("MAJIxp5_ASAP7_75t_L", 1, {"eracm_nmos_lvt"}, "eracm_tt.lib"));
-  const std::string missing = message_of([&] { compare_folders(folder / "ours", folder / "reference"); });
+  const std::string missing = message_of([&] { compare_folders(folder / "ours", folder / "reference", typical()); });
   EXPECT_NE(missing.find("MAJIxp5_ASAP7_75t_L.lib: no reference file"), std::string::npos) << missing;
 
   // A reference with other arcs: the XNOR2 function gives other related pins.
@@ -396,7 +436,7 @@ TEST(FullGrid, FolderFailures) {
   for (std::size_t a = 0; a < arcs.size(); ++a) other.arcs[a].arc = arcs[a];
   other.capacitance.erase("C");
   eracm::liberty::write_cell(folder / "reference" / "MAJIxp5_ASAP7_75t_R.lib", other, "eracm characterise --reference");
-  const std::string mismatch = message_of([&] { compare_folders(folder / "ours", folder / "reference"); });
+  const std::string mismatch = message_of([&] { compare_folders(folder / "ours", folder / "reference", typical()); });
   EXPECT_NE(mismatch.find("ours/MAJIxp5_ASAP7_75t_R.lib against"), std::string::npos) << mismatch;
 
   // A garbled file names its line.
@@ -404,14 +444,14 @@ TEST(FullGrid, FolderFailures) {
   std::string text = read(folder / "ours" / "MAJIxp5_ASAP7_75t_R.lib");
   text.replace(text.find("values ("), 8, "values [");
   std::ofstream(folder / "ours" / "MAJIxp5_ASAP7_75t_R.lib", std::ios::binary) << text;
-  const std::string garbled = message_of([&] { compare_folders(folder / "ours", folder / "reference"); });
+  const std::string garbled = message_of([&] { compare_folders(folder / "ours", folder / "reference", typical()); });
   EXPECT_NE(garbled.find("MAJIxp5_ASAP7_75t_R.lib:"), std::string::npos) << garbled;
 
   // Empty and missing folders.
   std::filesystem::create_directories(folder / "empty");
-  EXPECT_NE(message_of([&] { compare_folders(folder / "empty", folder / "reference"); }).find("no .lib file"),
+  EXPECT_NE(message_of([&] { compare_folders(folder / "empty", folder / "reference", typical()); }).find("no .lib file"),
             std::string::npos);
-  EXPECT_NE(message_of([&] { compare_folders(folder / "nokit", folder / "reference"); }).find("does not exist"),
+  EXPECT_NE(message_of([&] { compare_folders(folder / "nokit", folder / "reference", typical()); }).find("does not exist"),
             std::string::npos);
 }
 
@@ -458,13 +498,14 @@ TEST(KitEntries, GarbledOrMissingCsvFails) {
 TEST(ArcsItems, WorstAndMedianAgainstTheGreatestTimeInBothOrders) {
   ArcsItem capacitance;
   capacitance.cell = "INVx1_ASAP7_75t_R";
+  capacitance.corner = "tt";
   capacitance.kind = "capacitance";
   std::vector<ArcsItem> items = {arcs_item("INVx1_ASAP7_75t_R", "delay", 52, 50),   // +4 percent
                                  arcs_item("NAND2xp5_ASAP7_75t_R", "delay", 47, 50),  // -6 percent
                                  arcs_item("INVx1_ASAP7_75t_R", "delay", 50.5, 50),   // +1 percent
                                  arcs_item("INVx1_ASAP7_75t_SL", "slew", 30, 30), capacitance};
   items[1].passed = false;
-  const ArcsComparison first = compare_arcs(items, "report.json");
+  const ArcsComparison first = compare_arcs(items, "report.json", "tt");
   EXPECT_EQ(first.items, 5u);
   EXPECT_EQ(first.timed, 4u);
   ASSERT_EQ(first.groups.size(), 2u);
@@ -476,7 +517,7 @@ TEST(ArcsItems, WorstAndMedianAgainstTheGreatestTimeInBothOrders) {
   EXPECT_EQ(first.groups[1].flavour, Flavour::SL);
   EXPECT_EQ(first.groups[1].kind, Kind::slew);
 
-  const ArcsComparison second = compare_arcs({items[2], items[1], items[0]}, "report.json");
+  const ArcsComparison second = compare_arcs({items[2], items[1], items[0]}, "report.json", "tt");
   EXPECT_NEAR(second.groups[0].histogram.worst, -6, 1e-9);
   EXPECT_EQ(second.groups[0].worst.cell, "NAND2xp5_ASAP7_75t_R");
 }
@@ -484,10 +525,12 @@ TEST(ArcsItems, WorstAndMedianAgainstTheGreatestTimeInBothOrders) {
 TEST(ArcsItems, NoTimedItemOrNoFlavourFails) {
   ArcsItem capacitance;
   capacitance.cell = "INVx1_ASAP7_75t_R";
+  capacitance.corner = "tt";
   capacitance.kind = "capacitance";
-  EXPECT_NE(message_of([&] { compare_arcs({capacitance}, "report.json"); }).find("report.json: the arcs check holds no"),
+  EXPECT_NE(message_of([&] { compare_arcs({capacitance}, "report.json", "tt"); })
+                .find("report.json: the arcs check holds no delay or slew item of corner tt"),
             std::string::npos);
-  EXPECT_NE(message_of([] { compare_arcs({arcs_item("TESTINV", "delay", 1, 1)}, "report.json"); }).find("TESTINV"),
+  EXPECT_NE(message_of([] { compare_arcs({arcs_item("TESTINV", "delay", 1, 1)}, "report.json", "tt"); }).find("TESTINV"),
             std::string::npos);
 }
 
@@ -524,13 +567,13 @@ TEST(FitErrors, PointErrorsAgainstTheModel) {
   EXPECT_NEAR(errors.cv[2].error, 0.1, 1e-12);
   EXPECT_EQ(errors.cv[2].where, "cgd at V_G = 0.7 V, V_D = 0.2 V");
 
-  const CardSection section = card_section(errors, "models/R_n.param");
+  const CardSection section = card_section(errors, "models/tt/R_n.param");
   EXPECT_EQ(errors.iv_fit[section.iv_fit.worst_at].where, "V_G = 0.5 V, V_D = 0.7 V");
   EXPECT_NEAR(section.cv.worst, -20, 1e-9);
   EXPECT_NEAR(section.cv.median, 10, 1e-9);
 
   std::swap(measurement.iv[0], measurement.iv[1]);
-  const CardSection swapped = card_section(card_errors(parameters, measurement), "models/R_n.param");
+  const CardSection swapped = card_section(card_errors(parameters, measurement), "models/tt/R_n.param");
   EXPECT_EQ(swapped.errors.iv_fit[swapped.iv_fit.worst_at].where, "V_G = 0.5 V, V_D = 0.7 V");
   EXPECT_NEAR(swapped.iv_fit.worst, 25, 1e-9);
 
@@ -607,13 +650,23 @@ TEST(DepartureCurve, ParameterFileMustAgree) {
 // MARKDOWN
 TEST(HistogramReport, TextNamesItsRunsAndMisses) {
   const ReportData data = small_report();
-  const std::string text = report_text(data, plan_plots(data));
-  EXPECT_EQ(text.rfind("Generated by `eracm report` from our Liberty files in liberty/tt", 0), 0u);
+  const std::string text = report_text(data, plots_of(data));
+  EXPECT_EQ(text.rfind("Generated by `eracm report --corners tt` for the corners tt from, at each corner, our Liberty "
+                       "files",
+                       0),
+            0u)
+      << text;
   EXPECT_NE(text.find("Do not edit.\n"), std::string::npos);
+  EXPECT_NE(text.find("## Corner tt, 0.7 V, 25 C\n"), std::string::npos);
+  EXPECT_NE(text.find("of the 2 files in liberty/tt, against the file of the same name in build/reference/liberty/tt"),
+            std::string::npos);
+  EXPECT_NE(text.find("The plots of this corner are in build/reports/tt."), std::string::npos);
   EXPECT_NE(text.find("- Our files: `eracm all --cells INVx1_ASAP7_75t_R INVx1_ASAP7_75t_L`"), std::string::npos);
   EXPECT_NE(text.find("- Reference files: `eracm characterise --reference"), std::string::npos);
   EXPECT_NE(text.find("tests/cases/report/kit_entries.csv"), std::string::npos);
-  EXPECT_NE(text.find("| nmos_rvt | models/R_n.param | 2 points, 5.50 % / -9.00 % | V_G = 0.15 V, V_D = 0.7 V |"),
+  EXPECT_NE(text.find("(nfin = 1, l = 20 nm, 7nm_TT.pm at 25 C, type-normalised voltages up to 0.7 V, ngspice-45)"),
+            std::string::npos);
+  EXPECT_NE(text.find("| nmos_rvt | models/tt/R_n.param | 2 points, 5.50 % / -9.00 % | V_G = 0.15 V, V_D = 0.7 V |"),
             std::string::npos);
 
   // Only the slew entry of 20 ps below 100 ps misses both limits.
@@ -630,20 +683,24 @@ TEST(HistogramReport, TextNamesItsRunsAndMisses) {
   EXPECT_NE(text.find("| R | delay | 1 | 1 | 1.00 % | +1.00 % | INVx1_ASAP7_75t_R/tt/delay/A-Y/rise, table 50.5 ps, "
                       "ngspice 50 ps |"),
             std::string::npos);
+  EXPECT_NE(text.find("8 plots were drawn."), std::string::npos);
 }
 
 TEST(HistogramReport, NoMissIsSaid) {
   ReportData data = small_report();
-  data.grid = summarise_grid({entry("INVx1_ASAP7_75t_R", "cell_rise", 101, 100)});
-  const std::string text = report_text(data, plan_plots(data));
-  EXPECT_NE(text.find("None of the 1 entries does."), std::string::npos);
+  data.corners[0].grid = summarise_grid({entry("INVx1_ASAP7_75t_R", "cell_rise", 101, 100),
+                                         entry("INVx1_ASAP7_75t_L", "cell_fall", 20.2, 20)});
+  data.summary = summarise_corners(data.corners);
+  const std::string text = report_text(data, plots_of(data));
+  EXPECT_NE(text.find("None of the 2 entries does."), std::string::npos);
 }
 
 // PLOTS
 TEST(HistogramPlots, DrawnWithGnuplot) {
   const ReportData data = small_report();
-  const auto plots = plan_plots(data);
+  const auto plots = plan_plots(data.corners[0]);
   ASSERT_EQ(plots.size(), 3u + 3u + 1u + 1u);
+  EXPECT_NE(plots[0].title.find("R delay at tt: liberty/tt against BSIM-CMG"), std::string::npos) << plots[0].title;
   const auto folder = scratch / "plots";
   std::filesystem::remove_all(folder);
   draw_plots(plots, folder, "gnuplot");
@@ -655,7 +712,7 @@ TEST(HistogramPlots, DrawnWithGnuplot) {
 // The R slew entry of the small report is 80 ps against 100 ps, -20 percent, so the plot draws it in the bar
 // just below -10 percent (centre -10.25) and its range starts one bin further out.
 TEST(HistogramPlots, BinsBeyondTheSpanFoldIntoOneBar) {
-  const auto plots = plan_plots(small_report());
+  const auto plots = plan_plots(small_corner());
   const auto slew = std::find_if(plots.begin(), plots.end(), [](const Plot& plot) { return plot.name == "grid_R_slew"; });
   ASSERT_NE(slew, plots.end());
   EXPECT_NE(slew->data.find("\n-10.25 1\n"), std::string::npos) << slew->data;
@@ -669,8 +726,7 @@ TEST(HistogramPlots, BinsBeyondTheSpanFoldIntoOneBar) {
 }
 
 TEST(HistogramPlots, MissingGnuplotOrFailedPlotFails) {
-  const ReportData data = small_report();
-  auto plots = plan_plots(data);
+  auto plots = plan_plots(small_corner());
   const auto folder = scratch / "failed_plots";
   EXPECT_NE(message_of([&] { draw_plots(plots, folder, "nokit-gnuplot"); }).find("is not installed or did not start"),
             std::string::npos);
@@ -679,4 +735,322 @@ TEST(HistogramPlots, MissingGnuplotOrFailedPlotFails) {
   plots[0].script += "plot 'nokit.dat' using 1:2\n";
   const std::string message = message_of([&] { draw_plots(plots, folder, "gnuplot"); });
   EXPECT_NE(message.find(plots[0].name + ": gnuplot"), std::string::npos) << message;
+}
+
+// CORNERS
+TEST(Corners, ListInItsOrder) {
+  EXPECT_EQ(parse_corners("tt ff ss"), (std::vector<std::string>{"tt", "ff", "ss"}));
+  EXPECT_EQ(parse_corners("  ss\ttt "), (std::vector<std::string>{"ss", "tt"}));
+}
+
+TEST(Corners, GarbledRepeatedOrEmptyListFails) {
+  const std::string garbled = message_of([] { parse_corners("tt nokit"); });
+  EXPECT_NE(garbled.find("unknown corner \"nokit\""), std::string::npos) << garbled;
+  EXPECT_NE(message_of([] { parse_corners("tt,ff"); }).find("\"tt,ff\""), std::string::npos);
+  EXPECT_NE(message_of([] { parse_corners("ff tt ff"); }).find("corner ff is named twice"), std::string::npos);
+  EXPECT_NE(message_of([] { parse_corners(" "); }).find("names no corner"), std::string::npos);
+}
+
+// A tree with every input of tt and ff, as empty files, since the check only asks that they exist.
+ReportInputs corner_tree(const std::filesystem::path& root) {
+  std::filesystem::remove_all(root);
+  ReportInputs inputs;
+  inputs.corners = "tt ff";
+  inputs.liberty = root / "liberty";
+  inputs.reference_liberty = root / "reference";
+  inputs.kit_comparisons = root / "signoff";
+  inputs.signoff_report = root / "signoff" / "report.json";
+  inputs.models = root / "models";
+  inputs.report = root / "histograms.md";
+  inputs.plots = root / "plots";
+  inputs.build = root / "build";
+  for (const std::string corner : {"tt", "ff"}) {
+    const CornerInputs files = corner_inputs(inputs, corner);
+    std::filesystem::create_directories(files.liberty);
+    std::filesystem::create_directories(files.reference_liberty);
+    std::filesystem::create_directories(files.models);
+    std::filesystem::create_directories(files.kit_comparison.parent_path());
+    std::ofstream(files.kit_comparison) << "";
+    for (const auto& file : files.parameter_files) std::ofstream(file) << "";
+  }
+  return inputs;
+}
+
+TEST(Corners, InputsOfACornerLieInItsFolders) {
+  ReportInputs inputs;
+  const CornerInputs ff = corner_inputs(inputs, "ff");
+  EXPECT_EQ(ff.liberty, std::filesystem::path("liberty/ff"));
+  EXPECT_EQ(ff.reference_liberty, std::filesystem::path("build/reference/liberty/ff"));
+  EXPECT_EQ(ff.kit_comparison, std::filesystem::path("build/signoff/eracm/models/reference.ff.csv"));
+  EXPECT_EQ(ff.models, std::filesystem::path("models/ff"));
+  EXPECT_EQ(ff.plots, std::filesystem::path("build/reports/ff"));
+  ASSERT_EQ(ff.parameter_files.size(), 6u);
+  EXPECT_EQ(ff.parameter_files.front(), std::filesystem::path("models/ff/R_n.param"));
+  EXPECT_EQ(ff.parameter_files.back(), std::filesystem::path("models/ff/SL_p.param"));
+}
+
+TEST(Corners, MissingInputOfACornerFailsNamingIt) {
+  const auto root = scratch / "corner_inputs";
+  const ReportInputs inputs = corner_tree(root);
+  EXPECT_NO_THROW(check_corner_inputs(corner_inputs(inputs, "tt")));
+  EXPECT_NO_THROW(check_corner_inputs(corner_inputs(inputs, "ff")));
+
+  auto fails_naming = [&](const std::filesystem::path& removed) {
+    corner_tree(root);
+    std::filesystem::remove_all(removed);
+    const std::string message = message_of([&] { check_corner_inputs(corner_inputs(inputs, "ff")); });
+    EXPECT_NE(message.find("corner ff: " + removed.string() + " does not exist"), std::string::npos) << message;
+    EXPECT_NO_THROW(check_corner_inputs(corner_inputs(inputs, "tt")));
+  };
+  fails_naming(root / "liberty" / "ff");
+  fails_naming(root / "reference" / "ff");
+  fails_naming(root / "signoff" / "reference.ff.csv");
+  fails_naming(root / "models" / "ff");
+  fails_naming(root / "models" / "ff" / "L_p.param");
+}
+
+// The whole command stops on the missing input before it reads the kit or runs a deck, and writes no report.
+TEST(Corners, ReportStopsOnAMissingCornerInput) {
+  const auto root = scratch / "corner_report";
+  ReportInputs inputs = corner_tree(root);
+  std::filesystem::remove(root / "signoff" / "reference.ff.csv");
+  const std::string message = message_of([&] { write_report(inputs, std::cerr); });
+  EXPECT_NE(message.find("corner ff: " + (root / "signoff" / "reference.ff.csv").string() + " does not exist"),
+            std::string::npos)
+      << message;
+  EXPECT_FALSE(std::filesystem::exists(inputs.report));
+
+  inputs = corner_tree(root);
+  inputs.corners = "tt nokit";
+  EXPECT_NE(message_of([&] { write_report(inputs, std::cerr); }).find("unknown corner \"nokit\""), std::string::npos);
+  EXPECT_FALSE(std::filesystem::exists(inputs.report));
+}
+
+// DEVICE DECKS
+TEST(Corners, DeviceDeckRunsTheCornersCardsAndTemperature) {
+  const auto fast = kit_corner("ff", 0.77, 0);
+  const std::filesystem::path cards = "/kit/asap7/models/ngspice/7nm_FF.pm";
+  const std::string deck = "eracm V_S sweeps of nmos_rvt at fixed V_G\n.include /kit/asap7/models/ngspice/7nm_FF.pm\n"
+                           ".temp 0\n\nvrail rail 0 0\n.end\n";
+  EXPECT_NO_THROW(check_device_deck(deck, "sweep_nmos_rvt", fast, cards));
+
+  auto fails = [&](const std::string& text, const std::string& expected) {
+    const std::string message = message_of([&] { check_device_deck(text, "sweep_nmos_rvt", fast, cards); });
+    EXPECT_NE(message.find("deck sweep_nmos_rvt of corner ff: " + expected), std::string::npos) << message;
+  };
+  std::string typical_cards = deck;
+  typical_cards.replace(typical_cards.find("7nm_FF"), 6, "7nm_TT");
+  fails(typical_cards, "includes /kit/asap7/models/ngspice/7nm_TT.pm, not the corner's card file");
+  std::string typical_temperature = deck;
+  typical_temperature.replace(typical_temperature.find(".temp 0"), 7, ".temp 25");
+  fails(typical_temperature, "runs at .temp 25, where the corner is at 0 C");
+  std::string no_temperature = deck;
+  no_temperature.erase(no_temperature.find(".temp 0"), 8);
+  fails(no_temperature, "has no .temp line");
+  fails(deck + ".temp 0\n", "has 2 .temp lines");
+  std::string garbled = deck;
+  garbled.replace(garbled.find(".temp 0"), 7, ".temp {{temperature}}");
+  fails(garbled, ".temp '{{temperature}}' is not a number");
+  std::string no_cards = deck;
+  no_cards.erase(no_cards.find(".include"), no_cards.find(".temp") - no_cards.find(".include"));
+  fails(no_cards, "includes no card file");
+}
+
+// SUMMARY OVER CORNERS
+TEST(WorstCorner, GreatestMagnitudeInBothOrders) {
+  EXPECT_EQ(worst_corners({{"tt", 1.5}, {"ff", 2.5}}, "case"), std::vector<std::string>{"ff"});
+  EXPECT_EQ(worst_corners({{"ff", 2.5}, {"tt", 1.5}}, "case"), std::vector<std::string>{"ff"});
+
+  // a signed worst counts by its magnitude
+  EXPECT_EQ(worst_corners({{"tt", 4}, {"ss", -6}, {"ff", 5}}, "case"), std::vector<std::string>{"ss"});
+  EXPECT_EQ(worst_corners({{"ff", 5}, {"ss", -6}, {"tt", 4}}, "case"), std::vector<std::string>{"ss"});
+
+  // figures just apart do not tie
+  EXPECT_EQ(worst_corners({{"tt", 2}, {"ff", std::nextafter(2.0, 3.0)}}, "case"), std::vector<std::string>{"ff"});
+  EXPECT_EQ(worst_corners({{"ff", std::nextafter(2.0, 3.0)}, {"tt", 2}}, "case"), std::vector<std::string>{"ff"});
+}
+
+TEST(WorstCorner, TiedCornersAreAllNamedInTheOrderGiven) {
+  EXPECT_EQ(worst_corners({{"tt", 1}, {"ff", 3}, {"ss", -3}}, "case"), (std::vector<std::string>{"ff", "ss"}));
+  EXPECT_EQ(worst_corners({{"ss", -3}, {"tt", 1}, {"ff", 3}}, "case"), (std::vector<std::string>{"ss", "ff"}));
+  EXPECT_EQ(worst_corners({{"tt", 0}, {"ff", 0}}, "case"), (std::vector<std::string>{"tt", "ff"}));
+  EXPECT_EQ(worst_corners({{"tt", 2}}, "case"), std::vector<std::string>{"tt"});
+}
+
+TEST(WorstCorner, NoFigureOrOneNotFiniteFails) {
+  EXPECT_NE(message_of([] { worst_corners({}, "R kit median"); }).find("R kit median: no corner"), std::string::npos);
+  EXPECT_NE(message_of([] { worst_corners({{"tt", 1}, {"ff", std::nan("")}}, "R kit median"); })
+                .find("R kit median: the figure of corner ff is not finite"),
+            std::string::npos);
+}
+
+// Corner ff: R delay +6 and slew -4 against BSIM-CMG, so its pooled median is 5 and its worst +6, above tt's 5.5 and
+// +3 (tt's entries +3, -20 and L +7.5 of small_corner, R pooled +3 and -20). The kit medians come from one file.
+CornerReport fast_corner() {
+  CornerReport data = small_corner();
+  data.corner = kit_corner("ff", 0.77, 0);
+  data.liberty = "liberty/ff";
+  data.grid = summarise_grid({entry("INVx1_ASAP7_75t_R", "cell_rise", 106, 100),
+                              entry("INVx1_ASAP7_75t_R", "rise_transition", 96, 100),
+                              entry("INVx1_ASAP7_75t_L", "cell_fall", 20.2, 20)});
+  data.grid.files = {"INVx1_ASAP7_75t_L.lib", "INVx1_ASAP7_75t_R.lib"};
+  data.arcs = compare_arcs({arcs_item("INVx1_ASAP7_75t_R", "delay", 50.5, 50, "ff")}, "report.json", "ff");
+  return data;
+}
+
+TEST(Summary, FiguresAndWorstCornerOfEachFlavourInBothOrders) {
+  const auto check = [](const std::vector<CornerReport>& corners) {
+    const auto rows = summarise_corners(corners);
+    ASSERT_EQ(rows.size(), 6u);  // R and L, each with three figures
+    EXPECT_EQ(rows[0].flavour, Flavour::R);
+    EXPECT_EQ(rows[0].figure, "full grid median");
+    EXPECT_EQ(rows[0].worst, std::vector<std::string>{"tt"});  // tt (3 + 20)/2 = 11.5 against ff 5
+    EXPECT_EQ(rows[1].figure, "full grid worst");
+    EXPECT_EQ(rows[1].worst, std::vector<std::string>{"tt"});  // -20 against +6
+    EXPECT_EQ(rows[2].figure, "kit median");
+    EXPECT_EQ(rows[2].worst, (std::vector<std::string>{corners[0].corner.name, corners[1].corner.name}));
+    EXPECT_EQ(rows[3].flavour, Flavour::L);
+    EXPECT_EQ(rows[3].worst, std::vector<std::string>{"tt"});  // 7.5 against 1
+    for (const auto& figure : rows[0].figures) {
+      EXPECT_NEAR(figure.value, figure.corner == "tt" ? 11.5 : 5, 1e-9) << figure.corner;
+    }
+    for (const auto& figure : rows[1].figures) {
+      EXPECT_NEAR(figure.value, figure.corner == "tt" ? -20 : 6, 1e-9) << figure.corner;
+    }
+  };
+  check({small_corner(), fast_corner()});
+  check({fast_corner(), small_corner()});
+
+  // ff worse on the R figures once tt's slew entry is within 1 percent
+  CornerReport typical = small_corner();
+  typical.grid = summarise_grid({entry("INVx1_ASAP7_75t_R", "cell_rise", 103, 100),
+                                 entry("INVx1_ASAP7_75t_R", "rise_transition", 99, 100),
+                                 entry("INVx1_ASAP7_75t_L", "cell_fall", 21.5, 20)});
+  for (const auto& order : {std::vector<CornerReport>{typical, fast_corner()}, {fast_corner(), typical}}) {
+    const auto rows = summarise_corners(order);
+    EXPECT_EQ(rows[0].worst, std::vector<std::string>{"ff"});  // 5 against 2
+    EXPECT_EQ(rows[1].worst, std::vector<std::string>{"ff"});  // +6 against +3
+  }
+}
+
+TEST(Summary, FlavourMissingAtOneCornerFails) {
+  CornerReport fast = fast_corner();
+  fast.grid = summarise_grid({entry("INVx1_ASAP7_75t_R", "cell_rise", 106, 100)});
+  const std::string message = message_of([&] { summarise_corners({small_corner(), fast}); });
+  EXPECT_NE(message.find("corner ff: flavour L is in tests/cases/report/kit_entries.csv and not in liberty/ff"),
+            std::string::npos)
+      << message;
+  EXPECT_NE(message_of([] { summarise_corners({}); }).find("no corner"), std::string::npos);
+}
+
+TEST(Summary, TextHasTheTableAndASectionACorner) {
+  ReportData data = small_report();
+  data.command = "eracm report --corners \"tt ff\"";
+  data.corners.push_back(fast_corner());
+  data.summary = summarise_corners(data.corners);
+  const std::string text = report_text(data, plots_of(data));
+  EXPECT_NE(text.find("for the corners tt and ff from"), std::string::npos);
+  EXPECT_NE(text.find("| tt | 0.7 V | 25 C | asap7sc7p5t_INVBUF_RVT_tt_nldm_220122.lib |\n"
+                      "| ff | 0.77 V | 0 C | asap7sc7p5t_INVBUF_RVT_ff_nldm_220122.lib |\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("| Flavour | Figure | tt | ff | Worst corner |\n| --- | --- | ---: | ---: | --- |\n"
+                      "| R | full grid median | 11.50 % | 5.00 % | tt |\n"
+                      "| R | full grid worst | -20.00 % | +6.00 % | tt |\n"
+                      "| R | kit median | "),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("| L | full grid median | 7.50 % | 1.00 % | tt |\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("| L | kit median | 20.00 % | 20.00 % | tt and ff |\n"), std::string::npos) << text;
+
+  const auto typical = text.find("## Corner tt, 0.7 V, 25 C\n");
+  const auto fast = text.find("## Corner ff, 0.77 V, 0 C\n");
+  const auto closing = text.find("## Not read or not run");
+  ASSERT_NE(typical, std::string::npos);
+  ASSERT_NE(fast, std::string::npos);
+  EXPECT_LT(typical, fast);
+  EXPECT_LT(fast, closing);
+  EXPECT_NE(text.find("of the 2 files in liberty/ff, against"), std::string::npos);
+  EXPECT_NE(text.find("INVx1_ASAP7_75t_R/ff/delay/A-Y/rise"), std::string::npos);
+  EXPECT_NE(text.find("16 plots were drawn."), std::string::npos);
+  EXPECT_NE(message_of([&] { report_text(data, {plan_plots(data.corners[0])}); }).find("do not match"),
+            std::string::npos);
+}
+
+// ARCS ITEMS OF A CORNER
+TEST(ArcsItems, OnlyTheCornersItemsAreRead) {
+  const std::vector<ArcsItem> items = {arcs_item("INVx1_ASAP7_75t_R", "delay", 52, 50, "tt"),
+                                       arcs_item("INVx1_ASAP7_75t_R", "delay", 47, 50, "ff"),
+                                       arcs_item("INVx1_ASAP7_75t_L", "slew", 30, 30, "ff")};
+  const ArcsComparison fast = compare_arcs(items, "report.json", "ff");
+  EXPECT_EQ(fast.corner, "ff");
+  EXPECT_EQ(fast.items, 2u);
+  EXPECT_EQ(fast.timed, 2u);
+  ASSERT_EQ(fast.groups.size(), 2u);
+  EXPECT_NEAR(fast.groups[0].histogram.worst, -6, 1e-9);
+  EXPECT_EQ(compare_arcs(items, "report.json", "tt").timed, 1u);
+
+  const std::string none = message_of([&] { compare_arcs(items, "report.json", "ss"); });
+  EXPECT_NE(none.find("report.json: the arcs check holds no delay or slew item of corner ss"), std::string::npos) << none;
+
+  auto garbled = items;
+  garbled.push_back(arcs_item("INVx1_ASAP7_75t_R", "delay", 50, 50, "nokit"));
+  const std::string message = message_of([&] { compare_arcs(garbled, "report.json", "tt"); });
+  EXPECT_NE(message.find("INVx1_ASAP7_75t_R/nokit/delay/A-Y/rise names the corner 'nokit'"), std::string::npos)
+      << message;
+}
+
+// LIBERTY FILES OF ANOTHER CORNER
+TEST(FullGrid, FilesOfAnotherCornerFail) {
+  const auto folder = scratch / "other_corner";
+  write_pair(folder, "MAJIxp5_ASAP7_75t_R", 1.01);
+  EXPECT_NO_THROW(compare_folders(folder / "ours", folder / "reference", typical()));
+
+  LibraryCorner fast = typical();
+  fast.name = "ff";
+  fast.card_source = "eracm_ff.lib";
+  fast.reference_source = "7nm_FF.pm";
+  const std::string cards = message_of([&] { compare_folders(folder / "ours", folder / "reference", fast); });
+  EXPECT_NE(cards.find("names the card source 'eracm_tt.lib', not eracm_ff.lib of corner ff"), std::string::npos)
+      << cards;
+
+  LibraryCorner voltage = typical();
+  voltage.nom_voltage = 0.77;
+  const std::string supply = message_of([&] { compare_folders(folder / "ours", folder / "reference", voltage); });
+  EXPECT_NE(supply.find("nom_voltage 0.7 V and nom_temperature 25 C, where corner tt has 0.77 V and 25 C"),
+            std::string::npos)
+      << supply;
+
+  LibraryCorner temperature = typical();
+  temperature.nom_temperature = 0;
+  EXPECT_NE(message_of([&] { compare_folders(folder / "ours", folder / "reference", temperature); })
+                .find("where corner tt has 0.7 V and 0 C"),
+            std::string::npos);
+
+  // a reference file run with another corner's cards
+  LibraryCorner reference = typical();
+  reference.reference_source = "7nm_SS.pm";
+  EXPECT_NE(message_of([&] { compare_folders(folder / "ours", folder / "reference", reference); })
+                .find("names the card source '7nm_TT.pm', not 7nm_SS.pm of corner tt"),
+            std::string::npos);
+}
+
+TEST(FullGrid, NominalFiguresOfTheHeader) {
+  const std::string head = "library (x) {\n  nom_temperature : 0;\n  nom_voltage : 0.77;\n}\n";
+  const NominalFigures figures = nominal_figures(head, "case.lib");
+  EXPECT_DOUBLE_EQ(figures.nom_voltage, 0.77);
+  EXPECT_DOUBLE_EQ(figures.nom_temperature, 0);
+
+  EXPECT_NE(message_of([] { nominal_figures("library (x) {\n  nom_voltage : 0.77;\n}\n", "case.lib"); })
+                .find("case.lib: the library group has no nom_temperature"),
+            std::string::npos);
+  EXPECT_NE(message_of([] {
+              nominal_figures("library (x) {\n  nom_temperature : 0;\n  nom_voltage : 0.77;\n  nom_voltage : 0.7;\n}\n",
+                              "case.lib");
+            }).find("case.lib:4: nom_voltage is repeated"),
+            std::string::npos);
+  EXPECT_NE(message_of([] {
+              nominal_figures("library (x) {\n  nom_temperature : cold;\n  nom_voltage : 0.77;\n}\n", "case.lib");
+            }).find("case.lib:2: nom_temperature 'cold' is not a number"),
+            std::string::npos);
 }

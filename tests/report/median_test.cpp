@@ -120,7 +120,7 @@ TEST(KitMedian, CellJustPastTheBoundFailsAndJustUnderPasses) {
                                              row("INVx1_ASAP7_75t_R", "cell_fall", "0 0", 74.99, 100) +
                                              row("INVx1_ASAP7_75t_L", "cell_fall", "0 0", 75.01, 100),
                                          "case");
-  const auto gate = judge_kit_medians(medians, bound, {});
+  const auto gate = judge_kit_medians(medians, bound, {}, "tt");
   EXPECT_FALSE(verdict_of(gate, "NAND2xp5_ASAP7_75t_R").passed);
   EXPECT_TRUE(verdict_of(gate, "NAND2xp5_ASAP7_75t_L").passed);
   EXPECT_TRUE(verdict_of(gate, "NAND2xp5_ASAP7_75t_SL").passed);  // at the bound
@@ -130,12 +130,12 @@ TEST(KitMedian, CellJustPastTheBoundFailsAndJustUnderPasses) {
 
   const auto failures = gate.failures();
   ASSERT_EQ(failures.size(), 2u);
-  EXPECT_NE(failures[0].find("INVx1_ASAP7_75t_R: median 25.01 % of 1 entries"), std::string::npos) << failures[0];
-  EXPECT_NE(failures[1].find("NAND2xp5_ASAP7_75t_R: median 25.01 % of 1 entries"), std::string::npos) << failures[1];
+  EXPECT_NE(failures[0].find("INVx1_ASAP7_75t_R at tt: median 25.01 % of 1 entries"), std::string::npos) << failures[0];
+  EXPECT_NE(failures[1].find("NAND2xp5_ASAP7_75t_R at tt: median 25.01 % of 1 entries"), std::string::npos) << failures[1];
   EXPECT_NE(failures[1].find("cell_rise 0 0"), std::string::npos) << failures[1];
 
   const auto under = parse_kit_medians(header + row("NAND2xp5_ASAP7_75t_L", "cell_rise", "0 0", 124.99, 100), "case");
-  EXPECT_TRUE(judge_kit_medians(under, bound, {"NAND2xp5_ASAP7_75t_L"}).passed());
+  EXPECT_TRUE(judge_kit_medians(under, bound, {"NAND2xp5_ASAP7_75t_L"}, "tt").passed());
 }
 
 // WORST
@@ -209,7 +209,7 @@ TEST(KitMedian, OneCellOffInEveryFlavourFailsUnderAPassingOverallMedian) {
   EXPECT_NEAR(medians.overall, 0.08, 1e-12);
   EXPECT_LE(100 * medians.overall, read_reference_bound(locked_limits));
 
-  const auto gate = judge_kit_medians(medians, read_reference_bound(locked_limits), configured);
+  const auto gate = judge_kit_medians(medians, read_reference_bound(locked_limits), configured, "tt");
   EXPECT_FALSE(gate.passed());
   std::vector<std::string> failing;
   for (const auto& cell : gate.cells) {
@@ -224,40 +224,40 @@ TEST(KitMedian, OneCellOffInEveryFlavourFailsUnderAPassingOverallMedian) {
 TEST(KitMedian, ConfiguredCellWithoutEntryFails) {
   const double bound = read_reference_bound(locked_limits);
   const auto medians = read_kit_medians(cases + "hand.csv");
-  const auto gate = judge_kit_medians(medians, bound, {"AOI22xp5_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R"});
+  const auto gate = judge_kit_medians(medians, bound, {"AOI22xp5_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R", "MAJIxp5_ASAP7_75t_R"}, "tt");
   EXPECT_FALSE(gate.passed());
   const auto& missing = verdict_of(gate, "MAJIxp5_ASAP7_75t_R");
   EXPECT_FALSE(missing.compared);
   EXPECT_FALSE(missing.passed);
   EXPECT_TRUE(verdict_of(gate, "AOI22xp5_ASAP7_75t_R").passed);
   ASSERT_EQ(gate.failures().size(), 1u);
-  EXPECT_NE(gate.failures()[0].find("MAJIxp5_ASAP7_75t_R: no delay or slew entry"), std::string::npos);
+  EXPECT_NE(gate.failures()[0].find("MAJIxp5_ASAP7_75t_R at tt: no delay or slew entry"), std::string::npos);
 
   // a cell with constraint entries only was not compared either
   const auto constraints = parse_kit_medians(header + row("INVx1_ASAP7_75t_R", "cell_rise", "0 0", 101, 100) +
                                                  row("DFFHQNx1_ASAP7_75t_R", "rise_constraint", "0 0", 101, 100),
                                              "case");
-  EXPECT_FALSE(judge_kit_medians(constraints, bound, {"INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"}).passed());
-  EXPECT_TRUE(judge_kit_medians(constraints, bound, {"INVx1_ASAP7_75t_R"}).passed());
+  EXPECT_FALSE(judge_kit_medians(constraints, bound, {"INVx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"}, "tt").passed());
+  EXPECT_TRUE(judge_kit_medians(constraints, bound, {"INVx1_ASAP7_75t_R"}, "tt").passed());
 }
 
 TEST(KitMedian, CommandLinePrintsTheTableAndSetsTheStatus) {
   std::ostringstream passing;
-  EXPECT_EQ(run_kit_median(cases + "hand.csv", locked_limits, {"AOI22xp5_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R"}, passing), 0);
+  EXPECT_EQ(run_kit_median(cases + "hand.csv", locked_limits, {"AOI22xp5_ASAP7_75t_R", "OAI21xp5_ASAP7_75t_R"}, "tt", passing), 0);
   EXPECT_NE(passing.str().find("20.00"), std::string::npos) << passing.str();
   EXPECT_NE(passing.str().find("12.50"), std::string::npos) << passing.str();
   EXPECT_NE(passing.str().find("15.00"), std::string::npos) << passing.str();
   EXPECT_NE(passing.str().find("1 constraint entry is not judged"), std::string::npos) << passing.str();
-  EXPECT_NE(passing.str().find("kit-median: PASS"), std::string::npos) << passing.str();
+  EXPECT_NE(passing.str().find("kit-median: corner tt: PASS"), std::string::npos) << passing.str();
 
   std::ostringstream failing;
-  EXPECT_EQ(run_kit_median(cases + "hand.csv", locked_limits, {"AOI22xp5_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"}, failing), 1);
-  EXPECT_NE(failing.str().find("BUFx4_ASAP7_75t_R: no delay or slew entry"), std::string::npos) << failing.str();
-  EXPECT_NE(failing.str().find("kit-median: FAIL, 1 of 3 cells"), std::string::npos) << failing.str();
+  EXPECT_EQ(run_kit_median(cases + "hand.csv", locked_limits, {"AOI22xp5_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"}, "tt", failing), 1);
+  EXPECT_NE(failing.str().find("BUFx4_ASAP7_75t_R at tt: no delay or slew entry"), std::string::npos) << failing.str();
+  EXPECT_NE(failing.str().find("kit-median: corner tt: FAIL, 1 of 3 cells"), std::string::npos) << failing.str();
 
   std::ostringstream unused;
-  EXPECT_THROW(run_kit_median(cases + "hand.csv", locked_limits, {}, unused), MedianError);
-  EXPECT_THROW(run_kit_median(cases + "hand.csv", cases + "limits_without_entry.toml", {"AOI22xp5_ASAP7_75t_R"}, unused),
+  EXPECT_THROW(run_kit_median(cases + "hand.csv", locked_limits, {}, "tt", unused), MedianError);
+  EXPECT_THROW(run_kit_median(cases + "hand.csv", cases + "limits_without_entry.toml", {"AOI22xp5_ASAP7_75t_R"}, "tt", unused),
                MedianError);
 }
 
@@ -312,7 +312,7 @@ TEST(KitMedian, FlavourJustPastTheBoundFailsAndJustUnderPasses) {
                                              row("NAND2xp5_ASAP7_75t_SL", "cell_rise", "0 0", 125, 100) +
                                              row("NAND2xp5_ASAP7_75t_SL", "cell_fall", "0 0", 130, 100),
                                          "case");
-  const auto gate = judge_kit_medians(medians, bound, {});
+  const auto gate = judge_kit_medians(medians, bound, {}, "tt");
   ASSERT_EQ(gate.flavours.size(), 3u);
   EXPECT_FALSE(verdict_of(gate, Flavour::R).passed);
   EXPECT_TRUE(verdict_of(gate, Flavour::L).passed);
@@ -322,7 +322,7 @@ TEST(KitMedian, FlavourJustPastTheBoundFailsAndJustUnderPasses) {
 
   const auto failures = gate.flavour_failures();
   ASSERT_EQ(failures.size(), 1u);
-  EXPECT_NE(failures[0].find("flavour R: median 25.01 % of 3 entries, above 25 %, over 2 cells, worst NAND2xp5_ASAP7_75t_R"),
+  EXPECT_NE(failures[0].find("flavour R at tt: median 25.01 % of 3 entries, above 25 %, over 2 cells, worst NAND2xp5_ASAP7_75t_R"),
             std::string::npos)
       << failures[0];
 
@@ -330,7 +330,7 @@ TEST(KitMedian, FlavourJustPastTheBoundFailsAndJustUnderPasses) {
                                            row("NAND2xp5_ASAP7_75t_L", "cell_rise", "0 0", 124.99, 100) +
                                            row("NAND2xp5_ASAP7_75t_L", "cell_fall", "0 0", 75.01, 100),
                                        "case");
-  const auto passing = judge_kit_medians(under, bound, {"INVx1_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"});
+  const auto passing = judge_kit_medians(under, bound, {"INVx1_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_L"}, "tt");
   EXPECT_TRUE(passing.passed());
   EXPECT_TRUE(passing.flavour_failures().empty());
 }
@@ -388,7 +388,7 @@ TEST(KitMedian, FlavourFailsWhileMostOfItsCellsPass) {
   }
 
   const auto medians = parse_kit_medians(text, "case");
-  const auto gate = judge_kit_medians(medians, bound, {});
+  const auto gate = judge_kit_medians(medians, bound, {}, "tt");
   EXPECT_TRUE(verdict_of(gate, "INVx1_ASAP7_75t_SL").passed);
   EXPECT_TRUE(verdict_of(gate, "BUFx4_ASAP7_75t_SL").passed);
   EXPECT_FALSE(verdict_of(gate, "XNOR2xp5_ASAP7_75t_SL").passed);
@@ -410,7 +410,7 @@ TEST(KitMedian, FlavourFailsWhileMostOfItsCellsPass) {
 
   std::ostringstream log;
   write_kit_medians(gate, log);
-  EXPECT_NE(log.str().find("Failing flavours:\n  flavour SL: median 35.00 % of 7 entries, above 25 %, over 3 cells, "
+  EXPECT_NE(log.str().find("Failing flavours:\n  flavour SL at tt: median 35.00 % of 7 entries, above 25 %, over 3 cells, "
                            "worst XNOR2xp5_ASAP7_75t_SL A-Y cell_rise 0 4 (line 9)"),
             std::string::npos)
       << log.str();
@@ -422,7 +422,7 @@ TEST(KitMedian, FlavourFailsWhileMostOfItsCellsPass) {
                                               row("BUFx4_ASAP7_75t_L", "cell_rise", "0 0", 124, 100) +
                                               row("BUFx4_ASAP7_75t_L", "cell_fall", "0 0", 126, 100),
                                           "case");
-  const auto at_bound_gate = judge_kit_medians(at_bound, bound, {});
+  const auto at_bound_gate = judge_kit_medians(at_bound, bound, {}, "tt");
   EXPECT_TRUE(at_bound_gate.passed());
   EXPECT_NEAR(at_bound.flavours[0].median, 0.25, 1e-12);
 }
@@ -430,7 +430,7 @@ TEST(KitMedian, FlavourFailsWhileMostOfItsCellsPass) {
 TEST(KitMedian, CommandLinePrintsTheFlavourRows) {
   std::ostringstream out;
   EXPECT_EQ(run_kit_median(cases + "flavours.csv", locked_limits,
-                           {"INVx1_ASAP7_75t_L", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}, out),
+                           {"INVx1_ASAP7_75t_L", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"}, "tt", out),
             0);
   const std::string text = out.str();
   const auto last_cell = text.find("NAND2xp5_ASAP7_75t_R        2");
@@ -445,10 +445,66 @@ TEST(KitMedian, CommandLinePrintsTheFlavourRows) {
   EXPECT_LT(regular, low);
   EXPECT_LT(low, overall);
   EXPECT_EQ(text.find("flavour SL"), std::string::npos) << text;
-  EXPECT_NE(text.find("kit-median: PASS, 0 of 3 cells above 25 % or not compared, 0 of 2 flavours above 25 %, worst flavour R "
+  EXPECT_NE(text.find("kit-median: corner tt: PASS, 0 of 3 cells above 25 % or not compared, 0 of 2 flavours above 25 %, worst flavour R "
                       "at 20.00 %"),
             std::string::npos)
       << text;
+}
+
+// CORNERS
+// The sign-off writes one file a corner and no corner in its rows.
+TEST(KitMedian, CornerFromTheFileNameOrTheOption) {
+  EXPECT_EQ(corner_of_kit_csv("build/signoff/eracm/models/reference.ff.csv", ""), "ff");
+  EXPECT_EQ(corner_of_kit_csv("reference.ss.csv", ""), "ss");
+  EXPECT_EQ(corner_of_kit_csv("reference.ss.csv", "ss"), "ss");
+  EXPECT_EQ(corner_of_kit_csv(cases + "hand.csv", "ff"), "ff");
+}
+
+TEST(KitMedian, MissingConflictingOrGarbledCornerFails) {
+  const std::string unnamed = message_of([] { corner_of_kit_csv(cases + "hand.csv", ""); });
+  EXPECT_NE(unnamed.find("hand.csv: the name is not reference.<corner>.csv, so --corner must name the corner"),
+            std::string::npos)
+      << unnamed;
+  const std::string conflict = message_of([] { corner_of_kit_csv("models/reference.ff.csv", "ss"); });
+  EXPECT_NE(conflict.find("models/reference.ff.csv: the file is of corner ff, and --corner names ss"), std::string::npos)
+      << conflict;
+  const std::string garbled = message_of([] { corner_of_kit_csv("models/reference.nokit.csv", ""); });
+  EXPECT_NE(garbled.find("models/reference.nokit.csv: unknown corner \"nokit\""), std::string::npos) << garbled;
+  EXPECT_NE(message_of([] { corner_of_kit_csv(cases + "hand.csv", "nokit"); }).find("unknown corner \"nokit\""),
+            std::string::npos);
+  EXPECT_NE(message_of([] { corner_of_kit_csv("models/reference..csv", ""); }).find("--corner must name the corner"),
+            std::string::npos);
+  EXPECT_NE(message_of([] { judge_kit_medians(read_kit_medians(cases + "hand.csv"), 25, {}, "nokit"); })
+                .find("hand.csv: unknown corner \"nokit\""),
+            std::string::npos);
+}
+
+// INVx1 R: 5, 10, 20 and 40 percent, median 15. NAND2xp5 R: 30, 26 and 50 percent, median 30. Flavour R over the
+// seven entries: 26 percent.
+TEST(KitMedian, FastCornerFileNamesItsCorner) {
+  std::ostringstream out;
+  EXPECT_EQ(run_kit_median(cases + "reference.ff.csv", locked_limits, {"INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"},
+                           "", out),
+            1);
+  const std::string text = out.str();
+  EXPECT_NE(text.find("Kit median per cell and flavour at corner ff of " + cases + "reference.ff.csv, bound 25 %"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("INVx1_ASAP7_75t_R           4     15.00  pass"), std::string::npos) << text;
+  EXPECT_NE(text.find("  NAND2xp5_ASAP7_75t_R at ff: median 30.00 % of 3 entries, above 25 %"), std::string::npos)
+      << text;
+  EXPECT_NE(text.find("  flavour R at ff: median 26.00 % of 7 entries, above 25 %"), std::string::npos) << text;
+  EXPECT_NE(text.find("kit-median: corner ff: FAIL, 1 of 2 cells above 25 % or not compared, 1 of 1 flavour above "
+                      "25 %, worst flavour R at 26.00 %"),
+            std::string::npos)
+      << text;
+
+  std::ostringstream unused;
+  EXPECT_NE(message_of([&] {
+              run_kit_median(cases + "reference.ff.csv", locked_limits, {"INVx1_ASAP7_75t_R"}, "ss", unused);
+            }).find("the file is of corner ff, and --corner names ss"),
+            std::string::npos);
+  EXPECT_TRUE(unused.str().empty());
 }
 
 // GARBLED INPUTS
