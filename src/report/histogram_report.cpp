@@ -341,7 +341,7 @@ void corner_text(std::ostringstream& out, const CornerReport& data) {
 
   // FULL GRID
   const auto& grid = data.grid;
-  out << "### Full grid against BSIM-CMG\n\n";
+  out << "### Full grid against BSIM-CMG at " << corner << "\n\n";
   out << "Every entry of cell_rise, cell_fall, rise_transition and fall_transition of every timing group (the default "
          "arc and each `when` arc) of the "
       << grid.files.size() << " files in " << data.liberty << ", against the file of the same name in "
@@ -454,6 +454,7 @@ void corner_text(std::ostringstream& out, const CornerReport& data) {
 
   // FITS
   out << "### I-V and C-V errors of each card's fit at " << corner << "\n\n";
+  const std::string step = plain(1000 * data.iv_step, 6);
   out << "The model with the parameters of each card's file in " << data.models
       << " against the BSIM-CMG device runs of the fit (nfin = 1, l = 20 nm, " << data.card_file << " at "
       << plain(data.corner.nom_temperature) << " C, type-normalised voltages up to " << plain(data.corner.nom_voltage)
@@ -462,9 +463,10 @@ void corner_text(std::ostringstream& out, const CornerReport& data) {
       << " of them in ngspice and the rest from the cache, and read back the deck of every run to hold its card "
          "file and .temp to the corner's. An I-V error is I_D of the model over I_D of BSIM-CMG less 1 at every point "
          "above "
-      << plain(fit::relative_floor * 1e9) << " nA, on the 50 mV fit grid (fit points) and at the 25 mV offsets "
-         "(held-back points), source and drain exchanged included. A C-V error is the same ratio for cgg, cgs and "
-         "cgd on the 100 mV grid.\n\n";
+      << plain(fit::relative_floor * 1e9) << " nA of the " << step
+      << " mV grid of the runs, source and drain exchanged included. The fit points lie on every other grid line in "
+         "both voltages, and the held-back points are the rest. A C-V error is the same ratio for cgg, cgs and cgd on the "
+      << plain(1000 * data.cv_step, 6) << " mV grid.\n\n";
   out << "| Card | Parameter file | I-V fit points, median / worst | Worst fit point | I-V held-back points, median "
          "/ worst | Worst held-back point | C-V, median / worst | Worst C-V point |\n";
   out << "| --- | --- | --- | --- | --- | --- | --- | --- |\n";
@@ -638,6 +640,11 @@ void write_report(const ReportInputs& inputs, std::ostream& log) {
     corner.device_runs = static_cast<int>(3 * cards.size());
     corner.simulations = pool.simulations();
     corner.simulator = measurements.front().simulator;
+    std::vector<double> iv_gates, cv_gates;
+    for (const auto& point : measurements.front().iv) iv_gates.push_back(point.vg);
+    for (const auto& point : measurements.front().cv) cv_gates.push_back(point.vg);
+    corner.iv_step = grid_step(iv_gates, "the I-V points of " + cards.front() + " at " + input.corner);
+    corner.cv_step = grid_step(cv_gates, "the C-V points of " + cards.front() + " at " + input.corner);
     for (std::size_t c = 0; c < cards.size(); ++c) {
       corner.cards.push_back(card_section(card_errors(parameters[c].core, measurements[c]), files[c]));
       corner.departures.push_back(departure_curve(measurements[c], parameters[c].extracted));

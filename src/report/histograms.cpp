@@ -504,6 +504,16 @@ void check_device_deck(const std::string& text, const std::string& deck, const k
   }
 }
 
+double grid_step(const std::vector<double>& values, const std::string& what) {
+  std::vector<double> sorted = values;
+  std::sort(sorted.begin(), sorted.end());
+  sorted.erase(std::unique(sorted.begin(), sorted.end()), sorted.end());
+  if (sorted.size() < 2) throw ReportError(what + ": fewer than two distinct values, so no grid step");
+  double step = sorted[1] - sorted[0];
+  for (std::size_t at = 2; at < sorted.size(); ++at) step = std::min(step, sorted[at] - sorted[at - 1]);
+  return step;
+}
+
 // SUMMARY OVER CORNERS
 std::vector<std::string> worst_corners(const std::vector<CornerFigure>& figures, const std::string& what) {
   if (figures.empty()) throw ReportError(what + ": no corner to compare");

@@ -186,6 +186,10 @@ std::vector<std::string> parse_corners(const std::string& list);
 void check_device_deck(const std::string& text, const std::string& deck, const kit::Corner& corner,
                        const std::filesystem::path& card_file);
 
+// The least gap between the distinct values, as the grid step of the device runs that the text names. Fewer than
+// two distinct values is an error naming `what`.
+double grid_step(const std::vector<double>& values, const std::string& what);
+
 // SUMMARY OVER CORNERS
 struct CornerFigure {
   std::string corner;
@@ -250,6 +254,8 @@ struct CornerReport {
   std::vector<CardSection> cards;
   std::vector<DepartureCurve> departures;
   std::string simulator;     // ngspice release of the device runs
+  double iv_step = 0;        // V, of the I-V grid, whose every other point is fitted
+  double cv_step = 0;        // V
   int device_runs = 0;       // decks of the device measurements
   int simulations = 0;       // of them, runs started rather than read from the cache
   std::string plots;         // folder of the PNG files

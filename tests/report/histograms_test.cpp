@@ -4,6 +4,7 @@
 
 #include <algorithm>
 
+#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <functional>
@@ -175,7 +176,9 @@ eracm::kit::Corner kit_corner(const std::string& name, double voltage, double te
   corner.name = name;
   corner.nom_voltage = voltage;
   corner.nom_temperature = temperature;
-  corner.header = "asap7sc7p5t_INVBUF_RVT_" + name + "_nldm_220122.lib";
+  std::string tag = name;
+  for (auto& letter : tag) letter = static_cast<char>(std::toupper(static_cast<unsigned char>(letter)));
+  corner.header = "asap7sc7p5t_INVBUF_RVT_" + tag + "_nldm_220122.lib";
   return corner;
 }
 
@@ -211,6 +214,8 @@ CornerReport small_corner() {
   curve.curve = curve.table;
   data.departures.push_back(curve);
   data.simulator = "ngspice-45";
+  data.iv_step = 0.025;
+  data.cv_step = 0.1;
   data.device_runs = 3;
   data.plots = "build/reports/tt";
   return data;
@@ -666,6 +671,11 @@ TEST(HistogramReport, TextNamesItsRunsAndMisses) {
   EXPECT_NE(text.find("tests/cases/report/kit_entries.csv"), std::string::npos);
   EXPECT_NE(text.find("(nfin = 1, l = 20 nm, 7nm_TT.pm at 25 C, type-normalised voltages up to 0.7 V, ngspice-45)"),
             std::string::npos);
+  EXPECT_NE(text.find(" nA of the 25 mV grid of the runs, source and drain exchanged included. The fit points lie on "
+                      "every other grid line in both voltages, and the held-back points are the rest."),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("cgd on the 100 mV grid."), std::string::npos);
   EXPECT_NE(text.find("| nmos_rvt | models/tt/R_n.param | 2 points, 5.50 % / -9.00 % | V_G = 0.15 V, V_D = 0.7 V |"),
             std::string::npos);
 
@@ -856,6 +866,14 @@ TEST(Corners, DeviceDeckRunsTheCornersCardsAndTemperature) {
   fails(no_cards, "includes no card file");
 }
 
+TEST(Corners, GridStepOfTheRuns) {
+  EXPECT_NEAR(grid_step({0.7, 0, 0.35, 0.7, 0.025, 0.05}, "case"), 0.025, 1e-15);
+  EXPECT_NEAR(grid_step({0.1, 0.3, 0.2}, "case"), 0.1, 1e-15);
+  EXPECT_NE(message_of([] { grid_step({0.7, 0.7}, "the C-V points"); }).find("the C-V points: fewer than two"),
+            std::string::npos);
+  EXPECT_THROW(grid_step({}, "case"), ReportError);
+}
+
 // SUMMARY OVER CORNERS
 TEST(WorstCorner, GreatestMagnitudeInBothOrders) {
   EXPECT_EQ(worst_corners({{"tt", 1.5}, {"ff", 2.5}}, "case"), std::vector<std::string>{"ff"});
@@ -950,8 +968,8 @@ TEST(Summary, TextHasTheTableAndASectionACorner) {
   data.summary = summarise_corners(data.corners);
   const std::string text = report_text(data, plots_of(data));
   EXPECT_NE(text.find("for the corners tt and ff from"), std::string::npos);
-  EXPECT_NE(text.find("| tt | 0.7 V | 25 C | asap7sc7p5t_INVBUF_RVT_tt_nldm_220122.lib |\n"
-                      "| ff | 0.77 V | 0 C | asap7sc7p5t_INVBUF_RVT_ff_nldm_220122.lib |\n"),
+  EXPECT_NE(text.find("| tt | 0.7 V | 25 C | asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib |\n"
+                      "| ff | 0.77 V | 0 C | asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib |\n"),
             std::string::npos)
       << text;
   EXPECT_NE(text.find("| Flavour | Figure | tt | ff | Worst corner |\n| --- | --- | ---: | ---: | --- |\n"
