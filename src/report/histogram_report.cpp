@@ -7,6 +7,7 @@
 #include <iomanip>
 #include <map>
 #include <ostream>
+#include <set>
 #include <sstream>
 
 #include "fit/fit.h"
@@ -309,13 +310,30 @@ void summary_text(std::ostringstream& out, const ReportData& data) {
   out << "## Summary over corners\n\n";
   out << "The supply and temperature of each corner are the nom_voltage and nom_temperature of the kit's NLDM "
          "headers of its cells, which agree over every file read.\n\n";
-  out << "| Corner | Supply | Temperature | First kit header read |\n";
-  out << "| --- | ---: | ---: | --- |\n";
+  out << "| Corner | Supply | Temperature | Our files | Cells of the kit comparison | First kit header read |\n";
+  out << "| --- | ---: | ---: | ---: | ---: | --- |\n";
   for (const auto& corner : data.corners) {
     out << "| " << corner.corner.name << " | " << plain(corner.corner.nom_voltage) << " V | "
-        << plain(corner.corner.nom_temperature) << " C | " << corner.corner.header.filename().string() << " |\n";
+        << plain(corner.corner.nom_temperature) << " C | " << corner.grid.files.size() << " | "
+        << corner.kit.medians.cells.size() << " | " << corner.corner.header.filename().string() << " |\n";
   }
   out << "\n";
+
+  // A cell that one corner has and another lacks changes what the figures pool.
+  std::set<std::string> every_file;
+  for (const auto& corner : data.corners) every_file.insert(corner.grid.files.begin(), corner.grid.files.end());
+  bool uneven = false;
+  for (const auto& corner : data.corners) {
+    std::vector<std::string> lacking;
+    for (const auto& file : every_file) {
+      if (!std::binary_search(corner.grid.files.begin(), corner.grid.files.end(), file)) lacking.push_back(file);
+    }
+    if (!lacking.empty()) {
+      out << "- " << corner.liberty << " lacks " << listed(lacking) << ", which another corner has.\n";
+      uneven = true;
+    }
+  }
+  if (uneven) out << "\n";
 
   out << "The full grid figures pool the delay and slew entries of a flavour against BSIM-CMG. The kit median pools "
          "the same kinds against the kit's tables, as the sign-off's median does. The worst corner of a row is the one "
@@ -328,10 +346,27 @@ void summary_text(std::ostringstream& out, const ReportData& data) {
   out << " --- |\n";
   for (const auto& row : data.summary) {
     out << "| " << kit::suffix(row.flavour) << " | " << row.figure << " |";
-    for (const auto& figure : row.figures) out << " " << percent(figure.value, row.figure == "full grid worst") << " |";
+    for (const auto& corner : data.corners) {
+      const auto figure = std::find_if(row.figures.begin(), row.figures.end(),
+                                       [&](const CornerFigure& each) { return each.corner == corner.corner.name; });
+      out << " " << (figure == row.figures.end() ? "-" : percent(figure->value, row.figure == "full grid worst"))
+          << " |";
+    }
     out << " " << listed(row.worst) << " |\n";
   }
   out << "\n";
+  for (const auto& row : data.summary) {
+    for (const auto& name : row.absent) {
+      const auto corner = std::find_if(data.corners.begin(), data.corners.end(),
+                                       [&](const CornerReport& each) { return each.corner.name == name; });
+      const std::string& source = row.figure == "kit median" ? corner->kit.source : corner->liberty;
+      out << "- " << kit::suffix(row.flavour) << " " << row.figure << " at " << name << ": " << source
+          << " holds no entry of the flavour, so the worst corner of the row is of the others.\n";
+    }
+  }
+  if (std::any_of(data.summary.begin(), data.summary.end(), [](const SummaryRow& row) { return !row.absent.empty(); })) {
+    out << "\n";
+  }
 }
 
 void corner_text(std::ostringstream& out, const CornerReport& data) {

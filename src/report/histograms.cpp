@@ -535,43 +535,35 @@ std::vector<SummaryRow> summarise_corners(const std::vector<CornerReport>& corne
   if (corners.empty()) throw ReportError("a summary over no corner");
   std::vector<SummaryRow> rows;
   for (const auto flavour : flavours()) {
-    SummaryRow median{flavour, "full grid median", {}, {}};
-    SummaryRow worst{flavour, "full grid worst", {}, {}};
-    SummaryRow kit_median{flavour, "kit median", {}, {}};
+    SummaryRow median{flavour, "full grid median", {}, {}, {}};
+    SummaryRow worst{flavour, "full grid worst", {}, {}, {}};
+    SummaryRow kit_median{flavour, "kit median", {}, {}, {}};
     for (const auto& corner : corners) {
+      const std::string& name = corner.corner.name;
       const auto grid = std::find_if(corner.grid.flavours.begin(), corner.grid.flavours.end(),
                                      [&](const GridFlavour& pooled) { return pooled.flavour == flavour; });
       const auto kit = std::find_if(corner.kit.medians.flavours.begin(), corner.kit.medians.flavours.end(),
                                     [&](const FlavourMedian& pooled) { return pooled.flavour == flavour; });
-      const bool in_grid = grid != corner.grid.flavours.end();
-      const bool in_kit = kit != corner.kit.medians.flavours.end();
-      if (in_grid) {
-        median.figures.push_back({corner.corner.name, grid->histogram.median});
-        worst.figures.push_back({corner.corner.name, grid->histogram.worst});
+      if (grid != corner.grid.flavours.end()) {
+        median.figures.push_back({name, grid->histogram.median});
+        worst.figures.push_back({name, grid->histogram.worst});
+      } else {
+        median.absent.push_back(name);
+        worst.absent.push_back(name);
       }
-      if (in_kit) kit_median.figures.push_back({corner.corner.name, 100 * kit->median});
-      if (in_grid != in_kit) {
-        throw ReportError("corner " + corner.corner.name + ": flavour " + kit::suffix(flavour) + " is in " +
-                          (in_grid ? corner.liberty : corner.kit.source) + " and not in " +
-                          (in_grid ? corner.kit.source : corner.liberty));
-      }
-    }
-    if (median.figures.empty()) continue;
-    if (median.figures.size() != corners.size()) {
-      for (const auto& corner : corners) {
-        const auto named = [&](const CornerFigure& figure) { return figure.corner == corner.corner.name; };
-        const bool present = std::any_of(median.figures.begin(), median.figures.end(), named);
-        if (!present) {
-          throw ReportError("corner " + corner.corner.name + ": " + corner.liberty + " holds no cell of flavour " +
-                            kit::suffix(flavour) + ", which another corner holds");
-        }
+      if (kit != corner.kit.medians.flavours.end()) {
+        kit_median.figures.push_back({name, 100 * kit->median});
+      } else {
+        kit_median.absent.push_back(name);
       }
     }
     for (auto* row : {&median, &worst, &kit_median}) {
+      if (row->figures.empty()) continue;
       row->worst = worst_corners(row->figures, kit::suffix(flavour) + " " + row->figure);
       rows.push_back(*row);
     }
   }
+  if (rows.empty()) throw ReportError("no flavour has a figure at any corner");
   return rows;
 }
 

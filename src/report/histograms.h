@@ -261,16 +261,17 @@ struct CornerReport {
   std::string plots;         // folder of the PNG files
 };
 
-// One row of the summary: a figure of one flavour at every corner, and the worst corners.
+// One row of the summary: a figure of one flavour at the corners that hold the flavour, and the worst of them.
 struct SummaryRow {
   kit::Flavour flavour = kit::Flavour::R;
   std::string figure;  // full grid median, full grid worst, kit median
   std::vector<CornerFigure> figures;
   std::vector<std::string> worst;
+  std::vector<std::string> absent;  // corners whose files hold no entry of the flavour
 };
 
-// For each flavour, in order R, L, SL, the full grid median and worst and the kit median. A flavour that one corner
-// holds and another does not is an error naming the corner.
+// For each flavour, in order R, L, SL, the full grid median and worst and the kit median. A figure that no corner
+// has forms no row, and a report where no row remains is an error.
 std::vector<SummaryRow> summarise_corners(const std::vector<CornerReport>& corners);
 
 struct ReportData {

@@ -951,13 +951,33 @@ TEST(Summary, FiguresAndWorstCornerOfEachFlavourInBothOrders) {
   }
 }
 
-TEST(Summary, FlavourMissingAtOneCornerFails) {
+// A corner whose files hold no L cell shows no L figure, says so, and leaves the worst corner to the others.
+TEST(Summary, FlavourMissingAtOneCornerIsShownAndNamed) {
   CornerReport fast = fast_corner();
   fast.grid = summarise_grid({entry("INVx1_ASAP7_75t_R", "cell_rise", 106, 100)});
-  const std::string message = message_of([&] { summarise_corners({small_corner(), fast}); });
-  EXPECT_NE(message.find("corner ff: flavour L is in tests/cases/report/kit_entries.csv and not in liberty/ff"),
+  fast.grid.files = {"INVx1_ASAP7_75t_R.lib"};
+  ReportData data = small_report();
+  data.corners.push_back(fast);
+  data.summary = summarise_corners(data.corners);
+  ASSERT_EQ(data.summary.size(), 6u);
+  const SummaryRow& low = data.summary[3];
+  EXPECT_EQ(low.flavour, Flavour::L);
+  EXPECT_EQ(low.figure, "full grid median");
+  EXPECT_EQ(low.absent, std::vector<std::string>{"ff"});
+  EXPECT_EQ(low.worst, std::vector<std::string>{"tt"});
+  EXPECT_TRUE(data.summary[5].absent.empty());  // the kit comparison of ff holds L
+
+  const std::string text = report_text(data, plots_of(data));
+  EXPECT_NE(text.find("| L | full grid median | 7.50 % | - | tt |\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("- L full grid median at ff: liberty/ff holds no entry of the flavour, so the worst corner of "
+                      "the row is of the others.\n"),
             std::string::npos)
-      << message;
+      << text;
+  EXPECT_NE(text.find("- liberty/ff lacks INVx1_ASAP7_75t_L.lib, which another corner has.\n"), std::string::npos)
+      << text;
+  EXPECT_NE(text.find("| ff | 0.77 V | 0 C | 1 | 3 | asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib |"), std::string::npos)
+      << text;
+
   EXPECT_NE(message_of([] { summarise_corners({}); }).find("no corner"), std::string::npos);
 }
 
@@ -968,8 +988,8 @@ TEST(Summary, TextHasTheTableAndASectionACorner) {
   data.summary = summarise_corners(data.corners);
   const std::string text = report_text(data, plots_of(data));
   EXPECT_NE(text.find("for the corners tt and ff from"), std::string::npos);
-  EXPECT_NE(text.find("| tt | 0.7 V | 25 C | asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib |\n"
-                      "| ff | 0.77 V | 0 C | asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib |\n"),
+  EXPECT_NE(text.find("| tt | 0.7 V | 25 C | 2 | 3 | asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib |\n"
+                      "| ff | 0.77 V | 0 C | 2 | 3 | asap7sc7p5t_INVBUF_RVT_FF_nldm_220122.lib |\n"),
             std::string::npos)
       << text;
   EXPECT_NE(text.find("| Flavour | Figure | tt | ff | Worst corner |\n| --- | --- | ---: | ---: | --- |\n"
@@ -991,6 +1011,8 @@ TEST(Summary, TextHasTheTableAndASectionACorner) {
   EXPECT_NE(text.find("of the 2 files in liberty/ff, against"), std::string::npos);
   EXPECT_NE(text.find("INVx1_ASAP7_75t_R/ff/delay/A-Y/rise"), std::string::npos);
   EXPECT_NE(text.find("16 plots were drawn."), std::string::npos);
+  EXPECT_EQ(text.find(" lacks "), std::string::npos);
+  EXPECT_EQ(text.find("holds no entry of the flavour"), std::string::npos);
   EXPECT_NE(message_of([&] { report_text(data, {plan_plots(data.corners[0])}); }).find("do not match"),
             std::string::npos);
 }
