@@ -854,6 +854,12 @@ TEST(Corners, DeviceDeckRunsTheCornersCardsAndTemperature) {
   std::string typical_temperature = deck;
   typical_temperature.replace(typical_temperature.find(".temp 0"), 7, ".temp 25");
   fails(typical_temperature, "runs at .temp 25, where the corner is at 0 C");
+  std::string written_otherwise = deck;
+  written_otherwise.replace(written_otherwise.find(".temp 0"), 7, ".TEMP 0.0");
+  EXPECT_NO_THROW(check_device_deck(written_otherwise, "sweep_nmos_rvt", fast, cards));
+  std::string just_off = deck;
+  just_off.replace(just_off.find(".temp 0"), 7, ".temp 1e-6");
+  fails(just_off, "runs at .temp 1e-6, where the corner is at 0 C");
   std::string no_temperature = deck;
   no_temperature.erase(no_temperature.find(".temp 0"), 8);
   fails(no_temperature, "has no .temp line");
