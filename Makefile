@@ -37,7 +37,7 @@ all: build
 # The report reads the sign-off's arcs items and its comparison with the kit's tables, so those two checks run first.
 report: build
 	signoff run signoff/eracm.toml --only arcs,reference
-	$(ERACM) report -j $(JOBS) --reference-liberty $(REFERENCE)
+	$(ERACM) report -j $(JOBS) --corners "$(CORNERS)" --reference-liberty $(REFERENCE)
 
 # CELLS LEFT OUT
 # The cells that stand in the pending list are characterised apart, in their own run folders and cache, and

@@ -4,22 +4,30 @@ eracm fits the current-based MOS model of "A Current-Based Model for the MOS Tra
 
 | Output | Where |
 | --- | --- |
-| Parameter files, one a flavour and polarity | `models/<flavour>_<polarity>.param` |
-| ngspice model cards of the fitted model | `models/eracm_tt.lib` |
+| Parameter files, one a flavour and polarity | `models/<corner>/<flavour>_<polarity>.param` |
+| ngspice model cards of the fitted model | `models/<corner>/eracm_<corner>.lib` |
 | Verilog-A model, compiled by OpenVAF | `va/eracm.va`, `build/release/eracm.osdi` |
-| Extraction and fit report | `reports/extraction.md` |
-| gm/I_D tables against i_f and V_DS, one a card | `reports/gmid/<flavour>_<polarity>.csv` |
-| Liberty, one file a cell and flavour | `liberty/tt/<cell>.lib` |
-| Error histograms | `reports/histograms.md`, with PNG plots in `build/reports/` |
-| Liberty, one library a flavour, from the committed files | `build/liberty/eracm_<flavour>_tt.lib` |
-| Four-bit adder, c17 and four-to-one multiplexer mapped by Yosys onto each flavour library | `build/paths/<flavour>/<top>.v` |
-| Timed paths of the three designs, OpenSTA against ngspice | `reports/paths.md` |
-| Study of the pin capacitance definitions on the timed paths | `reports/pin_capacitance.md` |
-| Liberty of the same cells run with the kit's BSIM-CMG cards | `build/reference/liberty/tt/<cell>.lib` |
+| Extraction and fit report | `reports/<corner>/extraction.md` |
+| gm/I_D tables against i_f and V_DS, one a card | `reports/<corner>/gmid/<flavour>_<polarity>.csv` |
+| Liberty, one file a cell and flavour | `liberty/<corner>/<cell>.lib` |
+| Error histograms of every corner | `reports/histograms.md`, with PNG plots in `build/reports/` |
+| Liberty, one library a flavour and corner, from the committed files | `build/liberty/eracm_<flavour>_<corner>.lib` |
+| Four-bit adder, c17 and four-to-one multiplexer mapped by Yosys onto each flavour library of TT | `build/paths/<flavour>/<top>.v` |
+| Timed paths of the three designs at every corner, OpenSTA against ngspice | `reports/paths.md` |
+| Study of the pin capacitance definitions on the timed paths at TT | `reports/pin_capacitance.md` |
+| Liberty of the same cells run with the kit's BSIM-CMG cards | `build/reference/liberty/<corner>/<cell>.lib` |
 
 Each parameter file holds the model's core values as the card's parameters (`is`, `n`, `vt0` and our short-channel terms) and, in rows named `extracted_*`, the figures of the extraction on BSIM-CMG: I_S, n from g_ms/g_mg and from the V_P slope, V_T0, one `extracted_vp` row (V_G, V_P) for each crossing, the worst residual of the V_P line and the departure from the universal curve. The reader refits the V_P line to the rows and refuses a file whose line rows do not match them.
 
-The cells are AOI22xp5, OAI21xp5, MAJIxp5, XNOR2xp5, NAND3xp33, BUFx4, INVx1 and NAND2xp5 of the kit, each in R, L and SL (`signoff/eracm.toml`). A cell whose model misses the specification stays in that list, is absent from `liberty/tt/`, and stands in `signoff/pending` as `eracm:liberty:<cell>/tt/present` with its measured error. The main job writes every other cell.
+The cells are AOI22xp5, OAI21xp5, MAJIxp5, XNOR2xp5, NAND3xp33, BUFx4, INVx1 and NAND2xp5 of the kit, each in R, L and SL (`signoff/eracm.toml`), at the kit's three corners:
+
+| Corner | Kit cards | Supply | Temperature |
+| --- | --- | ---: | ---: |
+| tt | `7nm_TT.pm` | 0.7 V | 25 C |
+| ff | `7nm_FF.pm` | 0.77 V | 0 C |
+| ss | `7nm_SS.pm` | 0.63 V | 100 C |
+
+Each corner has its own sweeps, extraction, fit, cards, gm/I_D tables and Liberty files. The program reads a corner's supply and temperature from the headers of the kit's NLDM files of that corner, and refuses a corner whose files disagree. Where the kit holds a cell in two files of one corner (the RVT FF SIMPLE files dated 211120 and 250407), it takes the first by name if the two are equal byte for byte, and refuses them otherwise. A cell whose model misses the specification at a corner stays in the configuration, is absent from `liberty/<corner>/`, and stands in `signoff/pending` as `eracm:liberty:<cell>/<corner>/present` with its measured error. The main job writes every other cell.
 
 The model is described in `doc/model.md`, and the review of the plan in `doc/design_review.rst`. Items of the plan that are not built, and figures that are not met, are listed in `signoff/pending`.
 
@@ -27,16 +35,16 @@ The model is described in `doc/model.md`, and the review of the plan in `doc/des
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds the program and the model, then runs the main job: sweeps, extraction, fit, cards, gm/I_D tables and every Liberty file of the configuration, the same cells with the kit's BSIM-CMG cards into `build/reference/`, `make report`, `make study` and `make paths` |
+| `make` | builds the program and the model, then runs the main job at each corner (`make corner-tt`, `corner-ff`, `corner-ss`): sweeps, extraction, fit, cards, gm/I_D tables and every Liberty file of the configuration, and the same cells with the kit's BSIM-CMG cards into `build/reference/`; then `make report`, `make study` and `make paths` |
 | `make report` | `signoff run signoff/eracm.toml --only arcs,reference`, then `eracm report`, which writes `reports/histograms.md` and the plots |
 | `make study` | `eracm capacitance-study`: every definition of pin capacitance on the timed paths of the three designs, which writes `reports/pin_capacitance.md` and fails when the study chooses another definition than the one the Liberty files carry |
 | `make paths` | the flavour libraries, the mapping and the timed paths of the three designs, which write `reports/paths.md` (`make` runs it last) |
 | `make pin-check` | `eracm pin-check` on OAI21xp5_ASAP7_75t_R: the Table I pin capacitance of every pin, side state and edge against the charge drawn from the pin's source in a second simulation, within 2 percent |
-| `make test` | the test command: GoogleTest through ctest, the CI sample (INVx1 and NAND2xp5 in R, L and SL, NAND3xp33 and BUFx4 in R) rebuilt into `build/liberty/`, the flavour libraries and the mapping of the three designs, `make pin-check`, `signoff run signoff/eracm.toml`, the kit median of each written cell and flavour, and the pending list, which must name no accuracy check |
+| `make test` | the test command: GoogleTest through ctest, the CI sample rebuilt into `build/liberty/<corner>/` (at TT INVx1 and NAND2xp5 in R, L and SL, NAND3xp33 and BUFx4 in R; at FF and SS INVx1 and NAND2xp5 in R), the flavour libraries and the mapping of the three designs, `make pin-check`, `signoff run signoff/eracm.toml`, the kit median of each written cell and flavour at each corner, and the pending list, which must name no accuracy check |
 
 `make JOBS=N` sets the number of workers (default: every core). Each worker runs one ngspice at a time in its own folder under `build/run/`, and results are cached in `build/cache/` under a key that hashes the deck text, every file the deck loads and the whole `ngspice --version` output, so a rerun with nothing changed runs no simulation. `build/release/eracm jobs` prints the simulations that are not cached yet as shell lines, for a batch system.
 
-Every command prints its usage with `--help` (`build/release/eracm --help`, `build/release/eracm all --help`).
+The commands that run ngspice take `--corner tt`, `ff` or `ss` (default `tt`), and their `--models`, `--reports` and `--liberty` folders hold a folder a corner. Every command prints its usage with `--help` (`build/release/eracm --help`, `build/release/eracm all --help`).
 
 ## gm/I_D tables
 
@@ -57,15 +65,15 @@ The `rise_capacitance` and `fall_capacitance` of every input are the charge on t
 
 ## Mapping and timed paths
 
-`build/release/eracm flavour-libraries` merges every committed `liberty/tt/*_<flavour>.lib` into one library a flavour, `build/liberty/eracm_<flavour>_tt.lib`, because ABC refuses a library with fewer than three cells. OpenSTA must read each one with no warning (`sta/read_library.tcl`).
+`build/release/eracm flavour-libraries` merges every committed `liberty/<corner>/*_<flavour>.lib` into one library a flavour and corner, `build/liberty/eracm_<flavour>_<corner>.lib`, because ABC refuses a library with fewer than three cells. OpenSTA must read each one with no warning (`sta/read_library.tcl`).
 
-`build/release/eracm map` has Yosys map each design of `--designs` (default `"adder4 c17 mux4"`) from `tests/cases/designs/<top>.v` onto each flavour library (`sta/map.tcl`: `synth`, `abc -liberty`, `stat -liberty`) and writes `build/paths/<flavour>/<top>.v`, `<top>.json` and `<top>_stat.txt`. The designs are the four-bit ripple-carry adder, ISCAS-85 c17 and a four-to-one multiplexer. The check fails when the library lacks an inverter or a two-input gate of the AND class, when an instance is an internal Yosys gate or a cell outside the library, when Yosys warns, or when the mapped netlist differs from the design's reference function on one of its input vectors (512 for the adder, 32 for c17, 64 for the multiplexer). A top without a reference function fails.
+`build/release/eracm map` has Yosys map each design of `--designs` (default `"adder4 c17 mux4"`) from `tests/cases/designs/<top>.v` onto each flavour library of TT (`sta/map.tcl`: `synth`, `abc -liberty`, `stat -liberty`) and writes `build/paths/<flavour>/<top>.v`, `<top>.json` and `<top>_stat.txt`. The designs are the four-bit ripple-carry adder, ISCAS-85 c17 and a four-to-one multiplexer. The check fails when the library lacks an inverter or a two-input gate of the AND class, when an instance is an internal Yosys gate or a cell outside the library, when Yosys warns, or when the mapped netlist differs from the design's reference function on one of its input vectors (512 for the adder, 32 for c17, 64 for the multiplexer). A top without a reference function fails.
 
-`build/release/eracm paths --designs "adder4 c17 mux4"` times the paths of `sta/<top>_paths.txt` on each mapped design. Each path switches one input and holds the others at levels for which the output switches with it, as `set_case_analysis` in OpenSTA (`sta/paths.tcl`) and as DC sources in ngspice. The lists cover every input and output pair that a vector can sensitise, and a pair whose side states can take different gates has a vector for each. Both edges of each path are timed with a 20 ps input transition and 2.88 fF on every output, points of the kit's grid. ngspice runs the same mapped netlist on the kit's `.sp` subcircuits, once with BSIM-CMG and once with the eracm cards, with a straight input ramp, and the delay runs from 50 percent of the input to the last 50 percent crossing of the output. A path whose output does not switch in ngspice fails with its vector named.
+`build/release/eracm paths --designs "adder4 c17 mux4"` times the paths of `sta/<top>_paths.txt` on each mapped design at each corner of `--corners` (default `"tt ff ss"`), with that corner's flavour library, kit cards, eracm cards, supply and temperature. The netlists are those mapped at TT, as a timing engineer times one netlist at every corner. Each path switches one input and holds the others at levels for which the output switches with it, as `set_case_analysis` in OpenSTA (`sta/paths.tcl`) and as DC sources in ngspice. The lists cover every input and output pair that a vector can sensitise, and a pair whose side states can take different gates has a vector for each. Both edges of each path are timed with a 20 ps input transition and 2.88 fF on every output, points of the kit's grid. ngspice runs the same mapped netlist on the kit's `.sp` subcircuits, once with BSIM-CMG and once with the eracm cards, with a straight input ramp, and the delay runs from 50 percent of the input to the last 50 percent crossing of the output. A path whose output does not switch in ngspice fails with its vector named.
 
-For each flavour the command prints the worst and median errors over every path of the listed designs (`worst_<flavour>_pct`, `median_<flavour>_pct` and the same for the eracm cards) and the worst of each design (`<top>_worst_<flavour>_pct`), as magnitudes. `--report` writes the tables by design and flavour and names the designs that the sign-off bench gates, read from its command in `signoff/eracm.toml` (`--configuration`), and `--misses` prints each path and input edge beyond 10 percent as a row of `signoff/pending`, keyed `eracm-tests:paths:<top>/<path>/<input edge>/<flavour>`.
+For each flavour the command prints the worst and median errors over every path of the listed designs (`worst_<flavour>_pct`, `median_<flavour>_pct` and the same for the eracm cards) and the worst of each design (`<top>_worst_<flavour>_pct`), as magnitudes. `--report` writes the tables by design and flavour and names the designs that the sign-off bench gates, read from its command in `signoff/eracm.toml` (`--configuration`), and `--misses` prints each path and input edge beyond 10 percent as a row of `signoff/pending`, keyed `eracm-tests:paths:<top>/<path>/<input edge>/<flavour>/<corner>`.
 
-The sign-off runs the same command as its `paths` bench with the gated designs named by `--designs` in `signoff/eracm.toml`, and holds the worst STA error of each flavour against BSIM-CMG to 10 percent. The gate holds the adder and the multiplexer. c17 joins it once every path meets 10 percent in every flavour; until then its missing paths stand in `signoff/pending` as listed cases. Outside the bench, `eracm paths` fails when a gated design among those it times misses, and names any other design that misses.
+The sign-off runs the same command as its `paths` bench once a corner, with the gated designs named by `--designs` in `signoff/eracm.toml`, and holds the worst STA error of each flavour against BSIM-CMG to 10 percent at every corner. The bench takes its corner from `SIGNOFF_CORNER` and fails on a corner it does not know, or when `SIGNOFF_VDD` or `SIGNOFF_TEMP` differ from the kit's header of that corner. The gate holds the adder and the multiplexer. c17 joins it once every path meets 10 percent in every flavour; until then its missing paths stand in `signoff/pending` as listed cases. Outside the bench, `eracm paths` fails when a gated design among those it times misses, and names any other design that misses.
 
 ## Sign-off
 
