@@ -1,6 +1,6 @@
 eracm C-V grid of {{card}} from the BSIM-CMG operating point
 .include {{model_file}}
-.temp 25
+.temp {{temperature}}
 
 * TYPE-NORMALISED BIAS
 * Every node sits at rail + gain * (its normalised source), so a p-type card (rail at the supply, gain -1)

@@ -1,6 +1,6 @@
 eracm I-V grid of {{card}}, normal and with source and drain exchanged
 .include {{model_file}}
-.temp 25
+.temp {{temperature}}
 
 * TYPE-NORMALISED BIAS
 * Every node sits at rail + gain * (its normalised source), so a p-type card (rail at the supply, gain -1)

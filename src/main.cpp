@@ -122,17 +122,18 @@ struct GmidInputs {
   double level = 0;
   double gm_over_id = 0;
   double vds = 0;
-  fs::path tables = "reports/gmid";
+  std::string corner = "tt";
+  fs::path reports = "reports";  // <corner>/gmid holds the tables
 };
 
 // The tables of the parameter files, with the extracted values that each file holds.
 void write_gmid_tables(run::Pool& pool, const kit::Paths& paths, const std::vector<fs::path>& files,
-                       double nom_voltage, const fs::path& folder, const std::string& line) {
+                       const kit::Corner& corner, const fs::path& folder, const std::string& line) {
   std::vector<gmid::Card> cards;
   for (const auto& file : files) {
     cards.push_back({file, fit::read_extraction_data(file)});
   }
-  gmid::write_tables(pool, paths, cards, folder, nom_voltage, line);
+  gmid::write_tables(pool, paths, cards, folder, corner, line);
   for (const auto& file : files) {
     std::cout << "gm/I_D table " << (folder / gmid::table_file_name(fit::card_of_parameter_file(file))).string()
               << "\n";
@@ -149,16 +150,15 @@ int gmid_tables(const Arguments& arguments) {
       files.push_back(arguments.model_folder() / fit::parameter_file_name(card));
     }
   }
-  write_gmid_tables(pool, paths, files, kit::read_corner(paths, arguments.corner_name).nom_voltage,
-                    arguments.report_folder() / "gmid",
-                    arguments.line);
+  write_gmid_tables(pool, paths, files, kit::read_corner(paths, arguments.corner_name),
+                    arguments.report_folder() / "gmid", arguments.line);
   std::cout << "eracm: " << pool.simulations() << " ngspice runs, " << pool.retries() << " retried\n";
   return 0;
 }
 
 int gmid_look_up(const GmidInputs& inputs, bool inverse) {
   const std::string card = fit::card_of_parameter_file(inputs.card + ".param");
-  const fs::path file = inputs.tables / gmid::table_file_name(card);
+  const fs::path file = inputs.reports / inputs.corner / "gmid" / gmid::table_file_name(card);
   const auto table = gmid::read_table(file);
   const auto row =
       inverse ? gmid::inverse(table, inputs.gm_over_id, inputs.vds) : gmid::look_up(table, inputs.level, inputs.vds);
@@ -178,8 +178,7 @@ int gmid_look_up(const GmidInputs& inputs, bool inverse) {
 // FIT
 std::vector<fs::path> fit_models(run::Pool& pool, const kit::Paths& paths, const Arguments& arguments) {
   const auto cards = cards_of(arguments.cells);
-  const double nom_voltage = arguments.corner.nom_voltage;
-  const auto results = fit::fit_cards(pool, paths, cards, nom_voltage);
+  const auto results = fit::fit_cards(pool, paths, cards, arguments.corner);
 
   fs::create_directories(arguments.model_folder());
   fs::create_directories(arguments.report_folder());
@@ -190,7 +189,7 @@ std::vector<fs::path> fit_models(run::Pool& pool, const kit::Paths& paths, const
   }
   fit::write_model_cards(arguments.card_library(), files, arguments.line);
   fit::write_extraction_report(arguments.report_folder() / "extraction.md", results, arguments.line);
-  write_gmid_tables(pool, paths, files, nom_voltage, arguments.report_folder() / "gmid", arguments.line);
+  write_gmid_tables(pool, paths, files, arguments.corner, arguments.report_folder() / "gmid", arguments.line);
 
   for (const auto& result : results) {
     std::cout << result.card << ": I_S " << result.measured.is << " A, n " << result.measured.n_ratio << " and "
@@ -504,12 +503,12 @@ int check_pin_capacitance(run::Pool& pool, const kit::Paths& paths, const Argume
 // JOBS
 int list_jobs(run::Pool& pool, const kit::Paths& paths, const Arguments& arguments) {
   const auto cards = cards_of(arguments.cells);
-  const double nom_voltage = arguments.corner.nom_voltage;
+  const auto& corner = arguments.corner;
   std::vector<run::Job> jobs;
   for (const auto& card : cards) {
-    jobs.push_back(fit::sweep_job(paths, card, nom_voltage, nom_voltage, fit::gate_voltages(nom_voltage)));
-    jobs.push_back(fit::iv_job(paths, card, nom_voltage));
-    jobs.push_back(fit::cv_job(paths, card, nom_voltage));
+    jobs.push_back(fit::sweep_job(paths, card, corner, corner.nom_voltage, fit::gate_voltages(corner.nom_voltage)));
+    jobs.push_back(fit::iv_job(paths, card, corner));
+    jobs.push_back(fit::cv_job(paths, card, corner));
   }
 
   // The gm/I_D decks follow the extraction of each parameter file, so they too wait for the fit.
@@ -520,7 +519,7 @@ int list_jobs(run::Pool& pool, const kit::Paths& paths, const Arguments& argumen
                 << " is not listed\n";
       continue;
     }
-    jobs.push_back(gmid::points_job(paths, card, nom_voltage, gmid::table_plan(fit::read_extraction_data(file))));
+    jobs.push_back(gmid::points_job(paths, card, corner, gmid::table_plan(fit::read_extraction_data(file), corner)));
   }
 
   // Cell decks name the fitted cards, so they can be listed only once the cards exist.
@@ -628,12 +627,18 @@ int main(int count, char** values) {
   auto* target_option = look_up->add_option("--gm-id", gmid_inputs.gm_over_id, "target BSIM-CMG gm/I_D, 1/V");
   level_option->excludes(target_option);
   look_up->add_option("--vds", gmid_inputs.vds, "V_DS in type-normalised volts")->required();
-  look_up->add_option("--tables", gmid_inputs.tables, "folder of the tables")->capture_default_str();
+  look_up->add_option("--corner", gmid_inputs.corner, "kit corner: tt, ff or ss")
+      ->check(CLI::IsMember({"tt", "ff", "ss"}))
+      ->capture_default_str();
+  look_up->add_option("--reports", gmid_inputs.reports, "its <corner>/gmid folder holds the tables")
+      ->capture_default_str();
   commands["gmid"] = look_up;
 
   auto* playback = app.add_subcommand("gmid-playback", "the sign-off bench: interpolated gm/I_D against fresh "
                                                        "BSIM-CMG operating points");
-  playback->add_option("--tables", gmid_inputs.tables, "folder of the tables")->capture_default_str();
+  playback->add_option("--reports", gmid_inputs.reports, "its <corner>/gmid folder holds the tables of the corner "
+                                                        "that SIGNOFF_CORNER names")
+      ->capture_default_str();
   commands["gmid-playback"] = playback;
 
   LibraryInputs library_inputs;
@@ -731,7 +736,7 @@ int main(int count, char** values) {
     if (arguments.command == "paths") return time_paths(path_inputs, path_options, arguments.line);
     if (arguments.command == "capacitance-study") return study_capacitance(study_inputs, study_options, arguments.line);
     if (arguments.command == "gmid-tables") return gmid_tables(arguments);
-    if (arguments.command == "gmid-playback") return gmid::run_playback(gmid_inputs.tables, std::cout, std::cerr);
+    if (arguments.command == "gmid-playback") return gmid::run_playback(gmid_inputs.reports, std::cout, std::cerr);
     if (arguments.command == "gmid") {
       if (level_option->count() + target_option->count() != 1) {
         std::cerr << "eracm: gmid needs --if or --gm-id\n";

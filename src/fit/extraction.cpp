@@ -55,6 +55,8 @@ std::optional<double> current_at(const Sweep& sweep, const std::vector<std::size
 
 double universal(double level) { return (1 + std::sqrt(1 + level)) / 2; }
 
+constexpr double search_margin = 1e-9;  // V; ngspice accumulates its sweep steps
+
 }  // namespace
 
 // SUMMARY
@@ -127,9 +129,12 @@ const std::vector<double>& departure_levels() {
 std::optional<Crossing> find_crossing(const Sweep& sweep, double phit) {
   const auto order = rising_order(sweep);
 
+  // Crossings are looked for up to V_S = V_G. The sweep runs on past V_G for the guard points alone, and on past V_D
+  // the channel conducts in reverse.
   std::optional<Crossing> best;
   for (std::size_t index = 0; index + 1 < order.size(); ++index) {
     const std::size_t a = order[index], b = order[index + 1];
+    if (sweep.vs[b] > sweep.vg + search_margin) break;
     if (!(sweep.gms[a] > 0 && sweep.gms[b] > 0)) continue;
     const double above = sweep.id[a] / (phit * sweep.gms[a]);
     const double below = sweep.id[b] / (phit * sweep.gms[b]);
@@ -150,9 +155,10 @@ std::optional<Crossing> find_crossing(const Sweep& sweep, double phit) {
     crossing.n = gms / gmg;
 
     // Leakage guard: gate leakage and GIDL lift the ratio again at low currents, which gives a second crossing.
-    // Its current barely falls further into weak inversion, where a channel current falls about e^6. A crossing
-    // whose guard point lies past the end of the sweep cannot be told apart, so it is not taken.
-    const auto reference = current_at(sweep, order, crossing.vs + guard_offset);
+    // Its current barely falls further into weak inversion, where a channel current falls about e^6 over the
+    // offset at any temperature. A crossing whose guard point lies past the end of the sweep cannot be told apart,
+    // so it is not taken.
+    const auto reference = current_at(sweep, order, crossing.vs + guard_offset(phit));
     if (!reference) continue;
     crossing.reference = *reference;
     if (!(crossing.id >= guard_factor * crossing.reference)) continue;

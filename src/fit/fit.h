@@ -21,7 +21,8 @@ struct FitError : std::runtime_error {
 // EXTRACTION RULES
 constexpr double crossing_ratio = 1.5;             // I_F/(phi_t g_ms) at i_f = 3
 constexpr double guard_factor = 100;               // crossing current over |I_D| guard_offset deeper in V_S
-constexpr double guard_offset = 0.15;              // V, past the crossing's V_S
+constexpr double guard_offset_phit = 6;            // phi_t at the corner's temperature, past the crossing's V_S
+double guard_offset(double phit);                  // V
 constexpr int minimum_crossings = 10;
 constexpr double relative_floor = 1e-9;            // A; residuals and errors are absolute below this current
 const std::vector<double>& departure_levels();     // 0.1, 1, 10, 100
@@ -32,10 +33,18 @@ const std::vector<double>& departure_levels();     // 0.1, 1, 10, 100
 int card_type(const std::string& card);  // +1 for nmos_*, -1 for pmos_*, otherwise an error
 model::Terminals terminals_of(int type, double nom_voltage, double vd, double vg, double vs);
 
-std::vector<double> gate_voltages(double nom_voltage);    // 0.15 V to nom_voltage in 25 mV steps
-std::vector<double> source_voltages(double vg);           // V_G - 0.9 V to V_G in 1 mV steps
-constexpr double iv_step = 0.025;                         // V; the 50 mV points are fitted, the rest held back
-constexpr double cv_step = 0.1;                           // V
+// Every grid ends at the rail. It divides its range into the whole count of steps nearest its nominal step, so at
+// 0.7 V each one has the nominal step itself.
+constexpr double iv_step = 0.025;      // V, nominal; every second point is fitted, the rest held back
+constexpr double cv_step = 0.1;        // V, nominal
+constexpr double gate_start = 0.15;    // V
+constexpr double gate_step = 0.025;    // V, nominal
+std::vector<double> iv_grid(double nom_voltage);        // 0 V to the rail in an even count of steps
+std::vector<double> cv_grid(double nom_voltage);        // 0 V to the rail
+std::vector<double> gate_voltages(double nom_voltage);  // gate_start to the rail
+// V_G - 0.9 V to past V_G in 1 mV steps. Crossings are looked for up to V_S = V_G, and the sweep ends a whole
+// count of millivolts at least guard_offset(phit) past V_G, so that every crossing has its guard point inside it.
+std::vector<double> source_voltages(double vg, double phit);
 
 // FIT WEIGHTS
 // Weights favour what sets cell delay: the on-current with the gate at the rail, which a fast input edge applies,
@@ -63,7 +72,7 @@ struct Sweep {
 struct IvPoint {
   double vg = 0, vd = 0, vs = 0;  // an exchanged point has vd = 0 and the swept value on vs
   double id = 0;                  // A
-  bool held_back = false;         // at a 25 mV offset of the 50 mV fit grid
+  bool held_back = false;         // at an odd step of the I-V grid on either axis
 };
 
 // Weight of an I-V fit point's residual: switching_weight, else rail_weight, else strong_weight, else 1.
@@ -77,7 +86,8 @@ struct CvPoint {
 struct Measurement {
   std::string card;
   int type = 1;
-  double nom_voltage = 0;
+  kit::Corner corner;             // supply and temperature of every run
+  std::string model_file;         // file name of the BSIM-CMG cards, e.g. 7nm_TT.pm
   std::vector<Sweep> sweeps;
   std::vector<IvPoint> iv;
   std::vector<CvPoint> cv;
@@ -86,22 +96,24 @@ struct Measurement {
 };
 
 // DECKS
-// The V_S sweep deck of a card. drain is V_D in normalised volts, normally nom_voltage.
-run::Job sweep_job(const kit::Paths& paths, const std::string& card, double nom_voltage, double drain,
+// Each deck runs the corner's BSIM-CMG cards at the corner's temperature. The V_S sweep deck of a card takes V_D in
+// normalised volts as drain, normally the corner's nom_voltage.
+run::Job sweep_job(const kit::Paths& paths, const std::string& card, const kit::Corner& corner, double drain,
                    const std::vector<double>& gates);
-run::Job iv_job(const kit::Paths& paths, const std::string& card, double nom_voltage);
-run::Job cv_job(const kit::Paths& paths, const std::string& card, double nom_voltage);
+run::Job iv_job(const kit::Paths& paths, const std::string& card, const kit::Corner& corner);
+run::Job cv_job(const kit::Paths& paths, const std::string& card, const kit::Corner& corner);
 
-// Readers of the run folders. A table that is short, garbled or off the planned biases is an error.
+// Readers of the run folders. A table that is short, garbled or off the planned biases is an error. phit is that of
+// the sweeps' temperature, which sets their end.
 std::vector<Sweep> read_sweeps(const std::filesystem::path& folder, const std::string& deck,
-                               const std::vector<double>& gates);
-Sweep parse_sweep(const std::string& text, const std::string& deck, double vg);
+                               const std::vector<double>& gates, double phit);
+Sweep parse_sweep(const std::string& text, const std::string& deck, double vg, double phit);
 std::vector<IvPoint> read_iv(const std::filesystem::path& folder, const std::string& deck, double nom_voltage);
 std::vector<CvPoint> read_cv(const std::filesystem::path& folder, const std::string& deck, double nom_voltage);
 
 // Runs the three decks of every card through the pool, in one batch.
 std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
-                                       double nom_voltage);
+                                       const kit::Corner& corner);
 
 // EXTRACTION
 struct Crossing {
@@ -110,7 +122,7 @@ struct Crossing {
   double id = 0;         // I_F at the crossing, A
   double is = 0;         // I_F/3
   double n = 0;          // g_ms/g_mg at the crossing
-  double reference = 0;  // |I_D| at V_S = vs + guard_offset
+  double reference = 0;  // |I_D| at V_S = vs + guard_offset(phit)
 };
 
 struct Departure {
@@ -133,7 +145,7 @@ struct Extraction {
   std::vector<Departure> departures;
 };
 
-// The accepted crossing of one sweep, or none. With several, the one at the largest current.
+// The accepted crossing of one sweep at V_S up to V_G, or none. With several, the one at the largest current.
 std::optional<Crossing> find_crossing(const Sweep& sweep, double phit);
 // measured/universal at i_f = level along the sweep, with i_f = I_D/is. A level off the sweep is an error.
 Departure departure_at(const Sweep& sweep, double is, double level, double phit);
@@ -141,11 +153,17 @@ Departure departure_at(const Sweep& sweep, double is, double level, double phit)
 Extraction extract(const std::vector<Sweep>& sweeps, double phit, const std::string& card,
                    std::optional<double> departure_gate = std::nullopt);
 
-// The same sweeps evaluated on the C++ model, with central differences for the derivatives.
-std::vector<Sweep> model_sweeps(const model::Parameters& parameters, double nom_voltage, const std::vector<double>& gates);
-double normalised_current(const model::Parameters& parameters, double nom_voltage, double vd, double vg, double vs);
+// The same sweeps evaluated on the C++ model at the corner's supply and temperature, with central differences for
+// the derivatives.
+std::vector<Sweep> model_sweeps(const model::Parameters& parameters, const kit::Corner& corner,
+                                const std::vector<double>& gates);
+double normalised_current(const model::Parameters& parameters, const kit::Corner& corner, double vd, double vg,
+                          double vs);
+model::Capacitances normalised_capacitances(const model::Parameters& parameters, const kit::Corner& corner, double vd,
+                                           double vg);  // V_S = 0
 // The same figures on the model by a root search of the ratio in V_S at each V_G; the fit solves the core with it.
-Extraction extract_model(const model::Parameters& parameters, double nom_voltage, const std::vector<double>& gates);
+Extraction extract_model(const model::Parameters& parameters, const kit::Corner& corner,
+                         const std::vector<double>& gates);
 
 // FIT
 struct Errors {
@@ -178,7 +196,8 @@ struct Options {
 
 struct Result {
   std::string card;
-  double nom_voltage = 0;        // V_D of the sweeps and top of the grids, V
+  kit::Corner corner;            // its nom_voltage is V_D of the sweeps and the top of the grids
+  std::string model_file;        // file name of the BSIM-CMG cards
   model::Parameters parameters;
   Extraction measured;           // BSIM-CMG
   Extraction model_extraction;   // the same extraction on the fitted model
@@ -197,10 +216,10 @@ Result fit_measurement(const Measurement& measurement, const Options& options = 
 Errors iv_errors(const model::Parameters& parameters, const Measurement& measurement, bool held_back);
 CvErrors cv_errors(const model::Parameters& parameters, const Measurement& measurement);
 
-Result fit_card(run::Pool& pool, const kit::Paths& paths, const std::string& card, double nom_voltage,
+Result fit_card(run::Pool& pool, const kit::Paths& paths, const std::string& card, const kit::Corner& corner,
                 const Options& options = {});
 std::vector<Result> fit_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
-                              double nom_voltage, const Options& options = {});
+                              const kit::Corner& corner, const Options& options = {});
 
 // EXTRACTION DATA
 // The extraction as a parameter file carries it, in rows named extracted_*, beside the model's core (is, n, vt0
@@ -233,7 +252,7 @@ struct ParameterFile {
 };
 
 // FILES
-// models/<flavour>_<polarity>.param, e.g. R_n.param for nmos_rvt, and back.
+// models/<corner>/<flavour>_<polarity>.param, e.g. R_n.param for nmos_rvt, and back.
 std::string parameter_file_name(const std::string& card);
 std::string card_of_parameter_file(const std::filesystem::path& file);
 
@@ -260,7 +279,7 @@ void write_model_cards(const std::filesystem::path& library, const std::vector<s
 std::map<std::string, model::Parameters> parse_model_cards(const std::string& text, const std::string& source);
 std::map<std::string, model::Parameters> read_model_cards(const std::filesystem::path& library);
 
-// reports/extraction.md
+// reports/<corner>/extraction.md, of the results of one corner
 std::string extraction_report_text(const std::vector<Result>& results, const std::string& command);
 void write_extraction_report(const std::filesystem::path& report, const std::vector<Result>& results,
                              const std::string& command);

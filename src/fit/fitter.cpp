@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <iterator>
 #include <unsupported/Eigen/LevenbergMarquardt>
 
 #include "deck/deck.h"
@@ -73,13 +74,13 @@ constexpr int core_steps = 8;
 constexpr double core_settled = 1e-3;  // of the tolerance
 
 model::Parameters solve_core(model::Parameters parameters, const model::Parameters& start, const Targets& targets,
-                             double nom_voltage, const std::vector<double>& gates, const Tolerance& tolerance) {
+                             const kit::Corner& corner, const std::vector<double>& gates, const Tolerance& tolerance) {
   parameters.is = start.is;
   parameters.n = start.n + (parameters.sigma - start.sigma);
-  parameters.vt0 = start.vt0 + (parameters.sigma - start.sigma) * nom_voltage;
+  parameters.vt0 = start.vt0 + (parameters.sigma - start.sigma) * corner.nom_voltage;
   for (int step = 0; step < core_steps; ++step) {
     if (!(parameters.n > 0)) throw FitError("core n left its range");
-    const auto extraction = extract_model(parameters, nom_voltage, gates);
+    const auto extraction = extract_model(parameters, corner, gates);
     const double is_gap = targets.is / extraction.is - 1;
     const double n_gap = targets.n - extraction.n_ratio;
     const double vt0_gap = targets.vt0 - extraction.vt0;
@@ -111,7 +112,7 @@ struct Residuals : Eigen::DenseFunctor<double> {
         base(start),
         ranges(std::move(free)),
         points(std::move(fit_points)),
-        gates(gate_voltages(data.nom_voltage)),
+        gates(gate_voltages(data.corner.nom_voltage)),
         targets(goal),
         tolerance(bounds) {}
 
@@ -120,7 +121,7 @@ struct Residuals : Eigen::DenseFunctor<double> {
     for (std::size_t index = 0; index < ranges.size(); ++index) {
       model::set(parameters, ranges[index].name, value_of(ranges[index], u[static_cast<Eigen::Index>(index)]));
     }
-    return solve_core(parameters, base, targets, measurement->nom_voltage, gates, tolerance);
+    return solve_core(parameters, base, targets, measurement->corner, gates, tolerance);
   }
 
   int operator()(const Eigen::VectorXd& u, Eigen::VectorXd& residual) const {
@@ -131,19 +132,18 @@ struct Residuals : Eigen::DenseFunctor<double> {
       residual.setConstant(failed_core);
       return 0;
     }
-    const double nom = measurement->nom_voltage;
+    const auto& corner = measurement->corner;
     Eigen::Index row = 0;
 
     // I-V grid and its exchange
     for (const auto* point : points) {
-      const double current = normalised_current(parameters, nom, point->vd, point->vg, point->vs);
-      residual[row++] = iv_weight(*point, nom) * current_residual(current, point->id);
+      const double current = normalised_current(parameters, corner, point->vd, point->vg, point->vs);
+      residual[row++] = iv_weight(*point, corner.nom_voltage) * current_residual(current, point->id);
     }
 
     // C-V grid
     for (const auto& point : measurement->cv) {
-      const auto terminals = terminals_of(parameters.type, nom, point.vd, point.vg, 0);
-      const auto model_value = model::capacitances(parameters, model::Instance{}, terminals);
+      const auto model_value = normalised_capacitances(parameters, corner, point.vd, point.vg);
       residual[row++] = capacitance_weight * (model_value.cgg - point.cgg) / point.cgg;
       residual[row++] = capacitance_weight * (model_value.cgs - point.cgs) / point.cgs;
       residual[row++] = capacitance_weight * (model_value.cgd - point.cgd) / point.cgd;
@@ -252,22 +252,25 @@ double iv_weight(const IvPoint& point, double nom_voltage) {
 // MODEL EXTRACTION
 // The crossing is found by a bracketed root search on the model's own ratio instead of a 1 mV sweep, which keeps
 // the core smooth in the terms. The outer loop of the fit checks it against the sweep itself.
-Extraction extract_model(const model::Parameters& parameters, double nom_voltage, const std::vector<double>& gates) {
+Extraction extract_model(const model::Parameters& parameters, const kit::Corner& corner,
+                         const std::vector<double>& gates) {
   constexpr double step = 1e-6;        // V; central differences
   constexpr int root_steps = 100;
   constexpr double root_width = 1e-12;  // V
-  const double phit = model::thermal_voltage(25);
+  const double phit = model::thermal_voltage(corner.nom_temperature);
 
   Extraction result;
   for (const double vg : gates) {
     auto current = [&](double gate, double source) {
-      return normalised_current(parameters, nom_voltage, nom_voltage, gate, source);
+      return normalised_current(parameters, corner, corner.nom_voltage, gate, source);
     };
     auto gms = [&](double source) { return -(current(vg, source + step) - current(vg, source - step)) / (2 * step); };
     auto excess = [&](double source) { return current(vg, source) / (phit * gms(source)) - crossing_ratio; };
 
-    const auto sources = source_voltages(vg);
-    double low = sources.front(), high = sources.back();
+    // Between the first point of the sweep and its last up to V_G, as the swept extraction looks
+    const auto sources = source_voltages(vg, phit);
+    double low = sources.front();
+    double high = *std::prev(std::upper_bound(sources.begin(), sources.end(), vg + 1e-9));
     double above = excess(low), below = excess(high);
     if (!(above > 0 && below <= 0)) {
       result.left_out.push_back(vg);
@@ -303,7 +306,7 @@ Extraction extract_model(const model::Parameters& parameters, double nom_voltage
     crossing.n = gms(crossing.vs) / gmg;
     // The model has no leakage, so its guard point is taken even where it lies past the end of the sweep. A trial
     // card of the fit may cross closer to V_S = V_G than BSIM-CMG does.
-    crossing.reference = std::fabs(current(vg, crossing.vs + guard_offset));
+    crossing.reference = std::fabs(current(vg, crossing.vs + guard_offset(phit)));
     if (!(crossing.id >= guard_factor * crossing.reference) || !(gmg > 0)) {
       result.left_out.push_back(vg);
       continue;
@@ -320,8 +323,7 @@ Errors iv_errors(const model::Parameters& parameters, const Measurement& measure
   std::vector<double> values;
   for (const auto& point : measurement.iv) {
     if (point.held_back != held_back || !(std::fabs(point.id) > relative_floor)) continue;
-    const double current =
-        normalised_current(parameters, measurement.nom_voltage, point.vd, point.vg, point.vs);
+    const double current = normalised_current(parameters, measurement.corner, point.vd, point.vg, point.vs);
     const double error = std::fabs(current / point.id - 1);
     if (values.empty() || error > errors.worst) {
       errors.worst = error;
@@ -340,8 +342,7 @@ CvErrors cv_errors(const model::Parameters& parameters, const Measurement& measu
   CvErrors errors;
   std::vector<double> values;
   for (const auto& point : measurement.cv) {
-    const auto terminals = terminals_of(parameters.type, measurement.nom_voltage, point.vd, point.vg, 0);
-    const auto model_value = model::capacitances(parameters, model::Instance{}, terminals);
+    const auto model_value = normalised_capacitances(parameters, measurement.corner, point.vd, point.vg);
     const std::pair<const char*, std::pair<double, double>> pairs[] = {
         {"cgg", {model_value.cgg, point.cgg}}, {"cgs", {model_value.cgs, point.cgs}}, {"cgd", {model_value.cgd, point.cgd}}};
     for (const auto& [name, value] : pairs) {
@@ -365,16 +366,18 @@ CvErrors cv_errors(const model::Parameters& parameters, const Measurement& measu
 // so that the root-search extraction on the model returns the targets. Each outer iteration then runs the swept
 // extraction on the model and moves the targets by its gap to BSIM-CMG's, until the gap is inside tolerance.
 Result fit_measurement(const Measurement& measurement, const Options& options) {
-  const double phit = model::thermal_voltage(25);
-  const auto gates = gate_voltages(measurement.nom_voltage);
+  const auto& corner = measurement.corner;
+  const double phit = model::thermal_voltage(corner.nom_temperature);
+  const auto gates = gate_voltages(corner.nom_voltage);
 
   Result result;
   result.card = measurement.card;
-  result.nom_voltage = measurement.nom_voltage;
+  result.corner = corner;
+  result.model_file = measurement.model_file;
   result.runs = measurement.runs;
   result.simulator = measurement.simulator;
   result.msat_fitted = options.fit_msat;
-  result.measured = extract(measurement.sweeps, phit, measurement.card, measurement.nom_voltage);
+  result.measured = extract(measurement.sweeps, phit, measurement.card, corner.nom_voltage);
 
   model::Parameters parameters = first_guess(measurement, result.measured);
   Targets targets{result.measured.is, result.measured.n_ratio, result.measured.vt0};
@@ -382,7 +385,7 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
   for (int outer = 1; outer <= options.outer_iterations; ++outer) {
     result.fit_steps += fit_parameters(parameters, measurement, targets, options);
     result.model_extraction =
-        extract(model_sweeps(parameters, measurement.nom_voltage, gates), phit, "eracm model of " + measurement.card);
+        extract(model_sweeps(parameters, corner, gates), phit, "eracm model of " + measurement.card);
     result.outer_iterations = outer;
     if (matches(result.model_extraction, result.measured, options.tolerance)) {
       converged = true;
@@ -414,17 +417,17 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
 }
 
 std::vector<Result> fit_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
-                              double nom_voltage, const Options& options) {
+                              const kit::Corner& corner, const Options& options) {
   std::vector<Result> results;
-  for (const auto& measurement : measure_cards(pool, paths, cards, nom_voltage)) {
+  for (const auto& measurement : measure_cards(pool, paths, cards, corner)) {
     results.push_back(fit_measurement(measurement, options));
   }
   return results;
 }
 
-Result fit_card(run::Pool& pool, const kit::Paths& paths, const std::string& card, double nom_voltage,
+Result fit_card(run::Pool& pool, const kit::Paths& paths, const std::string& card, const kit::Corner& corner,
                 const Options& options) {
-  return fit_cards(pool, paths, {card}, nom_voltage, options).front();
+  return fit_cards(pool, paths, {card}, corner, options).front();
 }
 
 }  // namespace eracm::fit

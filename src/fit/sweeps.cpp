@@ -1,4 +1,5 @@
 #include <cmath>
+#include <cstdio>
 #include <sstream>
 #include <utility>
 
@@ -10,42 +11,64 @@ namespace eracm::fit {
 
 namespace {
 
-constexpr double gate_start = 0.15;    // V
-constexpr double gate_step = 0.025;    // V
 constexpr double source_span = 0.9;    // V
 constexpr double source_step = 1e-3;  // V
 constexpr double bias_tolerance = 1e-9;  // V; ngspice accumulates its sweep steps
 
-// Points 0, step, ... up to top, which must be a whole count of steps. They are rounded to 1 nV so that the
-// reports print 0.6 V and not 0.6000000000000001 V.
-std::vector<double> grid(double top, double step, const std::string& what) {
-  const double count = top / step;
-  const long steps = std::lround(count);
-  if (steps < 1 || std::fabs(count - steps) > 1e-6) {
-    throw FitError(what + ": nom_voltage " + deck::number(top) + " V is not a whole count of " + deck::number(step) +
-                   " V steps");
+// The whole count of steps nearest span/step, a multiple of `multiple`.
+long step_count(double span, double step, long multiple, const std::string& what) {
+  const double steps = span / (step * multiple);
+  const long count = std::isfinite(steps) && steps < 1e6 ? multiple * std::lround(steps) : 0;
+  if (count < multiple) {
+    std::ostringstream message;
+    message << what << ": a span of " << span << " V holds no whole count of steps near " << step << " V";
+    throw FitError(message.str());
   }
+  return count;
+}
+
+double nanovolts(double value) { return std::round(value * 1e9) / 1e9; }
+
+// Points start, start + step, ... up to top in `steps` equal steps. They are rounded to 1 nV so that the reports
+// print 0.6 V and not 0.6000000000000001 V, and so that the last point is the rail itself.
+std::vector<double> grid(double start, double top, long steps) {
   std::vector<double> points;
-  for (long index = 0; index <= steps; ++index) points.push_back(std::round(index * step * 1e9) / 1e9);
+  for (long index = 0; index <= steps; ++index) points.push_back(nanovolts(start + index * (top - start) / steps));
   return points;
 }
 
-deck::Values common_values(const kit::Paths& paths, const std::string& card, double nom_voltage) {
+std::vector<double> rail_grid(double nom_voltage, double step, long multiple, const std::string& what) {
+  return grid(0, nom_voltage, step_count(nom_voltage, step, multiple, what));
+}
+
+// A grid deck sweeps 0 V to the rail by its step, printed to 15 digits so that a round step reads as written. The
+// sum of the steps stays within 1e-14 V of the rail, inside the 2.2e-13 V by which ngspice lets a DC sweep pass
+// its end and still take the last point.
+std::string step_text(const std::vector<double>& points) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%.15g", points.back() / static_cast<double>(points.size() - 1));
+  return buffer;
+}
+
+deck::Values common_values(const kit::Paths& paths, const std::string& card, const kit::Corner& corner) {
   const int type = card_type(card);
   return {
       {"card", card},
-      {"model_file", paths.model_file("tt").string()},
-      {"rail", deck::number(type > 0 ? 0.0 : nom_voltage)},
+      {"model_file", paths.model_file(corner.name).string()},
+      {"temperature", deck::number(corner.nom_temperature)},
+      {"rail", deck::number(type > 0 ? 0.0 : corner.nom_voltage)},
       {"gain", deck::number(type)},
   };
 }
 
-run::Job job_skeleton(const kit::Paths& paths) {
+run::Job job_skeleton(const kit::Paths& paths, const kit::Corner& corner) {
   run::Job job;
   job.spiceinit = "osdi " + paths.bsimcmg_osdi().string() + "\n";
-  job.inputs = {paths.model_file("tt"), paths.bsimcmg_osdi()};
+  job.inputs = {paths.model_file(corner.name), paths.bsimcmg_osdi()};
   return job;
 }
+
+double thermal_voltage(const kit::Corner& corner) { return model::thermal_voltage(corner.nom_temperature); }
 
 std::string sweep_output(std::size_t index) { return "sweep_" + std::to_string(index + 1) + ".txt"; }
 
@@ -66,21 +89,22 @@ model::Terminals terminals_of(int type, double nom_voltage, double vd, double vg
   throw FitError("device type must be 1 or -1, got " + std::to_string(type));
 }
 
+double guard_offset(double phit) { return guard_offset_phit * phit; }
+
+std::vector<double> iv_grid(double nom_voltage) { return rail_grid(nom_voltage, iv_step, 2, "I-V grid"); }
+
+std::vector<double> cv_grid(double nom_voltage) { return rail_grid(nom_voltage, cv_step, 1, "C-V grid"); }
+
 std::vector<double> gate_voltages(double nom_voltage) {
-  std::vector<double> gates;
-  for (int index = 0;; ++index) {
-    const double vg = std::round((gate_start + index * gate_step) * 1e9) / 1e9;
-    if (vg > nom_voltage + bias_tolerance) break;
-    gates.push_back(vg);
-  }
-  if (gates.empty()) throw FitError("nom_voltage " + deck::number(nom_voltage) + " V is below the first V_G");
-  return gates;
+  return grid(gate_start, nom_voltage, step_count(nom_voltage - gate_start, gate_step, 1, "V_G list"));
 }
 
-std::vector<double> source_voltages(double vg) {
-  const long points = std::lround(source_span / source_step);
+std::vector<double> source_voltages(double vg, double phit) {
+  if (!(phit > 0) || !std::isfinite(phit)) throw FitError("phi_t " + std::to_string(phit) + " V is not positive");
+  const long below = std::lround(source_span / source_step);
+  const long above = static_cast<long>(std::ceil(guard_offset(phit) / source_step - 1e-6));
   std::vector<double> sources;
-  for (long index = 0; index <= points; ++index) sources.push_back(vg - source_span + index * source_step);
+  for (long index = 0; index <= below + above; ++index) sources.push_back(vg - source_span + index * source_step);
   return sources;
 }
 
@@ -89,16 +113,18 @@ std::vector<double> source_voltages(double vg) {
 // operation) and didsdvs, didsdvg, didsdvd as derivatives of ids against the terminal voltages. The mirror flips
 // the current and every voltage, so the derivatives are already those of the normalised current, and only ids
 // takes the type's sign. The sign test in tests/fit compares this with central differences on pmos_rvt.
-run::Job sweep_job(const kit::Paths& paths, const std::string& card, double nom_voltage, double drain,
+run::Job sweep_job(const kit::Paths& paths, const std::string& card, const kit::Corner& corner, double drain,
                    const std::vector<double>& gates) {
   const int type = card_type(card);
+  const double phit = thermal_voltage(corner);
   std::ostringstream sweeps;
   for (std::size_t index = 0; index < gates.size(); ++index) {
     const double vg = gates[index];
+    const auto sources = source_voltages(vg, phit);
     sweeps << "\n* V_G = " << deck::number(vg) << " V\n"
            << "alter vgn " << deck::number(vg) << "\n"
-           << "dc vsn " << deck::number(vg - source_span) << " " << deck::number(vg) << " "
-           << deck::number(source_step) << "\n"
+           << "dc vsn " << deck::number(nanovolts(sources.front())) << " " << deck::number(nanovolts(sources.back()))
+           << " " << deck::number(source_step) << "\n"
            << "let vs = v(sn)\n"
            << "let id = " << deck::number(-type) << "*i(ed)\n"
            << "let ids = @n1[ids]\n"
@@ -108,14 +134,14 @@ run::Job sweep_job(const kit::Paths& paths, const std::string& card, double nom_
            << "wrdata " << sweep_output(index) << " vs id ids gms gmg gmd\n";
   }
 
-  deck::Values values = common_values(paths, card, nom_voltage);
+  deck::Values values = common_values(paths, card, corner);
   values["drain"] = deck::number(drain);
   values["sweeps"] = sweeps.str();
 
-  run::Job job = job_skeleton(paths);
+  run::Job job = job_skeleton(paths, corner);
   job.name = "sweep_vs_" + card;
-  const auto standard = gate_voltages(nom_voltage);
-  if (drain != nom_voltage || gates != standard) {
+  const auto standard = gate_voltages(corner.nom_voltage);
+  if (drain != corner.nom_voltage || gates != standard) {
     job.name += "_vd" + deck::number(drain) + "_vg" + deck::number(gates.front()) + "_" + deck::number(gates.back()) +
                 "_" + std::to_string(gates.size());
   }
@@ -124,27 +150,27 @@ run::Job sweep_job(const kit::Paths& paths, const std::string& card, double nom_
   return job;
 }
 
-run::Job iv_job(const kit::Paths& paths, const std::string& card, double nom_voltage) {
-  const auto points = grid(nom_voltage, iv_step, "I-V grid of " + card);
-  deck::Values values = common_values(paths, card, nom_voltage);
+run::Job iv_job(const kit::Paths& paths, const std::string& card, const kit::Corner& corner) {
+  const auto points = iv_grid(corner.nom_voltage);
+  deck::Values values = common_values(paths, card, corner);
   values["top"] = deck::number(points.back());
-  values["step"] = deck::number(iv_step);
+  values["step"] = step_text(points);
   values["current_sign"] = deck::number(-card_type(card));
 
-  run::Job job = job_skeleton(paths);
+  run::Job job = job_skeleton(paths, corner);
   job.name = "grid_iv_" + card;
   job.deck = deck::expand_file("grid_iv.sp", values);
   job.outputs = {"iv_normal.txt", "iv_exchanged.txt"};
   return job;
 }
 
-run::Job cv_job(const kit::Paths& paths, const std::string& card, double nom_voltage) {
-  const auto points = grid(nom_voltage, cv_step, "C-V grid of " + card);
-  deck::Values values = common_values(paths, card, nom_voltage);
+run::Job cv_job(const kit::Paths& paths, const std::string& card, const kit::Corner& corner) {
+  const auto points = cv_grid(corner.nom_voltage);
+  deck::Values values = common_values(paths, card, corner);
   values["top"] = deck::number(points.back());
-  values["step"] = deck::number(cv_step);
+  values["step"] = step_text(points);
 
-  run::Job job = job_skeleton(paths);
+  run::Job job = job_skeleton(paths, corner);
   job.name = "grid_cv_" + card;
   job.deck = deck::expand_file("grid_cv.sp", values);
   job.outputs = {"cv.txt"};
@@ -154,9 +180,9 @@ run::Job cv_job(const kit::Paths& paths, const std::string& card, double nom_vol
 // READERS
 namespace {
 
-Sweep sweep_of_table(const measure::Table& table, const std::string& deck, double vg) {
+Sweep sweep_of_table(const measure::Table& table, const std::string& deck, double vg, double phit) {
   const std::string where = "deck " + deck + ", V_G = " + deck::number(vg) + " V";
-  const auto expected = source_voltages(vg);
+  const auto expected = source_voltages(vg, phit);
   const auto& vs = column(table, "vs");
   if (vs.size() != expected.size()) {
     throw FitError(where + ": " + std::to_string(vs.size()) + " sweep points, expected " +
@@ -209,23 +235,23 @@ std::vector<std::pair<long, long>> grid_indices(const std::vector<double>& outer
 
 }  // namespace
 
-Sweep parse_sweep(const std::string& text, const std::string& deck, double vg) {
-  return sweep_of_table(measure::parse_table(text, deck, sweep_columns), deck, vg);
+Sweep parse_sweep(const std::string& text, const std::string& deck, double vg, double phit) {
+  return sweep_of_table(measure::parse_table(text, deck, sweep_columns), deck, vg, phit);
 }
 
 std::vector<Sweep> read_sweeps(const std::filesystem::path& folder, const std::string& deck,
-                               const std::vector<double>& gates) {
+                               const std::vector<double>& gates, double phit) {
   std::vector<Sweep> sweeps;
   for (std::size_t index = 0; index < gates.size(); ++index) {
     const auto name = sweep_output(index);
     const auto table = measure::read_table(folder / name, deck + " " + name, sweep_columns);
-    sweeps.push_back(sweep_of_table(table, deck + " " + name, gates[index]));
+    sweeps.push_back(sweep_of_table(table, deck + " " + name, gates[index], phit));
   }
   return sweeps;
 }
 
 std::vector<IvPoint> read_iv(const std::filesystem::path& folder, const std::string& deck, double nom_voltage) {
-  const auto points = grid(nom_voltage, iv_step, "deck " + deck);
+  const auto points = iv_grid(nom_voltage);
   std::vector<IvPoint> result;
   for (const bool exchanged : {false, true}) {
     const std::string name = exchanged ? "iv_exchanged.txt" : "iv_normal.txt";
@@ -246,7 +272,7 @@ std::vector<IvPoint> read_iv(const std::filesystem::path& folder, const std::str
 }
 
 std::vector<CvPoint> read_cv(const std::filesystem::path& folder, const std::string& deck, double nom_voltage) {
-  const auto points = grid(nom_voltage, cv_step, "deck " + deck);
+  const auto points = cv_grid(nom_voltage);
   const auto table = measure::read_table(folder / "cv.txt", deck + " cv.txt", {"vg", "vd", "cgg", "cgs", "cgd"});
   const auto indices = grid_indices(column(table, "vg"), column(table, "vd"), points, "deck " + deck + " cv.txt");
   std::vector<CvPoint> result;
@@ -269,13 +295,13 @@ std::vector<CvPoint> read_cv(const std::filesystem::path& folder, const std::str
 }
 
 std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
-                                       double nom_voltage) {
-  const auto gates = gate_voltages(nom_voltage);
+                                       const kit::Corner& corner) {
+  const auto gates = gate_voltages(corner.nom_voltage);
   std::vector<run::Job> jobs;
   for (const auto& card : cards) {
-    jobs.push_back(sweep_job(paths, card, nom_voltage, nom_voltage, gates));
-    jobs.push_back(iv_job(paths, card, nom_voltage));
-    jobs.push_back(cv_job(paths, card, nom_voltage));
+    jobs.push_back(sweep_job(paths, card, corner, corner.nom_voltage, gates));
+    jobs.push_back(iv_job(paths, card, corner));
+    jobs.push_back(cv_job(paths, card, corner));
   }
   const auto results = pool.run(jobs);
   if (results.size() != jobs.size()) throw FitError("job pool returned " + std::to_string(results.size()) +
@@ -297,14 +323,15 @@ std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths,
     Measurement measurement;
     measurement.card = cards[index];
     measurement.type = card_type(cards[index]);
-    measurement.nom_voltage = nom_voltage;
+    measurement.corner = corner;
+    measurement.model_file = paths.model_file(corner.name).filename().string();
     measurement.simulator = simulator;
     const auto& sweep = results[3 * index];
     const auto& iv = results[3 * index + 1];
     const auto& cv = results[3 * index + 2];
-    measurement.sweeps = read_sweeps(sweep.folder, jobs[3 * index].name, gates);
-    measurement.iv = read_iv(iv.folder, jobs[3 * index + 1].name, nom_voltage);
-    measurement.cv = read_cv(cv.folder, jobs[3 * index + 2].name, nom_voltage);
+    measurement.sweeps = read_sweeps(sweep.folder, jobs[3 * index].name, gates, thermal_voltage(corner));
+    measurement.iv = read_iv(iv.folder, jobs[3 * index + 1].name, corner.nom_voltage);
+    measurement.cv = read_cv(cv.folder, jobs[3 * index + 2].name, corner.nom_voltage);
     for (std::size_t job = 3 * index; job < 3 * index + 3; ++job) {
       measurement.runs.push_back(jobs[job].name + " " + results[job].folder.filename().string());
     }
@@ -314,23 +341,30 @@ std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths,
 }
 
 // MODEL SWEEPS
-double normalised_current(const model::Parameters& parameters, double nom_voltage, double vd, double vg, double vs) {
-  const auto terminals = terminals_of(parameters.type, nom_voltage, vd, vg, vs);
-  return parameters.type * model::evaluate(parameters, model::Instance{}, terminals).id;
+double normalised_current(const model::Parameters& parameters, const kit::Corner& corner, double vd, double vg,
+                          double vs) {
+  const auto terminals = terminals_of(parameters.type, corner.nom_voltage, vd, vg, vs);
+  return parameters.type * model::evaluate(parameters, model::Instance{}, terminals, corner.nom_temperature).id;
 }
 
-std::vector<Sweep> model_sweeps(const model::Parameters& parameters, double nom_voltage,
+model::Capacitances normalised_capacitances(const model::Parameters& parameters, const kit::Corner& corner, double vd,
+                                           double vg) {
+  const auto terminals = terminals_of(parameters.type, corner.nom_voltage, vd, vg, 0);
+  return model::capacitances(parameters, model::Instance{}, terminals, corner.nom_temperature);
+}
+
+std::vector<Sweep> model_sweeps(const model::Parameters& parameters, const kit::Corner& corner,
                                 const std::vector<double>& gates) {
   constexpr double step = 1e-6;  // V; central differences
-  const double vd = nom_voltage;
+  const double vd = corner.nom_voltage;
   std::vector<Sweep> sweeps;
   for (const double vg : gates) {
     Sweep sweep;
     sweep.vg = vg;
-    sweep.vs = source_voltages(vg);
+    sweep.vs = source_voltages(vg, thermal_voltage(corner));
     for (const double vs : sweep.vs) {
       auto current = [&](double drain, double gate, double source) {
-        return normalised_current(parameters, nom_voltage, drain, gate, source);
+        return normalised_current(parameters, corner, drain, gate, source);
       };
       sweep.id.push_back(current(vd, vg, vs));
       sweep.gms.push_back(-(current(vd, vg, vs + step) - current(vd, vg, vs - step)) / (2 * step));

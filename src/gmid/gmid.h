@@ -19,16 +19,17 @@ struct GmidError : std::runtime_error {
 };
 
 // GRID
-// i_f from 1e-3 to 1e2, ten points a decade, each rounded to six significant digits. V_DS from 0.05 V to 0.7 V in
-// 0.05 V steps, with 0.075 V and 0.125 V added.
+// i_f from 1e-3 to 1e2, ten points a decade, each rounded to six significant digits. V_DS from a fourteenth of the
+// rail to the rail in fourteenths, with 3/28 and 5/28 of the rail added, each rounded to 1 nV. At 0.7 V that is
+// 0.05 V to 0.7 V in 0.05 V steps with 0.075 V and 0.125 V.
 const std::vector<double>& levels();
-const std::vector<double>& drain_voltages();
+std::vector<double> drain_voltages(double nom_voltage);
 
 // V_G at V_S = 0 for a forward level i_f, through the extracted V_P(V_G) line and eq. (6):
 // V_G = V_T0 + n phi_t x(i_f), with x = (V_P - V_S)/phi_t and n from the V_P slope.
-double gate_voltage(const fit::ExtractionData& extracted, double level);
+double gate_voltage(const fit::ExtractionData& extracted, double level, double phit);
 // 2/(n phi_t (1 + sqrt(1 + i_f)))
-double universal_gm_over_id(double n, double level);
+double universal_gm_over_id(double n, double level, double phit);
 
 // TABLE
 struct Row {
@@ -55,7 +56,7 @@ struct Origin {
   fit::ExtractionData extracted;  // the paper's figures of the card, not the model's core
 };
 
-std::string table_text(const Table& table, const Origin& origin, const std::string& command);
+std::string table_text(const Table& table, const Origin& origin, const kit::Corner& corner, const std::string& command);
 // A garbled, short or repeated row, a missing column, a non-finite value or a point off the grid is an error that
 // names the source and the line.
 Table parse_table(const std::string& text, const std::string& source);
@@ -72,10 +73,11 @@ struct Point {
   double gm = 0;  // S
 };
 
-// models holds the deck's model lines: the .include of the card file and its .temp.
-std::string points_deck(const std::string& card, double nom_voltage, const std::vector<Bias>& plan,
+// models holds the deck's model lines: the .include of the card file and its .temp. The corner gives the rail.
+std::string points_deck(const std::string& card, const kit::Corner& corner, const std::vector<Bias>& plan,
                         const std::string& models);
-run::Job points_job(const kit::Paths& paths, const std::string& card, double nom_voltage,
+// The deck with the corner's card file and temperature.
+run::Job points_job(const kit::Paths& paths, const std::string& card, const kit::Corner& corner,
                     const std::vector<Bias>& plan);
 constexpr const char* points_output = "points.txt";
 // Every row is checked against the plan; a current or gm that is not positive is an error.
@@ -87,17 +89,14 @@ struct Card {
   fit::ExtractionData extracted;  // the paper's figures of the card, not the model's core
 };
 
-std::vector<Bias> table_plan(const fit::ExtractionData& extracted);
-Table assemble_table(const std::string& card, double nom_voltage, const fit::ExtractionData& extracted,
+std::vector<Bias> table_plan(const fit::ExtractionData& extracted, const kit::Corner& corner);
+Table assemble_table(const std::string& card, const kit::Corner& corner, const fit::ExtractionData& extracted,
                      const model::Parameters& parameters, const std::vector<Point>& points);
 // One deck a card, all in one batch of the pool.
 std::vector<Table> make_tables(run::Pool& pool, const kit::Paths& paths, const std::vector<Card>& cards,
-                               double nom_voltage);
+                               const kit::Corner& corner);
 void write_tables(run::Pool& pool, const kit::Paths& paths, const std::vector<Card>& cards,
-                  const std::filesystem::path& folder, double nom_voltage, const std::string& command);
-
-// The kit's nom_voltage for the flavour of a card, from the INVx1 header of that flavour at TT.
-double nominal_voltage(const kit::Paths& paths, const std::string& card);
+                  const std::filesystem::path& folder, const kit::Corner& corner, const std::string& command);
 
 // LOOK-UP
 // Bilinear in (ln i_f, V_DS): gm/I_D as it is, I_D in its logarithm, and V_G linear in x(i_f), which the mapping
@@ -112,8 +111,9 @@ struct Probe {
   double level = 0;
   double vds = 0;
 };
-// A fixed list, off the grid on both axes, with points in the last interval of each axis.
-const std::vector<Probe>& playback_points();
+// A fixed list, off the grid on both axes, with points in the last interval of each axis. V_DS is a fraction of the
+// rail, in 56ths, so every point lies in the same place of the drain axis at every corner.
+std::vector<Probe> playback_points(double nom_voltage);
 
 struct Comparison {
   Probe probe;
@@ -126,13 +126,15 @@ struct Comparison {
 // The comparison of largest |error|; an empty list is an error.
 const Comparison& worst(const std::vector<Comparison>& comparisons);
 
-// Runs ngspice once in folder, outside the pool and its cache, with the models of header.
+// Runs ngspice once in folder, outside the pool and its cache, with the models of header. A table whose drain axis
+// is not that of the corner's rail is an error.
 std::vector<Comparison> play_back(const Table& table, const kit::Paths& paths, const std::string& card,
-                                  double nom_voltage, const std::filesystem::path& folder,
+                                  const kit::Corner& corner, const std::filesystem::path& folder,
                                   const std::filesystem::path& header);
 
-// The sign-off bench: reads SIGNOFF_CORNER, SIGNOFF_DIR and SIGNOFF_HEADER, plays back the six tables of folder
-// and prints worst_<card>_pct = N for each. Returns 1 when any card fails or the corner is not tt.
-int run_playback(const std::filesystem::path& tables, std::ostream& out, std::ostream& errors);
+// The sign-off bench: reads SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_DIR and SIGNOFF_HEADER, plays back
+// the six tables of reports/<corner>/gmid and prints worst_<card>_pct = N for each. Returns 1 when any card fails,
+// the corner is not one of the kit's, or the supply or temperature differs from the kit's header of the corner.
+int run_playback(const std::filesystem::path& reports, std::ostream& out, std::ostream& errors);
 
 }  // namespace eracm::gmid

@@ -37,8 +37,7 @@ CardErrors card_errors(const model::Parameters& parameters, const fit::Measureme
 
   for (const auto& point : measurement.iv) {
     if (!(std::fabs(point.id) > fit::relative_floor)) continue;
-    const double current =
-        fit::normalised_current(parameters, measurement.nom_voltage, point.vd, point.vg, point.vs);
+    const double current = fit::normalised_current(parameters, measurement.corner, point.vd, point.vg, point.vs);
     auto& list = point.held_back ? errors.iv_held_back : errors.iv_fit;
     list.push_back({current / point.id - 1, bias(point)});
   }
@@ -47,8 +46,7 @@ CardErrors card_errors(const model::Parameters& parameters, const fit::Measureme
   }
 
   for (const auto& point : measurement.cv) {
-    const auto terminals = fit::terminals_of(parameters.type, measurement.nom_voltage, point.vd, point.vg, 0);
-    const auto model_value = model::capacitances(parameters, model::Instance{}, terminals);
+    const auto model_value = fit::normalised_capacitances(parameters, measurement.corner, point.vd, point.vg);
     const std::string where = " at V_G = " + volts(point.vg) + ", V_D = " + volts(point.vd);
     errors.cv.push_back({model_value.cgg / point.cgg - 1, "cgg" + where});
     errors.cv.push_back({model_value.cgs / point.cgs - 1, "cgs" + where});
@@ -84,13 +82,13 @@ std::vector<fit::Departure> departures_along(const fit::Sweep& sweep, double is,
 }
 
 DepartureCurve departure_curve(const fit::Measurement& measurement, const fit::ExtractionData& extracted) {
-  const double phit = model::thermal_voltage(25);
+  const double phit = model::thermal_voltage(measurement.corner.nom_temperature);
   const fit::Sweep* chosen = nullptr;
   for (const auto& sweep : measurement.sweeps) {
-    if (std::fabs(sweep.vg - measurement.nom_voltage) < 1e-9) chosen = &sweep;
+    if (std::fabs(sweep.vg - measurement.corner.nom_voltage) < 1e-9) chosen = &sweep;
   }
   if (!chosen) {
-    throw ReportError("card " + measurement.card + ": no sweep at V_G = " + volts(measurement.nom_voltage));
+    throw ReportError("card " + measurement.card + ": no sweep at V_G = " + volts(measurement.corner.nom_voltage));
   }
 
   DepartureCurve curve;

@@ -496,7 +496,8 @@ void write_report(const ReportInputs& inputs, std::ostream& log) {
 
   // DEVICES
   const auto paths = kit::Paths::from_environment();
-  data.nom_voltage = kit::read_header(paths.nldm_for_cell(data.grid.entries.front().cell, "tt")).nom_voltage;
+  const auto corner = kit::read_corner(paths, "tt", {data.grid.entries.front().cell});
+  data.nom_voltage = corner.nom_voltage;
   std::vector<std::string> cards;
   for (const auto flavour : {kit::Flavour::R, kit::Flavour::L, kit::Flavour::SL}) {
     const auto pair = kit::fitted_cards(flavour);
@@ -512,7 +513,7 @@ void write_report(const ReportInputs& inputs, std::ostream& log) {
   }
 
   run::Pool pool(inputs.build, inputs.jobs);
-  const auto measurements = fit::measure_cards(pool, paths, cards, data.nom_voltage);
+  const auto measurements = fit::measure_cards(pool, paths, cards, corner);
   data.device_runs = static_cast<int>(3 * cards.size());
   data.simulations = pool.simulations();
   data.simulator = measurements.front().simulator;

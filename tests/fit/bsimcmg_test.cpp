@@ -20,7 +20,8 @@ namespace run = eracm::run;
 // has its own pool folder because ctest may run them in parallel processes.
 struct Bench {
   kit::Paths paths = kit::Paths::from_environment();
-  double nom_voltage = kit::read_header(paths.nldm_for_cell("INVx1_ASAP7_75t_R", "tt")).nom_voltage;
+  kit::Corner corner = kit::read_corner(paths, "tt");
+  double nom_voltage = corner.nom_voltage;
   run::Pool pool{std::filesystem::path(ERACM_BINARY_DIR) / "fit_test_runs" /
                      ::testing::UnitTest::GetInstance()->current_test_info()->name(),
                  2};
@@ -38,7 +39,7 @@ struct Point {
   double id, gms, gmg;
 };
 
-// A second simulation: one operating point of BSIM-CMG at a type-normalised bias.
+// A second simulation: one operating point of BSIM-CMG at a type-normalised bias, at the bench's corner.
 Point operating_point(Bench& setup, const std::string& card, double vd, double vg, double vs) {
   const int type = fit::card_type(card);
   run::Job job;
@@ -46,7 +47,8 @@ Point operating_point(Bench& setup, const std::string& card, double vd, double v
              eracm::deck::number(vd);
   job.deck = eracm::deck::expand(case_text("operating_point.sp"),
                                  {{"card", card},
-                                  {"model_file", setup.paths.model_file("tt").string()},
+                                  {"model_file", setup.paths.model_file(setup.corner.name).string()},
+                                  {"temperature", eracm::deck::number(setup.corner.nom_temperature)},
                                   {"rail", eracm::deck::number(type > 0 ? 0.0 : setup.nom_voltage)},
                                   {"gain", eracm::deck::number(type)},
                                   {"current_sign", eracm::deck::number(-type)},
@@ -55,7 +57,7 @@ Point operating_point(Bench& setup, const std::string& card, double vd, double v
                                   {"vs", eracm::deck::number(vs)}},
                                  "operating_point.sp");
   job.spiceinit = "osdi " + setup.paths.bsimcmg_osdi().string() + "\n";
-  job.inputs = {setup.paths.model_file("tt"), setup.paths.bsimcmg_osdi()};
+  job.inputs = {setup.paths.model_file(setup.corner.name), setup.paths.bsimcmg_osdi()};
   job.outputs = {"measures.txt"};
   const auto result = setup.pool.run({job}).front();
   const auto values = eracm::measure::read_measures(result.folder / "measures.txt", job.name, {"id", "gms", "gmg"});
@@ -63,7 +65,7 @@ Point operating_point(Bench& setup, const std::string& card, double vd, double v
 }
 
 std::vector<fit::Measurement> r_measurements(Bench& setup) {
-  return fit::measure_cards(setup.pool, setup.paths, {"nmos_rvt", "pmos_rvt"}, setup.nom_voltage);
+  return fit::measure_cards(setup.pool, setup.paths, {"nmos_rvt", "pmos_rvt"}, setup.corner);
 }
 
 // SIGN CONVENTION
@@ -79,12 +81,13 @@ TEST(Bsimcmg, DerivativeSignsAgainstCentralDifferences) {
   for (const std::string card : {"pmos_rvt", "nmos_rvt"}) {
     std::vector<run::Job> jobs;
     for (const double drain : {nom - step, nom, nom + step}) {
-      jobs.push_back(fit::sweep_job(setup.paths, card, nom, drain, gates));
+      jobs.push_back(fit::sweep_job(setup.paths, card, setup.corner, drain, gates));
     }
     const auto results = setup.pool.run(jobs);
     std::vector<std::vector<fit::Sweep>> sweeps;
+    const double phit = eracm::model::thermal_voltage(setup.corner.nom_temperature);
     for (std::size_t index = 0; index < jobs.size(); ++index) {
-      sweeps.push_back(fit::read_sweeps(results[index].folder, jobs[index].name, gates));
+      sweeps.push_back(fit::read_sweeps(results[index].folder, jobs[index].name, gates, phit));
     }
     const auto& centre = sweeps[1][1];
     const auto raw = eracm::measure::read_table(results[1].folder / "sweep_2.txt", jobs[1].name, {"ids", "id"});
@@ -112,7 +115,7 @@ TEST(Bsimcmg, ExtractionOnTheRCards) {
   Bench setup;
   const double phit = eracm::model::thermal_voltage(25);
   for (const auto& measurement : r_measurements(setup)) {
-    const auto result = fit::extract(measurement.sweeps, phit, measurement.card, measurement.nom_voltage);
+    const auto result = fit::extract(measurement.sweeps, phit, measurement.card, measurement.corner.nom_voltage);
     EXPECT_GE(static_cast<int>(result.crossings.size()), fit::minimum_crossings) << measurement.card;
     EXPECT_GT(result.n_ratio, 1.0) << measurement.card;
     EXPECT_LT(result.n_ratio, 1.1) << measurement.card;
@@ -136,7 +139,7 @@ TEST(Bsimcmg, CrossingAgainstAnOperatingPoint) {
     const auto crossing = std::find_if(result.crossings.begin(), result.crossings.end(),
                                        [](const fit::Crossing& c) { return std::fabs(c.vg - 0.45) < 1e-9; });
     ASSERT_NE(crossing, result.crossings.end()) << measurement.card;
-    const auto point = operating_point(setup, measurement.card, measurement.nom_voltage, crossing->vg, crossing->vs);
+    const auto point = operating_point(setup, measurement.card, setup.nom_voltage, crossing->vg, crossing->vs);
     EXPECT_NEAR(point.id / (3 * crossing->is), 1, 2e-3) << measurement.card;
     EXPECT_NEAR(point.id / (phit * point.gms), 1.5, 3e-3) << measurement.card;
     EXPECT_NEAR(point.gms / point.gmg / crossing->n, 1, 2e-3) << measurement.card;
@@ -157,12 +160,79 @@ TEST(Bsimcmg, FitOfTheRCards) {
     const auto& worst = result.held_back.at;
     const auto point = operating_point(setup, measurement.card, worst.vd, worst.vg, worst.vs);
     const double model_current =
-        fit::normalised_current(result.parameters, measurement.nom_voltage, worst.vd, worst.vg, worst.vs);
+        fit::normalised_current(result.parameters, measurement.corner, worst.vd, worst.vg, worst.vs);
     EXPECT_NEAR(std::fabs(model_current / point.id - 1), result.held_back.worst, 1e-6) << measurement.card;
 
     RecordProperty(measurement.card + "_held_back_worst", eracm::deck::number(result.held_back.worst));
     RecordProperty(measurement.card + "_held_back_median", eracm::deck::number(result.held_back.median));
   }
+}
+
+// DECKS OF A CORNER
+// Every deck carries the corner's card file and temperature, and each grid runs from 0 V to the corner's rail in
+// the step of its whole count. At TT the decks read as they did with fixed 25, 50 and 100 mV steps.
+TEST(Bsimcmg, DecksCarryTheCorner) {
+  const auto paths = kit::Paths::from_environment();
+  struct Expected {
+    std::string corner, file, temperature, iv, cv, sweep;
+  };
+  for (const auto& expected : {Expected{"tt", "7nm_TT.pm", ".temp 25\n", "0 0.7 0.025 ", "0 0.7 0.1 ",
+                                        "dc vsn -0.75 0.305 0.001\n"},
+                               Expected{"ff", "7nm_FF.pm", ".temp 0\n", "0 0.77 0.0256666666666667 ",
+                                        "0 0.77 0.09625 ", "dc vsn -0.75 0.292 0.001\n"},
+                               Expected{"ss", "7nm_SS.pm", ".temp 100\n", "0 0.63 0.0242307692307692 ",
+                                        "0 0.63 0.105 ", "dc vsn -0.75 0.343 0.001\n"}}) {
+    const auto corner = kit::read_corner(paths, expected.corner);
+    const auto sweep = fit::sweep_job(paths, "pmos_slvt", corner, corner.nom_voltage,
+                                      fit::gate_voltages(corner.nom_voltage));
+    const auto iv = fit::iv_job(paths, "pmos_slvt", corner);
+    const auto cv = fit::cv_job(paths, "pmos_slvt", corner);
+    for (const auto* job : {&sweep, &iv, &cv}) {
+      EXPECT_NE(job->deck.find(expected.file + "\n"), std::string::npos) << expected.corner << " " << job->name;
+      EXPECT_NE(job->deck.find(expected.temperature), std::string::npos) << expected.corner << " " << job->name;
+      EXPECT_EQ(job->inputs.front(), paths.model_file(expected.corner)) << expected.corner;
+      EXPECT_NE(job->deck.find("vrail rail 0 " + eracm::deck::number(corner.nom_voltage) + "\n"), std::string::npos)
+          << expected.corner << " " << job->name;
+    }
+    EXPECT_NE(iv.deck.find("dc vdn " + expected.iv), std::string::npos) << iv.deck;
+    EXPECT_NE(cv.deck.find("dc vdn " + expected.cv), std::string::npos) << cv.deck;
+    EXPECT_NE(sweep.deck.find(expected.sweep), std::string::npos) << expected.corner;
+  }
+}
+
+// SS
+// At SS (0.63 V, 100 C) pmos_slvt crosses less than 6 phi_t below V_G, where a fixed 0.15 V guard kept no crossing.
+// Every crossing is kept but that of V_G at the rail, whose guard point lies past V_D: there the channel conducts in
+// reverse, and the reverse current, read at the end of the sweep, is more than a hundredth of the crossing current
+// of the card. A second simulation at the crossing nearest V_G = 0.45 V at 100 C gives the ratio 1.5 with phi_t at
+// 100 C.
+TEST(Bsimcmg, CrossingsOfPmosSlvtAtSs) {
+  Bench setup;
+  setup.corner = kit::read_corner(setup.paths, "ss");
+  setup.nom_voltage = setup.corner.nom_voltage;
+  ASSERT_EQ(setup.corner.nom_temperature, 100);
+  const double phit = eracm::model::thermal_voltage(setup.corner.nom_temperature);
+  const auto gates = fit::gate_voltages(setup.nom_voltage);
+  const auto job = fit::sweep_job(setup.paths, "pmos_slvt", setup.corner, setup.nom_voltage, gates);
+  const auto result = setup.pool.run({job}).front();
+  const auto sweeps = fit::read_sweeps(result.folder, job.name, gates, phit);
+  const auto extraction = fit::extract(sweeps, phit, "pmos_slvt", setup.nom_voltage);
+  EXPECT_EQ(extraction.left_out, std::vector<double>{setup.nom_voltage});
+  EXPECT_EQ(extraction.crossings.size(), gates.size() - 1);
+  EXPECT_GT(-sweeps.back().id.back(), 3 * extraction.is / fit::guard_factor);
+  EXPECT_LT(std::fabs(sweeps[sweeps.size() - 2].id.back()), 3 * extraction.is / fit::guard_factor);
+  int past_gate = 0;
+  for (const auto& crossing : extraction.crossings) past_gate += crossing.vs + fit::guard_offset(phit) > crossing.vg;
+  EXPECT_EQ(past_gate, static_cast<int>(extraction.crossings.size()));
+
+  const auto crossing = std::find_if(extraction.crossings.begin(), extraction.crossings.end(),
+                                     [](const fit::Crossing& c) { return std::fabs(c.vg - 0.45) < 2e-2; });
+  ASSERT_NE(crossing, extraction.crossings.end());
+  const auto point = operating_point(setup, "pmos_slvt", setup.nom_voltage, crossing->vg, crossing->vs);
+  EXPECT_NEAR(point.id / (3 * crossing->is), 1, 2e-3);
+  EXPECT_NEAR(point.id / (phit * point.gms), 1.5, 3e-3);
+  RecordProperty("crossings", static_cast<int>(extraction.crossings.size()));
+  RecordProperty("past_gate", past_gate);
 }
 
 }  // namespace

@@ -19,6 +19,8 @@ const std::filesystem::path scratch = std::filesystem::path(ERACM_BINARY_DIR) / 
 fit::Result sample_result(const std::string& card, int type) {
   fit::Result result;
   result.card = card;
+  result.corner = {"tt", 0.7, 25, {}};
+  result.model_file = "7nm_TT.pm";
   auto& p = result.parameters;
   p.type = type;
   p.is = 4.123456789012345e-07;
@@ -227,11 +229,11 @@ TEST(ExtractionData, GarbledOrMissingRowFails) {
 }
 
 // CALCULATION ON THE COMMITTED FILE
-// models/R_n.param gives extracted_vt0 = 0.32441266 V and extracted_n_vp_slope = 1.01333589, so the V_P line at
+// models/tt/R_n.param gives extracted_vt0 = 0.32441266 V and extracted_n_vp_slope = 1.01333589, so the V_P line at
 // V_G = 0.5 V is (0.5 - 0.32441266)/1.01333589 = 0.1732765 V. The file's V_P row there must lie on it within the
 // file's own worst residual, and no row may lie farther.
 TEST(ExtractionData, CommittedVpRowAgainstItsLine) {
-  const auto data = fit::read_extraction_data(std::filesystem::path(ERACM_SOURCE_DIR) / "models" / "R_n.param");
+  const auto data = fit::read_extraction_data(std::filesystem::path(ERACM_SOURCE_DIR) / "models" / "tt" / "R_n.param");
   EXPECT_NEAR(fit::pinch_line(data, 0.5), 0.1732765, 1e-6);
 
   const auto row = std::find_if(data.pinch.begin(), data.pinch.end(),
@@ -281,6 +283,41 @@ TEST(ExtractionReport, OneColumnPerCard) {
   EXPECT_NE(text.find("| pmos_rvt | sweep_vs_pmos_rvt | 0123abcd |"), std::string::npos);
   EXPECT_NE(text.find("| Parameters at a range limit | zeta, lambda | zeta, lambda |"), std::string::npos);
   EXPECT_THROW(fit::extraction_report_text({}, "eracm fit"), fit::FitError);
+}
+
+// The texts name the corner's temperature, supply and card file, and the guard in volts at that temperature.
+TEST(ExtractionReport, CornerOfTheRuns) {
+  auto hot = sample_result("pmos_slvt", -1);
+  hot.corner = {"ss", 0.63, 100, {}};
+  hot.model_file = "7nm_SS.pm";
+  const auto text = fit::extraction_report_text({hot}, "eracm fit --corner ss");
+  EXPECT_NE(text.find("$PDK_ROOT/asap7/models/ngspice/7nm_SS.pm"), std::string::npos) << text;
+  EXPECT_NE(text.find("l = 20 nm and 100 C"), std::string::npos) << text;
+  EXPECT_NE(text.find("at V_D = 0.63 V"), std::string::npos) << text;
+  EXPECT_NE(text.find("6 phi_t (0.193 V)"), std::string::npos) << text;
+  EXPECT_EQ(text.find("25 C"), std::string::npos) << text;
+
+  const auto tt_text = fit::extraction_report_text({sample_result("nmos_rvt", 1)}, "eracm fit");
+  EXPECT_NE(tt_text.find("7nm_TT.pm"), std::string::npos);
+  EXPECT_NE(tt_text.find("l = 20 nm and 25 C"), std::string::npos);
+  EXPECT_NE(tt_text.find("6 phi_t (0.154 V)"), std::string::npos) << tt_text;
+
+  const auto parameters = fit::parameter_text(hot, "eracm fit --corner ss");
+  EXPECT_NE(parameters.find("# V_S sweeps at nfin = 1, l = 20 nm, 100 C and V_D = 0.63 V."), std::string::npos)
+      << parameters;
+  EXPECT_EQ(parameters.find("25 C"), std::string::npos);
+}
+
+// Results of two corners in one table, or of an unnamed card file, fail.
+TEST(ExtractionReport, MixedCornersFail) {
+  auto hot = sample_result("pmos_rvt", -1);
+  hot.corner = {"ss", 0.63, 100, {}};
+  hot.model_file = "7nm_SS.pm";
+  EXPECT_THROW(fit::extraction_report_text({sample_result("nmos_rvt", 1), hot}, "eracm fit"), fit::FitError);
+  EXPECT_THROW(fit::extraction_report_text({hot, sample_result("nmos_rvt", 1)}, "eracm fit"), fit::FitError);
+  auto unnamed = sample_result("nmos_rvt", 1);
+  unnamed.model_file.clear();
+  EXPECT_THROW(fit::extraction_report_text({unnamed}, "eracm fit"), fit::FitError);
 }
 
 }  // namespace

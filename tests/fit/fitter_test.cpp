@@ -10,6 +10,7 @@ namespace fit = eracm::fit;
 namespace model = eracm::model;
 
 constexpr double nom = 0.7;
+const eracm::kit::Corner tt{"tt", nom, 25, {}};
 
 // A device with every added term active, standing in for BSIM-CMG.
 model::Parameters short_channel_card(int type) {
@@ -29,32 +30,34 @@ model::Parameters short_channel_card(int type) {
   return parameters;
 }
 
-fit::Measurement measurement_of(const model::Parameters& device, const std::string& card) {
+fit::Measurement measurement_of(const model::Parameters& device, const std::string& card,
+                                const eracm::kit::Corner& corner = tt) {
   fit::Measurement measurement;
   measurement.card = card;
   measurement.type = device.type;
-  measurement.nom_voltage = nom;
-  measurement.sweeps = fit::model_sweeps(device, nom, fit::gate_voltages(nom));
+  measurement.corner = corner;
+  measurement.model_file = corner.name == "ss" ? "7nm_SS.pm" : "7nm_TT.pm";
+  measurement.sweeps = fit::model_sweeps(device, corner, fit::gate_voltages(corner.nom_voltage));
 
-  for (int gate = 0; gate <= 28; ++gate) {
-    for (int drain = 0; drain <= 28; ++drain) {
+  const auto iv = fit::iv_grid(corner.nom_voltage);
+  for (std::size_t gate = 0; gate < iv.size(); ++gate) {
+    for (std::size_t drain = 0; drain < iv.size(); ++drain) {
       for (const bool exchanged : {false, true}) {
         fit::IvPoint point;
-        point.vg = gate * fit::iv_step;
-        (exchanged ? point.vs : point.vd) = drain * fit::iv_step;
-        point.id = fit::normalised_current(device, nom, point.vd, point.vg, point.vs);
+        point.vg = iv[gate];
+        (exchanged ? point.vs : point.vd) = iv[drain];
+        point.id = fit::normalised_current(device, corner, point.vd, point.vg, point.vs);
         point.held_back = gate % 2 != 0 || drain % 2 != 0;
         measurement.iv.push_back(point);
       }
     }
   }
-  for (int gate = 0; gate <= 7; ++gate) {
-    for (int drain = 0; drain <= 7; ++drain) {
+  for (const double gate : fit::cv_grid(corner.nom_voltage)) {
+    for (const double drain : fit::cv_grid(corner.nom_voltage)) {
       fit::CvPoint point;
-      point.vg = gate * fit::cv_step;
-      point.vd = drain * fit::cv_step;
-      const auto value = model::capacitances(device, model::Instance{}, fit::terminals_of(device.type, nom, point.vd,
-                                                                                          point.vg, 0));
+      point.vg = gate;
+      point.vd = drain;
+      const auto value = fit::normalised_capacitances(device, corner, point.vd, point.vg);
       point.cgg = value.cgg;
       point.cgs = value.cgs;
       point.cgd = value.cgd;
@@ -71,6 +74,8 @@ TEST(Fit, RecoversADeviceOfItsOwnModel) {
   const auto device = short_channel_card(1);
   const auto measurement = measurement_of(device, "nmos_synthetic");
   const auto result = fit::fit_measurement(measurement);
+  EXPECT_EQ(result.corner.nom_temperature, 25);
+  EXPECT_EQ(result.model_file, "7nm_TT.pm");
 
   EXPECT_GT(std::fabs(result.measured.vt0 - device.vt0), 0.01);  // the double count that the loop removes
   EXPECT_GT(std::fabs(result.measured.is / device.is - 1), 0.05);
@@ -90,6 +95,23 @@ TEST(Fit, RecoversADeviceOfItsOwnModel) {
   EXPECT_TRUE(result.at_limit.empty());
   RecordProperty("held_back_worst", std::to_string(result.held_back.worst));
   RecordProperty("outer_iterations", result.outer_iterations);
+}
+
+// The same at 100 C and 0.63 V, where phi_t is 25 percent larger than at 25 C. A fit that evaluated the model at
+// 25 C would leave the held-back error near the change of the current with phi_t, tens of percent in weak
+// inversion.
+TEST(Fit, RecoversADeviceAt100C) {
+  const eracm::kit::Corner ss{"ss", 0.63, 100, {}};
+  auto device = short_channel_card(-1);
+  device.vt0 = 0.2;
+  const auto measurement = measurement_of(device, "pmos_synthetic", ss);
+  const auto result = fit::fit_measurement(measurement);
+  EXPECT_EQ(result.measured.crossings.size(), fit::gate_voltages(ss.nom_voltage).size());
+  EXPECT_NEAR(result.parameters.vt0, device.vt0, 2e-3);
+  EXPECT_NEAR(result.parameters.is / device.is, 1, 1e-2);
+  EXPECT_LT(result.held_back.worst, 1e-2);
+  EXPECT_LT(result.cv.worst, 1e-2);
+  RecordProperty("held_back_worst", std::to_string(result.held_back.worst));
 }
 
 TEST(Fit, UnreachableToleranceIsAnError) {
@@ -118,12 +140,12 @@ fit::Measurement two_points(double first_scale, double second_scale) {
   const auto device = short_channel_card(1);
   fit::Measurement measurement;
   measurement.card = "pair";
-  measurement.nom_voltage = nom;
+  measurement.corner = tt;
   for (const auto& [vg, scale] : {std::pair{0.6, first_scale}, std::pair{0.5, second_scale}}) {
     fit::IvPoint point;
     point.vg = vg;
     point.vd = 0.3;
-    point.id = scale * fit::normalised_current(device, nom, point.vd, point.vg, 0);
+    point.id = scale * fit::normalised_current(device, tt, point.vd, point.vg, 0);
     measurement.iv.push_back(point);
   }
   return measurement;
@@ -176,7 +198,7 @@ TEST(Errors, RelativeFloor) {
   fit::IvPoint low;
   low.vg = 0.2;
   low.vd = 0.05;
-  const double model_current = fit::normalised_current(device, nom, low.vd, low.vg, 0);
+  const double model_current = fit::normalised_current(device, tt, low.vd, low.vg, 0);
   low.id = 0.99e-9;
   measurement.iv.push_back(low);
   EXPECT_NEAR(fit::iv_errors(device, measurement, false).worst, 0.01 / 1.01, 1e-12);
@@ -219,8 +241,8 @@ TEST(ModelExtraction, AgreesWithTheSweep) {
   for (const int type : {1, -1}) {
     const auto device = short_channel_card(type);
     const auto gates = fit::gate_voltages(nom);
-    const auto swept = fit::extract(fit::model_sweeps(device, nom, gates), phit, "swept");
-    const auto searched = fit::extract_model(device, nom, gates);
+    const auto swept = fit::extract(fit::model_sweeps(device, tt, gates), phit, "swept");
+    const auto searched = fit::extract_model(device, tt, gates);
     EXPECT_NEAR(searched.is / swept.is, 1, 1e-4);
     EXPECT_NEAR(searched.n_ratio, swept.n_ratio, 1e-5);
     EXPECT_NEAR(searched.vt0, swept.vt0, 2e-5);

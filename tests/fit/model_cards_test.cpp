@@ -17,15 +17,18 @@ const std::string one_card =
     "+ sigma=0.014 zeta=0.02 theta=0.15 lambda=0.076 msat=1.85\n"
     "+ cgso=1.1e-17 cgdo=1.13e-17 lref=2e-08\n";
 
-// The committed library carries every parameter of every parameter file exactly.
+// The committed library of each corner carries every parameter of every parameter file of that corner exactly.
 TEST(ModelCards, CommittedLibraryEqualsItsParameterFiles) {
-  const auto cards = fit::read_model_cards(models / "eracm_tt.lib");
-  ASSERT_EQ(cards.size(), 6u);
-  for (const std::string card : {"nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt"}) {
-    const auto file = fit::read_parameter_file(models / fit::parameter_file_name(card));
-    const auto& read = cards.at("eracm_" + card);
-    for (const auto& name : model::parameter_names()) {
-      EXPECT_EQ(model::get(read, name), model::get(file, name)) << card << " " << name;
+  for (const std::string corner : {"tt", "ff", "ss"}) {
+    const auto folder = models / corner;
+    const auto cards = fit::read_model_cards(folder / fit::card_library_name(corner));
+    ASSERT_EQ(cards.size(), 6u) << corner;
+    for (const std::string card : {"nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt"}) {
+      const auto file = fit::read_parameter_file(folder / fit::parameter_file_name(card));
+      const auto& read = cards.at("eracm_" + card);
+      for (const auto& name : model::parameter_names()) {
+        EXPECT_EQ(model::get(read, name), model::get(file, name)) << corner << " " << card << " " << name;
+      }
     }
   }
 }

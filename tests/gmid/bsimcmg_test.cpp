@@ -36,7 +36,7 @@ std::string read(const std::filesystem::path& file) {
 }
 
 // EXTRACTED VALUES OF THE R CARDS
-// The extracted rows of models/R_n.param and models/R_p.param, rounded to six digits.
+// The extracted rows of models/tt/R_n.param and models/tt/R_p.param, rounded to six digits.
 const auto r_n = gmid_test::extracted_of(3.83009e-07, 1.01565, 1.01334, 0.324413);
 const auto r_p = gmid_test::extracted_of(1.90719e-07, 1.02834, 1.02886, 0.29039);
 
@@ -44,15 +44,16 @@ const auto r_p = gmid_test::extracted_of(1.90719e-07, 1.02834, 1.02886, 0.29039)
 // since ctest may run them in parallel processes.
 struct Bench {
   kit::Paths paths = kit::Paths::from_environment();
-  double nom_voltage = gmid::nominal_voltage(paths, "nmos_rvt");
+  kit::Corner corner = kit::read_corner(paths, "tt");
+  double nom_voltage = corner.nom_voltage;
   run::Pool pool{std::filesystem::path(ERACM_BINARY_DIR) / "gmid_test_runs" /
                      ::testing::UnitTest::GetInstance()->current_test_info()->name(),
                  2};
 
   std::vector<gmid::Table> r_tables() {
-    const std::vector<gmid::Card> cards = {{source / "models" / "R_n.param", r_n},
-                                           {source / "models" / "R_p.param", r_p}};
-    return gmid::make_tables(pool, paths, cards, nom_voltage);
+    const std::vector<gmid::Card> cards = {{source / "models" / "tt" / "R_n.param", r_n},
+                                           {source / "models" / "tt" / "R_p.param", r_p}};
+    return gmid::make_tables(pool, paths, cards, corner);
   }
 };
 
@@ -114,14 +115,15 @@ TEST(GmidBsimcmgTable, PointAgainstAnOperatingPoint) {
 TEST(GmidBsimcmgTable, OtherColumns) {
   Bench bench;
   const auto tables = bench.r_tables();
-  const auto parameters = eracm::fit::read_parameter_file(source / "models" / "R_n.param");
+  const auto parameters = eracm::fit::read_parameter_file(source / "models" / "tt" / "R_n.param");
+  const double phit = eracm::model::thermal_voltage(bench.corner.nom_temperature);
   const auto& row = tables[0].at(30, 9);
   ASSERT_EQ(row.level, 1);
   ASSERT_EQ(row.vds, 0.4);
-  EXPECT_EQ(row.vg, gmid::gate_voltage(r_n, 1));
-  EXPECT_EQ(row.id_eracm, eracm::fit::normalised_current(parameters, bench.nom_voltage, 0.4, row.vg, 0));
+  EXPECT_EQ(row.vg, gmid::gate_voltage(r_n, 1, phit));
+  EXPECT_EQ(row.id_eracm, eracm::fit::normalised_current(parameters, bench.corner, 0.4, row.vg, 0));
   EXPECT_EQ(row.id_universal, r_n.is);
-  EXPECT_EQ(row.gmid_universal, gmid::universal_gm_over_id(r_n.n_slope, 1));
+  EXPECT_EQ(row.gmid_universal, gmid::universal_gm_over_id(r_n.n_slope, 1, phit));
 }
 
 // The playback of a fresh R_n table, with a header of the kit's TT models written here, stays within 2 percent.
@@ -131,8 +133,8 @@ TEST(GmidBsimcmgPlayback, FreshTable) {
   const auto folder = scratch("playback");
   std::ofstream(folder / "header.sp") << ".include " << bench.paths.model_file("tt").string() << "\n.temp 25\n";
   const auto comparisons =
-      gmid::play_back(tables[0], bench.paths, "nmos_rvt", bench.nom_voltage, folder, folder / "header.sp");
-  ASSERT_EQ(comparisons.size(), gmid::playback_points().size());
+      gmid::play_back(tables[0], bench.paths, "nmos_rvt", bench.corner, folder, folder / "header.sp");
+  ASSERT_EQ(comparisons.size(), gmid::playback_points(bench.nom_voltage).size());
   const auto& found = gmid::worst(comparisons);
   EXPECT_LT(std::fabs(found.error), 0.02);
   RecordProperty("worst_pct", eracm::deck::number(100 * std::fabs(found.error)));
@@ -144,7 +146,7 @@ TEST(GmidBsimcmgPlayback, FailedRunFails) {
   gmid::Table table;
   table.source = "constant";
   table.levels = gmid::levels();
-  table.drains = gmid::drain_voltages();
+  table.drains = gmid::drain_voltages(0.7);
   for (const double vds : table.drains) {
     for (const double level : table.levels) {
       gmid::Row row;
@@ -158,8 +160,26 @@ TEST(GmidBsimcmgPlayback, FailedRunFails) {
   }
   const auto folder = scratch("failed_run");
   std::ofstream(folder / "header.sp") << ".include " << (folder / "nokit.pm").string() << "\n.temp 25\n";
-  EXPECT_THROW(gmid::play_back(table, paths, "nmos_rvt", 0.7, folder, folder / "header.sp"), gmid::GmidError);
-  EXPECT_THROW(gmid::play_back(table, paths, "nmos_rvt", 0.7, folder, folder / "absent.sp"), gmid::GmidError);
+  const kit::Corner tt{"tt", 0.7, 25, {}};
+  EXPECT_THROW(gmid::play_back(table, paths, "nmos_rvt", tt, folder, folder / "header.sp"), gmid::GmidError);
+  EXPECT_THROW(gmid::play_back(table, paths, "nmos_rvt", tt, folder, folder / "absent.sp"), gmid::GmidError);
+}
+
+// The deck of a table carries the corner's card file, temperature and rail, and its plan the corner's drain axis.
+TEST(GmidBsimcmgTable, DeckOfACorner) {
+  const auto paths = kit::Paths::from_environment();
+  for (const std::string name : {"tt", "ff", "ss"}) {
+    const auto corner = kit::read_corner(paths, name);
+    const auto plan = gmid::table_plan(r_p, corner);
+    const auto job = gmid::points_job(paths, "pmos_rvt", corner, plan);
+    EXPECT_NE(job.deck.find(".include " + paths.model_file(name).string() + "\n"), std::string::npos) << name;
+    EXPECT_NE(job.deck.find(".temp " + eracm::deck::number(corner.nom_temperature) + "\n"), std::string::npos)
+        << name;
+    EXPECT_NE(job.deck.find("vrail rail 0 " + eracm::deck::number(corner.nom_voltage) + "\n"), std::string::npos)
+        << name;
+    EXPECT_EQ(job.inputs.front(), paths.model_file(name)) << name;
+    EXPECT_EQ(plan.back().vd, corner.nom_voltage) << name;
+  }
 }
 
 }  // namespace

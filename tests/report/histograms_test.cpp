@@ -494,12 +494,13 @@ TEST(ArcsItems, NoTimedItemOrNoFlavourFails) {
 // FIT ERRORS
 TEST(FitErrors, PointErrorsAgainstTheModel) {
   const auto parameters = test_parameters();
+  const eracm::kit::Corner corner{"tt", 0.7, 25, {}};
   auto current = [&](double vd, double vg, double vs) {
-    return eracm::fit::normalised_current(parameters, 0.7, vd, vg, vs);
+    return eracm::fit::normalised_current(parameters, corner, vd, vg, vs);
   };
   eracm::fit::Measurement measurement;
   measurement.card = "nmos_rvt";
-  measurement.nom_voltage = 0.7;
+  measurement.corner = corner;
   measurement.iv = {{0.5, 0.7, 0, current(0.7, 0.5, 0) / 1.25, false},
                     {0.45, 0.3, 0, current(0.3, 0.45, 0) / 0.9, false},
                     {0.0, 0.05, 0, 1e-12, false},  // below the relative floor

@@ -1,6 +1,6 @@
 eracm operating point of {{card}} at one type-normalised bias
 .include {{model_file}}
-.temp 25
+.temp {{temperature}}
 
 vrail rail 0 {{rail}}
 vdn dn 0 {{vd}}
