@@ -662,7 +662,7 @@ void write_report(const ReportInputs& inputs, std::ostream& log) {
     }
 
     run::Pool pool(inputs.build, inputs.jobs);
-    const auto measurements = fit::measure_cards(pool, paths, cards, corner.corner.nom_voltage);
+    const auto measurements = fit::measure_cards(pool, paths, cards, corner.corner);
     const fs::path card_file = paths.model_file(input.corner);
     for (const auto& measurement : measurements) {
       for (const auto& run : measurement.runs) {
