@@ -48,16 +48,16 @@ The commands that run ngspice take `--corner tt`, `ff` or `ss` (default `tt`), a
 
 ## gm/I_D tables
 
-`reports/gmid/<flavour>_<polarity>.csv` holds, for each card, gm/I_D and I_D per fin against the inversion level i_f (ten points a decade from 1e-3 to 100) and V_DS (0.05 V to 0.7 V in 0.05 V steps, with 0.075 V and 0.125 V added), at V_S = 0 in type-normalised voltages. i_f sets V_G through the card's extracted V_P line and eq. (6) of the paper, V_G = V_T0 + n φ_t x(i_f), so the axis means the same for every card. Each quantity has three columns: BSIM-CMG operating points in ngspice, the fitted model, and the paper's universal value 2/(n φ_t (1 + √(1 + i_f))) and I_S i_f.
+`reports/<corner>/gmid/<flavour>_<polarity>.csv` holds, for each card, gm/I_D and I_D per fin against the inversion level i_f (ten points a decade from 1e-3 to 100) and V_DS (a fourteenth of the rail to the rail in fourteenths, with 3/28 and 5/28 of the rail added: 0.05 V to 0.7 V in 0.05 V steps with 0.075 V and 0.125 V at TT), at V_S = 0 in type-normalised voltages and the corner's temperature. i_f sets V_G through the card's extracted V_P line and eq. (6) of the paper, V_G = V_T0 + n φ_t x(i_f), so the axis means the same for every card. Each quantity has three columns: BSIM-CMG operating points in ngspice, the fitted model, and the paper's universal value 2/(n φ_t (1 + √(1 + i_f))) and I_S i_f.
 
 | Command | What it prints |
 | --- | --- |
-| `build/release/eracm gmid R_n --if 3 --vds 0.4` | every column at that point, interpolated in (ln i_f, V_DS), and V_G |
+| `build/release/eracm gmid R_n --if 3 --vds 0.4` | every column at that point of the TT table, interpolated in (ln i_f, V_DS), and V_G (`--corner ss` for another corner) |
 | `build/release/eracm gmid R_n --gm-id 20 --vds 0.4` | i_f, I_D per fin and V_G where the BSIM-CMG gm/I_D is 20 1/V |
-| `build/release/eracm gmid-tables` | rewrites the six tables from the parameter files (the main job writes them after the fit) |
-| `build/release/eracm gmid-playback` | the sign-off bench: each table against fresh BSIM-CMG operating points at fixed points off its grid |
+| `build/release/eracm gmid-tables --corner ff` | rewrites the six tables of a corner from its parameter files (the main job writes them after the fit) |
+| `build/release/eracm gmid-playback` | the sign-off bench at the corner of `SIGNOFF_CORNER`: each table of that corner against fresh BSIM-CMG operating points at fixed points off its grid, in 56ths of the rail |
 
-A point outside a table is an error, never an extrapolation. `signoff/eracm.toml` holds the playback to 2 percent on each card.
+A point outside a table is an error, never an extrapolation. `signoff/eracm.toml` holds the playback to 2 percent on each card at every corner. The bench fails on a corner it does not know, and when `SIGNOFF_VDD` or `SIGNOFF_TEMP` differ from the kit's header of that corner.
 
 ## Pin capacitance
 
