@@ -643,45 +643,20 @@ std::string variable(const char* name) {
   return value ? value : "";
 }
 
-// A setting of the sign-off as a plain number; a missing or garbled one is an error that names it.
-double setting(const char* name) {
-  const std::string text = variable(name);
-  double value = 0;
-  if (!parse_double(text, value)) throw GmidError(std::string(name) + " \"" + text + "\" is not a number");
-  return value;
-}
-
 }  // namespace
 
 int run_playback(const fs::path& reports, std::ostream& out, std::ostream& errors) {
-  constexpr double agreement = 1e-6;  // V and C, between the sign-off's settings and the kit's header
-  const std::string given = variable("SIGNOFF_CORNER");
-  std::string name;
-  try {
-    name = kit::corner_name(given);
-  } catch (const kit::KitError& error) {
-    errors << "eracm gmid-playback: SIGNOFF_CORNER: " << error.what() << "\n";
-    return 1;
-  }
   const std::string folder = variable("SIGNOFF_DIR");
   const std::string header = variable("SIGNOFF_HEADER");
-  if (folder.empty() || header.empty()) {
-    errors << "eracm gmid-playback: SIGNOFF_DIR and SIGNOFF_HEADER must be set\n";
-    return 1;
-  }
-
+  kit::Corner corner;
+  std::string name = variable("SIGNOFF_CORNER");
   int failures = 0;
   try {
-    const double supply = setting("SIGNOFF_VDD");
-    const double temperature = setting("SIGNOFF_TEMP");
     const auto paths = kit::Paths::from_environment();
-    const auto corner = kit::read_corner(paths, name);
-    if (std::fabs(supply - corner.nom_voltage) > agreement ||
-        std::fabs(temperature - corner.nom_temperature) > agreement) {
-      errors << "eracm gmid-playback: corner " << name << " is given at SIGNOFF_VDD " << figure(supply)
-             << " V and SIGNOFF_TEMP " << figure(temperature) << " C, and the kit's header "
-             << corner.header.filename().string() << " gives " << figure(corner.nom_voltage) << " V and "
-             << figure(corner.nom_temperature) << " C\n";
+    corner = kit::signoff_corner(paths);
+    name = corner.name;
+    if (folder.empty() || header.empty()) {
+      errors << "eracm gmid-playback: SIGNOFF_DIR and SIGNOFF_HEADER must be set\n";
       return 1;
     }
 

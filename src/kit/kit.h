@@ -67,7 +67,7 @@ Corner read_corner(const Paths& paths, const std::string& name, const std::vecto
 // The same over the INVx1 cells of the three flavours, for the decks of a card rather than a cell.
 Corner read_corner(const Paths& paths, const std::string& name);
 // The corner that the sign-off gives a bench in SIGNOFF_CORNER, whose SIGNOFF_VDD and SIGNOFF_TEMP must agree with the
-// kit's header within 1 uV and 1 mC. A variable that is unset or garbled, or an unknown corner, is an error.
+// kit's header within 1e-6 V and C. A variable that is unset or garbled, or an unknown corner, is an error.
 Corner signoff_corner(const Paths& paths);
 
 // LIBERTY HEADER

@@ -159,6 +159,7 @@ Corner read_corner(const Paths& paths, const std::string& name) {
 }
 
 Corner signoff_corner(const Paths& paths) {
+  constexpr double agreement = 1e-6;  // V and C
   const auto number = [](const char* name) {
     const std::string text = variable(name).string();
     try {
@@ -167,16 +168,23 @@ Corner signoff_corner(const Paths& paths) {
       if (used == text.size() && std::isfinite(value)) return value;
     } catch (const std::exception&) {
     }
-    throw KitError(std::string(name) + " is \"" + text + "\", not a number");
+    throw KitError(std::string(name) + " \"" + text + "\" is not a number");
   };
-  const Corner corner = read_corner(paths, variable("SIGNOFF_CORNER").string());
+  const std::string given = variable("SIGNOFF_CORNER").string();
+  Corner corner;
+  try {
+    corner.name = corner_name(given);
+  } catch (const KitError& error) {
+    throw KitError(std::string("SIGNOFF_CORNER: ") + error.what());
+  }
   const double vdd = number("SIGNOFF_VDD");
   const double temperature = number("SIGNOFF_TEMP");
-  if (std::fabs(vdd - corner.nom_voltage) > 1e-6 || std::fabs(temperature - corner.nom_temperature) > 1e-3) {
+  corner = read_corner(paths, corner.name);
+  if (std::fabs(vdd - corner.nom_voltage) > agreement || std::fabs(temperature - corner.nom_temperature) > agreement) {
     std::ostringstream message;
-    message << "corner " << corner.name << ": the sign-off gives " << vdd << " V and " << temperature << " C, and "
-            << corner.header.string() << " gives " << corner.nom_voltage << " V and " << corner.nom_temperature
-            << " C";
+    message << "corner " << corner.name << " is given at SIGNOFF_VDD " << vdd << " V and SIGNOFF_TEMP " << temperature
+            << " C, and the kit's header " << corner.header.filename().string() << " gives " << corner.nom_voltage
+            << " V and " << corner.nom_temperature << " C";
     throw KitError(message.str());
   }
   return corner;
