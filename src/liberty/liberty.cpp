@@ -1,5 +1,6 @@
 #include "liberty/liberty.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -217,12 +218,15 @@ std::string library_text(const std::string& library, const std::vector<const cel
   out << "  nom_process : " << number(header.nom_process) << ";\n";
   out << "  nom_temperature : " << number(header.nom_temperature) << ";\n";
   out << "  nom_voltage : " << number(header.nom_voltage) << ";\n";
-  out << "  operating_conditions (" << header.operating_conditions << ") {\n";
+  // The kit names most of its groups PVT_0P77V_0C, and its RVT FF SIMPLE files FF_0.77_0, so every file takes the
+  // name from the figures and the files of one corner merge into one library.
+  const std::string conditions = operating_conditions_name(header.nom_voltage, header.nom_temperature);
+  out << "  operating_conditions (" << conditions << ") {\n";
   out << "    process : " << number(header.nom_process) << ";\n";
   out << "    temperature : " << number(header.nom_temperature) << ";\n";
   out << "    voltage : " << number(header.nom_voltage) << ";\n";
   out << "  }\n";
-  out << "  default_operating_conditions : " << header.operating_conditions << ";\n";
+  out << "  default_operating_conditions : " << conditions << ";\n";
 
   // TEMPLATES
   for (const auto& [name, grid] : templates) {
@@ -262,6 +266,19 @@ void write_text(const std::filesystem::path& file, const std::string& text) {
 
 void write_cell(const std::filesystem::path& file, const cell::Tables& tables, const std::string& command) {
   write_text(file, library_text(tables.cell, {&tables}, command));
+}
+
+std::string operating_conditions_name(double voltage, double temperature) {
+  if (!std::isfinite(voltage) || !(voltage > 0) || !std::isfinite(temperature)) {
+    throw LibertyError("operating conditions at " + number(voltage) + " V and " + number(temperature) +
+                       " C have no name");
+  }
+  const auto figure = [](double value) {
+    std::string text = number(std::fabs(value));
+    std::replace(text.begin(), text.end(), '.', 'P');
+    return (value < 0 ? "M" : "") + text;
+  };
+  return "PVT_" + figure(voltage) + "V_" + figure(temperature) + "C";
 }
 
 std::string flavour_library_name(kit::Flavour flavour, const std::string& corner) {

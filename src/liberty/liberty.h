@@ -39,5 +39,7 @@ void write_cell(const std::filesystem::path& file, const cell::Tables& tables,
 
 // The library of one flavour that merge.h builds from the committed files (build/liberty/eracm_R_tt.lib).
 std::string flavour_library_name(kit::Flavour flavour, const std::string& corner = "tt");  // eracm_R_tt
+// PVT_0P77V_0C for 0.77 V and 0 C, and PVT_1P2V_M40C for 1.2 V and -40 C
+std::string operating_conditions_name(double voltage, double temperature);
 
 }  // namespace eracm::liberty

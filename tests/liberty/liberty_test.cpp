@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <array>
+#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
@@ -232,6 +233,18 @@ TEST(Files, FailedWriteLeavesThePreviousFile) {
 TEST(Files, FlavourLibraryName) {
   EXPECT_EQ(eracm::liberty::flavour_library_name(eracm::kit::Flavour::R), "eracm_R_tt");
   EXPECT_EQ(eracm::liberty::flavour_library_name(eracm::kit::Flavour::SL, "tt"), "eracm_SL_tt");
+  EXPECT_EQ(eracm::liberty::flavour_library_name(eracm::kit::Flavour::L, "ss"), "eracm_L_ss");
+}
+
+// The name follows the figures, so the kit's FF_0.77_0 of the RVT FF SIMPLE files becomes PVT_0P77V_0C as in its
+// other FF files.
+TEST(Files, OperatingConditionsName) {
+  EXPECT_EQ(eracm::liberty::operating_conditions_name(0.7, 25), "PVT_0P7V_25C");
+  EXPECT_EQ(eracm::liberty::operating_conditions_name(0.77, 0), "PVT_0P77V_0C");
+  EXPECT_EQ(eracm::liberty::operating_conditions_name(0.63, 100), "PVT_0P63V_100C");
+  EXPECT_EQ(eracm::liberty::operating_conditions_name(1.2, -40), "PVT_1P2V_M40C");
+  EXPECT_THROW(eracm::liberty::operating_conditions_name(0, 25), eracm::liberty::LibertyError);
+  EXPECT_THROW(eracm::liberty::operating_conditions_name(0.7, std::nan("")), eracm::liberty::LibertyError);
 }
 
 // TOOLS
