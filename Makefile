@@ -83,8 +83,16 @@ corner-%: build
 	@$(call timed,$(ERACM) all -j $(JOBS) --corner $* --models models --reports reports --liberty liberty --cells "$(CELLS_$*)",$* fit and cells)
 	@$(call timed,$(ERACM) characterise --reference -j $(JOBS) --corner $* --liberty $(REFERENCE) --cells "$(CELLS_$*)",$* reference run)
 
+# Every build compiles through ccache with paths relative to the tree's root, so that the planted faults, which build
+# in copies of the tree, take the main build's objects from the cache. The copies inherit CCACHE_DIR, and so share
+# the cache folder of the tree that runs the sign-off.
+export CCACHE_DIR ?= $(CURDIR)/build/ccache
+configure = command -v ccache > /dev/null || { echo "make: ccache is not installed (Debian package ccache)" >&2; exit 1; }; \
+	cmake -S . -B $(1) -DCMAKE_BUILD_TYPE=Release \
+	  "-DCMAKE_CXX_COMPILER_LAUNCHER=ccache;base_dir=$(CURDIR);cache_dir=$(CCACHE_DIR)" > /dev/null
+
 build:
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	$(call configure,$(BUILD))
 	cmake --build $(BUILD) -j $(JOBS)
 
 # PIN CAPACITANCE CHECK
@@ -139,7 +147,7 @@ clean:
 FAULT_CELL := NAND3xp33_ASAP7_75t_R
 
 fault-cell:
-	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
+	$(call configure,build/fault)
 	cmake --build build/fault -j $(JOBS) --target eracm
 	build/fault/eracm all -j $(JOBS) --cells $(FAULT_CELL) --models build/fault/models --reports build/fault/reports \
 		--liberty liberty
@@ -149,7 +157,7 @@ fault-cell:
 # so it is removed first.
 fault-program:
 	rm -rf $(BUILD)
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	$(call configure,$(BUILD))
 	cmake --build $(BUILD) -j $(JOBS) --target eracm
 
 # A cell of the CI sample at one corner, rebuilt in the same way into build/liberty/<corner>, where the rebuilt check
@@ -158,7 +166,7 @@ FAULT_SAMPLE_CELL := INVx1_ASAP7_75t_L
 FAULT_CORNER := tt
 
 fault-sample:
-	cmake -S . -B build/fault -DCMAKE_BUILD_TYPE=Release > /dev/null
+	$(call configure,build/fault)
 	cmake --build build/fault -j $(JOBS) --target eracm
 	build/fault/eracm all -j $(JOBS) --corner $(FAULT_CORNER) --cells $(FAULT_SAMPLE_CELL) --models build/fault/models \
 		--reports build/fault/reports --liberty build/liberty
