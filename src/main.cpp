@@ -43,6 +43,15 @@ std::vector<std::string> ci_sample(const std::string& corner) {
           "NAND2xp5_ASAP7_75t_L", "NAND2xp5_ASAP7_75t_SL", "NAND3xp33_ASAP7_75t_R", "BUFx4_ASAP7_75t_R"};
 }
 
+// The OpenVAF build of the model lies beside the program in its build folder. The path is found at run time, so
+// that the program's object compiles alike in every copy of the tree and the compiler cache serves them all.
+fs::path compiled_model() {
+  std::error_code error;
+  const fs::path program = fs::read_symlink("/proc/self/exe", error);
+  if (error) throw std::runtime_error("cannot find the program's own folder: " + error.message());
+  return program.parent_path() / "eracm.osdi";
+}
+
 struct Arguments {
   std::string command;
   int jobs = 0;
@@ -52,7 +61,7 @@ struct Arguments {
   fs::path liberty = "liberty";  // <corner>/ holds one Liberty file a cell
   std::string corner_name = "tt";
   kit::Corner corner;            // read from the kit's headers once the command runs ngspice
-  fs::path osdi = fs::path(ERACM_BINARY_DIR) / "eracm.osdi";
+  fs::path osdi = compiled_model();
   fs::path limits = "signoff/eracm.limits.toml";
   std::vector<std::string> cells;
   std::vector<std::string> positional;
@@ -695,7 +704,7 @@ int main(int count, char** values) {
   commands["map"] = map;
 
   paths::PathsInputs path_inputs;
-  path_inputs.osdi = fs::path(ERACM_BINARY_DIR) / "eracm.osdi";
+  path_inputs.osdi = compiled_model();
   path_inputs.runs = "build/paths/runs";
   PathsOptions path_options;
   auto* timed = app.add_subcommand("paths", "OpenSTA against ngspice on the sensitised paths of the mapped designs");

@@ -81,4 +81,4 @@ The project needs the sign-off command `signoff`, which is installed on the mach
 
 ## Requirements
 
-The Debian packages in `packages.txt` are installed by `.ci/run`. Every package that the statement of work names is served (libgtest-dev, libeigen3-dev, zlib1g-dev, libssl-dev), so none stands in for another. The readers use kept libraries: nlohmann-json (`nlohmann-json3-dev`) for the sign-off's `report.json`, toml++ (`libtomlplusplus-dev`) for its TOML files and CLI11 (`libcli11-dev`) for the command line. The plots are drawn by gnuplot (`gnuplot-nox`). ngspice 45 with OSDI, OpenVAF, OpenSTA (`sta`), Yosys and `signoff` come with the machine, as do the ASAP7 kit under `$PDK_ROOT` and the flow's ASAP7 platform under `$FLOW_HOME`. `.ci/run` stops when one of them is missing.
+The Debian packages in `packages.txt` are installed by `.ci/run`. Every package that the statement of work names is served (libgtest-dev, libeigen3-dev, zlib1g-dev, libssl-dev), so none stands in for another. The readers use kept libraries: nlohmann-json (`nlohmann-json3-dev`) for the sign-off's `report.json`, toml++ (`libtomlplusplus-dev`) for its TOML files and CLI11 (`libcli11-dev`) for the command line. The plots are drawn by gnuplot (`gnuplot-nox`). Every build compiles through ccache (`ccache`), with paths relative to the tree's root and the cache in `build/ccache`, so that the copies of the tree that the planted faults build share the compiled objects. ngspice 45 with OSDI, OpenVAF, OpenSTA (`sta`), Yosys and `signoff` come with the machine, as do the ASAP7 kit under `$PDK_ROOT` and the flow's ASAP7 platform under `$FLOW_HOME`. `.ci/run` stops when one of them is missing.
