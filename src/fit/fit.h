@@ -58,6 +58,13 @@ constexpr double switching_weight = 6;   // I-V points with V_G within switching
 constexpr double switching_span = 0.1;   // V
 constexpr double capacitance_weight = 2;
 
+// LAST PASS
+// After the core has been solved for the extraction, a last pass fits a scale of is together with the terms. The
+// extraction pins I_S at i_f = 3, and the terms cannot carry that level and the saturation current of the switching
+// region at once, so the scale trades the first for the second within these bounds.
+constexpr double scale_low = 0.9;
+constexpr double scale_high = 1.1;
+
 // MEASUREMENTS
 // One V_S sweep at fixed V_G and V_D, normalised so that I_D > 0 in forward operation.
 struct Sweep {
@@ -191,6 +198,7 @@ struct Options {
   int outer_iterations = 6;      // target corrections after a check on the swept extraction
   int fit_iterations = 200;      // Levenberg-Marquardt steps in each outer iteration
   bool fit_msat = true;          // otherwise msat stays at 4
+  bool release_scale = true;     // the last pass with a fitted scale of is
   Tolerance tolerance;
 };
 
@@ -201,6 +209,8 @@ struct Result {
   model::Parameters parameters;
   Extraction measured;           // BSIM-CMG
   Extraction model_extraction;   // the same extraction on the fitted model
+  Extraction core_extraction;    // the extraction on the model before the last pass, within tolerance
+  double is_scale = 1;           // is over the value solved for the extraction, from the last pass
   Errors fit_points;
   Errors held_back;
   CvErrors cv;

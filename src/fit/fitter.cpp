@@ -34,6 +34,8 @@ std::vector<Range> free_parameters(bool with_msat) {
   return ranges;
 }
 
+Range scale_range() { return {"is scale", scale_low, scale_high, false}; }
+
 double logistic(double u) { return 1 / (1 + std::exp(-u)); }
 
 double value_of(const Range& range, double u) {
@@ -103,10 +105,11 @@ struct Residuals : Eigen::DenseFunctor<double> {
   std::vector<double> gates;
   Targets targets;
   Tolerance tolerance;
+  bool scaled;  // the last coordinate is the scale of is
 
   Residuals(const Measurement& data, const model::Parameters& start, std::vector<Range> free,
-            std::vector<const IvPoint*> fit_points, const Targets& goal, const Tolerance& bounds)
-      : Eigen::DenseFunctor<double>(static_cast<int>(free.size()),
+            std::vector<const IvPoint*> fit_points, const Targets& goal, const Tolerance& bounds, bool with_scale)
+      : Eigen::DenseFunctor<double>(static_cast<int>(free.size()) + (with_scale ? 1 : 0),
                                     static_cast<int>(fit_points.size() + 3 * data.cv.size())),
         measurement(&data),
         base(start),
@@ -114,14 +117,21 @@ struct Residuals : Eigen::DenseFunctor<double> {
         points(std::move(fit_points)),
         gates(gate_voltages(data.corner.nom_voltage)),
         targets(goal),
-        tolerance(bounds) {}
+        tolerance(bounds),
+        scaled(with_scale) {}
+
+  double scale_of(const Eigen::VectorXd& u) const {
+    return scaled ? value_of(scale_range(), u[static_cast<Eigen::Index>(ranges.size())]) : 1.0;
+  }
 
   model::Parameters parameters_of(const Eigen::VectorXd& u) const {
     model::Parameters parameters = base;
     for (std::size_t index = 0; index < ranges.size(); ++index) {
       model::set(parameters, ranges[index].name, value_of(ranges[index], u[static_cast<Eigen::Index>(index)]));
     }
-    return solve_core(parameters, base, targets, measurement->corner, gates, tolerance);
+    parameters = solve_core(parameters, base, targets, measurement->corner, gates, tolerance);
+    parameters.is *= scale_of(u);
+    return parameters;
   }
 
   int operator()(const Eigen::VectorXd& u, Eigen::VectorXd& residual) const {
@@ -168,20 +178,22 @@ struct Residuals : Eigen::DenseFunctor<double> {
 };
 
 // Sets the terms and the capacitances against the I-V fit points and the C-V grid, with the core solved for the
-// targets at every trial. Returns the steps taken.
+// targets at every trial. When scale is given, the scale of is is fitted as well and msat is held. Returns the steps
+// taken.
 int fit_parameters(model::Parameters& parameters, const Measurement& measurement, const Targets& targets,
-                   const Options& options) {
+                   const Options& options, double* scale = nullptr) {
   std::vector<const IvPoint*> points;
   for (const auto& point : measurement.iv) {
     if (!point.held_back) points.push_back(&point);
   }
-  const auto ranges = free_parameters(options.fit_msat);
-  Residuals residuals(measurement, parameters, ranges, points, targets, options.tolerance);
+  const auto ranges = free_parameters(options.fit_msat && !scale);
+  Residuals residuals(measurement, parameters, ranges, points, targets, options.tolerance, scale != nullptr);
 
-  Eigen::VectorXd u(static_cast<Eigen::Index>(ranges.size()));
+  Eigen::VectorXd u(residuals.inputs());
   for (std::size_t index = 0; index < ranges.size(); ++index) {
     u[static_cast<Eigen::Index>(index)] = coordinate_of(ranges[index], model::get(parameters, ranges[index].name));
   }
+  if (scale) u[static_cast<Eigen::Index>(ranges.size())] = coordinate_of(scale_range(), 1.0);
 
   Eigen::LevenbergMarquardt<Residuals> solver(residuals);
   solver.setMaxfev(1000000);  // the step count below is the limit
@@ -202,6 +214,7 @@ int fit_parameters(model::Parameters& parameters, const Measurement& measurement
   } catch (const FitError& error) {
     throw FitError("card " + measurement.card + ": " + error.what());
   }
+  if (scale) *scale = residuals.scale_of(u);
   return steps;
 }
 
@@ -364,7 +377,8 @@ CvErrors cv_errors(const model::Parameters& parameters, const Measurement& measu
 // The extraction sees every short-channel effect of BSIM-CMG at V_D = nom_voltage, and our terms apply them once
 // more, so the core cannot be the extracted values. The core is solved with the terms at every trial of the fit,
 // so that the root-search extraction on the model returns the targets. Each outer iteration then runs the swept
-// extraction on the model and moves the targets by its gap to BSIM-CMG's, until the gap is inside tolerance.
+// extraction on the model and moves the targets by its gap to BSIM-CMG's, until the gap is inside tolerance. A last
+// pass then fits a scale of is with the terms, so the final card returns n and V_T0 and returns I_S times the scale.
 Result fit_measurement(const Measurement& measurement, const Options& options) {
   const auto& corner = measurement.corner;
   const double phit = model::thermal_voltage(corner.nom_temperature);
@@ -405,10 +419,22 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
                    " V)");
   }
 
+  // Last pass with the scale of is
+  result.core_extraction = result.model_extraction;
+  if (options.release_scale) {
+    result.fit_steps += fit_parameters(parameters, measurement, targets, options, &result.is_scale);
+    result.model_extraction =
+        extract(model_sweeps(parameters, corner, gates), phit, "eracm model of " + measurement.card);
+  }
+
   result.parameters = parameters;
   for (const auto& range : free_parameters(options.fit_msat)) {
     const double share = share_of(range, model::get(parameters, range.name));
     if (share < 0.01 || share > 0.99) result.at_limit.push_back(range.name);
+  }
+  if (options.release_scale) {
+    const double share = share_of(scale_range(), result.is_scale);
+    if (share < 0.01 || share > 0.99) result.at_limit.push_back(scale_range().name);
   }
   result.fit_points = iv_errors(parameters, measurement, false);
   result.held_back = iv_errors(parameters, measurement, true);

@@ -153,9 +153,16 @@ TEST(Bsimcmg, FitOfTheRCards) {
   for (const auto& measurement : r_measurements(setup)) {
     const auto result = fit::fit_measurement(measurement);
     const fit::Tolerance tolerance;
-    EXPECT_NEAR(result.model_extraction.is / result.measured.is, 1, tolerance.is) << measurement.card;
-    EXPECT_NEAR(result.model_extraction.n_ratio, result.measured.n_ratio, tolerance.n) << measurement.card;
-    EXPECT_NEAR(result.model_extraction.vt0, result.measured.vt0, tolerance.vt0) << measurement.card;
+    EXPECT_NEAR(result.core_extraction.is / result.measured.is, 1, tolerance.is) << measurement.card;
+    EXPECT_NEAR(result.core_extraction.n_ratio, result.measured.n_ratio, tolerance.n) << measurement.card;
+    EXPECT_NEAR(result.core_extraction.vt0, result.measured.vt0, tolerance.vt0) << measurement.card;
+
+    // The last pass scales I_S and leaves n and V_T0 of the extraction where the core put them
+    EXPECT_NEAR(result.model_extraction.is / result.measured.is / result.is_scale, 1, 2 * tolerance.is)
+        << measurement.card;
+    EXPECT_NEAR(result.model_extraction.n_ratio, result.measured.n_ratio, 2 * tolerance.n) << measurement.card;
+    EXPECT_NEAR(result.model_extraction.vt0, result.measured.vt0, 2 * tolerance.vt0) << measurement.card;
+    RecordProperty(measurement.card + "_is_scale", eracm::deck::number(result.is_scale));
 
     const auto& worst = result.held_back.at;
     const auto point = operating_point(setup, measurement.card, worst.vd, worst.vg, worst.vs);

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 
 #include "fit/fit.h"
@@ -112,6 +113,45 @@ TEST(Fit, RecoversADeviceAt100C) {
   EXPECT_LT(result.held_back.worst, 1e-2);
   EXPECT_LT(result.cv.worst, 1e-2);
   RecordProperty("held_back_worst", std::to_string(result.held_back.worst));
+}
+
+// LAST PASS
+// The grid's currents are those of the device times a factor, and its V_S sweeps are not, so the extraction pins
+// the core at the device's I_S and only the scale of the last pass can meet the grid.
+fit::Measurement scaled_grid(const model::Parameters& device, double factor) {
+  auto measurement = measurement_of(device, "nmos_synthetic");
+  for (auto& point : measurement.iv) point.id *= factor;
+  return measurement;
+}
+
+TEST(Fit, LastPassScalesIsToTheGrid) {
+  const auto device = short_channel_card(1);
+  const auto measurement = scaled_grid(device, 1.05);
+  const auto result = fit::fit_measurement(measurement);
+  const fit::Tolerance tolerance;
+  EXPECT_NEAR(result.core_extraction.is / result.measured.is, 1, tolerance.is);
+  EXPECT_NEAR(result.is_scale, 1.05, 5e-3);
+  EXPECT_NEAR(result.model_extraction.is / result.measured.is, result.is_scale, 2 * tolerance.is);
+  EXPECT_LT(result.held_back.worst, 2e-2);  // msat is held in the last pass
+  EXPECT_TRUE(result.at_limit.empty());
+
+  fit::Options pinned;
+  pinned.release_scale = false;
+  const auto without = fit::fit_measurement(measurement, pinned);
+  EXPECT_EQ(without.is_scale, 1);
+  EXPECT_GT(without.held_back.worst, 0.03);
+  RecordProperty("held_back_worst", std::to_string(result.held_back.worst));
+  RecordProperty("held_back_worst_pinned", std::to_string(without.held_back.worst));
+}
+
+TEST(Fit, ScaleJustPastEitherBoundEndsAtTheLimit) {
+  const auto device = short_channel_card(1);
+  for (const double factor : {fit::scale_high * 1.02, fit::scale_low / 1.02}) {
+    const auto result = fit::fit_measurement(scaled_grid(device, factor));
+    const double bound = factor > 1 ? fit::scale_high : fit::scale_low;
+    EXPECT_NEAR(result.is_scale, bound, 2e-3) << factor;
+    EXPECT_NE(std::find(result.at_limit.begin(), result.at_limit.end(), "is scale"), result.at_limit.end()) << factor;
+  }
 }
 
 TEST(Fit, UnreachableToleranceIsAnError) {
