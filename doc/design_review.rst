@@ -396,3 +396,118 @@ B2 of its AOI22 held at either rail. Rows 1 and 2 are findings 14 and 15 of the 
 
 The study maps every design to the same netlist with each definition, so the three sets of paths differ only in the
 pin capacitance. Every Liberty file was written again by the main job with definition B.
+
+Seventh review
+--------------
+
+The FF and SS corners were worked through with the fit at each corner (``eracm all --corner`` on the six cards and
+the 24 cells), the reference run of the same cells with the kit's cards, ``signoff run`` over the three corners, the
+report of every corner and the timed paths at every corner. Rows 1 and 2 are findings 12 and 13 of the review of the
+next release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The fit grids stepped 25, 50 and 100 mV from 0 V and refused 0.77 V and 0.63 V, the V_G list stopped short
+       of the rail, and the gm/I_D drain axis and two playback points lay at fixed voltages above the SS supply.
+     - fails to run
+     - Every grid divides 0 to the rail into the whole count of steps nearest its nominal step and ends at the
+       rail (I-V 26, 28, 30 and 48 steps at 0.63, 0.7, 0.77 and 1.2 V, an even count so that the rail is a fitted
+       point). The gm/I_D drain axis is in fourteenths of the rail with 3/28 and 5/28 added, and the playback points
+       in 56ths. At 0.7 V every grid and axis equals the old one bit for bit.
+     - ``Grids.EveryGridEndsAtTheRail``, ``Grids.CountNearestTheNominalStep``, ``Grids.RailTooLowOrNotANumberFails``,
+       ``GmidGrid.DrainAxisAtEveryRail``, ``GmidGrid.PlaybackPointsAtEveryRail``, and the fits at FF and SS of the
+       main job.
+   * - 2
+     - The leakage guard looked 0.15 V past a crossing, 4.7 phi_t at 100 C, so at SS it kept none of the 20
+       crossings on five cards, and on pmos_slvt the guard point lay past the end of the sweep.
+     - fails to run
+     - The guard offset is 6 phi_t at the corner's temperature (0.154 V at TT, 0.141 V at FF, 0.193 V at SS), and
+       each V_S sweep runs that far past V_G, rounded up to a whole millivolt. A guard point past V_D reads the
+       reverse current, and the crossing is kept only where that current is below 1 percent of the crossing's.
+       The SS extraction keeps 20 of 20 crossings on five cards and 19 of 20 on pmos_slvt, whose crossing at the
+       rail is left out by that rule.
+     - ``LeakageGuard.CoreSweepAt100C``, ``LeakageGuard.LowThresholdCoreAt100C``,
+       ``LeakageGuard.SecondCrossingNearTheEndAt100C``, ``Bsimcmg.CrossingsOfPmosSlvtAtSs``, and
+       ``reports/ss/extraction.md``.
+   * - 3
+     - With the longer V_S sweeps the TT extraction found a spurious crossing past V_D (V_S = 0.746 V), where the
+       channel conducts in reverse and g_mg is not positive, and the fit stopped.
+     - fails to run
+     - A crossing is looked for only up to V_S = V_G. The TT extraction keeps its 23 crossings on every card, and
+       every extracted figure agrees with the old files to 2e-14 relative.
+     - ``Crossing.CrossingPastTheGateIsNotTaken``.
+   * - 4
+     - The kit holds the RVT FF SIMPLE cells in two files (dated 211120 and 250407), so the reader refused every
+       such cell at FF.
+     - fails to run
+     - Where every file that holds a cell is equal byte for byte, the first by name is taken; files that differ are
+       refused, naming them. The two kit files are equal.
+     - ``NldmForCell.EqualFilesGiveTheFirstByName``, ``NldmForCell.EqualFilesWrittenInTheOtherOrder``,
+       ``NldmForCell.FilesOneByteApartFail``, ``NldmForCell.KitFfCornerTakesTheEqualFiles``.
+   * - 5
+     - The same RVT FF SIMPLE files name their operating conditions FF_0.77_0, where every other FF file of the kit
+       has PVT_0P77V_0C. Our files copied the name, and the FF flavour libraries refused to merge files whose
+       attributes differ.
+     - fails to run
+     - Every file names its operating conditions from its supply and temperature in the kit's usual form.
+     - ``Files.OperatingConditionsName``, and ``make libraries`` over the three corners.
+   * - 6
+     - The benches knew TT only, and a corner given with a supply or temperature other than the kit's would have
+       been run at the wrong conditions.
+     - wrong result
+     - Both benches read ``SIGNOFF_CORNER``, ``SIGNOFF_VDD`` and ``SIGNOFF_TEMP`` through one reader, which fails on
+       an unknown corner or on figures more than 1e-6 from the kit's header, and then use that corner's tables,
+       cards and flavour libraries.
+     - ``SignoffCorner.*``, ``GmidSignoff.*``.
+   * - 7
+     - At FF the SL cells missed 5 percent and 2 ps on 267 entries of their tables, and NAND3xp33_L on 2, all at
+       input slews of 160 to 320 ps (worst +16.45 percent past 2 ps). The fit pins the current at i_f = 3 through
+       the extraction, so the p-type cards stayed 3 to 6 percent low near half the rail in saturation, and the
+       switching point of INVx1_SL fell 2.3 mV below BSIM-CMG's with a peak gain 10 percent high.
+     - breaks a requirement
+     - A last pass of the fit frees a scale of ``is`` between 0.9 and 1.1 with ``msat`` held (``doc/model.md``,
+       "Scale of I_S in the fit"). Every entry of the 72 files of the three corners is now within 5 percent or
+       2 ps of BSIM-CMG. Weighting the mid-rail points up to 15 times, a g_ds residual, a ``theta`` on q_hi, a
+       higher floor of ``zeta`` and a scale with ``msat`` free were tried first and missed.
+     - ``Fit.LastPassScalesIsToTheGrid``, ``Fit.ScaleJustPastEitherBoundEndsAtTheLimit``, ``Bsimcmg.FitOfTheRCards``,
+       and the full-grid tables of ``reports/histograms.md``.
+   * - 8
+     - The last pass depends on its start: with ``msat`` free, a start of the scale that differed by rounding sent
+       nmos_slvt at FF to ``msat`` = 20 and 104 SL misses.
+     - degrades
+     - ``msat`` is held in the last pass. The case of the synthetic grid reaches 1.2 percent held-back error against
+       its 1 percent and stands as a listed miss.
+     - ``Fit.LastPassScaleRecoversTheGridToOnePercent`` (listed miss).
+   * - 9
+     - c17 n3_n22 misses 10 percent at FF and SS as at TT, for the same reason (B2 of the AOI22 switches with A1).
+     - degrades
+     - None in the library; each path and edge that misses stands in ``signoff/pending`` with its corner.
+     - ``eracm paths --misses`` and the ``eracm-tests:paths:c17`` rows.
+   * - 10
+     - Each planted fault compiled the program from nothing, about 86 of its 100 s on two cores, and seven faults
+       run in CI.
+     - degrades
+     - Every build compiles through ccache with paths relative to the tree's root and the cache in
+       ``build/ccache``, which the fault copies inherit; only the deck reader and the tests carry the tree's folder,
+       and the program finds its compiled model beside itself. One fault of a trial configuration took 54.9 s
+       against 131.7 s (median of three).
+     - The CI log (``ccache --show-stats`` and the faults check's time).
+   * - 11
+     - At SS the departure at i_f = 0.1 of the lvt and slvt cards reads low (0.6735 on pmos_slvt), because i_f = 0.1
+       lies within about 20 mV of V_D on the sweep at the rail and the reverse current is taken into I_F. The SS
+       table of nmos_rvt reaches V_G = 0.653 V at i_f = 100, above the 0.63 V supply.
+     - degrades
+     - None yet; neither figure gates a library. I_F = I_D + I_R with I_R read past V_D would remove the first.
+     - ``reports/ss/extraction.md`` and ``reports/ss/gmid/R_n.csv``.
+
+The planted fault ``tt_cards_for_ff`` was run once on a copy before its entry was written: the FF fit swept the TT
+devices, and INVx1_ASAP7_75t_R at FF came out slower by a median of 16.3 percent in cell_rise and 18.8 percent in
+cell_fall against the committed file.

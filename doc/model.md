@@ -72,31 +72,45 @@ The following are ours and are not in the paper:
 
 Table I prints the last term of the Q_S numerator as 2(√(1 + i_f))³. The partition only sums to Q_I with 2(√(1 + i_r))³, that is 2B³, and the model uses 2B³. The check Q_S + Q_D = Q_I below holds to 1e-12 with it.
 
+## Corners
+
+Each corner has its own cards, fitted to the kit's BSIM-CMG cards of that corner (`7nm_TT.pm`, `7nm_FF.pm`, `7nm_SS.pm`) at the supply and temperature of the corner's kit Liberty headers (0.7 V and 25 C, 0.77 V and 0 C, 0.63 V and 100 C). The card values hold at the temperature of their fit, and only φ_t follows the simulator temperature, so a card is used at its own corner and no other.
+
+Every voltage grid of the fit divides 0 to the rail into the whole count of steps nearest its nominal step and ends at the rail: the I-V grid (25 mV nominal, an even count so that the rail is a fitted point), the C-V grid (100 mV) and the V_G list of the V_S sweeps (25 mV from 0.15 V). At 0.7 V each grid is the one of the TT-only fit. The leakage guard of the extraction takes a crossing only if its current is 100 times the current 6 φ_t further along V_S (0.154 V at TT, 0.141 V at FF, 0.193 V at SS), each V_S sweep runs that far past V_G, and a crossing is looked for only up to V_S = V_G.
+
+| Corner | Steps I-V / C-V / V_G | Crossings kept | Scale of is | Held-back I-V worst | C-V worst |
+| --- | --- | --- | --- | --- | --- |
+| tt | 28 / 7 / 22 | 23 of 23 on every card | 0.979 to 1.042 | 14.4 % (pmos_slvt) | 41.1 % (nmos_slvt) |
+| ff | 30 / 8 / 25 | 26 of 26 on every card | 1.000 to 1.083 | 21.9 % (pmos_slvt) | 215 % (nmos_slvt) |
+| ss | 26 / 6 / 19 | 20 of 20, 19 of 20 on pmos_slvt | 0.974 to 1.020 | 8.2 % (nmos_rvt, pmos_slvt) | 9.9 % (nmos_slvt) |
+
+The figures are those of `reports/<corner>/extraction.md` from the main job. The worst I-V errors lie at V_G below 0.16 V, and the worst C-V error at FF is cgd of nmos_slvt with the gate at the rail, where BSIM-CMG's cgd dips to 4.4 aF. Neither moves a delay past 5 percent: every entry of the 72 Liberty files lies within 5 percent or 2 ps of the same cells run with the kit's cards (`reports/histograms.md`).
+
 ## Scale of I_S in the fit
 
-The fit moves the short-channel terms and the capacitances against the weighted I-V and C-V grids, and at every trial it solves the core (`is`, `n`, `vt0`) so that the extraction on the model returns BSIM-CMG's I_S, n and V_T0. The extraction pins the current at i_f = 3 on the V_S sweeps. Our terms cannot carry that level and the saturation current of the switching region at once. With the core held, the p-type cards at FF stayed 3 to 6 percent low at V_G near half the rail with V_D past half the rail, while their rail points pulled the other way. A slow input ramp switches a cell where its pull-up and pull-down currents cross in that region. In the FF fit without the last pass, the DC switching point of INVx1_ASAP7_75t_SL fell 2.3 mV below BSIM-CMG's (0.3616 V against 0.3640 V) and its peak gain was 10 percent high, and 35 entries of the SL tables at input slews of 160 to 320 ps missed 5 percent and 2 ps.
+The fit moves the short-channel terms and the capacitances against the weighted I-V and C-V grids, and at every trial it solves the core (`is`, `n`, `vt0`) so that the extraction on the model returns BSIM-CMG's I_S, n and V_T0. The extraction pins the current at i_f = 3 on the V_S sweeps. Our terms cannot carry that level and the saturation current of the switching region at once. With the core held, the p-type cards at FF stayed 3 to 6 percent low at V_G near half the rail with V_D past half the rail, while their rail points pulled the other way. A slow input ramp switches a cell where its pull-up and pull-down currents cross in that region. In the FF fit without the last pass, the DC switching point of INVx1_ASAP7_75t_SL fell 2.3 mV below BSIM-CMG's (0.3616 V against 0.3640 V) and its peak gain was 10 percent high, and 267 entries of the SL tables and 2 of NAND3xp33_ASAP7_75t_L, all at input slews of 160 to 320 ps, missed 5 percent and 2 ps.
 
 After the outer loop has matched the extraction, a last pass of the same fit adds a scale of `is` to the free terms and holds `msat` at the value of the earlier passes. The scale starts from 1 and stays between 0.9 and 1.1 (`scale_low`, `scale_high` in `src/fit/fit.h`). With `msat` also free, the FF fit of nmos_slvt ended with `msat` at its upper bound of 20, a worst held-back I-V error of 20.2 percent with a median of 4.3 percent, and 104 misses in the SL tables at FF, while a start of the scale that differed by rounding led to a fit with none. The core is still solved for the extraction's targets at each trial and then multiplied by the scale, so the extraction on the final card returns n and V_T0 and returns I_S times the scale. Each parameter file and extraction report gives the scale and the extraction on the model before and after the pass. A scale within 1 percent of a bound is listed among the parameters at a range limit. The rule is the same for every card and corner.
 
 With the pass, the FF card of pmos_slvt comes within 0.3 percent of BSIM-CMG at V_G = 0.385 V and V_D = 0.33 to 0.41 V, where it was 2 to 3 percent low, and the switching point of INVx1_ASAP7_75t_SL is 0.3634 V with a peak gain 3.8 percent above BSIM-CMG's.
 
-We ran `eracm all` on the 24 cells at each corner with and without the pass and compared every entry of every delay and transition table with the same cells run with the kit's BSIM-CMG cards. A miss is an entry past both 5 percent and 2 ps, and the worst is the largest relative error among entries past 2 ps.
+We ran `eracm all` on the 24 cells at each corner with and without the pass (main jobs of 3208456 and of the merge that brought the pass in) and compared every entry of every delay and transition table of every timing group with the same cells run with the kit's BSIM-CMG cards. A miss is an entry past both 5 percent and 2 ps, and the worst is the largest relative error among entries past 2 ps.
 
 | Corner | Flavour | Misses without | Worst without | Misses with | Worst with |
 | --- | --- | ---: | ---: | ---: | ---: |
 | TT | R | 0 | +2.42 % | 0 | +2.43 % |
-| TT | L | 0 | −2.58 % | 0 | +2.29 % |
-| TT | SL | 0 | −4.30 % | 0 | −3.62 % |
-| FF | R | 0 | +2.71 % | 0 | +1.70 % |
-| FF | L | 0 | +4.20 % | 0 | −1.85 % |
-| FF | SL | 35 | +8.74 % | 0 | −4.87 % |
+| TT | L | 0 | −2.63 % | 0 | +2.29 % |
+| TT | SL | 0 | −4.39 % | 0 | −3.78 % |
+| FF | R | 0 | +2.76 % | 0 | −1.84 % |
+| FF | L | 2 | +5.90 % | 0 | −3.69 % |
+| FF | SL | 267 | +16.45 % | 0 | −4.98 % |
 | SS | R | 0 | +2.04 % | 0 | +2.05 % |
 | SS | L | 0 | +2.00 % | 0 | +1.97 % |
-| SS | SL | 0 | −3.24 % | 0 | −2.96 % |
+| SS | SL | 0 | −3.59 % | 0 | −3.17 % |
 
 The scales of the last pass are 0.979 to 1.042 at TT, 1.000 to 1.083 at FF and 0.974 to 1.020 at SS, none at a bound.
 
-The unit tests are `Fit.LastPassScalesIsToTheGrid`, `Fit.ScaleJustPastEitherBoundEndsAtTheLimit` and `Bsimcmg.FitOfTheRCards`. The first uses a grid whose currents are 1.05 times those of the device behind its V_S sweeps, so the extraction pins the core at the device's I_S. The scale comes within 5e-3 of 1.05 and the worst held-back error falls to 1.2 percent (the test holds it below 2 percent, since msat stays at the value of the earlier passes), while it stays above 3 percent with the pass switched off. The second takes factors of 1.1·1.02 and 0.9/1.02, and each fit ends on its bound and lists the scale. The third holds the extraction before the pass to the tolerance of the outer loop and the extraction after it to the scale.
+The unit tests are `Fit.LastPassScalesIsToTheGrid`, `Fit.ScaleJustPastEitherBoundEndsAtTheLimit` and `Bsimcmg.FitOfTheRCards`. The first uses a grid whose currents are 1.05 times those of the device behind its V_S sweeps, so the extraction pins the core at the device's I_S. The scale comes within 5e-3 of 1.05 and the worst held-back error falls to 1.2 percent (the test holds it below 2 percent, since msat stays at the value of the earlier passes; the case as first written asked for 1 percent and stands as a listed miss, `Fit.LastPassScaleRecoversTheGridToOnePercent`), while it stays above 3 percent with the pass switched off. The second takes factors of 1.1·1.02 and 0.9/1.02, and each fit ends on its bound and lists the scale. The third holds the extraction before the pass to the tolerance of the outer loop and the extraction after it to the scale.
 
 ## Pin capacitance
 

@@ -18,15 +18,15 @@ The full grid figures pool the delay and slew entries of a flavour against BSIM-
 
 | Flavour | Figure | tt | ff | ss | Worst corner |
 | --- | --- | ---: | ---: | ---: | --- |
-| R | full grid median | 0.42 % | 0.82 % | 0.28 % | ff |
-| R | full grid worst | +2.43 % | +3.36 % | +2.04 % | ff |
-| R | kit median | 2.94 % | 2.34 % | 3.84 % | ss |
-| L | full grid median | 0.75 % | 1.02 % | 0.69 % | ff |
-| L | full grid worst | +3.19 % | -302.77 % | -2.38 % | ff |
-| L | kit median | 2.49 % | 2.31 % | 3.26 % | ss |
-| SL | full grid median | 1.09 % | 1.43 % | 1.11 % | ff |
-| SL | full grid worst | -517.73 % | -998.19 % | -14.76 % | ff |
-| SL | kit median | 2.39 % | 2.47 % | 3.17 % | ss |
+| R | full grid median | 0.41 % | 0.60 % | 0.28 % | ff |
+| R | full grid worst | +2.47 % | -3.02 % | +2.05 % | ff |
+| R | kit median | 2.91 % | 2.24 % | 3.84 % | ss |
+| L | full grid median | 0.77 % | 0.76 % | 0.66 % | tt |
+| L | full grid worst | +6.85 % | +130.68 % | +2.75 % | ff |
+| L | kit median | 2.53 % | 1.98 % | 3.24 % | ss |
+| SL | full grid median | 0.99 % | 1.21 % | 0.99 % | ff |
+| SL | full grid worst | +119.68 % | -386.59 % | +41.00 % | ff |
+| SL | kit median | 2.42 % | 2.17 % | 3.09 % | ss |
 
 ## Corner tt, 0.7 V, 25 C
 
@@ -42,48 +42,57 @@ Every entry of cell_rise, cell_fall, rise_transition and fall_transition of ever
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 8 | 14872 | 0.84 % | +2.43 % | OAI21xp5_ASAP7_75t_R cell_fall B to Y when A1 & A2, slew 5.00 ps, load 8.146 fF, ours 44.0336 ps, BSIM-CMG 42.9909 ps |
-| R | slew | 8 | 14872 | 0.28 % | +2.43 % | BUFx4_ASAP7_75t_R rise_transition A to Y, slew 40.00 ps, load 2.880 fF, ours 14.5088 ps, BSIM-CMG 14.1644 ps |
-| L | delay | 8 | 14872 | 1.16 % | +3.19 % | NAND3xp33_ASAP7_75t_L cell_rise A to Y, slew 320.00 ps, load 0.360 fF, ours 33.3554 ps, BSIM-CMG 32.3231 ps |
-| L | slew | 8 | 14872 | 0.51 % | -3.00 % | MAJIxp5_ASAP7_75t_L rise_transition B to Y, slew 320.00 ps, load 0.360 fF, ours 56.1915 ps, BSIM-CMG 57.9316 ps |
-| SL | delay | 8 | 14872 | 1.60 % | -517.73 % | NAND2xp5_ASAP7_75t_SL cell_fall A to Y, slew 226.27 ps, load 0.509 fF, ours -0.5016 ps, BSIM-CMG -0.0812 ps |
-| SL | slew | 8 | 14872 | 0.92 % | -4.39 % | AOI22xp5_ASAP7_75t_SL fall_transition B1 to Y when A1 & !A2 & B2, slew 320.00 ps, load 0.360 fF, ours 67.9521 ps, BSIM-CMG 71.0723 ps |
+| R | delay | 8 | 14872 | 0.77 % | +2.43 % | OAI21xp5_ASAP7_75t_R cell_fall B to Y when A1 & A2, slew 5.00 ps, load 8.146 fF, ours 44.0361 ps, BSIM-CMG 42.9909 ps |
+| R | slew | 8 | 14872 | 0.32 % | +2.47 % | BUFx4_ASAP7_75t_R rise_transition A to Y, slew 40.00 ps, load 2.880 fF, ours 14.5148 ps, BSIM-CMG 14.1644 ps |
+| L | delay | 8 | 14872 | 1.01 % | +6.85 % | NAND2xp5_ASAP7_75t_L cell_fall A to Y, slew 320.00 ps, load 0.360 fF, ours 6.5973 ps, BSIM-CMG 6.1741 ps |
+| L | slew | 8 | 14872 | 0.62 % | -2.90 % | AOI22xp5_ASAP7_75t_L rise_transition A1 to Y when A2 & !B2 & B1, slew 320.00 ps, load 0.360 fF, ours 54.3021 ps, BSIM-CMG 55.9249 ps |
+| SL | delay | 8 | 14872 | 1.19 % | +119.68 % | XNOR2xp5_ASAP7_75t_SL cell_fall B to Y when !A, slew 320.00 ps, load 0.720 fF, ours 0.3594 ps, BSIM-CMG 0.1636 ps |
+| SL | slew | 8 | 14872 | 0.84 % | -3.78 % | AOI22xp5_ASAP7_75t_SL fall_transition B1 to Y when A1 & !A2 & B2, slew 320.00 ps, load 0.360 fF, ours 68.3825 ps, BSIM-CMG 71.0723 ps |
 
 | Error (%) | R delay | R slew | L delay | L slew | SL delay | SL slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| below -10 | 0 | 0 | 0 | 0 | 47 | 0 |
-| -10 to -9.5 | 0 | 0 | 0 | 0 | 3 | 0 |
-| -9.5 to -9 | 0 | 0 | 0 | 0 | 7 | 0 |
-| -9 to -8.5 | 0 | 0 | 0 | 0 | 6 | 0 |
-| -8.5 to -8 | 0 | 0 | 0 | 0 | 9 | 0 |
-| -8 to -7.5 | 0 | 0 | 0 | 0 | 8 | 0 |
-| -7.5 to -7 | 0 | 0 | 0 | 0 | 8 | 0 |
-| -7 to -6.5 | 0 | 0 | 0 | 0 | 8 | 0 |
-| -6.5 to -6 | 0 | 0 | 0 | 0 | 12 | 0 |
-| -6 to -5.5 | 0 | 0 | 0 | 0 | 17 | 0 |
-| -5.5 to -5 | 0 | 0 | 0 | 0 | 12 | 0 |
-| -5 to -4.5 | 0 | 0 | 0 | 0 | 23 | 0 |
-| -4.5 to -4 | 0 | 0 | 0 | 0 | 35 | 8 |
-| -4 to -3.5 | 0 | 0 | 0 | 0 | 154 | 36 |
-| -3.5 to -3 | 0 | 0 | 0 | 2 | 171 | 136 |
-| -3 to -2.5 | 0 | 0 | 26 | 29 | 239 | 267 |
-| -2.5 to -2 | 0 | 1 | 186 | 155 | 252 | 434 |
-| -2 to -1.5 | 65 | 63 | 225 | 393 | 306 | 643 |
-| -1.5 to -1 | 333 | 588 | 238 | 926 | 447 | 923 |
-| -1 to -0.5 | 526 | 1338 | 418 | 1535 | 843 | 1822 |
-| -0.5 to 0 | 1512 | 4217 | 1313 | 2555 | 943 | 1883 |
-| 0 to 0.5 | 2778 | 8036 | 1754 | 4636 | 873 | 1632 |
-| 0.5 to 1 | 4748 | 407 | 2989 | 4230 | 1167 | 3501 |
-| 1 to 1.5 | 4668 | 206 | 4908 | 238 | 2476 | 3314 |
-| 1.5 to 2 | 194 | 9 | 2500 | 137 | 4474 | 122 |
-| 2 to 2.5 | 48 | 7 | 272 | 36 | 1721 | 100 |
-| 2.5 to 3 | 0 | 0 | 40 | 0 | 424 | 51 |
-| 3 to 3.5 | 0 | 0 | 3 | 0 | 101 | 0 |
-| 3.5 to 4 | 0 | 0 | 0 | 0 | 53 | 0 |
-| 4 to 4.5 | 0 | 0 | 0 | 0 | 25 | 0 |
-| 4.5 to 5 | 0 | 0 | 0 | 0 | 5 | 0 |
-| 5 to 5.5 | 0 | 0 | 0 | 0 | 2 | 0 |
-| 5.5 to 6 | 0 | 0 | 0 | 0 | 1 | 0 |
+| below -10 | 0 | 0 | 0 | 0 | 2 | 0 |
+| -10 to -9.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -9.5 to -9 | 0 | 0 | 0 | 0 | 1 | 0 |
+| -9 to -8.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -8.5 to -8 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -8 to -7.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -7.5 to -7 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -7 to -6.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -6.5 to -6 | 0 | 0 | 0 | 0 | 1 | 0 |
+| -6 to -5.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| -5.5 to -5 | 0 | 0 | 0 | 0 | 1 | 0 |
+| -5 to -4.5 | 0 | 0 | 0 | 0 | 3 | 0 |
+| -4.5 to -4 | 0 | 0 | 0 | 0 | 2 | 0 |
+| -4 to -3.5 | 0 | 0 | 0 | 0 | 3 | 7 |
+| -3.5 to -3 | 0 | 0 | 0 | 0 | 5 | 43 |
+| -3 to -2.5 | 0 | 0 | 0 | 13 | 59 | 200 |
+| -2.5 to -2 | 0 | 1 | 10 | 114 | 189 | 473 |
+| -2 to -1.5 | 1 | 66 | 245 | 447 | 204 | 756 |
+| -1.5 to -1 | 367 | 589 | 259 | 978 | 248 | 923 |
+| -1 to -0.5 | 625 | 1211 | 276 | 1385 | 328 | 1017 |
+| -0.5 to 0 | 1640 | 2712 | 1026 | 1357 | 937 | 1367 |
+| 0 to 0.5 | 3217 | 9327 | 2115 | 3492 | 2132 | 2262 |
+| 0.5 to 1 | 4640 | 722 | 3931 | 6470 | 2575 | 4372 |
+| 1 to 1.5 | 4147 | 225 | 4812 | 528 | 3632 | 3129 |
+| 1.5 to 2 | 187 | 11 | 2030 | 82 | 3069 | 303 |
+| 2 to 2.5 | 48 | 8 | 131 | 6 | 1435 | 16 |
+| 2.5 to 3 | 0 | 0 | 15 | 0 | 19 | 4 |
+| 3 to 3.5 | 0 | 0 | 9 | 0 | 4 | 0 |
+| 3.5 to 4 | 0 | 0 | 5 | 0 | 2 | 0 |
+| 4 to 4.5 | 0 | 0 | 4 | 0 | 3 | 0 |
+| 4.5 to 5 | 0 | 0 | 1 | 0 | 1 | 0 |
+| 5 to 5.5 | 0 | 0 | 2 | 0 | 0 | 0 |
+| 5.5 to 6 | 0 | 0 | 0 | 0 | 4 | 0 |
+| 6 to 6.5 | 0 | 0 | 0 | 0 | 1 | 0 |
+| 6.5 to 7 | 0 | 0 | 1 | 0 | 1 | 0 |
+| 7 to 7.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 7.5 to 8 | 0 | 0 | 0 | 0 | 1 | 0 |
+| 8 to 8.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 8.5 to 9 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 9 to 9.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 9.5 to 10 | 0 | 0 | 0 | 0 | 1 | 0 |
+| 10 and above | 0 | 0 | 0 | 0 | 9 | 0 |
 
 Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL_delay.png grid_SL_slew.png
 
@@ -91,30 +100,30 @@ Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL
 
 | Cell | Entries | Delay median | Delay worst | Slew median | Slew worst |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| AOI22xp5_ASAP7_75t_L | 10816 | 1.20 % | +3.19 % | 0.54 % | -2.91 % |
-| AOI22xp5_ASAP7_75t_R | 10816 | 0.87 % | +1.91 % | 0.24 % | -1.51 % |
-| AOI22xp5_ASAP7_75t_SL | 10816 | 1.61 % | -56.52 % | 0.98 % | -4.39 % |
-| BUFx4_ASAP7_75t_L | 676 | 0.72 % | -1.77 % | 0.75 % | +2.48 % |
-| BUFx4_ASAP7_75t_R | 676 | 0.40 % | -1.15 % | 0.58 % | +2.43 % |
-| BUFx4_ASAP7_75t_SL | 676 | 1.17 % | -2.77 % | 0.88 % | +2.82 % |
-| INVx1_ASAP7_75t_L | 676 | 0.72 % | -2.58 % | 0.58 % | -2.37 % |
-| INVx1_ASAP7_75t_R | 676 | 0.32 % | -1.61 % | 0.42 % | +1.45 % |
-| INVx1_ASAP7_75t_SL | 676 | 1.58 % | -14.02 % | 0.91 % | -3.32 % |
-| MAJIxp5_ASAP7_75t_L | 6084 | 1.18 % | +2.38 % | 0.50 % | -3.00 % |
-| MAJIxp5_ASAP7_75t_R | 6084 | 0.88 % | +1.61 % | 0.18 % | -1.78 % |
-| MAJIxp5_ASAP7_75t_SL | 6084 | 1.64 % | -64.14 % | 0.96 % | -3.87 % |
-| NAND2xp5_ASAP7_75t_L | 1352 | 1.13 % | +2.84 % | 0.52 % | -2.92 % |
-| NAND2xp5_ASAP7_75t_R | 1352 | 0.89 % | -1.61 % | 0.34 % | -1.49 % |
-| NAND2xp5_ASAP7_75t_SL | 1352 | 1.58 % | -517.73 % | 0.82 % | -4.31 % |
-| NAND3xp33_ASAP7_75t_L | 2028 | 0.75 % | +3.19 % | 0.48 % | -2.49 % |
-| NAND3xp33_ASAP7_75t_R | 2028 | 0.53 % | -1.66 % | 0.85 % | -2.08 % |
-| NAND3xp33_ASAP7_75t_SL | 2028 | 1.10 % | -51.15 % | 0.56 % | -4.30 % |
-| OAI21xp5_ASAP7_75t_L | 4056 | 1.19 % | +2.82 % | 0.50 % | -2.76 % |
-| OAI21xp5_ASAP7_75t_R | 4056 | 0.92 % | +2.43 % | 0.33 % | -1.46 % |
-| OAI21xp5_ASAP7_75t_SL | 4056 | 1.64 % | -12.50 % | 0.83 % | -4.15 % |
-| XNOR2xp5_ASAP7_75t_L | 4056 | 1.24 % | +2.71 % | 0.48 % | -2.76 % |
-| XNOR2xp5_ASAP7_75t_R | 4056 | 0.86 % | +1.71 % | 0.22 % | -1.34 % |
-| XNOR2xp5_ASAP7_75t_SL | 4056 | 1.63 % | -141.26 % | 0.88 % | -3.97 % |
+| AOI22xp5_ASAP7_75t_L | 10816 | 1.07 % | +5.23 % | 0.67 % | -2.90 % |
+| AOI22xp5_ASAP7_75t_R | 10816 | 0.82 % | +1.91 % | 0.34 % | -1.43 % |
+| AOI22xp5_ASAP7_75t_SL | 10816 | 1.31 % | +26.81 % | 0.94 % | -3.78 % |
+| BUFx4_ASAP7_75t_L | 676 | 0.51 % | -1.37 % | 0.89 % | +2.34 % |
+| BUFx4_ASAP7_75t_R | 676 | 0.31 % | -1.04 % | 0.72 % | +2.47 % |
+| BUFx4_ASAP7_75t_SL | 676 | 0.68 % | -1.76 % | 1.02 % | +2.98 % |
+| INVx1_ASAP7_75t_L | 676 | 0.40 % | -2.03 % | 0.58 % | -2.10 % |
+| INVx1_ASAP7_75t_R | 676 | 0.32 % | -1.48 % | 0.41 % | +1.48 % |
+| INVx1_ASAP7_75t_SL | 676 | 0.90 % | -3.69 % | 0.74 % | -2.56 % |
+| MAJIxp5_ASAP7_75t_L | 6084 | 1.08 % | +4.35 % | 0.67 % | -2.69 % |
+| MAJIxp5_ASAP7_75t_R | 6084 | 0.86 % | +1.64 % | 0.30 % | -1.76 % |
+| MAJIxp5_ASAP7_75t_SL | 6084 | 1.35 % | +31.81 % | 0.94 % | -3.18 % |
+| NAND2xp5_ASAP7_75t_L | 1352 | 1.03 % | +6.85 % | 0.45 % | -2.76 % |
+| NAND2xp5_ASAP7_75t_R | 1352 | 0.83 % | +1.51 % | 0.28 % | -1.48 % |
+| NAND2xp5_ASAP7_75t_SL | 1352 | 1.06 % | -57.76 % | 0.60 % | -3.68 % |
+| NAND3xp33_ASAP7_75t_L | 2028 | 0.72 % | +3.62 % | 0.56 % | -2.32 % |
+| NAND3xp33_ASAP7_75t_R | 2028 | 0.51 % | -1.52 % | 0.86 % | -2.06 % |
+| NAND3xp33_ASAP7_75t_SL | 2028 | 0.93 % | -10.61 % | 0.48 % | -3.62 % |
+| OAI21xp5_ASAP7_75t_L | 4056 | 1.06 % | +2.70 % | 0.58 % | -2.72 % |
+| OAI21xp5_ASAP7_75t_R | 4056 | 0.85 % | +2.43 % | 0.32 % | -1.46 % |
+| OAI21xp5_ASAP7_75t_SL | 4056 | 1.19 % | -3.41 % | 0.79 % | -3.37 % |
+| XNOR2xp5_ASAP7_75t_L | 4056 | 1.04 % | +4.66 % | 0.56 % | -2.50 % |
+| XNOR2xp5_ASAP7_75t_R | 4056 | 0.73 % | +1.71 % | 0.28 % | -1.33 % |
+| XNOR2xp5_ASAP7_75t_SL | 4056 | 1.17 % | +119.68 % | 0.78 % | -3.66 % |
 
 #### Entries outside 5 percent and 2 ps at tt
 
@@ -126,59 +135,59 @@ The sign-off's build/signoff/eracm/models/reference.tt.csv, read with the kit me
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 8 | 14872 | 3.58 % | +30.75 % | NAND2xp5_ASAP7_75t_R A-Y cell_fall at index 12 0 (line 68434), own 27.5978 ps, kit 21.1074 ps |
-| R | slew | 8 | 14872 | 2.35 % | -11.05 % | NAND2xp5_ASAP7_75t_R B-Y rise_transition at index 4 0 (line 69513), own 10.7687 ps, kit 12.1066 ps |
-| L | delay | 8 | 14872 | 3.24 % | +223.58 % | NAND2xp5_ASAP7_75t_L A-Y cell_fall at index 12 0 (line 54914), own 6.3181 ps, kit 1.95259 ps |
-| L | slew | 8 | 14872 | 2.08 % | -8.61 % | NAND3xp33_ASAP7_75t_L A-Y rise_transition at index 4 0 (line 56669), own 10.9222 ps, kit 11.9514 ps |
-| SL | delay | 8 | 14872 | 3.10 % | +13354.02 % | AOI22xp5_ASAP7_75t_SL B1-Y cell_fall at index 12 2 (line 29904), own 3.4098 ps, kit 0.0253441 ps |
-| SL | slew | 8 | 14872 | 1.98 % | -14.73 % | NAND2xp5_ASAP7_75t_SL A-Y rise_transition at index 12 0 (line 82461), own 69.5372 ps, kit 81.551 ps |
+| R | delay | 8 | 14872 | 3.56 % | +30.73 % | NAND2xp5_ASAP7_75t_R A-Y cell_fall at index 12 0 (line 68434), own 27.5938 ps, kit 21.1074 ps |
+| R | slew | 8 | 14872 | 2.57 % | -10.78 % | NAND2xp5_ASAP7_75t_R B-Y rise_transition at index 4 0 (line 69513), own 10.8017 ps, kit 12.1066 ps |
+| L | delay | 8 | 14872 | 3.17 % | +237.87 % | NAND2xp5_ASAP7_75t_L A-Y cell_fall at index 12 0 (line 54914), own 6.5973 ps, kit 1.95259 ps |
+| L | slew | 8 | 14872 | 2.20 % | -8.14 % | NAND3xp33_ASAP7_75t_L A-Y rise_transition at index 4 0 (line 56669), own 10.9787 ps, kit 11.9514 ps |
+| SL | delay | 8 | 14872 | 3.07 % | +15195.87 % | AOI22xp5_ASAP7_75t_SL B1-Y cell_fall at index 12 2 (line 29904), own 3.8766 ps, kit 0.0253441 ps |
+| SL | slew | 8 | 14872 | 2.01 % | -13.89 % | NAND2xp5_ASAP7_75t_SL A-Y rise_transition at index 12 0 (line 82461), own 70.2275 ps, kit 81.551 ps |
 
-The median over both kinds, as the kit median gates it: R 2.94 %, L 2.49 %, SL 2.39 %, every entry 2.57 %.
+The median over both kinds, as the kit median gates it: R 2.91 %, L 2.53 %, SL 2.42 %, every entry 2.60 %.
 
 | Error (%) | R delay | R slew | L delay | L slew | SL delay | SL slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| below -10 | 0 | 5 | 0 | 0 | 0 | 185 |
-| -10 to -9.5 | 0 | 8 | 0 | 0 | 0 | 54 |
-| -9.5 to -9 | 0 | 15 | 0 | 0 | 0 | 71 |
-| -9 to -8.5 | 0 | 45 | 0 | 1 | 0 | 68 |
-| -8.5 to -8 | 0 | 62 | 0 | 0 | 0 | 72 |
-| -8 to -7.5 | 0 | 124 | 0 | 6 | 0 | 100 |
-| -7.5 to -7 | 0 | 103 | 0 | 17 | 0 | 114 |
-| -7 to -6.5 | 0 | 109 | 0 | 54 | 0 | 106 |
-| -6.5 to -6 | 0 | 240 | 0 | 75 | 1 | 192 |
-| -6 to -5.5 | 1 | 275 | 0 | 172 | 4 | 263 |
-| -5.5 to -5 | 32 | 276 | 0 | 202 | 9 | 353 |
-| -5 to -4.5 | 50 | 316 | 5 | 293 | 13 | 450 |
-| -4.5 to -4 | 136 | 379 | 49 | 416 | 45 | 434 |
-| -4 to -3.5 | 184 | 449 | 108 | 442 | 197 | 428 |
-| -3.5 to -3 | 223 | 383 | 152 | 611 | 267 | 427 |
-| -3 to -2.5 | 240 | 446 | 218 | 810 | 383 | 359 |
-| -2.5 to -2 | 209 | 657 | 199 | 733 | 340 | 481 |
-| -2 to -1.5 | 289 | 706 | 394 | 586 | 321 | 641 |
-| -1.5 to -1 | 347 | 502 | 428 | 564 | 527 | 915 |
-| -1 to -0.5 | 427 | 611 | 459 | 819 | 529 | 1022 |
-| -0.5 to 0 | 646 | 485 | 466 | 1059 | 499 | 1201 |
-| 0 to 0.5 | 618 | 566 | 625 | 1105 | 609 | 1248 |
-| 0.5 to 1 | 653 | 623 | 650 | 933 | 807 | 896 |
-| 1 to 1.5 | 630 | 723 | 801 | 1173 | 933 | 773 |
-| 1.5 to 2 | 658 | 1317 | 797 | 841 | 729 | 811 |
-| 2 to 2.5 | 713 | 2014 | 911 | 1382 | 751 | 1373 |
-| 2.5 to 3 | 749 | 313 | 956 | 497 | 801 | 451 |
-| 3 to 3.5 | 840 | 459 | 929 | 413 | 878 | 1146 |
-| 3.5 to 4 | 967 | 379 | 970 | 1391 | 867 | 152 |
-| 4 to 4.5 | 1032 | 500 | 539 | 198 | 625 | 47 |
-| 4.5 to 5 | 793 | 1654 | 765 | 62 | 808 | 39 |
-| 5 to 5.5 | 624 | 111 | 724 | 17 | 826 | 0 |
-| 5.5 to 6 | 644 | 17 | 910 | 0 | 765 | 0 |
-| 6 to 6.5 | 716 | 0 | 551 | 0 | 217 | 0 |
-| 6.5 to 7 | 756 | 0 | 209 | 0 | 173 | 0 |
-| 7 to 7.5 | 306 | 0 | 153 | 0 | 148 | 0 |
-| 7.5 to 8 | 118 | 0 | 128 | 0 | 100 | 0 |
-| 8 to 8.5 | 95 | 0 | 101 | 0 | 95 | 0 |
-| 8.5 to 9 | 64 | 0 | 103 | 0 | 73 | 0 |
-| 9 to 9.5 | 62 | 0 | 101 | 0 | 87 | 0 |
-| 9.5 to 10 | 78 | 0 | 109 | 0 | 99 | 0 |
-| 10 and above | 972 | 0 | 1362 | 0 | 1346 | 0 |
+| below -10 | 0 | 3 | 0 | 0 | 0 | 146 |
+| -10 to -9.5 | 0 | 5 | 0 | 0 | 0 | 47 |
+| -9.5 to -9 | 0 | 11 | 0 | 0 | 0 | 45 |
+| -9 to -8.5 | 0 | 20 | 0 | 0 | 0 | 70 |
+| -8.5 to -8 | 0 | 68 | 0 | 1 | 0 | 71 |
+| -8 to -7.5 | 0 | 88 | 0 | 1 | 0 | 88 |
+| -7.5 to -7 | 0 | 128 | 0 | 7 | 1 | 99 |
+| -7 to -6.5 | 0 | 105 | 0 | 30 | 4 | 112 |
+| -6.5 to -6 | 0 | 168 | 0 | 63 | 9 | 137 |
+| -6 to -5.5 | 2 | 317 | 0 | 92 | 8 | 159 |
+| -5.5 to -5 | 37 | 261 | 0 | 210 | 15 | 239 |
+| -5 to -4.5 | 60 | 331 | 6 | 263 | 28 | 372 |
+| -4.5 to -4 | 139 | 322 | 49 | 325 | 63 | 459 |
+| -4 to -3.5 | 181 | 474 | 94 | 498 | 114 | 537 |
+| -3.5 to -3 | 230 | 387 | 155 | 643 | 246 | 441 |
+| -3 to -2.5 | 226 | 477 | 205 | 729 | 328 | 496 |
+| -2.5 to -2 | 227 | 632 | 240 | 835 | 413 | 630 |
+| -2 to -1.5 | 300 | 699 | 376 | 564 | 606 | 707 |
+| -1.5 to -1 | 338 | 515 | 426 | 631 | 791 | 913 |
+| -1 to -0.5 | 446 | 593 | 402 | 815 | 466 | 977 |
+| -0.5 to 0 | 619 | 477 | 694 | 1039 | 518 | 1030 |
+| 0 to 0.5 | 635 | 547 | 671 | 986 | 690 | 928 |
+| 0.5 to 1 | 672 | 616 | 771 | 817 | 737 | 902 |
+| 1 to 1.5 | 664 | 637 | 798 | 779 | 911 | 1046 |
+| 1.5 to 2 | 649 | 778 | 856 | 1206 | 603 | 906 |
+| 2 to 2.5 | 696 | 1597 | 861 | 912 | 620 | 897 |
+| 2.5 to 3 | 727 | 1479 | 814 | 1481 | 613 | 1336 |
+| 3 to 3.5 | 888 | 464 | 795 | 551 | 762 | 988 |
+| 3.5 to 4 | 926 | 370 | 878 | 1251 | 924 | 66 |
+| 4 to 4.5 | 1102 | 496 | 572 | 113 | 748 | 28 |
+| 4.5 to 5 | 773 | 1658 | 725 | 30 | 845 | 0 |
+| 5 to 5.5 | 576 | 124 | 772 | 0 | 964 | 0 |
+| 5.5 to 6 | 645 | 25 | 976 | 0 | 371 | 0 |
+| 6 to 6.5 | 685 | 0 | 395 | 0 | 215 | 0 |
+| 6.5 to 7 | 740 | 0 | 196 | 0 | 175 | 0 |
+| 7 to 7.5 | 303 | 0 | 171 | 0 | 160 | 0 |
+| 7.5 to 8 | 121 | 0 | 126 | 0 | 118 | 0 |
+| 8 to 8.5 | 93 | 0 | 110 | 0 | 83 | 0 |
+| 8.5 to 9 | 65 | 0 | 99 | 0 | 77 | 0 |
+| 9 to 9.5 | 59 | 0 | 103 | 0 | 76 | 0 |
+| 9.5 to 10 | 82 | 0 | 94 | 0 | 77 | 0 |
+| 10 and above | 966 | 0 | 1442 | 0 | 1493 | 0 |
 
 Plots: kit_R_delay.png kit_R_slew.png kit_L_delay.png kit_L_slew.png kit_SL_delay.png kit_SL_slew.png
 
@@ -188,12 +197,12 @@ The delay and slew items of corner tt of the arcs check in the sign-off's build/
 
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 176 | 176 | 0.74 % | +2.00 % | OAI21xp5_ASAP7_75t_R/tt/delay/B-Y@A1&A2/fall, table 48.1029 ps, ngspice 47.1606 ps |
-| R | slew | 176 | 176 | 0.35 % | -1.62 % | AOI22xp5_ASAP7_75t_R/tt/slew/A1-Y@A2&!B2&B1/fall/between, table 43.847 ps, ngspice 44.5711 ps |
-| L | delay | 176 | 176 | 1.02 % | -2.54 % | OAI21xp5_ASAP7_75t_L/tt/delay/B-Y/rise/between, table 70.7592 ps, ngspice 72.6012 ps |
-| L | slew | 176 | 176 | 0.62 % | -2.23 % | MAJIxp5_ASAP7_75t_L/tt/slew/B-Y/rise/between, table 61.8785 ps, ngspice 63.2895 ps |
-| SL | delay | 176 | 176 | 1.48 % | -6.35 % | OAI21xp5_ASAP7_75t_SL/tt/delay/B-Y@!A1&A2/fall/between, table 7.6451 ps, ngspice 8.16384 ps |
-| SL | slew | 176 | 176 | 0.98 % | -3.31 % | XNOR2xp5_ASAP7_75t_SL/tt/slew/B-Y@!A/fall, table 55.933 ps, ngspice 57.8463 ps |
+| R | delay | 176 | 176 | 0.71 % | +1.95 % | OAI21xp5_ASAP7_75t_R/tt/delay/B-Y@A1&A2/fall, table 48.1042 ps, ngspice 47.1834 ps |
+| R | slew | 176 | 176 | 0.33 % | -1.63 % | AOI22xp5_ASAP7_75t_R/tt/slew/A1-Y@A2&!B2&B1/fall/between, table 43.8454 ps, ngspice 44.5711 ps |
+| L | delay | 176 | 176 | 0.86 % | +2.14 % | OAI21xp5_ASAP7_75t_L/tt/delay/B-Y@A1&A2/fall, table 6.9409 ps, ngspice 6.79551 ps |
+| L | slew | 176 | 176 | 0.63 % | +2.01 % | BUFx4_ASAP7_75t_L/tt/slew/A-Y/rise/between, table 13.5023 ps, ngspice 13.2369 ps |
+| SL | delay | 176 | 176 | 1.17 % | -2.88 % | NAND3xp33_ASAP7_75t_SL/tt/delay/A-Y/rise/between, table 47.1274 ps, ngspice 48.5231 ps |
+| SL | slew | 176 | 176 | 0.90 % | -3.14 % | XNOR2xp5_ASAP7_75t_SL/tt/slew/B-Y@!A/fall, table 56.0272 ps, ngspice 57.8463 ps |
 
 ### I-V and C-V errors of each card's fit at tt
 
@@ -201,12 +210,12 @@ The model with the parameters of each card's file in models/tt against the BSIM-
 
 | Card | Parameter file | I-V fit points, median / worst | Worst fit point | I-V held-back points, median / worst | Worst held-back point | C-V, median / worst | Worst C-V point |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| nmos_rvt | models/tt/R_n.param | 336 points, 1.08 % / -5.67 % | V_G = 0.15 V, V_D = 0.7 V | 964 points, 1.10 % / +8.70 % | V_G = 0.4 V, V_D = 0.025 V | 192 points, 2.03 % / -12.65 % | cgs at V_G = 0.7 V, V_D = 0.7 V |
-| pmos_rvt | models/tt/R_p.param | 336 points, 1.06 % / +8.08 % | V_G = 0.15 V, V_S = 0.15 V (exchanged) | 1002 points, 1.06 % / +11.40 % | V_G = 0.125 V, V_D = 0.125 V | 192 points, 1.28 % / -9.91 % | cgd at V_G = 0.7 V, V_D = 0.1 V |
-| nmos_lvt | models/tt/L_n.param | 364 points, 1.40 % / +5.19 % | V_G = 0.35 V, V_D = 0.05 V | 1090 points, 1.42 % / +8.41 % | V_G = 0.35 V, V_D = 0.025 V | 192 points, 2.72 % / +20.57 % | cgd at V_G = 0.7 V, V_D = 0.3 V |
-| pmos_lvt | models/tt/L_p.param | 372 points, 1.29 % / +6.67 % | V_G = 0.1 V, V_D = 0.15 V | 1096 points, 1.25 % / +9.77 % | V_G = 0.075 V, V_D = 0.125 V | 192 points, 1.80 % / +12.28 % | cgd at V_G = 0.7 V, V_D = 0.5 V |
-| nmos_slvt | models/tt/SL_n.param | 410 points, 1.97 % / -6.63 % | V_G = 0.15 V, V_S = 0.1 V (exchanged) | 1192 points, 2.13 % / +8.52 % | V_G = 0.3 V, V_D = 0.025 V | 192 points, 3.15 % / +40.32 % | cgd at V_G = 0.7 V, V_D = 0.4 V |
-| pmos_slvt | models/tt/SL_p.param | 414 points, 1.39 % / +10.31 % | V_G = 0 V, V_D = 0.2 V | 1196 points, 1.37 % / +9.92 % | V_G = 0 V, V_D = 0.225 V | 192 points, 2.35 % / +14.98 % | cgd at V_G = 0.7 V, V_D = 0.6 V |
+| nmos_rvt | models/tt/R_n.param | 336 points, 1.08 % / -5.58 % | V_G = 0.15 V, V_D = 0.7 V | 964 points, 1.10 % / +8.73 % | V_G = 0.4 V, V_D = 0.025 V | 192 points, 2.03 % / -12.64 % | cgs at V_G = 0.7 V, V_D = 0.7 V |
+| pmos_rvt | models/tt/R_p.param | 336 points, 1.01 % / +7.43 % | V_G = 0.15 V, V_S = 0.15 V (exchanged) | 1002 points, 0.96 % / +10.73 % | V_G = 0.125 V, V_D = 0.125 V | 192 points, 1.18 % / -9.91 % | cgd at V_G = 0.7 V, V_D = 0.1 V |
+| nmos_lvt | models/tt/L_n.param | 364 points, 1.30 % / -5.74 % | V_G = 0.1 V, V_D = 0.7 V | 1090 points, 1.33 % / +7.83 % | V_G = 0.325 V, V_D = 0.025 V | 192 points, 2.74 % / +20.96 % | cgd at V_G = 0.7 V, V_D = 0.3 V |
+| pmos_lvt | models/tt/L_p.param | 372 points, 1.06 % / +8.38 % | V_G = 0.05 V, V_S = 0.55 V (exchanged) | 1096 points, 1.06 % / -8.76 % | V_G = 0.175 V, V_S = 0.025 V (exchanged) | 192 points, 1.49 % / +11.76 % | cgd at V_G = 0.7 V, V_D = 0.5 V |
+| nmos_slvt | models/tt/SL_n.param | 410 points, 1.74 % / -6.79 % | V_G = 0 V, V_D = 0.7 V | 1192 points, 1.74 % / +7.86 % | V_G = 0.3 V, V_D = 0.025 V | 192 points, 3.55 % / +41.12 % | cgd at V_G = 0.7 V, V_D = 0.4 V |
+| pmos_slvt | models/tt/SL_p.param | 414 points, 1.27 % / -12.02 % | V_G = 0.1 V, V_S = 0.05 V (exchanged) | 1196 points, 1.24 % / -14.38 % | V_G = 0.125 V, V_D = 0.025 V | 192 points, 1.89 % / +13.65 % | cgd at V_G = 0.7 V, V_D = 0.6 V |
 
 Plots: fit_nmos_rvt.png fit_pmos_rvt.png fit_nmos_lvt.png fit_pmos_lvt.png fit_nmos_slvt.png fit_pmos_slvt.png
 
@@ -239,57 +248,57 @@ Every entry of cell_rise, cell_fall, rise_transition and fall_transition of ever
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 8 | 14872 | 1.06 % | +3.36 % | NAND3xp33_ASAP7_75t_R cell_rise A to Y, slew 320.00 ps, load 0.360 fF, ours 33.7257 ps, BSIM-CMG 32.6306 ps |
-| R | slew | 8 | 14872 | 0.71 % | -3.01 % | NAND3xp33_ASAP7_75t_R fall_transition C to Y, slew 160.00 ps, load 0.360 fF, ours 26.3757 ps, BSIM-CMG 27.1953 ps |
-| L | delay | 8 | 14872 | 1.24 % | -302.77 % | NAND2xp5_ASAP7_75t_L cell_fall A to Y, slew 320.00 ps, load 0.509 fF, ours -0.3641 ps, BSIM-CMG -0.0904 ps |
-| L | slew | 8 | 14872 | 0.75 % | -4.47 % | NAND2xp5_ASAP7_75t_L rise_transition A to Y, slew 320.00 ps, load 0.360 fF, ours 48.2514 ps, BSIM-CMG 50.5082 ps |
-| SL | delay | 8 | 14872 | 1.27 % | -998.19 % | MAJIxp5_ASAP7_75t_SL cell_fall C to Y, slew 320.00 ps, load 0.360 fF, ours -1.0894 ps, BSIM-CMG -0.0992 ps |
-| SL | slew | 8 | 14872 | 1.55 % | -7.39 % | NAND2xp5_ASAP7_75t_SL fall_transition A to Y, slew 320.00 ps, load 0.360 fF, ours 72.1882 ps, BSIM-CMG 77.9523 ps |
+| R | delay | 8 | 14872 | 0.93 % | +2.55 % | OAI21xp5_ASAP7_75t_R cell_fall B to Y when A1 & A2, slew 5.00 ps, load 0.720 fF, ours 6.4651 ps, BSIM-CMG 6.3042 ps |
+| R | slew | 8 | 14872 | 0.38 % | -3.02 % | NAND3xp33_ASAP7_75t_R fall_transition C to Y, slew 160.00 ps, load 0.360 fF, ours 26.3751 ps, BSIM-CMG 27.1953 ps |
+| L | delay | 8 | 14872 | 1.07 % | +130.68 % | AOI22xp5_ASAP7_75t_L cell_fall B1 to Y when A1 & !A2 & B2, slew 320.00 ps, load 0.360 fF, ours 0.0752 ps, BSIM-CMG -0.2451 ps |
+| L | slew | 8 | 14872 | 0.40 % | -3.69 % | XNOR2xp5_ASAP7_75t_L rise_transition A to Y, slew 320.00 ps, load 0.360 fF, ours 54.0155 ps, BSIM-CMG 56.0834 ps |
+| SL | delay | 8 | 14872 | 1.01 % | -386.59 % | MAJIxp5_ASAP7_75t_SL cell_fall C to Y, slew 320.00 ps, load 0.360 fF, ours -0.4827 ps, BSIM-CMG -0.0992 ps |
+| SL | slew | 8 | 14872 | 1.30 % | -4.98 % | AOI22xp5_ASAP7_75t_SL fall_transition B1 to Y when A1 & !A2 & B2, slew 320.00 ps, load 0.360 fF, ours 76.3990 ps, BSIM-CMG 80.4000 ps |
 
 | Error (%) | R delay | R slew | L delay | L slew | SL delay | SL slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| below -10 | 0 | 0 | 6 | 0 | 180 | 0 |
-| -10 to -9.5 | 0 | 0 | 0 | 0 | 12 | 0 |
-| -9.5 to -9 | 0 | 0 | 0 | 0 | 18 | 0 |
-| -9 to -8.5 | 0 | 0 | 0 | 0 | 13 | 0 |
-| -8.5 to -8 | 0 | 0 | 2 | 0 | 15 | 0 |
-| -8 to -7.5 | 0 | 0 | 0 | 0 | 33 | 0 |
-| -7.5 to -7 | 0 | 0 | 0 | 0 | 19 | 2 |
-| -7 to -6.5 | 0 | 0 | 1 | 0 | 27 | 9 |
-| -6.5 to -6 | 0 | 0 | 0 | 0 | 54 | 19 |
-| -6 to -5.5 | 0 | 0 | 5 | 0 | 39 | 50 |
-| -5.5 to -5 | 0 | 0 | 2 | 0 | 57 | 104 |
-| -5 to -4.5 | 0 | 0 | 5 | 0 | 68 | 146 |
-| -4.5 to -4 | 0 | 0 | 7 | 10 | 169 | 234 |
-| -4 to -3.5 | 0 | 0 | 7 | 44 | 213 | 369 |
-| -3.5 to -3 | 0 | 1 | 24 | 136 | 234 | 674 |
-| -3 to -2.5 | 0 | 23 | 125 | 311 | 260 | 1108 |
-| -2.5 to -2 | 2 | 122 | 219 | 653 | 363 | 1956 |
-| -2 to -1.5 | 18 | 623 | 333 | 1985 | 510 | 3235 |
-| -1.5 to -1 | 195 | 2540 | 772 | 2257 | 711 | 3312 |
-| -1 to -0.5 | 1176 | 5264 | 879 | 4725 | 854 | 1741 |
-| -0.5 to 0 | 835 | 4418 | 814 | 4045 | 871 | 1725 |
-| 0 to 0.5 | 1493 | 1300 | 1124 | 438 | 1506 | 103 |
-| 0.5 to 1 | 3440 | 447 | 2363 | 153 | 2814 | 85 |
-| 1 to 1.5 | 4772 | 109 | 4179 | 98 | 2158 | 0 |
-| 1.5 to 2 | 1928 | 18 | 1388 | 13 | 996 | 0 |
-| 2 to 2.5 | 552 | 7 | 1003 | 4 | 571 | 0 |
-| 2.5 to 3 | 422 | 0 | 855 | 0 | 585 | 0 |
-| 3 to 3.5 | 39 | 0 | 368 | 0 | 433 | 0 |
-| 3.5 to 4 | 0 | 0 | 201 | 0 | 306 | 0 |
-| 4 to 4.5 | 0 | 0 | 87 | 0 | 223 | 0 |
-| 4.5 to 5 | 0 | 0 | 53 | 0 | 147 | 0 |
-| 5 to 5.5 | 0 | 0 | 26 | 0 | 105 | 0 |
-| 5.5 to 6 | 0 | 0 | 9 | 0 | 67 | 0 |
-| 6 to 6.5 | 0 | 0 | 3 | 0 | 58 | 0 |
-| 6.5 to 7 | 0 | 0 | 3 | 0 | 45 | 0 |
-| 7 to 7.5 | 0 | 0 | 1 | 0 | 29 | 0 |
-| 7.5 to 8 | 0 | 0 | 3 | 0 | 22 | 0 |
-| 8 to 8.5 | 0 | 0 | 0 | 0 | 23 | 0 |
-| 8.5 to 9 | 0 | 0 | 0 | 0 | 14 | 0 |
-| 9 to 9.5 | 0 | 0 | 0 | 0 | 11 | 0 |
-| 9.5 to 10 | 0 | 0 | 0 | 0 | 7 | 0 |
-| 10 and above | 0 | 0 | 5 | 0 | 32 | 0 |
+| below -10 | 0 | 0 | 0 | 0 | 56 | 0 |
+| -10 to -9.5 | 0 | 0 | 0 | 0 | 2 | 0 |
+| -9.5 to -9 | 0 | 0 | 0 | 0 | 9 | 0 |
+| -9 to -8.5 | 0 | 0 | 0 | 0 | 3 | 0 |
+| -8.5 to -8 | 0 | 0 | 0 | 0 | 4 | 0 |
+| -8 to -7.5 | 0 | 0 | 0 | 0 | 10 | 0 |
+| -7.5 to -7 | 0 | 0 | 0 | 0 | 9 | 0 |
+| -7 to -6.5 | 0 | 0 | 0 | 0 | 12 | 0 |
+| -6.5 to -6 | 0 | 0 | 0 | 0 | 13 | 0 |
+| -6 to -5.5 | 0 | 0 | 1 | 0 | 19 | 0 |
+| -5.5 to -5 | 0 | 0 | 0 | 0 | 30 | 0 |
+| -5 to -4.5 | 0 | 0 | 1 | 0 | 35 | 17 |
+| -4.5 to -4 | 0 | 0 | 1 | 0 | 54 | 29 |
+| -4 to -3.5 | 0 | 0 | 1 | 6 | 64 | 150 |
+| -3.5 to -3 | 0 | 1 | 4 | 52 | 111 | 328 |
+| -3 to -2.5 | 0 | 20 | 10 | 249 | 249 | 811 |
+| -2.5 to -2 | 1 | 121 | 20 | 709 | 472 | 1103 |
+| -2 to -1.5 | 26 | 623 | 173 | 1383 | 670 | 2320 |
+| -1.5 to -1 | 157 | 1263 | 845 | 1330 | 796 | 3473 |
+| -1 to -0.5 | 1163 | 2828 | 948 | 1891 | 904 | 554 |
+| -0.5 to 0 | 1291 | 7718 | 1249 | 4636 | 1243 | 876 |
+| 0 to 0.5 | 2236 | 1629 | 1923 | 3858 | 2246 | 1373 |
+| 0.5 to 1 | 3596 | 498 | 2628 | 611 | 2952 | 1622 |
+| 1 to 1.5 | 4748 | 146 | 4706 | 118 | 2316 | 2163 |
+| 1.5 to 2 | 1560 | 19 | 2172 | 19 | 1878 | 53 |
+| 2 to 2.5 | 90 | 6 | 139 | 10 | 538 | 0 |
+| 2.5 to 3 | 4 | 0 | 16 | 0 | 74 | 0 |
+| 3 to 3.5 | 0 | 0 | 9 | 0 | 40 | 0 |
+| 3.5 to 4 | 0 | 0 | 4 | 0 | 21 | 0 |
+| 4 to 4.5 | 0 | 0 | 3 | 0 | 13 | 0 |
+| 4.5 to 5 | 0 | 0 | 2 | 0 | 7 | 0 |
+| 5 to 5.5 | 0 | 0 | 1 | 0 | 3 | 0 |
+| 5.5 to 6 | 0 | 0 | 2 | 0 | 3 | 0 |
+| 6 to 6.5 | 0 | 0 | 1 | 0 | 3 | 0 |
+| 6.5 to 7 | 0 | 0 | 1 | 0 | 4 | 0 |
+| 7 to 7.5 | 0 | 0 | 2 | 0 | 1 | 0 |
+| 7.5 to 8 | 0 | 0 | 1 | 0 | 0 | 0 |
+| 8 to 8.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 8.5 to 9 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 9 to 9.5 | 0 | 0 | 1 | 0 | 0 | 0 |
+| 9.5 to 10 | 0 | 0 | 0 | 0 | 1 | 0 |
+| 10 and above | 0 | 0 | 8 | 0 | 7 | 0 |
 
 Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL_delay.png grid_SL_slew.png
 
@@ -297,306 +306,34 @@ Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL
 
 | Cell | Entries | Delay median | Delay worst | Slew median | Slew worst |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| AOI22xp5_ASAP7_75t_L | 10816 | 1.25 % | +87.52 % | 0.68 % | -4.18 % |
-| AOI22xp5_ASAP7_75t_R | 10816 | 1.07 % | +3.15 % | 0.65 % | -2.17 % |
-| AOI22xp5_ASAP7_75t_SL | 10816 | 1.18 % | -519.47 % | 1.47 % | -6.97 % |
-| BUFx4_ASAP7_75t_L | 676 | 0.96 % | +2.80 % | 0.87 % | +2.23 % |
-| BUFx4_ASAP7_75t_R | 676 | 0.65 % | +2.26 % | 0.74 % | +2.43 % |
-| BUFx4_ASAP7_75t_SL | 676 | 1.40 % | -3.83 % | 0.88 % | -4.32 % |
-| INVx1_ASAP7_75t_L | 676 | 0.84 % | +4.73 % | 1.08 % | -2.71 % |
-| INVx1_ASAP7_75t_R | 676 | 0.25 % | +2.91 % | 0.92 % | -1.89 % |
-| INVx1_ASAP7_75t_SL | 676 | 1.74 % | -98.33 % | 0.92 % | -4.86 % |
-| MAJIxp5_ASAP7_75t_L | 6084 | 1.16 % | +22.18 % | 0.70 % | -4.18 % |
-| MAJIxp5_ASAP7_75t_R | 6084 | 1.03 % | +2.58 % | 0.74 % | -2.27 % |
-| MAJIxp5_ASAP7_75t_SL | 6084 | 1.16 % | -998.19 % | 1.50 % | -6.36 % |
-| NAND2xp5_ASAP7_75t_L | 1352 | 1.35 % | -302.77 % | 1.05 % | -4.47 % |
-| NAND2xp5_ASAP7_75t_R | 1352 | 1.03 % | +3.08 % | 0.69 % | -1.99 % |
-| NAND2xp5_ASAP7_75t_SL | 1352 | 1.97 % | -191.37 % | 1.99 % | -7.39 % |
-| NAND3xp33_ASAP7_75t_L | 2028 | 1.20 % | -24.47 % | 1.74 % | -3.63 % |
-| NAND3xp33_ASAP7_75t_R | 2028 | 0.84 % | +3.36 % | 1.35 % | -3.01 % |
-| NAND3xp33_ASAP7_75t_SL | 2028 | 1.85 % | -171.55 % | 2.56 % | -6.23 % |
-| OAI21xp5_ASAP7_75t_L | 4056 | 1.34 % | -5.65 % | 0.72 % | -3.94 % |
-| OAI21xp5_ASAP7_75t_R | 4056 | 1.12 % | +3.22 % | 0.69 % | -2.18 % |
-| OAI21xp5_ASAP7_75t_SL | 4056 | 1.44 % | -52.57 % | 1.51 % | -5.64 % |
-| XNOR2xp5_ASAP7_75t_L | 4056 | 1.29 % | +26.03 % | 0.69 % | -4.07 % |
-| XNOR2xp5_ASAP7_75t_R | 4056 | 1.16 % | +2.32 % | 0.67 % | -2.19 % |
-| XNOR2xp5_ASAP7_75t_SL | 4056 | 1.27 % | -619.30 % | 1.65 % | -6.65 % |
+| AOI22xp5_ASAP7_75t_L | 10816 | 1.12 % | +130.68 % | 0.38 % | -3.58 % |
+| AOI22xp5_ASAP7_75t_R | 10816 | 0.93 % | +2.25 % | 0.32 % | -2.21 % |
+| AOI22xp5_ASAP7_75t_SL | 10816 | 1.02 % | -187.87 % | 1.34 % | -4.98 % |
+| BUFx4_ASAP7_75t_L | 676 | 0.68 % | +1.40 % | 0.64 % | +2.17 % |
+| BUFx4_ASAP7_75t_R | 676 | 0.49 % | +1.47 % | 0.57 % | +2.43 % |
+| BUFx4_ASAP7_75t_SL | 676 | 0.74 % | -2.80 % | 0.58 % | -3.48 % |
+| INVx1_ASAP7_75t_L | 676 | 0.71 % | -1.76 % | 0.57 % | -1.86 % |
+| INVx1_ASAP7_75t_R | 676 | 0.29 % | +1.90 % | 0.60 % | +1.24 % |
+| INVx1_ASAP7_75t_SL | 676 | 1.16 % | -41.12 % | 0.56 % | -2.14 % |
+| MAJIxp5_ASAP7_75t_L | 6084 | 1.05 % | +35.07 % | 0.37 % | -3.58 % |
+| MAJIxp5_ASAP7_75t_R | 6084 | 0.91 % | +2.11 % | 0.36 % | -2.24 % |
+| MAJIxp5_ASAP7_75t_SL | 6084 | 0.96 % | -386.59 % | 1.36 % | -4.54 % |
+| NAND2xp5_ASAP7_75t_L | 1352 | 1.20 % | +72.90 % | 0.43 % | -3.57 % |
+| NAND2xp5_ASAP7_75t_R | 1352 | 1.00 % | +2.08 % | 0.51 % | -1.99 % |
+| NAND2xp5_ASAP7_75t_SL | 1352 | 0.98 % | -71.60 % | 1.30 % | -4.77 % |
+| NAND3xp33_ASAP7_75t_L | 2028 | 0.91 % | +5.72 % | 1.63 % | -3.57 % |
+| NAND3xp33_ASAP7_75t_R | 2028 | 0.75 % | +2.12 % | 1.20 % | -3.02 % |
+| NAND3xp33_ASAP7_75t_SL | 2028 | 1.16 % | -44.93 % | 1.55 % | -4.05 % |
+| OAI21xp5_ASAP7_75t_L | 4056 | 1.23 % | +2.34 % | 0.40 % | -3.17 % |
+| OAI21xp5_ASAP7_75t_R | 4056 | 1.02 % | +2.55 % | 0.44 % | -2.18 % |
+| OAI21xp5_ASAP7_75t_SL | 4056 | 1.09 % | -23.00 % | 1.19 % | -3.36 % |
+| XNOR2xp5_ASAP7_75t_L | 4056 | 1.02 % | +36.98 % | 0.39 % | -3.69 % |
+| XNOR2xp5_ASAP7_75t_R | 4056 | 1.01 % | +1.95 % | 0.35 % | -1.98 % |
+| XNOR2xp5_ASAP7_75t_SL | 4056 | 0.85 % | -287.36 % | 1.33 % | -4.78 % |
 
 #### Entries outside 5 percent and 2 ps at ff
 
-An entry is named when it misses both limits of the bound "5 percent or 2 ps". 269 of the 89232 entries do.
-
-| Cell | Table | Arc | Slew (ps) | Load (fF) | Ours (ps) | BSIM-CMG (ps) | Error |
-| --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | A1 to Y | 320.0000 | 0.36000 | 89.4585 | 94.3700 | -5.20 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | A1 to Y | 320.0000 | 0.50912 | 89.9804 | 94.8198 | -5.10 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y | 226.2742 | 0.36000 | 64.0759 | 67.6215 | -5.24 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y | 226.2742 | 0.50912 | 64.7177 | 68.1242 | -5.00 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y | 320.0000 | 0.36000 | 88.8352 | 94.2042 | -5.70 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y | 320.0000 | 0.50912 | 89.1634 | 94.3825 | -5.53 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y | 320.0000 | 0.72000 | 89.6710 | 94.7603 | -5.37 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & !B2 & !B1 | 226.2742 | 0.36000 | 58.6198 | 61.8382 | -5.20 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & !B2 & !B1 | 320.0000 | 0.36000 | 82.0608 | 86.9798 | -5.66 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & !B2 & !B1 | 320.0000 | 0.50912 | 82.2141 | 87.1167 | -5.63 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & !B2 & !B1 | 320.0000 | 0.72000 | 82.9003 | 87.5694 | -5.33 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | A1 to Y when A2 & B2 & !B1 | 320.0000 | 0.36000 | 89.2001 | 94.0368 | -5.14 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & B2 & !B1 | 226.2742 | 0.36000 | 64.0759 | 67.6215 | -5.24 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & B2 & !B1 | 226.2742 | 0.50912 | 64.7177 | 68.1242 | -5.00 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & B2 & !B1 | 320.0000 | 0.36000 | 88.8352 | 94.2042 | -5.70 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & B2 & !B1 | 320.0000 | 0.50912 | 89.1634 | 94.3825 | -5.53 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & B2 & !B1 | 320.0000 | 0.72000 | 89.6710 | 94.7603 | -5.37 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | A1 to Y when A2 & !B2 & B1 | 320.0000 | 0.36000 | 89.4585 | 94.3700 | -5.20 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | A1 to Y when A2 & !B2 & B1 | 320.0000 | 0.50912 | 89.9712 | 94.8198 | -5.11 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & !B2 & B1 | 226.2742 | 0.36000 | 62.5269 | 66.1701 | -5.51 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & !B2 & B1 | 226.2742 | 0.50912 | 62.9767 | 66.5062 | -5.31 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & !B2 & B1 | 320.0000 | 0.36000 | 87.8742 | 93.2278 | -5.74 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & !B2 & B1 | 320.0000 | 0.50912 | 87.9749 | 93.3208 | -5.73 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & !B2 & B1 | 320.0000 | 0.72000 | 88.2634 | 93.4709 | -5.57 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | A1 to Y when A2 & !B2 & B1 | 320.0000 | 1.01823 | 89.2325 | 94.1134 | -5.19 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y | 320.0000 | 1.44000 | 28.9833 | 26.9440 | +7.57 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y | 320.0000 | 2.03647 | 33.7521 | 31.6189 | +6.75 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y | 320.0000 | 2.88000 | 39.8103 | 37.6072 | +5.86 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y | 320.0000 | 4.07294 | 47.5587 | 45.2236 | +5.16 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & !B1 | 320.0000 | 0.36000 | 15.4891 | 13.4237 | +15.39 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & !B1 | 320.0000 | 0.50912 | 17.0718 | 14.9784 | +13.98 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & !B1 | 320.0000 | 0.72000 | 19.1539 | 17.0553 | +12.30 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & !B1 | 320.0000 | 1.01823 | 21.9087 | 19.7535 | +10.91 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & !B1 | 320.0000 | 1.44000 | 25.4716 | 23.2730 | +9.45 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & !B1 | 320.0000 | 2.03647 | 30.0417 | 27.7516 | +8.25 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & !B1 | 320.0000 | 2.88000 | 35.8423 | 33.5125 | +6.95 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & !B1 | 320.0000 | 4.07294 | 43.1899 | 40.7710 | +5.93 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & !B1 | 320.0000 | 5.76000 | 52.4405 | 49.9095 | +5.07 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & B2 & !B1 | 320.0000 | 1.44000 | 28.9833 | 26.9440 | +7.57 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & B2 & !B1 | 320.0000 | 2.03647 | 33.7521 | 31.6189 | +6.75 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & B2 & !B1 | 320.0000 | 2.88000 | 39.8103 | 37.6072 | +5.86 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & B2 & !B1 | 320.0000 | 4.07294 | 47.5587 | 45.2236 | +5.16 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & B1 | 320.0000 | 1.44000 | 27.0673 | 25.0199 | +8.18 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & B1 | 320.0000 | 2.03647 | 31.9928 | 29.8627 | +7.13 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & B1 | 320.0000 | 2.88000 | 38.2601 | 36.0136 | +6.24 % |
-| AOI22xp5_ASAP7_75t_SL | cell_rise | A2 to Y when A1 & !B2 & B1 | 320.0000 | 4.07294 | 46.1535 | 43.7838 | +5.41 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B2 to Y when A1 & !A2 & B1 | 320.0000 | 0.36000 | 72.0969 | 76.1168 | -5.28 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B2 to Y when A1 & !A2 & B1 | 320.0000 | 0.50912 | 73.2747 | 77.1403 | -5.01 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y | 320.0000 | 0.36000 | 79.8005 | 84.4895 | -5.55 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y | 320.0000 | 0.50912 | 81.4514 | 86.0218 | -5.31 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y | 320.0000 | 0.72000 | 83.7170 | 88.2562 | -5.14 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y | 226.2742 | 0.36000 | 55.4040 | 58.7424 | -5.68 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y | 226.2742 | 0.50912 | 56.3359 | 59.5192 | -5.35 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y | 320.0000 | 0.36000 | 77.4241 | 82.5104 | -6.16 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y | 320.0000 | 0.50912 | 77.4987 | 82.5939 | -6.17 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y | 320.0000 | 0.72000 | 77.8530 | 82.7791 | -5.95 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y | 320.0000 | 1.01823 | 79.5200 | 83.9247 | -5.25 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y when !A1 & !A2 & B2 | 320.0000 | 0.36000 | 79.4132 | 84.0073 | -5.47 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y when !A1 & !A2 & B2 | 320.0000 | 0.50912 | 80.4819 | 84.8568 | -5.16 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & !A2 & B2 | 160.0000 | 0.36000 | 39.8591 | 42.0446 | -5.20 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & !A2 & B2 | 226.2742 | 0.36000 | 54.9931 | 58.4758 | -5.96 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & !A2 & B2 | 226.2742 | 0.50912 | 55.4333 | 58.7964 | -5.72 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & !A2 & B2 | 226.2742 | 0.72000 | 56.5101 | 59.5596 | -5.12 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & !A2 & B2 | 320.0000 | 0.36000 | 77.4241 | 82.5104 | -6.16 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & !A2 & B2 | 320.0000 | 0.50912 | 77.4987 | 82.5939 | -6.17 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & !A2 & B2 | 320.0000 | 0.72000 | 77.8530 | 82.7791 | -5.95 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & !A2 & B2 | 320.0000 | 1.01823 | 78.9637 | 83.5589 | -5.50 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y when A1 & !A2 & B2 | 226.2742 | 0.36000 | 58.4626 | 61.7464 | -5.32 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y when A1 & !A2 & B2 | 226.2742 | 0.50912 | 60.1307 | 63.3098 | -5.02 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y when A1 & !A2 & B2 | 320.0000 | 0.36000 | 79.0196 | 83.9792 | -5.91 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y when A1 & !A2 & B2 | 320.0000 | 0.50912 | 80.4176 | 85.1774 | -5.59 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y when A1 & !A2 & B2 | 320.0000 | 0.72000 | 82.6760 | 87.3576 | -5.36 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when A1 & !A2 & B2 | 160.0000 | 0.36000 | 39.1001 | 41.2943 | -5.31 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when A1 & !A2 & B2 | 226.2742 | 0.36000 | 53.3823 | 56.9449 | -6.26 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when A1 & !A2 & B2 | 226.2742 | 0.50912 | 54.0978 | 57.4680 | -5.86 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when A1 & !A2 & B2 | 226.2742 | 0.72000 | 55.5076 | 58.4824 | -5.09 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when A1 & !A2 & B2 | 320.0000 | 0.36000 | 74.7943 | 80.4000 | -6.97 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when A1 & !A2 & B2 | 320.0000 | 0.50912 | 75.0468 | 80.4133 | -6.67 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when A1 & !A2 & B2 | 320.0000 | 0.72000 | 75.6323 | 80.7480 | -6.34 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when A1 & !A2 & B2 | 320.0000 | 1.01823 | 77.2955 | 81.8428 | -5.56 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y when !A1 & A2 & B2 | 320.0000 | 0.36000 | 79.8005 | 84.4895 | -5.55 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y when !A1 & A2 & B2 | 320.0000 | 0.50912 | 81.4514 | 86.0218 | -5.31 % |
-| AOI22xp5_ASAP7_75t_SL | rise_transition | B1 to Y when !A1 & A2 & B2 | 320.0000 | 0.72000 | 83.7170 | 88.2562 | -5.14 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & A2 & B2 | 226.2742 | 0.36000 | 55.4040 | 58.7424 | -5.68 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & A2 & B2 | 226.2742 | 0.50912 | 56.3359 | 59.5192 | -5.35 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & A2 & B2 | 320.0000 | 0.36000 | 75.9586 | 81.4683 | -6.76 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & A2 & B2 | 320.0000 | 0.50912 | 76.5833 | 81.7432 | -6.31 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & A2 & B2 | 320.0000 | 0.72000 | 77.6137 | 82.4522 | -5.87 % |
-| AOI22xp5_ASAP7_75t_SL | fall_transition | B1 to Y when !A1 & A2 & B2 | 320.0000 | 1.01823 | 79.5200 | 83.9247 | -5.25 % |
-| INVx1_ASAP7_75t_SL | cell_rise | A to Y | 320.0000 | 2.88000 | 40.8660 | 38.7920 | +5.35 % |
-| MAJIxp5_ASAP7_75t_SL | cell_rise | B to Y when C & !A | 320.0000 | 1.44000 | 27.8134 | 25.7783 | +7.89 % |
-| MAJIxp5_ASAP7_75t_SL | cell_rise | B to Y when C & !A | 320.0000 | 2.03647 | 32.7613 | 30.6219 | +6.99 % |
-| MAJIxp5_ASAP7_75t_SL | cell_rise | B to Y when C & !A | 320.0000 | 2.88000 | 39.0270 | 36.7709 | +6.14 % |
-| MAJIxp5_ASAP7_75t_SL | cell_rise | B to Y when C & !A | 320.0000 | 4.07294 | 46.9637 | 44.5741 | +5.36 % |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | B to Y when !C & A | 226.2742 | 0.36000 | 58.6527 | 61.9181 | -5.27 % |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | B to Y when !C & A | 320.0000 | 0.36000 | 79.0585 | 84.0898 | -5.98 % |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | B to Y when !C & A | 320.0000 | 0.50912 | 80.8131 | 85.4186 | -5.39 % |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | B to Y when !C & A | 320.0000 | 0.72000 | 83.1315 | 87.6973 | -5.21 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | B to Y when !C & A | 226.2742 | 0.36000 | 56.6288 | 59.9187 | -5.49 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | B to Y when !C & A | 226.2742 | 0.50912 | 57.4442 | 60.5417 | -5.12 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | B to Y when !C & A | 320.0000 | 0.36000 | 77.8938 | 83.1865 | -6.36 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | B to Y when !C & A | 320.0000 | 0.50912 | 78.3192 | 83.4106 | -6.10 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | B to Y when !C & A | 320.0000 | 0.72000 | 79.1387 | 83.9027 | -5.68 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | B to Y when !C & A | 320.0000 | 1.01823 | 80.8179 | 85.1729 | -5.11 % |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | C to Y | 320.0000 | 0.36000 | 90.7190 | 95.7339 | -5.24 % |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | C to Y | 320.0000 | 0.50912 | 91.2044 | 96.1504 | -5.14 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y | 226.2742 | 0.36000 | 63.1302 | 66.7653 | -5.44 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y | 226.2742 | 0.50912 | 63.6211 | 67.1003 | -5.19 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y | 320.0000 | 0.36000 | 88.5250 | 93.9316 | -5.76 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y | 320.0000 | 0.50912 | 88.5978 | 93.9191 | -5.67 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y | 320.0000 | 0.72000 | 88.9537 | 94.1003 | -5.47 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y | 320.0000 | 1.01823 | 89.9186 | 94.7914 | -5.14 % |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | C to Y when B & !A | 320.0000 | 0.36000 | 89.6620 | 94.7076 | -5.33 % |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | C to Y when B & !A | 320.0000 | 0.50912 | 90.2878 | 95.1082 | -5.07 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when B & !A | 226.2742 | 0.36000 | 63.1302 | 66.7653 | -5.44 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when B & !A | 226.2742 | 0.50912 | 63.6211 | 67.1003 | -5.19 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when B & !A | 320.0000 | 0.36000 | 88.5250 | 93.9316 | -5.76 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when B & !A | 320.0000 | 0.50912 | 88.5978 | 93.9191 | -5.67 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when B & !A | 320.0000 | 0.72000 | 88.9537 | 94.1003 | -5.47 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when B & !A | 320.0000 | 1.01823 | 89.8942 | 94.7914 | -5.17 % |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | C to Y when !B & A | 320.0000 | 0.36000 | 90.7190 | 95.7339 | -5.24 % |
-| MAJIxp5_ASAP7_75t_SL | rise_transition | C to Y when !B & A | 320.0000 | 0.50912 | 91.2044 | 96.1504 | -5.14 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when !B & A | 226.2742 | 0.36000 | 62.9399 | 66.4380 | -5.27 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when !B & A | 226.2742 | 0.50912 | 63.4598 | 66.8546 | -5.08 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when !B & A | 320.0000 | 0.36000 | 88.4291 | 93.6186 | -5.54 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when !B & A | 320.0000 | 0.50912 | 88.5294 | 93.7269 | -5.55 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when !B & A | 320.0000 | 0.72000 | 88.9215 | 93.9532 | -5.36 % |
-| MAJIxp5_ASAP7_75t_SL | fall_transition | C to Y when !B & A | 320.0000 | 1.01823 | 89.9186 | 94.7002 | -5.05 % |
-| NAND2xp5_ASAP7_75t_SL | rise_transition | A to Y | 160.0000 | 0.36000 | 40.7417 | 42.9161 | -5.07 % |
-| NAND2xp5_ASAP7_75t_SL | rise_transition | A to Y | 226.2742 | 0.36000 | 54.5618 | 57.7950 | -5.59 % |
-| NAND2xp5_ASAP7_75t_SL | rise_transition | A to Y | 226.2742 | 0.50912 | 55.9683 | 59.1789 | -5.43 % |
-| NAND2xp5_ASAP7_75t_SL | rise_transition | A to Y | 320.0000 | 0.36000 | 74.4224 | 79.4901 | -6.38 % |
-| NAND2xp5_ASAP7_75t_SL | rise_transition | A to Y | 320.0000 | 0.50912 | 75.6629 | 80.5300 | -6.04 % |
-| NAND2xp5_ASAP7_75t_SL | rise_transition | A to Y | 320.0000 | 0.72000 | 77.6617 | 82.2104 | -5.53 % |
-| NAND2xp5_ASAP7_75t_SL | rise_transition | A to Y | 320.0000 | 1.01823 | 80.6067 | 85.0041 | -5.17 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | A to Y | 160.0000 | 0.36000 | 37.6496 | 39.9765 | -5.82 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | A to Y | 160.0000 | 0.50912 | 38.5613 | 40.7380 | -5.34 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | A to Y | 226.2742 | 0.36000 | 51.5016 | 55.3396 | -6.94 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | A to Y | 226.2742 | 0.50912 | 52.1271 | 55.6681 | -6.36 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | A to Y | 226.2742 | 0.72000 | 53.3800 | 56.6235 | -5.73 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | A to Y | 320.0000 | 0.36000 | 72.1882 | 77.9523 | -7.39 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | A to Y | 320.0000 | 0.50912 | 72.2902 | 78.0177 | -7.34 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | A to Y | 320.0000 | 0.72000 | 72.8151 | 78.2203 | -6.91 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | A to Y | 320.0000 | 1.01823 | 74.3845 | 79.2033 | -6.08 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | A to Y | 320.0000 | 1.44000 | 77.1046 | 81.3107 | -5.17 % |
-| NAND2xp5_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 0.36000 | 26.2244 | 24.1157 | +8.74 % |
-| NAND2xp5_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 0.50912 | 28.2989 | 26.1209 | +8.34 % |
-| NAND2xp5_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 0.72000 | 30.9436 | 28.7034 | +7.80 % |
-| NAND2xp5_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 1.01823 | 34.3271 | 31.9839 | +7.33 % |
-| NAND2xp5_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 1.44000 | 38.5639 | 36.1435 | +6.70 % |
-| NAND2xp5_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 2.03647 | 43.8860 | 41.3276 | +6.19 % |
-| NAND2xp5_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 2.88000 | 50.5127 | 47.8317 | +5.61 % |
-| NAND2xp5_ASAP7_75t_SL | rise_transition | B to Y | 320.0000 | 0.36000 | 67.5660 | 71.2751 | -5.20 % |
-| NAND2xp5_ASAP7_75t_SL | fall_transition | B to Y | 320.0000 | 0.36000 | 67.6248 | 71.3233 | -5.19 % |
-| NAND3xp33_ASAP7_75t_L | cell_rise | A to Y | 320.0000 | 1.01823 | 36.2893 | 34.2688 | +5.90 % |
-| NAND3xp33_ASAP7_75t_L | cell_rise | A to Y | 320.0000 | 1.44000 | 41.5258 | 39.3574 | +5.51 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 226.2742 | 0.50912 | 18.3988 | 16.3615 | +12.45 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 226.2742 | 0.72000 | 20.7419 | 18.6630 | +11.14 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 226.2742 | 1.01823 | 23.7497 | 21.6190 | +9.86 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 226.2742 | 1.44000 | 27.6000 | 25.3996 | +8.66 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 226.2742 | 2.03647 | 32.4033 | 30.1808 | +7.36 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 226.2742 | 2.88000 | 38.4600 | 36.1452 | +6.40 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 226.2742 | 4.07294 | 45.9810 | 43.6035 | +5.45 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 320.0000 | 0.36000 | 19.1064 | 16.4079 | +16.45 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 320.0000 | 0.50912 | 21.2051 | 18.4532 | +14.91 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 320.0000 | 0.72000 | 23.9313 | 21.0991 | +13.42 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 320.0000 | 1.01823 | 27.4284 | 24.5421 | +11.76 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 320.0000 | 1.44000 | 31.8644 | 28.8796 | +10.34 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 320.0000 | 2.03647 | 37.3863 | 34.3746 | +8.76 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 320.0000 | 2.88000 | 44.3703 | 41.2400 | +7.59 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 320.0000 | 4.07294 | 53.0606 | 49.8131 | +6.52 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | A to Y | 320.0000 | 5.76000 | 63.8053 | 60.4432 | +5.56 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | B to Y | 226.2742 | 2.03647 | 37.1514 | 35.1055 | +5.83 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | B to Y | 226.2742 | 2.88000 | 42.5987 | 40.4885 | +5.21 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 0.36000 | 28.8525 | 26.4481 | +9.09 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 0.50912 | 30.5421 | 28.0936 | +8.72 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 0.72000 | 32.7764 | 30.2515 | +8.35 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 1.01823 | 35.6901 | 33.1517 | +7.66 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 1.44000 | 39.5054 | 36.8099 | +7.32 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 2.03647 | 44.3901 | 41.5835 | +6.75 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 2.88000 | 50.5857 | 47.7008 | +6.05 % |
-| NAND3xp33_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 4.07294 | 58.4381 | 55.4685 | +5.35 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | B to Y | 320.0000 | 0.36000 | 79.2686 | 83.7028 | -5.30 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | B to Y | 320.0000 | 0.50912 | 79.9812 | 84.3093 | -5.13 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | C to Y | 160.0000 | 0.36000 | 44.8723 | 47.5476 | -5.63 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | C to Y | 160.0000 | 0.50912 | 45.7985 | 48.3599 | -5.30 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | C to Y | 226.2742 | 0.36000 | 61.7743 | 65.8789 | -6.23 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | C to Y | 226.2742 | 0.50912 | 62.3648 | 66.2695 | -5.89 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | C to Y | 226.2742 | 0.72000 | 63.3502 | 67.1845 | -5.71 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | C to Y | 320.0000 | 0.36000 | 86.8638 | 92.5424 | -6.14 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | C to Y | 320.0000 | 0.50912 | 87.0392 | 92.7596 | -6.17 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | C to Y | 320.0000 | 0.72000 | 87.5658 | 93.1864 | -6.03 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | C to Y | 320.0000 | 1.01823 | 88.5922 | 94.0830 | -5.84 % |
-| NAND3xp33_ASAP7_75t_SL | fall_transition | C to Y | 320.0000 | 1.44000 | 90.7315 | 95.8907 | -5.38 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | A1 to Y | 320.0000 | 1.44000 | 26.8434 | 24.7923 | +8.27 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | A1 to Y | 320.0000 | 2.03647 | 31.8036 | 29.6557 | +7.24 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | A1 to Y | 320.0000 | 2.88000 | 38.0986 | 35.8182 | +6.37 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | A1 to Y | 320.0000 | 4.07294 | 46.0015 | 43.6432 | +5.40 % |
-| OAI21xp5_ASAP7_75t_SL | rise_transition | A2 to Y | 320.0000 | 0.36000 | 71.9383 | 75.9605 | -5.30 % |
-| OAI21xp5_ASAP7_75t_SL | rise_transition | A2 to Y | 320.0000 | 0.50912 | 73.1401 | 77.0460 | -5.07 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 2.03647 | 37.2457 | 35.1934 | +5.83 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 2.88000 | 42.0159 | 39.7886 | +5.60 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y | 320.0000 | 4.07294 | 48.0294 | 45.7250 | +5.04 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y | 226.2742 | 0.36000 | 55.5843 | 58.6065 | -5.16 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y | 320.0000 | 0.36000 | 78.3086 | 82.5241 | -5.11 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y | 320.0000 | 0.50912 | 78.4044 | 82.7055 | -5.20 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y | 320.0000 | 0.72000 | 78.6976 | 82.9412 | -5.12 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & !A2 | 320.0000 | 0.36000 | 24.4730 | 22.4721 | +8.90 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & !A2 | 320.0000 | 0.50912 | 25.6771 | 23.6333 | +8.65 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & !A2 | 320.0000 | 0.72000 | 27.2500 | 25.2036 | +8.12 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & !A2 | 320.0000 | 1.01823 | 29.3913 | 27.2740 | +7.76 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & !A2 | 320.0000 | 1.44000 | 32.1866 | 29.9621 | +7.42 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & !A2 | 320.0000 | 2.03647 | 35.8159 | 33.4897 | +6.95 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & !A2 | 320.0000 | 2.88000 | 40.4340 | 38.0619 | +6.23 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & !A2 | 320.0000 | 4.07294 | 46.4165 | 43.9617 | +5.58 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & !A2 | 320.0000 | 5.76000 | 53.9892 | 51.4024 | +5.03 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y when A1 & !A2 | 320.0000 | 0.36000 | 77.7321 | 82.0183 | -5.23 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y when A1 & !A2 | 320.0000 | 0.50912 | 77.9636 | 82.2208 | -5.18 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when !A1 & A2 | 320.0000 | 1.44000 | 30.8226 | 28.7462 | +7.22 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when !A1 & A2 | 320.0000 | 2.03647 | 34.5772 | 32.4292 | +6.62 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when !A1 & A2 | 320.0000 | 2.88000 | 39.3905 | 37.0893 | +6.20 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when !A1 & A2 | 320.0000 | 4.07294 | 45.5288 | 43.0475 | +5.76 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when !A1 & A2 | 320.0000 | 5.76000 | 53.2288 | 50.6267 | +5.14 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y when !A1 & A2 | 226.2742 | 0.36000 | 55.5843 | 58.6065 | -5.16 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y when !A1 & A2 | 320.0000 | 0.36000 | 78.3086 | 82.5241 | -5.11 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y when !A1 & A2 | 320.0000 | 0.50912 | 78.4044 | 82.7055 | -5.20 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y when !A1 & A2 | 320.0000 | 0.72000 | 78.6976 | 82.9412 | -5.12 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & A2 | 320.0000 | 2.03647 | 37.2457 | 35.1934 | +5.83 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & A2 | 320.0000 | 2.88000 | 42.0159 | 39.7886 | +5.60 % |
-| OAI21xp5_ASAP7_75t_SL | cell_rise | B to Y when A1 & A2 | 320.0000 | 4.07294 | 48.0294 | 45.7250 | +5.04 % |
-| OAI21xp5_ASAP7_75t_SL | rise_transition | B to Y when A1 & A2 | 320.0000 | 0.36000 | 70.4646 | 74.2192 | -5.06 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y when A1 & A2 | 320.0000 | 0.36000 | 70.4386 | 74.6476 | -5.64 % |
-| OAI21xp5_ASAP7_75t_SL | fall_transition | B to Y when A1 & A2 | 320.0000 | 0.50912 | 70.8578 | 74.8830 | -5.38 % |
-| XNOR2xp5_ASAP7_75t_SL | rise_transition | A to Y | 320.0000 | 0.36000 | 89.8115 | 94.7533 | -5.22 % |
-| XNOR2xp5_ASAP7_75t_SL | rise_transition | A to Y | 320.0000 | 0.50912 | 90.2986 | 95.2330 | -5.18 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y | 226.2742 | 0.36000 | 62.6658 | 66.1964 | -5.33 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y | 226.2742 | 0.50912 | 63.1557 | 66.6059 | -5.18 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y | 320.0000 | 0.36000 | 87.7833 | 93.1031 | -5.71 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y | 320.0000 | 0.50912 | 87.9154 | 93.2028 | -5.67 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y | 320.0000 | 0.72000 | 88.3701 | 93.4786 | -5.46 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y | 320.0000 | 1.01823 | 89.3681 | 94.1377 | -5.07 % |
-| XNOR2xp5_ASAP7_75t_SL | rise_transition | A to Y when !B | 320.0000 | 0.36000 | 89.8115 | 94.7533 | -5.22 % |
-| XNOR2xp5_ASAP7_75t_SL | rise_transition | A to Y when !B | 320.0000 | 0.50912 | 90.2986 | 95.2330 | -5.18 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y when !B | 226.2742 | 0.36000 | 62.6658 | 66.1964 | -5.33 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y when !B | 226.2742 | 0.50912 | 63.1557 | 66.6059 | -5.18 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y when !B | 320.0000 | 0.36000 | 87.7833 | 93.1031 | -5.71 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y when !B | 320.0000 | 0.50912 | 87.9154 | 93.2028 | -5.67 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y when !B | 320.0000 | 0.72000 | 88.3701 | 93.4786 | -5.46 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | A to Y when !B | 320.0000 | 1.01823 | 89.3681 | 94.1377 | -5.07 % |
-| XNOR2xp5_ASAP7_75t_SL | rise_transition | B to Y | 320.0000 | 0.36000 | 79.8641 | 84.7224 | -5.73 % |
-| XNOR2xp5_ASAP7_75t_SL | rise_transition | B to Y | 320.0000 | 0.50912 | 81.3051 | 86.0731 | -5.54 % |
-| XNOR2xp5_ASAP7_75t_SL | rise_transition | B to Y | 320.0000 | 0.72000 | 83.6319 | 88.1638 | -5.14 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y | 226.2742 | 0.36000 | 53.9594 | 57.3682 | -5.94 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y | 226.2742 | 0.50912 | 54.8103 | 57.9931 | -5.49 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y | 226.2742 | 0.72000 | 56.2212 | 59.2018 | -5.03 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y | 320.0000 | 0.36000 | 74.9699 | 80.3139 | -6.65 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y | 320.0000 | 0.50912 | 75.2392 | 80.4865 | -6.52 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y | 320.0000 | 0.72000 | 76.1393 | 81.1188 | -6.14 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y | 320.0000 | 1.01823 | 77.9473 | 82.3615 | -5.36 % |
-| XNOR2xp5_ASAP7_75t_SL | rise_transition | B to Y when !A | 320.0000 | 0.36000 | 79.8641 | 84.7224 | -5.73 % |
-| XNOR2xp5_ASAP7_75t_SL | rise_transition | B to Y when !A | 320.0000 | 0.50912 | 81.3051 | 86.0731 | -5.54 % |
-| XNOR2xp5_ASAP7_75t_SL | rise_transition | B to Y when !A | 320.0000 | 0.72000 | 83.6319 | 88.1638 | -5.14 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y when !A | 226.2742 | 0.36000 | 53.9594 | 57.3682 | -5.94 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y when !A | 226.2742 | 0.50912 | 54.8103 | 57.9931 | -5.49 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y when !A | 226.2742 | 0.72000 | 56.2212 | 59.2018 | -5.03 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y when !A | 320.0000 | 0.36000 | 74.9699 | 80.3139 | -6.65 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y when !A | 320.0000 | 0.50912 | 75.2392 | 80.4865 | -6.52 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y when !A | 320.0000 | 0.72000 | 76.1393 | 81.1188 | -6.14 % |
-| XNOR2xp5_ASAP7_75t_SL | fall_transition | B to Y when !A | 320.0000 | 1.01823 | 77.9473 | 82.3615 | -5.36 % |
+An entry is named when it misses both limits of the bound "5 percent or 2 ps". None of the 89232 entries does.
 
 ### Every entry against the kit's tables at ff
 
@@ -604,59 +341,59 @@ The sign-off's build/signoff/eracm/models/reference.ff.csv, read with the kit me
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 8 | 14872 | 3.08 % | +48.84 % | NAND2xp5_ASAP7_75t_R A-Y cell_fall at index 12 0 (line 68434), own 13.3554 ps, kit 8.97314 ps |
-| R | slew | 8 | 14872 | 1.68 % | -10.16 % | AOI22xp5_ASAP7_75t_R A2-Y@A1&!B2&!B1 rise_transition at index 4 0 (line 14757), own 9.7865 ps, kit 10.8933 ps |
-| L | delay | 8 | 14872 | 2.85 % | +5726.51 % | NAND3xp33_ASAP7_75t_L C-Y cell_fall at index 12 1 (line 57619), own 2.7783 ps, kit 0.0476838 ps |
-| L | slew | 8 | 14872 | 1.56 % | -12.10 % | NAND2xp5_ASAP7_75t_L A-Y rise_transition at index 12 0 (line 55421), own 48.2514 ps, kit 54.8956 ps |
-| SL | delay | 8 | 14872 | 2.37 % | +6872.89 % | MAJIxp5_ASAP7_75t_SL B-Y@!C&A cell_fall at index 12 5 (line 77227), own 3.3628 ps, kit 0.0482268 ps |
-| SL | slew | 8 | 14872 | 2.60 % | -18.66 % | NAND2xp5_ASAP7_75t_SL A-Y rise_transition at index 12 0 (line 82461), own 74.4224 ps, kit 91.4948 ps |
+| R | delay | 8 | 14872 | 2.97 % | +49.14 % | NAND2xp5_ASAP7_75t_R A-Y cell_fall at index 12 0 (line 68434), own 13.3825 ps, kit 8.97314 ps |
+| R | slew | 8 | 14872 | 1.60 % | -10.02 % | MAJIxp5_ASAP7_75t_R B-Y@!C&A fall_transition at index 4 0 (line 63936), own 10.0964 ps, kit 11.2208 ps |
+| L | delay | 8 | 14872 | 2.59 % | +6397.18 % | NAND3xp33_ASAP7_75t_L C-Y cell_fall at index 12 1 (line 57619), own 3.0981 ps, kit 0.0476838 ps |
+| L | slew | 8 | 14872 | 1.46 % | -11.28 % | NAND2xp5_ASAP7_75t_L A-Y rise_transition at index 12 0 (line 55421), own 48.7043 ps, kit 54.8956 ps |
+| SL | delay | 8 | 14872 | 2.28 % | +6993.15 % | MAJIxp5_ASAP7_75t_SL B-Y@!C&A cell_fall at index 12 5 (line 77227), own 3.4208 ps, kit 0.0482268 ps |
+| SL | slew | 8 | 14872 | 2.10 % | -16.61 % | AOI22xp5_ASAP7_75t_SL B1-Y@A1&!A2&B2 rise_transition at index 12 0 (line 31761), own 80.6031 ps, kit 96.656 ps |
 
-The median over both kinds, as the kit median gates it: R 2.34 %, L 2.31 %, SL 2.47 %, every entry 2.38 %.
+The median over both kinds, as the kit median gates it: R 2.24 %, L 1.98 %, SL 2.17 %, every entry 2.14 %.
 
 | Error (%) | R delay | R slew | L delay | L slew | SL delay | SL slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| below -10 | 0 | 3 | 0 | 40 | 0 | 584 |
-| -10 to -9.5 | 0 | 3 | 0 | 17 | 0 | 104 |
-| -9.5 to -9 | 0 | 13 | 0 | 29 | 0 | 114 |
-| -9 to -8.5 | 0 | 25 | 0 | 44 | 0 | 139 |
-| -8.5 to -8 | 0 | 50 | 0 | 56 | 0 | 136 |
-| -8 to -7.5 | 0 | 95 | 0 | 72 | 0 | 174 |
-| -7.5 to -7 | 0 | 171 | 0 | 106 | 0 | 236 |
-| -7 to -6.5 | 0 | 206 | 0 | 186 | 0 | 294 |
-| -6.5 to -6 | 0 | 238 | 0 | 249 | 2 | 449 |
-| -6 to -5.5 | 0 | 256 | 0 | 439 | 16 | 501 |
-| -5.5 to -5 | 2 | 355 | 0 | 485 | 10 | 659 |
-| -5 to -4.5 | 12 | 497 | 1 | 614 | 48 | 676 |
-| -4.5 to -4 | 87 | 432 | 8 | 590 | 84 | 771 |
-| -4 to -3.5 | 163 | 463 | 48 | 780 | 418 | 848 |
-| -3.5 to -3 | 234 | 582 | 154 | 881 | 332 | 912 |
-| -3 to -2.5 | 313 | 688 | 264 | 765 | 248 | 1091 |
-| -2.5 to -2 | 274 | 693 | 456 | 809 | 394 | 1426 |
-| -2 to -1.5 | 476 | 936 | 491 | 1072 | 451 | 1540 |
-| -1.5 to -1 | 442 | 1026 | 330 | 1242 | 563 | 979 |
-| -1 to -0.5 | 408 | 966 | 470 | 1769 | 566 | 914 |
-| -0.5 to 0 | 557 | 1117 | 617 | 1155 | 783 | 1415 |
-| 0 to 0.5 | 600 | 1640 | 617 | 1566 | 907 | 798 |
-| 0.5 to 1 | 693 | 1485 | 611 | 543 | 1097 | 29 |
-| 1 to 1.5 | 822 | 660 | 832 | 872 | 987 | 34 |
-| 1.5 to 2 | 833 | 532 | 858 | 380 | 947 | 29 |
-| 2 to 2.5 | 858 | 1023 | 1022 | 52 | 1141 | 20 |
-| 2.5 to 3 | 978 | 610 | 1333 | 53 | 1155 | 0 |
-| 3 to 3.5 | 697 | 92 | 826 | 6 | 1029 | 0 |
-| 3.5 to 4 | 924 | 14 | 971 | 0 | 597 | 0 |
-| 4 to 4.5 | 952 | 1 | 1094 | 0 | 326 | 0 |
-| 4.5 to 5 | 1049 | 0 | 725 | 0 | 250 | 0 |
-| 5 to 5.5 | 763 | 0 | 378 | 0 | 252 | 0 |
-| 5.5 to 6 | 386 | 0 | 314 | 0 | 205 | 0 |
-| 6 to 6.5 | 272 | 0 | 244 | 0 | 206 | 0 |
-| 6.5 to 7 | 169 | 0 | 207 | 0 | 180 | 0 |
-| 7 to 7.5 | 159 | 0 | 163 | 0 | 131 | 0 |
-| 7.5 to 8 | 132 | 0 | 148 | 0 | 117 | 0 |
-| 8 to 8.5 | 148 | 0 | 120 | 0 | 104 | 0 |
-| 8.5 to 9 | 131 | 0 | 117 | 0 | 87 | 0 |
-| 9 to 9.5 | 127 | 0 | 95 | 0 | 92 | 0 |
-| 9.5 to 10 | 62 | 0 | 108 | 0 | 79 | 0 |
-| 10 and above | 1149 | 0 | 1250 | 0 | 1068 | 0 |
+| below -10 | 0 | 1 | 0 | 24 | 0 | 395 |
+| -10 to -9.5 | 0 | 1 | 0 | 17 | 0 | 66 |
+| -9.5 to -9 | 0 | 4 | 0 | 20 | 0 | 88 |
+| -9 to -8.5 | 0 | 13 | 0 | 26 | 0 | 107 |
+| -8.5 to -8 | 0 | 36 | 0 | 49 | 0 | 119 |
+| -8 to -7.5 | 0 | 62 | 0 | 56 | 0 | 131 |
+| -7.5 to -7 | 0 | 99 | 0 | 73 | 3 | 125 |
+| -7 to -6.5 | 0 | 203 | 0 | 94 | 12 | 202 |
+| -6.5 to -6 | 0 | 210 | 0 | 170 | 6 | 218 |
+| -6 to -5.5 | 0 | 278 | 0 | 224 | 29 | 260 |
+| -5.5 to -5 | 2 | 286 | 3 | 394 | 33 | 391 |
+| -5 to -4.5 | 27 | 496 | 10 | 558 | 77 | 507 |
+| -4.5 to -4 | 113 | 479 | 16 | 628 | 87 | 675 |
+| -4 to -3.5 | 197 | 382 | 59 | 719 | 178 | 899 |
+| -3.5 to -3 | 225 | 631 | 156 | 876 | 275 | 947 |
+| -3 to -2.5 | 304 | 715 | 392 | 836 | 432 | 1059 |
+| -2.5 to -2 | 299 | 658 | 337 | 881 | 681 | 1266 |
+| -2 to -1.5 | 485 | 931 | 458 | 1003 | 750 | 1226 |
+| -1.5 to -1 | 390 | 1069 | 624 | 1275 | 738 | 1143 |
+| -1 to -0.5 | 499 | 928 | 627 | 1293 | 823 | 894 |
+| -0.5 to 0 | 566 | 921 | 594 | 976 | 1003 | 1274 |
+| 0 to 0.5 | 727 | 1023 | 750 | 1080 | 812 | 942 |
+| 0.5 to 1 | 765 | 1813 | 845 | 1246 | 869 | 620 |
+| 1 to 1.5 | 833 | 1343 | 974 | 1782 | 701 | 321 |
+| 1.5 to 2 | 850 | 519 | 971 | 447 | 776 | 478 |
+| 2 to 2.5 | 887 | 950 | 963 | 54 | 965 | 519 |
+| 2.5 to 3 | 898 | 683 | 1051 | 66 | 1164 | 0 |
+| 3 to 3.5 | 731 | 113 | 845 | 5 | 1163 | 0 |
+| 3.5 to 4 | 998 | 25 | 811 | 0 | 710 | 0 |
+| 4 to 4.5 | 996 | 0 | 940 | 0 | 213 | 0 |
+| 4.5 to 5 | 970 | 0 | 620 | 0 | 171 | 0 |
+| 5 to 5.5 | 636 | 0 | 252 | 0 | 153 | 0 |
+| 5.5 to 6 | 328 | 0 | 217 | 0 | 150 | 0 |
+| 6 to 6.5 | 208 | 0 | 200 | 0 | 126 | 0 |
+| 6.5 to 7 | 130 | 0 | 184 | 0 | 113 | 0 |
+| 7 to 7.5 | 110 | 0 | 149 | 0 | 94 | 0 |
+| 7.5 to 8 | 112 | 0 | 136 | 0 | 120 | 0 |
+| 8 to 8.5 | 145 | 0 | 110 | 0 | 80 | 0 |
+| 8.5 to 9 | 122 | 0 | 111 | 0 | 74 | 0 |
+| 9 to 9.5 | 122 | 0 | 92 | 0 | 77 | 0 |
+| 9.5 to 10 | 62 | 0 | 101 | 0 | 57 | 0 |
+| 10 and above | 1135 | 0 | 1274 | 0 | 1157 | 0 |
 
 Plots: kit_R_delay.png kit_R_slew.png kit_L_delay.png kit_L_slew.png kit_SL_delay.png kit_SL_slew.png
 
@@ -666,12 +403,12 @@ The delay and slew items of corner ff of the arcs check in the sign-off's build/
 
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 176 | 176 | 1.05 % | +2.76 % | OAI21xp5_ASAP7_75t_R/ff/delay/B-Y@A1&A2/rise, table 14.7611 ps, ngspice 14.3642 ps |
-| R | slew | 176 | 176 | 0.72 % | -2.96 % | NAND3xp33_ASAP7_75t_R/ff/slew/A-Y/fall, table 24.3655 ps, ngspice 25.1083 ps |
-| L | delay | 176 | 176 | 1.19 % | +4.70 % | AOI22xp5_ASAP7_75t_L/ff/delay/A2-Y@A1&!B2&!B1/rise, table 18.0009 ps, ngspice 17.193 ps |
-| L | slew | 176 | 176 | 0.80 % | -3.83 % | MAJIxp5_ASAP7_75t_L/ff/slew/B-Y/rise/between, table 51.4589 ps, ngspice 53.5075 ps |
-| SL | delay | 176 | 176 | 1.27 % | -12.71 % | AOI22xp5_ASAP7_75t_SL/ff/delay/A1-Y@A2&!B2&!B1/fall/between, table 5.36653 ps, ngspice 6.14765 ps |
-| SL | slew | 176 | 176 | 1.60 % | -5.50 % | AOI22xp5_ASAP7_75t_SL/ff/slew/A1-Y@A2&B2&!B1/fall/between, table 56.0694 ps, ngspice 59.3305 ps |
+| R | delay | 176 | 176 | 0.92 % | +1.79 % | MAJIxp5_ASAP7_75t_R/ff/delay/B-Y@C&!A/rise, table 10.7936 ps, ngspice 10.6043 ps |
+| R | slew | 176 | 176 | 0.46 % | -2.94 % | NAND3xp33_ASAP7_75t_R/ff/slew/A-Y/fall, table 24.3703 ps, ngspice 25.1083 ps |
+| L | delay | 176 | 176 | 1.01 % | +2.21 % | OAI21xp5_ASAP7_75t_L/ff/delay/B-Y@A1&A2/fall/between, table 30.9182 ps, ngspice 30.2507 ps |
+| L | slew | 176 | 176 | 0.39 % | -3.07 % | MAJIxp5_ASAP7_75t_L/ff/slew/B-Y/rise/between, table 51.8645 ps, ngspice 53.5075 ps |
+| SL | delay | 176 | 176 | 1.04 % | -4.93 % | AOI22xp5_ASAP7_75t_SL/ff/delay/A1-Y@A2&B2&!B1/fall/between, table 4.58743 ps, ngspice 4.82524 ps |
+| SL | slew | 176 | 176 | 1.26 % | -3.97 % | AOI22xp5_ASAP7_75t_SL/ff/slew/A1-Y@A2&B2&!B1/fall/between, table 56.8285 ps, ngspice 59.1801 ps |
 
 ### I-V and C-V errors of each card's fit at ff
 
@@ -679,12 +416,12 @@ The model with the parameters of each card's file in models/ff against the BSIM-
 
 | Card | Parameter file | I-V fit points, median / worst | Worst fit point | I-V held-back points, median / worst | Worst held-back point | C-V, median / worst | Worst C-V point |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| nmos_rvt | models/ff/R_n.param | 390 points, 1.23 % / -5.34 % | V_G = 0.154 V, V_D = 0.77 V | 1108 points, 1.25 % / +8.89 % | V_G = 0.410667 V, V_D = 0.0256667 V | 243 points, 3.49 % / +44.60 % | cgd at V_G = 0.77 V, V_D = 0.385 V |
-| pmos_rvt | models/ff/R_p.param | 390 points, 1.84 % / +16.72 % | V_G = 0.154 V, V_S = 0.154 V (exchanged) | 1118 points, 1.92 % / +16.77 % | V_G = 0.154 V, V_D = 0.128333 V | 243 points, 2.51 % / +16.81 % | cgd at V_G = 0.77 V, V_D = 0.48125 V |
+| nmos_rvt | models/ff/R_n.param | 390 points, 1.28 % / -4.98 % | V_G = 0.154 V, V_D = 0.77 V | 1108 points, 1.28 % / +9.01 % | V_G = 0.410667 V, V_D = 0.0256667 V | 243 points, 3.48 % / +44.51 % | cgd at V_G = 0.77 V, V_D = 0.385 V |
+| pmos_rvt | models/ff/R_p.param | 390 points, 1.72 % / +14.20 % | V_G = 0.154 V, V_D = 0.205333 V | 1118 points, 1.75 % / +15.85 % | V_G = 0.128333 V, V_D = 0.667333 V | 243 points, 2.22 % / +16.16 % | cgd at V_G = 0.77 V, V_D = 0.48125 V |
 | nmos_lvt | models/ff/L_n.param | 420 points, 1.67 % / -7.01 % | V_G = 0.205333 V, V_D = 0.102667 V | 1244 points, 1.74 % / +8.61 % | V_G = 0.359333 V, V_D = 0.0256667 V | 243 points, 5.60 % / +97.58 % | cgd at V_G = 0.77 V, V_D = 0.385 V |
-| pmos_lvt | models/ff/L_p.param | 420 points, 2.27 % / +15.61 % | V_G = 0.102667 V, V_D = 0.154 V | 1228 points, 2.24 % / +15.65 % | V_G = 0.102667 V, V_D = 0.128333 V | 243 points, 3.33 % / +22.77 % | cgd at V_G = 0.77 V, V_D = 0.5775 V |
-| nmos_slvt | models/ff/SL_n.param | 450 points, 1.97 % / -18.90 % | V_G = 0.154 V, V_S = 0.102667 V (exchanged) | 1348 points, 2.11 % / -19.25 % | V_G = 0.128333 V, V_S = 0.077 V (exchanged) | 243 points, 11.64 % / +215.80 % | cgd at V_G = 0.77 V, V_D = 0.48125 V |
-| pmos_slvt | models/ff/SL_p.param | 450 points, 2.27 % / +13.96 % | V_G = 0.0513333 V, V_D = 0.154 V | 1340 points, 2.38 % / +19.04 % | V_G = 0.0256667 V, V_D = 0.154 V | 243 points, 4.76 % / +28.71 % | cgd at V_G = 0.77 V, V_D = 0.67375 V |
+| pmos_lvt | models/ff/L_p.param | 420 points, 1.89 % / -13.98 % | V_G = 0.205333 V, V_D = 0.0513333 V | 1228 points, 1.91 % / +17.24 % | V_G = 0.077 V, V_S = 0.77 V (exchanged) | 243 points, 2.73 % / +21.09 % | cgd at V_G = 0.77 V, V_D = 0.5775 V |
+| nmos_slvt | models/ff/SL_n.param | 450 points, 2.00 % / -20.56 % | V_G = 0.154 V, V_S = 0.102667 V (exchanged) | 1348 points, 2.21 % / -21.05 % | V_G = 0.128333 V, V_S = 0.077 V (exchanged) | 243 points, 11.40 % / +215.10 % | cgd at V_G = 0.77 V, V_D = 0.48125 V |
+| pmos_slvt | models/ff/SL_p.param | 450 points, 1.84 % / -19.21 % | V_G = 0.154 V, V_D = 0.0513333 V | 1340 points, 1.89 % / -21.88 % | V_G = 0.128333 V, V_D = 0.0256667 V | 243 points, 3.20 % / +26.46 % | cgd at V_G = 0.77 V, V_D = 0.67375 V |
 
 Plots: fit_nmos_rvt.png fit_pmos_rvt.png fit_nmos_lvt.png fit_pmos_lvt.png fit_nmos_slvt.png fit_pmos_slvt.png
 
@@ -717,43 +454,43 @@ Every entry of cell_rise, cell_fall, rise_transition and fall_transition of ever
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 8 | 14872 | 0.56 % | +2.04 % | OAI21xp5_ASAP7_75t_R cell_fall B to Y when A1 & A2, slew 5.00 ps, load 16.292 fF, ours 128.2909 ps, BSIM-CMG 125.7226 ps |
-| R | slew | 8 | 14872 | 0.20 % | -1.95 % | NAND3xp33_ASAP7_75t_R fall_transition C to Y, slew 113.14 ps, load 0.509 fF, ours 35.4466 ps, BSIM-CMG 36.1529 ps |
-| L | delay | 8 | 14872 | 0.85 % | +2.00 % | OAI21xp5_ASAP7_75t_L cell_fall B to Y when A1 & A2, slew 5.00 ps, load 16.292 fF, ours 96.1499 ps, BSIM-CMG 94.2621 ps |
-| L | slew | 8 | 14872 | 0.65 % | -2.38 % | MAJIxp5_ASAP7_75t_L rise_transition C to Y, slew 320.00 ps, load 0.360 fF, ours 72.8420 ps, BSIM-CMG 74.6185 ps |
-| SL | delay | 8 | 14872 | 1.21 % | -14.76 % | NAND2xp5_ASAP7_75t_SL cell_fall A to Y, slew 320.00 ps, load 0.360 fF, ours -1.3884 ps, BSIM-CMG -1.2098 ps |
-| SL | slew | 8 | 14872 | 1.05 % | -3.59 % | NAND2xp5_ASAP7_75t_SL fall_transition A to Y, slew 320.00 ps, load 0.360 fF, ours 75.2179 ps, BSIM-CMG 78.0149 ps |
+| R | delay | 8 | 14872 | 0.55 % | +2.05 % | OAI21xp5_ASAP7_75t_R cell_fall B to Y when A1 & A2, slew 5.00 ps, load 23.040 fF, ours 178.4510 ps, BSIM-CMG 174.8705 ps |
+| R | slew | 8 | 14872 | 0.20 % | -1.95 % | NAND3xp33_ASAP7_75t_R fall_transition C to Y, slew 113.14 ps, load 0.509 fF, ours 35.4480 ps, BSIM-CMG 36.1529 ps |
+| L | delay | 8 | 14872 | 0.82 % | +2.75 % | NAND2xp5_ASAP7_75t_L cell_fall A to Y, slew 320.00 ps, load 0.360 fF, ours 16.7184 ps, BSIM-CMG 16.2712 ps |
+| L | slew | 8 | 14872 | 0.62 % | -2.40 % | MAJIxp5_ASAP7_75t_L rise_transition C to Y, slew 320.00 ps, load 0.360 fF, ours 72.8258 ps, BSIM-CMG 74.6185 ps |
+| SL | delay | 8 | 14872 | 1.15 % | +41.00 % | AOI22xp5_ASAP7_75t_SL cell_fall B1 to Y when A1 & !A2 & B2, slew 320.00 ps, load 0.360 fF, ours 1.4921 ps, BSIM-CMG 1.0582 ps |
+| SL | slew | 8 | 14872 | 0.71 % | -3.17 % | OAI21xp5_ASAP7_75t_SL fall_transition B to Y when !A1 & A2, slew 320.00 ps, load 0.360 fF, ours 80.3942 ps, BSIM-CMG 83.0221 ps |
 
 | Error (%) | R delay | R slew | L delay | L slew | SL delay | SL slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| below -10 | 0 | 0 | 0 | 0 | 1 | 0 |
-| -10 to -9.5 | 0 | 0 | 0 | 0 | 1 | 0 |
-| -9.5 to -9 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -9 to -8.5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -8.5 to -8 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -8 to -7.5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -7.5 to -7 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -7 to -6.5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -6.5 to -6 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -6 to -5.5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -5.5 to -5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -5 to -4.5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -4.5 to -4 | 0 | 0 | 0 | 0 | 1 | 0 |
-| -4 to -3.5 | 0 | 0 | 0 | 0 | 1 | 1 |
-| -3.5 to -3 | 0 | 0 | 0 | 0 | 1 | 9 |
-| -3 to -2.5 | 0 | 0 | 0 | 0 | 62 | 92 |
-| -2.5 to -2 | 0 | 0 | 0 | 25 | 261 | 255 |
-| -2 to -1.5 | 0 | 20 | 79 | 223 | 261 | 452 |
-| -1.5 to -1 | 0 | 574 | 428 | 632 | 317 | 684 |
-| -1 to -0.5 | 758 | 933 | 402 | 997 | 394 | 936 |
-| -0.5 to 0 | 1874 | 1880 | 1103 | 1525 | 1389 | 1318 |
-| 0 to 0.5 | 4772 | 11006 | 2699 | 3569 | 1946 | 2670 |
-| 0.5 to 1 | 7094 | 357 | 5800 | 7573 | 2094 | 2027 |
-| 1 to 1.5 | 305 | 98 | 4103 | 232 | 4454 | 6089 |
-| 1.5 to 2 | 58 | 4 | 256 | 96 | 3384 | 216 |
-| 2 to 2.5 | 11 | 0 | 2 | 0 | 263 | 123 |
-| 2.5 to 3 | 0 | 0 | 0 | 0 | 33 | 0 |
-| 3 to 3.5 | 0 | 0 | 0 | 0 | 9 | 0 |
+| -3.5 to -3 | 0 | 0 | 0 | 0 | 0 | 2 |
+| -3 to -2.5 | 0 | 0 | 0 | 0 | 0 | 34 |
+| -2.5 to -2 | 0 | 0 | 0 | 19 | 0 | 183 |
+| -2 to -1.5 | 0 | 21 | 0 | 206 | 266 | 446 |
+| -1.5 to -1 | 0 | 602 | 313 | 673 | 308 | 806 |
+| -1 to -0.5 | 761 | 908 | 476 | 1044 | 279 | 1118 |
+| -0.5 to 0 | 1921 | 1895 | 660 | 1526 | 317 | 1445 |
+| 0 to 0.5 | 4775 | 10984 | 2516 | 3579 | 1238 | 2088 |
+| 0.5 to 1 | 7047 | 351 | 6749 | 7551 | 3400 | 5221 |
+| 1 to 1.5 | 299 | 107 | 3974 | 267 | 6763 | 3406 |
+| 1.5 to 2 | 58 | 4 | 178 | 7 | 2146 | 123 |
+| 2 to 2.5 | 11 | 0 | 5 | 0 | 72 | 0 |
+| 2.5 to 3 | 0 | 0 | 1 | 0 | 25 | 0 |
+| 3 to 3.5 | 0 | 0 | 0 | 0 | 18 | 0 |
+| 3.5 to 4 | 0 | 0 | 0 | 0 | 8 | 0 |
+| 4 to 4.5 | 0 | 0 | 0 | 0 | 10 | 0 |
+| 4.5 to 5 | 0 | 0 | 0 | 0 | 3 | 0 |
+| 5 to 5.5 | 0 | 0 | 0 | 0 | 1 | 0 |
+| 5.5 to 6 | 0 | 0 | 0 | 0 | 5 | 0 |
+| 6 to 6.5 | 0 | 0 | 0 | 0 | 2 | 0 |
+| 6.5 to 7 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 7 to 7.5 | 0 | 0 | 0 | 0 | 1 | 0 |
+| 7.5 to 8 | 0 | 0 | 0 | 0 | 1 | 0 |
+| 8 to 8.5 | 0 | 0 | 0 | 0 | 2 | 0 |
+| 8.5 to 9 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 9 to 9.5 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 9.5 to 10 | 0 | 0 | 0 | 0 | 0 | 0 |
+| 10 and above | 0 | 0 | 0 | 0 | 7 | 0 |
 
 Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL_delay.png grid_SL_slew.png
 
@@ -761,30 +498,30 @@ Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL
 
 | Cell | Entries | Delay median | Delay worst | Slew median | Slew worst |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| AOI22xp5_ASAP7_75t_L | 10816 | 0.91 % | +1.76 % | 0.69 % | -2.23 % |
-| AOI22xp5_ASAP7_75t_R | 10816 | 0.62 % | +1.36 % | 0.21 % | -1.21 % |
-| AOI22xp5_ASAP7_75t_SL | 10816 | 1.27 % | +3.12 % | 1.13 % | -3.38 % |
-| BUFx4_ASAP7_75t_L | 676 | 0.37 % | -1.16 % | 0.59 % | +1.86 % |
-| BUFx4_ASAP7_75t_R | 676 | 0.29 % | -0.68 % | 0.37 % | +1.60 % |
-| BUFx4_ASAP7_75t_SL | 676 | 0.72 % | -1.93 % | 0.74 % | +2.27 % |
-| INVx1_ASAP7_75t_L | 676 | 0.46 % | -1.60 % | 0.45 % | -1.73 % |
-| INVx1_ASAP7_75t_R | 676 | 0.47 % | -0.89 % | 0.36 % | +1.15 % |
-| INVx1_ASAP7_75t_SL | 676 | 1.01 % | -3.68 % | 0.57 % | -2.60 % |
-| MAJIxp5_ASAP7_75t_L | 6084 | 0.91 % | +1.71 % | 0.68 % | -2.38 % |
-| MAJIxp5_ASAP7_75t_R | 6084 | 0.64 % | +1.16 % | 0.20 % | -1.48 % |
-| MAJIxp5_ASAP7_75t_SL | 6084 | 1.29 % | +2.22 % | 1.14 % | -2.98 % |
-| NAND2xp5_ASAP7_75t_L | 1352 | 0.79 % | +1.91 % | 0.43 % | -1.89 % |
-| NAND2xp5_ASAP7_75t_R | 1352 | 0.55 % | +1.02 % | 0.19 % | -1.24 % |
-| NAND2xp5_ASAP7_75t_SL | 1352 | 1.05 % | -14.76 % | 0.49 % | -3.59 % |
-| NAND3xp33_ASAP7_75t_L | 2028 | 0.43 % | -1.72 % | 0.34 % | -2.01 % |
-| NAND3xp33_ASAP7_75t_R | 2028 | 0.24 % | -0.97 % | 0.71 % | -1.95 % |
-| NAND3xp33_ASAP7_75t_SL | 2028 | 0.68 % | -4.48 % | 0.12 % | -3.24 % |
-| OAI21xp5_ASAP7_75t_L | 4056 | 0.84 % | +2.00 % | 0.58 % | -2.35 % |
-| OAI21xp5_ASAP7_75t_R | 4056 | 0.57 % | +2.04 % | 0.22 % | -1.25 % |
-| OAI21xp5_ASAP7_75t_SL | 4056 | 1.17 % | +3.40 % | 0.87 % | -3.35 % |
-| XNOR2xp5_ASAP7_75t_L | 4056 | 0.83 % | +1.77 % | 0.59 % | -2.29 % |
-| XNOR2xp5_ASAP7_75t_R | 4056 | 0.49 % | +1.18 % | 0.18 % | -1.42 % |
-| XNOR2xp5_ASAP7_75t_SL | 4056 | 1.15 % | +2.15 % | 0.97 % | -2.96 % |
+| AOI22xp5_ASAP7_75t_L | 10816 | 0.90 % | +2.37 % | 0.65 % | -2.28 % |
+| AOI22xp5_ASAP7_75t_R | 10816 | 0.62 % | +1.36 % | 0.21 % | -1.22 % |
+| AOI22xp5_ASAP7_75t_SL | 10816 | 1.22 % | +41.00 % | 0.78 % | -2.97 % |
+| BUFx4_ASAP7_75t_L | 676 | 0.31 % | -0.95 % | 0.63 % | +1.72 % |
+| BUFx4_ASAP7_75t_R | 676 | 0.29 % | -0.69 % | 0.36 % | +1.61 % |
+| BUFx4_ASAP7_75t_SL | 676 | 0.46 % | -1.37 % | 0.79 % | +2.00 % |
+| INVx1_ASAP7_75t_L | 676 | 0.35 % | -1.32 % | 0.53 % | -1.61 % |
+| INVx1_ASAP7_75t_R | 676 | 0.46 % | -0.90 % | 0.36 % | +1.18 % |
+| INVx1_ASAP7_75t_SL | 676 | 0.37 % | -1.93 % | 0.72 % | -2.09 % |
+| MAJIxp5_ASAP7_75t_L | 6084 | 0.90 % | +1.94 % | 0.64 % | -2.40 % |
+| MAJIxp5_ASAP7_75t_R | 6084 | 0.63 % | +1.17 % | 0.20 % | -1.47 % |
+| MAJIxp5_ASAP7_75t_SL | 6084 | 1.22 % | +10.95 % | 0.78 % | -2.68 % |
+| NAND2xp5_ASAP7_75t_L | 1352 | 0.78 % | +2.75 % | 0.48 % | -1.83 % |
+| NAND2xp5_ASAP7_75t_R | 1352 | 0.56 % | +1.01 % | 0.19 % | -1.23 % |
+| NAND2xp5_ASAP7_75t_SL | 1352 | 1.08 % | +20.81 % | 0.60 % | -3.13 % |
+| NAND3xp33_ASAP7_75t_L | 2028 | 0.52 % | +1.72 % | 0.39 % | -1.94 % |
+| NAND3xp33_ASAP7_75t_R | 2028 | 0.25 % | -0.98 % | 0.76 % | -1.95 % |
+| NAND3xp33_ASAP7_75t_SL | 2028 | 0.83 % | +7.19 % | 0.51 % | -2.96 % |
+| OAI21xp5_ASAP7_75t_L | 4056 | 0.82 % | +1.98 % | 0.59 % | -2.38 % |
+| OAI21xp5_ASAP7_75t_R | 4056 | 0.57 % | +2.05 % | 0.22 % | -1.25 % |
+| OAI21xp5_ASAP7_75t_SL | 4056 | 1.11 % | +2.11 % | 0.69 % | -3.17 % |
+| XNOR2xp5_ASAP7_75t_L | 4056 | 0.80 % | +2.13 % | 0.55 % | -2.32 % |
+| XNOR2xp5_ASAP7_75t_R | 4056 | 0.48 % | +1.18 % | 0.18 % | -1.42 % |
+| XNOR2xp5_ASAP7_75t_SL | 4056 | 1.10 % | +16.80 % | 0.66 % | -2.56 % |
 
 #### Entries outside 5 percent and 2 ps at ss
 
@@ -796,59 +533,59 @@ The sign-off's build/signoff/eracm/models/reference.ss.csv, read with the kit me
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 8 | 14872 | 4.47 % | +24.81 % | NAND2xp5_ASAP7_75t_R A-Y cell_fall at index 12 0 (line 68434), own 43.1083 ps, kit 34.5387 ps |
-| R | slew | 8 | 14872 | 3.71 % | -9.80 % | NAND3xp33_ASAP7_75t_R A-Y rise_transition at index 6 0 (line 70215), own 21.1805 ps, kit 23.4806 ps |
-| L | delay | 8 | 14872 | 4.10 % | +64.82 % | NAND2xp5_ASAP7_75t_L A-Y cell_fall at index 12 0 (line 54914), own 16.5813 ps, kit 10.0605 ps |
-| L | slew | 8 | 14872 | 2.90 % | -7.72 % | NAND3xp33_ASAP7_75t_L C-Y rise_transition at index 6 0 (line 58047), own 23.6644 ps, kit 25.6446 ps |
-| SL | delay | 8 | 14872 | 3.77 % | +55911.53 % | MAJIxp5_ASAP7_75t_SL B-Y@!C&A cell_fall at index 12 1 (line 77223), own 5.6858 ps, kit -0.0101875 ps |
-| SL | slew | 8 | 14872 | 2.73 % | -12.16 % | NAND2xp5_ASAP7_75t_SL A-Y rise_transition at index 12 0 (line 82461), own 82.5125 ps, kit 93.9339 ps |
+| R | delay | 8 | 14872 | 4.47 % | +24.78 % | NAND2xp5_ASAP7_75t_R A-Y cell_fall at index 12 0 (line 68434), own 43.097 ps, kit 34.5387 ps |
+| R | slew | 8 | 14872 | 3.71 % | -9.80 % | NAND3xp33_ASAP7_75t_R A-Y rise_transition at index 6 0 (line 70215), own 21.18 ps, kit 23.4806 ps |
+| L | delay | 8 | 14872 | 4.10 % | +66.18 % | NAND2xp5_ASAP7_75t_L A-Y cell_fall at index 12 0 (line 54914), own 16.7184 ps, kit 10.0605 ps |
+| L | slew | 8 | 14872 | 2.94 % | -7.61 % | NAND3xp33_ASAP7_75t_L C-Y rise_transition at index 6 0 (line 58047), own 23.6923 ps, kit 25.6446 ps |
+| SL | delay | 8 | 14872 | 3.80 % | +60006.75 % | MAJIxp5_ASAP7_75t_SL B-Y@!C&A cell_fall at index 12 1 (line 77223), own 6.103 ps, kit -0.0101875 ps |
+| SL | slew | 8 | 14872 | 2.68 % | -11.73 % | AOI22xp5_ASAP7_75t_SL A1-Y@A2&!B2&B1 rise_transition at index 12 0 (line 24325), own 96.3866 ps, kit 109.196 ps |
 
-The median over both kinds, as the kit median gates it: R 3.84 %, L 3.26 %, SL 3.17 %, every entry 3.50 %.
+The median over both kinds, as the kit median gates it: R 3.84 %, L 3.24 %, SL 3.09 %, every entry 3.47 %.
 
 | Error (%) | R delay | R slew | L delay | L slew | SL delay | SL slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| below -10 | 0 | 0 | 0 | 0 | 0 | 41 |
-| -10 to -9.5 | 0 | 2 | 0 | 0 | 0 | 35 |
-| -9.5 to -9 | 0 | 2 | 0 | 0 | 0 | 21 |
-| -9 to -8.5 | 0 | 9 | 0 | 0 | 0 | 45 |
-| -8.5 to -8 | 0 | 20 | 0 | 0 | 0 | 47 |
-| -8 to -7.5 | 0 | 44 | 0 | 1 | 0 | 53 |
-| -7.5 to -7 | 0 | 62 | 0 | 0 | 0 | 87 |
-| -7 to -6.5 | 0 | 86 | 0 | 5 | 5 | 90 |
-| -6.5 to -6 | 0 | 127 | 0 | 21 | 5 | 89 |
-| -6 to -5.5 | 0 | 132 | 0 | 56 | 7 | 157 |
-| -5.5 to -5 | 13 | 169 | 0 | 77 | 13 | 206 |
-| -5 to -4.5 | 37 | 247 | 1 | 135 | 25 | 259 |
-| -4.5 to -4 | 47 | 366 | 17 | 182 | 57 | 372 |
-| -4 to -3.5 | 108 | 291 | 56 | 232 | 80 | 412 |
-| -3.5 to -3 | 147 | 309 | 114 | 396 | 158 | 376 |
-| -3 to -2.5 | 151 | 476 | 168 | 568 | 252 | 338 |
-| -2.5 to -2 | 196 | 461 | 173 | 635 | 345 | 384 |
-| -2 to -1.5 | 227 | 525 | 231 | 663 | 465 | 499 |
-| -1.5 to -1 | 214 | 430 | 339 | 646 | 547 | 611 |
-| -1 to -0.5 | 236 | 362 | 417 | 830 | 608 | 821 |
-| -0.5 to 0 | 307 | 351 | 371 | 766 | 779 | 872 |
-| 0 to 0.5 | 449 | 406 | 486 | 658 | 476 | 730 |
-| 0.5 to 1 | 580 | 379 | 647 | 538 | 575 | 588 |
-| 1 to 1.5 | 512 | 433 | 792 | 441 | 547 | 664 |
-| 1.5 to 2 | 615 | 365 | 800 | 517 | 566 | 790 |
-| 2 to 2.5 | 693 | 351 | 762 | 647 | 520 | 989 |
-| 2.5 to 3 | 724 | 584 | 595 | 1128 | 552 | 704 |
-| 3 to 3.5 | 751 | 804 | 616 | 1087 | 651 | 1105 |
-| 3.5 to 4 | 688 | 2732 | 688 | 1328 | 684 | 1085 |
-| 4 to 4.5 | 837 | 168 | 743 | 281 | 820 | 477 |
-| 4.5 to 5 | 966 | 229 | 1037 | 415 | 711 | 542 |
-| 5 to 5.5 | 936 | 198 | 368 | 476 | 634 | 1267 |
-| 5.5 to 6 | 551 | 290 | 628 | 1037 | 632 | 70 |
-| 6 to 6.5 | 511 | 446 | 639 | 1035 | 748 | 46 |
-| 6.5 to 7 | 451 | 432 | 588 | 71 | 895 | 0 |
-| 7 to 7.5 | 440 | 1381 | 688 | 0 | 573 | 0 |
-| 7.5 to 8 | 452 | 1115 | 870 | 0 | 114 | 0 |
-| 8 to 8.5 | 524 | 88 | 432 | 0 | 86 | 0 |
-| 8.5 to 9 | 580 | 0 | 133 | 0 | 95 | 0 |
-| 9 to 9.5 | 613 | 0 | 127 | 0 | 78 | 0 |
-| 9.5 to 10 | 595 | 0 | 102 | 0 | 85 | 0 |
-| 10 and above | 721 | 0 | 1244 | 0 | 1484 | 0 |
+| below -10 | 0 | 0 | 0 | 0 | 0 | 36 |
+| -10 to -9.5 | 0 | 2 | 0 | 0 | 0 | 18 |
+| -9.5 to -9 | 0 | 2 | 0 | 0 | 0 | 32 |
+| -9 to -8.5 | 0 | 9 | 0 | 0 | 0 | 36 |
+| -8.5 to -8 | 0 | 19 | 0 | 0 | 0 | 41 |
+| -8 to -7.5 | 0 | 45 | 0 | 1 | 0 | 57 |
+| -7.5 to -7 | 0 | 62 | 0 | 0 | 5 | 72 |
+| -7 to -6.5 | 0 | 86 | 0 | 3 | 7 | 80 |
+| -6.5 to -6 | 0 | 127 | 0 | 16 | 8 | 89 |
+| -6 to -5.5 | 0 | 130 | 0 | 45 | 16 | 133 |
+| -5.5 to -5 | 13 | 170 | 0 | 85 | 20 | 188 |
+| -5 to -4.5 | 37 | 247 | 2 | 132 | 37 | 263 |
+| -4.5 to -4 | 46 | 368 | 17 | 181 | 50 | 309 |
+| -4 to -3.5 | 109 | 290 | 54 | 250 | 99 | 436 |
+| -3.5 to -3 | 145 | 313 | 107 | 412 | 133 | 449 |
+| -3 to -2.5 | 151 | 476 | 181 | 562 | 330 | 436 |
+| -2.5 to -2 | 196 | 455 | 180 | 667 | 332 | 455 |
+| -2 to -1.5 | 224 | 532 | 246 | 622 | 525 | 532 |
+| -1.5 to -1 | 220 | 426 | 359 | 679 | 575 | 661 |
+| -1 to -0.5 | 234 | 360 | 403 | 809 | 554 | 755 |
+| -0.5 to 0 | 306 | 354 | 390 | 761 | 653 | 834 |
+| 0 to 0.5 | 447 | 410 | 499 | 643 | 601 | 745 |
+| 0.5 to 1 | 587 | 373 | 662 | 547 | 625 | 555 |
+| 1 to 1.5 | 513 | 430 | 756 | 453 | 444 | 688 |
+| 1.5 to 2 | 616 | 368 | 833 | 507 | 490 | 723 |
+| 2 to 2.5 | 695 | 359 | 716 | 644 | 526 | 788 |
+| 2.5 to 3 | 723 | 579 | 596 | 699 | 544 | 1170 |
+| 3 to 3.5 | 742 | 801 | 614 | 1673 | 637 | 1274 |
+| 3.5 to 4 | 697 | 2734 | 696 | 1209 | 702 | 1062 |
+| 4 to 4.5 | 839 | 168 | 715 | 263 | 853 | 548 |
+| 4.5 to 5 | 958 | 232 | 950 | 457 | 563 | 1298 |
+| 5 to 5.5 | 950 | 196 | 391 | 480 | 496 | 83 |
+| 5.5 to 6 | 556 | 294 | 559 | 1541 | 615 | 26 |
+| 6 to 6.5 | 506 | 450 | 615 | 492 | 701 | 0 |
+| 6.5 to 7 | 445 | 426 | 610 | 39 | 1000 | 0 |
+| 7 to 7.5 | 441 | 1416 | 719 | 0 | 604 | 0 |
+| 7.5 to 8 | 460 | 1073 | 859 | 0 | 164 | 0 |
+| 8 to 8.5 | 516 | 90 | 475 | 0 | 109 | 0 |
+| 8.5 to 9 | 587 | 0 | 144 | 0 | 86 | 0 |
+| 9 to 9.5 | 611 | 0 | 119 | 0 | 80 | 0 |
+| 9.5 to 10 | 584 | 0 | 99 | 0 | 71 | 0 |
+| 10 and above | 718 | 0 | 1306 | 0 | 1617 | 0 |
 
 Plots: kit_R_delay.png kit_R_slew.png kit_L_delay.png kit_L_slew.png kit_SL_delay.png kit_SL_slew.png
 
@@ -858,12 +595,12 @@ The delay and slew items of corner ss of the arcs check in the sign-off's build/
 
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
-| R | delay | 176 | 176 | 0.48 % | +1.80 % | OAI21xp5_ASAP7_75t_R/ss/delay/B-Y@A1&A2/fall, table 179.975 ps, ngspice 176.798 ps |
-| R | slew | 176 | 176 | 0.19 % | -1.63 % | AOI22xp5_ASAP7_75t_R/ss/slew/A2-Y@A1&!B2&!B1/fall/between, table 67.6443 ps, ngspice 68.7679 ps |
-| L | delay | 176 | 176 | 0.73 % | -1.89 % | OAI21xp5_ASAP7_75t_L/ss/delay/B-Y@A1&A2/rise, table 90.3998 ps, ngspice 92.1396 ps |
-| L | slew | 176 | 176 | 0.55 % | -2.23 % | XNOR2xp5_ASAP7_75t_L/ss/slew/B-Y/fall/between, table 45.6049 ps, ngspice 46.6445 ps |
-| SL | delay | 176 | 176 | 1.00 % | -2.90 % | NAND3xp33_ASAP7_75t_SL/ss/delay/C-Y/rise, table 160.08 ps, ngspice 164.859 ps |
-| SL | slew | 176 | 176 | 1.03 % | -3.31 % | NAND2xp5_ASAP7_75t_SL/ss/slew/A-Y/fall/between, table 50.9702 ps, ngspice 52.7128 ps |
+| R | delay | 176 | 176 | 0.48 % | +1.80 % | OAI21xp5_ASAP7_75t_R/ss/delay/B-Y@A1&A2/fall, table 179.978 ps, ngspice 176.798 ps |
+| R | slew | 176 | 176 | 0.18 % | -1.63 % | AOI22xp5_ASAP7_75t_R/ss/slew/A2-Y@A1&!B2&!B1/fall/between, table 67.646 ps, ngspice 68.7679 ps |
+| L | delay | 176 | 176 | 0.74 % | -1.63 % | OAI21xp5_ASAP7_75t_L/ss/delay/B-Y@A1&A2/rise, table 90.6412 ps, ngspice 92.14 ps |
+| L | slew | 176 | 176 | 0.51 % | -2.18 % | XNOR2xp5_ASAP7_75t_L/ss/slew/B-Y/fall/between, table 45.6272 ps, ngspice 46.6445 ps |
+| SL | delay | 176 | 176 | 1.03 % | +3.43 % | NAND2xp5_ASAP7_75t_SL/ss/delay/A-Y/fall/between, table 5.79547 ps, ngspice 5.60344 ps |
+| SL | slew | 176 | 176 | 0.72 % | -3.00 % | NAND2xp5_ASAP7_75t_SL/ss/slew/A-Y/fall/between, table 51.1332 ps, ngspice 52.7128 ps |
 
 ### I-V and C-V errors of each card's fit at ss
 
@@ -871,12 +608,12 @@ The model with the parameters of each card's file in models/ss against the BSIM-
 
 | Card | Parameter file | I-V fit points, median / worst | Worst fit point | I-V held-back points, median / worst | Worst held-back point | C-V, median / worst | Worst C-V point |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| nmos_rvt | models/ss/R_n.param | 312 points, 0.98 % / +5.04 % | V_G = 0.387692 V, V_D = 0.0484615 V | 910 points, 0.98 % / +8.14 % | V_G = 0.387692 V, V_D = 0.0242308 V | 147 points, 1.03 % / -6.47 % | cgd at V_G = 0.63 V, V_D = 0.105 V |
-| pmos_rvt | models/ss/R_p.param | 336 points, 0.67 % / +3.29 % | V_G = 0.0484615 V, V_S = 0.145385 V (exchanged) | 960 points, 0.64 % / -4.21 % | V_G = 0.145385 V, V_D = 0.0242308 V | 147 points, 0.67 % / -5.70 % | cgd at V_G = 0.63 V, V_D = 0.105 V |
-| nmos_lvt | models/ss/L_n.param | 345 points, 1.26 % / +5.08 % | V_G = 0.339231 V, V_D = 0.0484615 V | 1018 points, 1.32 % / +7.65 % | V_G = 0.339231 V, V_D = 0.0242308 V | 147 points, 1.57 % / +7.55 % | cgs at V_G = 0.315 V, V_D = 0.63 V |
-| pmos_lvt | models/ss/L_p.param | 364 points, 0.85 % / -4.12 % | V_G = 0.0969231 V, V_S = 0.0484615 V (exchanged) | 1038 points, 0.81 % / -4.96 % | V_G = 0.0969231 V, V_D = 0.0242308 V | 147 points, 0.98 % / -6.53 % | cgd at V_G = 0.63 V, V_D = 0.105 V |
-| nmos_slvt | models/ss/SL_n.param | 364 points, 1.64 % / +5.08 % | V_G = 0.339231 V, V_D = 0.0484615 V | 1040 points, 1.64 % / +7.69 % | V_G = 0.290769 V, V_D = 0.0242308 V | 147 points, 1.68 % / -9.16 % | cgs at V_G = 0.63 V, V_D = 0.63 V |
-| pmos_slvt | models/ss/SL_p.param | 364 points, 1.02 % / +4.38 % | V_G = 0.63 V, V_D = 0.63 V | 1040 points, 1.05 % / +4.29 % | V_G = 0.266538 V, V_D = 0.0242308 V | 147 points, 1.45 % / +6.80 % | cgd at V_G = 0.63 V, V_D = 0.525 V |
+| nmos_rvt | models/ss/R_n.param | 312 points, 0.96 % / +5.08 % | V_G = 0.387692 V, V_D = 0.0484615 V | 910 points, 0.97 % / +8.19 % | V_G = 0.387692 V, V_D = 0.0242308 V | 147 points, 1.04 % / -6.49 % | cgd at V_G = 0.63 V, V_D = 0.105 V |
+| pmos_rvt | models/ss/R_p.param | 336 points, 0.67 % / +3.30 % | V_G = 0.0484615 V, V_S = 0.145385 V (exchanged) | 960 points, 0.64 % / -4.18 % | V_G = 0.145385 V, V_D = 0.0242308 V | 147 points, 0.68 % / -5.70 % | cgd at V_G = 0.63 V, V_D = 0.105 V |
+| nmos_lvt | models/ss/L_n.param | 345 points, 1.22 % / -5.96 % | V_G = 0 V, V_D = 0.63 V | 1018 points, 1.25 % / +7.27 % | V_G = 0.315 V, V_D = 0.0242308 V | 147 points, 1.57 % / -7.76 % | cgs at V_G = 0.63 V, V_D = 0.63 V |
+| pmos_lvt | models/ss/L_p.param | 364 points, 0.80 % / -5.68 % | V_G = 0.0969231 V, V_S = 0.0484615 V (exchanged) | 1038 points, 0.81 % / -6.55 % | V_G = 0.0969231 V, V_D = 0.0242308 V | 147 points, 0.86 % / -6.68 % | cgd at V_G = 0.63 V, V_D = 0.105 V |
+| nmos_slvt | models/ss/SL_n.param | 364 points, 1.48 % / -4.98 % | V_G = 0 V, V_D = 0.63 V | 1040 points, 1.44 % / +6.82 % | V_G = 0.266538 V, V_D = 0.0242308 V | 147 points, 1.87 % / +9.91 % | cgd at V_G = 0.63 V, V_D = 0.315 V |
+| pmos_slvt | models/ss/SL_p.param | 364 points, 1.08 % / -7.34 % | V_G = 0.0484615 V, V_S = 0.0484615 V (exchanged) | 1040 points, 1.01 % / -8.19 % | V_G = 0.0242308 V, V_D = 0.0242308 V | 147 points, 1.20 % / -6.62 % | cgd at V_G = 0.63 V, V_D = 0.21 V |
 
 Plots: fit_nmos_rvt.png fit_pmos_rvt.png fit_nmos_lvt.png fit_pmos_lvt.png fit_nmos_slvt.png fit_pmos_slvt.png
 
