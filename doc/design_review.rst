@@ -509,5 +509,5 @@ next release.
      - ``reports/ss/extraction.md`` and ``reports/ss/gmid/R_n.csv``.
 
 The planted fault ``tt_cards_for_ff`` was run once on a copy before its entry was written: the FF fit swept the TT
-devices, and INVx1_ASAP7_75t_R at FF came out slower by a median of 16.3 percent in cell_rise and 18.8 percent in
+devices, and INVx1_ASAP7_75t_R at FF came out slower by a median of 16.6 percent in cell_rise and 19.0 percent in
 cell_fall against the committed file.
