@@ -94,7 +94,7 @@ After the outer loop has matched the extraction, a last pass of the same fit add
 
 With the pass, the FF card of pmos_slvt comes within 0.3 percent of BSIM-CMG at V_G = 0.385 V and V_D = 0.33 to 0.41 V, where it was 2 to 3 percent low, and the switching point of INVx1_ASAP7_75t_SL is 0.3634 V with a peak gain 3.8 percent above BSIM-CMG's.
 
-We ran `eracm all` on the 24 cells at each corner with and without the pass (main jobs of 3208456 and of the merge that brought the pass in) and compared every entry of every delay and transition table of every timing group with the same cells run with the kit's BSIM-CMG cards. A miss is an entry past both 5 percent and 2 ps, and the worst is the largest relative error among entries past 2 ps.
+We ran `eracm all` on the 24 cells at each corner with and without the pass (main jobs of 3208456 and of the merge that brought the pass in) and compared every entry of every delay and transition table of every timing group with the same cells run with the kit's BSIM-CMG cards. A miss is an entry past both 5 percent and 2 ps, counted as `eracm report` counts them in `reports/histograms.md`. The worst is the largest relative error among entries more than 2 ps apart, from a comparison script of the same files that is not part of the project, because the report's worst of a flavour is an entry of a few tenths of a picosecond.
 
 | Corner | Flavour | Misses without | Worst without | Misses with | Worst with |
 | --- | --- | ---: | ---: | ---: | ---: |
