@@ -106,7 +106,7 @@ void add_run_options(CLI::App& command, Arguments& arguments, std::string& cells
   auto* cells_option = command.add_option("--cells", cells, "cells by full name, in one quoted list");
   command.add_option("--sample", sample, "the fixed CI sample")->check(CLI::IsMember({"ci"}))->excludes(cells_option);
   command.add_option("--corner", arguments.corner_name, "kit corner: tt, ff or ss")
-      ->check(CLI::IsMember({"tt", "ff", "ss"}))
+      ->check(CLI::IsMember(kit::corner_names()))
       ->capture_default_str();
   command.add_option("--models", arguments.models, "its <corner> folder holds the parameter files and the cards")
       ->capture_default_str();
@@ -651,7 +651,7 @@ int main(int count, char** values) {
   tables->add_option("-j,--jobs", arguments.jobs, "workers, each running one ngspice at a time (default: every core)")
       ->check(CLI::NonNegativeNumber);
   tables->add_option("--corner", arguments.corner_name, "kit corner: tt, ff or ss")
-      ->check(CLI::IsMember({"tt", "ff", "ss"}))
+      ->check(CLI::IsMember(kit::corner_names()))
       ->capture_default_str();
   tables->add_option("--models", arguments.models, "its <corner> folder holds the parameter files")->capture_default_str();
   tables->add_option("--reports", arguments.reports, "the tables go to its <corner>/gmid folder")->capture_default_str();
@@ -668,7 +668,7 @@ int main(int count, char** values) {
   level_option->excludes(target_option);
   look_up->add_option("--vds", gmid_inputs.vds, "V_DS in type-normalised volts")->required();
   look_up->add_option("--corner", gmid_inputs.corner, "kit corner: tt, ff or ss")
-      ->check(CLI::IsMember({"tt", "ff", "ss"}))
+      ->check(CLI::IsMember(kit::corner_names()))
       ->capture_default_str();
   look_up->add_option("--reports", gmid_inputs.reports, "its <corner>/gmid folder holds the tables")
       ->capture_default_str();

@@ -160,16 +160,7 @@ Corner read_corner(const Paths& paths, const std::string& name) {
 
 Corner signoff_corner(const Paths& paths) {
   constexpr double agreement = 1e-6;  // V and C
-  const auto number = [](const char* name) {
-    const std::string text = variable(name).string();
-    try {
-      std::size_t used = 0;
-      const double value = std::stod(text, &used);
-      if (used == text.size() && std::isfinite(value)) return value;
-    } catch (const std::exception&) {
-    }
-    throw KitError(std::string(name) + " \"" + text + "\" is not a number");
-  };
+  const auto number = [](const char* name) { return detail::plain_number(variable(name).string(), name); };
   const std::string given = variable("SIGNOFF_CORNER").string();
   Corner corner;
   try {

@@ -11,6 +11,7 @@
 #include <toml++/toml.hpp>
 
 #include "deck/deck.h"
+#include "fit/fit.h"
 #include "liberty/liberty.h"
 #include "liberty/reader.h"
 #include "measure/measure.h"
@@ -601,7 +602,7 @@ FlavourPaths time_flavour(const PathsInputs& inputs, const kit::Paths& paths, ki
     bsimcmg.files.includes = {inputs.header};
   }
   if (!fs::is_regular_file(inputs.osdi)) throw PathsError(inputs.osdi.string() + ": the compiled model is missing");
-  const fs::path cards = inputs.models / inputs.corner / ("eracm_" + inputs.corner + ".lib");
+  const fs::path cards = inputs.models / inputs.corner / fit::card_library_name(inputs.corner);
   const Simulation eracm{"eracm", cell::eracm_files(cards, inputs.osdi),
                          cell::eracm_cards(flavour)};
   const std::vector<const Simulation*> simulations = {&bsimcmg, &eracm};

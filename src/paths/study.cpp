@@ -7,6 +7,7 @@
 #include <map>
 #include <sstream>
 
+#include "fit/fit.h"
 #include "liberty/liberty.h"
 #include "liberty/merge.h"
 #include "liberty/reader.h"
@@ -91,7 +92,7 @@ std::vector<DefinitionPaths> run_study(const StudyInputs& inputs, const kit::Pat
   for (const auto& name : inputs.cells) {
     const auto flavour = kit::flavour_of_cell(name);
     tables.push_back(cell::characterise(pool, paths, name, cell::eracm_cards(flavour),
-                                        cell::eracm_files(inputs.paths.models / "tt" / "eracm_tt.lib", inputs.paths.osdi)));
+                                        cell::eracm_files(inputs.paths.models / "tt" / fit::card_library_name("tt"), inputs.paths.osdi)));
   }
   std::cerr << "eracm capacitance-study: " << tables.size() << " cells, " << pool.simulations() << " ngspice runs\n";
 
