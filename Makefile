@@ -19,7 +19,7 @@ export TERM ?= xterm
 timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
 
 .PHONY: all build test unit sample signoff pending report left-out study libraries map paths pin-check clean fault-cell \
-	fault-sample fault-program
+	fault-sample fault-program sg13g2
 
 # MAIN JOB
 # Fits the cards, compiles the model and writes every Liberty file of the configuration at each corner, then runs
@@ -29,6 +29,7 @@ REFERENCE := build/reference/liberty
 
 all: build
 	@$(MAKE) --no-print-directory $(addprefix corner-,$(CORNERS))
+	@$(MAKE) --no-print-directory sg13g2
 	@$(MAKE) --no-print-directory report
 	@$(MAKE) --no-print-directory left-out
 	@$(MAKE) --no-print-directory study
@@ -78,6 +79,14 @@ map: libraries
 paths: map
 	@$(call timed,$(ERACM) paths -j $(JOBS) --designs "$(DESIGNS)" --report reports/paths.md,timed paths)
 
+# SG13G2 DEVICES
+# The fit, cards, extraction report and gm/I_D tables of the kit's two core devices into models/sg13g2/typ and
+# reports/sg13g2/typ. Its cells follow in a later release.
+SG13G2_FIT := $(ERACM) fit --kit sg13g2 -j $(JOBS)
+
+sg13g2: build
+	@$(call timed,$(SG13G2_FIT),sg13g2 fit)
+
 # One corner of the main job: its fit and cells, then the reference run of the same cells.
 corner-%: build
 	@$(call timed,$(ERACM) all -j $(JOBS) --corner $* --models models --reports reports --liberty liberty --cells "$(CELLS_$*)",$* fit and cells)
@@ -111,6 +120,8 @@ UNIT := cd $(BUILD) && ctest --output-on-failure -j $(JOBS)
 # The sample keeps its own run folders and cache, apart from the main job's, and takes each corner's own cells.
 SAMPLE := for corner in $(CORNERS); do $(ERACM) all -j $(JOBS) --corner $$corner --sample ci --build build/sample \
 	--models build/models --reports build/reports --liberty build/liberty || exit 1; done
+# The SG13G2 fit again from fresh sweeps, beside the ASAP7 sample, for the rebuilt check of signoff/sg13g2.toml.
+SG13G2_SAMPLE := $(SG13G2_FIT) --build build/sample --models build/models --reports build/reports
 # The kit median of every corner, each read even when another fails.
 KIT_MEDIAN := $(foreach corner,$(CORNERS),$(ERACM) kit-median build/signoff/eracm/models/reference.$(corner).csv \
 	--cells "$(CELLS_$(corner))" || status=1;)
@@ -118,10 +129,12 @@ KIT_MEDIAN := $(foreach corner,$(CORNERS),$(ERACM) kit-median build/signoff/erac
 test: build
 	@$(call timed,$(UNIT),unit tests)
 	@$(call timed,$(SAMPLE),CI sample)
+	@$(call timed,$(SG13G2_SAMPLE),SG13G2 fit from fresh sweeps)
 	@status=0; \
 	$(call timed,$(LIBRARIES) && $(MAP),flavour libraries and mapping) || status=1; \
 	$(call timed,$(PIN_CHECK),pin capacitance check) || status=1; \
 	$(call timed,signoff run signoff/eracm.toml,signoff run) || status=1; \
+	$(call timed,signoff run signoff/sg13g2.toml,signoff run of sg13g2) || status=1; \
 	$(KIT_MEDIAN) \
 	$(ERACM) pending signoff/pending || status=1; \
 	exit $$status
@@ -134,6 +147,8 @@ sample: build
 
 signoff: sample
 	signoff run signoff/eracm.toml
+	$(SG13G2_SAMPLE)
+	signoff run signoff/sg13g2.toml
 
 pending: build
 	$(ERACM) pending signoff/pending

@@ -14,7 +14,7 @@ ed d rail dn 0 {{gain}}
 eg g rail gn 0 {{gain}}
 vs s rail 0
 vb b rail 0
-n1 d g s b {{card}} l=20n nfin=1
+{{device}}
 
 * PLAN
 * Row k of the sweep holds bias k of the plan. Each bias is planned twice in a row, because the drain current of
@@ -24,12 +24,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save i(ed) v(gn) v(dn) @n1[didsdvg]
+save i(ed) v(gn) v(dn) {{saved}}
 dc vindex 0 {{last}} 1
 let vg = v(gn)
 let vd = v(dn)
 let id = {{current_sign}}*i(ed)
-let gm = @n1[didsdvg]
+let gm = {{gm}}
 wrdata {{output}} vg vd id gm
 .endc
 .end

@@ -1,5 +1,5 @@
-eracm C-V grid of {{card}} from the BSIM-CMG operating point
-.include {{model_file}}
+eracm C-V grid of {{card}} from the {{device_model}} operating point
+{{models}}
 .temp {{temperature}}
 
 * TYPE-NORMALISED BIAS
@@ -13,20 +13,20 @@ ed d rail dn 0 {{gain}}
 eg g rail gn 0 {{gain}}
 es s rail sn 0 {{gain}}
 vb b rail 0
-n1 d g s b {{card}} l=20n nfin=1
+{{device}}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save v(gn) v(dn) @n1[cgg] @n1[cgs] @n1[cgd]
+save v(gn) v(dn) {{saved}}
 dc vdn 0 {{top}} {{step}} vgn 0 {{top}} {{step}}
 let vg = v(gn)
 let vd = v(dn)
-let cgg = @n1[cgg]
-let cgs = @n1[cgs]
-let cgd = @n1[cgd]
+let cgg = {{cgg}}
+let cgs = {{cgs}}
+let cgd = {{cgd}}
 wrdata cv.txt vg vd cgg cgs cgd
 .endc
 .end

@@ -1,5 +1,5 @@
 eracm I-V grid of {{card}}, normal and with source and drain exchanged
-.include {{model_file}}
+{{models}}
 .temp {{temperature}}
 
 * TYPE-NORMALISED BIAS
@@ -13,7 +13,7 @@ ed d rail dn 0 {{gain}}
 eg g rail gn 0 {{gain}}
 es s rail sn 0 {{gain}}
 vb b rail 0
-n1 d g s b {{card}} l=20n nfin=1
+{{device}}
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 eracm V_S sweeps of {{card}} at fixed V_G
-.include {{model_file}}
+{{models}}
 .temp {{temperature}}
 
 * TYPE-NORMALISED BIAS
@@ -13,14 +13,14 @@ ed d rail dn 0 {{gain}}
 eg g rail gn 0 {{gain}}
 es s rail sn 0 {{gain}}
 vb b rail 0
-n1 d g s b {{card}} l=20n nfin=1
+{{device}}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-save i(ed) v(sn) @n1[ids] @n1[didsdvs] @n1[didsdvg] @n1[didsdvd]
+save i(ed) v(sn) {{saved}}
 {{sweeps}}
 .endc
 .end

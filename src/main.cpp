@@ -59,7 +59,8 @@ struct Arguments {
   fs::path models = "models";    // <corner>/ holds the parameter files and eracm_<corner>.lib
   fs::path reports = "reports";  // <corner>/ holds the extraction report and the gm/I_D tables
   fs::path liberty = "liberty";  // <corner>/ holds one Liberty file a cell
-  std::string corner_name = "tt";
+  std::string kit_name = "asap7";
+  std::string corner_name;       // the kit's first corner when not given
   kit::Corner corner;            // read from the kit's headers once the command runs ngspice
   fs::path osdi = compiled_model();
   fs::path limits = "signoff/eracm.limits.toml";
@@ -68,9 +69,16 @@ struct Arguments {
   bool reference = false;
   std::string line;  // the command as given, for generated files
 
-  fs::path model_folder() const { return models / corner_name; }
-  fs::path card_library() const { return model_folder() / fit::card_library_name(corner_name); }
-  fs::path report_folder() const { return reports / corner_name; }
+  kit::Kit kit() const { return kit::parse_kit(kit_name); }
+  kit::Corner named_corner() const {
+    kit::Corner named;
+    named.kit = kit();
+    named.name = kit::corner_name(named.kit, corner_name);
+    return named;
+  }
+  fs::path model_folder() const { return models / kit::corner_folder(named_corner()); }
+  fs::path card_library() const { return model_folder() / fit::card_library_name(named_corner()); }
+  fs::path report_folder() const { return reports / kit::corner_folder(named_corner()); }
   fs::path liberty_folder() const { return liberty / corner_name; }
 };
 
@@ -82,32 +90,56 @@ std::vector<std::string> words(const std::string& text) {
   return found;
 }
 
-// The job count is left out of the recorded command, since it changes no result. A word with spaces, such as a
-// list of designs, is quoted so that the line runs again as written.
+// The job count is left out of the recorded command, and so are the folders of the runs and of the files that the
+// commands which fit and characterise write, since they change no result, so that a file rebuilt elsewhere equals the
+// committed one. A word with spaces, such as a list of designs, is quoted so that the line runs again as written.
 std::string recorded_command(int count, char** values) {
+  const std::map<std::string, std::vector<std::string>> outputs = {
+      {"all", {"--build", "--models", "--reports", "--liberty"}},
+      {"fit", {"--build", "--models", "--reports"}},
+      {"characterise", {"--build", "--liberty"}},
+      {"gmid-tables", {"--build", "--reports"}}};
+  std::vector<std::string> unrecorded = {"-j", "--jobs"};
+  const auto written = count > 1 ? outputs.find(values[1]) : outputs.end();
+  if (written != outputs.end()) unrecorded.insert(unrecorded.end(), written->second.begin(), written->second.end());
   std::string line = "eracm";
   for (int at = 1; at < count; ++at) {
     const std::string word = values[at];
-    if ((word == "-j" || word == "--jobs") && at + 1 < count) {
+    if (std::find(unrecorded.begin(), unrecorded.end(), word) != unrecorded.end() && at + 1 < count) {
       ++at;
       continue;
     }
-    if (word.rfind("--jobs=", 0) == 0 || (word.size() > 2 && word.rfind("-j", 0) == 0)) continue;
+    const auto joined = [&](const std::string& option) { return word.rfind(option + "=", 0) == 0; };
+    if (std::any_of(unrecorded.begin(), unrecorded.end(), joined)) continue;
+    if (word.size() > 2 && word.rfind("-j", 0) == 0) continue;
     line += " " + (word.find_first_of(" \t") == std::string::npos ? word : "\"" + word + "\"");
   }
   return line;
 }
 
 // COMMAND LINE
+// The kit and its corner: tt, ff or ss of ASAP7, typ of SG13G2, whose folders are sg13g2/typ.
+std::vector<std::string> all_corner_names() {
+  auto names = kit::corner_names(kit::Kit::asap7);
+  for (const auto& name : kit::corner_names(kit::Kit::sg13g2)) names.push_back(name);
+  return names;
+}
+
+void add_kit_options(CLI::App& command, Arguments& arguments) {
+  command.add_option("--kit", arguments.kit_name, "asap7, or sg13g2 for the fit and gm/I_D tables of its devices")
+      ->check(CLI::IsMember({"asap7", "sg13g2"}))
+      ->capture_default_str();
+  command.add_option("--corner", arguments.corner_name, "kit corner: tt, ff or ss; typ on sg13g2 (default: the first)")
+      ->check(CLI::IsMember(all_corner_names()));
+}
+
 // Options shared by the commands that run ngspice. --cells takes one quoted list, as the Makefile passes it.
 void add_run_options(CLI::App& command, Arguments& arguments, std::string& cells, std::string& sample) {
   command.add_option("-j,--jobs", arguments.jobs, "workers, each running one ngspice at a time (default: every core)")
       ->check(CLI::NonNegativeNumber);
   auto* cells_option = command.add_option("--cells", cells, "cells by full name, in one quoted list");
   command.add_option("--sample", sample, "the fixed CI sample")->check(CLI::IsMember({"ci"}))->excludes(cells_option);
-  command.add_option("--corner", arguments.corner_name, "kit corner: tt, ff or ss")
-      ->check(CLI::IsMember(kit::corner_names()))
-      ->capture_default_str();
+  add_kit_options(command, arguments);
   command.add_option("--models", arguments.models, "its <corner> folder holds the parameter files and the cards")
       ->capture_default_str();
   command.add_option("--reports", arguments.reports, "its <corner> folder holds the reports")->capture_default_str();
@@ -134,8 +166,9 @@ struct GmidInputs {
   double level = 0;
   double gm_over_id = 0;
   double vds = 0;
-  std::string corner = "tt";
-  fs::path reports = "reports";  // <corner>/gmid holds the tables
+  std::string corner = "tt";     // typ for lv_n and lv_p
+  std::string kit = "asap7";     // of the playback
+  fs::path reports = "reports";  // <corner folder>/gmid holds the tables
 };
 
 // The tables of the parameter files, with the extracted values that each file holds.
@@ -156,13 +189,10 @@ int gmid_tables(const Arguments& arguments) {
   const auto paths = kit::Paths::from_environment();
   run::Pool pool(arguments.build, arguments.jobs);
   std::vector<fs::path> files;
-  for (const auto flavour : {kit::Flavour::R, kit::Flavour::L, kit::Flavour::SL}) {
-    const auto pair = kit::kit_cards(flavour);
-    for (const auto& card : {pair.nmos, pair.pmos}) {
-      files.push_back(arguments.model_folder() / fit::parameter_file_name(card));
-    }
+  for (const auto& card : kit::device_cards(arguments.kit())) {
+    files.push_back(arguments.model_folder() / fit::parameter_file_name(card));
   }
-  write_gmid_tables(pool, paths, files, kit::read_corner(paths, arguments.corner_name),
+  write_gmid_tables(pool, paths, files, kit::read_corner(paths, arguments.kit(), arguments.corner_name),
                     arguments.report_folder() / "gmid", arguments.line);
   std::cout << "eracm: " << pool.simulations() << " ngspice runs, " << pool.retries() << " retried\n";
   return 0;
@@ -170,18 +200,22 @@ int gmid_tables(const Arguments& arguments) {
 
 int gmid_look_up(const GmidInputs& inputs, bool inverse) {
   const std::string card = fit::card_of_parameter_file(inputs.card + ".param");
-  const fs::path file = inputs.reports / inputs.corner / "gmid" / gmid::table_file_name(card);
+  kit::Corner corner;
+  corner.kit = kit::kit_of_card(card);
+  corner.name = kit::corner_name(corner.kit, inputs.corner);
+  const fs::path file = inputs.reports / kit::corner_folder(corner) / "gmid" / gmid::table_file_name(card);
   const auto table = gmid::read_table(file);
   const auto row =
       inverse ? gmid::inverse(table, inputs.gm_over_id, inputs.vds) : gmid::look_up(table, inputs.level, inputs.vds);
+  const std::string tag = kit::device_model_tag(table.kit);
   std::cout << inputs.card << " (" << card << ") from " << file.string() << "\n"
             << "if = " << row.level << "\n"
             << "vds = " << row.vds << " V\n"
             << "vg = " << row.vg << " V\n"
-            << "gmid_bsimcmg = " << row.gmid_bsimcmg << " 1/V\n"
+            << "gmid_" << tag << " = " << row.gmid_kit << " 1/V\n"
             << "gmid_eracm = " << row.gmid_eracm << " 1/V\n"
             << "gmid_universal = " << row.gmid_universal << " 1/V\n"
-            << "id_bsimcmg = " << row.id_bsimcmg << " A\n"
+            << "id_" << tag << " = " << row.id_kit << " A\n"
             << "id_eracm = " << row.id_eracm << " A\n"
             << "id_universal = " << row.id_universal << " A\n";
   return 0;
@@ -189,7 +223,7 @@ int gmid_look_up(const GmidInputs& inputs, bool inverse) {
 
 // FIT
 std::vector<fs::path> fit_models(run::Pool& pool, const kit::Paths& paths, const Arguments& arguments) {
-  const auto cards = cards_of(arguments.cells);
+  const auto cards = arguments.kit() == kit::Kit::asap7 ? cards_of(arguments.cells) : kit::device_cards(arguments.kit());
   const auto results = fit::fit_cards(pool, paths, cards, arguments.corner);
 
   fs::create_directories(arguments.model_folder());
@@ -647,37 +681,38 @@ int main(int count, char** values) {
   commands["report"] = report;
 
   GmidInputs gmid_inputs;
-  auto* tables = app.add_subcommand("gmid-tables", "the gm/I_D tables of the six parameter files");
+  auto* tables = app.add_subcommand("gmid-tables", "the gm/I_D tables of the kit's parameter files");
   tables->add_option("-j,--jobs", arguments.jobs, "workers, each running one ngspice at a time (default: every core)")
       ->check(CLI::NonNegativeNumber);
-  tables->add_option("--corner", arguments.corner_name, "kit corner: tt, ff or ss")
-      ->check(CLI::IsMember(kit::corner_names()))
-      ->capture_default_str();
+  add_kit_options(*tables, arguments);
   tables->add_option("--models", arguments.models, "its <corner> folder holds the parameter files")->capture_default_str();
   tables->add_option("--reports", arguments.reports, "the tables go to its <corner>/gmid folder")->capture_default_str();
   tables->add_option("--build", arguments.build, "folder of the run folders and the cache")->capture_default_str();
   commands["gmid-tables"] = tables;
 
-  auto* look_up = app.add_subcommand("gmid", "interpolated gm/I_D, I_D per fin and V_G at i_f and V_DS, or the "
-                                             "i_f of a BSIM-CMG gm/I_D");
-  look_up->add_option("card", gmid_inputs.card, "R_n, R_p, L_n, L_p, SL_n or SL_p")
+  auto* look_up = app.add_subcommand("gmid", "interpolated gm/I_D, I_D at the test device and V_G at i_f and V_DS, "
+                                             "or the i_f of the kit's gm/I_D");
+  look_up->add_option("card", gmid_inputs.card, "R_n, R_p, L_n, L_p, SL_n or SL_p; lv_n or lv_p of SG13G2")
       ->required()
-      ->check(CLI::IsMember({"R_n", "R_p", "L_n", "L_p", "SL_n", "SL_p"}));
+      ->check(CLI::IsMember({"R_n", "R_p", "L_n", "L_p", "SL_n", "SL_p", "lv_n", "lv_p"}));
   auto* level_option = look_up->add_option("--if", gmid_inputs.level, "forward inversion level i_f");
-  auto* target_option = look_up->add_option("--gm-id", gmid_inputs.gm_over_id, "target BSIM-CMG gm/I_D, 1/V");
+  auto* target_option = look_up->add_option("--gm-id", gmid_inputs.gm_over_id, "target gm/I_D of the kit's model, 1/V");
   level_option->excludes(target_option);
   look_up->add_option("--vds", gmid_inputs.vds, "V_DS in type-normalised volts")->required();
-  look_up->add_option("--corner", gmid_inputs.corner, "kit corner: tt, ff or ss")
-      ->check(CLI::IsMember(kit::corner_names()))
+  look_up->add_option("--corner", gmid_inputs.corner, "kit corner: tt, ff or ss; typ for lv_n and lv_p")
+      ->check(CLI::IsMember(all_corner_names()))
       ->capture_default_str();
   look_up->add_option("--reports", gmid_inputs.reports, "its <corner>/gmid folder holds the tables")
       ->capture_default_str();
   commands["gmid"] = look_up;
 
-  auto* playback = app.add_subcommand("gmid-playback", "the sign-off bench: interpolated gm/I_D against fresh "
-                                                       "BSIM-CMG operating points");
-  playback->add_option("--reports", gmid_inputs.reports, "its <corner>/gmid folder holds the tables of the corner "
-                                                        "that SIGNOFF_CORNER names")
+  auto* playback = app.add_subcommand("gmid-playback", "the sign-off bench: interpolated gm/I_D and I_D against fresh "
+                                                       "operating points of the kit's model");
+  playback->add_option("--reports", gmid_inputs.reports, "its <corner folder>/gmid folder holds the tables of the "
+                                                        "corner that SIGNOFF_CORNER names")
+      ->capture_default_str();
+  playback->add_option("--kit", gmid_inputs.kit, "asap7 or sg13g2")
+      ->check(CLI::IsMember({"asap7", "sg13g2"}))
       ->capture_default_str();
   commands["gmid-playback"] = playback;
 
@@ -763,6 +798,7 @@ int main(int count, char** values) {
   for (const auto& [name, command] : commands) {
     if (command->parsed()) arguments.command = name;
   }
+  if (arguments.corner_name.empty()) arguments.corner_name = kit::corner_names(arguments.kit()).front();
   arguments.cells = words(cells);
   if (sample == "ci") arguments.cells = ci_sample(arguments.corner_name);
   // ngspice runs in the workers' folders, so every file that a deck loads is named by its absolute path.
@@ -781,7 +817,9 @@ int main(int count, char** values) {
     if (arguments.command == "paths") return time_paths(path_inputs, path_options, arguments.line);
     if (arguments.command == "capacitance-study") return study_capacitance(study_inputs, study_options, arguments.line);
     if (arguments.command == "gmid-tables") return gmid_tables(arguments);
-    if (arguments.command == "gmid-playback") return gmid::run_playback(gmid_inputs.reports, std::cout, std::cerr);
+    if (arguments.command == "gmid-playback") {
+      return gmid::run_playback(gmid_inputs.reports, kit::parse_kit(gmid_inputs.kit), std::cout, std::cerr);
+    }
     if (arguments.command == "gmid") {
       if (level_option->count() + target_option->count() != 1) {
         std::cerr << "eracm: gmid needs --if or --gm-id\n";
@@ -795,10 +833,27 @@ int main(int count, char** values) {
       return 0;
     }
 
+    // SG13G2 DEVICES
+    // The kit's two core devices are fitted without cells, which follow in a later release.
+    if (arguments.kit() == kit::Kit::sg13g2) {
+      if (arguments.command != "fit" || !arguments.cells.empty() || arguments.reference) {
+        std::cerr << "eracm: on sg13g2 only fit runs, on the kit's devices and without --cells, --sample or "
+                     "--reference\n";
+        return 2;
+      }
+      const auto paths = kit::Paths::from_environment();
+      arguments.corner = kit::read_corner(paths, arguments.kit(), arguments.corner_name);
+      run::Pool pool(arguments.build, arguments.jobs);
+      fit_models(pool, paths, arguments);
+      std::cout << "eracm: " << pool.simulations() << " ngspice runs, " << pool.retries() << " retried\n";
+      return 0;
+    }
+
     if (arguments.cells.empty()) {
       std::cerr << "eracm: " << arguments.command << " needs --cells or --sample ci\n";
       return 2;
     }
+    kit::corner_name(arguments.corner_name);
     const auto paths = kit::Paths::from_environment();
     arguments.corner = kit::read_corner(paths, arguments.corner_name, arguments.cells);
     run::Pool pool(arguments.build, arguments.jobs);

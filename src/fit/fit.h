@@ -30,7 +30,9 @@ const std::vector<double>& departure_levels();     // 0.1, 1, 10, 100
 // BIAS PLAN
 // Every bias is type-normalised. An n-type card sees it as written with the body at 0 V, a p-type card sees
 // every node mirrored as V -> nom_voltage - V with the body at the rail.
-int card_type(const std::string& card);  // +1 for nmos_*, -1 for pmos_*, otherwise an error
+int card_type(const std::string& card);  // +1 for nmos_* and sg13_*_nmos, -1 for pmos_* and sg13_*_pmos
+// The instance at which a card's is and cox hold: length lref and one fin, or width wref on a per-width card.
+model::Instance reference_instance(const model::Parameters& parameters);
 model::Terminals terminals_of(int type, double nom_voltage, double vd, double vg, double vs);
 
 // Every grid ends at the rail. It divides its range into the whole count of steps nearest its nominal step, so at
@@ -94,7 +96,8 @@ struct Measurement {
   std::string card;
   int type = 1;
   kit::Corner corner;             // supply and temperature of every run
-  std::string model_file;         // file name of the BSIM-CMG cards, e.g. 7nm_TT.pm
+  kit::TestDevice device;         // the instance that the decks place
+  std::string model_file;         // file name of the kit's cards, e.g. 7nm_TT.pm or cornerMOSlv.lib
   std::vector<Sweep> sweeps;
   std::vector<IvPoint> iv;
   std::vector<CvPoint> cv;
@@ -205,7 +208,8 @@ struct Options {
 struct Result {
   std::string card;
   kit::Corner corner;            // its nom_voltage is V_D of the sweeps and the top of the grids
-  std::string model_file;        // file name of the BSIM-CMG cards
+  kit::TestDevice device;
+  std::string model_file;        // file name of the kit's cards
   model::Parameters parameters;
   Extraction measured;           // BSIM-CMG
   Extraction model_extraction;   // the same extraction on the fitted model
@@ -278,6 +282,7 @@ ParameterFile read_whole_parameter_file(const std::filesystem::path& file);
 
 // eracm_<corner>.lib, the card library of a corner's parameter files
 std::string card_library_name(const std::string& corner);
+std::string card_library_name(const kit::Corner& corner);  // eracm_tt.lib, eracm_sg13g2_typ.lib
 // The card library from parameter files, one .model card each.
 std::string model_cards_text(const std::vector<std::filesystem::path>& parameter_files, const std::string& command);
 void write_model_cards(const std::filesystem::path& library, const std::vector<std::filesystem::path>& parameter_files,

@@ -20,15 +20,17 @@ struct Range {
   bool logarithmic;
 };
 
-std::vector<Range> free_parameters(bool with_msat) {
+// The capacitances are those of the test device: one 20 nm fin on ASAP7, a finger of about a micrometre on SG13G2.
+std::vector<Range> free_parameters(bool with_msat, kit::Kit kit) {
+  const double size = kit == kit::Kit::asap7 ? 1 : 100;
   std::vector<Range> ranges = {
       {"sigma", 1e-5, 0.5, true},
       {"zeta", 1e-4, 50, true},
       {"theta", 1e-4, 50, true},
       {"lambda", 1e-4, 10, true},
-      {"cox", 1e-18, 1e-15, true},
-      {"cgso", 1e-20, 1e-16, true},
-      {"cgdo", 1e-20, 1e-16, true},
+      {"cox", 1e-18 * size, 1e-15 * size, true},
+      {"cgso", 1e-20 * size, 1e-16 * size, true},
+      {"cgdo", 1e-20 * size, 1e-16 * size, true},
   };
   if (with_msat) ranges.push_back({"msat", 1, 20, true});
   return ranges;
@@ -186,7 +188,7 @@ int fit_parameters(model::Parameters& parameters, const Measurement& measurement
   for (const auto& point : measurement.iv) {
     if (!point.held_back) points.push_back(&point);
   }
-  const auto ranges = free_parameters(options.fit_msat && !scale);
+  const auto ranges = free_parameters(options.fit_msat && !scale, measurement.corner.kit);
   Residuals residuals(measurement, parameters, ranges, points, targets, options.tolerance, scale != nullptr);
 
   Eigen::VectorXd u(residuals.inputs());
@@ -223,6 +225,9 @@ int fit_parameters(model::Parameters& parameters, const Measurement& measurement
 model::Parameters first_guess(const Measurement& measurement, const Extraction& extraction) {
   model::Parameters parameters;
   parameters.type = measurement.type;
+  if (!(measurement.device.length > 0)) throw FitError("card " + measurement.card + ": the measurement names no device");
+  parameters.lref = measurement.device.length;
+  parameters.wref = measurement.device.width;
   parameters.is = extraction.is;
   parameters.n = extraction.n_ratio;
   parameters.vt0 = extraction.vt0;
@@ -387,6 +392,7 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
   Result result;
   result.card = measurement.card;
   result.corner = corner;
+  result.device = measurement.device;
   result.model_file = measurement.model_file;
   result.runs = measurement.runs;
   result.simulator = measurement.simulator;
@@ -428,7 +434,7 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
   }
 
   result.parameters = parameters;
-  for (const auto& range : free_parameters(options.fit_msat)) {
+  for (const auto& range : free_parameters(options.fit_msat, corner.kit)) {
     const double share = share_of(range, model::get(parameters, range.name));
     if (share < 0.01 || share > 0.99) result.at_limit.push_back(range.name);
   }

@@ -50,21 +50,22 @@ std::string step_text(const std::vector<double>& points) {
   return buffer;
 }
 
-deck::Values common_values(const kit::Paths& paths, const std::string& card, const kit::Corner& corner) {
+deck::Values common_values(const kit::DeviceDeck& device, const std::string& card, const kit::Corner& corner) {
   const int type = card_type(card);
   return {
       {"card", card},
-      {"model_file", paths.model_file(corner.name).string()},
+      {"models", device.models},
+      {"device", device.instance},
       {"temperature", deck::number(corner.nom_temperature)},
       {"rail", deck::number(type > 0 ? 0.0 : corner.nom_voltage)},
       {"gain", deck::number(type)},
   };
 }
 
-run::Job job_skeleton(const kit::Paths& paths, const kit::Corner& corner) {
+run::Job job_skeleton(const kit::DeviceDeck& device) {
   run::Job job;
-  job.spiceinit = "osdi " + paths.bsimcmg_osdi().string() + "\n";
-  job.inputs = {paths.model_file(corner.name), paths.bsimcmg_osdi()};
+  job.spiceinit = device.spiceinit;
+  job.inputs = device.inputs;
   return job;
 }
 
@@ -80,7 +81,21 @@ const std::vector<double>& column(const measure::Table& table, const std::string
 int card_type(const std::string& card) {
   if (card.rfind("nmos_", 0) == 0 && card.size() > 5) return 1;
   if (card.rfind("pmos_", 0) == 0 && card.size() > 5) return -1;
-  throw FitError("card " + card + ": not an nmos_ or pmos_ card");
+  const auto ends = [&](const std::string& tail) {
+    return card.size() > tail.size() + 5 && card.rfind("sg13_", 0) == 0 &&
+           card.compare(card.size() - tail.size(), tail.size(), tail) == 0;
+  };
+  if (ends("_nmos")) return 1;
+  if (ends("_pmos")) return -1;
+  throw FitError("card " + card + ": not an nmos_, pmos_, sg13_*_nmos or sg13_*_pmos card");
+}
+
+model::Instance reference_instance(const model::Parameters& parameters) {
+  model::Instance instance;
+  instance.length = parameters.lref;
+  instance.nfin = 1;
+  instance.width = parameters.wref;
+  return instance;
 }
 
 model::Terminals terminals_of(int type, double nom_voltage, double vd, double vg, double vs) {
@@ -112,10 +127,12 @@ std::vector<double> source_voltages(double vg, double phit) {
 // BSIM-CMG reports ids as the drain current in the terminal's own sign (negative for a p-type card in forward
 // operation) and didsdvs, didsdvg, didsdvd as derivatives of ids against the terminal voltages. The mirror flips
 // the current and every voltage, so the derivatives are already those of the normalised current, and only ids
-// takes the type's sign. The sign test in tests/fit compares this with central differences on pmos_rvt.
+// takes the type's sign. PSP 103 gives gm, gds and gmb, positive under the mirror (kit::device_deck). The sign
+// tests in tests/fit compare both with central differences on a p-type card.
 run::Job sweep_job(const kit::Paths& paths, const std::string& card, const kit::Corner& corner, double drain,
                    const std::vector<double>& gates) {
   const int type = card_type(card);
+  const auto device = kit::device_deck(paths, corner, kit::test_device(paths, card));
   const double phit = thermal_voltage(corner);
   std::ostringstream sweeps;
   for (std::size_t index = 0; index < gates.size(); ++index) {
@@ -127,18 +144,19 @@ run::Job sweep_job(const kit::Paths& paths, const std::string& card, const kit::
            << " " << deck::number(source_step) << "\n"
            << "let vs = v(sn)\n"
            << "let id = " << deck::number(-type) << "*i(ed)\n"
-           << "let ids = @n1[ids]\n"
-           << "let gms = -@n1[didsdvs]\n"
-           << "let gmg = @n1[didsdvg]\n"
-           << "let gmd = @n1[didsdvd]\n"
+           << "let ids = " << device.ids << "\n"
+           << "let gms = " << device.gms << "\n"
+           << "let gmg = " << device.gmg << "\n"
+           << "let gmd = " << device.gmd << "\n"
            << "wrdata " << sweep_output(index) << " vs id ids gms gmg gmd\n";
   }
 
-  deck::Values values = common_values(paths, card, corner);
+  deck::Values values = common_values(device, card, corner);
   values["drain"] = deck::number(drain);
   values["sweeps"] = sweeps.str();
+  values["saved"] = kit::saved_vectors({device.ids, device.gms, device.gmg, device.gmd});
 
-  run::Job job = job_skeleton(paths, corner);
+  run::Job job = job_skeleton(device);
   job.name = "sweep_vs_" + card;
   const auto standard = gate_voltages(corner.nom_voltage);
   if (drain != corner.nom_voltage || gates != standard) {
@@ -152,12 +170,13 @@ run::Job sweep_job(const kit::Paths& paths, const std::string& card, const kit::
 
 run::Job iv_job(const kit::Paths& paths, const std::string& card, const kit::Corner& corner) {
   const auto points = iv_grid(corner.nom_voltage);
-  deck::Values values = common_values(paths, card, corner);
+  const auto device = kit::device_deck(paths, corner, kit::test_device(paths, card));
+  deck::Values values = common_values(device, card, corner);
   values["top"] = deck::number(points.back());
   values["step"] = step_text(points);
   values["current_sign"] = deck::number(-card_type(card));
 
-  run::Job job = job_skeleton(paths, corner);
+  run::Job job = job_skeleton(device);
   job.name = "grid_iv_" + card;
   job.deck = deck::expand_file("grid_iv.sp", values);
   job.outputs = {"iv_normal.txt", "iv_exchanged.txt"};
@@ -166,11 +185,17 @@ run::Job iv_job(const kit::Paths& paths, const std::string& card, const kit::Cor
 
 run::Job cv_job(const kit::Paths& paths, const std::string& card, const kit::Corner& corner) {
   const auto points = cv_grid(corner.nom_voltage);
-  deck::Values values = common_values(paths, card, corner);
+  const auto device = kit::device_deck(paths, corner, kit::test_device(paths, card));
+  deck::Values values = common_values(device, card, corner);
   values["top"] = deck::number(points.back());
   values["step"] = step_text(points);
+  values["saved"] = kit::saved_vectors({device.cgg, device.cgs, device.cgd});
+  values["cgg"] = device.cgg;
+  values["cgs"] = device.cgs;
+  values["cgd"] = device.cgd;
+  values["device_model"] = kit::device_model(corner.kit);
 
-  run::Job job = job_skeleton(paths, corner);
+  run::Job job = job_skeleton(device);
   job.name = "grid_cv_" + card;
   job.deck = deck::expand_file("grid_cv.sp", values);
   job.outputs = {"cv.txt"};
@@ -324,7 +349,8 @@ std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths,
     measurement.card = cards[index];
     measurement.type = card_type(cards[index]);
     measurement.corner = corner;
-    measurement.model_file = paths.model_file(corner.name).filename().string();
+    measurement.device = kit::test_device(paths, cards[index]);
+    measurement.model_file = kit::device_deck(paths, corner, measurement.device).inputs.front().filename().string();
     measurement.simulator = simulator;
     const auto& sweep = results[3 * index];
     const auto& iv = results[3 * index + 1];
@@ -344,13 +370,14 @@ std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths,
 double normalised_current(const model::Parameters& parameters, const kit::Corner& corner, double vd, double vg,
                           double vs) {
   const auto terminals = terminals_of(parameters.type, corner.nom_voltage, vd, vg, vs);
-  return parameters.type * model::evaluate(parameters, model::Instance{}, terminals, corner.nom_temperature).id;
+  return parameters.type *
+         model::evaluate(parameters, reference_instance(parameters), terminals, corner.nom_temperature).id;
 }
 
 model::Capacitances normalised_capacitances(const model::Parameters& parameters, const kit::Corner& corner, double vd,
                                            double vg) {
   const auto terminals = terminals_of(parameters.type, corner.nom_voltage, vd, vg, 0);
-  return model::capacitances(parameters, model::Instance{}, terminals, corner.nom_temperature);
+  return model::capacitances(parameters, reference_instance(parameters), terminals, corner.nom_temperature);
 }
 
 std::vector<Sweep> model_sweeps(const model::Parameters& parameters, const kit::Corner& corner,

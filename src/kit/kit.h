@@ -13,6 +13,19 @@ struct KitError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// KITS
+// eracm fits the ASAP7 BSIM-CMG cards of three flavours at corners tt, ff and ss, and the SG13G2 low-voltage core
+// devices (PSP 103) at the kit's typical corner typ.
+enum class Kit { asap7, sg13g2 };
+
+std::string kit_name(Kit kit);            // asap7, sg13g2
+Kit parse_kit(const std::string& text);   // an unknown name is an error
+std::string device_model(Kit kit);        // BSIM-CMG, PSP 103
+std::string device_model_tag(Kit kit);    // bsimcmg, psp: the column names of the gm/I_D tables
+// The cards that eracm fits, n-type before p-type: nmos_rvt, pmos_rvt, ... or sg13_lv_nmos, sg13_lv_pmos.
+const std::vector<std::string>& device_cards(Kit kit);
+Kit kit_of_card(const std::string& card);  // a card of neither kit is an error
+
 // FLAVOURS
 enum class Flavour { R, L, SL };
 
@@ -48,27 +61,41 @@ struct Paths {
   // The NLDM file of this corner and flavour that holds `cell (NAME)`. Where several hold it, they must be equal
   // byte for byte, and the first by name is taken; none, or two that differ, is an error.
   std::filesystem::path nldm_for_cell(const std::string& cell, const std::string& corner) const;
+
+  // SG13G2, under $PDK_ROOT/ihp-sg13g2
+  std::filesystem::path sg13g2_models() const;     // libs.tech/ngspice/models/cornerMOSlv.lib
+  std::filesystem::path psp_osdi() const;          // libs.tech/ngspice/osdi/psp103.osdi
+  std::filesystem::path sg13g2_netlist() const;    // libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+  // The standard cells' Liberty of a corner: sg13g2_stdcell_typ_1p20V_25C.lib for typ, the core supply.
+  std::filesystem::path sg13g2_liberty(const std::string& corner) const;
 };
 
 // CORNERS
 // A corner's supply and temperature come from the kit's Liberty headers, never from a typed-in figure.
 struct Corner {
-  std::string name;              // tt, ff or ss
+  std::string name;              // tt, ff or ss; typ
   double nom_voltage = 0;        // V
   double nom_temperature = 0;    // C
   std::filesystem::path header;  // the first NLDM file read
+  Kit kit = Kit::asap7;
 };
 
 const std::vector<std::string>& corner_names();     // tt, ff, ss
 std::string corner_name(const std::string& text);   // lower case; an unknown name is an error
+const std::vector<std::string>& corner_names(Kit kit);
+std::string corner_name(Kit kit, const std::string& text);
+// The folder of a corner under models/ and reports/: tt for ASAP7, sg13g2/typ for SG13G2.
+std::string corner_folder(const Corner& corner);
 // The nominal voltage and temperature of the headers of every NLDM file of the corner that holds one of the cells.
 // Files that disagree, a header without nom_voltage or nom_temperature, or a corner that no file holds are errors.
 Corner read_corner(const Paths& paths, const std::string& name, const std::vector<std::string>& cells);
 // The same over the INVx1 cells of the three flavours, for the decks of a card rather than a cell.
 Corner read_corner(const Paths& paths, const std::string& name);
+// SG13G2's corner from the header of its standard cells' Liberty.
+Corner read_corner(const Paths& paths, Kit kit, const std::string& name);
 // The corner that the sign-off gives a bench in SIGNOFF_CORNER, whose SIGNOFF_VDD and SIGNOFF_TEMP must agree with the
 // kit's header within 1e-6 V and C. A variable that is unset or garbled, or an unknown corner, is an error.
-Corner signoff_corner(const Paths& paths);
+Corner signoff_corner(const Paths& paths, Kit kit = Kit::asap7);
 
 // LIBERTY HEADER
 // Units stay as the kit writes them ("1ps", "1,ff"); numbers are plain doubles in those units.
@@ -101,6 +128,13 @@ struct Header {
 // Reads plain or gzip text with zlib.
 std::string read_text(const std::filesystem::path& path);
 Header read_header(const std::filesystem::path& nldm);
+// nom_voltage and nom_temperature alone, for a kit whose cells are not characterised yet. A missing, repeated or
+// garbled entry is an error.
+struct Nominal {
+  double voltage = 0;      // V
+  double temperature = 0;  // C
+};
+Nominal read_nominal(const std::filesystem::path& liberty);
 
 // The index_1 (input slew) and index_2 (load) of the cell's own cell_rise table, in library units.
 // Only index values are read from the cell group, never a table of values.
@@ -174,5 +208,42 @@ struct FlatView {
   std::vector<Capacitor> capacitors;
 };
 FlatView flatten_view(const Netlist& netlist, const std::string& cell);
+
+// DEVICE UNDER TEST
+// The instance of a card that the fit's and the gm/I_D decks place. ASAP7 cards are run at one fin and 20 nm.
+// SG13G2 devices are run at one finger, with the length and the finger width (w/ng) that most of the kit's
+// standard-cell instances of the device carry.
+struct TestDevice {
+  std::string card;
+  Kit kit = Kit::asap7;
+  double length = 0;   // m
+  double width = 0;    // m, 0 on a fin device
+  double nfin = 0;     // 0 on a planar device
+  int instances = 0;   // netlist instances of the card that were read (SG13G2)
+  int at_length = 0;   // of those, at this length
+  int at_width = 0;    // of those, at this finger width
+};
+TestDevice test_device(const Paths& paths, const std::string& card);
+// The same from a netlist's instances of the card, for tests: the most frequent length and finger width, the
+// smaller on a tie. A netlist without the card is an error.
+TestDevice planar_device(const Netlist& netlist, const std::string& card);
+
+// nfin = 1, l = 20 nm or w = 740 nm, l = 130 nm, ng = 1, for reports.
+std::string device_text(const TestDevice& device);
+
+// How a deck loads and places the device, and reads its operating point. Expressions give the type-normalised
+// derivatives of the drain current (g_ms = -dI_D/dV_S, g_mg, g_md) and the gate capacitances with overlap.
+struct DeviceDeck {
+  std::string models;                  // .include or .lib line
+  std::string spiceinit;               // osdi line
+  std::vector<std::filesystem::path> inputs;
+  std::string instance;                // the device line, nodes d g s b
+  std::string ids;                     // the model's own drain current
+  std::string gms, gmg, gmd;
+  std::string cgg, cgs, cgd;
+};
+DeviceDeck device_deck(const Paths& paths, const Corner& corner, const TestDevice& device);
+// The operating-point vectors (@...[...]) that the expressions name, each once, in order, for a save line.
+std::string saved_vectors(const std::vector<std::string>& expressions);
 
 }  // namespace eracm::kit

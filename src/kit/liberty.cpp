@@ -388,6 +388,25 @@ Header read_header(const std::filesystem::path& nldm) {
   return header;
 }
 
+Nominal read_nominal(const std::filesystem::path& liberty) {
+  const auto library = detail::library(liberty);
+  const std::string file = liberty.string();
+  std::map<std::string, std::string> found;
+  for (const auto& child : library->children) {
+    if (child.kind != Statement::Kind::simple || (child.name != "nom_voltage" && child.name != "nom_temperature")) {
+      continue;
+    }
+    const std::string where = file + ":" + std::to_string(detail::line_of(*library->text, child.offset));
+    if (!found.emplace(child.name, child.value).second) throw KitError(where + ": entry " + child.name + " is given twice");
+  }
+  const auto number = [&](const std::string& name) {
+    const auto entry = found.find(name);
+    if (entry == found.end()) throw KitError(file + ": entry " + name + " is missing");
+    return detail::plain_number(entry->second, file + ": entry " + name);
+  };
+  return {number("nom_voltage"), number("nom_temperature")};
+}
+
 // CELL INDEX
 Index read_cell_index(const std::filesystem::path& nldm, const std::string& cell) {
   const auto library = detail::library(nldm);

@@ -158,19 +158,52 @@ Corner read_corner(const Paths& paths, const std::string& name) {
   return read_corner(paths, name, {"INVx1_ASAP7_75t_R", "INVx1_ASAP7_75t_L", "INVx1_ASAP7_75t_SL"});
 }
 
-Corner signoff_corner(const Paths& paths) {
+const std::vector<std::string>& corner_names(Kit kit) {
+  static const std::vector<std::string> sg13g2 = {"typ"};
+  return kit == Kit::asap7 ? corner_names() : sg13g2;
+}
+
+std::string corner_name(Kit kit, const std::string& text) {
+  if (kit == Kit::asap7) return corner_name(text);
+  const auto& names = corner_names(kit);
+  if (std::find(names.begin(), names.end(), text) == names.end()) {
+    throw KitError("unknown " + kit_name(kit) + " corner \"" + text + "\" (expected typ)");
+  }
+  return text;
+}
+
+std::string corner_folder(const Corner& corner) {
+  return corner.kit == Kit::asap7 ? corner.name : kit_name(corner.kit) + "/" + corner.name;
+}
+
+Corner read_corner(const Paths& paths, Kit kit, const std::string& name) {
+  if (kit == Kit::asap7) return read_corner(paths, name);
+  Corner corner;
+  corner.kit = kit;
+  corner.name = corner_name(kit, name);
+  corner.header = existing(paths.sg13g2_liberty(corner.name), "SG13G2 Liberty");
+  const Nominal nominal = read_nominal(corner.header);
+  corner.nom_voltage = nominal.voltage;
+  corner.nom_temperature = nominal.temperature;
+  if (!(corner.nom_voltage > 0) || !std::isfinite(corner.nom_temperature)) {
+    throw KitError("corner " + corner.name + ": " + corner.header.string() + " gives no positive nom_voltage");
+  }
+  return corner;
+}
+
+Corner signoff_corner(const Paths& paths, Kit kit) {
   constexpr double agreement = 1e-6;  // V and C
   const auto number = [](const char* name) { return detail::plain_number(variable(name).string(), name); };
   const std::string given = variable("SIGNOFF_CORNER").string();
-  Corner corner;
+  std::string name;
   try {
-    corner.name = corner_name(given);
+    name = corner_name(kit, given);
   } catch (const KitError& error) {
     throw KitError(std::string("SIGNOFF_CORNER: ") + error.what());
   }
   const double vdd = number("SIGNOFF_VDD");
   const double temperature = number("SIGNOFF_TEMP");
-  corner = read_corner(paths, corner.name);
+  const Corner corner = read_corner(paths, kit, name);
   if (std::fabs(vdd - corner.nom_voltage) > agreement || std::fabs(temperature - corner.nom_temperature) > agreement) {
     std::ostringstream message;
     message << "corner " << corner.name << " is given at SIGNOFF_VDD " << vdd << " V and SIGNOFF_TEMP " << temperature

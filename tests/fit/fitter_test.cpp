@@ -37,6 +37,9 @@ fit::Measurement measurement_of(const model::Parameters& device, const std::stri
   measurement.card = card;
   measurement.type = device.type;
   measurement.corner = corner;
+  measurement.device.card = card;
+  measurement.device.length = device.lref;
+  measurement.device.nfin = 1;
   measurement.model_file = corner.name == "ss" ? "7nm_SS.pm" : "7nm_TT.pm";
   measurement.sweeps = fit::model_sweeps(device, corner, fit::gate_voltages(corner.nom_voltage));
 

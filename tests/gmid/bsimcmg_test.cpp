@@ -103,11 +103,11 @@ TEST(GmidBsimcmgTable, PointAgainstAnOperatingPoint) {
     ASSERT_LT(j, drains.size());
     const auto& row = tables[k].at(i, j);
     const auto point = operating_point(bench, cards[k], row.vg, row.vds);
-    EXPECT_NEAR(row.id_bsimcmg / point.id, 1, 5e-3) << cards[k];
-    EXPECT_NEAR(row.gmid_bsimcmg / (point.gm / point.id), 1, 5e-3) << cards[k];
-    EXPECT_GT(row.id_bsimcmg, 1e-8) << cards[k];
-    RecordProperty(cards[k] + "_id", eracm::deck::number(row.id_bsimcmg));
-    RecordProperty(cards[k] + "_gmid", eracm::deck::number(row.gmid_bsimcmg));
+    EXPECT_NEAR(row.id_kit / point.id, 1, 5e-3) << cards[k];
+    EXPECT_NEAR(row.gmid_kit / (point.gm / point.id), 1, 5e-3) << cards[k];
+    EXPECT_GT(row.id_kit, 1e-8) << cards[k];
+    RecordProperty(cards[k] + "_id", eracm::deck::number(row.id_kit));
+    RecordProperty(cards[k] + "_gmid", eracm::deck::number(row.gmid_kit));
   }
 }
 
@@ -153,8 +153,8 @@ TEST(GmidBsimcmgPlayback, FailedRunFails) {
       row.level = level;
       row.vds = vds;
       row.vg = 0.3;
-      row.gmid_bsimcmg = row.gmid_eracm = row.gmid_universal = 20;
-      row.id_bsimcmg = row.id_eracm = row.id_universal = 1e-6;
+      row.gmid_kit = row.gmid_eracm = row.gmid_universal = 20;
+      row.id_kit = row.id_eracm = row.id_universal = 1e-6;
       table.rows.push_back(row);
     }
   }

@@ -51,16 +51,20 @@ const double gmid_universal[3][3] = {{25, 18, 9}, {24, 17.5, 8.5}, {23, 17, 8}};
 const double id_bsimcmg[3][3] = {{1e-8, 1e-7, 1e-6}, {2e-8, 1.5e-7, 2e-6}, {3e-8, 1.8e-7, 2.5e-6}};
 const double id_universal[3][3] = {{4e-8, 4e-7, 4e-6}, {4.1e-8, 4.2e-7, 4.3e-6}, {4.4e-8, 4.5e-7, 4.6e-6}};
 
-// Bilinear in (ln i_f, V_DS), written out from the four corners of the cell.
-double bilinear(const double values[3][3], double level, double vds, bool logarithmic) {
+// Bilinear in (ln i_f, V_DS), written out from the four corners of the cell. A current goes in its logarithm along
+// i_f and as it is along V_DS: the two values at the cell's drain points are a^(1-t) b^t.
+double bilinear(const double values[3][3], double level, double vds, bool current) {
   const int i = level <= levels[1] ? 0 : 1;
   const int j = vds <= drains[1] ? 0 : 1;
   const double t = std::log(level / levels[i]) / std::log(levels[i + 1] / levels[i]);
   const double u = (vds - drains[j]) / (drains[j + 1] - drains[j]);
-  auto value = [&](int a, int b) { return logarithmic ? std::log(values[b][a]) : values[b][a]; };
-  const double result = (1 - t) * (1 - u) * value(i, j) + t * (1 - u) * value(i + 1, j) +
-                        (1 - t) * u * value(i, j + 1) + t * u * value(i + 1, j + 1);
-  return logarithmic ? std::exp(result) : result;
+  if (current) {
+    const double low = std::pow(values[j][i], 1 - t) * std::pow(values[j][i + 1], t);
+    const double high = std::pow(values[j + 1][i], 1 - t) * std::pow(values[j + 1][i + 1], t);
+    return (1 - u) * low + u * high;
+  }
+  return (1 - t) * (1 - u) * values[j][i] + t * (1 - u) * values[j][i + 1] + (1 - t) * u * values[j + 1][i] +
+         t * u * values[j + 1][i + 1];
 }
 
 double x_of(double level) {
@@ -76,31 +80,34 @@ TEST(GmidLookUp, OffTheGridAndInTheLastIntervals) {
   for (const auto& [level, vds] : points) {
     const auto row = gmid::look_up(table, level, vds);
     const std::string where = "i_f " + std::to_string(level) + ", V_DS " + std::to_string(vds);
-    EXPECT_NEAR(row.gmid_bsimcmg, bilinear(gmid_bsimcmg, level, vds, false), 1e-12) << where;
+    EXPECT_NEAR(row.gmid_kit, bilinear(gmid_bsimcmg, level, vds, false), 1e-12) << where;
     EXPECT_NEAR(row.gmid_eracm, bilinear(gmid_eracm, level, vds, false), 1e-12) << where;
     EXPECT_NEAR(row.gmid_universal, bilinear(gmid_universal, level, vds, false), 1e-12) << where;
-    EXPECT_NEAR(row.id_bsimcmg / bilinear(id_bsimcmg, level, vds, true), 1, 1e-12) << where;
+    EXPECT_NEAR(row.id_kit / bilinear(id_bsimcmg, level, vds, true), 1, 1e-12) << where;
     EXPECT_NEAR(row.id_universal / bilinear(id_universal, level, vds, true), 1, 1e-12) << where;
     EXPECT_NEAR(row.vg, 0.3 + 0.026 * x_of(level), 1e-12) << where;
   }
 }
 
-// At i_f = 5, V_DS = 0.55 V, from the corners 17, 6, 15, 5 with weights ln 5/ln 10 and 0.5.
+// At i_f = 5, V_DS = 0.55 V, from the corners 17, 6, 15, 5 with weights ln 5/ln 10 and 0.5. The current there, from
+// 1.5e-7, 2e-6, 1.8e-7 and 2.5e-6: 0.5 (1.5e-7^(1-t) 2e-6^t + 1.8e-7^(1-t) 2.5e-6^t) = 1.02467e-6 A, where the
+// logarithm along both axes gives 1.01900e-6 A.
 TEST(GmidLookUp, OnePointComputedInTheTest) {
   const auto table = gmid::read_table(cases / "small.csv");
   const double t = std::log(5.0) / std::log(10.0);
   const double expected = 0.5 * (17 + t * (6 - 17)) + 0.5 * (15 + t * (5 - 15));
-  EXPECT_NEAR(gmid::look_up(table, 5, 0.55).gmid_bsimcmg, expected, 1e-12);
+  EXPECT_NEAR(gmid::look_up(table, 5, 0.55).gmid_kit, expected, 1e-12);
   EXPECT_NEAR(expected, 8.66081, 1e-5);
+  EXPECT_NEAR(gmid::look_up(table, 5, 0.55).id_kit / 1.02467e-6, 1, 1e-5);
 }
 
 TEST(GmidLookUp, CornersAreTheTableValues) {
   const auto table = gmid::read_table(cases / "small.csv");
-  EXPECT_DOUBLE_EQ(gmid::look_up(table, 0.1, 0.1).gmid_bsimcmg, 30);
-  EXPECT_DOUBLE_EQ(gmid::look_up(table, 10, 0.1).gmid_bsimcmg, 8);
-  EXPECT_DOUBLE_EQ(gmid::look_up(table, 0.1, 0.7).gmid_bsimcmg, 27);
-  EXPECT_DOUBLE_EQ(gmid::look_up(table, 10, 0.7).gmid_bsimcmg, 5);
-  EXPECT_NEAR(gmid::look_up(table, 10, 0.7).id_bsimcmg, 2.5e-6, 1e-18);
+  EXPECT_DOUBLE_EQ(gmid::look_up(table, 0.1, 0.1).gmid_kit, 30);
+  EXPECT_DOUBLE_EQ(gmid::look_up(table, 10, 0.1).gmid_kit, 8);
+  EXPECT_DOUBLE_EQ(gmid::look_up(table, 0.1, 0.7).gmid_kit, 27);
+  EXPECT_DOUBLE_EQ(gmid::look_up(table, 10, 0.7).gmid_kit, 5);
+  EXPECT_NEAR(gmid::look_up(table, 10, 0.7).id_kit, 2.5e-6, 1e-18);
 }
 
 TEST(GmidLookUp, JustPastEachEdgeFails) {
@@ -122,9 +129,9 @@ TEST(GmidInverse, OnePointComputedInTheTest) {
   const auto row = gmid::inverse(table, 20, 0.55);
   EXPECT_NEAR(row.level / level, 1, 1e-12);
   EXPECT_NEAR(row.level, 0.44893, 1e-5);
-  EXPECT_NEAR(row.gmid_bsimcmg, 20, 1e-12);
+  EXPECT_NEAR(row.gmid_kit, 20, 1e-12);
   EXPECT_NEAR(row.vg, 0.3 + 0.026 * x_of(level), 1e-12);
-  EXPECT_NEAR(row.id_bsimcmg / bilinear(id_bsimcmg, level, 0.55, true), 1, 1e-12);
+  EXPECT_NEAR(row.id_kit / bilinear(id_bsimcmg, level, 0.55, true), 1, 1e-12);
 }
 
 TEST(GmidInverse, TargetOutsideTheColumnFails) {
@@ -151,7 +158,7 @@ TEST(GmidReader, SmallTable) {
   EXPECT_EQ(table.drains, std::vector<double>({0.1, 0.4, 0.7}));
   ASSERT_EQ(table.rows.size(), 9u);
   EXPECT_EQ(table.at(2, 1).gmid_eracm, 5.5);
-  EXPECT_EQ(table.at(1, 2).id_bsimcmg, 1.8e-7);
+  EXPECT_EQ(table.at(1, 2).id_kit, 1.8e-7);
 }
 
 TEST(GmidReader, GarbledRowFails) {
@@ -189,7 +196,8 @@ TEST(GmidReader, MissingFileFails) {
 
 TEST(GmidReader, WrittenTableReadsBack) {
   const auto table = gmid::read_table(cases / "small.csv");
-  const gmid::Origin origin{"nmos_rvt", "R_n.param", gmid_test::extracted_of(3.8e-7, 1.016, 1.013, 0.324)};
+  const gmid::Origin origin{"nmos_rvt", "R_n.param", gmid_test::extracted_of(3.8e-7, 1.016, 1.013, 0.324),
+                            "nfin = 1, l = 20 nm"};
   const std::string text = gmid::table_text(table, origin, {"tt", 0.7, 25, {}}, "eracm gmid-tables");
   const std::string first_line =
       "# Generated by `eracm gmid-tables` from the BSIM-CMG card nmos_rvt and R_n.param. Do not edit.\n";
@@ -203,6 +211,25 @@ TEST(GmidReader, WrittenTableReadsBack) {
     EXPECT_EQ(again.rows[k].vg, table.rows[k].vg);
     EXPECT_EQ(again.rows[k].id_eracm, table.rows[k].id_eracm);
   }
+  EXPECT_EQ(again.kit, eracm::kit::Kit::asap7);
+
+  // An SG13G2 table names its columns after PSP and its test device in the header, and reads back as SG13G2's.
+  auto planar = table;
+  planar.kit = eracm::kit::Kit::sg13g2;
+  const gmid::Origin device{"sg13_lv_nmos", "lv_n.param", origin.extracted, "w = 740 nm, l = 130 nm, ng = 1"};
+  eracm::kit::Corner typ{"typ", 1.2, 25, {}, eracm::kit::Kit::sg13g2};
+  const std::string psp = gmid::table_text(planar, device, typ, "eracm gmid-tables --kit sg13g2");
+  EXPECT_NE(psp.find("from the PSP 103 card sg13_lv_nmos"), std::string::npos) << psp;
+  EXPECT_NE(psp.find("# w = 740 nm, l = 130 nm, ng = 1, 25 C."), std::string::npos) << psp;
+  EXPECT_NE(psp.find("\nif,vds,vg,gmid_psp,gmid_eracm,gmid_universal,id_psp,id_eracm,id_universal\n"), std::string::npos);
+  const auto read_back = gmid::parse_table(psp, "psp");
+  EXPECT_EQ(read_back.kit, eracm::kit::Kit::sg13g2);
+  EXPECT_EQ(read_back.rows.at(3).gmid_kit, table.rows.at(3).gmid_kit);
+
+  // A header with the columns of both kits is refused.
+  std::string mixed = text;
+  mixed.replace(mixed.find(",id_bsimcmg,"), 12, ",id_psp,");
+  EXPECT_THROW(gmid::parse_table(mixed, "mixed"), gmid::GmidError);
 }
 
 // UNIVERSAL COLUMN AND V_G MAPPING
@@ -370,9 +397,9 @@ class GmidSignoff : public ::testing::Test {
     setenv("SIGNOFF_VDD", supply, 1);
     setenv("SIGNOFF_TEMP", temperature, 1);
   }
-  int run(std::string& errors) {
+  int run(std::string& errors, eracm::kit::Kit kit = eracm::kit::Kit::asap7) {
     std::ostringstream out, text;
-    const int status = gmid::run_playback(folder_ / "reports", out, text);
+    const int status = gmid::run_playback(folder_ / "reports", kit, out, text);
     EXPECT_EQ(out.str(), "");
     errors = text.str();
     return status;
@@ -447,6 +474,24 @@ TEST_F(GmidSignoff, MissingTablesFail) {
     expect_names(errors, {"R_n.csv", "R_p.csv", "L_n.csv", "L_p.csv", "SL_n.csv", "SL_p.csv",
                           (std::filesystem::path("reports") / name / "gmid").string()});
   }
+}
+
+// The SG13G2 bench takes its typical corner at the supply and temperature of the standard cells' typical Liberty,
+// and refuses the corners of ASAP7.
+TEST_F(GmidSignoff, Sg13g2CornerAndTables) {
+  corner("typ", "1.2", "25");
+  std::string errors;
+  EXPECT_EQ(run(errors, eracm::kit::Kit::sg13g2), 1);
+  expect_names(errors, {"lv_n.csv", "lv_p.csv", (std::filesystem::path("reports") / "sg13g2" / "typ" / "gmid").string()});
+  corner("tt", "0.7", "25");
+  EXPECT_EQ(run(errors, eracm::kit::Kit::sg13g2), 1);
+  expect_names(errors, {"SIGNOFF_CORNER", "unknown sg13g2 corner"});
+  corner("typ", "1.2", "25");
+  EXPECT_EQ(run(errors), 1);
+  expect_names(errors, {"SIGNOFF_CORNER", "typ"});
+  corner("typ", "1.08", "25");
+  EXPECT_EQ(run(errors, eracm::kit::Kit::sg13g2), 1);
+  expect_names(errors, {"SIGNOFF_VDD 1.08 V", "gives 1.2 V"});
 }
 
 // A table is played back only at the corner whose rail its drain axis ends at, so a TT table at SS fails before
