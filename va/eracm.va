@@ -7,22 +7,27 @@ module eracm(d, g, s, b);
 
   // CARD PARAMETERS
   parameter integer type = 1 from [-1:1] exclude 0;
-  parameter real is = 0 from [0:inf);               // A per fin at lref
+  parameter real is = 0 from [0:inf);               // A per fin, or per wref of width, at lref
   parameter real n = 1 from (0:inf);
   parameter real vt0 = 0;                           // V
-  parameter real cox = 0 from [0:inf);              // F per fin at lref
+  parameter real cox = 0 from [0:inf);              // F per fin, or per wref of width, at lref
   parameter real sigma = 0;                         // V/V
   parameter real zeta = 0 from [0:inf);
   parameter real theta = 0 from [0:inf);
   parameter real lambda = 0 from [0:inf);           // 1/V
   parameter real msat = 4 from [1:inf);
-  parameter real cgso = 0;                          // F per fin
-  parameter real cgdo = 0;                          // F per fin
+  parameter real cgso = 0;                          // F per fin, or per wref of width
+  parameter real cgdo = 0;                          // F per fin, or per wref of width
   parameter real lref = 20e-9 from (0:inf);         // m
+  parameter real wref = 0 from [0:inf);             // m, 0 for a per-fin card
 
   // INSTANCE PARAMETERS
+  // The simulator applies the multiplier m ($mfactor) itself, so it is not declared here.
   (* type="instance" *) parameter real l = 20e-9 from (0:inf);
   (* type="instance" *) parameter real nfin = 1 from (0:inf);
+  (* type="instance" *) parameter real w = 0 from [0:inf);     // m, total of all fingers
+  // ng is accepted for the kit's instance lines and enters no equation, since w is the total width.
+  (* type="instance" *) parameter real ng = 1 from [1:inf);
 
   // OPERATING POINT
   (* desc="drain current", units="A" *) real ids;
@@ -76,7 +81,7 @@ module eracm(d, g, s, b);
     end
   endfunction
 
-  real vgn, vdn, vsn, current_scale, coxt;
+  real vgn, vdn, vsn, size, current_scale, coxt;
   real vp, xs, xd, qsrc, qdrn, sign, q_high, x_high, vds;
   real radical, total, ratio, vdseff, q_low, u, level, id;
   real a, bb, sum, scale, qs_channel, qd_channel, qb_channel, qg_channel, overlap_source, overlap_drain;
@@ -87,8 +92,17 @@ module eracm(d, g, s, b);
     vdn = type * V(d, b);
     vsn = type * V(s, b);
 
-    current_scale = is * nfin * lref / l;
-    coxt = cox * nfin * l / lref;
+    // SIZE
+    // A per-width card without w would give a device with neither current nor charge, so the run is stopped. The
+    // condition depends on parameters only, so OpenVAF checks it when ngspice sets up the instance.
+    if (wref > 0 && w <= 0)
+      $fatal(1, "eracm: the card has wref > 0 and needs the instance width w");
+    if (wref > 0)
+      size = w / wref;
+    else
+      size = nfin;
+    current_scale = is * size * lref / l;
+    coxt = cox * size * l / lref;
 
     // LEVELS
     vp = (vgn - vt0 + sigma * (vdn + vsn)) / n;
@@ -150,8 +164,8 @@ module eracm(d, g, s, b);
     qg_channel = -(qi + qb_channel);
 
     // OVERLAP
-    overlap_source = cgso * nfin * (vgn - vsn);
-    overlap_drain = cgdo * nfin * (vgn - vdn);
+    overlap_source = cgso * size * (vgn - vsn);
+    overlap_drain = cgdo * size * (vgn - vdn);
 
     ids = type * id;
     qg = type * (qg_channel + overlap_source + overlap_drain);

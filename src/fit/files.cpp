@@ -18,7 +18,7 @@ namespace {
 const std::map<std::string, std::string>& units() {
   static const std::map<std::string, std::string> table = {
       {"type", "-"},  {"is", "A"},     {"n", "-"},       {"vt0", "V"},  {"cox", "F"},  {"sigma", "V/V"}, {"zeta", "-"},
-      {"theta", "-"}, {"lambda", "1/V"}, {"msat", "-"}, {"cgso", "F"}, {"cgdo", "F"}, {"lref", "m"},
+      {"theta", "-"}, {"lambda", "1/V"}, {"msat", "-"}, {"cgso", "F"}, {"cgdo", "F"}, {"lref", "m"},   {"wref", "m"},
   };
   return table;
 }

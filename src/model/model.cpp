@@ -82,8 +82,12 @@ Core<T> solve(const Parameters& p, const Instance& instance, T vd_terminal, T vg
   T vd = type * (vd_terminal - vb_terminal);
   T vs = type * (vs_terminal - vb_terminal);
 
-  double current_scale = p.is * instance.nfin * p.lref / instance.length;
-  double cox = p.cox * instance.nfin * instance.length / p.lref;
+  // SIZE
+  // The Verilog-A leaves m to the simulator. Here it is part of the size, so that current and charges are the
+  // figures at the terminals.
+  double size = (p.wref > 0 ? instance.width / p.wref : instance.nfin) * instance.multiplier;
+  double current_scale = p.is * size * p.lref / instance.length;
+  double cox = p.cox * size * instance.length / p.lref;
 
   // LEVELS
   T vp = (vg - p.vt0 + p.sigma * (vd + vs)) / p.n;
@@ -136,8 +140,8 @@ Core<T> solve(const Parameters& p, const Instance& instance, T vd_terminal, T vg
   T qg = -(qi + qb);
 
   // OVERLAP
-  T overlap_source = p.cgso * instance.nfin * (vg - vs);
-  T overlap_drain = p.cgdo * instance.nfin * (vg - vd);
+  T overlap_source = p.cgso * size * (vg - vs);
+  T overlap_drain = p.cgdo * size * (vg - vd);
   qg = qg + overlap_source + overlap_drain;
   qs_channel = qs_channel - overlap_source;
   qd_channel = qd_channel - overlap_drain;
@@ -163,7 +167,8 @@ void check(bool condition, const std::string& message) {
 
 void check_inputs(const Parameters& p, const Instance& instance, double celsius) {
   check(p.type == 1 || p.type == -1, "type must be 1 or -1, got " + std::to_string(p.type));
-  const double values[] = {p.is, p.n, p.vt0, p.cox, p.sigma, p.zeta, p.theta, p.lambda, p.msat, p.cgso, p.cgdo, p.lref};
+  const double values[] = {p.is,     p.n,    p.vt0,  p.cox,  p.sigma, p.zeta, p.theta,
+                           p.lambda, p.msat, p.cgso, p.cgdo, p.lref,  p.wref};
   for (std::size_t index = 0; index < std::size(values); ++index) {
     check(std::isfinite(values[index]), "parameter " + parameter_names()[index + 1] + " is not finite");
   }
@@ -175,8 +180,13 @@ void check_inputs(const Parameters& p, const Instance& instance, double celsius)
   check(p.lambda >= 0, "parameter lambda must not be negative");
   check(p.msat >= 1, "parameter msat must be at least 1");
   check(p.lref > 0, "parameter lref must be positive");
+  check(p.wref >= 0, "parameter wref must not be negative");
   check(std::isfinite(instance.length) && instance.length > 0, "instance length must be positive");
   check(std::isfinite(instance.nfin) && instance.nfin > 0, "instance nfin must be positive");
+  check(std::isfinite(instance.width) && instance.width >= 0, "instance width must not be negative");
+  check(p.wref == 0 || instance.width > 0, "instance width must be positive on a per-width card (wref > 0)");
+  check(std::isfinite(instance.fingers) && instance.fingers >= 1, "instance fingers must be at least 1");
+  check(std::isfinite(instance.multiplier) && instance.multiplier > 0, "instance multiplier must be positive");
   check(std::isfinite(celsius) && celsius > -kelvin_offset, "temperature is below absolute zero");
 }
 
@@ -194,6 +204,7 @@ auto field(Card& p, const std::string& name) -> decltype(&p.is) {
   if (name == "cgso") return &p.cgso;
   if (name == "cgdo") return &p.cgdo;
   if (name == "lref") return &p.lref;
+  if (name == "wref") return &p.wref;
   throw std::runtime_error("eracm model: unknown parameter '" + name + "'");
 }
 
@@ -201,8 +212,8 @@ auto field(Card& p, const std::string& name) -> decltype(&p.is) {
 
 // PARAMETERS
 const std::vector<std::string>& parameter_names() {
-  static const std::vector<std::string> names = {"type",  "is",   "n",      "vt0",  "cox",  "sigma", "zeta",
-                                                 "theta", "lambda", "msat", "cgso", "cgdo", "lref"};
+  static const std::vector<std::string> names = {"type",  "is",     "n",    "vt0",  "cox",  "sigma", "zeta",
+                                                 "theta", "lambda", "msat", "cgso", "cgdo", "lref",  "wref"};
   return names;
 }
 

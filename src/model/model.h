@@ -6,21 +6,23 @@
 namespace eracm::model {
 
 // CARD PARAMETERS
-// Names are those of the Verilog-A model and of the .model cards. Per-fin values are taken at length lref.
+// Names are those of the Verilog-A model and of the .model cards. A card with wref = 0 holds is, cox, cgso and cgdo
+// per fin at length lref, and a card with wref > 0 holds them per wref of width at lref.
 struct Parameters {
   int type = 1;         // +1 n-type, -1 p-type
-  double is = 0;        // normalization current I_S, A per fin
+  double is = 0;        // normalization current I_S, A per fin, or per wref of width, at lref
   double n = 1;         // slope factor
   double vt0 = 0;       // V
-  double cox = 0;       // gate oxide capacitance C_ox, F per fin
+  double cox = 0;       // gate oxide capacitance C_ox, F per fin, or per wref of width, at lref
   double sigma = 0;     // drain-induced barrier lowering, V/V
   double zeta = 0;      // velocity saturation
   double theta = 0;     // mobility reduction
   double lambda = 0;    // channel-length modulation, 1/V
   double msat = 4;      // order of the smooth saturation limit
-  double cgso = 0;      // gate-source overlap and fringe, F per fin
-  double cgdo = 0;      // gate-drain overlap and fringe, F per fin
+  double cgso = 0;      // gate-source overlap and fringe, F per fin or per wref
+  double cgdo = 0;      // gate-drain overlap and fringe, F per fin or per wref
   double lref = 20e-9;  // length at which is and cox hold, m
+  double wref = 0;      // width at which is, cox, cgso and cgdo hold, m, 0 for a per-fin card
 };
 
 // The parameter names in card order, and access by name for the fitter and the card writer.
@@ -28,9 +30,14 @@ const std::vector<std::string>& parameter_names();
 double get(const Parameters& parameters, const std::string& name);
 void set(Parameters& parameters, const std::string& name, double value);
 
+// The size factor is nfin on a per-fin card and width/wref on a per-width card. Current and charges are those of
+// all multiplier devices together, which is what ngspice gives at the terminals for an instance with m.
 struct Instance {
   double length = 20e-9;  // m
   double nfin = 1;
+  double width = 0;       // m, total of all fingers
+  double fingers = 1;     // ng, accepted and not used, since width is the total
+  double multiplier = 1;  // m of the instance line
 };
 
 // Terminal voltages as the simulator sees them.

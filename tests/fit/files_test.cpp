@@ -103,6 +103,17 @@ TEST(ParameterFile, RoundTrip) {
   EXPECT_EQ(fit::read_parameter_file(scratch / "R_n.param").is, result.parameters.is);
 }
 
+TEST(ParameterFile, PerWidthCardRoundTrip) {
+  auto result = sample_result("nmos_rvt", 1);
+  result.parameters.lref = 1.3e-7;
+  result.parameters.wref = 1e-6;
+  const auto text = fit::parameter_text(result, "eracm fit");
+  EXPECT_NE(text.find("\nlref = 1.3e-07 m\nwref = 1e-06 m\n"), std::string::npos) << text;
+  const auto parsed = fit::parse_parameters(text, "R_n.param");
+  EXPECT_EQ(parsed.wref, 1e-6);
+  EXPECT_EQ(parsed.lref, 1.3e-7);
+}
+
 TEST(ParameterFile, OrderAndComments) {
   const auto text = fit::parameter_text(sample_result("pmos_rvt", -1), "eracm fit");
   std::size_t previous = 0;
@@ -117,7 +128,8 @@ TEST(ParameterFile, OrderAndComments) {
   EXPECT_NE(text.find("\nextracted_left_out = 0.15 V\n"), std::string::npos);
   EXPECT_NE(text.find("\nextracted_departure = 100 1.1 -\n"), std::string::npos);
   EXPECT_LT(text.find("# MODEL CORE"), text.find("\nis = "));
-  EXPECT_LT(text.find("\nlref = "), text.find("# EXTRACTED FROM BSIM-CMG"));
+  EXPECT_NE(text.find("\nlref = 2e-08 m\nwref = 0 m\n"), std::string::npos);
+  EXPECT_LT(text.find("\nwref = "), text.find("# EXTRACTED FROM BSIM-CMG"));
   EXPECT_NE(text.find("held-back points: worst 8.1 %"), std::string::npos);
   EXPECT_NE(text.find("msat fitted"), std::string::npos);
   EXPECT_NE(text.find("# parameters at a range limit: zeta, lambda\n"), std::string::npos);
@@ -150,6 +162,15 @@ TEST(ParameterFile, MissingOrRepeatedParameterFails) {
   }
   EXPECT_THROW(fit::parse_parameters(replaced(text, line, line + line), "R_n.param"), fit::FitError);
   EXPECT_THROW(fit::parse_parameters("", "R_n.param"), fit::FitError);
+
+  // a file written before the card had wref
+  try {
+    fit::parse_parameters(replaced(text, "wref = 0 m\n", ""), "R_n.param");
+    FAIL() << "a file without wref was read";
+  } catch (const fit::FitError& error) {
+    EXPECT_NE(std::string(error.what()).find("parameter wref is missing"), std::string::npos) << error.what();
+  }
+  EXPECT_THROW(fit::parse_parameters(replaced(text, "wref = 0 m\n", "wref = 0 -\n"), "R_n.param"), fit::FitError);
   EXPECT_THROW(fit::read_parameter_file(scratch / "nokit_n.param"), fit::FitError);
 }
 

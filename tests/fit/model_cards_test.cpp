@@ -15,7 +15,7 @@ const std::string one_card =
     ".model eracm_nmos_rvt eracm\n"
     "+ type=1 is=5.5e-07 n=1.02 vt0=0.34 cox=4.4e-17\n"
     "+ sigma=0.014 zeta=0.02 theta=0.15 lambda=0.076 msat=1.85\n"
-    "+ cgso=1.1e-17 cgdo=1.13e-17 lref=2e-08\n";
+    "+ cgso=1.1e-17 cgdo=1.13e-17 lref=2e-08 wref=0\n";
 
 // The committed library of each corner carries every parameter of every parameter file of that corner exactly.
 TEST(ModelCards, CommittedLibraryEqualsItsParameterFiles) {
@@ -39,6 +39,13 @@ TEST(ModelCards, OneCardReadsBack) {
   EXPECT_EQ(card.type, 1);
   EXPECT_DOUBLE_EQ(card.cgdo, 1.13e-17);
   EXPECT_DOUBLE_EQ(card.msat, 1.85);
+  EXPECT_EQ(card.wref, 0);
+
+  std::string per_width = one_card;
+  per_width.replace(per_width.find("lref=2e-08 wref=0"), 17, "lref=1.3e-07 wref=1e-06");
+  const auto width_card = fit::parse_model_cards(per_width, "one").at("eracm_nmos_rvt");
+  EXPECT_DOUBLE_EQ(width_card.lref, 1.3e-7);
+  EXPECT_DOUBLE_EQ(width_card.wref, 1e-6);
 }
 
 void expect_failure(const std::string& text, const std::string& fragment) {
@@ -58,6 +65,8 @@ TEST(ModelCards, GarbledOrIncompleteCardsFail) {
   };
   expect_failure("", "no model card");
   expect_failure(replaced("cgdo=1.13e-17 ", ""), "has no cgdo");
+  expect_failure(replaced(" wref=0", ""), "has no wref");
+  expect_failure(replaced("wref=0", "wref=0x"), "is not a number for wref");
   expect_failure(replaced("n=1.02", "n=1.02x"), "is not a number for n");
   expect_failure(replaced("n=1.02", "n=nan"), "is not a number for n");
   expect_failure(replaced("vt0=0.34", "vt0 0.34"), "is not NAME=VALUE");

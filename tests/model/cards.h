@@ -40,6 +40,41 @@ inline Parameters p_card() {
   return p;
 }
 
+// Per-width cards of a planar device, with is, cox, cgso and cgdo at wref = 1 um and lref = 130 nm.
+inline Parameters n_width_card() {
+  Parameters p = n_card();
+  p.is = 2.5e-6;
+  p.n = 1.25;
+  p.vt0 = 0.35;
+  p.cox = 1.9e-15;
+  p.sigma = 0.01;
+  p.zeta = 0.1;
+  p.theta = 0.2;
+  p.lambda = 0.08;
+  p.cgso = 3e-16;
+  p.cgdo = 3.1e-16;
+  p.lref = 130e-9;
+  p.wref = 1e-6;
+  return p;
+}
+
+inline Parameters p_width_card() {
+  Parameters p = p_card();
+  p.is = 0.8e-6;
+  p.n = 1.3;
+  p.vt0 = 0.33;
+  p.cox = 1.8e-15;
+  p.sigma = 0.012;
+  p.zeta = 0.05;
+  p.theta = 0.15;
+  p.lambda = 0.1;
+  p.cgso = 2.8e-16;
+  p.cgdo = 2.9e-16;
+  p.lref = 130e-9;
+  p.wref = 1e-6;
+  return p;
+}
+
 constexpr double rail = 0.7;  // V, body of the p-type card
 
 // Terminals from type-normalised voltages: the n-type body is at 0 V, the p-type body at the rail.

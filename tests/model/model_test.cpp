@@ -11,7 +11,9 @@ namespace eracm::model {
 namespace {
 
 using testing::n_card;
+using testing::n_width_card;
 using testing::p_card;
+using testing::p_width_card;
 using testing::terminals_of;
 
 std::vector<double> grid(double first, double last, double step) {
@@ -269,6 +271,117 @@ TEST(Model, CurrentScalesWithFinsOverLengthAndChargeWithFinsTimesLength) {
   EXPECT_NEAR(scaled.qg / reference.qg, 4 * 30.0 / 20.0, 1e-12);
 }
 
+// CARD GEOMETRY
+TEST(Model, PerWidthCardAtPinchOffAgainstAHandCalculation) {
+  // Deep saturation at x_s = 0 gives I_D = 3 I_S (w/wref)(lref/l) m, and x_s = x_d = 0 gives
+  // Q_I = -C_ox (w/wref)(l/lref) m n phi_t with overlap cgso (w/wref) m (V_G - V_S) on each side.
+  Instance instance{260e-9, 5, 740e-9, 2, 2};
+  double size = 0.74 * 2;
+  double phit = thermal_voltage(25);
+  for (Parameters card : {n_width_card(), p_width_card()}) {
+    Parameters long_channel = card;
+    long_channel.zeta = 0;
+    long_channel.sigma = 0;
+    long_channel.theta = 0;
+    long_channel.lambda = 0;
+    double vs = 0.1;
+    double vg = card.vt0 + card.n * vs;
+    State saturated = evaluate(long_channel, instance, terminals_of(card, 0.95, vg, vs));
+    EXPECT_NEAR(card.type * saturated.id / (3 * card.is * size * 130.0 / 260.0), 1, 1e-9) << "type " << card.type;
+
+    vs = 0.15;
+    vg = card.vt0 + (card.n - 2 * card.sigma) * vs;
+    State balanced = evaluate(card, instance, terminals_of(card, vs, vg, vs));
+    double inversion = -card.cox * size * 260.0 / 130.0 * card.n * phit;
+    double overlap_source = card.cgso * size * (vg - vs);
+    double overlap_drain = card.cgdo * size * (vg - vs);
+    EXPECT_NEAR(balanced.qi / inversion, 1, 1e-12) << "type " << card.type;
+    EXPECT_NEAR(card.type * balanced.qs / (inversion / 2 - overlap_source), 1, 1e-12) << "type " << card.type;
+    EXPECT_NEAR(card.type * balanced.qd / (inversion / 2 - overlap_drain), 1, 1e-12) << "type " << card.type;
+    EXPECT_NEAR(card.type * balanced.qb / (-(card.n - 1) / card.n * inversion), 1, 1e-12) << "type " << card.type;
+  }
+}
+
+TEST(Model, DoublingTheWidthDoublesCurrentAndEveryCharge) {
+  for (const Parameters& card : {n_width_card(), p_width_card()}) {
+    for (double vd : {0.05, 0.7}) {
+      Terminals bias = terminals_of(card, vd, 0.6, 0.02);
+      Instance single{130e-9, 1, 740e-9};
+      Instance doubled = single;
+      doubled.width = 2 * single.width;
+      State one = evaluate(card, single, bias);
+      State two = evaluate(card, doubled, bias);
+      EXPECT_NE(one.id, 0);
+      EXPECT_DOUBLE_EQ(two.id, 2 * one.id) << "type " << card.type << " vd " << vd;
+      EXPECT_DOUBLE_EQ(two.qg, 2 * one.qg) << "type " << card.type << " vd " << vd;
+      EXPECT_DOUBLE_EQ(two.qd, 2 * one.qd) << "type " << card.type << " vd " << vd;
+      EXPECT_DOUBLE_EQ(two.qs, 2 * one.qs) << "type " << card.type << " vd " << vd;
+      EXPECT_DOUBLE_EQ(two.qb, 2 * one.qb) << "type " << card.type << " vd " << vd;
+      EXPECT_DOUBLE_EQ(two.qi, 2 * one.qi) << "type " << card.type << " vd " << vd;
+      EXPECT_DOUBLE_EQ(capacitances(card, doubled, bias).cgg, 2 * capacitances(card, single, bias).cgg);
+
+      // two devices in parallel are the same as one of twice the width
+      Instance parallel = single;
+      parallel.multiplier = 2;
+      State pair = evaluate(card, parallel, bias);
+      EXPECT_DOUBLE_EQ(pair.id, two.id);
+      EXPECT_DOUBLE_EQ(pair.qg, two.qg);
+      EXPECT_DOUBLE_EQ(pair.qd, two.qd);
+    }
+  }
+}
+
+TEST(Model, PerWidthCardAtWrefEqualsThePerFinCardAtOneFin) {
+  for (const Parameters& card : {n_width_card(), p_width_card()}) {
+    Parameters per_fin = card;
+    per_fin.wref = 0;
+    Terminals bias = terminals_of(card, 0.4, 0.6, 0.05);
+    State width = evaluate(card, {130e-9, 4, 1e-6}, bias);
+    State fin = evaluate(per_fin, {130e-9, 1}, bias);
+    EXPECT_EQ(width.id, fin.id);
+    EXPECT_EQ(width.qg, fin.qg);
+    EXPECT_EQ(width.qd, fin.qd);
+    EXPECT_EQ(width.qs, fin.qs);
+  }
+}
+
+TEST(Model, WidthIgnoredPerFinAndFinsIgnoredPerWidth) {
+  Terminals bias{0.4, 0.6, 0.05, 0};
+  State fins = evaluate(n_card(), {22e-9, 2}, bias);
+  State fins_with_width = evaluate(n_card(), {22e-9, 2, 5e-6}, bias);
+  EXPECT_EQ(fins_with_width.id, fins.id);
+  EXPECT_EQ(fins_with_width.qg, fins.qg);
+  EXPECT_EQ(fins_with_width.qd, fins.qd);
+  EXPECT_EQ(fins_with_width.qs, fins.qs);
+
+  State width = evaluate(n_width_card(), {130e-9, 1, 740e-9}, bias);
+  State width_with_fins = evaluate(n_width_card(), {130e-9, 7, 740e-9}, bias);
+  EXPECT_EQ(width_with_fins.id, width.id);
+  EXPECT_EQ(width_with_fins.qg, width.qg);
+  EXPECT_EQ(width_with_fins.qd, width.qd);
+  EXPECT_EQ(width_with_fins.qs, width.qs);
+
+  // ng only names how the total width is drawn
+  State fingers = evaluate(n_width_card(), {130e-9, 1, 740e-9, 4}, bias);
+  EXPECT_EQ(fingers.id, width.id);
+  EXPECT_EQ(fingers.qg, width.qg);
+}
+
+TEST(Model, PerWidthCardWithoutWidthThrows) {
+  Terminals bias{0.4, 0.6, 0.05, 0};
+  for (double width : {0.0, -1e-30}) {
+    try {
+      evaluate(n_width_card(), {130e-9, 1, width}, bias);
+      ADD_FAILURE() << "a per-width card at width " << width << " was evaluated";
+    } catch (const std::runtime_error& error) {
+      EXPECT_NE(std::string(error.what()).find("width"), std::string::npos) << error.what();
+    }
+  }
+  EXPECT_THROW(evaluate(n_width_card(), {}, bias), std::runtime_error);
+  EXPECT_THROW(capacitances(p_width_card(), {}, bias), std::runtime_error);
+  EXPECT_NO_THROW(evaluate(n_width_card(), {130e-9, 1, 1e-12}, bias));
+}
+
 TEST(Model, ThermalVoltageAtRoomTemperature) {
   EXPECT_NEAR(thermal_voltage(25), 298.15 * 1.3806488e-23 / 1.602176565e-19, 1e-17);
   EXPECT_NEAR(thermal_voltage(25), 0.0256926, 1e-7);
@@ -278,8 +391,10 @@ TEST(Model, ThermalVoltageAtRoomTemperature) {
 TEST(Model, EveryParameterNameReadsAndWrites) {
   Parameters card = n_card();
   const auto& names = parameter_names();
-  ASSERT_EQ(names.size(), 13u);
+  ASSERT_EQ(names.size(), 14u);
   EXPECT_EQ(names.front(), "type");
+  EXPECT_EQ(names[12], "lref");
+  EXPECT_EQ(names[13], "wref");
   for (const auto& name : names) {
     if (name == "type") continue;
     double value = get(card, name);
@@ -335,6 +450,22 @@ TEST(Model, ParametersJustPastTheirLimitsThrow) {
   EXPECT_THROW(evaluate(n_card(), {0, 1}, bias), std::runtime_error);
   EXPECT_THROW(evaluate(n_card(), {20e-9, 0}, bias), std::runtime_error);
   EXPECT_THROW(capacitances(n_card(), {20e-9, 0}, bias), std::runtime_error);
+  EXPECT_NO_THROW(evaluate(with("wref", 0), instance, bias));
+  EXPECT_THROW(evaluate(with("wref", -1e-30), instance, bias), std::runtime_error);
+  EXPECT_THROW(evaluate(with("wref", std::nan("")), instance, bias), std::runtime_error);
+
+  // instance geometry of both card kinds
+  EXPECT_NO_THROW(evaluate(n_card(), {20e-9, 1, 0}, bias));
+  EXPECT_THROW(evaluate(n_card(), {20e-9, 1, -1e-30}, bias), std::runtime_error);
+  EXPECT_THROW(evaluate(n_card(), {20e-9, 1, INFINITY}, bias), std::runtime_error);
+  EXPECT_NO_THROW(evaluate(n_width_card(), {130e-9, 1, 1e-6, 1}, bias));
+  EXPECT_THROW(evaluate(n_width_card(), {130e-9, 1, 1e-6, 1 - 1e-12}, bias), std::runtime_error);
+  EXPECT_THROW(evaluate(n_width_card(), {130e-9, 1, 1e-6, std::nan("")}, bias), std::runtime_error);
+  EXPECT_NO_THROW(evaluate(n_width_card(), {130e-9, 1, 1e-6, 1, 1e-12}, bias));
+  EXPECT_THROW(evaluate(n_width_card(), {130e-9, 1, 1e-6, 1, 0}, bias), std::runtime_error);
+  EXPECT_THROW(evaluate(n_card(), {20e-9, 1, 0, 1, -1}, bias), std::runtime_error);
+  EXPECT_THROW(capacitances(n_card(), {20e-9, 1, 0, 1, 0}, bias), std::runtime_error);
+
   Parameters wrong_type = n_card();
   wrong_type.type = 0;
   EXPECT_THROW(evaluate(wrong_type, instance, bias), std::runtime_error);

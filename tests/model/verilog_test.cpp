@@ -23,7 +23,9 @@ namespace {
 
 namespace fs = std::filesystem;
 using testing::n_card;
+using testing::n_width_card;
 using testing::p_card;
+using testing::p_width_card;
 using testing::terminals_of;
 
 const fs::path source_dir = ERACM_SOURCE_DIR;
@@ -128,7 +130,9 @@ std::string card_line(const std::string& name, const Parameters& card) {
   return line + "\n";
 }
 
+// The op values of the device, and the current of each drain source beside them.
 const std::vector<std::string> quantities = {"ids", "qg", "qd", "qs", "qb"};
+const std::size_t printed_per_point = quantities.size() + 1;
 
 std::string comparison_deck(const std::vector<Parameters>& cards, const std::vector<Point>& points, int digits = 15) {
   std::ostringstream deck;
@@ -138,7 +142,9 @@ std::string comparison_deck(const std::vector<Parameters>& cards, const std::vec
     const Point& point = points[index];
     std::string k = std::to_string(index + 1);
     deck << "N" << k << " d" << k << " g" << k << " s" << k << " b" << k << " card" << point.card
-         << " l=" << number(point.instance.length) << " nfin=" << number(point.instance.nfin) << "\n";
+         << " l=" << number(point.instance.length) << " nfin=" << number(point.instance.nfin)
+         << " w=" << number(point.instance.width) << " ng=" << number(point.instance.fingers)
+         << " m=" << number(point.instance.multiplier) << "\n";
     deck << "vd" << k << " d" << k << " 0 " << number(point.terminals.vd) << "\n";
     deck << "vg" << k << " g" << k << " 0 " << number(point.terminals.vg) << "\n";
     deck << "vs" << k << " s" << k << " 0 " << number(point.terminals.vs) << "\n";
@@ -148,12 +154,13 @@ std::string comparison_deck(const std::vector<Parameters>& cards, const std::vec
   for (std::size_t index = 0; index < points.size(); ++index) {
     deck << "save";
     for (const auto& quantity : quantities) deck << " @n" << index + 1 << "[" << quantity << "]";
-    deck << "\n";
+    deck << " i(vd" << index + 1 << ")\n";
   }
   deck << "op\nset numdgt=" << digits << "\n";
   for (std::size_t index = 0; index < points.size(); ++index) {
     deck << "print";
     for (const auto& quantity : quantities) deck << " @n" << index + 1 << "[" << quantity << "]";
+    deck << " i(vd" << index + 1 << ")";
     deck << (index == 0 ? " > op.txt\n" : " >> op.txt\n");
   }
   deck << ".endc\n.end\n";
@@ -222,7 +229,7 @@ TEST(VerilogA, CompiledModelMatchesCppAt200BiasPoints) {
   ASSERT_EQ(status, 0) << read_text(folder / "ngspice.log");
   ASSERT_TRUE(fs::exists(folder / "op.txt")) << read_text(folder / "ngspice.log");
   auto printed = parse_print(read_text(folder / "op.txt"), "op.txt");
-  ASSERT_EQ(printed.size(), points.size() * quantities.size());
+  ASSERT_EQ(printed.size(), points.size() * printed_per_point);
 
   int forward = 0, reverse = 0, zero = 0, weak = 0, strong = 0, p_type = 0;
   double worst = 0;
@@ -286,7 +293,7 @@ TEST(VerilogA, ExchangingSourceAndDrainFlipsCurrentExactly) {
   write_text(folder / "exchange.cir", comparison_deck(cards, points, 17));
   ASSERT_EQ(run_in(folder, "ngspice -b exchange.cir", "ngspice.log"), 0) << read_text(folder / "ngspice.log");
   auto printed = parse_print(read_text(folder / "op.txt"), "op.txt");
-  ASSERT_EQ(printed.size(), points.size() * quantities.size());
+  ASSERT_EQ(printed.size(), points.size() * printed_per_point);
   int nonzero = 0;
   for (std::size_t index = 0; index < points.size(); index += 2) {
     double current = printed.at("@n" + std::to_string(index + 1) + "[ids]");
@@ -295,6 +302,170 @@ TEST(VerilogA, ExchangingSourceAndDrainFlipsCurrentExactly) {
     if (current != 0) ++nonzero;
   }
   EXPECT_GE(nonzero, 15);
+}
+
+// CARD GEOMETRY
+// ngspice applies m itself. The op values (@n1[ids], @n1[qg] and the rest) are those of one device, while the
+// current of the drain source and the AC current of the gate source carry m. The C++ copy gives these terminal
+// figures, so its current is compared with -i(vd) and its charges with m times the op values.
+TEST(VerilogA, MultiplierScalesTheTerminalsAndNotTheOpValues) {
+  fs::path osdi = binary_dir / "eracm.osdi";
+  ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
+  const Parameters card = n_width_card();
+  const double frequency = 1e9;
+
+  // the instance lines as the kit's netlists write them, less the junction areas and perimeters
+  std::ostringstream deck;
+  deck << "eracm instance multiplier\n" << card_line("card0", card);
+  for (int k : {1, 2}) {
+    deck << "N" << k << " d" << k << " g" << k << " 0 0 card0 w=740.00n l=130.00n ng=1 m=" << k << "\n";
+    deck << "vd" << k << " d" << k << " 0 0.5\n";
+    deck << "vg" << k << " g" << k << " 0 dc 0.6 ac 1\n";
+  }
+  deck << ".options temp=25\n.control\n"
+       << "save @n1[ids] @n1[qg] @n2[ids] @n2[qg] i(vd1) i(vd2) i(vg1) i(vg2)\n"
+       << "op\nset numdgt=15\n"
+       << "print @n1[ids] @n1[qg] @n2[ids] @n2[qg] i(vd1) i(vd2) > op.txt\n"
+       << "ac lin 1 " << number(frequency) << " " << number(frequency) << "\n"
+       << "print imag(i(vg1)) imag(i(vg2)) > ac.txt\n"
+       << ".endc\n.end\n";
+
+  fs::path folder = fresh_folder("multiplier");
+  write_spiceinit(folder, osdi);
+  write_text(folder / "multiplier.cir", deck.str());
+  ASSERT_EQ(run_in(folder, "ngspice -b multiplier.cir", "ngspice.log"), 0) << read_text(folder / "ngspice.log");
+  auto op = parse_print(read_text(folder / "op.txt"), "op.txt");
+  auto ac = parse_print(read_text(folder / "ac.txt"), "ac.txt");
+  ASSERT_EQ(op.size(), 6u);
+  ASSERT_EQ(ac.size(), 2u);
+
+  EXPECT_EQ(op.at("@n2[ids]"), op.at("@n1[ids]"));
+  EXPECT_EQ(op.at("@n2[qg]"), op.at("@n1[qg]"));
+  EXPECT_NEAR(op.at("i(vd2)") / op.at("i(vd1)"), 2, 1e-12);
+  EXPECT_NEAR(ac.at("imag(i(vg2))") / ac.at("imag(i(vg1))"), 2, 1e-12);
+
+  Terminals bias{0.5, 0.6, 0, 0};
+  Instance pair{130e-9, 1, 740e-9, 1, 2};
+  State state = evaluate(card, pair, bias);
+  double cgg = capacitances(card, pair, bias).cgg;
+  double terminal_cgg = -ac.at("imag(i(vg2))") / (2 * std::acos(-1.0) * frequency);
+  std::printf("m = 2: @n2[ids] %.15g A, -i(vd2) %.15g A, C++ %.15g A\n", op.at("@n2[ids]"), -op.at("i(vd2)"),
+              state.id);
+  std::printf("m = 2: @n2[qg] %.15g C, C++ %.15g C; cgg from the AC gate current %.15g F, C++ %.15g F\n",
+              op.at("@n2[qg]"), state.qg, terminal_cgg, cgg);
+  EXPECT_NEAR(state.id / -op.at("i(vd2)"), 1, 1e-9);
+  EXPECT_NEAR(state.qg / (2 * op.at("@n2[qg]")), 1, 1e-9);
+  EXPECT_NEAR(cgg / terminal_cgg, 1, 1e-9);
+}
+
+// Per-width cards at widths other than wref, with ng = 2, m = 2 and an nfin of 3 that the cards must not use.
+TEST(VerilogA, PerWidthCardsMatchCppWithTwoFingersAndTwoDevices) {
+  fs::path osdi = binary_dir / "eracm.osdi";
+  ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
+  std::vector<Parameters> cards = {n_width_card(), p_width_card()};
+  std::vector<Point> points = bias_points(cards, 80);
+
+  // The drawn gate voltages reach i = 100 only a few times on these cards, so strong inversion is added.
+  for (int card = 0; card < 2; ++card) {
+    for (auto [vd, vs] : {std::pair{0.7, 0.0}, {0.05, 0.0}, {0.0, 0.7}, {0.0, 0.05}}) {
+      Point point;
+      point.card = card;
+      point.terminals = terminals_of(cards[card], vd, 0.85, vs);
+      points.push_back(point);
+    }
+  }
+  const double lengths[] = {130e-9, 260e-9, 390e-9};
+  const double widths[] = {740e-9, 2.2e-6, 0.5e-6};
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    points[index].instance = {lengths[index % 3], 3, widths[(index / 3) % 3], 2, 2};
+  }
+
+  fs::path folder = fresh_folder("per_width");
+  write_spiceinit(folder, osdi);
+  write_text(folder / "per_width.cir", comparison_deck(cards, points));
+  ASSERT_EQ(run_in(folder, "ngspice -b per_width.cir", "ngspice.log"), 0) << read_text(folder / "ngspice.log");
+  auto printed = parse_print(read_text(folder / "op.txt"), "op.txt");
+  ASSERT_EQ(printed.size(), points.size() * printed_per_point);
+
+  int forward = 0, reverse = 0, strong = 0, p_type = 0;
+  double worst = 0;
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    const Point& point = points[index];
+    const Parameters& card = cards[point.card];
+    State state = evaluate(card, point.instance, point.terminals);
+    std::string k = std::to_string(index + 1);
+    double multiplier = point.instance.multiplier;
+    std::vector<std::pair<std::string, double>> pairs = {
+        {"-i(vd" + k + ")", -printed.at("i(vd" + k + ")")},
+        {"m @n" + k + "[ids]", multiplier * printed.at("@n" + k + "[ids]")},
+        {"m @n" + k + "[qg]", multiplier * printed.at("@n" + k + "[qg]")},
+        {"m @n" + k + "[qd]", multiplier * printed.at("@n" + k + "[qd]")},
+        {"m @n" + k + "[qs]", multiplier * printed.at("@n" + k + "[qs]")},
+        {"m @n" + k + "[qb]", multiplier * printed.at("@n" + k + "[qb]")}};
+    double expected[] = {state.id, state.id, state.qg, state.qd, state.qs, state.qb};
+    for (std::size_t column = 0; column < pairs.size(); ++column) {
+      double floor = column < 2 ? 1e-21 : 1e-30;
+      double difference = std::fabs(pairs[column].second - expected[column]);
+      double scale = std::fmax(std::fabs(pairs[column].second), std::fabs(expected[column]));
+      EXPECT_LE(difference, 1e-9 * scale + floor)
+          << pairs[column].first << " ngspice " << pairs[column].second << " C++ " << expected[column];
+      if (scale > 0) worst = std::fmax(worst, difference / scale);
+    }
+
+    double vs = card.type * (point.terminals.vs - point.terminals.vb);
+    double vd = card.type * (point.terminals.vd - point.terminals.vb);
+    if (vs < vd) ++forward;
+    if (vs > vd) ++reverse;
+    if (std::max(state.forward, state.reverse) > 100) ++strong;
+    if (card.type == -1) ++p_type;
+  }
+  std::printf("per-width cards: worst relative difference %.3g; %d forward, %d reverse, %d above i = 100\n", worst,
+              forward, reverse, strong);
+  EXPECT_GE(forward, 20);
+  EXPECT_GE(reverse, 20);
+  EXPECT_GE(strong, 8);
+  EXPECT_EQ(p_type, 44);
+}
+
+// Each deck holds a per-width card without w, or one value just past a range of the new parameters, and ngspice
+// must stop with the reason in its log. The last deck sits on the limits and must run.
+TEST(VerilogA, PerWidthCardWithoutWidthOrPastALimitStopsTheRun) {
+  fs::path osdi = binary_dir / "eracm.osdi";
+  ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
+  Parameters negative_wref = n_card();
+  negative_wref.wref = -1e-30;
+  struct Case {
+    std::string name;
+    Parameters card;
+    std::string instance;
+    std::string says;
+  };
+  const std::vector<Case> cases = {
+      {"no_width", n_width_card(), "l=130n", "needs the instance width w"},
+      {"zero_width", p_width_card(), "l=130n w=0", "needs the instance width w"},
+      {"wref", negative_wref, "l=20n nfin=2", "Parameter wref is out of bounds"},
+      {"w", n_card(), "l=20n nfin=2 w=-1e-30", "Parameter w is out of bounds"},
+      {"ng", n_width_card(), "l=130n w=740n ng=0.999999999999", "Parameter ng is out of bounds"},
+      {"limits", n_card(), "l=20n nfin=2 w=0 ng=1", ""},
+  };
+  for (const Case& test : cases) {
+    fs::path folder = fresh_folder("limit_" + test.name);
+    write_spiceinit(folder, osdi);
+    write_text(folder / "limit.cir", "eracm limit " + test.name + "\n" + card_line("card0", test.card) +
+                                         "N1 d g 0 0 card0 " + test.instance +
+                                         "\nvd d 0 0.5\nvg g 0 0.6\n.control\nop\nprint @n1[ids] > op.txt\n"
+                                         ".endc\n.end\n");
+    int status = run_in(folder, "ngspice -b limit.cir", "ngspice.log");
+    std::string log = read_text(folder / "ngspice.log");
+    if (test.says.empty()) {
+      EXPECT_EQ(status, 0) << test.name << "\n" << log;
+      auto printed = parse_print(read_text(folder / "op.txt"), "op.txt");
+      EXPECT_GT(printed.at("@n1[ids]"), 0) << test.name;
+    } else {
+      EXPECT_NE(status, 0) << test.name << "\n" << log;
+      EXPECT_NE(log.find(test.says), std::string::npos) << test.name << "\n" << log;
+    }
+  }
 }
 
 // FLIPPED LOG TERM
@@ -324,7 +495,7 @@ TEST(VerilogA, FlippedLogTermStaysFiniteThroughTheBracket) {
   write_text(folder / "flipped.cir", comparison_deck(cards, points));
   ASSERT_EQ(run_in(folder, "ngspice -b flipped.cir", "ngspice.log"), 0) << read_text(folder / "ngspice.log");
   auto printed = parse_print(read_text(folder / "op.txt"), "op.txt");
-  ASSERT_EQ(printed.size(), points.size() * quantities.size());
+  ASSERT_EQ(printed.size(), points.size() * printed_per_point);
   for (const auto& [name, value] : printed) EXPECT_TRUE(std::isfinite(value)) << name;
 
   double on = evaluate(n_card(), {}, points[1].terminals).id;

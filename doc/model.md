@@ -4,7 +4,7 @@ The eracm device model is the current-based MOS model of "A Current-Based Model 
 
 ## Model as implemented
 
-All voltages are taken against the body and normalised by the type: v = type·(V − V_B). For the p-type card with its body at the rail this is the mirror V → V_DD − V, and the terminal current and charges are multiplied by the type again on the way out. The per-fin card values hold at length `lref` and are scaled by the instance as I_S = is·nfin·lref/l and C_ox = cox·nfin·l/lref. The thermal voltage φ_t is kT/q at the simulator temperature (`$vt` in Verilog-A). The C++ copy uses the constants that OpenVAF uses for `$vt` (k = 1.3806488e-23 J/K, q = 1.602176565e-19 C), so that both copies see the same φ_t.
+All voltages are taken against the body and normalised by the type: v = type·(V − V_B). For the p-type card with its body at the rail this is the mirror V → V_DD − V, and the terminal current and charges are multiplied by the type again on the way out. The card values hold at length `lref` and are scaled by the instance as I_S = is·s·lref/l and C_ox = cox·s·l/lref, where the size factor s is nfin on a per-fin card and w/wref on a per-width card (see Card geometry below). The thermal voltage φ_t is kT/q at the simulator temperature (`$vt` in Verilog-A). The C++ copy uses the constants that OpenVAF uses for `$vt` (k = 1.3806488e-23 J/K, q = 1.602176565e-19 C), so that both copies see the same φ_t.
 
 The pinch-off voltage carries a DIBL term, V_P = (v_g − vt0 + sigma·(v_d + v_s))/n. Each channel end has x = (V_P − v)/φ_t and a normalised charge q = √(1 + i) − 1, where i is the forward or reverse level. With i_P = 3 in eq. (6) of the paper, x = q − 1 + ln q, so q solves q + ln q = z with z = x + 1. The solver never forms e^z for z > 1. It starts from q = z − ln z for z > 1 and from q = e^z otherwise (z floored at −600 to stay clear of underflow), then takes exactly six Halley steps. Each step is kept inside (q/10, 10q), and a step that is not a number falls to the lower edge, so q stays finite and positive for every finite x, also when the equation has no root. The level is i = q·(q + 2), and the reverse direction forms q = i/(1 + √(1 + i)).
 
@@ -22,26 +22,45 @@ The current is
 
 where sign is +1 forward and −1 reverse. Exchanging source and drain flips the sign of I_D exactly.
 
-The charges are those of Table I with A = 1 + q_s' and B = 1 + q_d', where q_hi and q_lo_eff are put back on their own sides. Q_I, Q_S and Q_D = Q_I − Q_S are evaluated as polynomials in q_s' and q_d', which is the same function with the −1 and −1/2 of the table cancelled algebraically, so weak-inversion charges keep full precision. Q_D is the Q_S polynomial with the sides exchanged, so Q_S + Q_D = Q_I is checked rather than built in. The body charge is Q_B = −((n − 1)/n)·Q_I and the gate charge Q_G = −(Q_I + Q_B) = −Q_I/n. Overlap and fringe add cgso·nfin·(v_g − v_s) and cgdo·nfin·(v_g − v_d) to Q_G and take them from Q_S and Q_D. The Verilog-A module contributes I(d,s) = type·I_D and the terminal charges through ddt() on the branches (g,b), (d,b) and (s,b), so the four charges sum to zero.
+The charges are those of Table I with A = 1 + q_s' and B = 1 + q_d', where q_hi and q_lo_eff are put back on their own sides. Q_I, Q_S and Q_D = Q_I − Q_S are evaluated as polynomials in q_s' and q_d', which is the same function with the −1 and −1/2 of the table cancelled algebraically, so weak-inversion charges keep full precision. Q_D is the Q_S polynomial with the sides exchanged, so Q_S + Q_D = Q_I is checked rather than built in. The body charge is Q_B = −((n − 1)/n)·Q_I and the gate charge Q_G = −(Q_I + Q_B) = −Q_I/n. Overlap and fringe add cgso·s·(v_g − v_s) and cgdo·s·(v_g − v_d) to Q_G and take them from Q_S and Q_D. The Verilog-A module contributes I(d,s) = type·I_D and the terminal charges through ddt() on the branches (g,b), (d,b) and (s,b), so the four charges sum to zero.
 
 ### Parameters
 
 | Name | Unit | Meaning | Range |
 | --- | --- | --- | --- |
 | `type` | | +1 n-type, −1 p-type | ±1 |
-| `is` | A | normalisation current I_S per fin at `lref` | ≥ 0 |
+| `is` | A | normalisation current I_S per fin, or per `wref` of width, at `lref` | ≥ 0 |
 | `n` | | slope factor | > 0 |
 | `vt0` | V | threshold voltage of V_P(V_G) | |
-| `cox` | F | gate oxide capacitance C_ox per fin at `lref` | ≥ 0 |
+| `cox` | F | gate oxide capacitance C_ox per fin, or per `wref` of width, at `lref` | ≥ 0 |
 | `sigma` | V/V | drain-induced barrier lowering | |
 | `zeta` | | velocity saturation | ≥ 0 |
 | `theta` | | mobility reduction | ≥ 0 |
 | `lambda` | 1/V | channel-length modulation beyond vdsat | ≥ 0 |
 | `msat` | | order of the smooth saturation limit | ≥ 1 |
-| `cgso`, `cgdo` | F | gate-source and gate-drain overlap and fringe capacitance per fin | |
+| `cgso`, `cgdo` | F | gate-source and gate-drain overlap and fringe capacitance per fin, or per `wref` of width | |
 | `lref` | m | length at which `is` and `cox` hold | > 0 |
+| `wref` | m | width at which `is`, `cox`, `cgso` and `cgdo` hold, 0 for a per-fin card | ≥ 0 |
 
-The instance parameters are `l` (m, default 20 nm) and `nfin` (default 1). The C++ `evaluate` and `capacitances` throw on a value outside these ranges, on a value that is not finite, and `get` and `set` throw on a name that is not in the table. A card in ngspice reads `.model eracm_nmos_rvt eracm type=1 is=…`, and an instance `N1 d g s b eracm_nmos_rvt l=20n nfin=3`.
+The instance parameters are given under Card geometry. The C++ `evaluate` and `capacitances` throw on a value outside these ranges, on a value that is not finite, and `get` and `set` throw on a name that is not in the table. A card in ngspice reads `.model eracm_nmos_rvt eracm type=1 is=…`, and an instance `N1 d g s b eracm_nmos_rvt l=20n nfin=3`.
+
+### Card geometry
+
+The ASAP7 cards are per fin, the cards of the SG13G2 planar devices are per width, and the same model serves both. A card with `wref` = 0 is a per-fin card, and its size factor is s = nfin. A card with `wref` > 0 is a per-width card, whose `is`, `cox`, `cgso` and `cgdo` hold at width `wref` and length `lref`, and its size factor is s = w/wref. Each kind of card ignores the other's size parameter, which is still range-checked.
+
+| Instance parameter | C++ `Instance` | Unit | Default | Range | Used by |
+| --- | --- | --- | --- | --- | --- |
+| `l` | `length` | m | 20 nm | > 0 | every card |
+| `nfin` | `nfin` | | 1 | > 0 | per-fin cards |
+| `w` | `width` | m | 0 | ≥ 0, and > 0 on a per-width card | per-width cards |
+| `ng` | `fingers` | | 1 | ≥ 1 | no equation |
+| `m` | `multiplier` | | 1 | > 0 in the C++ copy | ngspice, and the C++ copy |
+
+The kit's netlists give instance lines such as `XN0 net1 A1 net2 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=… as=… pd=… ps=… m=1`. Here `w` is the total width of all fingers, so `ng` is accepted only so that such a line loads, and it enters no equation. The model declares no `ad`, `as`, `pd` or `ps`, and ngspice stops on an instance line that gives them (`unknown parameter (ad)`), so they must be dropped or taken up by a subcircuit before the line reaches the model.
+
+ngspice applies the instance multiplier `m` itself through OpenVAF's `$mfactor` (`show` on an instance lists `_mfactor` and `m`), so the Verilog-A does not multiply by `m`. The operating-point values are those of one device, while the current of a source at a terminal and the AC current of the charges carry `m`. The C++ copy multiplies the current, every charge and the capacitances by `multiplier`, so it gives the terminal figures. In `VerilogA.MultiplierScalesTheTerminalsAndNotTheOpValues` (per-width n-type test card, w = 740 nm, l = 130 nm, V_D = 0.5 V, V_G = 0.6 V, m = 2), ngspice gave `@n2[ids]` = 3.7115e-05 A and −i(vd2) = 7.4230e-05 A, and the C++ copy 7.4230e-05 A. ngspice also accepts m = 0 and a negative `m`, which the C++ copy refuses.
+
+A per-width card without `w`, or with w = 0, is an error. The C++ copy throws a `std::runtime_error` that names the width. In the Verilog-A a `from` range cannot depend on `wref`, so the module calls `$fatal` for that case. The condition depends on parameters only, so OpenVAF evaluates it when ngspice sets up the instance, and ngspice prints the message, aborts the analysis and exits with status 1.
 
 ### Operating-point values
 
@@ -188,8 +207,15 @@ The unit tests are in `tests/model/` and run as `test_model`. Every invariant te
 | Inversion range | x from −40 to 1000 in steps of 0.01, and x out to ±1e300 | q finite, positive and rising, residual within 1e-13 |
 | C_gs smoothness | V_S = 0, V_G from 0 to 0.7 V in 1 mV steps, V_D = 0.7, 0.2, 0.1 and 0.05 V, both types | no second difference past the bound, worst 0.48 of it |
 | Hard hold, negative control | the same sweep with q_lo held at q_dsat by a max, in the test only | step found at V_D = 0.1 and 0.05 V, 37 to 94 times the bound, within 2 mV of the release |
+| Per-width pinch-off | w = 740 nm, wref = 1 µm, l = 260 nm, lref = 130 nm, ng = 2, m = 2, every term on, both types | I_D = 3·I_S·(w/wref)·(lref/l)·m to 1e-9 with zeta = sigma = theta = lambda = 0, and Q_I, Q_S, Q_D and Q_B with overlap to 1e-12 |
+| Width doubling | per-width cards at V_D = 0.05 and 0.7 V, both types | I_D, the four terminal charges, Q_I and C_gg double to 4 ulp, and m = 2 gives the same as twice the width |
+| Size of each kind | per-fin card with w = 5 µm, per-width card with nfin = 7 or ng = 4, per-width card at w = wref against the same card with wref = 0 at nfin = 1 | results equal exactly |
+| Missing width, C++ | per-width card at w = 0, at w = −1e-30 and with the default instance | throws, naming the width |
 | OpenVAF | compile `va/eracm.va` | no warning |
 | C++ against Verilog-A | one ngspice op of 200 devices (fixed seed, four cards, 90 forward, 90 reverse, 20 at V_DS = 0, 100 p-type) | I_D and four charges agree to 1e-9 relative, worst 3.8e-14 |
+| m in ngspice | one per-width device at m = 1 and at m = 2, op and AC at 1 GHz | op values equal, −i(vd) and the AC gate current double, and the C++ copy at multiplier 2 equals −i(vd2) and the C_gg of the AC gate current to 1e-9 |
+| Per-width against Verilog-A | one ngspice op of 88 devices (80 fixed-seed, 8 added in strong inversion), both types, w = 0.5, 0.74 and 2.2 µm, l = 130, 260 and 390 nm, nfin = 3, ng = 2, m = 2 | I_D against −i(vd) and m·ids, charges against m times the op values, to 1e-9, worst 6.6e-14 |
+| Stopped runs | per-width card without w and at w = 0, wref = −1e-30, w = −1e-30 on a per-fin card, ng = 1 − 1e-12 | ngspice exits with a nonzero status and the reason in its log, while a deck at wref = 0, w = 0 and ng = 1 runs |
 | Exchange in ngspice | 20 fixed-seed bias points and their exchanged copies, both types, printed with 17 digits | I_D flips sign exactly in every pair |
 | Flipped log term | a copy of the Verilog-A with q − ln q in the inversion, compiled and run at three biases | ngspice finishes and every value is finite |
 
