@@ -613,7 +613,7 @@ int check_pending(const Arguments& arguments) {
   std::cout << "Open items in " << arguments.positional.front() << ": " << rows.size() << "\n";
   int accuracy = 0;
   for (const auto& row : rows) {
-    const bool gate = report::names_accuracy_check(row, "eracm");
+    const bool gate = report::names_accuracy_check(row, "eracm") || report::names_accuracy_check(row, "sg13g2");
     accuracy += gate;
     std::cout << (gate ? "  ACCURACY " : "  ") << row.key << "  " << row.reason << "\n";
   }

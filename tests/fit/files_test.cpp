@@ -20,6 +20,9 @@ fit::Result sample_result(const std::string& card, int type) {
   fit::Result result;
   result.card = card;
   result.corner = {"tt", 0.7, 25, {}};
+  result.device.card = card;
+  result.device.length = 20e-9;
+  result.device.nfin = 1;
   result.model_file = "7nm_TT.pm";
   auto& p = result.parameters;
   p.type = type;

@@ -18,16 +18,23 @@ const std::string one_card =
     "+ cgso=1.1e-17 cgdo=1.13e-17 lref=2e-08 wref=0\n";
 
 // The committed library of each corner carries every parameter of every parameter file of that corner exactly.
+// The sign-off's rebuilt check reads every .lib as Liberty, so the SG13G2 card library stands on this test, beside
+// its parameter files, which that check compares.
 TEST(ModelCards, CommittedLibraryEqualsItsParameterFiles) {
-  for (const std::string corner : {"tt", "ff", "ss"}) {
-    const auto folder = models / corner;
+  namespace kit = eracm::kit;
+  std::vector<kit::Corner> corners;
+  for (const std::string name : {"tt", "ff", "ss"}) corners.push_back({name, 0, 0, {}, kit::Kit::asap7});
+  corners.push_back({"typ", 0, 0, {}, kit::Kit::sg13g2});
+  for (const auto& corner : corners) {
+    const auto folder = models / kit::corner_folder(corner);
     const auto cards = fit::read_model_cards(folder / fit::card_library_name(corner));
-    ASSERT_EQ(cards.size(), 6u) << corner;
-    for (const std::string card : {"nmos_rvt", "pmos_rvt", "nmos_lvt", "pmos_lvt", "nmos_slvt", "pmos_slvt"}) {
+    const auto& names = kit::device_cards(corner.kit);
+    ASSERT_EQ(cards.size(), names.size()) << corner.name;
+    for (const auto& card : names) {
       const auto file = fit::read_parameter_file(folder / fit::parameter_file_name(card));
       const auto& read = cards.at("eracm_" + card);
       for (const auto& name : model::parameter_names()) {
-        EXPECT_EQ(model::get(read, name), model::get(file, name)) << corner << " " << card << " " << name;
+        EXPECT_EQ(model::get(read, name), model::get(file, name)) << corner.name << " " << card << " " << name;
       }
     }
   }

@@ -361,10 +361,32 @@ TEST(GmidPlayback, WorstInBothOrders) {
   EXPECT_EQ(gmid::worst(positive_first).error, 0.013);
 }
 
+// The worst current is taken on its own error, whatever the gm/I_D errors of the same probes.
+gmid::Comparison current_comparison(double id_error, double error) {
+  auto made = comparison(error);
+  made.id_error = id_error;
+  return made;
+}
+
+TEST(GmidPlayback, WorstCurrentInBothOrders) {
+  const std::vector<gmid::Comparison> rising = {current_comparison(0.005, 0.02), current_comparison(-0.012, 0.001)};
+  const std::vector<gmid::Comparison> falling = {current_comparison(-0.012, 0.001), current_comparison(0.005, 0.02)};
+  EXPECT_EQ(gmid::worst_current(rising).id_error, -0.012);
+  EXPECT_EQ(gmid::worst_current(falling).id_error, -0.012);
+  EXPECT_EQ(gmid::worst(rising).error, 0.02);
+  const std::vector<gmid::Comparison> positive_last = {current_comparison(-0.011, 0), current_comparison(0.013, 0)};
+  const std::vector<gmid::Comparison> positive_first = {current_comparison(0.013, 0), current_comparison(-0.011, 0)};
+  EXPECT_EQ(gmid::worst_current(positive_last).id_error, 0.013);
+  EXPECT_EQ(gmid::worst_current(positive_first).id_error, 0.013);
+}
+
 TEST(GmidPlayback, NoComparisonOrNotFiniteFails) {
   EXPECT_THROW(gmid::worst({}), GmidError);
   const std::vector<gmid::Comparison> broken = {comparison(0.01), comparison(std::nan(""))};
   EXPECT_THROW(gmid::worst(broken), GmidError);
+  EXPECT_THROW(gmid::worst_current({}), GmidError);
+  const std::vector<gmid::Comparison> no_current = {current_comparison(0.01, 0), current_comparison(std::nan(""), 0)};
+  EXPECT_THROW(gmid::worst_current(no_current), GmidError);
 }
 
 // The bench refuses a corner that the kit does not know and settings that differ from the kit's header of the

@@ -9,59 +9,22 @@
 
 #include "cards.h"
 #include "model/model.h"
+#include "smoothness.h"
 
 namespace eracm::model {
 namespace {
 
+using testing::check_steps;
+using testing::describe;
+using testing::gate_source_sweep;
+using testing::gate_step;
+using testing::GateCharge;
 using testing::n_card;
 using testing::p_card;
+using testing::StepReport;
 using testing::terminals_of;
 
-constexpr double gate_step = 1e-3;    // V between neighbouring points of the sweep
-constexpr double source_step = 1e-4;  // V each side of V_S for the central difference
-constexpr int points = 701;           // V_G from 0 to 0.7 V
-
-// Gate charge in type-normalised voltages (v_d, v_g, v_s), as the simulator would see it after the mirror.
-using GateCharge = std::function<double(double, double, double)>;
-
-// C_gs = -dQ_G/dV_S along the gate sweep, in type-normalised voltages so both types give positive values.
-std::vector<double> gate_source_sweep(const GateCharge& gate_charge, double vd) {
-  std::vector<double> values;
-  for (int index = 0; index < points; ++index) {
-    double vg = index * gate_step;
-    double up = gate_charge(vd, vg, source_step);
-    double down = gate_charge(vd, vg, -source_step);
-    values.push_back(-(up - down) / (2 * source_step));
-  }
-  return values;
-}
-
-// STEP CHECK
-// The intrinsic C_gs can rise at most like exp(V_G/(n phi_t)), whose second difference over a step h is
-// (h/(n phi_t))^2 times its value. We allow twice that, plus 1e-26 F for the rounding of the central difference.
-struct StepReport {
-  int violations = 0;
-  double worst_ratio = 0;
-  double worst_gate = 0;
-};
-
-StepReport check_steps(const std::vector<double>& values, double overlap, double slope_factor) {
-  double rate = gate_step / (slope_factor * thermal_voltage(25));
-  StepReport report;
-  for (std::size_t index = 1; index + 1 < values.size(); ++index) {
-    double second = std::fabs(values[index + 1] - 2 * values[index] + values[index - 1]);
-    double largest = std::max({std::fabs(values[index - 1] - overlap), std::fabs(values[index] - overlap),
-                               std::fabs(values[index + 1] - overlap)});
-    double bound = 2 * rate * rate * largest + 1e-26;
-    double ratio = second / bound;
-    if (ratio > 1) ++report.violations;
-    if (ratio > report.worst_ratio) {
-      report.worst_ratio = ratio;
-      report.worst_gate = index * gate_step;
-    }
-  }
-  return report;
-}
+constexpr int points = 701;  // V_G from 0 to 0.7 V
 
 // PLAN'S HARD HOLD
 // Negative control only: the drain charge held at q_dsat with a max, as the first plan had it. The check above
@@ -99,19 +62,13 @@ GateCharge product_gate_charge(const Parameters& card, const Instance& instance)
   };
 }
 
-std::string describe(const StepReport& report) {
-  std::ostringstream text;
-  text << report.violations << " steps past the bound, worst " << report.worst_ratio << " of it at V_G "
-       << report.worst_gate << " V";
-  return text.str();
-}
 
 // SMOOTH LIMIT
 TEST(Smoothness, GateSourceCapacitanceHasNoStepFromWeakToStrongInversion) {
   Instance instance{20e-9, 2};
   for (const Parameters& card : {n_card(), p_card()}) {
     for (double vd : {0.7, 0.2, 0.1, 0.05}) {
-      auto values = gate_source_sweep(product_gate_charge(card, instance), vd);
+      auto values = gate_source_sweep(product_gate_charge(card, instance), vd, points);
       StepReport report = check_steps(values, card.cgso * instance.nfin, card.n);
       EXPECT_EQ(report.violations, 0) << "type " << card.type << " V_D " << vd << ": " << describe(report);
       std::printf("type %+d V_D %.2f V: %s\n", card.type, vd, describe(report).c_str());
@@ -139,7 +96,7 @@ TEST(Smoothness, CheckFindsTheStepOfTheHardHold) {
   for (const Parameters& card : {n_card(), p_card()}) {
     GateCharge held = [card](double d, double g, double s) { return held_gate_charge(card, 2, d, g, s); };
     for (double vd : {0.1, 0.05}) {
-      StepReport report = check_steps(gate_source_sweep(held, vd), card.cgso * 2, card.n);
+      StepReport report = check_steps(gate_source_sweep(held, vd, points), card.cgso * 2, card.n);
       double release = hold_release_gate(card, vd);
       ASSERT_GT(release, 0) << "type " << card.type << " V_D " << vd;
       EXPECT_GT(report.violations, 0) << "type " << card.type << " V_D " << vd << ": " << describe(report);
@@ -151,7 +108,7 @@ TEST(Smoothness, CheckFindsTheStepOfTheHardHold) {
 
     // without a release inside the sweep the held copy is as smooth as the product
     EXPECT_LT(hold_release_gate(card, 0.7), 0);
-    EXPECT_EQ(check_steps(gate_source_sweep(held, 0.7), card.cgso * 2, card.n).violations, 0);
+    EXPECT_EQ(check_steps(gate_source_sweep(held, 0.7, points), card.cgso * 2, card.n).violations, 0);
   }
 }
 
