@@ -36,8 +36,8 @@ The plots of this corner are in build/reports/tt.
 
 Every entry of cell_rise, cell_fall, rise_transition and fall_transition of every timing group (the default arc and each `when` arc) of the 24 files in liberty/tt, against the file of the same name in build/reference/liberty/tt, where the same cell was run with the kit's BSIM-CMG cards at the same grid points. Both sets hold the same arcs and indices, which the program checks file by file. Every file names the card source of the corner and its nom_voltage and nom_temperature.
 
-- Our files: `eracm all --corner tt --models models --reports reports --liberty liberty --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
-- Reference files: `eracm characterise --reference --corner tt --liberty build/reference/liberty --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
+- Our files: `eracm all --corner tt --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
+- Reference files: `eracm characterise --reference --corner tt --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
 - Pin capacitances are not compared here.
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
@@ -58,23 +58,23 @@ Every entry of cell_rise, cell_fall, rise_transition and fall_transition of ever
 | -8.5 to -8 | 0 | 0 | 0 | 0 | 0 | 0 |
 | -8 to -7.5 | 0 | 0 | 0 | 0 | 0 | 0 |
 | -7.5 to -7 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -7 to -6.5 | 0 | 0 | 0 | 0 | 0 | 0 |
-| -6.5 to -6 | 0 | 0 | 0 | 0 | 1 | 0 |
+| -7 to -6.5 | 0 | 0 | 0 | 0 | 1 | 0 |
+| -6.5 to -6 | 0 | 0 | 0 | 0 | 0 | 0 |
 | -6 to -5.5 | 0 | 0 | 0 | 0 | 0 | 0 |
 | -5.5 to -5 | 0 | 0 | 0 | 0 | 1 | 0 |
 | -5 to -4.5 | 0 | 0 | 0 | 0 | 3 | 0 |
 | -4.5 to -4 | 0 | 0 | 0 | 0 | 2 | 0 |
 | -4 to -3.5 | 0 | 0 | 0 | 0 | 3 | 7 |
 | -3.5 to -3 | 0 | 0 | 0 | 0 | 5 | 43 |
-| -3 to -2.5 | 0 | 0 | 0 | 13 | 59 | 200 |
-| -2.5 to -2 | 0 | 1 | 10 | 114 | 189 | 473 |
-| -2 to -1.5 | 1 | 66 | 245 | 447 | 204 | 756 |
-| -1.5 to -1 | 367 | 589 | 259 | 978 | 248 | 923 |
-| -1 to -0.5 | 625 | 1211 | 276 | 1385 | 328 | 1017 |
-| -0.5 to 0 | 1640 | 2712 | 1026 | 1357 | 937 | 1367 |
-| 0 to 0.5 | 3217 | 9327 | 2115 | 3492 | 2132 | 2262 |
-| 0.5 to 1 | 4640 | 722 | 3931 | 6470 | 2575 | 4372 |
-| 1 to 1.5 | 4147 | 225 | 4812 | 528 | 3632 | 3129 |
+| -3 to -2.5 | 0 | 0 | 0 | 13 | 60 | 200 |
+| -2.5 to -2 | 0 | 1 | 11 | 115 | 187 | 474 |
+| -2 to -1.5 | 1 | 63 | 244 | 447 | 206 | 756 |
+| -1.5 to -1 | 366 | 592 | 259 | 977 | 248 | 922 |
+| -1 to -0.5 | 628 | 1212 | 278 | 1382 | 329 | 1019 |
+| -0.5 to 0 | 1638 | 2708 | 1022 | 1360 | 934 | 1365 |
+| 0 to 0.5 | 3217 | 9327 | 2117 | 3488 | 2132 | 2259 |
+| 0.5 to 1 | 4639 | 725 | 3931 | 6474 | 2572 | 4373 |
+| 1 to 1.5 | 4148 | 225 | 4812 | 528 | 3636 | 3131 |
 | 1.5 to 2 | 187 | 11 | 2030 | 82 | 3069 | 303 |
 | 2 to 2.5 | 48 | 8 | 131 | 6 | 1435 | 16 |
 | 2.5 to 3 | 0 | 0 | 15 | 0 | 19 | 4 |
@@ -115,9 +115,9 @@ Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL
 | NAND2xp5_ASAP7_75t_L | 1352 | 1.03 % | +6.85 % | 0.45 % | -2.76 % |
 | NAND2xp5_ASAP7_75t_R | 1352 | 0.83 % | +1.51 % | 0.28 % | -1.48 % |
 | NAND2xp5_ASAP7_75t_SL | 1352 | 1.06 % | -57.76 % | 0.60 % | -3.68 % |
-| NAND3xp33_ASAP7_75t_L | 2028 | 0.72 % | +3.62 % | 0.56 % | -2.32 % |
-| NAND3xp33_ASAP7_75t_R | 2028 | 0.51 % | -1.52 % | 0.86 % | -2.06 % |
-| NAND3xp33_ASAP7_75t_SL | 2028 | 0.93 % | -10.61 % | 0.48 % | -3.62 % |
+| NAND3xp33_ASAP7_75t_L | 2028 | 0.72 % | +3.65 % | 0.56 % | -2.35 % |
+| NAND3xp33_ASAP7_75t_R | 2028 | 0.51 % | -1.53 % | 0.86 % | -2.06 % |
+| NAND3xp33_ASAP7_75t_SL | 2028 | 0.93 % | -10.67 % | 0.48 % | -3.61 % |
 | OAI21xp5_ASAP7_75t_L | 4056 | 1.06 % | +2.70 % | 0.58 % | -2.72 % |
 | OAI21xp5_ASAP7_75t_R | 4056 | 0.85 % | +2.43 % | 0.32 % | -1.46 % |
 | OAI21xp5_ASAP7_75t_SL | 4056 | 1.19 % | -3.41 % | 0.79 % | -3.37 % |
@@ -148,44 +148,44 @@ The median over both kinds, as the kit median gates it: R 2.91 %, L 2.53 %, SL 2
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
 | below -10 | 0 | 3 | 0 | 0 | 0 | 146 |
 | -10 to -9.5 | 0 | 5 | 0 | 0 | 0 | 47 |
-| -9.5 to -9 | 0 | 11 | 0 | 0 | 0 | 45 |
-| -9 to -8.5 | 0 | 20 | 0 | 0 | 0 | 70 |
+| -9.5 to -9 | 0 | 11 | 0 | 0 | 0 | 44 |
+| -9 to -8.5 | 0 | 20 | 0 | 0 | 0 | 71 |
 | -8.5 to -8 | 0 | 68 | 0 | 1 | 0 | 71 |
-| -8 to -7.5 | 0 | 88 | 0 | 1 | 0 | 88 |
-| -7.5 to -7 | 0 | 128 | 0 | 7 | 1 | 99 |
-| -7 to -6.5 | 0 | 105 | 0 | 30 | 4 | 112 |
-| -6.5 to -6 | 0 | 168 | 0 | 63 | 9 | 137 |
+| -8 to -7.5 | 0 | 87 | 0 | 1 | 0 | 88 |
+| -7.5 to -7 | 0 | 130 | 0 | 6 | 1 | 99 |
+| -7 to -6.5 | 0 | 104 | 0 | 32 | 4 | 112 |
+| -6.5 to -6 | 0 | 168 | 0 | 61 | 9 | 137 |
 | -6 to -5.5 | 2 | 317 | 0 | 92 | 8 | 159 |
-| -5.5 to -5 | 37 | 261 | 0 | 210 | 15 | 239 |
-| -5 to -4.5 | 60 | 331 | 6 | 263 | 28 | 372 |
-| -4.5 to -4 | 139 | 322 | 49 | 325 | 63 | 459 |
-| -4 to -3.5 | 181 | 474 | 94 | 498 | 114 | 537 |
-| -3.5 to -3 | 230 | 387 | 155 | 643 | 246 | 441 |
-| -3 to -2.5 | 226 | 477 | 205 | 729 | 328 | 496 |
-| -2.5 to -2 | 227 | 632 | 240 | 835 | 413 | 630 |
-| -2 to -1.5 | 300 | 699 | 376 | 564 | 606 | 707 |
-| -1.5 to -1 | 338 | 515 | 426 | 631 | 791 | 913 |
-| -1 to -0.5 | 446 | 593 | 402 | 815 | 466 | 977 |
-| -0.5 to 0 | 619 | 477 | 694 | 1039 | 518 | 1030 |
-| 0 to 0.5 | 635 | 547 | 671 | 986 | 690 | 928 |
-| 0.5 to 1 | 672 | 616 | 771 | 817 | 737 | 902 |
-| 1 to 1.5 | 664 | 637 | 798 | 779 | 911 | 1046 |
-| 1.5 to 2 | 649 | 778 | 856 | 1206 | 603 | 906 |
-| 2 to 2.5 | 696 | 1597 | 861 | 912 | 620 | 897 |
-| 2.5 to 3 | 727 | 1479 | 814 | 1481 | 613 | 1336 |
-| 3 to 3.5 | 888 | 464 | 795 | 551 | 762 | 988 |
-| 3.5 to 4 | 926 | 370 | 878 | 1251 | 924 | 66 |
-| 4 to 4.5 | 1102 | 496 | 572 | 113 | 748 | 28 |
-| 4.5 to 5 | 773 | 1658 | 725 | 30 | 845 | 0 |
-| 5 to 5.5 | 576 | 124 | 772 | 0 | 964 | 0 |
-| 5.5 to 6 | 645 | 25 | 976 | 0 | 371 | 0 |
-| 6 to 6.5 | 685 | 0 | 395 | 0 | 215 | 0 |
-| 6.5 to 7 | 740 | 0 | 196 | 0 | 175 | 0 |
-| 7 to 7.5 | 303 | 0 | 171 | 0 | 160 | 0 |
-| 7.5 to 8 | 121 | 0 | 126 | 0 | 118 | 0 |
+| -5.5 to -5 | 37 | 262 | 0 | 209 | 15 | 239 |
+| -5 to -4.5 | 60 | 329 | 6 | 266 | 28 | 375 |
+| -4.5 to -4 | 140 | 323 | 49 | 322 | 63 | 455 |
+| -4 to -3.5 | 180 | 474 | 94 | 500 | 114 | 537 |
+| -3.5 to -3 | 230 | 388 | 155 | 643 | 245 | 443 |
+| -3 to -2.5 | 226 | 476 | 205 | 730 | 329 | 494 |
+| -2.5 to -2 | 227 | 632 | 240 | 834 | 414 | 631 |
+| -2 to -1.5 | 300 | 699 | 376 | 564 | 606 | 708 |
+| -1.5 to -1 | 337 | 516 | 424 | 630 | 790 | 912 |
+| -1 to -0.5 | 447 | 592 | 404 | 816 | 465 | 977 |
+| -0.5 to 0 | 619 | 477 | 694 | 1039 | 517 | 1031 |
+| 0 to 0.5 | 634 | 547 | 671 | 986 | 692 | 930 |
+| 0.5 to 1 | 674 | 617 | 770 | 817 | 737 | 899 |
+| 1 to 1.5 | 663 | 635 | 799 | 775 | 911 | 1044 |
+| 1.5 to 2 | 649 | 778 | 855 | 1210 | 604 | 909 |
+| 2 to 2.5 | 696 | 1598 | 862 | 911 | 618 | 896 |
+| 2.5 to 3 | 727 | 1479 | 814 | 1482 | 616 | 1336 |
+| 3 to 3.5 | 889 | 464 | 795 | 551 | 759 | 988 |
+| 3.5 to 4 | 925 | 370 | 879 | 1251 | 925 | 66 |
+| 4 to 4.5 | 1102 | 496 | 572 | 113 | 747 | 28 |
+| 4.5 to 5 | 774 | 1658 | 725 | 30 | 846 | 0 |
+| 5 to 5.5 | 576 | 124 | 771 | 0 | 964 | 0 |
+| 5.5 to 6 | 644 | 25 | 976 | 0 | 371 | 0 |
+| 6 to 6.5 | 687 | 0 | 395 | 0 | 215 | 0 |
+| 6.5 to 7 | 738 | 0 | 196 | 0 | 175 | 0 |
+| 7 to 7.5 | 304 | 0 | 171 | 0 | 160 | 0 |
+| 7.5 to 8 | 120 | 0 | 126 | 0 | 118 | 0 |
 | 8 to 8.5 | 93 | 0 | 110 | 0 | 83 | 0 |
-| 8.5 to 9 | 65 | 0 | 99 | 0 | 77 | 0 |
-| 9 to 9.5 | 59 | 0 | 103 | 0 | 76 | 0 |
+| 8.5 to 9 | 64 | 0 | 99 | 0 | 77 | 0 |
+| 9 to 9.5 | 60 | 0 | 103 | 0 | 76 | 0 |
 | 9.5 to 10 | 82 | 0 | 94 | 0 | 77 | 0 |
 | 10 and above | 966 | 0 | 1442 | 0 | 1493 | 0 |
 
@@ -198,10 +198,10 @@ The delay and slew items of corner tt of the arcs check in the sign-off's build/
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
 | R | delay | 176 | 176 | 0.71 % | +1.95 % | OAI21xp5_ASAP7_75t_R/tt/delay/B-Y@A1&A2/fall, table 48.1042 ps, ngspice 47.1834 ps |
-| R | slew | 176 | 176 | 0.33 % | -1.63 % | AOI22xp5_ASAP7_75t_R/tt/slew/A1-Y@A2&!B2&B1/fall/between, table 43.8454 ps, ngspice 44.5711 ps |
+| R | slew | 176 | 176 | 0.34 % | -1.63 % | AOI22xp5_ASAP7_75t_R/tt/slew/A1-Y@A2&!B2&B1/fall/between, table 43.8454 ps, ngspice 44.5711 ps |
 | L | delay | 176 | 176 | 0.86 % | +2.14 % | OAI21xp5_ASAP7_75t_L/tt/delay/B-Y@A1&A2/fall, table 6.9409 ps, ngspice 6.79551 ps |
 | L | slew | 176 | 176 | 0.63 % | +2.01 % | BUFx4_ASAP7_75t_L/tt/slew/A-Y/rise/between, table 13.5023 ps, ngspice 13.2369 ps |
-| SL | delay | 176 | 176 | 1.17 % | -2.88 % | NAND3xp33_ASAP7_75t_SL/tt/delay/A-Y/rise/between, table 47.1274 ps, ngspice 48.5231 ps |
+| SL | delay | 176 | 176 | 1.17 % | -2.87 % | NAND3xp33_ASAP7_75t_SL/tt/delay/A-Y/rise/between, table 47.1313 ps, ngspice 48.523 ps |
 | SL | slew | 176 | 176 | 0.90 % | -3.14 % | XNOR2xp5_ASAP7_75t_SL/tt/slew/B-Y@!A/fall, table 56.0272 ps, ngspice 57.8463 ps |
 
 ### I-V and C-V errors of each card's fit at tt
@@ -242,14 +242,14 @@ The plots of this corner are in build/reports/ff.
 
 Every entry of cell_rise, cell_fall, rise_transition and fall_transition of every timing group (the default arc and each `when` arc) of the 24 files in liberty/ff, against the file of the same name in build/reference/liberty/ff, where the same cell was run with the kit's BSIM-CMG cards at the same grid points. Both sets hold the same arcs and indices, which the program checks file by file. Every file names the card source of the corner and its nom_voltage and nom_temperature.
 
-- Our files: `eracm all --corner ff --models models --reports reports --liberty liberty --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
-- Reference files: `eracm characterise --reference --corner ff --liberty build/reference/liberty --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
+- Our files: `eracm all --corner ff --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
+- Reference files: `eracm characterise --reference --corner ff --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
 - Pin capacitances are not compared here.
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
 | R | delay | 8 | 14872 | 0.93 % | +2.55 % | OAI21xp5_ASAP7_75t_R cell_fall B to Y when A1 & A2, slew 5.00 ps, load 0.720 fF, ours 6.4651 ps, BSIM-CMG 6.3042 ps |
-| R | slew | 8 | 14872 | 0.38 % | -3.02 % | NAND3xp33_ASAP7_75t_R fall_transition C to Y, slew 160.00 ps, load 0.360 fF, ours 26.3751 ps, BSIM-CMG 27.1953 ps |
+| R | slew | 8 | 14872 | 0.38 % | -3.02 % | NAND3xp33_ASAP7_75t_R fall_transition C to Y, slew 160.00 ps, load 0.360 fF, ours 26.3752 ps, BSIM-CMG 27.1953 ps |
 | L | delay | 8 | 14872 | 1.07 % | +130.68 % | AOI22xp5_ASAP7_75t_L cell_fall B1 to Y when A1 & !A2 & B2, slew 320.00 ps, load 0.360 fF, ours 0.0752 ps, BSIM-CMG -0.2451 ps |
 | L | slew | 8 | 14872 | 0.40 % | -3.69 % | XNOR2xp5_ASAP7_75t_L rise_transition A to Y, slew 320.00 ps, load 0.360 fF, ours 54.0155 ps, BSIM-CMG 56.0834 ps |
 | SL | delay | 8 | 14872 | 1.01 % | -386.59 % | MAJIxp5_ASAP7_75t_SL cell_fall C to Y, slew 320.00 ps, load 0.360 fF, ours -0.4827 ps, BSIM-CMG -0.0992 ps |
@@ -266,23 +266,23 @@ Every entry of cell_rise, cell_fall, rise_transition and fall_transition of ever
 | -7.5 to -7 | 0 | 0 | 0 | 0 | 9 | 0 |
 | -7 to -6.5 | 0 | 0 | 0 | 0 | 12 | 0 |
 | -6.5 to -6 | 0 | 0 | 0 | 0 | 13 | 0 |
-| -6 to -5.5 | 0 | 0 | 1 | 0 | 19 | 0 |
-| -5.5 to -5 | 0 | 0 | 0 | 0 | 30 | 0 |
+| -6 to -5.5 | 0 | 0 | 1 | 0 | 20 | 0 |
+| -5.5 to -5 | 0 | 0 | 0 | 0 | 29 | 0 |
 | -5 to -4.5 | 0 | 0 | 1 | 0 | 35 | 17 |
 | -4.5 to -4 | 0 | 0 | 1 | 0 | 54 | 29 |
-| -4 to -3.5 | 0 | 0 | 1 | 6 | 64 | 150 |
-| -3.5 to -3 | 0 | 1 | 4 | 52 | 111 | 328 |
-| -3 to -2.5 | 0 | 20 | 10 | 249 | 249 | 811 |
-| -2.5 to -2 | 1 | 121 | 20 | 709 | 472 | 1103 |
-| -2 to -1.5 | 26 | 623 | 173 | 1383 | 670 | 2320 |
-| -1.5 to -1 | 157 | 1263 | 845 | 1330 | 796 | 3473 |
-| -1 to -0.5 | 1163 | 2828 | 948 | 1891 | 904 | 554 |
-| -0.5 to 0 | 1291 | 7718 | 1249 | 4636 | 1243 | 876 |
-| 0 to 0.5 | 2236 | 1629 | 1923 | 3858 | 2246 | 1373 |
-| 0.5 to 1 | 3596 | 498 | 2628 | 611 | 2952 | 1622 |
-| 1 to 1.5 | 4748 | 146 | 4706 | 118 | 2316 | 2163 |
-| 1.5 to 2 | 1560 | 19 | 2172 | 19 | 1878 | 53 |
-| 2 to 2.5 | 90 | 6 | 139 | 10 | 538 | 0 |
+| -4 to -3.5 | 0 | 0 | 2 | 6 | 64 | 150 |
+| -3.5 to -3 | 0 | 1 | 3 | 52 | 111 | 327 |
+| -3 to -2.5 | 0 | 21 | 10 | 249 | 249 | 812 |
+| -2.5 to -2 | 2 | 121 | 20 | 710 | 472 | 1102 |
+| -2 to -1.5 | 26 | 626 | 173 | 1380 | 671 | 2320 |
+| -1.5 to -1 | 154 | 1258 | 844 | 1331 | 796 | 3476 |
+| -1 to -0.5 | 1164 | 2827 | 950 | 1891 | 903 | 554 |
+| -0.5 to 0 | 1291 | 7719 | 1248 | 4635 | 1243 | 869 |
+| 0 to 0.5 | 2238 | 1627 | 1923 | 3863 | 2246 | 1376 |
+| 0.5 to 1 | 3595 | 500 | 2628 | 608 | 2952 | 1622 |
+| 1 to 1.5 | 4750 | 147 | 4706 | 118 | 2318 | 2165 |
+| 1.5 to 2 | 1558 | 18 | 2170 | 19 | 1876 | 53 |
+| 2 to 2.5 | 90 | 7 | 141 | 10 | 538 | 0 |
 | 2.5 to 3 | 4 | 0 | 16 | 0 | 74 | 0 |
 | 3 to 3.5 | 0 | 0 | 9 | 0 | 40 | 0 |
 | 3.5 to 4 | 0 | 0 | 4 | 0 | 21 | 0 |
@@ -321,9 +321,9 @@ Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL
 | NAND2xp5_ASAP7_75t_L | 1352 | 1.20 % | +72.90 % | 0.43 % | -3.57 % |
 | NAND2xp5_ASAP7_75t_R | 1352 | 1.00 % | +2.08 % | 0.51 % | -1.99 % |
 | NAND2xp5_ASAP7_75t_SL | 1352 | 0.98 % | -71.60 % | 1.30 % | -4.77 % |
-| NAND3xp33_ASAP7_75t_L | 2028 | 0.91 % | +5.72 % | 1.63 % | -3.57 % |
-| NAND3xp33_ASAP7_75t_R | 2028 | 0.75 % | +2.12 % | 1.20 % | -3.02 % |
-| NAND3xp33_ASAP7_75t_SL | 2028 | 1.16 % | -44.93 % | 1.55 % | -4.05 % |
+| NAND3xp33_ASAP7_75t_L | 2028 | 0.90 % | +5.73 % | 1.63 % | -3.57 % |
+| NAND3xp33_ASAP7_75t_R | 2028 | 0.75 % | -2.14 % | 1.21 % | -3.02 % |
+| NAND3xp33_ASAP7_75t_SL | 2028 | 1.16 % | -44.76 % | 1.56 % | -4.05 % |
 | OAI21xp5_ASAP7_75t_L | 4056 | 1.23 % | +2.34 % | 0.40 % | -3.17 % |
 | OAI21xp5_ASAP7_75t_R | 4056 | 1.02 % | +2.55 % | 0.44 % | -2.18 % |
 | OAI21xp5_ASAP7_75t_SL | 4056 | 1.09 % | -23.00 % | 1.19 % | -3.36 % |
@@ -343,7 +343,7 @@ The sign-off's build/signoff/eracm/models/reference.ff.csv, read with the kit me
 | --- | --- | ---: | ---: | ---: | ---: | --- |
 | R | delay | 8 | 14872 | 2.97 % | +49.14 % | NAND2xp5_ASAP7_75t_R A-Y cell_fall at index 12 0 (line 68434), own 13.3825 ps, kit 8.97314 ps |
 | R | slew | 8 | 14872 | 1.60 % | -10.02 % | MAJIxp5_ASAP7_75t_R B-Y@!C&A fall_transition at index 4 0 (line 63936), own 10.0964 ps, kit 11.2208 ps |
-| L | delay | 8 | 14872 | 2.59 % | +6397.18 % | NAND3xp33_ASAP7_75t_L C-Y cell_fall at index 12 1 (line 57619), own 3.0981 ps, kit 0.0476838 ps |
+| L | delay | 8 | 14872 | 2.59 % | +6398.64 % | NAND3xp33_ASAP7_75t_L C-Y cell_fall at index 12 1 (line 57619), own 3.0988 ps, kit 0.0476838 ps |
 | L | slew | 8 | 14872 | 1.46 % | -11.28 % | NAND2xp5_ASAP7_75t_L A-Y rise_transition at index 12 0 (line 55421), own 48.7043 ps, kit 54.8956 ps |
 | SL | delay | 8 | 14872 | 2.28 % | +6993.15 % | MAJIxp5_ASAP7_75t_SL B-Y@!C&A cell_fall at index 12 5 (line 77227), own 3.4208 ps, kit 0.0482268 ps |
 | SL | slew | 8 | 14872 | 2.10 % | -16.61 % | AOI22xp5_ASAP7_75t_SL B1-Y@A1&!A2&B2 rise_transition at index 12 0 (line 31761), own 80.6031 ps, kit 96.656 ps |
@@ -357,39 +357,39 @@ The median over both kinds, as the kit median gates it: R 2.24 %, L 1.98 %, SL 2
 | -9.5 to -9 | 0 | 4 | 0 | 20 | 0 | 88 |
 | -9 to -8.5 | 0 | 13 | 0 | 26 | 0 | 107 |
 | -8.5 to -8 | 0 | 36 | 0 | 49 | 0 | 119 |
-| -8 to -7.5 | 0 | 62 | 0 | 56 | 0 | 131 |
-| -7.5 to -7 | 0 | 99 | 0 | 73 | 3 | 125 |
-| -7 to -6.5 | 0 | 203 | 0 | 94 | 12 | 202 |
-| -6.5 to -6 | 0 | 210 | 0 | 170 | 6 | 218 |
-| -6 to -5.5 | 0 | 278 | 0 | 224 | 29 | 260 |
-| -5.5 to -5 | 2 | 286 | 3 | 394 | 33 | 391 |
-| -5 to -4.5 | 27 | 496 | 10 | 558 | 77 | 507 |
-| -4.5 to -4 | 113 | 479 | 16 | 628 | 87 | 675 |
-| -4 to -3.5 | 197 | 382 | 59 | 719 | 178 | 899 |
-| -3.5 to -3 | 225 | 631 | 156 | 876 | 275 | 947 |
-| -3 to -2.5 | 304 | 715 | 392 | 836 | 432 | 1059 |
-| -2.5 to -2 | 299 | 658 | 337 | 881 | 681 | 1266 |
-| -2 to -1.5 | 485 | 931 | 458 | 1003 | 750 | 1226 |
-| -1.5 to -1 | 390 | 1069 | 624 | 1275 | 738 | 1143 |
-| -1 to -0.5 | 499 | 928 | 627 | 1293 | 823 | 894 |
-| -0.5 to 0 | 566 | 921 | 594 | 976 | 1003 | 1274 |
-| 0 to 0.5 | 727 | 1023 | 750 | 1080 | 812 | 942 |
-| 0.5 to 1 | 765 | 1813 | 845 | 1246 | 869 | 620 |
-| 1 to 1.5 | 833 | 1343 | 974 | 1782 | 701 | 321 |
-| 1.5 to 2 | 850 | 519 | 971 | 447 | 776 | 478 |
-| 2 to 2.5 | 887 | 950 | 963 | 54 | 965 | 519 |
-| 2.5 to 3 | 898 | 683 | 1051 | 66 | 1164 | 0 |
-| 3 to 3.5 | 731 | 113 | 845 | 5 | 1163 | 0 |
-| 3.5 to 4 | 998 | 25 | 811 | 0 | 710 | 0 |
-| 4 to 4.5 | 996 | 0 | 940 | 0 | 213 | 0 |
+| -8 to -7.5 | 0 | 61 | 0 | 56 | 0 | 130 |
+| -7.5 to -7 | 0 | 100 | 0 | 73 | 3 | 127 |
+| -7 to -6.5 | 0 | 203 | 0 | 94 | 12 | 201 |
+| -6.5 to -6 | 0 | 208 | 0 | 170 | 6 | 218 |
+| -6 to -5.5 | 0 | 280 | 0 | 224 | 29 | 260 |
+| -5.5 to -5 | 2 | 285 | 3 | 394 | 33 | 391 |
+| -5 to -4.5 | 27 | 498 | 10 | 557 | 77 | 505 |
+| -4.5 to -4 | 113 | 479 | 16 | 633 | 87 | 676 |
+| -4 to -3.5 | 197 | 382 | 59 | 714 | 179 | 903 |
+| -3.5 to -3 | 225 | 630 | 157 | 876 | 274 | 947 |
+| -3 to -2.5 | 304 | 715 | 388 | 838 | 432 | 1055 |
+| -2.5 to -2 | 299 | 658 | 340 | 880 | 680 | 1268 |
+| -2 to -1.5 | 484 | 926 | 458 | 1001 | 751 | 1225 |
+| -1.5 to -1 | 391 | 1075 | 623 | 1277 | 739 | 1143 |
+| -1 to -0.5 | 499 | 924 | 626 | 1293 | 822 | 895 |
+| -0.5 to 0 | 563 | 924 | 596 | 975 | 1002 | 1274 |
+| 0 to 0.5 | 730 | 1024 | 750 | 1078 | 813 | 941 |
+| 0.5 to 1 | 765 | 1813 | 845 | 1249 | 868 | 620 |
+| 1 to 1.5 | 833 | 1342 | 974 | 1782 | 702 | 321 |
+| 1.5 to 2 | 849 | 519 | 971 | 447 | 777 | 478 |
+| 2 to 2.5 | 887 | 950 | 963 | 54 | 963 | 519 |
+| 2.5 to 3 | 899 | 683 | 1051 | 66 | 1165 | 0 |
+| 3 to 3.5 | 730 | 113 | 845 | 5 | 1163 | 0 |
+| 3.5 to 4 | 999 | 25 | 811 | 0 | 710 | 0 |
+| 4 to 4.5 | 997 | 0 | 940 | 0 | 213 | 0 |
 | 4.5 to 5 | 970 | 0 | 620 | 0 | 171 | 0 |
-| 5 to 5.5 | 636 | 0 | 252 | 0 | 153 | 0 |
-| 5.5 to 6 | 328 | 0 | 217 | 0 | 150 | 0 |
-| 6 to 6.5 | 208 | 0 | 200 | 0 | 126 | 0 |
-| 6.5 to 7 | 130 | 0 | 184 | 0 | 113 | 0 |
-| 7 to 7.5 | 110 | 0 | 149 | 0 | 94 | 0 |
-| 7.5 to 8 | 112 | 0 | 136 | 0 | 120 | 0 |
-| 8 to 8.5 | 145 | 0 | 110 | 0 | 80 | 0 |
+| 5 to 5.5 | 635 | 0 | 252 | 0 | 153 | 0 |
+| 5.5 to 6 | 329 | 0 | 216 | 0 | 150 | 0 |
+| 6 to 6.5 | 207 | 0 | 201 | 0 | 126 | 0 |
+| 6.5 to 7 | 130 | 0 | 184 | 0 | 114 | 0 |
+| 7 to 7.5 | 110 | 0 | 149 | 0 | 93 | 0 |
+| 7.5 to 8 | 112 | 0 | 135 | 0 | 119 | 0 |
+| 8 to 8.5 | 145 | 0 | 111 | 0 | 81 | 0 |
 | 8.5 to 9 | 122 | 0 | 111 | 0 | 74 | 0 |
 | 9 to 9.5 | 122 | 0 | 92 | 0 | 77 | 0 |
 | 9.5 to 10 | 62 | 0 | 101 | 0 | 57 | 0 |
@@ -404,7 +404,7 @@ The delay and slew items of corner ff of the arcs check in the sign-off's build/
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
 | R | delay | 176 | 176 | 0.92 % | +1.79 % | MAJIxp5_ASAP7_75t_R/ff/delay/B-Y@C&!A/rise, table 10.7936 ps, ngspice 10.6043 ps |
-| R | slew | 176 | 176 | 0.46 % | -2.94 % | NAND3xp33_ASAP7_75t_R/ff/slew/A-Y/fall, table 24.3703 ps, ngspice 25.1083 ps |
+| R | slew | 176 | 176 | 0.46 % | -2.94 % | NAND3xp33_ASAP7_75t_R/ff/slew/A-Y/fall, table 24.3701 ps, ngspice 25.1083 ps |
 | L | delay | 176 | 176 | 1.01 % | +2.21 % | OAI21xp5_ASAP7_75t_L/ff/delay/B-Y@A1&A2/fall/between, table 30.9182 ps, ngspice 30.2507 ps |
 | L | slew | 176 | 176 | 0.39 % | -3.07 % | MAJIxp5_ASAP7_75t_L/ff/slew/B-Y/rise/between, table 51.8645 ps, ngspice 53.5075 ps |
 | SL | delay | 176 | 176 | 1.04 % | -4.93 % | AOI22xp5_ASAP7_75t_SL/ff/delay/A1-Y@A2&B2&!B1/fall/between, table 4.58743 ps, ngspice 4.82524 ps |
@@ -448,14 +448,14 @@ The plots of this corner are in build/reports/ss.
 
 Every entry of cell_rise, cell_fall, rise_transition and fall_transition of every timing group (the default arc and each `when` arc) of the 24 files in liberty/ss, against the file of the same name in build/reference/liberty/ss, where the same cell was run with the kit's BSIM-CMG cards at the same grid points. Both sets hold the same arcs and indices, which the program checks file by file. Every file names the card source of the corner and its nom_voltage and nom_temperature.
 
-- Our files: `eracm all --corner ss --models models --reports reports --liberty liberty --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
-- Reference files: `eracm characterise --reference --corner ss --liberty build/reference/liberty --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
+- Our files: `eracm all --corner ss --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
+- Reference files: `eracm characterise --reference --corner ss --cells "AOI22xp5_ASAP7_75t_R OAI21xp5_ASAP7_75t_R MAJIxp5_ASAP7_75t_R XNOR2xp5_ASAP7_75t_R NAND3xp33_ASAP7_75t_R BUFx4_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R AOI22xp5_ASAP7_75t_L OAI21xp5_ASAP7_75t_L MAJIxp5_ASAP7_75t_L XNOR2xp5_ASAP7_75t_L NAND3xp33_ASAP7_75t_L BUFx4_ASAP7_75t_L INVx1_ASAP7_75t_L NAND2xp5_ASAP7_75t_L AOI22xp5_ASAP7_75t_SL OAI21xp5_ASAP7_75t_SL MAJIxp5_ASAP7_75t_SL XNOR2xp5_ASAP7_75t_SL NAND3xp33_ASAP7_75t_SL BUFx4_ASAP7_75t_SL INVx1_ASAP7_75t_SL NAND2xp5_ASAP7_75t_SL"`
 - Pin capacitances are not compared here.
 
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
 | R | delay | 8 | 14872 | 0.55 % | +2.05 % | OAI21xp5_ASAP7_75t_R cell_fall B to Y when A1 & A2, slew 5.00 ps, load 23.040 fF, ours 178.4510 ps, BSIM-CMG 174.8705 ps |
-| R | slew | 8 | 14872 | 0.20 % | -1.95 % | NAND3xp33_ASAP7_75t_R fall_transition C to Y, slew 113.14 ps, load 0.509 fF, ours 35.4480 ps, BSIM-CMG 36.1529 ps |
+| R | slew | 8 | 14872 | 0.20 % | -1.95 % | NAND3xp33_ASAP7_75t_R fall_transition C to Y, slew 113.14 ps, load 0.509 fF, ours 35.4471 ps, BSIM-CMG 36.1529 ps |
 | L | delay | 8 | 14872 | 0.82 % | +2.75 % | NAND2xp5_ASAP7_75t_L cell_fall A to Y, slew 320.00 ps, load 0.360 fF, ours 16.7184 ps, BSIM-CMG 16.2712 ps |
 | L | slew | 8 | 14872 | 0.62 % | -2.40 % | MAJIxp5_ASAP7_75t_L rise_transition C to Y, slew 320.00 ps, load 0.360 fF, ours 72.8258 ps, BSIM-CMG 74.6185 ps |
 | SL | delay | 8 | 14872 | 1.15 % | +41.00 % | AOI22xp5_ASAP7_75t_SL cell_fall B1 to Y when A1 & !A2 & B2, slew 320.00 ps, load 0.360 fF, ours 1.4921 ps, BSIM-CMG 1.0582 ps |
@@ -464,19 +464,19 @@ Every entry of cell_rise, cell_fall, rise_transition and fall_transition of ever
 | Error (%) | R delay | R slew | L delay | L slew | SL delay | SL slew |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
 | -3.5 to -3 | 0 | 0 | 0 | 0 | 0 | 2 |
-| -3 to -2.5 | 0 | 0 | 0 | 0 | 0 | 34 |
-| -2.5 to -2 | 0 | 0 | 0 | 19 | 0 | 183 |
-| -2 to -1.5 | 0 | 21 | 0 | 206 | 266 | 446 |
-| -1.5 to -1 | 0 | 602 | 313 | 673 | 308 | 806 |
-| -1 to -0.5 | 761 | 908 | 476 | 1044 | 279 | 1118 |
-| -0.5 to 0 | 1921 | 1895 | 660 | 1526 | 317 | 1445 |
-| 0 to 0.5 | 4775 | 10984 | 2516 | 3579 | 1238 | 2088 |
-| 0.5 to 1 | 7047 | 351 | 6749 | 7551 | 3400 | 5221 |
-| 1 to 1.5 | 299 | 107 | 3974 | 267 | 6763 | 3406 |
-| 1.5 to 2 | 58 | 4 | 178 | 7 | 2146 | 123 |
-| 2 to 2.5 | 11 | 0 | 5 | 0 | 72 | 0 |
-| 2.5 to 3 | 0 | 0 | 1 | 0 | 25 | 0 |
-| 3 to 3.5 | 0 | 0 | 0 | 0 | 18 | 0 |
+| -3 to -2.5 | 0 | 0 | 0 | 0 | 0 | 35 |
+| -2.5 to -2 | 0 | 0 | 0 | 19 | 1 | 182 |
+| -2 to -1.5 | 0 | 20 | 0 | 206 | 266 | 449 |
+| -1.5 to -1 | 0 | 599 | 313 | 671 | 306 | 804 |
+| -1 to -0.5 | 759 | 910 | 476 | 1047 | 280 | 1117 |
+| -0.5 to 0 | 1923 | 1897 | 659 | 1524 | 318 | 1445 |
+| 0 to 0.5 | 4775 | 10984 | 2515 | 3580 | 1238 | 2090 |
+| 0.5 to 1 | 7047 | 351 | 6751 | 7551 | 3399 | 5219 |
+| 1 to 1.5 | 299 | 107 | 3974 | 267 | 6764 | 3406 |
+| 1.5 to 2 | 58 | 4 | 178 | 7 | 2144 | 123 |
+| 2 to 2.5 | 11 | 0 | 5 | 0 | 74 | 0 |
+| 2.5 to 3 | 0 | 0 | 1 | 0 | 23 | 0 |
+| 3 to 3.5 | 0 | 0 | 0 | 0 | 19 | 0 |
 | 3.5 to 4 | 0 | 0 | 0 | 0 | 8 | 0 |
 | 4 to 4.5 | 0 | 0 | 0 | 0 | 10 | 0 |
 | 4.5 to 5 | 0 | 0 | 0 | 0 | 3 | 0 |
@@ -513,9 +513,9 @@ Plots: grid_R_delay.png grid_R_slew.png grid_L_delay.png grid_L_slew.png grid_SL
 | NAND2xp5_ASAP7_75t_L | 1352 | 0.78 % | +2.75 % | 0.48 % | -1.83 % |
 | NAND2xp5_ASAP7_75t_R | 1352 | 0.56 % | +1.01 % | 0.19 % | -1.23 % |
 | NAND2xp5_ASAP7_75t_SL | 1352 | 1.08 % | +20.81 % | 0.60 % | -3.13 % |
-| NAND3xp33_ASAP7_75t_L | 2028 | 0.52 % | +1.72 % | 0.39 % | -1.94 % |
-| NAND3xp33_ASAP7_75t_R | 2028 | 0.25 % | -0.98 % | 0.76 % | -1.95 % |
-| NAND3xp33_ASAP7_75t_SL | 2028 | 0.83 % | +7.19 % | 0.51 % | -2.96 % |
+| NAND3xp33_ASAP7_75t_L | 2028 | 0.52 % | +1.73 % | 0.39 % | -1.97 % |
+| NAND3xp33_ASAP7_75t_R | 2028 | 0.24 % | -0.93 % | 0.74 % | -1.95 % |
+| NAND3xp33_ASAP7_75t_SL | 2028 | 0.83 % | +7.06 % | 0.51 % | -2.96 % |
 | OAI21xp5_ASAP7_75t_L | 4056 | 0.82 % | +1.98 % | 0.59 % | -2.38 % |
 | OAI21xp5_ASAP7_75t_R | 4056 | 0.57 % | +2.05 % | 0.22 % | -1.25 % |
 | OAI21xp5_ASAP7_75t_SL | 4056 | 1.11 % | +2.11 % | 0.69 % | -3.17 % |
@@ -534,7 +534,7 @@ The sign-off's build/signoff/eracm/models/reference.ss.csv, read with the kit me
 | Flavour | Kind | Cells | Entries | Median | Worst | Worst entry |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
 | R | delay | 8 | 14872 | 4.47 % | +24.78 % | NAND2xp5_ASAP7_75t_R A-Y cell_fall at index 12 0 (line 68434), own 43.097 ps, kit 34.5387 ps |
-| R | slew | 8 | 14872 | 3.71 % | -9.80 % | NAND3xp33_ASAP7_75t_R A-Y rise_transition at index 6 0 (line 70215), own 21.18 ps, kit 23.4806 ps |
+| R | slew | 8 | 14872 | 3.71 % | -9.80 % | NAND3xp33_ASAP7_75t_R A-Y rise_transition at index 6 0 (line 70215), own 21.1799 ps, kit 23.4806 ps |
 | L | delay | 8 | 14872 | 4.10 % | +66.18 % | NAND2xp5_ASAP7_75t_L A-Y cell_fall at index 12 0 (line 54914), own 16.7184 ps, kit 10.0605 ps |
 | L | slew | 8 | 14872 | 2.94 % | -7.61 % | NAND3xp33_ASAP7_75t_L C-Y rise_transition at index 6 0 (line 58047), own 23.6923 ps, kit 25.6446 ps |
 | SL | delay | 8 | 14872 | 3.80 % | +60006.75 % | MAJIxp5_ASAP7_75t_SL B-Y@!C&A cell_fall at index 12 1 (line 77223), own 6.103 ps, kit -0.0101875 ps |
@@ -550,40 +550,40 @@ The median over both kinds, as the kit median gates it: R 3.84 %, L 3.24 %, SL 3
 | -9 to -8.5 | 0 | 9 | 0 | 0 | 0 | 36 |
 | -8.5 to -8 | 0 | 19 | 0 | 0 | 0 | 41 |
 | -8 to -7.5 | 0 | 45 | 0 | 1 | 0 | 57 |
-| -7.5 to -7 | 0 | 62 | 0 | 0 | 5 | 72 |
-| -7 to -6.5 | 0 | 86 | 0 | 3 | 7 | 80 |
-| -6.5 to -6 | 0 | 127 | 0 | 16 | 8 | 89 |
-| -6 to -5.5 | 0 | 130 | 0 | 45 | 16 | 133 |
-| -5.5 to -5 | 13 | 170 | 0 | 85 | 20 | 188 |
-| -5 to -4.5 | 37 | 247 | 2 | 132 | 37 | 263 |
-| -4.5 to -4 | 46 | 368 | 17 | 181 | 50 | 309 |
-| -4 to -3.5 | 109 | 290 | 54 | 250 | 99 | 436 |
-| -3.5 to -3 | 145 | 313 | 107 | 412 | 133 | 449 |
-| -3 to -2.5 | 151 | 476 | 181 | 562 | 330 | 436 |
-| -2.5 to -2 | 196 | 455 | 180 | 667 | 332 | 455 |
-| -2 to -1.5 | 224 | 532 | 246 | 622 | 525 | 532 |
-| -1.5 to -1 | 220 | 426 | 359 | 679 | 575 | 661 |
-| -1 to -0.5 | 234 | 360 | 403 | 809 | 554 | 755 |
-| -0.5 to 0 | 306 | 354 | 390 | 761 | 653 | 834 |
-| 0 to 0.5 | 447 | 410 | 499 | 643 | 601 | 745 |
-| 0.5 to 1 | 587 | 373 | 662 | 547 | 625 | 555 |
-| 1 to 1.5 | 513 | 430 | 756 | 453 | 444 | 688 |
-| 1.5 to 2 | 616 | 368 | 833 | 507 | 490 | 723 |
-| 2 to 2.5 | 695 | 359 | 716 | 644 | 526 | 788 |
-| 2.5 to 3 | 723 | 579 | 596 | 699 | 544 | 1170 |
-| 3 to 3.5 | 742 | 801 | 614 | 1673 | 637 | 1274 |
-| 3.5 to 4 | 697 | 2734 | 696 | 1209 | 702 | 1062 |
-| 4 to 4.5 | 839 | 168 | 715 | 263 | 853 | 548 |
-| 4.5 to 5 | 958 | 232 | 950 | 457 | 563 | 1298 |
-| 5 to 5.5 | 950 | 196 | 391 | 480 | 496 | 83 |
-| 5.5 to 6 | 556 | 294 | 559 | 1541 | 615 | 26 |
-| 6 to 6.5 | 506 | 450 | 615 | 492 | 701 | 0 |
-| 6.5 to 7 | 445 | 426 | 610 | 39 | 1000 | 0 |
-| 7 to 7.5 | 441 | 1416 | 719 | 0 | 604 | 0 |
-| 7.5 to 8 | 460 | 1073 | 859 | 0 | 164 | 0 |
-| 8 to 8.5 | 516 | 90 | 475 | 0 | 109 | 0 |
+| -7.5 to -7 | 0 | 62 | 0 | 0 | 5 | 71 |
+| -7 to -6.5 | 0 | 86 | 0 | 3 | 7 | 81 |
+| -6.5 to -6 | 0 | 129 | 0 | 16 | 8 | 90 |
+| -6 to -5.5 | 0 | 129 | 0 | 45 | 16 | 132 |
+| -5.5 to -5 | 13 | 169 | 0 | 85 | 20 | 188 |
+| -5 to -4.5 | 37 | 248 | 2 | 131 | 37 | 264 |
+| -4.5 to -4 | 46 | 367 | 17 | 181 | 50 | 309 |
+| -4 to -3.5 | 109 | 292 | 54 | 251 | 99 | 435 |
+| -3.5 to -3 | 146 | 311 | 107 | 411 | 133 | 451 |
+| -3 to -2.5 | 149 | 476 | 181 | 563 | 331 | 434 |
+| -2.5 to -2 | 197 | 457 | 180 | 666 | 330 | 455 |
+| -2 to -1.5 | 224 | 530 | 246 | 624 | 526 | 532 |
+| -1.5 to -1 | 220 | 425 | 359 | 678 | 575 | 662 |
+| -1 to -0.5 | 234 | 361 | 402 | 808 | 554 | 752 |
+| -0.5 to 0 | 306 | 353 | 391 | 761 | 653 | 836 |
+| 0 to 0.5 | 447 | 410 | 499 | 643 | 603 | 745 |
+| 0.5 to 1 | 589 | 373 | 663 | 548 | 622 | 555 |
+| 1 to 1.5 | 511 | 431 | 755 | 453 | 445 | 687 |
+| 1.5 to 2 | 615 | 368 | 833 | 506 | 489 | 724 |
+| 2 to 2.5 | 694 | 358 | 715 | 645 | 527 | 787 |
+| 2.5 to 3 | 725 | 580 | 597 | 697 | 544 | 1169 |
+| 3 to 3.5 | 744 | 803 | 614 | 1674 | 637 | 1275 |
+| 3.5 to 4 | 695 | 2732 | 696 | 1211 | 702 | 1063 |
+| 4 to 4.5 | 840 | 168 | 714 | 263 | 853 | 548 |
+| 4.5 to 5 | 957 | 231 | 951 | 452 | 564 | 1298 |
+| 5 to 5.5 | 950 | 196 | 391 | 484 | 493 | 83 |
+| 5.5 to 6 | 556 | 295 | 559 | 1541 | 617 | 26 |
+| 6 to 6.5 | 507 | 450 | 615 | 492 | 701 | 0 |
+| 6.5 to 7 | 445 | 426 | 609 | 39 | 1000 | 0 |
+| 7 to 7.5 | 439 | 1416 | 720 | 0 | 604 | 0 |
+| 7.5 to 8 | 461 | 1073 | 860 | 0 | 164 | 0 |
+| 8 to 8.5 | 515 | 90 | 474 | 0 | 109 | 0 |
 | 8.5 to 9 | 587 | 0 | 144 | 0 | 86 | 0 |
-| 9 to 9.5 | 611 | 0 | 119 | 0 | 80 | 0 |
+| 9 to 9.5 | 612 | 0 | 119 | 0 | 80 | 0 |
 | 9.5 to 10 | 584 | 0 | 99 | 0 | 71 | 0 |
 | 10 and above | 718 | 0 | 1306 | 0 | 1617 | 0 |
 
@@ -596,7 +596,7 @@ The delay and slew items of corner ss of the arcs check in the sign-off's build/
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
 | R | delay | 176 | 176 | 0.48 % | +1.80 % | OAI21xp5_ASAP7_75t_R/ss/delay/B-Y@A1&A2/fall, table 179.978 ps, ngspice 176.798 ps |
-| R | slew | 176 | 176 | 0.18 % | -1.63 % | AOI22xp5_ASAP7_75t_R/ss/slew/A2-Y@A1&!B2&!B1/fall/between, table 67.646 ps, ngspice 68.7679 ps |
+| R | slew | 176 | 176 | 0.18 % | -1.64 % | NAND3xp33_ASAP7_75t_R/ss/slew/B-Y/fall/between, table 140.82 ps, ngspice 143.163 ps |
 | L | delay | 176 | 176 | 0.74 % | -1.63 % | OAI21xp5_ASAP7_75t_L/ss/delay/B-Y@A1&A2/rise, table 90.6412 ps, ngspice 92.14 ps |
 | L | slew | 176 | 176 | 0.51 % | -2.18 % | XNOR2xp5_ASAP7_75t_L/ss/slew/B-Y/fall/between, table 45.6272 ps, ngspice 46.6445 ps |
 | SL | delay | 176 | 176 | 1.03 % | +3.43 % | NAND2xp5_ASAP7_75t_SL/ss/delay/A-Y/fall/between, table 5.79547 ps, ngspice 5.60344 ps |
