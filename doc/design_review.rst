@@ -511,3 +511,90 @@ next release.
 The planted fault ``tt_cards_for_ff`` was run once on a copy before its entry was written: the FF fit swept the TT
 devices, and INVx1_ASAP7_75t_R at FF came out slower by a median of 16.6 percent in cell_rise and 19.0 percent in
 cell_fall against the committed file.
+
+Eighth review
+-------------
+
+The fit on the SG13G2 core devices was worked through with ``eracm fit --kit sg13g2`` on ``sg13_lv_nmos`` and
+``sg13_lv_pmos``, the playback bench under ``signoff run signoff/sg13g2.toml``, and the same fit again from fresh
+sweeps into another folder. Row 1 is finding 16 of the review of the next release, and row 2 its finding 13 on PSP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``sg13_lv_nmos`` is a subcircuit around a PSP 103 device, and PSP 103 has no ``didsdvs``:
+       ``@n.x1.nsg13_lv_nmos[didsdvs]`` gives "no such parameter", which the log scan turns into a failed sweep.
+     - fails to run
+     - The decks read the operating point through the subcircuit path and take g_ms = gm + gds + gmb, g_mg = gm and
+       g_md = gds (``kit::device_deck``). Under the mirror of a p-type device all three come out positive. On the
+       sweeps at V_G = 0.7 V and V_D = 1.2 V the body term gmb reaches more than 5 percent of g_ms on both devices,
+       so a deck that left it out would be seen.
+     - ``Psp.DerivativeSignsAgainstCentralDifferences`` (both devices, 1 percent against central differences of the
+       terminal current over 1 mV wherever the current is above 1 uA).
+   * - 2
+     - A guard of 100 times at a fixed 0.15 V kept none of the 43 crossings of ``sg13_lv_pmos``.
+     - fails to run
+     - The guard of the seventh review (6 phi_t, 0.154 V at 25 C, with each V_S sweep running that far past V_G)
+       serves PSP unchanged. The fit keeps 43 of 43 crossings on both devices.
+     - ``Psp.ExtractionKeepsTheCrossingsOfBothDevices`` and ``reports/sg13g2/typ/extraction.md``.
+   * - 3
+     - PSP's ``cgg``, ``cgs`` and ``cgd`` leave out the overlap, which it gives apart as ``cgsol`` and ``cgdol`` (at
+       V_G = 0.8 V, V_D = 1.2 V and w = 1 um, 4.5e-16 F intrinsic against 6.4e-16 F and 5.8e-16 F of overlap), so a
+       C-V grid of ``cgg`` alone would fit our ``cgso`` and ``cgdo`` to nothing.
+     - degrades
+     - The C-V deck reads cgg + cgsol + cgdol, cgs + cgsol and cgd + cgdol. A 1 MHz AC run of the gate current
+       agrees with the sum.
+     - ``Psp.GateCapacitanceAgainstAnAcRun`` (1 percent on both devices).
+   * - 4
+     - The SG13G2 Liberty has no ``voltage_map``, and the header reader that the ASAP7 cells need refused it.
+     - fails to run
+     - The SG13G2 corner reads ``nom_voltage`` and ``nom_temperature`` alone from
+       ``sg13g2_stdcell_typ_1p20V_25C.lib`` (1.2 V, 25 C).
+     - ``Psp.CornerAndTestDevicesFromTheKitsFiles``, ``GmidSignoff.Sg13g2CornerAndTables``.
+   * - 5
+     - The card is per width, and the kit's netlists give ``w``, ``l``, ``ng`` and ``m``. A card per fin would have
+       no width to scale, and a width read from a single cell would be arbitrary.
+     - degrades
+     - The model takes ``wref`` on the card and ``w``, ``ng`` and ``m`` on the instance (``doc/model.md``, Card
+       geometry). The test device of each SG13G2 card is one finger at the length and finger width that most of
+       the standard cells' instances carry (130 nm in 452 of 462; 740 nm in 226 n-type and 1120 nm in 168 p-type
+       instances). The fit's ranges of ``cox``, ``cgso`` and ``cgdo`` are 100 times those of a fin on SG13G2.
+     - ``VerilogA`` per-width tests, ``Model`` width tests, ``Psp.CornerAndTestDevicesFromTheKitsFiles``.
+   * - 6
+     - The playback of I_D, which the fault of the SG13G2 decks needs, read the tables' I_D in its logarithm across
+       V_DS, and at low V_DS, where I_D grows about in proportion, the interpolation was 2.05 to 2.30 percent low
+       on every card of both kits (on SG13G2 between the first two drain points).
+     - fails a gate
+     - I_D is interpolated in its logarithm along i_f and as it is along V_DS. The worst playback errors of I_D are
+       then 1.37 to 1.48 percent on the ASAP7 cards at TT and SS and 1.48 percent on ``sg13_lv_nmos``.
+     - ``GmidLookUp.OffTheGridAndInTheLastIntervals``, ``GmidLookUp.OnePointComputedInTheTest`` and the
+       ``gmid_id_*`` spec rows of both configurations.
+   * - 7
+     - The rebuilt check compares text files byte for byte, and every generated file recorded the folders it was
+       written to, so a fit rebuilt into ``build/models`` could never equal the committed one.
+     - fails a gate
+     - The recorded command leaves out the job count and the folders of the runs and of the files that ``all``,
+       ``fit``, ``characterise`` and ``gmid-tables`` write. The fit from fresh sweeps in its own cache gives the
+       committed files byte for byte. The check reads every ``.lib`` as Liberty, so the card library is held to its
+       parameter files by a unit test instead.
+     - The ``[[rebuilt]]`` entries of ``signoff/sg13g2.toml`` and ``ModelCards.CommittedLibraryEqualsItsParameterFiles``.
+   * - 8
+     - The model's n is constant, while PSP's weak-inversion slope is not that of its crossings. In a run of PSP and
+       of the committed card in ngspice at V_D = 0.05, 0.35 and 1.2 V (decks outside the project), ``sg13_lv_nmos``
+       gives 84.9 mV a decade at V_D = 0.05 V and V_G = 0.1 to 0.3 V (n = 1.43), against n = 1.142 from g_ms/g_mg at
+       the crossings and 1.197 in the fitted core, and the card's current is 14 to 82 percent low at V_G = 0.1 to
+       0.3 V and 13 to 31 percent low with the gate at the rail. The departure at i_f = 0.1 is 1.139 and 1.184. The
+       held-back median error is 13.9 percent on ``sg13_lv_nmos`` and 3.5 percent on ``sg13_lv_pmos``, and the scale
+       of ``is`` ends at its bound of 1.1 on the n-type device.
+     - degrades
+     - None yet. No gate of this release uses the fitted SG13G2 current, since the gm/I_D playback holds the PSP
+       columns. The SG13G2 cells will need a term for the slope in weak inversion, or a wider scale, before their
+       delays can meet 5 percent.
+     - ``reports/sg13g2/typ/extraction.md``.

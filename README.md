@@ -1,6 +1,6 @@
 # eracm
 
-eracm fits the current-based MOS model of "A Current-Based Model for the MOS Transistor" to the ASAP7 BSIM-CMG devices and carries the fitted model to cell delay. One C++17 program, `eracm`, runs the kit's BSIM-CMG cards in ngspice, extracts the paper's I_S, n and V_P(V_G), fits the short-channel terms that we add, writes a Verilog-A model that OpenVAF compiles, reruns the kit's cell netlists with that model in place of BSIM-CMG, and writes one small NLDM Liberty file per cell and flavour.
+eracm fits the current-based MOS model of "A Current-Based Model for the MOS Transistor" to the ASAP7 BSIM-CMG devices and carries the fitted model to cell delay. The same fit runs on the SG13G2 kit's low-voltage core devices (PSP 103), whose cells follow in a later release. One C++17 program, `eracm`, runs the kit's BSIM-CMG cards in ngspice, extracts the paper's I_S, n and V_P(V_G), fits the short-channel terms that we add, writes a Verilog-A model that OpenVAF compiles, reruns the kit's cell netlists with that model in place of BSIM-CMG, and writes one small NLDM Liberty file per cell and flavour.
 
 | Output | Where |
 | --- | --- |
@@ -16,6 +16,7 @@ eracm fits the current-based MOS model of "A Current-Based Model for the MOS Tra
 | Timed paths of the three designs at every corner, OpenSTA against ngspice | `reports/paths.md` |
 | Study of the pin capacitance definitions on the timed paths at TT | `reports/pin_capacitance.md` |
 | Liberty of the same cells run with the kit's BSIM-CMG cards | `build/reference/liberty/<corner>/<cell>.lib` |
+| SG13G2 parameter files, cards, extraction report and gm/I_D tables of `sg13_lv_nmos` and `sg13_lv_pmos` | `models/sg13g2/typ/`, `reports/sg13g2/typ/` |
 
 Each parameter file holds the model's core values as the card's parameters (`is`, `n`, `vt0` and our short-channel terms) and, in rows named `extracted_*`, the figures of the extraction on BSIM-CMG: I_S, n from g_ms/g_mg and from the V_P slope, V_T0, one `extracted_vp` row (V_G, V_P) for each crossing, the worst residual of the V_P line and the departure from the universal curve. The reader refits the V_P line to the rows and refuses a file whose line rows do not match them.
 
@@ -29,35 +30,40 @@ The cells are AOI22xp5, OAI21xp5, MAJIxp5, XNOR2xp5, NAND3xp33, BUFx4, INVx1 and
 
 Each corner has its own sweeps, extraction, fit, cards, gm/I_D tables and Liberty files. The program reads a corner's supply and temperature from the headers of the kit's NLDM files of that corner, and refuses a corner whose files disagree. Where the kit holds a cell in two files of one corner (the RVT FF SIMPLE files dated 211120 and 250407), it takes the first by name if the two are equal byte for byte, and refuses them otherwise. A cell whose model misses the specification at a corner stays in the configuration, is absent from `liberty/<corner>/`, and stands in `signoff/pending` as `eracm:liberty:<cell>/<corner>/present` with its measured error. The main job writes every other cell.
 
+## SG13G2 devices
+
+`sg13_lv_nmos` and `sg13_lv_pmos` are fitted at the kit's typical corner, `typ`: the `mos_tt` section of `cornerMOSlv.lib`, loaded with `psp103.osdi`, at the 1.2 V and 25 C of the header of `sg13g2_stdcell_typ_1p20V_25C.lib`. Each device is run inside the kit's subcircuit at one finger, with the length and the finger width (w/ng) that most of its instances in the standard cells' netlist `sg13g2_stdcell.spice` carry: 130 nm, and 740 nm (n-type) or 1120 nm (p-type). The cards are per width (`wref`, see `doc/model.md`), and the parameter files, extraction report and gm/I_D tables have the form of the ASAP7 ones, with `lv_n` and `lv_p` in place of the flavour and polarity. PSP 103 has no `didsdvs`, so the decks read g_ms as gm + gds + gmb and g_mg as gm through the subcircuit path `@n.x1.nsg13_lv_nmos[...]`, and the gate capacitances as PSP's intrinsic ones plus `cgsol` and `cgdol`.
+
 The model is described in `doc/model.md`, and the review of the plan in `doc/design_review.rst`. Items of the plan that are not built, and figures that are not met, are listed in `signoff/pending`.
 
 ## Commands
 
 | Command | What it does |
 | --- | --- |
-| `make` | builds the program and the model, then runs the main job at each corner (`make corner-tt`, `corner-ff`, `corner-ss`): sweeps, extraction, fit, cards, gm/I_D tables and every Liberty file of the configuration, and the same cells with the kit's BSIM-CMG cards into `build/reference/`; then `make report`, `make study` and `make paths` |
+| `make` | builds the program and the model, then runs the main job at each corner (`make corner-tt`, `corner-ff`, `corner-ss`): sweeps, extraction, fit, cards, gm/I_D tables and every Liberty file of the configuration, and the same cells with the kit's BSIM-CMG cards into `build/reference/`; then `make sg13g2`, `make report`, `make study` and `make paths` |
+| `make sg13g2` | `eracm fit --kit sg13g2`: sweeps, extraction, fit, cards, extraction report and gm/I_D tables of the two SG13G2 devices into `models/sg13g2/typ/` and `reports/sg13g2/typ/` |
 | `make report` | `signoff run signoff/eracm.toml --only arcs,reference`, then `eracm report`, which writes `reports/histograms.md` and the plots |
 | `make study` | `eracm capacitance-study`: every definition of pin capacitance on the timed paths of the three designs, which writes `reports/pin_capacitance.md` and fails when the study chooses another definition than the one the Liberty files carry |
 | `make paths` | the flavour libraries, the mapping and the timed paths of the three designs, which write `reports/paths.md` (`make` runs it last) |
 | `make pin-check` | `eracm pin-check` on OAI21xp5_ASAP7_75t_R: the Table I pin capacitance of every pin, side state and edge against the charge drawn from the pin's source in a second simulation, within 2 percent |
-| `make test` | the test command: GoogleTest through ctest, the CI sample rebuilt into `build/liberty/<corner>/` (at TT INVx1 and NAND2xp5 in R, L and SL, NAND3xp33 and BUFx4 in R; at FF and SS INVx1 and NAND2xp5 in R), the flavour libraries and the mapping of the three designs, `make pin-check`, `signoff run signoff/eracm.toml`, the kit median of each written cell and flavour at each corner, and the pending list, which must name no accuracy check |
+| `make test` | the test command: GoogleTest through ctest, the CI sample rebuilt into `build/liberty/<corner>/` (at TT INVx1 and NAND2xp5 in R, L and SL, NAND3xp33 and BUFx4 in R; at FF and SS INVx1 and NAND2xp5 in R), the SG13G2 fit from fresh sweeps into `build/models/sg13g2/typ/` and `build/reports/sg13g2/typ/`, the flavour libraries and the mapping of the three designs, `make pin-check`, `signoff run signoff/eracm.toml`, `signoff run signoff/sg13g2.toml`, the kit median of each written cell and flavour at each corner, and the pending list, which must name no accuracy check |
 
 `make JOBS=N` sets the number of workers (default: every core). Each worker runs one ngspice at a time in its own folder under `build/run/`, and results are cached in `build/cache/` under a key that hashes the deck text, every file the deck loads and the whole `ngspice --version` output, so a rerun with nothing changed runs no simulation. `build/release/eracm jobs` prints the simulations that are not cached yet as shell lines, for a batch system.
 
-The commands that run ngspice take `--corner tt`, `ff` or `ss` (default `tt`), and their `--models`, `--reports` and `--liberty` folders hold a folder a corner. Every command prints its usage with `--help` (`build/release/eracm --help`, `build/release/eracm all --help`).
+The commands that run ngspice take `--corner tt`, `ff` or `ss` (default `tt`), and their `--models`, `--reports` and `--liberty` folders hold a folder a corner. `eracm fit` and `eracm gmid-tables` take `--kit sg13g2` (corner `typ`, folders `sg13g2/typ`). Generated files record the command that wrote them without the job count and without the folders of the runs and of the files written, so that a file rebuilt into another folder equals the committed one. Every command prints its usage with `--help` (`build/release/eracm --help`, `build/release/eracm all --help`).
 
 ## gm/I_D tables
 
-`reports/<corner>/gmid/<flavour>_<polarity>.csv` holds, for each card, gm/I_D and I_D per fin against the inversion level i_f (ten points a decade from 1e-3 to 100) and V_DS (a fourteenth of the rail to the rail in fourteenths, with 3/28 and 5/28 of the rail added: 0.05 V to 0.7 V in 0.05 V steps with 0.075 V and 0.125 V at TT), at V_S = 0 in type-normalised voltages and the corner's temperature. i_f sets V_G through the card's extracted V_P line and eq. (6) of the paper, V_G = V_T0 + n φ_t x(i_f), so the axis means the same for every card. Each quantity has three columns: BSIM-CMG operating points in ngspice, the fitted model, and the paper's universal value 2/(n φ_t (1 + √(1 + i_f))) and I_S i_f.
+`reports/<corner>/gmid/<flavour>_<polarity>.csv` holds, for each card, gm/I_D and I_D per fin (SG13G2: at the test device, one finger of 740 nm or 1120 nm) against the inversion level i_f (ten points a decade from 1e-3 to 100) and V_DS (a fourteenth of the rail to the rail in fourteenths, with 3/28 and 5/28 of the rail added: 0.05 V to 0.7 V in 0.05 V steps with 0.075 V and 0.125 V at TT), at V_S = 0 in type-normalised voltages and the corner's temperature. i_f sets V_G through the card's extracted V_P line and eq. (6) of the paper, V_G = V_T0 + n φ_t x(i_f), so the axis means the same for every card. Each quantity has three columns: operating points of the kit's model in ngspice (`bsimcmg`, or `psp` on SG13G2), the fitted model, and the paper's universal value 2/(n φ_t (1 + √(1 + i_f))) and I_S i_f.
 
 | Command | What it prints |
 | --- | --- |
-| `build/release/eracm gmid R_n --if 3 --vds 0.4` | every column at that point of the TT table, interpolated in (ln i_f, V_DS), and V_G (`--corner ss` for another corner) |
+| `build/release/eracm gmid R_n --if 3 --vds 0.4` | every column at that point of the TT table, interpolated in (ln i_f, V_DS), and V_G (`--corner ss` for another corner; `lv_n --corner typ` for SG13G2) |
 | `build/release/eracm gmid R_n --gm-id 20 --vds 0.4` | i_f, I_D per fin and V_G where the BSIM-CMG gm/I_D is 20 1/V |
-| `build/release/eracm gmid-tables --corner ff` | rewrites the six tables of a corner from its parameter files (the main job writes them after the fit) |
-| `build/release/eracm gmid-playback` | the sign-off bench at the corner of `SIGNOFF_CORNER`: each table of that corner against fresh BSIM-CMG operating points at fixed points off its grid, in 56ths of the rail |
+| `build/release/eracm gmid-tables --corner ff` | rewrites the six tables of a corner from its parameter files (the main job writes them after the fit); `--kit sg13g2` the two SG13G2 tables |
+| `build/release/eracm gmid-playback` | the sign-off bench at the corner of `SIGNOFF_CORNER`: gm/I_D and I_D of each table of that corner against fresh operating points of the kit's model at fixed points off its grid, in 56ths of the rail; `--kit sg13g2` for the SG13G2 tables |
 
-A point outside a table is an error, never an extrapolation. `signoff/eracm.toml` holds the playback to 2 percent on each card at every corner. The bench fails on a corner it does not know, and when `SIGNOFF_VDD` or `SIGNOFF_TEMP` differ from the kit's header of that corner.
+gm/I_D is interpolated as it is, and I_D in its logarithm along i_f and as it is along V_DS, where it grows about in proportion at low V_DS. A point outside a table is an error, never an extrapolation. `signoff/eracm.toml` holds the playback of gm/I_D and of I_D to 2 percent on each card at every corner, and `signoff/sg13g2.toml` on the two SG13G2 devices. The bench fails on a corner it does not know, and when `SIGNOFF_VDD` or `SIGNOFF_TEMP` differ from the kit's header of that corner.
 
 ## Pin capacitance
 
@@ -77,8 +83,8 @@ The sign-off runs the same command as its `paths` bench once a corner, with the 
 
 ## Sign-off
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It simulates every Liberty table again against the kit's own transistors and holds it to the specification. We configure it in `signoff/eracm.toml`, which includes the locked limits in `signoff/eracm.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. The sign-off compares pin capacitance with its own charge over the whole swing, which is not our definition, so the configuration names ours under `[models] differs` and the sign-off does not compare capacitance; `make pin-check` and the planted fault `gate_drain_charge_dropped` stand in for it.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of this repository. It simulates every Liberty table again against the kit's own transistors and holds it to the specification. We configure it in `signoff/eracm.toml`, which includes the locked limits in `signoff/eracm.limits.toml`, and the SG13G2 fit in `signoff/sg13g2.toml`, which includes `signoff/sg13g2.limits.toml`; it has no Liberty yet, so its `[[spec]]` rows judge the gm/I_D playback, and its `[[rebuilt]]` entries hold the fit of `make test` from fresh sweeps equal to the committed files. Only a run whose last line is SIGNOFF PASS is signed off. The sign-off compares pin capacitance with its own charge over the whole swing, which is not our definition, so the configuration names ours under `[models] differs` and the sign-off does not compare capacitance; `make pin-check` and the planted fault `gate_drain_charge_dropped` stand in for it.
 
 ## Requirements
 
-The Debian packages in `packages.txt` are installed by `.ci/run`. Every package that the statement of work names is served (libgtest-dev, libeigen3-dev, zlib1g-dev, libssl-dev), so none stands in for another. The readers use kept libraries: nlohmann-json (`nlohmann-json3-dev`) for the sign-off's `report.json`, toml++ (`libtomlplusplus-dev`) for its TOML files and CLI11 (`libcli11-dev`) for the command line. The plots are drawn by gnuplot (`gnuplot-nox`). Every build compiles through ccache (`ccache`), with paths relative to the tree's root and the cache in `build/ccache`, so that the copies of the tree that the planted faults build share the compiled objects. ngspice 45 with OSDI, OpenVAF, OpenSTA (`sta`), Yosys and `signoff` come with the machine, as do the ASAP7 kit under `$PDK_ROOT` and the flow's ASAP7 platform under `$FLOW_HOME`. `.ci/run` stops when one of them is missing.
+The Debian packages in `packages.txt` are installed by `.ci/run`. Every package that the statement of work names is served (libgtest-dev, libeigen3-dev, zlib1g-dev, libssl-dev), so none stands in for another. The readers use kept libraries: nlohmann-json (`nlohmann-json3-dev`) for the sign-off's `report.json`, toml++ (`libtomlplusplus-dev`) for its TOML files and CLI11 (`libcli11-dev`) for the command line. The plots are drawn by gnuplot (`gnuplot-nox`). Every build compiles through ccache (`ccache`), with paths relative to the tree's root and the cache in `build/ccache`, so that the copies of the tree that the planted faults build share the compiled objects. ngspice 45 with OSDI, OpenVAF, OpenSTA (`sta`), Yosys and `signoff` come with the machine, as do the ASAP7 and SG13G2 kits under `$PDK_ROOT` and the flow's ASAP7 platform under `$FLOW_HOME`. `.ci/run` stops when one of them is missing.

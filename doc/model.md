@@ -87,7 +87,7 @@ The following are ours and are not in the paper:
 - `lambda`, channel-length modulation through 1 + lambda·(vds − vdseff).
 - `cgso` and `cgdo`, overlap and fringe charge.
 - The constant term of Table I's Q_B is left out. It is singular at n = 1, and with n held constant it depends on no terminal voltage, so it moves no current.
-- The length and fin scaling of I_S and C_ox, the solution of (6) by bracketed Halley steps, and the choice of the driving side from the voltages.
+- The length, fin and width scaling of I_S and C_ox, the solution of (6) by bracketed Halley steps, and the choice of the driving side from the voltages.
 
 Table I prints the last term of the Q_S numerator as 2(√(1 + i_f))³. The partition only sums to Q_I with 2(√(1 + i_r))³, that is 2B³, and the model uses 2B³. The check Q_S + Q_D = Q_I below holds to 1e-12 with it.
 
@@ -104,6 +104,39 @@ Every voltage grid of the fit divides 0 to the rail into the whole count of step
 | ss | 26 / 6 / 19 | 20 of 20, 19 of 20 on pmos_slvt | 0.974 to 1.020 | 8.2 % (nmos_rvt, pmos_slvt) | 9.9 % (nmos_slvt) |
 
 The figures are those of `reports/<corner>/extraction.md` from the main job. The worst I-V errors lie at V_G below 0.16 V, and the worst C-V error at FF is cgd of nmos_slvt with the gate at the rail, where BSIM-CMG's cgd dips to 4.4 aF. Neither moves a delay past 5 percent: every entry of the 72 Liberty files lies within 5 percent or 2 ps of the same cells run with the kit's cards (`reports/histograms.md`).
+
+## SG13G2 devices
+
+The same extraction and fit run on the SG13G2 low-voltage core devices, `sg13_lv_nmos` and `sg13_lv_pmos`, at the kit's typical corner: the `mos_tt` section of `cornerMOSlv.lib` with `psp103.osdi`, at 1.2 V and 25 C from the header of `sg13g2_stdcell_typ_1p20V_25C.lib`. Each deck places the device inside the kit's subcircuit at one finger (`x1 d g s b sg13_lv_nmos w=740n l=130n ng=1 m=1`), with the length and the finger width w/ng that most of its instances in `sg13g2_stdcell.spice` carry. The cards are per width, with `lref` = 130 nm and `wref` the finger width of the test device.
+
+| Device | Test device | Instances at that length / finger width / all |
+| --- | --- | --- |
+| `sg13_lv_nmos` | w = 740 nm, l = 130 nm | 452 / 226 / 462 |
+| `sg13_lv_pmos` | w = 1120 nm, l = 130 nm | 452 / 168 / 462 |
+
+PSP 103 has no `didsdvs`. The decks read its operating point through the subcircuit path (`@n.x1.nsg13_lv_nmos[...]`) and take g_ms = gm + gds + gmb, g_mg = gm and g_md = gds, which come out positive under the mirror of the p-type device as well. Its `cgg`, `cgs` and `cgd` are intrinsic, so the C-V deck adds the overlap that PSP gives as `cgsol` and `cgdol`. The fit's ranges of `cox`, `cgso` and `cgdo` are 100 times those of one ASAP7 fin, and every other rule of the fit is that of ASAP7.
+
+The extraction below is that of `reports/sg13g2/typ/extraction.md` from `eracm fit --kit sg13g2`, beside the R cards of `reports/tt/extraction.md`.
+
+| Figure | sg13_lv_nmos | sg13_lv_pmos | nmos_rvt (TT) | pmos_rvt (TT) |
+| --- | ---: | ---: | ---: | ---: |
+| I_S (A) | 3.213e-07 | 3.345e-07 | 3.83e-07 | 1.907e-07 |
+| I_S spread (max/min) | 1.201 | 1.158 | 1.037 | 1.012 |
+| n from g_ms/g_mg | 1.142 | 1.176 | 1.016 | 1.028 |
+| n from the V_P slope | 1.132 | 1.172 | 1.013 | 1.029 |
+| V_T0 (V) | 0.4068 | 0.3905 | 0.3244 | 0.2904 |
+| Crossings used / left out | 43 / 0 | 43 / 0 | 23 / 0 | 23 / 0 |
+| Departure at i_f = 0.1 | 1.139 | 1.184 | 1.003 | 0.9984 |
+| Departure at i_f = 1 | 1.072 | 1.09 | 0.9944 | 1.005 |
+| Departure at i_f = 10 | 1.005 | 0.9642 | 1.097 | 1.005 |
+| Departure at i_f = 100 | 0.8154 | 0.9265 | 2.492 | 1.261 |
+| Held-back I-V error, worst / median | 72.6 / 13.9 % | 74.9 / 3.5 % | 8.7 / 1.1 % | 10.7 / 0.96 % |
+| C-V error, worst / median | 20.8 / 4.1 % | 24.3 / 4.4 % | 12.6 / 2 % | 9.9 / 1.2 % |
+| Scale of is (last pass) | 1.1 (bound) | 1.098 | 1.001 | 1.011 |
+
+The body effect makes n larger than on the FinFET cards, and the departure in weak inversion is larger too: I_F/(φ_t g_ms) at i_f = 0.1 is 14 and 18 percent above the universal curve, where the ASAP7 cards are within 3 percent. The model's n is constant, and PSP's slope in weak inversion is steeper in n than its crossings. In a run of PSP and of the committed card in ngspice (decks outside the project), `sg13_lv_nmos` gave 84.9 mV a decade at V_D = 0.05 V and V_G = 0.1 to 0.3 V (n = 1.43), and the card's current was 14 to 82 percent low there and 13 to 31 percent low with the gate at the rail. No gate of this release uses the fitted SG13G2 current, since the gm/I_D playback holds the PSP columns of the tables, and the cells of SG13G2 will need a term for that slope before their delays can meet 5 percent.
+
+`signoff/sg13g2.toml` holds the playback of both tables to 2 percent, gm/I_D and I_D, and its planted fault `per_fin_sg13g2_decks` places the device as an ASAP7 fin (`l=130n nfin=1`), which the kit's subcircuit takes at its default width of 350 nm.
 
 ## Scale of I_S in the fit
 
@@ -211,6 +244,7 @@ The unit tests are in `tests/model/` and run as `test_model`. Every invariant te
 | Width doubling | per-width cards at V_D = 0.05 and 0.7 V, both types | I_D, the four terminal charges, Q_I and C_gg double to 4 ulp, and m = 2 gives the same as twice the width |
 | Size of each kind | per-fin card with w = 5 µm, per-width card with nfin = 7 or ng = 4, per-width card at w = wref against the same card with wref = 0 at nfin = 1 | results equal exactly |
 | Missing width, C++ | per-width card at w = 0, at w = −1e-30 and with the default instance | throws, naming the width |
+| SG13G2 cards | the committed cards of `models/sg13g2/typ/` at their test devices and at twice the width with ng = 2, over the 1.2 V rail | I_D flips sign exactly under exchange (2,940 points), Q_S + Q_D = Q_I to 1e-12 with the overlap set to zero, C_gs along V_G from 0 to 1.2 V at V_D = 1.2, 0.4, 0.1 and 0.05 V within the smoothness bound, and the round trip of each card's i_f to 1e-9 (100 biases) |
 | OpenVAF | compile `va/eracm.va` | no warning |
 | C++ against Verilog-A | one ngspice op of 200 devices (fixed seed, four cards, 90 forward, 90 reverse, 20 at V_DS = 0, 100 p-type) | I_D and four charges agree to 1e-9 relative, worst 3.8e-14 |
 | m in ngspice | one per-width device at m = 1 and at m = 2, op and AC at 1 GHz | op values equal, −i(vd) and the AC gate current double, and the C++ copy at multiplier 2 equals −i(vd2) and the C_gg of the AC gate current to 1e-9 |
