@@ -9,6 +9,7 @@
 #include "kit/kit.h"
 #include "measure/measure.h"
 #include "run/run.h"
+#include "support.h"
 
 namespace {
 
@@ -27,13 +28,7 @@ struct Bench {
                  2};
 };
 
-std::string case_text(const std::string& name) {
-  std::ifstream stream(std::filesystem::path(ERACM_SOURCE_DIR) / "tests/cases/fit" / name);
-  std::ostringstream text;
-  text << stream.rdbuf();
-  if (text.str().empty()) throw std::runtime_error("missing test case " + name);
-  return text.str();
-}
+using eracm::fit_test::case_text;
 
 struct Point {
   double id, gms, gmg;
@@ -71,42 +66,11 @@ std::vector<fit::Measurement> r_measurements(Bench& setup) {
 // SIGN CONVENTION
 // BSIM-CMG's ids has the terminal's own sign, negative on a p-type card in forward operation, and didsdvs,
 // didsdvg and didsdvd are derivatives of ids against the terminal voltages. Under the mirror both the current and
-// the voltages flip, so the deck takes the derivatives as they are. Central differences of the normalised terminal
-// current over 1 mV steps hold that, where the current is above 1 uA, to 1 percent; a flipped sign is off by 200.
+// the voltages flip, so the deck takes the derivatives as they are.
 TEST(Bsimcmg, DerivativeSignsAgainstCentralDifferences) {
   Bench setup;
-  const double nom = setup.nom_voltage;
-  const double step = 1e-3;
-  const std::vector<double> gates = {0.45 - step, 0.45, 0.45 + step};
   for (const std::string card : {"pmos_rvt", "nmos_rvt"}) {
-    std::vector<run::Job> jobs;
-    for (const double drain : {nom - step, nom, nom + step}) {
-      jobs.push_back(fit::sweep_job(setup.paths, card, setup.corner, drain, gates));
-    }
-    const auto results = setup.pool.run(jobs);
-    std::vector<std::vector<fit::Sweep>> sweeps;
-    const double phit = eracm::model::thermal_voltage(setup.corner.nom_temperature);
-    for (std::size_t index = 0; index < jobs.size(); ++index) {
-      sweeps.push_back(fit::read_sweeps(results[index].folder, jobs[index].name, gates, phit));
-    }
-    const auto& centre = sweeps[1][1];
-    const auto raw = eracm::measure::read_table(results[1].folder / "sweep_2.txt", jobs[1].name, {"ids", "id"});
-
-    int checked = 0;
-    // Each sweep starts at V_G - 0.9 V, so point k of the centre sweep is point k + 1 of the sweep 1 mV lower in V_G.
-    for (std::size_t k = 1; k + 1 < centre.vs.size(); ++k) {
-      if (centre.id[k] < 1e-6) continue;
-      ASSERT_NEAR(sweeps[1][0].vs[k + 1], centre.vs[k], 1e-12);
-      const double gms = -(centre.id[k + 1] - centre.id[k - 1]) / (2 * step);
-      const double gmg = (sweeps[1][2].id[k - 1] - sweeps[1][0].id[k + 1]) / (2 * step);
-      const double gmd = (sweeps[2][1].id[k] - sweeps[0][1].id[k]) / (2 * step);
-      EXPECT_NEAR(centre.gms[k] / gms, 1, 1e-2) << card << " V_S " << centre.vs[k];
-      EXPECT_NEAR(centre.gmg[k] / gmg, 1, 1e-2) << card << " V_S " << centre.vs[k];
-      EXPECT_NEAR(centre.gmd[k] / gmd, 1, 1e-2) << card << " V_S " << centre.vs[k];
-      EXPECT_NEAR(fit::card_type(card) * raw.at("ids")[k] / centre.id[k], 1, 1e-3) << card;
-      ++checked;
-    }
-    EXPECT_GT(checked, 100) << card;
+    eracm::fit_test::check_derivative_signs(setup.pool, setup.paths, setup.corner, card, 0.45, fit::card_type(card));
   }
 }
 

@@ -9,6 +9,7 @@
 #include "kit/kit.h"
 #include "measure/measure.h"
 #include "run/run.h"
+#include "support.h"
 
 namespace {
 
@@ -26,13 +27,7 @@ struct Bench {
                  2};
 };
 
-std::string case_text(const std::string& name) {
-  std::ifstream stream(std::filesystem::path(ERACM_SOURCE_DIR) / "tests/cases/fit" / name);
-  std::ostringstream text;
-  text << stream.rdbuf();
-  if (text.str().empty()) throw std::runtime_error("missing test case " + name);
-  return text.str();
-}
+using eracm::fit_test::case_text;
 
 // THE KIT'S FILES
 TEST(Psp, CornerAndTestDevicesFromTheKitsFiles) {
@@ -66,45 +61,14 @@ TEST(Psp, CornerAndTestDevicesFromTheKitsFiles) {
 
 // SIGN CONVENTION
 // PSP 103 has no didsdvs. Under the mirror of a p-type device its gm, gds and gmb come out positive, and the deck takes
-// g_ms = gm + gds + gmb, g_mg = gm and g_md = gds. Central differences of the normalised terminal current over 1 mV
-// hold that, where the current is above 1 uA, to 1 percent; a flipped sign or a left-out gmb is off by more.
+// g_ms = gm + gds + gmb, g_mg = gm and g_md = gds; its ids is positive on both devices.
 TEST(Psp, DerivativeSignsAgainstCentralDifferences) {
   Bench setup;
-  const double nom = setup.corner.nom_voltage;
-  const double step = 1e-3;
-  const std::vector<double> gates = {0.7 - step, 0.7, 0.7 + step};
-  const double phit = eracm::model::thermal_voltage(setup.corner.nom_temperature);
   for (const std::string card : {"sg13_lv_pmos", "sg13_lv_nmos"}) {
-    std::vector<run::Job> jobs;
-    for (const double drain : {nom - step, nom, nom + step}) {
-      jobs.push_back(fit::sweep_job(setup.paths, card, setup.corner, drain, gates));
-    }
-    const auto results = setup.pool.run(jobs);
-    std::vector<std::vector<fit::Sweep>> sweeps;
-    for (std::size_t index = 0; index < jobs.size(); ++index) {
-      sweeps.push_back(fit::read_sweeps(results[index].folder, jobs[index].name, gates, phit));
-    }
-    const auto& centre = sweeps[1][1];
-    const auto raw = eracm::measure::read_table(results[1].folder / "sweep_2.txt", jobs[1].name, {"ids", "id"});
-
-    int checked = 0;
-    double worst_gmb_share = 0;
-    for (std::size_t k = 1; k + 1 < centre.vs.size(); ++k) {
-      if (centre.id[k] < 1e-6) continue;
-      ASSERT_NEAR(sweeps[1][0].vs[k + 1], centre.vs[k], 1e-12);
-      const double gms = -(centre.id[k + 1] - centre.id[k - 1]) / (2 * step);
-      const double gmg = (sweeps[1][2].id[k - 1] - sweeps[1][0].id[k + 1]) / (2 * step);
-      const double gmd = (sweeps[2][1].id[k] - sweeps[0][1].id[k]) / (2 * step);
-      EXPECT_NEAR(centre.gms[k] / gms, 1, 1e-2) << card << " V_S " << centre.vs[k];
-      EXPECT_NEAR(centre.gmg[k] / gmg, 1, 1e-2) << card << " V_S " << centre.vs[k];
-      EXPECT_NEAR(centre.gmd[k] / gmd, 1, 1e-2) << card << " V_S " << centre.vs[k];
-      EXPECT_NEAR(raw.at("ids")[k] / centre.id[k], 1, 1e-3) << card;
-      worst_gmb_share = std::max(worst_gmb_share, (centre.gms[k] - centre.gmg[k] - centre.gmd[k]) / centre.gms[k]);
-      ++checked;
-    }
-    EXPECT_GT(checked, 100) << card;
+    const double body_share =
+        eracm::fit_test::check_derivative_signs(setup.pool, setup.paths, setup.corner, card, 0.7, 1);
     // The body term is large on a bulk device, so the test would see it left out.
-    EXPECT_GT(worst_gmb_share, 0.05) << card;
+    EXPECT_GT(body_share, 0.05) << card;
   }
 }
 
