@@ -6,7 +6,6 @@
 #include <cstdio>
 #include <map>
 #include <regex>
-#include <set>
 
 namespace eracm::kit {
 
@@ -146,11 +145,12 @@ TestDevice test_device(const Paths& paths, const std::string& card) {
     device.nfin = 1;
     return device;
   }
-  static std::map<std::string, TestDevice> read;
-  const auto found = read.find(card);
+  // Every deck of a card asks for its device, so each netlist and card is read once a process.
+  static std::map<std::pair<std::string, std::string>, TestDevice> read;
+  const auto key = std::make_pair(paths.sg13g2_netlist().string(), card);
+  const auto found = read.find(key);
   if (found != read.end()) return found->second;
-  const auto netlist = Netlist::read(paths.sg13g2_netlist());
-  return read.emplace(card, planar_device(netlist, card)).first->second;
+  return read.emplace(key, planar_device(Netlist::read(paths.sg13g2_netlist()), card)).first->second;
 }
 
 std::string device_text(const TestDevice& device) {

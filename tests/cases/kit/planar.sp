@@ -1,0 +1,14 @@
+* Planar device cases: the most frequent length is 130 nm (three of four), the smaller of the two lengths, and the
+* most frequent finger width 740 nm (three of four, one of them two fingers of 1.48 um in total), the larger of the two
+* widths; the rarer values come first in the file.
+
+.subckt rare_first Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=500.00n l=150.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
+
+.subckt common_after Y A VDD VSS
+XN0 Y A n1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+XN1 n1 A VSS VSS sg13_lv_nmos w=1.48u l=130.00n ng=2 m=1
+XN2 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n m=1
+.ends

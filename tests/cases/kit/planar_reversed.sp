@@ -1,0 +1,12 @@
+* The cases of planar.sp with the rarer values last in the file.
+
+.subckt common_after Y A VDD VSS
+XN0 Y A n1 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06 m=1
+XN1 n1 A VSS VSS sg13_lv_nmos w=1.48u l=130.00n ng=2 m=1
+XN2 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n m=1
+.ends
+
+.subckt rare_first Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=500.00n l=150.00n ng=1 m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
