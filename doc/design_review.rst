@@ -572,8 +572,9 @@ sweeps into another folder. Row 1 is finding 16 of the review of the next releas
        V_DS, and at low V_DS, where I_D grows about in proportion, the interpolation was 2.05 to 2.30 percent low
        on every card of both kits (on SG13G2 between the first two drain points).
      - fails a gate
-     - I_D is interpolated in its logarithm along i_f and as it is along V_DS. The worst playback errors of I_D are
-       then 1.37 to 1.48 percent on the ASAP7 cards at TT and SS and 1.48 percent on ``sg13_lv_nmos``.
+     - I_D is interpolated in its logarithm along i_f and as it is along V_DS. In the sign-off runs of the first CI
+       run of this change, the worst playback errors of I_D are 1.13 to 1.48 percent on the ASAP7 cards at the three
+       corners and 1.36 and 1.48 percent on the SG13G2 devices.
      - ``GmidLookUp.OffTheGridAndInTheLastIntervals``, ``GmidLookUp.OnePointComputedInTheTest`` and the
        ``gmid_id_*`` spec rows of both configurations.
    * - 7

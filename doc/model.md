@@ -136,7 +136,12 @@ The extraction below is that of `reports/sg13g2/typ/extraction.md` from `eracm f
 
 The body effect makes n larger than on the FinFET cards, and the departure in weak inversion is larger too: I_F/(φ_t g_ms) at i_f = 0.1 is 14 and 18 percent above the universal curve, where the ASAP7 cards are within 3 percent. The model's n is constant, and PSP's slope in weak inversion is steeper in n than its crossings. In a run of PSP and of the committed card in ngspice (decks outside the project), `sg13_lv_nmos` gave 84.9 mV a decade at V_D = 0.05 V and V_G = 0.1 to 0.3 V (n = 1.43), and the card's current was 14 to 82 percent low there and 13 to 31 percent low with the gate at the rail. No gate of this release uses the fitted SG13G2 current, since the gm/I_D playback holds the PSP columns of the tables, and the cells of SG13G2 will need a term for that slope before their delays can meet 5 percent.
 
-`signoff/sg13g2.toml` holds the playback of both tables to 2 percent, gm/I_D and I_D, and its planted fault `per_fin_sg13g2_decks` places the device as an ASAP7 fin (`l=130n nfin=1`), which the kit's subcircuit takes at its default width of 350 nm.
+| Playback, worst of 14 points | sg13_lv_nmos | sg13_lv_pmos |
+| --- | ---: | ---: |
+| gm/I_D | 0.18 % | 0.23 % |
+| I_D | 1.48 % | 1.36 % |
+
+`signoff/sg13g2.toml` holds the playback of both tables to 2 percent, gm/I_D and I_D (the figures above are from its run in CI), and its planted fault `per_fin_sg13g2_decks` places the device as an ASAP7 fin (`l=130n nfin=1`), which the kit's subcircuit takes at its default width of 350 nm.
 
 ## Scale of I_S in the fit
 
