@@ -166,7 +166,7 @@ struct GmidInputs {
   double level = 0;
   double gm_over_id = 0;
   double vds = 0;
-  std::string corner = "tt";     // typ for lv_n and lv_p
+  std::string corner;            // the kit's first corner when not given
   std::string kit = "asap7";     // of the playback
   fs::path reports = "reports";  // <corner folder>/gmid holds the tables
 };
@@ -202,7 +202,7 @@ int gmid_look_up(const GmidInputs& inputs, bool inverse) {
   const std::string card = fit::card_of_parameter_file(inputs.card + ".param");
   kit::Corner corner;
   corner.kit = kit::kit_of_card(card);
-  corner.name = kit::corner_name(corner.kit, inputs.corner);
+  corner.name = kit::corner_name(corner.kit, inputs.corner.empty() ? kit::corner_names(corner.kit).front() : inputs.corner);
   const fs::path file = inputs.reports / kit::corner_folder(corner) / "gmid" / gmid::table_file_name(card);
   const auto table = gmid::read_table(file);
   const auto row =
@@ -699,9 +699,8 @@ int main(int count, char** values) {
   auto* target_option = look_up->add_option("--gm-id", gmid_inputs.gm_over_id, "target gm/I_D of the kit's model, 1/V");
   level_option->excludes(target_option);
   look_up->add_option("--vds", gmid_inputs.vds, "V_DS in type-normalised volts")->required();
-  look_up->add_option("--corner", gmid_inputs.corner, "kit corner: tt, ff or ss; typ for lv_n and lv_p")
-      ->check(CLI::IsMember(all_corner_names()))
-      ->capture_default_str();
+  look_up->add_option("--corner", gmid_inputs.corner, "kit corner: tt, ff or ss; typ for lv_n and lv_p (default: the first)")
+      ->check(CLI::IsMember(all_corner_names()));
   look_up->add_option("--reports", gmid_inputs.reports, "its <corner>/gmid folder holds the tables")
       ->capture_default_str();
   commands["gmid"] = look_up;

@@ -58,7 +58,7 @@ The commands that run ngspice take `--corner tt`, `ff` or `ss` (default `tt`), a
 
 | Command | What it prints |
 | --- | --- |
-| `build/release/eracm gmid R_n --if 3 --vds 0.4` | every column at that point of the TT table, interpolated in (ln i_f, V_DS), and V_G (`--corner ss` for another corner; `lv_n --corner typ` for SG13G2) |
+| `build/release/eracm gmid R_n --if 3 --vds 0.4` | every column at that point of the TT table, interpolated in (ln i_f, V_DS), and V_G (`--corner ss` for another corner; `lv_n` or `lv_p` for SG13G2) |
 | `build/release/eracm gmid R_n --gm-id 20 --vds 0.4` | i_f, I_D per fin and V_G where the BSIM-CMG gm/I_D is 20 1/V |
 | `build/release/eracm gmid-tables --corner ff` | rewrites the six tables of a corner from its parameter files (the main job writes them after the fit); `--kit sg13g2` the two SG13G2 tables |
 | `build/release/eracm gmid-playback` | the sign-off bench at the corner of `SIGNOFF_CORNER`: gm/I_D and I_D of each table of that corner against fresh operating points of the kit's model at fixed points off its grid, in 56ths of the rail; `--kit sg13g2` for the SG13G2 tables |
