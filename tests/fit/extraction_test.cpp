@@ -627,6 +627,11 @@ TEST(BiasPlan, GatesAndSources) {
   EXPECT_EQ(fit::card_type("nmos_rvt"), 1);
   EXPECT_EQ(fit::card_type("pmos_slvt"), -1);
   EXPECT_THROW(fit::card_type("nokit_rvt"), fit::FitError);
+  EXPECT_EQ(fit::card_type("sg13_lv_nmos"), 1);
+  EXPECT_EQ(fit::card_type("sg13_lv_pmos"), -1);
+  EXPECT_THROW(fit::card_type("sg13__nmos"), fit::FitError);
+  EXPECT_THROW(fit::card_type("sg13_lv_nokit"), fit::FitError);
+  EXPECT_THROW(fit::card_type("nokit_lv_nmos"), fit::FitError);
 }
 
 }  // namespace
