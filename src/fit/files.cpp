@@ -19,7 +19,7 @@ namespace {
 const std::map<std::string, std::string>& units() {
   static const std::map<std::string, std::string> table = {
       {"type", "-"},  {"is", "A"},     {"n", "-"},       {"vt0", "V"},  {"cox", "F"},  {"sigma", "V/V"}, {"zeta", "-"},
-      {"theta", "-"}, {"lambda", "1/V"}, {"msat", "-"}, {"cgso", "F"}, {"cgdo", "F"}, {"lref", "m"},   {"wref", "m"},
+      {"theta", "-"}, {"lambda", "1/V"}, {"msat", "-"}, {"cgso", "F"}, {"cgdo", "F"}, {"lref", "m"}, {"wref", "m"},
   };
   return table;
 }
@@ -48,11 +48,10 @@ const std::map<std::string, Row>& rows() {
   return table;
 }
 
-// SG13G2's parameter files take the device's middle name: lv_n.param for sg13_lv_nmos.
-const std::vector<std::pair<std::string, std::string>>& sg13g2_stems() {
-  static const std::vector<std::pair<std::string, std::string>> stems = {{"lv_n", "sg13_lv_nmos"},
-                                                                         {"lv_p", "sg13_lv_pmos"}};
-  return stems;
+// SG13G2's parameter files take the device's middle name and polarity: lv_n.param for sg13_lv_nmos.
+std::string sg13g2_stem(const std::string& device) {
+  const std::string prefix = "sg13_";
+  return device.substr(prefix.size(), device.size() - prefix.size() - 4) + device.substr(device.size() - 4, 1);
 }
 
 const std::vector<kit::Flavour>& flavours() {
@@ -125,8 +124,8 @@ std::string parameter_file_name(const std::string& card) {
     if (card == pair.nmos) return kit::suffix(flavour) + "_n.param";
     if (card == pair.pmos) return kit::suffix(flavour) + "_p.param";
   }
-  for (const auto& [stem, device] : sg13g2_stems()) {
-    if (card == device) return stem + ".param";
+  for (const auto& device : kit::device_cards(kit::Kit::sg13g2)) {
+    if (card == device) return sg13g2_stem(device) + ".param";
   }
   throw FitError("card " + card + " belongs to no flavour");
 }
@@ -139,8 +138,8 @@ std::string card_of_parameter_file(const std::filesystem::path& file) {
   }
   const std::string polarity = stem.substr(split + 1);
   if (polarity != "n" && polarity != "p") throw FitError(file.string() + ": polarity must be n or p");
-  for (const auto& [known, device] : sg13g2_stems()) {
-    if (stem == known) return device;
+  for (const auto& device : kit::device_cards(kit::Kit::sg13g2)) {
+    if (stem == sg13g2_stem(device)) return device;
   }
   try {
     const auto pair = kit::kit_cards(kit::parse_flavour(stem.substr(0, split)));

@@ -54,15 +54,8 @@ CardPair fitted_cards(Flavour flavour) {
 }
 
 std::string eracm_card(const std::string& kit_card) {
-  for (Flavour flavour : {Flavour::R, Flavour::L, Flavour::SL}) {
-    const auto cards = kit_cards(flavour);
-    if (kit_card == cards.nmos || kit_card == cards.pmos) return "eracm_" + kit_card;
-  }
-  for (const auto& device : device_cards(Kit::sg13g2)) {
-    if (kit_card == device) return "eracm_" + kit_card;
-  }
-  throw KitError("kit card " + kit_card + " is not one of the six BSIM-CMG cards of the R, L and SL flavours or an "
-                 "SG13G2 core device");
+  kit_of_card(kit_card);
+  return "eracm_" + kit_card;
 }
 
 }  // namespace eracm::kit

@@ -44,7 +44,7 @@ CardPair kit_cards(Flavour flavour);  // the cards that the flavour's netlists n
 // The kit cards whose fitted eracm cards stand in for a flavour's devices. Each flavour has its own.
 CardPair fitted_cards(Flavour flavour);
 
-// The eracm card that stands in for a BSIM-CMG card: eracm_nmos_rvt for nmos_rvt.
+// The eracm card that stands in for a kit card of either kit: eracm_nmos_rvt for nmos_rvt.
 std::string eracm_card(const std::string& kit_card);
 
 // PATHS

@@ -89,6 +89,12 @@ TEST(ParameterFile, NamesFollowTheFlavourMap) {
   EXPECT_THROW(fit::card_of_parameter_file("nokit_n.param"), fit::FitError);
   EXPECT_THROW(fit::card_of_parameter_file("R_x.param"), fit::FitError);
   EXPECT_THROW(fit::card_of_parameter_file("R_n.txt"), fit::FitError);
+  EXPECT_EQ(fit::parameter_file_name("sg13_lv_nmos"), "lv_n.param");
+  EXPECT_EQ(fit::parameter_file_name("sg13_lv_pmos"), "lv_p.param");
+  EXPECT_EQ(fit::card_of_parameter_file("models/sg13g2/typ/lv_p.param"), "sg13_lv_pmos");
+  EXPECT_EQ(fit::card_of_parameter_file("lv_n.param"), "sg13_lv_nmos");
+  EXPECT_THROW(fit::card_of_parameter_file("hv_n.param"), fit::FitError);
+  EXPECT_THROW(fit::parameter_file_name("sg13_hv_nmos"), fit::FitError);
 }
 
 // READER

@@ -55,6 +55,7 @@ TEST(Cards, EracmCard) {
   EXPECT_EQ(eracm::kit::eracm_card("nmos_rvt"), "eracm_nmos_rvt");
   EXPECT_EQ(eracm::kit::eracm_card("pmos_slvt"), "eracm_pmos_slvt");
   expect_names(error_of([] { eracm::kit::eracm_card("nmos_nokit"); }), {"nmos_nokit"});
+  EXPECT_EQ(eracm::kit::eracm_card("sg13_lv_pmos"), "eracm_sg13_lv_pmos");
   expect_names(error_of([] { eracm::kit::eracm_card("nmos_sram"); }), {"nmos_sram"});
 }
 
