@@ -44,6 +44,28 @@ TEST(PlanarDevice, MissingGarbledOrAbsentFails) {
                {"planar.sp", "no instance of nokit_nmos"});
 }
 
+// NOMINAL POINT OF A LIBERTY FILE
+TEST(Nominal, ReadsBothEntriesAndFailsOnMissingRepeatedOrGarbled) {
+  const auto folder = kit_test::scratch("nominal");
+  const auto write = [&](const std::string& name, const std::string& body) {
+    kit_test::write_text(folder / name, "library (nominal) {\n" + body + "}\n");
+    return folder / name;
+  };
+  const auto good = kit::read_nominal(write("good.lib", "  nom_temperature : 25;\n  nom_voltage : 1.2;\n"));
+  EXPECT_DOUBLE_EQ(good.voltage, 1.2);
+  EXPECT_DOUBLE_EQ(good.temperature, 25);
+  expect_names(error_of([&] { kit::read_nominal(write("no_voltage.lib", "  nom_temperature : 25;\n")); }),
+               {"no_voltage.lib", "nom_voltage is missing"});
+  expect_names(error_of([&] {
+                 kit::read_nominal(write("twice.lib", "  nom_voltage : 1.2;\n  nom_voltage : 1.5;\n  nom_temperature : 25;\n"));
+               }),
+               {"twice.lib", "nom_voltage is given twice"});
+  expect_names(error_of([&] {
+                 kit::read_nominal(write("garbled.lib", "  nom_voltage : 1.2V;\n  nom_temperature : 25;\n"));
+               }),
+               {"garbled.lib", "nom_voltage"});
+}
+
 // NAMES
 TEST(Kits, CardsAndNames) {
   EXPECT_EQ(kit::kit_of_card("nmos_slvt"), kit::Kit::asap7);
