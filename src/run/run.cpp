@@ -389,14 +389,30 @@ std::string cache_key(const Job& job, const std::string& version_text) {
   hash.field("deck", job.deck);
   hash.field("fallback", job.fallback);
   hash.field("spiceinit", job.spiceinit);
-  hash.field("inputs", std::to_string(job.inputs.size()));
+  std::vector<fs::path> files;
+  std::set<std::string> listed;
   for (const auto& input : job.inputs) {
     std::error_code status;
     if (!fs::is_regular_file(input, status)) {
       throw RunError("job " + job.name + ": input file " + input.string() + " does not exist");
     }
-    hash.field("input name", input.string());
-    hash.field("input bytes", read_bytes(input));
+    files.push_back(input);
+    listed.insert(fs::weakly_canonical(input).string());
+  }
+
+  // NESTED MODEL FILES
+  // The PSP parameters of SG13G2 lie two files below the library that a deck names, so what the deck reaches
+  // counts as its inputs do. A deck whose files are all inputs keeps the key that it had without this walk.
+  for (const std::string* text : {&job.deck, &job.fallback}) {
+    for (const auto& reached : reached_files(*text, job.name)) {
+      if (listed.insert(fs::weakly_canonical(reached).string()).second) files.push_back(reached);
+    }
+  }
+
+  hash.field("inputs", std::to_string(files.size()));
+  for (const auto& file : files) {
+    hash.field("input name", file.string());
+    hash.field("input bytes", read_bytes(file));
   }
   hash.field("outputs", std::to_string(job.outputs.size()));
   for (const auto& output : job.outputs) hash.field("output name", output);

@@ -31,7 +31,15 @@ struct Result {
 // The whole output of `ngspice --version`, read once. Its first line is the same in every release.
 std::string ngspice_version();
 
-// SHA-256 over the deck text, the .spiceinit text, the fallback text, the bytes of every input and the version text.
+// Every file that ngspice reads for a deck's text through .include and .lib, followed to the end, in the order first
+// reached and each once. Like ngspice, it reads every .include line of a file it reads but follows a .lib line only
+// in the section taken. A relative path is taken from the folder of the file that names it, and in the deck's own
+// text it fails. A missing file, a file that includes itself, a section that is not there and an unreadable
+// directive fail, naming the deck and the line.
+std::vector<std::filesystem::path> reached_files(const std::string& deck_text, const std::string& deck);
+
+// SHA-256 over the deck text, the .spiceinit text, the fallback text, the version text and the bytes of every input
+// and of every other file that the deck or its fallback reaches.
 std::string cache_key(const Job& job, const std::string& version_text);
 
 // One run of job.deck in folder, outside any pool and its cache: the folder is emptied, then keeps the deck, its

@@ -1,0 +1,2 @@
+* first of two libraries that name each other
+.include loop_second.lib

@@ -1,0 +1,2 @@
+* second of two libraries that name each other
+.include loop_first.lib

@@ -1,0 +1,1 @@
+.lib 'corners.lib' typical

@@ -1,0 +1,1 @@
+.param cvalue = 20f

@@ -45,10 +45,10 @@ The model is described in `doc/model.md`, and the review of the plan in `doc/des
 | `make report` | `signoff run signoff/eracm.toml --only arcs,reference`, then `eracm report`, which writes `reports/histograms.md` and the plots |
 | `make study` | `eracm capacitance-study`: every definition of pin capacitance on the timed paths of the three designs, which writes `reports/pin_capacitance.md` and fails when the study chooses another definition than the one the Liberty files carry |
 | `make paths` | the flavour libraries, the mapping and the timed paths of the three designs, which write `reports/paths.md` (`make` runs it last) |
-| `make pin-check` | `eracm pin-check` on OAI21xp5_ASAP7_75t_R: the Table I pin capacitance of every pin, side state and edge against the charge drawn from the pin's source in a second simulation, within 2 percent |
+| `make pin-check` | `eracm pin-check` with the committed cards on every cell of the CI sample at the corner where the sample builds it, and on OAI21xp5_ASAP7_75t_R at TT: the Table I pin capacitance of every pin, side state and edge against the charge drawn from the pin's source in a second simulation, within 2 percent |
 | `make test` | the test command: GoogleTest through ctest, the CI sample rebuilt into `build/liberty/<corner>/` (at TT INVx1 and NAND2xp5 in R, L and SL, NAND3xp33 and BUFx4 in R; at FF and SS INVx1 and NAND2xp5 in R), the SG13G2 fit from fresh sweeps into `build/models/sg13g2/typ/` and `build/reports/sg13g2/typ/`, the flavour libraries and the mapping of the three designs, `make pin-check`, `signoff run signoff/eracm.toml`, `signoff run signoff/sg13g2.toml`, the kit median of each written cell and flavour at each corner, and the pending list, which must name no accuracy check |
 
-`make JOBS=N` sets the number of workers (default: every core). Each worker runs one ngspice at a time in its own folder under `build/run/`, and results are cached in `build/cache/` under a key that hashes the deck text, every file the deck loads and the whole `ngspice --version` output, so a rerun with nothing changed runs no simulation. `build/release/eracm jobs` prints the simulations that are not cached yet as shell lines, for a batch system.
+`make JOBS=N` sets the number of workers (default: every core). Each worker runs one ngspice at a time in its own folder under `build/run/`, and results are cached in `build/cache/` under a key that hashes the deck text, every file the deck loads (followed through `.include` and `.lib` to the end, as ngspice reads them) and the whole `ngspice --version` output, so a rerun with nothing changed runs no simulation. `build/release/eracm jobs` prints the simulations that are not cached yet as shell lines, for a batch system.
 
 The commands that run ngspice take `--corner tt`, `ff` or `ss` (default `tt`), and their `--models`, `--reports` and `--liberty` folders hold a folder a corner. `eracm fit` and `eracm gmid-tables` take `--kit sg13g2` (corner `typ`, folders `sg13g2/typ`). Generated files record the command that wrote them without the job count and without the folders of the runs and of the files written, so that a file rebuilt into another folder equals the committed one. Every command prints its usage with `--help` (`build/release/eracm --help`, `build/release/eracm all --help`).
 

@@ -34,9 +34,9 @@ Every device is run inside the kit's subcircuit at one finger, with the length a
 
 | Card | Deck | Cache key |
 | --- | --- | --- |
-| sg13_lv_nmos | sweep_vs_sg13_lv_nmos | 943c565f7b05893cf363a55db5f0318ba4652917d7e9c1c81ba6ae7a5b18361c |
-| sg13_lv_nmos | grid_iv_sg13_lv_nmos | 73f4d6b3ce010dfff8af67703d1ff7f5b43699e1bff2b7290c82e2dfdacb837d |
-| sg13_lv_nmos | grid_cv_sg13_lv_nmos | 935572d7340c32716e4650da3c25d17b82d20a4a13de44451bc6aba8ec37c695 |
-| sg13_lv_pmos | sweep_vs_sg13_lv_pmos | fa3f3f052189fecd1ab4856cb4dd2882ed95fa9d5841b63c4e2b7849e811bbd0 |
-| sg13_lv_pmos | grid_iv_sg13_lv_pmos | 7cc17cd25603c87b6d5fdd36010609fec6cdf7ab3421a42870b49401924fc83c |
-| sg13_lv_pmos | grid_cv_sg13_lv_pmos | 4c4904794752a3c45248347ba32ac480f5965068a589e87ba3834441a18b2d82 |
+| sg13_lv_nmos | sweep_vs_sg13_lv_nmos | 78fafc969a6f0c0744bf39d7184c344d6dc91cf02bde3dd30bcb33417230656e |
+| sg13_lv_nmos | grid_iv_sg13_lv_nmos | 51d66f19382e4217049f6d80169bb6a7bdf44b043df44a0445eb1276f6c4399a |
+| sg13_lv_nmos | grid_cv_sg13_lv_nmos | c6c78f74a7a1c5b4cd93ef9400e166ee4ba4de25d7bf32b4db52688e1e455887 |
+| sg13_lv_pmos | sweep_vs_sg13_lv_pmos | a13e285fd5b367e4dbf60c5d1c5b9cb6aa5334ac81f89a4df97d06a66e512b6a |
+| sg13_lv_pmos | grid_iv_sg13_lv_pmos | 4bae3ad6d1c670dab8c727d994af8c81bbd06de2011912052567aa8639ac4be5 |
+| sg13_lv_pmos | grid_cv_sg13_lv_pmos | 9b7ee61a84b16a556911126f62bfcd24c16655c9177417adb5042b136a6fb213 |
