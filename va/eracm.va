@@ -22,7 +22,8 @@ module eracm(d, g, s, b);
   parameter real wref = 0 from [0:inf);             // m, 0 for a per-fin card
 
   // INSTANCE PARAMETERS
-  // The simulator applies the multiplier m ($mfactor) itself, so it is not declared here.
+  // The simulator applies the multiplier m ($mfactor) itself, so it is not declared here, and its range is checked
+  // in the analog block.
   (* type="instance" *) parameter real l = 20e-9 from (0:inf);
   (* type="instance" *) parameter real nfin = 1 from (0:inf);
   (* type="instance" *) parameter real w = 0 from [0:inf);     // m, total of all fingers
@@ -93,8 +94,11 @@ module eracm(d, g, s, b);
     vsn = type * V(s, b);
 
     // SIZE
-    // A per-width card without w would give a device with neither current nor charge, so the run is stopped. The
-    // condition depends on parameters only, so OpenVAF checks it when ngspice sets up the instance.
+    // A per-width card without w, or a multiplier of zero or less, would give a device with no current or a
+    // reversed one, so the run is stopped. ngspice itself takes m = 0. The conditions depend on parameters only, so
+    // OpenVAF checks them when ngspice sets up the instance, and ngspice prefixes the message with its name.
+    if ($mfactor <= 0)
+      $fatal(1, "eracm: the multiplier m = %g is not positive", $mfactor);
     if (wref > 0 && w <= 0)
       $fatal(1, "eracm: the card has wref > 0 and needs the instance width w");
     if (wref > 0)

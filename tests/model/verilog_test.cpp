@@ -427,8 +427,9 @@ TEST(VerilogA, PerWidthCardsMatchCppWithTwoFingersAndTwoDevices) {
   EXPECT_EQ(p_type, 44);
 }
 
-// Each deck holds a per-width card without w, or one value just past a range of the new parameters, and ngspice
-// must stop with the reason in its log. The last deck sits on the limits and must run.
+// Each deck holds a per-width card without w, or one value just past a range of the new parameters or of the
+// multiplier, and ngspice must stop with the reason and the instance in its log. The last deck sits on the limits
+// and must run.
 TEST(VerilogA, PerWidthCardWithoutWidthOrPastALimitStopsTheRun) {
   fs::path osdi = binary_dir / "eracm.osdi";
   ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
@@ -446,7 +447,9 @@ TEST(VerilogA, PerWidthCardWithoutWidthOrPastALimitStopsTheRun) {
       {"wref", negative_wref, "l=20n nfin=2", "Parameter wref is out of bounds"},
       {"w", n_card(), "l=20n nfin=2 w=-1e-30", "Parameter w is out of bounds"},
       {"ng", n_width_card(), "l=130n w=740n ng=0.999999999999", "Parameter ng is out of bounds"},
-      {"limits", n_card(), "l=20n nfin=2 w=0 ng=1", ""},
+      {"zero_multiplier", n_width_card(), "l=130n w=740n m=0", "n1: eracm: the multiplier m = 0 is not positive"},
+      {"negative_multiplier", n_card(), "l=20n nfin=2 m=-1", "n1: eracm: the multiplier m = -1 is not positive"},
+      {"limits", n_card(), "l=20n nfin=2 w=0 ng=1 m=1e-30", ""},
   };
   for (const Case& test : cases) {
     fs::path folder = fresh_folder("limit_" + test.name);

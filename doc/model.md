@@ -54,11 +54,11 @@ The ASAP7 cards are per fin, the cards of the SG13G2 planar devices are per widt
 | `nfin` | `nfin` | | 1 | > 0 | per-fin cards |
 | `w` | `width` | m | 0 | ≥ 0, and > 0 on a per-width card | per-width cards |
 | `ng` | `fingers` | | 1 | ≥ 1 | no equation |
-| `m` | `multiplier` | | 1 | > 0 in the C++ copy | ngspice, and the C++ copy |
+| `m` | `multiplier` | | 1 | > 0 | ngspice, and the C++ copy |
 
 The kit's netlists give instance lines such as `XN0 net1 A1 net2 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=… as=… pd=… ps=… m=1`. Here `w` is the total width of all fingers, so `ng` is accepted only so that such a line loads, and it enters no equation. The model declares no `ad`, `as`, `pd` or `ps`, and ngspice stops on an instance line that gives them (`unknown parameter (ad)`), so they must be dropped or taken up by a subcircuit before the line reaches the model.
 
-ngspice applies the instance multiplier `m` itself through OpenVAF's `$mfactor` (`show` on an instance lists `_mfactor` and `m`), so the Verilog-A does not multiply by `m`. The operating-point values are those of one device, while the current of a source at a terminal and the AC current of the charges carry `m`. The C++ copy multiplies the current, every charge and the capacitances by `multiplier`, so it gives the terminal figures. In `VerilogA.MultiplierScalesTheTerminalsAndNotTheOpValues` (per-width n-type test card, w = 740 nm, l = 130 nm, V_D = 0.5 V, V_G = 0.6 V, m = 2), ngspice gave `@n2[ids]` = 3.7115e-05 A and −i(vd2) = 7.4230e-05 A, and the C++ copy 7.4230e-05 A. ngspice also accepts m = 0 and a negative `m`, which the C++ copy refuses.
+ngspice applies the instance multiplier `m` itself through OpenVAF's `$mfactor` (`show` on an instance lists `_mfactor` and `m`), so the Verilog-A does not multiply by `m`. The operating-point values are those of one device, while the current of a source at a terminal and the AC current of the charges carry `m`. The C++ copy multiplies the current, every charge and the capacitances by `multiplier`, so it gives the terminal figures. In `VerilogA.MultiplierScalesTheTerminalsAndNotTheOpValues` (per-width n-type test card, w = 740 nm, l = 130 nm, V_D = 0.5 V, V_G = 0.6 V, m = 2), ngspice gave `@n2[ids]` = 3.7115e-05 A and −i(vd2) = 7.4230e-05 A, and the C++ copy 7.4230e-05 A. ngspice itself accepts m = 0 and a negative `m`, so the Verilog-A stops the run with `$fatal` when `$mfactor` is not positive, as the C++ copy refuses it. ngspice prefixes the message with the instance name (`n1: eracm: the multiplier m = 0 is not positive`).
 
 A per-width card without `w`, or with w = 0, is an error. The C++ copy throws a `std::runtime_error` that names the width. In the Verilog-A a `from` range cannot depend on `wref`, so the module calls `$fatal` for that case. The condition depends on parameters only, so OpenVAF evaluates it when ngspice sets up the instance, and ngspice prints the message, aborts the analysis and exits with status 1.
 
@@ -254,7 +254,7 @@ The unit tests are in `tests/model/` and run as `test_model`. Every invariant te
 | C++ against Verilog-A | one ngspice op of 200 devices (fixed seed, four cards, 90 forward, 90 reverse, 20 at V_DS = 0, 100 p-type) | I_D and four charges agree to 1e-9 relative, worst 3.8e-14 |
 | m in ngspice | one per-width device at m = 1 and at m = 2, op and AC at 1 GHz | op values equal, −i(vd) and the AC gate current double, and the C++ copy at multiplier 2 equals −i(vd2) and the C_gg of the AC gate current to 1e-9 |
 | Per-width against Verilog-A | one ngspice op of 88 devices (80 fixed-seed, 8 added in strong inversion), both types, w = 0.5, 0.74 and 2.2 µm, l = 130, 260 and 390 nm, nfin = 3, ng = 2, m = 2 | I_D against −i(vd) and m·ids, charges against m times the op values, to 1e-9, worst 6.6e-14 |
-| Stopped runs | per-width card without w and at w = 0, wref = −1e-30, w = −1e-30 on a per-fin card, ng = 1 − 1e-12 | ngspice exits with a nonzero status and the reason in its log, while a deck at wref = 0, w = 0 and ng = 1 runs |
+| Stopped runs | per-width card without w and at w = 0, wref = −1e-30, w = −1e-30 on a per-fin card, ng = 1 − 1e-12, m = 0 and m = −1 | ngspice exits with a nonzero status and the reason in its log, naming the instance for m, while a deck at wref = 0, w = 0, ng = 1 and m = 1e-30 runs |
 | Exchange in ngspice | 20 fixed-seed bias points and their exchanged copies, both types, printed with 17 digits | I_D flips sign exactly in every pair |
 | Flipped log term | a copy of the Verilog-A with q − ln q in the inversion, compiled and run at three biases | ngspice finishes and every value is finite |
 
