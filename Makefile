@@ -105,13 +105,20 @@ build:
 	cmake --build $(BUILD) -j $(JOBS)
 
 # PIN CAPACITANCE CHECK
-# The Table I pin capacitance of every pin, side state and edge of one cell against the charge drawn from the pin's
-# source in a second transient with the committed cards, held to 2 percent.
+# The Table I pin capacitance of every pin, side state and edge against the charge drawn from the pin's source in a
+# second transient with the committed cards, held to 2 percent: each corner's cells of the CI sample, and at TT the
+# cell of the planted fault gate_drain_charge_dropped. Every corner runs even when another fails.
 PIN_CHECK_CELL := OAI21xp5_ASAP7_75t_R
-PIN_CHECK = $(ERACM) pin-check -j $(JOBS) --cells $(PIN_CHECK_CELL) --build $(dir $(ERACM))pin_check
+PIN_CHECK_RUN = $(ERACM) pin-check -j $(JOBS) --build $(dir $(ERACM))pin_check
+PIN_CHECK = (status=0; \
+	for corner in $(CORNERS); do \
+	  $(call timed,$(PIN_CHECK_RUN) --corner $$corner --sample ci,pin capacitance check of the $$corner sample) || status=1; \
+	done; \
+	$(PIN_CHECK_RUN) --corner tt --cells $(PIN_CHECK_CELL) || status=1; \
+	exit $$status)
 
 pin-check: build
-	$(PIN_CHECK)
+	@$(PIN_CHECK)
 
 # TESTS
 # Each step prints its time for the CI log. The kit median of each cell and the pending list are read even when

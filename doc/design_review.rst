@@ -599,3 +599,51 @@ sweeps into another folder. Row 1 is finding 16 of the review of the next releas
        columns. The SG13G2 cells will need a term for the slope in weak inversion, or a wider scale, before their
        delays can meet 5 percent.
      - ``reports/sg13g2/typ/extraction.md``.
+
+Ninth review
+------------
+
+Finding 22 of the review of the release after next was worked through with the key of the SG13G2 device deck on a
+copy of the kit's model folder, and with ngspice runs of small nested libraries (``tests/cases/run/includes``). The
+other findings of that review belong to parts that are not built yet. Rows 2 to 4 are cases found on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An SG13G2 deck hashed ``cornerMOSlv.lib`` and ``psp103.osdi``, but the PSP and junction parameters lie in
+       ``sg13g2_moslv_parm.lib``, reached through ``sg13g2_moslv_mod.lib``, so an edited parameter file would have
+       served stale results.
+     - stale results
+     - The key hashes every file that ngspice reads for the deck and its fallback through ``.include`` and ``.lib``,
+       followed to the end (``run::reached_files``). As in ngspice, every ``.include`` of a file read counts, and a
+       ``.lib`` line only in the section taken. An ASAP7 deck reaches no file beyond its inputs, so its key is
+       unchanged.
+     - ``CacheKey.EditedNestedFileOfTheKitGivesANewKey``, ``CacheKey.MissingNestedFileOfTheKitFails``,
+       ``Pool.EditedNestedFileRunsAgain``, ``ReachedFiles.FailsWhereNgspiceFails``.
+   * - 2
+     - ngspice 45 ends with a segmentation fault on a library that includes itself or a pair that include each other,
+       and was still running after 20 s on a section that takes itself.
+     - fails to run
+     - The walk keeps the files it has open and fails on the second opening, naming the chain, before ngspice runs.
+     - ``ReachedFiles.FileThatIncludesItselfFails``, ``CacheKey.FileThatIncludesItselfFails``.
+   * - 3
+     - ngspice accepts ``m = 0`` and a negative ``m`` on an eracm instance, and gives no current or a reversed one,
+       while the C++ copy refuses them.
+     - wrong result
+     - The Verilog-A stops the run with ``$fatal`` when ``$mfactor`` is not positive, and ngspice names the instance
+       in the message.
+     - ``VerilogA.PerWidthCardWithoutWidthOrPastALimitStopsTheRun`` (m = 0 and m = −1 stop, m = 1e-30 runs).
+   * - 4
+     - Once the sign-off stopped comparing pin capacitance, ``eracm pin-check`` held the figure of one cell at TT
+       alone, and the figure of every other cell and corner had no second simulation.
+     - degrades
+     - ``make pin-check`` runs on every cell of the CI sample at the corner where the sample builds it, and on
+       OAI21xp5_ASAP7_75t_R at TT.
+     - ``make pin-check`` in ``make test``.

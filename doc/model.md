@@ -213,12 +213,30 @@ Two limits of the definition showed in the study:
 
 | Check | What runs | Bound | Last result |
 | --- | --- | --- | --- |
-| Second simulation | `eracm pin-check` on OAI21xp5_ASAP7_75t_R: 3 pins, 4 side states, both edges, up to the threshold and over the whole swing, against the charge drawn from the pin's source in a second transient of the same cell (`make test`) | 2 percent | 48 figures, worst +1.09 % (A1, A2 = 0, B = 1, falling, up to the threshold) |
+| Second simulation | `eracm pin-check` on OAI21xp5_ASAP7_75t_R at TT: 3 pins, 4 side states, both edges, up to the threshold and over the whole swing, against the charge drawn from the pin's source in a second transient of the same cell (`make test`) | 2 percent | 48 figures, worst +1.09 % (A1, A2 = 0, B = 1, falling, up to the threshold) |
+| Second simulation, CI sample | the same on every cell of the CI sample at the corner where the sample builds it, with the committed cards (`make pin-check` in `make test`) | 2 percent | every figure within the bound; the worst of each cell is below |
 | Charge at one bias | `PinCharge.OneBiasAgainstAHandCalculation`: pin A of a NAND3 with a parasitic network, the model's gate charges and four capacitors summed in the test | 1e-12 relative | passes |
 | Whole swing at the rails | `PinCapacitance.InverterWholeSwingAgainstTheModelAtTheRails`: INVx1_ASAP7_75t_R pin A against the model's gate charges at the two rails and the netlist capacitors | 0.5 percent | passes; the same sum without the output's swing misses |
 | Planted fault | `gate_drain_charge_dropped`: the computation leaves out cgdo·nfin·(V_G − V_D) | must miss the second simulation | 48 of 48 figures miss, worst −24.6 % (one run of the patch before its entry was written) |
 
-The sign-off compares pin capacitance with its own charge over the whole swing, within a factor of 1.35. Definition B lies further from that on INVx1_ASAP7_75t_R pin A (0.4504 against 0.6145 fF) and on BUFx4 in R and L, so `signoff/eracm.toml` names the definition under `[models] differs`, and the sign-off prints that it did not compare capacitance. The second simulation above stands in for that comparison on one cell.
+The worst figure of each cell of the CI sample, from `make pin-check` on the tree of the change that added it, was in every case the charge up to the threshold on a rising input:
+
+| Corner | Cell | Figures | Worst |
+| --- | --- | ---: | ---: |
+| tt | INVx1_ASAP7_75t_R | 4 | +0.417 % |
+| tt | INVx1_ASAP7_75t_L | 4 | +0.537 % |
+| tt | INVx1_ASAP7_75t_SL | 4 | +0.560 % |
+| tt | NAND2xp5_ASAP7_75t_R | 16 | +0.851 % |
+| tt | NAND2xp5_ASAP7_75t_L | 16 | +0.999 % |
+| tt | NAND2xp5_ASAP7_75t_SL | 16 | +0.720 % |
+| tt | NAND3xp33_ASAP7_75t_R | 48 | +0.715 % |
+| tt | BUFx4_ASAP7_75t_R | 4 | +0.296 % |
+| ff | INVx1_ASAP7_75t_R | 4 | +0.525 % |
+| ff | NAND2xp5_ASAP7_75t_R | 16 | +0.979 % |
+| ss | INVx1_ASAP7_75t_R | 4 | +0.380 % |
+| ss | NAND2xp5_ASAP7_75t_R | 16 | +0.860 % |
+
+The sign-off compares pin capacitance with its own charge over the whole swing, within a factor of 1.35. Definition B lies further from that on INVx1_ASAP7_75t_R pin A (0.4504 against 0.6145 fF) and on BUFx4 in R and L, so `signoff/eracm.toml` names the definition under `[models] differs`, and the sign-off prints that it did not compare capacitance. The second simulation above stands in for that comparison on the cells of the CI sample at their corners and on OAI21xp5_ASAP7_75t_R.
 
 ## Limits
 
