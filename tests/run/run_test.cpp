@@ -1,6 +1,7 @@
 #include "run/run.h"
 
 #include "measure/measure.h"
+#include "support.h"
 
 #include <gtest/gtest.h>
 
@@ -22,41 +23,13 @@ namespace fs = std::filesystem;
 using eracm::run::Job;
 using eracm::run::Pool;
 using eracm::run::RunError;
+using run_test::error_of;
+using run_test::expect_names;
+using run_test::scratch;
+using run_test::text_of;
+using run_test::write;
 
 const fs::path cases = fs::path(ERACM_SOURCE_DIR) / "tests/cases/run";
-
-fs::path scratch(const std::string& name) {
-  const auto folder = fs::path(ERACM_BINARY_DIR) / "test-run" / name;
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
-
-std::string text_of(const fs::path& path) {
-  std::ifstream stream(path, std::ios::binary);
-  std::ostringstream buffer;
-  buffer << stream.rdbuf();
-  return buffer.str();
-}
-
-void write(const fs::path& path, const std::string& text) {
-  std::ofstream stream(path, std::ios::binary | std::ios::trunc);
-  stream << text;
-}
-
-std::string error_of(const std::function<void()>& action) {
-  try {
-    action();
-  } catch (const RunError& error) {
-    return error.what();
-  }
-  ADD_FAILURE() << "no RunError";
-  return "";
-}
-
-void expect_names(const std::string& message, const std::vector<std::string>& parts) {
-  for (const auto& part : parts) EXPECT_NE(message.find(part), std::string::npos) << message << " lacks " << part;
-}
 
 // An RC stage from the rc_delay case with its resistor set to ohms
 Job rc_job(const std::string& name, double ohms = 1000) {
