@@ -19,7 +19,7 @@ export TERM ?= xterm
 timed = (start=$$(date +%s); $(1); code=$$?; echo "make: $(2) took $$(( $$(date +%s) - start )) s"; exit $$code)
 
 .PHONY: all build test unit sample signoff pending report left-out study libraries map paths pin-check clean fault-cell \
-	fault-sample fault-program sg13g2
+	fault-sample fault-program sg13g2 weak-study
 
 # MAIN JOB
 # Fits the cards, compiles the model and writes every Liberty file of the configuration at each corner, then runs
@@ -30,6 +30,7 @@ REFERENCE := build/reference/liberty
 all: build
 	@$(MAKE) --no-print-directory $(addprefix corner-,$(CORNERS))
 	@$(MAKE) --no-print-directory sg13g2
+	@$(MAKE) --no-print-directory weak-study
 	@$(MAKE) --no-print-directory report
 	@$(MAKE) --no-print-directory left-out
 	@$(MAKE) --no-print-directory study
@@ -80,12 +81,19 @@ paths: map
 	@$(call timed,$(ERACM) paths -j $(JOBS) --designs "$(DESIGNS)" --report reports/paths.md,timed paths)
 
 # SG13G2 DEVICES
-# The fit, cards, extraction report and gm/I_D tables of the kit's two core devices into models/sg13g2/typ and
-# reports/sg13g2/typ. Its cells follow in a later release.
+# The fit, cards, extraction report and gm/I_D tables of the kit's two core devices, one card a length that the
+# seven cells use, into models/sg13g2/typ and reports/sg13g2/typ. The report ends with the drain current of every
+# device geometry of the cells. Its cells follow in a later release.
 SG13G2_FIT := $(ERACM) fit --kit sg13g2 -j $(JOBS)
 
 sg13g2: build
 	@$(call timed,$(SG13G2_FIT),sg13g2 fit)
+
+# WEAK-INVERSION STUDY
+# Each weak-inversion term on the SG13G2 core devices and the six ASAP7 cards at TT, into
+# reports/weak_inversion_study.md.
+weak-study: build
+	@$(call timed,$(ERACM) weak-inversion-study -j $(JOBS),weak-inversion study)
 
 # One corner of the main job: its fit and cells, then the reference run of the same cells.
 corner-%: build

@@ -595,10 +595,9 @@ sweeps into another folder. Row 1 is finding 16 of the review of the next releas
        held-back median error is 13.9 percent on ``sg13_lv_nmos`` and 3.5 percent on ``sg13_lv_pmos``, and the scale
        of ``is`` ends at its bound of 1.1 on the n-type device.
      - degrades
-     - None yet. No gate of this release uses the fitted SG13G2 current, since the gm/I_D playback holds the PSP
-       columns. The SG13G2 cells will need a term for the slope in weak inversion, or a wider scale, before their
-       delays can meet 5 percent.
-     - ``reports/sg13g2/typ/extraction.md``.
+     - None in that release. The tenth review adds the ideality m, read from the sweeps, and the drive terms
+       ``vdibl`` and ``gain`` on SG13G2 (rows 1 to 4 there).
+     - ``reports/sg13g2/typ/extraction.md``, ``reports/weak_inversion_study.md``.
 
 Ninth review
 ------------
@@ -647,3 +646,76 @@ other findings of that review belong to parts that are not built yet. Rows 2 to 
      - ``make pin-check`` runs on every cell of the CI sample at the corner where the sample builds it, and on
        OAI21xp5_ASAP7_75t_R at TT.
      - ``make pin-check`` in ``make test``.
+
+Tenth review
+------------
+
+Findings 18 and 21 of the review of the release after next were worked through with the SG13G2 fit, the
+weak-inversion study (``reports/weak_inversion_study.md``) and trial fits. Rows 3 to 7 are cases found on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Finding 18: the ``sg13_lv_nmos`` card gave 0.71 to 0.91 of PSP's current with the gate at the rail, with zeta,
+       theta and lambda at their lower limits and msat and the scale of ``is`` at their upper ones. With the ideality
+       alone the three delay bias points still came to +2.4, +6.3 and +5.5 percent.
+     - misses the 5 percent
+     - The SG13G2 fit frees ``vdibl``, which bends the DIBL into an inverse sine of each terminal voltage, and
+       ``gain``, a rise of the current with the channel charge, both held at 0 on ASAP7. Every device geometry of the
+       seven cells meets the three bias points within 4.46 percent, and no parameter of the four cards is at a
+       limit. Each kit's parameter limits are in ``doc/model.md`` with their reasons.
+     - The spec row ``drive_worst`` of ``signoff/sg13g2.toml`` (``eracm drive-playback``, nine geometries held), the
+       table at the end of ``reports/sg13g2/typ/extraction.md``, ``ModelTerms.*``, ``VerilogA.PerWidthCardsMatchCppWithTwoFingersAndTwoDevices``.
+   * - 2
+     - Finding 21: the weak-inversion ratio read 0.69 on ``pmos_slvt`` at SS on the sweep at V_G = 0.63 V, where
+       V_DS is 34 mV and the reverse current counts.
+     - wrong result
+     - The ideality is read only where V_DS is at least 5 φ_t and the point passes the leakage guard, and is the
+       median of the readings of every sweep.
+     - ``IdealityAt100C.ReadingNearTheDrainIsRefused``, ``IdealityAt100C.ExtractionLeavesTheTopSweepsUnread``,
+       ``IdealityDrain.JustAboveFivePhitIsReadJustBelowIsRefused``, ``IdealityGuard.JustAboveTheLimitPasses``,
+       ``IdealityGuard.JustBelowTheLimitFails``.
+   * - 3
+     - With the crossings at 1.5 m, the guard at 6 φ_t kept no crossing of ``sg13_lv_nmos`` at m = 1.2 and 3 of 43 at
+       m = 1.15: with m near 1.19 the current falls by less than 100 over 6 φ_t at the crossings.
+     - fails to run
+     - The guard lies 6 m φ_t along V_S, and every V_S sweep runs 6·1.5 φ_t past V_G, the guard of the largest
+       ideality that the extraction accepts. The ASAP7 crossings at m = 1 are unchanged.
+     - ``IdealityCrossing.GuardPointSixMPhitFurther``, ``Bsimcmg.DecksCarryTheCorner``, ``BiasPlan.GatesAndSources``.
+   * - 4
+     - The plan holds that a FinFET card keeps m = 1 within the noise of its crossings. The ASAP7 cards at TT read
+       1.006 to 1.013, with half the interquartile spread of the readings at 0.003 to 0.004, so m is not 1 within
+       the spread of its own readings.
+     - degrades
+     - ASAP7 holds m at 1 because the study finds no gain from it (held-back median −0.07 to +0.40 points, no delay
+       bias point moved by more than 0.34 points), and its cards and Liberty files stay as they were.
+     - ``reports/weak_inversion_study.md``, ``doc/model.md`` (Study of the weak-inversion term).
+   * - 5
+     - With an ideality given, readings with a median above 1.5 stopped the extraction, although they are only
+       reported, and with 1 to 9 readings the median was left at 1 beside the count.
+     - wrong result
+     - At a given ideality the readings and their median are reported and never checked against the limit or the
+       count.
+     - ``IdealityFailure.GivenIdealityReportsAMedianAboveTheLimit``, ``IdealityFailure.GivenIdealityNeedsNoDrain``.
+   * - 6
+     - ``vdibl`` = 0 gives the linear DIBL, which is the limit of a large ``vdibl``, while the term vanishes as
+       ``vdibl`` falls towards 0. A fit that stepped ``vdibl`` near 0 would see a jump of the drive.
+     - degrades
+     - The SG13G2 fit keeps ``vdibl`` between 0.02 and 5 V, and ASAP7 holds it at exactly 0.
+     - ``ModelTerms.DrainBarrierLoweringFollowsTheAsinhOfTheDrainVoltage``.
+   * - 7
+     - The devices of ``sg13g2_o21ai_1`` are 150 nm long, and a card fitted at 130 nm scales only its I_S and C_ox
+       by the length.
+     - misses the 5 percent
+     - One card per length in use, fitted at a test device of that length, picked by the device line's ``l``; a
+       length with no card fails naming the cell and the device line. The planted fault ``card_130_for_150`` gives
+       the 150 nm devices the 130 nm card.
+     - ``PlanarCard.KitLengthsGiveTheirCardsAndOthersFail``, ``PlanarCard.SevenCellsUseExactlyTheLengthsOfTheCards``,
+       the ``[[fault]]`` ``card_130_for_150`` (−27.9 percent on ``lv_n_w740_l150_ng1`` in one run of the patch).

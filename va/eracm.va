@@ -9,11 +9,14 @@ module eracm(d, g, s, b);
   parameter integer type = 1 from [-1:1] exclude 0;
   parameter real is = 0 from [0:inf);               // A per fin, or per wref of width, at lref
   parameter real n = 1 from (0:inf);
+  parameter real ideality = 1 from (0:inf);         // m, which scales phi_t in the normalised voltages and charges
   parameter real vt0 = 0;                           // V
   parameter real cox = 0 from [0:inf);              // F per fin, or per wref of width, at lref
   parameter real sigma = 0;                         // V/V
+  parameter real vdibl = 0 from [0:inf);            // V; sigma acts on vdibl asinh(V/vdibl), on V itself at 0
   parameter real zeta = 0 from [0:inf);
   parameter real theta = 0 from [0:inf);
+  parameter real gain = 0 from [0:inf);             // mobility rise with the channel charge
   parameter real lambda = 0 from [0:inf);           // 1/V
   parameter real msat = 4 from [1:inf);
   parameter real cgso = 0;                          // F per fin, or per wref of width
@@ -82,13 +85,14 @@ module eracm(d, g, s, b);
     end
   endfunction
 
-  real vgn, vdn, vsn, size, current_scale, coxt;
+  real vgn, vdn, vsn, size, current_scale, coxt, barrier_drain, barrier_source;
   real vp, xs, xd, qsrc, qdrn, sign, q_high, x_high, vds;
   real radical, total, ratio, vdseff, q_low, u, level, id;
   real a, bb, sum, scale, qs_channel, qd_channel, qb_channel, qg_channel, overlap_source, overlap_drain;
 
   analog begin
-    phit = $vt;
+    // The ideality m scales phi_t wherever a voltage is normalised and in the charges.
+    phit = $vt * ideality;
     vgn = type * V(g, b);
     vdn = type * V(d, b);
     vsn = type * V(s, b);
@@ -109,7 +113,15 @@ module eracm(d, g, s, b);
     coxt = cox * size * l / lref;
 
     // LEVELS
-    vp = (vgn - vt0 + sigma * (vdn + vsn)) / n;
+    // With vdibl > 0 the DIBL term takes vdibl asinh(V/vdibl) of the drain and source voltages.
+    if (vdibl > 0) begin
+      barrier_drain = vdibl * asinh(vdn / vdibl);
+      barrier_source = vdibl * asinh(vsn / vdibl);
+    end else begin
+      barrier_drain = vdn;
+      barrier_source = vsn;
+    end
+    vp = (vgn - vt0 + sigma * (barrier_drain + barrier_source)) / n;
     xs = (vp - vsn) / phit;
     xd = (vp - vdn) / phit;
     qsrc = charge_of_voltage(xs);
@@ -148,7 +160,7 @@ module eracm(d, g, s, b);
     // CURRENT
     u = q_high - q_low;
     level = u * (u + 2 * q_low + 2);
-    id = sign * current_scale * level * (1 + lambda * (vds - vdseff))
+    id = sign * current_scale * level * (1 + lambda * (vds - vdseff)) * (1 + gain * (q_high + q_low) / 2)
          / ((1 + zeta * u) * (1 + theta * (q_high + q_low) / 2));
 
     // CHARGES

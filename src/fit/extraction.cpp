@@ -126,8 +126,10 @@ const std::vector<double>& departure_levels() {
 }
 
 // CROSSING
-std::optional<Crossing> find_crossing(const Sweep& sweep, double phit) {
+std::optional<Crossing> find_crossing(const Sweep& sweep, double phit, double ideality) {
   const auto order = rising_order(sweep);
+  if (!(ideality > 0) || !std::isfinite(ideality)) throw FitError(where(sweep) + ": the ideality is not positive");
+  const double target = crossing_ratio * ideality;
 
   // Crossings are looked for up to V_S = V_G. The sweep runs on past V_G for the guard points alone, and on past V_D
   // the channel conducts in reverse.
@@ -138,9 +140,9 @@ std::optional<Crossing> find_crossing(const Sweep& sweep, double phit) {
     if (!(sweep.gms[a] > 0 && sweep.gms[b] > 0)) continue;
     const double above = sweep.id[a] / (phit * sweep.gms[a]);
     const double below = sweep.id[b] / (phit * sweep.gms[b]);
-    if (!(above > crossing_ratio && below <= crossing_ratio)) continue;
+    if (!(above > target && below <= target)) continue;
 
-    const double t = (above - crossing_ratio) / (above - below);
+    const double t = (above - target) / (above - below);
     Crossing crossing;
     crossing.vg = sweep.vg;
     crossing.vs = lerp(sweep.vs[a], sweep.vs[b], t);
@@ -158,13 +160,38 @@ std::optional<Crossing> find_crossing(const Sweep& sweep, double phit) {
     // Its current barely falls further into weak inversion, where a channel current falls about e^6 over the
     // offset at any temperature. A crossing whose guard point lies past the end of the sweep cannot be told apart,
     // so it is not taken.
-    const auto reference = current_at(sweep, order, crossing.vs + guard_offset(phit));
+    const auto reference = current_at(sweep, order, crossing.vs + guard_offset(phit, ideality));
     if (!reference) continue;
     crossing.reference = *reference;
     if (!(crossing.id >= guard_factor * crossing.reference)) continue;
     if (!best || crossing.id > best->id) best = crossing;
   }
   return best;
+}
+
+// IDEALITY
+std::optional<IdealityReading> read_ideality(const Sweep& sweep, double is, double phit, double ideality) {
+  const auto order = rising_order(sweep);
+  if (!(sweep.vd > 0)) throw FitError(where(sweep) + ": the sweep's V_D is not known, so V_DS cannot be read");
+  if (!(is > 0)) throw FitError(where(sweep) + ": I_S must be positive");
+  for (std::size_t index = 0; index + 1 < order.size(); ++index) {
+    const std::size_t a = order[index], b = order[index + 1];
+    const double high = sweep.id[a] / is;
+    const double low = sweep.id[b] / is;
+    if (!(high >= ideality_level && low < ideality_level)) continue;
+    if (!(sweep.gms[a] > 0 && sweep.gms[b] > 0)) return std::nullopt;
+    const double t = (high - ideality_level) / (high - low);
+    IdealityReading reading;
+    reading.vg = sweep.vg;
+    reading.vs = lerp(sweep.vs[a], sweep.vs[b], t);
+    if (sweep.vd - reading.vs < ideality_drain_phit * phit) return std::nullopt;
+    const auto reference = current_at(sweep, order, reading.vs + guard_offset(phit, ideality));
+    if (!reference || !(ideality_level * is >= guard_factor * *reference)) return std::nullopt;
+    const double measured = lerp(sweep.id[a] / (phit * sweep.gms[a]), sweep.id[b] / (phit * sweep.gms[b]), t);
+    reading.ratio = measured / universal(ideality_level);
+    return reading;
+  }
+  return std::nullopt;
 }
 
 // DEPARTURE
@@ -197,19 +224,65 @@ Departure departure_at(const Sweep& sweep, double is, double level, double phit)
 }
 
 // EXTRACTION
+// The crossings at the ideality, I_S from them, and the ideality from the readings at that I_S, again until the
+// ideality settles. With an ideality given, one pass at it.
 Extraction extract(const std::vector<Sweep>& sweeps, double phit, const std::string& card,
-                   std::optional<double> departure_gate) {
+                   std::optional<double> departure_gate, std::optional<double> given_ideality) {
   Extraction result;
-  for (const auto& sweep : sweeps) {
-    try {
-      const auto crossing = find_crossing(sweep, phit);
-      if (crossing) result.crossings.push_back(*crossing);
-      else result.left_out.push_back(sweep.vg);
-    } catch (const FitError& error) {
-      throw FitError("card " + card + ": " + error.what());
+  double ideality = given_ideality.value_or(1);
+  bool settled = false;
+  for (int iteration = 0; iteration < ideality_iterations && !settled; ++iteration) {
+    result = Extraction();
+    result.ideality = ideality;
+    for (const auto& sweep : sweeps) {
+      try {
+        const auto crossing = find_crossing(sweep, phit, ideality);
+        if (crossing) result.crossings.push_back(*crossing);
+        else result.left_out.push_back(sweep.vg);
+      } catch (const FitError& error) {
+        throw FitError("card " + card + ": " + error.what());
+      }
     }
+    summarise(result, card);
+
+    std::vector<double> ratios;
+    const bool drain_known =
+        std::all_of(sweeps.begin(), sweeps.end(), [](const Sweep& sweep) { return sweep.vd > 0; });
+    for (const auto& sweep : sweeps) {
+      if (given_ideality && !drain_known) break;  // the readings are only reported at a given ideality
+      try {
+        const auto reading = read_ideality(sweep, result.is, phit, ideality);
+        if (reading) {
+          result.readings.push_back(*reading);
+          ratios.push_back(reading->ratio);
+        } else {
+          result.unread.push_back(sweep.vg);
+        }
+      } catch (const FitError& error) {
+        throw FitError("card " + card + ": " + error.what());
+      }
+    }
+    if (!ratios.empty()) result.ideality_read = median(ratios);
+    if (given_ideality) {
+      settled = true;
+      break;
+    }
+    if (static_cast<int>(ratios.size()) < minimum_crossings) {
+      throw FitError("card " + card + ": " + std::to_string(ratios.size()) + " sweeps give an ideality reading at i_f = " +
+                     deck::number(ideality_level) + ", at least " + std::to_string(minimum_crossings) + " are needed");
+    }
+    if (!(result.ideality_read <= ideality_limit)) {
+      throw FitError("card " + card + ": the ideality reads " + deck::number(result.ideality_read) +
+                     ", above the limit of " + deck::number(ideality_limit));
+    }
+    const double next = given_ideality ? *given_ideality : result.ideality_read;
+    settled = std::fabs(next - ideality) < ideality_settled;
+    ideality = next;
   }
-  summarise(result, card);
+  if (!settled) {
+    throw FitError("card " + card + ": the ideality did not settle in " + std::to_string(ideality_iterations) +
+                   " passes of I_S and m (last " + deck::number(ideality) + ")");
+  }
 
   // Departure from the universal curve
   if (!departure_gate) return result;

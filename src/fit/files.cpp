@@ -18,7 +18,7 @@ namespace {
 
 const std::map<std::string, std::string>& units() {
   static const std::map<std::string, std::string> table = {
-      {"type", "-"},  {"is", "A"},     {"n", "-"},       {"vt0", "V"},  {"cox", "F"},  {"sigma", "V/V"}, {"zeta", "-"},
+      {"type", "-"},  {"is", "A"},     {"n", "-"},       {"ideality", "-"}, {"vt0", "V"},  {"cox", "F"},  {"sigma", "V/V"}, {"vdibl", "V"}, {"gain", "-"}, {"zeta", "-"},
       {"theta", "-"}, {"lambda", "1/V"}, {"msat", "-"}, {"cgso", "F"}, {"cgdo", "F"}, {"lref", "m"}, {"wref", "m"},
   };
   return table;
@@ -39,6 +39,9 @@ const std::map<std::string, Row>& rows() {
       {"extracted_n_gms_gmg", {1, "-", false, [](ExtractionData& d) { return &d.n_ratio; }}},
       {"extracted_n_vp_slope", {1, "-", false, [](ExtractionData& d) { return &d.n_slope; }}},
       {"extracted_vt0", {1, "V", false, [](ExtractionData& d) { return &d.vt0; }}},
+      {"extracted_ideality", {1, "-", false, [](ExtractionData& d) { return &d.ideality; }}},
+      {"extracted_ideality_read", {1, "-", false, [](ExtractionData& d) { return &d.ideality_read; }}},
+      {"extracted_ideality_readings", {1, "-", false, [](ExtractionData& d) { return &d.ideality_readings; }}},
       {"extracted_vp_worst_residual", {1, "V", false, [](ExtractionData& d) { return &d.vp_worst_residual; }}},
       {"extracted_vp", {2, "V", true, nullptr}},
       {"extracted_left_out", {1, "V", true, nullptr}},
@@ -48,10 +51,13 @@ const std::map<std::string, Row>& rows() {
   return table;
 }
 
-// SG13G2's parameter files take the device's middle name and polarity: lv_n.param for sg13_lv_nmos.
-std::string sg13g2_stem(const std::string& device) {
+// SG13G2's parameter files take the device's middle name and polarity, and the length tag of a card for another
+// length: lv_n.param for sg13_lv_nmos, lv_n_l150.param for sg13_lv_nmos_l150.
+std::string sg13g2_stem(const std::string& card) {
+  const std::string device = kit::kit_device(card);
   const std::string prefix = "sg13_";
-  return device.substr(prefix.size(), device.size() - prefix.size() - 4) + device.substr(device.size() - 4, 1);
+  return device.substr(prefix.size(), device.size() - prefix.size() - 4) + device.substr(device.size() - 4, 1) +
+         card.substr(device.size());
 }
 
 const std::vector<kit::Flavour>& flavours() {
@@ -132,15 +138,15 @@ std::string parameter_file_name(const std::string& card) {
 
 std::string card_of_parameter_file(const std::filesystem::path& file) {
   const std::string stem = file.stem().string();
+  for (const auto& device : kit::device_cards(kit::Kit::sg13g2)) {
+    if (file.extension() == ".param" && stem == sg13g2_stem(device)) return device;
+  }
   const auto split = stem.rfind('_');
   if (file.extension() != ".param" || split == std::string::npos) {
     throw FitError(file.string() + ": not a <flavour>_<n|p>.param file");
   }
   const std::string polarity = stem.substr(split + 1);
   if (polarity != "n" && polarity != "p") throw FitError(file.string() + ": polarity must be n or p");
-  for (const auto& device : kit::device_cards(kit::Kit::sg13g2)) {
-    if (stem == sg13g2_stem(device)) return device;
-  }
   try {
     const auto pair = kit::kit_cards(kit::parse_flavour(stem.substr(0, split)));
     return polarity == "n" ? pair.nmos : pair.pmos;
@@ -169,14 +175,25 @@ std::string parameter_text(const Result& result, const std::string& command) {
        << "# V_S sweeps at " << kit::device_text(result.device) << ", " << figure(result.corner.nom_temperature)
        << " C and V_D = "
        << figure(result.corner.nom_voltage) << " V. At each V_G, V_P is\n"
-       << "# the V_S where I_F/(phi_t g_ms) crosses " << figure(crossing_ratio) << " and I_S is I_F/3 there. The V_P line\n"
-       << "# V_P = (V_G - extracted_vt0)/extracted_n_vp_slope is fitted to the extracted_vp rows (V_G, V_P).\n";
+       << "# the V_S where I_F/(phi_t g_ms) crosses " << figure(crossing_ratio)
+       << " times the ideality m (extracted_ideality) and I_S is I_F/3 there. The V_P line\n"
+       << "# V_P = (V_G - extracted_vt0)/extracted_n_vp_slope is fitted to the extracted_vp rows (V_G, V_P). The ideality\n"
+       << "# is read as I_F/(phi_t g_ms) over the universal curve at i_f = " << figure(ideality_level)
+       << " on every sweep where V_DS is at least " << figure(ideality_drain_phit) << " phi_t\n"
+       << "# and the leakage guard passes: extracted_ideality_read is the median of extracted_ideality_readings such\n"
+       << "# readings. " << (result.weak_term == WeakTerm::ideality
+                                 ? "The crossings are taken at that median."
+                                 : "The crossings are taken at m = 1, the paper's, which the card holds.")
+       << "\n";
   text << "extracted_is = " << deck::number(measured.is) << " A\n";
   text << "extracted_is_spread = " << deck::number(measured.spread) << " -\n";
   text << "extracted_n_gms_gmg = " << deck::number(measured.n_ratio) << " -\n";
   text << "extracted_n_vp_slope = " << deck::number(measured.n_slope) << " -\n";
   text << "extracted_vt0 = " << deck::number(measured.vt0) << " V\n";
   text << "extracted_vp_worst_residual = " << deck::number(measured.vp_worst_residual) << " V\n";
+  text << "extracted_ideality = " << deck::number(measured.ideality) << " -\n";
+  text << "extracted_ideality_read = " << deck::number(measured.ideality_read) << " -\n";
+  text << "extracted_ideality_readings = " << measured.readings.size() << " -\n";
   for (const auto& crossing : measured.crossings) {
     text << "extracted_vp = " << deck::number(crossing.vg) << " " << deck::number(crossing.vs) << " V\n";
   }
@@ -190,6 +207,7 @@ std::string parameter_text(const Result& result, const std::string& command) {
   }
 
   text << "#\n# FIT\n";
+  text << "# weak-inversion term: " << weak_term_name(result.weak_term) << "\n";
   text << "# extraction on the model before the last pass: I_S = " << figure(result.core_extraction.is, 6)
        << " A, n = " << figure(result.core_extraction.n_ratio, 6) << ", V_T0 = "
        << figure(result.core_extraction.vt0, 6) << " V\n";
@@ -461,9 +479,12 @@ std::string extraction_report_text(const std::vector<Result>& results, const std
   }
   text << figure(first.corner.nom_temperature) << " C in type-normalised voltages, with " << first.simulator
        << ". I_S, n and V_T0 are those of the V_S sweeps at V_D = " << figure(first.corner.nom_voltage)
-       << " V, where a crossing is kept when its current is at least " << figure(guard_factor) << " times that "
-       << figure(guard_offset_phit) << " phi_t (" << figure(guard_offset(phit), 3)
-       << " V) further along V_S. The departure from the universal curve is measured over (1 + sqrt(1 + i_f))/2 on "
+       << " V, where I_F/(phi_t g_ms) crosses " << figure(crossing_ratio)
+       << " times the ideality m of the crossings, and a crossing is kept when its current is at least "
+       << figure(guard_factor) << " times that " << figure(guard_offset_phit) << " m phi_t (" << figure(guard_offset(phit), 3)
+       << " V at m = 1) further along V_S. The ideality is read as I_F/(phi_t g_ms) over the universal curve at i_f = "
+       << figure(ideality_level) << " on every sweep where V_DS is at least " << figure(ideality_drain_phit)
+       << " phi_t and the point passes the same guard, and its median is m. The departure from the universal curve is measured over (1 + sqrt(1 + i_f))/2 on "
        << "the sweep at V_G = " << figure(first.measured.departure_gate)
        << " V. I-V errors are relative and count only currents above 1 nA. "
        << "The fit weighs I-V points with V_G at the rail " << figure(rail_weight) << " times, the others with V_G within "
@@ -496,6 +517,11 @@ std::string extraction_report_text(const std::vector<Result>& results, const std
   row("n from g_ms/g_mg", [](const Result& r) { return figure(r.measured.n_ratio); });
   row("n from the V_P slope", [](const Result& r) { return figure(r.measured.n_slope); });
   row("V_T0 (V)", [](const Result& r) { return figure(r.measured.vt0); });
+  row("Ideality read (median / readings)", [](const Result& r) {
+    return figure(r.measured.ideality_read) + " / " + std::to_string(r.measured.readings.size());
+  });
+  row("Weak-inversion term, m of the crossings",
+      [](const Result& r) { return weak_term_name(r.weak_term) + ", " + figure(r.measured.ideality); });
   row("Crossings used / left out", [](const Result& r) {
     return std::to_string(r.measured.crossings.size()) + " / " + std::to_string(r.measured.left_out.size());
   });
@@ -517,6 +543,10 @@ std::string extraction_report_text(const std::vector<Result>& results, const std
   row("Model core is, n, vt0", [](const Result& r) {
     return figure(r.parameters.is) + " A, " + figure(r.parameters.n) + ", " + figure(r.parameters.vt0) + " V";
   });
+  row("Model ideality, sigma, vdibl, gain", [](const Result& r) {
+    return figure(r.parameters.ideality) + ", " + figure(r.parameters.sigma) + ", " + figure(r.parameters.vdibl) +
+           " V, " + figure(r.parameters.gain);
+  });
   row("Scale of is from the last pass", [](const Result& r) { return figure(r.is_scale, 4); });
   row("I_S of the extraction on the model", [](const Result& r) { return figure(r.model_extraction.is); });
   row("Outer iterations / fit steps",
@@ -534,8 +564,8 @@ std::string extraction_report_text(const std::vector<Result>& results, const std
 }
 
 void write_extraction_report(const std::filesystem::path& report, const std::vector<Result>& results,
-                             const std::string& command) {
-  write_whole(report, extraction_report_text(results, command));
+                             const std::string& command, const std::string& sections) {
+  write_whole(report, extraction_report_text(results, command) + sections);
 }
 
 }  // namespace eracm::fit

@@ -19,10 +19,20 @@ struct FitError : std::runtime_error {
 };
 
 // EXTRACTION RULES
-constexpr double crossing_ratio = 1.5;             // I_F/(phi_t g_ms) at i_f = 3
+constexpr double crossing_ratio = 1.5;             // I_F/(m phi_t g_ms) at i_f = 3
+// The ideality m is the limit of I_F/(phi_t g_ms) over the universal curve at small i_f. It is read at this level on
+// every sweep where V_DS is at least ideality_drain_phit phi_t and the point passes the leakage guard, and I_S and
+// the ideality are solved together, since each level is taken against I_S.
+constexpr double ideality_level = 0.1;
+constexpr double ideality_drain_phit = 5;
+constexpr int ideality_iterations = 20;            // I_S and m again until m moves by less than ideality_settled
+constexpr double ideality_settled = 1e-9;
 constexpr double guard_factor = 100;               // crossing current over |I_D| guard_offset deeper in V_S
-constexpr double guard_offset_phit = 6;            // phi_t at the corner's temperature, past the crossing's V_S
-double guard_offset(double phit);                  // V
+constexpr double guard_offset_phit = 6;            // m phi_t at the corner's temperature, past the crossing's V_S
+double guard_offset(double phit, double ideality = 1);  // V
+// The largest ideality that the extraction accepts. Every V_S sweep runs past V_G by the guard offset at this
+// ideality, so that the guard point of every crossing and reading lies inside it.
+constexpr double ideality_limit = 1.5;
 constexpr int minimum_crossings = 10;
 constexpr double relative_floor = 1e-9;            // A; residuals and errors are absolute below this current
 const std::vector<double>& departure_levels();     // 0.1, 1, 10, 100
@@ -45,7 +55,8 @@ std::vector<double> iv_grid(double nom_voltage);        // 0 V to the rail in an
 std::vector<double> cv_grid(double nom_voltage);        // 0 V to the rail
 std::vector<double> gate_voltages(double nom_voltage);  // gate_start to the rail
 // V_G - 0.9 V to past V_G in 1 mV steps. Crossings are looked for up to V_S = V_G, and the sweep ends a whole
-// count of millivolts at least guard_offset(phit) past V_G, so that every crossing has its guard point inside it.
+// count of millivolts at least guard_offset(phit, ideality_limit) past V_G, so that every crossing has its guard
+// point inside it.
 std::vector<double> source_voltages(double vg, double phit);
 
 // FIT WEIGHTS
@@ -71,6 +82,7 @@ constexpr double scale_high = 1.1;
 // One V_S sweep at fixed V_G and V_D, normalised so that I_D > 0 in forward operation.
 struct Sweep {
   double vg = 0;
+  double vd = 0;            // V, type-normalised; 0 where the reader was not told it
   std::vector<double> vs;
   std::vector<double> id;   // terminal drain current, A
   std::vector<double> gms;  // -dI_D/dV_S, S
@@ -132,7 +144,14 @@ struct Crossing {
   double id = 0;         // I_F at the crossing, A
   double is = 0;         // I_F/3
   double n = 0;          // g_ms/g_mg at the crossing
-  double reference = 0;  // |I_D| at V_S = vs + guard_offset(phit)
+  double reference = 0;  // |I_D| at V_S = vs + guard_offset(phit, ideality)
+};
+
+// The ratio of one sweep at i_f = ideality_level.
+struct IdealityReading {
+  double vg = 0;
+  double vs = 0;      // V_S at the level
+  double ratio = 0;   // I_F/(phi_t g_ms) over the universal curve
 };
 
 struct Departure {
@@ -151,17 +170,28 @@ struct Extraction {
   double n_slope = 0;            // from V_P = (V_G - V_T0)/n
   double vt0 = 0;
   double vp_worst_residual = 0;  // V, largest |V_P - (V_G - V_T0)/n_slope| over the crossings
+  double ideality = 1;           // m of the crossings: the median of the readings, or the ideality given
+  double ideality_read = 1;      // median of the readings
+  std::vector<IdealityReading> readings;
+  std::vector<double> unread;    // V_G of sweeps without a reading
   double departure_gate = 0;     // V_G of the sweep that the departure is taken on, when taken
   std::vector<Departure> departures;
 };
 
-// The accepted crossing of one sweep at V_S up to V_G, or none. With several, the one at the largest current.
-std::optional<Crossing> find_crossing(const Sweep& sweep, double phit);
+// The accepted crossing of one sweep at V_S up to V_G, or none, where I_F/(phi_t g_ms) crosses crossing_ratio times
+// the ideality. With several, the one at the largest current.
+std::optional<Crossing> find_crossing(const Sweep& sweep, double phit, double ideality = 1);
+// The ratio at i_f = ideality_level with i_f = I_D/is, or none where the level lies off the sweep, V_DS is below
+// ideality_drain_phit phi_t there or the point fails the leakage guard. A sweep without its V_D is an error.
+// The guard offset is that of the ideality of the crossings.
+std::optional<IdealityReading> read_ideality(const Sweep& sweep, double is, double phit, double ideality = 1);
 // measured/universal at i_f = level along the sweep, with i_f = I_D/is. A level off the sweep is an error.
 Departure departure_at(const Sweep& sweep, double is, double level, double phit);
 // The departure is taken only when departure_gate is given, on the sweep at that V_G.
+// The crossings are taken at the ideality given, 1 by default, and the readings are only reported, where the sweeps
+// know their V_D. Without an ideality, it is read from the sweeps, which must know their V_D.
 Extraction extract(const std::vector<Sweep>& sweeps, double phit, const std::string& card,
-                   std::optional<double> departure_gate = std::nullopt);
+                   std::optional<double> departure_gate = std::nullopt, std::optional<double> ideality = 1.0);
 
 // The same sweeps evaluated on the C++ model at the corner's supply and temperature, with central differences for
 // the derivatives.
@@ -172,8 +202,9 @@ double normalised_current(const model::Parameters& parameters, const kit::Corner
 model::Capacitances normalised_capacitances(const model::Parameters& parameters, const kit::Corner& corner, double vd,
                                            double vg);  // V_S = 0
 // The same figures on the model by a root search of the ratio in V_S at each V_G; the fit solves the core with it.
+// The crossings are taken at the ideality given; where it is not 1, the model's ideality is read as well.
 Extraction extract_model(const model::Parameters& parameters, const kit::Corner& corner,
-                         const std::vector<double>& gates);
+                         const std::vector<double>& gates, double ideality = 1);
 
 // FIT
 struct Errors {
@@ -195,13 +226,23 @@ struct Tolerance {
   double is = 1e-3;   // relative
   double n = 5e-4;    // absolute
   double vt0 = 2e-4;  // V
+  double ideality = 1e-3;  // relative
 };
+
+// WEAK-INVERSION TERM
+// The candidates of the weak-inversion study. ideality reads m from the sweeps and takes the crossings at 1.5 m;
+// gate_slope keeps m = 1 and fits the weak_slope of the C++ copy; none is the paper's model. A kit's cards use the
+// kit's own term: none on ASAP7, where m is held at 1, and ideality on SG13G2.
+enum class WeakTerm { none, ideality, gate_slope };
+WeakTerm kit_weak_term(kit::Kit kit);
+std::string weak_term_name(WeakTerm term);  // none, ideality, gate slope
 
 struct Options {
   int outer_iterations = 6;      // target corrections after a check on the swept extraction
   int fit_iterations = 200;      // Levenberg-Marquardt steps in each outer iteration
   bool fit_msat = true;          // otherwise msat stays at 4
   bool release_scale = true;     // the last pass with a fitted scale of is
+  std::optional<WeakTerm> weak_term;  // the kit's own when not given
   Tolerance tolerance;
 };
 
@@ -215,6 +256,7 @@ struct Result {
   Extraction model_extraction;   // the same extraction on the fitted model
   Extraction core_extraction;    // the extraction on the model before the last pass, within tolerance
   double is_scale = 1;           // is over the value solved for the extraction, from the last pass
+  WeakTerm weak_term = WeakTerm::none;
   Errors fit_points;
   Errors held_back;
   CvErrors cv;
@@ -235,6 +277,24 @@ Result fit_card(run::Pool& pool, const kit::Paths& paths, const std::string& car
 std::vector<Result> fit_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
                               const kit::Corner& corner, const Options& options = {});
 
+// WEAK-INVERSION STUDY
+// Each card fitted with each candidate term, the fits side by side on the workers: the held-back I-V errors, and
+// the errors at the three delay bias points of the test device on the I-V grid (gate and drain at the rail, gate at
+// the rail with the drain at the grid point nearest half of it, and gate there with the drain at the rail).
+struct StudyRow {
+  WeakTerm term = WeakTerm::none;
+  std::string card;
+  double ideality = 1;       // of the card
+  double ideality_read = 1;  // median of the readings on the kit's sweeps
+  double weak_slope = 0;
+  Errors held_back;
+  std::vector<double> delay;  // eracm/kit - 1 at the three bias points
+  std::vector<std::string> at_limit;
+};
+std::vector<StudyRow> study_weak_inversion(const std::vector<Measurement>& measurements,
+                                           const std::vector<WeakTerm>& terms, int workers);
+std::string study_table(const std::vector<StudyRow>& rows);
+
 // EXTRACTION DATA
 // The extraction as a parameter file carries it, in rows named extracted_*, beside the model's core (is, n, vt0
 // and the other card parameters). The reader recomputes the V_P line from the V_P rows, so a changed or lost row
@@ -251,6 +311,9 @@ struct ExtractionData {
   double n_slope = 0;              // from the V_P line
   double vt0 = 0;                  // V, from the V_P line
   double vp_worst_residual = 0;    // V
+  double ideality = 1;             // m of the crossings
+  double ideality_read = 1;        // median of the readings
+  double ideality_readings = 0;    // count of the readings
   std::vector<PinchPoint> pinch;   // one a crossing, in rising V_G
   std::vector<double> left_out;    // V_G without a crossing
   double departure_gate = 0;       // V
@@ -296,7 +359,8 @@ std::map<std::string, model::Parameters> read_model_cards(const std::filesystem:
 
 // reports/<corner>/extraction.md, of the results of one corner
 std::string extraction_report_text(const std::vector<Result>& results, const std::string& command);
+// The sections given are appended after the runs.
 void write_extraction_report(const std::filesystem::path& report, const std::vector<Result>& results,
-                             const std::string& command);
+                             const std::string& command, const std::string& sections = "");
 
 }  // namespace eracm::fit

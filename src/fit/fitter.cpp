@@ -1,4 +1,7 @@
 #include <algorithm>
+#include <atomic>
+#include <exception>
+#include <thread>
 #include <cmath>
 #include <iterator>
 #include <unsupported/Eigen/LevenbergMarquardt>
@@ -20,8 +23,10 @@ struct Range {
   bool logarithmic;
 };
 
-// The capacitances are those of the test device: one 20 nm fin on ASAP7, a finger of about a micrometre on SG13G2.
-std::vector<Range> free_parameters(bool with_msat, kit::Kit kit) {
+// Each kit has its own set. The capacitances are those of the test device: one 20 nm fin on ASAP7, a finger of
+// about a micrometre on SG13G2. On SG13G2 the saturating DIBL (vdibl) and the mobility rise with the charge (gain)
+// are free as well; on ASAP7 both stay at 0. The reasons are in doc/model.md.
+std::vector<Range> free_parameters(bool with_msat, kit::Kit kit, WeakTerm weak_term) {
   const double size = kit == kit::Kit::asap7 ? 1 : 100;
   std::vector<Range> ranges = {
       {"sigma", 1e-5, 0.5, true},
@@ -33,10 +38,21 @@ std::vector<Range> free_parameters(bool with_msat, kit::Kit kit) {
       {"cgdo", 1e-20 * size, 1e-16 * size, true},
   };
   if (with_msat) ranges.push_back({"msat", 1, 20, true});
+  if (kit == kit::Kit::sg13g2) {
+    ranges.push_back({"vdibl", 0.02, 5, true});
+    ranges.push_back({"gain", 1e-5, 5, true});
+  }
+  if (weak_term == WeakTerm::gate_slope) ranges.push_back({"weak_slope", 1, 3, false});
   return ranges;
 }
 
 Range scale_range() { return {"is scale", scale_low, scale_high, false}; }
+
+WeakTerm weak_term_of(const Options& options, kit::Kit kit) {
+  if (options.weak_term) return *options.weak_term;
+  return kit_weak_term(kit);
+}
+
 
 double logistic(double u) { return 1 / (1 + std::exp(-u)); }
 
@@ -64,6 +80,7 @@ constexpr double failed_core = 1e3;      // residual of a trial point whose core
 
 struct Targets {
   double is = 0, n = 0, vt0 = 0;
+  double ideality = 1;  // the card keeps an ideality of exactly 1 where the extraction gives 1
 };
 
 double current_residual(double model_value, double measured) {
@@ -82,17 +99,23 @@ model::Parameters solve_core(model::Parameters parameters, const model::Paramete
   parameters.is = start.is;
   parameters.n = start.n + (parameters.sigma - start.sigma);
   parameters.vt0 = start.vt0 + (parameters.sigma - start.sigma) * corner.nom_voltage;
+  const bool with_ideality = targets.ideality != 1;
+  parameters.ideality = with_ideality ? start.ideality : 1.0;
   for (int step = 0; step < core_steps; ++step) {
     if (!(parameters.n > 0)) throw FitError("core n left its range");
-    const auto extraction = extract_model(parameters, corner, gates);
+    if (!(parameters.ideality > 0)) throw FitError("core ideality left its range");
+    const auto extraction = extract_model(parameters, corner, gates, targets.ideality);
     const double is_gap = targets.is / extraction.is - 1;
     const double n_gap = targets.n - extraction.n_ratio;
     const double vt0_gap = targets.vt0 - extraction.vt0;
+    const double ideality_gap = with_ideality ? targets.ideality / extraction.ideality_read - 1 : 0.0;
     parameters.is *= 1 + is_gap;
     parameters.n += n_gap;
     parameters.vt0 += vt0_gap;
+    parameters.ideality *= 1 + ideality_gap;
     if (std::fabs(is_gap) < core_settled * tolerance.is && std::fabs(n_gap) < core_settled * tolerance.n &&
-        std::fabs(vt0_gap) < core_settled * tolerance.vt0) {
+        std::fabs(vt0_gap) < core_settled * tolerance.vt0 &&
+        std::fabs(ideality_gap) < core_settled * tolerance.ideality) {
       break;
     }
   }
@@ -188,7 +211,8 @@ int fit_parameters(model::Parameters& parameters, const Measurement& measurement
   for (const auto& point : measurement.iv) {
     if (!point.held_back) points.push_back(&point);
   }
-  const auto ranges = free_parameters(options.fit_msat && !scale, measurement.corner.kit);
+  const auto ranges =
+      free_parameters(options.fit_msat && !scale, measurement.corner.kit, weak_term_of(options, measurement.corner.kit));
   Residuals residuals(measurement, parameters, ranges, points, targets, options.tolerance, scale != nullptr);
 
   Eigen::VectorXd u(residuals.inputs());
@@ -222,7 +246,7 @@ int fit_parameters(model::Parameters& parameters, const Measurement& measurement
 
 // First guess: the core as extracted, the overlap from the off state of the C-V grid and C_ox from its
 // strong-inversion linear point.
-model::Parameters first_guess(const Measurement& measurement, const Extraction& extraction) {
+model::Parameters first_guess(const Measurement& measurement, const Extraction& extraction, WeakTerm weak_term) {
   model::Parameters parameters;
   parameters.type = measurement.type;
   if (!(measurement.device.length > 0)) throw FitError("card " + measurement.card + ": the measurement names no device");
@@ -230,6 +254,12 @@ model::Parameters first_guess(const Measurement& measurement, const Extraction& 
   parameters.wref = measurement.device.width;
   parameters.is = extraction.is;
   parameters.n = extraction.n_ratio;
+  parameters.ideality = extraction.ideality;
+  if (measurement.corner.kit == kit::Kit::sg13g2) {
+    parameters.vdibl = 0.3;
+    parameters.gain = 0.1;
+  }
+  if (weak_term == WeakTerm::gate_slope) parameters.weak_slope = 1.4;
   parameters.vt0 = extraction.vt0;
   parameters.sigma = 0.02;
   parameters.zeta = 0.5;
@@ -254,10 +284,25 @@ model::Parameters first_guess(const Measurement& measurement, const Extraction& 
 bool matches(const Extraction& model_extraction, const Extraction& measured, const Tolerance& tolerance) {
   return std::fabs(model_extraction.is / measured.is - 1) <= tolerance.is &&
          std::fabs(model_extraction.n_ratio - measured.n_ratio) <= tolerance.n &&
-         std::fabs(model_extraction.vt0 - measured.vt0) <= tolerance.vt0;
+         std::fabs(model_extraction.vt0 - measured.vt0) <= tolerance.vt0 &&
+         (measured.ideality == 1 || std::fabs(model_extraction.ideality_read / measured.ideality - 1) <= tolerance.ideality);
 }
 
 }  // namespace
+
+// WEAK-INVERSION TERM
+// ASAP7 keeps m = 1: its readings lie within 1.3 percent of 1, and the TT fits with the read m are no better (the
+// study in reports/weak_inversion_study.md).
+WeakTerm kit_weak_term(kit::Kit kit) { return kit == kit::Kit::sg13g2 ? WeakTerm::ideality : WeakTerm::none; }
+
+std::string weak_term_name(WeakTerm term) {
+  switch (term) {
+    case WeakTerm::none: return "none";
+    case WeakTerm::ideality: return "ideality";
+    case WeakTerm::gate_slope: return "gate slope";
+  }
+  throw FitError("unknown weak-inversion term");
+}
 
 // WEIGHTS
 double iv_weight(const IvPoint& point, double nom_voltage) {
@@ -271,7 +316,7 @@ double iv_weight(const IvPoint& point, double nom_voltage) {
 // The crossing is found by a bracketed root search on the model's own ratio instead of a 1 mV sweep, which keeps
 // the core smooth in the terms. The outer loop of the fit checks it against the sweep itself.
 Extraction extract_model(const model::Parameters& parameters, const kit::Corner& corner,
-                         const std::vector<double>& gates) {
+                         const std::vector<double>& gates, double ideality) {
   constexpr double step = 1e-6;        // V; central differences
   constexpr int root_steps = 100;
   constexpr double root_width = 1e-12;  // V
@@ -283,7 +328,9 @@ Extraction extract_model(const model::Parameters& parameters, const kit::Corner&
       return normalised_current(parameters, corner, corner.nom_voltage, gate, source);
     };
     auto gms = [&](double source) { return -(current(vg, source + step) - current(vg, source - step)) / (2 * step); };
-    auto excess = [&](double source) { return current(vg, source) / (phit * gms(source)) - crossing_ratio; };
+    auto excess = [&](double source) {
+      return current(vg, source) / (phit * gms(source)) - crossing_ratio * ideality;
+    };
 
     // Between the first point of the sweep and its last up to V_G, as the swept extraction looks
     const auto sources = source_voltages(vg, phit);
@@ -324,7 +371,7 @@ Extraction extract_model(const model::Parameters& parameters, const kit::Corner&
     crossing.n = gms(crossing.vs) / gmg;
     // The model has no leakage, so its guard point is taken even where it lies past the end of the sweep. A trial
     // card of the fit may cross closer to V_S = V_G than BSIM-CMG does.
-    crossing.reference = std::fabs(current(vg, crossing.vs + guard_offset(phit)));
+    crossing.reference = std::fabs(current(vg, crossing.vs + guard_offset(phit, ideality)));
     if (!(crossing.id >= guard_factor * crossing.reference) || !(gmg > 0)) {
       result.left_out.push_back(vg);
       continue;
@@ -332,6 +379,46 @@ Extraction extract_model(const model::Parameters& parameters, const kit::Corner&
     result.crossings.push_back(crossing);
   }
   summarise(result, "eracm model");
+  result.ideality = ideality;
+  if (ideality == 1) return result;
+
+  // IDEALITY READINGS
+  // At i_f = ideality_level by bisection in V_S, where V_DS is at least ideality_drain_phit phi_t. The model has no
+  // leakage, so the guard is not applied.
+  std::vector<double> ratios;
+  for (const double vg : gates) {
+    auto current = [&](double source) {
+      return normalised_current(parameters, corner, corner.nom_voltage, vg, source);
+    };
+    const double target = ideality_level * result.is;
+    const auto sources = source_voltages(vg, phit);
+    double low = sources.front(), high = sources.back();
+    if (!(current(low) > target && current(high) < target)) {
+      result.unread.push_back(vg);
+      continue;
+    }
+    for (int index = 0; index < root_steps && high - low > root_width; ++index) {
+      const double middle = (low + high) / 2;
+      (current(middle) > target ? low : high) = middle;
+    }
+    const double source = (low + high) / 2;
+    if (corner.nom_voltage - source < ideality_drain_phit * phit) {
+      result.unread.push_back(vg);
+      continue;
+    }
+    const double gms = -(current(source + step) - current(source - step)) / (2 * step);
+    IdealityReading reading;
+    reading.vg = vg;
+    reading.vs = source;
+    reading.ratio = current(source) / (phit * gms) / ((1 + std::sqrt(1 + ideality_level)) / 2);
+    result.readings.push_back(reading);
+    ratios.push_back(reading.ratio);
+  }
+  if (static_cast<int>(ratios.size()) < minimum_crossings) {
+    throw FitError("eracm model: " + std::to_string(ratios.size()) + " ideality readings, at least " +
+                   std::to_string(minimum_crossings) + " are needed");
+  }
+  result.ideality_read = median(ratios);
   return result;
 }
 
@@ -397,15 +484,19 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
   result.runs = measurement.runs;
   result.simulator = measurement.simulator;
   result.msat_fitted = options.fit_msat;
-  result.measured = extract(measurement.sweeps, phit, measurement.card, corner.nom_voltage);
+  const WeakTerm weak_term = weak_term_of(options, corner.kit);
+  result.weak_term = weak_term;
+  result.measured = extract(measurement.sweeps, phit, measurement.card, corner.nom_voltage,
+                            weak_term == WeakTerm::ideality ? std::nullopt : std::optional<double>(1.0));
 
-  model::Parameters parameters = first_guess(measurement, result.measured);
-  Targets targets{result.measured.is, result.measured.n_ratio, result.measured.vt0};
+  model::Parameters parameters = first_guess(measurement, result.measured, weak_term);
+  Targets targets{result.measured.is, result.measured.n_ratio, result.measured.vt0, result.measured.ideality};
   bool converged = false;
-  for (int outer = 1; outer <= options.outer_iterations; ++outer) {
+  for (int outer = 1; outer <= options.outer_iterations && !converged; ++outer) {
     result.fit_steps += fit_parameters(parameters, measurement, targets, options);
     result.model_extraction =
-        extract(model_sweeps(parameters, corner, gates), phit, "eracm model of " + measurement.card);
+        extract(model_sweeps(parameters, corner, gates), phit, "eracm model of " + measurement.card, std::nullopt,
+                result.measured.ideality);
     result.outer_iterations = outer;
     if (matches(result.model_extraction, result.measured, options.tolerance)) {
       converged = true;
@@ -414,10 +505,12 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
     targets.is *= result.measured.is / result.model_extraction.is;
     targets.n += result.measured.n_ratio - result.model_extraction.n_ratio;
     targets.vt0 += result.measured.vt0 - result.model_extraction.vt0;
+    if (targets.ideality != 1) targets.ideality *= result.measured.ideality / result.model_extraction.ideality_read;
   }
   if (!converged) {
     const auto& model_extraction = result.model_extraction;
-    throw FitError("card " + measurement.card + ": extraction on the model did not reach BSIM-CMG's in " +
+    throw FitError("card " + measurement.card + ": extraction on the model did not reach " +
+                   kit::device_model(corner.kit) + "'s in " +
                    std::to_string(options.outer_iterations) + " outer iterations (I_S " +
                    deck::number(model_extraction.is) + " against " + deck::number(result.measured.is) + " A, n " +
                    deck::number(model_extraction.n_ratio) + " against " + deck::number(result.measured.n_ratio) +
@@ -430,11 +523,12 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
   if (options.release_scale) {
     result.fit_steps += fit_parameters(parameters, measurement, targets, options, &result.is_scale);
     result.model_extraction =
-        extract(model_sweeps(parameters, corner, gates), phit, "eracm model of " + measurement.card);
+        extract(model_sweeps(parameters, corner, gates), phit, "eracm model of " + measurement.card, std::nullopt,
+                result.measured.ideality);
   }
 
   result.parameters = parameters;
-  for (const auto& range : free_parameters(options.fit_msat, corner.kit)) {
+  for (const auto& range : free_parameters(options.fit_msat, corner.kit, weak_term)) {
     const double share = share_of(range, model::get(parameters, range.name));
     if (share < 0.01 || share > 0.99) result.at_limit.push_back(range.name);
   }
@@ -448,11 +542,29 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
   return result;
 }
 
+// The fits of the cards are independent, so they run side by side, as many at once as the pool has workers, and
+// the results come back in the order of the cards. The first failure in that order is thrown.
 std::vector<Result> fit_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
                               const kit::Corner& corner, const Options& options) {
-  std::vector<Result> results;
-  for (const auto& measurement : measure_cards(pool, paths, cards, corner)) {
-    results.push_back(fit_measurement(measurement, options));
+  const auto measurements = measure_cards(pool, paths, cards, corner);
+  std::vector<Result> results(measurements.size());
+  std::vector<std::exception_ptr> failures(measurements.size());
+  std::atomic<std::size_t> next{0};
+  auto work = [&] {
+    for (std::size_t index = next++; index < measurements.size(); index = next++) {
+      try {
+        results[index] = fit_measurement(measurements[index], options);
+      } catch (...) {
+        failures[index] = std::current_exception();
+      }
+    }
+  };
+  const std::size_t count = std::min<std::size_t>(std::max(pool.workers(), 1), measurements.size());
+  std::vector<std::thread> threads;
+  for (std::size_t thread = 0; thread < count; ++thread) threads.emplace_back(work);
+  for (auto& thread : threads) thread.join();
+  for (const auto& failure : failures) {
+    if (failure) std::rethrow_exception(failure);
   }
   return results;
 }

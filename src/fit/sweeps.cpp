@@ -78,7 +78,8 @@ const std::vector<double>& column(const measure::Table& table, const std::string
 }  // namespace
 
 // BIAS PLAN
-int card_type(const std::string& card) {
+int card_type(const std::string& named) {
+  const std::string card = kit::kit_device(named);
   if (card.rfind("nmos_", 0) == 0 && card.size() > 5) return 1;
   if (card.rfind("pmos_", 0) == 0 && card.size() > 5) return -1;
   const auto ends = [&](const std::string& tail) {
@@ -104,7 +105,7 @@ model::Terminals terminals_of(int type, double nom_voltage, double vd, double vg
   throw FitError("device type must be 1 or -1, got " + std::to_string(type));
 }
 
-double guard_offset(double phit) { return guard_offset_phit * phit; }
+double guard_offset(double phit, double ideality) { return guard_offset_phit * ideality * phit; }
 
 std::vector<double> iv_grid(double nom_voltage) { return rail_grid(nom_voltage, iv_step, 2, "I-V grid"); }
 
@@ -117,7 +118,7 @@ std::vector<double> gate_voltages(double nom_voltage) {
 std::vector<double> source_voltages(double vg, double phit) {
   if (!(phit > 0) || !std::isfinite(phit)) throw FitError("phi_t " + std::to_string(phit) + " V is not positive");
   const long below = std::lround(source_span / source_step);
-  const long above = static_cast<long>(std::ceil(guard_offset(phit) / source_step - 1e-6));
+  const long above = static_cast<long>(std::ceil(guard_offset(phit, ideality_limit) / source_step - 1e-6));
   std::vector<double> sources;
   for (long index = 0; index <= below + above; ++index) sources.push_back(vg - source_span + index * source_step);
   return sources;
@@ -356,6 +357,7 @@ std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths,
     const auto& iv = results[3 * index + 1];
     const auto& cv = results[3 * index + 2];
     measurement.sweeps = read_sweeps(sweep.folder, jobs[3 * index].name, gates, thermal_voltage(corner));
+    for (auto& one : measurement.sweeps) one.vd = corner.nom_voltage;
     measurement.iv = read_iv(iv.folder, jobs[3 * index + 1].name, corner.nom_voltage);
     measurement.cv = read_cv(cv.folder, jobs[3 * index + 2].name, corner.nom_voltage);
     for (std::size_t job = 3 * index; job < 3 * index + 3; ++job) {
@@ -388,6 +390,7 @@ std::vector<Sweep> model_sweeps(const model::Parameters& parameters, const kit::
   for (const double vg : gates) {
     Sweep sweep;
     sweep.vg = vg;
+    sweep.vd = vd;
     sweep.vs = source_voltages(vg, thermal_voltage(corner));
     for (const double vs : sweep.vs) {
       auto current = [&](double drain, double gate, double source) {

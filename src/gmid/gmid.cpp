@@ -709,7 +709,7 @@ int run_playback(const fs::path& reports, kit::Kit kit, std::ostream& out, std::
     }
 
     const fs::path tables = reports / kit::corner_folder(corner) / "gmid";
-    for (const auto& card : kit::device_cards(kit)) {
+    for (const auto& card : kit::table_cards(kit)) {
       const std::string stem = fs::path(table_file_name(card)).stem().string();
       try {
         const auto table = read_table(tables / table_file_name(card));

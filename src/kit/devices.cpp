@@ -16,14 +16,26 @@ const std::vector<std::string>& asap7_cards() {
   return cards;
 }
 
+const std::vector<std::string>& sg13g2_devices() {
+  static const std::vector<std::string> devices = {"sg13_lv_nmos", "sg13_lv_pmos"};
+  return devices;
+}
+
+// The card of each device at its test device's length keeps the device's name, and the card of the other length
+// that the seven SG13G2 cells use (sg13g2_o21ai_1) adds _l150.
 const std::vector<std::string>& sg13g2_cards() {
-  static const std::vector<std::string> cards = {"sg13_lv_nmos", "sg13_lv_pmos"};
+  static const std::vector<std::string> cards = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_lv_nmos_l150",
+                                                 "sg13_lv_pmos_l150"};
   return cards;
 }
+
+const std::string length_tag = "_l";
 
 bool listed(const std::vector<std::string>& list, const std::string& name) {
   return std::find(list.begin(), list.end(), name) != list.end();
 }
+
+const std::vector<std::string>& sg13g2_cards();
 
 // Lengths and widths in the netlist are written to 10 pm at most (130.00n, 1.12u), so values within 1 pm are one.
 long picometres(double metres) { return std::lround(metres * 1e12); }
@@ -73,6 +85,42 @@ std::string device_model_tag(Kit kit) { return kit == Kit::asap7 ? "bsimcmg" : "
 
 const std::vector<std::string>& device_cards(Kit kit) { return kit == Kit::asap7 ? asap7_cards() : sg13g2_cards(); }
 
+std::vector<std::string> table_cards(Kit kit) {
+  std::vector<std::string> cards;
+  for (const auto& card : device_cards(kit)) {
+    if (kit == Kit::asap7 || kit_device(card) == card) cards.push_back(card);
+  }
+  return cards;
+}
+
+std::string kit_device(const std::string& card) {
+  for (const auto& device : sg13g2_devices()) {
+    if (card.rfind(device + length_tag, 0) == 0 && listed(sg13g2_cards(), card)) return device;
+  }
+  return card;
+}
+
+std::optional<double> card_length(const std::string& card) {
+  const std::string device = kit_device(card);
+  if (device == card) return std::nullopt;
+  const std::string nanometres = card.substr(device.size() + length_tag.size());
+  return std::stod(nanometres) * 1e-9;
+}
+
+std::string planar_card(const Paths& paths, const std::string& device, double length, const std::string& cell,
+                        const std::string& instance) {
+  if (!listed(sg13g2_devices(), device)) {
+    throw KitError(cell + "/" + instance + ": device " + device + " is not one of the SG13G2 core devices");
+  }
+  for (const auto& card : sg13g2_cards()) {
+    if (kit_device(card) != device) continue;
+    if (picometres(test_device(paths, card).length) == picometres(length)) return card;
+  }
+  char text[32];
+  std::snprintf(text, sizeof text, "%.10g nm", length * 1e9);
+  throw KitError(cell + "/" + instance + ": no eracm card of " + device + " at l = " + text);
+}
+
 Kit kit_of_card(const std::string& card) {
   if (listed(asap7_cards(), card)) return Kit::asap7;
   if (listed(sg13g2_cards(), card)) return Kit::sg13g2;
@@ -99,7 +147,7 @@ std::filesystem::path Paths::sg13g2_liberty(const std::string& corner) const {
 }
 
 // TEST DEVICE
-TestDevice planar_device(const Netlist& netlist, const std::string& card) {
+TestDevice planar_device(const Netlist& netlist, const std::string& card, std::optional<double> at_length) {
   std::map<long, int> lengths, widths;
   int instances = 0;
   for (const auto& name : netlist.names()) {
@@ -117,12 +165,18 @@ TestDevice planar_device(const Netlist& netlist, const std::string& card) {
       if (!(length > 0) || !(width > 0) || !(fingers >= 1) || fingers != std::floor(fingers)) {
         throw KitError(where + ": l, w and ng must be positive and ng whole");
       }
+      ++instances;
+      if (at_length && picometres(length) != picometres(*at_length)) continue;
       ++lengths[picometres(length)];
       ++widths[picometres(width / fingers)];
-      ++instances;
     }
   }
   if (instances == 0) throw KitError(netlist.path().string() + " has no instance of " + card);
+  if (lengths.empty()) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.10g nm", *at_length * 1e9);
+    throw KitError(netlist.path().string() + " has no instance of " + card + " at l = " + text);
+  }
 
   TestDevice device;
   device.card = card;
@@ -145,12 +199,14 @@ TestDevice test_device(const Paths& paths, const std::string& card) {
     device.nfin = 1;
     return device;
   }
-  // Every deck of a card asks for its device, so each netlist and card is read once a process.
+  // Every deck of a card asks for its device, so each netlist and card is read once a process. The device of a card
+  // for another length is the most frequent finger width at that length.
   static std::map<std::pair<std::string, std::string>, TestDevice> read;
   const auto key = std::make_pair(paths.sg13g2_netlist().string(), card);
   const auto found = read.find(key);
   if (found != read.end()) return found->second;
-  return read.emplace(key, planar_device(Netlist::read(paths.sg13g2_netlist()), card)).first->second;
+  return read.emplace(key, planar_device(Netlist::read(paths.sg13g2_netlist()), kit_device(card), card_length(card)))
+      .first->second;
 }
 
 std::string device_text(const TestDevice& device) {

@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -25,6 +26,17 @@ std::string device_model_tag(Kit kit);    // bsimcmg, psp: the column names of t
 // The cards that eracm fits, n-type before p-type: nmos_rvt, pmos_rvt, ... or sg13_lv_nmos, sg13_lv_pmos.
 const std::vector<std::string>& device_cards(Kit kit);
 Kit kit_of_card(const std::string& card);  // a card of neither kit is an error
+// The cards of the gm/I_D tables: every ASAP7 card, and each SG13G2 device's card at its test device's length.
+std::vector<std::string> table_cards(Kit kit);
+
+// SG13G2 CARDS PER LENGTH
+// Each device has one card per length that the kit's seven cells use. The card at the length of the device's test
+// device keeps the device's name (sg13_lv_nmos, 130 nm), and a card for another length adds _l and the length in
+// nanometres (sg13_lv_nmos_l150). kit_device gives the kit's subcircuit of a card, and card_length the length of
+// a card for another length.
+std::string kit_device(const std::string& card);
+std::optional<double> card_length(const std::string& card);  // m
+
 
 // FLAVOURS
 enum class Flavour { R, L, SL };
@@ -226,7 +238,14 @@ struct TestDevice {
 TestDevice test_device(const Paths& paths, const std::string& card);
 // The same from a netlist's instances of the card, for tests: the most frequent length and finger width, the
 // smaller on a tie. A netlist without the card is an error.
-TestDevice planar_device(const Netlist& netlist, const std::string& card);
+// With a length given, only the instances at that length count for the finger width.
+TestDevice planar_device(const Netlist& netlist, const std::string& card,
+                         std::optional<double> at_length = std::nullopt);
+
+// The SG13G2 card of a device line of a cell by its l. A length with no card is an error naming the cell and the
+// device line.
+std::string planar_card(const Paths& paths, const std::string& device, double length, const std::string& cell,
+                        const std::string& instance);
 
 // nfin = 1, l = 20 nm or w = 740 nm, l = 130 nm, ng = 1, for reports.
 std::string device_text(const TestDevice& device);

@@ -39,6 +39,11 @@ Dual sqrt(Dual a) {
   return {root, a.slope / (2 * root)};
 }
 Dual log(Dual a) { return {std::log(a.value), a.slope / a.value}; }
+Dual asinh(Dual a) { return {std::asinh(a.value), a.slope / std::sqrt(1 + a.value * a.value)}; }
+Dual exp(Dual a) {
+  double power = std::exp(a.value);
+  return {power, power * a.slope};
+}
 Dual pow(Dual a, double exponent) {
   double power = std::pow(a.value, exponent);
   return {power, exponent * std::pow(a.value, exponent - 1) * a.slope};
@@ -72,11 +77,15 @@ struct Core {
 template <typename T>
 Core<T> solve(const Parameters& p, const Instance& instance, T vd_terminal, T vg_terminal, T vs_terminal,
               T vb_terminal, double celsius) {
+  using std::asinh;
+  using std::exp;
   using std::log;
   using std::pow;
   using std::sqrt;
 
-  double phit = thermal_voltage(celsius);
+  // The ideality m scales phi_t wherever a voltage is normalised and in the charges, so the gate slope in weak
+  // inversion is n*m and the source slope m, while strong inversion keeps (V_P - V_S)/(m phi_t) against I_S.
+  double phit = thermal_voltage(celsius) * p.ideality;
   double type = p.type;
   T vg = type * (vg_terminal - vb_terminal);
   T vd = type * (vd_terminal - vb_terminal);
@@ -90,7 +99,18 @@ Core<T> solve(const Parameters& p, const Instance& instance, T vd_terminal, T vg
   double cox = p.cox * size * instance.length / p.lref;
 
   // LEVELS
-  T vp = (vg - p.vt0 + p.sigma * (vd + vs)) / p.n;
+  // With vdibl > 0 the DIBL term takes vdibl asinh(V/vdibl) of each terminal voltage, which grows as V near 0 and
+  // as a logarithm beyond vdibl, and is odd, so the sum stays symmetric in drain and source.
+  auto barrier = [&](T v) -> T { return p.vdibl > 0 ? p.vdibl * asinh(v / p.vdibl) : v; };
+  T drive = vg - p.vt0 + p.sigma * (barrier(vd) + barrier(vs));
+  T vp = drive / p.n;
+  if (p.weak_slope > 0) {
+    // The softplus of -drive over the width n phi_t is -drive far below threshold and 0 far above it.
+    const double width = p.n * phit;
+    T z = -drive / width;
+    T softplus = value_of(z) > 0 ? z + log(1 + exp(-z)) : log(1 + exp(z));
+    vp = vp + (1 / p.n - 1 / p.weak_slope) * width * softplus;
+  }
   T xs = (vp - vs) / phit;
   T xd = (vp - vd) / phit;
   T qs = inversion(xs);
@@ -124,7 +144,7 @@ Core<T> solve(const Parameters& p, const Instance& instance, T vd_terminal, T vg
   // CURRENT
   T u = q_high - q_low;
   T level = u * (u + 2 * q_low + 2);
-  T id = sign * current_scale * level * (1 + p.lambda * (vds - vdseff)) /
+  T id = sign * current_scale * level * (1 + p.lambda * (vds - vdseff)) * (1 + p.gain * (q_high + q_low) / 2) /
          ((1 + p.zeta * u) * (1 + p.theta * (q_high + q_low) / 2));
 
   // CHARGES
@@ -167,16 +187,20 @@ void check(bool condition, const std::string& message) {
 
 void check_inputs(const Parameters& p, const Instance& instance, double celsius) {
   check(p.type == 1 || p.type == -1, "type must be 1 or -1, got " + std::to_string(p.type));
-  const double values[] = {p.is,     p.n,    p.vt0,  p.cox,  p.sigma, p.zeta, p.theta,
-                           p.lambda, p.msat, p.cgso, p.cgdo, p.lref,  p.wref};
+  const double values[] = {p.is,    p.n,    p.ideality, p.vt0,    p.cox,  p.sigma, p.vdibl, p.zeta,
+                           p.theta, p.gain, p.lambda,   p.msat,   p.cgso, p.cgdo,  p.lref,  p.wref};
   for (std::size_t index = 0; index < std::size(values); ++index) {
     check(std::isfinite(values[index]), "parameter " + parameter_names()[index + 1] + " is not finite");
   }
   check(p.is >= 0, "parameter is must not be negative");
   check(p.n > 0, "parameter n must be positive");
+  check(p.ideality > 0, "parameter ideality must be positive");
+  check(std::isfinite(p.weak_slope) && p.weak_slope >= 0, "parameter weak_slope must not be negative");
   check(p.cox >= 0, "parameter cox must not be negative");
   check(p.zeta >= 0, "parameter zeta must not be negative");
   check(p.theta >= 0, "parameter theta must not be negative");
+  check(p.gain >= 0, "parameter gain must not be negative");
+  check(p.vdibl >= 0, "parameter vdibl must not be negative");
   check(p.lambda >= 0, "parameter lambda must not be negative");
   check(p.msat >= 1, "parameter msat must be at least 1");
   check(p.lref > 0, "parameter lref must be positive");
@@ -194,11 +218,15 @@ template <typename Card>
 auto field(Card& p, const std::string& name) -> decltype(&p.is) {
   if (name == "is") return &p.is;
   if (name == "n") return &p.n;
+  if (name == "ideality") return &p.ideality;
   if (name == "vt0") return &p.vt0;
   if (name == "cox") return &p.cox;
   if (name == "sigma") return &p.sigma;
+  if (name == "vdibl") return &p.vdibl;
+  if (name == "weak_slope") return &p.weak_slope;
   if (name == "zeta") return &p.zeta;
   if (name == "theta") return &p.theta;
+  if (name == "gain") return &p.gain;
   if (name == "lambda") return &p.lambda;
   if (name == "msat") return &p.msat;
   if (name == "cgso") return &p.cgso;
@@ -212,8 +240,9 @@ auto field(Card& p, const std::string& name) -> decltype(&p.is) {
 
 // PARAMETERS
 const std::vector<std::string>& parameter_names() {
-  static const std::vector<std::string> names = {"type",  "is",     "n",    "vt0",  "cox",  "sigma", "zeta",
-                                                 "theta", "lambda", "msat", "cgso", "cgdo", "lref",  "wref"};
+  static const std::vector<std::string> names = {"type",  "is",   "n",    "ideality", "vt0",    "cox",
+                                                 "sigma", "vdibl", "zeta", "theta",    "gain",   "lambda",
+                                                 "msat",  "cgso",  "cgdo", "lref",     "wref"};
   return names;
 }
 

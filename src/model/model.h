@@ -12,11 +12,17 @@ struct Parameters {
   int type = 1;         // +1 n-type, -1 p-type
   double is = 0;        // normalization current I_S, A per fin, or per wref of width, at lref
   double n = 1;         // slope factor
+  double ideality = 1;  // m, which scales phi_t in the normalised voltages and the charges
   double vt0 = 0;       // V
   double cox = 0;       // gate oxide capacitance C_ox, F per fin, or per wref of width, at lref
   double sigma = 0;     // drain-induced barrier lowering, V/V
+  double vdibl = 0;     // V; sigma acts on vdibl asinh(V/vdibl) of the drain and source voltages, on V itself at 0
+  // A candidate of the weak-inversion study in the C++ copy alone, never written to a card: the slope factor of
+  // V_P(V_G) far below threshold, blended into n above it. 0 leaves V_P as the paper gives it.
+  double weak_slope = 0;
   double zeta = 0;      // velocity saturation
   double theta = 0;     // mobility reduction
+  double gain = 0;      // mobility rise with the channel charge
   double lambda = 0;    // channel-length modulation, 1/V
   double msat = 4;      // order of the smooth saturation limit
   double cgso = 0;      // gate-source overlap and fringe, F per fin or per wref
@@ -25,7 +31,8 @@ struct Parameters {
   double wref = 0;      // width at which is, cox, cgso and cgdo hold, m, 0 for a per-fin card
 };
 
-// The parameter names in card order, and access by name for the fitter and the card writer.
+// The parameter names in card order, and access by name for the fitter and the card writer. weak_slope is not a
+// card parameter, and get and set reach it by name for the study.
 const std::vector<std::string>& parameter_names();
 double get(const Parameters& parameters, const std::string& name);
 void set(Parameters& parameters, const std::string& name, double value);

@@ -148,11 +148,11 @@ TEST(Bsimcmg, DecksCarryTheCorner) {
     std::string corner, file, temperature, iv, cv, sweep;
   };
   for (const auto& expected : {Expected{"tt", "7nm_TT.pm", ".temp 25\n", "0 0.7 0.025 ", "0 0.7 0.1 ",
-                                        "dc vsn -0.75 0.305 0.001\n"},
+                                        "dc vsn -0.75 0.382 0.001\n"},
                                Expected{"ff", "7nm_FF.pm", ".temp 0\n", "0 0.77 0.0256666666666667 ",
-                                        "0 0.77 0.09625 ", "dc vsn -0.75 0.292 0.001\n"},
+                                        "0 0.77 0.09625 ", "dc vsn -0.75 0.362 0.001\n"},
                                Expected{"ss", "7nm_SS.pm", ".temp 100\n", "0 0.63 0.0242307692307692 ",
-                                        "0 0.63 0.105 ", "dc vsn -0.75 0.343 0.001\n"}}) {
+                                        "0 0.63 0.105 ", "dc vsn -0.75 0.44 0.001\n"}}) {
     const auto corner = kit::read_corner(paths, expected.corner);
     const auto sweep = fit::sweep_job(paths, "pmos_slvt", corner, corner.nom_voltage,
                                       fit::gate_voltages(corner.nom_voltage));
@@ -174,8 +174,8 @@ TEST(Bsimcmg, DecksCarryTheCorner) {
 // SS
 // At SS (0.63 V, 100 C) pmos_slvt crosses less than 6 phi_t below V_G, where a fixed 0.15 V guard kept no crossing.
 // Every crossing is kept but that of V_G at the rail, whose guard point lies past V_D: there the channel conducts in
-// reverse, and the reverse current, read at the end of the sweep, is more than a hundredth of the crossing current
-// of the card. A second simulation at the crossing nearest V_G = 0.45 V at 100 C gives the ratio 1.5 with phi_t at
+// reverse, and the reverse current, read 6 phi_t past V_G, is more than a hundredth of the crossing current of the
+// card. A second simulation at the crossing nearest V_G = 0.45 V at 100 C gives the ratio 1.5 with phi_t at
 // 100 C.
 TEST(Bsimcmg, CrossingsOfPmosSlvtAtSs) {
   Bench setup;
@@ -190,8 +190,16 @@ TEST(Bsimcmg, CrossingsOfPmosSlvtAtSs) {
   const auto extraction = fit::extract(sweeps, phit, "pmos_slvt", setup.nom_voltage);
   EXPECT_EQ(extraction.left_out, std::vector<double>{setup.nom_voltage});
   EXPECT_EQ(extraction.crossings.size(), gates.size() - 1);
-  EXPECT_GT(-sweeps.back().id.back(), 3 * extraction.is / fit::guard_factor);
-  EXPECT_LT(std::fabs(sweeps[sweeps.size() - 2].id.back()), 3 * extraction.is / fit::guard_factor);
+  const auto past_gate_current = [&](const fit::Sweep& sweep) {
+    const double target = sweep.vg + fit::guard_offset(phit);
+    std::size_t nearest = 0;
+    for (std::size_t index = 0; index < sweep.vs.size(); ++index) {
+      if (std::fabs(sweep.vs[index] - target) < std::fabs(sweep.vs[nearest] - target)) nearest = index;
+    }
+    return sweep.id[nearest];
+  };
+  EXPECT_GT(-past_gate_current(sweeps.back()), 3 * extraction.is / fit::guard_factor);
+  EXPECT_LT(std::fabs(past_gate_current(sweeps[sweeps.size() - 2])), 3 * extraction.is / fit::guard_factor);
   int past_gate = 0;
   for (const auto& crossing : extraction.crossings) past_gate += crossing.vs + fit::guard_offset(phit) > crossing.vg;
   EXPECT_EQ(past_gate, static_cast<int>(extraction.crossings.size()));

@@ -152,18 +152,19 @@ TEST(Crossing, LinearInterpolationOffTheGrid) {
   EXPECT_NEAR(crossing->n, 1.02, 1e-12);
 }
 
-// The deepest crossing that can be taken lies at V_G, the end of the search, and its guard point lies in the last
-// interval of the sweep. Crossing and guard current are both interpolated there.
+// The deepest crossing that can be taken lies at V_G, the end of the search, and at the largest ideality its guard
+// point lies in the last interval of the sweep. Crossing and guard current are both interpolated there.
 TEST(Crossing, GuardCurrentInTheLastInterval) {
   const double vg = 0.4;
+  const double m = fit::ideality_limit;
   const double end = fit::source_voltages(vg, phit).back();
-  const double target = end - fit::guard_offset(phit) - 0.0009;
+  const double target = end - fit::guard_offset(phit, m) - 0.0009;
   ASSERT_LT(target, vg);
   ASSERT_GT(target, vg - 0.001);
-  const double step = target + fit::guard_offset(phit) / 2;
+  const double step = target + fit::guard_offset(phit, m) / 2;
   auto current = [&](double vs) { return vs > step ? 1e-9 * (2 - vs) : 1e-6 * (2 - vs); };
-  auto ratio = [&](double vs) { return 1.5 - 2 * (vs - target); };
-  const auto crossing = fit::find_crossing(shaped_sweep(vg, current, ratio), phit);
+  auto ratio = [&](double vs) { return fit::crossing_ratio * m - 2 * (vs - target); };
+  const auto crossing = fit::find_crossing(shaped_sweep(vg, current, ratio), phit, m);
   ASSERT_TRUE(crossing);
   EXPECT_NEAR(crossing->vs, target, 1e-12);
   EXPECT_NEAR(crossing->id, current(target), 1e-18);
@@ -416,13 +417,16 @@ TEST(Departure, LevelAboveTheSweepFails) {
   EXPECT_THROW(fit::departure_at(sweep, card.is, largest * 1.001, phit), fit::FitError);
 }
 
-// At V_G = 0.45 V the sweep ends 0.155 V past V_G with i_f near 1e-7.
+// The sweep at V_G = 0.45 V ends past V_D, where I_D = I_F - I_R. In weak inversion q = e^(x + 1) and i = 2q, so
+// i_f at the end is 2 e^((V_P - V_S)/phi_t + 1) less the same at V_D.
 TEST(Departure, LevelBelowTheSweepFails) {
   const auto card = core_card();
-  const auto sweep = fit::model_sweeps(card, tt, {0.45}).front();
+  const double vg = 0.45;
+  const auto sweep = fit::model_sweeps(card, tt, {vg}).front();
   const double least = sweep.id.back() / card.is;
-  EXPECT_GT(least, 1e-8);
-  EXPECT_LT(least, 1e-6);
+  const double vp = (vg - card.vt0) / card.n;
+  auto weak = [&](double vs) { return 2 * std::exp((vp - vs) / phit + 1); };
+  EXPECT_NEAR(least / (weak(fit::source_voltages(vg, phit).back()) - weak(nom)), 1, 1e-3);
   EXPECT_NO_THROW(fit::departure_at(sweep, card.is, least * 1.001, phit));
   EXPECT_THROW(fit::departure_at(sweep, card.is, least * 0.999, phit), fit::FitError);
 }
@@ -525,7 +529,8 @@ std::string table_text(const fit::Sweep& sweep) {
 TEST(SweepTable, ReadsAGoodTable) {
   const auto sweep = fit::model_sweeps(core_card(), tt, {0.45}).front();
   const auto parsed = fit::parse_sweep(table_text(sweep), "sweep_vs_nokit", 0.45, phit);
-  ASSERT_EQ(parsed.vs.size(), 1056u);
+  ASSERT_EQ(parsed.vs.size(), fit::source_voltages(0.45, phit).size());
+  ASSERT_EQ(parsed.vs.size(), sweep.vs.size());
   EXPECT_DOUBLE_EQ(parsed.id[100], sweep.id[100]);
 }
 
@@ -620,10 +625,20 @@ TEST(BiasPlan, GatesAndSources) {
   ASSERT_EQ(gates.size(), 23u);
   EXPECT_DOUBLE_EQ(gates.front(), 0.15);
   EXPECT_NEAR(gates.back(), 0.7, 1e-12);
+  // 900 steps below V_G and the whole count of steps at least 6 m phi_t past it at m = 1.5: 231.2 mV at 25 C, so 232
   const auto sources = fit::source_voltages(0.45, phit);
-  ASSERT_EQ(sources.size(), 1056u);  // 900 steps below V_G and 155 past it, 6 phi_t = 154.2 mV at 25 C
+  const double past = fit::guard_offset(phit, fit::ideality_limit);
+  const auto above = static_cast<std::size_t>(std::ceil(past / 0.001));
+  EXPECT_NEAR(past, 9 * phit, 1e-15);
+  EXPECT_EQ(above, 232u);
+  ASSERT_EQ(sources.size(), 901 + above);
   EXPECT_NEAR(sources.front(), -0.45, 1e-12);
-  EXPECT_NEAR(sources.back(), 0.605, 1e-12);
+  EXPECT_NEAR(sources.back(), 0.45 + 0.001 * above, 1e-12);
+  EXPECT_GE(sources.back() - 0.45, past);
+  EXPECT_LT(sources.back() - 0.45, past + 0.001);
+  for (std::size_t index = 1; index < sources.size(); ++index) {
+    EXPECT_NEAR(sources[index] - sources[index - 1], 0.001, 1e-12) << index;
+  }
   EXPECT_EQ(fit::card_type("nmos_rvt"), 1);
   EXPECT_EQ(fit::card_type("pmos_slvt"), -1);
   EXPECT_THROW(fit::card_type("nokit_rvt"), fit::FitError);

@@ -324,13 +324,13 @@ TEST(ExtractionReport, CornerOfTheRuns) {
   EXPECT_NE(text.find("$PDK_ROOT/asap7/models/ngspice/7nm_SS.pm"), std::string::npos) << text;
   EXPECT_NE(text.find("l = 20 nm and 100 C"), std::string::npos) << text;
   EXPECT_NE(text.find("at V_D = 0.63 V"), std::string::npos) << text;
-  EXPECT_NE(text.find("6 phi_t (0.193 V)"), std::string::npos) << text;
+  EXPECT_NE(text.find("6 m phi_t (0.193 V at m = 1)"), std::string::npos) << text;
   EXPECT_EQ(text.find("25 C"), std::string::npos) << text;
 
   const auto tt_text = fit::extraction_report_text({sample_result("nmos_rvt", 1)}, "eracm fit");
   EXPECT_NE(tt_text.find("7nm_TT.pm"), std::string::npos);
   EXPECT_NE(tt_text.find("l = 20 nm and 25 C"), std::string::npos);
-  EXPECT_NE(tt_text.find("6 phi_t (0.154 V)"), std::string::npos) << tt_text;
+  EXPECT_NE(tt_text.find("6 m phi_t (0.154 V at m = 1)"), std::string::npos) << tt_text;
 
   const auto parameters = fit::parameter_text(hot, "eracm fit --corner ss");
   EXPECT_NE(parameters.find("# V_S sweeps at nfin = 1, l = 20 nm, 100 C and V_D = 0.63 V."), std::string::npos)

@@ -13,8 +13,8 @@ const std::filesystem::path models = std::filesystem::path(ERACM_SOURCE_DIR) / "
 
 const std::string one_card =
     ".model eracm_nmos_rvt eracm\n"
-    "+ type=1 is=5.5e-07 n=1.02 vt0=0.34 cox=4.4e-17\n"
-    "+ sigma=0.014 zeta=0.02 theta=0.15 lambda=0.076 msat=1.85\n"
+    "+ type=1 is=5.5e-07 n=1.02 ideality=1 vt0=0.34 cox=4.4e-17\n"
+    "+ sigma=0.014 vdibl=0 zeta=0.02 theta=0.15 gain=0 lambda=0.076 msat=1.85\n"
     "+ cgso=1.1e-17 cgdo=1.13e-17 lref=2e-08 wref=0\n";
 
 // The committed library of each corner carries every parameter of every parameter file of that corner exactly.
@@ -72,6 +72,8 @@ TEST(ModelCards, GarbledOrIncompleteCardsFail) {
   };
   expect_failure("", "no model card");
   expect_failure(replaced("cgdo=1.13e-17 ", ""), "has no cgdo");
+  expect_failure(replaced(" ideality=1", ""), "has no ideality");
+  expect_failure(replaced(" gain=0", ""), "has no gain");
   expect_failure(replaced(" wref=0", ""), "has no wref");
   expect_failure(replaced("wref=0", "wref=0x"), "is not a number for wref");
   expect_failure(replaced("n=1.02", "n=1.02x"), "is not a number for n");

@@ -73,7 +73,8 @@ TEST(Kits, CardsAndNames) {
   expect_names(error_of([] { kit::kit_of_card("nokit_nmos"); }), {"nokit_nmos"});
   EXPECT_EQ(kit::parse_kit("sg13g2"), kit::Kit::sg13g2);
   expect_names(error_of([] { kit::parse_kit("nokit"); }), {"nokit"});
-  EXPECT_EQ(kit::device_cards(kit::Kit::sg13g2), (std::vector<std::string>{"sg13_lv_nmos", "sg13_lv_pmos"}));
+  EXPECT_EQ(kit::device_cards(kit::Kit::sg13g2),
+            (std::vector<std::string>{"sg13_lv_nmos", "sg13_lv_pmos", "sg13_lv_nmos_l150", "sg13_lv_pmos_l150"}));
   EXPECT_EQ(kit::device_cards(kit::Kit::asap7).size(), 6u);
   EXPECT_EQ(kit::corner_name(kit::Kit::sg13g2, "typ"), "typ");
   expect_names(error_of([] { kit::corner_name(kit::Kit::sg13g2, "tt"); }), {"unknown sg13g2 corner", "tt"});

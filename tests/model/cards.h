@@ -5,17 +5,21 @@
 namespace eracm::model::testing {
 
 // TEST CARDS
-// Values of the size that the kit's devices give, with every short-channel term switched on.
+// Values of the size that the kit's devices give, with every short-channel term switched on. The per-fin cards keep
+// ideality 1, vdibl 0 and gain 0, as the ASAP7 cards do, and the per-width cards switch those three on.
 inline Parameters n_card() {
   Parameters p;
   p.type = 1;
   p.is = 4e-7;
   p.n = 1.02;
+  p.ideality = 1;
   p.vt0 = 0.25;
   p.cox = 5e-17;
   p.sigma = 0.03;
+  p.vdibl = 0;
   p.zeta = 0.3;
   p.theta = 0.05;
+  p.gain = 0;
   p.lambda = 0.1;
   p.msat = 4;
   p.cgso = 1e-17;
@@ -28,11 +32,14 @@ inline Parameters p_card() {
   p.type = -1;
   p.is = 3.2e-7;
   p.n = 1.03;
+  p.ideality = 1;
   p.vt0 = 0.23;
   p.cox = 4.6e-17;
   p.sigma = 0.025;
+  p.vdibl = 0;
   p.zeta = 0.25;
   p.theta = 0.04;
+  p.gain = 0;
   p.lambda = 0.12;
   p.msat = 3;
   p.cgso = 0.9e-17;
@@ -45,11 +52,14 @@ inline Parameters n_width_card() {
   Parameters p = n_card();
   p.is = 2.5e-6;
   p.n = 1.25;
+  p.ideality = 1.2;
   p.vt0 = 0.35;
   p.cox = 1.9e-15;
   p.sigma = 0.01;
+  p.vdibl = 0.25;
   p.zeta = 0.1;
   p.theta = 0.2;
+  p.gain = 0.3;
   p.lambda = 0.08;
   p.cgso = 3e-16;
   p.cgdo = 3.1e-16;
@@ -62,11 +72,14 @@ inline Parameters p_width_card() {
   Parameters p = p_card();
   p.is = 0.8e-6;
   p.n = 1.3;
+  p.ideality = 1.17;
   p.vt0 = 0.33;
   p.cox = 1.8e-15;
   p.sigma = 0.012;
+  p.vdibl = 0.22;
   p.zeta = 0.05;
   p.theta = 0.15;
+  p.gain = 0.28;
   p.lambda = 0.1;
   p.cgso = 2.8e-16;
   p.cgdo = 2.9e-16;

@@ -274,23 +274,27 @@ TEST(Model, CurrentScalesWithFinsOverLengthAndChargeWithFinsTimesLength) {
 // CARD GEOMETRY
 TEST(Model, PerWidthCardAtPinchOffAgainstAHandCalculation) {
   // Deep saturation at x_s = 0 gives I_D = 3 I_S (w/wref)(lref/l) m, and x_s = x_d = 0 gives
-  // Q_I = -C_ox (w/wref)(l/lref) m n phi_t with overlap cgso (w/wref) m (V_G - V_S) on each side.
+  // Q_I = -C_ox (w/wref)(l/lref) m n ideality phi_t with overlap cgso (w/wref) m (V_G - V_S) on each side.
   Instance instance{260e-9, 5, 740e-9, 2, 2};
   double size = 0.74 * 2;
-  double phit = thermal_voltage(25);
   for (Parameters card : {n_width_card(), p_width_card()}) {
+    ASSERT_NE(card.ideality, 1);
+    ASSERT_GT(card.vdibl, 0);
+    double phit = thermal_voltage(25) * card.ideality;
     Parameters long_channel = card;
     long_channel.zeta = 0;
     long_channel.sigma = 0;
     long_channel.theta = 0;
     long_channel.lambda = 0;
+    long_channel.gain = 0;
     double vs = 0.1;
     double vg = card.vt0 + card.n * vs;
     State saturated = evaluate(long_channel, instance, terminals_of(card, 0.95, vg, vs));
     EXPECT_NEAR(card.type * saturated.id / (3 * card.is * size * 130.0 / 260.0), 1, 1e-9) << "type " << card.type;
 
+    // the DIBL term of each side is vdibl asinh(V_S/vdibl) on these cards
     vs = 0.15;
-    vg = card.vt0 + (card.n - 2 * card.sigma) * vs;
+    vg = card.vt0 + card.n * vs - 2 * card.sigma * card.vdibl * std::asinh(vs / card.vdibl);
     State balanced = evaluate(card, instance, terminals_of(card, vs, vg, vs));
     double inversion = -card.cox * size * 260.0 / 130.0 * card.n * phit;
     double overlap_source = card.cgso * size * (vg - vs);
@@ -391,10 +395,10 @@ TEST(Model, ThermalVoltageAtRoomTemperature) {
 TEST(Model, EveryParameterNameReadsAndWrites) {
   Parameters card = n_card();
   const auto& names = parameter_names();
-  ASSERT_EQ(names.size(), 14u);
+  ASSERT_EQ(names.size(), 17u);
   EXPECT_EQ(names.front(), "type");
-  EXPECT_EQ(names[12], "lref");
-  EXPECT_EQ(names[13], "wref");
+  EXPECT_EQ(names[15], "lref");
+  EXPECT_EQ(names[16], "wref");
   for (const auto& name : names) {
     if (name == "type") continue;
     double value = get(card, name);

@@ -130,6 +130,28 @@ std::string card_line(const std::string& name, const Parameters& card) {
   return line + "\n";
 }
 
+// A card line without ideality, vdibl or gain would leave the compiled model at their defaults.
+TEST(VerilogA, CardLineWritesTheNewTermsAndNoStudyField) {
+  Parameters card = n_width_card();
+  card.weak_slope = 1.5;
+  const std::string line = card_line("card0", card);
+  std::istringstream words(line);
+  std::string word;
+  std::vector<std::string> names;
+  std::map<std::string, double> values;
+  while (words >> word) {
+    const auto equals = word.find('=');
+    if (equals == std::string::npos) continue;
+    names.push_back(word.substr(0, equals));
+    values[names.back()] = std::stod(word.substr(equals + 1));
+  }
+  EXPECT_EQ(names, parameter_names()) << line;
+  EXPECT_EQ(values["ideality"], 1.2) << line;
+  EXPECT_EQ(values["vdibl"], 0.25) << line;
+  EXPECT_EQ(values["gain"], 0.3) << line;
+  EXPECT_EQ(line.find("weak_slope"), std::string::npos) << line;
+}
+
 // The op values of the device, and the current of each drain source beside them.
 const std::vector<std::string> quantities = {"ids", "qg", "qd", "qs", "qb"};
 const std::size_t printed_per_point = quantities.size() + 1;
@@ -363,6 +385,11 @@ TEST(VerilogA, PerWidthCardsMatchCppWithTwoFingersAndTwoDevices) {
   fs::path osdi = binary_dir / "eracm.osdi";
   ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
   std::vector<Parameters> cards = {n_width_card(), p_width_card()};
+  for (const Parameters& card : cards) {
+    ASSERT_NE(card.ideality, 1) << "type " << card.type;
+    ASSERT_GT(card.vdibl, 0) << "type " << card.type;
+    ASSERT_GT(card.gain, 0) << "type " << card.type;
+  }
   std::vector<Point> points = bias_points(cards, 80);
 
   // The drawn gate voltages reach i = 100 only a few times on these cards, so strong inversion is added.
@@ -427,14 +454,21 @@ TEST(VerilogA, PerWidthCardsMatchCppWithTwoFingersAndTwoDevices) {
   EXPECT_EQ(p_type, 44);
 }
 
-// Each deck holds a per-width card without w, or one value just past a range of the new parameters or of the
-// multiplier, and ngspice must stop with the reason and the instance in its log. The last deck sits on the limits
-// and must run.
+// Each deck holds a per-width card without w, or one value just past a range of the card or of the multiplier, and
+// ngspice must stop with the reason and the instance in its log. The last two decks sit on the limits and must run.
 TEST(VerilogA, PerWidthCardWithoutWidthOrPastALimitStopsTheRun) {
   fs::path osdi = binary_dir / "eracm.osdi";
   ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
   Parameters negative_wref = n_card();
   negative_wref.wref = -1e-30;
+  Parameters zero_ideality = n_width_card(), negative_vdibl = n_width_card(), negative_gain = p_width_card();
+  zero_ideality.ideality = 0;
+  negative_vdibl.vdibl = -1e-3;
+  negative_gain.gain = -1e-3;
+  Parameters small_ideality = n_width_card();
+  small_ideality.ideality = 1e-3;
+  small_ideality.vdibl = 0;
+  small_ideality.gain = 0;
   struct Case {
     std::string name;
     Parameters card;
@@ -449,7 +483,11 @@ TEST(VerilogA, PerWidthCardWithoutWidthOrPastALimitStopsTheRun) {
       {"ng", n_width_card(), "l=130n w=740n ng=0.999999999999", "Parameter ng is out of bounds"},
       {"zero_multiplier", n_width_card(), "l=130n w=740n m=0", "n1: eracm: the multiplier m = 0 is not positive"},
       {"negative_multiplier", n_card(), "l=20n nfin=2 m=-1", "n1: eracm: the multiplier m = -1 is not positive"},
+      {"ideality", zero_ideality, "l=130n w=740n", "Parameter ideality is out of bounds"},
+      {"vdibl", negative_vdibl, "l=130n w=740n", "Parameter vdibl is out of bounds"},
+      {"gain", negative_gain, "l=130n w=740n", "Parameter gain is out of bounds"},
       {"limits", n_card(), "l=20n nfin=2 w=0 ng=1 m=1e-30", ""},
+      {"new_limits", small_ideality, "l=130n w=740n", ""},
   };
   for (const Case& test : cases) {
     fs::path folder = fresh_folder("limit_" + test.name);

@@ -4,9 +4,9 @@ The eracm device model is the current-based MOS model of "A Current-Based Model 
 
 ## Model as implemented
 
-All voltages are taken against the body and normalised by the type: v = type·(V − V_B). For the p-type card with its body at the rail this is the mirror V → V_DD − V, and the terminal current and charges are multiplied by the type again on the way out. The card values hold at length `lref` and are scaled by the instance as I_S = is·s·lref/l and C_ox = cox·s·l/lref, where the size factor s is nfin on a per-fin card and w/wref on a per-width card (see Card geometry below). The thermal voltage φ_t is kT/q at the simulator temperature (`$vt` in Verilog-A). The C++ copy uses the constants that OpenVAF uses for `$vt` (k = 1.3806488e-23 J/K, q = 1.602176565e-19 C), so that both copies see the same φ_t.
+All voltages are taken against the body and normalised by the type: v = type·(V − V_B). For the p-type card with its body at the rail this is the mirror V → V_DD − V, and the terminal current and charges are multiplied by the type again on the way out. The card values hold at length `lref` and are scaled by the instance as I_S = is·s·lref/l and C_ox = cox·s·l/lref, where the size factor s is nfin on a per-fin card and w/wref on a per-width card (see Card geometry below). The thermal voltage φ_t is kT/q at the simulator temperature (`$vt` in Verilog-A). The C++ copy uses the constants that OpenVAF uses for `$vt` (k = 1.3806488e-23 J/K, q = 1.602176565e-19 C), so that both copies see the same φ_t. The card's ideality m (`ideality`) multiplies φ_t wherever a voltage is normalised and in the charge scale, so below, φ_t stands for m·kT/q. In weak inversion the gate slope factor is then n·m and the source slope factor m, and at m = 1 the model is the paper's.
 
-The pinch-off voltage carries a DIBL term, V_P = (v_g − vt0 + sigma·(v_d + v_s))/n. Each channel end has x = (V_P − v)/φ_t and a normalised charge q = √(1 + i) − 1, where i is the forward or reverse level. With i_P = 3 in eq. (6) of the paper, x = q − 1 + ln q, so q solves q + ln q = z with z = x + 1. The solver never forms e^z for z > 1. It starts from q = z − ln z for z > 1 and from q = e^z otherwise (z floored at −600 to stay clear of underflow), then takes exactly six Halley steps. Each step is kept inside (q/10, 10q), and a step that is not a number falls to the lower edge, so q stays finite and positive for every finite x, also when the equation has no root. The level is i = q·(q + 2), and the reverse direction forms q = i/(1 + √(1 + i)).
+The pinch-off voltage carries a DIBL term, V_P = (v_g − vt0 + sigma·(b(v_d) + b(v_s)))/n, with b(v) = vdibl·asinh(v/vdibl) for vdibl > 0 and b(v) = v for vdibl = 0. The inverse sine grows as v near 0 and as a logarithm beyond vdibl, so the barrier lowering flattens at high drain voltage, and it is odd, so the sum stays symmetric in drain and source. b(v) tends to v as vdibl grows, while it vanishes as vdibl falls towards 0, so the form at vdibl = 0 is the limit of a large vdibl, and the fit keeps vdibl between 0.02 and 5 V. Each channel end has x = (V_P − v)/φ_t and a normalised charge q = √(1 + i) − 1, where i is the forward or reverse level. With i_P = 3 in eq. (6) of the paper, x = q − 1 + ln q, so q solves q + ln q = z with z = x + 1. The solver never forms e^z for z > 1. It starts from q = z − ln z for z > 1 and from q = e^z otherwise (z floored at −600 to stay clear of underflow), then takes exactly six Halley steps. Each step is kept inside (q/10, 10q), and a step that is not a number falls to the lower edge, so q stays finite and positive for every finite x, also when the equation has no root. The level is i = q·(q + 2), and the reverse direction forms q = i/(1 + √(1 + i)).
 
 The side with the higher charge drives the current. We choose it from the voltages (forward when v_s ≤ v_d), which orders q_s and q_d the same way and keeps exact ties exact under exchange. Velocity saturation limits the drain-side charge smoothly. The saturation charge of the ACM model, q_dsat = q_hi·[1 − 2/((1 + zeta) + √((1 + zeta)² + 2·zeta·q_hi))], gives vdsat = φ_t·[(q_hi − q_dsat) + ln(q_hi/q_dsat)], and the drain-source voltage is limited as BSIM-CMG does it:
 
@@ -18,7 +18,8 @@ Both copies evaluate q_dsat and vdsat in a rearranged form without the cancellat
 The current is
 
     u = q_hi − q_lo_eff
-    I_D = sign · I_S · u·(u + 2·q_lo_eff + 2) · (1 + lambda·(vds − vdseff)) / [(1 + zeta·u)·(1 + theta·(q_hi + q_lo_eff)/2)]
+    I_D = sign · I_S · u·(u + 2·q_lo_eff + 2) · (1 + lambda·(vds − vdseff)) · (1 + gain·(q_hi + q_lo_eff)/2)
+          / [(1 + zeta·u)·(1 + theta·(q_hi + q_lo_eff)/2)]
 
 where sign is +1 forward and −1 reverse. Exchanging source and drain flips the sign of I_D exactly.
 
@@ -31,11 +32,14 @@ The charges are those of Table I with A = 1 + q_s' and B = 1 + q_d', where q_hi 
 | `type` | | +1 n-type, −1 p-type | ±1 |
 | `is` | A | normalisation current I_S per fin, or per `wref` of width, at `lref` | ≥ 0 |
 | `n` | | slope factor | > 0 |
+| `ideality` | | ideality m, which multiplies φ_t in the normalised voltages and the charge scale | > 0 |
 | `vt0` | V | threshold voltage of V_P(V_G) | |
 | `cox` | F | gate oxide capacitance C_ox per fin, or per `wref` of width, at `lref` | ≥ 0 |
 | `sigma` | V/V | drain-induced barrier lowering | |
+| `vdibl` | V | voltage beyond which the barrier lowering grows as a logarithm, 0 for none | ≥ 0 |
 | `zeta` | | velocity saturation | ≥ 0 |
 | `theta` | | mobility reduction | ≥ 0 |
+| `gain` | | mobility rise with the channel charge | ≥ 0 |
 | `lambda` | 1/V | channel-length modulation beyond vdsat | ≥ 0 |
 | `msat` | | order of the smooth saturation limit | ≥ 1 |
 | `cgso`, `cgdo` | F | gate-source and gate-drain overlap and fringe capacitance per fin, or per `wref` of width | |
@@ -81,13 +85,15 @@ From "A Current-Based Model for the MOS Transistor" (sections 2 to 4 and Table I
 
 The following are ours and are not in the paper:
 
-- `sigma`, the DIBL term in V_P.
+- `ideality`, the factor m of φ_t. The paper's model has m = 1, and the extraction below reads m from the sweeps.
+- `sigma`, the DIBL term in V_P, and `vdibl`, which bends it into an inverse sine of each terminal voltage.
 - `zeta`, velocity saturation, with the ACM saturation charge q_dsat, the smooth limit of order `msat` and the current divided by 1 + zeta·u. A hard hold of the drain charge at q_dsat puts a step into C_gs where the drain charge meets q_dsat, and the smooth limit is used for that reason.
-- `theta`, mobility reduction through 1 + theta·(q_hi + q_lo_eff)/2.
+- `theta`, mobility reduction through 1 + theta·(q_hi + q_lo_eff)/2, and `gain`, a rise of the current with the channel charge through 1 + gain·(q_hi + q_lo_eff)/2. Together they give a factor that goes from 1 in weak inversion towards gain/theta in strong inversion.
 - `lambda`, channel-length modulation through 1 + lambda·(vds − vdseff).
 - `cgso` and `cgdo`, overlap and fringe charge.
 - The constant term of Table I's Q_B is left out. It is singular at n = 1, and with n held constant it depends on no terminal voltage, so it moves no current.
 - The length, fin and width scaling of I_S and C_ox, the solution of (6) by bracketed Halley steps, and the choice of the driving side from the voltages.
+- In the C++ copy alone, `weak_slope`, the candidate of the weak-inversion study that lost. It is the slope factor of V_P(V_G) far below threshold, blended into n above it by a softplus of width n·φ_t. It is no card parameter, the card writer never writes it, and at 0 it leaves V_P as above.
 
 Table I prints the last term of the Q_S numerator as 2(√(1 + i_f))³. The partition only sums to Q_I with 2(√(1 + i_r))³, that is 2B³, and the model uses 2B³. The check Q_S + Q_D = Q_I below holds to 1e-12 with it.
 
@@ -116,32 +122,115 @@ The same extraction and fit run on the SG13G2 low-voltage core devices, `sg13_lv
 
 PSP 103 has no `didsdvs`. The decks read its operating point through the subcircuit path (`@n.x1.nsg13_lv_nmos[...]`) and take g_ms = gm + gds + gmb, g_mg = gm and g_md = gds, which come out positive under the mirror of the p-type device as well. Its `cgg`, `cgs` and `cgd` are intrinsic, so the C-V deck adds the overlap that PSP gives as `cgsol` and `cgdol`. The fit's ranges of `cox`, `cgso` and `cgdo` are 100 times those of one ASAP7 fin, and every other rule of the fit is that of ASAP7.
 
-The extraction below is that of `reports/sg13g2/typ/extraction.md` from `eracm fit --kit sg13g2`, beside the R cards of `reports/tt/extraction.md`.
+The extraction below is that of `reports/sg13g2/typ/extraction.md` from `eracm fit --kit sg13g2`, beside the R cards of `reports/tt/extraction.md`. The SG13G2 columns are those of the cards at 130 nm, the ASAP7 columns those of the paper's extraction at m = 1, which the ASAP7 cards keep.
 
 | Figure | sg13_lv_nmos | sg13_lv_pmos | nmos_rvt (TT) | pmos_rvt (TT) |
 | --- | ---: | ---: | ---: | ---: |
-| I_S (A) | 3.213e-07 | 3.345e-07 | 3.83e-07 | 1.907e-07 |
-| I_S spread (max/min) | 1.201 | 1.158 | 1.037 | 1.012 |
-| n from g_ms/g_mg | 1.142 | 1.176 | 1.016 | 1.028 |
-| n from the V_P slope | 1.132 | 1.172 | 1.013 | 1.029 |
-| V_T0 (V) | 0.4068 | 0.3905 | 0.3244 | 0.2904 |
+| Ideality m read (median of 43 or 23 sweeps) | 1.19 | 1.208 | 1.012 | 1.005 |
+| m of the crossings | 1.19 | 1.208 | 1 | 1 |
+| I_S (A) | 6.451e-07 | 7.569e-07 | 3.83e-07 | 1.907e-07 |
+| I_S spread (max/min) | 1.28 | 1.167 | 1.037 | 1.012 |
+| n from g_ms/g_mg | 1.144 | 1.178 | 1.016 | 1.028 |
+| n from the V_P slope | 1.129 | 1.171 | 1.013 | 1.029 |
+| V_T0 (V) | 0.4409 | 0.4312 | 0.3244 | 0.2904 |
 | Crossings used / left out | 43 / 0 | 43 / 0 | 23 / 0 | 23 / 0 |
-| Departure at i_f = 0.1 | 1.139 | 1.184 | 1.003 | 0.9984 |
-| Departure at i_f = 1 | 1.072 | 1.09 | 0.9944 | 1.005 |
-| Departure at i_f = 10 | 1.005 | 0.9642 | 1.097 | 1.005 |
-| Departure at i_f = 100 | 0.8154 | 0.9265 | 2.492 | 1.261 |
-| Held-back I-V error, worst / median | 72.6 / 13.9 % | 74.9 / 3.5 % | 8.7 / 1.1 % | 10.7 / 0.96 % |
-| C-V error, worst / median | 20.8 / 4.1 % | 24.3 / 4.4 % | 12.6 / 2 % | 9.9 / 1.2 % |
-| Scale of is (last pass) | 1.1 (bound) | 1.098 | 1.001 | 1.011 |
+| Departure at i_f = 0.1 | 1.155 | 1.198 | 1.003 | 0.9984 |
+| Departure at i_f = 1 | 1.178 | 1.203 | 0.9944 | 1.005 |
+| Departure at i_f = 10 | 1.244 | 1.283 | 1.097 | 1.005 |
+| Departure at i_f = 100 | 1.084 | 1.367 | 2.492 | 1.261 |
+| Held-back I-V error, worst / median | 18.4 / 2.5 % | 32.6 / 1.8 % | 8.7 / 1.1 % | 10.7 / 0.96 % |
+| C-V error, worst / median | 16.8 / 3.6 % | 23.7 / 4.3 % | 12.6 / 2 % | 9.9 / 1.2 % |
+| Scale of is (last pass) | 0.9946 | 0.9371 | 1.001 | 1.011 |
+| Parameters at a range limit | none | none | none | none |
 
-The body effect makes n larger than on the FinFET cards, and the departure in weak inversion is larger too: I_F/(φ_t g_ms) at i_f = 0.1 is 14 and 18 percent above the universal curve, where the ASAP7 cards are within 3 percent. The model's n is constant, and PSP's slope in weak inversion is steeper in n than its crossings. In a run of PSP and of the committed card in ngspice (decks outside the project), `sg13_lv_nmos` gave 84.9 mV a decade at V_D = 0.05 V and V_G = 0.1 to 0.3 V (n = 1.43), and the card's current was 14 to 82 percent low there and 13 to 31 percent low with the gate at the rail. No gate of this release uses the fitted SG13G2 current, since the gm/I_D playback holds the PSP columns of the tables, and the cells of SG13G2 will need a term for that slope before their delays can meet 5 percent.
+The departure is taken against the paper's curve, with i_f = I_D/I_S at the I_S of the crossings at 1.5 m. Over m, which is the model's own curve in weak inversion, it is 0.97, 0.99, 1.05 and 0.91 on `sg13_lv_nmos`, so PSP's ratio follows m times the universal curve within 5 percent up to i_f = 10 and falls below it towards strong inversion. This departure from the paper's curve is PSP's and stays a finding of the extraction, as the model's n and m are constant.
 
 | Playback, worst of 14 points | sg13_lv_nmos | sg13_lv_pmos |
 | --- | ---: | ---: |
-| gm/I_D | 0.18 % | 0.23 % |
-| I_D | 1.48 % | 1.36 % |
+| gm/I_D | 0.25 % | 0.34 % |
+| I_D | 1.42 % | 1.23 % |
 
-`signoff/sg13g2.toml` holds the playback of both tables to 2 percent, gm/I_D and I_D (the figures above are from its run in CI), and its planted fault `per_fin_sg13g2_decks` places the device as an ASAP7 fin (`l=130n nfin=1`), which the kit's subcircuit takes at its default width of 350 nm.
+`signoff/sg13g2.toml` holds the playback of both tables to 2 percent, gm/I_D and I_D (the figures above are from `signoff run signoff/sg13g2.toml --only spec` on the tree of the change that added the ideality; the table's V_G axis follows the extraction, so the points moved with it), and its planted fault `per_fin_sg13g2_decks` places the device as an ASAP7 fin (`l=130n nfin=1`), which the kit's subcircuit takes at its default width of 350 nm.
+
+## Weak inversion and drive
+
+PSP 103 does not follow the paper's model in weak inversion. On `sg13_lv_nmos` at V_D = 0.05 V its gate slope factor 1/(φ_t d ln I_D/dV_G) is 1.43 from V_G = 0.1 to 0.3 V (1.50 on `sg13_lv_pmos`), while g_ms/g_mg at the crossings gives n = 1.14 (1.18), and I_F/(φ_t g_ms) tends to about 1.19 at small i_f where the paper's curve tends to 1. One n cannot carry both slopes. The cards fitted with the paper's model alone pulled n and V_T0 away from the extraction to follow weak inversion (1.197 and 0.481 V against 1.142 and 0.407 V) and gave 0.71 to 0.91 of PSP's current with the gate at the rail, while zeta, theta and lambda sat at their lower limits. We added a weak-inversion term chosen by a study, and two terms that restore the drive at the rail.
+
+### The ideality in the extraction
+
+The ideality m is read on every V_S sweep as I_F/(φ_t g_ms) over the universal curve (1 + √(1 + i_f))/2 at i_f = 0.1, with i_f = I_D/I_S. A sweep gives a reading only where V_DS = V_D − V_S is at least 5 φ_t there and the point passes the leakage guard (its current at least 100 times that 6 m φ_t further along V_S). The V_DS rule keeps the reverse current out: on `pmos_slvt` at SS the sweep at V_G = 0.63 V reaches i_f = 0.1 at V_DS = 34 mV, where the ratio reads 0.69, and 0.99 to 1.03 on the sweeps at low V_G. m is the median of the readings, and at least 10 are needed. The crossings are then taken where I_F/(m φ_t g_ms) is 1.5, with the guard at 6 m φ_t, and I_S and m are solved together, since each reading is taken against I_S: the crossings at m, I_S, the readings at that I_S and their median as the next m, until m moves by less than 1e-9, in at most 20 passes. A median above 1.5 is an error, and every V_S sweep runs 6·1.5 φ_t past V_G, so that every guard point lies inside it.
+
+The fit solves the card's m with is, n and vt0, so that the model's own readings return the measured m. The symmetric DIBL term lowers the model's source slope, so the card's m comes out below the measured one, at about m·(1 − sigma/n). A kit that holds m at 1 takes its crossings at 1.5 and keeps the card's m at exactly 1, and its readings are only reported. The readings stop at 5 φ_t of V_DS and not at 5 m φ_t, as the plan gives the rule, so a reading next to that limit carries a reverse current of about e^(−5/m) of I_F and reads about 1.5 percent low at m = 1.2. The medians of the SG13G2 devices come from sweeps far from it.
+
+### Study of the weak-inversion term
+
+`eracm weak-inversion-study` (`make weak-study`, `reports/weak_inversion_study.md`) fits each card with each of three terms and otherwise with its kit's rules: none, the paper's model; ideality, m as above; and gate slope, which keeps m = 1 and fits `weak_slope` of the C++ copy, a slope factor of V_P(V_G) far below threshold that blends into n above it. The table gives the held-back I-V errors and the errors at the test device's three delay bias points of the I-V grid (gate and drain at the rail, gate at the rail with the drain at half, gate at half with the drain at the rail), as eracm over the kit's model minus 1. On SG13G2 every term runs with the drive terms below.
+
+| Term | Card | Held-back worst / median | Rail, rail | Rail, half | Half, rail | At a limit |
+| --- | --- | ---: | ---: | ---: | ---: | --- |
+| none | sg13_lv_nmos | 62.0 / 3.25 % | +3.23 % | +1.05 % | +1.70 % | none |
+| none | sg13_lv_pmos | 77.7 / 4.82 % | +9.38 % | −1.72 % | +1.53 % | vdibl |
+| ideality | sg13_lv_nmos | 18.4 / 2.55 % | +3.16 % | +0.75 % | +1.97 % | none |
+| ideality | sg13_lv_pmos | 32.6 / 1.84 % | +4.11 % | −0.75 % | +0.04 % | none |
+| gate slope | sg13_lv_nmos | 15.7 / 2.81 % | +4.99 % | −0.08 % | +1.81 % | is scale |
+| gate slope | sg13_lv_pmos | 20.4 / 2.17 % | +6.32 % | −0.67 % | −2.23 % | is scale |
+
+The ideality gives the lowest held-back median on both devices and the only set of bias points within 5 percent on both, so the SG13G2 cards carry it. The gate slope gives lower worst errors, which lie in weak inversion on exchanged points, but it ends with the scale of is at its bound and misses 5 percent at the rail on `sg13_lv_pmos`.
+
+On the six ASAP7 cards at TT the ideality reads 1.006 to 1.013, and neither candidate moves the fit by much. Against none, the ideality moves the held-back median by −0.07 to +0.40 points and the worst by −4.4 to +2.0 points, the gate slope the median by −0.23 to +0.09 points and the worst by −3.2 to +1.2 points, and no delay bias point moves by more than 0.45 points under either. The ASAP7 cards therefore keep the paper's model (m held at 1, no weak slope), and their parameters and every ASAP7 Liberty number stay as they were.
+
+### Drive at the rail
+
+With the ideality alone, in trial fits of the 130 nm devices with switches outside the project, the bias points came to +2.4, +6.3 and +5.5 percent on `sg13_lv_nmos` and +5.5, −1.8 and +3.0 percent on `sg13_lv_pmos`, with zeta, theta and lambda again at their lower limits and the current at V_G = 1.2 V and V_D = 0.1 V 15 percent low. Holding n and V_T0 within 0.15 of the extraction instead of solving them left +5.9 percent at the gate at half. We did not try a series resistance, since it lowers the linear region most, where the card was already low. Two things were missing.
+
+- PSP's barrier lowering flattens with the drain voltage. In weak inversion its current grows about as (V_D + 0.2 V)^0.9, not exponentially, from 0.25 of its value at 1.2 V at V_D = 0.1 V to 0.60 at 0.6 V. A linear sigma that follows the low drains overshoots the high ones, and the core then moves V_T0 up, which costs current at low V_DS. `vdibl` bends the DIBL into an inverse sine.
+- PSP's current rises faster with the gate in strong inversion than the model's, relative to the crossings at i_f = 3 that pin the core. `gain` lets the current rise with the channel charge, and `theta` bounds that rise.
+
+With both, the cards meet the bias points of every device geometry of the seven cells within 5 percent (below). Neither term is used on ASAP7, whose cards pass every gate without them.
+
+### Parameter limits of each kit
+
+Each fitted parameter moves on a logistic inside its range, in its logarithm where it must stay positive. A parameter that ends within 1 percent of an end of its range (of the logarithm where the range is logarithmic) is listed in the extraction report as at a range limit.
+
+| Parameter | ASAP7 | SG13G2 | Reason |
+| --- | --- | --- | --- |
+| `ideality` | held at 1 | read from the sweeps, at most 1.5 | ASAP7 reads 1.006 to 1.013 and gains nothing by it in the study. 1.5 is past every reading of both kits and sets the length of the sweeps. |
+| `sigma` | 1e-5 to 0.5 | 1e-5 to 0.5 | DIBL of both kits lies between 0.01 and 0.1. |
+| `vdibl` | held at 0 | 0.02 to 5 V | Below 0.02 V the inverse sine is a logarithm from a few φ_t, above 5 V it is linear over the rail. |
+| `zeta` | 1e-4 to 50 | 1e-4 to 50 | velocity saturation from none to full within the rail |
+| `theta` | 1e-4 to 50 | 1e-4 to 50 | mobility reduction from none to a factor of 50 at q = 1 |
+| `gain` | held at 0 | 1e-5 to 5 | from none to a rise of 5 per unit charge, bounded by theta at high charge |
+| `lambda` | 1e-4 to 10 | 1e-4 to 10 | output conductance from none to 10 per volt |
+| `msat` | 1 to 20 | 1 to 20 | from the softest limit to one close to a hard one |
+| `cox` | 1e-18 to 1e-15 F | 1e-16 to 1e-13 F | the test device: one 20 nm fin, or one finger of about a micrometre |
+| `cgso`, `cgdo` | 1e-20 to 1e-16 F | 1e-18 to 1e-14 F | as cox |
+| scale of is | 0.9 to 1.1 | 0.9 to 1.1 | the last pass trades I_S at i_f = 3 for the switching region (Scale of I_S in the fit) |
+
+At the end of the SG13G2 fit no parameter of the four cards is at a limit.
+
+### A card per length
+
+The seven SG13G2 cells use l = 130 nm and 150 nm (`sg13g2_o21ai_1`). Each device has one card per length: the card at the test device's length keeps the device's name, and `sg13_lv_nmos_l150` and `sg13_lv_pmos_l150` are fitted at one finger of 150 nm with the most frequent finger width at that length (740 and 1120 nm). A device line's `l` picks its card (`kit::planar_card`), and a length with no card is an error that names the cell and the device line. The gm/I_D tables stay those of the 130 nm test devices. The planted fault `card_130_for_150` of `signoff/sg13g2.toml` gives the 150 nm devices the 130 nm card. One run of the patch gave −9.4, −11.7 and −27.9 percent at the three bias points of `lv_n_w740_l150_ng1` and +10.4, +2.9 and +8.3 percent on `lv_p_w1120_l150_ng1`.
+
+### Drain current of every geometry
+
+`eracm fit --kit sg13g2` runs every device geometry of the seven cells (w, l, ng) in PSP and with its card through the compiled model, at V_G = V_D = 1.2 V, at V_G = 1.2 V with V_D = 0.6 V and at V_G = 0.6 V with V_D = 1.2 V, and writes the table at the end of `reports/sg13g2/typ/extraction.md`. `eracm drive-playback` runs the same decks with the sign-off's model header, and the spec row `drive_worst` of `signoff/sg13g2.toml` holds the worst error of the geometries that its command holds to the specification's 5 percent. All nine are held. A geometry that missed would be left out of the row and stand in `signoff/pending` with its error and cells, and a held geometry never leaves the row. From the fit of this change:
+
+| Geometry | Cells | Rail, rail | Rail, half | Half, rail |
+| --- | --- | ---: | ---: | ---: |
+| lv_n_w640_l130_ng1 | xnor2_1 | +4.19 % | +2.14 % | +4.46 % |
+| lv_n_w740_l130_ng1 | inv_1, buf_4, nand2_1, nand3_1, a22oi_1, xnor2_1 | +3.16 % | +0.78 % | +1.97 % |
+| lv_n_w2960_l130_ng4 | buf_4 | +3.16 % | +0.78 % | +1.97 % |
+| lv_n_w740_l150_ng1 | o21ai_1 | +3.24 % | +0.77 % | +1.73 % |
+| lv_p_w840_l130_ng1 | xnor2_1 | +3.75 % | −1.34 % | +2.44 % |
+| lv_p_w1120_l130_ng1 | inv_1, nand2_1, nand3_1, a22oi_1, xnor2_1 | +4.12 % | −0.69 % | +0.04 % |
+| lv_p_w1680_l130_ng2 | buf_4 | +3.75 % | −1.34 % | +2.44 % |
+| lv_p_w4480_l130_ng4 | buf_4 | +4.12 % | −0.69 % | +0.04 % |
+| lv_p_w1120_l150_ng1 | o21ai_1 | +3.83 % | −0.86 % | +1.21 % |
+
+PSP's current per finger is the same with 2 and 4 fingers as with one, so the cards' per-width scaling carries the fingers exactly. The margin is smallest on the 640 nm n-type device of `sg13g2_xnor2_1`, 0.54 points at the gate at half, whose current per width in PSP is about 1 percent below that of the 740 nm test device, and on the 1120 nm p-type device with gate and drain at the rail, 0.88 points.
+
+The fit is still weak in deep weak inversion: the worst held-back errors, 18 and 33 percent, lie at V_G = 0.2 V on exchanged points with V_S below 0.05 V, where the current is below a microampere. The leakage of the cells will need the terms of its own release.
 
 ## Scale of I_S in the fit
 
@@ -268,10 +357,13 @@ The unit tests are in `tests/model/` and run as `test_model`. Every invariant te
 | Size of each kind | per-fin card with w = 5 µm, per-width card with nfin = 7 or ng = 4, per-width card at w = wref against the same card with wref = 0 at nfin = 1 | results equal exactly |
 | Missing width, C++ | per-width card at w = 0, at w = −1e-30 and with the default instance | throws, naming the width |
 | SG13G2 cards | the committed cards of `models/sg13g2/typ/` at their test devices and at twice the width with ng = 2, over the 1.2 V rail | I_D flips sign exactly under exchange (2,940 points), Q_S + Q_D = Q_I to 1e-12 with the overlap set to zero, C_gs along V_G from 0 to 1.2 V at V_D = 1.2, 0.4, 0.1 and 0.05 V within the smoothness bound, and the round trip of each card's i_f to 1e-9 (100 biases) |
+| Weak-inversion slopes | per-width card with n = 1.14 and m = 1.19, sigma, zeta, theta, lambda and gain at 0, deep weak inversion at V_D = 1.2 V, both types (`ModelTerms.WeakInversionSlopesAreNTimesIdealityAtTheGateAndIdealityAtTheSource`) | gate slope factor 1.3566 against n·m, source slope factor 1.1900 against m, and n and 1 at m = 1, each within 1e-3 |
+| Barrier lowering | ln of the current ratio between V_D = 0.4 and 1.2 V in weak inversion with vdibl > 0 | within 1e-3 of sigma·vdibl·(asinh(1.2/vdibl) − asinh(0.4/vdibl))/(n·m·φ_t), and I_D flips sign exactly under exchange at 336 biases, some with negative terminal voltages |
+| Mobility gain | one strong-inversion bias with zeta, theta and lambda at 0 | the current is that at gain = 0 times 1 + gain·(q_s + q_d)/2 to 1e-12 |
 | OpenVAF | compile `va/eracm.va` | no warning |
 | C++ against Verilog-A | one ngspice op of 200 devices (fixed seed, four cards, 90 forward, 90 reverse, 20 at V_DS = 0, 100 p-type) | I_D and four charges agree to 1e-9 relative, worst 3.8e-14 |
 | m in ngspice | one per-width device at m = 1 and at m = 2, op and AC at 1 GHz | op values equal, −i(vd) and the AC gate current double, and the C++ copy at multiplier 2 equals −i(vd2) and the C_gg of the AC gate current to 1e-9 |
-| Per-width against Verilog-A | one ngspice op of 88 devices (80 fixed-seed, 8 added in strong inversion), both types, w = 0.5, 0.74 and 2.2 µm, l = 130, 260 and 390 nm, nfin = 3, ng = 2, m = 2 | I_D against −i(vd) and m·ids, charges against m times the op values, to 1e-9, worst 6.6e-14 |
+| Per-width against Verilog-A | one ngspice op of 88 devices (80 fixed-seed, 8 added in strong inversion), both types, cards with ideality 1.2 and 1.17, vdibl 0.25 and 0.22 V and gain 0.3 and 0.28, w = 0.5, 0.74 and 2.2 µm, l = 130, 260 and 390 nm, nfin = 3, ng = 2, m = 2 | I_D against −i(vd) and m·ids, charges against m times the op values, to 1e-9, worst 3.3e-14 |
 | Stopped runs | per-width card without w and at w = 0, wref = −1e-30, w = −1e-30 on a per-fin card, ng = 1 − 1e-12, m = 0 and m = −1 | ngspice exits with a nonzero status and the reason in its log, naming the instance for m, while a deck at wref = 0, w = 0, ng = 1 and m = 1e-30 runs |
 | Exchange in ngspice | 20 fixed-seed bias points and their exchanged copies, both types, printed with 17 digits | I_D flips sign exactly in every pair |
 | Flipped log term | a copy of the Verilog-A with q − ln q in the inversion, compiled and run at three biases | ngspice finishes and every value is finite |
