@@ -8,6 +8,7 @@
 
 #include "fit/detail.h"
 #include "fit/fit.h"
+#include "support.h"
 
 namespace {
 
@@ -28,29 +29,12 @@ model::Parameters core_card(int type = 1) {
   return parameters;
 }
 
-// A sweep whose ratio I_D/(phi_t g_ms) is exactly ratio(V_S), for the selection rules alone.
 template <typename Current, typename Ratio>
 fit::Sweep shaped_sweep(double vg, Current current, Ratio ratio, double thermal = phit) {
-  fit::Sweep sweep;
-  sweep.vg = vg;
-  sweep.vs = fit::source_voltages(vg, thermal);
-  for (const double vs : sweep.vs) {
-    const double id = current(vs);
-    const double gms = id / (thermal * ratio(vs));
-    sweep.id.push_back(id);
-    sweep.gms.push_back(gms);
-    sweep.gmg.push_back(gms / 1.02);
-    sweep.gmd.push_back(gms * 0.01);
-  }
-  return sweep;
+  return eracm::fit_test::shaped_sweep(vg, 0.0, current, ratio, thermal);
 }
 
-fit::Sweep reversed(fit::Sweep sweep) {
-  for (auto* values : {&sweep.vs, &sweep.id, &sweep.gms, &sweep.gmg, &sweep.gmd}) {
-    std::reverse(values->begin(), values->end());
-  }
-  return sweep;
-}
+using eracm::fit_test::reversed;
 
 double logistic(double u) { return 1 / (1 + std::exp(-u)); }
 

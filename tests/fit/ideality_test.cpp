@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "fit/fit.h"
+#include "support.h"
 
 namespace {
 
@@ -33,30 +34,12 @@ model::Parameters ideal_card(double ideality, int type = 1) {
   return parameters;
 }
 
-// A sweep whose ratio I_D/(phi_t g_ms) is exactly ratio(V_S), for the selection rules alone.
 template <typename Current, typename Ratio>
 fit::Sweep shaped_sweep(double vg, double vd, Current current, Ratio ratio, double thermal = phit) {
-  fit::Sweep sweep;
-  sweep.vg = vg;
-  sweep.vd = vd;
-  sweep.vs = fit::source_voltages(vg, thermal);
-  for (const double vs : sweep.vs) {
-    const double id = current(vs);
-    const double gms = id / (thermal * ratio(vs));
-    sweep.id.push_back(id);
-    sweep.gms.push_back(gms);
-    sweep.gmg.push_back(gms / 1.02);
-    sweep.gmd.push_back(gms * 0.01);
-  }
-  return sweep;
+  return eracm::fit_test::shaped_sweep(vg, vd, current, ratio, thermal);
 }
 
-fit::Sweep reversed(fit::Sweep sweep) {
-  for (auto* values : {&sweep.vs, &sweep.id, &sweep.gms, &sweep.gmg, &sweep.gmd}) {
-    std::reverse(values->begin(), values->end());
-  }
-  return sweep;
-}
+using eracm::fit_test::reversed;
 
 std::vector<fit::Sweep> reversed_order(std::vector<fit::Sweep> sweeps) {
   std::reverse(sweeps.begin(), sweeps.end());

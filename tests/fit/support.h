@@ -17,6 +17,32 @@
 
 namespace eracm::fit_test {
 
+// SHAPED SWEEPS
+// A sweep whose ratio I_D/(phi_t g_ms) is exactly ratio(V_S), for the selection rules alone.
+template <typename Current, typename Ratio>
+fit::Sweep shaped_sweep(double vg, double vd, Current current, Ratio ratio, double thermal) {
+  fit::Sweep sweep;
+  sweep.vg = vg;
+  sweep.vd = vd;
+  sweep.vs = fit::source_voltages(vg, thermal);
+  for (const double vs : sweep.vs) {
+    const double id = current(vs);
+    const double gms = id / (thermal * ratio(vs));
+    sweep.id.push_back(id);
+    sweep.gms.push_back(gms);
+    sweep.gmg.push_back(gms / 1.02);
+    sweep.gmd.push_back(gms * 0.01);
+  }
+  return sweep;
+}
+
+inline fit::Sweep reversed(fit::Sweep sweep) {
+  for (auto* values : {&sweep.vs, &sweep.id, &sweep.gms, &sweep.gmg, &sweep.gmd}) {
+    std::reverse(values->begin(), values->end());
+  }
+  return sweep;
+}
+
 inline std::string case_text(const std::string& name) {
   std::ifstream stream(std::filesystem::path(ERACM_SOURCE_DIR) / "tests/cases/fit" / name);
   std::ostringstream text;
