@@ -1,0 +1,4 @@
+* A device line without its width, for the drive geometry tests.
+.subckt cell_d Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos l=130.00n ng=1 m=1
+.ends

@@ -228,6 +228,8 @@ The seven SG13G2 cells use l = 130 nm and 150 nm (`sg13g2_o21ai_1`). Each device
 | lv_p_w4480_l130_ng4 | buf_4 | +4.12 % | −0.69 % | +0.04 % |
 | lv_p_w1120_l150_ng1 | o21ai_1 | +3.83 % | −0.86 % | +1.21 % |
 
+The figure has a second simulation in `DriveNgspice.OneBiasOfEachTypeAgainstAPlainDeckAndTheCppModel`: at one bias of each type, the drive deck's PSP current equals that of a plain deck with the node voltages written out (the p-type device with its source at the rail), and its card current that of the C++ copy at the same bias and size, each within 1e-6. The comparison, the table's mark past the limit, the reader of the runs and the bench's refusals have tests of their own in `tests/drive/`.
+
 PSP's current per finger is the same with 2 and 4 fingers as with one, so the cards' per-width scaling carries the fingers exactly. The margin is smallest on the 640 nm n-type device of `sg13g2_xnor2_1`, 0.54 points at the gate at half, whose current per width in PSP is about 1 percent below that of the 740 nm test device, and on the 1120 nm p-type device with gate and drain at the rail, 0.88 points.
 
 The fit is still weak in deep weak inversion: the worst held-back errors, 18 and 33 percent, lie at V_G = 0.2 V on exchanged points with V_S below 0.05 V, where the current is below a microampere. The leakage of the cells will need the terms of its own release.
