@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -19,5 +20,9 @@ PinchLine fit_pinch_line(const std::vector<PinchPoint>& points, const std::strin
 
 // I_S, spread, both n and V_T0 from the crossings; fewer than minimum_crossings is an error.
 void summarise(Extraction& extraction, const std::string& card);
+
+// task(0) to task(count - 1) side by side on at most `workers` threads. The first failure in the order of the
+// tasks is thrown once all have ended.
+void side_by_side(std::size_t count, int workers, const std::function<void(std::size_t)>& task);
 
 }  // namespace eracm::fit

@@ -275,7 +275,7 @@ Extraction extract(const std::vector<Sweep>& sweeps, double phit, const std::str
       throw FitError("card " + card + ": the ideality reads " + deck::number(result.ideality_read) +
                      ", above the limit of " + deck::number(ideality_limit));
     }
-    const double next = given_ideality ? *given_ideality : result.ideality_read;
+    const double next = result.ideality_read;
     settled = std::fabs(next - ideality) < ideality_settled;
     ideality = next;
   }

@@ -542,30 +542,36 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
   return result;
 }
 
-// The fits of the cards are independent, so they run side by side, as many at once as the pool has workers, and
-// the results come back in the order of the cards. The first failure in that order is thrown.
-std::vector<Result> fit_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
-                              const kit::Corner& corner, const Options& options) {
-  const auto measurements = measure_cards(pool, paths, cards, corner);
-  std::vector<Result> results(measurements.size());
-  std::vector<std::exception_ptr> failures(measurements.size());
+void side_by_side(std::size_t count, int workers, const std::function<void(std::size_t)>& task) {
+  std::vector<std::exception_ptr> failures(count);
   std::atomic<std::size_t> next{0};
   auto work = [&] {
-    for (std::size_t index = next++; index < measurements.size(); index = next++) {
+    for (std::size_t index = next++; index < count; index = next++) {
       try {
-        results[index] = fit_measurement(measurements[index], options);
+        task(index);
       } catch (...) {
         failures[index] = std::current_exception();
       }
     }
   };
-  const std::size_t count = std::min<std::size_t>(std::max(pool.workers(), 1), measurements.size());
   std::vector<std::thread> threads;
-  for (std::size_t thread = 0; thread < count; ++thread) threads.emplace_back(work);
+  for (std::size_t thread = 0; thread < std::min<std::size_t>(std::max(workers, 1), count); ++thread) {
+    threads.emplace_back(work);
+  }
   for (auto& thread : threads) thread.join();
   for (const auto& failure : failures) {
     if (failure) std::rethrow_exception(failure);
   }
+}
+
+// The fits of the cards are independent, so they run side by side on the pool's workers, and the results come back
+// in the order of the cards.
+std::vector<Result> fit_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
+                              const kit::Corner& corner, const Options& options) {
+  const auto measurements = measure_cards(pool, paths, cards, corner);
+  std::vector<Result> results(measurements.size());
+  side_by_side(measurements.size(), pool.workers(),
+               [&](std::size_t index) { results[index] = fit_measurement(measurements[index], options); });
   return results;
 }
 

@@ -1,11 +1,9 @@
 #include <algorithm>
-#include <atomic>
 #include <cmath>
 #include <cstdio>
-#include <exception>
 #include <sstream>
-#include <thread>
 
+#include "fit/detail.h"
 #include "fit/fit.h"
 
 namespace eracm::fit {
@@ -43,36 +41,21 @@ std::vector<StudyRow> study_weak_inversion(const std::vector<Measurement>& measu
     }
   }
 
-  std::vector<std::exception_ptr> failures(rows.size());
-  std::atomic<std::size_t> next{0};
-  auto work = [&] {
-    for (std::size_t index = next++; index < rows.size(); index = next++) {
-      try {
-        const auto& measurement = measurements[index % measurements.size()];
-        Options options;
-        options.weak_term = rows[index].term;
-        const auto result = fit_measurement(measurement, options);
-        const double rail = measurement.corner.nom_voltage;
-        const double half = iv_grid(rail)[iv_grid(rail).size() / 2];
-        rows[index].ideality = result.parameters.ideality;
-        rows[index].ideality_read = result.measured.ideality_read;
-        rows[index].weak_slope = result.parameters.weak_slope;
-        rows[index].held_back = result.held_back;
-        rows[index].delay = {grid_error(result, measurement, rail, rail), grid_error(result, measurement, rail, half),
-                             grid_error(result, measurement, half, rail)};
-        rows[index].at_limit = result.at_limit;
-      } catch (...) {
-        failures[index] = std::current_exception();
-      }
-    }
-  };
-  const std::size_t count = std::min<std::size_t>(std::max(workers, 1), rows.size());
-  std::vector<std::thread> threads;
-  for (std::size_t thread = 0; thread < count; ++thread) threads.emplace_back(work);
-  for (auto& thread : threads) thread.join();
-  for (const auto& failure : failures) {
-    if (failure) std::rethrow_exception(failure);
-  }
+  side_by_side(rows.size(), workers, [&](std::size_t index) {
+    const auto& measurement = measurements[index % measurements.size()];
+    Options options;
+    options.weak_term = rows[index].term;
+    const auto result = fit_measurement(measurement, options);
+    const double rail = measurement.corner.nom_voltage;
+    const double half = iv_grid(rail)[iv_grid(rail).size() / 2];
+    rows[index].ideality = result.parameters.ideality;
+    rows[index].ideality_read = result.measured.ideality_read;
+    rows[index].weak_slope = result.parameters.weak_slope;
+    rows[index].held_back = result.held_back;
+    rows[index].delay = {grid_error(result, measurement, rail, rail), grid_error(result, measurement, rail, half),
+                         grid_error(result, measurement, half, rail)};
+    rows[index].at_limit = result.at_limit;
+  });
   return rows;
 }
 
