@@ -719,3 +719,67 @@ weak-inversion study (``reports/weak_inversion_study.md``) and trial fits. Rows 
        the 150 nm devices the 130 nm card.
      - ``PlanarCard.KitLengthsGiveTheirCardsAndOthersFail``, ``PlanarCard.SevenCellsUseExactlyTheLengthsOfTheCards``,
        the ``[[fault]]`` ``card_130_for_150`` (−27.9 percent on ``lv_n_w740_l150_ng1`` in one run of the patch).
+
+Eleventh review
+---------------
+
+The geometry cause of the plan's section on the SG13G2 fit for cells (every device line carries ``ad``, ``as``,
+``pd`` and ``ps``, and the fitted model had no junction) was worked through with the junction fit and its playback.
+Rows 2 to 6 are cases found on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The cards had no junction charge, so a cell output lost its drain junctions: 0.31 fF at 0 V on a 740 nm
+       n-type drain in PSP, and 0.93 fF on the 4.48 µm p-type drain of ``sg13g2_buf_4``.
+     - misses the 5 percent
+     - Source and drain junction charges from ``as``, ``ad``, ``ps`` and ``pd`` in both copies of the model, fitted
+       to PSP's junction capacitances on two sides of one device with area to perimeter ratios a factor of 2 apart.
+       Every geometry of the seven cells meets 5 percent in its capacitance at 0 V and 1.2 V and its charge to the
+       rail (worst 3.02 percent). The planted fault ``junction_perimeter_dropped`` drops the perimeter part.
+     - The spec row ``junction_worst`` of ``signoff/sg13g2.toml`` (nine geometries held),
+       ``DriveJunctionNgspice.OneDeviceLineAgainstAHandCalculationAndPsp``, ``Junction.DrainLineAgainstAHandCalculation``,
+       ``JunctionFit.RecoversKnownParametersFromTheModelsOwnCurves``, the ``[[fault]]``
+       ``junction_perimeter_dropped`` (−27.6 percent on ``lv_p_w840_l130_ng1`` in one run of the patch).
+   * - 2
+     - PSP's ``cjd`` reports the source junction once V_DS is negative. With the drain of the fit device at 0.3 V
+       forward against source and body, it read the source's capacitance at 0 V (3.6623e-16 F) in place of the
+       drain's 3.7924e-16 F, so a drain sweep reads no forward bias.
+     - wrong result
+     - The junction deck holds drain, gate and source together and sweeps the body, so V_DS stays 0 on both types.
+     - ``JunctionDeckNgspice.BodySweepSeesTheForwardRiseThatADrainSweepHides``.
+   * - 3
+     - PSP takes a gate-edge part of the junction along the gate width, which our two parts do not have. The fit
+       spreads it over area and perimeter at the single-finger ratio, so the devices with several fingers miss most:
+       +3.02 percent at 1.2 V on ``lv_p_w4480_l130_ng4`` and +2.88 percent on ``lv_p_w1680_l130_ng2``.
+     - degrades
+     - None beyond the fit. The margin to 5 percent is stated in ``doc/model.md`` (Junctions of the SG13G2 cards).
+     - The junction table at the end of ``reports/sg13g2/typ/extraction.md`` and the row ``junction_worst``.
+   * - 4
+     - In a first draft of the Verilog-A, the operating-point value ``cjd`` that the bench reads was computed apart
+       from the charge that the device stamps, so a fault in the stamped charge alone would have passed the bench.
+     - wrong result
+     - ``cjd`` and ``cjs`` are the derivatives (``ddx``) of the stamped junction charges, and the planted fault
+       changes the charge.
+     - ``VerilogA.AcDrainBodyCapacitanceIsTheJunctionCapacitance``, the ``[[fault]]`` ``junction_perimeter_dropped``.
+   * - 5
+     - The junction fit accepted two sides whose area to perimeter ratios differ by 1e-12 and returned the gradings
+       of area and perimeter nearly exchanged (mj 0.2514 for 0.42, mjsw 0.4477 for 0.23) with a worst error of
+       2.7e-7.
+     - wrong result
+     - The fit refuses two sides whose area to perimeter ratios lie within a factor of 1.5 of each other. The fit
+       device's sides lie a factor of 2 apart.
+     - ``JunctionFit.SidesOfNearlyOneRatioAreRefusedOrRecovered``, ``JunctionFit.RatiosJustInsideAndJustPastTheLimit``.
+   * - 6
+     - An unknown geometry in ``--held-junctions`` failed the bench with the message of ``--held``, which named
+       neither list.
+     - degrades
+     - The message names the list.
+     - ``DriveBench.UnsetVariablesMissingHeaderAndUnknownGeometriesFail``.

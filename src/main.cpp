@@ -290,6 +290,16 @@ std::vector<fs::path> fit_models(run::Pool& pool, const kit::Paths& paths, const
                   "type-normalised biases with the source and body at 0 V. Each entry is the kit model's drain "
                   "current and the card's error against it. The drive row of signoff/sg13g2.toml holds them to " +
                   drive_limit_pct + " percent.\n\n" + drive::table_text(playbacks, std::stod(drive_limit_pct));
+    const auto junctions =
+        drive::play_back_junctions(pool, paths, arguments.corner, drive::geometries(paths, drive::sg13g2_cells()),
+                                   models, fs::absolute(arguments.card_library()), arguments.osdi);
+    drive_table += "\n## Drain junctions of the cells' geometries\n\nThe drain junction of every device geometry, "
+                   "with the ad and pd of its device lines, run as the fit runs its junctions (drain, gate and source "
+                   "at the rail, the body swept) in " + kit::device_model(arguments.corner.kit) +
+                   " and with its eracm card through the compiled model. Each entry is the kit model's capacitance at "
+                   "0 V and at the rail, and the charge from 0 V to the rail, with the card's error against it. The "
+                   "junction row of signoff/sg13g2.toml holds them to " + drive_limit_pct + " percent.\n\n" +
+                   drive::junction_table_text(junctions, std::stod(drive_limit_pct));
   }
   fit::write_extraction_report(arguments.report_folder() / "extraction.md", results, arguments.line, drive_table);
   std::vector<fs::path> table_files;
@@ -789,12 +799,14 @@ int main(int count, char** values) {
   fs::path drive_models = "models";
   std::string drive_held;
   auto* drive_playback = app.add_subcommand("drive-playback", "the sign-off bench: the drain current of every SG13G2 "
-                                                               "cell geometry at the delay bias points against the "
-                                                               "kit's model");
+                                                               "cell geometry at the delay bias points, and its drain "
+                                                               "junction, against the kit's model");
   drive_playback->add_option("--models", drive_models, "its sg13g2/<corner> folder holds the card library")
       ->capture_default_str();
-  drive_playback->add_option("--held", drive_held, "the geometries that worst_pct covers, in one quoted list")
-      ->required();
+  drive_playback->add_option("--held", drive_held, "the geometries that worst_pct covers, in one quoted list");
+  std::string drive_held_junctions;
+  drive_playback->add_option("--held-junctions", drive_held_junctions,
+                             "the geometries that junction_worst_pct covers, in one quoted list");
   commands["drive-playback"] = drive_playback;
 
   LibraryInputs library_inputs;
@@ -907,7 +919,8 @@ int main(int count, char** values) {
       corner.kit = kit::Kit::sg13g2;
       corner.name = std::getenv("SIGNOFF_CORNER") ? std::getenv("SIGNOFF_CORNER") : "";
       const fs::path cards = drive_models / kit::corner_folder(corner) / fit::card_library_name(corner);
-      return drive::run_bench(cards, compiled_model(), words(drive_held), std::cout, std::cerr);
+      return drive::run_bench(cards, compiled_model(), words(drive_held), words(drive_held_junctions), std::cout,
+                              std::cerr);
     }
     if (arguments.command == "gmid") {
       if (level_option->count() + target_option->count() != 1) {

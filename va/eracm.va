@@ -21,6 +21,12 @@ module eracm(d, g, s, b);
   parameter real msat = 4 from [1:inf);
   parameter real cgso = 0;                          // F per fin, or per wref of width
   parameter real cgdo = 0;                          // F per fin, or per wref of width
+  parameter real cj = 0 from [0:inf);               // F/m^2, area junction at zero bias
+  parameter real mj = 0.5 from (0:1);
+  parameter real pb = 1 from (0:inf);               // V
+  parameter real cjsw = 0 from [0:inf);             // F/m, perimeter junction at zero bias
+  parameter real mjsw = 0.33 from (0:1);
+  parameter real pbsw = 1 from (0:inf);             // V
   parameter real lref = 20e-9 from (0:inf);         // m
   parameter real wref = 0 from [0:inf);             // m, 0 for a per-fin card
 
@@ -32,6 +38,10 @@ module eracm(d, g, s, b);
   (* type="instance" *) parameter real w = 0 from [0:inf);     // m, total of all fingers
   // ng is accepted for the kit's instance lines and enters no equation, since w is the total width.
   (* type="instance" *) parameter real ng = 1 from [1:inf);
+  (* type="instance" *) parameter real as = 0 from [0:inf);    // m^2, all fingers
+  (* type="instance" *) parameter real ad = 0 from [0:inf);    // m^2
+  (* type="instance" *) parameter real ps = 0 from [0:inf);    // m
+  (* type="instance" *) parameter real pd = 0 from [0:inf);    // m
 
   // OPERATING POINT
   (* desc="drain current", units="A" *) real ids;
@@ -44,6 +54,10 @@ module eracm(d, g, s, b);
   (* desc="reverse level", units="" *) real irev;
   (* desc="saturation voltage, 0 without velocity limit", units="V" *) real vdsat;
   (* desc="thermal voltage", units="V" *) real phit;
+  (* desc="drain junction charge", units="C" *) real qjd;
+  (* desc="source junction charge", units="C" *) real qjs;
+  (* desc="drain junction capacitance", units="F" *) real cjd;
+  (* desc="source junction capacitance", units="F" *) real cjs;
 
   // INVERSION
   // q with q + ln q = x + 1. Each step stays inside (q/10, 10q), and a step that is not a number falls to the lower edge.
@@ -85,6 +99,26 @@ module eracm(d, g, s, b);
     end
   endfunction
 
+  // JUNCTION DEPLETION
+  // Charge from 0 V to the forward bias u of C = c0 (1 - u/pb)^-mj, and above u = pb/2 of the straight line that
+  // meets C and its slope there.
+  analog function real depletion;
+    input zero_bias, grading, built_in, forward;
+    real zero_bias, grading, built_in, forward;
+    real knee;
+    begin
+      knee = 0.5 * built_in;
+      if (forward < knee)
+        depletion = zero_bias * built_in / (1 - grading) * (1 - pow(1 - forward / built_in, 1 - grading));
+      else
+        depletion = zero_bias * (built_in / (1 - grading) * (1 - pow(0.5, 1 - grading))
+                                 + ((1 - 0.5 * (1 + grading)) * (forward - knee)
+                                    + grading / (2 * built_in) * (forward * forward - knee * knee))
+                                   / pow(0.5, 1 + grading));
+    end
+  endfunction
+
+  real junction_drain, junction_source;
   real vgn, vdn, vsn, size, current_scale, coxt, barrier_drain, barrier_source;
   real vp, xs, xd, qsrc, qdrn, sign, q_high, x_high, vds;
   real radical, total, ratio, vdseff, q_low, u, level, id;
@@ -183,11 +217,21 @@ module eracm(d, g, s, b);
     overlap_source = cgso * size * (vgn - vsn);
     overlap_drain = cgdo * size * (vgn - vdn);
 
+    // JUNCTIONS
+    // The terminal holds -Q of its junction at the forward bias -V. The areas and perimeters are totals, and the
+    // simulator applies m. The capacitances are the derivatives of the charges that the device stamps.
+    junction_drain = -(ad * depletion(cj, mj, pb, -vdn) + pd * depletion(cjsw, mjsw, pbsw, -vdn));
+    junction_source = -(as * depletion(cj, mj, pb, -vsn) + ps * depletion(cjsw, mjsw, pbsw, -vsn));
+    cjd = type * ddx(junction_drain, V(d));
+    cjs = type * ddx(junction_source, V(s));
+    qjd = type * junction_drain;
+    qjs = type * junction_source;
+
     ids = type * id;
     qg = type * (qg_channel + overlap_source + overlap_drain);
-    qs = type * (qs_channel - overlap_source);
-    qd = type * (qd_channel - overlap_drain);
-    qb = type * qb_channel;
+    qs = type * (qs_channel - overlap_source + junction_source);
+    qd = type * (qd_channel - overlap_drain + junction_drain);
+    qb = type * (qb_channel - junction_drain - junction_source);
 
     I(d, s) <+ ids;
     I(g, b) <+ ddt(qg);

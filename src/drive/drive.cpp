@@ -61,10 +61,7 @@ Placement place(const Geometry& geometry, const std::vector<Bias>& biases, Line 
   return {devices.str(), currents.str(), names.str()};
 }
 
-std::string geometry_text(const Geometry& geometry) {
-  return " w=" + deck::number(geometry.width) + " l=" + deck::number(geometry.length) +
-         " ng=" + std::to_string(geometry.fingers);
-}
+std::string geometry_text(const Geometry& geometry) { return junction::instance_text(geometry.junction_device()); }
 
 run::Job job_of(const std::string& name, const kit::Corner& corner, const Geometry& geometry,
                 const std::string& models, const Placement& placement) {
@@ -107,6 +104,17 @@ std::string Geometry::name() const {
   return text;
 }
 
+junction::Device Geometry::junction_device() const {
+  junction::Device result;
+  result.device = device;
+  result.width = width;
+  result.length = length;
+  result.fingers = fingers;
+  result.drain = drain;
+  result.source = source;
+  return result;
+}
+
 std::vector<Geometry> geometries(const kit::Paths& paths, const std::vector<std::string>& cells) {
   const auto netlist = kit::Netlist::read(paths.sg13g2_netlist());
   std::map<std::tuple<int, long, long, int, std::string>, Geometry> found;
@@ -130,10 +138,22 @@ std::vector<Geometry> geometries(const kit::Paths& paths, const std::vector<std:
         throw DriveError(where + ": w and l must be positive and ng whole");
       }
       geometry.fingers = static_cast<int>(fingers);
+      geometry.drain = {value("ad", ""), value("pd", "")};
+      geometry.source = {value("as", ""), value("ps", "")};
+      for (double size : {geometry.drain.area, geometry.drain.perimeter, geometry.source.area,
+                          geometry.source.perimeter}) {
+        if (!(size > 0)) throw DriveError(where + ": ad, as, pd and ps must be positive");
+      }
       geometry.card = kit::planar_card(paths, device, geometry.length, cell, element.name);
       const auto key = std::make_tuple(-type_of(device), picometres(geometry.length), picometres(geometry.width),
                                        geometry.fingers, device);
       auto& entry = found.emplace(key, geometry).first->second;
+      const auto same = [](const junction::Side& a, const junction::Side& b) {
+        return std::fabs(a.area - b.area) <= 1e-9 * a.area && std::fabs(a.perimeter - b.perimeter) <= 1e-9 * a.perimeter;
+      };
+      if (!same(entry.drain, geometry.drain) || !same(entry.source, geometry.source)) {
+        throw DriveError(where + ": geometry " + geometry.name() + " has other junctions than in " + entry.cells.front());
+      }
       if (std::find(entry.cells.begin(), entry.cells.end(), cell) == entry.cells.end()) entry.cells.push_back(cell);
     }
   }
@@ -250,21 +270,92 @@ std::string table_text(const std::vector<Playback>& playbacks, double limit_pct)
   return text.str();
 }
 
+// JUNCTIONS
+JunctionPlayback compare_junction(const Geometry& geometry, const junction::Curve& kit, const junction::Curve& eracm,
+                                  double nom_voltage) {
+  if (kit.reverse != eracm.reverse) throw DriveError(geometry.name() + ": the junction curves have other biases");
+  JunctionPlayback playback;
+  playback.geometry = geometry;
+  const std::string rail = figure(nom_voltage);
+  playback.points = {
+      {"C(0 V)", junction::capacitance_at(kit.reverse, kit.drain, 0),
+       junction::capacitance_at(eracm.reverse, eracm.drain, 0), 0},
+      {"C(" + rail + " V)", junction::capacitance_at(kit.reverse, kit.drain, nom_voltage),
+       junction::capacitance_at(eracm.reverse, eracm.drain, nom_voltage), 0},
+      {"Q(0 to " + rail + " V)", junction::charge_to(kit.reverse, kit.drain, nom_voltage),
+       junction::charge_to(eracm.reverse, eracm.drain, nom_voltage), 0},
+  };
+  for (auto& point : playback.points) {
+    if (!(point.kit > 0) || !(point.eracm > 0)) {
+      throw DriveError(geometry.name() + ": the drain junction's " + point.figure + " is not positive");
+    }
+    point.error = point.eracm / point.kit - 1;
+    playback.worst = std::max(playback.worst, std::fabs(point.error));
+  }
+  return playback;
+}
+
+std::vector<JunctionPlayback> play_back_junctions(run::Pool& pool, const kit::Paths& paths, const kit::Corner& corner,
+                                                  const std::vector<Geometry>& geometries, const std::string& models,
+                                                  const fs::path& cards, const fs::path& osdi) {
+  std::vector<run::Job> jobs;
+  for (const auto& geometry : geometries) {
+    jobs.push_back(junction::kit_job(paths, corner, geometry.junction_device(), models, "junction_kit_" + geometry.name()));
+    jobs.push_back(junction::eracm_job(corner, geometry.junction_device(), geometry.card, cards, osdi,
+                                       "junction_eracm_" + geometry.name()));
+  }
+  const auto results = pool.run(jobs);
+  const auto biases = junction::reverse_biases(corner.nom_voltage);
+  std::vector<JunctionPlayback> playbacks;
+  for (std::size_t index = 0; index < geometries.size(); ++index) {
+    const auto kit = junction::read_curve(results[2 * index].folder, jobs[2 * index].name, biases);
+    const auto eracm = junction::read_curve(results[2 * index + 1].folder, jobs[2 * index + 1].name, biases);
+    playbacks.push_back(compare_junction(geometries[index], kit, eracm, corner.nom_voltage));
+  }
+  return playbacks;
+}
+
+std::string junction_table_text(const std::vector<JunctionPlayback>& playbacks, double limit_pct) {
+  if (playbacks.empty()) throw DriveError("junction table: no geometry");
+  std::ostringstream text;
+  text << "| Geometry | Card | ad (um^2), pd (um) |";
+  for (const auto& point : playbacks.front().points) text << " " << point.figure << " |";
+  text << " Worst |\n| --- | --- | --- |";
+  for (std::size_t index = 0; index <= playbacks.front().points.size(); ++index) text << " ---: |";
+  text << "\n";
+  for (const auto& playback : playbacks) {
+    const auto& geometry = playback.geometry;
+    text << "| " << geometry.name() << " | " << geometry.card << " | " << figure(geometry.drain.area * 1e12) << ", "
+         << figure(geometry.drain.perimeter * 1e6) << " |";
+    for (const auto& point : playback.points) {
+      text << " " << figure(point.kit * 1e15) << (point.figure.front() == 'Q' ? " fC, " : " fF, ")
+           << percent(point.error) << " |";
+    }
+    text << " " << percent(playback.worst).substr(1) << (100 * playback.worst > limit_pct ? " (misses)" : "") << " |\n";
+  }
+  return text.str();
+}
+
 // SIGN-OFF BENCH
-int run_bench(const fs::path& cards, const fs::path& osdi, const std::vector<std::string>& held, std::ostream& out,
-              std::ostream& errors) {
+int run_bench(const fs::path& cards, const fs::path& osdi, const std::vector<std::string>& held,
+              const std::vector<std::string>& held_junctions, std::ostream& out, std::ostream& errors) {
   const std::string folder = variable("SIGNOFF_DIR");
   const std::string header = variable("SIGNOFF_HEADER");
   try {
     if (folder.empty() || header.empty()) throw DriveError("SIGNOFF_DIR and SIGNOFF_HEADER must be set");
     if (!fs::is_regular_file(header)) throw DriveError(header + ": the sign-off's model header is missing");
     if (held.empty()) throw DriveError("no geometry is held");
+    if (held_junctions.empty()) throw DriveError("no geometry's junction is held");
     const auto paths = kit::Paths::from_environment();
     const auto corner = kit::signoff_corner(paths, kit::Kit::sg13g2);
     const auto all = geometries(paths, sg13g2_cells());
-    for (const auto& name : held) {
-      const bool known = std::any_of(all.begin(), all.end(), [&](const Geometry& g) { return g.name() == name; });
-      if (!known) throw DriveError("held geometry " + name + " is not one of the cells' geometries");
+    for (const auto& [list, option] : {std::make_pair(&held, "--held"), std::make_pair(&held_junctions, "--held-junctions")}) {
+      for (const auto& name : *list) {
+        const bool known = std::any_of(all.begin(), all.end(), [&](const Geometry& g) { return g.name() == name; });
+        if (!known) {
+          throw DriveError("geometry " + name + " of " + option + " is not one of the cells' geometries");
+        }
+      }
     }
 
     const auto biases = delay_biases(corner.nom_voltage);
@@ -286,7 +377,29 @@ int run_bench(const fs::path& cards, const fs::path& osdi, const std::vector<std
       }
       errors << " worst " << percent(playback.worst).substr(1) << "\n";
     }
+
+    // JUNCTIONS
+    const auto biases_of_junctions = junction::reverse_biases(corner.nom_voltage);
+    double junction_worst = 0;
+    for (const auto& geometry : all) {
+      const auto kit_job = junction::kit_job(paths, corner, geometry.junction_device(), ".include " + header,
+                                             "junction_kit_" + geometry.name());
+      const auto eracm = junction::eracm_job(corner, geometry.junction_device(), geometry.card, fs::absolute(cards),
+                                             fs::absolute(osdi), "junction_eracm_" + geometry.name());
+      for (const auto* job : {&kit_job, &eracm}) run::run_once(*job, fs::path(folder) / job->name);
+      const auto playback = compare_junction(
+          geometry, junction::read_curve(fs::path(folder) / kit_job.name, kit_job.name, biases_of_junctions),
+          junction::read_curve(fs::path(folder) / eracm.name, eracm.name, biases_of_junctions), corner.nom_voltage);
+      const bool counted =
+          std::find(held_junctions.begin(), held_junctions.end(), geometry.name()) != held_junctions.end();
+      if (counted) junction_worst = std::max(junction_worst, playback.worst);
+      errors << "eracm drive-playback: " << corner.name << " " << geometry.name() << " drain junction"
+             << (counted ? "" : ", not held") << ":";
+      for (const auto& point : playback.points) errors << " " << percent(point.error) << " in " << point.figure << ";";
+      errors << " worst " << percent(playback.worst).substr(1) << "\n";
+    }
     out << "worst_pct = " << figure(100 * worst, 6) << "\n";
+    out << "junction_worst_pct = " << figure(100 * junction_worst, 6) << "\n";
     return 0;
   } catch (const std::exception& error) {
     errors << "eracm drive-playback: " << error.what() << "\n";

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <Eigen/Dense>
 #include <functional>
 #include <string>
 #include <vector>
@@ -9,6 +10,32 @@
 namespace eracm::fit {
 
 double median(std::vector<double> values);
+
+// The Jacobian of a functor's residuals by central differences of each coordinate.
+template <typename Functor>
+void central_differences(const Functor& functor, const Eigen::VectorXd& u, Eigen::MatrixXd& jacobian, double step) {
+  Eigen::VectorXd plus(functor.values()), minus(functor.values());
+  for (Eigen::Index column = 0; column < u.size(); ++column) {
+    Eigen::VectorXd shifted = u;
+    shifted[column] = u[column] + step;
+    functor(shifted, plus);
+    shifted[column] = u[column] - step;
+    functor(shifted, minus);
+    jacobian.col(column) = (plus - minus) / (2 * step);
+  }
+}
+
+// PHYSICAL RANGES
+// Each fitted parameter moves on a logistic, in its logarithm where it must stay positive, so it stays strictly
+// inside its range.
+struct Range {
+  std::string name;
+  double low, high;
+  bool logarithmic;
+};
+double value_of(const Range& range, double coordinate);
+double share_of(const Range& range, double value);  // 0 at the low end, 1 at the high end
+double coordinate_of(const Range& range, double value);
 
 // V_P = (V_G - V_T0)/n by least squares over the points, and the largest distance of a point from it.
 struct PinchLine {

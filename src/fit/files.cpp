@@ -20,6 +20,7 @@ const std::map<std::string, std::string>& units() {
   static const std::map<std::string, std::string> table = {
       {"type", "-"},  {"is", "A"},     {"n", "-"},       {"ideality", "-"}, {"vt0", "V"},  {"cox", "F"},  {"sigma", "V/V"}, {"vdibl", "V"}, {"gain", "-"}, {"zeta", "-"},
       {"theta", "-"}, {"lambda", "1/V"}, {"msat", "-"}, {"cgso", "F"}, {"cgdo", "F"}, {"lref", "m"}, {"wref", "m"},
+      {"cj", "F/m^2"}, {"mj", "-"}, {"pb", "V"}, {"cjsw", "F/m"}, {"mjsw", "-"}, {"pbsw", "V"},
   };
   return table;
 }
@@ -166,7 +167,10 @@ std::string parameter_text(const Result& result, const std::string& command) {
   text << "#\n# MODEL CORE\n"
        << "# The card of the fitted model. is, n and vt0 are solved so that the extraction on the model returns the\n"
        << "# extracted figures below, and a last pass fits a scale of is with the terms; msat "
-       << (result.msat_fitted ? "fitted" : "held at 4") << ".\n";
+       << (result.msat_fitted ? "fitted" : "held at 4") << ". "
+       << (result.junction ? "cj to pbsw are fitted to the junction capacitances of the kit's device."
+                           : "cj and cjsw are 0, since the kit's cells give no junction areas.")
+       << "\n";
   for (const auto& name : model::parameter_names()) {
     text << name << " = " << deck::number(model::get(p, name)) << " " << units().at(name) << "\n";
   }
@@ -551,6 +555,47 @@ std::string extraction_report_text(const std::vector<Result>& results, const std
   row("I_S of the extraction on the model", [](const Result& r) { return figure(r.model_extraction.is); });
   row("Outer iterations / fit steps",
       [](const Result& r) { return std::to_string(r.outer_iterations) + " / " + std::to_string(r.fit_steps); });
+
+  if (std::any_of(results.begin(), results.end(), [](const Result& r) { return r.junction.has_value(); })) {
+    text << "\n## Junctions\n\n"
+         << "The source and drain junction capacitances are PSP 103's own (its cjs and cjd), read on a device of the "
+         << "card's test size with drain, gate and source at the rail and the body swept from "
+         << figure(junction::forward_span) << " V forward to " << figure(first.corner.nom_voltage)
+         << " V reverse in " << figure(1e3 * junction::bias_step) << " mV steps. The drain carries the ad and pd of "
+         << "the most frequent single-finger line of that size in the cells, and the source the same area and twice "
+         << "the perimeter, so that the two sides tell the area and perimeter parts apart. cj, mj, pb, cjsw, mjsw "
+         << "and pbsw are fitted on the relative capacitance error of both sides at every bias. The charge error is "
+         << "that of the charge taken from 0 V to the rail.\n\n";
+    text << "| Figure |";
+    for (const auto& result : results) text << " " << result.card << " |";
+    text << "\n| --- |";
+    for (std::size_t index = 0; index < results.size(); ++index) text << " --- |";
+    text << "\n";
+    const auto junction_row = [&](const std::string& label, auto value_of) {
+      row(label, [&](const Result& r) { return r.junction ? value_of(r, *r.junction) : std::string("none"); });
+    };
+    junction_row("Drain ad (m^2), pd (m)", [](const Result&, const JunctionFit& j) {
+      return figure(j.device.drain.area) + ", " + figure(j.device.drain.perimeter);
+    });
+    junction_row("Source as (m^2), ps (m)", [](const Result&, const JunctionFit& j) {
+      return figure(j.device.source.area) + ", " + figure(j.device.source.perimeter);
+    });
+    junction_row("cj (F/m^2), mj, pb (V)", [](const Result& r, const JunctionFit&) {
+      return figure(r.parameters.cj) + ", " + figure(r.parameters.mj) + ", " + figure(r.parameters.pb);
+    });
+    junction_row("cjsw (F/m), mjsw, pbsw (V)", [](const Result& r, const JunctionFit&) {
+      return figure(r.parameters.cjsw) + ", " + figure(r.parameters.mjsw) + ", " + figure(r.parameters.pbsw);
+    });
+    junction_row("Capacitance error, worst / median",
+                 [](const Result&, const JunctionFit& j) { return percent(j.worst) + " / " + percent(j.median); });
+    junction_row("Worst capacitance point", [](const Result&, const JunctionFit& j) {
+      return j.worst_side + " at " + figure(std::fabs(j.worst_bias)) + (j.worst_bias < 0 ? " V forward" : " V reverse");
+    });
+    junction_row("Charge error from 0 V to the rail, worst",
+                 [](const Result&, const JunctionFit& j) { return percent(j.charge_worst) + " (" + j.charge_side + ")"; });
+    junction_row("Parameters at a range limit", [](const Result&, const JunctionFit& j) { return names(j.at_limit); });
+    junction_row("Fit steps", [](const Result&, const JunctionFit& j) { return std::to_string(j.steps); });
+  }
 
   text << "\n## Runs\n\n| Card | Deck | Cache key |\n| --- | --- | --- |\n";
   for (const auto& result : results) {

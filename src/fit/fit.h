@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "junction/junction.h"
 #include "kit/kit.h"
 #include "model/model.h"
 #include "run/run.h"
@@ -113,6 +114,10 @@ struct Measurement {
   std::vector<Sweep> sweeps;
   std::vector<IvPoint> iv;
   std::vector<CvPoint> cv;
+  // PSP's junction capacitances of the card's fit device, on SG13G2 alone; empty on ASAP7, whose cells give no
+  // junction areas
+  std::optional<junction::Device> junction_device;
+  junction::Curve junction;
   std::vector<std::string> runs;  // "deck key" of every BSIM-CMG run used
   std::string simulator;          // ngspice release, e.g. ngspice-45
 };
@@ -222,6 +227,30 @@ struct CvErrors {
   CvPoint at;
 };
 
+// JUNCTIONS
+// cj, mj, pb, cjsw, mjsw and pbsw by Levenberg-Marquardt on the relative error of the capacitance of both sides of
+// the fit device at every bias of the grid. The start takes cj and cjsw from both sides at 0 V.
+struct JunctionFit {
+  junction::Device device;
+  double worst = 0;                   // largest relative capacitance error over both sides
+  double worst_bias = 0;              // V, reverse
+  std::string worst_side;             // drain or source
+  double median = 0;
+  double charge_worst = 0;            // largest relative error of the charge from 0 V to the rail, of both sides
+  std::string charge_side;
+  std::vector<std::string> at_limit;  // parameters within 1 percent of an end of their range
+  int steps = 0;
+};
+constexpr int junction_iterations = 200;
+// Two sides whose area to perimeter ratios lie closer than this factor leave the two parts ill-determined.
+constexpr double junction_ratio_contrast = 1.5;
+// The card with its junction parameters set, and the figures of the fit.
+JunctionFit fit_junctions(model::Parameters& parameters, const junction::Device& device, const junction::Curve& measured,
+                          double nom_voltage, const std::string& card);
+// The errors of a card's junctions against the curve.
+JunctionFit junction_errors(const model::Parameters& parameters, const junction::Device& device,
+                            const junction::Curve& measured, double nom_voltage);
+
 struct Tolerance {
   double is = 1e-3;   // relative
   double n = 5e-4;    // absolute
@@ -260,6 +289,7 @@ struct Result {
   Errors fit_points;
   Errors held_back;
   CvErrors cv;
+  std::optional<JunctionFit> junction;  // SG13G2 cards
   int outer_iterations = 0;      // used until the extraction matched
   int fit_steps = 0;             // Levenberg-Marquardt steps over all outer iterations
   bool msat_fitted = false;

@@ -14,15 +14,6 @@ namespace eracm::fit {
 
 namespace {
 
-// PHYSICAL RANGES
-// Each fitted parameter moves on a logistic, in its logarithm where it must stay positive, so it stays strictly
-// inside its range.
-struct Range {
-  std::string name;
-  double low, high;
-  bool logarithmic;
-};
-
 // Each kit has its own set. The capacitances are those of the test device: one 20 nm fin on ASAP7, a finger of
 // about a micrometre on SG13G2. On SG13G2 the saturating DIBL (vdibl) and the mobility rise with the charge (gain)
 // are free as well; on ASAP7 both stay at 0. The reasons are in doc/model.md.
@@ -53,27 +44,6 @@ WeakTerm weak_term_of(const Options& options, kit::Kit kit) {
   return kit_weak_term(kit);
 }
 
-
-double logistic(double u) { return 1 / (1 + std::exp(-u)); }
-
-double value_of(const Range& range, double u) {
-  if (!range.logarithmic) return range.low + (range.high - range.low) * logistic(u);
-  const double low = std::log(range.low), high = std::log(range.high);
-  return std::exp(low + (high - low) * logistic(u));
-}
-
-double share_of(const Range& range, double value) {
-  return range.logarithmic ? (std::log(value) - std::log(range.low)) / (std::log(range.high) - std::log(range.low))
-                           : (value - range.low) / (range.high - range.low);
-}
-
-double coordinate_of(const Range& range, double value) {
-  const double margin = 1e-4;
-  double share = share_of(range, value);
-  if (!std::isfinite(share)) share = 0.5;
-  share = std::clamp(share, margin, 1 - margin);
-  return std::log(share / (1 - share));
-}
 
 // RESIDUALS
 constexpr double failed_core = 1e3;      // residual of a trial point whose core cannot be solved
@@ -188,16 +158,7 @@ struct Residuals : Eigen::DenseFunctor<double> {
   }
 
   int df(const Eigen::VectorXd& u, Eigen::MatrixXd& jacobian) const {
-    constexpr double step = 1e-5;
-    Eigen::VectorXd plus(values()), minus(values());
-    for (Eigen::Index column = 0; column < u.size(); ++column) {
-      Eigen::VectorXd shifted = u;
-      shifted[column] = u[column] + step;
-      (*this)(shifted, plus);
-      shifted[column] = u[column] - step;
-      (*this)(shifted, minus);
-      jacobian.col(column) = (plus - minus) / (2 * step);
-    }
+    central_differences(*this, u, jacobian, 1e-5);
     return 0;
   }
 };
@@ -289,6 +250,30 @@ bool matches(const Extraction& model_extraction, const Extraction& measured, con
 }
 
 }  // namespace
+
+// PHYSICAL RANGES
+namespace {
+double logistic(double u) { return 1 / (1 + std::exp(-u)); }
+}  // namespace
+
+double value_of(const Range& range, double u) {
+  if (!range.logarithmic) return range.low + (range.high - range.low) * logistic(u);
+  const double low = std::log(range.low), high = std::log(range.high);
+  return std::exp(low + (high - low) * logistic(u));
+}
+
+double share_of(const Range& range, double value) {
+  return range.logarithmic ? (std::log(value) - std::log(range.low)) / (std::log(range.high) - std::log(range.low))
+                           : (value - range.low) / (range.high - range.low);
+}
+
+double coordinate_of(const Range& range, double value) {
+  const double margin = 1e-4;
+  double share = share_of(range, value);
+  if (!std::isfinite(share)) share = 0.5;
+  share = std::clamp(share, margin, 1 - margin);
+  return std::log(share / (1 - share));
+}
 
 // WEAK-INVERSION TERM
 // ASAP7 keeps m = 1: its readings lie within 1.3 percent of 1, and the TT fits with the read m are no better (the
@@ -539,6 +524,10 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
   result.fit_points = iv_errors(parameters, measurement, false);
   result.held_back = iv_errors(parameters, measurement, true);
   result.cv = cv_errors(parameters, measurement);
+  if (measurement.junction_device) {
+    result.junction = fit_junctions(result.parameters, *measurement.junction_device, measurement.junction,
+                                    corner.nom_voltage, measurement.card);
+  }
   return result;
 }
 

@@ -322,13 +322,24 @@ std::vector<CvPoint> read_cv(const std::filesystem::path& folder, const std::str
 
 std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths, const std::vector<std::string>& cards,
                                        const kit::Corner& corner) {
+  // Three decks a card, and on SG13G2 a fourth with the junctions of the card's fit device.
   const auto gates = gate_voltages(corner.nom_voltage);
   std::vector<run::Job> jobs;
+  std::vector<std::size_t> first;
+  std::vector<std::optional<junction::Device>> junction_devices;
   for (const auto& card : cards) {
+    first.push_back(jobs.size());
     jobs.push_back(sweep_job(paths, card, corner, corner.nom_voltage, gates));
     jobs.push_back(iv_job(paths, card, corner));
     jobs.push_back(cv_job(paths, card, corner));
+    junction_devices.emplace_back();
+    if (corner.kit == kit::Kit::sg13g2) {
+      junction_devices.back() = junction::fit_device(paths, card);
+      const auto device = kit::device_deck(paths, corner, kit::test_device(paths, card));
+      jobs.push_back(junction::kit_job(paths, corner, *junction_devices.back(), device.models, "junction_cv_" + card));
+    }
   }
+  first.push_back(jobs.size());
   const auto results = pool.run(jobs);
   if (results.size() != jobs.size()) throw FitError("job pool returned " + std::to_string(results.size()) +
                                                     " results for " + std::to_string(jobs.size()) + " jobs");
@@ -346,6 +357,7 @@ std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths,
 
   std::vector<Measurement> measurements;
   for (std::size_t index = 0; index < cards.size(); ++index) {
+    const std::size_t at = first[index];
     Measurement measurement;
     measurement.card = cards[index];
     measurement.type = card_type(cards[index]);
@@ -353,14 +365,16 @@ std::vector<Measurement> measure_cards(run::Pool& pool, const kit::Paths& paths,
     measurement.device = kit::test_device(paths, cards[index]);
     measurement.model_file = kit::device_deck(paths, corner, measurement.device).inputs.front().filename().string();
     measurement.simulator = simulator;
-    const auto& sweep = results[3 * index];
-    const auto& iv = results[3 * index + 1];
-    const auto& cv = results[3 * index + 2];
-    measurement.sweeps = read_sweeps(sweep.folder, jobs[3 * index].name, gates, thermal_voltage(corner));
+    measurement.sweeps = read_sweeps(results[at].folder, jobs[at].name, gates, thermal_voltage(corner));
     for (auto& one : measurement.sweeps) one.vd = corner.nom_voltage;
-    measurement.iv = read_iv(iv.folder, jobs[3 * index + 1].name, corner.nom_voltage);
-    measurement.cv = read_cv(cv.folder, jobs[3 * index + 2].name, corner.nom_voltage);
-    for (std::size_t job = 3 * index; job < 3 * index + 3; ++job) {
+    measurement.iv = read_iv(results[at + 1].folder, jobs[at + 1].name, corner.nom_voltage);
+    measurement.cv = read_cv(results[at + 2].folder, jobs[at + 2].name, corner.nom_voltage);
+    if (junction_devices[index]) {
+      measurement.junction_device = junction_devices[index];
+      measurement.junction = junction::read_curve(results[at + 3].folder, jobs[at + 3].name,
+                                                  junction::reverse_biases(corner.nom_voltage));
+    }
+    for (std::size_t job = at; job < first[index + 1]; ++job) {
       measurement.runs.push_back(jobs[job].name + " " + results[job].folder.filename().string());
     }
     measurements.push_back(std::move(measurement));

@@ -149,6 +149,12 @@ std::filesystem::path Paths::sg13g2_liberty(const std::string& corner) const {
 // TEST DEVICE
 TestDevice planar_device(const Netlist& netlist, const std::string& card, std::optional<double> at_length) {
   std::map<long, int> lengths, widths;
+  struct Line {
+    long length, width;
+    double fingers;
+    std::optional<std::pair<double, double>> drain;  // ad and pd
+  };
+  std::vector<Line> lines;
   int instances = 0;
   for (const auto& name : netlist.names()) {
     for (const auto& element : netlist.subcircuit(name).elements) {
@@ -166,6 +172,11 @@ TestDevice planar_device(const Netlist& netlist, const std::string& card, std::o
         throw KitError(where + ": l, w and ng must be positive and ng whole");
       }
       ++instances;
+      Line line{picometres(length), picometres(width / fingers), fingers, std::nullopt};
+      if (element.parameters.count("ad") && element.parameters.count("pd")) {
+        line.drain = std::make_pair(value("ad", ""), value("pd", ""));
+      }
+      lines.push_back(line);
       if (at_length && picometres(length) != picometres(*at_length)) continue;
       ++lengths[picometres(length)];
       ++widths[picometres(width / fingers)];
@@ -188,6 +199,19 @@ TestDevice planar_device(const Netlist& netlist, const std::string& card, std::o
   device.instances = instances;
   device.at_length = length.second;
   device.at_width = width.second;
+
+  // The drain junction of the most frequent single-finger line of that size, the smaller area on a tie.
+  std::map<std::pair<long long, long>, int> drains;
+  for (const auto& line : lines) {
+    if (line.length != length.first || line.width != width.first || line.fingers != 1 || !line.drain) continue;
+    ++drains[{std::llround(line.drain->first * 1e24), picometres(line.drain->second)}];
+  }
+  std::pair<std::pair<long long, long>, int> drain{{0, 0}, 0};
+  for (const auto& [value, count] : drains) {
+    if (count > drain.second) drain = {value, count};
+  }
+  device.drain_area = drain.first.first * 1e-24;
+  device.drain_perimeter = drain.first.second * 1e-12;
   return device;
 }
 

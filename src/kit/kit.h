@@ -234,6 +234,9 @@ struct TestDevice {
   int instances = 0;   // netlist instances of the card that were read (SG13G2)
   int at_length = 0;   // of those, at this length
   int at_width = 0;    // of those, at this finger width
+  // ad and pd of the most frequent single-finger line at this length and width, 0 where no such line gives them
+  double drain_area = 0;       // m^2
+  double drain_perimeter = 0;  // m
 };
 TestDevice test_device(const Paths& paths, const std::string& card);
 // The same from a netlist's instances of the card, for tests: the most frequent length and finger width, the

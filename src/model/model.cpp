@@ -67,10 +67,45 @@ T partition(T near, T far, T sum) {
          (30 * sum * sum);
 }
 
+// JUNCTION DEPLETION
+// Q(u) = c0 pb/(1 - mj) (1 - (1 - u/pb)^(1 - mj)) below the knee, and above it the charge of the straight-line
+// continuation of C, whose value and slope meet the power law at the knee.
+template <typename T>
+T depletion(double zero_bias, double grading, double potential, T forward) {
+  using std::pow;
+  const double knee = junction_knee * potential;
+  if (value_of(forward) < knee) {
+    return zero_bias * potential / (1 - grading) * (1 - pow(1 - forward / potential, 1 - grading));
+  }
+  const double at_knee = potential / (1 - grading) * (1 - std::pow(1 - junction_knee, 1 - grading));
+  const double denominator = std::pow(1 - junction_knee, 1 + grading);
+  const double constant = 1 - junction_knee * (1 + grading);
+  return zero_bias * (at_knee + (constant * (forward - knee) + grading / (2 * potential) * (forward * forward - knee * knee)) /
+                                    denominator);
+}
+
+double depletion_capacitance(double zero_bias, double grading, double potential, double forward) {
+  const double knee = junction_knee * potential;
+  if (forward < knee) return zero_bias * std::pow(1 - forward / potential, -grading);
+  return zero_bias * (1 - junction_knee * (1 + grading) + grading * forward / potential) /
+         std::pow(1 - junction_knee, 1 + grading);
+}
+
+// The terminal's charge, type-normalised: the body side holds +Q at forward bias u = -V, the terminal -Q.
+// A part without size or capacitance is skipped, which keeps the fitter's many evaluations of the bare test device
+// as fast as before.
+template <typename T>
+T junction_charge(const Parameters& p, double area, double perimeter, T terminal_voltage) {
+  T charge = 0;
+  if (area > 0 && p.cj > 0) charge = charge - area * depletion(p.cj, p.mj, p.pb, -terminal_voltage);
+  if (perimeter > 0 && p.cjsw > 0) charge = charge - perimeter * depletion(p.cjsw, p.mjsw, p.pbsw, -terminal_voltage);
+  return charge;
+}
+
 // CORE
 template <typename T>
 struct Core {
-  T id, qg, qd, qs, qb, qi;
+  T id, qg, qd, qs, qb, qi, qjd, qjs;
   double forward = 0, reverse = 0, q_source = 0, q_drain = 0, vdsat = 0;
 };
 
@@ -166,12 +201,19 @@ Core<T> solve(const Parameters& p, const Instance& instance, T vd_terminal, T vg
   qs_channel = qs_channel - overlap_source;
   qd_channel = qd_channel - overlap_drain;
 
+  // JUNCTIONS
+  // The areas and perimeters are totals of the instance, so only the multiplier scales them.
+  T junction_drain = instance.multiplier * junction_charge(p, instance.area_drain, instance.perimeter_drain, vd);
+  T junction_source = instance.multiplier * junction_charge(p, instance.area_source, instance.perimeter_source, vs);
+
   Core<T> core;
   core.id = type * id;
   core.qg = type * qg;
-  core.qd = type * qd_channel;
-  core.qs = type * qs_channel;
-  core.qb = type * qb;
+  core.qd = type * (qd_channel + junction_drain);
+  core.qs = type * (qs_channel + junction_source);
+  core.qb = type * (qb - junction_drain - junction_source);
+  core.qjd = type * junction_drain;
+  core.qjs = type * junction_source;
   core.qi = qi;
   core.forward = value_of(qs) * (value_of(qs) + 2);
   core.reverse = value_of(qd) * (value_of(qd) + 2);
@@ -187,8 +229,9 @@ void check(bool condition, const std::string& message) {
 
 void check_inputs(const Parameters& p, const Instance& instance, double celsius) {
   check(p.type == 1 || p.type == -1, "type must be 1 or -1, got " + std::to_string(p.type));
-  const double values[] = {p.is,    p.n,    p.ideality, p.vt0,    p.cox,  p.sigma, p.vdibl, p.zeta,
-                           p.theta, p.gain, p.lambda,   p.msat,   p.cgso, p.cgdo,  p.lref,  p.wref};
+  const double values[] = {p.is,   p.n,    p.ideality, p.vt0,  p.cox,  p.sigma, p.vdibl, p.zeta, p.theta,
+                           p.gain, p.lambda, p.msat,  p.cgso, p.cgdo, p.cj,    p.mj,    p.pb,   p.cjsw,
+                           p.mjsw, p.pbsw, p.lref,    p.wref};
   for (std::size_t index = 0; index < std::size(values); ++index) {
     check(std::isfinite(values[index]), "parameter " + parameter_names()[index + 1] + " is not finite");
   }
@@ -203,6 +246,12 @@ void check_inputs(const Parameters& p, const Instance& instance, double celsius)
   check(p.vdibl >= 0, "parameter vdibl must not be negative");
   check(p.lambda >= 0, "parameter lambda must not be negative");
   check(p.msat >= 1, "parameter msat must be at least 1");
+  check(p.cj >= 0, "parameter cj must not be negative");
+  check(p.cjsw >= 0, "parameter cjsw must not be negative");
+  check(p.mj > 0 && p.mj < 1, "parameter mj must lie inside (0, 1)");
+  check(p.mjsw > 0 && p.mjsw < 1, "parameter mjsw must lie inside (0, 1)");
+  check(p.pb > 0, "parameter pb must be positive");
+  check(p.pbsw > 0, "parameter pbsw must be positive");
   check(p.lref > 0, "parameter lref must be positive");
   check(p.wref >= 0, "parameter wref must not be negative");
   check(std::isfinite(instance.length) && instance.length > 0, "instance length must be positive");
@@ -211,6 +260,11 @@ void check_inputs(const Parameters& p, const Instance& instance, double celsius)
   check(p.wref == 0 || instance.width > 0, "instance width must be positive on a per-width card (wref > 0)");
   check(std::isfinite(instance.fingers) && instance.fingers >= 1, "instance fingers must be at least 1");
   check(std::isfinite(instance.multiplier) && instance.multiplier > 0, "instance multiplier must be positive");
+  const double geometry[] = {instance.area_source, instance.area_drain, instance.perimeter_source,
+                             instance.perimeter_drain};
+  for (double value : geometry) {
+    check(std::isfinite(value) && value >= 0, "instance areas and perimeters must not be negative");
+  }
   check(std::isfinite(celsius) && celsius > -kelvin_offset, "temperature is below absolute zero");
 }
 
@@ -231,6 +285,12 @@ auto field(Card& p, const std::string& name) -> decltype(&p.is) {
   if (name == "msat") return &p.msat;
   if (name == "cgso") return &p.cgso;
   if (name == "cgdo") return &p.cgdo;
+  if (name == "cj") return &p.cj;
+  if (name == "mj") return &p.mj;
+  if (name == "pb") return &p.pb;
+  if (name == "cjsw") return &p.cjsw;
+  if (name == "mjsw") return &p.mjsw;
+  if (name == "pbsw") return &p.pbsw;
   if (name == "lref") return &p.lref;
   if (name == "wref") return &p.wref;
   throw std::runtime_error("eracm model: unknown parameter '" + name + "'");
@@ -240,9 +300,10 @@ auto field(Card& p, const std::string& name) -> decltype(&p.is) {
 
 // PARAMETERS
 const std::vector<std::string>& parameter_names() {
-  static const std::vector<std::string> names = {"type",  "is",   "n",    "ideality", "vt0",    "cox",
-                                                 "sigma", "vdibl", "zeta", "theta",    "gain",   "lambda",
-                                                 "msat",  "cgso",  "cgdo", "lref",     "wref"};
+  static const std::vector<std::string> names = {"type",  "is",    "n",    "ideality", "vt0",  "cox",  "sigma",
+                                                 "vdibl", "zeta",  "theta", "gain",    "lambda", "msat", "cgso",
+                                                 "cgdo",  "cj",    "mj",   "pb",       "cjsw", "mjsw", "pbsw",
+                                                 "lref",  "wref"};
   return names;
 }
 
@@ -295,6 +356,23 @@ double voltage_of_level(double level) {
   return q - 1 + std::log(q);
 }
 
+// JUNCTIONS
+JunctionPart junction_part(double zero_bias, double grading, double potential, double forward) {
+  check(std::isfinite(zero_bias) && zero_bias >= 0, "junction zero-bias capacitance must not be negative");
+  check(grading > 0 && grading < 1, "junction grading must lie inside (0, 1)");
+  check(std::isfinite(potential) && potential > 0, "junction potential must be positive");
+  check(std::isfinite(forward), "junction bias is not finite");
+  return {depletion(zero_bias, grading, potential, forward),
+          depletion_capacitance(zero_bias, grading, potential, forward)};
+}
+
+JunctionPart junction(const Parameters& parameters, double area, double perimeter, double terminal_voltage) {
+  const auto area_part = junction_part(parameters.cj, parameters.mj, parameters.pb, -terminal_voltage);
+  const auto perimeter_part = junction_part(parameters.cjsw, parameters.mjsw, parameters.pbsw, -terminal_voltage);
+  return {-(area * area_part.charge + perimeter * perimeter_part.charge),
+          area * area_part.capacitance + perimeter * perimeter_part.capacitance};
+}
+
 // EVALUATION
 State evaluate(const Parameters& parameters, const Instance& instance, const Terminals& terminals, double celsius) {
   check_inputs(parameters, instance, celsius);
@@ -313,6 +391,17 @@ State evaluate(const Parameters& parameters, const Instance& instance, const Ter
   state.q_source = core.q_source;
   state.q_drain = core.q_drain;
   state.vdsat = core.vdsat;
+  state.qjd = core.qjd;
+  state.qjs = core.qjs;
+  if (instance.area_drain > 0 || instance.perimeter_drain > 0 || instance.area_source > 0 ||
+      instance.perimeter_source > 0) {
+    const double vd = parameters.type * (terminals.vd - terminals.vb);
+    const double vs = parameters.type * (terminals.vs - terminals.vb);
+    state.cjd = instance.multiplier *
+                junction(parameters, instance.area_drain, instance.perimeter_drain, vd).capacitance;
+    state.cjs = instance.multiplier *
+                junction(parameters, instance.area_source, instance.perimeter_source, vs).capacitance;
+  }
   return state;
 }
 

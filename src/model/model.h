@@ -27,6 +27,13 @@ struct Parameters {
   double msat = 4;      // order of the smooth saturation limit
   double cgso = 0;      // gate-source overlap and fringe, F per fin or per wref
   double cgdo = 0;      // gate-drain overlap and fringe, F per fin or per wref
+  // Source and drain junctions to the body, from the instance's areas and perimeters. cj = cjsw = 0 leaves them out.
+  double cj = 0;        // area capacitance at zero bias, F/m^2
+  double mj = 0.5;      // area grading, inside (0, 1)
+  double pb = 1;        // area built-in potential, V
+  double cjsw = 0;      // perimeter capacitance at zero bias, F/m
+  double mjsw = 0.33;   // perimeter grading, inside (0, 1)
+  double pbsw = 1;      // perimeter built-in potential, V
   double lref = 20e-9;  // length at which is and cox hold, m
   double wref = 0;      // width at which is, cox, cgso and cgdo hold, m, 0 for a per-fin card
 };
@@ -45,6 +52,8 @@ struct Instance {
   double width = 0;       // m, total of all fingers
   double fingers = 1;     // ng, accepted and not used, since width is the total
   double multiplier = 1;  // m of the instance line
+  double area_source = 0, area_drain = 0;            // as and ad, m^2, all fingers
+  double perimeter_source = 0, perimeter_drain = 0;  // ps and pd, m, all fingers
 };
 
 // Terminal voltages as the simulator sees them.
@@ -59,6 +68,8 @@ struct State {
   double forward = 0, reverse = 0;          // i_f and i_r from the source and drain voltages
   double q_source = 0, q_drain = 0;         // normalised charges used for current and charge, after the limit
   double vdsat = 0;                         // |V_DS| at which the velocity limit holds the drain charge, V; 0 for zeta = 0
+  double qjd = 0, qjs = 0;                  // junction charges on the drain and source, C; part of qd and qs
+  double cjd = 0, cjs = 0;                  // junction capacitances of the drain and source, F
 };
 
 double thermal_voltage(double celsius);
@@ -69,6 +80,20 @@ double charge_of_voltage(double x);
 // i_f for x = (V_P - V_S)/phi_t, and back. i_P = 3, so x = 0 gives i_f = 3.
 double level_of_voltage(double x);
 double voltage_of_level(double level);
+
+// JUNCTIONS
+// Each part is the depletion charge of a step junction with grading mj: C = c0 (1 - u/pb)^-mj at forward bias u,
+// continued as a straight line in u from u = junction_knee pb, where the power law would diverge. The charge is the
+// integral of C from 0 V, so it is 0 at zero bias in both directions.
+constexpr double junction_knee = 0.5;
+struct JunctionPart {
+  double charge = 0;       // C per unit of area or perimeter, on the body side (p side of an n-type device)
+  double capacitance = 0;  // F per unit
+};
+JunctionPart junction_part(double zero_bias, double grading, double potential, double forward);
+// The junction of one terminal with its area and perimeter, at the type-normalised terminal-to-body voltage
+// (reverse bias above 0): the charge on the terminal, type-normalised, and its capacitance, for one device.
+JunctionPart junction(const Parameters& parameters, double area, double perimeter, double terminal_voltage);
 
 State evaluate(const Parameters& parameters, const Instance& instance, const Terminals& terminals, double celsius = 25);
 

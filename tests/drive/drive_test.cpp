@@ -12,49 +12,23 @@
 #include "kit/kit.h"
 #include "measure/measure.h"
 #include "run/run.h"
+#include "support.h"
 
 namespace {
 
 namespace drive = eracm::drive;
 namespace fit = eracm::fit;
+namespace junction = eracm::junction;
 namespace kit = eracm::kit;
 namespace run = eracm::run;
 namespace fs = std::filesystem;
 
-const fs::path source = ERACM_SOURCE_DIR;
-const fs::path cases = source / "tests" / "cases" / "drive";
-
-fs::path scratch(const std::string& name) {
-  const auto folder = fs::path(ERACM_BINARY_DIR) / "scratch" / "drive" / name;
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder;
-}
-
-drive::Geometry geometry_of(const std::string& device, double width, double length, int fingers) {
-  drive::Geometry geometry;
-  geometry.device = device;
-  geometry.card = device;
-  geometry.width = width;
-  geometry.length = length;
-  geometry.fingers = fingers;
-  return geometry;
-}
-
-kit::Paths case_kit() {
-  kit::Paths paths;
-  paths.pdk_root = cases / "pdk";
-  return paths;
-}
-
-void expect_failure(const std::function<void()>& call, const std::string& fragment) {
-  try {
-    call();
-    ADD_FAILURE() << "no error for " << fragment;
-  } catch (const std::exception& error) {
-    EXPECT_NE(std::string(error.what()).find(fragment), std::string::npos) << error.what();
-  }
-}
+using drive_test::case_kit;
+using drive_test::cases;
+using drive_test::expect_failure;
+using drive_test::geometry_of;
+using drive_test::scratch;
+using drive_test::source;
 
 // COMPARISON
 TEST(DriveCompare, WorstOfUnequalErrorsInBothOrders) {
@@ -94,6 +68,120 @@ TEST(DriveTable, MarksAGeometryJustPastTheLimit) {
   EXPECT_THROW(drive::table_text({}, 5), drive::DriveError);
 }
 
+// DRAIN JUNCTION
+// Curves on the grid of a 1.2 V rail with the drain given as a function of the bias; the source plays no part. The
+// eracm drain is the kit's times a factor of the bias.
+junction::Curve drain_curve(const std::function<double(double)>& drain) {
+  junction::Curve curve;
+  curve.reverse = junction::reverse_biases(1.2);
+  for (double bias : curve.reverse) {
+    curve.drain.push_back(drain(bias));
+    curve.source.push_back(3e-15);
+  }
+  return curve;
+}
+
+junction::Curve scaled(const junction::Curve& kit, const std::function<double(double)>& factor) {
+  auto curve = kit;
+  for (std::size_t index = 0; index < curve.reverse.size(); ++index) curve.drain[index] *= factor(curve.reverse[index]);
+  return curve;
+}
+
+bool at(double bias, double grid_bias) { return std::fabs(bias - grid_bias) < 1e-9; }
+
+// A kit curve falling linearly from 2 fF at 0 V to 1 fF at 1.2 V, where the trapezoid is exact:
+// Q = (2 + 1)/2 fF x 1.2 V = 1.8 fC.
+TEST(DriveJunction, FiguresOfTheKitCurveAgainstAHandCalculation) {
+  const auto geometry = geometry_of("sg13_lv_nmos", 740e-9, 130e-9, 1);
+  const auto kit = drain_curve([](double bias) { return (2 - bias / 1.2) * 1e-15; });
+  const auto playback = drive::compare_junction(geometry, kit, kit, 1.2);
+  ASSERT_EQ(playback.points.size(), 3u);
+  EXPECT_EQ(playback.points[0].figure, "C(0 V)");
+  EXPECT_EQ(playback.points[1].figure, "C(1.2 V)");
+  EXPECT_EQ(playback.points[2].figure, "Q(0 to 1.2 V)");
+  EXPECT_NEAR(playback.points[0].kit / 2e-15, 1, 1e-12);
+  EXPECT_NEAR(playback.points[1].kit / 1e-15, 1, 1e-12);
+  EXPECT_NEAR(playback.points[2].kit / 1.8e-15, 1, 1e-12);
+  EXPECT_EQ(playback.worst, 0);
+}
+
+// The kit at 1 fF. Worst at C(0 V): -3 % there and +1 % elsewhere, so Q is (0.99 + 119 x 1.01)/120 = 1.0098333 times
+// the kit's. Worst at Q: +1 % at 0 V, -1 % at the rail and +4 % between, so Q is (1.025 + 1.015 + 118 x 1.04)/120 =
+// 1.0396667 times the kit's.
+TEST(DriveJunction, WorstOfUnequalErrorsInBothOrders) {
+  const auto geometry = geometry_of("sg13_lv_nmos", 740e-9, 130e-9, 1);
+  const auto kit = drain_curve([](double) { return 1e-15; });
+
+  const auto at_zero = drive::compare_junction(
+      geometry, kit, scaled(kit, [](double bias) { return at(bias, 0) ? 0.97 : 1.01; }), 1.2);
+  EXPECT_NEAR(at_zero.points[0].error, -0.03, 1e-12);
+  EXPECT_NEAR(at_zero.points[1].error, 0.01, 1e-12);
+  EXPECT_NEAR(at_zero.points[2].error, 121.18 / 120 - 1, 1e-12);
+  EXPECT_NEAR(at_zero.worst, 0.03, 1e-12);
+
+  const auto at_charge = drive::compare_junction(
+      geometry, kit, scaled(kit, [](double bias) { return at(bias, 0) ? 1.01 : at(bias, 1.2) ? 0.99 : 1.04; }), 1.2);
+  EXPECT_NEAR(at_charge.points[0].error, 0.01, 1e-12);
+  EXPECT_NEAR(at_charge.points[1].error, -0.01, 1e-12);
+  EXPECT_NEAR(at_charge.points[2].error, 124.76 / 120 - 1, 1e-12);
+  EXPECT_NEAR(at_charge.worst, 124.76 / 120 - 1, 1e-12);
+}
+
+TEST(DriveJunction, NonPositiveFiguresAndOtherBiasesFail) {
+  const auto geometry = geometry_of("sg13_lv_nmos", 740e-9, 130e-9, 1);
+  const auto good = drain_curve([](double) { return 1e-15; });
+  expect_failure(
+      [&] { drive::compare_junction(geometry, drain_curve([](double b) { return at(b, 0) ? 0 : 1e-15; }), good, 1.2); },
+      "lv_n_w740_l130_ng1: the drain junction's C(0 V) is not positive");
+  expect_failure(
+      [&] {
+        drive::compare_junction(geometry, drain_curve([](double b) { return at(b, 1.2) ? -1e-15 : 1e-15; }), good, 1.2);
+      },
+      "the drain junction's C(1.2 V) is not positive");
+  expect_failure(
+      [&] {
+        const auto dipped = drain_curve([](double b) { return at(b, 0) || at(b, 1.2) ? 1e-15 : -1e-15; });
+        drive::compare_junction(geometry, dipped, good, 1.2);
+      },
+      "the drain junction's Q(0 to 1.2 V) is not positive");
+  expect_failure(
+      [&] { drive::compare_junction(geometry, good, drain_curve([](double b) { return at(b, 0) ? 0 : 1e-15; }), 1.2); },
+      "the drain junction's C(0 V) is not positive");
+
+  auto shifted = good;
+  for (auto& bias : shifted.reverse) bias += 1e-3;
+  expect_failure([&] { drive::compare_junction(geometry, good, shifted, 1.2); }, "the junction curves have other biases");
+  auto shorter = good;
+  for (auto* values : {&shorter.reverse, &shorter.drain, &shorter.source}) values->pop_back();
+  expect_failure([&] { drive::compare_junction(geometry, shorter, good, 1.2); }, "other biases");
+  expect_failure([&] { drive::compare_junction(geometry, shorter, shorter, 1.2); }, "is not a bias of the grid");
+}
+
+TEST(DriveJunctionTable, MarksAGeometryJustPastTheLimit) {
+  auto small = geometry_of("sg13_lv_nmos", 740e-9, 130e-9, 1);
+  small.drain = {2.516e-13, 2.16e-6};
+  auto large = geometry_of("sg13_lv_pmos", 1120e-9, 130e-9, 1);
+  large.drain = {3.808e-13, 2.92e-6};
+  const auto kit = drain_curve([](double) { return 1e-15; });
+  const auto past = drive::compare_junction(small, kit, scaled(kit, [](double b) { return at(b, 0) ? 1.05001 : 1; }), 1.2);
+  const auto inside =
+      drive::compare_junction(large, kit, scaled(kit, [](double b) { return at(b, 1.2) ? 0.95001 : 1; }), 1.2);
+  const auto text = drive::junction_table_text({past, inside}, 5);
+  EXPECT_NE(text.find("| Geometry | Card | ad (um^2), pd (um) | C(0 V) | C(1.2 V) | Q(0 to 1.2 V) | Worst |"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("| lv_n_w740_l130_ng1 | sg13_lv_nmos | 0.2516, 2.16 | 1 fF, +5.00 % | 1 fF, +0.00 % | 1.2 fC, "),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("5.00 % (misses) |"), std::string::npos) << text;
+  EXPECT_EQ(text.find("(misses)"), text.rfind("(misses)")) << text;
+  EXPECT_NE(text.find("| lv_p_w1120_l130_ng1 | sg13_lv_pmos | 0.3808, 2.92 | 1 fF, +0.00 % | 1 fF, -5.00 % |"),
+            std::string::npos)
+      << text;
+  EXPECT_LT(text.find("(misses)"), text.find("lv_p_w1120")) << text;
+  EXPECT_THROW(drive::junction_table_text({}, 5), drive::DriveError);
+}
+
 // CURRENTS OF A RUN
 TEST(DriveCurrents, ReadsAGoodTableAndRefusesTheRest) {
   const auto folder = scratch("currents");
@@ -124,6 +212,30 @@ TEST(DriveGeometries, GroupedByDeviceLengthWidthAndFingers) {
   EXPECT_EQ(geometries[3].card, "sg13_lv_pmos");
   EXPECT_EQ(geometries[1].fingers, 4);
   EXPECT_NEAR(geometries[1].width, 2.96e-6, 1e-15);
+  EXPECT_DOUBLE_EQ(geometries[1].drain.area, 5.624e-13);
+  EXPECT_DOUBLE_EQ(geometries[1].source.area, 7.844e-13);
+  EXPECT_DOUBLE_EQ(geometries[1].drain.perimeter, 4.48e-6);
+  EXPECT_DOUBLE_EQ(geometries[1].source.perimeter, 6.56e-6);
+  EXPECT_DOUBLE_EQ(geometries[3].drain.area, 3.808e-13);
+  EXPECT_DOUBLE_EQ(geometries[3].source.perimeter, 2.92e-6);
+}
+
+// The tolerance between two lines of one geometry is 1e-9 relative: cell_i's ad is 1.2e-10 off cell_f's, cell_j's
+// 1.2e-9.
+TEST(DriveGeometries, JunctionsMissingNonPositiveOrOtherInOneGeometryFail) {
+  const auto paths = case_kit("pdk_junctions");
+  expect_failure([&] { drive::geometries(paths, {"cell_e"}); }, "cell_e/XN0 gives no ad");
+  expect_failure([&] { drive::geometries(paths, {"cell_k"}); }, "cell_k/XN0: ad, as, pd and ps must be positive");
+  expect_failure([&] { drive::geometries(paths, {"cell_f", "cell_g"}); },
+                 "cell_g/XN0: geometry lv_n_w740_l130_ng1 has other junctions than in cell_f");
+  expect_failure([&] { drive::geometries(paths, {"cell_g", "cell_f"}); },
+                 "cell_f/XN0: geometry lv_n_w740_l130_ng1 has other junctions than in cell_g");
+  expect_failure([&] { drive::geometries(paths, {"cell_f", "cell_h"}); }, "cell_h/XN0: geometry lv_n_w740_l130_ng1");
+  expect_failure([&] { drive::geometries(paths, {"cell_f", "cell_j"}); }, "cell_j/XN0: geometry lv_n_w740_l130_ng1");
+  const auto within = drive::geometries(paths, {"cell_f", "cell_i"});
+  ASSERT_EQ(within.size(), 1u);
+  EXPECT_EQ(within[0].cells, (std::vector<std::string>{"cell_f", "cell_i"}));
+  EXPECT_DOUBLE_EQ(within[0].drain.area, 2.516e-13);
 }
 
 TEST(DriveGeometries, MissingCellWidthOrCardFails) {
@@ -140,26 +252,31 @@ TEST(DriveBench, UnsetVariablesMissingHeaderAndUnknownGeometriesFail) {
   const auto folder = scratch("bench");
   const auto header = folder / "header.lib";
   std::ofstream(header) << "* header\n";
-  const auto expect_refusal = [&](const std::vector<std::string>& held, const std::string& fragment) {
+  const auto expect_refusal = [&](const std::vector<std::string>& held, const std::vector<std::string>& junctions,
+                                   const std::string& fragment) {
     std::ostringstream out, errors;
-    EXPECT_EQ(drive::run_bench("cards.lib", "eracm.osdi", held, out, errors), 1) << fragment;
+    EXPECT_EQ(drive::run_bench("cards.lib", "eracm.osdi", held, junctions, out, errors), 1) << fragment;
     EXPECT_EQ(out.str(), "") << fragment;
     EXPECT_NE(errors.str().find(fragment), std::string::npos) << errors.str();
   };
   unsetenv("SIGNOFF_DIR");
   setenv("SIGNOFF_HEADER", header.c_str(), 1);
-  expect_refusal({"lv_n_w740_l130_ng1"}, "SIGNOFF_DIR and SIGNOFF_HEADER must be set");
+  const std::vector<std::string> one = {"lv_n_w740_l130_ng1"};
+  expect_refusal(one, one, "SIGNOFF_DIR and SIGNOFF_HEADER must be set");
   setenv("SIGNOFF_DIR", folder.c_str(), 1);
   setenv("SIGNOFF_HEADER", (folder / "missing.lib").c_str(), 1);
-  expect_refusal({"lv_n_w740_l130_ng1"}, "model header is missing");
+  expect_refusal(one, one, "model header is missing");
   setenv("SIGNOFF_HEADER", header.c_str(), 1);
   setenv("SIGNOFF_CORNER", "typ", 1);
   setenv("SIGNOFF_VDD", "1.2", 1);
   setenv("SIGNOFF_TEMP", "25", 1);
-  expect_refusal({}, "no geometry is held");
-  expect_refusal({"lv_n_w740_l130_ng1", "lv_n_w741_l130_ng1"}, "held geometry lv_n_w741_l130_ng1 is not one of");
+  expect_refusal({}, one, "no geometry is held");
+  expect_refusal(one, {}, "no geometry's junction is held");
+  expect_refusal({"lv_n_w740_l130_ng1", "lv_n_w741_l130_ng1"}, one, "geometry lv_n_w741_l130_ng1 of --held is not one of");
+  expect_refusal(one, {"lv_n_w740_l130_ng1", "lv_n_w741_l130_ng1"},
+                 "geometry lv_n_w741_l130_ng1 of --held-junctions is not one of");
   setenv("SIGNOFF_CORNER", "nokit", 1);
-  expect_refusal({"lv_n_w740_l130_ng1"}, "nokit");
+  expect_refusal(one, one, "nokit");
   for (const char* name : {"SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"}) {
     unsetenv(name);
   }

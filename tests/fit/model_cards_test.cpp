@@ -15,7 +15,7 @@ const std::string one_card =
     ".model eracm_nmos_rvt eracm\n"
     "+ type=1 is=5.5e-07 n=1.02 ideality=1 vt0=0.34 cox=4.4e-17\n"
     "+ sigma=0.014 vdibl=0 zeta=0.02 theta=0.15 gain=0 lambda=0.076 msat=1.85\n"
-    "+ cgso=1.1e-17 cgdo=1.13e-17 lref=2e-08 wref=0\n";
+    "+ cgso=1.1e-17 cgdo=1.13e-17 cj=0 mj=0.5 pb=1 cjsw=0 mjsw=0.33 pbsw=1 lref=2e-08 wref=0\n";
 
 // The committed library of each corner carries every parameter of every parameter file of that corner exactly.
 // The sign-off's rebuilt check reads every .lib as Liberty, so the SG13G2 card library stands on this test, beside

@@ -47,7 +47,9 @@ inline Parameters p_card() {
   return p;
 }
 
-// Per-width cards of a planar device, with is, cox, cgso and cgdo at wref = 1 um and lref = 130 nm.
+// Per-width cards of a planar device, with is, cox, cgso and cgdo at wref = 1 um and lref = 130 nm. Their junctions
+// are of the size of the SG13G2 kit's, with pb and pbsw below 0.8 V so that 0.4 V forward lies past the knee; they
+// enter only instances with areas or perimeters.
 inline Parameters n_width_card() {
   Parameters p = n_card();
   p.is = 2.5e-6;
@@ -63,6 +65,12 @@ inline Parameters n_width_card() {
   p.lambda = 0.08;
   p.cgso = 3e-16;
   p.cgdo = 3.1e-16;
+  p.cj = 9.5e-4;
+  p.mj = 0.42;
+  p.pb = 0.74;
+  p.cjsw = 5.2e-11;
+  p.mjsw = 0.28;
+  p.pbsw = 0.66;
   p.lref = 130e-9;
   p.wref = 1e-6;
   return p;
@@ -83,6 +91,12 @@ inline Parameters p_width_card() {
   p.lambda = 0.1;
   p.cgso = 2.8e-16;
   p.cgdo = 2.9e-16;
+  p.cj = 1.05e-3;
+  p.mj = 0.38;
+  p.pb = 0.71;
+  p.cjsw = 4.6e-11;
+  p.mjsw = 0.31;
+  p.pbsw = 0.62;
   p.lref = 130e-9;
   p.wref = 1e-6;
   return p;

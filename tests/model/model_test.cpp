@@ -395,10 +395,10 @@ TEST(Model, ThermalVoltageAtRoomTemperature) {
 TEST(Model, EveryParameterNameReadsAndWrites) {
   Parameters card = n_card();
   const auto& names = parameter_names();
-  ASSERT_EQ(names.size(), 17u);
+  ASSERT_EQ(names.size(), 23u);
   EXPECT_EQ(names.front(), "type");
-  EXPECT_EQ(names[15], "lref");
-  EXPECT_EQ(names[16], "wref");
+  EXPECT_EQ(names[21], "lref");
+  EXPECT_EQ(names[22], "wref");
   for (const auto& name : names) {
     if (name == "type") continue;
     double value = get(card, name);

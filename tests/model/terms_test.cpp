@@ -215,14 +215,15 @@ TEST(ModelTerms, NonFiniteValueOfEachParameterIsNamed) {
     EXPECT_NE(message.find("parameter " + name + " is not finite"), std::string::npos) << name << ": " << message;
     ++named;
   }
-  EXPECT_EQ(named, 16);
+  EXPECT_EQ(named, 22);
 }
 
 // PARAMETER ACCESS
 TEST(ModelTerms, NewParametersInCardOrderAndByName) {
   const std::vector<std::string> order = {"type",  "is",    "n",      "ideality", "vt0",  "cox",
                                           "sigma", "vdibl", "zeta",   "theta",    "gain", "lambda",
-                                          "msat",  "cgso",  "cgdo",   "lref",     "wref"};
+                                          "msat",  "cgso",  "cgdo",   "cj",       "mj",   "pb",
+                                          "cjsw",  "mjsw",  "pbsw",   "lref",     "wref"};
   EXPECT_EQ(parameter_names(), order);
 
   Parameters card;

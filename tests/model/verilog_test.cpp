@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <map>
 #include <utility>
 #include <random>
@@ -153,7 +154,7 @@ TEST(VerilogA, CardLineWritesTheNewTermsAndNoStudyField) {
 }
 
 // The op values of the device, and the current of each drain source beside them.
-const std::vector<std::string> quantities = {"ids", "qg", "qd", "qs", "qb"};
+const std::vector<std::string> quantities = {"ids", "qg", "qd", "qs", "qb", "qjd", "qjs", "cjd", "cjs"};
 const std::size_t printed_per_point = quantities.size() + 1;
 
 std::string comparison_deck(const std::vector<Parameters>& cards, const std::vector<Point>& points, int digits = 15) {
@@ -166,7 +167,15 @@ std::string comparison_deck(const std::vector<Parameters>& cards, const std::vec
     deck << "N" << k << " d" << k << " g" << k << " s" << k << " b" << k << " card" << point.card
          << " l=" << number(point.instance.length) << " nfin=" << number(point.instance.nfin)
          << " w=" << number(point.instance.width) << " ng=" << number(point.instance.fingers)
-         << " m=" << number(point.instance.multiplier) << "\n";
+         << " m=" << number(point.instance.multiplier);
+    const std::pair<const char*, double> geometry[] = {{"as", point.instance.area_source},
+                                                       {"ad", point.instance.area_drain},
+                                                       {"ps", point.instance.perimeter_source},
+                                                       {"pd", point.instance.perimeter_drain}};
+    for (const auto& [name, value] : geometry) {
+      if (value != 0) deck << " " << name << "=" << number(value);
+    }
+    deck << "\n";
     deck << "vd" << k << " d" << k << " 0 " << number(point.terminals.vd) << "\n";
     deck << "vg" << k << " g" << k << " 0 " << number(point.terminals.vg) << "\n";
     deck << "vs" << k << " s" << k << " 0 " << number(point.terminals.vs) << "\n";
@@ -232,8 +241,9 @@ TEST(VerilogA, OpenVafCompilesWithoutWarnings) {
 }
 
 // C++ AGAINST THE COMPILED MODEL
-// I_D and the four charges agree to 1e-9 relative. The floors are 1e-21 A and 1e-30 C, nine decades below the
-// off current of one fin (about 1e-12 A) and the weak-inversion channel charge (about 1e-21 C).
+// I_D, the four charges and the junction charges and capacitances agree to 1e-9 relative. The floors are 1e-21 A
+// and 1e-30 C or F, nine decades below the off current of one fin (about 1e-12 A) and the weak-inversion channel
+// charge (about 1e-21 C).
 TEST(VerilogA, CompiledModelMatchesCppAt200BiasPoints) {
   fs::path osdi = binary_dir / "eracm.osdi";
   ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
@@ -260,7 +270,9 @@ TEST(VerilogA, CompiledModelMatchesCppAt200BiasPoints) {
     const Point& point = points[index];
     const Parameters& card = cards[point.card];
     State state = evaluate(card, point.instance, point.terminals);
-    double expected[] = {state.id, state.qg, state.qd, state.qs, state.qb};
+    double expected[] = {state.id,  state.qg,  state.qd,  state.qs, state.qb,
+                         state.qjd, state.qjs, state.cjd, state.cjs};
+    ASSERT_EQ(std::size(expected), quantities.size());
     for (std::size_t column = 0; column < quantities.size(); ++column) {
       std::string name = "@n" + std::to_string(index + 1) + "[" + quantities[column] + "]";
       auto found = printed.find(name);
@@ -428,8 +440,14 @@ TEST(VerilogA, PerWidthCardsMatchCppWithTwoFingersAndTwoDevices) {
         {"m @n" + k + "[qg]", multiplier * printed.at("@n" + k + "[qg]")},
         {"m @n" + k + "[qd]", multiplier * printed.at("@n" + k + "[qd]")},
         {"m @n" + k + "[qs]", multiplier * printed.at("@n" + k + "[qs]")},
-        {"m @n" + k + "[qb]", multiplier * printed.at("@n" + k + "[qb]")}};
-    double expected[] = {state.id, state.id, state.qg, state.qd, state.qs, state.qb};
+        {"m @n" + k + "[qb]", multiplier * printed.at("@n" + k + "[qb]")},
+        {"m @n" + k + "[qjd]", multiplier * printed.at("@n" + k + "[qjd]")},
+        {"m @n" + k + "[qjs]", multiplier * printed.at("@n" + k + "[qjs]")},
+        {"m @n" + k + "[cjd]", multiplier * printed.at("@n" + k + "[cjd]")},
+        {"m @n" + k + "[cjs]", multiplier * printed.at("@n" + k + "[cjs]")}};
+    double expected[] = {state.id,  state.id,  state.qg,  state.qd,  state.qs,
+                         state.qb,  state.qjd, state.qjs, state.cjd, state.cjs};
+    ASSERT_EQ(std::size(expected), pairs.size());
     for (std::size_t column = 0; column < pairs.size(); ++column) {
       double floor = column < 2 ? 1e-21 : 1e-30;
       double difference = std::fabs(pairs[column].second - expected[column]);
@@ -454,8 +472,170 @@ TEST(VerilogA, PerWidthCardsMatchCppWithTwoFingersAndTwoDevices) {
   EXPECT_EQ(p_type, 44);
 }
 
-// Each deck holds a per-width card without w, or one value just past a range of the card or of the multiplier, and
-// ngspice must stop with the reason and the instance in its log. The last two decks sit on the limits and must run.
+// JUNCTIONS
+// Drain and source areas and perimeters of a 740 nm device of the SG13G2 kit's drawing, no two of them equal.
+Instance junction_instance(double length, double fingers, double multiplier) {
+  Instance instance{length, 1, 740e-9, fingers, multiplier};
+  instance.area_drain = 2.516e-13;
+  instance.perimeter_drain = 2.16e-6;
+  instance.area_source = 1.406e-13;
+  instance.perimeter_source = 1.12e-6;
+  return instance;
+}
+
+// Reverse bias up to 1.2 V and forward bias up to 0.4 V on either junction, past the knee of both parts of both
+// cards at 0.4 V, with the geometry as drawn and with source and drain exchanged, and m = 2 on half the points.
+TEST(VerilogA, PerWidthCardsWithJunctionsMatchCppInReverseAndForwardBias) {
+  fs::path osdi = binary_dir / "eracm.osdi";
+  ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
+  std::vector<Parameters> cards = {n_width_card(), p_width_card()};
+  for (const Parameters& card : cards) {
+    ASSERT_GT(card.cj, 0) << "type " << card.type;
+    ASSERT_GT(card.cjsw, 0) << "type " << card.type;
+    ASSERT_LT(card.pb, 0.8) << "type " << card.type;
+    ASSERT_LT(card.pbsw, 0.8) << "type " << card.type;
+  }
+
+  const std::pair<double, double> drain_source[] = {{1.2, 0.1},  {0.7, 0.3},  {-0.2, 0.0},  {-0.4, 0.05},
+                                                    {0.3, -0.4}, {-0.4, -0.4}, {-0.1, -0.25}};
+  std::vector<Point> points;
+  for (int card = 0; card < 2; ++card) {
+    for (bool exchanged : {false, true}) {
+      for (auto [vd, vs] : drain_source) {
+        for (double vg : {0.0, 0.8}) {
+          Point point;
+          point.card = card;
+          point.instance = junction_instance(points.size() % 3 ? 130e-9 : 260e-9, 1 + points.size() % 2,
+                                             1 + (points.size() / 2) % 2);
+          if (exchanged) {
+            std::swap(point.instance.area_drain, point.instance.area_source);
+            std::swap(point.instance.perimeter_drain, point.instance.perimeter_source);
+          }
+          point.terminals = terminals_of(cards[card], vd, vg, vs);
+          points.push_back(point);
+        }
+      }
+    }
+  }
+
+  fs::path folder = fresh_folder("junctions");
+  write_spiceinit(folder, osdi);
+  write_text(folder / "junctions.cir", comparison_deck(cards, points));
+  ASSERT_EQ(run_in(folder, "ngspice -b junctions.cir", "ngspice.log"), 0) << read_text(folder / "ngspice.log");
+  auto printed = parse_print(read_text(folder / "op.txt"), "op.txt");
+  ASSERT_EQ(printed.size(), points.size() * printed_per_point);
+
+  int reverse = 0, below_knee = 0, past_knee = 0, pairs_of_devices = 0, p_type = 0;
+  double worst = 0;
+  std::string worst_name;
+  for (std::size_t index = 0; index < points.size(); ++index) {
+    const Point& point = points[index];
+    const Parameters& card = cards[point.card];
+    State state = evaluate(card, point.instance, point.terminals);
+    std::string k = std::to_string(index + 1);
+    double multiplier = point.instance.multiplier;
+    double expected[] = {state.id, state.qg, state.qd, state.qs, state.qb, state.qjd, state.qjs, state.cjd, state.cjs};
+    for (std::size_t column = 0; column < quantities.size(); ++column) {
+      std::string name = "@n" + k + "[" + quantities[column] + "]";
+      double value = multiplier * printed.at(name);
+      double floor = column == 0 ? 1e-21 : 1e-30;
+      double difference = std::fabs(value - expected[column]);
+      double scale = std::fmax(std::fabs(value), std::fabs(expected[column]));
+      EXPECT_LE(difference, 1e-9 * scale + floor)
+          << "m " << name << " ngspice " << value << " C++ " << expected[column];
+      if (column >= 5 && scale > 0 && difference / scale > worst) {
+        worst = difference / scale;
+        worst_name = name;
+      }
+    }
+
+    for (double terminal : {point.terminals.vd, point.terminals.vs}) {
+      double forward = -card.type * (terminal - point.terminals.vb);
+      if (forward < 0) ++reverse;
+      if (forward > 0 && forward < 0.5 * std::fmin(card.pb, card.pbsw)) ++below_knee;
+      if (forward > 0.5 * std::fmax(card.pb, card.pbsw)) ++past_knee;
+    }
+    if (multiplier == 2) ++pairs_of_devices;
+    if (card.type == -1) ++p_type;
+  }
+  std::printf("junctions: worst relative difference of qjd, qjs, cjd, cjs %.3g at %s; %d reverse, %d forward below "
+              "the knee, %d past it\n",
+              worst, worst_name.c_str(), reverse, below_knee, past_knee);
+  EXPECT_EQ(points.size(), 56u);
+  EXPECT_GE(reverse, 40);
+  EXPECT_GE(below_knee, 20);
+  EXPECT_GE(past_knee, 20);
+  EXPECT_EQ(pairs_of_devices, 28);
+  EXPECT_EQ(p_type, 28);
+}
+
+// AC DRAIN-BODY CAPACITANCE
+// With cox = cgso = cgdo = 0 and I_S of 1e-30 A only the drain junction is left between drain and body, so the
+// imaginary part of the body source's current over 2 pi f is cjd. The figure carries m, as the C++ cjd does.
+TEST(VerilogA, AcDrainBodyCapacitanceIsTheJunctionCapacitance) {
+  fs::path osdi = binary_dir / "eracm.osdi";
+  ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
+  const double frequency = 1e6;
+  std::vector<Parameters> cards = {n_width_card(), p_width_card()};
+  for (Parameters& card : cards) {
+    card.cox = 0;
+    card.cgso = 0;
+    card.cgdo = 0;
+    card.is = 1e-30;
+  }
+  struct Device {
+    int card;
+    double drain;  // normalised V_DB
+    double multiplier;
+  };
+  const Device devices[] = {{0, 0.5, 1}, {0, -0.4, 2}, {1, 0.7, 2}, {1, -0.2, 1}};
+
+  std::ostringstream deck;
+  deck << "eracm drain-body capacitance\n" << card_line("card0", cards[0]) << card_line("card1", cards[1]);
+  std::vector<Terminals> biases;
+  for (std::size_t index = 0; index < std::size(devices); ++index) {
+    const Device& device = devices[index];
+    const std::string k = std::to_string(index + 1);
+    const Terminals bias = terminals_of(cards[device.card], device.drain, 0.3, 0.1);
+    biases.push_back(bias);
+    deck << "N" << k << " d" << k << " g" << k << " s" << k << " b" << k << " card" << device.card
+         << " l=130n w=740n m=" << device.multiplier << " as=1.406e-13 ad=2.516e-13 ps=1.12e-6 pd=2.16e-6\n"
+         << "vd" << k << " d" << k << " 0 dc " << number(bias.vd) << " ac 1\n"
+         << "vg" << k << " g" << k << " 0 " << number(bias.vg) << "\n"
+         << "vs" << k << " s" << k << " 0 " << number(bias.vs) << "\n"
+         << "vb" << k << " b" << k << " 0 " << number(bias.vb) << "\n";
+  }
+  deck << ".options temp=25\n.control\nac lin 1 " << number(frequency) << " " << number(frequency)
+       << "\nset numdgt=15\nprint imag(i(vb1)) imag(i(vb2)) imag(i(vb3)) imag(i(vb4)) > ac.txt\n.endc\n.end\n";
+
+  fs::path folder = fresh_folder("drain_body");
+  write_spiceinit(folder, osdi);
+  write_text(folder / "drain_body.cir", deck.str());
+  ASSERT_EQ(run_in(folder, "ngspice -b drain_body.cir", "ngspice.log"), 0) << read_text(folder / "ngspice.log");
+  auto ac = parse_print(read_text(folder / "ac.txt"), "ac.txt");
+  ASSERT_EQ(ac.size(), std::size(devices));
+
+  for (std::size_t index = 0; index < std::size(devices); ++index) {
+    const Device& device = devices[index];
+    const Parameters& card = cards[device.card];
+    Instance instance{130e-9, 1, 740e-9, 1, device.multiplier};
+    const State bare = evaluate(card, instance, biases[index]);
+    instance.area_source = 1.406e-13;
+    instance.area_drain = 2.516e-13;
+    instance.perimeter_source = 1.12e-6;
+    instance.perimeter_drain = 2.16e-6;
+    const State state = evaluate(card, instance, biases[index]);
+    ASSERT_EQ(bare.qb, 0) << "device " << index + 1 << " keeps a channel charge";
+    const double measured = ac.at("imag(i(vb" + std::to_string(index + 1) + "))") / (2 * std::acos(-1.0) * frequency);
+    std::printf("type %+d, V_DB %+.1f V normalised, m %g: d-b capacitance from ngspice %.12g F, cjd %.12g F\n",
+                card.type, device.drain, device.multiplier, measured, state.cjd);
+    EXPECT_NEAR(measured / state.cjd, 1, 1e-6) << "device " << index + 1;
+  }
+}
+
+// Each deck holds a per-width card without w, or one value just past a range of the card, of the junction geometry
+// or of the multiplier, and ngspice must stop with the reason and the instance in its log. The last three decks sit
+// on the limits and must run.
 TEST(VerilogA, PerWidthCardWithoutWidthOrPastALimitStopsTheRun) {
   fs::path osdi = binary_dir / "eracm.osdi";
   ASSERT_TRUE(fs::exists(osdi)) << osdi << " is missing; build the osdi target";
@@ -469,6 +649,18 @@ TEST(VerilogA, PerWidthCardWithoutWidthOrPastALimitStopsTheRun) {
   small_ideality.ideality = 1e-3;
   small_ideality.vdibl = 0;
   small_ideality.gain = 0;
+  Parameters negative_cj = n_width_card(), unit_mj = n_width_card(), zero_mjsw = p_width_card();
+  Parameters zero_pb = n_width_card(), zero_pbsw = p_width_card();
+  negative_cj.cj = -1e-30;
+  unit_mj.mj = 1;
+  zero_mjsw.mjsw = 0;
+  zero_pb.pb = 0;
+  zero_pbsw.pbsw = 0;
+  Parameters junction_edges = n_width_card();
+  junction_edges.cjsw = 0;
+  junction_edges.mj = 1 - 1e-9;
+  junction_edges.mjsw = 1e-9;
+  junction_edges.pb = 1e-9;
   struct Case {
     std::string name;
     Parameters card;
@@ -486,8 +678,16 @@ TEST(VerilogA, PerWidthCardWithoutWidthOrPastALimitStopsTheRun) {
       {"ideality", zero_ideality, "l=130n w=740n", "Parameter ideality is out of bounds"},
       {"vdibl", negative_vdibl, "l=130n w=740n", "Parameter vdibl is out of bounds"},
       {"gain", negative_gain, "l=130n w=740n", "Parameter gain is out of bounds"},
+      {"cj", negative_cj, "l=130n w=740n", "Parameter cj is out of bounds"},
+      {"mj", unit_mj, "l=130n w=740n", "Parameter mj is out of bounds"},
+      {"mjsw", zero_mjsw, "l=130n w=740n", "Parameter mjsw is out of bounds"},
+      {"pb", zero_pb, "l=130n w=740n", "Parameter pb is out of bounds"},
+      {"pbsw", zero_pbsw, "l=130n w=740n", "Parameter pbsw is out of bounds"},
+      {"ad", n_width_card(), "l=130n w=740n ad=-1e-30", "Parameter ad is out of bounds"},
+      {"ps", p_width_card(), "l=130n w=740n ps=-1e-30", "Parameter ps is out of bounds"},
       {"limits", n_card(), "l=20n nfin=2 w=0 ng=1 m=1e-30", ""},
       {"new_limits", small_ideality, "l=130n w=740n", ""},
+      {"junction_limits", junction_edges, "l=130n w=740n as=0 ad=2.516e-13 ps=0 pd=2.16e-6", ""},
   };
   for (const Case& test : cases) {
     fs::path folder = fresh_folder("limit_" + test.name);

@@ -35,7 +35,7 @@ Each corner has its own sweeps, extraction, fit, cards, gm/I_D tables and Libert
 
 `sg13_lv_nmos` and `sg13_lv_pmos` are fitted at the kit's typical corner, `typ`: the `mos_tt` section of `cornerMOSlv.lib`, loaded with `psp103.osdi`, at the 1.2 V and 25 C of the header of `sg13g2_stdcell_typ_1p20V_25C.lib`. Each device is run inside the kit's subcircuit at one finger, with the length and the finger width (w/ng) that most of its instances in the standard cells' netlist `sg13g2_stdcell.spice` carry: 130 nm, and 740 nm (n-type) or 1120 nm (p-type). The cards are per width (`wref`, see `doc/model.md`), and the parameter files, extraction report and gm/I_D tables have the form of the ASAP7 ones, with `lv_n` and `lv_p` in place of the flavour and polarity. PSP 103 has no `didsdvs`, so the decks read g_ms as gm + gds + gmb and g_mg as gm through the subcircuit path `@n.x1.nsg13_lv_nmos[...]`, and the gate capacitances as PSP's intrinsic ones plus `cgsol` and `cgdol`.
 
-Each device has one card per length that the seven SG13G2 cells of the plan use. The card at the test device's length (130 nm) keeps the device's name, and `sg13_lv_nmos_l150` and `sg13_lv_pmos_l150` (files `lv_n_l150.param`, `lv_p_l150.param`) are fitted at one finger of 150 nm with the same finger widths, for the devices of `sg13g2_o21ai_1`. A device line's `l` picks its card, and a length with no card is an error that names the cell and the device line. On SG13G2 the fit reads the ideality m from the V_S sweeps and frees the saturating DIBL (`vdibl`) and the mobility rise with the charge (`gain`), which ASAP7 holds at 1, 0 and 0 (`doc/model.md`, Weak inversion and drive). The extraction report ends with the drain current of every device geometry of the seven cells (w, l, ng) in PSP and with its card, at V_G = V_D = 1.2 V, at V_G = 1.2 V with V_D = 0.6 V, and at V_G = 0.6 V with V_D = 1.2 V, and `signoff/sg13g2.toml` holds the worst of them to 5 percent (`eracm drive-playback`).
+Each device has one card per length that the seven SG13G2 cells of the plan use. The card at the test device's length (130 nm) keeps the device's name, and `sg13_lv_nmos_l150` and `sg13_lv_pmos_l150` (files `lv_n_l150.param`, `lv_p_l150.param`) are fitted at one finger of 150 nm with the same finger widths, for the devices of `sg13g2_o21ai_1`. A device line's `l` picks its card, and a length with no card is an error that names the cell and the device line. On SG13G2 the fit reads the ideality m from the V_S sweeps and frees the saturating DIBL (`vdibl`) and the mobility rise with the charge (`gain`), which ASAP7 holds at 1, 0 and 0 (`doc/model.md`, Weak inversion and drive). The extraction report ends with the drain current of every device geometry of the seven cells (w, l, ng) in PSP and with its card, at V_G = V_D = 1.2 V, at V_G = 1.2 V with V_D = 0.6 V, and at V_G = 0.6 V with V_D = 1.2 V, and `signoff/sg13g2.toml` holds the worst of them to 5 percent (`eracm drive-playback`). The SG13G2 cards also carry source and drain junction charges from the device lines' `as`, `ad`, `ps` and `pd`, fitted to PSP's junction capacitances (`doc/model.md`, Junctions), and the same bench holds the drain junction of every geometry to 5 percent, in its capacitance at 0 V and at the rail and its charge from 0 V to the rail. The ASAP7 cards have no junctions.
 
 The model is described in `doc/model.md`, and the review of the plan in `doc/design_review.rst`. Items of the plan that are not built, and figures that are not met, are listed in `signoff/pending`.
 
@@ -65,7 +65,7 @@ The commands that run ngspice take `--corner tt`, `ff` or `ss` (default `tt`), a
 | `build/release/eracm gmid R_n --if 3 --vds 0.4` | every column at that point of the TT table, interpolated in (ln i_f, V_DS), and V_G (`--corner ss` for another corner; `lv_n` or `lv_p` for SG13G2) |
 | `build/release/eracm gmid R_n --gm-id 20 --vds 0.4` | i_f, I_D per fin and V_G where the BSIM-CMG gm/I_D is 20 1/V |
 | `build/release/eracm gmid-tables --corner ff` | rewrites the six tables of a corner from its parameter files (the main job writes them after the fit); `--kit sg13g2` the two SG13G2 tables |
-| `build/release/eracm drive-playback --held "..."` | the sign-off bench at the corner of `SIGNOFF_CORNER`: the drain current of every device geometry of the seven SG13G2 cells at the three delay bias points, in PSP with the sign-off's model header and with the committed cards, printing `worst_pct` over the geometries held and every geometry's errors on the error stream |
+| `build/release/eracm drive-playback --held "..." --held-junctions "..."` | the sign-off bench at the corner of `SIGNOFF_CORNER`: the drain current of every device geometry of the seven SG13G2 cells at the three delay bias points, and its drain junction, in PSP with the sign-off's model header and with the committed cards, printing `worst_pct` and `junction_worst_pct` over the geometries that each list holds and every geometry's errors on the error stream |
 | `build/release/eracm gmid-playback` | the sign-off bench at the corner of `SIGNOFF_CORNER`: gm/I_D and I_D of each table of that corner against fresh operating points of the kit's model at fixed points off its grid, in 56ths of the rail; `--kit sg13g2` for the SG13G2 tables |
 
 gm/I_D is interpolated as it is, and I_D in its logarithm along i_f and as it is along V_DS, where it grows about in proportion at low V_DS. A point outside a table is an error, never an extrapolation. `signoff/eracm.toml` holds the playback of gm/I_D and of I_D to 2 percent on each card at every corner, and `signoff/sg13g2.toml` on the two SG13G2 devices. The bench fails on a corner it does not know, and when `SIGNOFF_VDD` or `SIGNOFF_TEMP` differ from the kit's header of that corner.

@@ -23,7 +23,20 @@ The current is
 
 where sign is +1 forward and −1 reverse. Exchanging source and drain flips the sign of I_D exactly.
 
-The charges are those of Table I with A = 1 + q_s' and B = 1 + q_d', where q_hi and q_lo_eff are put back on their own sides. Q_I, Q_S and Q_D = Q_I − Q_S are evaluated as polynomials in q_s' and q_d', which is the same function with the −1 and −1/2 of the table cancelled algebraically, so weak-inversion charges keep full precision. Q_D is the Q_S polynomial with the sides exchanged, so Q_S + Q_D = Q_I is checked rather than built in. The body charge is Q_B = −((n − 1)/n)·Q_I and the gate charge Q_G = −(Q_I + Q_B) = −Q_I/n. Overlap and fringe add cgso·s·(v_g − v_s) and cgdo·s·(v_g − v_d) to Q_G and take them from Q_S and Q_D. The Verilog-A module contributes I(d,s) = type·I_D and the terminal charges through ddt() on the branches (g,b), (d,b) and (s,b), so the four charges sum to zero.
+The charges are those of Table I with A = 1 + q_s' and B = 1 + q_d', where q_hi and q_lo_eff are put back on their own sides. Q_I, Q_S and Q_D = Q_I − Q_S are evaluated as polynomials in q_s' and q_d', which is the same function with the −1 and −1/2 of the table cancelled algebraically, so weak-inversion charges keep full precision. Q_D is the Q_S polynomial with the sides exchanged, so Q_S + Q_D = Q_I is checked rather than built in. The body charge is Q_B = −((n − 1)/n)·Q_I and the gate charge Q_G = −(Q_I + Q_B) = −Q_I/n. Overlap and fringe add cgso·s·(v_g − v_s) and cgdo·s·(v_g − v_d) to Q_G and take them from Q_S and Q_D. The source and drain junctions add their charges to Q_S and Q_D and take them from Q_B (Junctions below). The Verilog-A module contributes I(d,s) = type·I_D and the terminal charges through ddt() on the branches (g,b), (d,b) and (s,b), so the four charges sum to zero.
+
+### Junctions
+
+Each junction to the body has an area part, from the instance's `as` or `ad`, and a perimeter part, from `ps` or `pd`. Each part is the depletion capacitance of a graded junction at forward bias u = −v (v the type-normalised terminal voltage, so that reverse bias is v > 0):
+
+    C(u) = c0·(1 − u/pb)^(−mj)                                   for u < pb/2
+    C(u) = c0·(1 − (1 + mj)/2 + mj·u/pb) / (1/2)^(1 + mj)           for u ≥ pb/2
+
+with c0, mj, pb = `cj`, `mj`, `pb` for the area and `cjsw`, `mjsw`, `pbsw` for the perimeter. Above pb/2 the power law would diverge towards u = pb, so C continues as the straight line that meets its value and slope there. The charge Q(u) is the integral of C from 0 V in closed form, so it is 0 at zero bias. The drain junction is
+
+    Q_jd = −(ad·Q_area(−v_d) + pd·Q_perimeter(−v_d))
+
+on the drain, type-normalised, with the opposite charge on the body, and the source junction likewise with `as`, `ps` and v_s. The areas and perimeters are totals of all fingers, and the simulator's `m` scales them. The junctions carry no current and no temperature dependence, and the SG13G2 cards are fitted and used at 25 C only. With `cj` = `cjsw` = 0 they vanish, which is the case of every ASAP7 card, because the ASAP7 cells give no junction areas and BSIM-CMG runs their instances without junctions. In one AC run of `nmos_rvt` at nfin = 1 with the channel off, the body current of a 1 V drain excitation at 1 MHz gave 3.6e-29 F of drain-to-body capacitance, against 1.1e-17 F from drain to gate.
 
 ### Parameters
 
@@ -43,6 +56,12 @@ The charges are those of Table I with A = 1 + q_s' and B = 1 + q_d', where q_hi 
 | `lambda` | 1/V | channel-length modulation beyond vdsat | ≥ 0 |
 | `msat` | | order of the smooth saturation limit | ≥ 1 |
 | `cgso`, `cgdo` | F | gate-source and gate-drain overlap and fringe capacitance per fin, or per `wref` of width | |
+| `cj` | F/m² | area junction capacitance at zero bias | ≥ 0 |
+| `mj` | | area grading | inside (0, 1) |
+| `pb` | V | area built-in potential | > 0 |
+| `cjsw` | F/m | perimeter junction capacitance at zero bias | ≥ 0 |
+| `mjsw` | | perimeter grading | inside (0, 1) |
+| `pbsw` | V | perimeter built-in potential | > 0 |
 | `lref` | m | length at which `is` and `cox` hold | > 0 |
 | `wref` | m | width at which `is`, `cox`, `cgso` and `cgdo` hold, 0 for a per-fin card | ≥ 0 |
 
@@ -60,7 +79,10 @@ The ASAP7 cards are per fin, the cards of the SG13G2 planar devices are per widt
 | `ng` | `fingers` | | 1 | ≥ 1 | no equation |
 | `m` | `multiplier` | | 1 | > 0 | ngspice, and the C++ copy |
 
-The kit's netlists give instance lines such as `XN0 net1 A1 net2 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=… as=… pd=… ps=… m=1`. Here `w` is the total width of all fingers, so `ng` is accepted only so that such a line loads, and it enters no equation. The model declares no `ad`, `as`, `pd` or `ps`, and ngspice stops on an instance line that gives them (`unknown parameter (ad)`), so they must be dropped or taken up by a subcircuit before the line reaches the model.
+| `as`, `ad` | `area_source`, `area_drain` | m² | 0 | ≥ 0 | the junctions |
+| `ps`, `pd` | `perimeter_source`, `perimeter_drain` | m | 0 | ≥ 0 | the junctions |
+
+The kit's netlists give instance lines such as `XN0 net1 A1 net2 VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 ad=… as=… pd=… ps=… m=1`. Here `w` is the total width of all fingers, so `ng` is accepted only so that such a line loads, and it enters no equation. `ad`, `as`, `pd` and `ps` are the totals of all fingers, as the kit's subcircuit passes them to PSP 103.
 
 ngspice applies the instance multiplier `m` itself through OpenVAF's `$mfactor` (`show` on an instance lists `_mfactor` and `m`), so the Verilog-A does not multiply by `m`. The operating-point values are those of one device, while the current of a source at a terminal and the AC current of the charges carry `m`. The C++ copy multiplies the current, every charge and the capacitances by `multiplier`, so it gives the terminal figures. In `VerilogA.MultiplierScalesTheTerminalsAndNotTheOpValues` (per-width n-type test card, w = 740 nm, l = 130 nm, V_D = 0.5 V, V_G = 0.6 V, m = 2), ngspice gave `@n2[ids]` = 3.7115e-05 A and −i(vd2) = 7.4230e-05 A, and the C++ copy 7.4230e-05 A. ngspice itself accepts m = 0 and a negative `m`, so the Verilog-A stops the run with `$fatal` when `$mfactor` is not positive, as the C++ copy refuses it. ngspice prefixes the message with the instance name (`n1: eracm: the multiplier m = 0 is not positive`).
 
@@ -76,6 +98,8 @@ A per-width card without `w`, or with w = 0, is an error. The C++ copy throws a 
 | `ifwd`, `irev` | | forward and reverse levels from the source and drain voltages |
 | `vdsat` | V | saturation voltage, 0 for zeta = 0 |
 | `phit` | V | thermal voltage |
+| `qjd`, `qjs` | C | junction charges on the drain and source, part of `qd` and `qs` |
+| `cjd`, `cjs` | F | junction capacitances of the drain and source, the derivatives of `qjd` and `qjs` that the device stamps |
 
 They are read in ngspice as `@n1[ids]` and so on, after a `save` of the same names. The C++ `capacitances` gives cgg = ∂Q_G/∂V_G, cgs = −∂Q_G/∂V_S and cgd = −∂Q_G/∂V_D as BSIM-CMG does, by forward differentiation through the same code, with the derivative of q taken from the implicit relation dq/dx = q/(1 + q).
 
@@ -91,6 +115,7 @@ The following are ours and are not in the paper:
 - `theta`, mobility reduction through 1 + theta·(q_hi + q_lo_eff)/2, and `gain`, a rise of the current with the channel charge through 1 + gain·(q_hi + q_lo_eff)/2. Together they give a factor that goes from 1 in weak inversion towards gain/theta in strong inversion.
 - `lambda`, channel-length modulation through 1 + lambda·(vds − vdseff).
 - `cgso` and `cgdo`, overlap and fringe charge.
+- The source and drain junction charges from `as`, `ad`, `ps` and `pd`, with `cj`, `mj`, `pb`, `cjsw`, `mjsw` and `pbsw`. The paper treats the intrinsic device only.
 - The constant term of Table I's Q_B is left out. It is singular at n = 1, and with n held constant it depends on no terminal voltage, so it moves no current.
 - The length, fin and width scaling of I_S and C_ox, the solution of (6) by bracketed Halley steps, and the choice of the driving side from the voltages.
 - In the C++ copy alone, `weak_slope`, the candidate of the weak-inversion study that lost. It is the slope factor of V_P(V_G) far below threshold, blended into n above it by a softplus of width n·φ_t. It is no card parameter, the card writer never writes it, and at 0 it leaves V_P as above.
@@ -233,6 +258,35 @@ The figure has a second simulation in `DriveNgspice.OneBiasOfEachTypeAgainstAPla
 PSP's current per finger is the same with 2 and 4 fingers as with one, so the cards' per-width scaling carries the fingers exactly. The margin is smallest on the 640 nm n-type device of `sg13g2_xnor2_1`, 0.54 points at the gate at half, whose current per width in PSP is about 1 percent below that of the 740 nm test device, and on the 1120 nm p-type device with gate and drain at the rail, 0.88 points.
 
 The fit is still weak in deep weak inversion: the worst held-back errors, 18 and 33 percent, lie at V_G = 0.2 V on exchanged points with V_S below 0.05 V, where the current is below a microampere. The leakage of the cells will need the terms of its own release.
+
+### Junctions of the SG13G2 cards
+
+PSP 103 in the kit runs its JUNCAP2 junctions with `swjuncap` = 3, which takes each side's area from `as` or `ad`, an STI-edge perimeter of `ps` or `pd` less the gate width, and a gate-edge perimeter of the gate width, each with its own zero-bias capacitance, built-in voltage and grading. Our model has an area and a perimeter part (Junctions above), so the fit takes the gate-edge part up into the two. The fit reads PSP's own junction capacitances (`cjd`, `cjs`) on a device of the card's test size whose drain carries the `ad` and `pd` of the most frequent single-finger line of that size in the cells and whose source has the same area and twice the perimeter, so that the two sides tell the area and perimeter parts apart. Drain, gate and source sit at the rail and the body is swept from 0.3 V forward to 1.2 V reverse in 10 mV steps (`decks/junction_cv.sp`). The sweep runs on the body because PSP's `cjd` reports the source junction once V_DS is negative. With source, gate and body of the fit device at 0 V and the drain at 0.3 V forward, `cjd` read 3.6623e-16 F, the source's capacitance at 0 V, while the body sweep gives the drain 3.7924e-16 F there (`JunctionDeckNgspice.BodySweepSeesTheForwardRiseThatADrainSweepHides`). The six parameters are fitted by Levenberg-Marquardt on the relative capacitance error of both sides at every bias, from cj and cjsw solved at 0 V. The cards at 150 nm get the same values, since the junctions do not depend on the length.
+
+| Card | cj (F/m²) | mj | pb (V) | cjsw (F/m) | mjsw | pbsw (V) | Worst / median error | Charge error to the rail |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| `sg13_lv_nmos` | 1.012e-3 | 0.2945 | 0.5983 | 2.591e-11 | 0.2635 | 0.659 | 0.40 / 0.063 % | 0.017 % |
+| `sg13_lv_pmos` | 8.71e-4 | 0.3434 | 0.5903 | 3.286e-11 | 0.2955 | 1.52 | 0.74 / 0.074 % | 0.037 % |
+
+The worst points lie at 0.3 V forward on the source side, where the straight-line continuation above pb/2 meets PSP's forward capacitance least well. No parameter is at a limit of its range.
+
+The same bench as the drive (`eracm drive-playback`, and `eracm fit --kit sg13g2` for the table at the end of the extraction report) runs the drain junction of every device geometry with the `ad` and `pd` of its device lines, in PSP and through the compiled model with its card, and compares the capacitance at 0 V and at the rail and the charge from 0 V to the rail. The charge at 0 V is 0 in both models by definition. The spec row `junction_worst` of `signoff/sg13g2.toml` holds the worst to the specification's 5 percent over the geometries that `--held-junctions` names, under the rule of the drive row: a geometry that missed would stand in `signoff/pending` with its error and cells, and a held geometry never leaves the row. All nine are held. From the fit of this change:
+
+| Geometry | ad (µm²), pd (µm) | C(0 V) | C(1.2 V) | Q(0 to 1.2 V) |
+| --- | --- | ---: | ---: | ---: |
+| lv_n_w640_l130_ng1 | 0.2176, 1.96 | +0.06 % | +0.14 % | −0.02 % |
+| lv_n_w740_l130_ng1 | 0.2516, 2.16 | +0.07 % | +0.15 % | −0.02 % |
+| lv_n_w2960_l130_ng4 | 0.5624, 4.48 | −0.84 % | −0.79 % | −1.00 % |
+| lv_n_w740_l150_ng1 | 0.2516, 2.16 | +0.07 % | +0.15 % | −0.02 % |
+| lv_p_w840_l130_ng1 | 0.2856, 2.36 | +0.01 % | +0.17 % | −0.05 % |
+| lv_p_w1120_l130_ng1 | 0.3808, 2.92 | +0.01 % | +0.22 % | −0.04 % |
+| lv_p_w1680_l130_ng2 | 0.3192, 2.44 | +0.89 % | +2.88 % | +1.76 % |
+| lv_p_w4480_l130_ng4 | 0.8512, 6 | +0.91 % | +3.02 % | +1.83 % |
+| lv_p_w1120_l150_ng1 | 0.3808, 2.92 | +0.01 % | +0.22 % | −0.04 % |
+
+The devices with several fingers miss most, because their gate width is large against their STI edge (2.96 µm of gate edge against 1.52 µm of STI edge on `lv_n_w2960_l130_ng4`), and the gate-edge part, which the fit spreads over area and perimeter at the single-finger ratio, grades differently from both. A drain junction takes 0.27 to 0.93 fF at 0 V, against about 1.4 fF of gate-drain capacitance at V_G = 0 on the 2.96 µm device.
+
+The figure has a second simulation in `DriveJunctionNgspice.OneDeviceLineAgainstAHandCalculationAndPsp`, on the line `XN1` of `sg13g2_buf_4` (w = 2.96 µm, ng = 4, ad = 0.5624 µm², pd = 4.48 µm) at 1.2 V reverse. The hand calculation from the committed card gives C = 4.9999e-16 F and Q = 6.8564e-16 C, and the compiled model's `cjd` and `qjd` equal them to 1e-6. An AC analysis at 1 MHz with the device off, reading the body current, gives 5.0397e-16 F in PSP (its own `cjd` is 5.0398e-16 F) and 4.9999e-16 F with the card, −0.79 percent. The planted fault `junction_perimeter_dropped` compiles the model without the perimeter part, and one run of its patch gave −17.6 to −19.4 percent on the n-type and −20.3 to −27.6 percent on the p-type drain junctions.
 
 ## Scale of I_S in the fit
 

@@ -33,6 +33,22 @@ Every device is run inside the kit's subcircuit at one finger, with the length a
 | I_S of the extraction on the model | 6.416e-07 | 7.092e-07 | 6.055e-07 | 5.367e-07 |
 | Outer iterations / fit steps | 1 / 41 | 1 / 56 | 1 / 17 | 1 / 69 |
 
+## Junctions
+
+The source and drain junction capacitances are PSP 103's own (its cjs and cjd), read on a device of the card's test size with drain, gate and source at the rail and the body swept from 0.3 V forward to 1.2 V reverse in 10 mV steps. The drain carries the ad and pd of the most frequent single-finger line of that size in the cells, and the source the same area and twice the perimeter, so that the two sides tell the area and perimeter parts apart. cj, mj, pb, cjsw, mjsw and pbsw are fitted on the relative capacitance error of both sides at every bias. The charge error is that of the charge taken from 0 V to the rail.
+
+| Figure | sg13_lv_nmos | sg13_lv_pmos | sg13_lv_nmos_l150 | sg13_lv_pmos_l150 |
+| --- | --- | --- | --- | --- |
+| Drain ad (m^2), pd (m) | 2.516e-13, 2.16e-06 | 3.808e-13, 2.92e-06 | 2.516e-13, 2.16e-06 | 3.808e-13, 2.92e-06 |
+| Source as (m^2), ps (m) | 2.516e-13, 4.32e-06 | 3.808e-13, 5.84e-06 | 2.516e-13, 4.32e-06 | 3.808e-13, 5.84e-06 |
+| cj (F/m^2), mj, pb (V) | 0.001012, 0.2945, 0.5983 | 0.000871, 0.3434, 0.5903 | 0.001012, 0.2945, 0.5983 | 0.000871, 0.3434, 0.5903 |
+| cjsw (F/m), mjsw, pbsw (V) | 2.591e-11, 0.2635, 0.659 | 3.286e-11, 0.2955, 1.52 | 2.591e-11, 0.2635, 0.659 | 3.286e-11, 0.2955, 1.52 |
+| Capacitance error, worst / median | 0.4 % / 0.063 % | 0.74 % / 0.074 % | 0.4 % / 0.063 % | 0.74 % / 0.074 % |
+| Worst capacitance point | source at 0.3 V forward | source at 0.3 V forward | source at 0.3 V forward | source at 0.3 V forward |
+| Charge error from 0 V to the rail, worst | 0.017 % (drain) | 0.037 % (drain) | 0.017 % (drain) | 0.037 % (drain) |
+| Parameters at a range limit | none | none | none | none |
+| Fit steps | 27 | 15 | 27 | 15 |
+
 ## Runs
 
 | Card | Deck | Cache key |
@@ -40,15 +56,19 @@ Every device is run inside the kit's subcircuit at one finger, with the length a
 | sg13_lv_nmos | sweep_vs_sg13_lv_nmos | 6a76c339667253f5d30a19b699af1c322fb0925774ca46b3980ffd8d74160f01 |
 | sg13_lv_nmos | grid_iv_sg13_lv_nmos | 51d66f19382e4217049f6d80169bb6a7bdf44b043df44a0445eb1276f6c4399a |
 | sg13_lv_nmos | grid_cv_sg13_lv_nmos | c6c78f74a7a1c5b4cd93ef9400e166ee4ba4de25d7bf32b4db52688e1e455887 |
+| sg13_lv_nmos | junction_cv_sg13_lv_nmos | ca2c94d92e75158516ebec39d60b75205ddbe6a05442a84f28cb1b816f510cc1 |
 | sg13_lv_pmos | sweep_vs_sg13_lv_pmos | 9309cf88b381ed54697c218465c036c99b29a7759d54bb6de3b39cf4ce4a6cab |
 | sg13_lv_pmos | grid_iv_sg13_lv_pmos | 4bae3ad6d1c670dab8c727d994af8c81bbd06de2011912052567aa8639ac4be5 |
 | sg13_lv_pmos | grid_cv_sg13_lv_pmos | 9b7ee61a84b16a556911126f62bfcd24c16655c9177417adb5042b136a6fb213 |
+| sg13_lv_pmos | junction_cv_sg13_lv_pmos | e41adcc1affdf07cda331d8e52c97b5a057eecca797ec302cd1b669adf8ae7c7 |
 | sg13_lv_nmos_l150 | sweep_vs_sg13_lv_nmos_l150 | 72c49549e8454f0cdeea4b6037ca7eb0a853278325fb622f4821d2b020ee49a4 |
 | sg13_lv_nmos_l150 | grid_iv_sg13_lv_nmos_l150 | 95be5b3e161d527293513bb5eac5ab7ec196e4a46a03a7ca545b5a28c0ba0202 |
 | sg13_lv_nmos_l150 | grid_cv_sg13_lv_nmos_l150 | 47a60d4367bc3e7acd67bea08a058ceab5b0a3371450c87821d660c8a1dc8177 |
+| sg13_lv_nmos_l150 | junction_cv_sg13_lv_nmos_l150 | c6131857ccfbae7fd732c73068d6877b0db8c957d17790499b1c0373541a7c47 |
 | sg13_lv_pmos_l150 | sweep_vs_sg13_lv_pmos_l150 | 97515207dbafa1252d78b2ee882664076e0a48e5dcef7bed1fd3f5e5c4a19921 |
 | sg13_lv_pmos_l150 | grid_iv_sg13_lv_pmos_l150 | 04a36c32d637bd1bb2d9f378c3c4bf7ae29d7a0a7aa0c60bb4f72acdcc516ce4 |
 | sg13_lv_pmos_l150 | grid_cv_sg13_lv_pmos_l150 | 879750cc7d7746f8e8061d1aec4b4e410b3251d9bcdde465f6f3823327265435 |
+| sg13_lv_pmos_l150 | junction_cv_sg13_lv_pmos_l150 | 06b5bf0c57084032261e82ed620a5c661f5754f7672d728a8e940541db22a02e |
 
 ## Drive at the delay bias points
 
@@ -65,3 +85,19 @@ Every device geometry (name: device, total width w in nm, length l in nm, finger
 | lv_p_w1680_l130_ng2 | sg13_lv_pmos | sg13g2_buf_4 | 356.3 uA, +3.75 % | 292.2 uA, -1.34 % | 27.64 uA, +2.44 % | 3.75 % |
 | lv_p_w4480_l130_ng4 | sg13_lv_pmos | sg13g2_buf_4 | 946.9 uA, +4.12 % | 774.2 uA, -0.69 % | 75.47 uA, +0.04 % | 4.12 % |
 | lv_p_w1120_l150_ng1 | sg13_lv_pmos_l150 | sg13g2_o21ai_1 | 193.6 uA, +3.83 % | 161.9 uA, -0.86 % | 15.11 uA, +1.21 % | 3.83 % |
+
+## Drain junctions of the cells' geometries
+
+The drain junction of every device geometry, with the ad and pd of its device lines, run as the fit runs its junctions (drain, gate and source at the rail, the body swept) in PSP 103 and with its eracm card through the compiled model. Each entry is the kit model's capacitance at 0 V and at the rail, and the charge from 0 V to the rail, with the card's error against it. The junction row of signoff/sg13g2.toml holds them to 5 percent.
+
+| Geometry | Card | ad (um^2), pd (um) | C(0 V) | C(1.2 V) | Q(0 to 1.2 V) | Worst |
+| --- | --- | --- | ---: | ---: | ---: | ---: |
+| lv_n_w640_l130_ng1 | sg13_lv_nmos | 0.2176, 1.96 | 0.2709 fF, +0.06 % | 0.1976 fF, +0.14 % | 0.2714 fC, -0.02 % | 0.14 % |
+| lv_n_w740_l130_ng1 | sg13_lv_nmos | 0.2516, 2.16 | 0.3104 fF, +0.07 % | 0.2264 fF, +0.15 % | 0.3109 fC, -0.02 % | 0.15 % |
+| lv_n_w2960_l130_ng4 | sg13_lv_nmos | 0.5624, 4.48 | 0.6911 fF, -0.84 % | 0.504 fF, -0.79 % | 0.6926 fC, -1.00 % | 1.00 % |
+| lv_n_w740_l150_ng1 | sg13_lv_nmos_l150 | 0.2516, 2.16 | 0.3104 fF, +0.07 % | 0.2264 fF, +0.15 % | 0.3109 fC, -0.02 % | 0.15 % |
+| lv_p_w840_l130_ng1 | sg13_lv_pmos | 0.2856, 2.36 | 0.3263 fF, +0.01 % | 0.2348 fF, +0.17 % | 0.3247 fC, -0.05 % | 0.17 % |
+| lv_p_w1120_l130_ng1 | sg13_lv_pmos | 0.3808, 2.92 | 0.4276 fF, +0.01 % | 0.3067 fF, +0.22 % | 0.4247 fC, -0.04 % | 0.22 % |
+| lv_p_w1680_l130_ng2 | sg13_lv_pmos | 0.3192, 2.44 | 0.3551 fF, +0.89 % | 0.2502 fF, +2.88 % | 0.3495 fC, +1.76 % | 2.88 % |
+| lv_p_w4480_l130_ng4 | sg13_lv_pmos | 0.8512, 6 | 0.9301 fF, +0.91 % | 0.6528 fF, +3.02 % | 0.9134 fC, +1.83 % | 3.02 % |
+| lv_p_w1120_l150_ng1 | sg13_lv_pmos_l150 | 0.3808, 2.92 | 0.4276 fF, +0.01 % | 0.3067 fF, +0.22 % | 0.4247 fC, -0.04 % | 0.22 % |
