@@ -803,10 +803,12 @@ int main(int count, char** values) {
                                                                "junction, against the kit's model");
   drive_playback->add_option("--models", drive_models, "its sg13g2/<corner> folder holds the card library")
       ->capture_default_str();
-  drive_playback->add_option("--held", drive_held, "the geometries that worst_pct covers, in one quoted list");
+  drive_playback->add_option("--held", drive_held, "the geometries that worst_pct covers, in one quoted list")
+      ->required();
   std::string drive_held_junctions;
   drive_playback->add_option("--held-junctions", drive_held_junctions,
-                             "the geometries that junction_worst_pct covers, in one quoted list");
+                             "the geometries that junction_worst_pct covers, in one quoted list")
+      ->required();
   commands["drive-playback"] = drive_playback;
 
   LibraryInputs library_inputs;

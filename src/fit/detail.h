@@ -2,6 +2,7 @@
 
 #include <Eigen/Dense>
 #include <functional>
+#include <unsupported/Eigen/LevenbergMarquardt>
 #include <string>
 #include <vector>
 
@@ -10,6 +11,26 @@
 namespace eracm::fit {
 
 double median(std::vector<double> values);
+
+// Levenberg-Marquardt from u for at most `limit` steps, which returns the steps taken. A stop on improper input or at
+// the functor's request is an error that begins with `what`.
+template <typename Functor>
+int minimise(Functor& functor, Eigen::VectorXd& u, int limit, const std::string& what) {
+  Eigen::LevenbergMarquardt<Functor> solver(functor);
+  solver.setMaxfev(1000000);  // the step count is the limit
+  auto status = solver.minimizeInit(u);
+  int steps = 0;
+  while (steps < limit) {
+    status = solver.minimizeOneStep(u);
+    ++steps;
+    if (status != Eigen::LevenbergMarquardtSpace::Running) break;
+  }
+  if (status == Eigen::LevenbergMarquardtSpace::ImproperInputParameters ||
+      status == Eigen::LevenbergMarquardtSpace::UserAsked) {
+    throw FitError(what + " stopped with status " + std::to_string(static_cast<int>(status)));
+  }
+  return steps;
+}
 
 // The Jacobian of a functor's residuals by central differences of each coordinate.
 template <typename Functor>
@@ -36,6 +57,7 @@ struct Range {
 double value_of(const Range& range, double coordinate);
 double share_of(const Range& range, double value);  // 0 at the low end, 1 at the high end
 double coordinate_of(const Range& range, double value);
+bool at_range_limit(const Range& range, double value);  // within 1 percent of an end of the range
 
 // V_P = (V_G - V_T0)/n by least squares over the points, and the largest distance of a point from it.
 struct PinchLine {

@@ -4,7 +4,6 @@
 #include <thread>
 #include <cmath>
 #include <iterator>
-#include <unsupported/Eigen/LevenbergMarquardt>
 
 #include "deck/deck.h"
 #include "fit/detail.h"
@@ -182,20 +181,7 @@ int fit_parameters(model::Parameters& parameters, const Measurement& measurement
   }
   if (scale) u[static_cast<Eigen::Index>(ranges.size())] = coordinate_of(scale_range(), 1.0);
 
-  Eigen::LevenbergMarquardt<Residuals> solver(residuals);
-  solver.setMaxfev(1000000);  // the step count below is the limit
-  auto status = solver.minimizeInit(u);
-  int steps = 0;
-  while (steps < options.fit_iterations) {
-    status = solver.minimizeOneStep(u);
-    ++steps;
-    if (status != Eigen::LevenbergMarquardtSpace::Running) break;
-  }
-  if (status == Eigen::LevenbergMarquardtSpace::ImproperInputParameters ||
-      status == Eigen::LevenbergMarquardtSpace::UserAsked) {
-    throw FitError("card " + measurement.card + ": Levenberg-Marquardt stopped with status " +
-                   std::to_string(static_cast<int>(status)));
-  }
+  const int steps = minimise(residuals, u, options.fit_iterations, "card " + measurement.card + ": Levenberg-Marquardt");
   try {
     parameters = residuals.parameters_of(u);
   } catch (const FitError& error) {
@@ -265,6 +251,11 @@ double value_of(const Range& range, double u) {
 double share_of(const Range& range, double value) {
   return range.logarithmic ? (std::log(value) - std::log(range.low)) / (std::log(range.high) - std::log(range.low))
                            : (value - range.low) / (range.high - range.low);
+}
+
+bool at_range_limit(const Range& range, double value) {
+  const double share = share_of(range, value);
+  return share < 0.01 || share > 0.99;
 }
 
 double coordinate_of(const Range& range, double value) {
@@ -514,12 +505,10 @@ Result fit_measurement(const Measurement& measurement, const Options& options) {
 
   result.parameters = parameters;
   for (const auto& range : free_parameters(options.fit_msat, corner.kit, weak_term)) {
-    const double share = share_of(range, model::get(parameters, range.name));
-    if (share < 0.01 || share > 0.99) result.at_limit.push_back(range.name);
+    if (at_range_limit(range, model::get(parameters, range.name))) result.at_limit.push_back(range.name);
   }
-  if (options.release_scale) {
-    const double share = share_of(scale_range(), result.is_scale);
-    if (share < 0.01 || share > 0.99) result.at_limit.push_back(scale_range().name);
+  if (options.release_scale && at_range_limit(scale_range(), result.is_scale)) {
+    result.at_limit.push_back(scale_range().name);
   }
   result.fit_points = iv_errors(parameters, measurement, false);
   result.held_back = iv_errors(parameters, measurement, true);

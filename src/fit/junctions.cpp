@@ -1,6 +1,5 @@
 #include <algorithm>
 #include <cmath>
-#include <unsupported/Eigen/LevenbergMarquardt>
 
 #include "deck/deck.h"
 #include "fit/detail.h"
@@ -128,26 +127,13 @@ JunctionFit fit_junctions(model::Parameters& parameters, const junction::Device&
   for (std::size_t index = 0; index < ranges.size(); ++index) {
     u[static_cast<Eigen::Index>(index)] = coordinate_of(ranges[index], model::get(start, ranges[index].name));
   }
-  Eigen::LevenbergMarquardt<JunctionResiduals> solver(residuals);
-  solver.setMaxfev(1000000);  // the step count below is the limit
-  auto status = solver.minimizeInit(u);
-  int steps = 0;
-  while (steps < junction_iterations) {
-    status = solver.minimizeOneStep(u);
-    ++steps;
-    if (status != Eigen::LevenbergMarquardtSpace::Running) break;
-  }
-  if (status == Eigen::LevenbergMarquardtSpace::ImproperInputParameters ||
-      status == Eigen::LevenbergMarquardtSpace::UserAsked) {
-    throw FitError("card " + card + ": the junction fit stopped with status " + std::to_string(static_cast<int>(status)));
-  }
+  const int steps = minimise(residuals, u, junction_iterations, "card " + card + ": the junction fit");
 
   parameters = residuals.parameters_of(u);
   auto result = junction_errors(parameters, device, measured, nom_voltage);
   result.steps = steps;
   for (const auto& range : ranges) {
-    const double share = share_of(range, model::get(parameters, range.name));
-    if (share < 0.01 || share > 0.99) result.at_limit.push_back(range.name);
+    if (at_range_limit(range, model::get(parameters, range.name))) result.at_limit.push_back(range.name);
   }
   return result;
 }
