@@ -61,13 +61,13 @@ left-out-%: build
 # Every definition of pin capacitance on the timed paths of the designs at TT, from the main job's cell decks. It
 # fails when the study chooses another definition than the one the Liberty files carry.
 study: build
-	@$(call timed,$(ERACM) capacitance-study -j $(JOBS) --cells "$(CELLS_tt)" --report reports/pin_capacitance.md,pin capacitance study)
+	@$(call timed,$(ERACM) capacitance-study -j $(JOBS) --cells "$(CELLS_tt)" --designs "$(DESIGNS)" --report reports/pin_capacitance.md,pin capacitance study)
 
 # MAPPING AND TIMED PATHS
 # The flavour libraries are built from the committed files, so a clean checkout maps and times the designs. eracm
 # paths fails when a flavour's worst path over the gated designs misses 10 percent, and names the others that miss.
 # The sign-off's bench times the gated designs that its command names and holds each flavour's worst path to 10 percent.
-DESIGNS := adder4 c17 mux4
+DESIGNS := adder4 c17 mux4 fo4
 LIBRARIES := $(ERACM) flavour-libraries
 MAP := $(ERACM) map --designs "$(DESIGNS)"
 

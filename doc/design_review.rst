@@ -343,21 +343,21 @@ B2 of its AOI22 held at either rail. Rows 1 and 2 are findings 14 and 15 of the 
        DC, so the figure would come out near the whole-swing charge.
      - wrong result
      - Both charges come from the Table I charges along a transient of the cell at 20 ps into its smallest index
-       load, in every side state of the pin. INVx1_R pin A gives 0.4504 fF up to the threshold (rising) and
+       load, in every side state of the pin. INVx1_R pin A gives 0.4506 fF up to the threshold (rising) and
        0.6133 fF over the whole swing.
-     - ``PinCapacitance.InverterWholeSwingAgainstTheModelAtTheRails``, and ``make pin-check`` in ``make test``: 48
-       figures of OAI21xp5_R within 2 percent of the charge drawn in a second simulation, worst +1.09 percent.
+     - ``PinCapacitance.InverterWholeSwingAgainstTheModelAtTheRails``, and ``make pin-check`` in ``make test``: 96
+       figures of OAI21xp5_R within 2 percent of the charge drawn in a second simulation, worst +1.094 percent.
    * - 2
      - c17 and the multiplexer missing 10 percent could leave the paths gate, or hide a miss of the designs it holds.
      - breaks a requirement
-     - ``eracm paths`` fails when a gated design misses and only names the others. With definition B the
-       multiplexer meets 10 percent in every flavour and joins the gate. c17 stays out, and each of its paths that
-       misses stands in ``signoff/pending`` with its error.
+     - ``eracm paths`` fails when a gated design misses on a path that is not a listed miss, and only names the
+       others. The multiplexer is in the gate less its sel[0] paths that stand in ``signoff/pending`` with their
+       errors. c17 stays out, and each of its paths that misses stands there with its error.
      - ``PathsBench.CommittedBenchGatesTheAdderAndTheMux``,
-       ``PathsComparison.GatedPathsLeaveOutTheDesignsThatTheGateDoesNotHold`` and the ``paths`` bench of the
-       sign-off.
+       ``PathsComparison.GatedPathsLeaveOutTheDesignsThatTheGateDoesNotHold``,
+       ``PathsListed.GateLeavesOutExactlyTheListedPathAndEdge`` and the ``paths`` bench of the sign-off.
    * - 3
-     - c17 n3_n22 misses with every definition (+10.34, +12.33 and +14.00 percent with B, falling input). N3
+     - c17 n3_n22 misses with every definition (+16.66 to +19.03 percent with H, falling input). N3
        reaches AOI22xp5 on A1 and, through NAND2xp5, on B2, so B2 switches with A1. OpenSTA times the A1 arc of the
        slower side state B2 = 1; ngspice gives 35.43 ps with B2 held at the supply, 31.43 ps held at ground and
        31.33 ps on the path (R).
@@ -366,12 +366,12 @@ B2 of its AOI22 held at either rail. Rows 1 and 2 are findings 14 and 15 of the 
      - ``PathsC17.B2SwitchesWithA1OnN3N22`` and the four ``eracm-tests:paths:c17/n3_n22`` rows.
    * - 4
      - The sign-off compares pin capacitance with its own charge over the whole swing, within a factor of 1.35.
-       Definition B is 0.4504 against 0.6145 fF on INVx1_R pin A and lies past the factor on BUFx4 in R and L too,
-       so the arcs check failed on three items.
+       The charge up to the threshold is 0.4506 fF on INVx1_R pin A against 0.6133 fF over the whole swing, and lay
+       past the factor there and on BUFx4 in R and L.
      - blocks the sign-off
-     - ``[models] differs`` names the definition, and the sign-off prints that it did not compare capacitance.
-       The second simulation stands in for the comparison on one cell.
-     - ``make pin-check`` and the ``[[fault]]`` ``gate_drain_charge_dropped``.
+     - The Liberty files carry the charge over the whole swing in the median side state, which is within the
+       factor on every pin, and the configuration has no ``[models] differs``.
+     - The sign-off's arcs check, ``make pin-check`` and the ``[[fault]]`` ``gate_drain_charge_dropped``.
    * - 5
      - The sign-off runs a command fault's command on a clean copy without its build, so a command on
        ``build/fault/eracm`` failed there and the fault was refused.
@@ -384,18 +384,21 @@ B2 of its AOI22 held at either rail. Rows 1 and 2 are findings 14 and 15 of the 
      - NAND3xp33 pin B with A = C = 0: both stack nodes float at both levels of B, so there is no rail that they
        last connected to.
      - degrades
-     - They take the operating point that leakage gives. The state is never the worst of the pin in any flavour,
-       so definition B does not depend on it.
+     - They take the operating point that leakage gives. With definition H the state is one of the middle two of
+       pin B on NAND3xp33_R at TT, so the Liberty value of the pin rests on that operating point.
      - ``Floating.StackNodeTakesTheRailOfTheOtherLevel`` on a test cell with the same stack.
    * - 7
-     - With definition B the adder's carry chain turns optimistic in R (cin_cout, rising input, −8.04 percent against
-       +1.49 percent with definition A), within 2 percent of the bound.
-     - degrades
-     - None: B is the rule's choice and meets the bound. The margin is written down in ``doc/model.md``.
-     - The ``paths`` bench and ``reports/pin_capacitance.md``.
+     - The charge up to the threshold made the adder's carry chain optimistic in R (cin_cout_b at SS, falling input,
+       −11.23 percent) and a fanout-of-four chain of INVx1 −12.25 to −22.49 percent at every corner.
+     - breaks a requirement
+     - Definition H, the charge over the whole swing in the median side state: the adder is within +7.05 percent
+       and the chain within 2.59 percent at every corner, and no path is optimistic by more than 3.91 percent.
+     - The ``paths`` bench, which gates ``fo4`` and times ``cin_cout_b``, and ``reports/pin_capacitance.md`` at
+       every corner.
 
-The study maps every design to the same netlist with each definition, so the three sets of paths differ only in the
-pin capacitance. Every Liberty file was written again by the main job with definition B.
+The study maps every design onto each definition's libraries of TT, and Yosys gives the same netlists with each, so
+the sets of paths differ only in the pin capacitance. Every Liberty file was written again by the main job with
+definition H.
 
 Seventh review
 --------------
@@ -783,3 +786,25 @@ Rows 2 to 6 are cases found on the way.
      - degrades
      - The message names the list.
      - ``DriveBench.UnsetVariablesMissingHeaderAndUnknownGeometriesFail``.
+
+Twelfth review
+--------------
+
+The pin capacitance was worked through again at every corner with the fanout-of-four chain and a second carry vector
+of the adder (row 7 of the sixth review gives the finding and its fix), and the multiplexer's sel[0] paths with each
+level of the other pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - mux4 sel[0], other pair 10 or 01: OAI21 A2 switches with B, up to +14.19 percent.
+     - misses the 10 percent
+     - None in the library; listed misses, out of the gate.
+     - ``PathsListed`` tests, ``signoff/pending``.

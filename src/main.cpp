@@ -8,6 +8,7 @@
 #include <iostream>
 #include <map>
 #include <sstream>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -374,7 +375,7 @@ int flavour_libraries(const LibraryInputs& inputs, const std::string& line) {
 
 // MAPPING
 // The designs that the paths time, each with a reference function and a path list.
-const std::string mapped_designs = "adder4 c17 mux4";
+const std::string mapped_designs = "adder4 c17 mux4 fo4";
 
 struct MapInputs {
   fs::path sources = "tests/cases/designs";  // <top>.v
@@ -403,9 +404,10 @@ int map_designs(const MapInputs& inputs) {
 
     for (const auto& top : words(inputs.designs)) {
       try {
-        paths::reference(top);  // a top without a reference function stops before Yosys runs
-        const auto mapped =
-            paths::run_yosys(inputs.script, inputs.sources / (top + ".v"), top, library, inputs.output / word);
+        const auto& function = paths::reference(top);  // a top without a reference function stops before Yosys runs
+        const auto mapped = paths::run_yosys(inputs.script, inputs.sources / (top + ".v"), top, library,
+                                             inputs.output / word,
+                                             function.netlist ? paths::kit_cell_pairs(cells, library.string()) : "");
         const auto design = paths::read_design(mapped.json, top);
         paths::check_mapping(design, cells, library.string());
         const int vectors = paths::check_function(design, cells);
@@ -441,6 +443,7 @@ struct PathsOptions {
   bool misses = false;
   fs::path report;
   fs::path configuration = "signoff/eracm.toml";
+  fs::path pending = "signoff/pending";
 };
 
 int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std::string& line) {
@@ -480,8 +483,10 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
   int failures = 0;
   // Outside the bench the exit status follows the gated designs among those timed.
   std::vector<std::string> gated, held_here;
+  std::set<std::string> listed;
   try {
     gated = options.bench ? inputs.designs : paths::read_bench_designs(options.configuration);
+    listed = paths::read_pending_path_keys(options.pending);
   } catch (const std::exception& error) {
     std::cerr << "eracm paths: " << error.what() << "\n";
     return 1;
@@ -495,7 +500,7 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
     for (const auto& word : words(options.flavours)) {
       try {
         results.push_back(paths::time_flavour(inputs, paths, kit::parse_flavour(word)));
-        paths::print_figures(results.back(), std::cout);
+        paths::print_figures(results.back(), std::cout, listed);
         for (const auto& design : results.back().designs) {
           const auto& worst = paths::worst_sta(design.timed);
           std::cerr << "eracm paths: " << corner << " " << word << " " << design.top << " worst " << worst.path
@@ -508,12 +513,17 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
           std::cerr << "eracm paths: " << corner << " " << word << " " << design.top << " misses the bound of "
                     << paths::figure(100 * paths::path_bound) << " percent, and the gate does not hold it\n";
         }
+        for (const auto& message : paths::stale_listed_paths(results.back(), listed)) {
+          std::cerr << "eracm paths: " << message << "\n";
+          ++failures;
+        }
         if (held_here.empty()) continue;
-        const auto held = paths::gated_paths(results.back(), held_here);
+        const auto held = paths::gated_paths(results.back(), held_here, listed);
         const auto& worst = paths::worst_sta(held);
         if (!paths::within_bound(worst.sta_error())) {
           std::cerr << "eracm paths: " << corner << " " << word << " misses the bound of "
-                    << paths::figure(100 * paths::path_bound) << " percent on the gated designs, worst " << worst.design << " " << worst.path << "\n";
+                    << paths::figure(100 * paths::path_bound) << " percent on the gated designs less the listed misses, worst "
+                    << worst.design << " " << worst.path << "\n";
           ++failures;
         }
       } catch (const std::exception& error) {
@@ -525,7 +535,7 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
   if (options.misses) std::cout << paths::miss_rows(results, line);
   if (!report.empty() && !results.empty()) {
     try {
-      liberty::write_text(report, paths::report_text(results, gated, line));
+      liberty::write_text(report, paths::report_text(results, gated, line, listed));
       std::cerr << "eracm paths: report " << report.string() << "\n";
     } catch (const std::exception& error) {
       std::cerr << "eracm paths: " << error.what() << "\n";
@@ -540,6 +550,7 @@ int time_paths(paths::PathsInputs inputs, const PathsOptions& options, const std
 // the study chooses is not the one that the Liberty files carry.
 struct StudyOptions {
   std::string cells;
+  std::string corners = "tt ff ss";
   std::string designs = mapped_designs;
   std::string flavours = "R L SL";
   fs::path report = "reports/pin_capacitance.md";
@@ -547,6 +558,7 @@ struct StudyOptions {
 
 int study_capacitance(paths::StudyInputs inputs, const StudyOptions& options, const std::string& line) {
   inputs.cells = words(options.cells);
+  inputs.corners = words(options.corners);
   inputs.paths.designs = words(options.designs);
   inputs.flavours.clear();
   for (const auto& word : words(options.flavours)) inputs.flavours.push_back(kit::parse_flavour(word));
@@ -855,6 +867,9 @@ int main(int count, char** values) {
   timed->add_option("--configuration", path_options.configuration,
                     "sign-off configuration whose bench paths names the gated designs, for the report")
       ->capture_default_str();
+  timed->add_option("--pending", path_options.pending,
+                    "pending list whose rows eracm-tests:paths:... are listed misses, left out of the gate")
+      ->capture_default_str();
   timed->add_flag("--bench", path_options.bench, "run as the sign-off's bench, in SIGNOFF_DIR with SIGNOFF_HEADER");
   timed->add_flag("--misses", path_options.misses,
                   "print each path and input edge beyond the bound as a row of the pending list");
@@ -869,13 +884,16 @@ int main(int count, char** values) {
   study->add_option("-j,--jobs", study_inputs.paths.jobs, "workers, each running one ngspice at a time (default: every core)")
       ->check(CLI::NonNegativeNumber);
   study->add_option("--cells", study_options.cells, "cells by full name, in one quoted list")->required();
+  study->add_option("--corners", study_options.corners, "corners, in one quoted list with tt among them")
+      ->capture_default_str();
   study->add_option("--designs", study_options.designs, "top modules, in one quoted list")->capture_default_str();
   study->add_option("--flavours", study_options.flavours, "flavours, in one quoted list")->capture_default_str();
   study->add_option("--build", study_inputs.cell_runs, "run folders and cache of the cell decks")->capture_default_str();
   study->add_option("--study", study_inputs.folder, "folder of each definition's libraries and netlists")
       ->capture_default_str();
   study->add_option("--runs", study_inputs.paths.runs, "run folders and cache of the path decks")->capture_default_str();
-  study->add_option("--models", study_inputs.paths.models, "its tt folder holds eracm_tt.lib")->capture_default_str();
+  study->add_option("--models", study_inputs.paths.models, "its folder of each corner holds the corner's card library")
+      ->capture_default_str();
   study->add_option("--osdi", study_inputs.paths.osdi, "compiled Verilog-A model")->capture_default_str();
   study->add_option("--report", study_options.report, "Markdown report to write")->capture_default_str();
   commands["capacitance-study"] = study;

@@ -1,13 +1,26 @@
-# Yosys maps the design onto one flavour library: DESIGN, TOP, LIBERTY and OUTPUT come from the environment.
+# Yosys maps the design onto one flavour library: DESIGN, TOP, LIBERTY, OUTPUT and CELLS come from the environment.
+# CELLS is empty for a design that Yosys synthesises. A design that is a netlist of kit cells is taken as it stands,
+# with no synthesis, and CELLS pairs the kit cell's name without its flavour with the library's cell
+# ("INVx1 INVx1_ASAP7_75t_R ...").
 
-# READ
-yosys read_verilog -sv $::env(DESIGN)
-yosys hierarchy -check -top $::env(TOP)
+if {$::env(CELLS) ne ""} {
+  # NETLIST OF KIT CELLS
+  yosys read_liberty -lib $::env(LIBERTY)
+  yosys read_verilog -sv $::env(DESIGN)
+  foreach {kind cell} $::env(CELLS) {
+    yosys chtype -map $kind $cell
+  }
+  yosys hierarchy -check -top $::env(TOP)
+} else {
+  # READ
+  yosys read_verilog -sv $::env(DESIGN)
+  yosys hierarchy -check -top $::env(TOP)
 
-# SYNTHESIS AND MAPPING
-yosys synth -top $::env(TOP) -flatten
-yosys abc -liberty $::env(LIBERTY)
-yosys opt_clean -purge
+  # SYNTHESIS AND MAPPING
+  yosys synth -top $::env(TOP) -flatten
+  yosys abc -liberty $::env(LIBERTY)
+  yosys opt_clean -purge
+}
 
 # NETLIST AND STATISTICS
 yosys tee -o $::env(OUTPUT)/$::env(TOP)_stat.txt stat -liberty $::env(LIBERTY)

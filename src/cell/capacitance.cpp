@@ -53,10 +53,14 @@ std::vector<std::string> probed_nets(const Setup& setup, const PinNet& net) {
 }
 
 // TIMING
+// The instants at which the ramp of the pin crosses the input threshold and the two slew thresholds, these in the
+// order in which the pin crosses them.
 struct Timing {
   Transient transient;
-  std::size_t load = 0;       // into the grid's loads
-  double threshold_time = 0;  // s
+  std::size_t load = 0;        // into the grid's loads
+  double threshold_time = 0;   // s
+  double first_slew_time = 0;  // s
+  double last_slew_time = 0;   // s
 };
 
 Timing timing(const Setup& setup, const Arc& state, Edge input_edge) {
@@ -71,10 +75,22 @@ Timing timing(const Setup& setup, const Arc& state, Edge input_edge) {
     throw CellError(setup.cell + ": the kit's input threshold is not inside the swing");
   }
 
+  const double lower = rising ? header.slew_lower_rise : header.slew_lower_fall;
+  const double upper = rising ? header.slew_upper_rise : header.slew_upper_fall;
+  if (!(lower > 0 && lower < percent && percent < upper && upper < 100)) {
+    throw CellError(setup.cell + ": the kit's slew thresholds do not lie inside the swing on either side of its input "
+                    "threshold");
+  }
+
   Timing result;
   result.transient = transient_settings(setup, state, input_edge, capacitance_slew);
-  const double share = rising ? percent / 100 : 1 - percent / 100;
-  result.threshold_time = result.transient.start + result.transient.ramp * share;
+  const auto instant = [&](double level) {
+    const double share = rising ? level / 100 : 1 - level / 100;
+    return result.transient.start + result.transient.ramp * share;
+  };
+  result.threshold_time = instant(percent);
+  result.first_slew_time = instant(rising ? lower : upper);
+  result.last_slew_time = instant(rising ? upper : lower);
   return result;
 }
 
@@ -254,6 +270,8 @@ std::string pin_deck_text(const Setup& setup, const Arc& state, Edge input_edge,
 
   if (measurement == Measurement::source) {
     values["threshold_time"] = number(settings.threshold_time);
+    values["first_time"] = number(settings.first_slew_time);
+    values["last_time"] = number(settings.last_slew_time);
     return deck::expand_file("pin_source.sp", values);
   }
 
@@ -264,6 +282,8 @@ std::string pin_deck_text(const Setup& setup, const Arc& state, Edge input_edge,
     probes += deck::expand_file("pin_probe.sp", {{"k", std::to_string(k)},
                                                  {"node", deck_node(setup, nets[k])},
                                                  {"threshold_time", number(settings.threshold_time)},
+                                                 {"first_time", number(settings.first_slew_time)},
+                                                 {"last_time", number(settings.last_slew_time)},
                                                  {"redirect", k == 0 ? ">" : ">>"}});
   }
   if (!probes.empty() && probes.back() == '\n') probes.pop_back();
@@ -296,11 +316,13 @@ std::vector<PinDeck> plan_pin_decks(const Setup& setup, const ModelFiles& files,
       deck.job.inputs = inputs;
       deck.job.outputs = {"measures.txt"};
       if (measurement == Measurement::source) {
-        deck.expected = {"drawn_threshold", "drawn_final", "pin_start",    "pin_threshold",
-                         "pin_final",       "output_start", "output_final"};
+        deck.expected = {"drawn_first", "drawn_threshold", "drawn_last",   "drawn_final",  "pin_start",
+                         "pin_first",   "pin_threshold",   "pin_last",     "pin_final",    "output_start",
+                         "output_final"};
       } else {
         for (std::size_t k = 0; k < nets; ++k)
-          for (const char* kind : {"start_", "threshold_", "final_"}) deck.expected.push_back(kind + std::to_string(k));
+          for (const char* kind : {"start_", "first_", "threshold_", "last_", "final_"})
+            deck.expected.push_back(kind + std::to_string(k));
       }
       decks.push_back(std::move(deck));
     }
@@ -337,36 +359,47 @@ std::vector<StateCapacitance> assemble_states(const Setup& setup, const Cards& c
     const bool rising = deck.input_edge == Edge::rise;
     const int start_vector = state.vector(rising ? 0 : 1);
     const int end_vector = state.vector(rising ? 1 : 0);
-    double pin_start = 0, pin_threshold = 0, pin_final = 0, output_start = 0, output_final = 0;
-    double charge_threshold = 0, charge_final = 0;
+    double pin_start = 0, pin_first = 0, pin_threshold = 0, pin_last = 0, pin_final = 0;
+    double output_start = 0, output_final = 0;
+    double charge_first = 0, charge_threshold = 0, charge_last = 0, charge_final = 0;
 
     if (deck.measurement == Measurement::source) {
       pin_start = measures.at("pin_start");
+      pin_first = measures.at("pin_first");
       pin_threshold = measures.at("pin_threshold");
+      pin_last = measures.at("pin_last");
       pin_final = measures.at("pin_final");
       output_start = measures.at("output_start");
       output_final = measures.at("output_final");
+      charge_first = -measures.at("drawn_first");
       charge_threshold = -measures.at("drawn_threshold");
+      charge_last = -measures.at("drawn_last");
       charge_final = -measures.at("drawn_final");
     } else {
       const PinNet net = pin_net(setup, state.pin_name);
       const std::vector<std::string> nets = probed_nets(setup, net);
-      Volts start, threshold, final;
+      Volts start, first, threshold, last, final;
       for (std::size_t k = 0; k < nets.size(); ++k) {
         const std::string index = std::to_string(k);
         start[nets[k]] = measures.at("start_" + index);
+        first[nets[k]] = measures.at("first_" + index);
         threshold[nets[k]] = measures.at("threshold_" + index);
+        last[nets[k]] = measures.at("last_" + index);
         final[nets[k]] = measures.at("final_" + index);
       }
       pin_start = start.at(net.pin);
+      pin_first = first.at(net.pin);
       pin_threshold = threshold.at(net.pin);
+      pin_last = last.at(net.pin);
       pin_final = final.at(net.pin);
       for (const auto& [name, value] : start)
         if (same(name, setup.function.output)) output_start = value;
       for (const auto& [name, value] : final)
         if (same(name, setup.function.output)) output_final = value;
       const double charge_start = pin_charge(net, cards, start, celsius);
+      charge_first = pin_charge(net, cards, first, celsius) - charge_start;
       charge_threshold = pin_charge(net, cards, threshold, celsius) - charge_start;
+      charge_last = pin_charge(net, cards, last, celsius) - charge_start;
       charge_final = pin_charge(net, cards, final, celsius) - charge_start;
     }
 
@@ -385,8 +418,12 @@ std::vector<StateCapacitance> assemble_states(const Setup& setup, const Cards& c
     // CHARGE OVER VOLTAGE
     const double unit = header.farads_per_load_unit;
     const double threshold_capacitance = charge_threshold / (pin_threshold - pin_start) / unit;
+    const double last_capacitance = charge_last / (pin_last - pin_start) / unit;
+    const double between_capacitance = (charge_last - charge_first) / (pin_last - pin_first) / unit;
     const double whole_capacitance = charge_final / (pin_final - pin_start) / unit;
     for (const auto& [value, what] : {std::make_pair(threshold_capacitance, "up to the threshold"),
+                                      std::make_pair(last_capacitance, "up to the last slew threshold"),
+                                      std::make_pair(between_capacitance, "between the slew thresholds"),
                                       std::make_pair(whole_capacitance, "over the whole swing")}) {
       if (!std::isfinite(value) || !(value > 0)) {
         throw CellError(place + ": the " + measurement_name(deck.measurement) + " capacitance " + what + " is " +
@@ -398,6 +435,8 @@ std::vector<StateCapacitance> assemble_states(const Setup& setup, const Cards& c
     int& seen = rising ? rise_seen[deck.state] : fall_seen[deck.state];
     if (++seen > 1) throw CellError(place + ": two decks");
     (rising ? figure.rise_threshold : figure.fall_threshold) = threshold_capacitance;
+    (rising ? figure.rise_last : figure.fall_last) = last_capacitance;
+    (rising ? figure.rise_between : figure.fall_between) = between_capacitance;
     (rising ? figure.rise_whole : figure.fall_whole) = whole_capacitance;
   }
 
@@ -411,7 +450,9 @@ std::vector<StateCapacitance> assemble_states(const Setup& setup, const Cards& c
 // DEFINITIONS
 const std::vector<Definition>& definitions() {
   static const std::vector<Definition> all = {Definition::whole_worst, Definition::threshold_worst,
-                                              Definition::threshold_median};
+                                              Definition::threshold_median, Definition::last_slew_worst,
+                                              Definition::between_slew_worst, Definition::half_way,
+                                              Definition::seven_tenths,       Definition::whole_median};
   return all;
 }
 
@@ -420,6 +461,11 @@ std::string definition_name(Definition definition) {
     case Definition::whole_worst: return "A";
     case Definition::threshold_worst: return "B";
     case Definition::threshold_median: return "C";
+    case Definition::last_slew_worst: return "D";
+    case Definition::between_slew_worst: return "E";
+    case Definition::half_way: return "F";
+    case Definition::seven_tenths: return "G";
+    case Definition::whole_median: return "H";
   }
   throw CellError("unknown definition of pin capacitance");
 }
@@ -431,6 +477,13 @@ std::string definition_about(Definition definition) {
       return "charge up to the input threshold over the threshold voltage, worst side state";
     case Definition::threshold_median:
       return "charge up to the input threshold over the threshold voltage, median side state";
+    case Definition::last_slew_worst:
+      return "charge up to the last slew threshold that the pin crosses over the voltage to it, worst side state";
+    case Definition::between_slew_worst:
+      return "charge between the slew thresholds over the voltage between them, worst side state";
+    case Definition::half_way: return "B moved towards A by half their difference";
+    case Definition::seven_tenths: return "B moved towards A by seven tenths of their difference";
+    case Definition::whole_median: return "charge over the whole swing, median side state";
   }
   throw CellError("unknown definition of pin capacitance");
 }
@@ -450,16 +503,44 @@ double median(std::vector<double> values) {
 std::map<std::string, PinCapacitance> pin_capacitances(const Function& function,
                                                        const std::vector<StateCapacitance>& states,
                                                        Definition definition) {
-  const bool whole = definition == Definition::whole_worst;
-  const auto pick = definition == Definition::threshold_median ? median : worst;
+  if (definition == Definition::half_way || definition == Definition::seven_tenths) {
+    const double share = definition == Definition::half_way ? 0.5 : 0.7;
+    const auto whole = pin_capacitances(function, states, Definition::whole_worst);
+    auto result = pin_capacitances(function, states, Definition::threshold_worst);
+    for (auto& [pin, value] : result) {
+      value.rise += share * (whole.at(pin).rise - value.rise);
+      value.fall += share * (whole.at(pin).fall - value.fall);
+    }
+    return result;
+  }
+  const auto rise_figure = [definition](const StateCapacitance& figure) {
+    switch (definition) {
+      case Definition::whole_worst:
+      case Definition::whole_median: return figure.rise_whole;
+      case Definition::last_slew_worst: return figure.rise_last;
+      case Definition::between_slew_worst: return figure.rise_between;
+      default: return figure.rise_threshold;
+    }
+  };
+  const auto fall_figure = [definition](const StateCapacitance& figure) {
+    switch (definition) {
+      case Definition::whole_worst:
+      case Definition::whole_median: return figure.fall_whole;
+      case Definition::last_slew_worst: return figure.fall_last;
+      case Definition::between_slew_worst: return figure.fall_between;
+      default: return figure.fall_threshold;
+    }
+  };
+  const auto pick =
+      definition == Definition::threshold_median || definition == Definition::whole_median ? median : worst;
   std::map<std::string, PinCapacitance> result;
   for (int pin = 0; pin < function.inputs_count(); ++pin) {
     const std::string& name = function.inputs[static_cast<std::size_t>(pin)];
     std::vector<double> rise, fall;
     for (const StateCapacitance& figure : states) {
       if (figure.state.pin != pin) continue;
-      rise.push_back(whole ? figure.rise_whole : figure.rise_threshold);
-      fall.push_back(whole ? figure.fall_whole : figure.fall_threshold);
+      rise.push_back(rise_figure(figure));
+      fall.push_back(fall_figure(figure));
     }
     if (rise.empty()) throw CellError(function.cell + ": pin " + name + " has no side state");
     for (double value : rise)
@@ -490,8 +571,12 @@ std::vector<Difference> compare_states(const std::vector<StateCapacitance>& comp
     };
     add(Edge::rise, "whole", figure.rise_whole, other->rise_whole);
     add(Edge::rise, "threshold", figure.rise_threshold, other->rise_threshold);
+    add(Edge::rise, "last", figure.rise_last, other->rise_last);
+    add(Edge::rise, "between", figure.rise_between, other->rise_between);
     add(Edge::fall, "whole", figure.fall_whole, other->fall_whole);
     add(Edge::fall, "threshold", figure.fall_threshold, other->fall_threshold);
+    add(Edge::fall, "last", figure.fall_last, other->fall_last);
+    add(Edge::fall, "between", figure.fall_between, other->fall_between);
   }
   return differences;
 }

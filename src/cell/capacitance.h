@@ -46,8 +46,9 @@ Cards cell_cards(const Setup& setup, const ModelFiles& files);
 
 // TRANSIENTS
 // The pin ramps at one index slew of the kit's grid into the cell's smallest index load, with the other inputs
-// held. charges decks read the voltage of every net of the pin at the start, at the input threshold and at the
-// end; source decks integrate the current of the pin's source to the same instants.
+// held. charges decks read the voltage of every net of the pin at the start, at the first slew threshold that the
+// pin crosses, at the input threshold, at the last slew threshold and at the end; source decks integrate the current
+// of the pin's source to the same instants.
 constexpr double capacitance_slew = 20;  // ps, the input transition of the timed paths
 enum class Measurement { charges, source };
 
@@ -77,10 +78,21 @@ std::vector<StateCapacitance> assemble_states(const Setup& setup, const Cards& c
 
 // DEFINITIONS
 // A: whole swing, worst side state. B: up to the input threshold, worst side state. C: up to the input threshold,
-// median side state (the mean of the middle two of an even count).
-enum class Definition { whole_worst, threshold_worst, threshold_median };
+// median side state (the mean of the middle two of an even count). D: up to the last slew threshold that the pin
+// crosses, worst side state. E: between the two slew thresholds, worst side state. F and G: B moved towards A by
+// half and by seven tenths of their difference, on each pin and edge. H: whole swing, median side state.
+enum class Definition {
+  whole_worst,
+  threshold_worst,
+  threshold_median,
+  last_slew_worst,
+  between_slew_worst,
+  half_way,
+  seven_tenths,
+  whole_median
+};
 const std::vector<Definition>& definitions();
-std::string definition_name(Definition definition);   // "A", "B", "C"
+std::string definition_name(Definition definition);   // "A" to "H"
 std::string definition_about(Definition definition);  // in words
 
 // The rise and fall capacitance of every input. A pin without a state or a figure that is not finite throws.
@@ -89,7 +101,7 @@ std::map<std::string, PinCapacitance> pin_capacitances(const Function& function,
                                                        Definition definition);
 
 // The definition that the Liberty files carry.
-constexpr Definition liberty_definition = Definition::threshold_worst;
+constexpr Definition liberty_definition = Definition::whole_median;
 
 // SECOND SIMULATION
 // The Table I figures of every state against the charge drawn from the pin's source.
@@ -99,7 +111,7 @@ struct Difference {
   std::string pin;
   std::string state;  // the label of the side state
   Edge input_edge = Edge::rise;
-  std::string charge;  // whole or threshold
+  std::string charge;  // whole, threshold, last or between
   double computed = 0;  // fF
   double drawn = 0;     // fF
   double error() const { return computed / drawn - 1; }

@@ -35,12 +35,12 @@ struct PinCapacitance {
   double value() const { return rise > fall ? rise : fall; }
 };
 
-// Charge over voltage of one side state of a pin, fF, by the edge of the input: over the whole swing and up to the
-// input threshold.
+// Charge over voltage of one side state of a pin, fF, by the edge of the input: over the whole swing, up to the input
+// threshold, up to the last slew threshold that the pin crosses, and between the slew thresholds.
 struct StateCapacitance {
   Arc state;
-  double rise_whole = 0, rise_threshold = 0;
-  double fall_whole = 0, fall_threshold = 0;
+  double rise_whole = 0, rise_threshold = 0, rise_last = 0, rise_between = 0;
+  double fall_whole = 0, fall_threshold = 0, fall_last = 0, fall_between = 0;
 };
 
 struct Counts {

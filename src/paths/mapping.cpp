@@ -110,6 +110,8 @@ std::map<std::string, int> mux4(const std::map<std::string, int>& inputs) {
   return {{"y", inputs.at(bus_bit("d", word_of(inputs, "sel", 2)))}};
 }
 
+std::map<std::string, int> fo4(const std::map<std::string, int>& inputs) { return {{"y", 1 - inputs.at("a")}}; }
+
 // The levels as a path list writes them: each input port, most significant bit first.
 std::string vector_text(const Design& design, const std::map<std::string, int>& levels) {
   std::string text;
@@ -140,6 +142,7 @@ const Reference& reference(const std::string& top) {
         adder4}},
       {"c17", {{"N1", "N2", "N3", "N6", "N7"}, {"N22", "N23"}, c17}},
       {"mux4", {{"d[0]", "d[1]", "d[2]", "d[3]", "sel[0]", "sel[1]"}, {"y"}, mux4}},
+      {"fo4", {{"a"}, {"y"}, fo4, true}},
   };
   const auto found = references.find(top);
   if (found == references.end()) throw PathsError("design " + top + " has no reference function");
@@ -194,6 +197,26 @@ int check_function(const Design& design, const std::map<std::string, LibraryCell
   return static_cast<int>(vectors);
 }
 
+// KIT CELLS
+std::string kit_cell_pairs(const std::map<std::string, LibraryCell>& cells, const std::string& library) {
+  static const std::string ending = "_ASAP7_75t_";
+  std::map<std::string, std::string> kinds;
+  for (const auto& [name, cell] : cells) {
+    const auto at = name.find(ending);
+    if (at == std::string::npos || at == 0) {
+      throw PathsError("library " + library + ": cell " + name + " has no kit ending " + ending + "<flavour>");
+    }
+    const std::string kind = name.substr(0, at);
+    if (!kinds.emplace(kind, name).second) {
+      throw PathsError("library " + library + " holds two cells of kind " + kind + ": " + kinds.at(kind) + " and " +
+                       name);
+    }
+  }
+  std::string pairs;
+  for (const auto& [kind, name] : kinds) pairs += (pairs.empty() ? "" : " ") + kind + " " + name;
+  return pairs;
+}
+
 // YOSYS
 std::vector<std::string> log_warnings(const std::string& log) {
   std::vector<std::string> warnings;
@@ -223,7 +246,8 @@ double chip_area(const std::string& statistics, const std::string& source) {
 }
 
 Mapped run_yosys(const std::filesystem::path& script, const std::filesystem::path& design, const std::string& top,
-                 const std::filesystem::path& library, const std::filesystem::path& folder) {
+                 const std::filesystem::path& library, const std::filesystem::path& folder,
+                 const std::string& kit_cells) {
   namespace fs = std::filesystem;
   for (const auto& file : {script, design, library}) {
     if (!fs::is_regular_file(file)) throw PathsError(file.string() + ": missing, so Yosys cannot map");
@@ -236,11 +260,12 @@ Mapped run_yosys(const std::filesystem::path& script, const std::filesystem::pat
   mapped.log = folder / (top + "_yosys.log");
   for (const auto& file : {mapped.netlist, mapped.json, mapped.statistics}) fs::remove(file);
 
-  const int status = run::run_tool({"yosys", "-c", fs::absolute(script).string()}, folder, mapped.log,
-                                   {{"DESIGN", fs::absolute(design).string()},
-                                    {"TOP", top},
-                                    {"LIBERTY", fs::absolute(library).string()},
-                                    {"OUTPUT", fs::absolute(folder).string()}});
+  const std::map<std::string, std::string> settings = {{"DESIGN", fs::absolute(design).string()},
+                                                 {"TOP", top},
+                                                 {"LIBERTY", fs::absolute(library).string()},
+                                                 {"OUTPUT", fs::absolute(folder).string()},
+                                                 {"CELLS", kit_cells}};
+  const int status = run::run_tool({"yosys", "-c", fs::absolute(script).string()}, folder, mapped.log, settings);
   const std::string log = read_whole(mapped.log, "the Yosys log");
   if (status != 0) {
     throw PathsError("yosys stopped with status " + std::to_string(status) + " mapping " + design.string() +

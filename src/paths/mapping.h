@@ -26,10 +26,12 @@ void check_mapping(const Design& design, const std::map<std::string, LibraryCell
 // REFERENCE FUNCTIONS
 // The outputs of a design by its own definition, keyed by the top: adder4 ({cout, s} = a + b + cin), c17 (the six
 // NAND2 of ISCAS-85) and mux4 (y = d[sel]). Bits are named as Design::bits names them.
+// fo4 (y = !a through seven inverters) is a netlist of kit cells that is taken as it stands (netlist true).
 struct Reference {
   std::vector<std::string> inputs;
   std::vector<std::string> outputs;
   std::map<std::string, int> (*evaluate)(const std::map<std::string, int>& inputs);
+  bool netlist = false;
 };
 const Reference& reference(const std::string& top);  // a top without one throws
 
@@ -40,9 +42,16 @@ std::map<std::string, int> reference_outputs(const std::string& top, const std::
 // from the reference's throw, as does the first output that differs, naming the vector. Returns the count of vectors.
 int check_function(const Design& design, const std::map<std::string, LibraryCell>& cells);
 
+// KIT CELLS
+// A netlist of kit cells names each by its kind, the kit's name without the flavour ending ("INVx1"). The pairs of
+// kind and library cell, "INVx1 INVx1_ASAP7_75t_R ...", for the map script's CELLS. A cell without the kit's ending
+// or two cells of one kind throw.
+std::string kit_cell_pairs(const std::map<std::string, LibraryCell>& cells, const std::string& library);
+
 // YOSYS
-// Runs `yosys -c script` in folder with DESIGN, TOP, LIBERTY and OUTPUT set, which must write TOP.v, TOP.json and
-// TOP_stat.txt there, so that the designs of one flavour share its folder. A non-zero exit, a missing file or a
+// Runs `yosys -c script` in folder with DESIGN, TOP, LIBERTY and OUTPUT set, and CELLS where the top's reference is
+// a netlist of kit cells, which must write TOP.v, TOP.json and TOP_stat.txt there, so that the designs of one flavour
+// share its folder. A non-zero exit, a missing file or a
 // warning in the log throws. ABC's note that a network is combinational is the one warning taken as normal: the
 // design has no flip-flop.
 struct Mapped {
@@ -53,7 +62,8 @@ struct Mapped {
   double area = 0;                   // um2, from stat -liberty
 };
 Mapped run_yosys(const std::filesystem::path& script, const std::filesystem::path& design, const std::string& top,
-                 const std::filesystem::path& library, const std::filesystem::path& folder);
+                 const std::filesystem::path& library, const std::filesystem::path& folder,
+                 const std::string& kit_cells = "");
 std::vector<std::string> log_warnings(const std::string& log);  // the lines that count as warnings
 double chip_area(const std::string& statistics, const std::string& source);
 

@@ -70,6 +70,12 @@ bool on_axis(double value, const std::vector<double>& axis) {
   return std::any_of(axis.begin(), axis.end(), [&](double point) { return std::fabs(point - value) <= 1e-9 * value; });
 }
 
+std::string signed_percent(double error) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%+.2f %%", 100 * error);
+  return buffer;
+}
+
 }  // namespace
 
 // PATH LIST
@@ -539,16 +545,85 @@ std::vector<TimedPath> listed_paths(const FlavourPaths& result) {
   return timed;
 }
 
-std::vector<TimedPath> gated_paths(const FlavourPaths& result, const std::vector<std::string>& gated) {
+// LISTED MISSES
+std::set<std::string> pending_path_keys(const std::string& pending, const std::string& source) {
+  static const std::string prefix = "eracm-tests:paths:";
+  std::set<std::string> keys;
+  std::istringstream lines(pending);
+  std::string line;
+  std::size_t number_of_line = 0;
+  while (std::getline(lines, line)) {
+    ++number_of_line;
+    if (line.rfind(prefix, 0) != 0) continue;
+    const std::string where = source + ":" + std::to_string(number_of_line);
+    const std::string key = split(line).front().substr(prefix.size());
+    if (key.find('/') == std::string::npos) continue;  // a test case of the paths tests, named alone
+    std::vector<std::string> parts;
+    std::istringstream stream(key);
+    std::string part;
+    while (std::getline(stream, part, '/')) parts.push_back(part);
+    if (parts.size() != 5 || key.back() == '/') {
+      throw PathsError(where + ": \"" + key + "\" is not <top>/<path>/<input edge>/<flavour>/<corner>");
+    }
+    for (const auto& text : parts) {
+      if (text.empty()) throw PathsError(where + ": \"" + key + "\" has an empty part");
+    }
+    parse_edge(parts[2], where);
+    try {
+      kit::parse_flavour(parts[3]);
+      kit::corner_name(parts[4]);
+    } catch (const std::exception& error) {
+      throw PathsError(where + ": " + error.what());
+    }
+    if (!keys.insert(key).second) throw PathsError(where + ": " + key + " is listed twice");
+  }
+  return keys;
+}
+
+std::set<std::string> read_pending_path_keys(const fs::path& pending) {
+  return pending_path_keys(read_whole(pending, "the pending list"), pending.string());
+}
+
+std::string path_key(const TimedPath& entry, const FlavourPaths& result) {
+  return entry.design + "/" + entry.path + "/" + cell::edge_name(entry.input_edge) + "/" +
+         kit::suffix(result.flavour) + "/" + result.corner;
+}
+
+std::vector<TimedPath> gated_paths(const FlavourPaths& result, const std::vector<std::string>& gated,
+                                   const std::set<std::string>& listed) {
   if (gated.empty()) throw PathsError("no design is gated");
   std::vector<TimedPath> timed;
   for (const auto& top : gated) {
     const auto found = std::find_if(result.designs.begin(), result.designs.end(),
                                     [&](const DesignPaths& design) { return design.top == top; });
     if (found == result.designs.end()) throw PathsError("the gated design " + top + " was not timed");
-    timed.insert(timed.end(), found->timed.begin(), found->timed.end());
+    for (const auto& entry : found->timed) {
+      if (!listed.count(path_key(entry, result))) timed.push_back(entry);
+    }
   }
+  if (timed.empty()) throw PathsError("every path of the gated designs is a listed miss");
   return timed;
+}
+
+std::vector<std::string> stale_listed_paths(const FlavourPaths& result, const std::set<std::string>& listed) {
+  std::vector<std::string> stale;
+  const std::string ending = "/" + kit::suffix(result.flavour) + "/" + result.corner;
+  for (const auto& key : listed) {
+    if (key.size() <= ending.size() || key.compare(key.size() - ending.size(), ending.size(), ending) != 0) continue;
+    const std::string top = key.substr(0, key.find('/'));
+    const auto design = std::find_if(result.designs.begin(), result.designs.end(),
+                                     [&](const DesignPaths& entry) { return entry.top == top; });
+    if (design == result.designs.end()) continue;
+    const auto entry = std::find_if(design->timed.begin(), design->timed.end(),
+                                    [&](const TimedPath& timed) { return path_key(timed, result) == key; });
+    if (entry == design->timed.end()) {
+      stale.push_back("the listed miss " + key + " names no timed path");
+    } else if (within_bound(entry->sta_error())) {
+      stale.push_back("the listed miss " + key + " meets the bound (" + signed_percent(entry->sta_error()) +
+                      "), so its row must go");
+    }
+  }
+  return stale;
 }
 
 PreparedFlavour prepare_flavour(const PathsInputs& inputs, const kit::Paths& paths, kit::Flavour flavour) {
@@ -698,12 +773,6 @@ std::string figure(double value) {
 
 namespace {
 
-std::string signed_percent(double error) {
-  char buffer[32];
-  std::snprintf(buffer, sizeof buffer, "%+.2f %%", 100 * error);
-  return buffer;
-}
-
 std::string picoseconds(double value) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%.2f", value);
@@ -746,16 +815,31 @@ const DesignPaths* find_design(const FlavourPaths& result, const std::string& to
 
 }  // namespace
 
-void print_figures(const FlavourPaths& result, std::ostream& out) {
+void print_figures(const FlavourPaths& result, std::ostream& out, const std::set<std::string>& misses) {
   const std::string suffix = kit::suffix(result.flavour);
-  const auto timed = listed_paths(result);
+  const auto kept = [&](const std::vector<TimedPath>& timed) {
+    std::vector<TimedPath> found;
+    for (const auto& entry : timed) {
+      if (!misses.count(path_key(entry, result))) found.push_back(entry);
+    }
+    if (found.empty()) throw PathsError("every timed path is a listed miss");
+    return found;
+  };
+  const auto timed = kept(listed_paths(result));
+  const std::size_t left_out = listed_paths(result).size() - timed.size();
   out << "worst_" << suffix << "_pct = " << figure(100 * std::fabs(worst_sta(timed).sta_error())) << "\n";
   out << "median_" << suffix << "_pct = " << figure(100 * median_magnitude(sta_errors(timed))) << "\n";
   out << "model_worst_" << suffix << "_pct = " << figure(100 * std::fabs(worst_model(timed).model_error())) << "\n";
   out << "model_median_" << suffix << "_pct = " << figure(100 * median_magnitude(model_errors(timed))) << "\n";
+  out << "listed_misses_" << suffix << " = " << left_out << "\n";
   for (const auto& design : result.designs) {
-    out << design.top << "_worst_" << suffix << "_pct = "
-        << figure(100 * std::fabs(worst_sta(design.timed).sta_error())) << "\n";
+    std::vector<TimedPath> own;
+    for (const auto& entry : design.timed) {
+      if (!misses.count(path_key(entry, result))) own.push_back(entry);
+    }
+    if (own.empty()) continue;
+    out << design.top << "_worst_" << suffix << "_pct = " << figure(100 * std::fabs(worst_sta(own).sta_error()))
+        << "\n";
   }
 }
 
@@ -769,8 +853,66 @@ const CornerFigure& worst_corner(const std::vector<CornerFigure>& figures) {
   return *worst;
 }
 
+namespace {
+
+// The listed misses of the held designs in words: one line a path and input edge, with every flavour and corner where
+// it stands in the pending list and its STA error there, in the order of the path list and of the results.
+std::string listed_misses_text(const std::vector<FlavourPaths>& results, const std::vector<std::string>& held,
+                               const std::set<std::string>& misses) {
+  struct Group {
+    std::string top, path, vector;
+    Edge input_edge = Edge::rise, output_edge = Edge::rise;
+    std::vector<std::string> places;
+  };
+  std::vector<Group> groups;
+  std::size_t count = 0, optimistic = 0;
+  for (const auto& top : held) {
+    const DesignPaths* order = nullptr;
+    for (const auto& result : results) {
+      if ((order = find_design(result, top))) break;
+    }
+    if (!order) continue;
+    for (const auto& line : order->timed) {
+      Group group{top, line.path, line.vector, line.input_edge, line.output_edge, {}};
+      for (const auto& result : results) {
+        const DesignPaths* design = find_design(result, top);
+        if (!design) continue;
+        for (const auto& entry : design->timed) {
+          if (entry.path != line.path || entry.input_edge != line.input_edge) continue;
+          if (misses.count(path_key(entry, result)) == 0) continue;
+          group.places.push_back(kit::suffix(result.flavour) + " " + result.corner + " " +
+                                 signed_percent(entry.sta_error()));
+          ++count;
+          if (entry.sta_error() < 0) ++optimistic;
+        }
+      }
+      if (!group.places.empty()) groups.push_back(group);
+    }
+  }
+  std::ostringstream out;
+  if (groups.empty()) {
+    out << "No path of the gated designs stands in the pending list as a listed miss.\n\n";
+    return out.str();
+  }
+  out << "The listed misses of the gated designs stand in the pending list with their figures, and the bench leaves "
+         "them out: "
+      << count << " timed edges, "
+      << (optimistic == 0 ? std::string("all pessimistic")
+                          : std::to_string(optimistic) + " of them optimistic")
+      << ". Each line gives the path, its held inputs and edges, then every flavour and corner where it misses with "
+         "its STA error:\n\n";
+  for (const auto& group : groups) {
+    out << "- " << group.top << " " << group.path << " (" << group.vector << "), " << cell::edge_name(group.input_edge)
+        << " to " << cell::edge_name(group.output_edge) << ": " << listed(group.places) << ".\n";
+  }
+  out << "\n";
+  return out.str();
+}
+
+}  // namespace
+
 std::string report_text(const std::vector<FlavourPaths>& results, const std::vector<std::string>& gated,
-                        const std::string& command) {
+                        const std::string& command, const std::set<std::string>& misses) {
   const auto tops = tops_of(results);
   std::vector<std::string> corners;
   for (const auto& result : results) {
@@ -806,7 +948,8 @@ std::string report_text(const std::vector<FlavourPaths>& results, const std::vec
     }
   }
   out << "The sign-off bench gates " << (gated.empty() ? std::string("no design") : listed(gated))
-      << " at every corner, and a design joins it once every path meets the bound in every flavour and corner.";
+      << " at every corner, less the paths that stand in the pending list as listed misses, and a design joins it "
+         "once every path meets the bound in every flavour and corner or stands there.";
   if (!meeting.empty()) out << " Designs that meet the bound everywhere they are timed here: " << listed(meeting) << ".";
   if (!missing.empty()) out << " Designs that miss it, with the flavours and corners: " << listed(missing) << ".";
   out << "\n\n";
@@ -819,7 +962,8 @@ std::string report_text(const std::vector<FlavourPaths>& results, const std::vec
   if (held.empty()) {
     out << "No gated design is timed here, so no flavour's worst path is given.\n\n";
   } else {
-    out << "Worst STA error over the paths of " << listed(held) << ", the gated designs, at each corner:\n\n";
+    out << "Worst STA error over the paths of " << listed(held)
+        << ", the gated designs, less the listed misses, at each corner:\n\n";
     out << "| Flavour |";
     for (const auto& corner : corners) out << " " << corner << " |";
     out << " Worst corner |\n| --- |";
@@ -836,7 +980,7 @@ std::string report_text(const std::vector<FlavourPaths>& results, const std::vec
           row << " |";
           continue;
         }
-        const auto timed = gated_paths(*found, held);
+        const auto timed = gated_paths(*found, held, misses);
         figures.push_back({corner, worst_sta(timed).sta_error()});
         row << " " << signed_percent(figures.back().error) << " |";
       }
@@ -844,6 +988,7 @@ std::string report_text(const std::vector<FlavourPaths>& results, const std::vec
       out << "| " << kit::suffix(flavour) << " |" << row.str() << " " << worst_corner(figures).corner << " |\n";
     }
     out << "\n";
+    out << listed_misses_text(results, held, misses);
   }
 
   // SUMMARY

@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <map>
 #include <ostream>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -144,8 +145,24 @@ struct FlavourPaths {
 };
 // Every timed path of the listed designs, design by design.
 std::vector<TimedPath> listed_paths(const FlavourPaths& result);
-// The timed paths of the gated designs, the set that the bound holds. A gated design that was not timed throws.
-std::vector<TimedPath> gated_paths(const FlavourPaths& result, const std::vector<std::string>& gated);
+
+// LISTED MISSES
+// The project's listed misses of timed paths are the rows eracm-tests:paths:<top>/<path>/<input edge>/<flavour>/<corner>
+// of the pending list. The keys of those rows, from the pending list's text; a row under eracm-tests:paths: without
+// a slash names a test case of the paths tests and is passed over, and a key with a slash but without five parts, an
+// edge, a flavour or a corner throws.
+std::set<std::string> pending_path_keys(const std::string& pending, const std::string& source);
+std::set<std::string> read_pending_path_keys(const std::filesystem::path& pending);
+std::string path_key(const TimedPath& entry, const FlavourPaths& result);  // <top>/<path>/<edge>/<flavour>/<corner>
+
+// The timed paths of the gated designs, less the listed misses: the set that the bound holds. A gated design that was
+// not timed throws.
+std::vector<TimedPath> gated_paths(const FlavourPaths& result, const std::vector<std::string>& gated,
+                                   const std::set<std::string>& listed = {});
+
+// The listed misses of the designs, flavour and corner of result that name no timed path, or whose path meets the
+// bound: each such row must go from the list. Messages, one a row.
+std::vector<std::string> stale_listed_paths(const FlavourPaths& result, const std::set<std::string>& listed);
 
 struct PathsInputs {
   std::filesystem::path mapped = "build/paths";       // <flavour>/<top>.json, .v and _stat.txt from eracm map
@@ -191,11 +208,13 @@ const CornerFigure& worst_corner(const std::vector<CornerFigure>& figures);
 
 // REPORT
 std::string figure(double value);
-// The figures of the listed set, then the worst of each design as <top>_worst_<flavour>_pct, all as magnitudes.
-void print_figures(const FlavourPaths& result, std::ostream& out);
-// gated: the designs that the sign-off bench holds to the bound.
+// The figures of the listed set less the listed misses, the count of those left out, then the worst of each design
+// less its listed misses as <top>_worst_<flavour>_pct, all as magnitudes. A design whose every path is a listed miss
+// has no line of its own; a set whose every path is one throws.
+void print_figures(const FlavourPaths& result, std::ostream& out, const std::set<std::string>& misses = {});
+// gated: the designs that the sign-off bench holds to the bound; misses: the listed misses that it leaves out.
 std::string report_text(const std::vector<FlavourPaths>& results, const std::vector<std::string>& gated,
-                        const std::string& command);
+                        const std::string& command, const std::set<std::string>& misses = {});
 
 // PENDING ROWS
 // One row a timed path and input edge beyond the bound, design by design and path by path with the flavours and

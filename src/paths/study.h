@@ -11,11 +11,13 @@
 namespace eracm::paths {
 
 // PIN CAPACITANCE STUDY
-// Each definition of capacitance.h is written into every cell of the configuration, the flavour libraries are built
-// from those files, the designs are mapped onto them and their paths timed by OpenSTA against ngspice with BSIM-CMG.
-// The delay tables are the same in every definition; only the pin capacitance differs.
+// Each definition of capacitance.h is written into every cell of the configuration at each corner, the flavour
+// libraries are built from those files, the designs are mapped onto those of TT and their paths timed at each corner
+// by OpenSTA against ngspice with BSIM-CMG. The delay tables are the same in every definition; only the pin
+// capacitance differs.
 struct StudyInputs {
   std::vector<std::string> cells;
+  std::vector<std::string> corners = {"tt", "ff", "ss"};  // tt among them: the designs are mapped at TT
   std::filesystem::path cell_runs = "build";       // run folders and cache of the cell decks (the main job's)
   std::filesystem::path folder = "build/study";    // <definition>/liberty and <definition>/paths
   std::filesystem::path sources = "tests/cases/designs";
@@ -25,26 +27,31 @@ struct StudyInputs {
   PathsInputs paths;  // designs, path lists, models, osdi and the runs of the path decks
 };
 
+using CellCapacitance = std::map<std::string, std::map<std::string, cell::PinCapacitance>>;  // by cell and pin
+
 struct DefinitionPaths {
   cell::Definition definition = cell::Definition::whole_worst;
-  std::map<std::string, std::map<std::string, cell::PinCapacitance>> capacitance;  // by cell and pin
-  std::vector<FlavourPaths> flavours;
+  std::map<std::string, CellCapacitance> capacitance;  // by corner
+  std::vector<FlavourPaths> flavours;                  // each flavour at each corner, corner by corner
 };
 
 std::vector<DefinitionPaths> run_study(const StudyInputs& inputs, const kit::Paths& paths, const std::string& command);
 
 // CHOICE
-// Over every timed path of every design and flavour: the error of greatest magnitude and the most negative error.
+// Over every timed path and input edge of every design, flavour and corner: the count beyond the bound on whole
+// paths, the error of greatest magnitude and the most negative error.
 struct DefinitionFigures {
   cell::Definition definition = cell::Definition::whole_worst;
+  int misses = 0;
   double worst = 0;       // signed, of greatest magnitude
   double optimistic = 0;  // the least (most negative) error
   bool eligible() const;  // no path optimistic by more than the bound on whole paths
 };
 DefinitionFigures definition_figures(const DefinitionPaths& result);
 
-// The eligible definition of the smallest worst magnitude, the first in the list on a tie. An empty list, an error
-// that is not finite, or a list in which no definition is eligible throws.
+// The eligible definition with the fewest paths beyond the bound, then the smallest worst magnitude, then the first
+// in the list. An empty list, an error that is not finite, a negative count, or a list in which no definition is
+// eligible throws.
 cell::Definition choose_definition(const std::vector<DefinitionFigures>& figures);
 
 // REPORT

@@ -173,8 +173,11 @@ TEST(PinDeck, ChargesDeckProbesTheNetsAndHoldsTheFloatingNode) {
   EXPECT_TRUE(contains(deck, "meas tran threshold_2 find v(xcell.n1) at=3.25e-11"));
   EXPECT_TRUE(contains(deck, "let final_4 = v(vdd)[length(v(vdd)) - 1]"));
   EXPECT_FALSE(contains(deck, "start_5"));
-  EXPECT_TRUE(contains(deck, "print start_0 threshold_0 final_0 > measures.txt"));
-  EXPECT_TRUE(contains(deck, "print start_1 threshold_1 final_1 >> measures.txt"));
+  EXPECT_TRUE(contains(deck, "print start_0 first_0 threshold_0 last_0 final_0 > measures.txt"));
+  EXPECT_TRUE(contains(deck, "print start_1 first_1 threshold_1 last_1 final_1 >> measures.txt"));
+  // The rising input crosses the 10 percent slew threshold at 20 + 0.1 x 25 ps and the 90 percent one at 42.5 ps.
+  EXPECT_TRUE(contains(deck, "meas tran first_0 find v(a) at=2.25e-11"));
+  EXPECT_TRUE(contains(deck, "meas tran last_0 find v(a) at=4.25e-11"));
 }
 
 TEST(PinDeck, SourceDeckIntegratesToTheThresholdAndTheEnd) {
@@ -185,7 +188,31 @@ TEST(PinDeck, SourceDeckIntegratesToTheThresholdAndTheEnd) {
   EXPECT_TRUE(contains(deck, "vpin A 0 pwl(0 0.7 2e-11 0.7 4.5e-11 0)"));
   EXPECT_TRUE(contains(deck, "meas tran drawn_threshold integ i(vpin) from=0 to=3.25e-11"));
   EXPECT_TRUE(contains(deck, "meas tran drawn_final integ i(vpin) from=0 to="));
+  // The falling input crosses the 90 percent slew threshold first, at 22.5 ps, and the 10 percent one at 42.5 ps.
+  EXPECT_TRUE(contains(deck, "meas tran drawn_first integ i(vpin) from=0 to=2.25e-11"));
+  EXPECT_TRUE(contains(deck, "meas tran drawn_last integ i(vpin) from=0 to=4.25e-11"));
+  EXPECT_TRUE(contains(deck, "meas tran pin_first find v(A) at=2.25e-11"));
   EXPECT_FALSE(contains(deck, ".ic"));
+}
+
+TEST(PinDeck, SlewThresholdsOutsideTheSwingOrPastTheInputThresholdFail) {
+  const auto states = eracm::cell::side_states(nand3_setup().function);
+  const auto deck = [&](const eracm::cell::Setup& setup) {
+    return eracm::cell::pin_deck_text(setup, states[3], Edge::rise, test_files(), Measurement::source, false);
+  };
+  auto setup = nand3_setup();
+  setup.header.slew_lower_rise = 50;  // at the input threshold, not below it
+  EXPECT_THROW(deck(setup), CellError);
+  setup = nand3_setup();
+  setup.header.slew_upper_rise = 100;
+  EXPECT_THROW(deck(setup), CellError);
+  setup = nand3_setup();
+  setup.header.slew_lower_rise = 0;
+  EXPECT_THROW(deck(setup), CellError);
+  setup = nand3_setup();
+  setup.header.slew_lower_rise = 49.9;
+  setup.header.slew_upper_rise = 99.9;
+  EXPECT_NO_THROW(deck(setup));
 }
 
 TEST(PinDeck, ThresholdInstantFollowsTheKitThreshold) {
@@ -215,11 +242,11 @@ TEST(PinDeck, PlanCoversEveryStateAndEdge) {
   ASSERT_EQ(decks.size(), 24u);
   EXPECT_EQ(decks[0].job.name, "pin/TESTNAND3C/A_B0_C0/rise/charges");
   EXPECT_EQ(decks[1].job.name, "pin/TESTNAND3C/A_B0_C0/fall/charges");
-  EXPECT_EQ(decks[0].expected.size(), 15u);
+  EXPECT_EQ(decks[0].expected.size(), 25u);
   EXPECT_TRUE(contains(decks[0].job.fallback, "reltol=1e-4"));
   const auto sources = eracm::cell::plan_pin_decks(setup, test_files(), Measurement::source);
   EXPECT_EQ(sources[23].job.name, "pin/TESTNAND3C/C_A1_B1/fall/source");
-  EXPECT_EQ(sources[23].expected.size(), 7u);
+  EXPECT_EQ(sources[23].expected.size(), 11u);
 }
 
 // A card library without the cards makes ngspice stop before its operating point, as a point that does not converge
@@ -250,10 +277,11 @@ TEST(PinDeck, NodesOfPortsAndInternalNets) {
 
 // ASSEMBLY
 // Source decks that the test writes: the pin swings rail to rail, the output follows the function, and the charges are
-// chosen so that the threshold figure is 0.4 fF and the whole swing 0.5 fF, plus 0.01 fF a state, on both edges.
+// chosen so that the figure up to the first slew threshold is 0.3 fF, up to the threshold 0.4 fF, up to the last slew
+// threshold 0.45 fF and over the whole swing 0.5 fF, plus 0.01 fF a state, on both edges.
 struct SourcePoint {
-  double drawn_threshold = 0, drawn_final = 0;
-  double pin_start = 0, pin_threshold = 0.35, pin_final = 0;
+  double drawn_first = 0, drawn_threshold = 0, drawn_last = 0, drawn_final = 0;
+  double pin_start = 0, pin_first = 0, pin_threshold = 0.35, pin_last = 0, pin_final = 0;
   double output_start = 0, output_final = 0;
 };
 
@@ -269,18 +297,26 @@ std::vector<eracm::run::Result> write_sources(const eracm::cell::Setup& setup,
     SourcePoint point;
     const double extra = 0.01 * static_cast<double>(deck.state);
     point.pin_start = rising ? 0 : 0.7;
+    point.pin_first = rising ? 0.07 : 0.63;
+    point.pin_last = rising ? 0.63 : 0.07;
     point.pin_final = rising ? 0.7 : 0;
+    point.drawn_first = -(0.3 + extra) * 1e-15 * (point.pin_first - point.pin_start);
     point.drawn_threshold = -(0.4 + extra) * 1e-15 * (point.pin_threshold - point.pin_start);
+    point.drawn_last = -(0.45 + extra) * 1e-15 * (point.pin_last - point.pin_start);
     point.drawn_final = -(0.5 + extra) * 1e-15 * (point.pin_final - point.pin_start);
     point.output_start = setup.function.level(state.vector(rising ? 0 : 1)) ? 0.7 : 0.0;
     point.output_final = setup.function.level(state.vector(rising ? 1 : 0)) ? 0.7 : 0.0;
     if (edit) edit(d, point);
     const std::filesystem::path path = scratch / folder / std::to_string(d);
     std::filesystem::create_directories(path);
-    std::ofstream(path / "measures.txt") << "drawn_threshold = " << point.drawn_threshold << "\n"
+    std::ofstream(path / "measures.txt") << "drawn_first = " << point.drawn_first << "\n"
+                                         << "drawn_threshold = " << point.drawn_threshold << "\n"
+                                         << "drawn_last = " << point.drawn_last << "\n"
                                          << "drawn_final = " << point.drawn_final << "\n"
                                          << "pin_start = " << point.pin_start << "\n"
+                                         << "pin_first = " << point.pin_first << "\n"
                                          << "pin_threshold = " << point.pin_threshold << "\n"
+                                         << "pin_last = " << point.pin_last << "\n"
                                          << "pin_final = " << point.pin_final << "\n"
                                          << "output_start = " << point.output_start << "\n"
                                          << "output_final = " << point.output_final << "\n";
@@ -301,6 +337,11 @@ TEST(AssembleStates, ChargeOverVoltageOfBothEdges) {
   EXPECT_NEAR(states[5].fall_threshold, 0.45, 1e-9);
   EXPECT_NEAR(states[5].rise_whole, 0.55, 1e-9);
   EXPECT_NEAR(states[5].fall_whole, 0.55, 1e-9);
+  EXPECT_NEAR(states[5].rise_last, 0.5, 1e-9);
+  EXPECT_NEAR(states[5].fall_last, 0.5, 1e-9);
+  // Between the slew thresholds, by hand: (0.5 fF x 0.63 V - 0.35 fF x 0.07 V) / 0.56 V on both edges.
+  EXPECT_NEAR(states[5].rise_between, (0.5 * 0.63 - 0.35 * 0.07) / 0.56, 1e-9);
+  EXPECT_NEAR(states[5].fall_between, (0.5 * 0.63 - 0.35 * 0.07) / 0.56, 1e-9);
 }
 
 void expect_states_failure(const std::string& folder, const std::function<void(std::size_t, SourcePoint&)>& edit,
@@ -371,6 +412,10 @@ StateCapacitance figure(int pin, double rise_whole, double rise_threshold, doubl
   result.rise_threshold = rise_threshold;
   result.fall_whole = fall_whole;
   result.fall_threshold = fall_threshold;
+  result.rise_last = (rise_whole + rise_threshold) / 2;
+  result.rise_between = rise_whole;
+  result.fall_last = (fall_whole + fall_threshold) / 2;
+  result.fall_between = fall_whole;
   return result;
 }
 
@@ -399,6 +444,25 @@ TEST(Definitions, WorstStateOfEitherOrderAndEdge) {
   }
 }
 
+TEST(Definitions, SlewThresholdFiguresTakeTheWorstStateInEitherOrder) {
+  const auto function = two_inputs();
+  for (bool larger_first : {true, false}) {
+    std::vector<StateCapacitance> states = {figure(0, 1, 1, 1, 1), figure(0, 1, 1, 1, 1), figure(1, 1, 1, 1, 1)};
+    states[0].rise_last = 0.52, states[0].rise_between = 0.61, states[0].fall_last = 0.47, states[0].fall_between = 0.5;
+    states[1].rise_last = 0.49, states[1].rise_between = 0.64, states[1].fall_last = 0.51, states[1].fall_between = 0.58;
+    states[2].rise_last = 0.3, states[2].rise_between = 0.31, states[2].fall_last = 0.32, states[2].fall_between = 0.33;
+    if (!larger_first) std::swap(states[0], states[1]);
+    const auto last = eracm::cell::pin_capacitances(function, states, Definition::last_slew_worst);
+    EXPECT_DOUBLE_EQ(last.at("A").rise, 0.52);
+    EXPECT_DOUBLE_EQ(last.at("A").fall, 0.51);
+    EXPECT_DOUBLE_EQ(last.at("B").fall, 0.32);
+    const auto between = eracm::cell::pin_capacitances(function, states, Definition::between_slew_worst);
+    EXPECT_DOUBLE_EQ(between.at("A").rise, 0.64);
+    EXPECT_DOUBLE_EQ(between.at("A").fall, 0.58);
+    EXPECT_DOUBLE_EQ(between.at("B").rise, 0.31);
+  }
+}
+
 TEST(Definitions, MedianOfOddAndEvenCountsInAnyOrder) {
   const auto function = two_inputs();
   std::vector<StateCapacitance> states = {figure(0, 1, 0.30, 1, 0.9), figure(0, 1, 0.50, 1, 0.1),
@@ -413,6 +477,28 @@ TEST(Definitions, MedianOfOddAndEvenCountsInAnyOrder) {
   }
 }
 
+// H takes the median of the whole-swing figures; F and G move B towards A by a half and by seven tenths, pin by pin.
+TEST(Definitions, WholeSwingMedianAndTheMovesOfBTowardsAInAnyOrder) {
+  const auto function = two_inputs();
+  std::vector<StateCapacitance> states = {figure(0, 0.60, 0.40, 0.50, 0.30), figure(0, 0.70, 0.35, 0.56, 0.45),
+                                          figure(0, 0.52, 0.38, 0.80, 0.20), figure(1, 0.9, 0.5, 0.8, 0.6)};
+  for (int turn = 0; turn < 2; ++turn) {
+    const auto median = eracm::cell::pin_capacitances(function, states, Definition::whole_median);
+    EXPECT_DOUBLE_EQ(median.at("A").rise, 0.60);
+    EXPECT_DOUBLE_EQ(median.at("A").fall, 0.56);
+    EXPECT_DOUBLE_EQ(median.at("B").rise, 0.9);
+    // A: rise 0.70 and 0.40, fall 0.80 and 0.45, from the worst states.
+    const auto half = eracm::cell::pin_capacitances(function, states, Definition::half_way);
+    EXPECT_NEAR(half.at("A").rise, 0.55, 1e-12);
+    EXPECT_NEAR(half.at("A").fall, 0.625, 1e-12);
+    const auto seven = eracm::cell::pin_capacitances(function, states, Definition::seven_tenths);
+    EXPECT_NEAR(seven.at("A").rise, 0.61, 1e-12);
+    EXPECT_NEAR(seven.at("A").fall, 0.695, 1e-12);
+    EXPECT_NEAR(seven.at("B").fall, 0.74, 1e-12);
+    std::reverse(states.begin(), states.end());
+  }
+}
+
 TEST(Definitions, PinWithoutAStateOrWithANumberThatIsNotFiniteFails) {
   const auto function = two_inputs();
   EXPECT_THROW(eracm::cell::pin_capacitances(function, {figure(0, 1, 1, 1, 1)}, Definition::whole_worst), CellError);
@@ -422,10 +508,17 @@ TEST(Definitions, PinWithoutAStateOrWithANumberThatIsNotFiniteFails) {
 }
 
 TEST(Definitions, NamesAndTheLibertyDefinitionIsOneOfThem) {
-  EXPECT_EQ(eracm::cell::definitions().size(), 3u);
+  EXPECT_EQ(eracm::cell::definitions().size(), 8u);
   EXPECT_EQ(eracm::cell::definition_name(Definition::whole_worst), "A");
   EXPECT_EQ(eracm::cell::definition_name(Definition::threshold_worst), "B");
   EXPECT_EQ(eracm::cell::definition_name(Definition::threshold_median), "C");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::last_slew_worst), "D");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::between_slew_worst), "E");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::half_way), "F");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::seven_tenths), "G");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::whole_median), "H");
+  const auto& all = eracm::cell::definitions();
+  EXPECT_NE(std::find(all.begin(), all.end(), eracm::cell::liberty_definition), all.end());
 }
 
 // SECOND SIMULATION
@@ -436,7 +529,7 @@ TEST(SecondSimulation, DifferencesOfEveryFigure) {
   auto drawn = computed;
   drawn[0].rise_threshold = 0.5;
   const auto differences = eracm::cell::compare_states(computed, drawn, setup.function);
-  ASSERT_EQ(differences.size(), 4u);
+  ASSERT_EQ(differences.size(), 8u);
   EXPECT_EQ(differences[1].state, "A_B1_C1");
   EXPECT_EQ(differences[1].charge, "threshold");
   EXPECT_NEAR(differences[1].error(), -0.2, 1e-12);

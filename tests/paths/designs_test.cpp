@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <map>
 #include <memory>
@@ -68,9 +69,10 @@ std::map<std::string, int> mux4_inputs(int d, int sel) {
   return inputs;
 }
 
-// The instances whose output changes when the path's input switches.
-std::set<std::string> switching(const Design& design, const std::map<std::string, LibraryCell>& cells,
-                                const PathSpec& path) {
+// The instances whose output changes when the path's input switches, each with the levels of its inputs before and
+// after, so that one gate in another side state counts apart.
+std::set<std::string> switching_states(const Design& design, const std::map<std::string, LibraryCell>& cells,
+                                       const PathSpec& path) {
   auto inputs = path.held;
   inputs[path.from] = 0;
   const auto low = paths::simulate(design, cells, inputs);
@@ -78,9 +80,24 @@ std::set<std::string> switching(const Design& design, const std::map<std::string
   const auto high = paths::simulate(design, cells, inputs);
   std::set<std::string> found;
   for (const auto& instance : design.instances) {
-    const std::string& net = instance.pins.at(cells.at(instance.cell).output);
-    if (low.at(net) != high.at(net)) found.insert(instance.name);
+    const auto& cell = cells.at(instance.cell);
+    const std::string& net = instance.pins.at(cell.output);
+    if (low.at(net) == high.at(net)) continue;
+    std::string entry = instance.name + ":";
+    for (const auto& pin : cell.inputs) {
+      entry += " " + pin + "=" + std::to_string(low.at(instance.pins.at(pin))) +
+               std::to_string(high.at(instance.pins.at(pin)));
+    }
+    found.insert(entry);
   }
+  return found;
+}
+
+// The instances whose output changes when the path's input switches.
+std::set<std::string> switching(const Design& design, const std::map<std::string, LibraryCell>& cells,
+                                const PathSpec& path) {
+  std::set<std::string> found;
+  for (const auto& entry : switching_states(design, cells, path)) found.insert(entry.substr(0, entry.find(':')));
   return found;
 }
 
@@ -153,9 +170,11 @@ const Mappings& r_mappings() {
     mappings->library = written.at(0);
     mappings->cells = paths::library_cells(eracm::liberty::read_library(mappings->library));
     mappings->folder = folder / "mapped";
-    for (const std::string top : {"adder4", "c17", "mux4"}) {
+    for (const std::string top : {"adder4", "c17", "mux4", "fo4"}) {
+      const std::string kit_cells =
+          paths::reference(top).netlist ? paths::kit_cell_pairs(mappings->cells, mappings->library.string()) : "";
       const auto mapped = paths::run_yosys(source / "sta" / "map.tcl", verilog / (top + ".v"), top, mappings->library,
-                                           mappings->folder / "R");
+                                           mappings->folder / "R", kit_cells);
       mappings->designs[top] = paths::read_design(mapped.json, top);
     }
     built = std::move(mappings);
@@ -286,13 +305,42 @@ TEST(PathsDesigns, MappedDesignsAgreeOnEveryVector) {
   EXPECT_TRUE(fs::is_regular_file(mappings.folder / "R" / "adder4_stat.txt"));
 }
 
+// The fanout-of-four chain is taken as it stands: seven stages of INVx1 in R, each output on four A pins but the
+// last, which has three.
+TEST(PathsDesigns, Fo4ChainIsTakenAsItStands) {
+  const auto& mappings = r_mappings();
+  const Design& design = mappings.designs.at("fo4");
+  ASSERT_EQ(design.instances.size(), 28u);
+  std::map<std::string, int> receivers;
+  for (const auto& instance : design.instances) {
+    EXPECT_EQ(instance.cell, "INVx1_ASAP7_75t_R") << instance.name;
+    ++receivers[instance.pins.at("A")];
+  }
+  std::string net = design.net_of("a");
+  EXPECT_EQ(receivers.at(net), 1);
+  for (int stage = 1; stage <= 7; ++stage) {
+    const auto found = std::find_if(design.instances.begin(), design.instances.end(), [&](const auto& instance) {
+      return instance.name == "stage" + std::to_string(stage);
+    });
+    ASSERT_NE(found, design.instances.end()) << stage;
+    EXPECT_EQ(found->pins.at("A"), net) << stage;
+    net = found->pins.at("Y");
+    EXPECT_EQ(receivers.at(net), stage < 7 ? 4 : 3) << stage;
+  }
+  EXPECT_EQ(net, design.net_of("y"));
+  EXPECT_EQ(paths::check_function(design, mappings.cells), 2);
+  const auto list = paths::read_path_list(source / "sta" / "fo4_paths.txt", design);
+  ASSERT_EQ(list.size(), 1u);
+  EXPECT_EQ(paths::sensitise(design, mappings.cells, list[0]).high, 0);
+}
+
 // PATH LISTS
 TEST(PathsDesigns, C17ListCoversEveryPairAndEveryPathIsSensitised) { expect_list_covers_and_sensitises("c17", 11); }
 
-TEST(PathsDesigns, Mux4ListCoversEveryPairAndEveryPathIsSensitised) { expect_list_covers_and_sensitises("mux4", 10); }
+TEST(PathsDesigns, Mux4ListCoversEveryPairAndEveryPathIsSensitised) { expect_list_covers_and_sensitises("mux4", 18); }
 
-// Two paths of one pair must differ in the gates that switch on the hand-built netlist.
-TEST(PathsDesigns, SecondVectorsOfAPairTakeOtherGates) {
+// Two paths of one pair must differ in the gates that switch on the hand-built netlist, or in their side states.
+TEST(PathsDesigns, SecondVectorsOfAPairTakeOtherGatesOrSideStates) {
   const auto cells = r_cells();
   for (const std::string top : {"c17", "mux4"}) {
     const Design design = hand_built(top);
@@ -300,7 +348,7 @@ TEST(PathsDesigns, SecondVectorsOfAPairTakeOtherGates) {
     for (std::size_t first = 0; first < list.size(); ++first) {
       for (std::size_t second = first + 1; second < list.size(); ++second) {
         if (list[first].from != list[second].from || list[first].to != list[second].to) continue;
-        EXPECT_NE(switching(design, cells, list[first]), switching(design, cells, list[second]))
+        EXPECT_NE(switching_states(design, cells, list[first]), switching_states(design, cells, list[second]))
             << list[first].name << " and " << list[second].name;
       }
     }
@@ -352,7 +400,7 @@ TEST(PathsDesigns, MissingNetlistOrPathListOfAListedDesignFails) {
   EXPECT_EQ(prepared.designs[1].design.top, "c17");
   EXPECT_EQ(prepared.designs[1].paths.size(), 11u);
   EXPECT_EQ(prepared.designs[1].levels.size(), 11u);
-  EXPECT_EQ(prepared.designs[2].paths.size(), 10u);
+  EXPECT_EQ(prepared.designs[2].paths.size(), 18u);
   EXPECT_GT(prepared.designs[2].area, 0);
 
   // A copy of the mapped folder without c17's JSON, then without its Verilog.

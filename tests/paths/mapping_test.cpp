@@ -235,3 +235,25 @@ TEST(PathsMapping, RunYosysWithAnUnknownTopFails) {
       message_of([&] { eracm::paths::run_yosys(script, adder, "adder5", r_mapping().library, folder / "mapped"); });
   EXPECT_NE(message.find("yosys stopped with status"), std::string::npos) << message;
 }
+
+// KIT CELLS
+TEST(PathsMapping, KitCellPairsByKindInOrder) {
+  const std::string pairs = eracm::paths::kit_cell_pairs(r_mapping().cells, "R");
+  EXPECT_EQ(pairs.rfind("AOI22xp5 AOI22xp5_ASAP7_75t_R BUFx4 BUFx4_ASAP7_75t_R ", 0), 0u) << pairs;
+  EXPECT_NE(pairs.find(" INVx1 INVx1_ASAP7_75t_R "), std::string::npos) << pairs;
+}
+
+TEST(PathsMapping, KitCellWithoutTheEndingOrTwoOfOneKindFails) {
+  auto cells = r_mapping().cells;
+  auto other = cells.at("INVx1_ASAP7_75t_R");
+  other.name = "INVx1_ASAP7_75t_L";
+  cells.emplace(other.name, other);
+  EXPECT_NE(message_of([&] { eracm::paths::kit_cell_pairs(cells, "mixed"); })
+                .find("library mixed holds two cells of kind INVx1: INVx1_ASAP7_75t_L and INVx1_ASAP7_75t_R"),
+            std::string::npos);
+  cells = r_mapping().cells;
+  other.name = "inverter";
+  cells.emplace(other.name, other);
+  EXPECT_NE(message_of([&] { eracm::paths::kit_cell_pairs(cells, "odd"); }).find("cell inverter has no kit ending"),
+            std::string::npos);
+}

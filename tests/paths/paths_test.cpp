@@ -10,6 +10,7 @@
 #include <map>
 #include <memory>
 #include <sstream>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -156,9 +157,9 @@ std::vector<TimedPath> reversed(std::vector<TimedPath> list) {
 // PATH LIST
 TEST(PathsList, CommittedListReadsOnTheMappedDesign) {
   const auto list = committed_paths();
-  ASSERT_EQ(list.size(), 11u);
-  const std::vector<std::string> names = {"cin_cout", "cin_s3", "cin_s0",  "a0_cout", "b0_s2", "a1_s1",
-                                          "a2_s2",    "b1_cout", "b2_s3", "a3_cout", "b3_s3"};
+  ASSERT_EQ(list.size(), 12u);
+  const std::vector<std::string> names = {"cin_cout", "cin_cout_b", "cin_s3",  "cin_s0", "a0_cout", "b0_s2",
+                                          "a1_s1",    "a2_s2",      "b1_cout", "b2_s3",  "a3_cout", "b3_s3"};
   for (std::size_t k = 0; k < names.size(); ++k) {
     EXPECT_EQ(list[k].name, names[k]);
     EXPECT_EQ(list[k].held.size(), 8u) << names[k];
@@ -298,10 +299,11 @@ TEST(PathsSensitise, StaPathListHasBothEdgesOfEveryPath) {
   const auto& mapping = r_mapping();
   const auto list = committed_paths();
   const auto lines = lines_of(paths::sta_path_list(mapping.design, mapping.cells, list));
-  ASSERT_EQ(lines.size(), 22u);
-  EXPECT_EQ(lines[2], "cin_s3 cin s[3] rise fall a[0]=1 a[1]=1 a[2]=1 a[3]=1 b[0]=0 b[1]=0 b[2]=0 b[3]=0");
-  EXPECT_EQ(lines[3], "cin_s3 cin s[3] fall rise a[0]=1 a[1]=1 a[2]=1 a[3]=1 b[0]=0 b[1]=0 b[2]=0 b[3]=0");
-  EXPECT_EQ(lines[6], "a0_cout a[0] cout rise rise a[1]=1 a[2]=1 a[3]=1 b[0]=0 b[1]=0 b[2]=0 b[3]=0 cin=1");
+  ASSERT_EQ(lines.size(), 24u);
+  EXPECT_EQ(lines[2], "cin_cout_b cin cout rise rise a[0]=0 a[1]=0 a[2]=0 a[3]=0 b[0]=1 b[1]=1 b[2]=1 b[3]=1");
+  EXPECT_EQ(lines[4], "cin_s3 cin s[3] rise fall a[0]=1 a[1]=1 a[2]=1 a[3]=1 b[0]=0 b[1]=0 b[2]=0 b[3]=0");
+  EXPECT_EQ(lines[5], "cin_s3 cin s[3] fall rise a[0]=1 a[1]=1 a[2]=1 a[3]=1 b[0]=0 b[1]=0 b[2]=0 b[3]=0");
+  EXPECT_EQ(lines[8], "a0_cout a[0] cout rise rise a[1]=1 a[2]=1 a[3]=1 b[0]=0 b[1]=0 b[2]=0 b[3]=0 cin=1");
 }
 
 // OPENSTA LOG
@@ -325,52 +327,52 @@ class PathsOpenSta : public ::testing::Test {
 
 TEST_F(PathsOpenSta, WrittenLogParses) {
   const auto delays = parse(log);
-  ASSERT_EQ(delays.size(), 22u);
+  ASSERT_EQ(delays.size(), 24u);
   EXPECT_EQ(delays[0].path, "cin_cout");
   EXPECT_EQ(delays[0].input_edge, Edge::rise);
   EXPECT_EQ(delays[0].output_edge, Edge::rise);
-  EXPECT_DOUBLE_EQ(delays[0].delay, 107.666847);
-  EXPECT_EQ(delays[2].path, "cin_s3");
-  EXPECT_EQ(delays[2].input_edge, Edge::rise);
-  EXPECT_EQ(delays[2].output_edge, Edge::fall);
-  EXPECT_DOUBLE_EQ(delays[2].delay, 112.6922);
-  EXPECT_EQ(delays[21].path, "b3_s3");
-  EXPECT_EQ(delays[21].input_edge, Edge::fall);
-  EXPECT_DOUBLE_EQ(delays[21].delay, 64.04702);
+  EXPECT_DOUBLE_EQ(delays[0].delay, 102.904381);
+  EXPECT_EQ(delays[4].path, "cin_s3");
+  EXPECT_EQ(delays[4].input_edge, Edge::rise);
+  EXPECT_EQ(delays[4].output_edge, Edge::fall);
+  EXPECT_DOUBLE_EQ(delays[4].delay, 107.66066);
+  EXPECT_EQ(delays[23].path, "b3_s3");
+  EXPECT_EQ(delays[23].input_edge, Edge::fall);
+  EXPECT_DOUBLE_EQ(delays[23].delay, 63.819942);
 }
 
 // Lines in another order give the delays in the order of the path list.
 TEST_F(PathsOpenSta, LinesInAnyOrderParse) {
-  const std::string first = "path cin_cout rise rise 107.666847\n";
+  const std::string first = "path cin_cout rise rise 102.904381\n";
   const std::string moved = replaced(log, first, "") + first;
   const auto delays = parse(moved);
-  ASSERT_EQ(delays.size(), 22u);
+  ASSERT_EQ(delays.size(), 24u);
   EXPECT_EQ(delays[0].path, "cin_cout");
-  EXPECT_DOUBLE_EQ(delays[0].delay, 107.666847);
+  EXPECT_DOUBLE_EQ(delays[0].delay, 102.904381);
 }
 
 TEST_F(PathsOpenSta, MissingOrRepeatedLineFails) {
-  EXPECT_NE(parse_message(replaced(log, "path b3_s3 fall fall 64.047020\n", ""))
+  EXPECT_NE(parse_message(replaced(log, "path b3_s3 fall fall 63.819942\n", ""))
                 .find("sta_r.log: no delay of path b3_s3 for a fall input"),
             std::string::npos);
-  EXPECT_NE(parse_message(log + "path cin_cout rise rise 107.666847\n")
-                .find("sta_r.log:29: path cin_cout rise is repeated"),
+  EXPECT_NE(parse_message(log + "path cin_cout rise rise 102.904381\n")
+                .find("sta_r.log:31: path cin_cout rise is repeated"),
             std::string::npos);
   EXPECT_NE(parse_message(log + "path cin_cout rise rise 90.000000\n").find("path cin_cout rise is repeated"),
             std::string::npos);
 }
 
 TEST_F(PathsOpenSta, GarbledOrNotFiniteNumberFails) {
-  for (const std::string word : {"107.666.847", "1O7.666847", "abc", "nan", "-nan", "inf", "1e999", ""}) {
-    const std::string message = parse_message(replaced(log, "107.666847", word));
+  for (const std::string word : {"102.904.381", "1O2.904381", "abc", "nan", "-nan", "inf", "1e999", ""}) {
+    const std::string message = parse_message(replaced(log, "102.904381", word));
     EXPECT_NE(message.find("sta_r.log:7: "), std::string::npos) << "\"" << word << "\": " << message;
   }
 }
 
 // OpenSTA prints %.6f, so a SPICE scale suffix is garbled text and must not scale the delay.
 TEST_F(PathsOpenSta, ScaleSuffixFails) {
-  for (const std::string word : {"107.666847m", "107.666847p", "107.666847meg"}) {
-    const std::string message = parse_message(replaced(log, "107.666847", word));
+  for (const std::string word : {"102.904381m", "102.904381p", "102.904381meg"}) {
+    const std::string message = parse_message(replaced(log, "102.904381", word));
     EXPECT_NE(message.find("sta_r.log:7: "), std::string::npos) << "\"" << word << "\": " << message;
   }
 }
@@ -379,13 +381,13 @@ TEST_F(PathsOpenSta, WarningOrErrorLineFails) {
   const std::string warning = "Warning: adder4.v line 24, module INVx1_ASAP7_75t_R not found.\n";
   EXPECT_NE(parse_message(warning + log).find("sta_r.log:1: OpenSTA says \"Warning: adder4.v line 24"),
             std::string::npos);
-  EXPECT_NE(parse_message(log + "Error: paths.tcl, 3 cannot open 'nokit.lib'.\n").find("sta_r.log:29: OpenSTA says"),
+  EXPECT_NE(parse_message(log + "Error: paths.tcl, 3 cannot open 'nokit.lib'.\n").find("sta_r.log:31: OpenSTA says"),
             std::string::npos);
 }
 
 TEST_F(PathsOpenSta, NoPathEndsFails) {
   const std::string message =
-      parse_message(replaced(log, "path cin_cout rise rise 107.666847", "path cin_cout rise rise found 0 path ends"));
+      parse_message(replaced(log, "path cin_cout rise rise 102.904381", "path cin_cout rise rise found 0 path ends"));
   EXPECT_NE(message.find("sta_r.log:7: \"path cin_cout rise rise found 0 path ends\" is not a path delay"),
             std::string::npos)
       << message;
@@ -424,14 +426,15 @@ TEST_F(PathsOpenSta, RunOnTheMappedDesign) {
   EXPECT_EQ(settings.load, 2.88);
   const auto delays = paths::run_sta(sta_script, mapping.library, mapping.mapped.netlist, mapping.design,
                                      mapping.cells, list, settings, folder / "sta");
-  ASSERT_EQ(delays.size(), 22u);
+  ASSERT_EQ(delays.size(), 24u);
   for (const auto& delay : delays) {
     EXPECT_TRUE(std::isfinite(delay.delay)) << delay.path;
     EXPECT_GT(delay.delay, 0) << delay.path;
   }
-  EXPECT_LT(delays[4].delay, delays[0].delay);  // cin_s0 is one stage, cin_cout four
+  EXPECT_EQ(delays[6].path, "cin_s0");
+  EXPECT_LT(delays[6].delay, delays[0].delay);  // cin_s0 is one stage, cin_cout four
   RecordProperty("cin_cout_rise_ps", eracm::deck::number(delays[0].delay));
-  RecordProperty("cin_s0_rise_ps", eracm::deck::number(delays[4].delay));
+  RecordProperty("cin_s0_rise_ps", eracm::deck::number(delays[6].delay));
 }
 
 // NGSPICE CHECKS
@@ -916,6 +919,71 @@ TEST(PathsComparison, GatedPathsLeaveOutTheDesignsThatTheGateDoesNotHold) {
   EXPECT_NE(message_of([&] { paths::gated_paths(result, {}); }), "no PathsError");
 }
 
+// LISTED MISSES
+TEST(PathsListed, KeysOfThePathRowsOfThePendingList) {
+  const std::string pending =
+      "# a comment\n"
+      "eracm-plan:power  not built yet in this release\n"
+      "eracm-tests:paths:mux4/sel0_y/rise/L/ff  OpenSTA +10.70 % against BSIM-CMG in a run\n"
+      "eracm-tests:paths:c17/n3_n22/fall/SL/tt  OpenSTA +19.03 % against BSIM-CMG in a run\n";
+  EXPECT_EQ(paths::pending_path_keys(pending, "pending"),
+            (std::set<std::string>{"mux4/sel0_y/rise/L/ff", "c17/n3_n22/fall/SL/tt"}));
+  EXPECT_TRUE(paths::pending_path_keys("eracm-plan:power  not built yet\n", "pending").empty());
+  EXPECT_TRUE(paths::pending_path_keys("eracm-tests:paths:Xnor2StageAgainstASingleCellDeck  a test case\n", "p").empty());
+}
+
+TEST(PathsListed, GarbledOrRepeatedKeyFails) {
+  for (const std::string key : {"mux4/sel0_y/rise/L", "mux4/sel0_y/up/L/ff", "mux4/sel0_y/rise/XL/ff",
+                                "mux4/sel0_y/rise/L/nokit", "mux4//rise/L/ff", "mux4/sel0_y/rise/L/ff/"}) {
+    EXPECT_NE(message_of([&] { paths::pending_path_keys("eracm-tests:paths:" + key + "  a reason here\n", "p"); }),
+              "no PathsError")
+        << key;
+  }
+  const std::string twice = "eracm-tests:paths:mux4/sel0_y/rise/L/ff  one reason here\n"
+                            "eracm-tests:paths:mux4/sel0_y/rise/L/ff  the same row again\n";
+  EXPECT_NE(message_of([&] { paths::pending_path_keys(twice, "p"); }).find("p:2: mux4/sel0_y/rise/L/ff is listed twice"),
+            std::string::npos);
+  EXPECT_NE(message_of([&] { paths::read_pending_path_keys("absent/pending"); }).find("the pending list is missing"),
+            std::string::npos);
+}
+
+// The listed miss of the mux (+12 percent, falling input) stays out of the gate; the rising edge of the same path and
+// the flavour and corner of other results stay in.
+TEST(PathsListed, GateLeavesOutExactlyTheListedPathAndEdge) {
+  auto falling = timed("sel0_y", 112, 100, 100);
+  falling.input_edge = Edge::fall;
+  const auto mux = design_of("mux4", {timed("sel0_y", 109, 100, 100), falling});
+  const auto adder = design_of("adder4", {timed("cin_s0", 95, 100, 100)});
+  auto result = flavour_of(kit::Flavour::L, {adder, mux});
+  result.corner = "ff";
+  EXPECT_EQ(paths::path_key(mux.timed[1], result), "mux4/sel0_y/fall/L/ff");
+  const std::set<std::string> listed = {"mux4/sel0_y/fall/L/ff", "mux4/sel0_y/rise/SL/ff"};
+  const auto held = paths::gated_paths(result, {"adder4", "mux4"}, listed);
+  ASSERT_EQ(held.size(), 2u);
+  EXPECT_NEAR(paths::worst_sta(held).sta_error(), 0.09, 1e-12);
+  EXPECT_NEAR(paths::worst_sta(paths::gated_paths(result, {"adder4", "mux4"})).sta_error(), 0.12, 1e-12);
+  result.corner = "tt";
+  EXPECT_NEAR(paths::worst_sta(paths::gated_paths(result, {"adder4", "mux4"}, listed)).sta_error(), 0.12, 1e-12);
+  EXPECT_NE(message_of([&] { paths::gated_paths(flavour_of(kit::Flavour::R, {design_of("mux4", {timed("sel0_y", 112, 100, 100)})}),
+                                                {"mux4"}, {"mux4/sel0_y/rise/R/tt"}); })
+                .find("every path of the gated designs is a listed miss"),
+            std::string::npos);
+}
+
+// A listed path just inside the bound, or one that names no timed path, must go; one just past the bound stays.
+TEST(PathsListed, RowsThatNoLongerMissOrNameNoPathAreStale) {
+  const auto mux = design_of("mux4", {timed("sel0_y", 110.01, 100, 100), timed("d0_y", 109.99, 100, 100)});
+  auto result = flavour_of(kit::Flavour::L, {mux});
+  result.corner = "ff";
+  EXPECT_TRUE(paths::stale_listed_paths(result, {"mux4/sel0_y/rise/L/ff", "c17/n3_n22/rise/L/ff",
+                                                  "mux4/d0_y/rise/R/ff"})
+                  .empty());
+  const auto stale = paths::stale_listed_paths(result, {"mux4/d0_y/rise/L/ff", "mux4/sel9_y/rise/L/ff"});
+  ASSERT_EQ(stale.size(), 2u);
+  EXPECT_EQ(stale[0], "the listed miss mux4/d0_y/rise/L/ff meets the bound (+9.99 %), so its row must go");
+  EXPECT_EQ(stale[1], "the listed miss mux4/sel9_y/rise/L/ff names no timed path");
+}
+
 // REPORT
 // STA errors +12.5 and -25 percent, model errors +6.25 and -12.5 percent, in two designs.
 TEST(PathsReport, PrintFiguresWithTheFlavourSuffix) {
@@ -925,16 +993,26 @@ TEST(PathsReport, PrintFiguresWithTheFlavourSuffix) {
   paths::print_figures(result, out);
   EXPECT_EQ(out.str(),
             "worst_L_pct = 25\nmedian_L_pct = 18.75\nmodel_worst_L_pct = 12.5\nmodel_median_L_pct = 9.375\n"
-            "adder4_worst_L_pct = 12.5\nc17_worst_L_pct = 25\n");
+            "listed_misses_L = 0\nadder4_worst_L_pct = 12.5\nc17_worst_L_pct = 25\n");
 
   result.flavour = kit::Flavour::SL;
   std::reverse(result.designs.begin(), result.designs.end());
   std::ostringstream other;
   paths::print_figures(result, other);
-  EXPECT_EQ(lines_of(other.str()).size(), 6u);
+  EXPECT_EQ(lines_of(other.str()).size(), 7u);
   EXPECT_EQ(other.str().find("worst_SL_pct = 25\n"), 0u);
-  EXPECT_NE(other.str().find("\nmodel_median_SL_pct = 9.375\nc17_worst_SL_pct = 25\nadder4_worst_SL_pct = 12.5\n"),
+  EXPECT_NE(other.str().find("\nmodel_median_SL_pct = 9.375\nlisted_misses_SL = 0\nc17_worst_SL_pct = 25\n"
+                             "adder4_worst_SL_pct = 12.5\n"),
             std::string::npos);
+
+  // With c17's path listed, the worst is the adder's and one path is left out.
+  std::ostringstream less;
+  paths::print_figures(result, less, {"c17/q/rise/SL/tt"});
+  EXPECT_EQ(less.str().find("worst_SL_pct = 12.5\nmedian_SL_pct = 12.5\n"), 0u) << less.str();
+  EXPECT_NE(less.str().find("\nlisted_misses_SL = 1\n"), std::string::npos) << less.str();
+  EXPECT_EQ(less.str().find("c17_worst_SL_pct"), std::string::npos) << less.str();
+  EXPECT_NE(message_of([&] { paths::print_figures(result, less, {"c17/q/rise/SL/tt", "adder4/p/rise/SL/tt"}); }),
+            "no PathsError");
 }
 
 TEST(PathsReport, ReportNamesTheCommandAndEveryPath) {
@@ -977,9 +1055,9 @@ TEST(PathsReport, ReportSaysWhichDesignsTheGateHolds) {
   const auto sl = flavour_of(kit::Flavour::SL, {adder, design_of("c17", {timed("n6_n23", 109, 100, 100)}),
                                                 design_of("mux4", {timed("sel0_y", 89, 100, 100)})});
   const std::string text = paths::report_text({r, sl}, {"adder4"}, "eracm paths");
-  EXPECT_NE(text.find("The sign-off bench gates adder4 at every corner, and a design joins it once every path meets "
-                      "the bound in every flavour and corner. Designs that meet the bound everywhere they are timed "
-                      "here: adder4. Designs that miss it, with the flavours and corners: c17 (R tt) and mux4 (R tt and "
+  EXPECT_NE(text.find("The sign-off bench gates adder4 at every corner, less the paths that stand in the pending list "
+                      "as listed misses, and a design joins it once every path meets the bound in every flavour and "
+                      "corner or stands there. Designs that meet the bound everywhere they are timed here: adder4. Designs that miss it, with the flavours and corners: c17 (R tt) and mux4 (R tt and "
                       "SL tt).\n"),
             std::string::npos)
       << text;
@@ -990,6 +1068,44 @@ TEST(PathsReport, ReportSaysWhichDesignsTheGateHolds) {
   EXPECT_NE(none.find("The sign-off bench gates no design at every corner, "), std::string::npos) << none;
   EXPECT_NE(none.find("No gated design is timed here"), std::string::npos) << none;
   EXPECT_EQ(none.find("Designs that miss it"), std::string::npos) << none;
+}
+
+// The mux's sel0 path misses with a falling input in L at tt (+12 percent) and ff (-11 percent) and is listed at
+// both; its rising edge misses in L at tt (+13 percent) and is listed; the adder's path is not listed.
+TEST(PathsReport, ReportSaysInWordsWhichListedPathsMiss) {
+  const auto at = [](const std::string& corner, double rise, double fall) {
+    auto falling = timed("sel0_y", fall, 100, 100);
+    falling.input_edge = Edge::fall;
+    falling.output_edge = Edge::fall;
+    falling.vector = "d=1010 sel=x1";
+    auto rising = falling;
+    rising.sta = rise;
+    rising.input_edge = Edge::rise;
+    rising.output_edge = Edge::rise;
+    auto result = flavour_of(kit::Flavour::L, {design_of("adder4", {timed("cin_s0", 104, 100, 100)}),
+                                               design_of("mux4", {rising, falling})});
+    result.corner = corner;
+    return result;
+  };
+  const std::set<std::string> listed = {"mux4/sel0_y/fall/L/tt", "mux4/sel0_y/fall/L/ff", "mux4/sel0_y/rise/L/tt"};
+  const std::string text = paths::report_text({at("tt", 113, 112), at("ff", 105, 89)}, {"adder4", "mux4"},
+                                              "eracm paths", listed);
+  EXPECT_NE(text.find("and the bench leaves them out: 3 timed edges, 1 of them optimistic. "), std::string::npos)
+      << text;
+  const std::string rise = "- mux4 sel0_y (d=1010 sel=x1), rise to rise: L tt +13.00 %.\n";
+  const std::string fall = "- mux4 sel0_y (d=1010 sel=x1), fall to fall: L tt +12.00 % and L ff -11.00 %.\n";
+  ASSERT_NE(text.find(rise), std::string::npos) << text;
+  ASSERT_NE(text.find(fall), std::string::npos) << text;
+  EXPECT_LT(text.find(rise), text.find(fall));
+  EXPECT_EQ(text.find("- adder4"), std::string::npos) << text;
+  EXPECT_NE(text.find("| L | +4.00 % | +5.00 % | ff |"), std::string::npos) << text;
+
+  const std::string pessimistic = paths::report_text({at("tt", 113, 112)}, {"adder4", "mux4"}, "eracm paths",
+                                                     {"mux4/sel0_y/fall/L/tt", "mux4/sel0_y/rise/L/tt"});
+  EXPECT_NE(pessimistic.find(": 2 timed edges, all pessimistic. "), std::string::npos) << pessimistic;
+  const std::string none = paths::report_text({at("tt", 103, 102)}, {"adder4", "mux4"}, "eracm paths");
+  EXPECT_NE(none.find("No path of the gated designs stands in the pending list as a listed miss."), std::string::npos)
+      << none;
 }
 
 // CORNERS
@@ -1079,7 +1195,7 @@ TEST(PathsPending, MissRowsAreReadAsListedCases) {
 // A design never leaves the gate once it holds it.
 TEST(PathsBench, CommittedBenchGatesTheAdderAndTheMux) {
   const auto designs = paths::read_bench_designs(source / "signoff" / "eracm.toml");
-  for (const std::string top : {"adder4", "mux4"})
+  for (const std::string top : {"adder4", "mux4", "fo4"})
     EXPECT_NE(std::find(designs.begin(), designs.end(), top), designs.end()) << top;
 }
 

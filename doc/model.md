@@ -316,72 +316,88 @@ The unit tests are `Fit.LastPassScalesIsToTheGrid`, `Fit.ScaleJustPastEitherBoun
 
 ## Pin capacitance
 
-The `rise_capacitance` and `fall_capacitance` of every input come from the Table I charges of the fitted cards. For each side state of the pin, that is each level of the other inputs, a transient of the cell ramps the pin in 20 ps (10 to 90 percent, an index point of every cell and the input transition of the timed paths) into the cell's smallest index load, with the eracm cards. At the start of the run, at the input threshold and at its end we read the voltage of every net that the pin's charge needs, with the netlist's resistors shorted, and form the charge on the pin's net (`src/cell/capacitance.cpp`):
+The `rise_capacitance` and `fall_capacitance` of every input come from the Table I charges of the fitted cards. For each side state of the pin, that is each level of the other inputs, a transient of the cell ramps the pin in 20 ps (10 to 90 percent, an index point of every cell and the input transition of the timed paths) into the cell's smallest index load, with the eracm cards. At the start of the run, where the pin crosses each slew threshold of the kit's header (10 and 90 percent), at the input threshold (50 percent) and at the end of the run we read the voltage of every net that the pin's charge needs, with the netlist's resistors shorted, and form the charge on the pin's net (`src/cell/capacitance.cpp`):
 
 - the gate charge Q_G of every device whose gate is on the net, from the C++ copy of the model, in three parts: the channel part −(Q_I + Q_B), cgso·nfin·(V_G − V_S) and cgdo·nfin·(V_G − V_D);
 - C·(V_pin − V_other) of every netlist capacitor with one end on the net and the other off it.
 
-The charge over the voltage is taken up to the input threshold of the kit's header (50 percent) and over the whole swing, for a rising and a falling input. The netlist's resistors on the pin's net are a few tens of ohms against well under a femtofarad, so shorting them moves the threshold figure by far less than the check below resolves.
+The charge over the voltage is taken over the whole swing (to the end of the run, once the output has settled), up to the input threshold, up to the last slew threshold that the pin crosses, and between the two slew thresholds, for a rising and a falling input. The netlist's resistors on the pin's net are a few tens of ohms against well under a femtofarad, so shorting them moves these figures by far less than the check below resolves.
 
-A stack node that floats with the pin at its starting level is given, by `.ic`, the rail that it reaches with the pin at the other level, where it last connected. A node that floats at both levels of the pin has no such rail and takes the operating point that the leakage of the off devices gives. Among the eight cells this happens once, on NAND3xp33 pin B with A = C = 0, where both stack nodes sit between off devices. That state is never the worst of its pin in any flavour, since both states with C = 1 take more charge, so the Liberty value of definition B below does not depend on it, while the median of definition C does. A DC point that does not converge fails its deck, and the deck's name gives the cell, the pin with its side state, and the edge.
+A stack node that floats with the pin at its starting level is given, by `.ic`, the rail that it reaches with the pin at the other level, where it last connected. A node that floats at both levels of the pin has no such rail and takes the operating point that the leakage of the off devices gives. Among the eight cells this happens once, on NAND3xp33 pin B with A = C = 0, where both stack nodes sit between off devices. On NAND3xp33_ASAP7_75t_R at TT that state's whole-swing figure is one of the middle two of pin B on both edges (0.2532 fF rising, 0.3237 fF falling), so the Liberty value of pin B, their median, rests on that operating point too.
 
 ### Definition
 
-Three definitions were studied on every timed path of the adder, c17 and the multiplexer in every flavour (`reports/pin_capacitance.md`, written by `eracm capacitance-study` in the main job). The delay tables are the same in all three; Yosys maps every design to the same netlist with each of them.
+Eight definitions were studied on every timed path of the adder, c17, the multiplexer and the fanout-of-four chain, in every flavour and at every corner (`reports/pin_capacitance.md`, written by `eracm capacitance-study` in the main job). The delay tables are the same in all of them, and Yosys maps each design onto each definition's libraries of TT.
 
-| Definition | Charge | Worst path error | Most optimistic path error |
-| --- | --- | ---: | ---: |
-| A | over the whole swing, worst side state | +19.22 % | −1.10 % |
-| B | up to the input threshold over the threshold voltage, worst side state | +14.00 % | −8.04 % |
-| C | up to the input threshold over the threshold voltage, median side state | +14.00 % | −8.36 % |
+| Definition | Charge | Paths beyond 10 % | Worst path error | Most optimistic path error |
+| --- | --- | ---: | ---: | ---: |
+| A | over the whole swing, worst side state | 186 | +19.03 % | −1.96 % |
+| B | up to the input threshold over the threshold voltage, worst side state | 38 | −22.49 % | −22.49 % |
+| C | up to the input threshold over the threshold voltage, median side state | 34 | −22.49 % | −22.49 % |
+| D | up to the last slew threshold that the pin crosses, worst side state | 104 | +18.93 % | −17.36 % |
+| E | between the slew thresholds, worst side state | 134 | +19.85 % | −16.55 % |
+| F | B moved towards A by half their difference | 67 | +16.40 % | −12.22 % |
+| G | B moved towards A by seven tenths of their difference | 102 | +17.45 % | −8.11 % |
+| H | over the whole swing, median side state | 63 | +19.03 % | −3.91 % |
 
-The Liberty files carry definition B. The rule takes the definition with the smallest worst error in either sign, unless it makes a path optimistic by more than 10 percent. B and C tie at +14.00 percent on c17 n3_n22 in SL, the first of them listed is taken, and B is also the less optimistic of the two. The study command fails when its choice differs from the definition that the Liberty files carry (`liberty_definition` in `src/cell/capacitance.h`). Against A, the median pin capacitance of B is 0.755 in R, 0.801 in L and 0.808 in SL.
+The count is of paths and input edges over every design, flavour and corner (756 in all). The Liberty files carry definition H. The rule takes the definition with the fewest paths beyond 10 percent, then the smallest worst error in either sign, unless it makes a path optimistic by more than 10 percent; B to F do that on the fanout-of-four chain. The study command fails when its choice differs from the definition that the Liberty files carry (`liberty_definition` in `src/cell/capacitance.h`). Against A, the median pin capacitance of H is 0.814 to 0.841 of a flavour and corner, and that of B 0.739 to 0.835.
 
-| Design | Flavour | A worst | B worst | B median | C worst |
+Worst path error of each design and corner over the three flavours, with the flavour:
+
+| Design | Corner | A | B | G | H |
 | --- | --- | ---: | ---: | ---: | ---: |
-| adder4 | R | +8.82 % | −8.04 % | 1.94 % | −8.36 % |
-| adder4 | L | +8.94 % | +5.11 % | 2.05 % | −4.84 % |
-| adder4 | SL | +8.69 % | +4.62 % | 1.59 % | +3.97 % |
-| c17 | R | +17.18 % | +10.34 % | 2.54 % | +10.34 % |
-| c17 | L | +18.32 % | +12.33 % | 1.59 % | +12.33 % |
-| c17 | SL | +19.22 % | +14.00 % | 2.90 % | +14.00 % |
-| mux4 | R | +9.10 % | +4.64 % | 0.89 % | +4.63 % |
-| mux4 | L | +10.83 % | +6.03 % | 1.86 % | +6.02 % |
-| mux4 | SL | +11.57 % | +6.72 % | 3.03 % | +6.66 % |
+| adder4 | tt | +9.01 % (L) | −9.80 % (R) | +7.11 % (L) | +6.29 % (R) |
+| adder4 | ff | +9.40 % (R) | −7.56 % (R) | +7.51 % (L) | +7.05 % (R) |
+| adder4 | ss | +8.63 % (L) | −11.23 % (R) | +6.70 % (SL) | +6.41 % (R) |
+| c17 | tt | +19.03 % (SL) | +13.77 % (SL) | +17.45 % (SL) | +19.03 % (SL) |
+| c17 | ff | +18.92 % (L) | +14.31 % (SL) | +17.41 % (L) | +18.92 % (L) |
+| c17 | ss | +18.82 % (SL) | +12.44 % (SL) | +16.90 % (SL) | +18.82 % (SL) |
+| mux4 | tt | +15.25 % (SL) | +10.42 % (SL) | +13.79 % (SL) | +13.13 % (SL) |
+| mux4 | ff | +16.30 % (L) | +11.52 % (L) | +14.86 % (L) | +14.19 % (L) |
+| mux4 | ss | +13.79 % (SL) | +8.21 % (SL) | +12.13 % (SL) | +11.75 % (SL) |
+| fo4 | tt | +2.59 % (SL) | −19.95 % (R) | −6.49 % (R) | +2.59 % (SL) |
+| fo4 | ff | +2.03 % (L) | −16.79 % (R) | −4.47 % (R) | +2.03 % (L) |
+| fo4 | ss | −1.93 % (R) | −22.49 % (R) | −8.11 % (R) | −1.93 % (R) |
 
-Two limits of the definition showed in the study:
+The multiplexer's worst figures are its sel[0] paths with sel[1] = 1, which miss 10 percent at FF in every column above (see the limits below). Over the paths that the gate holds, every path of the adder, the chain and the multiplexer less its listed misses, the worst error with H is +9.87 percent in R (ff), +9.97 percent in L (tt) and +9.95 percent in SL (ff), all on sel[0] paths of the multiplexer with sel[1] = 1 (`reports/paths.md` of the main job).
 
-- An NLDM table has one load for the delay and for the output transition. The charge that a receiver takes after the input threshold still slows the driver's output beyond 50 percent, and definition B leaves it out of the transition as well as the delay. The adder's carry chain in R (cin_cout, rising input) went from +1.49 percent with A to −8.04 percent with B in the study. We attribute the shift to this, but no run has separated it from other causes.
-- c17's n3_n22 misses 10 percent with every definition. N3 reaches AOI22xp5 on A1 and, through NAND2xp5, on B2, so B2 switches with A1 and no vector holds it. OpenSTA times the A1 arc of the slower side state B2 = 1, which ngspice reproduces with B2 held at the supply (`PathsC17.B2SwitchesWithA1OnN3N22`). These paths stand in `signoff/pending` as listed misses, and c17 stays out of the paths gate.
+Limits of the definition that the study showed:
+
+- An NLDM table has one load for the delay and for the output transition. A receiver takes much of its charge after the input threshold, as its channel forms and its output swings against its gate, and that charge slows the driver's edge beyond 50 percent. The charge up to the threshold (B) leaves it out of the transition, so each stage hands the next one too short an edge: the fanout-of-four chain was −12.25 to −22.49 percent with B, optimistic, at every corner and in every flavour. The charge over the whole swing puts it in, and the chain is within 2.59 percent.
+- The same charge lengthens the delay of a stage into a lightly loaded receiver, so short paths of fanout one or two turn pessimistic: with H the adder's worst is +7.05 percent and c17's rising paths through NAND2xp5 into OAI21xp5 B miss by up to 12.61 percent.
+- A receiver whose output does not switch in the path takes less charge than in its worst side state. The worst state (A) put 186 paths beyond 10 percent, the median state (H) 63.
+- Reconvergence in the multiplexer and in c17: the input reaches one gate twice, so a side input switches with the timed one and no vector holds it. OpenSTA times the slower of the arcs whose `when` it cannot decide, and no table holds both states. These paths stand in `signoff/pending` as listed misses with their errors and stay out of the gate; c17 stays out of the gate whole.
+  - c17 n3_n22: N3 reaches AOI22xp5 on A1 and, through NAND2xp5, on B2. OpenSTA times the A1 arc of B2 = 1, which ngspice reproduces with B2 held at the supply (`PathsC17.B2SwitchesWithA1OnN3N22`); +11.60 to +19.03 percent with H.
+  - mux4 sel[0] with sel[1] = 1: y is OAI21xp5 `_16_` with A1 = sel[1] = 1, B from the upper pair and A2 from the lower pair, which switches with sel[0] when d[1] differs from d[0]. OpenSTA keeps the slower B arc of A1 and not A2. The paths with the lower pair at 10 and 01 miss in 31 of 72 path, edge, flavour and corner entries, by up to +14.19 percent (sel0_y_other_10, falling input, L at ff). With the lower pair at 11 sel[0] still reaches OAI21xp5 `_11_` on A2 and, through NAND2xp5 `_10_`, on B; sel0_y misses once, +10.70 percent (rising input, L at ff). The paths with sel[1] = 0 hold A1 of `_16_` at 0 and meet the bound.
 
 ### Checks
 
 | Check | What runs | Bound | Last result |
 | --- | --- | --- | --- |
-| Second simulation | `eracm pin-check` on OAI21xp5_ASAP7_75t_R at TT: 3 pins, 4 side states, both edges, up to the threshold and over the whole swing, against the charge drawn from the pin's source in a second transient of the same cell (`make test`) | 2 percent | 48 figures, worst +1.09 % (A1, A2 = 0, B = 1, falling, up to the threshold) |
+| Second simulation | `eracm pin-check` on OAI21xp5_ASAP7_75t_R at TT: 3 pins, 4 side states, both edges, over the whole swing, up to the threshold, up to the last slew threshold and between the slew thresholds, against the charge drawn from the pin's source in a second transient of the same cell (`make test`) | 2 percent | 96 figures, worst +1.094 % (A1, A2 = 0, B = 1, falling, up to the threshold) |
 | Second simulation, CI sample | the same on every cell of the CI sample at the corner where the sample builds it, with the committed cards (`make pin-check` in `make test`) | 2 percent | every figure within the bound; the worst of each cell is below |
 | Charge at one bias | `PinCharge.OneBiasAgainstAHandCalculation`: pin A of a NAND3 with a parasitic network, the model's gate charges and four capacitors summed in the test | 1e-12 relative | passes |
 | Whole swing at the rails | `PinCapacitance.InverterWholeSwingAgainstTheModelAtTheRails`: INVx1_ASAP7_75t_R pin A against the model's gate charges at the two rails and the netlist capacitors | 0.5 percent | passes; the same sum without the output's swing misses |
 | Planted fault | `gate_drain_charge_dropped`: the computation leaves out cgdo·nfin·(V_G − V_D) | must miss the second simulation | 48 of 48 figures miss, worst −24.6 % (one run of the patch before its entry was written) |
 
-The worst figure of each cell of the CI sample, from `make pin-check` on the tree of the change that added it, was in every case the charge up to the threshold on a rising input:
+The worst figure of each cell of the CI sample, from `make pin-check` in `make test` on the tree of the change that added the slew-threshold figures, was in every case the charge up to the threshold on a rising input:
 
 | Corner | Cell | Figures | Worst |
 | --- | --- | ---: | ---: |
-| tt | INVx1_ASAP7_75t_R | 4 | +0.417 % |
-| tt | INVx1_ASAP7_75t_L | 4 | +0.537 % |
-| tt | INVx1_ASAP7_75t_SL | 4 | +0.560 % |
-| tt | NAND2xp5_ASAP7_75t_R | 16 | +0.851 % |
-| tt | NAND2xp5_ASAP7_75t_L | 16 | +0.999 % |
-| tt | NAND2xp5_ASAP7_75t_SL | 16 | +0.720 % |
-| tt | NAND3xp33_ASAP7_75t_R | 48 | +0.715 % |
-| tt | BUFx4_ASAP7_75t_R | 4 | +0.296 % |
-| ff | INVx1_ASAP7_75t_R | 4 | +0.525 % |
-| ff | NAND2xp5_ASAP7_75t_R | 16 | +0.979 % |
-| ss | INVx1_ASAP7_75t_R | 4 | +0.380 % |
-| ss | NAND2xp5_ASAP7_75t_R | 16 | +0.860 % |
+| tt | INVx1_ASAP7_75t_R | 8 | +0.417 % |
+| tt | INVx1_ASAP7_75t_L | 8 | +0.537 % |
+| tt | INVx1_ASAP7_75t_SL | 8 | +0.560 % |
+| tt | NAND2xp5_ASAP7_75t_R | 32 | +0.851 % |
+| tt | NAND2xp5_ASAP7_75t_L | 32 | +0.999 % |
+| tt | NAND2xp5_ASAP7_75t_SL | 32 | +0.720 % |
+| tt | NAND3xp33_ASAP7_75t_R | 96 | +0.715 % |
+| tt | BUFx4_ASAP7_75t_R | 8 | +0.296 % |
+| ff | INVx1_ASAP7_75t_R | 8 | +0.525 % |
+| ff | NAND2xp5_ASAP7_75t_R | 32 | +0.979 % |
+| ss | INVx1_ASAP7_75t_R | 8 | +0.380 % |
+| ss | NAND2xp5_ASAP7_75t_R | 32 | +0.860 % |
 
-The sign-off compares pin capacitance with its own charge over the whole swing, within a factor of 1.35. Definition B lies further from that on INVx1_ASAP7_75t_R pin A (0.4504 against 0.6145 fF) and on BUFx4 in R and L, so `signoff/eracm.toml` names the definition under `[models] differs`, and the sign-off prints that it did not compare capacitance. The second simulation above stands in for that comparison on the cells of the CI sample at their corners and on OAI21xp5_ASAP7_75t_R.
+The sign-off compares pin capacitance with its own charge over the swing within a factor of 1.35, and notes the comparison as rough. Every pin of the written files is within it in the sign-off's arcs check. The second simulation above holds our figures to 2 percent.
 
 ## Limits
 
