@@ -67,7 +67,7 @@ study: build
 # The flavour libraries are built from the committed files, so a clean checkout maps and times the designs. eracm
 # paths fails when a flavour's worst path over the gated designs misses 10 percent, and names the others that miss.
 # The sign-off's bench times the gated designs that its command names and holds each flavour's worst path to 10 percent.
-DESIGNS := adder4 c17 mux4 fo4
+DESIGNS := adder4 c17 mux4 fo4 fo4_nand3_a fo4_nand3_b fo4_nand3_c fo4_oai21_a1 fo4_oai21_b fo4_maji_a fo4_nand2_a
 LIBRARIES := $(ERACM) flavour-libraries
 MAP := $(ERACM) map --designs "$(DESIGNS)"
 

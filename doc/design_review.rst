@@ -369,8 +369,9 @@ B2 of its AOI22 held at either rail. Rows 1 and 2 are findings 14 and 15 of the 
        The charge up to the threshold is 0.4506 fF on INVx1_R pin A against 0.6133 fF over the whole swing, and lay
        past the factor there and on BUFx4 in R and L.
      - blocks the sign-off
-     - The Liberty files carry the charge over the whole swing in the median side state, which is within the
-       factor on every pin, and the configuration has no ``[models] differs``.
+     - The Liberty files carry definition G, the charge up to the threshold moved seven tenths of the way to the
+       charge over the whole swing, which is within the factor on every pin, and the configuration has no
+       ``[models] differs``.
      - The sign-off's arcs check, ``make pin-check`` and the ``[[fault]]`` ``gate_drain_charge_dropped``.
    * - 5
      - The sign-off runs a command fault's command on a clean copy without its build, so a command on
@@ -384,21 +385,21 @@ B2 of its AOI22 held at either rail. Rows 1 and 2 are findings 14 and 15 of the 
      - NAND3xp33 pin B with A = C = 0: both stack nodes float at both levels of B, so there is no rail that they
        last connected to.
      - degrades
-     - They take the operating point that leakage gives. With definition H the state is one of the middle two of
-       pin B on NAND3xp33_R at TT, so the Liberty value of the pin rests on that operating point.
+     - They take the operating point that leakage gives. With definition G the state is the worst of pin B on
+       NAND3xp33_R at TT in no figure, so the Liberty value of the pin does not rest on that operating point.
      - ``Floating.StackNodeTakesTheRailOfTheOtherLevel`` on a test cell with the same stack.
    * - 7
      - The charge up to the threshold made the adder's carry chain optimistic in R (cin_cout_b at SS, falling input,
        −11.23 percent) and a fanout-of-four chain of INVx1 −12.25 to −22.49 percent at every corner.
      - breaks a requirement
-     - Definition H, the charge over the whole swing in the median side state: the adder is within +7.05 percent
-       and the chain within 2.59 percent at every corner, and no path is optimistic by more than 3.91 percent.
+     - Definition G (row 1 of the thirteenth review): the adder is within +7.51 percent and the chain within
+       −8.11 percent at every corner, and no path is optimistic by more than 8.11 percent.
      - The ``paths`` bench, which gates ``fo4`` and times ``cin_cout_b``, and ``reports/pin_capacitance.md`` at
        every corner.
 
 The study maps every design onto each definition's libraries of TT, and Yosys gives the same netlists with each, so
 the sets of paths differ only in the pin capacitance. Every Liberty file was written again by the main job with
-definition H.
+definition G.
 
 Seventh review
 --------------
@@ -804,7 +805,28 @@ level of the other pair.
      - Fix
      - Covered by
    * - 1
-     - mux4 sel[0], other pair 10 or 01: OAI21 A2 switches with B, up to +14.19 percent.
+     - mux4 sel[0], other pair 10 or 01: OAI21 A2 switches with B, up to +14.86 percent with definition G.
      - misses the 10 percent
      - None in the library; listed misses, out of the gate.
      - ``PathsListed`` tests, ``signoff/pending``.
+
+Thirteenth review
+-----------------
+
+The pin capacitance was worked through again with seven fanout-of-four chains of multi-input cells, at every corner
+and with twelve definitions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Median side state holds the output: NAND3xp33 A chain −29.35 percent.
+     - breaks a requirement
+     - Definition G, every chain within −8.11 percent; c17 and mux4 misses listed.
+     - ``fo4_nand3_a``, ``fo4_oai21_a1`` in the bench.

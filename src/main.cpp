@@ -375,7 +375,8 @@ int flavour_libraries(const LibraryInputs& inputs, const std::string& line) {
 
 // MAPPING
 // The designs that the paths time, each with a reference function and a path list.
-const std::string mapped_designs = "adder4 c17 mux4 fo4";
+const std::string mapped_designs =
+    "adder4 c17 mux4 fo4 fo4_nand3_a fo4_nand3_b fo4_nand3_c fo4_oai21_a1 fo4_oai21_b fo4_maji_a fo4_nand2_a";
 
 struct MapInputs {
   fs::path sources = "tests/cases/designs";  // <top>.v

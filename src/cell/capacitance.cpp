@@ -452,7 +452,9 @@ const std::vector<Definition>& definitions() {
   static const std::vector<Definition> all = {Definition::whole_worst, Definition::threshold_worst,
                                               Definition::threshold_median, Definition::last_slew_worst,
                                               Definition::between_slew_worst, Definition::half_way,
-                                              Definition::seven_tenths,       Definition::whole_median};
+                                              Definition::seven_tenths,       Definition::whole_median,
+                                              Definition::whole_switching,    Definition::threshold_switching,
+                                              Definition::last_slew_switching, Definition::between_slew_switching};
   return all;
 }
 
@@ -466,6 +468,10 @@ std::string definition_name(Definition definition) {
     case Definition::half_way: return "F";
     case Definition::seven_tenths: return "G";
     case Definition::whole_median: return "H";
+    case Definition::whole_switching: return "I";
+    case Definition::threshold_switching: return "J";
+    case Definition::last_slew_switching: return "K";
+    case Definition::between_slew_switching: return "L";
   }
   throw CellError("unknown definition of pin capacitance");
 }
@@ -481,9 +487,22 @@ std::string definition_about(Definition definition) {
       return "charge up to the last slew threshold that the pin crosses over the voltage to it, worst side state";
     case Definition::between_slew_worst:
       return "charge between the slew thresholds over the voltage between them, worst side state";
-    case Definition::half_way: return "B moved towards A by half their difference";
-    case Definition::seven_tenths: return "B moved towards A by seven tenths of their difference";
+    case Definition::half_way:
+      return "charge up to the input threshold over the threshold voltage moved half way to the charge over the "
+             "whole swing, each in its worst side state";
+    case Definition::seven_tenths:
+      return "charge up to the input threshold over the threshold voltage moved seven tenths of the way to the "
+             "charge over the whole swing, each in its worst side state";
     case Definition::whole_median: return "charge over the whole swing, median side state";
+    case Definition::whole_switching: return "charge over the whole swing, median side state that switches the output";
+    case Definition::threshold_switching:
+      return "charge up to the input threshold over the threshold voltage, median side state that switches the output";
+    case Definition::last_slew_switching:
+      return "charge up to the last slew threshold that the pin crosses over the voltage to it, median side state "
+             "that switches the output";
+    case Definition::between_slew_switching:
+      return "charge between the slew thresholds over the voltage between them, median side state that switches the "
+             "output";
   }
   throw CellError("unknown definition of pin capacitance");
 }
@@ -516,33 +535,55 @@ std::map<std::string, PinCapacitance> pin_capacitances(const Function& function,
   const auto rise_figure = [definition](const StateCapacitance& figure) {
     switch (definition) {
       case Definition::whole_worst:
-      case Definition::whole_median: return figure.rise_whole;
-      case Definition::last_slew_worst: return figure.rise_last;
-      case Definition::between_slew_worst: return figure.rise_between;
+      case Definition::whole_median:
+      case Definition::whole_switching: return figure.rise_whole;
+      case Definition::last_slew_worst:
+      case Definition::last_slew_switching: return figure.rise_last;
+      case Definition::between_slew_worst:
+      case Definition::between_slew_switching: return figure.rise_between;
       default: return figure.rise_threshold;
     }
   };
   const auto fall_figure = [definition](const StateCapacitance& figure) {
     switch (definition) {
       case Definition::whole_worst:
-      case Definition::whole_median: return figure.fall_whole;
-      case Definition::last_slew_worst: return figure.fall_last;
-      case Definition::between_slew_worst: return figure.fall_between;
+      case Definition::whole_median:
+      case Definition::whole_switching: return figure.fall_whole;
+      case Definition::last_slew_worst:
+      case Definition::last_slew_switching: return figure.fall_last;
+      case Definition::between_slew_worst:
+      case Definition::between_slew_switching: return figure.fall_between;
       default: return figure.fall_threshold;
     }
   };
-  const auto pick =
-      definition == Definition::threshold_median || definition == Definition::whole_median ? median : worst;
+  const bool switching_only =
+      definition == Definition::whole_switching || definition == Definition::threshold_switching ||
+      definition == Definition::last_slew_switching || definition == Definition::between_slew_switching;
+  const auto pick = switching_only || definition == Definition::threshold_median ||
+                            definition == Definition::whole_median
+                        ? median
+                        : worst;
   std::map<std::string, PinCapacitance> result;
   for (int pin = 0; pin < function.inputs_count(); ++pin) {
     const std::string& name = function.inputs[static_cast<std::size_t>(pin)];
     std::vector<double> rise, fall;
     for (const StateCapacitance& figure : states) {
       if (figure.state.pin != pin) continue;
+      if (switching_only) {
+        if (figure.state.side.size() != function.inputs.size()) {
+          throw CellError(function.cell + ": pin " + name + " has a side state of " +
+                          std::to_string(figure.state.side.size()) + " levels for " +
+                          std::to_string(function.inputs.size()) + " inputs");
+        }
+        if (function.level(figure.state.vector(0)) == function.level(figure.state.vector(1))) continue;
+      }
       rise.push_back(rise_figure(figure));
       fall.push_back(fall_figure(figure));
     }
-    if (rise.empty()) throw CellError(function.cell + ": pin " + name + " has no side state");
+    if (rise.empty()) {
+      throw CellError(function.cell + ": pin " + name +
+                      (switching_only ? " has no side state in which the output switches" : " has no side state"));
+    }
     for (double value : rise)
       if (!std::isfinite(value)) throw CellError(function.cell + ": pin " + name + " has a figure that is not finite");
     for (double value : fall)

@@ -80,7 +80,9 @@ std::vector<StateCapacitance> assemble_states(const Setup& setup, const Cards& c
 // A: whole swing, worst side state. B: up to the input threshold, worst side state. C: up to the input threshold,
 // median side state (the mean of the middle two of an even count). D: up to the last slew threshold that the pin
 // crosses, worst side state. E: between the two slew thresholds, worst side state. F and G: B moved towards A by
-// half and by seven tenths of their difference, on each pin and edge. H: whole swing, median side state.
+// half and by seven tenths of their difference, on each pin and edge. H: whole swing, median side state. I to L:
+// whole swing, up to the input threshold, up to the last slew threshold and between the slew thresholds, each the
+// median over the side states in which the output switches with the pin.
 enum class Definition {
   whole_worst,
   threshold_worst,
@@ -89,10 +91,14 @@ enum class Definition {
   between_slew_worst,
   half_way,
   seven_tenths,
-  whole_median
+  whole_median,
+  whole_switching,
+  threshold_switching,
+  last_slew_switching,
+  between_slew_switching
 };
 const std::vector<Definition>& definitions();
-std::string definition_name(Definition definition);   // "A" to "H"
+std::string definition_name(Definition definition);   // "A" to "L"
 std::string definition_about(Definition definition);  // in words
 
 // The rise and fall capacitance of every input. A pin without a state or a figure that is not finite throws.
@@ -101,7 +107,7 @@ std::map<std::string, PinCapacitance> pin_capacitances(const Function& function,
                                                        Definition definition);
 
 // The definition that the Liberty files carry.
-constexpr Definition liberty_definition = Definition::whole_median;
+constexpr Definition liberty_definition = Definition::seven_tenths;
 
 // SECOND SIMULATION
 // The Table I figures of every state against the charge drawn from the pin's source.

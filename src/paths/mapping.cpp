@@ -110,6 +110,7 @@ std::map<std::string, int> mux4(const std::map<std::string, int>& inputs) {
   return {{"y", inputs.at(bus_bit("d", word_of(inputs, "sel", 2)))}};
 }
 
+// Every fanout-of-four chain inverts through its seven stages.
 std::map<std::string, int> fo4(const std::map<std::string, int>& inputs) { return {{"y", 1 - inputs.at("a")}}; }
 
 // The levels as a path list writes them: each input port, most significant bit first.
@@ -143,6 +144,13 @@ const Reference& reference(const std::string& top) {
       {"c17", {{"N1", "N2", "N3", "N6", "N7"}, {"N22", "N23"}, c17}},
       {"mux4", {{"d[0]", "d[1]", "d[2]", "d[3]", "sel[0]", "sel[1]"}, {"y"}, mux4}},
       {"fo4", {{"a"}, {"y"}, fo4, true}},
+      {"fo4_nand3_a", {{"a"}, {"y"}, fo4, true}},
+      {"fo4_nand3_b", {{"a"}, {"y"}, fo4, true}},
+      {"fo4_nand3_c", {{"a"}, {"y"}, fo4, true}},
+      {"fo4_oai21_a1", {{"a"}, {"y"}, fo4, true}},
+      {"fo4_oai21_b", {{"a"}, {"y"}, fo4, true}},
+      {"fo4_maji_a", {{"a"}, {"y"}, fo4, true}},
+      {"fo4_nand2_a", {{"a"}, {"y"}, fo4, true}},
   };
   const auto found = references.find(top);
   if (found == references.end()) throw PathsError("design " + top + " has no reference function");

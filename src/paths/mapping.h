@@ -26,7 +26,9 @@ void check_mapping(const Design& design, const std::map<std::string, LibraryCell
 // REFERENCE FUNCTIONS
 // The outputs of a design by its own definition, keyed by the top: adder4 ({cout, s} = a + b + cin), c17 (the six
 // NAND2 of ISCAS-85) and mux4 (y = d[sel]). Bits are named as Design::bits names them.
-// fo4 (y = !a through seven inverters) is a netlist of kit cells that is taken as it stands (netlist true).
+// fo4 (y = !a through seven inverters) and the fanout-of-four chains of multi-input cells (fo4_nand3_a, ...,
+// y = !a through seven inverting stages with the other inputs tied) are netlists of kit cells that are taken as
+// they stand (netlist true).
 struct Reference {
   std::vector<std::string> inputs;
   std::vector<std::string> outputs;

@@ -948,8 +948,8 @@ std::string report_text(const std::vector<FlavourPaths>& results, const std::vec
     }
   }
   out << "The sign-off bench gates " << (gated.empty() ? std::string("no design") : listed(gated))
-      << " at every corner, less the paths that stand in the pending list as listed misses, and a design joins it "
-         "once every path meets the bound in every flavour and corner or stands there.";
+      << " at every corner, less the paths that stand in the pending list as listed misses. The other designs are "
+         "timed here alone.";
   if (!meeting.empty()) out << " Designs that meet the bound everywhere they are timed here: " << listed(meeting) << ".";
   if (!missing.empty()) out << " Designs that miss it, with the flavours and corners: " << listed(missing) << ".";
   out << "\n\n";

@@ -244,22 +244,36 @@ std::string study_report(const std::vector<DefinitionPaths>& results, cell::Defi
   }
 
   // DESIGNS
-  out << "\n## Worst and median path error\n\n";
-  out << "Worst signed error and median magnitude of the STA error over both input edges of every path.\n\n";
-  out << "| Design | Corner | Flavour |";
-  for (const auto& result : results) out << " " << cell::definition_name(result.definition) << " worst | median |";
-  out << "\n| --- | --- | --- |";
-  for (std::size_t k = 0; k < results.size(); ++k) out << " ---: | ---: |";
+  // The worst signed error of each design and corner over the flavours, with the flavour that gives it.
+  out << "\n## Worst path error\n\n";
+  out << "Worst signed STA error of each design and corner over both input edges of every path in the three "
+         "flavours, with the flavour.\n\n";
+  out << "| Design | Corner |";
+  for (const auto& result : results) out << " " << cell::definition_name(result.definition) << " |";
+  out << "\n| --- | --- |";
+  for (std::size_t k = 0; k < results.size(); ++k) out << " ---: |";
   out << "\n";
   if (!results.empty() && !results.front().flavours.empty()) {
-    for (std::size_t d = 0; d < results.front().flavours.front().designs.size(); ++d) {
-      for (std::size_t f = 0; f < results.front().flavours.size(); ++f) {
-        const auto& first = results.front().flavours[f];
-        out << "| " << first.designs[d].top << " | " << first.corner << " | " << kit::suffix(first.flavour) << " |";
+    const auto& first = results.front().flavours;
+    std::vector<std::string> corners;
+    for (const auto& flavour : first)
+      if (std::find(corners.begin(), corners.end(), flavour.corner) == corners.end()) corners.push_back(flavour.corner);
+    for (std::size_t d = 0; d < first.front().designs.size(); ++d) {
+      for (const auto& corner : corners) {
+        out << "| " << first.front().designs[d].top << " | " << corner << " |";
         for (const auto& result : results) {
-          const auto& design = result.flavours.at(f).designs.at(d);
-          out << " " << signed_percent(worst_sta(design.timed).sta_error()) << " | "
-              << figure(100 * median_magnitude(sta_errors(design.timed))) << " % |";
+          std::vector<TimedPath> timed;
+          std::vector<kit::Flavour> flavour_of;
+          for (const auto& flavour : result.flavours) {
+            if (flavour.corner != corner) continue;
+            for (const auto& entry : flavour.designs.at(d).timed) {
+              timed.push_back(entry);
+              flavour_of.push_back(flavour.flavour);
+            }
+          }
+          const TimedPath& worst = worst_sta(timed);
+          const auto index = static_cast<std::size_t>(&worst - timed.data());
+          out << " " << signed_percent(worst.sta_error()) << " (" << kit::suffix(flavour_of[index]) << ") |";
         }
         out << "\n";
       }

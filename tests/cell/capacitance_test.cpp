@@ -499,6 +499,78 @@ TEST(Definitions, WholeSwingMedianAndTheMovesOfBTowardsAInAnyOrder) {
   }
 }
 
+// I to L take the median over the side states in which the output switches. On y = !((A1 | A2) & B), pin B
+// switches with A1 A2 at 10, 01 and 11 and holds at 00, and pin A1 switches only with A2 = 0 and B = 1.
+StateCapacitance state_figure(std::vector<int> side, double whole, double threshold, double last, double between) {
+  StateCapacitance result;
+  for (std::size_t i = 0; i < side.size(); ++i)
+    if (side[i] < 0) result.state.pin = static_cast<int>(i);
+  result.state.side = side;
+  result.rise_whole = whole, result.rise_threshold = threshold, result.rise_last = last, result.rise_between = between;
+  result.fall_whole = whole + 0.01, result.fall_threshold = threshold + 0.01, result.fall_last = last + 0.01;
+  result.fall_between = between + 0.01;
+  return result;
+}
+
+eracm::cell::Function or_and_invert() {
+  eracm::cell::Function function;
+  function.cell = "OAI";
+  function.inputs = {"A1", "A2", "B"};
+  function.output = "Y";
+  for (int vector = 0; vector < 8; ++vector) {
+    const int a1 = vector & 1, a2 = (vector >> 1) & 1, b = (vector >> 2) & 1;
+    function.truth.push_back(1 - ((a1 | a2) & b));
+  }
+  return function;
+}
+
+TEST(Definitions, SwitchingStatesAloneInEitherOrder) {
+  const auto function = or_and_invert();
+  for (bool held_largest : {true, false}) {
+    const double held = held_largest ? 0.95 : 0.05;  // B with A1 = A2 = 0: the output holds
+    std::vector<StateCapacitance> states = {
+        state_figure({0, 0, -1}, held, held, held, held),  state_figure({1, 0, -1}, 0.50, 0.30, 0.40, 0.45),
+        state_figure({0, 1, -1}, 0.70, 0.20, 0.60, 0.65),  state_figure({1, 1, -1}, 0.60, 0.25, 0.50, 0.55),
+        state_figure({-1, 0, 0}, 0.11, 0.11, 0.11, 0.11),  state_figure({-1, 1, 0}, 0.12, 0.12, 0.12, 0.12),
+        state_figure({-1, 1, 1}, 0.13, 0.13, 0.13, 0.13),  state_figure({-1, 0, 1}, 0.42, 0.22, 0.32, 0.37),
+        state_figure({0, -1, 1}, 0.33, 0.23, 0.28, 0.31),  state_figure({1, -1, 1}, 0.14, 0.14, 0.14, 0.14),
+        state_figure({0, -1, 0}, 0.15, 0.15, 0.15, 0.15),  state_figure({1, -1, 0}, 0.16, 0.16, 0.16, 0.16)};
+    for (int turn = 0; turn < 2; ++turn) {
+      const auto whole = eracm::cell::pin_capacitances(function, states, Definition::whole_switching);
+      EXPECT_DOUBLE_EQ(whole.at("B").rise, 0.60);
+      EXPECT_DOUBLE_EQ(whole.at("B").fall, 0.61);
+      EXPECT_DOUBLE_EQ(whole.at("A1").rise, 0.42);
+      EXPECT_DOUBLE_EQ(whole.at("A2").fall, 0.34);
+      const auto threshold = eracm::cell::pin_capacitances(function, states, Definition::threshold_switching);
+      EXPECT_DOUBLE_EQ(threshold.at("B").rise, 0.25);
+      EXPECT_DOUBLE_EQ(threshold.at("A1").fall, 0.23);
+      const auto last = eracm::cell::pin_capacitances(function, states, Definition::last_slew_switching);
+      EXPECT_DOUBLE_EQ(last.at("B").rise, 0.50);
+      EXPECT_DOUBLE_EQ(last.at("A2").rise, 0.28);
+      const auto between = eracm::cell::pin_capacitances(function, states, Definition::between_slew_switching);
+      EXPECT_DOUBLE_EQ(between.at("B").fall, 0.56);
+      EXPECT_DOUBLE_EQ(between.at("A1").rise, 0.37);
+      // H keeps the held state: the mean of the middle two of four.
+      const auto median = eracm::cell::pin_capacitances(function, states, Definition::whole_median);
+      EXPECT_DOUBLE_EQ(median.at("B").rise, held_largest ? 0.65 : 0.55);
+      std::reverse(states.begin(), states.end());
+    }
+  }
+}
+
+TEST(Definitions, PinThatNeverSwitchesTheOutputOrAGarbledSideStateFails) {
+  auto function = or_and_invert();
+  std::vector<StateCapacitance> states = {state_figure({-1, 0, 1}, 0.4, 0.2, 0.3, 0.35),
+                                          state_figure({0, -1, 1}, 0.4, 0.2, 0.3, 0.35),
+                                          state_figure({1, 0, -1}, 0.4, 0.2, 0.3, 0.35)};
+  EXPECT_NO_THROW(eracm::cell::pin_capacitances(function, states, Definition::whole_switching));
+  states[2] = state_figure({0, 0, -1}, 0.4, 0.2, 0.3, 0.35);
+  EXPECT_THROW(eracm::cell::pin_capacitances(function, states, Definition::whole_switching), CellError);
+  states[2] = state_figure({1, 0, -1}, 0.4, 0.2, 0.3, 0.35);
+  states[2].state.side = {1, 0};
+  EXPECT_THROW(eracm::cell::pin_capacitances(function, states, Definition::threshold_switching), CellError);
+}
+
 TEST(Definitions, PinWithoutAStateOrWithANumberThatIsNotFiniteFails) {
   const auto function = two_inputs();
   EXPECT_THROW(eracm::cell::pin_capacitances(function, {figure(0, 1, 1, 1, 1)}, Definition::whole_worst), CellError);
@@ -508,7 +580,7 @@ TEST(Definitions, PinWithoutAStateOrWithANumberThatIsNotFiniteFails) {
 }
 
 TEST(Definitions, NamesAndTheLibertyDefinitionIsOneOfThem) {
-  EXPECT_EQ(eracm::cell::definitions().size(), 8u);
+  EXPECT_EQ(eracm::cell::definitions().size(), 12u);
   EXPECT_EQ(eracm::cell::definition_name(Definition::whole_worst), "A");
   EXPECT_EQ(eracm::cell::definition_name(Definition::threshold_worst), "B");
   EXPECT_EQ(eracm::cell::definition_name(Definition::threshold_median), "C");
@@ -517,6 +589,10 @@ TEST(Definitions, NamesAndTheLibertyDefinitionIsOneOfThem) {
   EXPECT_EQ(eracm::cell::definition_name(Definition::half_way), "F");
   EXPECT_EQ(eracm::cell::definition_name(Definition::seven_tenths), "G");
   EXPECT_EQ(eracm::cell::definition_name(Definition::whole_median), "H");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::whole_switching), "I");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::threshold_switching), "J");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::last_slew_switching), "K");
+  EXPECT_EQ(eracm::cell::definition_name(Definition::between_slew_switching), "L");
   const auto& all = eracm::cell::definitions();
   EXPECT_NE(std::find(all.begin(), all.end(), eracm::cell::liberty_definition), all.end());
 }

@@ -170,7 +170,8 @@ const Mappings& r_mappings() {
     mappings->library = written.at(0);
     mappings->cells = paths::library_cells(eracm::liberty::read_library(mappings->library));
     mappings->folder = folder / "mapped";
-    for (const std::string top : {"adder4", "c17", "mux4", "fo4"}) {
+    for (const std::string top : {"adder4", "c17", "mux4", "fo4", "fo4_nand3_a", "fo4_nand3_b", "fo4_nand3_c",
+                                  "fo4_oai21_a1", "fo4_oai21_b", "fo4_maji_a", "fo4_nand2_a"}) {
       const std::string kit_cells =
           paths::reference(top).netlist ? paths::kit_cell_pairs(mappings->cells, mappings->library.string()) : "";
       const auto mapped = paths::run_yosys(source / "sta" / "map.tcl", verilog / (top + ".v"), top, mappings->library,
@@ -332,6 +333,50 @@ TEST(PathsDesigns, Fo4ChainIsTakenAsItStands) {
   const auto list = paths::read_path_list(source / "sta" / "fo4_paths.txt", design);
   ASSERT_EQ(list.size(), 1u);
   EXPECT_EQ(paths::sensitise(design, mappings.cells, list[0]).high, 0);
+}
+
+// The chains of multi-input cells: seven stages on the chain pin, each output on four such pins but the last, which
+// has three, and every other pin of every instance on the constant of the design's name.
+TEST(PathsDesigns, FanoutChainsOfMultiInputCellsHoldTheirOtherPinsAtConstants) {
+  struct Chain {
+    std::string top, cell, pin;
+    std::map<std::string, std::string> tied;
+  };
+  const std::vector<Chain> chains = {
+      {"fo4_nand3_a", "NAND3xp33_ASAP7_75t_R", "A", {{"B", "1"}, {"C", "1"}}},
+      {"fo4_nand3_b", "NAND3xp33_ASAP7_75t_R", "B", {{"A", "1"}, {"C", "1"}}},
+      {"fo4_nand3_c", "NAND3xp33_ASAP7_75t_R", "C", {{"A", "1"}, {"B", "1"}}},
+      {"fo4_oai21_a1", "OAI21xp5_ASAP7_75t_R", "A1", {{"A2", "0"}, {"B", "1"}}},
+      {"fo4_oai21_b", "OAI21xp5_ASAP7_75t_R", "B", {{"A1", "1"}, {"A2", "0"}}},
+      {"fo4_maji_a", "MAJIxp5_ASAP7_75t_R", "A", {{"B", "1"}, {"C", "0"}}},
+      {"fo4_nand2_a", "NAND2xp5_ASAP7_75t_R", "A", {{"B", "1"}}}};
+  const auto& mappings = r_mappings();
+  for (const auto& chain : chains) {
+    const Design& design = mappings.designs.at(chain.top);
+    ASSERT_EQ(design.instances.size(), 28u) << chain.top;
+    std::map<std::string, int> receivers;
+    for (const auto& instance : design.instances) {
+      EXPECT_EQ(instance.cell, chain.cell) << chain.top << " " << instance.name;
+      for (const auto& [pin, level] : chain.tied) EXPECT_EQ(instance.pins.at(pin), level) << chain.top << " " << pin;
+      ++receivers[instance.pins.at(chain.pin)];
+    }
+    std::string net = design.net_of("a");
+    EXPECT_EQ(receivers.at(net), 1) << chain.top;
+    for (int stage = 1; stage <= 7; ++stage) {
+      const auto found = std::find_if(design.instances.begin(), design.instances.end(), [&](const auto& instance) {
+        return instance.name == "stage" + std::to_string(stage);
+      });
+      ASSERT_NE(found, design.instances.end()) << chain.top << " " << stage;
+      EXPECT_EQ(found->pins.at(chain.pin), net) << chain.top << " " << stage;
+      net = found->pins.at("Y");
+      EXPECT_EQ(receivers.at(net), stage < 7 ? 4 : 3) << chain.top << " " << stage;
+    }
+    EXPECT_EQ(net, design.net_of("y")) << chain.top;
+    EXPECT_EQ(paths::check_function(design, mappings.cells), 2) << chain.top;
+    const auto list = paths::read_path_list(source / "sta" / (chain.top + "_paths.txt"), design);
+    ASSERT_EQ(list.size(), 1u) << chain.top;
+    EXPECT_EQ(paths::sensitise(design, mappings.cells, list[0]).high, 0) << chain.top;
+  }
 }
 
 // PATH LISTS

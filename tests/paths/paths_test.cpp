@@ -1056,9 +1056,9 @@ TEST(PathsReport, ReportSaysWhichDesignsTheGateHolds) {
                                                 design_of("mux4", {timed("sel0_y", 89, 100, 100)})});
   const std::string text = paths::report_text({r, sl}, {"adder4"}, "eracm paths");
   EXPECT_NE(text.find("The sign-off bench gates adder4 at every corner, less the paths that stand in the pending list "
-                      "as listed misses, and a design joins it once every path meets the bound in every flavour and "
-                      "corner or stands there. Designs that meet the bound everywhere they are timed here: adder4. Designs that miss it, with the flavours and corners: c17 (R tt) and mux4 (R tt and "
-                      "SL tt).\n"),
+                      "as listed misses. The other designs are timed here alone. Designs that meet the bound "
+                      "everywhere they are timed here: adder4. Designs that miss it, with the flavours and corners: "
+                      "c17 (R tt) and mux4 (R tt and SL tt).\n"),
             std::string::npos)
       << text;
   const std::string both = paths::report_text({r}, {"adder4", "c17"}, "eracm paths");
@@ -1193,9 +1193,9 @@ TEST(PathsPending, MissRowsAreReadAsListedCases) {
 
 // SIGN-OFF BENCH
 // A design never leaves the gate once it holds it.
-TEST(PathsBench, CommittedBenchGatesTheAdderAndTheMux) {
+TEST(PathsBench, CommittedBenchGatesTheAdderTheMuxAndTheChains) {
   const auto designs = paths::read_bench_designs(source / "signoff" / "eracm.toml");
-  for (const std::string top : {"adder4", "mux4", "fo4"})
+  for (const std::string top : {"adder4", "mux4", "fo4", "fo4_nand3_a", "fo4_oai21_a1"})
     EXPECT_NE(std::find(designs.begin(), designs.end(), top), designs.end()) << top;
 }
 

@@ -131,7 +131,9 @@ TEST(StudyReport, NamesTheChosenAndTheWrittenDefinition) {
   EXPECT_NE(text.find("| A | 1 | +20.00 % | -9.00 % | no |"), std::string::npos) << text;
   EXPECT_NE(text.find("| B | 1 | +12.00 % | -9.00 % | chosen |"), std::string::npos) << text;
   EXPECT_NE(text.find("The Liberty files carry definition A."), std::string::npos);
-  EXPECT_NE(text.find("| adder4 | tt | R | +20.00 % |"), std::string::npos) << text;
+  // The worst over the flavours lies in the first flavour for the adder and in the second for c17.
+  EXPECT_NE(text.find("| adder4 | tt | +20.00 % (R) | +12.00 % (R) |"), std::string::npos) << text;
+  EXPECT_NE(text.find("| c17 | tt | -9.00 % (L) | -9.00 % (L) |"), std::string::npos) << text;
   EXPECT_NE(text.find("| tt | R | 1.000 | 0.729 |"), std::string::npos) << text;  // mean of 0.5/0.8 and 0.5/0.6
 }
 

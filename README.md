@@ -12,8 +12,8 @@ eracm fits the current-based MOS model of "A Current-Based Model for the MOS Tra
 | Liberty, one file a cell and flavour | `liberty/<corner>/<cell>.lib` |
 | Error histograms of every corner | `reports/histograms.md`, with PNG plots in `build/reports/` |
 | Liberty, one library a flavour and corner, from the committed files | `build/liberty/eracm_<flavour>_<corner>.lib` |
-| Four-bit adder, c17, four-to-one multiplexer and fanout-of-four chain mapped by Yosys onto each flavour library of TT | `build/paths/<flavour>/<top>.v` |
-| Timed paths of the four designs at every corner, OpenSTA against ngspice | `reports/paths.md` |
+| Four-bit adder, c17, four-to-one multiplexer and the eight fanout-of-four chains mapped by Yosys onto each flavour library of TT | `build/paths/<flavour>/<top>.v` |
+| Timed paths of the eleven designs at every corner, OpenSTA against ngspice | `reports/paths.md` |
 | Study of the pin capacitance definitions on the timed paths at every corner | `reports/pin_capacitance.md` |
 | Liberty of the same cells run with the kit's BSIM-CMG cards | `build/reference/liberty/<corner>/<cell>.lib` |
 | SG13G2 parameter files and cards of `sg13_lv_nmos` and `sg13_lv_pmos` at 130 and 150 nm, extraction report with the drain current of every device geometry of the seven cells, and gm/I_D tables | `models/sg13g2/typ/`, `reports/sg13g2/typ/` |
@@ -47,8 +47,8 @@ The model is described in `doc/model.md`, and the review of the plan in `doc/des
 | `make sg13g2` | `eracm fit --kit sg13g2`: sweeps, extraction, fit, cards of both lengths, extraction report with the drain current of every device geometry of the seven cells, and gm/I_D tables of the two SG13G2 devices into `models/sg13g2/typ/` and `reports/sg13g2/typ/` |
 | `make weak-study` | `eracm weak-inversion-study`: each weak-inversion term (none, ideality, gate slope) fitted on the SG13G2 devices and the six ASAP7 cards at TT, into `reports/weak_inversion_study.md` |
 | `make report` | `signoff run signoff/eracm.toml --only arcs,reference`, then `eracm report`, which writes `reports/histograms.md` and the plots |
-| `make study` | `eracm capacitance-study`: every definition of pin capacitance on the timed paths of the four designs at every corner, which writes `reports/pin_capacitance.md` and fails when the study chooses another definition than the one the Liberty files carry |
-| `make paths` | the flavour libraries, the mapping and the timed paths of the four designs, which write `reports/paths.md` (`make` runs it last) |
+| `make study` | `eracm capacitance-study`: every definition of pin capacitance on the timed paths of the eleven designs at every corner, which writes `reports/pin_capacitance.md` and fails when the study chooses another definition than the one the Liberty files carry |
+| `make paths` | the flavour libraries, the mapping and the timed paths of the eleven designs, which write `reports/paths.md` (`make` runs it last) |
 | `make pin-check` | `eracm pin-check` with the committed cards on every cell of the CI sample at the corner where the sample builds it, and on OAI21xp5_ASAP7_75t_R at TT: the Table I pin capacitance of every pin, side state and edge against the charge drawn from the pin's source in a second simulation, within 2 percent |
 | `make test` | the test command: GoogleTest through ctest, the CI sample rebuilt into `build/liberty/<corner>/` (at TT INVx1 and NAND2xp5 in R, L and SL, NAND3xp33 and BUFx4 in R; at FF and SS INVx1 and NAND2xp5 in R), the SG13G2 fit from fresh sweeps into `build/models/sg13g2/typ/` and `build/reports/sg13g2/typ/`, the flavour libraries and the mapping of the four designs, `make pin-check`, `signoff run signoff/eracm.toml`, `signoff run signoff/sg13g2.toml`, the kit median of each written cell and flavour at each corner, and the pending list, which must name no accuracy check |
 
@@ -72,21 +72,23 @@ gm/I_D is interpolated as it is, and I_D in its logarithm along i_f and as it is
 
 ## Pin capacitance
 
-The `rise_capacitance` and `fall_capacitance` of every input are the charge that the pin's net takes over the whole swing, over the supply, in the median side state of the pin (the mean of the middle two where a pin has an even count of side states). The charge comes from the fitted model's Table I charges of every device whose gate is on the pin, plus the netlist's capacitors on it, along a 20 ps transient of the cell into its smallest index load, read at the end of the run. `eracm capacitance-study` chose this definition from eight on the timed paths of the four designs at every corner, as the one with the fewest paths beyond 10 percent and none optimistic beyond it; `doc/model.md` gives the method and the figures, and `reports/pin_capacitance.md` the study.
+The `rise_capacitance` and `fall_capacitance` of every input are definition G of the study: the charge that the pin's net takes up to the input threshold, over the threshold voltage, moved seven tenths of the way to the charge over the whole swing, over the supply, each taken in the pin's worst side state. The charges come from the fitted model's Table I charges of every device whose gate is on the pin, plus the netlist's capacitors on it, along a 20 ps transient of the cell into its smallest index load. `eracm capacitance-study` chose this definition from twelve on the timed paths of the eleven designs at every corner, as the one with the fewest paths beyond 10 percent and none optimistic beyond it. `doc/model.md` gives the method and the figures, and `reports/pin_capacitance.md` the study.
+
+No one figure a pin and edge serves every path, because a receiver takes much of its charge after its threshold, as its output swings against its gate. In a fanout chain that charge arrives within the driver's edge and slows it. On a lightly loaded stage into a receiver whose own output carries a heavy load it arrives after the edge. With G no timed path is optimistic by more than 10 percent: the fanout-of-four chain of INVx1 is at worst 8.11 percent optimistic (R at SS), the chains of the multi-input cells at worst 6.11 percent (NAND3xp33 pin A, R at SS) and the adder at worst 2.70 percent. The paths that miss are all pessimistic. Five of c17's paths from N3 and N6 through NAND2xp5, whose output drives OAI21xp5 B and AOI22xp5 B2, miss at some flavour and corner, by up to +15.80 percent (n3_n19_n23, rising input, L at FF), and the reconvergent n3_n22 misses in 17 of its 18 entries, by up to +17.45 percent. In the multiplexer sel0_y (rising input) and sel0_lower_y at each level of the other pair (falling input) miss at L and FF alone, by +10.37 to +10.45 percent, besides the reconvergent sel[0] paths with sel[1] = 1, by up to +14.86 percent. Each of them stands in `signoff/pending` with its figure and the least error that any of the twelve definitions gives it, which is that of B or C, both optimistic past 10 percent on the chains. These figures are from `make paths` of the main job.
 
 ## Mapping and timed paths
 
 `build/release/eracm flavour-libraries` merges every committed `liberty/<corner>/*_<flavour>.lib` into one library a flavour and corner, `build/liberty/eracm_<flavour>_<corner>.lib`, because ABC refuses a library with fewer than three cells. OpenSTA must read each one with no warning (`sta/read_library.tcl`).
 
-`build/release/eracm map` has Yosys map each design of `--designs` (default `"adder4 c17 mux4 fo4"`) from `tests/cases/designs/<top>.v` onto each flavour library of TT (`sta/map.tcl`: `synth`, `abc -liberty`, `stat -liberty`) and writes `build/paths/<flavour>/<top>.v`, `<top>.json` and `<top>_stat.txt`. The designs are the four-bit ripple-carry adder, ISCAS-85 c17, a four-to-one multiplexer and a fanout-of-four chain: seven INVx1 in a chain, each output also driving the A pin of three more INVx1. The chain is a netlist of kit cells, named by kind (`INVx1`), and Yosys takes it as it stands, with no synthesis, once `chtype` has given each kind the flavour's cell. The check fails when the library lacks an inverter or a two-input gate of the AND class, when an instance is an internal Yosys gate or a cell outside the library, when Yosys warns, or when the mapped netlist differs from the design's reference function on one of its input vectors (512 for the adder, 32 for c17, 64 for the multiplexer, 2 for the chain). A top without a reference function fails.
+`build/release/eracm map` has Yosys map each design of `--designs` (default: the eleven below) from `tests/cases/designs/<top>.v` onto each flavour library of TT (`sta/map.tcl`: `synth`, `abc -liberty`, `stat -liberty`) and writes `build/paths/<flavour>/<top>.v`, `<top>.json` and `<top>_stat.txt`. The designs are the four-bit ripple-carry adder, ISCAS-85 c17, a four-to-one multiplexer and eight fanout-of-four chains. The chain `fo4` is seven INVx1 in a chain, each output also driving the A pin of three more INVx1. The other seven chains take seven gates of one multi-input cell on one pin, with the other inputs tied so that the output follows it, each output also driving the same pin of three more such gates: NAND3xp33 on A, B and C with the other two high (`fo4_nand3_a`, `fo4_nand3_b`, `fo4_nand3_c`), OAI21xp5 on A1 with A2 low and B high (`fo4_oai21_a1`) and on B with A1 high and A2 low (`fo4_oai21_b`), MAJIxp5 on A with B high and C low (`fo4_maji_a`) and NAND2xp5 on A with B high (`fo4_nand2_a`). Every chain is a netlist of kit cells, named by kind (`INVx1`), and Yosys takes it as it stands, with no synthesis, once `chtype` has given each kind the flavour's cell. The check fails when the library lacks an inverter or a two-input gate of the AND class, when an instance is an internal Yosys gate or a cell outside the library, when Yosys warns, or when the mapped netlist differs from the design's reference function on one of its input vectors (512 for the adder, 32 for c17, 64 for the multiplexer, 2 for each chain). A top without a reference function fails.
 
-`build/release/eracm paths --designs "adder4 c17 mux4 fo4"` times the paths of `sta/<top>_paths.txt` on each mapped design at each corner of `--corners` (default `"tt ff ss"`), with that corner's flavour library, kit cards, eracm cards, supply and temperature. The netlists are those mapped at TT, as a timing engineer times one netlist at every corner. Each path switches one input and holds the others at levels for which the output switches with it, as `set_case_analysis` in OpenSTA (`sta/paths.tcl`) and as DC sources in ngspice. The lists cover every input and output pair that a vector can sensitise, and a pair whose side states can take different gates, or put other side states on the gates that switch, has a vector for each. Both edges of each path are timed with a 20 ps input transition and 2.88 fF on every output, points of the kit's grid. ngspice runs the same mapped netlist on the kit's `.sp` subcircuits, once with BSIM-CMG and once with the eracm cards, with a straight input ramp, and the delay runs from 50 percent of the input to the last 50 percent crossing of the output. A path whose output does not switch in ngspice fails with its vector named.
+`build/release/eracm paths` times the paths of `sta/<top>_paths.txt` on each mapped design at each corner of `--corners` (default `"tt ff ss"`), with that corner's flavour library, kit cards, eracm cards, supply and temperature. The netlists are those mapped at TT, as a timing engineer times one netlist at every corner. Each path switches one input and holds the others at levels for which the output switches with it, as `set_case_analysis` in OpenSTA (`sta/paths.tcl`) and as DC sources in ngspice. The lists cover every input and output pair that a vector can sensitise, and a pair whose side states can take different gates, or put other side states on the gates that switch, has a vector for each. Both edges of each path are timed with a 20 ps input transition and 2.88 fF on every output, points of the kit's grid. ngspice runs the same mapped netlist on the kit's `.sp` subcircuits, once with BSIM-CMG and once with the eracm cards, with a straight input ramp, and the delay runs from 50 percent of the input to the last 50 percent crossing of the output. A path whose output does not switch in ngspice fails with its vector named.
 
-A path and input edge that misses 10 percent for a cause that no table of the library can hold stands in `signoff/pending` as a listed case, keyed `eracm-tests:paths:<top>/<path>/<input edge>/<flavour>/<corner>`, with its measured error. The command reads those rows (`--pending`, default `signoff/pending`), leaves them out of the gate and of the printed figures, and fails when a listed path of a design, flavour and corner that it times meets the bound or names no timed path, so that a row that no longer misses goes from the list. In the multiplexer these are sel[0] paths with sel[1] = 1, where the output gate takes sel[0] twice and OpenSTA times the slower of two side states that no vector can hold: the paths with the other pair at 10 or 01 miss in 31 of their 72 entries of edge, flavour and corner, by up to +14.19 percent (sel0_y_other_10, falling input, L at FF), and sel0_y with the other pair at 11 misses once, by +10.70 percent (rising input, L at FF). `reports/paths.md` lists each of them with its flavours, corners and figures, `doc/model.md` (Pin capacitance) gives the cause, and c17's misses stand in the pending list too.
+A path and input edge that misses 10 percent for a cause that no table of the library can hold stands in `signoff/pending` as a listed case, keyed `eracm-tests:paths:<top>/<path>/<input edge>/<flavour>/<corner>`, with its measured error. The command reads those rows (`--pending`, default `signoff/pending`), leaves them out of the gate and of the printed figures, and fails when a listed path of a design, flavour and corner that it times meets the bound or names no timed path, so that a row that no longer misses goes from the list. In the multiplexer these are sel[0] paths with sel[1] = 1, where the output gate takes sel[0] twice and OpenSTA times the slower of two side states that no vector can hold: the paths with the other pair at 10 or 01 miss in 37 of their 72 entries of edge, flavour and corner, by up to +14.86 percent (sel0_y_other_10, falling input, L at FF). sel0_y (rising input) and sel0_lower_y with each level of the other pair (falling input) miss at L and FF alone, by +10.37 to +10.45 percent, for the pin capacitance's cause that the Pin capacitance section gives. `reports/paths.md` lists each of them with its flavours, corners and figures, `doc/model.md` (Pin capacitance) gives the causes, and c17's misses stand in the pending list too.
 
 For each flavour the command prints the worst and median errors over every path of the listed designs less the listed misses (`worst_<flavour>_pct`, `median_<flavour>_pct` and the same for the eracm cards), the count of listed misses left out (`listed_misses_<flavour>`) and the worst of each design less its listed misses (`<top>_worst_<flavour>_pct`), as magnitudes. `--report` writes the tables by design and flavour, every path included, and names the designs that the sign-off bench gates, read from its command in `signoff/eracm.toml` (`--configuration`), and `--misses` prints each path and input edge beyond 10 percent as a row of `signoff/pending`.
 
-The sign-off runs the same command as its `paths` bench once a corner, with the gated designs named by `--designs` in `signoff/eracm.toml`, and holds the worst STA error of each flavour against BSIM-CMG, over the paths of the gated designs less the listed misses, to 10 percent at every corner. The bench takes its corner from `SIGNOFF_CORNER` and fails on a corner it does not know, or when `SIGNOFF_VDD` or `SIGNOFF_TEMP` differ from the kit's header of that corner. The gate holds the adder, the multiplexer and the fanout-of-four chain. c17 joins it once every path meets 10 percent in every flavour; until then its missing paths stand in `signoff/pending` as listed cases. Outside the bench, `eracm paths` fails when a gated design among those it times misses on a path that is not listed, and names any other design that misses.
+The sign-off runs the same command as its `paths` bench once a corner, with the gated designs named by `--designs` in `signoff/eracm.toml`, and holds the worst STA error of each flavour against BSIM-CMG, over the paths of the gated designs less the listed misses, to 10 percent at every corner. The bench takes its corner from `SIGNOFF_CORNER` and fails on a corner it does not know, or when `SIGNOFF_VDD` or `SIGNOFF_TEMP` differ from the kit's header of that corner. The gate holds the adder, the multiplexer, the INVx1 chain and the chains of NAND3xp33 A and OAI21xp5 A1. c17 stays out while its paths miss, and its missing paths stand in `signoff/pending` as listed cases. The other five chains meet 10 percent everywhere in `make paths` and are left out of the bench to keep CI within its hour: one uncached run of `eracm paths` on the two chains of the gate took 77 s on two cores. Outside the bench, `eracm paths` fails when a gated design among those it times misses on a path that is not listed, and names any other design that misses.
 
 ## Sign-off
 

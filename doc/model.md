@@ -323,52 +323,55 @@ The `rise_capacitance` and `fall_capacitance` of every input come from the Table
 
 The charge over the voltage is taken over the whole swing (to the end of the run, once the output has settled), up to the input threshold, up to the last slew threshold that the pin crosses, and between the two slew thresholds, for a rising and a falling input. The netlist's resistors on the pin's net are a few tens of ohms against well under a femtofarad, so shorting them moves these figures by far less than the check below resolves.
 
-A stack node that floats with the pin at its starting level is given, by `.ic`, the rail that it reaches with the pin at the other level, where it last connected. A node that floats at both levels of the pin has no such rail and takes the operating point that the leakage of the off devices gives. Among the eight cells this happens once, on NAND3xp33 pin B with A = C = 0, where both stack nodes sit between off devices. On NAND3xp33_ASAP7_75t_R at TT that state's whole-swing figure is one of the middle two of pin B on both edges (0.2532 fF rising, 0.3237 fF falling), so the Liberty value of pin B, their median, rests on that operating point too.
+A stack node that floats with the pin at its starting level is given, by `.ic`, the rail that it reaches with the pin at the other level, where it last connected. A node that floats at both levels of the pin has no such rail and takes the operating point that the leakage of the off devices gives. Among the eight cells this happens once, on NAND3xp33 pin B with A = C = 0, where both stack nodes sit between off devices. On NAND3xp33_ASAP7_75t_R at TT that state is the worst of pin B in no figure (0.2532 fF rising and 0.3237 fF falling over the whole swing, against 0.4619 and 0.4489 fF with A = C = 1, from `eracm pin-check` on that cell), so the Liberty value of pin B does not rest on that operating point.
 
 ### Definition
 
-Eight definitions were studied on every timed path of the adder, c17, the multiplexer and the fanout-of-four chain, in every flavour and at every corner (`reports/pin_capacitance.md`, written by `eracm capacitance-study` in the main job). The delay tables are the same in all of them, and Yosys maps each design onto each definition's libraries of TT.
+The Liberty files carry definition G: the charge up to the input threshold over the threshold voltage, moved seven tenths of the way to the charge over the whole swing over the supply, each in the pin's worst side state, on each pin and edge (`liberty_definition` in `src/cell/capacitance.h`). Twelve definitions were studied on every timed path of the adder, c17, the multiplexer, the fanout-of-four chain of INVx1 and the seven fanout-of-four chains of multi-input cells, in every flavour and at every corner (`reports/pin_capacitance.md`, written by `eracm capacitance-study` in the main job). The delay tables are the same in all of them, and Yosys maps each design onto each definition's libraries of TT.
 
 | Definition | Charge | Paths beyond 10 % | Worst path error | Most optimistic path error |
 | --- | --- | ---: | ---: | ---: |
 | A | over the whole swing, worst side state | 186 | +19.03 % | −1.96 % |
-| B | up to the input threshold over the threshold voltage, worst side state | 38 | −22.49 % | −22.49 % |
-| C | up to the input threshold over the threshold voltage, median side state | 34 | −22.49 % | −22.49 % |
-| D | up to the last slew threshold that the pin crosses, worst side state | 104 | +18.93 % | −17.36 % |
-| E | between the slew thresholds, worst side state | 134 | +19.85 % | −16.55 % |
-| F | B moved towards A by half their difference | 67 | +16.40 % | −12.22 % |
-| G | B moved towards A by seven tenths of their difference | 102 | +17.45 % | −8.11 % |
-| H | over the whole swing, median side state | 63 | +19.03 % | −3.91 % |
+| B | up to the input threshold over the threshold voltage, worst side state | 104 | −22.49 % | −22.49 % |
+| C | up to the input threshold, median side state | 130 | −31.06 % | −31.06 % |
+| D | up to the last slew threshold that the pin crosses, worst side state | 119 | −19.03 % | −19.03 % |
+| E | between the slew thresholds, worst side state | 147 | +19.85 % | −18.25 % |
+| F | B moved half way to A | 68 | +16.40 % | −12.22 % |
+| G | B moved seven tenths of the way to A | 102 | +17.45 % | −8.11 % |
+| H | over the whole swing, median side state | 126 | −29.35 % | −29.35 % |
+| I | over the whole swing, median of the side states that switch the output | 186 | +19.03 % | −1.96 % |
+| J | up to the input threshold, median of the side states that switch the output | 106 | −22.49 % | −22.49 % |
+| K | up to the last slew threshold, median of the side states that switch the output | 114 | −19.03 % | −19.03 % |
+| L | between the slew thresholds, median of the side states that switch the output | 136 | +19.85 % | −18.25 % |
 
-The count is of paths and input edges over every design, flavour and corner (756 in all). The Liberty files carry definition H. The rule takes the definition with the fewest paths beyond 10 percent, then the smallest worst error in either sign, unless it makes a path optimistic by more than 10 percent; B to F do that on the fanout-of-four chain. The study command fails when its choice differs from the definition that the Liberty files carry (`liberty_definition` in `src/cell/capacitance.h`). Against A, the median pin capacitance of H is 0.814 to 0.841 of a flavour and corner, and that of B 0.739 to 0.835.
+The count is of paths and input edges over every design, flavour and corner (882 in all). The rule takes the definition with the fewest paths beyond 10 percent, then the smallest worst error in either sign, unless it makes a path optimistic by more than 10 percent, and the study command fails when its choice differs from the definition that the Liberty files carry. F has fewer misses than G but leaves the INVx1 chain at −12.22 percent and the NAND3xp33 A chain at −10.68 percent (R at SS). The worst side state of a pin is one in which the output switches, so A and I give the same figures on nearly every pin: the median ratio of I to A is 1.000 in every flavour and corner. Against A, the median pin capacitance of G is 0.922 to 0.950 of a flavour and corner.
 
-Worst path error of each design and corner over the three flavours, with the flavour:
+Worst path error of each design over every flavour and corner, with the flavour and corner:
 
-| Design | Corner | A | B | G | H |
-| --- | --- | ---: | ---: | ---: | ---: |
-| adder4 | tt | +9.01 % (L) | −9.80 % (R) | +7.11 % (L) | +6.29 % (R) |
-| adder4 | ff | +9.40 % (R) | −7.56 % (R) | +7.51 % (L) | +7.05 % (R) |
-| adder4 | ss | +8.63 % (L) | −11.23 % (R) | +6.70 % (SL) | +6.41 % (R) |
-| c17 | tt | +19.03 % (SL) | +13.77 % (SL) | +17.45 % (SL) | +19.03 % (SL) |
-| c17 | ff | +18.92 % (L) | +14.31 % (SL) | +17.41 % (L) | +18.92 % (L) |
-| c17 | ss | +18.82 % (SL) | +12.44 % (SL) | +16.90 % (SL) | +18.82 % (SL) |
-| mux4 | tt | +15.25 % (SL) | +10.42 % (SL) | +13.79 % (SL) | +13.13 % (SL) |
-| mux4 | ff | +16.30 % (L) | +11.52 % (L) | +14.86 % (L) | +14.19 % (L) |
-| mux4 | ss | +13.79 % (SL) | +8.21 % (SL) | +12.13 % (SL) | +11.75 % (SL) |
-| fo4 | tt | +2.59 % (SL) | −19.95 % (R) | −6.49 % (R) | +2.59 % (SL) |
-| fo4 | ff | +2.03 % (L) | −16.79 % (R) | −4.47 % (R) | +2.03 % (L) |
-| fo4 | ss | −1.93 % (R) | −22.49 % (R) | −8.11 % (R) | −1.93 % (R) |
+| Design | A | B | F | G | H |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| adder4 | +9.40 % (R ff) | −11.23 % (R ss) | +6.68 % (R ff) | +7.51 % (L ff) | +7.05 % (R ff) |
+| c17 | +19.03 % (SL tt) | +14.31 % (SL ff) | +16.40 % (SL tt) | +17.45 % (SL tt) | +19.03 % (SL tt) |
+| mux4 | +16.30 % (L ff) | +11.52 % (L ff) | +13.91 % (L ff) | +14.86 % (L ff) | +14.19 % (L ff) |
+| fo4 | +2.59 % (SL tt) | −22.49 % (R ss) | −12.22 % (R ss) | −8.11 % (R ss) | +2.59 % (SL tt) |
+| fo4_nand3_a | +4.12 % (SL tt) | −22.13 % (R ss) | −10.68 % (R ss) | −6.11 % (R ss) | −29.35 % (SL ff) |
+| fo4_nand3_b | +5.07 % (SL tt) | −15.32 % (R ss) | −6.87 % (R ss) | −3.49 % (R ss) | −17.90 % (R ss) |
+| fo4_nand3_c | +4.23 % (SL tt) | −12.28 % (R ss) | −5.37 % (R ss) | −2.61 % (R ss) | −12.03 % (R ss) |
+| fo4_oai21_a1 | +5.94 % (SL tt) | −13.21 % (R ss) | −5.46 % (R ss) | −2.35 % (R ss) | −15.13 % (R ss) |
+| fo4_oai21_b | +5.54 % (SL tt) | −13.00 % (R ss) | −5.58 % (R ss) | −2.60 % (R ss) | +5.46 % (SL tt) |
+| fo4_maji_a | +6.57 % (SL tt) | −20.12 % (R ss) | −8.57 % (R ss) | −3.95 % (R ss) | −10.12 % (R ss) |
+| fo4_nand2_a | +3.49 % (SL tt) | −15.42 % (R ss) | −7.27 % (R ss) | −4.00 % (R ss) | −6.54 % (R ss) |
 
-The multiplexer's worst figures are its sel[0] paths with sel[1] = 1, which miss 10 percent at FF in every column above (see the limits below). Over the paths that the gate holds, every path of the adder, the chain and the multiplexer less its listed misses, the worst error with H is +9.87 percent in R (ff), +9.97 percent in L (tt) and +9.95 percent in SL (ff), all on sel[0] paths of the multiplexer with sel[1] = 1 (`reports/paths.md` of the main job).
+The chains hold seven gates of one cell on one pin, the other inputs tied so that the output follows it, each output also on the same pin of three more gates (`tests/cases/designs/fo4_*.v`). c17's and the multiplexer's worst figures are listed misses (see the limits below). Over the paths that the gate holds, the adder, the multiplexer less its listed misses, the INVx1 chain and the chains of NAND3xp33 A and OAI21xp5 A1, the worst error with G is +9.71 percent in R (ss), +9.41 percent in L (ff) and +9.96 percent in SL (ff) (`reports/paths.md` of the main job). No timed path of any design is optimistic by more than 8.11 percent.
 
 Limits of the definition that the study showed:
 
-- An NLDM table has one load for the delay and for the output transition. A receiver takes much of its charge after the input threshold, as its channel forms and its output swings against its gate, and that charge slows the driver's edge beyond 50 percent. The charge up to the threshold (B) leaves it out of the transition, so each stage hands the next one too short an edge: the fanout-of-four chain was −12.25 to −22.49 percent with B, optimistic, at every corner and in every flavour. The charge over the whole swing puts it in, and the chain is within 2.59 percent.
-- The same charge lengthens the delay of a stage into a lightly loaded receiver, so short paths of fanout one or two turn pessimistic: with H the adder's worst is +7.05 percent and c17's rising paths through NAND2xp5 into OAI21xp5 B miss by up to 12.61 percent.
-- A receiver whose output does not switch in the path takes less charge than in its worst side state. The worst state (A) put 186 paths beyond 10 percent, the median state (H) 63.
-- Reconvergence in the multiplexer and in c17: the input reaches one gate twice, so a side input switches with the timed one and no vector holds it. OpenSTA times the slower of the arcs whose `when` it cannot decide, and no table holds both states. These paths stand in `signoff/pending` as listed misses with their errors and stay out of the gate; c17 stays out of the gate whole.
-  - c17 n3_n22: N3 reaches AOI22xp5 on A1 and, through NAND2xp5, on B2. OpenSTA times the A1 arc of B2 = 1, which ngspice reproduces with B2 held at the supply (`PathsC17.B2SwitchesWithA1OnN3N22`); +11.60 to +19.03 percent with H.
-  - mux4 sel[0] with sel[1] = 1: y is OAI21xp5 `_16_` with A1 = sel[1] = 1, B from the upper pair and A2 from the lower pair, which switches with sel[0] when d[1] differs from d[0]. OpenSTA keeps the slower B arc of A1 and not A2. The paths with the lower pair at 10 and 01 miss in 31 of 72 path, edge, flavour and corner entries, by up to +14.19 percent (sel0_y_other_10, falling input, L at ff). With the lower pair at 11 sel[0] still reaches OAI21xp5 `_11_` on A2 and, through NAND2xp5 `_10_`, on B; sel0_y misses once, +10.70 percent (rising input, L at ff). The paths with sel[1] = 0 hold A1 of `_16_` at 0 and meet the bound.
+- An NLDM table has one load for the delay and for the output transition, and a pin has one figure an edge. A receiver takes much of its charge after the input threshold, as its channel forms and its output swings against its gate. In a fanout chain that charge arrives within the driver's edge and slows it beyond 50 percent, so the charge up to the threshold (B) hands each stage too short an edge: the chains were −12.18 to −22.49 percent with B (INVx1) and down to −22.13 percent (NAND3xp33 A). On a lightly loaded stage into a receiver whose own output carries a heavy load, the charge arrives after the driver's edge, and any figure that counts it lengthens the driver's delay and slew. No one figure serves both: the least error of the twelve definitions on each listed miss is B's or C's, and both are optimistic past 10 percent on the chains.
+- A pin whose output switches in one side state alone takes its switching charge in that state only, so a median over the side states leaves it out. With H the NAND3xp33 A chain was −26.58 to −29.35 percent and the OAI21xp5 A1 chain −13.25 to −15.13 percent. G takes the worst state, in which the output switches.
+- With G, c17's paths from N3 and N6 through NAND2xp5, whose output drives OAI21xp5 B and AOI22xp5 B2, miss by up to +15.80 percent (n3_n19_n23, rising input, L at ff). On that path at R ff one OpenSTA `report_checks` gives stages of 11.66, 8.43 and 12.40 ps and the path's BSIM-CMG deck, with a crossing measured on every net, 9.74, 7.33 and 11.15 ps, and the OAI21xp5 output's slew is 14.11 ps against 8.6 ps: INVx1 drives the 2.88 fF output, and its charge after its threshold arrives after that edge. The multiplexer's sel0_y (rising input) and sel0_lower_y at each level of the other pair (falling input) miss at L ff alone, by +10.37 to +10.45 percent. They stand in `signoff/pending` as listed misses.
+- Reconvergence in the multiplexer and in c17: the input reaches one gate twice, so a side input switches with the timed one and no vector holds it. OpenSTA times the slower of the arcs whose `when` it cannot decide, and no table holds both states. These paths stand in `signoff/pending` as listed misses with their errors and stay out of the gate, and c17 stays out of the gate whole.
+  - c17 n3_n22: N3 reaches AOI22xp5 on A1 and, through NAND2xp5, on B2. OpenSTA times the A1 arc of B2 = 1, which ngspice reproduces with B2 held at the supply (`PathsC17.B2SwitchesWithA1OnN3N22`). With G it misses in 17 of its 18 entries, by up to +17.45 percent.
+  - mux4 sel[0] with sel[1] = 1: y is OAI21xp5 `_16_` with A1 = sel[1] = 1, B from the upper pair and A2 from the lower pair, which switches with sel[0] when d[1] differs from d[0]. OpenSTA keeps the slower B arc of A1 and not A2. With G the paths with the lower pair at 10 and 01 miss in 37 of 72 path, edge, flavour and corner entries, by up to +14.86 percent (sel0_y_other_10, falling input, L at ff). The paths with sel[1] = 0 hold A1 of `_16_` at 0.
 
 ### Checks
 

@@ -193,7 +193,7 @@ Plots: kit_R_delay.png kit_R_slew.png kit_L_delay.png kit_L_slew.png kit_SL_dela
 
 ### The sign-off's own arcs items at tt
 
-The delay and slew items of corner tt of the arcs check in the sign-off's build/signoff/eracm/report.json, 1056 of its 1056 items at the corner: the table's value (table_ps) against the greatest time of the sign-off's own ngspice runs at the same point (ngspice_ps), which a default arc answers to.
+The delay and slew items of corner tt of the arcs check in the sign-off's build/signoff/eracm/report.json, 1056 of its 1113 items at the corner: the table's value (table_ps) against the greatest time of the sign-off's own ngspice runs at the same point (ngspice_ps), which a default arc answers to.
 
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -399,7 +399,7 @@ Plots: kit_R_delay.png kit_R_slew.png kit_L_delay.png kit_L_slew.png kit_SL_dela
 
 ### The sign-off's own arcs items at ff
 
-The delay and slew items of corner ff of the arcs check in the sign-off's build/signoff/eracm/report.json, 1056 of its 1056 items at the corner: the table's value (table_ps) against the greatest time of the sign-off's own ngspice runs at the same point (ngspice_ps), which a default arc answers to.
+The delay and slew items of corner ff of the arcs check in the sign-off's build/signoff/eracm/report.json, 1056 of its 1113 items at the corner: the table's value (table_ps) against the greatest time of the sign-off's own ngspice runs at the same point (ngspice_ps), which a default arc answers to.
 
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
@@ -591,7 +591,7 @@ Plots: kit_R_delay.png kit_R_slew.png kit_L_delay.png kit_L_slew.png kit_SL_dela
 
 ### The sign-off's own arcs items at ss
 
-The delay and slew items of corner ss of the arcs check in the sign-off's build/signoff/eracm/report.json, 1056 of its 1056 items at the corner: the table's value (table_ps) against the greatest time of the sign-off's own ngspice runs at the same point (ngspice_ps), which a default arc answers to.
+The delay and slew items of corner ss of the arcs check in the sign-off's build/signoff/eracm/report.json, 1056 of its 1113 items at the corner: the table's value (table_ps) against the greatest time of the sign-off's own ngspice runs at the same point (ngspice_ps), which a default arc answers to.
 
 | Flavour | Kind | Items | Passed | Median | Worst | Worst item |
 | --- | --- | ---: | ---: | ---: | ---: | --- |
