@@ -532,37 +532,39 @@ std::map<std::string, PinCapacitance> pin_capacitances(const Function& function,
     }
     return result;
   }
-  const auto rise_figure = [definition](const StateCapacitance& figure) {
+  // The charge of each definition, and how it picks among the side states.
+  enum class Charge { whole, threshold, last, between };
+  enum class Pick { worst, median, switching_median };
+  const auto [charge, pick_kind] = [definition]() -> std::pair<Charge, Pick> {
     switch (definition) {
-      case Definition::whole_worst:
-      case Definition::whole_median:
-      case Definition::whole_switching: return figure.rise_whole;
-      case Definition::last_slew_worst:
-      case Definition::last_slew_switching: return figure.rise_last;
-      case Definition::between_slew_worst:
-      case Definition::between_slew_switching: return figure.rise_between;
-      default: return figure.rise_threshold;
+      case Definition::whole_worst: return {Charge::whole, Pick::worst};
+      case Definition::threshold_worst: return {Charge::threshold, Pick::worst};
+      case Definition::threshold_median: return {Charge::threshold, Pick::median};
+      case Definition::last_slew_worst: return {Charge::last, Pick::worst};
+      case Definition::between_slew_worst: return {Charge::between, Pick::worst};
+      case Definition::whole_median: return {Charge::whole, Pick::median};
+      case Definition::whole_switching: return {Charge::whole, Pick::switching_median};
+      case Definition::threshold_switching: return {Charge::threshold, Pick::switching_median};
+      case Definition::last_slew_switching: return {Charge::last, Pick::switching_median};
+      case Definition::between_slew_switching: return {Charge::between, Pick::switching_median};
+      default: break;
     }
+    throw CellError("unknown definition of pin capacitance");
+  }();
+  const auto rise_figure = [charge = charge](const StateCapacitance& figure) {
+    return charge == Charge::whole ? figure.rise_whole
+           : charge == Charge::last ? figure.rise_last
+           : charge == Charge::between ? figure.rise_between
+                                        : figure.rise_threshold;
   };
-  const auto fall_figure = [definition](const StateCapacitance& figure) {
-    switch (definition) {
-      case Definition::whole_worst:
-      case Definition::whole_median:
-      case Definition::whole_switching: return figure.fall_whole;
-      case Definition::last_slew_worst:
-      case Definition::last_slew_switching: return figure.fall_last;
-      case Definition::between_slew_worst:
-      case Definition::between_slew_switching: return figure.fall_between;
-      default: return figure.fall_threshold;
-    }
+  const auto fall_figure = [charge = charge](const StateCapacitance& figure) {
+    return charge == Charge::whole ? figure.fall_whole
+           : charge == Charge::last ? figure.fall_last
+           : charge == Charge::between ? figure.fall_between
+                                        : figure.fall_threshold;
   };
-  const bool switching_only =
-      definition == Definition::whole_switching || definition == Definition::threshold_switching ||
-      definition == Definition::last_slew_switching || definition == Definition::between_slew_switching;
-  const auto pick = switching_only || definition == Definition::threshold_median ||
-                            definition == Definition::whole_median
-                        ? median
-                        : worst;
+  const bool switching_only = pick_kind == Pick::switching_median;
+  const auto pick = pick_kind == Pick::worst ? worst : median;
   std::map<std::string, PinCapacitance> result;
   for (int pin = 0; pin < function.inputs_count(); ++pin) {
     const std::string& name = function.inputs[static_cast<std::size_t>(pin)];

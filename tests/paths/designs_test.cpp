@@ -306,43 +306,16 @@ TEST(PathsDesigns, MappedDesignsAgreeOnEveryVector) {
   EXPECT_TRUE(fs::is_regular_file(mappings.folder / "R" / "adder4_stat.txt"));
 }
 
-// The fanout-of-four chain is taken as it stands: seven stages of INVx1 in R, each output on four A pins but the
-// last, which has three.
-TEST(PathsDesigns, Fo4ChainIsTakenAsItStands) {
-  const auto& mappings = r_mappings();
-  const Design& design = mappings.designs.at("fo4");
-  ASSERT_EQ(design.instances.size(), 28u);
-  std::map<std::string, int> receivers;
-  for (const auto& instance : design.instances) {
-    EXPECT_EQ(instance.cell, "INVx1_ASAP7_75t_R") << instance.name;
-    ++receivers[instance.pins.at("A")];
-  }
-  std::string net = design.net_of("a");
-  EXPECT_EQ(receivers.at(net), 1);
-  for (int stage = 1; stage <= 7; ++stage) {
-    const auto found = std::find_if(design.instances.begin(), design.instances.end(), [&](const auto& instance) {
-      return instance.name == "stage" + std::to_string(stage);
-    });
-    ASSERT_NE(found, design.instances.end()) << stage;
-    EXPECT_EQ(found->pins.at("A"), net) << stage;
-    net = found->pins.at("Y");
-    EXPECT_EQ(receivers.at(net), stage < 7 ? 4 : 3) << stage;
-  }
-  EXPECT_EQ(net, design.net_of("y"));
-  EXPECT_EQ(paths::check_function(design, mappings.cells), 2);
-  const auto list = paths::read_path_list(source / "sta" / "fo4_paths.txt", design);
-  ASSERT_EQ(list.size(), 1u);
-  EXPECT_EQ(paths::sensitise(design, mappings.cells, list[0]).high, 0);
-}
-
-// The chains of multi-input cells: seven stages on the chain pin, each output on four such pins but the last, which
-// has three, and every other pin of every instance on the constant of the design's name.
-TEST(PathsDesigns, FanoutChainsOfMultiInputCellsHoldTheirOtherPinsAtConstants) {
+// Every fanout-of-four chain is taken as it stands: seven stages of its cell in R on the chain pin, each output on
+// four such pins but the last, which has three, and every other pin of every instance on the constant of the
+// design's name.
+TEST(PathsDesigns, FanoutChainsAreTakenAsTheyStandWithTheirOtherPinsAtConstants) {
   struct Chain {
     std::string top, cell, pin;
     std::map<std::string, std::string> tied;
   };
   const std::vector<Chain> chains = {
+      {"fo4", "INVx1_ASAP7_75t_R", "A", {}},
       {"fo4_nand3_a", "NAND3xp33_ASAP7_75t_R", "A", {{"B", "1"}, {"C", "1"}}},
       {"fo4_nand3_b", "NAND3xp33_ASAP7_75t_R", "B", {{"A", "1"}, {"C", "1"}}},
       {"fo4_nand3_c", "NAND3xp33_ASAP7_75t_R", "C", {{"A", "1"}, {"B", "1"}}},
